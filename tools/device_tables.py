@@ -29,6 +29,7 @@ Nm d g 0 0 {device} l=20n nfin=1 adej={{ajunc}} asej={{ajunc}} pdej={{pjunc}} ps
 save all @nm[ids] @nm[gm] @nm[cgg] @nm[gds]
 dc vg 0 {sign * 0.735} {sign * 0.01}
 wrdata sweep.dat abs(v(g)) abs(@nm[ids]) @nm[gm] @nm[cgg] @nm[gds]
+quit 0
 .endc
 .end
 """
@@ -45,6 +46,7 @@ Nm d {rail} {rail} {rail} {device} l=20n nfin=1 adej={{ajunc}} asej={{ajunc}} pd
 ac lin 1 1e9 1e9
 let cdrain = -imag(i(vd))/(2*pi*1e9)
 print cdrain
+quit 0
 .endc
 .end
 """
@@ -71,6 +73,7 @@ vin in 0 pulse(0 {{vdd}} 20p 10p 10p 140p 300p)
 run
 let tran_end = time[length(time)-1]
 print tran_end
+quit 0
 .endc
 .end
 """

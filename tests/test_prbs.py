@@ -1,0 +1,77 @@
+import numpy as np
+import pytest
+
+from arcplate.prbs import PERIOD, PrbsError, prbs7, to_words
+
+
+def test_starts_from_all_ones():
+    expected = [1] * 7 + [0] * 6 + [1]
+    assert prbs7(14).tolist() == expected
+
+
+def test_recurrence():
+    bits = prbs7(400).astype(int)
+    n = np.arange(7, bits.size)
+    assert (bits[n] == bits[n - 6] ^ bits[n - 7]).all()
+
+
+def test_period_and_balance():
+    bits = prbs7(3 * PERIOD)
+    assert (bits[:PERIOD] == bits[PERIOD:2 * PERIOD]).all()
+    assert (bits[:PERIOD] == bits[2 * PERIOD:]).all()
+    assert all((bits[:PERIOD] != bits[shift:shift + PERIOD]).any() for shift in range(1, PERIOD))
+    assert int(bits[:PERIOD].sum()) == 64
+    assert int((bits[:PERIOD] == 0).sum()) == 63
+
+
+def test_every_state_once():
+    bits = prbs7(PERIOD + 6)
+    weights = 1 << np.arange(6, -1, -1)
+    states = [int(bits[n:n + 7] @ weights) for n in range(PERIOD)]
+    assert sorted(states) == list(range(1, 128))
+
+
+def test_seed_comes_out_first():
+    assert prbs7(7, seed=0x40).tolist() == [1, 0, 0, 0, 0, 0, 0]
+    assert prbs7(7, seed=0x01).tolist() == [0, 0, 0, 0, 0, 0, 1]
+    assert prbs7(8, seed=0x40)[7] == 1
+
+
+def test_count_and_type():
+    bits = prbs7(1000)
+    assert bits.dtype == np.uint8
+    assert bits.size == 1000
+    assert prbs7(0).size == 0
+
+
+@pytest.mark.parametrize("seed", [0, 0x80, -1, 1.0, True])
+def test_bad_seed(seed):
+    with pytest.raises(PrbsError):
+        prbs7(10, seed=seed)
+
+
+@pytest.mark.parametrize("count", [-1, 2.5, None])
+def test_bad_count(count):
+    with pytest.raises(PrbsError):
+        prbs7(count)
+
+
+def test_words_earliest_bit_in_q0():
+    bits = np.array([1, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 1, 1])
+    words = to_words(bits)
+    assert words.shape == (2, 8)
+    assert words[0].tolist() == [1, 0, 0, 0, 0, 0, 0, 0]
+    assert words[1].tolist() == [0, 0, 0, 0, 0, 0, 1, 1]
+    assert to_words(bits, width=4).shape == (4, 4)
+
+
+@pytest.mark.parametrize("bits", [[], [1, 0, 1], [0, 1, 2, 0, 1, 0, 1, 0],
+                                  [0, 1, np.nan, 0, 1, 0, 1, 0], [[0, 1, 0, 1, 0, 1, 0, 1]]])
+def test_bad_words(bits):
+    with pytest.raises(PrbsError):
+        to_words(bits)
+
+
+def test_bad_width():
+    with pytest.raises(PrbsError):
+        to_words(prbs7(16), width=0)
