@@ -59,9 +59,11 @@ def write_spiceinit(folder):
     (Path(folder) / ".spiceinit").write_text(f"set num_threads=1\nosdi {osdi}\n")
 
 
-_FATAL = re.compile(r"(^|\n)\s*(error|fatal)|timestep too small|singular matrix|"
+# a recovered "singular matrix" warning during the operating point is not fatal;
+# a run that never recovers stops early and is caught by its end time
+_FATAL = re.compile(r"^\s*(error|fatal)\s*[:(]|timestep too small|"
                     r"simulation interrupted|no such vector|unknown (sub)?circuit|"
-                    r"could not find|doAnalyses: TRAN|aborted", re.IGNORECASE)
+                    r"could not find|doAnalyses: TRAN|aborted", re.IGNORECASE | re.MULTILINE)
 
 
 def run(deck_text, folder, name="run", tstop=None, timeout=3600):

@@ -1,0 +1,63 @@
+import pytest
+
+from arcplate import spice
+
+GOOD_LOG = """
+tpd                 =  8.772083e-12 targ=  3.377208e-11 trig=  2.500000e-11
+tran_end = 2.000000e-10
+"""
+
+
+def test_measures_read_last_value():
+    log = GOOD_LOG + "tpd = 9.5e-12\n"
+    assert spice.measures(log, ["tpd"])["tpd"] == pytest.approx(9.5e-12, rel=1e-9, abs=0)
+
+
+def test_missing_measure_fails():
+    with pytest.raises(spice.SpiceError):
+        spice.measures(GOOD_LOG, ["tpd", "delay"])
+
+
+def test_failed_measure_fails():
+    log = GOOD_LOG + "delay = 1e-12\ndelay                 =  failed\n"
+    with pytest.raises(spice.SpiceError):
+        spice.measures(log, ["delay"])
+
+
+def test_final_time():
+    assert spice.final_time(GOOD_LOG) == pytest.approx(2e-10, rel=1e-9, abs=0)
+    assert spice.final_time("no end here") is None
+
+
+@pytest.mark.parametrize("line, fatal", [
+    ("Error: no such vector v(x)", True),
+    ("doAnalyses: TRAN:  Timestep too small; time = 1e-9", True),
+    ("prbs_errors = 0", False),
+    ("Warning: singular matrix:  check node x", False),
+])
+def test_fatal_lines(line, fatal):
+    assert bool(spice._FATAL.search(line)) is fatal
+
+
+def test_run_stops_early_fails(tmp_path):
+    deck = """rc
+v1 a 0 pulse(0 1 10p 10p 10p 50p 100p)
+r1 a b 1k
+c1 b 0 10f
+.tran 1p 200p
+.control
+run
+let tran_end = time[length(time)-1]
+print tran_end
+quit 0
+.endc
+.end
+"""
+    assert "tran_end" in spice.run(deck, tmp_path, "rc", tstop=200e-12)
+    with pytest.raises(spice.SpiceError):
+        spice.run(deck, tmp_path, "rc_short", tstop=400e-12)
+
+
+def test_garbled_deck_fails(tmp_path):
+    with pytest.raises(spice.SpiceError):
+        spice.run("garbled\nx1 a b nosuchcell\n.tran 1p 10p\n.end\n", tmp_path, "garbled", tstop=10e-12)
