@@ -60,12 +60,18 @@ xselectlate late ct lateb vddtx vss serializer_nand pfin={selectp} nfin={selectn
 xcombine earlyb lateb y vddtx vss serializer_nand pfin={combinep} nfin={combinen}
 .ends serializer_stage
 
+* the forwarded clock lane sends 1010 through its own copy of this stage
+* the c4 buffer and the stage are sized for equal c4-to-q delay on all four edge paths (within 1 ps at tt)
+.subckt serializer_half_rate even odd c4 q vddtx vss
+xclock4 c4 c4t c4b vddtx vss serializer_clock inputn=2 inputp=2 truen=3 truep=3 pass=1
+xlast even odd c4t c4b q vddtx vss serializer_stage selectp=2 selectn=4 combinep=2 combinen=5
+.ends serializer_half_rate
+
 .subckt serializer d0 d1 d2 d3 d4 d5 d6 d7 c1 c2 c4 q vddtx vss
 
 * local clock buffers
 xclock1 c1 c1t c1b vddtx vss serializer_clock inputn=1 inputp=1 truen=3 truep=3 pass=2
 xclock2 c2 c2t c2b vddtx vss serializer_clock inputn=1 inputp=1 truen=2 truep=2 pass=1
-xclock4 c4 c4t c4b vddtx vss serializer_clock inputn=2 inputp=2 truen=3 truep=3 pass=1
 
 * 8:4 on c1, pairs chosen so that d0 leaves first
 * the word is sampled on the falling edge of c1, so it should change near the rising edge
@@ -79,6 +85,5 @@ xeven s04 s26 c2t c2b even vddtx vss serializer_stage
 xodd s15 s37 c2t c2b odd vddtx vss serializer_stage
 
 * 2:1 on c4
-* the c4 buffer and this stage are sized for equal c4-to-q delay on all four edge paths (within 1 ps at tt)
-xlast even odd c4t c4b q vddtx vss serializer_stage selectp=2 selectn=4 combinep=2 combinen=5
+xlast even odd c4 q vddtx vss serializer_half_rate
 .ends serializer
