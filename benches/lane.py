@@ -45,9 +45,10 @@ RESET_RELEASE = 1.175e-9
 PROBE_SKIP = 2
 PROBE_WORDS = 8
 MAX_LATENCY_BITS = 48
-# the other sixteen lanes on each clock phase: two sense-amplifier clocks,
-# a divider input and a sixteenth of the 250 fF spine, per lane
-COTHER = 16 * (1.0e-15 + 1.0e-15) + 250e-15
+# load on each clock phase beyond this lane: the 1 mm spine of 250 fF and, for
+# each of the other sixteen lanes, one sampler clock (0.8 fF) and one
+# deserializer clock pin (0.2 fF), doubled for their wiring
+COTHER = 16 * 2.0e-15 + 250e-15
 
 BENCHES = {
     "lane_4mm": {"trace": "trace_4mm", "words": 20},
