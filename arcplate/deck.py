@@ -5,6 +5,7 @@ parameters and the leaf cells of lane/ go in after the title, as signoff does.
 """
 
 import argparse
+import re
 import sys
 from pathlib import Path
 
@@ -17,8 +18,9 @@ LEAF_CELLS = ["serializer", "tx_driver", "rx_frontend", "rx_bias", "deskew_line"
 def assemble(deck_text, corner, cells=None):
     title, _, body = deck_text.partition("\n")
     present = [name for name in (cells or LEAF_CELLS) if (spice.LANE / f"{name}.sp").exists()]
-    return (f"{title}\n{spice.header_for(corner)}{spice.ESTIMATE_PARAMS}"
-            f"{spice.cells_netlist(present)}\n{body}")
+    # a signoff deck sets its own estimates
+    params = "" if re.search(r"^\.param\s.*\bwire=", body, re.MULTILINE) else spice.ESTIMATE_PARAMS
+    return f"{title}\n{spice.header_for(corner)}{params}{spice.cells_netlist(present)}\n{body}"
 
 
 def main(argv=None):

@@ -95,6 +95,23 @@ def run(deck_text, folder, name="run", tstop=None, timeout=3600):
     return text
 
 
+def tran_control(tran, wrdata_file, vectors):
+    """Analysis and control block: one transient, its waveforms and its end time."""
+    return f"""{tran}
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+run
+wrdata {wrdata_file} {vectors}
+let tran_end = time[length(time)-1]
+print tran_end
+quit 0
+.endc
+.end
+"""
+
+
 def final_time(log_text):
     found = re.findall(r"^\s*tran_end\s*=\s*([-+0-9.eE]+)", log_text, re.MULTILINE)
     return float(found[-1]) if found else None

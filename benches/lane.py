@@ -1,11 +1,5 @@
 #!/usr/bin/env python3
-"""Transistor lane bench: PRBS7 through the serializer, pads, coupled trace and receiver.
-
-    python3 benches/lane.py lane_4mm          (under signoff, or standalone at --corner)
-
-Prints prbs_bits, prbs_errors, margin_ui, centre_error_ps and energy_pj_per_bit,
-with the sampler's setup and hold from its own run at the same corner.
-"""
+"""PRBS7 through the whole transistor lane: python3 benches/lane.py lane_4mm|lane_1mm"""
 
 import argparse
 import os
@@ -138,20 +132,7 @@ def lane_deck(config, sent_bits, tstop):
     probes = ("v(xlane.xrx.dout) v(xlane.xrx.doutb) v(ck) v(ckb) v(ck1) "
               + " ".join(f"v(q{bit})" for bit in range(8))
               + " i(vtx) i(vrx) i(vtxclock) i(vrxclock) v(xlane.xrx.vh) v(xlane.xrx.vl) v(rxpad)")
-    lines.append(f"""
-.tran 1p {tstop:.5e} 0 2p
-.control
-set wr_singlescale
-set wr_vecnames
-option numdgt=7
-run
-wrdata lane.dat {probes}
-let tran_end = time[length(time)-1]
-print tran_end
-quit 0
-.endc
-.end
-""")
+    lines.append(spice.tran_control(f".tran 1p {tstop:.5e} 0 2p", "lane.dat", probes))
     return "\n".join(lines), neighbours
 
 
@@ -212,19 +193,7 @@ vclock ck_src 0 pulse(0 {{vdd}} {first - RAMP / 2:.5e} {RAMP:.3e} {RAMP:.3e} {pe
 rclock ck_src ck 200
 xsampler d db ck q vdd 0 sampler
 cq q 0 1f
-.tran 0.25p {tstop:.5e} 0 0.25p
-.control
-set wr_singlescale
-set wr_vecnames
-option numdgt=7
-run
-wrdata {name}.dat v(d) v(db) v(ck) v(q)
-let tran_end = time[length(time)-1]
-print tran_end
-quit 0
-.endc
-.end
-"""
+{spice.tran_control(f".tran 0.25p {tstop:.5e} 0 0.25p", f"{name}.dat", "v(d) v(db) v(ck) v(q)")}"""
     return deck, tstop
 
 

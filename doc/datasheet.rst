@@ -72,7 +72,65 @@ Interface timing
 Lane results
 ------------
 
-LANE_TABLE
+From ``signoff run signoff/arcplate.toml`` on a clean clone (benches ``lane_4mm`` and ``lane_1mm``, transistor schematic). Each run sends 160 PRBS7 bits through the lane and compares 136 of them after a lead-in of at least 16 bits. The deskew code is fixed at 34 because a shorter run at tt with code 32 put the clock 6 ps late in the eye, and an LSB is 2.7 ps. The driver is strong.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - PRBS7 errors, 4 mm
+     - 0 of 136
+     - 0 of 136
+     - 0 of 136
+   * - PRBS7 errors, 1 mm
+     - 0 of 136
+     -
+     -
+   * - sampling margin, 4 mm
+     - 0.433 UI
+     - 0.409 UI
+     - 0.439 UI
+   * - sampling margin, 1 mm
+     - 0.435 UI
+     -
+     -
+   * - centre error, 4 mm (positive: clock late in the eye)
+     - +0.58 ps
+     - +0.81 ps
+     - -1.06 ps
+   * - sampler setup / hold at 10% push-out
+     - 0.53 / 6.53 ps
+     - -0.23 / 8.47 ps
+     - 1.58 / 4.83 ps
+   * - energy per bit, 4 mm, data lane and a sixteenth of the clock lane
+     - 0.208 pJ
+     - 0.166 pJ
+     - 0.259 pJ
+   * - of which transmit (vddtx) / receive (vdd)
+     - 0.148 / 0.030 pJ
+     - 0.118 / 0.025 pJ
+     - 0.182 / 0.040 pJ
+   * - whole clock lane, transmit / receive, per data bit
+     - 0.281 / 0.204 pJ
+     - 0.198 / 0.179 pJ
+     - 0.361 / 0.236 pJ
+   * - energy per bit, 1 mm
+     - 0.124 pJ
+     -
+     -
+   * - VH / VL excursion under traffic, 4 mm
+     - 3.24 / 3.06 mV
+     - 1.65 / 1.69 mV
+     - 4.56 / 4.24 mV
+
+The sampling margin is the smaller of setup and hold slack over every sampled bit at both samplers, with setup and hold from the bench's own sampler sweep at the same corner. The other sixteen lanes load each clock phase with 2 fF a lane and the spine with 250 fF.
+
+.. image:: eye_4mm_tt.png
+
+.. image:: eye_4mm_ss.png
 
 Block results
 -------------
@@ -167,7 +225,7 @@ Block figures come from the block benches in ``benches/blocks/``, run with ``pyt
      - 27.6 µW
      - 37.1 µW
 
-The deskew range and step figures meet the specification's deskew rows at all three corners in the block bench. They are not yet signed off, because the signoff deskew bench is not built. The span at ff is short of the 1.4 UI that training needs to accept lanes skewed by 0.25 UI, and the jitter at ss code 63 exceeds the 2 ps of the timing budget. Both are open items in ``signoff/pending``.
+The deskew line's block bench also serves as the signoff bench ``deskew``. The span at ff is short of the 1.4 UI that training needs to accept lanes skewed by 0.25 UI, and the jitter at ss code 63 exceeds the 2 ps of the timing budget. Both are open items in ``signoff/pending``.
 
 Receiver hold budget
 --------------------

@@ -1,10 +1,5 @@
 #!/usr/bin/env python3
-"""Sweep nmos_lvt and pmos_lvt per fin at each corner into build/device_tables/.
-
-Tables: gm/ID, current, gate capacitance against Vgs at Vds = vdd/2; drain
-capacitance of an off fin with the junction estimate; FO4 delay of a 2-fin
-inverter. The sizing comments in lane/ cite build/device_tables/summary.md.
-"""
+"""Per-fin tables of nmos_lvt and pmos_lvt at each corner, into build/device_tables/."""
 
 import argparse
 import sys

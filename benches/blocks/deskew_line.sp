@@ -1,4 +1,5 @@
 deskew_line block bench
+.param wire=0.15f wire_rx=0.15f ajunc=0.918e-15 pjunc=68n
 vsup vdd 0 {vdd}
 
 * code lines from register outputs

@@ -18,7 +18,26 @@ The clock leaves through a copy of the serializer's last stage half a UI after t
 
 ## Results
 
-RESULTS_TABLE
+All figures come from ngspice on the transistor schematic (no layout exists on this kit), from `signoff run signoff/arcplate.toml` in `.ci/run` on a clean clone. The lane figures are from the lane benches `lane_4mm` and `lane_1mm`, with PRBS7 words through the whole lane, both neighbours of the data and clock traces switching on other seeds, a fixed deskew code of 34 and strong drive. A run of 136 compared bits shows that the lane carries data. It says nothing about a low error rate.
+
+| Row (limit) | tt | ss | ff | Run |
+|---|---|---|---|---|
+| PRBS7 errors, 4 mm (0) | 0 of 136 | 0 of 136 | 0 of 136 | lane_4mm |
+| PRBS7 errors, 1 mm, typical (0) | 0 of 136 | | | lane_1mm |
+| Sampling margin, 4 mm (at least 0.30 UI) | 0.433 UI | 0.409 UI | 0.439 UI | lane_4mm |
+| Clock position in the eye, 4 mm (centre error) | +0.6 ps | +0.8 ps | -1.1 ps | lane_4mm |
+| Energy with a sixteenth of the clock lane, 4 mm (at most 0.6, stretch 0.4 pJ/bit) | 0.208 pJ/bit | 0.166 pJ/bit | 0.259 pJ/bit | lane_4mm |
+| Energy, 1 mm | 0.124 pJ/bit | | | lane_1mm |
+| VH / VL excursion under traffic, 4 mm | 3.2 / 3.1 mV | 1.7 / 1.7 mV | 4.6 / 4.2 mV | lane_4mm |
+| Sampler setup / hold at 10% push-out | 0.5 / 6.5 ps | -0.2 / 8.5 ps | 1.6 / 4.8 ps | lane_4mm |
+| Deskew range (at least 0.5 UI) | 1.36 UI | 1.65 UI | 1.13 UI | deskew |
+| Deskew largest step (at most 4 ps), backward steps (0) | 3.14 ps, 0 | 3.83 ps, 0 | 2.62 ps, 0 | deskew |
+
+The energy limit is held at the typical corner only; the other corners are printed for reference. The rows of the link model, the receiver's supply and mismatch benches, training and the logic are not built yet. They stand in `signoff/pending` with every other open item, including a deskew span short of the 1.4 UI that training needs at ff and pattern jitter of 10 ps in the deskew line at ss.
+
+![eye at the samplers, 4 mm, tt](doc/eye_4mm_tt.png)
+
+`doc/datasheet.rst` has the block figures, `doc/design_review.rst` the review of the plan and `doc/failures.rst` the design failures met so far.
 
 ## Layout of the repository
 
