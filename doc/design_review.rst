@@ -21,7 +21,7 @@ The plan was reviewed before design work by reviewers who had no part in it. Eac
      - A 5-bit deskew range of 61 to 72 ps is narrower than the 83 ps passing window, so training returns the mid code wherever the eye is.
      - high
      - Six-bit line with 63 units. A window that touches the first or last code fails.
-     - ``deskew_line`` block bench (range and step at three corners). The deskew rows and the training model case are not yet built.
+     - ``deskew`` bench at three corners (rows deskew_range, deskew_step, deskew_monotonic). The model case with skewed lanes is not yet built.
    * - R3
      - Training and its time-outs ran on the forwarded clock, so a missing clock stopped training without an end.
      - high
@@ -51,7 +51,7 @@ The plan was reviewed before design work by reviewers who had no part in it. Eac
      - A deskew range lumped on one or two nodes gives 11 to 41 ps of pattern jitter at the upper codes.
      - medium
      - Every code bit's units are split equally over the loaded stages, with at most 16 ps a stage at the top code.
-     - ``deskew_line`` block bench (PRBS7 jitter at codes 0, 32 and 63). The deskew bench rows are not yet built.
+     - ``deskew`` bench prints PRBS7 jitter at codes 0, 32 and 63. At ss, code 63 shows 10.2 ps, which stays open in the pending list.
    * - R9
      - The time-outs summed to less than the training limit and a failed repair ended early, so the training row could never fail.
      - medium
@@ -65,8 +65,8 @@ The plan was reviewed before design work by reviewers who had no part in it. Eac
    * - S1
      - With a 1 UI deskew span and an 85 ps passing window, a good lane skewed by 0.25 UI has a window that touches code 0 and is failed. Only about 20 ps of skew is accepted.
      - high
-     - The deskew line spans at least 1.4 UI at every corner, with an average step near 2.8 ps and every step under 4 ps.
-     - ``deskew_line`` block bench at three corners. Training cases with lanes skewed by +0.25 and -0.25 UI are not yet built.
+     - The deskew line should span at least 1.4 UI at every corner, with every step at most 4 ps.
+     - ``deskew`` bench at three corners: 1.36, 1.65 and 1.13 UI at tt, ss and ff. The span at tt and ff is short of 1.4 UI and stays open in the pending list. Training cases with lanes skewed by +0.25 and -0.25 UI are not yet built.
    * - S2
      - A checker that seeds itself from received bits finds no errors at any bit slip, so words stay rotated by a different amount on each lane.
      - high
@@ -75,13 +75,13 @@ The plan was reviewed before design work by reviewers who had no part in it. Eac
    * - S3
      - A receiver holding a one meets its offset, a neighbour glitch, its VH shift and a supply step at once, and together they exceed the hold level.
      - high
-     - The hold level exceeds the sum of the four terms. The coupling ratio and the hold level are set from that sum in ``lane/rx_frontend.sp``.
-     - Receiver sizes. The rx_supply bench with opposing neighbour edges at the worst mismatch seed is not yet built.
+     - The hold level exceeds the sum of the four terms: 38 mV against 8 + 15 + 5 + 2 = 30 mV at tt, with a coupling ratio of 0.22 and the node capacitor and bias decoupling split between vdd and vss.
+     - Receiver sizing, from design runs of the receiver bench and a DC mismatch sweep. The rx_supply bench with opposing neighbour edges at the worst mismatch seed is not yet built.
    * - S4
      - Seventeen dividers released by the reference clock can start on different forwarded-clock edges, so lanes change near the word clock's capture edge.
      - high
      - The divider reset is released synchronously to ck by one synchroniser in the clock lane, within one ck cycle at every divider. The deserializer states its recovery and removal window.
-     - Deserializer block bench. The synchroniser is part of the logic and is not yet built.
+     - Deserializer block bench (release at both ends of the window gives the same divider phase). The synchroniser is part of the logic and is not yet built.
    * - S5
      - Repair and PRBS restart need the transmit die to act, but every link between the dies runs from transmitter to receiver.
      - high
