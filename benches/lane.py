@@ -314,13 +314,13 @@ def analyse(table, sent, sampler, tstop):
     probe = received[PROBE_SKIP:PROBE_SKIP + PROBE_WORDS]
     first = compare.align(sent, compare.words_to_bits(probe), MAX_LATENCY_BITS)
 
-    # drop the lead-in and any word that holds bits outside the sent record
+    # drop lead-in words and any word that holds bits outside the sent record
     start_bits = first.offset + 8 * (np.arange(len(received)) - PROBE_SKIP)
     keep = (start_bits >= LEAD_IN_BITS) & (start_bits + 8 <= len(sent))
     kept = compare.words_to_bits(received[keep])
     result = compare.align(sent, kept, max_offset=len(sent) - len(kept))
     if result.offset != start_bits[keep][0]:
-        raise BenchError("alignment moved after the lead-in was dropped")
+        raise BenchError("alignment moved once lead-in words were dropped")
 
     # q0 of the word read at a ck1 rise was sampled seven ck periods before the
     # last ck rise ahead of it, and q7 half a period after the fourth

@@ -83,4 +83,4 @@ Lane run time
    With a whole serializer in the clock lane the deck held 1,529 devices, and a 9 ns run took about 4 minutes. Fix: the clock lane sends 1010 through its own copy of the serializer's half-rate stage (the same subcircuit as the data's last stage), which removes about 370 devices.
 
 Words from before the record
-   The first 4 mm run at tt stopped with no alignment: the best offset left 28 of 64 bits wrong. Cause: with the reset released earlier, the first words after reset held two bits from before the first sent word, so the record started at a negative offset that the search does not cover. Fix: the coarse alignment starts two words in, and words with bits outside the sent record are dropped with the lead-in.
+   The first 4 mm run at tt stopped with no alignment: the best offset left 28 of 64 bits wrong. Cause: with the reset released earlier, the first words after reset held two bits from before the first sent word, so the record started at a negative offset that the search does not cover. Fix: the coarse alignment starts two words in, and words with bits outside the sent record are dropped together with lead-in words.
