@@ -31,8 +31,8 @@ STRONG = 1
 # word timing: words change 50 ps after c1 rises and are taken on its falling edge
 T0 = 200e-12
 WORD_PHASE = 50e-12
-# rstb rises 60 ps after a ck rising edge at tt, 170 ps at ss and 150 ps at ff,
-# inside the deserializer's window of 0 to 220 ps after the edge
+# rstb crosses mid-rail 70 ps after a ck rising edge at tt, 161 ps at ss and
+# 164 ps at ff (4 mm runs), inside the deserializer's window of 0 to 220 ps
 RESET_RELEASE = 1.175e-9
 # the first words after reset can hold bits from before the record, so the
 # coarse alignment starts two words in
