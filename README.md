@@ -33,9 +33,11 @@ All figures come from ngspice on the transistor schematic (no layout exists on t
 | Deskew range (at least 0.5 UI) | 1.36 UI | 1.65 UI | 1.13 UI | deskew |
 | Deskew largest step (at most 4 ps), backward steps (0) | 3.14 ps, 0 | 3.83 ps, 0 | 2.62 ps, 0 | deskew |
 
-The energy limit is held at the typical corner only; the other corners are printed for reference. The rows of the link model, the receiver's supply and mismatch benches, training and the logic are not built yet. They stand in `signoff/pending` with every other open item, including a deskew span short of the 1.4 UI that training needs at ff and pattern jitter of 10 ps in the deskew line at ss.
+The energy limit holds at the typical corner only, and the other corners are printed for reference. The rows of the link model, the receiver's supply and mismatch benches, training and the logic are not built yet. They stand in `signoff/pending` with every other open item, including a deskew span short of the 1.4 UI that training needs (at tt and ff) and pattern jitter of 10 ps in the deskew line at ss code 63.
 
 ![eye at the samplers, 4 mm, tt](doc/eye_4mm_tt.png)
+
+The eye is out minus outb at the samplers' inputs, folded on the ck rising edges of the tt lane_4mm run. `tools/plot_eye.py` made it from that run's waveforms, and `channel/plot_loss.py` made `doc/channel_loss.png`.
 
 `doc/datasheet.rst` has the block figures, `doc/design_review.rst` the review of the plan and `doc/failures.rst` the design failures met so far.
 
@@ -47,7 +49,7 @@ The energy limit is held at the typical corner only; the other corners are print
 | `channel/` | trace parameters and the generator of the coupled RLGC ladders |
 | `benches/` | `lane.py` (the lane benches `lane_4mm` and `lane_1mm`) and block benches in `benches/blocks/` |
 | `arcplate/` | Python package: ngspice runner, PRBS7, word comparison, edge, timing and energy measurements |
-| `tools/` | device tables of the kit's transistors |
+| `tools/` | device tables of the kit's transistors, eye plot |
 | `signoff/` | the signoff configuration, the locked limits and the pending list |
 | `doc/` | design review table, design failure notes, plots |
 | `tests/` | pytest cases |
