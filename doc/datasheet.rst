@@ -59,15 +59,15 @@ Interface timing
    * - Signal
      - Requirement
    * - d0..d7
-     - change once per c1 period, 50 ps after c1 rises; taken on the c1 falling edge
+     - change once per c1 period, 50 ps after c1 rises, and are taken on the c1 falling edge
    * - c1, c2, c4
-     - rising edges coincide; c4q is c4 delayed by 62.5 ps
+     - rising edges coincide, and c4q is c4 delayed by 62.5 ps
    * - k0..k5
-     - static during traffic; k0 is the least significant bit
+     - static during traffic, k0 the least significant bit
    * - rstb
-     - released 0 to 220 ps after a ck rising edge; the divider starts on the next ck rising edge
+     - released 0 to 220 ps after a ck rising edge, and the divider starts on the next ck rising edge
    * - q0..q7
-     - change together on ck1 falling; 475 ps setup and 517 ps hold to ck1 rising at tt
+     - change together on ck1 falling, with 475 ps setup and 517 ps hold to ck1 rising at tt
 
 Lane results
 ------------
@@ -230,7 +230,7 @@ The deskew line's block bench also serves as the signoff bench ``deskew``. The s
 Receiver hold budget
 --------------------
 
-The hold level h must cover, at once, the threshold offset, a glitch from both neighbours switching against the held state, the VH shift under the receiver's own traffic and the threshold shift from a 30 mV supply step. At tt these are 8 mV (worst of 64 DC mismatch samples with 16-fin devices), 15 mV (12% of a 0.55 V pad swing at α = 0.22), 5 mV (budget; 2.4 mV measured) and 2 mV (measured), 30 mV in all against h = 38 mV. The node capacitor and the bias decoupling are split between vdd and vss, so that the held node follows the threshold through a supply step. A 1010 transition couples about 121 mV into the node, against h plus offset of 46 mV. The mismatch figures come from a DC sweep of 64 fixed seeds run during design; the rx_mismatch and rx_supply benches that will sign these off are not built yet.
+The hold level h must cover, at once, the threshold offset, a glitch from both neighbours switching against the held state, the VH shift under the receiver's own traffic and the threshold shift from a 30 mV supply step. At tt these are 8 mV (worst of 64 DC mismatch samples with 16-fin devices), 15 mV (12% of a 0.55 V pad swing at α = 0.22), 5 mV (the budget, against 2.4 mV measured) and 2 mV (measured), 30 mV in all against h = 38 mV. The node capacitor and the bias decoupling are split between vdd and vss, so that the held node follows the threshold through a supply step. A 1010 transition couples about 121 mV into the node, against h plus offset of 46 mV. The mismatch figures come from a DC sweep of 64 fixed seeds run during design. The rx_mismatch and rx_supply benches that will sign these off are not built yet.
 
 Channel
 -------
