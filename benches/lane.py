@@ -203,13 +203,25 @@ def sweep_sampler(kind, offsets, folder):
     deck, tstop = sampler_deck(kind, offsets, name)
     spice.run(deck, folder, name, tstop=tstop)
     data = np.loadtxt(Path(folder) / f"{name}.dat", skiprows=1)
-    t, d, db, ck, q = (data[:, column] for column in range(5))
+    if data.ndim != 2 or data.shape[1] != 5:
+        raise BenchError(f"{name}.dat: expected 5 columns, got {data.shape}")
+    return sweep_delays(*(data[:, column] for column in range(5)), kind, 2 * len(offsets))
+
+
+def sweep_delays(t, d, db, ck, q, kind, cycles):
+    """Offset of the data edge from each swept clock edge, and clock-to-q.
+
+    The first clock edge only settles the sampler. A missed capture gives inf.
+    """
     clock_edges = edges.crossings(t, ck, VDD / 2, "rise")
     data_edges = edges.differential_crossings(t, d, db, "both")
     q_edges = edges.crossings(t, q, VDD / 2, "both")
+    if clock_edges.size < cycles + 1 or data_edges.size < cycles:
+        raise BenchError(f"sampler sweep has {clock_edges.size} clock and {data_edges.size} data edges "
+                         f"for {cycles} cycles")
     period = WORD / 4
     measured, delays = [], []
-    for index in range(2 * len(offsets)):
+    for index in range(cycles):
         clock = clock_edges[index + 1]
         near = data_edges[np.argmin(np.abs(data_edges - clock))]
         measured.append(clock - near if kind == "setup" else near - clock)

@@ -1,0 +1,164 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import lane  # noqa: E402
+from arcplate import prbs  # noqa: E402
+
+VDD = 0.7
+PS = 1e-12
+PERIOD = 250 * PS
+FIRST_CLOCK = 1000 * PS
+CK_TO_CK1 = 75 * PS
+SAMPLER = {"setup": 3 * PS, "hold": 7 * PS}
+TSTOP = 24.5e-9
+
+
+def levels(t, edges, values):
+    """Piecewise-linear waveform with 20 ps ramps centred on the edges."""
+    points_t, points_v = [0.0], [values[0]]
+    for edge, before, after in zip(edges, values[:-1], values[1:]):
+        points_t += [edge - 10 * PS, edge + 10 * PS]
+        points_v += [before, after]
+    return np.interp(t, points_t, points_v)
+
+
+def synthetic_lane(data_shift=0.0, flip=None, midrail=None):
+    """A lane record as the deserializer would give it: two bits from before
+    the record, the 160 bits sent and then 1010, sampled at ck and ckb."""
+    sent = prbs.prbs7(160)
+    sampled = np.concatenate([[1, 0], sent, np.arange(16, dtype=np.uint8) % 2])
+    t = np.arange(0, TSTOP, 1 * PS)
+    table = {"time": t}
+
+    clock_edges = FIRST_CLOCK + np.arange(190) * PERIOD / 2
+    phase = np.arange(191) % 2
+    table["ck"] = levels(t, clock_edges, VDD * phase)
+    table["ckb"] = VDD - table["ck"]
+
+    sample_times = FIRST_CLOCK + np.arange(sampled.size) * lane.UI
+    data_edges = sample_times[1:] - lane.UI / 2 + data_shift
+    table["dout"] = levels(t, data_edges, VDD * sampled.astype(float))
+    table["doutb"] = VDD - table["dout"]
+
+    # word k holds the bits sampled from ck edge 4k, and ck1 rises a
+    # ck-to-ck1 delay after ck edge 4k + 7
+    words = sampled[:22 * 8].reshape(22, 8).copy()
+    if flip is not None:
+        words[flip] ^= 1
+    rises = FIRST_CLOCK + (4 * np.arange(22) + 7) * PERIOD + CK_TO_CK1
+    ck1_edges = np.sort(np.concatenate([rises, rises + 500 * PS]))
+    table["ck1"] = levels(t, ck1_edges, VDD * (np.arange(ck1_edges.size + 1) % 2))
+    for bit in range(8):
+        values = np.concatenate([[0], words[:, bit]]) * VDD
+        table[f"q{bit}"] = levels(t, rises + 500 * PS, values)
+    if midrail is not None:
+        table["q3"] = np.where(np.abs(t - rises[midrail]) < 20 * PS, VDD / 2, table["q3"])
+
+    for name in ("i_tx", "i_rx", "i_txclock", "i_rxclock"):
+        table[name] = np.full_like(t, -1e-3)
+    table["vh"] = np.full_like(t, 0.39)
+    table["vl"] = np.full_like(t, 0.31)
+    table["rxpad"] = np.zeros_like(t)
+    return table, sent
+
+
+@pytest.fixture(autouse=True)
+def corner_levels(monkeypatch):
+    monkeypatch.setattr(lane, "VDD", VDD, raising=False)
+    monkeypatch.setattr(lane, "VDDTX", VDD, raising=False)
+
+
+def test_clean_record():
+    table, sent = synthetic_lane(data_shift=5 * PS)
+    figures = lane.analyse(table, sent, SAMPLER, TSTOP)
+    assert figures["prbs_bits"] == 136
+    assert figures["prbs_errors"] == 0
+    assert figures["latency_bits"] == 22
+
+    # data 5 ps late: setup slack 62.5 - 5 - 3, hold slack 62.5 + 5 - 7
+    assert float(figures["margin_ui"]) == pytest.approx(54.5 / 125, abs=2e-4)
+    assert float(figures["centre_error_ps"]) == pytest.approx(-3.0, abs=0.05)
+
+    # four supplies at 0.7 mW each, the clock lane's two shared by sixteen
+    expected = 0.7e-3 * lane.UI * (2 + 2 / 16)
+    assert float(figures["energy_pj_per_bit"]) == pytest.approx(expected * 1e12, abs=2e-4)
+
+
+def test_early_data_moves_the_other_way():
+    table, sent = synthetic_lane(data_shift=-5 * PS)
+    figures = lane.analyse(table, sent, SAMPLER, TSTOP)
+    assert float(figures["margin_ui"]) == pytest.approx(50.5 / 125, abs=2e-4)
+    assert float(figures["centre_error_ps"]) == pytest.approx(7.0, abs=0.05)
+
+
+def test_flipped_bit_is_counted():
+    table, sent = synthetic_lane(flip=(10, 4))
+    figures = lane.analyse(table, sent, SAMPLER, TSTOP)
+    assert figures["prbs_errors"] == 1
+    assert figures["prbs_bits"] == 136
+
+
+def test_stuck_lane_fails():
+    table, sent = synthetic_lane()
+    for bit in range(8):
+        table[f"q{bit}"] = np.zeros_like(table["time"])
+    with pytest.raises(ValueError):
+        lane.analyse(table, sent, SAMPLER, TSTOP)
+
+
+def test_midrail_word_fails():
+    table, sent = synthetic_lane(midrail=12)
+    with pytest.raises(lane.BenchError):
+        lane.analyse(table, sent, SAMPLER, TSTOP)
+
+
+def test_garbled_record_fails(tmp_path):
+    path = tmp_path / "lane.dat"
+    path.write_text("time v(a)\n0 1\n1e-12 2\n")
+    with pytest.raises(lane.BenchError):
+        lane.read_columns(path)
+    with pytest.raises(OSError):
+        lane.read_columns(tmp_path / "missing.dat")
+
+
+def sampler_record(kind, offsets, delays):
+    """Clock every 250 ps; data moves offset before (setup) or after (hold)
+    each swept clock edge; q toggles a given delay after it, or not at all."""
+    t = np.arange(0, FIRST_CLOCK + (len(offsets) + 3) * PERIOD, 0.25 * PS)
+    clocks = FIRST_CLOCK + np.arange(len(offsets) + 2) * PERIOD
+    ck = levels(t, np.sort(np.concatenate([clocks, clocks + PERIOD / 2])),
+                VDD * (np.arange(2 * clocks.size + 1) % 2))
+    sign = -1 if kind == "setup" else 1
+    data_edges = clocks[1:len(offsets) + 1] + sign * np.asarray(offsets)
+    d = levels(t, data_edges, VDD * (np.arange(data_edges.size + 1) % 2))
+    q_edges = [clock + delay for clock, delay in zip(clocks[1:], delays) if np.isfinite(delay)]
+    q = levels(t, q_edges, VDD * (np.arange(len(q_edges) + 1) % 2))
+    return t, d, VDD - d, ck, q
+
+
+@pytest.mark.parametrize("kind", ["setup", "hold"])
+def test_sampler_sweep_reads_offsets_and_delays(kind):
+    offsets = np.array([30, 30, 20, 20, 10, 10]) * PS
+    delays = np.array([20, 21, 22, 24, 30, 35]) * PS
+    measured, found = lane.sweep_delays(*sampler_record(kind, offsets, delays), kind, len(offsets))
+    assert measured == pytest.approx(offsets, abs=0.05 * PS)
+    assert found == pytest.approx(delays, abs=0.05 * PS)
+
+
+def test_missed_capture_ends_its_sweep():
+    offsets = np.array([30, 30, 20, 20, 10, 10, 5, 5]) * PS
+    delays = np.array([20, 21, 22, np.inf, 30, 35, 40, 45]) * PS
+    _, found = lane.sweep_delays(*sampler_record("setup", offsets, delays), "setup", len(offsets))
+    assert np.isfinite(found[[0, 2, 4, 6]]).all()
+    assert np.isinf(found[[3, 5, 7]]).all()
+
+
+def test_short_sampler_record_fails():
+    offsets = np.array([30, 30]) * PS
+    record = sampler_record("setup", offsets, np.array([20, 21]) * PS)
+    with pytest.raises(lane.BenchError):
+        lane.sweep_delays(*record, "setup", 8)
