@@ -20,6 +20,7 @@ SOURCE_OHMS = 1000
 NEIGHBOUR_OHMS = 40
 NEIGHBOUR_RAMP = 25e-12
 LEAD_IN_BITS = 16
+PUSHOUT = 0.10
 PARENTS = ["tx_lane", "rx_lane", "clock_lane", "lane"]
 
 # nominal settings until training supplies them
@@ -113,11 +114,9 @@ def lane_deck(config, sent_bits, tstop):
     lines.append(f"rrstb rstb_src rstb {SOURCE_OHMS}")
 
     # neighbours: other lanes' drivers on other seeds
-    neighbours = {}
     for index, (name, seed, offset) in enumerate((("ndata1", 0x15, 0.0), ("ndata2", 0x6A, 0.0),
                                                   ("nclock1", 0x33, UI / 2), ("nclock2", 0x4C, UI / 2))):
         bits = prbs.prbs7(len(sent_bits), seed=seed)
-        neighbours[name] = bits
         lines.append(f"v{name} {name}_src 0 " + pwl_bits(bits, T0 + offset, UI, NEIGHBOUR_RAMP, VDDTX))
         lines.append(f"r{name} {name}_src {name}_tx {NEIGHBOUR_OHMS}")
         lines.append(f"c{name}_tx {name}_tx 0 120f\nc{name}_rx {name}_rx 0 120f\n"
@@ -133,7 +132,7 @@ def lane_deck(config, sent_bits, tstop):
               + " ".join(f"v(q{bit})" for bit in range(8))
               + " i(vtx) i(vrx) i(vtxclock) i(vrxclock) v(xlane.xrx.vh) v(xlane.xrx.vl) v(rxpad)")
     lines.append(spice.tran_control(f".tran 1p {tstop:.5e} 0 2p", "lane.dat", probes))
-    return "\n".join(lines), neighbours
+    return "\n".join(lines)
 
 
 COLUMNS = (["dout", "doutb", "ck", "ckb", "ck1"] + [f"q{bit}" for bit in range(8)]
@@ -240,8 +239,8 @@ def sweep_delays(t, d, db, ck, q, kind, cycles):
 def characterise_sampler(folder):
     """Setup and hold at 10% clock-to-q push-out, worst of both data edges.
 
-    A coarse sweep finds where capture fails; a fine one resolves the
-    push-out just before it.
+    A 2 ps sweep brackets the offset where clock-to-q first passes the
+    push-out, and a 0.25 ps sweep inside the bracket resolves it.
     """
     result = {}
     for kind in ("setup", "hold"):
@@ -250,7 +249,7 @@ def characterise_sampler(folder):
         brackets = []
         for parity in (0, 1):
             times = delays[parity::2]
-            beyond = np.flatnonzero(~np.isfinite(times) | (times > 1.10 * times[0]))
+            beyond = np.flatnonzero(~np.isfinite(times) | (times > (1 + PUSHOUT) * times[0]))
             if not beyond.size:
                 raise BenchError(f"sampler {kind} sweep never pushed out down to {coarse[-1]:g} s")
             if beyond[0] == 0 or not np.isfinite(times[0]):
@@ -263,7 +262,7 @@ def characterise_sampler(folder):
             keep = coarse > fine[0] + 0.1e-12
             offsets = np.concatenate([measured[parity::2][keep], fine_measured[parity::2]])
             times = np.concatenate([delays[parity::2][keep], fine_delays[parity::2]])
-            worst.append(timing.pushout_point(offsets, times, 0.10))
+            worst.append(timing.pushout_point(offsets, times, PUSHOUT))
         result[kind] = max(worst)
         result[f"clk_to_q_{kind}"] = float(np.min(delays[np.isfinite(delays)]))
     return result
@@ -305,7 +304,7 @@ def main(argv=None):
 
     sent = prbs.prbs7(8 * config["words"], seed=0x7F)
     tstop = T0 + WORD_PHASE + (config["words"] + 2.5) * WORD
-    deck, _ = lane_deck(config, sent, tstop)
+    deck = lane_deck(config, sent, tstop)
     spice.run(deck, folder, "lane", tstop=tstop)
     figures = analyse(read_columns(folder / "lane.dat"), sent, sampler, tstop)
     for name, value in figures.items():

@@ -61,3 +61,9 @@ quit 0
 def test_garbled_deck_fails(tmp_path):
     with pytest.raises(spice.SpiceError):
         spice.run("garbled\nx1 a b nosuchcell\n.tran 1p 10p\n.end\n", tmp_path, "garbled", tstop=10e-12)
+
+
+def test_signoff_deck_estimates_match_the_runner():
+    # the deskew deck runs under signoff, which adds no estimates of its own
+    deck = (spice.ROOT / "benches" / "blocks" / "deskew_line.sp").read_text()
+    assert spice.ESTIMATE_PARAMS.strip() in deck.splitlines()
