@@ -48,3 +48,13 @@ def to_words(bits, width=8):
     if bits.size % width:
         raise PrbsError(f"{bits.size} bits do not fill whole {width}-bit words")
     return bits.astype(np.uint8).reshape(-1, width)
+
+
+def seed_at_shift(shift, seed=0x7F):
+    """The seed whose sequence is the one from `seed` advanced by `shift` bits,
+    so that bit n of the new sequence is bit n + shift of the old one."""
+    if isinstance(shift, bool) or not isinstance(shift, (int, np.integer)):
+        raise PrbsError(f"shift must be an integer, got {shift!r}")
+    bits = prbs7(PERIOD, seed)
+    head = np.roll(bits, -(shift % PERIOD))[:7]
+    return int("".join(str(int(bit)) for bit in head), 2)

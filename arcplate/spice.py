@@ -33,15 +33,45 @@ def corners():
     return {corner["name"]: corner for corner in table["corner"]}
 
 
+def supply_overrides():
+    """Supplies set apart from the corner by ARCPLATE_SUPPLY="vdd=0.735,vddtx=0.665",
+    for design runs with the two dies at opposite ends of their range."""
+    text = os.environ.get("ARCPLATE_SUPPLY", "").strip()
+    if not text:
+        return {}
+    if os.environ.get("SIGNOFF_HEADER"):
+        raise SpiceError("ARCPLATE_SUPPLY is for design runs, not for runs under signoff")
+    values = {}
+    for item in text.split(","):
+        name, _, value = item.partition("=")
+        if name.strip() not in ("vdd", "vddtx"):
+            raise SpiceError(f"ARCPLATE_SUPPLY sets only vdd and vddtx, not {name.strip()!r}")
+        try:
+            values[name.strip()] = float(value)
+        except ValueError as err:
+            raise SpiceError(f"ARCPLATE_SUPPLY value {value!r} is not a number") from err
+    return values
+
+
+def corner_supplies(corner_name):
+    """vdd and vddtx of a corner, with any design-run override."""
+    corner = corners()[corner_name]
+    supplies = {"vdd": corner["vdd"], "vddtx": corner["params"]["vddtx"]}
+    supplies.update(supply_overrides())
+    return supplies
+
+
 def header_for(corner_name):
     """The same header that signoff writes, for design runs outside it."""
     if os.environ.get("SIGNOFF_HEADER") and os.environ.get("SIGNOFF_CORNER") == corner_name:
         return Path(os.environ["SIGNOFF_HEADER"]).read_text()
     corner = corners()[corner_name]
+    supplies = corner_supplies(corner_name)
     model = pdk_root() / "asap7" / "models" / "ngspice" / f"7nm_{corner['process'].upper()}.pm"
     lines = [f"* {corner_name}", f".include {model}", f".temp {corner['temp']}",
-             f".param vdd={corner['vdd']}"]
-    lines += [f".param {key}={value}" for key, value in corner.get("params", {}).items()]
+             f".param vdd={supplies['vdd']}"]
+    params = dict(corner.get("params", {}), vddtx=supplies["vddtx"])
+    lines += [f".param {key}={value}" for key, value in params.items()]
     return "\n".join(lines) + "\n"
 
 
@@ -50,6 +80,19 @@ def cells_netlist(names):
     if os.environ.get("SIGNOFF_NETLIST"):
         return Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     return "".join((LANE / f"{name}.sp").read_text() + "\n" for name in names)
+
+
+def code_width():
+    """Code bits of the deskew line, from its port list (k0 is the LSB)."""
+    text = cells_netlist(["deskew_line"])
+    found = re.search(r"^\.subckt\s+deskew_line\s+(.*)$", text, re.MULTILINE | re.IGNORECASE)
+    if not found:
+        raise SpiceError("no deskew_line subcircuit in the cells")
+    ports = found.group(1).split()
+    bits = [port for port in ports if re.fullmatch(r"k\d+", port)]
+    if not bits or bits != [f"k{bit}" for bit in range(len(bits))]:
+        raise SpiceError(f"deskew_line code ports {bits} are not k0 upwards")
+    return len(bits)
 
 
 def write_spiceinit(folder):
@@ -63,7 +106,7 @@ def write_spiceinit(folder):
 # a run that never recovers stops early and is caught by its end time
 _FATAL = re.compile(r"^\s*(error|fatal)\s*[:(]|timestep too small|"
                     r"simulation interrupted|no such vector|unknown (sub)?circuit|"
-                    r"could not find|doAnalyses: TRAN|aborted", re.IGNORECASE | re.MULTILINE)
+                    r"could not find|doAnalyses: TRAN|aborted|vector \S+ is not available", re.IGNORECASE | re.MULTILINE)
 
 
 def run(deck_text, folder, name="run", tstop=None, timeout=3600):
@@ -143,3 +186,117 @@ def read_wrdata(path, columns):
     for index, column in enumerate(columns):
         out[column] = data[:, 2 * index + 1]
     return out
+
+
+class Session:
+    """One ngspice process in pipe mode, for a run that stops, is changed and
+    resumes, such as a lane run whose deskew code is trained part way through.
+
+    Every command's output goes to the log; a fatal line, an exit or a reply
+    that does not come within `timeout` seconds raises SpiceError.
+    """
+
+    MARK = "@@ ready"
+
+    def __init__(self, deck_text, folder, name="run", timeout=3600):
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        write_spiceinit(self.folder)
+        self.deck = self.folder / f"{name}.sp"
+        self.deck.write_text(deck_text)
+        self.log_path = self.folder / f"{name}.log"
+        self.log = open(self.log_path, "w")
+        self.timeout = timeout
+        try:
+            self.proc = subprocess.Popen(["ngspice", "-p", self.deck.name], cwd=self.folder,
+                                         stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                         stderr=subprocess.STDOUT, bufsize=0)
+        except FileNotFoundError as err:
+            raise SpiceError("ngspice is not installed") from err
+        self.pending = b""
+        self._send("set marker = ready")
+        self.command("echo session open")
+
+    def _send(self, text):
+        try:
+            self.proc.stdin.write((text + "\n").encode())
+            self.proc.stdin.flush()
+        except BrokenPipeError as err:
+            raise SpiceError(f"ngspice exited early on {self.deck}, see {self.log_path}") from err
+
+    def command(self, text, pause=False):
+        """Send one or more control lines and return what ngspice printed.
+
+        With pause, the run is expected to stop at a breakpoint, and only
+        that stop's own message is let through.
+        """
+        import selectors
+        import time
+        self._send(text)
+        self._send("echo @@ $marker")
+        lines = []
+        deadline = time.monotonic() + self.timeout
+        selector = selectors.DefaultSelector()
+        selector.register(self.proc.stdout, selectors.EVENT_READ)
+
+        # raw reads, because a buffered readline can hold the marker where select never sees it
+        try:
+            while True:
+                *complete, self.pending = self.pending.split(b"\n")
+                done = False
+                for index, raw in enumerate(complete):
+                    line = raw.decode(errors="replace") + "\n"
+                    self.log.write(line)
+                    if line.strip() == self.MARK:
+                        self.pending = b"\n".join(complete[index + 1:] + [self.pending])
+                        done = True
+                        break
+                    lines.append(line)
+                if done:
+                    break
+                left = deadline - time.monotonic()
+                if left <= 0 or not selector.select(timeout=left):
+                    self.proc.kill()
+                    raise SpiceError(f"ngspice gave no reply within {self.timeout} s on {self.deck}")
+                chunk = os.read(self.proc.stdout.fileno(), 65536)
+                if not chunk:
+                    raise SpiceError(f"ngspice exited during '{text}' on {self.deck}, "
+                                     f"see {self.log_path}")
+                self.pending += chunk
+        finally:
+            selector.close()
+            self.log.flush()
+        reply = "".join(lines)
+        checked = reply
+        if pause:
+            if "condition met: stop" not in reply:
+                raise SpiceError(f"the run did not stop at its breakpoint on {self.deck}")
+            checked = re.sub(r"^.*simulation interrupted\s*$", "", reply, flags=re.MULTILINE)
+        bad = _FATAL.search(checked)
+        if bad:
+            raise SpiceError(f"ngspice reported '{bad.group(0).strip()}' on {self.deck}, "
+                             f"see {self.log_path}")
+        return reply
+
+    def time(self):
+        reply = self.command("let tran_end = time[length(time)-1]\nprint tran_end")
+        reached = final_time(reply)
+        if reached is None:
+            raise SpiceError(f"no transient time in the reply on {self.deck}")
+        return reached
+
+    def close(self):
+        if self.proc.poll() is None:
+            try:
+                self._send("quit 0")
+                self.proc.communicate(timeout=60)
+            except (SpiceError, subprocess.TimeoutExpired):
+                self.proc.kill()
+        self.log.close()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exc):
+        self.close()
+        return False

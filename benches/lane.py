@@ -4,12 +4,13 @@
 import argparse
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from arcplate import compare, edges, energy, prbs, spice, timing  # noqa: E402
+from arcplate import compare, edges, energy, prbs, receiver, spice, timing  # noqa: E402
 from arcplate.deck import LEAF_CELLS  # noqa: E402
 from channel import generate  # noqa: E402
 
@@ -22,32 +23,40 @@ NEIGHBOUR_RAMP = 25e-12
 LEAD_IN_BITS = 16
 PUSHOUT = 0.10
 PARENTS = ["tx_lane", "rx_lane", "clock_lane", "lane"]
-
-# nominal settings until training supplies them
-# code 34 centres the clock at tt: an 8-word run at code 32 put the clock 6 ps
-# late in the eye, and an LSB is 2.7 ps
-DESKEW_CODE = 34
 STRONG = 1
 
 # word timing: words change 50 ps after c1 rises and are taken on its falling edge
 T0 = 200e-12
 WORD_PHASE = 50e-12
+DATA_START = T0 + WORD_PHASE
 # rstb crosses mid-rail 70 ps after a ck rising edge at tt, 161 ps at ss and
 # 164 ps at ff (4 mm runs), inside the deserializer's window of 0 to 220 ps
 RESET_RELEASE = 1.175e-9
-# the first words after reset can hold bits from before the record, so the
-# coarse alignment starts two words in
-PROBE_SKIP = 2
-PROBE_WORDS = 8
-MAX_LATENCY_BITS = 48
-# load on each clock phase beyond this lane: the 1 mm spine of 250 fF and, for
-# each of the other sixteen lanes, one sampler clock (0.8 fF) and one
-# deserializer clock pin (0.2 fF), doubled for their wiring
-COTHER = 16 * 2.0e-15 + 250e-15
+
+# Bit 16 reaches the samplers within two words of leaving the serializer, so
+# sampling after this time sees no lead-in bit.
+SETTLED = DATA_START + (LEAD_IN_BITS // 8 + 2) * WORD
+CALIBRATION_WORDS = 2
+COMPARED_WORDS = 16
+
+# Words are counted from the first ck1 rise two words after reset. The word
+# with index k starts at sent bit 8k + latency, and the latency lies inside
+# this search, which is kept well under the PRBS7 period.
+LATENCY_BITS = (-8, 40)
+PROBE_WORDS = 4
+
+# neighbours are the victim's sequence advanced by these shifts, all outside
+# the latency search even when added to it
+NEIGHBOUR_SHIFTS = {"ndata1": 56, "ndata2": 72, "nclock1": 64, "nclock2": 88}
+
+# rx_gearbox inputs: a DFFHQNx1 D pin (0.59 fF, the kit's TT Liberty) on each
+# word bit and a clock-tree buffer on ck1, each with 0.15 fF of wire
+GEARBOX_DATA_LOAD = 0.74e-15
+GEARBOX_CLOCK_LOAD = 1.0e-15
 
 BENCHES = {
-    "lane_4mm": {"trace": "trace_4mm", "words": 20},
-    "lane_1mm": {"trace": "trace_1mm", "words": 20},
+    "lane_4mm": {"trace": "trace_4mm", "calibrate": True},
+    "lane_1mm": {"trace": "trace_1mm", "calibrate": False},
 }
 
 
@@ -80,72 +89,277 @@ def clock_source(name, node, period, delay, supply):
             f"{high:.5e} {period:.5e})\nr{name} {name}_src {node} {SOURCE_OHMS}\n")
 
 
-def lane_deck(config, sent_bits, tstop):
+def code_bits(code, width):
+    if not 0 <= code < 2 ** width:
+        raise BenchError(f"deskew code {code} is outside 0 to {2 ** width - 1}")
+    return [(code >> bit) & 1 for bit in range(width)]
+
+
+def code_sources(code, width):
+    lines = []
+    for bit, value in enumerate(code_bits(code, width)):
+        lines.append(f"vk{bit} k{bit}_src 0 dc {VDD * value:.4f}")
+        lines.append(f"rk{bit} k{bit}_src k{bit} {SOURCE_OHMS}")
+    return "\n".join(lines)
+
+
+def code_alters(code, width):
+    return "\n".join(f"alter vk{bit} dc = {VDD * value:.4f}"
+                     for bit, value in enumerate(code_bits(code, width)))
+
+
+def transmit_sources(count):
+    """Serializer clocks and words of the victim sequence."""
+    sent = prbs.prbs7(count)
+    words = prbs.to_words(sent)
+    lines = []
+    for name, period in (("c1", WORD), ("c2", WORD / 2), ("c4", WORD / 4)):
+        lines.append(clock_source(name, name, period, T0 - RAMP / 2, "vddtx"))
+    # the forwarded clock leaves half a UI after the data
+    lines.append(clock_source("c4q", "c4q", WORD / 4, T0 - RAMP / 2 + UI / 2, "vddtx"))
+    for bit in range(8):
+        lines.append(f"vd{bit} d{bit}_src 0 " + pwl_bits(words[:, bit], DATA_START, WORD, RAMP, VDDTX))
+        lines.append(f"rd{bit} d{bit}_src d{bit} {SOURCE_OHMS}")
+    lines.append(f"rstrong strong {'vddtx' if STRONG else '0'} {SOURCE_OHMS}")
+    return sent, "\n".join(lines)
+
+
+def neighbour_sources(count, phases):
+    """Other lanes' drivers: 40 ohm sources with the victim's sequence
+    advanced by NEIGHBOUR_SHIFTS, switching at the victim's own pad phase."""
+    lines = []
+    for name, shift in NEIGHBOUR_SHIFTS.items():
+        bits = prbs.prbs7(count, seed=prbs.seed_at_shift(shift))
+        phase = phases["clock" if name.startswith("nclock") else "data"]
+        lines.append(f"v{name} {name}_src 0 " + pwl_bits(bits, T0 + phase, UI, NEIGHBOUR_RAMP, VDDTX))
+        lines.append(f"r{name} {name}_src {name}_tx {NEIGHBOUR_OHMS}")
+        lines.append(f"c{name}_tx {name}_tx 0 120f\nc{name}_rx {name}_rx 0 120f\n"
+                     f"c{name}_cc {name}_rx 0 5f")
+    return "\n".join(lines)
+
+
+def transmit_deck(trace, count, tstop):
+    """The victim's transmit side alone, with neighbours on the bit grid, for
+    the phase of the victim's pad edges against theirs."""
+    sent, sources = transmit_sources(count)
+    lines = [f"{trace} transmit phase",
+             spice.header_for(CORNER),
+             spice.ESTIMATE_PARAMS,
+             spice.cells_netlist(["serializer", "tx_driver"]),
+             (spice.LANE / "tx_lane.sp").read_text(),
+             (spice.LANE / "clock_lane.sp").read_text().split(".subckt clock_lane_rx")[0],
+             generate.spice_text(trace),
+             "vtx vddtx 0 {vddtx}",
+             sources,
+             neighbour_sources(count, {"data": 0.0, "clock": 0.0}),
+             "xtx d0 d1 d2 d3 d4 d5 d6 d7 c1 c2 c4 strong txpad vddtx 0 tx_lane",
+             "xclktx c4q strong clktxpad vddtx 0 clock_lane_tx",
+             "ctxpad txpad 0 120f\ncclktxpad clktxpad 0 120f\ncrxpad rxpad 0 120f\n"
+             "cclkrxpad clkrxpad 0 120f\ncrxcc rxpad 0 5f\ncclkrxcc clkrxpad 0 5f",
+             f"xdata txpad ndata1_tx ndata2_tx rxpad ndata1_rx ndata2_rx {trace}",
+             f"xclock clktxpad nclock1_tx nclock2_tx clkrxpad nclock1_rx nclock2_rx {trace}",
+             spice.tran_control(f".tran 1p {tstop:.5e} 0 2p", "transmit.dat",
+                                "v(txpad) v(ndata1_tx) v(clktxpad) v(nclock1_tx)")]
+    return sent, "\n".join(lines)
+
+
+def pad_phase(t, v, swing, start):
+    """Mean position of the near-pad mid-swing crossings within the UI grid
+    that starts at `start`, as a delay in [0, UI)."""
+    found = edges.crossings(t, v, swing / 2, "both")
+    found = found[found > start]
+    if found.size < 4:
+        raise BenchError(f"only {found.size} pad edges after {start:g} s")
+    angle = 2 * np.pi * (found - start) / UI
+    resultant = np.hypot(np.sin(angle).mean(), np.cos(angle).mean())
+    if resultant < 0.9:
+        raise BenchError(f"pad edges do not keep one phase (resultant {resultant:.2f})")
+    mean = np.arctan2(np.sin(angle).mean(), np.cos(angle).mean())
+    return float((mean % (2 * np.pi)) * UI / (2 * np.pi))
+
+
+def transmit_phases(trace, folder):
+    """Delay that puts the neighbours' pad edges on the victim's, for the
+    data and the clock trace, from a short transmit-only run at this corner."""
+    words = 3
+    tstop = DATA_START + (words + 1) * WORD
+    _, deck = transmit_deck(trace, 8 * words + 16, tstop)
+    spice.run(deck, folder, "transmit", tstop=tstop)
+    table = read_columns(Path(folder) / "transmit.dat", ["txpad", "ndata1_tx", "clktxpad", "nclock1_tx"])
+    t = table["time"]
+    phases = {}
+    for lane, victim, neighbour in (("data", "txpad", "ndata1_tx"), ("clock", "clktxpad", "nclock1_tx")):
+        delay = pad_phase(t, table[victim], VDDTX, T0) - pad_phase(t, table[neighbour], VDDTX, T0)
+        phases[lane] = delay % UI
+    return phases
+
+
+def lane_deck(config, count, phases, code, width, mismatch=""):
     trace = config["trace"]
-    words = prbs.to_words(sent_bits)
+    sent, sources = transmit_sources(count)
     lines = [f"{config['name']} PRBS7 lane bench",
              spice.header_for(CORNER),
              spice.ESTIMATE_PARAMS,
              spice.cells_netlist(LEAF_CELLS)]
     lines += [(spice.LANE / f"{parent}.sp").read_text() for parent in PARENTS]
     lines.append(generate.spice_text(trace))
+    lines.append(".options klu")
 
     # supplies, one source per lane and die for the energy split
     lines.append("vtx vddtx 0 {vddtx}\nvrx vdd 0 {vdd}\nvtxclock vddtx_clock 0 {vddtx}\n"
                  "vrxclock vdd_clock 0 {vdd}\nvneighbour vdd_neighbour 0 {vddtx}\n")
-
-    # clock phases; the forwarded clock leaves half a UI after the data
-    for name, period in (("c1", WORD), ("c2", WORD / 2), ("c4", WORD / 4)):
-        lines.append(clock_source(name, name, period, T0 - RAMP / 2, "vddtx"))
-    lines.append(clock_source("c4q", "c4q", WORD / 4, T0 - RAMP / 2 + UI / 2, "vddtx"))
-
-    # words into the serializer
-    for bit in range(8):
-        column = words[:, bit]
-        lines.append(f"vd{bit} d{bit}_src 0 " + pwl_bits(column, T0 + WORD_PHASE, WORD, RAMP, VDDTX))
-        lines.append(f"rd{bit} d{bit}_src d{bit} {SOURCE_OHMS}")
-
-    # static settings through a source impedance
-    code = [(DESKEW_CODE >> bit) & 1 for bit in range(6)]
-    for bit, value in enumerate(code):
-        lines.append(f"rk{bit} k{bit} {'vdd' if value else '0'} {SOURCE_OHMS}")
-    lines.append(f"rstrong strong {'vddtx' if STRONG else '0'} {SOURCE_OHMS}")
+    lines.append(sources)
+    lines.append(code_sources(code, width))
     lines.append(f"vrstb rstb_src 0 pwl(0 0 {RESET_RELEASE:.4e} 0 {RESET_RELEASE + RAMP:.4e} {{vdd}})")
     lines.append(f"rrstb rstb_src rstb {SOURCE_OHMS}")
-
-    # neighbours: other lanes' drivers on other seeds
-    for index, (name, seed, offset) in enumerate((("ndata1", 0x15, 0.0), ("ndata2", 0x6A, 0.0),
-                                                  ("nclock1", 0x33, UI / 2), ("nclock2", 0x4C, UI / 2))):
-        bits = prbs.prbs7(len(sent_bits), seed=seed)
-        lines.append(f"v{name} {name}_src 0 " + pwl_bits(bits, T0 + offset, UI, NEIGHBOUR_RAMP, VDDTX))
-        lines.append(f"r{name} {name}_src {name}_tx {NEIGHBOUR_OHMS}")
-        lines.append(f"c{name}_tx {name}_tx 0 120f\nc{name}_rx {name}_rx 0 120f\n"
-                     f"c{name}_cc {name}_rx 0 5f")
+    lines.append(neighbour_sources(count, phases))
 
     lines.append(f"xdata txpad ndata1_tx ndata2_tx rxpad ndata1_rx ndata2_rx {trace}")
     lines.append(f"xclock clktxpad nclock1_tx nclock2_tx clkrxpad nclock1_rx nclock2_rx {trace}")
-    lines.append("xlane d0 d1 d2 d3 d4 d5 d6 d7 c1 c2 c4 c4q strong k0 k1 k2 k3 k4 k5 rstb\n"
+    codes = " ".join(f"k{bit}" for bit in range(width))
+    lines.append(f"xlane d0 d1 d2 d3 d4 d5 d6 d7 c1 c2 c4 c4q strong {codes} rstb\n"
                  "+ txpad rxpad clktxpad clkrxpad q0 q1 q2 q3 q4 q5 q6 q7 ck1 ck ckb\n"
-                 f"+ vddtx vdd vddtx_clock vdd_clock 0 lane cother={COTHER:.4e}")
-
-    probes = ("v(xlane.xrx.dout) v(xlane.xrx.doutb) v(ck) v(ckb) v(ck1) "
-              + " ".join(f"v(q{bit})" for bit in range(8))
-              + " i(vtx) i(vrx) i(vtxclock) i(vrxclock) v(xlane.xrx.vh) v(xlane.xrx.vl) v(rxpad)")
-    lines.append(spice.tran_control(f".tran 1p {tstop:.5e} 0 2p", "lane.dat", probes))
-    return "\n".join(lines)
+                 "+ vddtx vdd vddtx_clock vdd_clock 0 lane")
+    lines.append("\n".join(f"cgear{bit} q{bit} 0 {GEARBOX_DATA_LOAD:.3e}" for bit in range(8)))
+    lines.append(f"cgearck ck1 0 {GEARBOX_CLOCK_LOAD:.3e}")
+    lines.append(".end")
+    return sent, "\n".join(lines)
 
 
+PROBES = ("v(xlane.xrx.dout) v(xlane.xrx.doutb) v(ck) v(ckb) v(ck1) "
+          + " ".join(f"v(q{bit})" for bit in range(8))
+          + " i(vtx) i(vrx) i(vtxclock) i(vrxclock) v(xlane.xrx.vh) v(xlane.xrx.vl) v(rxpad)")
 COLUMNS = (["dout", "doutb", "ck", "ckb", "ck1"] + [f"q{bit}" for bit in range(8)]
            + ["i_tx", "i_rx", "i_txclock", "i_rxclock", "vh", "vl", "rxpad"])
+WRDATA = "set wr_singlescale\nset wr_vecnames\noption numdgt=7"
 
 
-def read_columns(path):
+def read_columns(path, columns=COLUMNS):
+    """A wrdata record with one time column and a header line."""
     data = np.loadtxt(path, skiprows=1)
-    if data.ndim != 2 or data.shape[1] != len(COLUMNS) + 1:
-        raise BenchError(f"{path}: expected {len(COLUMNS) + 1} columns, got {data.shape}")
+    if data.ndim != 2 or data.shape[1] != len(columns) + 1:
+        raise BenchError(f"{path}: expected {len(columns) + 1} columns, got {data.shape}")
     table = {"time": data[:, 0]}
-    table.update({name: data[:, index + 1] for index, name in enumerate(COLUMNS)})
+    table.update({name: data[:, index + 1] for index, name in enumerate(columns)})
     return table
+
+
+def words_at_edges(table, sample_times):
+    bits = []
+    for time in sample_times:
+        row = []
+        for bit in range(8):
+            value = np.interp(time, table["time"], table[f"q{bit}"])
+            if abs(value - VDD / 2) < 0.3 * VDD:
+                raise BenchError(f"q{bit} is mid-rail ({value:.3f} V) at {time * 1e9:.3f} ns")
+            row.append(1 if value > VDD / 2 else 0)
+        bits.append(row)
+    return np.array(bits, dtype=np.uint8)
+
+
+def sampling_clocks(table, start, stop):
+    """Rising edges of ck and ckb between start and stop, in time order."""
+    t = table["time"]
+    found = [edges.crossings(t, table[phase], VDD / 2, "rise") for phase in ("ck", "ckb")]
+    merged = np.sort(np.concatenate(found))
+    return merged[(merged > start) & (merged < stop)]
+
+
+def centre_in_window(table, sampler, start, stop):
+    """Clock position in the eye over the sampling edges between start and
+    stop: worst setup and hold slack and the centre error."""
+    data_edges = edges.differential_crossings(table["time"], table["dout"], table["doutb"], "both")
+    clocks = sampling_clocks(table, start, stop)
+    if clocks.size < 8:
+        raise BenchError(f"only {clocks.size} sampling edges between {start:g} and {stop:g} s")
+    setup, hold = timing.sampling_slacks(data_edges, clocks, sampler["setup"], sampler["hold"])
+    return timing.centre_error(setup, hold), timing.margin(setup, hold)
+
+
+def analyse(table, sent, sampler, tstop, valid_from=SETTLED):
+    """Compared bits, errors, margin, centre error and energy from one lane
+    run, over the words whose every bit was sampled after valid_from."""
+    t = table["time"]
+    period = WORD / 4
+
+    # words at ck1, counted from the first full word after reset
+    ck1_edges = edges.crossings(t, table["ck1"], VDD / 2, "rise")
+    ck1_edges = ck1_edges[(ck1_edges > RESET_RELEASE + 2 * WORD) & (ck1_edges < tstop - 0.2 * WORD)]
+    if ck1_edges.size < 2:
+        raise BenchError(f"only {ck1_edges.size} words arrived")
+
+    # q0 of the word read at a ck1 rise was sampled seven ck periods before the
+    # last ck rise ahead of it, and q7 half a period after the fourth
+    ck_edges = edges.crossings(t, table["ck"], VDD / 2, "rise")
+    launch = np.array([ck_edges[ck_edges < edge][-1] for edge in ck1_edges])
+    first_sample = launch - 7.25 * period
+    keep = np.flatnonzero(first_sample > valid_from)
+    if keep.size < 2:
+        raise BenchError(f"only {keep.size} words were sampled after {valid_from:g} s")
+    if np.any(np.diff(keep) != 1):
+        raise BenchError("compared words are not consecutive")
+    received = words_at_edges(table, ck1_edges[keep])
+
+    # latency from the first words, searched inside its bounds
+    low, high = LATENCY_BITS
+    base = 8 * keep[0] + low
+    probe = compare.words_to_bits(received[:PROBE_WORDS])
+    if base < 0 or base + probe.size + high - low > len(sent):
+        raise BenchError(f"sent record of {len(sent)} bits does not cover the latency search "
+                         f"at word {keep[0]}")
+    start_bit = base + compare.align(sent[base:], probe, max_offset=high - low).offset
+    if start_bit < LEAD_IN_BITS:
+        raise BenchError(f"compared bits start at sent bit {start_bit}, inside the lead-in")
+
+    # every word that lies inside the sent record, compared at that latency
+    whole = (len(sent) - start_bit) // 8
+    if whole < 2:
+        raise BenchError("no whole word of the sent record arrived after the lead-in")
+    keep, received = keep[:whole], received[:whole]
+    kept = compare.words_to_bits(received)
+    expected = sent[start_bit:start_bit + kept.size]
+    result = compare.Alignment(offset=start_bit, errors=int(np.count_nonzero(kept != expected)),
+                               compared=int(kept.size))
+
+    # one sampling edge for each compared bit, deciding the bit sent
+    sample_start = first_sample[keep[0]]
+    sample_stop = launch[keep[-1]] - 3.25 * period
+    clocks = sampling_clocks(table, sample_start, sample_stop)
+    if clocks.size != result.compared:
+        raise BenchError(f"{clocks.size} sampling edges for {result.compared} compared bits")
+    difference = np.interp(clocks, t, table["dout"] - table["doutb"])
+    wrong_sign = np.count_nonzero((difference > 0) != sent[start_bit:start_bit + clocks.size].astype(bool))
+    if wrong_sign > result.errors:
+        raise BenchError(f"{wrong_sign} sampling edges see the opposite of the compared bit, "
+                         f"against {result.errors} errors: the margin window is misplaced")
+    data_edges = edges.differential_crossings(t, table["dout"], table["doutb"], "both")
+    setup, hold = timing.sampling_slacks(data_edges, clocks, sampler["setup"], sampler["hold"])
+    margin = timing.margin(setup, hold)
+    centre = timing.centre_error(setup, hold)
+
+    # energy over as many UI as bits compared
+    start = sample_start
+    stop = start + result.compared * UI
+    supplies = {"i_tx": VDDTX, "i_rx": VDD, "i_txclock": VDDTX, "i_rxclock": VDD}
+    parts = {name: energy.supply_energy(t, np.full_like(t, volts), table[name], start, stop)
+             for name, volts in supplies.items()}
+    lane_energy = parts["i_tx"] + parts["i_rx"] + (parts["i_txclock"] + parts["i_rxclock"]) / 16
+    per_bit = energy.energy_per_bit([lane_energy], result.compared)
+
+    window = (t > start) & (t < stop)
+    figures = {
+        "prbs_bits": result.compared,
+        "prbs_errors": result.errors,
+        "margin_ui": f"{margin / UI:.4f}",
+        "centre_error_ps": f"{centre * 1e12:.2f}",
+        "energy_pj_per_bit": f"{per_bit * 1e12:.4f}",
+    }
+    for name in supplies:
+        figures[f"energy_{name[2:]}_pj_per_bit"] = f"{parts[name] / result.compared * 1e12:.4f}"
+    figures["vh_excursion_mv"] = f"{np.ptp(table['vh'][window]) * 1e3:.2f}"
+    figures["vl_excursion_mv"] = f"{np.ptp(table['vl'][window]) * 1e3:.2f}"
+    figures["latency_bits"] = start_bit - 8 * keep[0]
+    return figures
 
 
 def inverter(out, inp, fins=4):
@@ -268,17 +482,47 @@ def characterise_sampler(folder):
     return result
 
 
-def words_at_edges(table, sample_times):
-    bits = []
-    for time in sample_times:
-        row = []
-        for bit in range(8):
-            value = np.interp(time, table["time"], table[f"q{bit}"])
-            if abs(value - VDD / 2) < 0.3 * VDD:
-                raise BenchError(f"q{bit} is mid-rail ({value:.3f} V) at {time * 1e9:.3f} ns")
-            row.append(1 if value > VDD / 2 else 0)
-        bits.append(row)
-    return np.array(bits, dtype=np.uint8)
+def mismatch_alters(seed):
+    """delvtrand of every device of the data and clock receivers and their bias."""
+    sample = receiver.draws(seed)
+    lines = receiver.alter_lines(sample["data"], "xlane.xrx")
+    lines += receiver.alter_lines(sample["clock"], "xlane.xclkrx")
+    return "\n".join(lines)
+
+
+def run_lane(config, folder, phases, width, train=None):
+    """One ngspice session of the whole lane. With train, the run stops
+    after the calibration bits, train(table, stop) returns the code for the
+    rest of the run, and the run resumes from where it stopped."""
+    start_code = 2 ** (width - 1)
+    if train:
+        switch = SETTLED + CALIBRATION_WORDS * WORD + UI
+        valid_from = switch + WORD / 2
+    else:
+        switch = None
+        valid_from = SETTLED
+    tstop = valid_from + (COMPARED_WORDS + 3.2) * WORD
+    count = 8 * int(np.ceil((tstop - DATA_START) / WORD) + 1)
+    sent, deck = lane_deck(config, count, phases, start_code, width)
+    code = start_code
+    with spice.Session(deck, folder, "lane") as session:
+        session.command(WRDATA)
+        session.command(mismatch_alters(receiver.LANE_SEED))
+        if switch:
+            session.command(f"stop when time > {switch:.5e}")
+            session.command(f"tran 1p {tstop:.5e} 0 2p", pause=True)
+            session.command(f"wrdata calibration.dat {PROBES}")
+            code = train(read_columns(Path(folder) / "calibration.dat"), start_code)
+            session.command(code_alters(code, width) + "\ndelete all")
+            session.command("resume")
+        else:
+            session.command(f"tran 1p {tstop:.5e} 0 2p")
+        reached = session.time()
+        if reached < tstop * (1 - 1e-6):
+            raise BenchError(f"transient stopped at {reached:g} s before {tstop:g} s")
+        session.command(f"wrdata lane.dat {PROBES}")
+        session.command("rusage all")
+    return sent, tstop, valid_from, code
 
 
 def main(argv=None):
@@ -286,105 +530,52 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("bench", choices=sorted(BENCHES))
     parser.add_argument("--corner", default="tt")
-    parser.add_argument("--words", type=int)
     args = parser.parse_args(argv)
     CORNER = os.environ.get("SIGNOFF_CORNER", args.corner)
-    corner = spice.corners()[CORNER]
-    VDD = corner["vdd"]
-    VDDTX = corner["params"]["vddtx"]
+    supplies = spice.corner_supplies(CORNER)
+    VDD = supplies["vdd"]
+    VDDTX = supplies["vddtx"]
     config = dict(BENCHES[args.bench], name=args.bench)
-    if args.words:
-        config["words"] = args.words
     folder = Path(os.environ.get("SIGNOFF_DIR") or spice.ROOT / "build" / "run" / args.bench / CORNER)
     folder.mkdir(parents=True, exist_ok=True)
+    width = spice.code_width()
 
-    sampler = characterise_sampler(folder)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        phases_job = pool.submit(transmit_phases, config["trace"], folder / "transmit")
+        offsets_job = pool.submit(receiver.input_offsets, CORNER, folder / "offsets", receiver.LANE_SEED)
+        sampler = characterise_sampler(folder / "sampler")
+        phases = phases_job.result()
+        offsets = offsets_job.result()
+    print(f"mismatch_seed = {receiver.LANE_SEED}")
+    print(f"offset_data_mv = {offsets['data'] * 1e3:.2f}")
+    print(f"offset_clock_mv = {offsets['clock'] * 1e3:.2f}")
     print(f"sampler_setup_ps = {sampler['setup'] * 1e12:.2f}")
     print(f"sampler_hold_ps = {sampler['hold'] * 1e12:.2f}")
+    print(f"neighbour_phase_data_ps = {phases['data'] * 1e12:.2f}")
+    print(f"neighbour_phase_clock_ps = {phases['clock'] * 1e12:.2f}")
 
-    sent = prbs.prbs7(8 * config["words"], seed=0x7F)
-    tstop = T0 + WORD_PHASE + (config["words"] + 2.5) * WORD
-    deck = lane_deck(config, sent, tstop)
-    spice.run(deck, folder, "lane", tstop=tstop)
-    figures = analyse(read_columns(folder / "lane.dat"), sent, sampler, tstop)
+    calibration = {}
+
+    def train(table, code):
+        centre, margin = centre_in_window(table, sampler, SETTLED, SETTLED + CALIBRATION_WORDS * WORD)
+        calibration.update(code=code, centre=centre, margin=margin)
+        return code
+
+    sent, tstop, valid_from, code = run_lane(config, folder / "lane", phases, width,
+                                             train if config["calibrate"] else None)
+    if calibration:
+        print(f"calibration_code = {calibration['code']}")
+        print(f"calibration_centre_error_ps = {calibration['centre'] * 1e12:.2f}")
+    figures = analyse(read_columns(folder / "lane" / "lane.dat"), sent, sampler, tstop, valid_from)
+    figures["deskew_code"] = code
     for name, value in figures.items():
         print(f"{name} = {value}")
     return 0
 
 
-def analyse(table, sent, sampler, tstop):
-    """Compared bits, errors, margin, centre error and energy from one lane run."""
-    t = table["time"]
-
-    # words at ck1, from the first full word after reset
-    ck1_edges = edges.crossings(t, table["ck1"], VDD / 2, "rise")
-    ck1_edges = ck1_edges[(ck1_edges > RESET_RELEASE + 2 * WORD) & (ck1_edges < tstop - 0.2 * WORD)]
-    received = words_at_edges(table, ck1_edges)
-    if len(received) < PROBE_SKIP + PROBE_WORDS:
-        raise BenchError(f"only {len(received)} words arrived")
-    probe = received[PROBE_SKIP:PROBE_SKIP + PROBE_WORDS]
-    first = compare.align(sent, compare.words_to_bits(probe), MAX_LATENCY_BITS)
-
-    # drop lead-in words and any word that holds bits outside the sent record
-    start_bits = first.offset + 8 * (np.arange(len(received)) - PROBE_SKIP)
-    keep = (start_bits >= LEAD_IN_BITS) & (start_bits + 8 <= len(sent))
-    kept = compare.words_to_bits(received[keep])
-    result = compare.align(sent, kept, max_offset=len(sent) - len(kept))
-    if result.offset != start_bits[keep][0]:
-        raise BenchError("alignment moved once lead-in words were dropped")
-
-    # q0 of the word read at a ck1 rise was sampled seven ck periods before the
-    # last ck rise ahead of it, and q7 half a period after the fourth
-    period = WORD / 4
-    ck_edges = edges.crossings(t, table["ck"], VDD / 2, "rise")
-    kept_ck1 = ck1_edges[keep]
-    launch = [ck_edges[ck_edges < edge][-1] for edge in (kept_ck1[0], kept_ck1[-1])]
-    sample_start = launch[0] - 7.25 * period
-    sample_stop = launch[1] - 3.25 * period
-    data_edges = edges.differential_crossings(t, table["dout"], table["doutb"], "both")
-    setup_all, hold_all = [], []
-    for phase in ("ck", "ckb"):
-        clocks = edges.crossings(t, table[phase], VDD / 2, "rise")
-        clocks = clocks[(clocks > sample_start) & (clocks < sample_stop)]
-        setup, hold = timing.sampling_slacks(data_edges, clocks, sampler["setup"], sampler["hold"])
-        setup_all.append(setup)
-        hold_all.append(hold)
-    sampled = sum(len(setup) for setup in setup_all)
-    if sampled != result.compared:
-        raise BenchError(f"{sampled} sampling edges for {result.compared} compared bits")
-    setup_all = np.concatenate(setup_all)
-    hold_all = np.concatenate(hold_all)
-    margin = timing.margin(setup_all, hold_all)
-    centre = timing.centre_error(setup_all, hold_all)
-
-    # energy over as many UI as bits compared
-    start = launch[0] - 7 * period
-    stop = start + result.compared * UI
-    supplies = {"i_tx": VDDTX, "i_rx": VDD, "i_txclock": VDDTX, "i_rxclock": VDD}
-    parts = {name: energy.supply_energy(t, np.full_like(t, volts), table[name], start, stop)
-             for name, volts in supplies.items()}
-    lane_energy = parts["i_tx"] + parts["i_rx"] + (parts["i_txclock"] + parts["i_rxclock"]) / 16
-    per_bit = energy.energy_per_bit([lane_energy], result.compared)
-
-    window = (t > start) & (t < stop)
-    figures = {
-        "prbs_bits": result.compared,
-        "prbs_errors": result.errors,
-        "margin_ui": f"{margin / UI:.4f}",
-        "centre_error_ps": f"{centre * 1e12:.2f}",
-        "energy_pj_per_bit": f"{per_bit * 1e12:.4f}",
-    }
-    for name in supplies:
-        figures[f"energy_{name[2:]}_pj_per_bit"] = f"{parts[name] / result.compared * 1e12:.4f}"
-    figures["vh_excursion_mv"] = f"{np.ptp(table['vh'][window]) * 1e3:.2f}"
-    figures["vl_excursion_mv"] = f"{np.ptp(table['vl'][window]) * 1e3:.2f}"
-    figures["latency_bits"] = result.offset
-    figures["deskew_code"] = DESKEW_CODE
-    return figures
-
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (spice.SpiceError, BenchError, ValueError) as err:
+    except (spice.SpiceError, BenchError, receiver.ReceiverError, ValueError) as err:
         print(f"lane bench failed: {err}", file=sys.stderr)
         sys.exit(1)

@@ -1,18 +1,18 @@
 .subckt rx_bias vh vl vdd vss
 
-* vh generator
-* self-biased copy of the input inverter with its nmos split into a stack of three, which
-* lifts the trip 38 mV above vm at tt (43 mV ss, 39 mV ff, own sweep) and tracks it over corners
-Nhp vh vh vdd vdd pmos_lvt l=20n nfin=14 adej={14*ajunc} asej={14*ajunc} pdej={14*pjunc} psej={14*pjunc}
-Nhn1 vh vh h1 vss nmos_lvt l=20n nfin=16 adej={16*ajunc} asej={16*ajunc} pdej={16*pjunc} psej={16*pjunc}
-Nhn2 h1 vh h2 vss nmos_lvt l=20n nfin=16 adej={16*ajunc} asej={16*ajunc} pdej={16*pjunc} psej={16*pjunc}
-Nhn3 h2 vh vss vss nmos_lvt l=20n nfin=16 adej={16*ajunc} asej={16*ajunc} pdej={16*pjunc} psej={16*pjunc}
+* threshold replica
+* a self-biased copy of the input inverter, 48 fins a device, which puts vm on the input
+* inverter's own threshold with 1.4 mV sigma
+Nmn vm vm vss vss nmos_lvt l=20n nfin=48 adej={48*ajunc} asej={48*ajunc} pdej={48*pjunc} psej={48*pjunc}
+Nmp vm vm vdd vdd pmos_lvt l=20n nfin=48 adej={48*ajunc} asej={48*ajunc} pdej={48*pjunc} psej={48*pjunc}
 
-* vl generator, the mirror image
-Nln vl vl vss vss nmos_lvt l=20n nfin=14 adej={14*ajunc} asej={14*ajunc} pdej={14*pjunc} psej={14*pjunc}
-Nlp1 vl vl l1 vdd pmos_lvt l=20n nfin=16 adej={16*ajunc} asej={16*ajunc} pdej={16*pjunc} psej={16*pjunc}
-Nlp2 l1 vl l2 vdd pmos_lvt l=20n nfin=16 adej={16*ajunc} asej={16*ajunc} pdej={16*pjunc} psej={16*pjunc}
-Nlp3 l2 vl vdd vdd pmos_lvt l=20n nfin=16 adej={16*ajunc} asej={16*ajunc} pdej={16*pjunc} psej={16*pjunc}
+* hold levels
+* h is a fixed share of vdd - vm and of vm, 29 mV at tt and within 3 mV of it at ss and ff.
+* a stacked replica gave a hold level that grew 13% at ss with the thermal voltage
+Rht vdd vh {7.36k*rscale}
+Rhb vh vm {640*rscale}
+Rlt vm vl {700*rscale}
+Rlb vl vss {7.3k*rscale}
 
 * decoupling
 * split between vdd and vss so that vh and vl move with half of a supply step, as vm does.
@@ -25,8 +25,5 @@ Clss vl vss {250f*cscale}
 * wire loads
 Cwvh vh vss {wire_rx}
 Cwvl vl vss {wire_rx}
-Cwh1 h1 vss {wire_rx}
-Cwh2 h2 vss {wire_rx}
-Cwl1 l1 vss {wire_rx}
-Cwl2 l2 vss {wire_rx}
+Cwvm vm vss {wire_rx}
 .ends rx_bias

@@ -1,36 +1,33 @@
 .subckt rx_frontend_input in out vdd vss
-* 16 fins a device keep the trip sigma near 2.6 mV (15 mV over the root of 16, two devices)
-Nn out in vss vss nmos_lvt l=20n nfin=16 adej={16*ajunc} asej={16*ajunc} pdej={16*pjunc} psej={16*pjunc}
-Np out in vdd vdd pmos_lvt l=20n nfin=16 adej={16*ajunc} asej={16*ajunc} pdej={16*pjunc} psej={16*pjunc}
+* 40 fins a device keep the trip sigma near 1.7 mV, so with the bias replica the offset is 2.0 mV
+Nn out in vss vss nmos_lvt l=20n nfin=40 adej={40*ajunc} asej={40*ajunc} pdej={40*pjunc} psej={40*pjunc}
+Np out in vdd vdd pmos_lvt l=20n nfin=40 adej={40*ajunc} asej={40*ajunc} pdej={40*pjunc} psej={40*pjunc}
 .ends rx_frontend_input
 
 .subckt rx_frontend pad out vh vl vdd vss
 
 * coupling
-* alpha is 0.22 and h is 38 mV at tt. holding a one, h has to cover the worst of 64 offset
-* samples (8 mV), a neighbour glitch of 12% of a 0.55 V swing times alpha (15 mV), the vh shift
-* under own traffic (5 mV) and a 30 mV supply step (2 mV), 30 mV in all. a 1010 transition
-* couples 0.22 x 0.55 V = 121 mV against h plus offset of 46 mV.
+* alpha is 0.20 at tt with the input inverter's gate, so a 10.1% far-end glitch of a 0.7 V
+* neighbour step is 14 mV at the node, inside h less the worst offset, traffic and supply shifts
 Cc pad node {5f*cscale}
 
 * node capacitance
 * half of it goes to vdd so that the held node follows vm through a supply step
-Cnss node vss {7.7f*cscale}
-Cndd node vdd {7.7f*cscale}
+Cnss node vss {6.5f*cscale}
+Cndd node vdd {6.5f*cscale}
 
 Xinput node sense vdd vss rx_frontend_input
 
 * feedback on the vh and vl rails
-* tau_fb 47 ps (vl side) and 59 ps (vh side) at tt, own sweep. the pmos gets 1.5 times the fins
-* because it carries 4.28 uA/fin against 5.97 at vdd/2, which evens out the 80 mV step delays.
-* stronger feedback fights the coupled step and pushes that delay past 50 ps at ss.
+* the pmos gets 1.5 times the fins because it carries 4.28 uA/fin against 5.97 at vdd/2.
+* stronger feedback fights the coupled step and slows the 80 mV step at ss
 Nfbn node sense vl vss nmos_lvt l=20n nfin=6 adej={6*ajunc} asej={6*ajunc} pdej={6*pjunc} psej={6*pjunc}
 Nfbp node sense vh vdd pmos_lvt l=20n nfin=9 adej={9*ajunc} asej={9*ajunc} pdej={9*pjunc} psej={9*pjunc}
 
 * restoring inverter
-* 4 + 4 fins drive about 1 fF of next-stage gate near FO4 (7.7 ps at tt)
-Nrn out sense vss vss nmos_lvt l=20n nfin=4 adej={4*ajunc} asej={4*ajunc} pdej={4*pjunc} psej={4*pjunc}
-Nrp out sense vdd vdd pmos_lvt l=20n nfin=4 adej={4*ajunc} asej={4*ajunc} pdej={4*pjunc} psej={4*pjunc}
+* small, to unload sense, as it drives only one 2n/2p input buffer
+Nrn out sense vss vss nmos_lvt l=20n nfin=2 adej={2*ajunc} asej={2*ajunc} pdej={2*pjunc} psej={2*pjunc}
+Nrp out sense vdd vdd pmos_lvt l=20n nfin=2 adej={2*ajunc} asej={2*ajunc} pdej={2*pjunc} psej={2*pjunc}
 
 * wire loads
 Cwnode node vss {wire_rx}

@@ -117,14 +117,20 @@ def test_pulse_matches_fft(sweep, tmp_path):
     assert 0.15 < peak < 0.48
 
 
+# far-end glitch over neighbour swing, both neighbours switching (ngspice, the committed ladders)
+MEASURED_CROSSTALK = {"trace_1mm": 0.0396, "trace_4mm": 0.1011}
+
+
 @pytest.mark.parametrize("name", generate.TRACES)
 def test_far_end_crosstalk(name, tmp_path):
     result = generate.crosstalk(name, tmp_path)
     print(f"\n{name}: far-end glitch {100 * result['ratio']:.2f}% of the neighbour swing, "
           f"near end {100 * result['near_ratio']:.2f}%")
 
-    # capacitive coupling alone gives a far-end glitch of the aggressor's polarity
-    assert 0.01 < result["ratio"] < 0.25
+    # capacitive coupling alone gives a far-end glitch of the aggressor's polarity,
+    # held at the ratio measured with both neighbours coupled (with one neighbour
+    # uncoupled it halves)
+    assert result["ratio"] == pytest.approx(MEASURED_CROSSTALK[name], rel=0.10)
     assert result["neighbour_end"] == pytest.approx(generate.SWING, rel=0.01)
 
 

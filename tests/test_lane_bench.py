@@ -26,7 +26,10 @@ def levels(t, edges, values):
     return np.interp(t, points_t, points_v)
 
 
-def synthetic_lane(data_shift=0.0, flip=None, midrail=None):
+CURRENTS = {"i_tx": -1e-3, "i_rx": -2e-3, "i_txclock": -3e-3, "i_rxclock": -5e-3}
+
+
+def synthetic_lane(data_shift=0.0, flip=None, midrail=None, narrow=None):
     """A lane record as the deserializer would give it: two bits from before
     the record, the 160 bits sent and then 1010, sampled at ck and ckb."""
     sent = prbs.prbs7(160)
@@ -41,11 +44,16 @@ def synthetic_lane(data_shift=0.0, flip=None, midrail=None):
 
     sample_times = FIRST_CLOCK + np.arange(sampled.size) * lane.UI
     data_edges = sample_times[1:] - lane.UI / 2 + data_shift
+    if narrow is not None:
+        # one eye closed from its left by narrow[1]
+        index = np.flatnonzero(np.diff(sampled.astype(int)) != 0)[narrow[0]]
+        data_edges[index] += narrow[1]
     table["dout"] = levels(t, data_edges, VDD * sampled.astype(float))
     table["doutb"] = VDD - table["dout"]
 
-    # word k holds the bits sampled from ck edge 4k, and ck1 rises a
-    # ck-to-ck1 delay after ck edge 4k + 7
+    # word k holds the bits sampled from ck edge 4k, is registered on the
+    # ck1 fall before and read when ck1 rises a ck-to-ck1 delay after ck
+    # edge 4k + 7
     words = sampled[:22 * 8].reshape(22, 8).copy()
     if flip is not None:
         words[flip] ^= 1
@@ -53,13 +61,13 @@ def synthetic_lane(data_shift=0.0, flip=None, midrail=None):
     ck1_edges = np.sort(np.concatenate([rises, rises + 500 * PS]))
     table["ck1"] = levels(t, ck1_edges, VDD * (np.arange(ck1_edges.size + 1) % 2))
     for bit in range(8):
-        values = np.concatenate([[0], words[:, bit]]) * VDD
-        table[f"q{bit}"] = levels(t, rises + 500 * PS, values)
+        values = words[:, bit] * VDD
+        table[f"q{bit}"] = levels(t, rises[:-1] + 500 * PS, values)
     if midrail is not None:
         table["q3"] = np.where(np.abs(t - rises[midrail]) < 20 * PS, VDD / 2, table["q3"])
 
-    for name in ("i_tx", "i_rx", "i_txclock", "i_rxclock"):
-        table[name] = np.full_like(t, -1e-3)
+    for name, current in CURRENTS.items():
+        table[name] = np.full_like(t, current)
     table["vh"] = np.full_like(t, 0.39)
     table["vl"] = np.full_like(t, 0.31)
     table["rxpad"] = np.zeros_like(t)
@@ -75,17 +83,21 @@ def corner_levels(monkeypatch):
 def test_clean_record():
     table, sent = synthetic_lane(data_shift=5 * PS)
     figures = lane.analyse(table, sent, SAMPLER, TSTOP)
-    assert figures["prbs_bits"] == 136
+    # words from the first one sampled after the lead-in to the end of the record
+    assert figures["prbs_bits"] == 128
     assert figures["prbs_errors"] == 0
-    assert figures["latency_bits"] == 22
+    assert figures["latency_bits"] == 6
 
     # data 5 ps late: setup slack 62.5 - 5 - 3, hold slack 62.5 + 5 - 7
     assert float(figures["margin_ui"]) == pytest.approx(54.5 / 125, abs=2e-4)
     assert float(figures["centre_error_ps"]) == pytest.approx(-3.0, abs=0.05)
 
-    # four supplies at 0.7 mW each, the clock lane's two shared by sixteen
-    expected = 0.7e-3 * lane.UI * (2 + 2 / 16)
-    assert float(figures["energy_pj_per_bit"]) == pytest.approx(expected * 1e12, abs=2e-4)
+    # four unequal supplies, the clock lane's two shared by sixteen
+    expected = 0.7 * lane.UI * (1e-3 + 2e-3 + (3e-3 + 5e-3) / 16)
+    assert float(figures["energy_pj_per_bit"]) == pytest.approx(expected * 1e12, abs=1e-4)
+    for name, current in CURRENTS.items():
+        share = -0.7 * current * lane.UI * 1e12
+        assert float(figures[f"energy_{name[2:]}_pj_per_bit"]) == pytest.approx(share, abs=1e-4)
 
 
 def test_early_data_moves_the_other_way():
@@ -99,7 +111,7 @@ def test_flipped_bit_is_counted():
     table, sent = synthetic_lane(flip=(10, 4))
     figures = lane.analyse(table, sent, SAMPLER, TSTOP)
     assert figures["prbs_errors"] == 1
-    assert figures["prbs_bits"] == 136
+    assert figures["prbs_bits"] == 128
 
 
 def test_stuck_lane_fails():
@@ -162,3 +174,62 @@ def test_short_sampler_record_fails():
     record = sampler_record("setup", offsets, np.array([20, 21]) * PS)
     with pytest.raises(lane.BenchError):
         lane.sweep_delays(*record, "setup", 8)
+
+
+def test_one_narrow_eye_sets_the_margin():
+    # the 40th transition comes 30 ps late, inside the compared window
+    table, sent = synthetic_lane(narrow=(40, 30 * PS))
+    figures = lane.analyse(table, sent, SAMPLER, TSTOP)
+    assert figures["prbs_errors"] == 0
+    # setup slack of the bit after it: 62.5 - 30 - 3 ps
+    assert float(figures["margin_ui"]) == pytest.approx(29.5 / 125, abs=2e-4)
+
+
+def test_swapped_data_polarity_fails():
+    # the words are right but the sampled differential is inverted, so the
+    # margin would be read over edges that decide other bits
+    table, sent = synthetic_lane()
+    table["dout"], table["doutb"] = table["doutb"], table["dout"]
+    with pytest.raises(lane.BenchError):
+        lane.analyse(table, sent, SAMPLER, TSTOP)
+
+
+def test_calibration_window_centre():
+    table, _ = synthetic_lane(data_shift=5 * PS)
+    centre, margin = lane.centre_in_window(table, SAMPLER, 4e-9, 6e-9)
+    assert centre == pytest.approx(-3 * PS, abs=0.05 * PS)
+    assert margin == pytest.approx(54.5 * PS, abs=0.05 * PS)
+    early, _ = lane.centre_in_window(*synthetic_lane(data_shift=-5 * PS)[:1], SAMPLER, 4e-9, 6e-9)
+    assert early == pytest.approx(7 * PS, abs=0.05 * PS)
+
+
+def test_calibration_window_too_short_fails():
+    table, _ = synthetic_lane()
+    with pytest.raises(lane.BenchError):
+        lane.centre_in_window(table, SAMPLER, 4e-9, 4.3e-9)
+
+
+def pad_record(phase, jitter=0.0):
+    t = np.arange(0, 3e-9, 0.5 * PS)
+    grid = lane.T0 + phase + np.arange(1, 20) * lane.UI
+    grid[::2] += jitter
+    return t, levels(t, grid, VDD * (np.arange(grid.size + 1) % 2))
+
+
+@pytest.mark.parametrize("phase", [10 * PS, 60 * PS, 120 * PS])
+def test_pad_phase(phase):
+    t, v = pad_record(phase)
+    assert lane.pad_phase(t, v, VDD, lane.T0) == pytest.approx(phase, abs=0.1 * PS)
+
+
+def test_pad_phase_without_one_phase_fails():
+    t, v = pad_record(20 * PS, jitter=60 * PS)
+    with pytest.raises(lane.BenchError):
+        lane.pad_phase(t, v, VDD, lane.T0)
+
+
+def test_code_bits_and_range():
+    assert lane.code_bits(5, 7) == [1, 0, 1, 0, 0, 0, 0]
+    assert lane.code_bits(64, 7)[6] == 1
+    with pytest.raises(lane.BenchError):
+        lane.code_bits(128, 7)

@@ -1,6 +1,7 @@
 import numpy as np
 import pytest
 
+from arcplate import prbs
 from arcplate.prbs import PERIOD, PrbsError, prbs7, to_words
 
 
@@ -75,3 +76,15 @@ def test_bad_words(bits):
 def test_bad_width():
     with pytest.raises(PrbsError):
         to_words(prbs7(16), width=0)
+
+
+@pytest.mark.parametrize("shift", [1, 7, 56, 126, 127 + 5, -3])
+def test_seed_at_shift(shift):
+    advanced = prbs.prbs7(200, seed=prbs.seed_at_shift(shift))
+    ahead = prbs.prbs7(200 + 254)[(shift % 127):(shift % 127) + 200]
+    assert np.array_equal(advanced, ahead)
+
+
+def test_seed_at_shift_refuses_garbage():
+    with pytest.raises(prbs.PrbsError):
+        prbs.seed_at_shift("4")

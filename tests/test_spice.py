@@ -67,3 +67,61 @@ def test_signoff_deck_estimates_match_the_runner():
     # the deskew deck runs under signoff, which adds no estimates of its own
     deck = (spice.ROOT / "benches" / "blocks" / "deskew_line.sp").read_text()
     assert spice.ESTIMATE_PARAMS.strip() in deck.splitlines()
+
+
+def test_supply_override(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.setenv("PDK_ROOT", "/nonexistent")
+    monkeypatch.setenv("ARCPLATE_SUPPLY", "vdd=0.735,vddtx=0.665")
+    assert spice.corner_supplies("tt") == {"vdd": 0.735, "vddtx": 0.665}
+    header = spice.header_for("tt")
+    assert ".param vdd=0.735" in header and ".param vddtx=0.665" in header
+    assert ".param vdd=0.7\n" not in header
+
+
+@pytest.mark.parametrize("text", ["vdd=high", "vss=0.1", "vdd"])
+def test_garbled_supply_override_fails(monkeypatch, text):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.setenv("ARCPLATE_SUPPLY", text)
+    with pytest.raises(spice.SpiceError):
+        spice.corner_supplies("tt")
+
+
+SESSION_DECK = """session
+v1 a 0 pulse(0 1 0 10p 10p 90p 200p)
+r1 a b 1k
+c1 b 0 10f
+vk k 0 0
+rk k 0 1k
+.end
+"""
+
+
+def test_session_stops_alters_and_resumes(tmp_path):
+    with spice.Session(SESSION_DECK, tmp_path, "session", timeout=60) as session:
+        session.command("stop when time > 1n")
+        session.command("tran 1p 2n", pause=True)
+        assert session.time() == pytest.approx(1e-9, rel=1e-3)
+        session.command("alter vk dc = 0.5\ndelete all")
+        session.command("resume")
+        assert session.time() == pytest.approx(2e-9, rel=1e-6)
+
+        # a long reply must not hide the end of the command
+        reply = session.command("print v(k)")
+        assert reply.count("5.000000e-01") > 100
+        assert "0.000000e+00" in reply
+
+
+def test_session_error_fails(tmp_path):
+    with spice.Session(SESSION_DECK, tmp_path, "session", timeout=60) as session:
+        with pytest.raises(spice.SpiceError):
+            session.command("print v(nosuchnode)")
+        session.command("tran 1p 100p")
+        with pytest.raises(spice.SpiceError):
+            session.command("wrdata out.dat v(nosuchnode)")
+
+
+def test_session_without_its_stop_fails(tmp_path):
+    with spice.Session(SESSION_DECK, tmp_path, "session", timeout=60) as session:
+        with pytest.raises(spice.SpiceError):
+            session.command("tran 1p 1n", pause=True)

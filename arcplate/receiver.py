@@ -1,0 +1,333 @@
+"""Latching receiver: mismatch draws, input-referred offsets, coupling ratio and far-pad edges.
+
+An input-referred offset is the receiver's switching threshold minus the middle
+of its own VH and VL. A positive offset sits above the middle, so a held one
+keeps h - offset of margin and a held zero h + offset.
+"""
+
+import re
+from pathlib import Path
+
+import numpy as np
+
+from arcplate import edges, spice
+
+SIGMA_ONE_FIN = 15e-3
+RECEIVERS = ("data", "clock")
+INSTANCES = (("xfront", "rx_frontend"), ("xbias", "rx_bias"))
+SEEDS = tuple(range(1, 65))
+NODE = "node"
+
+# first of SEEDS whose data and clock offsets both reach one sigma of the 128
+# offsets of SEEDS, searched once at tt (sigma 1.96 mV; seed 3 gives -7.48 mV on
+# data and +3.88 mV on clock) and kept for every corner
+LANE_SEED = 3
+
+# largest offset magnitude that rx_mismatch found over the three corners (7.7 mV
+# at ff), rounded up. rx_supply gives it to one receiver with the sign that
+# narrows the held one and to the other with the sign that narrows the held zero
+WORST_OFFSET = 8.0e-3
+
+# next stage of either receiver: the 2n/2p input buffer of deskew_line and clock_buffer
+LOAD = """.subckt receiver_load in vdd vss
+Nn out in vss vss nmos_lvt l=20n nfin=2 adej={2*ajunc} asej={2*ajunc} pdej={2*pjunc} psej={2*pjunc}
+Np out in vdd vdd pmos_lvt l=20n nfin=2 adej={2*ajunc} asej={2*ajunc} pdej={2*pjunc} psej={2*pjunc}
+Cwout out vss {wire}
+Cnext out vss 0.5f
+.ends receiver_load
+"""
+
+
+class ReceiverError(RuntimeError):
+    pass
+
+
+def subcircuits(text):
+    """Every .subckt in a netlist: name -> (ports, element lines), continuations joined."""
+    joined = re.sub(r"\n\+", " ", text)
+    found = {}
+    current = None
+    for raw in joined.splitlines():
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            current = words[1].lower()
+            found[current] = ([word.lower() for word in words[2:] if "=" not in word], [])
+        elif keyword == ".ends":
+            current = None
+        elif current is not None:
+            found[current][1].append(line)
+    return found
+
+
+def device_fins(cell, text=None):
+    """Device paths inside one instance of cell, in netlist order, with their fin counts."""
+    library = subcircuits(text if text is not None else netlist())
+    if cell not in library:
+        raise ReceiverError(f"no subcircuit {cell} in the netlist")
+    fins = {}
+
+    def walk(name, path):
+        for line in library[name][1]:
+            words = line.split()
+            kind = words[0][0].lower()
+            if kind == "n":
+                found = re.search(r"\bnfin\s*=\s*(\d+)\b", line, re.IGNORECASE)
+                if not found:
+                    raise ReceiverError(f"{name}: device {words[0]} has no integer nfin")
+                fins[path + words[0].lower()] = int(found.group(1))
+            elif kind == "x":
+                child = [word for word in words[1:] if "=" not in word][-1].lower()
+                if child in library:
+                    walk(child, path + words[0].lower() + ".")
+
+    walk(cell, "")
+    if not fins:
+        raise ReceiverError(f"{cell} holds no device")
+    return fins
+
+
+def netlist():
+    return spice.cells_netlist(["rx_frontend", "rx_bias"])
+
+
+def draws(seed, text=None):
+    """Threshold shifts of every device of both receivers, sigma 15 mV over the root of nfin."""
+    rng = np.random.default_rng(seed)
+    text = text if text is not None else netlist()
+    result = {}
+    for receiver in RECEIVERS:
+        shifts = {}
+        for instance, cell in INSTANCES:
+            for path, nfin in device_fins(cell, text).items():
+                shifts[f"{instance}.{path}"] = SIGMA_ONE_FIN / np.sqrt(nfin) * rng.standard_normal()
+        result[receiver] = shifts
+    return result
+
+
+def zero_draws(text=None):
+    """Draws of a receiver pair without mismatch, to undo an earlier alter."""
+    return {receiver: dict.fromkeys(shifts, 0.0) for receiver, shifts in draws(0, text).items()}
+
+
+def run_name(seed):
+    return "nominal" if seed is None else str(seed)
+
+
+def device_name(path, prefix=""):
+    """ngspice's flattened name of a device inside subcircuits (n.xlane.xrx.xfront.nfbn)."""
+    full = ".".join(part for part in (prefix, path) if part).lower()
+    if "." not in full:
+        return full
+    return f"{full.rsplit('.', 1)[1][0]}.{full}"
+
+
+def alter_lines(device_draws, prefix):
+    """Control lines that set delvtrand of each device below an instance path."""
+    lines = []
+    for path, shift in device_draws.items():
+        if not np.isfinite(shift):
+            raise ReceiverError(f"draw for {path} is not finite")
+        lines.append(f"alter @{device_name(path, prefix)}[delvtrand]={shift:.6e}")
+    return lines
+
+
+def probe_frontend(text=None):
+    """rx_frontend with its coupled node brought out as a seventh port, same device names."""
+    text = text if text is not None else netlist()
+    found = re.search(r"^\.subckt\s+rx_frontend\s+pad out vh vl vdd vss\s*$(.*?)^\.ends\b[^\n]*",
+                      text, re.IGNORECASE | re.MULTILINE | re.DOTALL)
+    if not found or not re.search(rf"\s{NODE}\s", found.group(1)):
+        raise ReceiverError(f"rx_frontend with ports pad out vh vl vdd vss and a net {NODE} not found")
+    return f".subckt rx_frontend_probe pad out vh vl vdd vss {NODE}{found.group(1)}.ends rx_frontend_probe\n"
+
+
+def offsets_deck(corner, cases, text=None):
+    """One pair of receivers with their node forced by a swept source, altered case by case.
+
+    cases maps a name to draws of the pair, as draws() returns them.
+    """
+    text = text if text is not None else netlist()
+    lines = ["receiver input-referred offsets", spice.header_for(corner), spice.ESTIMATE_PARAMS,
+             text, probe_frontend(text), LOAD,
+             ".subckt offset_receiver node out vdd vss",
+             "xbias vh vl vdd vss rx_bias",
+             "xfront vss out vh vl vdd vss node rx_frontend_probe",
+             "xload out vdd vss receiver_load",
+             ".ends offset_receiver",
+             "vdd vdd 0 {vdd}",
+             "vnode node 0 0"]
+    vectors = []
+    for receiver in RECEIVERS:
+        name = f"x{receiver}"
+        lines.append(f"{name} node out_{receiver} vdd 0 offset_receiver")
+        vectors += [f"v(out_{receiver})", f"v({name}.vh)", f"v({name}.vl)"]
+    supply = spice.corners()[corner]["vdd"]
+    low, high = supply / 2 - 0.06, supply / 2 + 0.06
+
+    # one sweep a case in the same session; a sweep over many receivers at once
+    # converges far more slowly, because some receiver is always in its steep region
+    control = [".control", "set wr_singlescale", "option numdgt=7"]
+    for name, drawn in cases.items():
+        for receiver in RECEIVERS:
+            control += alter_lines(drawn[receiver], f"x{receiver}")
+        control += [f"dc vnode {low:.4f} {high:.4f} 0.5m",
+                    f"wrdata offsets_{name}.dat {' '.join(vectors)}"]
+    lines += control + ["quit 0", ".endc", ".end", ""]
+    return "\n".join(lines), supply
+
+
+def sweep_levels(node, outs, vhs, vls, supply):
+    """Threshold (out = supply / 2 on a rising node sweep), vh and vl of each receiver swept."""
+    node = np.asarray(node, dtype=float)
+    outs = np.atleast_2d(np.asarray(outs, dtype=float))
+    vhs = np.atleast_2d(np.asarray(vhs, dtype=float))
+    vls = np.atleast_2d(np.asarray(vls, dtype=float))
+    if not outs.shape == vhs.shape == vls.shape or outs.shape[1] != node.size:
+        raise ReceiverError(f"sweep shapes differ: node {node.shape}, out {outs.shape}, "
+                            f"vh {vhs.shape}, vl {vls.shape}")
+    result = []
+    for out, vh, vl in zip(outs, vhs, vls):
+        trips = edges.crossings(node, out, supply / 2, "both")
+        if trips.size != 1:
+            raise ReceiverError(f"{trips.size} threshold crossings in the node sweep, expected 1")
+        if out[-1] < out[0]:
+            raise ReceiverError("out falls as the node rises")
+        result.append((trips[0], np.interp(trips[0], node, vh), np.interp(trips[0], node, vl)))
+    return np.array(result)
+
+
+def offsets_from_sweep(node, outs, vhs, vls, supply):
+    """Threshold minus the middle of vh and vl, for each receiver swept."""
+    levels = sweep_levels(node, outs, vhs, vls, supply)
+    return levels[:, 0] - (levels[:, 1] + levels[:, 2]) / 2
+
+
+def case_levels(corner, folder, cases, text=None):
+    """{case: {receiver: (threshold, vh, vl)}} in volts, for cases as offsets_deck takes them."""
+    deck, supply = offsets_deck(corner, cases, text)
+    folder = Path(folder)
+    spice.run(deck, folder, "offsets", timeout=1800)
+    result = {}
+    for name in cases:
+        path = folder / f"offsets_{name}.dat"
+        if not path.exists():
+            raise ReceiverError(f"{path} was not written")
+        data = np.loadtxt(path)
+        count = 3 * len(RECEIVERS)
+        if data.ndim != 2 or data.shape[1] != count + 1:
+            raise ReceiverError(f"{path}: {data.shape}, expected {count + 1} columns")
+        columns = data[:, 1:].T.reshape(len(RECEIVERS), 3, data.shape[0])
+        levels = sweep_levels(data[:, 0], columns[:, 0], columns[:, 1], columns[:, 2], supply)
+        result[name] = {receiver: tuple(float(v) for v in row) for receiver, row in zip(RECEIVERS, levels)}
+    return result
+
+
+def seed_levels(corner, folder, seeds=SEEDS, text=None):
+    """{seed: {receiver: (threshold, vh, vl)}} in volts; seed None is the receiver without mismatch."""
+    text = text if text is not None else netlist()
+    cases = {run_name(seed): draws(seed, text) if seed is not None else zero_draws(text)
+             for seed in seeds}
+    levels = case_levels(corner, folder, cases, text)
+    return {seed: levels[run_name(seed)] for seed in seeds}
+
+
+def seed_offsets(corner, folder, seeds=SEEDS, text=None):
+    """Offsets of both receivers for each seed: {seed: {"data": volts, "clock": volts}}."""
+    levels = seed_levels(corner, folder, seeds, text)
+    return {seed: {receiver: trip - (vh + vl) / 2 for receiver, (trip, vh, vl) in pair.items()}
+            for seed, pair in levels.items()}
+
+
+def input_offsets(corner, folder, seed):
+    """Input-referred offsets of the data and clock receivers for one seed, in volts."""
+    return seed_offsets(corner, folder, [seed])[seed]
+
+
+def first_lane_seed(offsets, sigma):
+    """First seed, in the order given, whose offsets all reach sigma in magnitude."""
+    if not sigma > 0:
+        raise ReceiverError(f"sigma {sigma} is not positive")
+    for seed, values in offsets.items():
+        if all(abs(values[receiver]) >= sigma for receiver in RECEIVERS):
+            return seed
+    raise ReceiverError("no seed has both offsets at one sigma")
+
+
+def coupling_deck(corner, text=None):
+    """Node over pad at 20 GHz around the held one, with the node's DC set through a choke."""
+    text = text if text is not None else netlist()
+    return "\n".join([
+        "receiver coupling ratio", spice.header_for(corner), spice.ESTIMATE_PARAMS, text,
+        probe_frontend(text), LOAD,
+        "vdd vdd 0 {vdd}",
+        "vpad src 0 dc 0 ac 1",
+        "rpad src pad 50",
+        "xbias vh vl vdd 0 rx_bias",
+        "xfront pad out vh vl vdd 0 node rx_frontend_probe",
+        "xload out vdd 0 receiver_load",
+        "lchoke node vh 1",
+        ".control", "ac lin 1 20g 20g",
+        "let alpha = abs(v(node)/v(pad))", "print alpha", "quit 0", ".endc", ".end", ""])
+
+
+def coupling_ratio(corner, folder):
+    """alpha, the share of a fast pad step that reaches the node, feedback left out."""
+    log = spice.run(coupling_deck(corner), folder, "alpha", timeout=300)
+    return spice.measures(log, ["alpha"])["alpha"]
+
+
+def far_pad_deck(corner, tstop, text=None):
+    from channel import generate
+    text = text if text is not None else spice.cells_netlist(["tx_driver", "rx_frontend", "rx_bias"])
+    geometry = "adej={{{0}*ajunc}} asej={{{0}*ajunc}} pdej={{{0}*pjunc}} psej={{{0}*pjunc}}"
+    lines = ["far pad edges, strong driver on the 4 mm trace", spice.header_for(corner),
+             spice.ESTIMATE_PARAMS, text, generate.spice_text("trace_4mm"), LOAD,
+             "vtx vddtx 0 {vddtx}", "vdd vdd 0 {vdd}",
+             "rstrong strong vddtx 1k",
+             "vin src 0 pwl(0 0 200p 0 220p {vddtx} 1200p {vddtx} 1220p 0)",
+             "rin src a 1k",
+             "Nan b a 0 0 nmos_lvt l=20n nfin=2 " + geometry.format(2),
+             "Nap b a vddtx vddtx pmos_lvt l=20n nfin=2 " + geometry.format(2),
+             "Nbn in b 0 0 nmos_lvt l=20n nfin=4 " + geometry.format(4),
+             "Nbp in b vddtx vddtx pmos_lvt l=20n nfin=4 " + geometry.format(4),
+             "xdrv in strong near vddtx 0 tx_driver",
+             "cnear near 0 120f",
+             "rquiet1 q1 0 40", "rquiet2 q2 0 40",
+             "cq1 q1 0 120f", "cq2 q2 0 120f", "cf1 f1 0 120f", "cf2 f2 0 120f",
+             "xtrace near q1 q2 far f1 f2 trace_4mm",
+             "cfar far 0 120f",
+             "xbias vh vl vdd 0 rx_bias",
+             "xfront far out vh vl vdd 0 rx_frontend",
+             "xload out vdd 0 receiver_load",
+             spice.tran_control(f".tran 1p {tstop:.4e} 0 1p", "far.dat", "v(far)")]
+    return "\n".join(lines)
+
+
+def edge_times(time, far, supply, rise_at, fall_at):
+    """20-80% rise and fall of the far pad against 0 and the supply."""
+    result = {}
+    for name, start, stop, first, second in (("rise", rise_at, fall_at, 0.2, 0.8),
+                                            ("fall", fall_at, time[-1], 0.8, 0.2)):
+        window = (time >= start) & (time <= stop)
+        early = edges.crossings(time[window], far[window], first * supply, name)
+        late = edges.crossings(time[window], far[window], second * supply, name)
+        if early.size == 0 or late.size == 0:
+            raise ReceiverError(f"far pad {name} misses its 20% or 80% crossing")
+        result[name] = late[0] - early[0]
+    return result
+
+
+def far_pad_edges(corner, folder):
+    """20-80% rise and fall times of the 4 mm far pad, in seconds."""
+    tstop = 2.2e-9
+    folder = Path(folder)
+    spice.run(far_pad_deck(corner, tstop), folder, "far", tstop=tstop, timeout=600)
+    data = np.loadtxt(folder / "far.dat", skiprows=1)
+    if data.ndim != 2 or data.shape[1] != 2:
+        raise ReceiverError(f"{folder / 'far.dat'}: {data.shape}, expected 2 columns")
+    supply = spice.corners()[corner]["params"]["vddtx"]
+    return edge_times(data[:, 0], data[:, 1], supply, 0.2e-9, 1.2e-9)
