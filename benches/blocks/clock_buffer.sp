@@ -19,12 +19,12 @@ cpinsb ckb 0 34f
 cspine ck 0 {250f*cscale}
 cspineb ckb 0 {250f*cscale}
 
-* data lane at code 32 from an identical receiver, for the delay match
+* data lane at code 64 from an identical receiver, for the delay match
 Ndn din g 0 0 nmos_lvt l=20n nfin=4 adej={4*ajunc} asej={4*ajunc} pdej={4*pjunc} psej={4*pjunc}
 Ndp din g vdd vdd pmos_lvt l=20n nfin=4 adej={4*ajunc} asej={4*ajunc} pdej={4*pjunc} psej={4*pjunc}
 cdin din 0 {wire_rx}
-rk5 vdd k5 {1k*rscale}
-xline din 0 0 0 0 0 k5 dq dqb vdd 0 deskew_line
+rk6 vdd k6 {1k*rscale}
+xline din 0 0 0 0 0 0 k6 dq dqb vdd 0 deskew_line
 cdq dq 0 1.2f
 cdqb dqb 0 1.2f
 
@@ -49,14 +49,14 @@ meas tran dq_rise when v(dq)=v(dqb) rise=5
 meas tran supply_current avg i(vsup) from=$&in_rise to=$&in_next
 
 let delay_ps = (ck_rise - in_rise)*1e12
-let deskew_code32_ps = (dq_rise - din_rise)*1e12
-let match_ps = delay_ps - deskew_code32_ps
+let deskew_code64_ps = (dq_rise - din_rise)*1e12
+let match_ps = delay_ps - deskew_code64_ps
 let skew_rise_ps = (ck_rise - ckb_fall)*1e12
 let skew_fall_ps = (ck_fall - ckb_rise)*1e12
 let duty_pct = 100*(ck_fall - ck_rise)/(ck_next - ck_rise)
 let duty_error_ps = (ck_fall - ck_rise)*1e12 - 125
 let power_mw = -supply_current*v(vddc)[0]*1e3
-print delay_ps deskew_code32_ps match_ps skew_rise_ps skew_fall_ps duty_pct duty_error_ps power_mw
+print delay_ps deskew_code64_ps match_ps skew_rise_ps skew_fall_ps duty_pct duty_error_ps power_mw
 
 let tran_end = time[length(time)-1]
 print tran_end
