@@ -42,7 +42,7 @@ COMPARED_WORDS = 16
 # Words are counted from the first ck1 rise two words after reset. The word
 # with index k starts at sent bit 8k + latency, and the latency lies inside
 # this search, which is kept well under the PRBS7 period.
-LATENCY_BITS = (-8, 40)
+LATENCY_BITS = (-16, 40)
 PROBE_WORDS = 4
 
 # neighbours are the victim's sequence advanced by these shifts, all outside
