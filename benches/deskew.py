@@ -148,8 +148,8 @@ def deck(netlist, header, slots, bits):
             raise BenchError("a slot leaves the line input high")
     lines.append(f"vsrc src 0 {pwl(points)}")
     lines.append("rsrc src g {1k*rscale}")
-    lines.append("Nrn in g 0 0 nmos_lvt l=20n nfin=4 adej={4*ajunc} asej={4*ajunc} pdej={4*pjunc} psej={4*pjunc}")
-    lines.append("Nrp in g vdd vdd pmos_lvt l=20n nfin=4 adej={4*ajunc} asej={4*ajunc} pdej={4*pjunc} psej={4*pjunc}")
+    lines.append("Nrn in g 0 0 nmos_lvt l=20n nfin=2 adej={2*ajunc} asej={2*ajunc} pdej={2*pjunc} psej={2*pjunc}")
+    lines.append("Nrp in g vdd vdd pmos_lvt l=20n nfin=2 adej={2*ajunc} asej={2*ajunc} pdej={2*pjunc} psej={2*pjunc}")
     lines.append("cin in 0 {wire_rx}")
 
     ports = " ".join(f"k{bit}" for bit in range(bits))

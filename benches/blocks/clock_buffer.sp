@@ -7,8 +7,8 @@ vsrc src 0 pulse(0 {vdd} 50p 20p 20p 105p 250p)
 rsrc src g {1k*rscale}
 
 * restoring inverter of the clock lane's rx_frontend
-Ncn in g 0 0 nmos_lvt l=20n nfin=4 adej={4*ajunc} asej={4*ajunc} pdej={4*pjunc} psej={4*pjunc}
-Ncp in g vdd vdd pmos_lvt l=20n nfin=4 adej={4*ajunc} asej={4*ajunc} pdej={4*pjunc} psej={4*pjunc}
+Ncn in g 0 0 nmos_lvt l=20n nfin=2 adej={2*ajunc} asej={2*ajunc} pdej={2*pjunc} psej={2*pjunc}
+Ncp in g vdd vdd pmos_lvt l=20n nfin=2 adej={2*ajunc} asej={2*ajunc} pdej={2*pjunc} psej={2*pjunc}
 cin in 0 {wire_rx}
 
 xdut in ck ckb vddc 0 clock_buffer
@@ -20,8 +20,8 @@ cspine ck 0 {250f*cscale}
 cspineb ckb 0 {250f*cscale}
 
 * data lane at code 64 from an identical receiver, for the delay match
-Ndn din g 0 0 nmos_lvt l=20n nfin=4 adej={4*ajunc} asej={4*ajunc} pdej={4*pjunc} psej={4*pjunc}
-Ndp din g vdd vdd pmos_lvt l=20n nfin=4 adej={4*ajunc} asej={4*ajunc} pdej={4*pjunc} psej={4*pjunc}
+Ndn din g 0 0 nmos_lvt l=20n nfin=2 adej={2*ajunc} asej={2*ajunc} pdej={2*pjunc} psej={2*pjunc}
+Ndp din g vdd vdd pmos_lvt l=20n nfin=2 adej={2*ajunc} asej={2*ajunc} pdej={2*pjunc} psej={2*pjunc}
 cdin din 0 {wire_rx}
 rk6 vdd k6 {1k*rscale}
 xline din 0 0 0 0 0 0 k6 dq dqb vdd 0 deskew_line

@@ -23,8 +23,8 @@ vsrc src 0 pwl(0 {vdd} 40p {vdd} 60p 0 190p 0 210p {vdd})
 rsrc src g {1k*rscale}
 
 * restoring inverter of rx_frontend
-Ndn in g 0 0 nmos_lvt l=20n nfin=4 adej={4*ajunc} asej={4*ajunc} pdej={4*pjunc} psej={4*pjunc}
-Ndp in g vdd vdd pmos_lvt l=20n nfin=4 adej={4*ajunc} asej={4*ajunc} pdej={4*pjunc} psej={4*pjunc}
+Ndn in g 0 0 nmos_lvt l=20n nfin=2 adej={2*ajunc} asej={2*ajunc} pdej={2*pjunc} psej={2*pjunc}
+Ndp in g vdd vdd pmos_lvt l=20n nfin=2 adej={2*ajunc} asej={2*ajunc} pdej={2*pjunc} psej={2*pjunc}
 cin in 0 {wire_rx}
 
 xdut in k0 k1 k2 k3 k4 k5 k6 out outb vdd 0 deskew_line
