@@ -1,7 +1,7 @@
 PYTHON := build/venv/bin/python
 export TMPDIR := /tmp
 
-.PHONY: setup test tables channel lane-tt lane1-tt signoff clean
+.PHONY: setup test tables channel lane-tt lane1-tt signoff model-benchmark bathtub clean
 
 setup: build/venv/.done
 
@@ -28,6 +28,12 @@ lane1-tt: setup
 
 signoff: setup
 	signoff run signoff/arcplate.toml
+
+model-benchmark: setup
+	$(PYTHON) -m arcplate.model
+
+bathtub: setup
+	$(PYTHON) tools/plot_bathtub.py doc/bathtub_ss.png
 
 clean:
 	rm -rf build

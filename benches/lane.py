@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from arcplate import compare, edges, energy, prbs, receiver, spice, timing  # noqa: E402
+from arcplate import characterise, compare, edges, energy, model, prbs, receiver, spice, timing  # noqa: E402
 from arcplate.deck import LEAF_CELLS  # noqa: E402
 from channel import generate  # noqa: E402
 
@@ -21,7 +21,6 @@ SOURCE_OHMS = 1000
 NEIGHBOUR_OHMS = 40
 NEIGHBOUR_RAMP = 25e-12
 LEAD_IN_BITS = 16
-PUSHOUT = 0.10
 PARENTS = ["tx_lane", "rx_lane", "clock_lane", "lane"]
 STRONG = 1
 
@@ -37,17 +36,21 @@ RESET_RELEASE = 1.175e-9
 # sampling after this time sees no lead-in bit.
 SETTLED = DATA_START + (LEAD_IN_BITS // 8 + 2) * WORD
 CALIBRATION_WORDS = 2
+# the model sees the bits up to the end of the calibration window, and trains
+# on two PRBS7 periods
+CALIBRATION_BITS = 8 * (LEAD_IN_BITS // 8 + 2 + CALIBRATION_WORDS)
+TRAINING_BITS = 2 * 127
 COMPARED_WORDS = 16
 
 # Words are counted from the first ck1 rise two words after reset. The word
 # with index k starts at sent bit 8k + latency, and the latency lies inside
 # this search, which is kept well under the PRBS7 period.
-LATENCY_BITS = (-16, 40)
+LATENCY_BITS = (-12, 40)
 PROBE_WORDS = 4
 
 # neighbours are the victim's sequence advanced by these shifts, all outside
 # the latency search even when added to it
-NEIGHBOUR_SHIFTS = {"ndata1": 56, "ndata2": 72, "nclock1": 64, "nclock2": 88}
+NEIGHBOUR_SHIFTS = {"ndata1": 54, "ndata2": 66, "nclock1": 60, "nclock2": 72}
 
 # rx_gearbox inputs: a DFFHQNx1 D pin (0.59 fF, the kit's TT Liberty) on each
 # word bit and a clock-tree buffer on ck1, each with 0.15 fF of wire
@@ -362,124 +365,19 @@ def analyse(table, sent, sampler, tstop, valid_from=SETTLED):
     return figures
 
 
-def inverter(out, inp, fins=4):
-    geometry = f"adej={{{fins}*ajunc}} asej={{{fins}*ajunc}} pdej={{{fins}*pjunc}} psej={{{fins}*pjunc}}"
-    return (f"Nn_{out} {out} {inp} 0 0 nmos_lvt l=20n nfin={fins} {geometry}\n"
-            f"Np_{out} {out} {inp} vdd vdd pmos_lvt l=20n nfin={fins} {geometry}")
+def model_patterns(count):
+    """The victim's sequence and its neighbours' as this bench sends them."""
+    shifted = {name: prbs.prbs7(count, seed=prbs.seed_at_shift(shift))
+               for name, shift in NEIGHBOUR_SHIFTS.items()}
+    return (prbs.prbs7(count), (shifted["ndata1"], shifted["ndata2"]),
+            (shifted["nclock1"], shifted["nclock2"]))
 
 
-def sampler_deck(kind, offsets, name):
-    """Setup or hold sweep of one sampler, driven as in the lane.
-
-    Cycle pairs share one offset, so each offset is tried with rising and
-    falling data. Setup: data reaches its new value offset before the clock.
-    Hold: data leaves the captured value offset after the clock. The offsets
-    written here are at the source; the measured ones are taken from the run.
-    """
-    period = WORD / 4
-    first = 4 * period
-    clock_times = first + np.arange(2 * len(offsets) + 2) * period
-    data_edges = [] if kind == "setup" else [first + period / 2]
-    for index, offset in enumerate(np.repeat(offsets, 2)):
-        clock = clock_times[index + 1]
-        data_edges.append(clock - offset if kind == "setup" else clock + offset)
-    points = [(0.0, 0.0)]
-    level = 0.0
-    for edge in data_edges:
-        points.append((edge - RAMP / 2, level))
-        level = VDD - level
-        points.append((edge + RAMP / 2, level))
-    pwl = "\n".join(f"+ {t:.5e} {v:.4g}" for t, v in points)
-    tstop = clock_times[-1] + period
-    deck = f"""sampler {kind} sweep
-{spice.header_for(CORNER)}{spice.ESTIMATE_PARAMS}{spice.cells_netlist(["sampler"])}
-vdd vdd 0 {{vdd}}
-vdata data_src 0 pwl(
-{pwl})
-rdata data_src data {SOURCE_OHMS}
-
-* data reaches the sampler through inverters as in the lane
-{inverter("datab", "data")}
-{inverter("d", "datab")}
-{inverter("db", "d")}
-vclock ck_src 0 pulse(0 {{vdd}} {first - RAMP / 2:.5e} {RAMP:.3e} {RAMP:.3e} {period / 2 - RAMP:.5e} {period:.5e})
-rclock ck_src ck 200
-xsampler d db ck q vdd 0 sampler
-cq q 0 1f
-{spice.tran_control(f".tran 0.25p {tstop:.5e} 0 0.25p", f"{name}.dat", "v(d) v(db) v(ck) v(q)")}"""
-    return deck, tstop
-
-
-def sweep_sampler(kind, offsets, folder):
-    """Measured offsets and clock-to-q for rising and falling data."""
-    name = f"sampler_{kind}_{len(offsets)}"
-    deck, tstop = sampler_deck(kind, offsets, name)
-    spice.run(deck, folder, name, tstop=tstop)
-    data = np.loadtxt(Path(folder) / f"{name}.dat", skiprows=1)
-    if data.ndim != 2 or data.shape[1] != 5:
-        raise BenchError(f"{name}.dat: expected 5 columns, got {data.shape}")
-    return sweep_delays(*(data[:, column] for column in range(5)), kind, 2 * len(offsets))
-
-
-def sweep_delays(t, d, db, ck, q, kind, cycles):
-    """Offset of the data edge from each swept clock edge, and clock-to-q.
-
-    The first clock edge only settles the sampler. A missed capture gives inf.
-    """
-    clock_edges = edges.crossings(t, ck, VDD / 2, "rise")
-    data_edges = edges.differential_crossings(t, d, db, "both")
-    q_edges = edges.crossings(t, q, VDD / 2, "both")
-    if clock_edges.size < cycles + 1 or data_edges.size < cycles:
-        raise BenchError(f"sampler sweep has {clock_edges.size} clock and {data_edges.size} data edges "
-                         f"for {cycles} cycles")
-    period = WORD / 4
-    measured, delays = [], []
-    for index in range(cycles):
-        clock = clock_edges[index + 1]
-        near = data_edges[np.argmin(np.abs(data_edges - clock))]
-        measured.append(clock - near if kind == "setup" else near - clock)
-        later = q_edges[(q_edges > clock) & (q_edges < clock + period)]
-        delays.append(later[0] - clock if len(later) else np.inf)
-    measured, delays = np.array(measured), np.array(delays)
-
-    # a missed capture leaves q out of step, so later cycles of that sweep mean nothing
-    for parity in (0, 1):
-        failed = np.flatnonzero(~np.isfinite(delays[parity::2]))
-        if failed.size:
-            delays[parity::2][failed[0]:] = np.inf
-    return measured, delays
-
-
-def characterise_sampler(folder):
-    """Setup and hold at 10% clock-to-q push-out, worst of both data edges.
-
-    A 2 ps sweep brackets the offset where clock-to-q first passes the
-    push-out, and a 0.25 ps sweep inside the bracket resolves it.
-    """
-    result = {}
-    for kind in ("setup", "hold"):
-        coarse = np.arange(30, -22, -2) * 1e-12
-        measured, delays = sweep_sampler(kind, coarse, folder)
-        brackets = []
-        for parity in (0, 1):
-            times = delays[parity::2]
-            beyond = np.flatnonzero(~np.isfinite(times) | (times > (1 + PUSHOUT) * times[0]))
-            if not beyond.size:
-                raise BenchError(f"sampler {kind} sweep never pushed out down to {coarse[-1]:g} s")
-            if beyond[0] == 0 or not np.isfinite(times[0]):
-                raise BenchError(f"sampler {kind} sweep pushed out at its safest offset")
-            brackets.append(beyond[0])
-        fine = np.arange(coarse[min(brackets) - 1], coarse[max(brackets)] - 1e-15, -0.25e-12)
-        fine_measured, fine_delays = sweep_sampler(kind, fine, folder)
-        worst = []
-        for parity in (0, 1):
-            keep = coarse > fine[0] + 0.1e-12
-            offsets = np.concatenate([measured[parity::2][keep], fine_measured[parity::2]])
-            times = np.concatenate([delays[parity::2][keep], fine_delays[parity::2]])
-            worst.append(timing.pushout_point(offsets, times, PUSHOUT))
-        result[kind] = max(worst)
-        result[f"clk_to_q_{kind}"] = float(np.min(delays[np.isfinite(delays)]))
-    return result
+def agreement(model_margin, transistor_margin):
+    """Model against transistors on sampling margin, in percent of the transistor figure."""
+    if not transistor_margin > 0:
+        raise BenchError(f"transistor margin {transistor_margin} leaves no agreement to take")
+    return 100 * abs(model_margin - transistor_margin) / transistor_margin
 
 
 def mismatch_alters(seed):
@@ -543,7 +441,12 @@ def main(argv=None):
     with ThreadPoolExecutor(max_workers=2) as pool:
         phases_job = pool.submit(transmit_phases, config["trace"], folder / "transmit")
         offsets_job = pool.submit(receiver.input_offsets, CORNER, folder / "offsets", receiver.LANE_SEED)
-        sampler = characterise_sampler(folder / "sampler")
+        if config["calibrate"]:
+            params = characterise.characterise(CORNER, folder / "blocks", jobs=2, trace=config["trace"])
+            sampler = {"setup": params["sampler_setup_ps"] * 1e-12, "hold": params["sampler_hold_ps"] * 1e-12}
+        else:
+            sampler = characterise.characterise_sampler(folder / "sampler", CORNER,
+                                                        **characterise.SAMPLER_SWEEP)
         phases = phases_job.result()
         offsets = offsets_job.result()
     print(f"mismatch_seed = {receiver.LANE_SEED}")
@@ -557,17 +460,27 @@ def main(argv=None):
     calibration = {}
 
     def train(table, code):
-        centre, margin = centre_in_window(table, sampler, SETTLED, SETTLED + CALIBRATION_WORDS * WORD)
-        calibration.update(code=code, centre=centre, margin=margin)
-        return code
+        """Clock position over the calibration bits, the model's clock-to-data
+        offset set to match it over the same bits, and the code that the
+        model then centres."""
+        centre, _ = centre_in_window(table, sampler, SETTLED, SETTLED + CALIBRATION_WORDS * WORD)
+        bits, data, clock = model_patterns(CALIBRATION_BITS)
+        calibrated = model.calibrate_offset(params, code, centre * 1e12, bits, data, clock)
+        trained = model.centre_code(calibrated, *model_patterns(TRAINING_BITS))
+        calibration.update(code=code, centre=centre, params=calibrated)
+        return trained
 
-    sent, tstop, valid_from, code = run_lane(config, folder / "lane", phases, width,
-                                             train if config["calibrate"] else None)
     if calibration:
         print(f"calibration_code = {calibration['code']}")
         print(f"calibration_centre_error_ps = {calibration['centre'] * 1e12:.2f}")
     figures = analyse(read_columns(folder / "lane" / "lane.dat"), sent, sampler, tstop, valid_from)
     figures["deskew_code"] = code
+    if calibration:
+        predicted = model.simulate(calibration["params"], code, *model_patterns(len(sent)))
+        transistor = float(figures["margin_ui"])
+        figures["model_margin_ui"] = f"{predicted['margin_ui']:.4f}"
+        figures["model_centre_error_ps"] = f"{predicted['centre_error_ps']:.2f}"
+        figures["agreement_pct"] = f"{agreement(predicted['margin_ui'], transistor):.2f}"
     for name, value in figures.items():
         print(f"{name} = {value}")
     return 0
@@ -576,6 +489,7 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (spice.SpiceError, BenchError, receiver.ReceiverError, ValueError) as err:
+    except (spice.SpiceError, BenchError, receiver.ReceiverError, characterise.CharacteriseError,
+            ValueError) as err:
         print(f"lane bench failed: {err}", file=sys.stderr)
         sys.exit(1)

@@ -137,45 +137,6 @@ def test_garbled_record_fails(tmp_path):
         lane.read_columns(tmp_path / "missing.dat")
 
 
-def sampler_record(kind, offsets, delays):
-    """Clock every 250 ps; data moves offset before (setup) or after (hold)
-    each swept clock edge; q toggles a given delay after it, or not at all."""
-    t = np.arange(0, FIRST_CLOCK + (len(offsets) + 3) * PERIOD, 0.25 * PS)
-    clocks = FIRST_CLOCK + np.arange(len(offsets) + 2) * PERIOD
-    ck = levels(t, np.sort(np.concatenate([clocks, clocks + PERIOD / 2])),
-                VDD * (np.arange(2 * clocks.size + 1) % 2))
-    sign = -1 if kind == "setup" else 1
-    data_edges = clocks[1:len(offsets) + 1] + sign * np.asarray(offsets)
-    d = levels(t, data_edges, VDD * (np.arange(data_edges.size + 1) % 2))
-    q_edges = [clock + delay for clock, delay in zip(clocks[1:], delays) if np.isfinite(delay)]
-    q = levels(t, q_edges, VDD * (np.arange(len(q_edges) + 1) % 2))
-    return t, d, VDD - d, ck, q
-
-
-@pytest.mark.parametrize("kind", ["setup", "hold"])
-def test_sampler_sweep_reads_offsets_and_delays(kind):
-    offsets = np.array([30, 30, 20, 20, 10, 10]) * PS
-    delays = np.array([20, 21, 22, 24, 30, 35]) * PS
-    measured, found = lane.sweep_delays(*sampler_record(kind, offsets, delays), kind, len(offsets))
-    assert measured == pytest.approx(offsets, abs=0.05 * PS)
-    assert found == pytest.approx(delays, abs=0.05 * PS)
-
-
-def test_missed_capture_ends_its_sweep():
-    offsets = np.array([30, 30, 20, 20, 10, 10, 5, 5]) * PS
-    delays = np.array([20, 21, 22, np.inf, 30, 35, 40, 45]) * PS
-    _, found = lane.sweep_delays(*sampler_record("setup", offsets, delays), "setup", len(offsets))
-    assert np.isfinite(found[[0, 2, 4, 6]]).all()
-    assert np.isinf(found[[3, 5, 7]]).all()
-
-
-def test_short_sampler_record_fails():
-    offsets = np.array([30, 30]) * PS
-    record = sampler_record("setup", offsets, np.array([20, 21]) * PS)
-    with pytest.raises(lane.BenchError):
-        lane.sweep_delays(*record, "setup", 8)
-
-
 def test_one_narrow_eye_sets_the_margin():
     # the 40th transition comes 30 ps late, inside the compared window
     table, sent = synthetic_lane(narrow=(40, 30 * PS))
@@ -233,3 +194,29 @@ def test_code_bits_and_range():
     assert lane.code_bits(64, 7)[6] == 1
     with pytest.raises(lane.BenchError):
         lane.code_bits(128, 7)
+
+
+def test_agreement_is_relative_to_the_transistor_margin():
+    assert lane.agreement(0.33, 0.30) == pytest.approx(10.0)
+    assert lane.agreement(0.27, 0.30) == pytest.approx(10.0)
+    assert lane.agreement(0.30, 0.33) == pytest.approx(100 * 0.03 / 0.33)
+    with pytest.raises(lane.BenchError):
+        lane.agreement(0.3, 0.0)
+    with pytest.raises(lane.BenchError):
+        lane.agreement(0.3, -0.1)
+
+
+def test_model_patterns_are_the_sent_sequences():
+    victim, data, clock = lane.model_patterns(200)
+    assert np.array_equal(victim, prbs.prbs7(200))
+    for neighbour, name in zip(data + clock, ("ndata1", "ndata2", "nclock1", "nclock2")):
+        shift = lane.NEIGHBOUR_SHIFTS[name]
+        assert np.array_equal(neighbour, prbs.prbs7(200 + 127)[shift:shift + 200])
+
+
+def test_neighbour_shifts_stay_outside_the_latency_search():
+    low, high = lane.LATENCY_BITS
+    for shift in lane.NEIGHBOUR_SHIFTS.values():
+        for latency in range(low, high + 1):
+            # the neighbour's offset, taken modulo the period from the search's low end
+            assert (latency + shift - low) % 127 > high - low

@@ -1,0 +1,657 @@
+"""Bit-by-bit link model built from the block characterisation.
+
+Inside the model times are in seconds and voltages in volts; the parameter
+dictionary carries its units in its names (ps, mv, v, per_ns).
+"""
+
+import argparse
+import json
+import math
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+from numba import njit
+from scipy.stats import norm
+
+from arcplate import prbs, timing
+
+ROOT = Path(__file__).resolve().parent.parent
+PARAMETERS = ROOT / "build" / "run" / "link_model" / "tt" / "parameters.json"
+UI = 125e-12
+# a UI and half a UI are whole numbers of samples, so every transition of one
+# direction shares its sub-sample phase
+DT = UI / 32
+LEAD_BITS = 16
+# pad responses are cut where they stay within these of their final value
+PAD_TOLERANCE = 1e-3
+XTALK_TOLERANCE = 0.3e-3
+
+SCALARS = ("ser_rise_ps", "ser_fall_ps", "serq_rise_ps", "serq_fall_ps", "drv_rise_ps", "drv_fall_ps",
+           "step_dt_ps", "xtalk_lead_ps", "alpha", "h_mv", "tau_fb_vh_ps", "tau_fb_vl_ps",
+           "offset_data_mv", "offset_clock_mv", "deskew_d0_rise_ps", "deskew_d0_fall_ps",
+           "deskew_jitter_ps", "sampler_setup_ps", "sampler_hold_ps", "clock_buffer_ck_ps",
+           "clock_buffer_ckb_ps", "clock_data_offset_ps", "neighbour_lag_ps")
+WAVES = ("pad_rise_v", "pad_fall_v", "pad_rise_short_v", "pad_fall_short_v", "xtalk_n1_v", "xtalk_n2_v")
+TABLES = (("td_rise_vod_mv", "td_rise_ps"), ("td_fall_vod_mv", "td_fall_ps"))
+
+
+class ModelError(ValueError):
+    pass
+
+
+def _scalar(params, name):
+    if name not in params:
+        raise ModelError(f"parameter {name} is missing")
+    value = params[name]
+    if isinstance(value, (bool, str)) or not isinstance(value, (int, float, np.integer, np.floating)):
+        raise ModelError(f"parameter {name} = {value!r} is not a number")
+    if not math.isfinite(value):
+        raise ModelError(f"parameter {name} is not finite")
+    return float(value)
+
+
+def _array(params, name, minimum=2):
+    if name not in params:
+        raise ModelError(f"parameter {name} is missing")
+    try:
+        values = np.asarray(params[name], dtype=float)
+    except (TypeError, ValueError) as err:
+        raise ModelError(f"parameter {name} is not a list of numbers") from err
+    if values.ndim != 1 or values.size < minimum:
+        raise ModelError(f"parameter {name} needs at least {minimum} values, got shape {values.shape}")
+    if not np.isfinite(values).all():
+        raise ModelError(f"parameter {name} holds NaN or inf")
+    return values
+
+
+def check(params):
+    """Every parameter the model reads, validated; a missing or garbled one raises."""
+    if not isinstance(params, dict):
+        raise ModelError("parameters must be a dictionary")
+    found = {name: _scalar(params, name) for name in SCALARS}
+    for name in WAVES:
+        found[name] = _array(params, name, minimum=10)
+    for vod, delay in TABLES:
+        found[vod] = _array(params, vod, minimum=2)
+        found[delay] = _array(params, delay, minimum=2)
+        if found[vod].size != found[delay].size:
+            raise ModelError(f"{vod} and {delay} differ in length")
+        if (np.diff(found[vod]) <= 0).any():
+            raise ModelError(f"{vod} does not rise")
+    weights = _array(params, "deskew_weight_ps", minimum=1)
+    bits = params.get("deskew_bits")
+    if not isinstance(bits, (int, np.integer)) or isinstance(bits, bool) or bits != weights.size:
+        raise ModelError(f"deskew_bits {bits!r} does not match {weights.size} bit weights")
+    found["deskew_weight_ps"] = weights
+    found["deskew_bits"] = int(bits)
+    grid = _array(params, "relax_distance_mv", minimum=2)
+    steps = np.diff(grid)
+    if (steps <= 0).any() or np.ptp(steps) > 1e-6 * steps.mean():
+        raise ModelError("relax_distance_mv must rise in equal steps")
+    found["relax_distance_mv"] = grid
+    for side in ("vh", "vl"):
+        name = f"relax_{side}_per_ns"
+        found[name] = _array(params, name, minimum=2)
+        if found[name].size != grid.size or (found[name][grid <= 0] <= 0).any():
+            raise ModelError(f"{name} must hold one rate for each relax_distance_mv, positive at and "
+                             "beyond the level")
+    for name in ("alpha", "h_mv", "tau_fb_vh_ps", "tau_fb_vl_ps", "step_dt_ps"):
+        if found[name] <= 0:
+            raise ModelError(f"parameter {name} must be positive, got {found[name]}")
+    return found
+
+
+# kernels
+
+@njit(cache=True, boundscheck=False)
+def _step_tables(rates, dt, alpha):
+    """Decay of the node's distance from its level, and gain of a pad change,
+    over one time step at each tabulated rate."""
+    decay = np.exp(-rates * dt)
+    gain = np.empty(rates.size)
+    for point in range(rates.size):
+        exponent = rates[point] * dt
+        gain[point] = alpha * (1 - decay[point]) / exponent if exponent != 0 else alpha
+    return decay, gain
+
+
+@njit(cache=True, boundscheck=False)
+def _node_tables(rates, grid_first, grid_step, high, h, dt, alpha, span, resolution):
+    """Decay of the node's distance from its level, and gain of a pad change,
+    over one time step, for cells of the node voltage from -span: the rate of
+    each state's table is taken at the cell's centre, at its distance from
+    that state's level."""
+    count = int(round(2 * span / resolution)) + 1
+    decay = np.empty(count)
+    gain = np.empty(count)
+    last = rates.size - 1
+    for point in range(count):
+        node = -span + (point + 0.5) * resolution
+        distance = (h - node) if high else (node + h)
+        position = min(max((distance - grid_first) / grid_step, 0.0), last - 1e-9)
+        index = int(position)
+        rate = rates[index] + (position - index) * (rates[index + 1] - rates[index])
+        decay[point] = math.exp(-rate * dt)
+        exponent = rate * dt
+        gain[point] = alpha * (1 - decay[point]) / exponent if exponent != 0 else alpha
+    return decay, gain
+
+
+@njit(cache=True, boundscheck=False)
+def _receiver(starts, kinds, steps, lengths, count, dt, alpha, h, threshold, grid_first, grid_step, rates_high,
+              rates_low, tau_high, tau_low, window, high_first, block=4096):
+    """The coupled receiver's node over the superposed pad, a block at a time.
+
+    Transitions come sorted by start sample; kinds index the rows of steps,
+    the sample-to-sample changes of each pad response. Only the pad's changes
+    reach the node through the coupling capacitor, so the pad level itself
+    is never formed. The node starts held at the first bit's level (an
+    AC-coupled receiver holds whatever it last saw), follows alpha times the
+    pad and relaxes to +h while latched high and to -h while latched low
+    (volts from the middle of VH and VL), at the rate that the state's table
+    gives for its distance from that level, positive towards the threshold,
+    on a uniform grid. Each flip gives its time, direction, overdrive and
+    node slope; the overdrive is the peak excursion past the threshold,
+    within window samples, of the node left relaxing to its old level with
+    that side's tau_fb.
+    """
+    widest = 0
+    for row in range(lengths.size):
+        widest = max(widest, lengths[row])
+    size = 16 + count // 8
+    times = np.empty(size)
+    rising = np.empty(size, dtype=np.bool_)
+    overdrive = np.empty(size)
+    slope = np.empty(size)
+    flips = 0
+
+    # the rates by node voltage, in cells of 1 mV over +-0.3 V
+    reach = 0.3
+    resolution = 1e-3
+    inverse = 1 / resolution
+    # rows: decay and gain latched low, then latched high; one array, because
+    # switching between arrays in the loop costs more than the loop itself
+    decay_low, gain_low = _node_tables(rates_low, grid_first, grid_step, False, h, dt, alpha, reach, resolution)
+    decay_high, gain_high = _node_tables(rates_high, grid_first, grid_step, True, h, dt, alpha, reach, resolution)
+    tables = np.empty((4, decay_high.size))
+    tables[0], tables[1], tables[2], tables[3] = decay_low, gain_low, decay_high, gain_high
+    top = decay_high.size - 1
+    # decay and gain of the node left running free to its old level, for the overdrive
+    free = np.empty(4)
+    for side, tau in enumerate((tau_low, tau_high)):
+        fade, push = _step_tables(np.array([1 / tau]), dt, alpha)
+        free[2 * side], free[2 * side + 1] = fade[0], push[0]
+    at_threshold = np.empty(2)
+    for index, (rates, rest) in enumerate(((rates_low, -h), (rates_high, h))):
+        distance = abs(threshold - rest)
+        position = min(max((distance - grid_first) / grid_step, 0.0), rates.size - 1 - 1e-9)
+        point = int(position)
+        at_threshold[index] = rates[point] + (position - point) * (rates[point + 1] - rates[point])
+
+    state = high_first
+    node = h if state else -h
+    rest = node
+    latched = 2 if state else 0
+    low, high, decay, gain = 1.0, -1.0, 1.0, alpha
+
+    span = block + window
+    change = np.empty(span)
+    first = 0
+    for origin in range(0, count, block):
+        change[:] = 0.0
+        while first < starts.size and starts[first] + widest < origin:
+            first += 1
+        index = first
+        while index < starts.size and starts[index] < origin + span:
+            begin = starts[index] - origin
+            row = steps[kinds[index]]
+            for sample in range(max(begin, 0), min(begin + lengths[kinds[index]], span)):
+                change[sample] += row[sample - begin]
+            index += 1
+
+        for sample in range(min(block, count - origin)):
+            # the table is read again only when the node leaves its cell, which
+            # keeps the lookup out of the step-to-step chain
+            if node < low or node >= high:
+                point = min(max(int((node + reach) * inverse), 0), top)
+                low = -reach + point * resolution
+                high = low + resolution
+                decay, gain = tables[latched, point], tables[latched + 1, point]
+            following = rest + (node - rest) * decay + change[sample] * gain
+            if (following < threshold) if state else (following >= threshold):
+                if flips == size:
+                    break
+                fraction = (threshold - node) / (following - node)
+                times[flips] = (origin + sample - 1 + fraction) * dt
+                rising[flips] = not state
+                # the node's slope at the crossing, from its own equation
+                slope[flips] = abs(alpha * change[sample] / dt - at_threshold[int(state)] * (threshold - rest))
+                loose = following
+                peak = abs(loose - threshold)
+                fade, push = free[latched], free[latched + 1]
+                for later in range(sample + 1, min(sample + window, span, count - origin)):
+                    loose = rest + (loose - rest) * fade + change[later] * push
+                    excursion = threshold - loose if state else loose - threshold
+                    if excursion < peak:
+                        break
+                    peak = excursion
+                overdrive[flips] = peak
+                flips += 1
+                state = not state
+                rest = h if state else -h
+                latched = 2 if state else 0
+                low, high = 1.0, -1.0
+            node = following
+    return times[:flips], rising[:flips], overdrive[:flips], slope[:flips]
+
+
+# parameters on the model's grid
+
+def _resample(wave, step, lead, shift, tolerance):
+    """Response on the DT grid, started shift after a grid sample, cut where it has settled."""
+    source = np.arange(wave.size) * step - lead
+    grid = np.arange(0.0, source[-1] + lead, DT) - shift
+    values = np.interp(grid, source, wave, left=0.0, right=wave[-1])
+    away = np.flatnonzero(np.abs(values - values[-1]) > tolerance)
+    stop = min(values.size, (away[-1] + 2) if away.size else 1)
+    return values[:stop]
+
+
+class Link:
+    """Model parameters prepared for one simulation grid."""
+
+    def __init__(self, params):
+        found = check(params)
+        self.params = found
+        ps, mv = 1e-12, 1e-3
+        step = found["step_dt_ps"] * ps
+        self.alpha = found["alpha"]
+        self.h = found["h_mv"] * mv
+        self.grid = found["relax_distance_mv"] * mv
+        self.rates = {side: found[f"relax_{side}_per_ns"] * 1e9 for side in ("vh", "vl")}
+        self.tau_fb = {side: found[f"tau_fb_{side}_ps"] * ps for side in ("vh", "vl")}
+        self.offset = {"data": found["offset_data_mv"] * mv, "clock": found["offset_clock_mv"] * mv}
+        self.serializer = {"data": (found["ser_rise_ps"] * ps, found["ser_fall_ps"] * ps),
+                           "clock": (found["serq_rise_ps"] * ps, found["serq_fall_ps"] * ps)}
+        # neighbours' near pads cross neighbour_lag_ps after the victim's
+        self.driver = ((found["drv_rise_ps"] + found["drv_fall_ps"]) / 2 + found["neighbour_lag_ps"]) * ps
+        self.waves = {"pad": (found["pad_rise_v"], found["pad_fall_v"], 0.0, PAD_TOLERANCE),
+                      "short": (found["pad_rise_short_v"], found["pad_fall_short_v"], 0.0, XTALK_TOLERANCE),
+                      "n1": (found["xtalk_n1_v"], -found["xtalk_n1_v"], found["xtalk_lead_ps"] * ps,
+                             XTALK_TOLERANCE),
+                      "n2": (found["xtalk_n2_v"], -found["xtalk_n2_v"], found["xtalk_lead_ps"] * ps,
+                             XTALK_TOLERANCE)}
+        self.step = step
+        self.td = {True: (found["td_rise_vod_mv"] * mv, found["td_rise_ps"] * ps),
+                   False: (found["td_fall_vod_mv"] * mv, found["td_fall_ps"] * ps)}
+        self.weights = found["deskew_weight_ps"] * ps
+        self.deskew = (found["deskew_d0_rise_ps"] * ps, found["deskew_d0_fall_ps"] * ps)
+        self.jitter = found["deskew_jitter_ps"] * ps
+        self.setup = found["sampler_setup_ps"] * ps
+        self.hold = found["sampler_hold_ps"] * ps
+        self.buffer = (found["clock_buffer_ck_ps"] * ps, found["clock_buffer_ckb_ps"] * ps)
+        self.clock_offset = found["clock_data_offset_ps"] * ps
+        self.codes = 1 << found["deskew_bits"]
+        self._grids = {}
+        self.changes = {}
+
+    def responses(self, name, shifts):
+        """Rising and falling responses of one source, each started at its own grid fraction."""
+        key = (name, shifts)
+        if key not in self._grids:
+            rise, fall, lead, tolerance = self.waves[name]
+            self._grids[key] = (_resample(rise, self.step, lead, shifts[0], tolerance),
+                                _resample(fall, self.step, lead, shifts[1], tolerance))
+        return self._grids[key]
+
+    def neighbour_delays(self, lane):
+        """Launch to the neighbours' near-pad crossings, which come with the victim's."""
+        return tuple(delay + self.driver for delay in self.serializer[lane])
+
+    def deskew_delay(self, code):
+        if not 0 <= code < self.codes:
+            raise ModelError(f"code {code} is outside 0 to {self.codes - 1}")
+        added = sum(weight for bit, weight in enumerate(self.weights) if (code >> bit) & 1)
+        return self.deskew[0] + added, self.deskew[1] + added
+
+
+def _transitions(bits, launch, delays, lead):
+    """Start sample and kind (0 rising, 1 falling) of every transition of bits
+    launched at launch + n UI, with the fractions left for the responses."""
+    bits = np.asarray(bits, dtype=np.int8)
+    index = np.flatnonzero(np.diff(bits)) + 1
+    kinds = (bits[index] == 0).astype(np.int64)
+    times = launch + index * UI + np.where(kinds == 0, delays[0], delays[1]) - lead
+    starts = np.floor(times / DT).astype(np.int64)
+    shifts = tuple(float(((launch + delay - lead) / DT) % 1.0 * DT) for delay in delays)
+    return starts, kinds, shifts
+
+
+def _changes(link, lane):
+    """Table of response changes of one kind of lane, the same for every lane
+    of it: rows 0 and 1 rise and fall of the lane's own pad, 2 to 5 those of
+    the two neighbours, 6 and 7 the corrections of a rise and a fall that come
+    one UI after the lane's last edge. Each response is kept as its
+    sample-to-sample changes, less the quiet samples before it moves (the
+    driver and flight delay), which start it later."""
+    if lane not in link.changes:
+        launch = 0.0 if lane == "data" else UI / 2
+        lead = link.params["xtalk_lead_ps"] * 1e-12
+        waves = []
+        for name, delays, start in (("pad", link.serializer[lane], 0.0),
+                                    ("n1", link.neighbour_delays(lane), lead),
+                                    ("n2", link.neighbour_delays(lane), lead),
+                                    ("short", link.serializer[lane], 0.0)):
+            shifts = tuple(float(((launch + delay - start) / DT) % 1.0 * DT) for delay in delays)
+            waves += list(link.responses(name, shifts))
+        changes = [np.diff(wave, prepend=0.0) for wave in waves]
+        quiet = np.array([np.argmax(np.abs(change) > 1e-9) for change in changes], dtype=np.int64)
+        lengths = np.array([change.size - skip for change, skip in zip(changes, quiet)], dtype=np.int64)
+        table = np.zeros((len(waves), lengths.max()))
+        for row, (change, skip) in enumerate(zip(changes, quiet)):
+            table[row, :lengths[row]] = change[skip:]
+        link.changes[lane] = (table, lengths, quiet)
+    return link.changes[lane]
+
+
+def _sources(link, bits, neighbours, lane):
+    """Transitions of the lane and its neighbours, sorted by start, with the
+    table of response changes that their kinds index."""
+    launch = 0.0 if lane == "data" else UI / 2
+    table, lengths, quiet = _changes(link, lane)
+    lead = link.params["xtalk_lead_ps"] * 1e-12
+    found, directions, _ = _transitions(bits, launch, link.serializer[lane], 0.0)
+    starts, kinds = [found], [directions]
+    for row, other in enumerate(neighbours, start=1):
+        if other is not None:
+            others, turns, _ = _transitions(other, launch, link.neighbour_delays(lane), lead)
+            starts.append(others)
+            kinds.append(turns + 2 * row)
+
+    # a transition one UI after the last one adds the driver's short-run correction
+    index = np.flatnonzero(np.diff(np.asarray(bits, dtype=np.int8))) + 1
+    short = np.concatenate([[False], np.diff(index) == 1])
+    starts.append(found[short])
+    kinds.append(directions[short] + 6)
+
+    kinds = np.concatenate(kinds)
+    starts = np.concatenate(starts) + quiet[kinds]
+    order = np.argsort(starts, kind="stable")
+    return starts[order], kinds[order], table, lengths
+
+
+def _output_edges(link, times, rising, overdrive, slope):
+    delay = np.empty(times.size)
+    for direction in (True, False):
+        chosen = rising == direction
+        vod, table = link.td[direction]
+        delay[chosen] = np.interp(overdrive[chosen], vod, table)
+    return times + delay, rising, slope
+
+
+def receive(link, bits, neighbours, lane):
+    """Receiver output edges of one lane: times, rising flags and node slopes."""
+    count = int(np.ceil((len(bits) + 8) * UI / DT))
+    starts, kinds, table, lengths = _sources(link, bits, neighbours, lane)
+    found = _receiver(starts, kinds, table, lengths, count, DT, link.alpha, link.h, link.offset[lane],
+                      link.grid[0], link.grid[1] - link.grid[0], link.rates["vh"], link.rates["vl"],
+                      link.tau_fb["vh"], link.tau_fb["vl"], int(round(UI / DT)), bool(bits[0]))
+    return _output_edges(link, *found)
+
+
+def clock_edges(link, neighbours, count_bits):
+    """ck and ckb rising edges from the forwarded 1010 pattern, in time order,
+    with the clock receiver's node slope at each."""
+    pattern = np.arange(count_bits) % 2
+    times, rising, slope = receive(link, pattern, neighbours, "clock")
+    times = times + np.where(rising, link.buffer[0], link.buffer[1]) + link.clock_offset
+    order = np.argsort(times)
+    return times[order], slope[order]
+
+
+def decide(link, code, data, clock, sent, lead_bits=LEAD_BITS):
+    """Decisions at every clock edge inside the record, against the setup and hold of the samplers."""
+    data_times, data_rising, data_slope = data
+    clock_times, clock_slope = clock
+    rise, fall = link.deskew_delay(code)
+    arrivals = data_times + np.where(data_rising, rise, fall)
+    order = np.argsort(arrivals)
+    arrivals, data_rising, data_slope = arrivals[order], data_rising[order], data_slope[order]
+    if arrivals.size < 2:
+        raise ModelError("fewer than two data transitions reach the samplers")
+
+    # skip the lead-in, and clock edges outside the data record
+    start = lead_bits * UI
+    after = np.searchsorted(arrivals, clock_times, side="right")
+    inside = (after > 0) & (after < arrivals.size) & (clock_times > start)
+    if not inside.any():
+        raise ModelError("no clock edge falls between two data transitions")
+    when = clock_times[inside]
+    before, next_edge = after[inside] - 1, after[inside]
+    setup = when - arrivals[before] - link.setup - link.jitter / 2
+    hold = arrivals[next_edge] - when - link.hold - link.jitter / 2
+    values = data_rising[before].astype(np.int8)
+
+    errors = int(np.count_nonzero((setup < 0) | (hold < 0) | _wrong_bits(values, sent)))
+    return {"setup": setup, "hold": hold, "values": values,
+            "data_slope": (data_slope[before], data_slope[next_edge]), "clock_slope": clock_slope[inside]}, errors
+
+
+def _wrong_bits(values, sent, search=32, probe=128):
+    """Decisions that differ from the sent pattern at the latency (bit slip)
+    that fits the first probe decisions best."""
+    sent = np.asarray(sent, dtype=np.int8)
+    head = min(probe, values.size)
+    best, fewest = None, None
+    for shift in range(search):
+        if sent.size - shift < head:
+            break
+        wrong = int(np.count_nonzero(values[:head] != sent[shift:shift + head]))
+        if fewest is None or wrong < fewest:
+            best, fewest = shift, wrong
+    if best is None:
+        raise ModelError("no latency leaves a sent bit to compare")
+    count = min(values.size, sent.size - best)
+    wrong = np.ones(values.size, dtype=bool)
+    wrong[:count] = values[:count] != sent[best:best + count]
+    return wrong
+
+
+def _lane_record(link, bits, neighbour_bits, clock_neighbour_bits):
+    data = receive(link, bits, neighbour_bits, "data")
+    clock = clock_edges(link, clock_neighbour_bits, len(bits) + 4)
+    return data, clock
+
+
+def summary(decisions, errors):
+    setup, hold = decisions["setup"], decisions["hold"]
+    return {"margin_ui": timing.margin(setup, hold) / UI,
+            "setup_ps": float(setup.min()) * 1e12, "hold_ps": float(hold.min()) * 1e12,
+            "centre_error_ps": timing.centre_error(setup, hold) * 1e12,
+            "errors": errors, "decisions": int(setup.size)}
+
+
+def default_patterns(count):
+    """The lane bench's PRBS7 seeds: victim, its two neighbours and the clock's two."""
+    return (prbs.prbs7(count, seed=0x7F), (prbs.prbs7(count, seed=0x15), prbs.prbs7(count, seed=0x6A)),
+            (prbs.prbs7(count, seed=0x33), prbs.prbs7(count, seed=0x4C)))
+
+
+def simulate(params, code, bits=None, neighbour_bits=None, clock_neighbour_bits=None):
+    """Margin (UI), worst setup and hold slack (ps), centre error (ps) and
+    errors of one lane at one deskew code."""
+    link = params if isinstance(params, Link) else Link(params)
+    if bits is None:
+        bits, neighbour_bits, clock_neighbour_bits = default_patterns(8 * 127)
+    bits = np.asarray(bits, dtype=np.int8)
+    if bits.size < LEAD_BITS + 8:
+        raise ModelError(f"{bits.size} bits, at least {LEAD_BITS + 8} needed")
+    neighbour_bits = neighbour_bits if neighbour_bits is not None else (None, None)
+    clock_neighbour_bits = clock_neighbour_bits if clock_neighbour_bits is not None else (None, None)
+    data, clock = _lane_record(link, bits, neighbour_bits, clock_neighbour_bits)
+    decisions, errors = decide(link, code, data, clock, bits)
+    return summary(decisions, errors)
+
+
+def centre_code(params, bits=None, neighbour_bits=None, clock_neighbour_bits=None):
+    """Training on the model: the code whose eye centre lies nearest the
+    clock, within a window of error-free codes that touches neither end of
+    the range, as the training logic accepts only such a window."""
+    link = params if isinstance(params, Link) else Link(params)
+    if bits is None:
+        bits, neighbour_bits, clock_neighbour_bits = default_patterns(2 * 127)
+    bits = np.asarray(bits, dtype=np.int8)
+    data, clock = _lane_record(link, bits, neighbour_bits or (None, None), clock_neighbour_bits or (None, None))
+    errors, centres = [], []
+    for code in range(link.codes):
+        decisions, wrong = decide(link, code, data, clock, bits)
+        errors.append(wrong)
+        centres.append(abs(timing.centre_error(decisions["setup"], decisions["hold"])))
+    passing = np.array(errors) == 0
+    windows = []
+    start = None
+    for code in range(link.codes + 1):
+        if code < link.codes and passing[code]:
+            start = code if start is None else start
+            continue
+        if start is not None and start > 0 and code < link.codes:
+            windows.append(min(range(start, code), key=lambda inside: centres[inside]))
+        start = None
+    if not windows:
+        raise ModelError("no window of error-free codes lies inside the code range")
+
+    # a line longer than a UI has a window every UI; of the windows' best codes
+    # centred within half an LSB of the best, the one nearest mid code is taken
+    best = min(centres[code] for code in windows)
+    close = [code for code in windows if centres[code] <= best + link.weights.min() / 2]
+    return min(close, key=lambda code: abs(code - link.codes // 2))
+
+
+def calibrate_offset(params, code, centre_error_ps, bits=None, neighbour_bits=None, clock_neighbour_bits=None):
+    """A copy of params whose clock-to-data offset makes the model's centre
+    error at code equal a measured one. Moving every clock edge later by x
+    raises every setup slack and lowers every hold slack by x, so the centre
+    error moves by x."""
+    result = dict(params)
+    for _ in range(4):
+        found = simulate(result, code, bits, neighbour_bits, clock_neighbour_bits)["centre_error_ps"]
+        miss = centre_error_ps - found
+        if abs(miss) < 0.01:
+            return result
+        result["clock_data_offset_ps"] = float(result["clock_data_offset_ps"]) + miss
+    raise ModelError(f"clock-to-data offset did not converge, still {miss:.3f} ps off")
+
+
+def q_of(ber):
+    if not 0 < ber < 0.5:
+        raise ModelError(f"bit error rate {ber} is outside 0 to 0.5")
+    return float(norm.isf(ber))
+
+
+def _sigmas(link, decisions, noise_sigma_volts, rj_sigma_s):
+    """Time sigma of each setup and hold slack: the node noise of the data and
+    clock receivers, each through its node slope at that edge, with the
+    random jitter."""
+    for name, value in (("noise_sigma_volts", noise_sigma_volts), ("rj_sigma_s", rj_sigma_s)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
+            raise ModelError(f"{name} {value!r} must be a non-negative number")
+    clock = noise_sigma_volts / decisions["clock_slope"]
+    return [np.sqrt((noise_sigma_volts / slope) ** 2 + clock ** 2 + rj_sigma_s ** 2)
+            for slope in decisions["data_slope"]]
+
+
+def _decisions(link, code, bits, neighbour_bits, clock_neighbour_bits):
+    if bits is None:
+        bits, neighbour_bits, clock_neighbour_bits = default_patterns(8 * 127)
+    bits = np.asarray(bits, dtype=np.int8)
+    data, clock = _lane_record(link, bits, neighbour_bits or (None, None), clock_neighbour_bits or (None, None))
+    return decide(link, code, data, clock, bits)[0]
+
+
+def margin_at_ber(params, code, ber, noise_sigma_volts, rj_sigma_s, bits=None, neighbour_bits=None,
+                  clock_neighbour_bits=None):
+    """Margin (UI) left at a bit error rate: every slack less Q sigma."""
+    link = params if isinstance(params, Link) else Link(params)
+    q = q_of(ber)
+    decisions = _decisions(link, code, bits, neighbour_bits, clock_neighbour_bits)
+    setup_sigma, hold_sigma = _sigmas(link, decisions, noise_sigma_volts, rj_sigma_s)
+    return timing.margin(decisions["setup"] - q * setup_sigma, decisions["hold"] - q * hold_sigma) / UI
+
+
+def bathtub(params, code, noise_sigma_volts, rj_sigma_s, phases_ui, bits=None, neighbour_bits=None,
+            clock_neighbour_bits=None):
+    """Estimated error rate with the clock moved by each phase (UI): the mean
+    over decisions of the Gaussian tails past the setup and hold limits."""
+    link = params if isinstance(params, Link) else Link(params)
+    decisions = _decisions(link, code, bits, neighbour_bits, clock_neighbour_bits)
+    setup_sigma, hold_sigma = _sigmas(link, decisions, noise_sigma_volts, rj_sigma_s)
+    rates = []
+    for phase in np.asarray(phases_ui, dtype=float):
+        setup = decisions["setup"] + phase * UI
+        hold = decisions["hold"] - phase * UI
+        rates.append(np.mean(norm.sf(setup / setup_sigma) + norm.sf(hold / hold_sigma)))
+    return np.array(rates)
+
+
+def bus_patterns(lanes, count):
+    """PRBS7 on every lane from its own seed."""
+    return [prbs.prbs7(count, seed=1 + (11 * lane) % 127) for lane in range(lanes)]
+
+
+def simulate_bus(params, code, lanes=17, count=127 * 64):
+    """Every lane of the bus on PRBS7 with its two neighbours as aggressors,
+    one clock lane for all of them; returns the decisions made and the worst
+    margin (UI)."""
+    link = params if isinstance(params, Link) else Link(params)
+    patterns = bus_patterns(lanes, count)
+    clock = clock_edges(link, (patterns[0], patterns[-1]), count + 4)
+    neighbours = [(patterns[lane - 1] if lane > 0 else None, patterns[lane + 1] if lane + 1 < lanes else None)
+                  for lane in range(lanes)]
+    worst, decided = None, 0
+    for lane, bits in enumerate(patterns):
+        data = receive(link, bits, neighbours[lane], "data")
+        decisions, errors = decide(link, code, data, clock, patterns[lane])
+        margin = timing.margin(decisions["setup"], decisions["hold"]) / UI
+        worst = margin if worst is None else min(worst, margin)
+        decided += decisions["setup"].size
+    return decided, worst
+
+
+def benchmark(params, lanes=17, count=127 * 64, repeats=5):
+    """Decided bits a CPU second of one core on a PRBS7 bus, best of repeats."""
+    link = params if isinstance(params, Link) else Link(params)
+    code = link.codes // 2
+    simulate_bus(link, code, lanes, 256)
+    best = None
+    for _ in range(repeats):
+        start = time.process_time()
+        decided, _ = simulate_bus(link, code, lanes, count)
+        spent = time.process_time() - start
+        best = spent if best is None else min(best, spent)
+    return lanes * count / best, decided
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="link model speed on one core, 17 lanes of PRBS7")
+    parser.add_argument("parameters", nargs="?", default=str(PARAMETERS),
+                        help="parameter file that the link_model bench wrote")
+    args = parser.parse_args(argv)
+    path = Path(args.parameters)
+    if path.exists():
+        params = json.loads(path.read_text())
+    else:
+        from arcplate import characterise
+        print(f"{path} is missing, so the blocks are characterised at tt first", flush=True)
+        params = characterise.characterise("tt", ROOT / "build" / "model" / "tt")
+        path = ROOT / "build" / "model" / "tt" / "parameters.json"
+        path.write_text(json.dumps(params, indent=1, default=float))
+    rate, decided = benchmark(params)
+    print(f"model_lanes = 17\nmodel_bits_per_lane = {127 * 64}\nmodel_decisions = {decided}")
+    print(f"model_bits_per_second = {rate:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

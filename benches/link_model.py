@@ -1,0 +1,92 @@
+#!/usr/bin/env python3
+"""Block characterisation and the link model at one corner: python3 benches/link_model.py [--corner tt]"""
+
+import argparse
+import json
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from arcplate import characterise, model, spice  # noqa: E402
+
+BER = 1e-15
+# random jitter between the data and clock paths: the forwarded clock's source
+# jitter reaches both and cancels, which leaves the thermal jitter of about 40
+# uncorrelated stages (clock buffer and deskew line) at about 0.05 ps each
+RJ_PS_RMS = 0.3
+
+# left out of the printed parameters; the noise is printed beside the margin it sets
+SKIPPED = {"corner", "trace", "step_dt_ps", "xtalk_lead_ps", "characterise_wall_s", "noise_mv_rms"}
+
+
+def figures(params):
+    """Scalar parameters, and a few figures of the waveform tables."""
+    lines = []
+    for name, value in params.items():
+        if name in SKIPPED or isinstance(value, (list, tuple, str)):
+            continue
+        lines.append((name, value))
+    for kind in ("rise", "fall"):
+        lines.append((f"pad_{kind}_swing_mv", params[f"pad_{kind}_v"][-1] * 1e3))
+    for name in ("n1", "n2"):
+        lines.append((f"xtalk_{name}_peak_mv", max(params[f"xtalk_{name}_v"], key=abs) * 1e3))
+    for kind in ("rise", "fall"):
+        vod, delay = params[f"td_{kind}_vod_mv"], params[f"td_{kind}_ps"]
+        lines += [(f"td_{kind}_points", len(vod)),
+                  (f"td_{kind}_least_vod_mv", vod[0]), (f"td_{kind}_at_least_vod_ps", delay[0]),
+                  (f"td_{kind}_most_vod_mv", vod[-1]), (f"td_{kind}_at_most_vod_ps", delay[-1])]
+    for bit, weight in enumerate(params["deskew_weight_ps"]):
+        lines.append((f"deskew_weight{bit}_ps", weight))
+    return lines
+
+
+def number(value):
+    if isinstance(value, (int, np.integer)) and not isinstance(value, bool):
+        return str(int(value))
+    return f"{float(value):.4g}"
+
+
+def main(argv=None):
+    sys.stdout.reconfigure(line_buffering=True)
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--jobs", type=int, default=2)
+    args = parser.parse_args(argv)
+    corner = os.environ.get("SIGNOFF_CORNER", args.corner)
+    folder = Path(os.environ.get("SIGNOFF_DIR") or spice.ROOT / "build" / "run" / "link_model" / corner)
+    folder.mkdir(parents=True, exist_ok=True)
+
+    params = characterise.characterise(corner, folder / "blocks", jobs=args.jobs)
+    for name, value in figures(params):
+        print(f"{name} = {number(value)}")
+    (folder / "parameters.json").write_text(json.dumps(params, indent=1, default=float))
+
+    link = model.Link(params)
+    code = model.centre_code(link)
+    found = model.simulate(link, code)
+    if found["errors"]:
+        raise model.ModelError(f"{found['errors']} errors at the trained code {code}")
+    noise = params["noise_mv_rms"] * 1e-3
+    at_ber = model.margin_at_ber(link, code, BER, noise, RJ_PS_RMS * 1e-12)
+    print(f"model_code = {code}")
+    print(f"model_bits = {found['decisions']}")
+    print(f"model_errors = {found['errors']}")
+    print(f"model_setup_ps = {found['setup_ps']:.2f}")
+    print(f"model_hold_ps = {found['hold_ps']:.2f}")
+    print(f"model_centre_error_ps = {found['centre_error_ps']:.2f}")
+    print(f"model_margin_ui = {found['margin_ui']:.4f}")
+    print(f"noise_mv_rms = {params['noise_mv_rms']:.3f}")
+    print(f"rj_ps_rms = {RJ_PS_RMS:.2f}")
+    print(f"margin_1e15_ui = {at_ber:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except Exception as err:  # every failure, simulation or model, fails the bench
+        print(f"link_model bench failed: {type(err).__name__}: {err}", file=sys.stderr)
+        sys.exit(1)

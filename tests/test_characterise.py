@@ -1,0 +1,337 @@
+import math
+import sys
+
+import numpy as np
+import pytest
+
+from arcplate import characterise as ch
+
+PS = 1e-12
+UI = ch.UI
+VDD = 0.7
+GRID = ch.RATE_GRID
+TAUS = {"vh": 50 * PS, "vl": 50 * PS}
+
+
+def ramp_wave(t, edges_at, levels, ramp=20 * PS):
+    """Piecewise-linear waveform with ramps centred on the edges."""
+    points_t, points_v = [0.0], [levels[0]]
+    for edge, before, after in zip(edges_at, levels[:-1], levels[1:]):
+        points_t += [edge - ramp / 2, edge + ramp / 2]
+        points_v += [before, after]
+    return np.interp(t, points_t, points_v)
+
+
+def test_edge_delays_pick_the_latest_reference():
+    t = np.arange(0, 2e-9, 0.5 * PS)
+    reference = ramp_wave(t, [200 * PS, 700 * PS, 1200 * PS], [0, VDD, 0, VDD])
+    signal = ramp_wave(t, [230 * PS, 712 * PS, 1245 * PS], [0, VDD, 0, VDD])
+    rises = ch.edge_delays(t, reference, signal, VDD / 2, VDD / 2, "rise")
+    falls = ch.edge_delays(t, reference, signal, VDD / 2, VDD / 2, "fall")
+    assert rises == pytest.approx([30 * PS, 45 * PS], abs=0.01 * PS)
+    assert falls == pytest.approx([12 * PS], abs=0.01 * PS)
+    with pytest.raises(ch.CharacteriseError):
+        ch.edge_delays(t, reference, signal, VDD / 2, VDD / 2, "rise", window=10 * PS)
+
+
+def test_step_response_and_settling():
+    t = np.arange(0, 2e-9, 0.5 * PS)
+    tau = 40 * PS
+    v = 0.1 + np.where(t > 300 * PS, 0.6 * (1 - np.exp(-(t - 300 * PS) / tau)), 0.0)
+    response = ch.step_response(t, v, 300 * PS)
+    assert response[0] == pytest.approx(0.0, abs=1e-9)
+    assert response[int(round(40 * PS / ch.STEP_DT))] == pytest.approx(0.6 * (1 - math.exp(-1)), abs=1e-4)
+    assert response[-1] == pytest.approx(0.6, abs=1e-6)
+    assert ch.settled(response)
+    assert not ch.settled(ch.step_response(t, v, 300 * PS, span=120 * PS))
+    with pytest.raises(ch.CharacteriseError):
+        ch.step_response(t, v, 1.5e-9)
+
+
+@pytest.mark.parametrize("bump", [0.0, 0.03])
+def test_short_run_correction(bump):
+    # settled steps of 0.7 V with 40 ps time constants; the pulse's second
+    # edge comes 125 ps after the first and, in the record, brings a bump
+    t = np.arange(0, 2.5e-9, 0.5 * PS)
+    grid = np.arange(int(round(ch.STEP_SPAN / ch.STEP_DT)) + 1) * ch.STEP_DT
+    rise = 0.7 * (1 - np.exp(-grid / (40 * PS)))
+    fall = -0.7 * (1 - np.exp(-grid / (30 * PS)))
+    first, second = 300 * PS, 425 * PS
+    v = (np.interp(t - first, grid, rise, left=0, right=rise[-1])
+         + np.interp(t - second, grid, fall, left=0, right=fall[-1])
+         + bump * np.exp(-np.abs(t - second - 50 * PS) / (20 * PS)))
+    found = ch.short_run_correction(t, v, first, second, rise, fall)
+    assert found[int(round(50 * PS / ch.STEP_DT))] == pytest.approx(bump, abs=2e-4)
+    assert found[-1] == pytest.approx(0.0, abs=2e-4)
+
+
+def test_ramp_20_80():
+    t = np.arange(0, 1e-9, 0.5 * PS)
+    v = np.interp(t, [100 * PS, 200 * PS], [0.0, 0.7])
+    assert ch.ramp_20_80(t, v, 0, 1e-9, 0.0, 0.7) == pytest.approx(60 * PS, abs=0.01 * PS)
+    assert ch.ramp_20_80(t, 0.7 - v, 0, 1e-9, 0.7, 0.0) == pytest.approx(60 * PS, abs=0.01 * PS)
+    with pytest.raises(ch.CharacteriseError):
+        ch.ramp_20_80(t, v, 0, 1e-9, 0.0, 1.4)
+
+
+@pytest.mark.parametrize("alpha, tau, rest", [(0.2, 50 * PS, 0.37), (0.3, 80 * PS, 0.30)])
+def test_fit_relaxation_recovers_alpha_and_tau(alpha, tau, rest):
+    t = np.arange(0, 400 * PS, 0.5 * PS)
+    pad = np.interp(t, [20 * PS, 80 * PS], [0.7, 0.55])
+    node = ch.relax(t, pad, alpha, tau, rest, rest)
+    found_alpha, found_tau = ch.fit_relaxation(t, pad, node, rest)
+    assert found_alpha == pytest.approx(alpha, rel=1e-3)
+    assert found_tau == pytest.approx(tau, rel=1e-3)
+
+
+def test_relaxation_decays_with_tau():
+    t = np.arange(0, 300 * PS, 1 * PS)
+    pad = np.where(t >= 10 * PS, 0.1, 0.0)
+    node = ch.relax(t, pad, 0.25, 50 * PS, 0.0, 0.0)
+    assert node[10] == pytest.approx(0.025, rel=0.02)
+    assert node[60] == pytest.approx(0.025 * math.exp(-1), rel=0.03)
+
+
+def test_fit_relaxation_rejects_a_flat_record():
+    t = np.arange(0, 100 * PS, 1 * PS)
+    with pytest.raises(ch.CharacteriseError):
+        ch.fit_relaxation(t, np.zeros_like(t), np.zeros_like(t), 0.0)
+    with pytest.raises(ch.CharacteriseError):
+        ch.fit_relaxation(t[:5], t[:5], t[:5], 0.0)
+
+
+def test_node_crossings_and_delay_table():
+    # pad steps up 0.5 V, down, up 0.3 V, down; alpha 0.2 and h 40 mV
+    t = np.arange(0, 2e-9, 0.5 * PS)
+    pad = ramp_wave(t, [200 * PS, 600 * PS, 1000 * PS, 1400 * PS], [0, 0.5, 0, 0.3, 0], ramp=40 * PS)
+    rates = {"vh": np.full(GRID.size, 1 / (50 * PS)), "vl": np.full(GRID.size, 1 / (50 * PS))}
+    flips = ch.node_crossings(t, -0.04, 0.0, False, 0.04, -0.04, 0.2, GRID, rates, TAUS, pad)
+    assert [rising for _, rising, _ in flips] == [True, False, True, False]
+    assert flips[0][0] < flips[2][0] - 800 * PS + 5 * PS  # the larger step crosses sooner after its edge
+    assert flips[0][2] > flips[2][2] > 0
+
+
+
+def test_node_crossings_relax_at_the_rate_of_their_distance():
+    # two full-swing edges 150 ps apart: the first leaves the node above vh,
+    # and a slow return from there makes the second cross later
+    t = np.arange(0, 1e-9, 0.5 * PS)
+    pad = ramp_wave(t, [200 * PS, 350 * PS], [0, 0.7, 0], ramp=40 * PS)
+    quick = {"vh": np.full(GRID.size, 1 / (20 * PS)), "vl": np.full(GRID.size, 1 / (20 * PS))}
+    slow = dict(quick, vh=np.where(GRID < 0, 1 / (200 * PS), 1 / (20 * PS)))
+    fast_flips = ch.node_crossings(t, -0.04, 0.0, False, 0.04, -0.04, 0.2, GRID, quick, TAUS, pad)
+    slow_flips = ch.node_crossings(t, -0.04, 0.0, False, 0.04, -0.04, 0.2, GRID, slow, TAUS, pad)
+    assert slow_flips[0][0] == pytest.approx(fast_flips[0][0], abs=0.01 * PS)
+    assert slow_flips[1][0] - fast_flips[1][0] > 2 * PS
+
+
+@pytest.mark.parametrize("tau_high, tau_low", [(60 * PS, 120 * PS), (120 * PS, 60 * PS)])
+def test_relaxation_rates_of_a_linear_node(tau_high, tau_low):
+    # pad steps of both signs at each held level; the node relaxes at 1 / tau
+    t = np.arange(0, 3.2e-9, 0.5 * PS)
+    pad = ramp_wave(t, [200 * PS, 600 * PS, 1800 * PS, 2200 * PS], [0, -0.2, 0, 0.2, 0], ramp=10 * PS)
+    high = t < 1.6e-9
+    node = np.concatenate([ch.relax(t[high], pad[high], 0.2, tau_high, 0.04, 0.04),
+                           ch.relax(t[~high], pad[~high], 0.2, tau_low, -0.04, -0.04)])
+    rates = ch.relaxation_rates(t, pad, node, high[1:], np.ones(t.size - 1, dtype=bool), 0.04, -0.04, 0.2, GRID)
+    assert rates["vh"] == pytest.approx(1 / tau_high, rel=0.02)
+    assert rates["vl"] == pytest.approx(1 / tau_low, rel=0.02)
+    with pytest.raises(ch.CharacteriseError):
+        ch.relaxation_rates(t, pad, node, high[1:], np.zeros(t.size - 1, dtype=bool), 0.04, -0.04, 0.2, GRID)
+
+
+def test_delay_table_leaves_out_flips_not_made():
+    flips = [(1e-9, True, 0.030), (2e-9, False, 0.020), (3e-9, True, 0.010), (4e-9, False, 0.040),
+             (5e-9, True, 0.050), (6e-9, False, 0.005), (7e-9, True, 0.002), (8e-9, True, 0.004)]
+    rises = [1e-9 + 15 * PS, 3e-9 + 18 * PS, 5e-9 + 14 * PS, 8e-9 + 5 * PS, 9e-9]
+    falls = [2e-9 + 16 * PS, 4e-9 + 13 * PS, 6e-9 + 25 * PS]
+    table = ch.delay_table(flips, rises, falls, window=UI)
+    # the flip at 7 ns was not made, and the one at 8 ns is quicker than larger overdrives
+    assert [row[0] for row in table["rise"]] == pytest.approx([0.010, 0.030, 0.050])
+    assert [row[1] for row in table["rise"]] == pytest.approx([18 * PS, 15 * PS, 14 * PS])
+    assert [row[1] for row in table["fall"]] == pytest.approx([25 * PS, 16 * PS, 13 * PS])
+    with pytest.raises(ch.CharacteriseError):
+        ch.delay_table(flips, rises, falls[:2], window=UI)
+
+
+def deskew_run(base, added, spread_rise, spread_fall):
+    return {"rise": np.array([base[0] + added, base[0] + added + spread_rise]),
+            "fall": np.array([base[1] + added, base[1] + added + spread_fall])}
+
+
+def test_code_weights():
+    base = (260 * PS, 258 * PS)
+    runs = [deskew_run(base, 0, 0, 0), deskew_run(base, 2.5 * PS, 1 * PS, 0),
+            {"rise": np.array([base[0] + 5 * PS]), "fall": np.array([])},
+            {"rise": np.array([]), "fall": np.array([base[1] + 10 * PS])}]
+    found_base, weights = ch.code_weights(runs)
+    assert found_base["rise"] == pytest.approx(base[0])
+    assert found_base["fall"] == pytest.approx(base[1])
+    # a weight is the mean shift of its directions, a spread counting half
+    assert weights == pytest.approx([2.75 * PS, 5 * PS, 10 * PS])
+    with pytest.raises(ch.CharacteriseError):
+        ch.code_weights(runs[:1])
+    with pytest.raises(ch.CharacteriseError):
+        ch.code_weights([runs[0], {"rise": np.array([]), "fall": np.array([])}])
+    with pytest.raises(ch.CharacteriseError):
+        ch.code_weights([runs[2], runs[1]])
+
+
+@pytest.mark.parametrize("rise, fall, widest", [([1, 3.5], [2, 3], 2.5), ([1, 2], [0, 3], 3.0)])
+def test_pattern_jitter_takes_the_wider_direction(rise, fall, widest):
+    run = {"rise": np.array(rise) * PS, "fall": np.array(fall) * PS}
+    assert ch.pattern_jitter(run) == pytest.approx(widest * PS)
+    with pytest.raises(ch.CharacteriseError):
+        ch.pattern_jitter({"rise": np.array(rise) * PS, "fall": np.array([1.0]) * PS})
+
+
+def test_deskew_parameters():
+    base = (260 * PS, 258 * PS)
+    runs = [deskew_run(base, 0, 0, 0), deskew_run(base, 2 * PS, 0, 0), deskew_run(base, 4 * PS, 0, 0)]
+    jitter = {"rise": np.array([300, 302.5]) * PS, "fall": np.array([301, 302]) * PS}
+    found = ch.deskew_parameters(runs, jitter)
+    assert found["deskew_bits"] == 2
+    assert found["deskew_weight_ps"] == pytest.approx([2.0, 4.0])
+    assert found["deskew_jitter_ps"] == pytest.approx(2.5)
+    assert found["deskew_d0_fall_ps"] == pytest.approx(258.0)
+
+
+def test_pattern_delays_pair_edges_longer_than_a_ui():
+    t = np.arange(0, 3e-9, 0.5 * PS)
+    inputs = [300 * PS, 425 * PS, 675 * PS, 800 * PS]
+    delays = [262 * PS, 259 * PS, 263 * PS, 260 * PS]
+    v_in = ramp_wave(t, inputs, [0, VDD, 0, VDD, 0])
+    out = ramp_wave(t, [a + b for a, b in zip(inputs, delays)], [0, VDD, 0, VDD, 0])
+    times, rising, found = ch.pattern_delays(t, v_in, out, VDD - out, VDD / 2)
+    assert times == pytest.approx(inputs, abs=0.01 * PS)
+    assert rising.tolist() == [True, False, True, False]
+    assert found == pytest.approx(delays, abs=0.01 * PS)
+    # a lost output edge breaks the pairing
+    short = ramp_wave(t, [a + b for a, b in zip(inputs[:2], delays[:2])], [0, VDD, 0])
+    with pytest.raises(ch.CharacteriseError):
+        ch.pattern_delays(t, v_in, short, VDD - short, VDD / 2)
+
+
+def test_duty_cycle_error_sign():
+    ck = np.arange(5) * 2 * UI
+    assert ch.duty_cycle_error(ck, ck + UI + 3 * PS) == pytest.approx(3 * PS)
+    assert ch.duty_cycle_error(ck, ck + UI - 2 * PS) == pytest.approx(-2 * PS)
+    with pytest.raises(ch.CharacteriseError):
+        ch.duty_cycle_error(ck, [])
+
+
+def test_ordered_delays():
+    sources = np.array([100, 225, 350]) * PS
+    assert ch.ordered_delays(sources, sources + 347 * PS, "ck") == pytest.approx([347 * PS] * 3)
+    with pytest.raises(ch.CharacteriseError):
+        ch.ordered_delays(sources, sources[::-1] + 10 * PS, "ck")
+    with pytest.raises(ch.CharacteriseError):
+        ch.ordered_delays(sources[:1], sources[:1], "ck")
+
+
+@pytest.mark.parametrize("bits", [6, 7, 8])
+def test_deskew_bit_count(bits):
+    codes = " ".join(f"k{bit}" for bit in range(bits))
+    assert ch.deskew_bit_count(f"* line\n.subckt deskew_line in {codes} out outb vdd vss\n.ends\n") == bits
+
+
+@pytest.mark.parametrize("line", ["", ".subckt deskew_line in k0 k2 out outb vdd vss",
+                                  ".subckt deskew_line in out outb vdd vss",
+                                  ".subckt deskew_line in k0 k1 outb out vdd vss"])
+def test_garbled_deskew_ports_fail(line):
+    with pytest.raises(ch.CharacteriseError):
+        ch.deskew_bit_count(line)
+
+
+def test_missing_receiver_module_fails(monkeypatch, tmp_path):
+    monkeypatch.setitem(sys.modules, "arcplate.receiver", None)
+    with pytest.raises(ch.CharacteriseError):
+        ch.lane_offsets("tt", tmp_path)
+
+
+def test_offsets_from_a_fake_receiver(monkeypatch, tmp_path):
+    import types
+    fake = types.SimpleNamespace(LANE_SEED=4, input_offsets=lambda corner, folder, seed: {"data": 2e-3, "clock": -1e-3})
+    monkeypatch.setitem(sys.modules, "arcplate.receiver", fake)
+    found = ch.lane_offsets("tt", tmp_path)
+    assert found["offset_data_mv"] == pytest.approx(2.0)
+    assert found["offset_clock_mv"] == pytest.approx(-1.0)
+    fake.input_offsets = lambda corner, folder, seed: {"data": float("nan"), "clock": 0.0}
+    with pytest.raises(ch.CharacteriseError):
+        ch.lane_offsets("tt", tmp_path)
+
+
+@pytest.mark.parametrize("setup_q, hold_q", [(21e-12, 20e-12), (19e-12, 20.5e-12)])
+def test_sampler_parameters_take_the_faster_clock_to_q(setup_q, hold_q):
+    found = ch.sampler_parameters({"setup": 1e-12, "hold": 6e-12, "clk_to_q_setup": setup_q,
+                                   "clk_to_q_hold": hold_q})
+    assert found == pytest.approx({"sampler_setup_ps": 1.0, "sampler_hold_ps": 6.0,
+                                   "sampler_clk_to_q_ps": min(setup_q, hold_q) * 1e12})
+
+
+# sampler sweep, as in the lane bench's tests
+
+PERIOD = 250 * PS
+FIRST_CLOCK = 1000 * PS
+
+
+def sampler_record(kind, offsets, delays):
+    t = np.arange(0, FIRST_CLOCK + (len(offsets) + 3) * PERIOD, 0.25 * PS)
+    clocks = FIRST_CLOCK + np.arange(len(offsets) + 2) * PERIOD
+    ck = ramp_wave(t, np.sort(np.concatenate([clocks, clocks + PERIOD / 2])),
+                   VDD * (np.arange(2 * clocks.size + 1) % 2))
+    sign = -1 if kind == "setup" else 1
+    data_edges = clocks[1:len(offsets) + 1] + sign * np.asarray(offsets)
+    d = ramp_wave(t, data_edges, VDD * (np.arange(data_edges.size + 1) % 2))
+    q_edges = [clock + delay for clock, delay in zip(clocks[1:], delays) if np.isfinite(delay)]
+    q = ramp_wave(t, q_edges, VDD * (np.arange(len(q_edges) + 1) % 2))
+    return t, d, VDD - d, ck, q
+
+
+@pytest.mark.parametrize("kind", ["setup", "hold"])
+@pytest.mark.parametrize("vdd", [None, VDD])
+def test_sampler_sweep_reads_offsets_and_delays(kind, vdd):
+    offsets = np.array([30, 30, 20, 20, 10, 10]) * PS
+    delays = np.array([20, 21, 22, 24, 30, 35]) * PS
+    measured, found = ch.sweep_delays(*sampler_record(kind, offsets, delays), kind, len(offsets), vdd=vdd)
+    assert measured == pytest.approx(offsets, abs=0.05 * PS)
+    assert found == pytest.approx(delays, abs=0.05 * PS)
+
+
+def test_missed_capture_ends_its_sweep():
+    offsets = np.array([30, 30, 20, 20, 10, 10, 5, 5]) * PS
+    delays = np.array([20, 21, 22, np.inf, 30, 35, 40, 45]) * PS
+    _, found = ch.sweep_delays(*sampler_record("setup", offsets, delays), "setup", len(offsets))
+    assert np.isfinite(found[[0, 2, 4, 6]]).all()
+    assert np.isinf(found[[3, 5, 7]]).all()
+
+
+def test_short_sampler_record_fails():
+    offsets = np.array([30, 30]) * PS
+    record = sampler_record("setup", offsets, np.array([20, 21]) * PS)
+    with pytest.raises(ch.CharacteriseError):
+        ch.sweep_delays(*record, "setup", 8)
+
+
+def test_receiver_steps_end_low_and_hold_one_ui_pulses():
+    steps, stop = ch.receiver_steps(VDD)
+    times = np.array([when for when, _ in steps])
+    changes = np.array([change for _, change in steps])
+    assert (np.diff(times) > 0).all() and stop > times[-1]
+    assert np.cumsum(changes) == pytest.approx(np.clip(np.cumsum(changes), -1e-12, None))
+    assert changes.sum() == pytest.approx(0.0, abs=1e-12)
+    # each pulse's second edge comes one UI after its first, with the opposite sign
+    pulses = [(first, second) for first, second in zip(steps, steps[1:]) if second[0] - first[0] == pytest.approx(UI)]
+    assert len(pulses) == 2 * len(ch.PULSES)
+    assert all(first[1] == pytest.approx(-second[1]) for first, second in pulses)
+
+
+def test_edge_shapes_run_from_zero_to_one():
+    grid = np.arange(1501) * ch.STEP_DT
+    params = {"pad_rise_v": (0.7 * (1 - np.exp(-np.clip(grid - 60 * PS, 0, None) / (20 * PS)))).tolist(),
+              "pad_fall_v": (-0.7 * (1 - np.exp(-np.clip(grid - 60 * PS, 0, None) / (20 * PS)))).tolist()}
+    shapes = ch.edge_shapes(params)
+    for shape in shapes.values():
+        assert shape[0] == pytest.approx(0.0, abs=2e-3)
+        assert shape[-1] == 1.0
+        assert (np.diff(shape) >= -1e-12).all()

@@ -1,0 +1,223 @@
+import math
+
+import numpy as np
+import pytest
+
+from arcplate import model
+
+PS = 1e-12
+UI = model.UI
+SWING = 0.7
+RAMP_PS = 10.0
+ALPHA = 0.2
+H_MV = 40.0
+CLOCK_TO_Q = 10.0
+SETUP_PS = 5.0
+HOLD_PS = 10.0
+TAU_PS = 10.0
+GRID_MV = np.arange(-200.0, 201.0, 1.0)
+
+
+def ideal(**changes):
+    """Linear 10 ps pad edges, no crosstalk, a node that relaxes fully within
+    a UI, a flat receiver delay and the clock buffer equal to the deskew line
+    at code 20, so the clock sits in the middle of every bit."""
+    step = 0.5
+    ramp = np.clip(np.arange(2001) * step / RAMP_PS, 0, 1) * SWING
+    weights = [1.0, 2.0, 4.0, 8.0, 16.0, 32.0, 64.0]
+    params = {
+        "ser_rise_ps": 20.0, "ser_fall_ps": 20.0, "serq_rise_ps": 20.0, "serq_fall_ps": 20.0,
+        "drv_rise_ps": 30.0, "drv_fall_ps": 30.0, "step_dt_ps": step, "xtalk_lead_ps": 0.0,
+        "pad_rise_v": ramp.tolist(), "pad_fall_v": (-ramp).tolist(),
+        "pad_rise_short_v": [0.0] * 400, "pad_fall_short_v": [0.0] * 400,
+        "xtalk_n1_v": [0.0] * 400, "xtalk_n2_v": [0.0] * 400,
+        "alpha": ALPHA, "h_mv": H_MV, "tau_fb_vh_ps": TAU_PS, "tau_fb_vl_ps": TAU_PS,
+        "relax_distance_mv": GRID_MV.tolist(),
+        "relax_vh_per_ns": [1e3 / TAU_PS] * GRID_MV.size, "relax_vl_per_ns": [1e3 / TAU_PS] * GRID_MV.size,
+        "offset_data_mv": 0.0, "offset_clock_mv": 0.0,
+        "td_rise_vod_mv": [1.0, 500.0], "td_rise_ps": [CLOCK_TO_Q, CLOCK_TO_Q],
+        "td_fall_vod_mv": [1.0, 500.0], "td_fall_ps": [CLOCK_TO_Q, CLOCK_TO_Q],
+        "deskew_bits": 7, "deskew_d0_rise_ps": 200.0, "deskew_d0_fall_ps": 200.0,
+        "deskew_weight_ps": weights, "deskew_jitter_ps": 0.0,
+        "sampler_setup_ps": SETUP_PS, "sampler_hold_ps": HOLD_PS,
+        "clock_buffer_ck_ps": 200.0 + 4.0 + 16.0, "clock_buffer_ckb_ps": 200.0 + 4.0 + 16.0,
+        "clock_data_offset_ps": 0.0, "neighbour_lag_ps": 0.0,
+    }
+    params.update(changes)
+    return params
+
+
+def crossing_delay(offset_mv=0.0):
+    """Time from the pad edge's start to the node crossing its threshold: on a
+    ramp of slope s the node rises as alpha s tau (1 - exp(-t / tau))."""
+    reach = ALPHA * SWING / (RAMP_PS * PS) * TAU_PS * PS
+    return -TAU_PS * PS * math.log(1 - (H_MV + offset_mv) * 1e-3 / reach)
+
+
+@pytest.mark.parametrize("setup, hold", [(SETUP_PS, HOLD_PS), (HOLD_PS + 2.0, SETUP_PS)])
+def test_ideal_channel_leaves_setup_and_hold(setup, hold):
+    found = model.simulate(ideal(sampler_setup_ps=setup, sampler_hold_ps=hold), 20)
+    assert found["errors"] == 0
+    assert found["setup_ps"] == pytest.approx(UI / 2 / PS - setup, abs=0.01)
+    assert found["hold_ps"] == pytest.approx(UI / 2 / PS - hold, abs=0.01)
+    assert found["margin_ui"] == pytest.approx((UI / 2 / PS - max(setup, hold)) / 125, abs=1e-4)
+    assert found["centre_error_ps"] == pytest.approx((hold - setup) / 2, abs=0.01)
+
+
+def test_code_moves_data_against_clock():
+    # code 21 adds one LSB (1 ps) to the data path: setup slack falls, hold rises
+    found = model.simulate(ideal(), 21)
+    assert found["setup_ps"] == pytest.approx(UI / 2 / PS - SETUP_PS - 1.0, abs=0.01)
+    assert found["hold_ps"] == pytest.approx(UI / 2 / PS - HOLD_PS + 1.0, abs=0.01)
+
+
+def test_one_transition_arrives_at_the_sum_of_delays():
+    link = model.Link(ideal())
+    bits = np.array([0] * 20 + [1] * 20)
+    times, rising, _ = model.receive(link, bits, (None, None), "data")
+    assert rising.tolist() == [True]
+    expected = 20 * UI + 20.0 * PS + crossing_delay() + CLOCK_TO_Q * PS
+    assert times[0] == pytest.approx(expected, abs=0.1 * PS)
+    rise, fall = link.deskew_delay(5)
+    assert rise == pytest.approx((200.0 + 1.0 + 4.0) * PS)
+    assert fall == pytest.approx((200.0 + 1.0 + 4.0) * PS)
+
+
+def test_serializer_delay_of_each_edge():
+    link = model.Link(ideal(ser_rise_ps=20.0, ser_fall_ps=26.0))
+    bits = np.array([0] * 20 + [1] * 10 + [0] * 10)
+    times, rising, _ = model.receive(link, bits, (None, None), "data")
+    assert rising.tolist() == [True, False]
+    # the 3.9 ps step cuts the corners of a 10 ps ramp, a few tenths of a ps
+    assert times[1] - times[0] == pytest.approx(10 * UI + 6.0 * PS, abs=0.3 * PS)
+
+
+@pytest.mark.parametrize("neighbour, direction", [([0] * 20 + [1] * 20, -1), ([1] * 20 + [0] * 20, 1)])
+def test_neighbour_crosstalk_moves_the_crossing(neighbour, direction):
+    bits = np.array([0] * 20 + [1] * 20)
+    clean = model.receive(model.Link(ideal()), bits, (None, None), "data")[0][0]
+
+    # the neighbour's near pad crosses as the victim's pad starts to rise and
+    # couples 100 mV into it: a rising neighbour brings the rising victim
+    # across earlier, a falling one later
+    link = model.Link(ideal(xtalk_n1_v=[0.1] * 400, drv_rise_ps=0.0, drv_fall_ps=0.0))
+    shifted = model.receive(link, bits, (np.array(neighbour), None), "data")[0][0]
+    assert direction * (shifted - clean) > 0.5 * PS
+
+    # the same neighbour a UI later misses the victim's edge
+    link = model.Link(ideal(xtalk_n1_v=[0.1] * 400, drv_rise_ps=0.0, drv_fall_ps=0.0, neighbour_lag_ps=125.0))
+    late = model.receive(link, bits, (np.array(neighbour), None), "data")[0][0]
+    assert late == pytest.approx(clean, abs=0.01 * PS)
+
+
+def test_offset_moves_edges_apart_by_twice_offset_over_slope():
+    bits = np.array([0] * 20 + [1] * 4 + [0] * 20)
+    delta = 3.0
+    # a node that does not relax keeps its slope alpha times the pad's
+    still = {"relax_vh_per_ns": [1e-6] * GRID_MV.size, "relax_vl_per_ns": [1e-6] * GRID_MV.size}
+    plain = model.receive(model.Link(ideal(**still)), bits, (None, None), "data")[0]
+    offset = model.receive(model.Link(ideal(offset_data_mv=delta, **still)), bits, (None, None), "data")[0]
+    slope = ALPHA * SWING / (RAMP_PS * PS)
+    assert (offset[1] - offset[0]) - (plain[1] - plain[0]) == pytest.approx(-2 * delta * 1e-3 / slope,
+                                                                               abs=0.05 * PS)
+    # rising edges come later by delta / s and falling ones earlier
+    assert offset[0] - plain[0] == pytest.approx(delta * 1e-3 / slope, abs=0.05 * PS)
+
+
+def test_slow_relaxation_beyond_the_level_delays_the_next_edge():
+    # a one-UI pulse: the rising edge leaves the node 100 mV above +h, and it
+    # must come back before the falling edge starts from +h
+    bits = np.array([0] * 20 + [1] + [0] * 20)
+    quick = model.receive(model.Link(ideal()), bits, (None, None), "data")[0]
+    slower = np.where(GRID_MV < 0, 1e3 / 200.0, 1e3 / TAU_PS)
+    slow = model.receive(model.Link(ideal(relax_vh_per_ns=slower.tolist())), bits, (None, None), "data")[0]
+    assert slow[0] == pytest.approx(quick[0], abs=0.01 * PS)
+    assert slow[1] - quick[1] > 0.5 * PS
+
+
+@pytest.mark.parametrize("bits, moved", [([0] * 20 + [1] + [0] * 20, True), ([0] * 20 + [1] * 2 + [0] * 20, False)])
+def test_short_run_correction_moves_only_edges_a_ui_after_the_last(bits, moved):
+    # the correction brings the falling pad 100 mV lower from its start
+    bits = np.array(bits)
+    plain = model.receive(model.Link(ideal()), bits, (None, None), "data")[0]
+    corrected = model.receive(model.Link(ideal(pad_fall_short_v=[-0.1] * 400)), bits, (None, None), "data")[0]
+    assert corrected[0] == pytest.approx(plain[0], abs=0.01 * PS)
+    if moved:
+        assert plain[1] - corrected[1] > 0.5 * PS
+    else:
+        assert corrected[1] == pytest.approx(plain[1], abs=0.01 * PS)
+
+
+def test_training_takes_a_window_inside_the_range():
+    # a 2 ps LSB spans two UI; the clock buffer matches code 64, and code 1 is
+    # centred too but a UI away, in a window that touches code 0
+    params = ideal(sampler_setup_ps=HOLD_PS, deskew_weight_ps=[2.0, 4.0, 8.0, 16.0, 32.0, 64.0, 128.0],
+                   clock_buffer_ck_ps=200.0 + 128.0, clock_buffer_ckb_ps=200.0 + 128.0)
+    assert model.centre_code(params) == 64
+    # with the line a UI shorter every window touches an end
+    with pytest.raises(model.ModelError):
+        model.centre_code(ideal(sampler_setup_ps=HOLD_PS))
+
+
+def test_clock_offset_and_calibration():
+    params = ideal(sampler_setup_ps=HOLD_PS)
+    calibrated = model.calibrate_offset(params, 20, -3.0)
+    assert calibrated["clock_data_offset_ps"] == pytest.approx(-3.0, abs=0.02)
+    assert model.simulate(calibrated, 20)["centre_error_ps"] == pytest.approx(-3.0, abs=0.02)
+    assert params["clock_data_offset_ps"] == 0.0
+
+
+def test_margin_at_ber_takes_q_sigma_of_jitter_and_noise():
+    params = ideal()
+    plain = model.simulate(params, 20)["margin_ui"]
+    assert model.margin_at_ber(params, 20, 1e-15, 0.0, 0.0) == pytest.approx(plain, abs=1e-9)
+    q = model.q_of(1e-15)
+    assert q == pytest.approx(7.94, abs=0.01)
+    rj = 0.5 * PS
+    assert model.margin_at_ber(params, 20, 1e-15, 0.0, rj) == pytest.approx(plain - q * rj / UI, abs=1e-6)
+
+    # equal node slopes on data and clock: sigma is root 2 times the noise over
+    # the slope, which has fallen by exp(-t / tau) at the crossing
+    noise = 1e-3
+    slope = ALPHA * SWING / (RAMP_PS * PS) * math.exp(-crossing_delay() / (TAU_PS * PS))
+    expected = plain - q * math.sqrt(2) * noise / slope / UI
+    assert model.margin_at_ber(params, 20, 1e-15, noise, 0.0) == pytest.approx(expected, abs=1e-4)
+    with pytest.raises(model.ModelError):
+        model.margin_at_ber(params, 20, 1e-15, -1e-3, 0.0)
+    with pytest.raises(model.ModelError):
+        model.margin_at_ber(params, 20, 2.0, 1e-3, 0.0)
+
+
+def test_jitter_takes_half_from_each_side():
+    found = model.simulate(ideal(deskew_jitter_ps=4.0), 20)
+    assert found["setup_ps"] == pytest.approx(UI / 2 / PS - SETUP_PS - 2.0, abs=0.01)
+    assert found["hold_ps"] == pytest.approx(UI / 2 / PS - HOLD_PS - 2.0, abs=0.01)
+
+
+def test_closed_eye_counts_errors():
+    found = model.simulate(ideal(clock_data_offset_ps=60.0), 20)
+    assert found["errors"] > 0
+    assert found["margin_ui"] < 0
+
+
+@pytest.mark.parametrize("change", [
+    {"alpha": None}, {"alpha": "0.2"}, {"alpha": float("nan")}, {"h_mv": -1.0},
+    {"td_rise_ps": [10.0]}, {"td_fall_ps": [10.0, 11.0, 12.0]}, {"td_rise_vod_mv": [5.0, 1.0]},
+    {"pad_rise_v": [0.0, 0.7]}, {"deskew_bits": 6}, {"deskew_weight_ps": [1.0, "x"]},
+    {"xtalk_n2_v": [0.0, float("inf")] * 10}, {"relax_vh_per_ns": [100.0] * 3},
+    {"relax_distance_mv": [0.0, 1.0, 3.0] + list(range(4, 402))}, {"relax_vl_per_ns": [-1.0] * 401},
+])
+def test_missing_or_garbled_parameter_fails(change):
+    params = ideal()
+    for name, value in change.items():
+        if value is None:
+            del params[name]
+        else:
+            params[name] = value
+    with pytest.raises(model.ModelError):
+        model.simulate(params, 20)
+
+
+def test_code_outside_the_line_fails():
+    with pytest.raises(model.ModelError):
+        model.simulate(ideal(), 128)
