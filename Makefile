@@ -1,7 +1,7 @@
 PYTHON := build/venv/bin/python
 export TMPDIR := /tmp
 
-.PHONY: setup test tables channel lane-tt lane1-tt signoff model-benchmark bathtub clean
+.PHONY: setup test tables channel lane-tt lane1-tt signoff model-benchmark bathtub supply-domains clean
 
 setup: build/venv/.done
 
@@ -37,3 +37,11 @@ bathtub: setup
 
 clean:
 	rm -rf build
+
+# lane_4mm at tt with the two dies at opposite ends of their supply range
+supply-domains: setup
+	mkdir -p build/supply_domains
+	ARCPLATE_SUPPLY="vdd=0.735,vddtx=0.665" $(PYTHON) -u benches/lane.py lane_4mm --corner tt \
+		--out build/supply_domains/rx_high > build/supply_domains/rx_high.log
+	ARCPLATE_SUPPLY="vdd=0.665,vddtx=0.735" $(PYTHON) -u benches/lane.py lane_4mm --corner tt \
+		--out build/supply_domains/rx_low > build/supply_domains/rx_low.log

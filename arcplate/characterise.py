@@ -60,10 +60,10 @@ def receiver_module():
 
 
 def corner_levels(corner):
-    table = spice.corners()
-    if corner not in table:
+    if corner not in spice.corners():
         raise CharacteriseError(f"unknown corner {corner!r}")
-    return table[corner]["vdd"], table[corner]["params"]["vddtx"]
+    supplies = spice.corner_supplies(corner)
+    return supplies["vdd"], supplies["vddtx"]
 
 
 def geometry(fins):
@@ -228,15 +228,22 @@ def characterise_sampler(folder, corner, coarse=None, fine_step=0.25e-12, max_st
             brackets.append(beyond[0])
         fine = np.arange(coarse[min(brackets) - 1], coarse[max(brackets)] - 1e-15, -fine_step)
         fine_measured, fine_delays = sweep_sampler(kind, fine, folder, corner, max_step)
-        worst = []
-        for parity in (0, 1):
-            keep = coarse > fine[0] + 0.1e-12
-            offsets = np.concatenate([measured[parity::2][keep], fine_measured[parity::2]])
-            times = np.concatenate([delays[parity::2][keep], fine_delays[parity::2]])
-            worst.append(timing.pushout_point(offsets, times, PUSHOUT))
-        result[kind] = max(worst)
+        result[kind] = worst_pushout(coarse, measured, delays, fine, fine_measured, fine_delays)
         result[f"clk_to_q_{kind}"] = float(np.min(delays[np.isfinite(delays)]))
     return result
+
+
+def worst_pushout(coarse, measured, delays, fine, fine_measured, fine_delays):
+    """Push-out offset of rising data (even cycles) and of falling data (odd
+    cycles) from the coarse points outside the fine sweep and the fine
+    points, and the larger of the two, which the sampler needs."""
+    worst = []
+    for parity in (0, 1):
+        keep = coarse > fine[0] + 0.1e-12
+        offsets = np.concatenate([measured[parity::2][keep], fine_measured[parity::2]])
+        times = np.concatenate([delays[parity::2][keep], fine_delays[parity::2]])
+        worst.append(timing.pushout_point(offsets, times, PUSHOUT))
+    return max(worst)
 
 
 # measurements on waveforms

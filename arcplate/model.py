@@ -544,6 +544,37 @@ def calibrate_offset(params, code, centre_error_ps, bits=None, neighbour_bits=No
     raise ModelError(f"clock-to-data offset did not converge, still {miss:.3f} ps off")
 
 
+def edge_centre_ps(params, code, bits=None, neighbour_bits=None, clock_neighbour_bits=None):
+    """Clock position in the eye from every data transition after the lead-in
+    (timing.edge_centre), in ps. A clock moved later by x moves it by exactly
+    x, and it depends little on which bits a short window holds, so a few
+    calibration words set the clock-to-data offset with it."""
+    link = params if isinstance(params, Link) else Link(params)
+    if bits is None:
+        bits, neighbour_bits, clock_neighbour_bits = default_patterns(8 * 127)
+    bits = np.asarray(bits, dtype=np.int8)
+    data, clock = _lane_record(link, bits, neighbour_bits or (None, None), clock_neighbour_bits or (None, None))
+    data_times, data_rising, _ = data
+    rise, fall = link.deskew_delay(code)
+    arrivals = np.sort(data_times + np.where(data_rising, rise, fall))
+    arrivals = arrivals[arrivals > LEAD_BITS * UI]
+    return timing.edge_centre(arrivals, clock[0], link.setup, link.hold) * 1e12
+
+
+def calibrate_edge_offset(params, code, edge_centre_measured_ps, bits=None, neighbour_bits=None,
+                          clock_neighbour_bits=None):
+    """A copy of params whose clock-to-data offset makes the model's edge
+    centre at code equal a measured one."""
+    result = dict(params)
+    found = edge_centre_ps(result, code, bits, neighbour_bits, clock_neighbour_bits)
+    result["clock_data_offset_ps"] = float(result["clock_data_offset_ps"]) + edge_centre_measured_ps - found
+    check = edge_centre_ps(result, code, bits, neighbour_bits, clock_neighbour_bits)
+    if abs(check - edge_centre_measured_ps) > 0.01:
+        raise ModelError(f"edge centre {check:.3f} ps after calibration, {edge_centre_measured_ps:.3f} ps "
+                         "wanted: a transition changed its clock edges")
+    return result
+
+
 def q_of(ber):
     if not 0 < ber < 0.5:
         raise ModelError(f"bit error rate {ber} is outside 0 to 0.5")

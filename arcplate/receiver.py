@@ -165,7 +165,7 @@ def offsets_deck(corner, cases, text=None):
         name = f"x{receiver}"
         lines.append(f"{name} node out_{receiver} vdd 0 offset_receiver")
         vectors += [f"v(out_{receiver})", f"v({name}.vh)", f"v({name}.vl)"]
-    supply = spice.corners()[corner]["vdd"]
+    supply = spice.corner_supplies(corner)["vdd"]
     low, high = supply / 2 - 0.06, supply / 2 + 0.06
 
     # one sweep a case in the same session; a sweep over many receivers at once
@@ -329,5 +329,5 @@ def far_pad_edges(corner, folder):
     data = np.loadtxt(folder / "far.dat", skiprows=1)
     if data.ndim != 2 or data.shape[1] != 2:
         raise ReceiverError(f"{folder / 'far.dat'}: {data.shape}, expected 2 columns")
-    supply = spice.corners()[corner]["params"]["vddtx"]
+    supply = spice.corner_supplies(corner)["vddtx"]
     return edge_times(data[:, 0], data[:, 1], supply, 0.2e-9, 1.2e-9)

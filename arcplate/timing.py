@@ -73,6 +73,31 @@ def centre_error(setup_slacks, hold_slacks):
     return (worst_setup - worst_hold) / 2
 
 
+def edge_centre(data_edges, clock_edges, t_setup, t_hold):
+    """Clock position in the eye from every data transition, in the centre
+    error's sense (positive when the clock sits late).
+
+    Each transition between two clock edges gives half its distance to the
+    next clock edge less its distance from the previous one. Their mean less
+    half of t_setup - t_hold moves exactly with the clock, and unlike the
+    worst slacks it does not depend on which bits a short window holds.
+    """
+    data = _times(data_edges, "data_edges")
+    clock = _times(clock_edges, "clock_edges")
+    if (np.diff(data) < 0).any() or (np.diff(clock) < 0).any():
+        raise TimingError("edges are not in time order")
+    t_setup = _number(t_setup, "t_setup")
+    t_hold = _number(t_hold, "t_hold")
+    after = np.searchsorted(clock, data, side="right")
+    inside = (after > 0) & (after < clock.size)
+    if not inside.any():
+        raise TimingError(f"none of {data.size} data edges lies between two clock edges")
+    edges = data[inside]
+    later = clock[after[inside]] - edges
+    earlier = edges - clock[after[inside] - 1]
+    return float(np.mean(later - earlier) / 2 - (t_setup - t_hold) / 2)
+
+
 def pushout_point(offsets, clk_to_q, fraction=0.10):
     """Data offset at which clock-to-q reaches (1 + fraction) times nominal.
 

@@ -51,6 +51,8 @@ PROBE_WORDS = 4
 # neighbours are the victim's sequence advanced by these shifts, all outside
 # the latency search even when added to it
 NEIGHBOUR_SHIFTS = {"ndata1": 54, "ndata2": 66, "nclock1": 60, "nclock2": 72}
+# the transmit-only run starts 20 bits into the sequence, past its run of seven ones
+TRANSMIT_SHIFT = 20
 
 # rx_gearbox inputs: a DFFHQNx1 D pin (0.59 fF, the kit's TT Liberty) on each
 # word bit and a clock-tree buffer on ck1, each with 0.15 fF of wire
@@ -111,9 +113,9 @@ def code_alters(code, width):
                      for bit, value in enumerate(code_bits(code, width)))
 
 
-def transmit_sources(count):
+def transmit_sources(count, seed=0x7F):
     """Serializer clocks and words of the victim sequence."""
-    sent = prbs.prbs7(count)
+    sent = prbs.prbs7(count, seed=seed)
     words = prbs.to_words(sent)
     lines = []
     for name, period in (("c1", WORD), ("c2", WORD / 2), ("c4", WORD / 4)):
@@ -143,8 +145,9 @@ def neighbour_sources(count, phases):
 
 def transmit_deck(trace, count, tstop):
     """The victim's transmit side alone, with neighbours on the bit grid, for
-    the phase of the victim's pad edges against theirs."""
-    sent, sources = transmit_sources(count)
+    the phase of the victim's pad edges against theirs. The victim sends its
+    sequence from a point rich in transitions, because the run is short."""
+    sent, sources = transmit_sources(count, seed=prbs.seed_at_shift(TRANSMIT_SHIFT))
     lines = [f"{trace} transmit phase",
              spice.header_for(CORNER),
              spice.ESTIMATE_PARAMS,
@@ -167,15 +170,21 @@ def transmit_deck(trace, count, tstop):
 
 
 def pad_phase(t, v, swing, start):
-    """Mean position of the near-pad mid-swing crossings within the UI grid
-    that starts at `start`, as a delay in [0, UI)."""
-    found = edges.crossings(t, v, swing / 2, "both")
+    """Mean position of the near-pad edges after `start` within the UI grid
+    that starts at T0, as a delay in [0, UI).
+
+    A near pad first steps to about 0.56 of the swing and reaches the rail
+    only when the far end's reflection returns, so mid-swing would fall on
+    that shelf. Each edge is timed halfway up its first step instead.
+    """
+    found = np.concatenate([edges.crossings(t, v, 0.28 * swing, "rise"),
+                            edges.crossings(t, v, 0.72 * swing, "fall")])
     found = found[found > start]
     if found.size < 4:
         raise BenchError(f"only {found.size} pad edges after {start:g} s")
-    angle = 2 * np.pi * (found - start) / UI
+    angle = 2 * np.pi * (found - T0) / UI
     resultant = np.hypot(np.sin(angle).mean(), np.cos(angle).mean())
-    if resultant < 0.9:
+    if resultant < 0.7:
         raise BenchError(f"pad edges do not keep one phase (resultant {resultant:.2f})")
     mean = np.arctan2(np.sin(angle).mean(), np.cos(angle).mean())
     return float((mean % (2 * np.pi)) * UI / (2 * np.pi))
@@ -184,7 +193,7 @@ def pad_phase(t, v, swing, start):
 def transmit_phases(trace, folder):
     """Delay that puts the neighbours' pad edges on the victim's, for the
     data and the clock trace, from a short transmit-only run at this corner."""
-    words = 3
+    words = 4
     tstop = DATA_START + (words + 1) * WORD
     _, deck = transmit_deck(trace, 8 * words + 16, tstop)
     spice.run(deck, folder, "transmit", tstop=tstop)
@@ -192,7 +201,8 @@ def transmit_phases(trace, folder):
     t = table["time"]
     phases = {}
     for lane, victim, neighbour in (("data", "txpad", "ndata1_tx"), ("clock", "clktxpad", "nclock1_tx")):
-        delay = pad_phase(t, table[victim], VDDTX, T0) - pad_phase(t, table[neighbour], VDDTX, T0)
+        settled = DATA_START + 2 * WORD
+        delay = pad_phase(t, table[victim], VDDTX, settled) - pad_phase(t, table[neighbour], VDDTX, settled)
         phases[lane] = delay % UI
     return phases
 
@@ -270,13 +280,18 @@ def sampling_clocks(table, start, stop):
 
 def centre_in_window(table, sampler, start, stop):
     """Clock position in the eye over the sampling edges between start and
-    stop: worst setup and hold slack and the centre error."""
+    stop: the centre error of the worst setup and hold slacks, the margin,
+    and the centre from every transition (timing.edge_centre), which moves
+    exactly with the clock and depends little on which bits fall in the
+    window."""
     data_edges = edges.differential_crossings(table["time"], table["dout"], table["doutb"], "both")
     clocks = sampling_clocks(table, start, stop)
     if clocks.size < 8:
         raise BenchError(f"only {clocks.size} sampling edges between {start:g} and {stop:g} s")
     setup, hold = timing.sampling_slacks(data_edges, clocks, sampler["setup"], sampler["hold"])
-    return timing.centre_error(setup, hold), timing.margin(setup, hold)
+    inside = data_edges[(data_edges > clocks[0]) & (data_edges < clocks[-1])]
+    return (timing.centre_error(setup, hold), timing.margin(setup, hold),
+            timing.edge_centre(inside, clocks, sampler["setup"], sampler["hold"]))
 
 
 def analyse(table, sent, sampler, tstop, valid_from=SETTLED):
@@ -428,13 +443,14 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("bench", choices=sorted(BENCHES))
     parser.add_argument("--corner", default="tt")
+    parser.add_argument("--out", help="run folder outside signoff (default build/run/BENCH/CORNER)")
     args = parser.parse_args(argv)
     CORNER = os.environ.get("SIGNOFF_CORNER", args.corner)
     supplies = spice.corner_supplies(CORNER)
     VDD = supplies["vdd"]
     VDDTX = supplies["vddtx"]
     config = dict(BENCHES[args.bench], name=args.bench)
-    folder = Path(os.environ.get("SIGNOFF_DIR") or spice.ROOT / "build" / "run" / args.bench / CORNER)
+    folder = Path(os.environ.get("SIGNOFF_DIR") or args.out or spice.ROOT / "build" / "run" / args.bench / CORNER)
     folder.mkdir(parents=True, exist_ok=True)
     width = spice.code_width()
 
@@ -463,16 +479,21 @@ def main(argv=None):
         """Clock position over the calibration bits, the model's clock-to-data
         offset set to match it over the same bits, and the code that the
         model then centres."""
-        centre, _ = centre_in_window(table, sampler, SETTLED, SETTLED + CALIBRATION_WORDS * WORD)
-        bits, data, clock = model_patterns(CALIBRATION_BITS)
-        calibrated = model.calibrate_offset(params, code, centre * 1e12, bits, data, clock)
+        centre, _, edge_centre = centre_in_window(table, sampler, SETTLED,
+                                                  SETTLED + CALIBRATION_WORDS * WORD)
+        calibrated = model.calibrate_edge_offset(params, code, edge_centre * 1e12,
+                                                 *model_patterns(CALIBRATION_BITS))
         trained = model.centre_code(calibrated, *model_patterns(TRAINING_BITS))
-        calibration.update(code=code, centre=centre, params=calibrated)
+        calibration.update(code=code, centre=centre, edge_centre=edge_centre, params=calibrated)
         return trained
 
+    sent, tstop, valid_from, code = run_lane(config, folder / "lane", phases, width,
+                                             train if config["calibrate"] else None)
     if calibration:
         print(f"calibration_code = {calibration['code']}")
         print(f"calibration_centre_error_ps = {calibration['centre'] * 1e12:.2f}")
+        print(f"calibration_edge_centre_ps = {calibration['edge_centre'] * 1e12:.2f}")
+        print(f"clock_data_offset_ps = {calibration['params']['clock_data_offset_ps']:.2f}")
     figures = analyse(read_columns(folder / "lane" / "lane.dat"), sent, sampler, tstop, valid_from)
     figures["deskew_code"] = code
     if calibration:

@@ -1,20 +1,48 @@
 arcplate datasheet
 ==================
 
-arcplate is the data slice of a die-to-die PHY on a silicon interposer: 16 single-ended data lanes and a spare at 8 Gb/s, and a forwarded half-rate clock at 4 GHz. Each lane is AC-coupled into a capacitively coupled latching receiver, so the transmit die (vddtx) and the receive die (vdd) keep separate supplies. The circuits are ASAP7 low-threshold FinFETs at 0.70 V ±5%, from 0 to 105 °C.
+arcplate is the data slice of a die-to-die PHY on a silicon interposer. It carries 16 single-ended data lanes and a spare at 8 Gb/s, with a forwarded half-rate clock at 4 GHz. Each lane is AC-coupled into a capacitively coupled latching receiver, so the transmit die (vddtx) and the receive die (vdd) keep separate supplies. The circuits are ASAP7 low-threshold FinFETs at 0.70 V ±5%, from 0 to 105 °C.
 
-Every figure below is from ngspice on the transistor schematic with estimated junction areas and wire loads (0.15 fF a net). No layout exists on this kit. Each figure names the bench that made it. Corners are tt (0.70 V, 25 °C), ss (0.665 V, 105 °C, passives -15%) and ff (0.735 V, 0 °C, passives +15%).
+Every figure below comes from ngspice on the transistor schematic, with estimated junction areas and wire loads of 0.15 fF a net. No layout exists on this kit, so no figure is from an extracted netlist. Each table names the bench or run that made its figures.
+
+.. list-table:: Corners
+   :header-rows: 1
+
+   * - Corner
+     - Devices
+     - vdd and vddtx
+     - Temperature
+     - Ideal passives (cscale, rscale)
+   * - tt
+     - typical
+     - 0.70 V
+     - 25 °C
+     - 1.00, 1.00
+   * - ss
+     - slow
+     - 0.665 V
+     - 105 °C
+     - 1.15, 1.15
+   * - ff
+     - fast
+     - 0.735 V
+     - 0 °C
+     - 0.85, 0.85
+
+The slow corner takes the high passive values and the fast corner the low ones. The largest deskew step and the slowest receiver are therefore found at ss, and the smallest deskew span and the fastest hold paths at ff. The kit's LVT devices are slower hot than cold at these supplies, so ss is hot and ff is cold.
 
 Operation
 ---------
 
 Words of eight bits enter the serializer at 1 GHz. Three levels of 2:1 latch multiplexers, clocked at 1, 2 and 4 GHz, send d0 first. The last level selects on the level of c4, so the serial stream changes on both c4 edges. The transmit driver is a non-inverting inverter chain whose output stage is split in two halves, and ``strong`` enables the second half.
 
-The forwarded clock leaves through a copy of the serializer's half-rate stage fed with 1 and 0 and clocked by c4q, half a UI after c4. It crosses an identical driver, trace and receiver, so the clock edges arrive in the middle of the data eyes.
+The forwarded clock leaves through a copy of the serializer's half-rate stage fed with 1 and 0 and clocked by c4q, half a UI after c4. It crosses an identical driver, trace and receiver, so the clock edges arrive in the middle of the data eyes when the deskew line sits at its middle code.
 
-At the receiver, a 5 fF coupling capacitor feeds the receiver node. An input inverter of 16 fins a device senses the node, and a feedback inverter on the rails vh and vl holds the node at VH or VL, about 40 mV either side of the input inverter's threshold. A restoring inverter gives full swing. DC data passes because the latch holds its state between transitions. Each receiver has its own bias generator, whose self-biased stacked replicas set VH and VL.
+At the receive die, a 5 fF coupling capacitor feeds the receiver node. An input inverter senses the node, and a feedback inverter on the rails vh and vl holds it at VH or VL, about 29 mV either side of the input inverter's threshold. A restoring inverter gives full swing. DC data passes because the latch holds its state between transitions. Each receiver has its own bias generator, which sets VH and VL by resistive taps about a replica of the input inverter's threshold.
 
-The data then passes a 16-stage deskew line with 63 binary-weighted switched loads, whose complementary outputs feed two sense-amplifier flip-flops. The rising-edge sampler on ck takes even bits and the one on ckb takes odd bits. The deserializer divides ck by four and delivers eight-bit words on ck1 at 1 GHz, q0 first. The clock buffer is a replica of the deskew line at code 32 followed by fan-out trees, so its delay tracks the line's mid-code delay.
+The data then passes a deskew line of 38 inverting stages with a 7-bit code (k0 to k6). Its true and complement outputs feed two sense-amplifier flip-flops. The rising-edge sampler on ck takes the even bits and the one on ckb the odd bits. The deserializer divides ck by four and delivers eight-bit words on ck1 at 1 GHz, q0 first. In the clock lane the receiver drives the clock buffer, whose replica of the deskew line at code 64 makes its delay track the line's mid-code delay. The buffer drives ck and ckb onto a 1 mm spine that serves all 17 lanes.
+
+An AC-coupled receiver holds an arbitrary state after power-up until its first transition, and at ff its operating point can settle with the node at the threshold. Every bench therefore sends a lead-in of at least 16 bits before its first counted bit. The dividers start from rstb, which must be released synchronously to ck, and words are searched only after rstb rises, because ck1 rises once during power-up while rstb is low.
 
 Ports of the leaf blocks
 ------------------------
@@ -38,7 +66,7 @@ Ports of the leaf blocks
      - vh vl vdd vss
      - vdd
    * - deskew_line
-     - in k0..k5 out outb vdd vss
+     - in k0..k6 out outb vdd vss
      - vdd
    * - sampler
      - d db ck q vdd vss
@@ -62,82 +90,288 @@ Interface timing
      - change once per c1 period, 50 ps after c1 rises, and are taken on the c1 falling edge
    * - c1, c2, c4
      - rising edges coincide, and c4q is c4 delayed by 62.5 ps
-   * - k0..k5
+   * - k0..k6
      - static during traffic, k0 the least significant bit
    * - rstb
      - released 0 to 220 ps after a ck rising edge, and the divider starts on the next ck rising edge
    * - q0..q7
      - change together on ck1 falling, with 475 ps setup and 517 ps hold to ck1 rising at tt
 
-Lane results
-------------
+The rstb window and the q0..q7 timing are from the deserializer block bench at tt (schematic). A code change reaches the switches within 60 ps, the time that the complement of k6 takes to settle on its 16 switch gates.
 
-From ``signoff run signoff/arcplate.toml`` on a clean clone (benches ``lane_4mm`` and ``lane_1mm``, transistor schematic). Each run sends 160 PRBS7 bits through the lane and compares 136 of them after a lead-in of at least 16 bits. The deskew code is fixed at 34 because a shorter run at tt with code 32 put the clock 6 ps late in the eye, and an LSB is 2.7 ps. The driver is strong.
+Latching receiver
+-----------------
 
-.. list-table::
+The series capacitor Cc (5 fF) couples the pad onto the receiver node. The node also carries 6.5 fF to vdd, 6.5 fF to vss and the gate of the 40n/40p input inverter, which gives a coupling ratio α of 0.20 at tt. A 6n/9p feedback inverter on the vh and vl rails holds the node, and a 2n/2p restoring inverter drives the 2n/2p input buffer of the deskew line. The node capacitors, the coupling capacitor and the bias decoupling scale with cscale.
+
+The bias (rx_bias) holds a self-biased 48n/48p copy of the input inverter, which sets vm on the input inverter's threshold. Two resistive taps place VH at vm + 0.080 (vdd − vm) and VL at vm − 0.0875 vm, so the hold level h follows the supply. The VH and VL decoupling (250 fF on each side) is split between vdd and vss, so that both rails move with half of a supply step, as the threshold does. A receiver with its bias holds 8 transistors.
+
+The offset is the receiver's switching threshold minus the middle of its own VH and VL, positive when the threshold sits above the middle. It is measured by a DC sweep of the node with every device of rx_frontend and rx_bias given delvtrand drawn with σ = 15 mV/√nfin, over 64 fixed seeds and both receivers (128 samples).
+
+.. list-table:: Receiver figures (rx_mismatch and rx_supply benches, schematic)
+   :header-rows: 1
+
+   * - Corner
+     - h, VH − Vm / Vm − VL (mV)
+     - α
+     - Offset σ (mV)
+     - Static power, receiver and its bias (µW)
+     - 80 mV step delay, worst of 64 seeds (ps)
+     - Worst seed
+     - Supply-step flips
+   * - tt
+     - 29.4 / 29.1
+     - 0.199
+     - 1.96
+     - 308
+     - 26.5
+     - 3
+     - 0
+   * - ss
+     - 27.4 / 28.2
+     - 0.212
+     - 1.96
+     - 230
+     - 41.4
+     - 3
+     - 0
+   * - ff
+     - 31.1 / 30.3
+     - 0.178
+     - 1.97
+     - 488
+     - 18.7
+     - 3
+     - 0
+
+rx_mismatch drives the 80 mV step with the 4 mm far pad's own 20 to 80% edge times at its corner, taken from a run of the strong tx_driver on the coupled trace, and the specification's limit is 50 ps. The worst step delay at every corner is the data receiver of seed 3 falling from a held one. The static power is read in a held one, with the next stage's input buffer on a separate supply. At tt it amounts to 38 fJ a bit for the data receiver and 2.4 fJ a bit for the sixteenth share of the clock receiver.
+
+The lane benches carry seed 3 on both receivers and their bias. It is the first seed in rx_mismatch's order whose two offsets are each at least one sigma.
+
+.. list-table:: Offsets of the lane's mismatch seed, seed 3 (rx_mismatch, schematic)
+   :header-rows: 1
+
+   * - Corner
+     - Data receiver (mV)
+     - Clock receiver (mV)
+   * - tt
+     - −7.48
+     - +3.88
+   * - ss
+     - −6.92
+     - +4.29
+   * - ff
+     - −7.68
+     - +3.75
+
+Hold budget
+~~~~~~~~~~~
+
+A held node must keep clear of the threshold by the worst offset of the 64 seeds, the far-end glitch of both neighbours switching against it, the VH or VL shift under the receiver's own traffic, and the threshold shift under a 30 mV supply step, all at once.
+
+.. list-table:: Hold budget (mV)
+   :header-rows: 1
+
+   * - Corner
+     - Smaller h
+     - Worst offset
+     - Glitch
+     - VH/VL shift under traffic
+     - Supply step
+     - Left
+   * - tt
+     - 29.1
+     - 7.5
+     - 14.0
+     - 2.1
+     - under 1
+     - 4.5
+   * - ss
+     - 27.4
+     - 6.9
+     - 14.2
+     - 2.4
+     - under 1
+     - 2.8
+   * - ff
+     - 30.3
+     - 7.7
+     - 13.2
+     - 1.4
+     - under 1
+     - 7.0
+
+h and the worst offset are from rx_mismatch. The glitch is the far-end crosstalk ratio of the 4 mm trace (10.1% of the neighbour swing) times α and the transmit supply. The shift under traffic is the largest VH or VL movement that rx_supply prints under 1010 traffic. The supply-step column is an estimate from an rx_supply run at ss with the neighbours held, where the node's closest approach to the threshold stayed at the static margin. It is taken as under 1 mV at tt and ff too. With the whole 5 mV that the receiver budget allows for the traffic shift, 0.2 mV would be left at ss.
+
+rx_supply runs all of these together on the schematic. Its input inverters carry an 8 mV offset in the direction that narrows the held level, both neighbours switch against the held level as the supply steps, and the runs of eight ones and eight zeros follow a 1010 lead-in. Four runs have the neighbour edges on the victim's bit boundaries and four have them in mid-bit. It counts no flip at any corner. The node's closest approach to the threshold, estimated with the threshold following half of the supply, is 9.7 mV at tt, 8.7 mV at ss and 12.6 mV at ff.
+
+Offset as duty-cycle error
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+An offset δ makes rising edges travel h + δ and falling edges h − δ at the node, so each receiver adds a duty-cycle error of 2δ/s, where s is the node's slope at the threshold crossing. In the far-pad run of the strong driver on the 4 mm trace, s is 2.04 mV/ps falling and 2.26 mV/ps rising at ss, 3.04 and 3.27 mV/ps at tt, and 3.71 and 3.89 mV/ps at ff. At one sigma (1.96 mV) the error is 1.9 ps a receiver at ss, or 3.8 ps for the data and clock receivers together. The timing budget allows 6 ps.
+
+Deskew line
+-----------
+
+The deskew line is a chain of 38 inverting stages between an input buffer and the true and complement output stage. Of these, 32 carry switched loads and 6 are plain buffers. The 7-bit code gives 127 steps. Each code bit from bit 2 upwards owns a block of equal loaded stages, with two blocks of 8 for bit 6, one block of 8 for bit 5, 4 stages for bit 4, 2 for bit 3 and 1 for bit 2. Bits 1 and 0 share the last loaded stage. A plain buffer closes every block, so the slew that enters a block never depends on another bit and the delay is the sum of the bit weights. The two bit-6 blocks start on opposite edges, which cancels most of their rise/fall skew.
+
+A loaded stage is a 4n/5p inverter whose output drives a capacitor through a transmission gate. The gate's nmos takes the code bit and its pmos the complement, which a 2n/2p inverter makes for each bit. When a bit is off, its capacitor floats behind the open switch. The switches carry about 2.5 fins a femtofarad, because the capacitor's own RC tail through the switch sets the pattern jitter. The first stage of a block takes a larger capacitor, because its sharp input makes it lighter than the stages behind it. Bits 2 to 0 sit on the last loaded stages, which lets the deskew testbench change them while an edge is still in the early stages.
+
+The output stage takes outb through two inverters and out through an always-on transmission gate and one inverter. A 1-fin cross-coupled pair aligns the crossings, and 3-fin inverters drive the 1.2 fF of the two samplers. The line holds 170 transistors.
+
+.. list-table:: Stages and loads
+   :header-rows: 1
+
+   * - Stage
+     - Inverter (n/p fins)
+     - Load capacitor (fF, times cscale)
+     - Switch (fins, n and p)
+   * - first stage of each block of bits 3 to 6
+     - 4/5
+     - 2.57
+     - 6
+   * - other stages of bits 3 to 6
+     - 4/5
+     - 1.97
+     - 5
+   * - bit 2
+     - 4/5
+     - 3.00
+     - 6
+   * - last stage, bit 1 and bit 0
+     - 4/5
+     - 1.12 and 0.375
+     - 3 and 2
+   * - block buffers
+     - 4/5
+     - none
+     -
+
+.. list-table:: Deskew line figures (deskew bench, schematic)
    :header-rows: 1
 
    * - Figure
      - tt
      - ss
      - ff
-   * - PRBS7 errors, 4 mm
-     - 0 of 136
-     - 0 of 136
-     - 0 of 136
-   * - PRBS7 errors, 1 mm
-     - 0 of 136
-     -
-     -
-   * - sampling margin, 4 mm
-     - 0.433 UI
-     - 0.409 UI
-     - 0.439 UI
-   * - sampling margin, 1 mm
-     - 0.435 UI
-     -
-     -
-   * - centre error, 4 mm (positive: clock late in the eye)
-     - +0.58 ps
-     - +0.81 ps
-     - -1.06 ps
-   * - sampler setup / hold at 10% push-out
-     - 0.53 / 6.53 ps
-     - -0.23 / 8.47 ps
-     - 1.58 / 4.83 ps
-   * - energy per bit, 4 mm, data lane and a sixteenth of the clock lane
-     - 0.208 pJ
-     - 0.166 pJ
-     - 0.259 pJ
-   * - of which transmit (vddtx) / receive (vdd)
-     - 0.148 / 0.030 pJ
-     - 0.118 / 0.025 pJ
-     - 0.182 / 0.040 pJ
-   * - whole clock lane, transmit / receive, per data bit
-     - 0.281 / 0.204 pJ
-     - 0.198 / 0.179 pJ
-     - 0.361 / 0.236 pJ
-   * - energy per bit, 1 mm
-     - 0.124 pJ
-     -
-     -
-   * - VH / VL excursion under traffic, 4 mm
-     - 3.24 / 3.06 mV
-     - 1.65 / 1.69 mV
-     - 4.56 / 4.24 mV
+   * - range (UI)
+     - 2.07
+     - 3.19
+     - 1.403
+   * - LSB (ps)
+     - 2.03
+     - 3.14
+     - 1.38
+   * - largest step, smallest step (ps)
+     - 2.48, 1.18
+     - 3.56, 2.21
+     - 1.75, 0.58
+   * - backward steps
+     - 0
+     - 0
+     - 0
+   * - PRBS7 jitter at codes 0 / 64 / 127 (ps)
+     - 0.19 / 0.32 / 1.21
+     - 0.92 / 1.32 / 2.68
+     - 0.33 / 0.60 / 1.83
+   * - delay at codes 0 / 64 / 127 (ps)
+     - 222.8 / 352.8 / 481.2
+     - 300.1 / 500.8 / 698.6
+     - 175.9 / 263.8 / 351.3
+   * - bit weights 0 to 6 (ps)
+     - 2.12, 4.16, 8.18, 16.05, 32.31, 64.83, 129.94
+     - 3.14, 6.33, 12.51, 24.68, 49.89, 100.24, 200.63
+     - 1.56, 2.94, 5.73, 10.98, 22.10, 44.17, 87.89
 
-The sampling margin is the smaller of setup and hold slack over every sampled bit at both samplers, with setup and hold from the bench's own sampler sweep at the same corner. The other sixteen lanes load each clock phase with 2 fF a lane and the spine with 250 fF.
+The specification asks for at least 0.5 UI in monotonic steps of at most 4 ps. The span at ff meets the training goal of 1.4 UI by 0.35 ps, so any change to the loads must be checked against it. The pattern jitter is the peak-to-peak delay of the PRBS7 crossings, rising and falling edges together, so it includes the line's rise/fall skew. A bit weight is the delay at a code with that bit alone set, less the delay at code 0. The sum of the weights matches the measured span within 0.3% at every corner.
 
-.. image:: eye_4mm_tt.png
+Span and code width
+~~~~~~~~~~~~~~~~~~~
 
-.. image:: eye_4mm_ss.png
+Training must accept every good lane within the static lane-to-lane skew of the design. The skew is estimated from the parts below.
 
-Block results
--------------
+.. list-table:: Static lane-to-lane skew (estimate)
+   :header-rows: 1
 
-Block figures come from the block benches in ``benches/blocks/``, run with ``python3 -m arcplate.deck benches/blocks/NAME.sp --corner C``.
+   * - Part
+     - Basis
+     - Skew (ps)
+   * - clock spine
+     - 1 mm of upper metal, 2 µm wide at 0.2 Ω/sq (100 Ω), with 250 fF of wire and 32 fF of clock pins. Driven from one end, the far end lags by about 0.5 RC (Elmore). Driven at its centre, as in the lane testbench, each half lags by 3.5 ps.
+     - 0 to 14
+   * - interposer traces
+     - lengths matched within 0.2 mm at 9.0 ps/mm (√(LC) with 0.45 nH/mm and 180 fF/mm)
+     - ±1.8
+   * - transmit serializer stage and driver
+     - 3σ of the serializer's last stage and the driver chain
+     - ±3
+   * - receiver
+     - 3σ of the edge shift from the threshold offset (σ 2 mV at 1.5 mV/ps)
+     - ±4
+   * - deskew line
+     - 3σ over 38 stages, each 2.2% of its delay for σVt = 15 mV/√nfin, at ss
+     - ±5
 
-.. list-table::
+The spine and the traces add linearly and the random parts in root-sum-square, which gives 14 + 1.8 + 7 = 23 ps. The design takes ±25 ps.
+
+The passing window at ff is taken as the unit interval less the timing budget at the slow corner. From 125 ps this removes 12 ps of ISI and regeneration spread, 7 ps of data crosstalk, 7 ps of clock duty error and crosstalk, 3 ps of deskew jitter, 6 ps of receiver offsets, 3 ps of placement and 12 ps of sampler aperture, which leaves 75 ps. The span needed at ff is the window plus twice the skew plus one failing code on each side, 75 + 2 × 25 + 2 × 1.4 = 128 ps or 1.02 UI. A fast-corner eye that keeps more of the unit interval (the sampler's aperture alone is 4.7 ps at ff) needs up to about 173 ps, 1.38 UI, which the training goal of 1.4 UI covers.
+
+The steps must stay at most 4 ps at ss. With 0.8 ps kept for step errors, the LSB is at most 3.2 ps at ss. At the 2.6 spread of delay per unit load from ff to ss that the first line showed, this is 1.23 ps at ff, and 128 ps needs 104 steps, a code of 7 bits. The 1.4 UI goal at that spread needs 142 steps (8 bits), or 7 bits if the spread is at most 2.32. The line has a spread of 2.27 (LSB 3.14 ps at ss against 1.38 ps at ff), because its switches are wide for their load, and 7 bits reach 1.40 UI at ff.
+
+A stage settles within a unit interval at ss when it takes at most about 22 ps at the top code. At code 0 a stage takes about 7.9 ps at ss, which leaves about 14 ps for the load, so the 399 ps span at ss needs 29 or more loaded stages. The binary blocks give 32 loaded stages of about 12.5 ps each, or about 20 ps a stage at the top code.
+
+Deskew testbench
+~~~~~~~~~~~~~~~~
+
+The ``deskew`` bench (``benches/deskew.py``) drives the line from a 4n/4p inverter through 1 kΩ with 20 ps edges, loads out and outb with 1.2 fF each (two samplers) and drives each code bit through 1 kΩ. It splits the sweep over three ngspice runs in parallel, each in its own folder and on one thread. A run holds groups of eight codes that share their upper four bits. A group sends a rising and a falling edge 125 ps apart for each code, a pair every 375 ps, and changes the three low bits between pairs, after the previous pair has left the output and at least 150 ps before the next one reaches it. The bench checks both margins on the measured crossings. Each run then sends the last code of its last group once more on its own, and the two delays must agree within 0.2 ps. Finally each run sends 34 bits of PRBS7 from the all-ones seed, which contains the runs of seven ones and six zeros, at code 0, 64 or 127.
+
+The delay of a code is the mean of its rising and falling delays, from the line input crossing vdd/2 to out crossing outb. Any missing, extra or out-of-order crossing fails the run, as does an ngspice error or a run that stops early. The maximum time step is 2.5 ps, because the kit's devices give ngspice no truncation-error control. Against a 2 ps step this moves the delays by under 1 ps and the steps by under 0.05 ps. The bench prints range_ui, max_step_ps and backward_steps for the rows, and jitter_ps, lsb_ps, delay_ps_code0, weight_ps_bit0 to weight_ps_bit6 and its own CPU and wall time.
+
+The block deck ``benches/blocks/deskew_line.sp`` measures the delay at code 0 and the weight of each bit in eight short runs. Its weights agree with the deskew bench within 0.5%.
+
+Clock buffer
+------------
+
+The clock buffer holds an input buffer and a replica of the deskew line at code 64, followed by the true and complement split of the deskew line, two fan-out trees of four inverters into about 284 fF a phase, and cross-coupled phase locks ahead of the last two stages. The replica has 13 loaded stages with their switches held on and 19 stages with them held off, and two block buffers. The line at code 64 has 16 loaded stages with the switches on and 22 stages without load or with the switches off. The stages the replica leaves out make room for the fan-out trees. Because the spine load on the trees grows with cscale while the left-out stages do not, the replica keeps fewer loaded and more unloaded stages than a plain copy would, and the first stage of its second block takes 3.05 fF. The buffer holds 170 transistors.
+
+.. list-table:: Clock buffer against the deskew line at code 64 (clock_buffer block bench, schematic)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - clock buffer delay (ps)
+     - 351.8
+     - 498.0
+     - 264.2
+   * - deskew line delay at code 64 (ps)
+     - 351.8
+     - 499.5
+     - 263.0
+   * - mismatch, clock minus data (ps)
+     - 0.0
+     - −1.5
+     - +1.2
+   * - ck/ckb skew at rising and falling ck (ps)
+     - −0.5, −0.1
+     - +1.0, −1.8
+     - −0.7, +0.2
+   * - duty-cycle error (ps)
+     - −0.8
+     - −0.1
+     - −1.0
+   * - power (mW)
+     - 1.55
+     - 1.50
+     - 1.58
+
+The block bench drives the buffer and a deskew line at code 64 from identical inverters, and loads each phase with 34 fF of sampler and divider clock pins and a lumped 250 fF spine.
+
+Other blocks
+------------
+
+.. list-table:: Block figures (block benches in ``benches/blocks/``, schematic)
    :header-rows: 1
 
    * - Figure (bench)
@@ -151,7 +385,7 @@ Block figures come from the block benches in ``benches/blocks/``, run with ``pyt
    * - forwarded-clock duty error (serializer)
      - 0.15 ps
      - 0.99 ps
-     - -0.20 ps
+     - −0.20 ps
    * - driver resistance strong, up / down (tx_driver)
      - 40.0 / 40.0 Ω
      - 59.4 / 55.1 Ω
@@ -164,73 +398,40 @@ Block figures come from the block benches in ``benches/blocks/``, run with ``pyt
      - 29.8 / 28.5 ps
      - 64.7 / 55.1 ps
      - 18.1 / 18.3 ps
-   * - coupling ratio α (rx_frontend)
-     - 0.220
-     - 0.220
-     - 0.218
-   * - VH - Vm / Vm - VL (rx_frontend)
-     - 37.9 / 38.8 mV
-     - 42.8 / 42.7 mV
-     - 39.4 / 41.3 mV
-   * - pad to out delay, rise / fall (rx_frontend)
-     - 13.0 / 12.8 ps
-     - 19.3 / 20.2 ps
-     - 9.6 / 8.7 ps
-   * - VH / VL excursion under PRBS7 (rx_frontend)
-     - 2.4 / 2.4 mV
-     - 1.6 / 1.5 mV
-     - 2.3 / 2.4 mV
-   * - receiver and bias power (rx_frontend)
-     - 90 µW
-     - 68 µW
-     - 145 µW
-   * - deskew delay at codes 0 / 32 / 63 (deskew_line)
-     - 264.5 / 347.2 / 434.4 ps
-     - 362.8 / 464.3 / 569.6 ps
-     - 204.1 / 272.1 / 345.0 ps
-   * - deskew range (deskew_line)
-     - 1.36 UI
-     - 1.65 UI
-     - 1.13 UI
-   * - deskew largest step, backward steps (deskew_line)
-     - 3.14 ps, 0
-     - 3.83 ps, 0
-     - 2.62 ps, 0
-   * - deskew PRBS7 jitter at codes 0 / 32 / 63 (deskew_line)
-     - 0.38 / 0.58 / 1.68 ps
-     - 0.53 / 1.56 / 10.18 ps
-     - 0.24 / 0.28 / 0.70 ps
-   * - clock buffer delay, match to deskew code 32 (clock_buffer)
-     - 347.6 ps, +0.6 ps
-     - 461.8 ps, -1.7 ps
-     - 274.5 ps, +2.2 ps
-   * - clock buffer duty cycle, power (clock_buffer)
-     - 49.55%, 1.54 mW
-     - 49.10%, 1.24 mW
-     - 49.78%, 1.92 mW
    * - sampler clock to q, q rise / fall (sampler)
      - 18.8 / 29.5 ps
-     - 24.2 / 38.5 ps
-     - 15.2 / 23.9 ps
+     - 25.3 / 39.9 ps
+     - 14.6 / 23.1 ps
    * - sampler aperture at 10% push-out (sampler)
      - 5.1 ps
-     - 6.2 ps
-     - 4.7 ps
+     - 6.1 ps
+     - 4.8 ps
    * - deserializer ck to ck1 (deserializer)
      - 73.5 ps
-     - 96.9 ps
-     - 59.3 ps
+     - 98.3 ps
+     - 58.6 ps
    * - deserializer power with PRBS7 (deserializer)
      - 31.0 µW
-     - 27.6 µW
-     - 37.1 µW
+     - 28.0 µW
+     - 36.6 µW
 
-The deskew line's block bench also serves as the signoff bench ``deskew``. The span at ff is short of the 1.4 UI that training needs to accept lanes skewed by 0.25 UI, and the jitter at ss code 63 exceeds the 2 ps of the timing budget. Both are open items in ``signoff/pending``.
+The block benches run with ``python3 -m arcplate.deck benches/blocks/NAME.sp --corner C``. The serializer and driver benches hold no scaled passive, so their figures stand at the present corners. The sampler and deserializer figures at ss and ff were run again at the present corners; the deserializer's reset check releases rstb at both ends of its window and gives the same divider phase at both corners.
 
-Receiver hold budget
---------------------
+Lane testbench
+--------------
 
-The hold level h must cover, at once, the threshold offset, a glitch from both neighbours switching against the held state, the VH shift under the receiver's own traffic and the threshold shift from a 30 mV supply step. At tt these are 8 mV (worst of 64 DC mismatch samples with 16-fin devices), 15 mV (12% of a 0.55 V pad swing at α = 0.22), 5 mV (the budget, against 2.4 mV measured) and 2 mV (measured), 30 mV in all against h = 38 mV. The node capacitor and the bias decoupling are split between vdd and vss, so that the held node follows the threshold through a supply step. A 1010 transition couples about 121 mV into the node, against h plus offset of 46 mV. The mismatch figures come from a DC sweep of 64 fixed seeds run during design. The rx_mismatch and rx_supply benches that will sign these off are not built yet.
+The lane benches ``lane_4mm`` and ``lane_1mm`` (``benches/lane.py``) run one data lane and the clock lane in transistors, from the serializer to the deserializer, through the project's coupled trace models. Clocks, words, code bits and rstb enter through 1 kΩ with 20 ps edges, and the driver is strong. The bench first characterises the sampler at its own corner (setup and hold at 10% clock-to-q push-out, worst of both data edges), measures the lane's receiver offsets, and makes a short transmit-only run for the neighbour phase.
+
+The 1 mm clock spine is a distributed RC line driven at its centre. Each half has 8 sections of 6.25 Ω and 17.6 fF (50 Ω and 125 fF of upper metal, with 2 fF of clock pins for each of the other lanes), both scaled with the corner, and the lane sits at the far end of one half. Each of q0..q7 carries the D pin of a DFFHQNx1 from the kit's typical Liberty (0.59 fF) and 0.15 fF of wire, and ck1 carries 1 fF, as the rx_gearbox input load.
+
+The neighbours of the data and clock traces are 40 Ω sources with 25 ps edges and 120 fF pads. They carry the victim's PRBS7 advanced by 56 and 72 bits (data trace) and by 64 and 88 bits (clock trace), so no neighbour falls inside the latency search of −8 to 40 bits. They switch on the victim's own near-pad edges, whose phase comes from the transmit-only run at the bench's corner and is printed as neighbour_phase_data_ps and neighbour_phase_clock_ps. Both receivers and their bias carry mismatch seed 3, and the bench prints both offsets.
+
+The lane itself runs in one ngspice session with the KLU solver. lane_4mm starts at code 64, stops after two calibration words, measures the clock position in the eye, trains the model, sets the code and resumes from where it stopped, so one operating point and one lead-in serve both parts. lane_1mm runs at code 64 without calibration. The bench compares 16 words (128 bits) after the lead-in with the bits sent. The sampling margin is the smaller of setup and hold slack over every compared bit at both samplers. The margin window must hold exactly one sampling edge for each compared bit, and the sign of out − outb at each edge must match the compared bit sent. More mismatched signs than bit errors fail the bench, because they show a misplaced window. The energy per bit is the data lane's vddtx and vdd energy plus one-sixteenth of the clock lane's, over as many UI as bits compared.
+
+Lane figures
+------------
+
+The lane and model figures of the signoff run are given below.
 
 Channel
 -------
@@ -243,7 +444,7 @@ The traces are RLGC ladders of 0.2 mm sections with L = 0.45 nH/mm and C = 180 f
    :header-rows: 1
 
    * - Trace
-     - |S21| at 4 GHz
+     - \|S21\| at 4 GHz
      - DC resistance
      - far-end crosstalk on a held victim
    * - 1 mm
@@ -255,4 +456,4 @@ The traces are RLGC ladders of 0.2 mm sections with L = 0.45 nH/mm and C = 180 f
      - 7.76 Ω/mm
      - 10.11% of the neighbours' swing
 
-The crosstalk figures are from ``tests/test_channel.py`` with both neighbours driven through 40 Ω with 25 ps edges and 120 fF pads at every end.
+The crosstalk figures are from ``tests/test_channel.py``, which runs ngspice with both neighbours driven through 40 Ω with 25 ps edges and 120 fF pads at every end, and holds each ratio within 10% of the value above.

@@ -1,7 +1,10 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. Each finding below is a failing case that they worked through by hand. The fix is part of the design, and the last column names the test or run that covers it, or says that the part is not yet built. Findings R1 to R10 come from the first review of the plan, S1 to S5 from a second review of the plan and the specification.
+The plan was reviewed before design work by reviewers who had no part in it. Each finding below is a failing case that they worked through by hand or confirmed with a short run. The fix is part of the design, and the last column names the test or run that covers it, or says that the part is not yet built. Findings R1 to R10 come from the first review of the plan, S1 to S5 from a second review of the plan and the specification. The first lane as built was reviewed in turn (L1 to L8), and so was the plan as revised after that review (V1 to V4).
+
+Review of the plan
+------------------
 
 .. list-table::
    :header-rows: 1
@@ -20,8 +23,8 @@ The plan was reviewed before design work by reviewers who had no part in it. Eac
    * - R2
      - A 5-bit deskew range of 61 to 72 ps is narrower than the 83 ps passing window, so training returns the mid code wherever the eye is.
      - high
-     - Six-bit line with 63 units. A window that touches the first or last code fails.
-     - ``deskew`` bench at three corners (rows deskew_range, deskew_step, deskew_monotonic). The model case with skewed lanes is not yet built.
+     - Seven-bit line of 127 steps, which spans 1.403 UI at ff and more at tt and ss. A window that touches the first or last code fails.
+     - ``deskew`` bench at three corners (rows deskew_range, deskew_step, deskew_monotonic), with a range of 2.07, 3.19 and 1.403 UI at tt, ss and ff. ``tests/test_model.py`` (training takes a window inside the range). The model case with skewed lanes is not yet built.
    * - R3
      - Training and its time-outs ran on the forwarded clock, so a missing clock stopped training without an end.
      - high
@@ -30,43 +33,43 @@ The plan was reviewed before design work by reviewers who had no part in it. Eac
    * - R4
      - A 4-fin input inverter and its replica give a worst-of-64 threshold offset of 19 to 24 mV, which eats the overdrive at the 80 mV step.
      - high
-     - Input inverter of 8 fins or more, replica of 16 fins, offset budgeted over both, mismatch on every device of the receiver and its bias.
-     - Receiver sizes in ``lane/rx_frontend.sp`` and ``lane/rx_bias.sp``. The rx_mismatch bench is not yet built.
+     - Input inverter of 40 fins a device and a self-biased replica of 48, offset budgeted over both, mismatch on every device of the receiver and its bias.
+     - ``rx_mismatch`` at every corner (rows rx_delay_mismatch, rx_mismatch_samples). It draws delvtrand for every device of rx_frontend and rx_bias in both receivers over 64 fixed seeds. The offset σ is 1.96 to 1.97 mV and the worst step delay 41.4 ps at ss.
    * - R5
      - A shared VH/VL pumped by 18 receivers would move about six times more than a bench with two receivers shows.
      - medium
      - One rx_bias for each receiver, sized for its own pump current.
-     - ``lane_4mm`` and ``lane_1mm`` print the VH and VL excursion.
+     - ``rx_supply`` at every corner prints the VH and VL shift under 1010 traffic (at most 2.4 mV). ``lane_4mm`` and ``lane_1mm`` print the VH and VL excursion of the lane's own bias.
    * - R6
      - Codes trained on a model without the serializer delay carry its clock-to-data error into the transistor margin.
      - high
-     - The clock leaves through the same serializer as the data, half a UI later. The model will start both paths at the c4 and c4q edges and calibrate its offset on a short transistor run.
-     - ``lane_4mm`` prints ``centre_error_ps``. The model and its agreement row are not yet built.
+     - The clock leaves through the same serializer stage as the data, half a UI later. The model starts both paths at the c4 and c4q edges. ``lane_4mm`` stops after two calibration words at code 64, measures the clock position in the eye, trains the model, sets the code and resumes in the same ngspice session.
+     - ``lane_4mm`` prints ``calibration_centre_error_ps`` and ``centre_error_ps`` at every corner. ``tests/test_spice.py`` (session stops, alters and resumes). ``tests/test_model.py`` (clock offset and calibration). The model_agreement row, once ``lane_4mm`` prints agreement_pct.
    * - R7
      - A static master-slave flip-flop has about 20 ps of aperture at the typical corner and 25 ps at the slow corner.
      - medium
      - Sense-amplifier flip-flop on the deskew line's complementary outputs. One criterion, 10% clock-to-q push-out, serves the sampler run, the model and the lane margin.
-     - ``lane_4mm`` characterises the sampler at its own corner before the lane run.
+     - ``lane_4mm`` and ``lane_1mm`` characterise the sampler at their own corner before the lane run, and the link model's characterisation does the same at every corner. Row sampling_margin. ``tests/test_characterise.py`` (sampler combining with rising worse and with falling worse).
    * - R8
      - A deskew range lumped on one or two nodes gives 11 to 41 ps of pattern jitter at the upper codes.
      - medium
-     - Every code bit's units are split equally over the loaded stages, with at most 16 ps a stage at the top code.
-     - ``deskew`` bench prints PRBS7 jitter at codes 0, 32 and 63. At ss, code 63 shows 10.2 ps, which stays open in the pending list.
+     - Each code bit's loads sit in their own block of equal stages, closed by a buffer. The 32 loaded stages take about 12.5 ps each at ss, about 20 ps a stage at the top code.
+     - ``deskew`` bench prints PRBS7 jitter at codes 0, 64 and 127 at every corner, at most 2.68 ps (ss, code 127). Row deskew_monotonic. ``tests/test_model.py`` (jitter takes half from each side).
    * - R9
      - The time-outs summed to less than the training limit and a failed repair ended early, so the training row could never fail.
      - medium
      - The training figure is printed only when all 16 logical lanes pass.
-     - Not yet built (logic and model).
+     - Not yet built (logic and training on the model).
    * - R10
      - With the inductance free in the channel fit, far-end crosstalk ranged from 9 to 22% of the swing.
      - medium
      - L and C are fixed for both traces and the crosstalk ratio is measured before the receiver's coupling ratio is chosen.
-     - ``tests/test_channel.py`` (loss at 4 GHz, pulse response against the FFT of S21, crosstalk ratio printed).
+     - ``tests/test_channel.py`` (loss at 4 GHz, pulse response against the FFT of S21, crosstalk ratio held at 10.11% on 4 mm and 3.96% on 1 mm within 10%).
    * - S1
      - With a 1 UI deskew span and an 85 ps passing window, a good lane skewed by 0.25 UI has a window that touches code 0 and is failed. Only about 20 ps of skew is accepted.
      - high
-     - The deskew line should span at least 1.4 UI at every corner, with every step at most 4 ps.
-     - ``deskew`` bench at three corners: 1.36, 1.65 and 1.13 UI at tt, ss and ff. The span at tt and ff is short of 1.4 UI and stays open in the pending list. Training cases with lanes skewed by +0.25 and -0.25 UI are not yet built.
+     - The deskew line spans at least 1.4 UI at every corner, with every step at most 4 ps.
+     - ``deskew`` bench at three corners: 2.07, 3.19 and 1.403 UI at tt, ss and ff, largest step 3.56 ps at ss. The 1.4 UI goal is held in the signoff configuration. Training cases with skewed lanes are not yet built.
    * - S2
      - A checker that seeds itself from received bits finds no errors at any bit slip, so words stay rotated by a different amount on each lane.
      - high
@@ -75,8 +78,8 @@ The plan was reviewed before design work by reviewers who had no part in it. Eac
    * - S3
      - A receiver holding a one meets its offset, a neighbour glitch, its VH shift and a supply step at once, and together they exceed the hold level.
      - high
-     - The hold level exceeds the sum of the four terms: 38 mV against 8 + 15 + 5 + 2 = 30 mV at tt, with a coupling ratio of 0.22 and the node capacitor and bias decoupling split between vdd and vss.
-     - Receiver sizing, from design runs of the receiver bench and a DC mismatch sweep. The rx_supply bench with opposing neighbour edges at the worst mismatch seed is not yet built.
+     - The hold level exceeds the sum of the four terms at every corner. At ss, h is 27.4 mV against 6.9 + 14.2 + 2.4 mV and under 1 mV for the supply step, with α of 0.21 and the node capacitor and bias decoupling split between vdd and vss.
+     - ``rx_supply`` at every corner (row supply_step), with an 8 mV offset that narrows the held level and both neighbours switching against it at each supply step, on bit boundaries and in mid-bit. No flip.
    * - S4
      - Seventeen dividers released by the reference clock can start on different forwarded-clock edges, so lanes change near the word clock's capture edge.
      - high
@@ -89,3 +92,107 @@ The plan was reviewed before design work by reviewers who had no part in it. Eac
      - Not yet built (logic).
 
 A note that lane_1mm should also run at the slow and fast corners was not accepted, because both 1 mm rows name the typical corner alone.
+
+Review of the first lane
+------------------------
+
+The lane was reviewed as built, from its netlists, block benches, lane bench, measurements, tests and CI, with short runs that confirmed each circuit finding.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+   * - L1
+     - The corners paired slow devices with low passive capacitance and fast devices with high, which hid the worst deskew step and span. With high passives at ss and low at ff, the first deskew line had a 4.90 ps step at ss and 0.84 UI of span at ff.
+     - high
+     - The corners take cscale = rscale = 1.15 at ss and 0.85 at ff. The deskew line was redesigned with a 7-bit code and the receiver with a supply-tracking bias.
+     - ``deskew`` bench at tt, ss and ff (largest step 3.56 ps at ss, span 1.403 UI at ff). ``rx_mismatch`` and ``rx_supply`` at every corner.
+   * - L2
+     - CI failed on a clean clone on a slower or busier machine, because the lane benches timed out, and a killed run left an empty log.
+     - high
+     - Longer time-outs, unbuffered output from every bench, KLU in the lane, and 340 transistors in the deskew line and the clock buffer against 844. A supply ramp with uic and optran with a supply ramp were not cheaper than source stepping, which the lane keeps for its operating point.
+     - ``.ci/run`` on a clean clone, with its time per bench in the README. The deskew, rx_mismatch and rx_supply benches print their own CPU and wall time.
+   * - L3
+     - The receiver's 80 mV step delay at ss went past 50 ps with the far pad's real edges and a worst-of-64 offset of about 10 mV.
+     - high
+     - h held at 27 to 31 mV, within 2.0 mV of its tt value, by resistive taps that follow the supply. Offset σ of 1.96 mV from a 40n/40p input inverter and a 48n/48p replica. rx_mismatch drives the step with the 4 mm far pad's edge rate at its corner.
+     - ``rx_mismatch`` at every corner (row rx_delay_mismatch), worst 26.5, 41.4 and 18.7 ps at tt, ss and ff.
+   * - L4
+     - Deskew stages that did not settle within a UI gave 10.2 ps of pattern jitter at ss code 63.
+     - medium
+     - 32 loaded stages of about 12.5 ps at ss, in blocks closed by buffers, with about 2.5 switch fins a femtofarad, and the two bit-6 blocks on opposite edges. The line holds 170 transistors against 442.
+     - ``deskew`` bench jitter at codes 0, 64 and 127 at every corner, at most 2.68 ps.
+   * - L5
+     - The lane's neighbours switched 0.55 UI before the victim, so crosstalk landed in mid-bit and never on the data or clock edges.
+     - high
+     - The neighbours switch on the victim's own near-pad edges, whose phase comes from a short transmit-only run at the bench's corner. The mid-bit case stays in rx_supply.
+     - ``lane_4mm`` and ``lane_1mm`` print neighbour_phase_data_ps and neighbour_phase_clock_ps. ``tests/test_lane_bench.py`` (pad phase, and a record without one phase fails). ``rx_supply`` runs with neighbour edges on the bit boundaries and in mid-bit.
+   * - L6
+     - The energy split passed with the wrong supply divided by 16, the sampler's worst-of passed with max changed to min, and the channel passed with one neighbour uncoupled.
+     - medium
+     - Unequal synthetic supply currents with each energy figure asserted. The sampler's combining step tested with rising worse and with falling worse. The crosstalk ratio held at its value within 10%.
+     - ``tests/test_lane_bench.py`` (clean record). ``tests/test_characterise.py`` (sampler combining with rising worse and with falling worse). ``tests/test_channel.py`` (far-end crosstalk, 10.11% on 4 mm and 3.96% on 1 mm within 10%).
+   * - L7
+     - The margin window was placed by a fixed latency that no check could see, and the synthetic test gave every bit the same eye.
+     - medium
+     - The sign of out − outb at each sampling edge in the window must equal the compared sent bit. A synthetic record has one narrower eye.
+     - ``tests/test_lane_bench.py`` (one narrow eye sets the margin, a swapped data polarity fails).
+   * - L8
+     - q0..q7 and ck1 drove nothing, the clock spine was a lumped 250 fF, one neighbour's sequence lay inside the alignment search, and vddtx always equalled vdd.
+     - low
+     - Each of q0..q7 carries a DFFHQNx1 D pin (0.59 fF) and 0.15 fF of wire, and ck1 1 fF. The spine is a distributed RC line driven at its centre, 8 sections of 6.25 Ω and 17.6 fF a half, with the lane at the far end of one half. The neighbours are the victim's PRBS7 advanced by 56 and 72 bits (data) and 64 and 88 bits (clock), outside the latency search of −8 to 40 bits. Design runs can set vdd and vddtx apart.
+     - ``lane_4mm`` and ``lane_1mm``. The recorded run with vddtx and vdd at opposite ends of their range is not yet made.
+
+Checked and not accepted as faults: drift of the held node over runs of eight at 105 °C, the supply step with a 10 mV offset at ss, the VH and VL movement under traffic, the clock buffer's skew and duty error at ss, the deserializer's release at both ends of its reset window, and the driver's far-pad duty distortion.
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+   * - V1
+     - At the re-paired corners the delay per unit load spreads 2.62 times from ff to ss, so no 6-bit line meets 4 ps steps at ss and the span that training needs at ff.
+     - high
+     - A skew budget of ±25 ps gives a span of 1.02 UI needed at ff, and the training goal is 1.4 UI. A 7-bit line of 38 stages with wider switches spreads 2.27 times, spans 1.403 UI at ff with 3.56 ps steps at ss, and settles every stage within a UI. The line and the clock buffer hold 340 transistors against 844.
+     - ``deskew`` bench at ss and ff. Training cases with lanes skewed by the budget are not yet built.
+   * - V2
+     - A 7-bit code takes 9,216 word clocks for one sweep, past its time-out, and a second sweep for the spare passes 20,000.
+     - high
+     - Not yet built. The logic will sweep all 17 physical lanes together, with a coarse sweep of 64 points and a fine sweep beside the window edges, and its time-outs are resized to match.
+     - Not yet built (logic). A cocotb case at the final code width with one failed lane and the training row at every corner will cover it.
+   * - V3
+     - CI as planned needed 242 to 354 CPU minutes, with the lane, deskew and model benches booked far below their measured CPU.
+     - high
+     - Calibration only in lane_4mm, in the same ngspice session as the compared bits (stop, alter, resume). lane_1mm runs without calibration. 16 compared words after the lead-in. The deskew bench runs groups of eight codes on three parallel ngspice runs. The model's d(code) comes from the bit weights.
+     - ``.ci/run`` time per bench recorded in the README. ``tests/test_spice.py`` (session stops, alters and resumes).
+   * - V4
+     - A receiver's threshold offset makes rising and falling edges travel different distances, so it closes the eye by 2δ/s, and the budget had no line for it.
+     - high
+     - Offset σ of 1.96 mV. The budget line of 2δ/s is 3.8 ps for the data and clock receivers together at ss against 6 ps. Both receivers in the lane benches carry seed 3, whose offsets are each at least one sigma, and the model takes the offsets from block runs.
+     - ``rx_mismatch`` prints the lane seed's offsets at every corner (−6.92 and +4.29 mV at ss). ``lane_4mm`` prints offset_data_mv and offset_clock_mv. ``tests/test_model.py`` (offset moves edges apart by twice offset over slope). The model_agreement row.
+
+Port change of the deskew line
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Change
+     - Check
+     - Result
+   * - deskew_line gains the code bit k6 (ports in k0..k6 out outb vdd vss), and rx_lane and lane carry k0 to k6.
+     - The ports table of the datasheet was read against the netlists by a reviewer.
+     - Read against lane/*.sp: see below

@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each entry gives what failed, its cause and the fix. Entries are grouped by block and kept in the order they were met.
+Each entry gives what failed, its cause and the fix. Entries are grouped by block and kept in the order they were met. Entries met before the corners were re-paired (design review finding L1) give their ss and ff figures at the first pairing of the passives, so they are history and not figures of the design.
 
 Serializer and transmit driver
 ------------------------------
@@ -19,7 +19,7 @@ Hold level too high with a four-high stack
    A four-high nmos stack in the VH generator gave h of 53 mV at tt and 60 mV at ss, and the 80 mV step at ss took 59 ps. Fix: a three-high stack under a 14-fin pmos, and a coupling ratio of 0.22.
 
 Supply step ate the hold margin
-   With the node capacitor and the VH/VL decoupling returned to vss alone, a 30 mV supply step took 12.3 mV off the hold margin at tt. Cause: the held node and the bias rails stayed put while the threshold moved with the supply. Fix: both are split between vdd and vss, and the step now costs 1.2 to 1.9 mV.
+   With the node capacitor and the VH/VL decoupling returned to vss alone, a 30 mV supply step took 12.3 mV off the hold margin at tt. Cause: the held node and the bias rails stayed put while the threshold moved with the supply. Fix: both are split between vdd and vss, and the step then cost 1.2 to 1.9 mV.
 
 Feedback too strong
    Symmetric 8-fin feedback slowed the 80 mV step past 50 ps at ss (65 ps with a step reduced by the offset). Fix: 6-fin nmos and 9-fin pmos feedback.
@@ -29,6 +29,24 @@ Relaxation time read from traffic
 
 Metastable operating point
    At ff the operating point can settle with the node at the threshold. Fix: every bench has a lead-in before its first counted edge.
+
+80 mV step past 50 ps at ss with the far pad's real edge
+   With the first lane's receiver, the 4 mm far pad's own edge (81.5 ps rise and 69.6 ps fall, 20 to 80%, at ss) gave a nominal step delay of 60 ps and a worst of 100.6 ps over 64 seeds, and three of the 128 receivers did not flip at all. Cause: h of 42 mV at ss and an offset σ of 3.4 mV (2.7 mV from the input inverter, 1.8 mV from the bias generators), while the node moves only about 0.6 mV/ps and the feedback takes back part of it. Fix: h held at 27 to 31 mV at every corner, an offset σ of 1.96 mV from a 40n/40p input inverter and a 48n/48p replica, and a smaller restoring inverter to unload the sense node. The worst step is now 41.4 ps at ss (rx_mismatch).
+
+Hold level grew with the thermal voltage
+   Stacked VH and VL generators gave an h 13% higher at ss than at tt for every stack depth (1, 2 or 3) and size ratio tried (18 sizings). Cause: the shift comes mostly from the subthreshold slope. A series resistor in each generator held ss but raised h by 25% at ff, where the generator current is highest. Fix: resistive taps on one replica of the input inverter, with h = k (vdd − vm) and k vm, which move with the supply (−2.0 mV at ss, +1.7 mV at ff).
+
+Offset sweep of many receivers converged slowly
+   A DC sweep of the node with 32 mismatched receivers on one source took 56 s, and with 128 receivers it had not ended after 11 minutes, against 5.5 s for 32 receivers without mismatch. Cause: at nearly every sweep point some receiver sits in its steep region and needs many iterations. Fix: rx_mismatch sweeps one pair of receivers a seed in a single session, with alter between sweeps, which takes about 22 s for 65 sweeps.
+
+Held window counted the next run's transition
+   The first rx_supply count gave a flip in every run. Cause: the held window ran half a bit past the next run's boundary, where out already follows the victim's own edge (about 55 ps from source to out at tt). Fix: the window ends at the next boundary.
+
+Longer relaxation time
+   The larger node capacitance lengthens the feedback relaxation to 71 ps (VH side) and 60 ps (VL side) at tt and to 111 and 118 ps at ss, against 58/47 and 85/80 ps for the first lane's receiver. The block bench's PRBS pattern jitter rose from 5.0 to 5.5 ps at tt and from 7.5 to 8.5 ps at ss, with no bit error. Stronger feedback would shorten it, but 50% more feedback fins slowed the 80 mV step at ss by 1.5 ps nominal and by 4 ps with a 7 mV offset, so the feedback was kept.
+
+Supply-step faults on the decoupling did not flip
+   With the resistive-tap bias, returning the VH and VL decoupling to vss alone moved the closest approach at tt from 9.9/9.7 mV to 4.7/5.6 mV, and returning the node capacitor to vss alone moved it to 8.4/6.2 mV, with no flip at tt or ss. The circuit fault of the receiver (a mistyped VH tap resistor) therefore aims at rx_delay_mismatch, which it moves from 41.4 to 59.4 ps at ss.
 
 Deskew line and clock buffer
 ----------------------------
@@ -48,21 +66,53 @@ Weak bit 3
 Input buffer skew
    A 2n/3p input inverter gave 2.6 ps of rise-fall skew. Fix: 2n/2p, which leaves 0.2 ps at tt.
 
-Deskew span short of 1.4 UI at ff (three attempts, open)
+Deskew span short of 1.4 UI at ff (three attempts, closed)
    The delay per ideal femtofarad varies from 0.80 to 1.26 over the corners after cscale, a spread of 1.57, because the gate capacitance of the kit's devices moves with the corner (Cgg -15% at ss, +22% at ff) while the unit capacitors move the other way. A span of 1.4 UI at ff together with steps of at most 4 ps at ss needs a spread of 1.44 or less.
    Attempt 1, plain inverter stages sized for the ss step: 1.36 UI at tt, 1.65 UI at ss, 1.13 UI at ff, largest step 3.83 ps at ss.
    Attempt 2, a 2 kΩ series resistor in each stage: spread 1.28, but 35 ps of PRBS7 jitter at code 63 at tt.
    Attempt 3, 1 kΩ source degeneration: spread 1.30, but 10 to 15 ps of jitter.
-   The design keeps attempt 1, which meets the specification's deskew rows and the 1 UI of the architecture at every corner. The 1.4 UI span stays open in the pending list.
+   The design kept attempt 1. At the re-paired corners the same line spanned 0.84 UI at ff, and its largest step at ss grew to 4.90 ps (design review finding L1), so no 6-bit line could meet both.
+   Closed by the 7-bit line of 38 stages. Its switches carry about 2.5 fins a femtofarad, which shows more of each capacitor to its stage, and its delay per unit load spreads 2.27 times from ff to ss, against 2.6 for the first line. It spans 1.403 UI at ff with a largest step of 3.56 ps at ss (deskew bench).
 
-Pattern jitter at ss, code 63 (open)
-   PRBS7 jitter at code 63 is 10.2 ps at ss against 2 ps in the timing budget. Cause: the nodes do not settle within a bit on the slow, hot corner. Larger stages (6n/7p) cut it to 5.9 ps in a trial but also shrank the span. Not fixed.
+Pattern jitter at ss, code 63 (closed)
+   PRBS7 jitter at code 63 was 10.2 ps at ss against 2 ps in the timing budget of the time. Cause: the nodes do not settle within a bit on the slow, hot corner. At the re-paired corners a stage at code 63 took 33.5 ps at ss and its node was still 9 mV from the rail 80 ps after crossing, so an edge after a single-UI bit arrived 0.5 ps early in every stage (design review finding L4). Larger stages (6n/7p) cut the jitter to 5.9 ps in a trial but also shrank the span. 32 stages of half the load gave 2.1 ps but doubled the transistor count.
+   Closed by the 7-bit line, whose 32 loaded stages take about 12.5 ps each at ss, about 20 ps a stage at the top code. The jitter is at most 2.68 ps at every code and corner (ss, code 127), within the 3 ps of the timing budget (deskew bench).
+
+Bit weights that do not add
+   A first 8-bit line placed the MSB loads on every other stage and the other bits between them. With the MSB set, each lower-bit stage had loaded neighbours, so its weight grew by about half. At ss the span was 515 ps against 352 ps for the sum of the weights, and the step from code 127 to 128 was 4.7 ps. Cause: a loaded stage with a slow input slows more than one with a sharp input. Fix: each bit in its own block of equal stages, closed by a plain buffer.
+
+Pattern jitter from a weak switch
+   With one switch fin for 0.9 fF the line showed 7.6 ps of PRBS7 jitter at ss code 127, and 2.2 ps with two fins for 1.8 fF. Cause: the capacitor's RC tail through the switch. Four fins for 1.8 fF gave 1.15 ps in the same trial and also showed more of the capacitor to the stage. Fix: about 2.5 switch fins a femtofarad (5 fins for 1.97 fF).
+
+Light first stage of each block
+   The first stage of each block weighed 0.70 of the others at every corner, which left each block 3.9 ps short at ss and gave a step of 16 ps from code 63 to 64. Cause: the sharp input from the buffer ahead of the block. Fix: a larger capacitor on the first stage of each block (2.57 fF against 1.97 fF) and on the single bit-2 stage (3.00 fF).
+
+Rise/fall skew from one long block
+   With bit 6 in one block of 16 stages the skew grew with the block, and the PRBS7 jitter at code 127 reached 2.5 ps at tt and ff, most of it rise/fall skew. Fix: two blocks of 8 that start on opposite edges.
+
+Slow code complements
+   With 1-fin complement inverters, kb6 (16 switch gates) was still moving 80 ps after a code change, and the first edge after a change came out 0.5 ps off its settled delay. Fix: 2-fin complements, which settle within 60 ps (0.08 ps off).
+
+Idle capacitors without a reset
+   The first line grounded each idle capacitor with a 1-fin device, because its operating point had failed with floating nodes. The 7-bit line, which has no mirror branches, converges at every corner with its idle capacitors floating behind their open switches, under KLU as well. With the resets in place, one operating point under KLU failed at ss (singular matrix). Fix: the resets were left out.
+
+Coarse time step in the deskew bench
+   A maximum step of 5 ps moved the code-0 delay by 7 ps at ss. Cause: the kit's devices give ngspice no truncation-error control, so every step is the maximum. Fix: 2.5 ps, whose steps agree with those of a 2 ps run within 0.05 ps.
+
+Repeated time points
+   Written with 7 digits, time points a few femtoseconds apart at a breakpoint came out equal, and the crossing search refused the record. Fix: the deskew bench writes times with 10 digits and keeps the last sample of any repeated time.
+
+Deskew bench run time
+   One run for each code pair took 333 CPU seconds at ss, against about 4 minutes allowed. Fix: groups of eight codes whose low bits change between pairs while earlier pairs are still in the line, split over three ngspice runs, which take 224 to 229 CPU seconds a corner.
+
+Clock buffer delay match
+   A replica with all 16 loaded stages and 12 unloaded ones matched the line within 1.2 ps at tt but was 5.8 ps late at ss. Cause: the fan-out trees drive the spine, whose capacitance grows with cscale, while the unloaded stages that they replace track the devices alone. Fix: 13 loaded and 19 unloaded stages, and 3.05 fF on the first stage of the second block. The match is now within 1.5 ps at every corner (clock_buffer block bench).
 
 Sampler and deserializer
 ------------------------
 
 Sampler aperture
-   The classic StrongARM gave an aperture of 10.8 to 11.6 ps at tt and 13.5 ps at ss, mostly hold, because the regeneration current flows through the input pair while the data moves. Wider devices made it worse, and a shorting device between the input drains raised hold to 14.4 ps. Fix: the clock devices sit above the input pair, and a clock-gated bypass to ground on each side carries the regeneration current. The aperture is now 5.1 ps at tt and 6.2 ps at ss.
+   The classic StrongARM gave an aperture of 10.8 to 11.6 ps at tt and 13.5 ps at ss, mostly hold, because the regeneration current flows through the input pair while the data moves. Wider devices made it worse, and a shorting device between the input drains raised hold to 14.4 ps. Fix: the clock devices sit above the input pair, and a clock-gated bypass to ground on each side carries the regeneration current. The aperture became 5.1 ps at tt and 6.2 ps at ss.
 
 Symmetric latch at the operating point
    The set-reset latch has a symmetric DC state that gave a singular matrix, and a nodeset made it worse. Fix: the benches ramp the supplies from zero.
@@ -84,3 +134,36 @@ Lane run time
 
 Words from before the record
    The first 4 mm run at tt stopped with no alignment: the best offset left 28 of 64 bits wrong. Cause: with the reset released earlier, the first words after reset held two bits from before the first sent word, so the record started at a negative offset that the search does not cover. Fix: the coarse alignment starts two words in, and words with bits outside the sent record are dropped together with lead-in words.
+
+Operating point of the lane
+   The lane's operating point still takes about 80 s, reached by source stepping. Two ways around it were tried: a supply ramp from zero with uic, and optran with a supply ramp. Neither was cheaper. Each took about 230 s for the operating point and 3 ns of transient on a loaded machine, so both were dropped.
+
+Session that never answered
+   The first lane run that stopped for calibration reached its end time and then waited for ever. Cause: the runner read ngspice's replies through a buffered line reader, so the line that marks the end of a reply could sit in the reader's buffer while the runner waited on the pipe for more. Fix: the runner reads the pipe in raw blocks and splits the lines itself, and a test sends a command whose long reply ends next to the marker.
+
+Margin window one word off in the synthetic lane
+   A check that the sign of out − outb at each sampling edge equals the compared sent bit failed on the bench's own synthetic record, although every earlier test of that record passed. Cause: the synthetic words were read one word later than the deserializer's timing gives, so the margin had been taken over the edges of the neighbouring word. Fix: the synthetic record registers each word on the ck1 fall before it is read, and the check now runs on every lane run.
+
+Neighbours inside the alignment search
+   One neighbour of the first lane sent the victim's sequence 48 bits later, inside the latency search. Fix: the four neighbours send the victim's sequence advanced by 54, 60, 66 and 72 bits, and a test checks that no neighbour's offset falls inside the search of -12 to 40 bits at any latency in it.
+
+Lane run without its transient
+   A rework of the bench's main routine dropped the call that runs the lane, and every unit test still passed, because they test the analysis on synthetic records. The first run under signoff failed on the missing record, as it must. Fix: the call was restored.
+
+Link model
+----------
+
+Node relaxation fitted to small steps
+   The first receiver characterisation fitted one tau_fb a side to steps that moved the held node an eighth of h. A linear node with that tau_fb did not flip on pad steps below 0.55 of the swing that flipped the transistors, and it came back too slowly from beyond its level after a flip, so an edge that ended a one-UI bit arrived 13 to 16 ps late against a transistor run. Fix: the node relaxes at a measured rate for each distance from its level, the receiver run takes the far pad's own edges from the channel run (linear ramps had made t_d 2 to 5 ps too long), and the channel run adds a correction for the driver's second edge one UI after its first (without it the pad crossed up to 5 ps late). The error fell to 3 ps at tt.
+
+Narrow sampler sweep
+   A coarse sampler sweep starting 14 ps down at the source was tried to save CPU. Its safest point already pushed clock-to-q out by 1 ps at tt, which moved the setup time from 0.53 to -0.21 ps, because the nominal clock-to-q is taken at the safest point. A sweep in 4 ps steps failed at ss, since a missed capture of rising data puts q out of step for the falling data and the falling-data push-out fell between two points. Fix: the sweep keeps the 30 ps point and 2 ps steps from 20 ps down, and only the fine step and the time step are coarser.
+
+Model time step
+   A model time step of 2 ps put every odd bit half a sample off its even neighbours, because a UI is 62.5 steps, and split rising and falling edges by 1 ps in a test with a known answer. Fix: the step is a whole fraction of a UI.
+
+Deskew delay longer than the segments
+   The deskew line's delay at code 0 is above 2 UI, and at ss the top bit alone takes 3.95 UI, which ran past the first 6 UI segments of the characterisation. Fix: the characterisation pairs input and output edges in order and checks that no edge is still in the line when the code changes.
+
+Noise analysis from the balance point
+   The noise analysis at ff started from the latch's balance point between VH and VL. Fix: a node set below the threshold starts it from a held zero.

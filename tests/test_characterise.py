@@ -335,3 +335,29 @@ def test_edge_shapes_run_from_zero_to_one():
         assert shape[0] == pytest.approx(0.0, abs=2e-3)
         assert shape[-1] == 1.0
         assert (np.diff(shape) >= -1e-12).all()
+
+
+def pushout_sweeps(rising_at, falling_at):
+    """Coarse and fine sweeps whose clock-to-q grows from 20 ps by 10% a
+    picosecond below a given offset, for rising data (even cycles) and
+    falling data (odd)."""
+    def delays_at(offsets, at):
+        return 20e-12 * (1 + 0.1 * np.maximum(0.0, at - offsets) / PS)
+
+    coarse = np.arange(30, -22, -2) * PS
+    fine = np.arange(8, 0 - 1e-3, -0.25) * PS
+    sweeps = []
+    for offsets in (coarse, fine):
+        measured = np.repeat(offsets, 2)
+        delays = np.empty(measured.size)
+        delays[0::2] = delays_at(offsets, rising_at)
+        delays[1::2] = delays_at(offsets, falling_at)
+        sweeps += [measured, delays]
+    return coarse, sweeps[0], sweeps[1], fine, sweeps[2], sweeps[3]
+
+
+@pytest.mark.parametrize("rising_at, falling_at", [(5 * PS, 2 * PS), (2 * PS, 5 * PS)])
+def test_worst_pushout_takes_the_later_edge(rising_at, falling_at):
+    found = ch.worst_pushout(*pushout_sweeps(rising_at, falling_at))
+    # 110% is reached a picosecond below the offset where the rise starts
+    assert found == pytest.approx(max(rising_at, falling_at) - 1 * PS, abs=0.05 * PS)

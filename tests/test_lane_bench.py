@@ -157,11 +157,27 @@ def test_swapped_data_polarity_fails():
 
 def test_calibration_window_centre():
     table, _ = synthetic_lane(data_shift=5 * PS)
-    centre, margin = lane.centre_in_window(table, SAMPLER, 4e-9, 6e-9)
+    centre, margin, edge_centre = lane.centre_in_window(table, SAMPLER, 4e-9, 6e-9)
     assert centre == pytest.approx(-3 * PS, abs=0.05 * PS)
     assert margin == pytest.approx(54.5 * PS, abs=0.05 * PS)
-    early, _ = lane.centre_in_window(*synthetic_lane(data_shift=-5 * PS)[:1], SAMPLER, 4e-9, 6e-9)
+    assert edge_centre == pytest.approx(-3 * PS, abs=0.05 * PS)
+    early, _, early_edges = lane.centre_in_window(*synthetic_lane(data_shift=-5 * PS)[:1], SAMPLER, 4e-9, 6e-9)
     assert early == pytest.approx(7 * PS, abs=0.05 * PS)
+    assert early_edges == pytest.approx(7 * PS, abs=0.05 * PS)
+
+
+def test_calibration_edges_follow_every_transition():
+    # one transition 30 ps late inside the window moves the worst-slack centre
+    # by 15 ps, and the mean over the window's transitions by 30 ps over their count
+    table, _ = synthetic_lane(data_shift=5 * PS)
+    clocks = lane.sampling_clocks(table, 4e-9, 6e-9)
+    data = lane.edges.differential_crossings(table["time"], table["dout"], table["doutb"], "both")
+    count = np.count_nonzero((data > clocks[0]) & (data < clocks[-1]))
+    index = np.flatnonzero(data > 4.5e-9)[0]
+    moved, _ = synthetic_lane(data_shift=5 * PS, narrow=(index, 30 * PS))
+    centre, _, edge_centre = lane.centre_in_window(moved, SAMPLER, 4e-9, 6e-9)
+    assert centre == pytest.approx(-18 * PS, abs=0.1 * PS)
+    assert edge_centre == pytest.approx(-3 * PS - 30 * PS / count, abs=0.1 * PS)
 
 
 def test_calibration_window_too_short_fails():
@@ -170,11 +186,20 @@ def test_calibration_window_too_short_fails():
         lane.centre_in_window(table, SAMPLER, 4e-9, 4.3e-9)
 
 
-def pad_record(phase, jitter=0.0):
+def pad_record(phase, jitter=0.0, shelf=0.56):
+    """A source-terminated near pad: each edge first steps `shelf` of the
+    way in 20 ps, centred on the edge, and the rest 70 ps later."""
     t = np.arange(0, 3e-9, 0.5 * PS)
     grid = lane.T0 + phase + np.arange(1, 20) * lane.UI
     grid[::2] += jitter
-    return t, levels(t, grid, VDD * (np.arange(grid.size + 1) % 2))
+    points_t, points_v, level = [0.0], [0.0], 0.0
+    for edge in grid:
+        target = VDD - level
+        middle = level + shelf * (target - level)
+        points_t += [edge - 10 * PS, edge + 10 * PS, edge + 60 * PS, edge + 80 * PS]
+        points_v += [level, middle, middle, target]
+        level = target
+    return t, np.interp(t, points_t, points_v)
 
 
 @pytest.mark.parametrize("phase", [10 * PS, 60 * PS, 120 * PS])

@@ -167,6 +167,22 @@ def test_clock_offset_and_calibration():
     assert params["clock_data_offset_ps"] == 0.0
 
 
+@pytest.mark.parametrize("target", [-4.0, 2.5])
+def test_edge_centre_calibration(target):
+    # ideal eye centred on the clock, setup 5 ps against hold 10 ps: the setup
+    # slack is 5 ps larger, so the clock counts as 2.5 ps late
+    params = ideal()
+    assert model.edge_centre_ps(params, 20) == pytest.approx(2.5, abs=0.02)
+    moved = ideal(clock_data_offset_ps=3.0)
+    assert model.edge_centre_ps(moved, 20) == pytest.approx(5.5, abs=0.02)
+    later_code = model.edge_centre_ps(params, 21)
+    assert later_code == pytest.approx(2.5 - 1.0, abs=0.02)
+    calibrated = model.calibrate_edge_offset(params, 20, target)
+    assert calibrated["clock_data_offset_ps"] == pytest.approx(target - 2.5, abs=0.02)
+    assert model.edge_centre_ps(calibrated, 20) == pytest.approx(target, abs=0.02)
+    assert params["clock_data_offset_ps"] == 0.0
+
+
 def test_margin_at_ber_takes_q_sigma_of_jitter_and_noise():
     params = ideal()
     plain = model.simulate(params, 20)["margin_ui"]

@@ -1,6 +1,7 @@
 import numpy as np
 import pytest
 
+from arcplate import timing
 from arcplate.timing import TimingError, centre_error, margin, pushout_point, sampling_slacks
 
 UI = 125.0
@@ -150,3 +151,30 @@ def test_pushout_fails_before_reached():
 def test_pushout_bad_input(offsets, delays, fraction):
     with pytest.raises(TimingError):
         pushout_point(offsets, delays, fraction)
+
+
+def test_edge_centre_of_a_late_clock():
+    clocks = np.arange(20) * 125e-12
+    data = 62.5e-12 + np.array([0, 1, 2, 5, 6, 9, 12]) * 125e-12 - 4e-12
+    # data 4 ps early: the clock sits 4 ps late, less half of 3 - 7 ps
+    assert timing.edge_centre(data, clocks, 3e-12, 7e-12) == pytest.approx(6e-12, abs=1e-15)
+    assert timing.edge_centre(data + 8e-12, clocks, 3e-12, 7e-12) == pytest.approx(-2e-12, abs=1e-15)
+
+
+def test_edge_centre_ignores_run_lengths():
+    clocks = np.arange(40) * 125e-12
+    sparse = 62.5e-12 + np.array([0, 7, 8, 14, 20, 21, 22]) * 125e-12
+    dense = 62.5e-12 + np.arange(7) * 125e-12
+    assert timing.edge_centre(sparse, clocks, 0, 0) == pytest.approx(0, abs=1e-15)
+    assert timing.edge_centre(dense, clocks, 0, 0) == pytest.approx(0, abs=1e-15)
+
+
+@pytest.mark.parametrize("data, clocks", [
+    ([], [0, 1e-10]),
+    ([5e-11], [1e-10, 2e-10]),
+    ([2e-10, 1e-10], [0, 1e-10, 3e-10]),
+    ([np.nan], [0, 1e-10]),
+])
+def test_edge_centre_bad_input(data, clocks):
+    with pytest.raises(timing.TimingError):
+        timing.edge_centre(data, clocks, 0, 0)
