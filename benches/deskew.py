@@ -49,6 +49,11 @@ TMAX = "2.5p"
 OPTIONS = "klu"
 
 
+# the timing budget's line for the line's pattern jitter; signoff bounds only
+# the figures of specification rows, so the bench holds this one itself
+JITTER_BUDGET_PS = 3.0
+
+
 class BenchError(RuntimeError):
     pass
 
@@ -311,7 +316,13 @@ def main(argv=None):
     figures["wall_s"] = wall
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}", flush=True)
+    check_jitter(figures["jitter_ps"])
     return 0
+
+
+def check_jitter(jitter_ps):
+    if not jitter_ps <= JITTER_BUDGET_PS:
+        raise BenchError(f"pattern jitter {jitter_ps:.3f} ps is over the budget of {JITTER_BUDGET_PS} ps")
 
 
 if __name__ == "__main__":

@@ -220,3 +220,11 @@ def test_schedule_holds_every_code_and_the_jitter_pattern():
         assert len(slot[4]) % 2 == 0
         assert slot[4][-1] < slot[3]
         assert all(slot[2] <= change[0] < slot[3] for change in slot[5])
+
+
+def test_jitter_over_budget_fails():
+    deskew.check_jitter(2.99)
+    deskew.check_jitter(3.0)
+    for value in (3.01, 6.0, float("nan")):
+        with pytest.raises(deskew.BenchError):
+            deskew.check_jitter(value)
