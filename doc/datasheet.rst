@@ -247,7 +247,7 @@ The output stage takes outb through two inverters and out through an always-on t
      - none
      -
 
-.. list-table:: Deskew line figures (deskew bench, schematic)
+.. list-table:: Deskew line figures (deskew bench in the signoff run, schematic)
    :header-rows: 1
 
    * - Figure
@@ -255,35 +255,35 @@ The output stage takes outb through two inverters and out through an always-on t
      - ss
      - ff
    * - range (UI)
-     - 2.07
-     - 3.19
-     - 1.403
+     - 2.067
+     - 3.189
+     - 1.402
    * - LSB (ps)
      - 2.03
      - 3.14
      - 1.38
    * - largest step, smallest step (ps)
-     - 2.48, 1.18
-     - 3.56, 2.21
-     - 1.75, 0.58
+     - 2.43, 1.17
+     - 3.52, 2.21
+     - 1.89, 0.44
    * - backward steps
      - 0
      - 0
      - 0
    * - PRBS7 jitter at codes 0 / 64 / 127 (ps)
-     - 0.19 / 0.32 / 1.21
-     - 0.92 / 1.32 / 2.68
-     - 0.33 / 0.60 / 1.83
+     - 0.17 / 0.20 / 1.20
+     - 0.65 / 1.21 / 2.44
+     - 0.30 / 0.40 / 1.79
    * - delay at codes 0 / 64 / 127 (ps)
-     - 222.8 / 352.8 / 481.2
-     - 300.1 / 500.8 / 698.6
-     - 175.9 / 263.8 / 351.3
+     - 223.1 / 353.1 / 481.5
+     - 300.5 / 501.3 / 699.1
+     - 176.4 / 264.4 / 351.6
    * - bit weights 0 to 6 (ps)
-     - 2.12, 4.16, 8.18, 16.05, 32.31, 64.83, 129.94
-     - 3.14, 6.33, 12.51, 24.68, 49.89, 100.24, 200.63
-     - 1.56, 2.94, 5.73, 10.98, 22.10, 44.17, 87.89
+     - 2.12, 4.16, 8.16, 16.05, 32.30, 64.86, 129.94
+     - 3.15, 6.29, 12.51, 24.67, 49.90, 100.22, 200.76
+     - 1.54, 2.94, 5.62, 10.88, 21.85, 43.82, 88.09
 
-The specification asks for at least 0.5 UI in monotonic steps of at most 4 ps. The span at ff meets the training goal of 1.4 UI by 0.35 ps, so any change to the loads must be checked against it. The pattern jitter is the peak-to-peak delay of the PRBS7 crossings, rising and falling edges together, so it includes the line's rise/fall skew. A bit weight is the delay at a code with that bit alone set, less the delay at code 0. The sum of the weights matches the measured span within 0.3% at every corner.
+The specification asks for at least 0.5 UI in monotonic steps of at most 4 ps. The span at ff meets the training goal of 1.4 UI by 0.26 ps, so any change to the loads must be checked against it. The bench fails when the pattern jitter passes the timing budget's 3 ps. The pattern jitter is the peak-to-peak delay of the PRBS7 crossings, rising and falling edges together, so it includes the line's rise/fall skew. A bit weight is the delay at a code with that bit alone set, less the delay at code 0. The sum of the weights matches the measured span within 0.3% at every corner.
 
 Span and code width
 ~~~~~~~~~~~~~~~~~~~
@@ -323,7 +323,7 @@ A stage settles within a unit interval at ss when it takes at most about 22 ps a
 Deskew testbench
 ~~~~~~~~~~~~~~~~
 
-The ``deskew`` bench (``benches/deskew.py``) drives the line from a 4n/4p inverter through 1 kΩ with 20 ps edges, loads out and outb with 1.2 fF each (two samplers) and drives each code bit through 1 kΩ. It splits the sweep over three ngspice runs in parallel, each in its own folder and on one thread. A run holds groups of eight codes that share their upper four bits. A group sends a rising and a falling edge 125 ps apart for each code, a pair every 375 ps, and changes the three low bits between pairs, after the previous pair has left the output and at least 150 ps before the next one reaches it. The bench checks both margins on the measured crossings. Each run then sends the last code of its last group once more on its own, and the two delays must agree within 0.2 ps. Finally each run sends 34 bits of PRBS7 from the all-ones seed, which contains the runs of seven ones and six zeros, at code 0, 64 or 127.
+The ``deskew`` bench (``benches/deskew.py``) drives the line from a 2n/2p inverter, the receiver's restoring inverter, through 1 kΩ with 20 ps edges, loads out and outb with 1.2 fF each (two samplers) and drives each code bit through 1 kΩ. It splits the sweep over three ngspice runs in parallel, each in its own folder and on one thread. A run holds groups of eight codes that share their upper four bits. A group sends a rising and a falling edge 125 ps apart for each code, a pair every 375 ps, and changes the three low bits between pairs, after the previous pair has left the output and at least 150 ps before the next one reaches it. The bench checks both margins on the measured crossings. Each run then sends the last code of its last group once more on its own, and the two delays must agree within 0.2 ps. Finally each run sends 34 bits of PRBS7 from the all-ones seed, which contains the runs of seven ones and six zeros, at code 0, 64 or 127.
 
 The delay of a code is the mean of its rising and falling delays, from the line input crossing vdd/2 to out crossing outb. Any missing, extra or out-of-order crossing fails the run, as does an ngspice error or a run that stops early. The maximum time step is 2.5 ps, because the kit's devices give ngspice no truncation-error control. Against a 2 ps step this moves the delays by under 1 ps and the steps by under 0.05 ps. The bench prints range_ui, max_step_ps and backward_steps for the rows, and jitter_ps, lsb_ps, delay_ps_code0, weight_ps_bit0 to weight_ps_bit6 and its own CPU and wall time.
 
@@ -420,18 +420,158 @@ The block benches run with ``python3 -m arcplate.deck benches/blocks/NAME.sp --c
 Lane testbench
 --------------
 
-The lane benches ``lane_4mm`` and ``lane_1mm`` (``benches/lane.py``) run one data lane and the clock lane in transistors, from the serializer to the deserializer, through the project's coupled trace models. Clocks, words, code bits and rstb enter through 1 kΩ with 20 ps edges, and the driver is strong. The bench first characterises the sampler at its own corner (setup and hold at 10% clock-to-q push-out, worst of both data edges), measures the lane's receiver offsets, and makes a short transmit-only run for the neighbour phase.
+The lane benches ``lane_4mm`` and ``lane_1mm`` (``benches/lane.py``) run one data lane and the clock lane in transistors, from the serializer to the deserializer, through the project's coupled trace models. Clocks, words, code bits and rstb enter through 1 kΩ with 20 ps edges, and the driver is strong. lane_4mm first runs the link model's characterisation at its own corner, which includes the sampler's setup and hold at 10% clock-to-q push-out (worst of both data edges), and lane_1mm characterises the sampler alone. Both measure the lane's receiver offsets and make a short transmit-only run for the neighbour phase.
 
 The 1 mm clock spine is a distributed RC line driven at its centre. Each half has 8 sections of 6.25 Ω and 17.6 fF (50 Ω and 125 fF of upper metal, with 2 fF of clock pins for each of the other lanes), both scaled with the corner, and the lane sits at the far end of one half. Each of q0..q7 carries the D pin of a DFFHQNx1 from the kit's typical Liberty (0.59 fF) and 0.15 fF of wire, and ck1 carries 1 fF, as the rx_gearbox input load.
 
-The neighbours of the data and clock traces are 40 Ω sources with 25 ps edges and 120 fF pads. They carry the victim's PRBS7 advanced by 56 and 72 bits (data trace) and by 64 and 88 bits (clock trace), so no neighbour falls inside the latency search of −8 to 40 bits. They switch on the victim's own near-pad edges, whose phase comes from the transmit-only run at the bench's corner and is printed as neighbour_phase_data_ps and neighbour_phase_clock_ps. Both receivers and their bias carry mismatch seed 3, and the bench prints both offsets.
+The neighbours of the data and clock traces are 40 Ω sources with 25 ps edges and 120 fF pads. They carry the victim's PRBS7 advanced by 54 and 66 bits (data trace) and by 60 and 72 bits (clock trace), so no neighbour's sequence falls inside the latency search of −12 to 40 bits at any latency in it. They switch on the victim's own near-pad edges, whose phase comes from the transmit-only run at the bench's corner and is printed as neighbour_phase_data_ps and neighbour_phase_clock_ps. A near pad first steps to about 0.56 of the swing and reaches the rail only when the reflection returns, so each edge is timed halfway up its first step (28% of the swing rising, 72% falling). Both receivers and their bias carry mismatch seed 3, and the bench prints both offsets.
 
-The lane itself runs in one ngspice session with the KLU solver. lane_4mm starts at code 64, stops after two calibration words, measures the clock position in the eye, trains the model, sets the code and resumes from where it stopped, so one operating point and one lead-in serve both parts. lane_1mm runs at code 64 without calibration. The bench compares 16 words (128 bits) after the lead-in with the bits sent. The sampling margin is the smaller of setup and hold slack over every compared bit at both samplers. The margin window must hold exactly one sampling edge for each compared bit, and the sign of out − outb at each edge must match the compared bit sent. More mismatched signs than bit errors fail the bench, because they show a misplaced window. The energy per bit is the data lane's vddtx and vdd energy plus one-sixteenth of the clock lane's, over as many UI as bits compared.
+The lane itself runs in one ngspice session with the KLU solver. lane_4mm starts at code 64 and stops after two calibration words. It takes the clock position in the eye from every transition in those words, sets the model's clock-to-data offset to give the same figure, trains the model, sets the code and resumes from where it stopped, so one operating point and one lead-in serve both parts. lane_1mm runs at code 64 without calibration. The bench compares 16 words (128 bits) after the lead-in with the bits sent. The sampling margin is the smaller of setup and hold slack over every compared bit at both samplers. The margin window must hold exactly one sampling edge for each compared bit, and the sign of out − outb at each edge must match the compared bit sent. More mismatched signs than bit errors fail the bench, because they show a misplaced window. The energy per bit is the data lane's vddtx and vdd energy plus one-sixteenth of the clock lane's, over as many UI as bits compared.
+
+Link model
+----------
+
+The link model (``arcplate/model.py``) follows one data lane and the forwarded clock bit by bit. The pad voltage of a lane is the superposition of the far-pad step response of every transition that the serializer launches, a correction for a transition one UI after the previous one, and the crosstalk response of every transition of its two neighbours. The model moves the receiver node by α times each change of the pad, in steps of a 32nd of a UI. Between changes the node relaxes to VH or VL at a measured rate for each distance from its level. The latch flips where the node passes its threshold, set by the receiver's input-referred offset, and the output follows after t_d, taken from a table against the overdrive of that flip. The deskew line adds its delay at code 0 plus the weight of every set bit, and half its pattern jitter on each side of every decision. The clock is the same kind of lane launched half a UI later from the c4q edges, with its own receiver offset, and a rising receiver output reaches ck and a falling one ckb after the clock buffer's delays. The sampling margin is the smaller of the worst setup and worst hold slack at the two samplers.
+
+Training on the model takes the code whose eye centre lies nearest the clock, inside a window of error-free codes that touches neither end of the code range. The clock-to-data offset is the one parameter set from the transistor lane, in lane_4mm. The error-rate figure is an estimate from Gaussian tails: each slack loses Q (7.94 at 1e-15) times a sigma that joins the node noise of both receivers, each through its node slope at that edge, with a random jitter.
+
+Every parameter is measured by ``arcplate/characterise.py`` at the bench's corner, two ngspice runs at a time: the last serializer stage, strong driver, pads and 4 mm trace with the receiver as load (serializer delays, far-pad step responses, neighbour crosstalk responses), the receiver driven with those far-pad edges (α, h, relaxation rates, threshold, t_d against overdrive), both receivers' offsets at seed 3, the deskew line at code 0 and with each bit alone (b + 1 codes) and with PRBS7 at the middle code, the sampler's setup and hold, the clock path with the spine as load, and an ngspice .noise run of the receiver holding a zero. The noise analysis uses the default solver, because KLU breaks it.
+
+.. list-table:: Link model, link_model bench in the signoff run (model from schematic block runs, 4 mm, 1,016 PRBS7 bits, seed 3)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - α
+     - 0.188
+     - 0.197
+     - 0.167
+   * - h (mV)
+     - 29.6
+     - 28.3
+     - 30.8
+   * - τ_fb to VH / VL (ps)
+     - 124 / 124
+     - 162 / 299
+     - 96 / 78
+   * - data / clock receiver offset (mV)
+     - −7.48 / +3.88
+     - −6.92 / +4.29
+     - −7.68 / +3.75
+   * - far pad 20 to 80%, rise / fall (ps)
+     - 38.4 / 37.1
+     - 81.5 / 69.5
+     - 23.8 / 24.0
+   * - clock path duty-cycle error, no mismatch (ps)
+     - 2.77
+     - 19.01
+     - 0.30
+   * - trained code
+     - 68
+     - 64
+     - 69
+   * - model margin at the trained code (UI)
+     - 0.406
+     - 0.311
+     - 0.434
+   * - node noise (mV rms), random jitter assumed (ps rms)
+     - 0.426, 0.30
+     - 0.451, 0.30
+     - 0.433, 0.30
+   * - margin at an estimated 1e-15 (UI)
+     - 0.384
+     - 0.284
+     - 0.413
+   * - characterisation CPU (s)
+     - 147
+     - 137
+     - 125
+
+The random jitter of 0.3 ps rms is assumed, not measured: the forwarded clock's source jitter reaches data and clock alike and cancels, which leaves the thermal jitter of about 40 uncorrelated stages of the clock buffer and the deskew line. At ss the receiver relaxes to VL with a τ_fb of 299 ps, more than two UI, which gives the clock path's 19 ps duty-cycle error and most of the loss of margin at ss.
+
+A 48-bit PRBS7 transistor run of the serializer's last stage, the strong driver, the 4 mm trace with both neighbours switching and the receiver was compared with the model's receiver output edges: every edge lies within 3 ps of the transistor edge at tt and within 6 ps at ss, the largest errors on edges that end a one-UI bit. ``make model-benchmark`` gave 1.00 million decided bits a second on one core for 17 lanes of PRBS7, on an otherwise idle machine. Earlier measurements on the shared machine with other simulations running gave 0.89 to 1.03 million.
+
+.. image:: bathtub_ss.png
 
 Lane figures
 ------------
 
-The lane and model figures of the signoff run are given below.
+From the lane benches in the signoff run (schematic), with both neighbours of the data and clock traces switching on the victim's pad edges and both receivers on mismatch seed 3. lane_4mm compares 136 bits after training and lane_1mm 144 bits at code 64. These runs show that the lane carries data at each corner. They prove no low error rate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - lane_4mm tt
+     - lane_4mm ss
+     - lane_4mm ff
+     - lane_1mm tt
+   * - PRBS7 errors, bits compared
+     - 0 of 136
+     - 0 of 136
+     - 0 of 136
+     - 0 of 144
+   * - sampling margin (UI)
+     - 0.381
+     - 0.344
+     - 0.422
+     - 0.384
+   * - deskew code applied
+     - 68 (trained)
+     - 66 (trained)
+     - 67 (trained)
+     - 64
+   * - centre error at that code (ps)
+     - −2.37
+     - −0.03
+     - +0.98
+     - +7.21
+   * - calibration at code 64: worst-slack centre, centre from every transition (ps)
+     - 8.07, 7.51
+     - 10.14, 7.31
+     - 3.95, 4.40
+     -
+   * - model margin at the applied code (UI), agreement
+     - 0.399, 4.8%
+     - 0.297, 13.6%
+     - 0.436, 3.2%
+     -
+   * - neighbour phase, data / clock trace (ps)
+     - 68.9 / 3.8
+     - 90.3 / 20.4
+     - 56.6 / 117.9
+     - 68.8 / 5.6
+   * - sampler setup / hold (ps)
+     - 0.53 / 6.51
+     - −0.22 / 8.47
+     - 1.58 / 4.86
+     - 0.53 / 6.51
+   * - energy, data lane with a sixteenth of the clock lane (pJ/bit)
+     - 0.240
+     - 0.191
+     - 0.303
+     - 0.154
+   * - of which vddtx / vdd of the data lane (pJ/bit)
+     - 0.153 / 0.056
+     - 0.120 / 0.045
+     - 0.185 / 0.080
+     - 0.076 / 0.055
+   * - clock lane vddtx / vdd, whole (pJ/bit)
+     - 0.278 / 0.229
+     - 0.197 / 0.216
+     - 0.361 / 0.252
+     - 0.142 / 0.228
+   * - VH / VL excursion under traffic (mV)
+     - 2.80 / 2.63
+     - 2.51 / 2.27
+     - 3.03 / 3.03
+     - 2.82 / 2.65
+
+The energy is held to the specification at tt only. At ss the trained code leaves the clock at the centre of the eye, and the margin of 0.344 UI is what the eye leaves after the clock path's duty-cycle error. The model's margin at ss is 0.047 UI below the transistors', the largest disagreement of the three corners.
+
+The runs with the two dies at opposite ends of their supply range (``make supply-domains``) are not recorded yet.
 
 Channel
 -------

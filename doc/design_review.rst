@@ -195,4 +195,4 @@ Port change of the deskew line
      - Result
    * - deskew_line gains the code bit k6 (ports in k0..k6 out outb vdd vss), and rx_lane and lane carry k0 to k6.
      - The ports table of the datasheet was read against the netlists by a reviewer.
-     - Read against lane/*.sp: see below
+     - The ports table was read against the netlists in ``lane/`` by a reviewer who had no part in the change. The ports of all eight leaf blocks match it, and ``rx_lane`` and ``lane`` carry k0 to k6. No fault was found.

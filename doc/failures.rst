@@ -136,7 +136,7 @@ Words from before the record
    The first 4 mm run at tt stopped with no alignment: the best offset left 28 of 64 bits wrong. Cause: with the reset released earlier, the first words after reset held two bits from before the first sent word, so the record started at a negative offset that the search does not cover. Fix: the coarse alignment starts two words in, and words with bits outside the sent record are dropped together with lead-in words.
 
 Operating point of the lane
-   The lane's operating point still takes about 80 s, reached by source stepping. Two ways around it were tried: a supply ramp from zero with uic, and optran with a supply ramp. Neither was cheaper. Each took about 230 s for the operating point and 3 ns of transient on a loaded machine, so both were dropped.
+   The first lane's operating point took about 80 s, reached by source stepping after both kinds of gmin stepping failed. Two ways around it were tried: a supply ramp from zero with uic, and optran with a supply ramp. Neither was cheaper. Each took about 230 s for the operating point and 3 ns of transient on a loaded machine, so both were dropped. With the KLU solver, the smaller deskew line and clock buffer and the new receiver, the operating point takes 20 to 60 s in the signoff run.
 
 Session that never answered
    The first lane run that stopped for calibration reached its end time and then waited for ever. Cause: the runner read ngspice's replies through a buffered line reader, so the line that marks the end of a reply could sit in the reader's buffer while the runner waited on the pipe for more. Fix: the runner reads the pipe in raw blocks and splits the lines itself, and a test sends a command whose long reply ends next to the marker.

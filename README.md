@@ -2,44 +2,69 @@
 
 arcplate is the data slice of a die-to-die PHY for chiplets on a silicon interposer. It carries 16 single-ended data lanes and a spare at 8 Gb/s each, with a forwarded half-rate 4 GHz clock. Every lane is AC-coupled through the capacitively coupled latching receiver of proximity communication, so the transmit and receive dies keep separate supplies. The design is pre-layout on ASAP7 low-threshold FinFETs at 0.70 V ±5% and 0 to 105 °C.
 
-One data lane and the clock lane are transistor netlists in `lane/`. The other 15 lanes appear in the benches as PRBS sources on the coupled traces.
+One data lane and the clock lane are transistor netlists in `lane/`. The other 15 lanes appear in the benches as PRBS sources on the coupled traces. A bit-by-bit link model in `arcplate/` takes its parameters from block simulations at each corner.
 
 ## Block diagram
 
 ```
  TX die (vddtx)                                            interposer                       RX die (vdd)
  d0..d7 @1G -> serializer 8:1 -> tx_driver -> pad 120f ==== trace 1 or 4 mm ==== pad 120f -> rx_frontend -> deskew_line -> sampler (ck)  -> deserializer 1:8 -> q0..q7, ck1
-               c1 c2 c4         strong/weak                 10% Cm to each              Cc     ^ rx_bias    k0..k5        sampler (ckb)      divider, rstb
+               c1 c2 c4         strong/weak                 10% Cm to each              Cc     ^ rx_bias    k0..k6        sampler (ckb)      divider, rstb
                                                             neighbour
- clock lane: c4q -> serializer_half_rate (1010) -> tx_driver -> pad ==== trace ==== pad -> rx_frontend -> clock_buffer -> ck, ckb to 17 lanes
+ clock lane: c4q -> serializer_half_rate (1010) -> tx_driver -> pad ==== trace ==== pad -> rx_frontend -> clock_buffer -> 1 mm spine -> ck, ckb to 17 lanes
 ```
 
-The clock leaves through a copy of the serializer's last stage half a UI after the data. At the receiver, the deskew line's mid-code delay matches the clock buffer's delay, so the clock edge sits near the centre of the eye.
+The clock leaves through a copy of the serializer's last stage half a UI after the data. At the receiver, the deskew line's delay at code 64 matches the clock buffer's delay, so the clock edge sits near the centre of the eye at mid code, and training moves the code from there.
 
 ## Results
 
-All figures come from ngspice on the transistor schematic (no layout exists on this kit), from `signoff run signoff/arcplate.toml` in `.ci/run` on a clean clone. The lane figures are from the lane benches `lane_4mm` and `lane_1mm`, with PRBS7 words through the whole lane, both neighbours of the data and clock traces switching on other seeds, a fixed deskew code of 34 and strong drive. A run of 136 compared bits shows that the lane carries data. It says nothing about a low error rate.
+All figures come from `signoff run signoff/arcplate.toml` in `.ci/run` on a clean clone with an empty HOME. Transistor figures are from ngspice on the schematic with estimated junction areas and wire loads. No layout exists on this kit, so no figure is from an extracted netlist. Corners are tt (0.70 V, 25 °C, passives nominal), ss (0.665 V, 105 °C, passives +15%) and ff (0.735 V, 0 °C, passives −15%).
 
-| Row (limit) | tt | ss | ff | Run |
+The lane benches send PRBS7 words through the whole lane, with both neighbours of the data and clock traces switching on the victim's own pad edges, and with both receivers and their bias on mismatch seed 3. lane_4mm applies the code that the link model trains to after its calibration. lane_1mm runs at code 64. A run of 136 or 144 compared bits shows that the lane carries data. It says nothing about a low error rate.
+
+| Row (limit) | tt | ss | ff | Source and run |
 |---|---|---|---|---|
-| PRBS7 errors, 4 mm (0) | 0 of 136 | 0 of 136 | 0 of 136 | lane_4mm |
-| PRBS7 errors, 1 mm, typical (0) | 0 of 136 | | | lane_1mm |
-| Sampling margin, 4 mm (at least 0.30 UI) | 0.433 UI | 0.409 UI | 0.439 UI | lane_4mm |
-| Clock position in the eye, 4 mm (centre error) | +0.6 ps | +0.8 ps | -1.1 ps | lane_4mm |
-| Energy with a sixteenth of the clock lane, 4 mm (at most 0.6, stretch 0.4 pJ/bit) | 0.208 pJ/bit | 0.166 pJ/bit | 0.259 pJ/bit | lane_4mm |
-| Energy, 1 mm | 0.124 pJ/bit | | | lane_1mm |
-| VH / VL excursion under traffic, 4 mm | 3.2 / 3.1 mV | 1.7 / 1.7 mV | 4.6 / 4.2 mV | lane_4mm |
-| Sampler setup / hold at 10% push-out | 0.5 / 6.5 ps | -0.2 / 8.5 ps | 1.6 / 4.8 ps | lane_4mm |
-| Deskew range (at least 0.5 UI) | 1.36 UI | 1.65 UI | 1.13 UI | deskew |
-| Deskew largest step (at most 4 ps), backward steps (0) | 3.14 ps, 0 | 3.83 ps, 0 | 2.62 ps, 0 | deskew |
+| PRBS7 errors, 4 mm (0) | 0 of 136 | 0 of 136 | 0 of 136 | schematic, lane_4mm |
+| PRBS7 errors, 1 mm (0, tt) | 0 of 144 | | | schematic, lane_1mm |
+| Sampling margin, 4 mm (at least 0.30 UI) | 0.381 UI | 0.344 UI | 0.422 UI | schematic, lane_4mm |
+| Trained deskew code, centre error | 68, −2.4 ps | 66, 0.0 ps | 67, +1.0 ps | schematic, lane_4mm |
+| Model margin at the same code | 0.399 UI | 0.297 UI | 0.436 UI | model, lane_4mm |
+| Model against transistors (at most 20%) | 4.8% | 13.6% | 3.2% | model and schematic, lane_4mm |
+| Margin at an estimated 1e-15 (stretch 0.20 UI) | 0.384 UI | 0.284 UI | 0.413 UI | model estimate, link_model |
+| 80 mV step delay, worst of 64 seeds (at most 50 ps) | 26.5 ps | 41.4 ps | 18.7 ps | schematic, rx_mismatch |
+| Held-state flips under a 30 mV supply step (0) | 0 | 0 | 0 | schematic, rx_supply |
+| Deskew range (at least 0.5 UI, goal 1.4 UI) | 2.07 UI | 3.19 UI | 1.40 UI | schematic, deskew |
+| Deskew largest step (at most 4 ps), backward steps (0) | 2.43 ps, 0 | 3.52 ps, 0 | 1.89 ps, 0 | schematic, deskew |
+| Deskew PRBS7 pattern jitter (budget 3 ps) | 1.20 ps | 2.44 ps | 1.79 ps | schematic, deskew |
+| Energy with a sixteenth of the clock lane, 4 mm (at most 0.6, stretch 0.4 pJ/bit, tt) | 0.240 pJ/bit | 0.191 pJ/bit | 0.303 pJ/bit | schematic, lane_4mm |
+| Energy, 1 mm | 0.154 pJ/bit | | | schematic, lane_1mm |
 
-The energy limit holds at the typical corner only, and the other corners are printed for reference. The rows of the link model, the receiver's supply and mismatch benches, training and the logic are not built yet. They stand in `signoff/pending` with every other open item, including a deskew span short of the 1.4 UI that training needs (at tt and ff) and pattern jitter of 10 ps in the deskew line at ss code 63.
+The 1e-15 figure is an estimate from Gaussian tails with 0.43 to 0.45 mV rms of node noise (ngspice .noise of the receiver at each corner) and an assumed 0.3 ps rms of random jitter. Energy is held at the typical corner only, and the other corners are printed for reference. The training row, the logic and the flow are not built yet, and they stand in `signoff/pending` with every other open item.
 
-![eye at the samplers, 4 mm, tt](doc/eye_4mm_tt.png)
+![eye at the samplers, 4 mm, ss](doc/eye_4mm_ss.png)
 
-The eye is out minus outb at the samplers' inputs, folded on the ck rising edges of the tt lane_4mm run. `tools/plot_eye.py` made it from that run's waveforms, and `channel/plot_loss.py` made `doc/channel_loss.png`.
+The eye is out minus outb at the samplers' inputs, folded on the ck rising edges of the ss lane_4mm run after training. `tools/plot_eye.py` made it and `doc/eye_4mm_tt.png` from those runs' waveforms, `channel/plot_loss.py` made `doc/channel_loss.png`, and `tools/plot_bathtub.py` made `doc/bathtub_ss.png` from the model.
 
-`doc/datasheet.rst` has the block figures, `doc/design_review.rst` the review of the plan and `doc/failures.rst` the design failures met so far.
+### How lane_4mm calibrates the model
+
+The model cannot know the clock-to-data offset of the transistor lane to the picosecond, so lane_4mm measures it. The lane runs in one ngspice session. It starts at code 64 and stops after two calibration words that follow the 16-bit lead-in. The bench then finds the clock's position in the eye from every data transition in those words (the mean of each transition's distance to the next sampling edge less its distance from the previous one) and sets the model's clock-to-data offset so that the model gives the same figure at code 64 over the same bits. The model then trains: it takes the code whose eye centre lies nearest the clock inside a window of error-free codes. The bench alters the code sources and resumes the run, and 16 further words are compared with the bits sent. The calibration bits are never compared. The agreement row compares the model's margin at the applied code with the transistor margin over the compared bits.
+
+### Run time
+
+Wall and CPU times of each bench, measured in that CI run with every bench and the fault started at once on 8 cores. Each bench's time-out in `signoff/arcplate.toml` is at least twice its wall time.
+
+| Bench | Runs | Wall a run (min) | CPU a run (min) | Time-out (min) |
+|---|---|---|---|---|
+| lane_4mm | tt, ss, ff | 16.1 to 17.7 | about 18 to 20 | 40 |
+| lane_1mm | tt | 15.3 | about 15 | 35 |
+| deskew | tt, ss, ff | 2.0 to 2.7 | 3.3 to 3.6 | 10 |
+| rx_mismatch | tt, ss, ff, and three more for the fault | 2.4 to 2.5 | 1.4 | 10 |
+| link_model | tt, ss, ff | 1.2 to 2.0 | 2.1 to 2.4 | 10 |
+| rx_supply | tt, ss, ff | 0.4 | 0.2 | 5 |
+
+`.ci/run` took 20 minutes on 8 cores, of which 17.7 minutes were the slowest lane run, and used 92 CPU minutes in all. On 2 cores the same work is estimated at about 50 minutes. Inside a lane run, ngspice's operating point takes 20 to 60 s and the transient 740 to 830 s for 24 to 26 ns, on the KLU solver.
+
+`doc/datasheet.rst` has the block figures, the deskew sums and the receiver's budgets, `doc/design_review.rst` the reviews of the plan and of the first lane, and `doc/failures.rst` the design failures met so far.
 
 ## Layout of the repository
 
@@ -47,16 +72,16 @@ The eye is out minus outb at the samplers' inputs, folded on the ck rising edges
 |---|---|
 | `lane/` | leaf blocks (one subcircuit a file) and the parents `tx_lane`, `rx_lane`, `clock_lane`, `lane` that benches include |
 | `channel/` | trace parameters and the generator of the coupled RLGC ladders |
-| `benches/` | `lane.py` (the lane benches `lane_4mm` and `lane_1mm`) and block benches in `benches/blocks/` |
-| `arcplate/` | Python package: ngspice runner, PRBS7, word comparison, edge, timing and energy measurements |
-| `tools/` | device tables of the kit's transistors, eye plot |
+| `benches/` | the signoff benches `lane.py` (lane_4mm, lane_1mm), `deskew.py`, `rx_mismatch.py`, `rx_supply.py` and `link_model.py`, and block decks in `benches/blocks/` |
+| `arcplate/` | Python package: ngspice runner and session, PRBS7, word comparison, edge, timing and energy measurements, receiver mismatch, block characterisation and the link model |
+| `tools/` | device tables of the kit's transistors, eye and bathtub plots |
 | `signoff/` | the signoff configuration, the locked limits and the pending list |
-| `doc/` | design review table, design failure notes, plots |
-| `tests/` | pytest cases |
+| `doc/` | datasheet, design review table, design failure notes, plots |
+| `tests/` | pytest cases, and `tests/faults/` with the planted circuit fault |
 
 ## Sign-off
 
-The project needs the `signoff` command (read `signoff help`). `signoff run signoff/arcplate.toml` runs every bench at its corners and holds each figure to the specification's limits. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list in `signoff/pending`, which CI prints.
+The project needs the `signoff` command (read `signoff help`). `signoff run signoff/arcplate.toml` runs every bench at its corners, plants the fault in `tests/faults/` and holds each figure to the specification's limits. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list in `signoff/pending`, which CI prints.
 
 ## Commands
 
@@ -72,4 +97,4 @@ sets up the Python environment and runs the 4 mm lane at the typical corner. The
 make test
 ```
 
-`.ci/run` runs the tests and then `signoff run` whole, and fails on SIGNOFF FAIL or ERROR.
+`.ci/run` runs the tests and then `signoff run` whole, and fails on SIGNOFF FAIL or ERROR. Longer runs are make targets: `make model-benchmark` prints the model's speed on 17 lanes of PRBS7, `make bathtub` redraws the bathtub plot, and `make supply-domains` runs lane_4mm at tt with vdd and vddtx at opposite ends of their range.
