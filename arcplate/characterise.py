@@ -104,16 +104,10 @@ def read_table(path, columns):
 
 
 def deskew_bit_count(text):
-    """Code bits of deskew_line from its .subckt line (ports in k0 .. k{b-1} out outb vdd vss)."""
-    found = re.search(r"^\s*\.subckt\s+deskew_line\s+([^\n]*)$", text, re.IGNORECASE | re.MULTILINE)
-    if not found:
-        raise CharacteriseError("no .subckt deskew_line in the netlist")
-    ports = [word.lower() for word in found.group(1).split() if "=" not in word]
-    codes = ports[1:-4]
-    if (len(ports) < 6 or ports[0] != "in" or ports[-4:] != ["out", "outb", "vdd", "vss"]
-            or codes != [f"k{bit}" for bit in range(len(codes))] or not codes):
-        raise CharacteriseError(f"deskew_line ports {' '.join(ports)} are not in k0 .. kN out outb vdd vss")
-    return len(codes)
+    try:
+        return spice.code_width(text)
+    except spice.SpiceError as err:
+        raise CharacteriseError(str(err)) from err
 
 
 # sampler: setup and hold at 10% clock-to-q push-out

@@ -82,17 +82,19 @@ def cells_netlist(names):
     return "".join((LANE / f"{name}.sp").read_text() + "\n" for name in names)
 
 
-def code_width():
-    """Code bits of the deskew line, from its port list (k0 is the LSB)."""
-    text = cells_netlist(["deskew_line"])
-    found = re.search(r"^\.subckt\s+deskew_line\s+(.*)$", text, re.MULTILINE | re.IGNORECASE)
+def code_width(text=None):
+    """Code bits of the deskew line, from its port list
+    `in k0 .. k{b-1} out outb vdd vss` (k0 is the LSB)."""
+    text = cells_netlist(["deskew_line"]) if text is None else text
+    found = re.search(r"^\s*\.subckt\s+deskew_line\s+([^\n]*)$", text, re.MULTILINE | re.IGNORECASE)
     if not found:
-        raise SpiceError("no deskew_line subcircuit in the cells")
-    ports = found.group(1).split()
-    bits = [port for port in ports if re.fullmatch(r"k\d+", port)]
-    if not bits or bits != [f"k{bit}" for bit in range(len(bits))]:
-        raise SpiceError(f"deskew_line code ports {bits} are not k0 upwards")
-    return len(bits)
+        raise SpiceError("no deskew_line subcircuit in the netlist")
+    ports = [word.lower() for word in found.group(1).split() if "=" not in word]
+    codes = ports[1:-4]
+    if (len(ports) < 6 or ports[0] != "in" or ports[-4:] != ["out", "outb", "vdd", "vss"]
+            or not codes or codes != [f"k{bit}" for bit in range(len(codes))]):
+        raise SpiceError(f"deskew_line ports {' '.join(ports)} are not in k0 .. kN out outb vdd vss")
+    return len(codes)
 
 
 def write_spiceinit(folder):

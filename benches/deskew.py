@@ -3,7 +3,6 @@
 
 import argparse
 import os
-import re
 import resource
 import sys
 import time
@@ -59,19 +58,10 @@ class BenchError(RuntimeError):
 
 
 def code_width(netlist):
-    """Code bits of the deskew_line subcircuit, which must be k0 to k{b-1} in order."""
-    found = re.search(r"^\s*\.subckt\s+deskew_line\s+([^\n]*)$", netlist, re.MULTILINE | re.IGNORECASE)
-    if not found:
-        raise BenchError("no deskew_line subcircuit in the netlist")
-    ports = found.group(1).split()
-    codes = [port for port in ports if re.fullmatch(r"k\d+", port)]
-    if not codes or codes != [f"k{bit}" for bit in range(len(codes))]:
-        raise BenchError(f"deskew_line code ports are not k0..k(b-1): {codes}")
-    expected = ["in"] + codes + ["out", "outb", "vdd", "vss"]
-    if [port for port in ports if "=" not in port] != expected:
-        raise BenchError(f"deskew_line ports {ports}, expected {expected}")
-    return len(codes)
-
+    try:
+        return spice.code_width(netlist)
+    except spice.SpiceError as err:
+        raise BenchError(str(err)) from err
 
 def split_codes(count, workers=WORKERS, group=GROUP):
     """Groups of codes that share their upper bits, dealt round-robin over the workers."""
