@@ -23,8 +23,8 @@ Review of the plan
    * - R2
      - A 5-bit deskew range of 61 to 72 ps is narrower than the 83 ps passing window, so training returns the mid code wherever the eye is.
      - high
-     - Seven-bit line of 127 steps, which spans 1.403 UI at ff and more at tt and ss. A window that touches the first or last code fails.
-     - ``deskew`` bench at three corners (rows deskew_range, deskew_step, deskew_monotonic), with a range of 2.07, 3.19 and 1.403 UI at tt, ss and ff. ``tests/test_model.py`` (training takes a window inside the range). The model case with skewed lanes is not yet built.
+     - Seven-bit line of 127 steps, which spans 1.40 UI at ff and more at tt and ss. A window that touches the first or last code fails.
+     - ``deskew`` bench at three corners (rows deskew_range, deskew_step, deskew_monotonic), with a range of 2.07, 3.19 and 1.40 UI at tt, ss and ff. ``tests/test_model.py`` (training takes a window inside the range). The model case with skewed lanes is not yet built.
    * - R3
      - Training and its time-outs ran on the forwarded clock, so a missing clock stopped training without an end.
      - high
@@ -43,18 +43,18 @@ Review of the plan
    * - R6
      - Codes trained on a model without the serializer delay carry its clock-to-data error into the transistor margin.
      - high
-     - The clock leaves through the same serializer stage as the data, half a UI later. The model starts both paths at the c4 and c4q edges. ``lane_4mm`` stops after two calibration words at code 64, measures the clock position in the eye, trains the model, sets the code and resumes in the same ngspice session.
-     - ``lane_4mm`` prints ``calibration_centre_error_ps`` and ``centre_error_ps`` at every corner. ``tests/test_spice.py`` (session stops, alters and resumes). ``tests/test_model.py`` (clock offset and calibration). The model_agreement row, once ``lane_4mm`` prints agreement_pct.
+     - The clock leaves through the same serializer stage as the data, half a UI later. The model starts both paths at the c4 and c4q edges. ``lane_4mm`` stops after two calibration words at code 64, takes the clock position in the eye from every transition in them, sets the model's clock-to-data offset to match, trains the model, sets the code and resumes in the same ngspice session.
+     - ``lane_4mm`` prints ``calibration_centre_error_ps`` and ``centre_error_ps`` at every corner. ``tests/test_spice.py`` (session stops, alters and resumes). ``tests/test_model.py`` (clock offset and calibration). Row model_agreement: 4.8, 13.6 and 3.2% at tt, ss and ff.
    * - R7
      - A static master-slave flip-flop has about 20 ps of aperture at the typical corner and 25 ps at the slow corner.
      - medium
      - Sense-amplifier flip-flop on the deskew line's complementary outputs. One criterion, 10% clock-to-q push-out, serves the sampler run, the model and the lane margin.
-     - ``lane_4mm`` and ``lane_1mm`` characterise the sampler at their own corner before the lane run, and the link model's characterisation does the same at every corner. Row sampling_margin. ``tests/test_characterise.py`` (sampler combining with rising worse and with falling worse).
+     - ``lane_4mm`` (through the link model's characterisation) and ``lane_1mm`` characterise the sampler at their own corner before the lane run, and ``link_model`` does the same at every corner. Row sampling_margin. ``tests/test_characterise.py`` (sampler combining with rising worse and with falling worse).
    * - R8
      - A deskew range lumped on one or two nodes gives 11 to 41 ps of pattern jitter at the upper codes.
      - medium
      - Each code bit's loads sit in their own block of equal stages, closed by a buffer. The 32 loaded stages take about 12.5 ps each at ss, about 20 ps a stage at the top code.
-     - ``deskew`` bench prints PRBS7 jitter at codes 0, 64 and 127 at every corner, at most 2.68 ps (ss, code 127). Row deskew_monotonic. ``tests/test_model.py`` (jitter takes half from each side).
+     - ``deskew`` bench prints PRBS7 jitter at codes 0, 64 and 127 at every corner, at most 2.44 ps (ss, code 127), and fails above 3 ps. Row deskew_monotonic. ``tests/test_model.py`` (jitter takes half from each side).
    * - R9
      - The time-outs summed to less than the training limit and a failed repair ended early, so the training row could never fail.
      - medium
@@ -69,7 +69,7 @@ Review of the plan
      - With a 1 UI deskew span and an 85 ps passing window, a good lane skewed by 0.25 UI has a window that touches code 0 and is failed. Only about 20 ps of skew is accepted.
      - high
      - The deskew line spans at least 1.4 UI at every corner, with every step at most 4 ps.
-     - ``deskew`` bench at three corners: 2.07, 3.19 and 1.403 UI at tt, ss and ff, largest step 3.56 ps at ss. The 1.4 UI goal is held in the signoff configuration. Training cases with skewed lanes are not yet built.
+     - ``deskew`` bench at three corners: 2.07, 3.19 and 1.40 UI at tt, ss and ff, largest step 3.52 ps at ss. The 1.4 UI goal is held in the signoff configuration. Training cases with skewed lanes are not yet built.
    * - S2
      - A checker that seeds itself from received bits finds no errors at any bit slip, so words stay rotated by a different amount on each lane.
      - high
@@ -111,7 +111,7 @@ The lane was reviewed as built, from its netlists, block benches, lane bench, me
      - The corners paired slow devices with low passive capacitance and fast devices with high, which hid the worst deskew step and span. With high passives at ss and low at ff, the first deskew line had a 4.90 ps step at ss and 0.84 UI of span at ff.
      - high
      - The corners take cscale = rscale = 1.15 at ss and 0.85 at ff. The deskew line was redesigned with a 7-bit code and the receiver with a supply-tracking bias.
-     - ``deskew`` bench at tt, ss and ff (largest step 3.56 ps at ss, span 1.403 UI at ff). ``rx_mismatch`` and ``rx_supply`` at every corner.
+     - ``deskew`` bench at tt, ss and ff (largest step 3.52 ps at ss, span 1.40 UI at ff). ``rx_mismatch`` and ``rx_supply`` at every corner.
    * - L2
      - CI failed on a clean clone on a slower or busier machine, because the lane benches timed out, and a killed run left an empty log.
      - high
@@ -126,7 +126,7 @@ The lane was reviewed as built, from its netlists, block benches, lane bench, me
      - Deskew stages that did not settle within a UI gave 10.2 ps of pattern jitter at ss code 63.
      - medium
      - 32 loaded stages of about 12.5 ps at ss, in blocks closed by buffers, with about 2.5 switch fins a femtofarad, and the two bit-6 blocks on opposite edges. The line holds 170 transistors against 442.
-     - ``deskew`` bench jitter at codes 0, 64 and 127 at every corner, at most 2.68 ps.
+     - ``deskew`` bench jitter at codes 0, 64 and 127 at every corner, at most 2.44 ps.
    * - L5
      - The lane's neighbours switched 0.55 UI before the victim, so crosstalk landed in mid-bit and never on the data or clock edges.
      - high
@@ -145,8 +145,8 @@ The lane was reviewed as built, from its netlists, block benches, lane bench, me
    * - L8
      - q0..q7 and ck1 drove nothing, the clock spine was a lumped 250 fF, one neighbour's sequence lay inside the alignment search, and vddtx always equalled vdd.
      - low
-     - Each of q0..q7 carries a DFFHQNx1 D pin (0.59 fF) and 0.15 fF of wire, and ck1 1 fF. The spine is a distributed RC line driven at its centre, 8 sections of 6.25 Ω and 17.6 fF a half, with the lane at the far end of one half. The neighbours are the victim's PRBS7 advanced by 56 and 72 bits (data) and 64 and 88 bits (clock), outside the latency search of −8 to 40 bits. Design runs can set vdd and vddtx apart.
-     - ``lane_4mm`` and ``lane_1mm``. The recorded run with vddtx and vdd at opposite ends of their range is not yet made.
+     - Each of q0..q7 carries a DFFHQNx1 D pin (0.59 fF) and 0.15 fF of wire, and ck1 1 fF. The spine is a distributed RC line driven at its centre, 8 sections of 6.25 Ω and 17.6 fF a half, with the lane at the far end of one half. The neighbours are the victim's PRBS7 advanced by 54 and 66 bits (data) and 60 and 72 bits (clock), outside the latency search of −12 to 40 bits at any latency in it. Design runs can set vdd and vddtx apart (``make supply-domains``).
+     - ``lane_4mm`` and ``lane_1mm``. ``tests/test_lane_bench.py`` (no neighbour inside the latency search). The runs with vddtx and vdd at opposite ends of their range are in the datasheet.
 
 Checked and not accepted as faults: drift of the held node over runs of eight at 105 °C, the supply step with a 10 mV offset at ss, the VH and VL movement under traffic, the clock buffer's skew and duty error at ss, the deserializer's release at both ends of its reset window, and the driver's far-pad duty distortion.
 
@@ -165,7 +165,7 @@ Review of the revised plan
    * - V1
      - At the re-paired corners the delay per unit load spreads 2.62 times from ff to ss, so no 6-bit line meets 4 ps steps at ss and the span that training needs at ff.
      - high
-     - A skew budget of ±25 ps gives a span of 1.02 UI needed at ff, and the training goal is 1.4 UI. A 7-bit line of 38 stages with wider switches spreads 2.27 times, spans 1.403 UI at ff with 3.56 ps steps at ss, and settles every stage within a UI. The line and the clock buffer hold 340 transistors against 844.
+     - A skew budget of ±25 ps gives a span of 1.02 UI needed at ff, and the training goal is 1.4 UI. A 7-bit line of 38 stages with wider switches spreads 2.27 times, spans 1.40 UI at ff with steps of at most 3.52 ps at ss, and settles every stage within a UI. The line and the clock buffer hold 340 transistors against 844.
      - ``deskew`` bench at ss and ff. Training cases with lanes skewed by the budget are not yet built.
    * - V2
      - A 7-bit code takes 9,216 word clocks for one sweep, past its time-out, and a second sweep for the spare passes 20,000.
@@ -194,5 +194,5 @@ Port change of the deskew line
      - Check
      - Result
    * - deskew_line gains the code bit k6 (ports in k0..k6 out outb vdd vss), and rx_lane and lane carry k0 to k6.
-     - The ports table of the datasheet was read against the netlists by a reviewer.
+     - The ports table of the datasheet was read against the netlists.
      - The ports table was read against the netlists in ``lane/`` by a reviewer who had no part in the change. The ports of all eight leaf blocks match it, and ``rx_lane`` and ``lane`` carry k0 to k6. No fault was found.

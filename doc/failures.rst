@@ -72,11 +72,11 @@ Deskew span short of 1.4 UI at ff (three attempts, closed)
    Attempt 2, a 2 kΩ series resistor in each stage: spread 1.28, but 35 ps of PRBS7 jitter at code 63 at tt.
    Attempt 3, 1 kΩ source degeneration: spread 1.30, but 10 to 15 ps of jitter.
    The design kept attempt 1. At the re-paired corners the same line spanned 0.84 UI at ff, and its largest step at ss grew to 4.90 ps (design review finding L1), so no 6-bit line could meet both.
-   Closed by the 7-bit line of 38 stages. Its switches carry about 2.5 fins a femtofarad, which shows more of each capacitor to its stage, and its delay per unit load spreads 2.27 times from ff to ss, against 2.6 for the first line. It spans 1.403 UI at ff with a largest step of 3.56 ps at ss (deskew bench).
+   Closed by the 7-bit line of 38 stages. Its switches carry about 2.5 fins a femtofarad, which shows more of each capacitor to its stage, and its delay per unit load spreads 2.27 times from ff to ss, against 2.6 for the first line. It spans 1.40 UI at ff with a largest step of 3.52 ps at ss (deskew bench in the signoff run, driven by the 2-fin restoring inverter).
 
 Pattern jitter at ss, code 63 (closed)
    PRBS7 jitter at code 63 was 10.2 ps at ss against 2 ps in the timing budget of the time. Cause: the nodes do not settle within a bit on the slow, hot corner. At the re-paired corners a stage at code 63 took 33.5 ps at ss and its node was still 9 mV from the rail 80 ps after crossing, so an edge after a single-UI bit arrived 0.5 ps early in every stage (design review finding L4). Larger stages (6n/7p) cut the jitter to 5.9 ps in a trial but also shrank the span. 32 stages of half the load gave 2.1 ps but doubled the transistor count.
-   Closed by the 7-bit line, whose 32 loaded stages take about 12.5 ps each at ss, about 20 ps a stage at the top code. The jitter is at most 2.68 ps at every code and corner (ss, code 127), within the 3 ps of the timing budget (deskew bench).
+   Closed by the 7-bit line, whose 32 loaded stages take about 12.5 ps each at ss, about 20 ps a stage at the top code. The jitter is at most 2.44 ps at every code and corner (ss, code 127), within the 3 ps of the timing budget (deskew bench in the signoff run).
 
 Bit weights that do not add
    A first 8-bit line placed the MSB loads on every other stage and the other bits between them. With the MSB set, each lower-bit stage had loaded neighbours, so its weight grew by about half. At ss the span was 515 ps against 352 ps for the sum of the weights, and the step from code 127 to 128 was 4.7 ps. Cause: a loaded stage with a slow input slows more than one with a sharp input. Fix: each bit in its own block of equal stages, closed by a plain buffer.
@@ -107,6 +107,9 @@ Deskew bench run time
 
 Clock buffer delay match
    A replica with all 16 loaded stages and 12 unloaded ones matched the line within 1.2 ps at tt but was 5.8 ps late at ss. Cause: the fan-out trees drive the spine, whose capacitance grows with cscale, while the unloaded stages that they replace track the devices alone. Fix: 13 loaded and 19 unloaded stages, and 3.05 fF on the first stage of the second block. The match is now within 1.5 ps at every corner (clock_buffer block bench).
+
+Deskew benches driven by the old restoring inverter
+   The deskew and clock buffer benches drove their line from a 4n/4p inverter, the first receiver's restoring inverter, after the receiver had moved to a 2n/2p one. Fix: the benches and the characterisation drive the line from a 2n/2p inverter, as in the lane. In the signoff run this gives a span of 1.40 UI at ff (1.403 before), a largest step of 3.52 ps at ss (3.56) and a pattern jitter of at most 2.44 ps (2.68).
 
 Sampler and deserializer
 ------------------------
@@ -149,6 +152,9 @@ Neighbours inside the alignment search
 
 Lane run without its transient
    A rework of the bench's main routine dropped the call that runs the lane, and every unit test still passed, because they test the analysis on synthetic records. The first run under signoff failed on the missing record, as it must. Fix: the call was restored.
+
+Calibration on the worst slacks of two words
+   The first lane_4mm runs at the re-paired corners calibrated the model with the centre error of the worst setup and hold slacks over the two calibration words. At ss the model then trained to code 68, where the transistor lane's clock sat 6.5 ps early and the margin was 0.288 UI, below the specification's 0.30 UI. Cause: over 16 bits the worst slacks depend on which patterns fall in the window, and the calibration words gave a centre 2.8 ps away from the one that all their transitions give, while the model took its centre over other bits. Fix: both the transistor lane and the model take the clock position from every transition (half of each transition's distance to the next sampling edge less its distance from the previous one), which moves exactly with the clock and hardly with the pattern. At ss the model then trains to code 66, where the clock sits in the centre and the margin is 0.344 UI.
 
 Link model
 ----------
