@@ -426,7 +426,7 @@ The 1 mm clock spine is a distributed RC line driven at its centre. Each half ha
 
 The neighbours of the data and clock traces are 40 Ω sources with 25 ps edges and 120 fF pads. They carry the victim's PRBS7 advanced by 54 and 66 bits (data trace) and by 60 and 72 bits (clock trace), so no neighbour's sequence falls inside the latency search of −12 to 40 bits at any latency in it. They switch on the victim's own near-pad edges, whose phase comes from the transmit-only run at the bench's corner and is printed as neighbour_phase_data_ps and neighbour_phase_clock_ps. A near pad first steps to about 0.56 of the swing and reaches the rail only when the reflection returns, so each edge is timed halfway up its first step (28% of the swing rising, 72% falling). Both receivers and their bias carry mismatch seed 3, and the bench prints both offsets.
 
-The lane itself runs in one ngspice session with the KLU solver. lane_4mm starts at code 64 and stops after two calibration words. It takes the clock position in the eye from every transition in those words, sets the model's clock-to-data offset to give the same figure, trains the model, sets the code and resumes from where it stopped, so one operating point and one lead-in serve both parts. lane_1mm runs at code 64 without calibration. The bench compares 16 words (128 bits) after the lead-in with the bits sent. The sampling margin is the smaller of setup and hold slack over every compared bit at both samplers. The margin window must hold exactly one sampling edge for each compared bit, and the sign of out − outb at each edge must match the compared bit sent. More mismatched signs than bit errors fail the bench, because they show a misplaced window. The energy per bit is the data lane's vddtx and vdd energy plus one-sixteenth of the clock lane's, over as many UI as bits compared.
+The lane itself runs in one ngspice session with the KLU solver. lane_4mm starts at code 64 and stops after two calibration words. It takes the clock position in the eye from every transition in those words, sets the model's clock-to-data offset to give the same figure, trains the model, sets the code and resumes from where it stopped, so one operating point and one lead-in serve both parts. lane_1mm runs at code 64 without calibration. The bench runs long enough for at least 16 words (128 bits) after the lead-in and compares every whole word that arrives with the bits sent, 136 bits in lane_4mm and 144 in lane_1mm. The sampling margin is the smaller of setup and hold slack over every compared bit at both samplers. The margin window must hold exactly one sampling edge for each compared bit, and the sign of out − outb at each edge must match the compared bit sent. More mismatched signs than bit errors fail the bench, because they show a misplaced window. The energy per bit is the data lane's vddtx and vdd energy plus one-sixteenth of the clock lane's, over as many UI as bits compared.
 
 Link model
 ----------
@@ -571,7 +571,32 @@ From the lane benches in the signoff run (schematic), with both neighbours of th
 
 The energy is held to the specification at tt only. At ss the trained code leaves the clock at the centre of the eye, and the margin of 0.344 UI is what the eye leaves after the clock path's duty-cycle error. The model's margin at ss is 0.047 UI below the transistors', the largest disagreement of the three corners.
 
-The runs with the two dies at opposite ends of their supply range (``make supply-domains``) are not recorded yet.
+The two dies sit in separate supply domains. ``make supply-domains`` runs lane_4mm at tt devices and 25 °C with the receive die's vdd and the transmit die's vddtx at opposite ends of their range (schematic, 136 bits each, outside CI).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - vdd 0.735 V, vddtx 0.665 V
+     - vdd 0.665 V, vddtx 0.735 V
+   * - PRBS7 errors
+     - 0 of 136
+     - 0 of 136
+   * - sampling margin (UI)
+     - 0.367
+     - 0.406
+   * - trained code, centre error (ps)
+     - 68, −2.57
+     - 67, −0.21
+   * - model margin (UI), agreement
+     - 0.392, 6.9%
+     - 0.399, 1.6%
+   * - neighbour phase, data / clock trace (ps)
+     - 72.8 / 7.4
+     - 65.8 / 0.8
+   * - energy (pJ/bit)
+     - 0.236
+     - 0.248
 
 Channel
 -------
