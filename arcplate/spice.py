@@ -2,7 +2,9 @@
 
 import os
 import re
+import selectors
 import subprocess
+import time
 import tomllib
 from pathlib import Path
 
@@ -232,8 +234,6 @@ class Session:
         With pause, the run is expected to stop at a breakpoint, and only
         that stop's own message is let through.
         """
-        import selectors
-        import time
         self._send(text)
         self._send("echo @@ $marker")
         lines = []

@@ -22,6 +22,13 @@ def _times(values, name):
     return array
 
 
+def _ordered(values, name):
+    array = _times(values, name)
+    if (np.diff(array) < 0).any():
+        raise TimingError(f"{name} are not in time order")
+    return array
+
+
 def _number(value, name):
     try:
         value = float(value)
@@ -36,12 +43,8 @@ def sampling_slacks(data_edges, clock_edges, t_setup, t_hold):
     """Setup and hold slack at each clock edge against the data transitions
     around it. Clock edges before the first or after the last data transition
     are outside the record and skipped."""
-    data = _times(data_edges, "data_edges")
-    clock = _times(clock_edges, "clock_edges")
-    if (np.diff(data) < 0).any():
-        raise TimingError("data_edges are not in time order")
-    if (np.diff(clock) < 0).any():
-        raise TimingError("clock_edges are not in time order")
+    data = _ordered(data_edges, "data_edges")
+    clock = _ordered(clock_edges, "clock_edges")
     t_setup = _number(t_setup, "t_setup")
     t_hold = _number(t_hold, "t_hold")
 
@@ -82,10 +85,8 @@ def edge_centre(data_edges, clock_edges, t_setup, t_hold):
     half of t_setup - t_hold moves exactly with the clock, and unlike the
     worst slacks it does not depend on which bits a short window holds.
     """
-    data = _times(data_edges, "data_edges")
-    clock = _times(clock_edges, "clock_edges")
-    if (np.diff(data) < 0).any() or (np.diff(clock) < 0).any():
-        raise TimingError("edges are not in time order")
+    data = _ordered(data_edges, "data_edges")
+    clock = _ordered(clock_edges, "clock_edges")
     t_setup = _number(t_setup, "t_setup")
     t_hold = _number(t_hold, "t_hold")
     after = np.searchsorted(clock, data, side="right")

@@ -129,12 +129,16 @@ def transmit_sources(count, seed=0x7F):
     return sent, "\n".join(lines)
 
 
+def neighbour_bits(count):
+    """Each neighbour's sequence: the victim's advanced by NEIGHBOUR_SHIFTS."""
+    return {name: prbs.prbs7(count, seed=prbs.seed_at_shift(shift))
+            for name, shift in NEIGHBOUR_SHIFTS.items()}
+
+
 def neighbour_sources(count, phases):
-    """Other lanes' drivers: 40 ohm sources with the victim's sequence
-    advanced by NEIGHBOUR_SHIFTS, switching at the victim's own pad phase."""
+    """Other lanes' drivers: 40 ohm sources switching at the victim's own pad phase."""
     lines = []
-    for name, shift in NEIGHBOUR_SHIFTS.items():
-        bits = prbs.prbs7(count, seed=prbs.seed_at_shift(shift))
+    for name, bits in neighbour_bits(count).items():
         phase = phases["clock" if name.startswith("nclock") else "data"]
         lines.append(f"v{name} {name}_src 0 " + pwl_bits(bits, T0 + phase, UI, NEIGHBOUR_RAMP, VDDTX))
         lines.append(f"r{name} {name}_src {name}_tx {NEIGHBOUR_OHMS}")
@@ -382,8 +386,7 @@ def analyse(table, sent, sampler, tstop, valid_from=SETTLED):
 
 def model_patterns(count):
     """The victim's sequence and its neighbours' as this bench sends them."""
-    shifted = {name: prbs.prbs7(count, seed=prbs.seed_at_shift(shift))
-               for name, shift in NEIGHBOUR_SHIFTS.items()}
+    shifted = neighbour_bits(count)
     return (prbs.prbs7(count), (shifted["ndata1"], shifted["ndata2"]),
             (shifted["nclock1"], shifted["nclock2"]))
 
