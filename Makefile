@@ -1,7 +1,7 @@
 PYTHON := build/venv/bin/python
 export TMPDIR := /tmp
 
-.PHONY: setup test tables channel lane-tt lane1-tt signoff model-benchmark bathtub supply-domains clean
+.PHONY: setup test tables channel lane-tt lane1-tt signoff model-benchmark bathtub supply-domains wire-study logic logic-parameters training-trace clean
 
 setup: build/venv/.done
 
@@ -35,6 +35,18 @@ model-benchmark: setup
 bathtub: setup
 	$(PYTHON) tools/plot_bathtub.py doc/bathtub_ss.png
 
+logic: setup
+	signoff sim signoff/arcplate.toml logic
+
+# regenerates benches/logic/parameters_tt.json from a fresh characterisation at tt
+logic-parameters: setup
+	$(PYTHON) tools/logic_parameters.py
+
+# the training trace from the link_model bench's run at tt
+training-trace: setup
+	$(PYTHON) -u benches/link_model.py --corner tt
+	$(PYTHON) tools/plot_training.py doc/training_trace_tt.png
+
 clean:
 	rm -rf build
 
@@ -45,3 +57,9 @@ supply-domains: setup
 		--out build/supply_domains/rx_high > build/supply_domains/rx_high.log
 	ARCPLATE_SUPPLY="vdd=0.665,vddtx=0.735" $(PYTHON) -u benches/lane.py lane_4mm --corner tt \
 		--out build/supply_domains/rx_low > build/supply_domains/rx_low.log
+
+# margin benches with the estimated wire loads, the receiver's doubled and all doubled;
+# the table is written even when a run fails
+wire-study: setup
+	$(PYTHON) tools/wire_study.py run; status=$$?; \
+		$(PYTHON) tools/wire_study.py table && exit $$status

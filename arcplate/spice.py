@@ -15,7 +15,8 @@ LANE = ROOT / "lane"
 # estimated wire loads (every net, and the receiver's own), and the junction
 # area and perimeter of one fin's source or drain: fin pitch 27 nm by 34 nm of
 # diffusion, with the two long sides as perimeter
-ESTIMATE_PARAMS = ".param wire=0.15f wire_rx=0.15f ajunc=0.918e-15 pjunc=68n\n"
+WIRE_ESTIMATES = {"wire": 0.15, "wire_rx": 0.15}
+JUNCTION_PARAMS = "ajunc=0.918e-15 pjunc=68n"
 
 
 class SpiceError(RuntimeError):
@@ -53,6 +54,43 @@ def supply_overrides():
         except ValueError as err:
             raise SpiceError(f"ARCPLATE_SUPPLY value {value!r} is not a number") from err
     return values
+
+
+def wire_overrides():
+    """Wire loads in fF set apart from the estimates by ARCPLATE_WIRE="wire=0.30f,wire_rx=0.30f",
+    for the wire-load study."""
+    text = os.environ.get("ARCPLATE_WIRE", "").strip()
+    if not text:
+        return {}
+    if os.environ.get("SIGNOFF_HEADER"):
+        raise SpiceError("ARCPLATE_WIRE is for design runs, not for runs under signoff")
+    values = {}
+    for item in text.split(","):
+        name, _, value = (part.strip() for part in item.partition("="))
+        if name not in WIRE_ESTIMATES:
+            raise SpiceError(f"ARCPLATE_WIRE sets only {' and '.join(WIRE_ESTIMATES)}, not {name!r}")
+        if name in values:
+            raise SpiceError(f"ARCPLATE_WIRE sets {name} twice")
+        found = re.fullmatch(r"([0-9]*\.?[0-9]+(?:e[-+]?[0-9]+)?)f", value, re.IGNORECASE)
+        if not found or not float(found.group(1)) > 0:
+            raise SpiceError(f"ARCPLATE_WIRE value {value!r} is not a load such as 0.30f")
+        values[name] = float(found.group(1))
+    return values
+
+
+def estimate_params():
+    """The .param line of the estimates, with any ARCPLATE_WIRE override."""
+    wires = dict(WIRE_ESTIMATES, **wire_overrides())
+    loads = " ".join(f"{name}={value}f" for name, value in wires.items())
+    return f".param {loads} {JUNCTION_PARAMS}\n"
+
+
+def __getattr__(name):
+    # ESTIMATE_PARAMS is built on each read, so that decks see ARCPLATE_WIRE;
+    # a copy bound by "from arcplate.spice import ESTIMATE_PARAMS" would not
+    if name == "ESTIMATE_PARAMS":
+        return estimate_params()
+    raise AttributeError(f"module {__name__!r} has no attribute {name!r}")
 
 
 def corner_supplies(corner_name):

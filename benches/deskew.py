@@ -29,7 +29,8 @@ GROUP = 8
 CHANGE_AFTER = 40e-12
 LOW_BITS_LEAD = 150e-12
 CHECK_TOLERANCE = 0.2e-12
-TAIL = 30e-12
+# room past the expected delay, so a line slower than SPEED by up to 50 ps still fits its slot
+TAIL = 80e-12
 
 # longest code-0 delay and LSB expected at each corner, with margin; a slot that
 # is still too short shows up as a missing crossing and fails the run

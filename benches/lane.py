@@ -13,6 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from arcplate import characterise, compare, edges, energy, model, prbs, receiver, spice, timing  # noqa: E402
 from arcplate.deck import LEAF_CELLS  # noqa: E402
 from channel import generate  # noqa: E402
+import logic  # noqa: E402
 
 UI = 125e-12
 WORD = 8 * UI
@@ -55,14 +56,17 @@ NEIGHBOUR_SHIFTS = {"ndata1": 54, "ndata2": 66, "nclock1": 60, "nclock2": 72}
 TRANSMIT_SHIFT = 20
 
 # rx_gearbox inputs: a DFFHQNx1 D pin (0.59 fF, the kit's TT Liberty) on each
-# word bit and a clock-tree buffer on ck1, each with 0.15 fF of wire
-GEARBOX_DATA_LOAD = 0.74e-15
-GEARBOX_CLOCK_LOAD = 1.0e-15
+# word bit and a clock-tree buffer (0.85 fF) on ck1, each with its wire load
+GEARBOX_DATA_PIN = 0.59e-15
+GEARBOX_CLOCK_PIN = 0.85e-15
 
 BENCHES = {
     "lane_4mm": {"trace": "trace_4mm", "calibrate": True},
     "lane_1mm": {"trace": "trace_1mm", "calibrate": False},
 }
+# physical lane of the bus that the transistor lane stands for: next to the
+# end of the clock spine, with neighbours on both sides
+LANE_POSITION = 1
 
 
 class BenchError(RuntimeError):
@@ -237,8 +241,8 @@ def lane_deck(config, count, phases, code, width, mismatch=""):
     lines.append(f"xlane d0 d1 d2 d3 d4 d5 d6 d7 c1 c2 c4 c4q strong {codes} rstb\n"
                  "+ txpad rxpad clktxpad clkrxpad q0 q1 q2 q3 q4 q5 q6 q7 ck1 ck ckb\n"
                  "+ vddtx vdd vddtx_clock vdd_clock 0 lane")
-    lines.append("\n".join(f"cgear{bit} q{bit} 0 {GEARBOX_DATA_LOAD:.3e}" for bit in range(8)))
-    lines.append(f"cgearck ck1 0 {GEARBOX_CLOCK_LOAD:.3e}")
+    lines.append("\n".join(f"cgear{bit} q{bit} 0 {{{GEARBOX_DATA_PIN:.3e}+wire}}" for bit in range(8)))
+    lines.append(f"cgearck ck1 0 {{{GEARBOX_CLOCK_PIN:.3e}+wire}}")
     lines.append(".end")
     return sent, "\n".join(lines)
 
@@ -406,11 +410,19 @@ def mismatch_alters(seed):
     return "\n".join(lines)
 
 
-def run_lane(config, folder, phases, width, train=None):
+def trained_code(params, folder):
+    """The code that the training logic finds for this lane on the model."""
+    record, codes = logic.train(params, folder, own_lane=LANE_POSITION)
+    if not record["passed"] or codes is None:
+        raise BenchError(f"training on the model did not pass: {record}")
+    return codes[LANE_POSITION], record
+
+
+def run_lane(config, folder, phases, width, train=None, code=None):
     """One ngspice session of the whole lane. With train, the run stops
     after the calibration bits, train(table, stop) returns the code for the
     rest of the run, and the run resumes from where it stopped."""
-    start_code = 2 ** (width - 1)
+    start_code = 2 ** (width - 1) if code is None else code
     if train:
         switch = SETTLED + CALIBRATION_WORDS * WORD + UI
         valid_from = switch + WORD / 2
@@ -460,12 +472,8 @@ def main(argv=None):
     with ThreadPoolExecutor(max_workers=2) as pool:
         phases_job = pool.submit(transmit_phases, config["trace"], folder / "transmit")
         offsets_job = pool.submit(receiver.input_offsets, CORNER, folder / "offsets", receiver.LANE_SEED)
-        if config["calibrate"]:
-            params = characterise.characterise(CORNER, folder / "blocks", jobs=2, trace=config["trace"])
-            sampler = {"setup": params["sampler_setup_ps"] * 1e-12, "hold": params["sampler_hold_ps"] * 1e-12}
-        else:
-            sampler = characterise.characterise_sampler(folder / "sampler", CORNER,
-                                                        **characterise.SAMPLER_SWEEP)
+        params = characterise.characterise(CORNER, folder / "blocks", jobs=2, trace=config["trace"])
+        sampler = {"setup": params["sampler_setup_ps"] * 1e-12, "hold": params["sampler_hold_ps"] * 1e-12}
         phases = phases_job.result()
         offsets = offsets_job.result()
     print(f"mismatch_seed = {receiver.LANE_SEED}")
@@ -476,31 +484,38 @@ def main(argv=None):
     print(f"neighbour_phase_data_ps = {phases['data'] * 1e12:.2f}")
     print(f"neighbour_phase_clock_ps = {phases['clock'] * 1e12:.2f}")
 
-    calibration = {}
+    trained = {}
 
     def train(table, code):
         """Clock position over the calibration bits, the model's clock-to-data
         offset set to match it over the same bits, and the code that the
-        model then centres."""
+        training logic then finds on the model."""
         centre, _, edge_centre = centre_in_window(table, sampler, SETTLED,
                                                   SETTLED + CALIBRATION_WORDS * WORD)
         calibrated = model.calibrate_edge_offset(params, code, edge_centre * 1e12,
                                                  *model_patterns(CALIBRATION_BITS))
-        trained = model.centre_code(calibrated, *model_patterns(TRAINING_BITS))
-        calibration.update(code=code, centre=centre, edge_centre=edge_centre, params=calibrated)
-        return trained
+        trained.update(params=calibrated, calibration={"code": code, "centre": centre, "edge_centre": edge_centre})
+        trained["code"], trained["record"] = trained_code(calibrated, folder / "training")
+        return trained["code"]
 
+    # without calibration the lane runs at the code trained on the model as characterised
+    if not config["calibrate"]:
+        trained["params"] = params
+        trained["code"], trained["record"] = trained_code(params, folder / "training")
     sent, tstop, valid_from, code = run_lane(config, folder / "lane", phases, width,
-                                             train if config["calibrate"] else None)
+                                             train if config["calibrate"] else None, trained.get("code"))
+    print(f"training_word_clocks = {trained['record']['word_clocks']}")
+    print(f"model_centre_code = {model.centre_code(trained['params'], *model_patterns(TRAINING_BITS))}")
+    calibration = trained.get("calibration")
     if calibration:
         print(f"calibration_code = {calibration['code']}")
         print(f"calibration_centre_error_ps = {calibration['centre'] * 1e12:.2f}")
         print(f"calibration_edge_centre_ps = {calibration['edge_centre'] * 1e12:.2f}")
-        print(f"clock_data_offset_ps = {calibration['params']['clock_data_offset_ps']:.2f}")
+        print(f"clock_data_offset_ps = {trained['params']['clock_data_offset_ps']:.2f}")
     figures = analyse(read_columns(folder / "lane" / "lane.dat"), sent, sampler, tstop, valid_from)
     figures["deskew_code"] = code
     if calibration:
-        predicted = model.simulate(calibration["params"], code, *model_patterns(len(sent)))
+        predicted = model.simulate(trained["params"], code, *model_patterns(len(sent)))
         transistor = float(figures["margin_ui"])
         figures["model_margin_ui"] = f"{predicted['margin_ui']:.4f}"
         figures["model_centre_error_ps"] = f"{predicted['centre_error_ps']:.2f}"

@@ -10,7 +10,8 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from arcplate import characterise, model, spice  # noqa: E402
+from arcplate import bus, characterise, model, spice  # noqa: E402
+import logic  # noqa: E402
 
 BER = 1e-15
 # random jitter between the data and clock paths: the forwarded clock's source
@@ -65,22 +66,43 @@ def main(argv=None):
     (folder / "parameters.json").write_text(json.dumps(params, indent=1, default=float))
 
     link = model.Link(params)
-    code = model.centre_code(link)
-    found = model.simulate(link, code)
-    if found["errors"]:
-        raise model.ModelError(f"{found['errors']} errors at the trained code {code}")
-    noise = params["noise_mv_rms"] * 1e-3
-    at_ber = model.margin_at_ber(link, code, BER, noise, RJ_PS_RMS * 1e-12)
-    print(f"model_code = {code}")
-    print(f"model_bits = {found['decisions']}")
-    print(f"model_errors = {found['errors']}")
-    print(f"model_setup_ps = {found['setup_ps']:.2f}")
-    print(f"model_hold_ps = {found['hold_ps']:.2f}")
-    print(f"model_centre_error_ps = {found['centre_error_ps']:.2f}")
-    print(f"model_margin_ui = {found['margin_ui']:.4f}")
-    print(f"noise_mv_rms = {params['noise_mv_rms']:.3f}")
-    print(f"rj_ps_rms = {RJ_PS_RMS:.2f}")
-    print(f"margin_1e15_ui = {at_ber:.4f}")
+    try:
+        code = model.centre_code(link)
+    except model.ModelError as err:
+        # the training below still runs and reports the lane failures
+        print(f"the model finds no window of error-free codes ({err}), so its margins are not printed",
+              file=sys.stderr)
+        code = None
+    if code is not None:
+        found = model.simulate(link, code)
+        if found["errors"]:
+            raise model.ModelError(f"{found['errors']} errors at the trained code {code}")
+        noise = params["noise_mv_rms"] * 1e-3
+        at_ber = model.margin_at_ber(link, code, BER, noise, RJ_PS_RMS * 1e-12)
+        print(f"model_code = {code}")
+        print(f"model_bits = {found['decisions']}")
+        print(f"model_errors = {found['errors']}")
+        print(f"model_setup_ps = {found['setup_ps']:.2f}")
+        print(f"model_hold_ps = {found['hold_ps']:.2f}")
+        print(f"model_centre_error_ps = {found['centre_error_ps']:.2f}")
+        print(f"model_margin_ui = {found['margin_ui']:.4f}")
+        print(f"noise_mv_rms = {params['noise_mv_rms']:.3f}")
+        print(f"rj_ps_rms = {RJ_PS_RMS:.2f}")
+        print(f"margin_1e15_ui = {at_ber:.4f}")
+
+    # the logic trains all 17 lanes on this corner's model, one lane stuck
+    record, codes = logic.train(params, folder / "training")
+    if "status" not in record:
+        raise logic.LogicError(f"the training case recorded no status: {record}")
+    print(f"training_failed_lane = {bus.TRAINING_FAILED_LANE}")
+    print(f"training_status = {int(record['status'], 16)}")
+    print(f"training_repair = {record['repair']}")
+    print(f"training_refclks = {record['refclks']}")
+    # the row's figure stands only when all 16 logical lanes pass
+    if not record["passed"]:
+        print(f"training did not pass, so training_word_clocks is not printed: {record}", file=sys.stderr)
+        return 0
+    print(f"training_word_clocks = {record['word_clocks']}")
     return 0
 
 

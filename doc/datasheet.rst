@@ -420,20 +420,20 @@ The block benches run with ``python3 -m arcplate.deck benches/blocks/NAME.sp --c
 Lane testbench
 --------------
 
-The lane benches ``lane_4mm`` and ``lane_1mm`` (``benches/lane.py``) run one data lane and the clock lane in transistors, from the serializer to the deserializer, through the project's coupled trace models. Clocks, words, code bits and rstb enter through 1 kΩ with 20 ps edges, and the driver is strong. lane_4mm first runs the link model's characterisation at its own corner, which includes the sampler's setup and hold at 10% clock-to-q push-out (worst of both data edges), and lane_1mm characterises the sampler alone. Both measure the lane's receiver offsets and make a short transmit-only run for the neighbour phase.
+The lane benches ``lane_4mm`` and ``lane_1mm`` (``benches/lane.py``) run one data lane and the clock lane in transistors, from the serializer to the deserializer, through the project's coupled trace models. Clocks, words, code bits and rstb enter through 1 kΩ with 20 ps edges, and the driver is strong. Both first run the link model's characterisation at their own corner and on their own trace, which includes the sampler's setup and hold at 10% clock-to-q push-out (worst of both data edges). Both measure the lane's receiver offsets and make a short transmit-only run for the neighbour phase.
 
-The 1 mm clock spine is a distributed RC line driven at its centre. Each half has 8 sections of 6.25 Ω and 17.6 fF (50 Ω and 125 fF of upper metal, with 2 fF of clock pins for each of the other lanes), both scaled with the corner, and the lane sits at the far end of one half. Each of q0..q7 carries the D pin of a DFFHQNx1 from the kit's typical Liberty (0.59 fF) and 0.15 fF of wire, and ck1 carries 1 fF, as the rx_gearbox input load.
+The 1 mm clock spine is a distributed RC line driven at its centre. Each half has 8 sections of 6.25 Ω and 17.6 fF (50 Ω and 125 fF of upper metal, with 2 fF of clock pins for each of the other lanes), both scaled with the corner, and the lane sits at the far end of one half. Each of q0..q7 carries the D pin of a DFFHQNx1 from the kit's typical Liberty (0.59 fF) and ck1 a clock buffer (0.85 fF), each with the wire load {wire}, as the rx_gearbox input load.
 
 The neighbours of the data and clock traces are 40 Ω sources with 25 ps edges and 120 fF pads. They carry the victim's PRBS7 advanced by 54 and 66 bits (data trace) and by 60 and 72 bits (clock trace), so no neighbour's sequence falls inside the latency search of −12 to 40 bits at any latency in it. They switch on the victim's own near-pad edges, whose phase comes from the transmit-only run at the bench's corner and is printed as neighbour_phase_data_ps and neighbour_phase_clock_ps. A near pad first steps to about 0.56 of the swing and reaches the rail only when the reflection returns, so each edge is timed halfway up its first step (28% of the swing rising, 72% falling). Both receivers and their bias carry mismatch seed 3, and the bench prints both offsets.
 
-The lane itself runs in one ngspice session with the KLU solver. lane_4mm starts at code 64 and stops after two calibration words. It takes the clock position in the eye from every transition in those words, sets the model's clock-to-data offset to give the same figure, trains the model, sets the code and resumes from where it stopped, so one operating point and one lead-in serve both parts. lane_1mm runs at code 64 without calibration. The bench runs long enough for at least 16 words (128 bits) after the lead-in and compares every whole word that arrives with the bits sent, 136 bits in lane_4mm and 144 in lane_1mm. The sampling margin is the smaller of setup and hold slack over every compared bit at both samplers. The margin window must hold exactly one sampling edge for each compared bit, and the sign of out − outb at each edge must match the compared bit sent. More mismatched signs than bit errors fail the bench, because they show a misplaced window. The energy per bit is the data lane's vddtx and vdd energy plus one-sixteenth of the clock lane's, over as many UI as bits compared.
+The lane itself runs in one ngspice session with the KLU solver. lane_4mm starts at code 64 and stops after two calibration words. It takes the clock position in the eye from every transition in those words and sets the model's clock-to-data offset to give the same figure. The training logic then runs in the logic bench's harness on the calibrated model of all 17 lanes, with the transistor lane as physical lane 1 on its own offsets and no added skew, lane 5 stuck at 0 and the other lanes skewed within ±25 ps. The bench sets the code that the logic found for lane 1 and resumes from where it stopped, so one operating point and one lead-in serve both parts. lane_1mm trains the same way on the uncalibrated model of the 1 mm trace before its run. Both print the code, training_word_clocks, the model's own centre code for comparison and centre_error_ps, the distance from the applied code to the transistor eye centre. The bench runs long enough for at least 16 words (128 bits) after the lead-in and compares every whole word that arrives with the bits sent, 136 bits in lane_4mm and 144 in lane_1mm. The sampling margin is the smaller of setup and hold slack over every compared bit at both samplers. The margin window must hold exactly one sampling edge for each compared bit, and the sign of out − outb at each edge must match the compared bit sent. More mismatched signs than bit errors fail the bench, because they show a misplaced window. The energy per bit is the data lane's vddtx and vdd energy plus one-sixteenth of the clock lane's, over as many UI as bits compared.
 
 Link model
 ----------
 
 The link model (``arcplate/model.py``) follows one data lane and the forwarded clock bit by bit. The pad voltage of a lane is the superposition of the far-pad step response of every transition that the serializer launches, a correction for a transition one UI after the previous one, and the crosstalk response of every transition of its two neighbours. The model moves the receiver node by α times each change of the pad, in steps of a 32nd of a UI. Between changes the node relaxes to VH or VL at a measured rate for each distance from its level. The latch flips where the node passes its threshold, set by the receiver's input-referred offset, and the output follows after t_d, taken from a table against the overdrive of that flip. The deskew line adds its delay at code 0 plus the weight of every set bit, and half its pattern jitter on each side of every decision. The clock is the same kind of lane launched half a UI later from the c4q edges, with its own receiver offset, and a rising receiver output reaches ck and a falling one ckb after the clock buffer's delays. The sampling margin is the smaller of the worst setup and worst hold slack at the two samplers.
 
-Training on the model takes the code whose eye centre lies nearest the clock, inside a window of error-free codes that touches neither end of the code range. The clock-to-data offset is the one parameter set from the transistor lane, in lane_4mm. The error-rate figure is an estimate from Gaussian tails: each slack loses Q (7.94 at 1e-15) times a sigma that joins the node noise of both receivers, each through its node slope at that edge, with a random jitter.
+The model's own centre code is the code whose eye centre lies nearest the clock, inside a window of error-free codes that touches neither end of the code range. It is printed beside the code that the training logic finds on the model (see Logic). The clock-to-data offset is the one parameter set from the transistor lane, in lane_4mm. The error-rate figure is an estimate from Gaussian tails: each slack loses Q (7.94 at 1e-15) times a sigma that joins the node noise of both receivers, each through its node slope at that edge, with a random jitter.
 
 Every parameter is measured by ``arcplate/characterise.py`` at the bench's corner, two ngspice runs at a time: the last serializer stage, strong driver, pads and 4 mm trace with the receiver as load (serializer delays, far-pad step responses, neighbour crosstalk responses), the receiver driven with those far-pad edges (α, h, relaxation rates, threshold, t_d against overdrive), both receivers' offsets at seed 3, the deskew line at code 0 and with each bit alone (b + 1 codes) and with PRBS7 at the middle code, the sampler's setup and hold, the clock path with the spine as load, and an ngspice .noise run of the receiver holding a zero. The noise analysis uses the default solver, because KLU breaks it.
 

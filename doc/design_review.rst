@@ -18,8 +18,8 @@ Review of the plan
    * - R1
      - A checker that predicts each bit from the received bits counts no errors on an all-zero stream or on a shifted copy, so a dead lane passes training and two dead lanes can end in success.
      - high
-     - The lane comparison aligns the received words with the bits actually sent and refuses a constant record. The logic checker will seed from the received bits, refuse an all-zero seed and run free. The transmitter restarts its PRBS from a known seed for word alignment.
-     - ``tests/test_compare.py`` (all-zero, all-one and shifted records). Logic checker cases are not yet built.
+     - The lane comparison aligns the received words with the bits actually sent and refuses a constant record. In the logic the sweep check also fails seven zeros in a row, and alignment and error counting compare every lane with one common reference loaded from the known seed after the transmit die's restart.
+     - ``tests/test_compare.py`` (all-zero, all-one and shifted records). Logic bench cases stuck_at_0_repaired and two_stuck_repair_failed (a lane stuck at 0 and one stuck at 1), and the training row at every corner.
    * - R2
      - A 5-bit deskew range of 61 to 72 ps is narrower than the 83 ps passing window, so training returns the mid code wherever the eye is.
      - high
@@ -29,7 +29,7 @@ Review of the plan
      - Training and its time-outs ran on the forwarded clock, so a missing clock stopped training without an end.
      - high
      - Control, time-outs and divider reset run on a 500 MHz receive-die reference clock, with a forwarded-clock presence counter.
-     - Not yet built (logic).
+     - Logic bench cases clock_held_low and clock_held_high: training ends with no_clock and timeout in 1,024 reference clocks.
    * - R4
      - A 4-fin input inverter and its replica give a worst-of-64 threshold offset of 19 to 24 mV, which eats the overdrive at the 80 mV step.
      - high
@@ -59,7 +59,7 @@ Review of the plan
      - The time-outs summed to less than the training limit and a failed repair ended early, so the training row could never fail.
      - medium
      - The training figure is printed only when all 16 logical lanes pass.
-     - Not yet built (logic and training on the model).
+     - ``link_model`` prints training_word_clocks only after a passing training. The fault ``tests/faults/deskew_bit6_polarity.patch`` makes training fail at ff, and the training row then fails. Logic bench case two_stuck_repair_failed.
    * - R10
      - With the inductance free in the channel fit, far-end crosstalk ranged from 9 to 22% of the swing.
      - medium
@@ -69,12 +69,12 @@ Review of the plan
      - With a 1 UI deskew span and an 85 ps passing window, a good lane skewed by 0.25 UI has a window that touches code 0 and is failed. Only about 20 ps of skew is accepted.
      - high
      - The deskew line spans at least 1.4 UI at every corner, with every step at most 4 ps.
-     - ``deskew`` bench at three corners: 2.07, 3.19 and 1.40 UI at tt, ss and ff, largest step 3.52 ps at ss. The 1.4 UI goal is held in the signoff configuration. Training cases with skewed lanes are not yet built.
+     - ``deskew`` bench at three corners: 2.07, 3.19 and 1.40 UI at tt, ss and ff, largest step 3.52 ps at ss. The 1.4 UI goal is held in the signoff configuration. Logic bench case skew_budget_centred (lanes at +25 and −25 ps, tt) and the training row at every corner with skews drawn within ±25 ps.
    * - S2
      - A checker that seeds itself from received bits finds no errors at any bit slip, so words stay rotated by a different amount on each lane.
      - high
-     - Alignment compares every lane with one common reference loaded from the known seed. Slip covers the whole lane skew.
-     - Not yet built (logic). The rule is in the pending list.
+     - Alignment compares every lane with one common reference loaded from the known seed. The delay s of 0 to 63 bits covers the whole lane skew and aligns the data as well.
+     - Logic bench cases whole_ui_skew_trained and whole_ui_skew_aligned (lanes late by 2 and 3 bits and early by 1), mission_words_aligned and repaired_words_aligned (numbered words on all 16 logical lanes arrive in the same word).
    * - S3
      - A receiver holding a one meets its offset, a neighbour glitch, its VH shift and a supply step at once, and together they exceed the hold level.
      - high
@@ -84,12 +84,12 @@ Review of the plan
      - Seventeen dividers released by the reference clock can start on different forwarded-clock edges, so lanes change near the word clock's capture edge.
      - high
      - The divider reset is released synchronously to ck by one synchroniser in the clock lane, within one ck cycle at every divider. The deserializer states its recovery and removal window.
-     - Deserializer block bench (release at both ends of the window gives the same divider phase). The synchroniser is part of the logic and is not yet built.
+     - Deserializer block bench (release at both ends of the window gives the same divider phase). ``rtl/reset_sync.sv`` releases div_rstb from one flop on ck. Its timing to the 17 dividers waits for the logic's flow and stands in the pending list.
    * - S5
      - Repair and PRBS restart need the transmit die to act, but every link between the dies runs from transmitter to receiver.
      - high
      - The logic is split into transmit-die and receive-die tops joined by a slow sideband that carries the PRBS restart and the repair map.
-     - Not yet built (logic).
+     - ``rtl/arcplate_tx.sv`` and ``rtl/arcplate_rx.sv``, joined only by the sideband in the logic bench's harness. Cases stuck_at_0_repaired and repaired_words_aligned carry the map across.
 
 A note that lane_1mm should also run at the slow and fast corners was not accepted, because both 1 mm rows name the typical corner alone.
 
@@ -166,12 +166,12 @@ Review of the revised plan
      - At the re-paired corners the delay per unit load spreads 2.62 times from ff to ss, so no 6-bit line meets 4 ps steps at ss and the span that training needs at ff.
      - high
      - A skew budget of ±25 ps gives a span of 1.02 UI needed at ff, and the training goal is 1.4 UI. A 7-bit line of 38 stages with wider switches spreads 2.27 times, spans 1.40 UI at ff with steps of at most 3.52 ps at ss, and settles every stage within a UI. The line and the clock buffer hold 340 transistors against 844.
-     - ``deskew`` bench at ss and ff. Training cases with lanes skewed by the budget are not yet built.
+     - ``deskew`` bench at ss and ff. Logic bench case skew_budget_centred and the training row at ff with skews within ±25 ps. On the ff model a lane with the characterised offset trains for static skews from −26 ps to beyond +40 ps.
    * - V2
      - A 7-bit code takes 9,216 word clocks for one sweep, past its time-out, and a second sweep for the spare passes 20,000.
      - high
-     - Not yet built. The logic will sweep all 17 physical lanes together, with a coarse sweep of 64 points and a fine sweep beside the window edges, and its time-outs are resized to match.
-     - Not yet built (logic). A cocotb case at the final code width with one failed lane and the training row at every corner will cover it.
+     - The logic sweeps all 17 physical lanes together, with a coarse sweep of every second code and the last code (65 points) and a fine sweep of the skipped code beside each window edge. Time-outs are 1,024, 8,192, 2,048, 2,048 and 256 reference clocks.
+     - Training row at every corner (7-bit code, lane 5 stuck at 0 and repaired). Logic bench cases good_lanes and stuck_at_0_repaired.
    * - V3
      - CI as planned needed 242 to 354 CPU minutes, with the lane, deskew and model benches booked far below their measured CPU.
      - high

@@ -173,3 +173,15 @@ Deskew delay longer than the segments
 
 Noise analysis from the balance point
    The noise analysis at ff started from the latch's balance point between VH and VL. Fix: a node set below the threshold starts it from a held zero.
+
+Logic and training
+------------------
+
+Alignment search missed the lanes
+   The logic bench's channel first delayed every lane by 24 bits, a figure taken without reference to the lane, and every lane searched its 64 delays without a match, so training ended with all 17 lanes failed. Cause: the delay s that a lane needs is the link latency less the common reference's start, and the search covers 0 to 63 bits. Fix: the channel delays by 12 bits, nearer the transistor lane's 6 bits from serializer word to deserializer word, which puts the lanes near s = 30 with room for whole-bit skew both ways. REF_WAIT moves the reference's start for a link whose latency differs.
+
+Window one code short of the top at ff
+   At ff a lane skewed by −24 ps had its window at codes 46 to 126 with code 127 failing, but the coarse sweep of every second code never looked at code 127. The run was still passing at the last coarse point, was taken to touch the end, and the lane failed; with the stuck lane of the training row that made two failed lanes and repair-failed. Fix: the last code is a 65th coarse point, so such a window is seen closed. The coarse sweep takes 80 word clocks more.
+
+Logic simulation too slow
+   One training took 140 s in Icarus, and the logic bench would have taken over 15 minutes. Cause: the lane offsets of the PRBS7 reference were computed by looping functions on every word in 34 places, the sweep check and the error popcount were loops, and the cocotb channel woke Python on every 1 GHz cycle. Fix: the lane offsets are constant matrices on the generator's state, the sweep check and the popcount are vector expressions, and the harness applies the model's tables itself. A training now takes about 25 s.

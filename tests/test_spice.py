@@ -87,6 +87,32 @@ def test_garbled_supply_override_fails(monkeypatch, text):
         spice.corner_supplies("tt")
 
 
+def test_wire_override(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.delenv("ARCPLATE_WIRE", raising=False)
+    assert spice.ESTIMATE_PARAMS == ".param wire=0.15f wire_rx=0.15f ajunc=0.918e-15 pjunc=68n\n"
+    monkeypatch.setenv("ARCPLATE_WIRE", "wire_rx=0.30f")
+    assert spice.ESTIMATE_PARAMS == ".param wire=0.15f wire_rx=0.3f ajunc=0.918e-15 pjunc=68n\n"
+    monkeypatch.setenv("ARCPLATE_WIRE", "wire=0.30f, wire_rx=0.30f")
+    assert spice.ESTIMATE_PARAMS == ".param wire=0.3f wire_rx=0.3f ajunc=0.918e-15 pjunc=68n\n"
+
+
+def test_wire_override_refused_under_signoff(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.sp"))
+    monkeypatch.setenv("ARCPLATE_WIRE", "wire=0.30f")
+    with pytest.raises(spice.SpiceError):
+        spice.estimate_params()
+
+
+@pytest.mark.parametrize("text", ["wire=0.30", "wire=thick", "wire=-0.3f", "wire=0f", "wire",
+                                  "wire=0.3f,", "wire=0.3f,wire=0.4f", "wire_tx=0.30f"])
+def test_garbled_wire_override_fails(monkeypatch, text):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.setenv("ARCPLATE_WIRE", text)
+    with pytest.raises(spice.SpiceError):
+        spice.estimate_params()
+
+
 SESSION_DECK = """session
 v1 a 0 pulse(0 1 0 10p 10p 90p 200p)
 r1 a b 1k

@@ -1,0 +1,335 @@
+"""The 17 physical lanes of the bus on the link model, as decision tables for
+the logic bench.
+
+Each physical lane carries the common PRBS7 sequence advanced by its own
+offset, as the transmit die sends it in training. At every deskew code the
+model gives the bit that each sampling edge takes. A table holds, for each
+code, the latency from the sent bits to the sampled ones and the decisions
+that differ from the sent bit, keyed by the sampler (even or odd bit) and the
+seven sent bits that end at the sampled one. For PRBS7 traffic with fixed
+lane-to-lane phases the table reproduces the model's decisions exactly.
+"""
+
+import json
+
+import numpy as np
+
+from arcplate import model, prbs
+
+LANES = 17
+SPARE = 16
+# the clock lane sits between these two physical lanes
+CLOCK_NEIGHBOURS = (8, 9)
+HISTORY = 7
+# record: lead-in, three PRBS7 periods and a tail
+RECORD_BITS = model.LEAD_BITS + 3 * prbs.PERIOD + 24
+LATENCY_SEARCH = (-8, 40)
+# the lane the training row runs stuck at 0
+TRAINING_FAILED_LANE = 5
+# table sets of the logic bench, by the number its harness loads them under
+TABLE_IDS = {"nominal": 0, "skew": 1, "broken": 2, "training": 3}
+
+
+class BusError(ValueError):
+    pass
+
+
+def lane_offset(lane):
+    """Bits by which physical lane `lane` leads the common sequence."""
+    return 7 * ((5 * lane) % 17)
+
+
+def lane_bits(lane, count):
+    return prbs.prbs7(count, seed=prbs.seed_at_shift(lane_offset(lane)))
+
+
+def history_key(bits, index):
+    """The seven bits ending at bits[index], the earliest in the MSB."""
+    key = 0
+    for bit in bits[index - HISTORY + 1:index + 1]:
+        key = (key << 1) | int(bit)
+    return key
+
+
+def sampled(link, code, data, clock, skew):
+    """Clock edge indices and the bit each takes, with the data moved later
+    by skew (s). A decision inside a sampler's setup or hold time takes the
+    other level, so it is always an error."""
+    data_times, data_rising, _ = data
+    clock_times, _ = clock
+    rise, fall = link.deskew_delay(code)
+    arrivals = data_times + skew + np.where(data_rising, rise, fall)
+    order = np.argsort(arrivals, kind="stable")
+    arrivals, rising = arrivals[order], data_rising[order]
+    after = np.searchsorted(arrivals, clock_times, side="right")
+    inside = (after > 0) & (after < arrivals.size) & (clock_times > model.LEAD_BITS * model.UI)
+    when = clock_times[inside]
+    before, following = after[inside] - 1, after[inside]
+    setup = when - arrivals[before] - link.setup - link.jitter / 2
+    hold = arrivals[following] - when - link.hold - link.jitter / 2
+    values = rising[before].astype(np.int8) ^ ((setup < 0) | (hold < 0)).astype(np.int8)
+    return np.flatnonzero(inside), values
+
+
+def fit_latency(edges, values, sent, search=LATENCY_SEARCH):
+    """The latency L (bits) for which edge j best matches sent bit j - L."""
+    best, fewest = None, None
+    for latency in range(*search):
+        index = edges - latency
+        usable = (index >= HISTORY) & (index < sent.size)
+        if usable.sum() < 2 * prbs.PERIOD:
+            continue
+        wrong = int(np.count_nonzero(values[usable] != sent[index[usable]]))
+        if fewest is None or wrong < fewest:
+            best, fewest = latency, wrong
+    if best is None:
+        raise BusError("no latency leaves two PRBS7 periods to compare")
+    return best
+
+
+def history_keys(sent):
+    """history_key at every index from HISTORY - 1 on, zero before."""
+    keys = np.zeros(sent.size, dtype=np.int64)
+    for back in range(HISTORY):
+        keys[HISTORY - 1:] |= sent[HISTORY - 1 - back:sent.size - back].astype(np.int64) << back
+    return keys
+
+
+def code_table(edges, values, sent, latency, keys=None):
+    """Wrong decisions at one latency, as two 128-bit masks (even and odd
+    edges) over the history keys."""
+    keys = history_keys(sent) if keys is None else keys
+    index = edges - latency
+    usable = (index >= HISTORY) & (index < sent.size)
+    parity = edges[usable] % 2
+    found = keys[index[usable]]
+    wrong = values[usable] != sent[index[usable]]
+    masks = []
+    for side in (0, 1):
+        here = parity == side
+        # every one of the 127 nonzero keys on both samplers
+        if np.unique(found[here]).size < prbs.PERIOD:
+            raise BusError("the record does not hold every PRBS7 phase on both samplers")
+        masks.append(sum(1 << int(key) for key in np.unique(found[here & wrong])))
+    return masks
+
+
+def lane_table(link, lane, skew_ps=0.0, record_bits=RECORD_BITS, codes=None):
+    """Latency and wrong-decision masks of one physical lane at every code
+    (or at the first `codes` codes)."""
+    patterns = [lane_bits(other, record_bits) for other in range(LANES)]
+    sent = patterns[lane].astype(np.int8)
+    neighbours = tuple(patterns[other] if 0 <= other < LANES else None for other in (lane - 1, lane + 1))
+    clock_neighbours = tuple(patterns[other] for other in CLOCK_NEIGHBOURS)
+    data = model.receive(link, sent, neighbours, "data")
+    clock = model.clock_edges(link, clock_neighbours, record_bits + 4)
+    keys = history_keys(sent)
+    latencies, masks = [], []
+    for code in range(link.codes if codes is None else codes):
+        edges, values = sampled(link, code, data, clock, skew_ps * 1e-12)
+        # the latency moves by at most a bit from one code to the next
+        search = LATENCY_SEARCH if not latencies else (latencies[-1] - 2, latencies[-1] + 3)
+        latency = fit_latency(edges, values, sent, search)
+        latencies.append(latency)
+        masks.append(code_table(edges, values, sent, latency, keys))
+    return {"latency": latencies, "masks": masks}
+
+
+def passing_codes(table):
+    return [code for code, masks in enumerate(table["masks"]) if masks == [0, 0]]
+
+
+def lane_params(params, offset_mv=None, stuck_delay=False):
+    """A copy of the parameters for one lane: its own receiver offset, and
+    for a broken deskew line every bit weight zero."""
+    result = dict(params)
+    if offset_mv is not None:
+        result["offset_data_mv"] = float(offset_mv)
+    if stuck_delay:
+        result["deskew_weight_ps"] = [0.0] * len(params["deskew_weight_ps"])
+    return result
+
+
+def bus_tables(params, skews_ps, offsets_mv=None, broken=()):
+    """Tables of every physical lane. skews_ps and offsets_mv give each lane's
+    static skew and receiver offset; a lane in broken has a deskew line
+    stuck at its code-0 delay."""
+    if len(skews_ps) != LANES:
+        raise BusError(f"{len(skews_ps)} skews for {LANES} lanes")
+    if offsets_mv is not None and len(offsets_mv) != LANES:
+        raise BusError(f"{len(offsets_mv)} offsets for {LANES} lanes")
+    tables = []
+    for lane in range(LANES):
+        offset = None if offsets_mv is None else offsets_mv[lane]
+        link = model.Link(lane_params(params, offset, lane in broken))
+        tables.append(lane_table(link, lane, skews_ps[lane]))
+    return tables
+
+
+def closing_skew(params, lane, offset_mv=None, step_ps=2.0):
+    """A skew (ps) in the middle of the failing skews of a lane with a stuck
+    deskew line, which then has no passing code."""
+    link = model.Link(lane_params(params, offset_mv, stuck_delay=True))
+    skews = np.arange(0.0, model.UI * 1e12, step_ps)
+    failing = [float(skew) for skew in skews if lane_table(link, lane, float(skew), codes=1)["masks"][0] != [0, 0]]
+    if not failing:
+        raise BusError("no skew closes the eye")
+    runs, run = [], [failing[0]]
+    for skew in failing[1:]:
+        if skew - run[-1] > step_ps * 1.5:
+            runs.append(run)
+            run = []
+        run.append(skew)
+    runs.append(run)
+    widest = max(runs, key=len)
+    return widest[len(widest) // 2]
+
+
+def save(path, tables, **extra):
+    """Tables as JSON, masks as hex strings."""
+    data = dict(extra, lanes=[{"latency": table["latency"],
+                               "masks": [[f"{mask:x}" for mask in masks] for masks in table["masks"]]}
+                              for table in tables])
+    path.write_text(json.dumps(data))
+
+
+def load(path):
+    data = json.loads(path.read_text())
+    lanes = data.get("lanes")
+    if not isinstance(lanes, list) or len(lanes) != LANES:
+        raise BusError(f"{path} holds no table of {LANES} lanes")
+    tables = []
+    for lane in lanes:
+        try:
+            masks = [[int(mask, 16) for mask in pair] for pair in lane["masks"]]
+            latency = [int(value) for value in lane["latency"]]
+        except (KeyError, TypeError, ValueError) as err:
+            raise BusError(f"{path}: garbled lane table") from err
+        if len(masks) != len(latency) or any(len(pair) != 2 for pair in masks):
+            raise BusError(f"{path}: garbled lane table")
+        tables.append({"latency": latency, "masks": masks})
+    data["lanes"] = tables
+    return data
+
+
+class Channel:
+    """The bus between the transmit and receive logic, one 8-bit word a lane
+    each 1 GHz cycle, from the model's tables. Received bit j of a lane is
+    sent bit j - base - extra - latency(code), wrong where the table says so.
+    A stuck lane sends its level, and flips() inverts chosen received bits."""
+
+    def __init__(self, tables, base=24, half=8):
+        if len(tables) != LANES:
+            raise BusError(f"{len(tables)} lane tables for {LANES} lanes")
+        self.tables = tables
+        self.base = base
+        self.half = half
+        self.sent = [[] for _ in range(LANES)]
+        self.keys = [[] for _ in range(LANES)]
+        self.received = 0
+        self.stuck = {}
+        self.extra = [0] * LANES
+        self.pending_flips = [set() for _ in range(LANES)]
+
+    def flip(self, lane, bit_index):
+        """Invert received bit bit_index (absolute) of a lane."""
+        self.pending_flips[lane].add(bit_index)
+
+    def step(self, sent_word, codes):
+        """One cycle: every lane's sent half-word packed lane 0 first (bit
+        8p is lane p's first bit), their codes, and the received half-words
+        in the same packing."""
+        out = 0
+        half = self.half
+        for lane in range(LANES):
+            sent, keys = self.sent[lane], self.keys[lane]
+            key = keys[-1] if keys else 0
+            chunk = (sent_word >> (half * lane)) & ((1 << half) - 1)
+            for bit in range(half):
+                value = (chunk >> bit) & 1
+                sent.append(value)
+                key = ((key << 1) | value) & 0x7F
+                keys.append(key)
+            table = self.tables[lane]
+            code = codes[lane]
+            delay = self.base + self.extra[lane] + table["latency"][code]
+            masks = table["masks"][code]
+            word = 0
+            for bit in range(half):
+                index = self.received + bit
+                if lane in self.stuck:
+                    value = self.stuck[lane]
+                else:
+                    source = index - delay
+                    if source < HISTORY - 1:
+                        value = 0
+                    else:
+                        value = sent[source] ^ ((masks[index & 1] >> keys[source]) & 1)
+                if index in self.pending_flips[lane]:
+                    value ^= 1
+                    self.pending_flips[lane].discard(index)
+                word |= value << bit
+            out |= word << (half * lane)
+        self.received += half
+        return out
+
+
+REVERSED = [int(f"{key:07b}"[::-1], 2) for key in range(128)]
+
+
+def reversed_keys(mask):
+    """A mask over history keys re-indexed by the keys read oldest bit first."""
+    result = 0
+    while mask:
+        low = mask & -mask
+        result |= 1 << REVERSED[low.bit_length() - 1]
+        mask ^= low
+    return result
+
+
+def write_hex(tables, folder, table_id):
+    """The tables as $readmemh files for the logic bench's harness:
+    latencies (8-bit two's complement) by lane and code, masks by lane, code
+    and sampler, indexed by the seven sent bits read oldest first."""
+    latency_lines, mask_lines = [], []
+    for table in tables:
+        for latency, masks in zip(table["latency"], table["masks"]):
+            if not -128 <= latency < 128:
+                raise BusError(f"latency {latency} does not fit eight bits")
+            latency_lines.append(f"{latency & 0xFF:02x}")
+            mask_lines += [f"{reversed_keys(mask):032x}" for mask in masks]
+    (folder / f"tables_{table_id}_latency.hex").write_text("\n".join(latency_lines) + "\n")
+    (folder / f"tables_{table_id}_masks.hex").write_text("\n".join(mask_lines) + "\n")
+
+
+def training_window(passing, coarse_points=64, min_points=8):
+    """The window that the training logic accepts from a lane's passing
+    codes. The coarse sweep takes every (codes / coarse_points)-th code and
+    then the last code. The window is the longest run of passing coarse
+    points with a failing point on either side (ties keep the first),
+    widened over the skipped codes while they pass. A run of fewer than
+    min_points points does not count. Returns (left, right) codes, or None
+    for a failed lane."""
+    codes = len(passing)
+    step = codes // coarse_points
+    if step < 1 or codes % coarse_points:
+        raise BusError(f"{codes} codes do not make {coarse_points} coarse points")
+    point_codes = [point * step for point in range(coarse_points)] + [codes - 1]
+    points = [bool(passing[code]) for code in point_codes]
+    best, start = None, None
+    for index, ok in enumerate(points + [False]):
+        if ok and start is None:
+            start = index
+        elif not ok and start is not None:
+            closed = start > 0 and index < len(points) and index - start >= min_points
+            if closed and (best is None or index - start > best[1] - best[0]):
+                best = (start, index)
+            start = None
+    if best is None:
+        return None
+    left, right = point_codes[best[0]], point_codes[best[1] - 1]
+    while left - 1 > point_codes[best[0] - 1] and passing[left - 1]:
+        left -= 1
+    while right + 1 < point_codes[best[1]] and passing[right + 1]:
+        right += 1
+    return left, right

@@ -1,0 +1,183 @@
+#!/usr/bin/env python3
+"""The logic of both dies on the link model, cocotb on Icarus: python3 benches/logic.py"""
+
+import argparse
+import json
+import os
+import resource
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE.parent))
+sys.path.insert(0, str(HERE / "logic"))
+from arcplate import bus  # noqa: E402
+
+ROOT = HERE.parent
+RTL = ROOT / "rtl"
+SOURCES = ["arcplate_pkg.sv"]
+HARNESS = HERE / "logic" / "harness.sv"
+# characterisation at tt that the logic bench runs on, made by tools/logic_parameters.py
+PARAMETERS = HERE / "logic" / "parameters_tt.json"
+
+# receiver offsets of the 17 lanes: the data receiver's sigma from rx_mismatch at tt
+OFFSET_SIGMA_MV = 1.96
+OFFSET_SEED = 17
+# static lane-to-lane skew budget of the design
+SKEW_BUDGET_PS = 25.0
+SKEW_SEED = 29
+NOMINAL_SKEW_PS = 10.0
+BROKEN_LANE = 9
+
+CASES = ["reset_outputs", "registers", "good_lanes", "stuck_lane_repaired", "two_stuck_lanes", "no_window",
+         "neighbour_copy", "clock_held_low", "clock_held_high", "skew_budget", "whole_ui_skew"]
+# printed cases that each cocotb test must record
+RECORDS = {"reset_outputs": ["reset_outputs"], "registers": ["registers"],
+           "good_lanes": ["good_lanes", "prbs_after_training", "bit_errors_counted", "mission_words_aligned",
+                          "prbs_after_mission"],
+           "stuck_lane_repaired": ["stuck_at_0_repaired", "repaired_words_aligned", "transmit_reset_clears_pass"],
+           "neighbour_copy": ["neighbour_copy_fails"],
+           "two_stuck_lanes": ["two_stuck_repair_failed"], "no_window": ["no_window_fails"],
+           "clock_held_low": ["clock_held_low"], "clock_held_high": ["clock_held_high"],
+           "skew_budget": ["skew_budget_centred"],
+           "whole_ui_skew": ["whole_ui_skew_trained", "whole_ui_skew_aligned"],
+           "training": ["training"]}
+
+
+class LogicError(RuntimeError):
+    pass
+
+
+def rtl_sources():
+    files = [RTL / name for name in SOURCES]
+    files += sorted(path for path in RTL.glob("*.sv") if path.name not in SOURCES)
+    if len(files) < 3:
+        raise LogicError(f"{RTL} holds no logic")
+    return files + [HARNESS]
+
+
+def lane_offsets_mv():
+    return list(np.random.default_rng(OFFSET_SEED).normal(0.0, OFFSET_SIGMA_MV, bus.LANES))
+
+
+def spread_skews_ps(limit):
+    """Static skews drawn uniformly within +-limit, from a fixed seed."""
+    return list(np.random.default_rng(SKEW_SEED).uniform(-limit, limit, bus.LANES))
+
+
+def alternating_skews_ps(limit):
+    return [limit if lane % 2 else -limit for lane in range(bus.LANES)]
+
+
+def make_tables(params, folder, name, skews, broken=None, own_lane=None):
+    """Tables of the 17 lanes. own_lane keeps the receiver offset that the
+    parameters carry and no skew, for the lane that the transistor bench runs."""
+    offsets = lane_offsets_mv()
+    skews = list(skews)
+    if own_lane is not None:
+        offsets[own_lane] = None
+        skews[own_lane] = 0.0
+    extra = {"skews_ps": skews, "offsets_mv": offsets}
+    if broken is not None:
+        skews[broken] = bus.closing_skew(params, broken, offsets[broken])
+        extra.update(broken_lane=broken, skews_ps=skews)
+    tables = bus.bus_tables(params, skews, offsets, broken=() if broken is None else (broken,))
+    if broken is not None and bus.passing_codes(tables[broken]):
+        raise LogicError(f"lane {broken} still passes at some code")
+    bus.save(folder / f"{name}.json", tables, **extra)
+    (folder / "sim").mkdir(exist_ok=True)
+    bus.write_hex(tables, folder / "sim", bus.TABLE_IDS[name])
+    return tables
+
+
+def simulate(folder, tests, tables, extra_env=None):
+    """Build the harness and run cocotb tests; the recorded cases, in order."""
+    from cocotb_tools.runner import get_runner
+
+    folder = Path(folder)
+    results = folder / "results.jsonl"
+    if results.exists():
+        results.unlink()
+    runner = get_runner("icarus")
+    runner.build(sources=rtl_sources(), hdl_toplevel="logic_harness", build_args=["-g2012"],
+                 build_dir=folder / "sim", timescale=("1ps", "1ps"), always=True, log_file=folder / "build.log")
+    env = {"ARCPLATE_LOGIC_TABLES": str(tables), "ARCPLATE_LOGIC_RESULTS": str(results)}
+    env.update(extra_env or {})
+    runner.test(hdl_toplevel="logic_harness", test_module="cases", testcase=tests, build_dir=folder / "sim",
+                test_dir=folder / "sim", extra_env=env, results_xml=str(folder / "results.xml"),
+                log_file=folder / "sim.log")
+    if not results.exists():
+        raise LogicError(f"the simulation recorded no case (see {folder / 'sim.log'})")
+    found = [json.loads(line) for line in results.read_text().splitlines() if line.strip()]
+    names = [line["case"] for line in found]
+    for test in tests:
+        for case in RECORDS[test]:
+            if case not in names:
+                found.append({"case": case, "passed": False, "missing": True})
+    return found
+
+
+def train(params, folder, own_lane=None):
+    """The training row's case on one corner's parameters: skews drawn within
+    the budget, lane TRAINING_FAILED_LANE stuck at 0. Returns the case record
+    and the codes of the 17 physical lanes (None when training failed)."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    make_tables(params, folder, "training", spread_skews_ps(SKEW_BUDGET_PS), own_lane=own_lane)
+    codes = folder / "codes.json"
+    if codes.exists():
+        codes.unlink()
+    cases = simulate(folder, ["training"], folder,
+                     {"ARCPLATE_LOGIC_CODES": str(codes), "ARCPLATE_LOGIC_TRACE": str(folder / "trace.json")})
+    record = cases[0]
+    return record, (json.loads(codes.read_text()) if codes.exists() else None)
+
+
+def main(argv=None):
+    sys.stdout.reconfigure(line_buffering=True)
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--out", help="run folder outside signoff (default build/run/logic)")
+    parser.add_argument("--cases", help="comma-separated cocotb tests to run (default all)")
+    args = parser.parse_args(argv)
+    folder = Path(os.environ.get("SIGNOFF_DIR") or args.out or ROOT / "build" / "run" / "logic")
+    folder.mkdir(parents=True, exist_ok=True)
+    started, cpu = time.time(), time.process_time()
+
+    data = json.loads(PARAMETERS.read_text())
+    params = data["parameters"]
+    tests = args.cases.split(",") if args.cases else CASES
+    unknown = [test for test in tests if test not in RECORDS]
+    if unknown:
+        raise LogicError(f"no such case: {', '.join(unknown)}")
+    make_tables(params, folder, "nominal", spread_skews_ps(NOMINAL_SKEW_PS))
+    make_tables(params, folder, "skew", alternating_skews_ps(SKEW_BUDGET_PS))
+    make_tables(params, folder, "broken", spread_skews_ps(NOMINAL_SKEW_PS), broken=BROKEN_LANE)
+
+    cases = simulate(folder, tests, folder)
+    failures = 0
+    for case in cases:
+        failures += not case["passed"]
+        details = ", ".join(f"{key} {value}" for key, value in case.items() if key not in ("case", "passed"))
+        print(f"case {case['case']}: {'pass' if case['passed'] else 'FAIL'}  {details}")
+    reset = [case for case in cases if case["case"] == "reset_outputs"]
+    if "reset_outputs" in tests:
+        if not reset or "reset_unknowns" not in reset[0]:
+            raise LogicError("the reset test printed no count of unknown outputs")
+        print(f"reset_unknowns = {reset[0]['reset_unknowns']}")
+    print(f"cases = {len(cases)}")
+    print(f"failures = {failures}")
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {time.process_time() - cpu + children.ru_utime + children.ru_stime:.1f}")
+    print(f"wall_s = {time.time() - started:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except Exception as err:  # every failure, build, simulation or table, fails the bench
+        print(f"logic bench failed: {type(err).__name__}: {err}", file=sys.stderr)
+        sys.exit(1)

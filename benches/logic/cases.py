@@ -1,0 +1,395 @@
+"""Self-checking cases of the logic on the link model (cocotb on Icarus)."""
+
+import json
+import os
+import sys
+from pathlib import Path
+
+import cocotb
+from cocotb.triggers import ClockCycles, FallingEdge, First, ReadOnly, RisingEdge, Timer
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+from arcplate import bus  # noqa: E402
+
+TABLES = Path(os.environ.get("ARCPLATE_LOGIC_TABLES", "."))
+RESULTS = Path(os.environ.get("ARCPLATE_LOGIC_RESULTS", "results.jsonl"))
+
+LANES = 17
+LOGIC_LANES = 16
+CODE_BITS = 7
+WORD = 16
+NO_LANE = 31
+
+# registers
+CONTROL, STATUS, FAILED_LOW, FAILED_HIGH, REPAIR, TRAIN_CYCLES, CLOCK_COUNT, SCRATCH, REF_WAIT = range(9)
+CODE, ALIGN, ERRORS, WINDOW = 0x10, 0x30, 0x50, 0x70
+START, CLEAR, MISSION = 1, 2, 4
+BUSY, DONE, PASS, REPAIR_FAILED, NO_CLOCK, TIMEOUT, TX_RESET = (1 << bit for bit in range(7))
+
+# bench limits, counted in reference clocks
+TRAINING_LIMIT = 30000
+NO_CLOCK_LIMIT = 1024
+REFCLK_PS = 2002
+
+
+def record(name, passed, **figures):
+    line = dict(case=name, passed=bool(passed), **figures)
+    with RESULTS.open("a") as handle:
+        handle.write(json.dumps(line) + "\n")
+    cocotb.log.info("case %s: %s %s", name, "pass" if passed else "FAIL", figures)
+
+
+def unpack(value, width, count):
+    return [(value >> (width * index)) & ((1 << width) - 1) for index in range(count)]
+
+
+class Bench:
+    def __init__(self, dut, table_name="nominal", stuck=None, extra=None, ck_mode=0, trace=False, copy=None):
+        self.dut = dut
+        self.table_name = table_name
+        self.tables = bus.load(TABLES / f"{table_name}.json")
+        self.stuck = dict(stuck or {})
+        self.extra = dict(extra or {})
+        self.ck_mode = ck_mode
+        self.trace = trace
+        self.copy = copy
+
+    async def start(self):
+        dut = self.dut
+        dut.rst_n.value = 0
+        dut.tx_rst_n.value = 1
+        dut.ck_mode.value = self.ck_mode
+        dut.copy_on.value = int(self.copy is not None)
+        dut.copy_from.value = self.copy[0] if self.copy else 0
+        dut.copy_to.value = self.copy[1] if self.copy else 0
+        dut.table_id.value = bus.TABLE_IDS[self.table_name]
+        dut.load_tables.value = 0
+        dut.stuck.value = sum(1 << lane for lane in self.stuck)
+        dut.stuck_level.value = sum(level << lane for lane, level in self.stuck.items())
+        dut.extra_bits.value = sum((bits & 0xFF) << (8 * lane) for lane, bits in self.extra.items())
+        dut.flip_arm.value = 0
+        dut.flip_lane.value = 0
+        dut.flip_at.value = 0
+        dut.trace_on.value = int(self.trace)
+        dut.reg_addr.value = 0
+        dut.reg_write.value = 0
+        dut.reg_wdata.value = 0
+        dut.data_in.value = 0
+        await Timer(1, unit="ns")
+        dut.load_tables.value = 1
+        await Timer(19, unit="ns")
+        dut.rst_n.value = 1
+        await ClockCycles(dut.refclk, 8)
+
+    async def flip(self, lane, ahead=64):
+        """Invert one received bit of a lane, ahead bits from now."""
+        dut = self.dut
+        await RisingEdge(dut.tck1)
+        at = int(dut.received_low.value.to_unsigned()) + ahead
+        dut.flip_lane.value = lane
+        dut.flip_at.value = at
+        dut.flip_arm.value = 1
+        while int(dut.received_low.value.to_unsigned()) <= at + 8:
+            await RisingEdge(dut.tck1)
+        dut.flip_arm.value = 0
+
+    async def write(self, address, data):
+        dut = self.dut
+        await FallingEdge(dut.refclk)
+        dut.reg_addr.value = address
+        dut.reg_wdata.value = data
+        dut.reg_write.value = 1
+        await FallingEdge(dut.refclk)
+        dut.reg_write.value = 0
+
+    async def read(self, address):
+        dut = self.dut
+        await FallingEdge(dut.refclk)
+        dut.reg_addr.value = address
+        await ReadOnly()
+        value = dut.reg_rdata.value
+        if not value.is_resolvable:
+            raise AssertionError(f"register {address:#x} reads {value}")
+        return value.to_unsigned()
+
+    async def train(self):
+        """Start training and wait for done; word clocks and reference clocks
+        while busy are counted by the harness."""
+        await self.write(CONTROL, START)
+        await First(RisingEdge(self.dut.train_done), Timer(TRAINING_LIMIT * REFCLK_PS, unit="ps"))
+        await ClockCycles(self.dut.refclk, 4)
+        status = await self.read(STATUS)
+        failed = await self.read(FAILED_LOW) | (await self.read(FAILED_HIGH) & 1) << 16
+        return {"status": status, "failed": failed, "repair": await self.read(REPAIR),
+                "words": int(self.dut.busy_words.value.to_unsigned()),
+                "refclks": int(self.dut.busy_refclks.value.to_unsigned()),
+                "codes": unpack(self.dut.code.value.to_unsigned(), CODE_BITS, LANES)}
+
+    async def mission_check(self, words=24):
+        """Send numbered words on every logical lane and find them all on
+        data_out in the same word, in lane order."""
+        dut = self.dut
+        await self.write(CONTROL, MISSION)
+
+        async def drive():
+            count = 0
+            while True:
+                await RisingEdge(dut.twck)
+                dut.data_in.value = sum(((lane << 12) | (count & 0xFFF)) << (WORD * lane)
+                                        for lane in range(LOGIC_LANES))
+                count += 1
+
+        driver = cocotb.start_soon(drive())
+        await ClockCycles(dut.wck, 64)
+        good = 0
+        for _ in range(words):
+            await RisingEdge(dut.wck)
+            await ReadOnly()
+            lanes = unpack(dut.data_out.value.to_unsigned(), WORD, LOGIC_LANES)
+            numbers = {value & 0xFFF for value in lanes}
+            if [value >> 12 for value in lanes] == list(range(LOGIC_LANES)) and len(numbers) == 1:
+                good += 1
+        driver.cancel()
+        await self.write(CONTROL, 0)
+        return good == words, good
+
+    def window_centres(self, lanes):
+        """Centre of the window that the training rules pick from each lane's table."""
+        centres = {}
+        for lane in lanes:
+            passing = [pair == [0, 0] for pair in self.tables["lanes"][lane]["masks"]]
+            window = bus.training_window(passing)
+            centres[lane] = None if window is None else sum(window) // 2
+        return centres
+
+
+def lane_mask(lanes):
+    return sum(1 << lane for lane in lanes)
+
+
+async def check_trained(bench, name, result, failed_lanes, repaired, **extra):
+    """Training passed, with the failed lanes and repair expected, and every
+    good lane's code at the centre of its window."""
+    status = result["status"]
+    good = [lane for lane in range(LANES) if lane not in failed_lanes]
+    centres = bench.window_centres(good)
+    # a good lane that the model gives no window counts as off centre, with None
+    off = {lane: None if centres[lane] is None else result["codes"][lane] - centres[lane] for lane in good
+           if centres[lane] is None or abs(result["codes"][lane] - centres[lane]) > 1}
+    passed = (status & PASS and status & DONE and not status & (TIMEOUT | NO_CLOCK | REPAIR_FAILED)
+              and result["failed"] == lane_mask(failed_lanes) and result["repair"] == repaired and not off
+              and result["words"] <= 20000)
+    record(name, passed, status=hex(status), failed=hex(result["failed"]), repair=result["repair"],
+           word_clocks=result["words"], off_centre=off, **extra)
+    return passed
+
+
+@cocotb.test()
+async def reset_outputs(dut):
+    """Every output of both tops is 0 or 1 during and after reset."""
+    bench = Bench(dut)
+    unknown = 0
+    names = []
+    start = cocotb.start_soon(bench.start())
+    await Timer(10, unit="ns")
+    for phase in ("in reset", "after reset"):
+        if phase == "after reset":
+            await start
+            await Timer(200, unit="ns")
+        await ReadOnly()
+        for top in (dut.u_tx, dut.u_rx):
+            for port in PORTS[top._name]:
+                value = getattr(top, port).value
+                count = sum(1 for bit in str(value) if bit not in "01")
+                if count:
+                    names.append(f"{top._name}.{port} {phase}")
+                unknown += count
+        await Timer(1, unit="ns")
+    record("reset_outputs", unknown == 0, reset_unknowns=unknown, unknown_ports=names)
+
+
+PORTS = {"u_tx": ("twck", "tx_d", "sb_ack", "sb_ready"),
+         "u_rx": ("div_rstb", "code", "wck", "data_out", "reg_rdata", "train_busy", "train_done",
+                  "train_pass", "sb_req", "sb_cmd", "sb_data")}
+
+
+@cocotb.test()
+async def registers(dut):
+    bench = Bench(dut)
+    await bench.start()
+    problems = []
+    for value in (0xA5C3, 0x5A3C):
+        await bench.write(SCRATCH, value)
+        if await bench.read(SCRATCH) != value:
+            problems.append(f"scratch {value:#x}")
+    await bench.write(REF_WAIT, 5)
+    if await bench.read(REF_WAIT) & 0xF != 5:
+        problems.append("ref_wait")
+    await bench.write(REF_WAIT, 2)
+    await bench.write(CODE + 3, 0x55)
+    if await bench.read(CODE + 3) & 0x7F != 0x55:
+        problems.append("code readback")
+    if unpack(dut.code.value.to_unsigned(), CODE_BITS, LANES)[3] != 0x55:
+        problems.append("code output")
+    before = await bench.read(STATUS)
+    await bench.write(STATUS, 0xFFFF)
+    if await bench.read(STATUS) != before:
+        problems.append("status written")
+    if await bench.read(0xFF) != 0:
+        problems.append("unmapped address")
+    record("registers", not problems, problems=problems)
+
+
+@cocotb.test()
+async def good_lanes(dut):
+    """17 good lanes train, carry PRBS7 with no error, and carry numbered
+    words aligned across the logical lanes; injected bit errors are counted
+    exactly."""
+    bench = Bench(dut)
+    await bench.start()
+    result = await bench.train()
+    trained = await check_trained(bench, "good_lanes", result, [], NO_LANE)
+
+    await bench.write(CONTROL, CLEAR)
+    await ClockCycles(dut.wck, 200)
+    errors = [await bench.read(ERRORS + lane) for lane in range(LANES)]
+    record("prbs_after_training", trained and not any(errors), errors=errors)
+
+    # single bit errors on three lanes, the spare among them
+    flips = {4: 3, 10: 1, 16: 5}
+    await bench.write(CONTROL, CLEAR)
+    await ClockCycles(dut.wck, 8)
+    for lane, count in flips.items():
+        for _ in range(count):
+            await bench.flip(lane, ahead=97)
+    await ClockCycles(dut.wck, 64)
+    errors = [await bench.read(ERRORS + lane) for lane in range(LANES)]
+    wanted = [flips.get(lane, 0) for lane in range(LANES)]
+    record("bit_errors_counted", trained and errors == wanted, counted=errors, injected=wanted)
+
+    aligned, good = await bench.mission_check()
+    record("mission_words_aligned", trained and aligned, aligned_words=good)
+
+    # back in PRBS7 the counters restart only after the mission words have
+    # drained, so they still hold the injected errors and nothing more
+    await ClockCycles(dut.wck, 300)
+    after = [await bench.read(ERRORS + lane) for lane in range(LANES)]
+    record("prbs_after_mission", trained and after == errors, before=errors, after=after)
+
+
+@cocotb.test()
+async def stuck_lane_repaired(dut):
+    bench = Bench(dut, stuck={5: 0})
+    await bench.start()
+    result = await bench.train()
+    trained = await check_trained(bench, "stuck_at_0_repaired", result, [5], 5)
+    aligned, good = await bench.mission_check()
+    record("repaired_words_aligned", trained and aligned, aligned_words=good)
+
+    # a reset of the transmit die alone loses its map, so the receive die must drop pass
+    dut.tx_rst_n.value = 0
+    await Timer(20, unit="ns")
+    dut.tx_rst_n.value = 1
+    await Timer(200, unit="ns")
+    status = await bench.read(STATUS)
+    record("transmit_reset_clears_pass", trained and status & TX_RESET and not status & PASS
+           and dut.train_pass.value == 0, status=hex(status))
+
+
+@cocotb.test()
+async def neighbour_copy(dut):
+    """A lane wired to its neighbour's transmitter aligns 35 bits away from
+    the others; it fails and is repaired."""
+    bench = Bench(dut, copy=(4, 5))
+    await bench.start()
+    result = await bench.train()
+    await check_trained(bench, "neighbour_copy_fails", result, [5], 5)
+
+
+@cocotb.test()
+async def two_stuck_lanes(dut):
+    """A lane stuck at 0 and another at 1 end in repair-failed, not a time-out."""
+    bench = Bench(dut, stuck={3: 0, 12: 1})
+    await bench.start()
+    result = await bench.train()
+    status = result["status"]
+    passed = (status & DONE and status & REPAIR_FAILED and not status & (PASS | TIMEOUT | NO_CLOCK)
+              and result["failed"] == lane_mask([3, 12]) and dut.train_pass.value == 0)
+    record("two_stuck_repair_failed", passed, status=hex(status), failed=hex(result["failed"]),
+           refclks=result["refclks"])
+
+
+@cocotb.test()
+async def no_window(dut):
+    """A lane whose deskew line is stuck at a closed code has no window; it
+    fails and is repaired."""
+    bench = Bench(dut, "broken")
+    await bench.start()
+    result = await bench.train()
+    lane = bench.tables["broken_lane"]
+    await check_trained(bench, "no_window_fails", result, [lane], lane)
+
+
+async def clock_held(dut, mode, name):
+    bench = Bench(dut, ck_mode=mode)
+    await bench.start()
+    await bench.write(CONTROL, START)
+    await Timer((NO_CLOCK_LIMIT + 16) * REFCLK_PS, unit="ps")
+    status = await bench.read(STATUS)
+    refclks = int(dut.busy_refclks.value.to_unsigned())
+    passed = status & DONE and status & NO_CLOCK and not status & PASS and refclks <= NO_CLOCK_LIMIT
+    record(name, passed, status=hex(status), refclks=refclks)
+
+
+@cocotb.test()
+async def clock_held_low(dut):
+    await clock_held(dut, 1, "clock_held_low")
+
+
+@cocotb.test()
+async def clock_held_high(dut):
+    await clock_held(dut, 2, "clock_held_high")
+
+
+@cocotb.test()
+async def skew_budget(dut):
+    """Lanes skewed by the static skew budget both ways train to the centre of their windows."""
+    bench = Bench(dut, "skew")
+    await bench.start()
+    result = await bench.train()
+    await check_trained(bench, "skew_budget_centred", result, [], NO_LANE, skews_ps=bench.tables["skews_ps"])
+
+
+@cocotb.test()
+async def whole_ui_skew(dut):
+    """Lanes late or early by whole bits are aligned by bit slip."""
+    extra = {2: 2, 7: -1, 13: 3}
+    bench = Bench(dut, extra=extra)
+    await bench.start()
+    result = await bench.train()
+    trained = await check_trained(bench, "whole_ui_skew_trained", result, [], NO_LANE)
+    aligned, good = await bench.mission_check()
+    record("whole_ui_skew_aligned", trained and aligned, aligned_words=good, extra_bits=extra)
+
+
+@cocotb.test()
+async def training(dut):
+    """The training row: one lane stuck at 0, repaired onto the spare."""
+    bench = Bench(dut, "training", stuck={bus.TRAINING_FAILED_LANE: 0}, trace=True)
+    await bench.start()
+    result = await bench.train()
+    lane = bus.TRAINING_FAILED_LANE
+    passed = await check_trained(bench, "training", result, [lane], lane, codes=result["codes"],
+                                 refclks=result["refclks"])
+    # codes of all 17 physical lanes, the spare included, with the trace of the sweep
+    if passed:
+        Path(os.environ.get("ARCPLATE_LOGIC_CODES", "codes.json")).write_text(json.dumps(result["codes"]))
+    windows = [await bench.read(WINDOW + lane) for lane in range(LANES)]
+    steps = []
+    for line in Path("trace.txt").read_text().split("\n"):
+        if line.strip():
+            words, packed = line.split()
+            steps.append([int(words), unpack(int(packed, 16), CODE_BITS, LANES)])
+    trace = {"trace": steps, "failed_lane": lane, "word_clocks": result["words"], "passed": passed,
+             "windows": [[value & 0x7F, (value >> 8) & 0x7F] for value in windows]}
+    Path(os.environ.get("ARCPLATE_LOGIC_TRACE", "trace.json")).write_text(json.dumps(trace))

@@ -1,0 +1,200 @@
+`timescale 1ps / 1ps
+
+// Both dies' logic with the clocks of the bench. The analog lanes between
+// them are the link model's decision tables (arcplate.bus), loaded from
+// tables_ID_latency.hex and tables_ID_masks.hex; the deserializer divider is
+// modelled as a divide-by-four of ck held in reset by div_rstb.
+module logic_harness
+  import arcplate_pkg::*;
+#(
+  parameter int BASE = 12
+) (
+  input  logic                         rst_n,
+  input  logic                         tx_rst_n,
+  input  logic [1:0]                   ck_mode,
+  input  logic                         copy_on,
+  input  logic [4:0]                   copy_from,
+  input  logic [4:0]                   copy_to,
+  input  logic [7:0]                   table_id,
+  input  logic                         load_tables,
+  input  logic [PHYS_LANES-1:0]        stuck,
+  input  logic [PHYS_LANES-1:0]        stuck_level,
+  input  logic [PHYS_LANES*8-1:0]      extra_bits,
+  input  logic [4:0]                   flip_lane,
+  input  logic [31:0]                  flip_at,
+  input  logic                         flip_arm,
+  input  logic                         trace_on,
+  input  logic [7:0]                   reg_addr,
+  input  logic                         reg_write,
+  input  logic [15:0]                  reg_wdata,
+  output logic [15:0]                  reg_rdata,
+  input  logic [LOGIC_LANES*WORD-1:0]  data_in,
+  output logic [LOGIC_LANES*WORD-1:0]  data_out,
+  output logic [PHYS_LANES*CODE_BITS-1:0] code,
+  output logic                         refclk,
+  output logic                         tck1,
+  output logic                         twck,
+  output logic                         ck,
+  output logic                         ck1,
+  output logic                         wck,
+  output logic                         div_rstb,
+  output logic                         train_busy,
+  output logic                         train_done,
+  output logic                         train_pass,
+  output logic [31:0]                  busy_words,
+  output logic [31:0]                  busy_refclks,
+  output logic [31:0]                  received_low
+);
+
+  // clocks: tck1 and the forwarded ck share one source; refclk is a separate
+  // oscillator 0.1% slow, so its phase to the word clock drifts
+  logic ck_source;
+  logic [1:0] divider;
+  logic [PHYS_LANES*HALF-1:0] rx_q, tx_d;
+  logic sb_req, sb_ack, sb_ready;
+  logic [1:0] sb_cmd;
+  logic [LANE_INDEX_BITS-1:0] sb_data;
+
+  initial begin
+    refclk = 1'b0;
+    forever #1001 refclk = ~refclk;
+  end
+
+  initial begin
+    tck1 = 1'b0;
+    #500;
+    forever #500 tck1 = ~tck1;
+  end
+
+  initial begin
+    ck_source = 1'b0;
+    #125;
+    forever #125 ck_source = ~ck_source;
+  end
+
+  always_comb
+    case (ck_mode)
+      2'd1: ck = 1'b0;
+      2'd2: ck = 1'b1;
+      default: ck = ck_source;
+    endcase
+
+  always @(posedge ck or negedge div_rstb)
+    if (!div_rstb) divider <= 2'd0;
+    else divider <= divider + 2'd1;
+  assign ck1 = divider[1];
+
+  // channel: received bit j of a lane is sent bit j - BASE - extra - latency(code),
+  // inverted where the lane's table marks the sampler and the seven sent bits
+  // ending at it. history holds the sent bits in time order, the newest at
+  // the top, and the mask files index the seven bits oldest first.
+  localparam int CODES = 1 << CODE_BITS;
+  localparam int DEPTH = 128;
+  logic signed [7:0] latency [PHYS_LANES*CODES];
+  logic [127:0] masks [PHYS_LANES*CODES*2];
+  logic clean [PHYS_LANES*CODES];
+  logic [DEPTH-1:0] history [PHYS_LANES];
+  logic [PHYS_LANES*HALF-1:0] tx_held, chan_q;
+  logic [31:0] received_count;
+  string name;
+
+  always @(posedge load_tables) begin
+    name = $sformatf("tables_%0d_latency.hex", table_id);
+    $readmemh(name, latency);
+    name = $sformatf("tables_%0d_masks.hex", table_id);
+    $readmemh(name, masks);
+    for (int entry = 0; entry < PHYS_LANES*CODES; entry++)
+      clean[entry] = masks[2*entry] == '0 && masks[2*entry + 1] == '0;
+  end
+
+  initial begin
+    received_count = 0;
+    chan_q = '0;
+    for (int lane = 0; lane < PHYS_LANES; lane++) history[lane] = '0;
+  end
+
+  always @(negedge tck1) tx_held <= tx_d;
+
+  always @(posedge tck1) begin : channel
+    int first, entry, source;
+    logic [DEPTH-1:0] bits;
+    logic [HALF-1:0] word;
+    for (int lane = 0; lane < PHYS_LANES; lane++) begin
+      // a lane wired to another lane's transmitter carries that lane's bits
+      source = copy_on && copy_to == lane ? copy_from : lane;
+      bits = {tx_held[source*HALF +: HALF], history[lane][DEPTH-1:HALF]};
+      history[lane] = bits;
+      entry = lane * CODES + code[lane*CODE_BITS +: CODE_BITS];
+      first = DEPTH - HALF - BASE - $signed(extra_bits[lane*8 +: 8]) - latency[entry];
+      word = bits[first +: HALF];
+      if (!clean[entry])
+        for (int bit_index = 0; bit_index < HALF; bit_index++)
+          word[bit_index] ^= masks[2*entry + bit_index % 2][bits[first + bit_index - 6 +: 7]];
+      if (flip_arm && flip_lane == lane)
+        for (int bit_index = 0; bit_index < HALF; bit_index++)
+          if (flip_at == received_count + bit_index) word[bit_index] = ~word[bit_index];
+      if (stuck[lane]) word = {HALF{stuck_level[lane]}};
+      chan_q[lane*HALF +: HALF] <= word;
+    end
+    received_count = received_count + HALF;
+  end
+
+  always @(negedge ck1) rx_q <= chan_q;
+
+  // code changes against word clocks of training, for the training trace
+  integer trace_file = 0;
+  always @(code)
+    if (trace_on) begin
+      if (trace_file == 0) trace_file = $fopen("trace.txt", "w");
+      $fwrite(trace_file, "%0d %h\n", busy_words, code);
+      $fflush(trace_file);
+    end
+
+  assign received_low = received_count;
+
+  always @(posedge wck or negedge rst_n)
+    if (!rst_n) busy_words <= '0;
+    else if (train_busy) busy_words <= busy_words + 1;
+
+  always @(posedge refclk or negedge rst_n)
+    if (!rst_n) busy_refclks <= '0;
+    else if (train_busy) busy_refclks <= busy_refclks + 1;
+
+  arcplate_tx u_tx (
+    .tck1(tck1),
+    .trst_n(rst_n && tx_rst_n),
+    .twck(twck),
+    .data_in(data_in),
+    .tx_d(tx_d),
+    .sb_req(sb_req),
+    .sb_cmd(sb_cmd),
+    .sb_data(sb_data),
+    .sb_ack(sb_ack),
+    .sb_ready(sb_ready)
+  );
+
+  arcplate_rx u_rx (
+    .refclk(refclk),
+    .rst_n(rst_n),
+    .ck(ck),
+    .ck1(ck1),
+    .rx_q(rx_q),
+    .div_rstb(div_rstb),
+    .code(code),
+    .wck(wck),
+    .data_out(data_out),
+    .reg_addr(reg_addr),
+    .reg_write(reg_write),
+    .reg_wdata(reg_wdata),
+    .reg_rdata(reg_rdata),
+    .train_busy(train_busy),
+    .train_done(train_done),
+    .train_pass(train_pass),
+    .sb_req(sb_req),
+    .sb_cmd(sb_cmd),
+    .sb_data(sb_data),
+    .sb_ack(sb_ack),
+    .sb_ready(sb_ready)
+  );
+
+endmodule

@@ -1,0 +1,220 @@
+module arcplate_rx
+  import arcplate_pkg::*;
+(
+  input  logic                             refclk,
+  input  logic                             rst_n,
+  input  logic                             ck,
+  input  logic                             ck1,
+  input  logic [PHYS_LANES*HALF-1:0]       rx_q,
+  output logic                             div_rstb,
+  output logic [PHYS_LANES*CODE_BITS-1:0]  code,
+  output logic                             wck,
+  output logic [LOGIC_LANES*WORD-1:0]      data_out,
+  input  logic [7:0]                       reg_addr,
+  input  logic                             reg_write,
+  input  logic [15:0]                      reg_wdata,
+  output logic [15:0]                      reg_rdata,
+  output logic                             train_busy,
+  output logic                             train_done,
+  output logic                             train_pass,
+  output logic                             sb_req,
+  output logic [1:0]                       sb_cmd,
+  output logic [LANE_INDEX_BITS-1:0]       sb_data,
+  input  logic                             sb_ack,
+  input  logic                             sb_ready
+);
+
+  // resets
+  logic ref_rst_n, ck1_rst_n, wck_rst_n, div_en, div_arst_n;
+
+  reset_sync u_ref_reset (.clk(refclk), .arst_n(rst_n), .rst_n(ref_rst_n));
+  reset_sync u_ck1_reset (.clk(ck1), .arst_n(rst_n), .rst_n(ck1_rst_n));
+  reset_sync u_wck_reset (.clk(wck), .arst_n(rst_n), .rst_n(wck_rst_n));
+
+  // every divider leaves reset on the same ck edge
+  assign div_arst_n = rst_n && div_en;
+
+  reset_sync u_div_reset (.clk(ck), .arst_n(div_arst_n), .rst_n(div_rstb));
+
+  // word clock
+  always_ff @(posedge ck1 or negedge ck1_rst_n)
+    if (!ck1_rst_n) wck <= 1'b0;
+    else wck <= ~wck;
+
+  // registers
+  logic start, clear_toggle, mission, code_write;
+  logic [3:0] ref_wait;
+  logic [LANE_INDEX_BITS-1:0] code_lane, repaired;
+  logic [CODE_BITS-1:0] code_wdata;
+  logic repair_failed, no_clock, timeout, tx_reset, count_enable;
+  logic [2:0] step;
+  logic [PHYS_LANES-1:0] failed;
+  logic [15:0] train_cycles;
+  logic [6:0] clock_count;
+  logic [PHYS_LANES*6-1:0] delay;
+  logic [PHYS_LANES*WORD-1:0] errors;
+  logic [PHYS_LANES*CODE_BITS-1:0] window_left, window_right;
+
+  regs u_regs (
+    .clk(refclk),
+    .rst_n(ref_rst_n),
+    .reg_addr(reg_addr),
+    .reg_write(reg_write),
+    .reg_wdata(reg_wdata),
+    .reg_rdata(reg_rdata),
+    .start(start),
+    .clear_toggle(clear_toggle),
+    .mission(mission),
+    .ref_wait(ref_wait),
+    .code_write(code_write),
+    .code_lane(code_lane),
+    .code_wdata(code_wdata),
+    .busy(train_busy),
+    .done(train_done),
+    .pass(train_pass),
+    .repair_failed(repair_failed),
+    .no_clock(no_clock),
+    .timeout(timeout),
+    .tx_reset(tx_reset),
+    .step(step),
+    .failed(failed),
+    .repaired(repaired),
+    .train_cycles(train_cycles),
+    .clock_count(clock_count),
+    .code(code),
+    .delay(delay),
+    .errors(errors),
+    .window_left(window_left),
+    .window_right(window_right)
+  );
+
+  // clock presence
+  logic clock_present, clock_window_end;
+
+  clock_monitor u_monitor (
+    .wck(wck),
+    .wck_rst_n(wck_rst_n),
+    .refclk(refclk),
+    .ref_rst_n(ref_rst_n),
+    .present(clock_present),
+    .window_end(clock_window_end),
+    .count(clock_count)
+  );
+
+  // sideband
+  logic sb_start, sb_idle;
+  logic [1:0] sb_cmd_next;
+  logic [LANE_INDEX_BITS-1:0] sb_data_next;
+
+  sideband_request u_sideband (
+    .clk(refclk),
+    .rst_n(ref_rst_n),
+    .start(sb_start),
+    .cmd(sb_cmd_next),
+    .data(sb_data_next),
+    .idle(sb_idle),
+    .sb_req(sb_req),
+    .sb_cmd(sb_cmd),
+    .sb_data(sb_data),
+    .sb_ack(sb_ack)
+  );
+
+  // training
+  logic meas_req, meas_align, meas_done;
+  logic [PHYS_LANES-1:0] align_mask, meas_result;
+
+  train_seq u_train (
+    .clk(refclk),
+    .rst_n(ref_rst_n),
+    .start(start),
+    .mission(mission),
+    .code_write(code_write),
+    .code_lane(code_lane),
+    .code_wdata(code_wdata),
+    .clock_present(clock_present),
+    .clock_window_end(clock_window_end),
+    .div_en(div_en),
+    .meas_req(meas_req),
+    .meas_align(meas_align),
+    .align_mask(align_mask),
+    .meas_done(meas_done),
+    .meas_result(meas_result),
+    .delay(delay),
+    .tx_ready(sb_ready),
+    .sb_start(sb_start),
+    .sb_cmd(sb_cmd_next),
+    .sb_data(sb_data_next),
+    .sb_idle(sb_idle),
+    .code(code),
+    .window_left(window_left),
+    .window_right(window_right),
+    .busy(train_busy),
+    .done(train_done),
+    .pass(train_pass),
+    .repair_failed(repair_failed),
+    .no_clock(no_clock),
+    .timeout(timeout),
+    .tx_reset(tx_reset),
+    .step(step),
+    .failed(failed),
+    .repaired(repaired),
+    .train_cycles(train_cycles),
+    .count_enable(count_enable)
+  );
+
+  // lane data
+  logic [PHYS_LANES*WORD-1:0] words, aligned;
+  logic [PHYS_LANES*7-1:0] tails;
+  logic [PHYS_LANES-1:0] sweep_bad;
+
+  for (genvar lane = 0; lane < PHYS_LANES; lane++) begin : g_lane
+    rx_gearbox u_gearbox (
+      .ck1(ck1),
+      .ck1_rst_n(ck1_rst_n),
+      .half(rx_q[lane*HALF +: HALF]),
+      .wck(wck),
+      .wck_rst_n(wck_rst_n),
+      .delay(delay[lane*6 +: 6]),
+      .word(words[lane*WORD +: WORD]),
+      .tail(tails[lane*7 +: 7]),
+      .aligned(aligned[lane*WORD +: WORD])
+    );
+
+    prbs7_check u_check (
+      .wck(wck),
+      .rst_n(wck_rst_n),
+      .word(words[lane*WORD +: WORD]),
+      .history(tails[lane*7 +: 7]),
+      .bad(sweep_bad[lane])
+    );
+  end
+
+  check_engine u_engine (
+    .wck(wck),
+    .rst_n(wck_rst_n),
+    .meas_req(meas_req),
+    .meas_align(meas_align),
+    .align_mask(align_mask),
+    .meas_done(meas_done),
+    .result(meas_result),
+    .sb_req(sb_req),
+    .sb_ack(sb_ack),
+    .sb_cmd(sb_cmd),
+    .ref_wait(ref_wait),
+    .count_enable(count_enable),
+    .clear_toggle(clear_toggle),
+    .sweep_bad(sweep_bad),
+    .aligned(aligned),
+    .delay(delay),
+    .errors(errors)
+  );
+
+  lane_repair u_repair (
+    .wck(wck),
+    .rst_n(wck_rst_n),
+    .repaired(repaired),
+    .physical(aligned),
+    .logical(data_out)
+  );
+
+endmodule

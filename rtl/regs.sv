@@ -1,0 +1,115 @@
+module regs
+  import arcplate_pkg::*;
+(
+  input  logic                             clk,
+  input  logic                             rst_n,
+  input  logic [7:0]                       reg_addr,
+  input  logic                             reg_write,
+  input  logic [15:0]                      reg_wdata,
+  output logic [15:0]                      reg_rdata,
+  output logic                             start,
+  output logic                             clear_toggle,
+  output logic                             mission,
+  output logic [3:0]                       ref_wait,
+  output logic                             code_write,
+  output logic [LANE_INDEX_BITS-1:0]       code_lane,
+  output logic [CODE_BITS-1:0]             code_wdata,
+  input  logic                             busy,
+  input  logic                             done,
+  input  logic                             pass,
+  input  logic                             repair_failed,
+  input  logic                             no_clock,
+  input  logic                             timeout,
+  input  logic                             tx_reset,
+  input  logic [2:0]                       step,
+  input  logic [PHYS_LANES-1:0]            failed,
+  input  logic [LANE_INDEX_BITS-1:0]       repaired,
+  input  logic [15:0]                      train_cycles,
+  input  logic [6:0]                       clock_count,
+  input  logic [PHYS_LANES*CODE_BITS-1:0]  code,
+  input  logic [PHYS_LANES*6-1:0]          delay,
+  input  logic [PHYS_LANES*WORD-1:0]       errors,
+  input  logic [PHYS_LANES*CODE_BITS-1:0]  window_left,
+  input  logic [PHYS_LANES*CODE_BITS-1:0]  window_right
+);
+
+  localparam logic [7:0] CONTROL = 8'h00;
+  localparam logic [7:0] STATUS = 8'h01;
+  localparam logic [7:0] FAILED_LOW = 8'h02;
+  localparam logic [7:0] FAILED_HIGH = 8'h03;
+  localparam logic [7:0] REPAIR = 8'h04;
+  localparam logic [7:0] TRAIN_CYCLES = 8'h05;
+  localparam logic [7:0] CLOCK_COUNT = 8'h06;
+  localparam logic [7:0] SCRATCH = 8'h07;
+  localparam logic [7:0] REF_WAIT = 8'h08;
+  localparam logic [7:0] LANE_BASE = 8'h10;
+
+  logic [15:0] scratch, failed_low, failed_high;
+
+  assign failed_low = failed[15:0];
+  assign failed_high = 16'(failed[PHYS_LANES-1:16]);
+
+  // lane registers from 0x10 in four groups of 0x20: code, align, errors, window
+  logic [7:0] lane_address;
+  logic [1:0] group;
+  logic [4:0] lane;
+  logic lane_space;
+
+  assign lane_address = reg_addr - LANE_BASE;
+  assign group = lane_address[6:5];
+  assign lane = lane_address[4:0];
+  assign lane_space = !lane_address[7] && lane < 5'(PHYS_LANES);
+
+  assign code_write = reg_write && lane_space && group == 2'd0 && !busy;
+  assign code_lane = lane;
+  assign code_wdata = reg_wdata[CODE_BITS-1:0];
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      start <= 1'b0;
+      clear_toggle <= 1'b0;
+      mission <= 1'b0;
+      ref_wait <= 4'd2;
+      scratch <= '0;
+    end else begin
+      start <= reg_write && reg_addr == CONTROL && reg_wdata[0];
+      if (reg_write && reg_addr == CONTROL) begin
+        if (reg_wdata[1]) clear_toggle <= ~clear_toggle;
+        mission <= reg_wdata[2];
+      end
+      if (reg_write && reg_addr == SCRATCH) scratch <= reg_wdata;
+      if (reg_write && reg_addr == REF_WAIT) ref_wait <= reg_wdata[3:0];
+    end
+
+  // delays and error counts come from the wck domain, so a read is exact only while they hold still
+  always_comb begin
+    reg_rdata = '0;
+    if (lane_space)
+      case (group)
+        2'd0: reg_rdata[CODE_BITS-1:0] = code[lane*CODE_BITS +: CODE_BITS];
+        2'd1: begin
+          reg_rdata[5:0] = delay[lane*6 +: 6];
+          reg_rdata[15] = failed[lane];
+        end
+        2'd2: reg_rdata = errors[lane*WORD +: WORD];
+        default: begin
+          reg_rdata[CODE_BITS-1:0] = window_left[lane*CODE_BITS +: CODE_BITS];
+          reg_rdata[8 +: CODE_BITS] = window_right[lane*CODE_BITS +: CODE_BITS];
+        end
+      endcase
+    else
+      case (reg_addr)
+        CONTROL: reg_rdata[2] = mission;
+        STATUS: reg_rdata = {5'd0, step, 1'b0, tx_reset, timeout, no_clock, repair_failed, pass, done, busy};
+        FAILED_LOW: reg_rdata = failed_low;
+        FAILED_HIGH: reg_rdata = failed_high;
+        REPAIR: reg_rdata[LANE_INDEX_BITS-1:0] = repaired;
+        TRAIN_CYCLES: reg_rdata = train_cycles;
+        CLOCK_COUNT: reg_rdata[6:0] = clock_count;
+        SCRATCH: reg_rdata = scratch;
+        REF_WAIT: reg_rdata[3:0] = ref_wait;
+        default: reg_rdata = '0;
+      endcase
+  end
+
+endmodule

@@ -1,0 +1,214 @@
+import json
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from arcplate import bus, model, prbs
+
+PARAMETERS = Path(__file__).resolve().parent.parent / "benches" / "logic" / "parameters_tt.json"
+
+
+def flat_tables(latency=0, codes=4):
+    return [{"latency": [latency] * codes, "masks": [[0, 0] for _ in range(codes)]} for _ in range(bus.LANES)]
+
+
+def pack(words, width=8):
+    return sum(word << (width * lane) for lane, word in enumerate(words))
+
+
+def unpack(value, width=8):
+    return [(value >> (width * lane)) & ((1 << width) - 1) for lane in range(bus.LANES)]
+
+
+def run(channel, cycles, codes=None, source=None):
+    """Send each lane's PRBS7 through the channel; sent and received bit lists per lane."""
+    codes = codes or [0] * bus.LANES
+    sent = [bus.lane_bits(lane, 8 * cycles) for lane in range(bus.LANES)]
+    received = [[] for _ in range(bus.LANES)]
+    for cycle in range(cycles):
+        words = [int("".join(str(int(bit)) for bit in bits[8 * cycle:8 * cycle + 8][::-1]), 2) for bits in sent]
+        out = unpack(channel.step(pack(words), codes))
+        for lane in range(bus.LANES):
+            received[lane] += [(out[lane] >> bit) & 1 for bit in range(8)]
+    return sent, received
+
+
+def test_lane_offsets_follow_the_logic():
+    assert [bus.lane_offset(lane) for lane in (0, 1, 5, 16)] == [0, 35, 56, 84]
+    # any two lanes at least 7 bits apart, both ways round the period
+    offsets = [bus.lane_offset(lane) for lane in range(bus.LANES)]
+    gaps = [min((a - b) % prbs.PERIOD, (b - a) % prbs.PERIOD) for a in offsets for b in offsets if a != b]
+    assert len(set(offsets)) == bus.LANES and min(gaps) >= 7
+    common = prbs.prbs7(400)
+    for lane in (1, 5, 16):
+        assert np.array_equal(bus.lane_bits(lane, 200), common[bus.lane_offset(lane):bus.lane_offset(lane) + 200])
+
+
+def test_history_keys():
+    bits = np.array([1, 0, 0, 0, 0, 0, 0, 1, 1], dtype=np.int8)
+    keys = bus.history_keys(bits)
+    assert list(keys[:6]) == [0] * 6
+    assert keys[6] == 0b1000000
+    assert keys[7] == 0b0000001
+    assert keys[8] == 0b0000011
+    assert bus.history_key(bits, 8) == 0b0000011
+
+
+def test_fit_latency_finds_the_shift():
+    sent = prbs.prbs7(600).astype(np.int8)
+    edges = np.arange(20, 560)
+    for shift in (3, -2):
+        values = sent[edges - shift]
+        assert bus.fit_latency(edges, values, sent) == shift
+
+
+def test_code_table_marks_the_wrong_key_on_its_sampler():
+    sent = prbs.prbs7(600).astype(np.int8)
+    edges = np.arange(20, 560)
+    values = sent[edges].copy()
+    keys = bus.history_keys(sent)
+    # the same phase, wrong only on odd edges
+    wrong_key = keys[100]
+    odd = (edges % 2 == 1) & (keys[edges] == wrong_key)
+    values[odd] ^= 1
+    masks = bus.code_table(edges, values, sent, 0)
+    assert masks[0] == 0
+    assert masks[1] == 1 << int(wrong_key)
+
+
+def test_code_table_refuses_a_short_record():
+    sent = prbs.prbs7(600).astype(np.int8)
+    edges = np.arange(20, 140)
+    with pytest.raises(bus.BusError):
+        bus.code_table(edges, sent[edges], sent, 0)
+
+
+def test_channel_delays_by_base_and_latency():
+    tables = flat_tables(latency=3)
+    channel = bus.Channel(tables, base=24)
+    sent, received = run(channel, 20)
+    for lane in (0, 16):
+        assert received[lane][40:] == list(sent[lane][40 - 27:160 - 27])
+
+
+def test_channel_uses_each_lanes_own_code():
+    tables = flat_tables()
+    for table in tables:
+        table["latency"] = [0, 2, 0, 0]
+    channel = bus.Channel(tables, base=24)
+    codes = [0] * bus.LANES
+    codes[4] = 1
+    sent, received = run(channel, 20, codes)
+    assert received[3][40:] == list(sent[3][16:136])
+    assert received[4][40:] == list(sent[4][14:134])
+
+
+def test_channel_flips_wrong_keys_stuck_lanes_and_injected_bits():
+    tables = flat_tables()
+    key = 0b1111111
+    tables[2]["masks"][0] = [1 << key, 0]
+    channel = bus.Channel(tables, base=24)
+    channel.stuck = {7: 1}
+    channel.flip(9, 100)
+    sent, received = run(channel, 40)
+    keys = bus.history_keys(np.array(sent[2], dtype=np.int8))
+    for index in range(60, 300):
+        source = index - 24
+        wanted = sent[2][source] ^ (1 if keys[source] == key and index % 2 == 0 else 0)
+        assert received[2][index] == wanted
+    assert set(received[7][8:]) == {1}
+    differ = [index for index in range(40, 300) if received[9][index] != sent[9][index - 24]]
+    assert differ == [100]
+
+
+def test_load_refuses_a_garbled_table(tmp_path):
+    path = tmp_path / "table.json"
+    bus.save(path, flat_tables(), skews_ps=[0.0] * bus.LANES)
+    assert bus.load(path)["lanes"][0]["latency"] == [0, 0, 0, 0]
+    data = json.loads(path.read_text())
+    data["lanes"][3]["masks"][1] = ["zz", "0"]
+    path.write_text(json.dumps(data))
+    with pytest.raises(bus.BusError):
+        bus.load(path)
+    path.write_text(json.dumps({"lanes": data["lanes"][:5]}))
+    with pytest.raises(bus.BusError):
+        bus.load(path)
+
+
+@pytest.fixture(scope="module")
+def params():
+    return json.loads(PARAMETERS.read_text())["parameters"]
+
+
+def test_table_window_holds_the_models_centre(params):
+    link = model.Link(params)
+    table = bus.lane_table(link, 8)
+    passing = bus.passing_codes(table)
+    centre = model.centre_code(link)
+    assert centre in passing
+    # a window of at least 0.5 UI around it, and failing codes on both sides within a UI
+    step = model.UI / np.mean(np.diff([sum(link.deskew_delay(code)) / 2 for code in range(link.codes)]))
+    low = max(code for code in range(centre) if code not in passing)
+    high = min(code for code in range(centre, link.codes) if code not in passing)
+    assert 0.5 * step < high - low < step
+
+
+def test_skew_moves_the_window_the_right_way(params):
+    link = model.Link(params)
+    early = bus.passing_codes(bus.lane_table(link, 8, -20.0))
+    late = bus.passing_codes(bus.lane_table(link, 8, 20.0))
+    middle = model.centre_code(link)
+    # later data needs less deskew delay, so its window moves to lower codes
+    early_edge = max(code for code in range(middle) if code not in early)
+    late_edge = max(code for code in range(middle) if code not in late)
+    assert 14 < early_edge - late_edge < 26
+
+
+def passing_from(runs, codes=128):
+    passing = [False] * codes
+    for first, last in runs:
+        for code in range(first, last + 1):
+            passing[code] = True
+    return passing
+
+
+def test_training_window_takes_the_longest_closed_run_and_widens_it():
+    # runs touching code 0 and the last code do not count, however long
+    passing = passing_from([(0, 40), (47, 91), (99, 127)])
+    assert bus.training_window(passing) == (47, 91)
+    passing = passing_from([(0, 40), (46, 90), (99, 127)])
+    assert bus.training_window(passing) == (46, 90)
+
+
+def test_training_window_ties_keep_the_first():
+    passing = passing_from([(10, 30), (40, 60)])
+    assert bus.training_window(passing) == (10, 30)
+    passing = passing_from([(10, 30), (40, 62)])
+    assert bus.training_window(passing) == (40, 62)
+
+
+def test_training_window_widens_only_over_contiguous_skipped_codes():
+    # coarse points are the even codes; code 9 passes but 10 is a failing coarse point
+    passing = passing_from([(11, 30), (9, 9)])
+    assert bus.training_window(passing) == (11, 30)
+
+
+def test_training_window_refuses_a_narrow_run():
+    # seven coarse points (codes 20 to 32) are too few, eight (20 to 34) enough
+    assert bus.training_window(passing_from([(20, 32)])) is None
+    assert bus.training_window(passing_from([(20, 34)])) == (20, 34)
+
+
+def test_training_window_sees_the_last_code():
+    # a window ending at code 126 is closed by the failing last code
+    assert bus.training_window(passing_from([(46, 126)])) == (46, 126)
+    assert bus.training_window(passing_from([(46, 127)])) is None
+
+
+def test_training_window_fails_a_lane_without_a_closed_run():
+    assert bus.training_window(passing_from([(0, 127)])) is None
+    assert bus.training_window(passing_from([])) is None
+    assert bus.training_window(passing_from([(60, 127)])) is None
+    with pytest.raises(bus.BusError):
+        bus.training_window([True] * 100)

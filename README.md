@@ -12,9 +12,17 @@ One data lane and the clock lane are transistor netlists in `lane/`. The other 1
                c1 c2 c4         strong/weak                 10% Cm to each              Cc     ^ rx_bias    k0..k6        sampler (ckb)      divider, rstb
                                                             neighbour
  clock lane: c4q -> serializer_half_rate (1010) -> tx_driver -> pad ==== trace ==== pad -> rx_frontend -> clock_buffer -> 1 mm spine -> ck, ckb to 17 lanes
+
+ arcplate_tx (transmit die logic)                           arcplate_rx (receive die logic)
+ data_in 16 x 16 bits @500M                                 rx_q 17 x 8 bits @1G (q0..q7 on ck1)
+   -> shift repair, 16 onto 17 lanes                          -> rx_gearbox 8:16, delay s of 0 to 63 bits
+   prbs7_gen on every lane while training                     -> check_engine: sweep check, common reference, error counters
+   -> tx_gearbox 16:8 -> tx_d 17 x 8 bits @1G (d0..d7)        -> lane_repair, 17 onto 16 lanes -> data_out 16 x 16 bits @500M
+ restart, repair map  <==== sideband: sb_req sb_cmd sb_data, sb_ack ====  train_seq on refclk, deskew_search x 17 -> k0..k6
+                                                            clock_monitor, reset_sync on ck -> rstb, regs
 ```
 
-The clock leaves through a copy of the serializer's last stage half a UI after the data. At the receiver, the deskew line's delay at code 64 matches the clock buffer's delay, so the clock edge sits near the centre of the eye at mid code, and training moves the code from there.
+The clock leaves through a copy of the serializer's last stage half a UI after the data. At the receiver, the deskew line's delay at code 64 matches the clock buffer's delay, so the clock edge sits near the centre of the eye at mid code. The logic's training then sweeps all 17 lanes, the spare included, finds each lane's window and sets its code to the window's centre, aligns every lane to one common PRBS7 reference, and maps a failed lane out onto the spare. The transmit die's logic acts on a slow sideband from the receive die.
 
 ## Results
 
