@@ -305,11 +305,11 @@ def write_hex(tables, folder, table_id):
 def training_window(passing, coarse_points=64, min_points=8):
     """The window that the training logic accepts from a lane's passing
     codes. The coarse sweep takes every (codes / coarse_points)-th code and
-    then the last code. The window is the longest run of passing coarse
-    points with a failing point on either side (ties keep the first),
-    widened over the skipped codes while they pass. A run of fewer than
-    min_points points does not count. Returns (left, right) codes, or None
-    for a failed lane."""
+    then the last code. Of the runs of at least min_points passing points
+    with a failing point on either side, the one whose centre lies nearest
+    the middle code is taken (the first of equal ones), and it is widened
+    over the skipped codes while they pass. Returns (left, right) codes, or
+    None for a failed lane."""
     codes = len(passing)
     step = codes // coarse_points
     if step < 1 or codes % coarse_points:
@@ -322,8 +322,9 @@ def training_window(passing, coarse_points=64, min_points=8):
             start = index
         elif not ok and start is not None:
             closed = start > 0 and index < len(points) and index - start >= min_points
-            if closed and (best is None or index - start > best[1] - best[0]):
-                best = (start, index)
+            offset = abs(start + index - 1 - coarse_points)
+            if closed and (best is None or offset < best[2]):
+                best = (start, index, offset)
             start = None
     if best is None:
         return None

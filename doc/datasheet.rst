@@ -598,6 +598,288 @@ The two dies sit in separate supply domains. ``make supply-domains`` runs lane_4
      - 0.236
      - 0.248
 
+Logic
+-----
+
+The logic is synthesisable SystemVerilog in ``rtl/``, one module a file. The transmit die holds ``arcplate_tx`` and the receive die ``arcplate_rx``. A slow sideband joins them, because every lane of the interposer runs from the transmit die to the receive die while repair and the PRBS restart need the transmit die to act.
+
+On the transmit die a 1 GHz clock (tck1, the serializer's c1) runs the gearbox, and a word clock of 500 MHz is divided from it. One PRBS7 generator serves all 17 physical lanes. Lane p carries the common sequence advanced by 7 × (5 p mod 17) bits, a constant matrix on the generator's state. Neighbours are 35 bits apart and any two lanes at least 7, so neighbours never switch in step and a lane that carries another lane's bits aligns at least 7 bits away from the rest. The gearbox (``tx_gearbox``) sends the lower byte of each 16-bit word first, with the earliest bit on d0. In mission mode the logical lanes pass through the shift repair, and the unused physical lane keeps sending PRBS7, so its receiver keeps toggling. sb_ready is low in the transmit die's reset and for four words after it, and a request found on the sideband at that time is taken as already answered, so no command is replayed after a reset.
+
+On the receive die the deserializers deliver a byte a lane on ck1 at 1 GHz, and ck1 divided by two gives the word clock wck. ``rx_gearbox`` assembles 16-bit words, keeps five words of history and delays each lane by s bits, 0 to 63, as a word select and a bit slip. The same delay aligns the lane's data on ``data_out``, so after training the 16 logical lanes are word-aligned. ``check_engine`` runs the measurements in the wck domain. ``train_seq`` runs the training on the 500 MHz reference clock (refclk) of the receive die, which is asynchronous to the forwarded clock, so a missing forwarded clock still ends training. ``clock_monitor`` counts a toggle that wck makes every four words over windows of 64 refclk cycles and reports the forwarded clock present at 12 or more of the 16 expected edges. ``reset_sync`` releases div_rstb to all 17 dividers from one flop on ck, so every divider starts on the same ck edge. ``lane_repair`` maps the 17 physical lanes onto the 16 logical ones.
+
+Measurements cross between refclk and wck by toggle handshakes. Codes and the measurement mode are set a cycle before the request toggles, and the per-lane results stay still while the done toggle crosses back.
+
+Checking
+~~~~~~~~
+
+Two checks serve training. The sweep check needs no alignment: every received bit must equal the bit seven before it xor the bit six before it, and no seven received bits in a row may all be zero, so a lane stuck at either level fails. It accepts a shifted copy, which is harmless during the sweeps. The alignment and the error counters compare every lane with one common reference, a PRBS7 generator loaded with the seed 0x7f REF_WAIT words after the transmit die acknowledges the restart, and advanced by the lane's offset. A lane stuck at either level, or a copy shifted outside the 64-bit search, counts errors against it. The error counters count every bit in error and saturate at 65,535. They run after a passing training while the transmit die sends PRBS7, and after a return from mission mode only once SB_PRBS is acknowledged and 32 further reference clocks have let the mission words drain.
+
+Training
+~~~~~~~~
+
+Training starts when CONTROL bit 0 is written. All 17 physical lanes, the spare included, carry PRBS7 from the start and are swept together, so a repair is a remap. The code has b = 7 bits.
+
+.. list-table:: Training steps (word clocks measured in lane_4mm at tt, schematic calibration, logic on the model)
+   :header-rows: 1
+
+   * - Step
+     - Work
+     - Word clocks
+     - Time-out (refclk)
+   * - clock
+     - dividers held in reset for 8 refclk cycles and released on ck, two clock monitor windows, PRBS restart over the sideband, 256 word clocks
+     - 442
+     - 1,024
+   * - coarse
+     - 65 points: every second code from 0 to 126, then code 127, each 8 settle and 64 check words and the handshakes
+     - 5,200
+     - 8,192
+   * - fine
+     - the skipped code beside each edge of each lane's window, 80 words each
+     - 160
+     - 2,048
+   * - align
+     - each lane at the centre of its window, then s = 0, 1 … 63 in parallel, 2 settle and 14 check words each, until the lane has no error against the common reference
+     - 591 with the repair
+     - 2,048
+   * - repair
+     - the spread of s checked over 17 cycles, failed lanes counted, SB_MAP sent
+     -
+     - 256
+   * - total
+     -
+     - 6,393
+     - 13,568
+
+A lane fails when its coarse sweep has no run of at least 8 passing points with a failing point on either side, when no delay s clears its errors, or when its s lies more than 4 bits from the s of at least half of the locked lanes, which shows a lane that carries another lane's bits. Of several such runs the one whose centre lies nearest the middle code is taken, and the first of equal ones, because it leaves the most skew either way and lies where the clock buffer matches the line and the model is calibrated. The last code is a coarse point of its own, so that a window ending one code short of the top is still seen closed. A lane with no window is parked at code 64. One failed lane is mapped out onto the spare. A second failed lane sets repair_failed, and training ends with a failure, not a time-out. The training row's figure is printed only when all 16 logical lanes pass.
+
+Training waits for sb_ready before it restarts the transmit die. When sb_ready falls after a passing training, pass is cleared and tx_reset is set, because the transmit die has lost its repair map and mode. A time-out in any step ends training with the timeout bit set, and with no_clock set as well when the clock monitor reports the forwarded clock absent at that moment. A forwarded clock held at either level ends training in 1,024 refclk cycles with both bits set.
+
+Sideband
+~~~~~~~~
+
+The sideband is bundled data with a two-phase handshake. The receive die sets sb_cmd and sb_data, toggles sb_req a refclk cycle later, and waits until sb_ack, synchronised by two refclk flops, equals sb_req. The transmit die synchronises sb_req with two flops on its word clock, acts on the command at its next word, and then toggles sb_ack.
+
+.. list-table::
+   :header-rows: 1
+
+   * - sb_cmd
+     - Command
+     - Transmit die
+   * - 0
+     - SB_RESTART
+     - loads the seed 0x7f at its next word and sends PRBS7 on every lane
+   * - 1
+     - SB_MAP
+     - takes sb_data as the repaired physical lane, 31 for none
+   * - 2
+     - SB_MISSION
+     - sends the logical lanes' data through the repair map
+   * - 3
+     - SB_PRBS
+     - sends PRBS7 on every lane without a restart
+
+Ports of the logic
+~~~~~~~~~~~~~~~~~~
+
+.. list-table:: arcplate_tx
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Width
+     - Function
+   * - tck1
+     - in
+     - 1
+     - 1 GHz clock, the serializer's c1
+   * - trst_n
+     - in
+     - 1
+     - asynchronous reset, active low
+   * - twck
+     - out
+     - 1
+     - 500 MHz word clock, tck1 divided by two
+   * - data_in
+     - in
+     - 16 × 16
+     - logical lane words on twck, lane l at bits 16 l, earliest bit in bit 0
+   * - tx_d
+     - out
+     - 17 × 8
+     - serializer words d0..d7 on tck1, physical lane p at bits 8 p
+   * - sb_req, sb_cmd, sb_data
+     - in
+     - 1, 2, 5
+     - sideband from the receive die
+   * - sb_ack
+     - out
+     - 1
+     - sideband acknowledge
+   * - sb_ready
+     - out
+     - 1
+     - low in reset and for four words after it
+
+.. list-table:: arcplate_rx
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Width
+     - Function
+   * - refclk
+     - in
+     - 1
+     - 500 MHz reference of the receive die
+   * - rst_n
+     - in
+     - 1
+     - asynchronous reset, active low, released into each clock domain through its own synchroniser
+   * - ck
+     - in
+     - 1
+     - forwarded 4 GHz clock from the clock buffer, for the divider reset only
+   * - ck1
+     - in
+     - 1
+     - 1 GHz from the deserializers' dividers
+   * - rx_q
+     - in
+     - 17 × 8
+     - deserializer words q0..q7 on ck1, physical lane p at bits 8 p
+   * - div_rstb
+     - out
+     - 1
+     - reset of every deserializer's divider, from one flop on ck
+   * - code
+     - out
+     - 17 × 7
+     - deskew codes k0..k6, static between changes
+   * - wck
+     - out
+     - 1
+     - 500 MHz word clock, ck1 divided by two
+   * - data_out
+     - out
+     - 16 × 16
+     - logical lane words on wck, aligned across lanes
+   * - reg_addr, reg_write, reg_wdata
+     - in
+     - 8, 1, 16
+     - register write port on refclk
+   * - reg_rdata
+     - out
+     - 16
+     - register at reg_addr
+   * - train_busy, train_done, train_pass
+     - out
+     - 1 each
+     - training status
+   * - sb_req, sb_cmd, sb_data
+     - out
+     - 1, 2, 5
+     - sideband to the transmit die
+   * - sb_ack, sb_ready
+     - in
+     - 1 each
+     - sideband acknowledge, transmit die out of reset
+
+Registers
+~~~~~~~~~
+
+The registers sit on refclk, 16 bits wide. Unmapped addresses read 0, writes to read-only registers are ignored, and a start written while training is busy is ignored. CONTROL bit 2 is a level, so a write of bit 0 or 1 must keep it, and mission mode follows it only after a passing training. ALIGN and ERRORS are read straight from the wck domain, so a read is exact only while the value holds still (after alignment, and between error bursts).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Address
+     - Name
+     - Access
+     - Bits
+   * - 0x00
+     - CONTROL
+     - RW
+     - 0 start training (reads 0), 1 clear error counters (reads 0), 2 mission: 1 sends SB_MISSION, 0 sends SB_PRBS
+   * - 0x01
+     - STATUS
+     - RO
+     - 0 busy, 1 done, 2 pass, 3 repair_failed, 4 no_clock, 5 timeout, 6 tx_reset, 10:8 step (0 idle, 1 clock, 2 coarse, 3 fine, 4 align, 5 repair, 6 finished)
+   * - 0x02
+     - FAILED_LOW
+     - RO
+     - failed physical lanes 0 to 15
+   * - 0x03
+     - FAILED_HIGH
+     - RO
+     - 0 failed lane 16
+   * - 0x04
+     - REPAIR
+     - RO
+     - 4:0 repaired physical lane, 31 for none
+   * - 0x05
+     - TRAIN_CYCLES
+     - RO
+     - refclk cycles of the last training, saturating
+   * - 0x06
+     - CLOCK_COUNT
+     - RO
+     - 6:0 wck toggles counted in the last monitor window
+   * - 0x07
+     - SCRATCH
+     - RW
+     - 15:0
+   * - 0x08
+     - REF_WAIT
+     - RW
+     - 3:0 words from the restart's acknowledge to the reference's start, 2 after reset
+   * - 0x10 + p
+     - CODE
+     - RW
+     - 6:0 lane p's code; a write takes effect only while training is not busy
+   * - 0x30 + p
+     - ALIGN
+     - RO
+     - 5:0 lane p's delay s, 15 lane p failed (s then holds no meaning)
+   * - 0x50 + p
+     - ERRORS
+     - RO
+     - lane p's bit errors against the common reference
+   * - 0x70 + p
+     - WINDOW
+     - RO
+     - 6:0 left and 14:8 right edge of lane p's window
+
+Logic testbench
+---------------
+
+The logic bench (``benches/logic.py``) runs cocotb 2.1 on Icarus 13 with both tops in ``benches/logic/harness.sv``, joined only by the sideband. The harness makes the clocks. tck1 and the forwarded ck share one source, refclk is a separate oscillator 0.1% slow, so its phase to the word clock drifts, and ck1 is ck divided by four, held in reset by div_rstb as the deserializer's divider is.
+
+The link model stands between the dies. ``arcplate/bus.py`` runs the model for every physical lane at every code, with the lane's two neighbours carrying their own PRBS7 offsets and the clock lane between physical lanes 8 and 9. For each code it keeps the latency from sent to sampled bits and the decisions that differ from the sent bit, keyed by the sampler and the seven sent bits that end at the sampled one. For PRBS7 traffic at fixed lane phases this gives the model's decisions exactly. A decision inside a sampler's setup or hold time takes the other level. The harness applies these tables bit by bit, with a channel latency of 12 bits. The parameters come from a characterisation at tt (schematic), committed as ``benches/logic/parameters_tt.json``, which ``tools/logic_parameters.py`` generates. Each lane carries a receiver offset drawn with σ = 1.96 mV (seed 17), the data receiver's sigma in rx_mismatch, and a static skew drawn within ±10 ps (seed 29) unless a case sets it.
+
+A case passes only when every check in it holds. A trained lane must sit within one code of the centre of the window that the training rules take from the lane's own table.
+
+CASES_TABLE
+
+Training on the model
+---------------------
+
+The ``link_model`` bench trains all 17 lanes on the model of its own corner, in the logic bench's harness, after the characterisation. Each lane carries a static skew drawn uniformly within the design's budget of ±25 ps (seed 29) and a receiver offset drawn as above, and physical lane 5 is stuck at 0. The bench prints training_word_clocks, the word clocks from the start of training to its end, only when all 16 logical lanes pass.
+
+TRAINING_TABLE
+
+.. image:: training_trace_tt.png
+
+The trace shows the codes of all 17 lanes against word clocks in the tt run, with each good lane's trained window at the right. At ff, where the deskew span is smallest, a lane with the characterised offset trains for static skews from −26 ps to beyond +40 ps on the model (1 ps steps, lane 1).
+
+Wire-load study
+---------------
+
+.. include:: wire_study.rst
+
+WIRE_NOTES
+
 Channel
 -------
 

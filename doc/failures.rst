@@ -185,3 +185,6 @@ Window one code short of the top at ff
 
 Logic simulation too slow
    One training took 140 s in Icarus, and the logic bench would have taken over 15 minutes. Cause: the lane offsets of the PRBS7 reference were computed by looping functions on every word in 34 places, the sweep check and the error popcount were loops, and the cocotb channel woke Python on every 1 GHz cycle. Fix: the lane offsets are constant matrices on the generator's state, the sweep check and the popcount are vector expressions, and the harness applies the model's tables itself. A training now takes about 25 s.
+
+Longest window at ss
+   The first training rule took the longest of a lane's windows. At ss the line spans 3.2 UI and holds three windows of nearly equal length, and in lane_4mm the logic picked the one at code 26, where the transistor margin was 0.294 UI against the specification's 0.30 (the model gave 0.275 UI there). The model's own centring had taken code 66 and 0.344 UI. Cause: a window's length in coarse points says little about its margin, and away from code 64 the model's calibration holds least. Fix: the window whose centre lies nearest the middle code is taken. It leaves the most skew either way, and lies where the clock buffer matches the line.

@@ -21,7 +21,8 @@ module deskew_search
   localparam int MIN_POINTS = 8;
 
   logic last_pass, run_open, left_open, right_open;
-  logic [6:0] run_start, best_length, run_length;
+  logic [6:0] run_start, run_length;
+  logic [7:0] run_middle, run_offset, best_offset;
 
   // points 0 to 63 take every 2^SHIFT-th code and point 64 the last code,
   // so a window that ends just short of the last code is still closed
@@ -29,7 +30,12 @@ module deskew_search
     return index == 7'(LAST_POINT) ? {CODE_BITS{1'b1}} : CODE_BITS'(index[5:0]) << SHIFT;
   endfunction
 
+  // of several windows the one nearest the middle code is kept: it leaves the
+  // most skew either way and lies where the clock buffer matches the line.
+  // run_middle is twice the run's centre in points, and point 32 is code 64.
   assign run_length = point - run_start;
+  assign run_middle = {1'b0, run_start} + {1'b0, point} - 8'd1;
+  assign run_offset = run_middle >= 8'd64 ? run_middle - 8'd64 : 8'd64 - run_middle;
   assign fine_code = fine_right ? right + 1'b1 : left - 1'b1;
 
   // a run counts only if it starts after a failing point and ends before one
@@ -38,7 +44,7 @@ module deskew_search
       last_pass <= 1'b0;
       run_open <= 1'b0;
       run_start <= '0;
-      best_length <= '0;
+      best_offset <= '1;
       found <= 1'b0;
       left <= '0;
       right <= '0;
@@ -48,7 +54,7 @@ module deskew_search
       last_pass <= 1'b0;
       run_open <= 1'b0;
       run_start <= '0;
-      best_length <= '0;
+      best_offset <= '1;
       found <= 1'b0;
       left <= '0;
       right <= '0;
@@ -63,8 +69,8 @@ module deskew_search
         end
       end else begin
         run_open <= 1'b0;
-        if (last_pass && run_open && run_length > best_length && run_length >= 7'(MIN_POINTS)) begin
-          best_length <= run_length;
+        if (last_pass && run_open && run_length >= 7'(MIN_POINTS) && run_offset < best_offset) begin
+          best_offset <= run_offset;
           found <= 1'b1;
           left <= point_code(run_start);
           right <= point_code(point - 7'd1);

@@ -173,19 +173,23 @@ def passing_from(runs, codes=128):
     return passing
 
 
-def test_training_window_takes_the_longest_closed_run_and_widens_it():
+def test_training_window_takes_the_closed_run_nearest_mid_code_and_widens_it():
     # runs touching code 0 and the last code do not count, however long
     passing = passing_from([(0, 40), (47, 91), (99, 127)])
     assert bus.training_window(passing) == (47, 91)
     passing = passing_from([(0, 40), (46, 90), (99, 127)])
     assert bus.training_window(passing) == (46, 90)
+    # a longer run further from mid code loses, in either order
+    passing = passing_from([(4, 50), (56, 76)])
+    assert bus.training_window(passing) == (56, 76)
+    passing = passing_from([(52, 72), (80, 124)])
+    assert bus.training_window(passing) == (52, 72)
 
 
 def test_training_window_ties_keep_the_first():
-    passing = passing_from([(10, 30), (40, 60)])
-    assert bus.training_window(passing) == (10, 30)
-    passing = passing_from([(10, 30), (40, 62)])
-    assert bus.training_window(passing) == (40, 62)
+    # centres at codes 44 and 84, both 20 codes from mid code
+    passing = passing_from([(34, 54), (74, 94)])
+    assert bus.training_window(passing) == (34, 54)
 
 
 def test_training_window_widens_only_over_contiguous_skipped_codes():

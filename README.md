@@ -79,21 +79,22 @@ Wall and CPU times of each bench, measured in that CI run with every bench and t
 | Folder | Contents |
 |---|---|
 | `lane/` | leaf blocks (one subcircuit a file) and the parents `tx_lane`, `rx_lane`, `clock_lane`, `lane` that benches include |
+| `rtl/` | the logic of both dies in SystemVerilog, one module a file, with the tops `arcplate_tx` and `arcplate_rx` |
 | `channel/` | trace parameters and the generator of the coupled RLGC ladders |
-| `benches/` | the signoff benches `lane.py` (lane_4mm, lane_1mm), `deskew.py`, `rx_mismatch.py`, `rx_supply.py` and `link_model.py`, and block decks in `benches/blocks/` |
-| `arcplate/` | Python package: ngspice runner and session, PRBS7, word comparison, edge, timing and energy measurements, receiver mismatch, block characterisation and the link model |
-| `tools/` | device tables of the kit's transistors, eye and bathtub plots |
+| `benches/` | the signoff benches `lane.py` (lane_4mm, lane_1mm), `deskew.py`, `rx_mismatch.py`, `rx_supply.py`, `link_model.py` and `logic.py`, block decks in `benches/blocks/`, and the logic bench's harness, cocotb cases and tt parameters in `benches/logic/` |
+| `arcplate/` | Python package: ngspice runner and session, PRBS7, word comparison, edge, timing and energy measurements, receiver mismatch, block characterisation, the link model and its tables of the 17-lane bus |
+| `tools/` | device tables of the kit's transistors, eye, bathtub and training-trace plots, the logic bench's parameter generator and the wire-load study |
 | `signoff/` | the signoff configuration, the locked limits and the pending list |
 | `doc/` | datasheet, design review table, design failure notes, plots |
-| `tests/` | pytest cases, and `tests/faults/` with the planted circuit fault |
+| `tests/` | pytest cases, and `tests/faults/` with the planted faults (two in circuits, one in the logic) |
 
 ## Sign-off
 
-The project needs the `signoff` command (read `signoff help`). `signoff run signoff/arcplate.toml` runs every bench at its corners, plants the fault in `tests/faults/` and holds each figure to the specification's limits. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list in `signoff/pending`, which CI prints.
+The project needs the `signoff` command (read `signoff help`). `signoff run signoff/arcplate.toml` runs every bench at its corners, plants each fault in `tests/faults/` in a copy of the tree and holds each figure to the specification's limits. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list in `signoff/pending`, which CI prints.
 
 ## Commands
 
-On a fresh machine with ngspice, the ASAP7 kit under `$PDK_ROOT` and `signoff`:
+On a fresh machine with ngspice, Icarus Verilog, the ASAP7 kit under `$PDK_ROOT` and `signoff`:
 
 ```
 make setup && signoff sim signoff/arcplate.toml lane_4mm --corner tt
@@ -105,4 +106,4 @@ sets up the Python environment and runs the 4 mm lane at the typical corner. The
 make test
 ```
 
-`.ci/run` runs the tests and then `signoff run` whole, and fails on SIGNOFF FAIL or ERROR. Longer runs are make targets: `make model-benchmark` prints the model's speed on 17 lanes of PRBS7, `make bathtub` redraws the bathtub plot, and `make supply-domains` runs lane_4mm at tt with vdd and vddtx at opposite ends of their range.
+`.ci/run` runs the tests and then `signoff run` whole, and fails on SIGNOFF FAIL or ERROR. `make logic` runs the logic bench alone. Longer runs are make targets: `make model-benchmark` prints the model's speed on 17 lanes of PRBS7, `make bathtub` redraws the bathtub plot, `make training-trace` the training trace, `make supply-domains` runs lane_4mm at tt with vdd and vddtx at opposite ends of their range, `make wire-study` runs the wire-load study (about 3 CPU hours), and `make logic-parameters` characterises the blocks at tt again for the logic bench.
