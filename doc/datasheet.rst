@@ -468,7 +468,7 @@ Every parameter is measured by ``arcplate/characterise.py`` at the bench's corne
      - 2.77
      - 19.01
      - 0.30
-   * - trained code
+   * - the model's own centre code, no skew (the training row's codes are under Logic)
      - 68
      - 64
      - 69
@@ -498,7 +498,7 @@ A 48-bit PRBS7 transistor run of the serializer's last stage, the strong driver,
 Lane figures
 ------------
 
-From the lane benches in the signoff run (schematic), with both neighbours of the data and clock traces switching on the victim's pad edges and both receivers on mismatch seed 3. lane_4mm compares 136 bits after training and lane_1mm 144 bits at code 64. These runs show that the lane carries data at each corner. They prove no low error rate.
+From the lane benches in the signoff run (schematic), with both neighbours of the data and clock traces switching on the victim's pad edges and both receivers on mismatch seed 3. lane_4mm compares 136 bits and lane_1mm 144 bits, each at the code that the training logic found on the model. These runs show that the lane carries data at each corner. They prove no low error rate.
 
 .. list-table::
    :header-rows: 1
@@ -514,27 +514,27 @@ From the lane benches in the signoff run (schematic), with both neighbours of th
      - 0 of 136
      - 0 of 144
    * - sampling margin (UI)
-     - 0.381
+     - 0.397
      - 0.344
      - 0.422
-     - 0.384
-   * - deskew code applied
-     - 68 (trained)
-     - 66 (trained)
-     - 67 (trained)
-     - 64
+     - 0.432
+   * - deskew code from the training logic, the model's own centre code
+     - 67, 68
+     - 66, 66
+     - 67, 67
+     - 67, 67
    * - centre error at that code (ps)
-     - −2.37
+     - −0.41
      - −0.03
      - +0.98
-     - +7.21
+     - +1.25
    * - calibration at code 64: worst-slack centre, centre from every transition (ps)
      - 8.07, 7.51
      - 10.14, 7.31
      - 3.95, 4.40
      -
    * - model margin at the applied code (UI), agreement
-     - 0.399, 4.8%
+     - 0.399, 0.4%
      - 0.297, 13.6%
      - 0.436, 3.2%
      -
@@ -550,7 +550,7 @@ From the lane benches in the signoff run (schematic), with both neighbours of th
      - 0.53 / 6.51
    * - energy, data lane with a sixteenth of the clock lane (pJ/bit)
      - 0.240
-     - 0.191
+     - 0.190
      - 0.303
      - 0.154
    * - of which vddtx / vdd of the data lane (pJ/bit)
@@ -569,9 +569,9 @@ From the lane benches in the signoff run (schematic), with both neighbours of th
      - 3.03 / 3.03
      - 2.82 / 2.65
 
-The energy is held to the specification at tt only. At ss the trained code leaves the clock at the centre of the eye, and the margin of 0.344 UI is what the eye leaves after the clock path's duty-cycle error. The model's margin at ss is 0.047 UI below the transistors', the largest disagreement of the three corners.
+The energy is held to the specification at tt only. At ss the trained code leaves the clock at the centre of the eye, and the margin of 0.344 UI is what the eye leaves after the clock path's duty-cycle error. The training logic's code differs from the model's own centre code by at most one code, because the logic takes the midpoint of the window's edges and the model the code whose slacks are most even. The model's margin at ss is 0.047 UI below the transistors', the largest disagreement of the three corners.
 
-The two dies sit in separate supply domains. ``make supply-domains`` runs lane_4mm at tt devices and 25 °C with the receive die's vdd and the transmit die's vddtx at opposite ends of their range (schematic, 136 bits each, outside CI).
+The two dies sit in separate supply domains. ``make supply-domains`` runs lane_4mm at tt devices and 25 °C with the receive die's vdd and the transmit die's vddtx at opposite ends of their range (schematic, 136 bits each, outside CI). These runs were made before the training logic existed, so the lane took the model's own centre code.
 
 .. list-table::
    :header-rows: 1
@@ -607,7 +607,7 @@ On the transmit die a 1 GHz clock (tck1, the serializer's c1) runs the gearbox, 
 
 On the receive die the deserializers deliver a byte a lane on ck1 at 1 GHz, and ck1 divided by two gives the word clock wck. ``rx_gearbox`` assembles 16-bit words, keeps five words of history and delays each lane by s bits, 0 to 63, as a word select and a bit slip. The same delay aligns the lane's data on ``data_out``, so after training the 16 logical lanes are word-aligned. ``check_engine`` runs the measurements in the wck domain. ``train_seq`` runs the training on the 500 MHz reference clock (refclk) of the receive die, which is asynchronous to the forwarded clock, so a missing forwarded clock still ends training. ``clock_monitor`` counts a toggle that wck makes every four words over windows of 64 refclk cycles and reports the forwarded clock present at 12 or more of the 16 expected edges. ``reset_sync`` releases div_rstb to all 17 dividers from one flop on ck, so every divider starts on the same ck edge. ``lane_repair`` maps the 17 physical lanes onto the 16 logical ones.
 
-Measurements cross between refclk and wck by toggle handshakes. Codes and the measurement mode are set a cycle before the request toggles, and the per-lane results stay still while the done toggle crosses back.
+Yosys (read_slang and a generic synth, no kit library) maps arcplate_rx to 21,994 cells and arcplate_tx to 1,477, with no latch. Measurements cross between refclk and wck by toggle handshakes. Codes and the measurement mode are set a cycle before the request toggles, and the per-lane results stay still while the done toggle crosses back.
 
 Checking
 ~~~~~~~~
@@ -619,7 +619,7 @@ Training
 
 Training starts when CONTROL bit 0 is written. All 17 physical lanes, the spare included, carry PRBS7 from the start and are swept together, so a repair is a remap. The code has b = 7 bits.
 
-.. list-table:: Training steps (word clocks measured in lane_4mm at tt, schematic calibration, logic on the model)
+.. list-table:: Training steps (word clocks from the link_model bench at tt in the signoff run, logic on the model)
    :header-rows: 1
 
    * - Step
@@ -640,7 +640,7 @@ Training starts when CONTROL bit 0 is written. All 17 physical lanes, the spare 
      - 2,048
    * - align
      - each lane at the centre of its window, then s = 0, 1 … 63 in parallel, 2 settle and 14 check words each, until the lane has no error against the common reference
-     - 591 with the repair
+     - 608 with the repair
      - 2,048
    * - repair
      - the spread of s checked over 17 cycles, failed lanes counted, SB_MAP sent
@@ -648,7 +648,7 @@ Training starts when CONTROL bit 0 is written. All 17 physical lanes, the spare 
      - 256
    * - total
      -
-     - 6,393
+     - 6,410
      - 13,568
 
 A lane fails when its coarse sweep has no run of at least 8 passing points with a failing point on either side, when no delay s clears its errors, or when its s lies more than 4 bits from the s of at least half of the locked lanes, which shows a lane that carries another lane's bits. Of several such runs the one whose centre lies nearest the middle code is taken, and the first of equal ones, because it leaves the most skew either way and lies where the clock buffer matches the line and the model is calibrated. The last code is a coarse point of its own, so that a window ending one code short of the top is still seen closed. A lane with no window is parked at code 64. One failed lane is mapped out onto the spare. A second failed lane sets repair_failed, and training ends with a failure, not a time-out. The training row's figure is printed only when all 16 logical lanes pass.
@@ -860,14 +860,91 @@ The link model stands between the dies. ``arcplate/bus.py`` runs the model for e
 
 A case passes only when every check in it holds. A trained lane must sit within one code of the centre of the window that the training rules take from the lane's own table.
 
-CASES_TABLE
+.. list-table:: Logic bench cases in the signoff run (RTL on the model at tt, 18 cases, 0 failed)
+   :header-rows: 1
+
+   * - Case
+     - What it checks
+     - Result
+   * - reset_outputs
+     - every output of both tops is 0 or 1 in reset and 200 ns after it (reset_unknowns)
+     - pass, 0 unknown bits
+   * - registers
+     - SCRATCH and REF_WAIT read back, a CODE write reaches the code output, STATUS ignores a write, an unmapped address reads 0
+     - pass
+   * - good_lanes
+     - 17 good lanes pass with no lane failed or repaired, every code within one code of its window's centre
+     - pass, 6,282 word clocks
+   * - prbs_after_training
+     - no error counted over 200 words of PRBS7 after training
+     - pass
+   * - bit_errors_counted
+     - 3, 1 and 5 single-bit errors injected on lanes 4, 10 and 16 are counted exactly, and no other lane counts
+     - pass
+   * - mission_words_aligned
+     - numbered words sent on all 16 logical lanes arrive in the same word and lane order, 24 words
+     - pass
+   * - prbs_after_mission
+     - back in PRBS7 after mission mode, the counters hold what they held before
+     - pass
+   * - stuck_at_0_repaired
+     - lane 5 stuck at 0 fails and is mapped out onto the spare
+     - pass, 6,282 word clocks
+   * - repaired_words_aligned
+     - numbered words arrive in order through the repair
+     - pass
+   * - transmit_reset_clears_pass
+     - a reset of the transmit die alone clears pass and sets tx_reset
+     - pass
+   * - neighbour_copy_fails
+     - lane 5 wired to lane 4's transmitter fails on the spread of s and is repaired
+     - pass, 6,842 word clocks
+   * - two_stuck_repair_failed
+     - lanes 3 (stuck at 0) and 12 (stuck at 1) end in repair_failed, without a time-out
+     - pass, 6,278 reference clocks
+   * - no_window_fails
+     - lane 9 with a deskew line stuck at a delay that puts the clock on the data edges has no window, fails and is repaired
+     - pass
+   * - clock_held_low, clock_held_high
+     - the forwarded clock held at either level ends training with no_clock and timeout
+     - pass, 1,024 reference clocks each
+   * - skew_budget_centred
+     - lanes at −25 and +25 ps in turn train to the centres of their windows
+     - pass
+   * - whole_ui_skew_trained, whole_ui_skew_aligned
+     - lanes 2, 7 and 13 late by 2, early by 1 and late by 3 bits train, and their words line up with the others
+     - pass
 
 Training on the model
 ---------------------
 
 The ``link_model`` bench trains all 17 lanes on the model of its own corner, in the logic bench's harness, after the characterisation. Each lane carries a static skew drawn uniformly within the design's budget of ±25 ps (seed 29) and a receiver offset drawn as above, and physical lane 5 is stuck at 0. The bench prints training_word_clocks, the word clocks from the start of training to its end, only when all 16 logical lanes pass.
 
-TRAINING_TABLE
+.. list-table:: Training row in the signoff run (logic on the model of each corner, lane 5 stuck at 0)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - training_word_clocks (at most 20,000)
+     - 6,410
+     - 6,410
+     - 6,410
+   * - repaired lane
+     - 5
+     - 5
+     - 5
+   * - codes of lanes 0 to 16, from the logic
+     - 79 67 67 74 77 – 70 71 79 74 60 66 55 59 64 75 59
+     - 73 67 65 70 72 – 68 68 74 70 62 65 59 61 64 72 61
+     - 85 68 68 77 82 – 73 73 86 78 58 65 51 56 64 80 56
+   * - the model's own centre code, no skew
+     - 68
+     - 64
+     - 69
+
+The word clocks are the same at every corner, because the steps are fixed in length and the alignment search stopped at the same delay. The stuck lane is parked at code 64 (shown as –). The spread of the codes is the drawn skew: at ff, where a code is 1.4 ps, ±25 ps covers about 36 codes.
 
 .. image:: training_trace_tt.png
 
@@ -878,7 +955,9 @@ Wire-load study
 
 .. include:: wire_study.rst
 
-WIRE_NOTES
+The study was run outside CI with ``make wire-study``'s script, ``tools/wire_study.py``, on the schematic (136 compared bits a lane run). rx_mismatch and rx_supply ran on the circuits of this release, the deskew bench after its slot tail was lengthened to 80 ps, and lane_4mm with the training logic of this release, each configuration training its own code on its own characterisation. The lane runs prove no low error rate.
+
+Doubling the receiver's wire loads costs the 80 mV step 1.2 to 2.7 ps at the worst seed and the lane 0.032 UI of margin at ss, where the margin falls to 0.312 UI against the specification's 0.30. The held node's closest approach to the threshold under the supply step does not move. Doubling every wire load adds little more at ss and takes 0.033 UI at tt, where the serializer and driver slow. It lengthens the deskew line by 6 to 7% at tt and ff and raises its largest step to 2.82 ps at tt. The deskew run at ss with every wire doubled failed: the bench places its code changes from a table of the line's expected delay, and the slower line put a change too close to an edge, so that cell shows failed. Energy grows by at most 0.004 pJ/bit.
 
 Channel
 -------

@@ -196,3 +196,62 @@ Port change of the deskew line
    * - deskew_line gains the code bit k6 (ports in k0..k6 out outb vdd vss), and rx_lane and lane carry k0 to k6.
      - The ports table of the datasheet was read against the netlists.
      - The ports table was read against the netlists in ``lane/`` by a reviewer who had no part in the change. The ports of all eight leaf blocks match it, and ``rx_lane`` and ``lane`` carry k0 to k6. No fault was found.
+
+Review of the logic
+-------------------
+
+The logic as built was reviewed from its RTL, the logic bench's harness and cases, and the model tables, by a reviewer who had no part in it. The reviewer worked each case through in short Icarus runs of a copy of the harness, except F6, F8 and F9, which come from reading the code.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - F1
+     - Back from mission mode, the error counters started in the cycle that SB_PRBS was sent and counted about 100 bits of mission data a lane.
+     - medium
+     - Counting stops when a mission or PRBS command is sent, and starts again 32 reference clocks after SB_PRBS is acknowledged.
+     - Logic bench case prbs_after_mission.
+   * - F2
+     - A lane wired to its lower neighbour's transmitter aligned 29 bits from the others, inside the 64-bit search, and passed training.
+     - medium
+     - Lane offsets are 7 × (5 p mod 17) bits, 35 apart for neighbours and at least 7 for any two lanes. After alignment a lane whose delay lies more than 4 bits from the delay of at least half the locked lanes fails.
+     - Logic bench case neighbour_copy_fails. ``tests/test_bus.py`` (offsets at least 7 bits apart).
+   * - F3
+     - A reset of the transmit die alone replayed the last command on the sideband and lost the repair map, while the receive die still showed pass.
+     - medium
+     - The transmit die takes the request found on the sideband after its reset as answered and shows sb_ready low in reset. The receive die clears pass and sets tx_reset when sb_ready falls, and waits for sb_ready before a restart.
+     - Logic bench case transmit_reset_clears_pass.
+   * - F4
+     - ALIGN of a failed lane read the search counter as if it were a delay.
+     - low
+     - ALIGN bit 15 marks a failed lane.
+     - Register map in the datasheet.
+   * - F5
+     - Every CONTROL write set the mission bit, and a start with the mission bit set entered mission mode after a failed training.
+     - low
+     - Mission mode follows the bit only after a passing training. The bit stays a level, and the datasheet says to keep it in every CONTROL write.
+     - Register map in the datasheet.
+   * - F6
+     - A window of one or two codes was accepted.
+     - low
+     - A window needs at least 8 coarse points.
+     - ``tests/test_bus.py`` (narrow run refused), which follows the same rule as ``rtl/deskew_search.sv``.
+   * - F7
+     - The delay s that the lanes settle at moves by 8 bits with the phase between the clocks, and the bench tries one phase.
+     - low
+     - None in the logic. The bench's refclk runs 0.1% slow, so the phase drifts between cases. REF_WAIT moves the search for a link whose latency differs.
+     - Not covered by a phase sweep.
+   * - F8
+     - The crossings between refclk and wck, and the gated reset of the divider flops, need timing constraints, and div_rstb must reach 17 dividers within a ck period.
+     - low
+     - For the logic's flow.
+     - Pending list (logic_crossings, reset_synchroniser_timing).
+   * - F9
+     - A start written during training is ignored without trace.
+     - low
+     - Stated in the register description.
+     - Register map in the datasheet.

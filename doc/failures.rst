@@ -188,3 +188,12 @@ Logic simulation too slow
 
 Longest window at ss
    The first training rule took the longest of a lane's windows. At ss the line spans 3.2 UI and holds three windows of nearly equal length, and in lane_4mm the logic picked the one at code 26, where the transistor margin was 0.294 UI against the specification's 0.30 (the model gave 0.275 UI there). The model's own centring had taken code 66 and 0.344 UI. Cause: a window's length in coarse points says little about its margin, and away from code 64 the model's calibration holds least. Fix: the window whose centre lies nearest the middle code is taken. It leaves the most skew either way, and lies where the clock buffer matches the line.
+
+Wire-load study
+---------------
+
+Deskew slots too short for a slower line
+   With every wire load doubled, the deskew bench at ss first lost the last output crossing of its first slot, because the line's code-0 delay passed the 310 ps that the slot timing expects at ss. A slot tail of 80 ps instead of 30 ps fixed that, and the nominal figures did not move. The bench then placed a code change too close to an edge, because it times the change from the expected delay and LSB as well. Not fixed: the cell stays failed in the study and in the pending list. A fix would measure the line's delay at code 0 and the LSB before placing the slots.
+
+Study trained on the longest window
+   The study's first lane runs trained with the rule that took the longest window, which put the ss lane at code 26 (see Longest window at ss). Its lane runs were made again with the window nearest mid code.

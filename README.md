@@ -28,51 +28,62 @@ The clock leaves through a copy of the serializer's last stage half a UI after t
 
 All figures come from `signoff run signoff/arcplate.toml` in `.ci/run` on a clean clone with an empty HOME. Transistor figures are from ngspice on the schematic with estimated junction areas and wire loads. No layout exists on this kit, so no figure is from an extracted netlist. Corners are tt (0.70 V, 25 °C, passives nominal), ss (0.665 V, 105 °C, passives +15%) and ff (0.735 V, 0 °C, passives −15%).
 
-The lane benches send PRBS7 words through the whole lane, with both neighbours of the data and clock traces switching on the victim's own pad edges, and with both receivers and their bias on mismatch seed 3. lane_4mm applies the code that the link model trains to after its calibration. lane_1mm runs at code 64. A run of 136 or 144 compared bits shows that the lane carries data. It says nothing about a low error rate.
+The lane benches send PRBS7 words through the whole lane, with both neighbours of the data and clock traces switching on the victim's own pad edges, and with both receivers and their bias on mismatch seed 3. Both apply the deskew code that the training logic finds on the link model of their own corner, lane_4mm after calibrating the model against the transistor lane. A run of 136 or 144 compared bits shows that the lane carries data. It says nothing about a low error rate.
 
 | Row (limit) | tt | ss | ff | Source and run |
 |---|---|---|---|---|
 | PRBS7 errors, 4 mm (0) | 0 of 136 | 0 of 136 | 0 of 136 | schematic, lane_4mm |
 | PRBS7 errors, 1 mm (0, tt) | 0 of 144 | | | schematic, lane_1mm |
-| Sampling margin, 4 mm (at least 0.30 UI) | 0.381 UI | 0.344 UI | 0.422 UI | schematic, lane_4mm |
-| Trained deskew code, centre error | 68, −2.4 ps | 66, 0.0 ps | 67, +1.0 ps | schematic, lane_4mm |
+| Sampling margin, 4 mm (at least 0.30 UI) | 0.397 UI | 0.344 UI | 0.422 UI | schematic, lane_4mm |
+| Deskew code from the training logic, centre error, 4 mm | 67, −0.4 ps | 66, 0.0 ps | 67, +1.0 ps | logic on the model, schematic, lane_4mm |
+| Sampling margin, deskew code from the logic, centre error, 1 mm | 0.432 UI, 67, +1.3 ps | | | schematic, lane_1mm |
 | Model margin at the same code | 0.399 UI | 0.297 UI | 0.436 UI | model, lane_4mm |
-| Model against transistors (at most 20%) | 4.8% | 13.6% | 3.2% | model and schematic, lane_4mm |
+| Model against transistors (at most 20%) | 0.4% | 13.6% | 3.2% | model and schematic, lane_4mm |
+| Training of 17 lanes, one repaired onto the spare (at most 20,000 word clocks) | 6,410 | 6,410 | 6,410 | logic on the model, link_model |
+| Failed cases of the logic bench (0), of 18 | 0 | | | RTL on the model at tt, logic |
+| Outputs unknown after reset (0) | 0 | | | RTL in Icarus, logic |
 | Margin at an estimated 1e-15 (stretch 0.20 UI) | 0.384 UI | 0.284 UI | 0.413 UI | model estimate, link_model |
 | 80 mV step delay, worst of 64 seeds (at most 50 ps) | 26.5 ps | 41.4 ps | 18.7 ps | schematic, rx_mismatch |
 | Held-state flips under a 30 mV supply step (0) | 0 | 0 | 0 | schematic, rx_supply |
 | Deskew range (at least 0.5 UI, goal 1.4 UI) | 2.07 UI | 3.19 UI | 1.40 UI | schematic, deskew |
 | Deskew largest step (at most 4 ps), backward steps (0) | 2.43 ps, 0 | 3.52 ps, 0 | 1.89 ps, 0 | schematic, deskew |
 | Deskew PRBS7 pattern jitter (budget 3 ps) | 1.20 ps | 2.44 ps | 1.79 ps | schematic, deskew |
-| Energy with a sixteenth of the clock lane, 4 mm (at most 0.6, stretch 0.4 pJ/bit, tt) | 0.240 pJ/bit | 0.191 pJ/bit | 0.303 pJ/bit | schematic, lane_4mm |
+| Energy with a sixteenth of the clock lane, 4 mm (at most 0.6, stretch 0.4 pJ/bit, tt) | 0.240 pJ/bit | 0.190 pJ/bit | 0.303 pJ/bit | schematic, lane_4mm |
 | Energy, 1 mm | 0.154 pJ/bit | | | schematic, lane_1mm |
 
-The 1e-15 figure is an estimate from Gaussian tails with 0.43 to 0.45 mV rms of node noise (ngspice .noise of the receiver at each corner) and an assumed 0.3 ps rms of random jitter. Energy is held at the typical corner only, and the other corners are printed for reference. The training row, the logic and the flow are not built yet, and they stand in `signoff/pending` with every other open item.
+The 1e-15 figure is an estimate from Gaussian tails with 0.43 to 0.45 mV rms of node noise (ngspice .noise of the receiver at each corner) and an assumed 0.3 ps rms of random jitter. Energy is held at the typical corner only, and the other corners are printed for reference. The training row trains all 17 lanes with lane 5 stuck at 0 and every lane skewed by up to ±25 ps, and is printed only when all 16 logical lanes pass. The logic's OpenROAD flow and its five rows are not built yet, and they stand in `signoff/pending` with every other open item.
+
+`signoff run` plants three faults, and each is caught: a mistyped resistor in rx_bias's VH divider fails rx_delay_mismatch, the second bit-6 block of the deskew line on the wrong code polarity makes training fail at ff, and a repair count that stops at one lane fails the logic bench's case with two stuck lanes.
+
+The datasheet's wire-load study runs the margin benches with the receiver's wire loads doubled and then with every wire load doubled. The ss lane keeps 0.312 UI of margin with the receiver's wires doubled (outside CI, schematic).
 
 ![eye at the samplers, 4 mm, ss](doc/eye_4mm_ss.png)
 
-The eye is out minus outb at the samplers' inputs, folded on the ck rising edges of the ss lane_4mm run after training. `tools/plot_eye.py` made it and `doc/eye_4mm_tt.png` from those runs' waveforms, `channel/plot_loss.py` made `doc/channel_loss.png`, and `tools/plot_bathtub.py` made `doc/bathtub_ss.png` from the model.
+The eye is out minus outb at the samplers' inputs, folded on the ck rising edges of the ss lane_4mm run after training. `tools/plot_eye.py` made it and `doc/eye_4mm_tt.png` from those runs' waveforms, `channel/plot_loss.py` made `doc/channel_loss.png`, `tools/plot_bathtub.py` made `doc/bathtub_ss.png` from the model, and `tools/plot_training.py` made `doc/training_trace_tt.png` from the link_model bench's training run at tt.
 
 ### How lane_4mm calibrates the model
 
-The model cannot know the clock-to-data offset of the transistor lane to the picosecond, so lane_4mm measures it. The lane runs in one ngspice session. It starts at code 64 and stops after two calibration words that follow the 16-bit lead-in. The bench then finds the clock's position in the eye from every data transition in those words (the mean of each transition's distance to the next sampling edge less its distance from the previous one) and sets the model's clock-to-data offset so that the model gives the same figure at code 64 over the same bits. The model then trains: it takes the code whose eye centre lies nearest the clock inside a window of error-free codes. The bench alters the code sources and resumes the run, and 16 further words are compared with the bits sent. The calibration bits are never compared. The agreement row compares the model's margin at the applied code with the transistor margin over the compared bits.
+The model cannot know the clock-to-data offset of the transistor lane to the picosecond, so lane_4mm measures it. The lane runs in one ngspice session. It starts at code 64 and stops after two calibration words that follow the 16-bit lead-in. The bench then finds the clock's position in the eye from every data transition in those words (the mean of each transition's distance to the next sampling edge less its distance from the previous one) and sets the model's clock-to-data offset so that the model gives the same figure at code 64 over the same bits. The training logic then runs in Icarus on the calibrated model of all 17 lanes, with the transistor lane as physical lane 1, and the bench takes the code that the logic found for that lane. The bench alters the code sources and resumes the run, and 16 further words are compared with the bits sent. The calibration bits are never compared. The agreement row compares the model's margin at the applied code with the transistor margin over the compared bits.
 
 ### Run time
 
-Wall and CPU times of each bench, measured in that CI run with every bench and the fault started at once on 8 cores. Each bench's time-out in `signoff/arcplate.toml` is at least twice its wall time.
+Wall and CPU times of each bench, measured in that CI run with every bench and the faults started at once on 8 cores. Each bench's time-out in `signoff/arcplate.toml` is at least twice its wall time.
 
 | Bench | Runs | Wall a run (min) | CPU a run (min) | Time-out (min) |
 |---|---|---|---|---|
-| lane_4mm | tt, ss, ff | 16.1 to 17.7 | about 18 to 20 | 40 |
-| lane_1mm | tt | 15.3 | about 15 | 35 |
-| deskew | tt, ss, ff | 2.0 to 2.7 | 3.3 to 3.6 | 10 |
-| rx_mismatch | tt, ss, ff, and three more for the fault | 2.4 to 2.5 | 1.4 | 10 |
-| link_model | tt, ss, ff | 1.2 to 2.0 | 2.1 to 2.4 | 10 |
+| lane_4mm | tt, ss, ff | 21.2 to 23.3 | about 21 to 23 | 50 |
+| lane_1mm | tt | 20.4 | about 20 | 45 |
+| deskew | tt, ss, ff | 2.3 to 2.8 | 3.6 to 3.9 | 10 |
+| rx_mismatch | tt, ss, ff, and three more for a fault | 2.6 to 2.9 | 1.5 | 10 |
+| link_model | tt, ss, ff, and three more for a fault | 2.6 to 3.5 | about 3 | 10 |
+| logic | once, and once more for a fault | 4.3 | 3.8 | 20 |
 | rx_supply | tt, ss, ff | 0.4 | 0.2 | 5 |
 
-`.ci/run` took 20 minutes on 8 cores, of which 17.7 minutes were the slowest lane run, and used 92 CPU minutes in all. On 2 cores the same work is estimated at about 50 minutes. Inside a lane run, ngspice's operating point takes 20 to 60 s and the transient 740 to 830 s for 24 to 26 ns, on the KLU solver.
+`.ci/run` took 27.4 minutes on 8 cores, of which 23.3 minutes were the slowest lane run, and used 129 CPU minutes in all. On 2 cores the same work is estimated at about 70 minutes. Inside a lane run, ngspice's operating point takes 20 to 60 s and the transient 740 to 830 s for 24 to 26 ns, on the KLU solver.
 
-`doc/datasheet.rst` has the block figures, the deskew sums and the receiver's budgets, `doc/design_review.rst` the reviews of the plan and of the first lane, and `doc/failures.rst` the design failures met so far.
+`doc/datasheet.rst` has the block figures, the deskew sums, the receiver's budgets, the logic's ports, registers and training sequence, the logic bench's cases and the wire-load study, `doc/design_review.rst` the reviews of the plan, of the first lane and of the logic, and `doc/failures.rst` the design failures met so far.
+
+The logic bench runs cocotb 2.1 from PyPI on Icarus Verilog 13.
 
 ## Layout of the repository
 
