@@ -200,7 +200,7 @@ Port change of the deskew line
 Review of the logic
 -------------------
 
-The logic as built was reviewed from its RTL, the logic bench's harness and cases, and the model tables, by a reviewer who had no part in it. The reviewer worked each case through in short Icarus runs of a copy of the harness, except F6, F8 and F9, which come from reading the code.
+The logic as built was reviewed from its RTL, the logic bench's harness and cases, and the model tables, by a reviewer who had no part in it. F1 to F4 and F7 come from short Icarus runs of a copy of the harness, and F5, F6, F8 and F9 from reading the code.
 
 .. list-table::
    :header-rows: 1
