@@ -587,7 +587,7 @@ def channel_parameters(table, vddtx):
     """Serializer and driver delays, far-pad step responses and crosstalk from the channel run."""
     t = table["time"]
     half = vddtx / 2
-    # the latches start from the operating point, so the lead-in is left out
+    # the latches start from the operating point, so the leading bits are left out
     late = t > T0 + 4 * UI
     q_edges = edges.crossings(t[late], table["q"][late], half, "both")
     if q_edges.size != len(VICTIM_EDGES):

@@ -422,7 +422,7 @@ def decide(link, code, data, clock, sent, lead_bits=LEAD_BITS):
     if arrivals.size < 2:
         raise ModelError("fewer than two data transitions reach the samplers")
 
-    # skip the lead-in, and clock edges outside the data record
+    # skip the leading bits, and clock edges outside the data record
     start = lead_bits * UI
     after = np.searchsorted(arrivals, clock_times, side="right")
     inside = (after > 0) & (after < arrivals.size) & (clock_times > start)
@@ -545,7 +545,7 @@ def calibrate_offset(params, code, centre_error_ps, bits=None, neighbour_bits=No
 
 
 def edge_centre_ps(params, code, bits=None, neighbour_bits=None, clock_neighbour_bits=None):
-    """Clock position in the eye from every data transition after the lead-in
+    """Clock position in the eye from every data transition after the leading bits
     (timing.edge_centre), in ps. A clock moved later by x moves it by exactly
     x, and it depends little on which bits a short window holds, so a few
     calibration words set the clock-to-data offset with it."""

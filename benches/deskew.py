@@ -37,7 +37,7 @@ TAIL = 80e-12
 SPEED = {"tt": (230e-12, 2.1e-12), "ss": (310e-12, 3.2e-12), "ff": (180e-12, 1.42e-12)}
 
 # PRBS7 from the all-ones seed opens with its runs of seven ones and six zeros;
-# the first crossings after the lead-in are left out
+# the first crossings after the leading bits are left out
 JITTER_BITS = 34
 LEAD_IN = "01"
 SKIPPED_CROSSINGS = 2
@@ -215,7 +215,7 @@ def slot_delays(t, vin, diff, half, slots):
 
 
 def pattern_jitter(lag, skipped=SKIPPED_CROSSINGS):
-    """Peak-to-peak lag over the crossings after the lead-in."""
+    """Peak-to-peak lag over the crossings after the leading bits."""
     lag = np.asarray(lag, dtype=float)
     if lag.ndim != 1 or lag.size < skipped + 2 or not np.isfinite(lag).all():
         raise BenchError(f"jitter needs at least {skipped + 2} finite lags, got {lag.size}")

@@ -335,12 +335,12 @@ def analyse(table, sent, sampler, tstop, valid_from=SETTLED):
                          f"at word {keep[0]}")
     start_bit = base + compare.align(sent[base:], probe, max_offset=high - low).offset
     if start_bit < LEAD_IN_BITS:
-        raise BenchError(f"compared bits start at sent bit {start_bit}, inside the lead-in")
+        raise BenchError(f"compared bits start at sent bit {start_bit}, inside the leading bits")
 
     # every word that lies inside the sent record, compared at that latency
     whole = (len(sent) - start_bit) // 8
     if whole < 2:
-        raise BenchError("no whole word of the sent record arrived after the lead-in")
+        raise BenchError("no whole word of the sent record arrived after the leading bits")
     keep, received = keep[:whole], received[:whole]
     kept = compare.words_to_bits(received)
     expected = sent[start_bit:start_bit + kept.size]
@@ -469,16 +469,15 @@ def main(argv=None):
     folder.mkdir(parents=True, exist_ok=True)
     width = spice.code_width()
 
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    # the characterisation measures both receivers' offsets at the lane's seed
+    with ThreadPoolExecutor(max_workers=1) as pool:
         phases_job = pool.submit(transmit_phases, config["trace"], folder / "transmit")
-        offsets_job = pool.submit(receiver.input_offsets, CORNER, folder / "offsets", receiver.LANE_SEED)
         params = characterise.characterise(CORNER, folder / "blocks", jobs=2, trace=config["trace"])
         sampler = {"setup": params["sampler_setup_ps"] * 1e-12, "hold": params["sampler_hold_ps"] * 1e-12}
         phases = phases_job.result()
-        offsets = offsets_job.result()
-    print(f"mismatch_seed = {receiver.LANE_SEED}")
-    print(f"offset_data_mv = {offsets['data'] * 1e3:.2f}")
-    print(f"offset_clock_mv = {offsets['clock'] * 1e3:.2f}")
+    print(f"mismatch_seed = {params['mismatch_seed']}")
+    print(f"offset_data_mv = {params['offset_data_mv']:.2f}")
+    print(f"offset_clock_mv = {params['offset_clock_mv']:.2f}")
     print(f"sampler_setup_ps = {sampler['setup'] * 1e12:.2f}")
     print(f"sampler_hold_ps = {sampler['hold'] * 1e12:.2f}")
     print(f"neighbour_phase_data_ps = {phases['data'] * 1e12:.2f}")

@@ -101,7 +101,7 @@ def victim_source(bits, high):
 
 
 def neighbour_source(bits, high):
-    # quiet during the lead-in, at the victim's level from each run's start
+    # quiet during the leading bits, at the victim's level from each run's start
     points = [(0.0, bits[0])]
     for run in range(RUNS):
         held = 1 - run % 2

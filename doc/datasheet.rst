@@ -420,13 +420,13 @@ The block benches run with ``python3 -m arcplate.deck benches/blocks/NAME.sp --c
 Lane testbench
 --------------
 
-The lane benches ``lane_4mm`` and ``lane_1mm`` (``benches/lane.py``) run one data lane and the clock lane in transistors, from the serializer to the deserializer, through the project's coupled trace models. Clocks, words, code bits and rstb enter through 1 kΩ with 20 ps edges, and the driver is strong. Both first run the link model's characterisation at their own corner and on their own trace, which includes the sampler's setup and hold at 10% clock-to-q push-out (worst of both data edges). Both measure the lane's receiver offsets and make a short transmit-only run for the neighbour phase.
+The lane benches ``lane_4mm`` and ``lane_1mm`` (``benches/lane.py``) run one data lane and the clock lane in transistors, from the serializer to the deserializer, through the project's coupled trace models. Clocks, words, code bits and rstb enter through 1 kΩ with 20 ps edges, and the driver is strong. Both first run the link model's characterisation at their own corner and on their own trace, which includes the sampler's setup and hold at 10% clock-to-q push-out (worst of both data edges) and both receivers' offsets at the lane's mismatch seed. Both make a short transmit-only run for the neighbour phase.
 
 The 1 mm clock spine is a distributed RC line driven at its centre. Each half has 8 sections of 6.25 Ω and 17.6 fF (50 Ω and 125 fF of upper metal, with 2 fF of clock pins for each of the other lanes), both scaled with the corner, and the lane sits at the far end of one half. Each of q0..q7 carries the D pin of a DFFHQNx1 from the kit's typical Liberty (0.59 fF) and ck1 a clock buffer (0.85 fF), each with the wire load {wire}, as the rx_gearbox input load.
 
 The neighbours of the data and clock traces are 40 Ω sources with 25 ps edges and 120 fF pads. They carry the victim's PRBS7 advanced by 54 and 66 bits (data trace) and by 60 and 72 bits (clock trace), so no neighbour's sequence falls inside the latency search of −12 to 40 bits at any latency in it. They switch on the victim's own near-pad edges, whose phase comes from the transmit-only run at the bench's corner and is printed as neighbour_phase_data_ps and neighbour_phase_clock_ps. A near pad first steps to about 0.56 of the swing and reaches the rail only when the reflection returns, so each edge is timed halfway up its first step (28% of the swing rising, 72% falling). Both receivers and their bias carry mismatch seed 3, and the bench prints both offsets.
 
-The lane itself runs in one ngspice session with the KLU solver. lane_4mm starts at code 64 and stops after two calibration words. It takes the clock position in the eye from every transition in those words and sets the model's clock-to-data offset to give the same figure. The training logic then runs in the logic bench's harness on the calibrated model of all 17 lanes, with the transistor lane as physical lane 1 on its own offsets and no added skew, lane 5 stuck at 0 and the other lanes skewed within ±25 ps. The bench sets the code that the logic found for lane 1 and resumes from where it stopped, so one operating point and one lead-in serve both parts. lane_1mm trains the same way on the uncalibrated model of the 1 mm trace before its run. Both print the code, training_word_clocks, the model's own centre code for comparison and centre_error_ps, the distance from the applied code to the transistor eye centre. The bench runs long enough for at least 16 words (128 bits) after the lead-in and compares every whole word that arrives with the bits sent, 136 bits in lane_4mm and 144 in lane_1mm. The sampling margin is the smaller of setup and hold slack over every compared bit at both samplers. The margin window must hold exactly one sampling edge for each compared bit, and the sign of out − outb at each edge must match the compared bit sent. More mismatched signs than bit errors fail the bench, because they show a misplaced window. The energy per bit is the data lane's vddtx and vdd energy plus one-sixteenth of the clock lane's, over as many UI as bits compared.
+The lane itself runs in one ngspice session with the KLU solver. lane_4mm starts at code 64 and stops after two calibration words. It takes the clock position in the eye from every transition in those words and sets the model's clock-to-data offset to give the same figure. The training logic then runs in the logic bench's harness on the calibrated model of all 17 lanes, with the transistor lane as physical lane 1 on its own offsets and no added skew, lane 5 stuck at 0 and the other lanes skewed within ±25 ps. The bench sets the code that the logic found for lane 1 and resumes from where it stopped, so one operating point and one lead-in serve both parts. lane_1mm trains the same way on the uncalibrated model of the 1 mm trace before its run. Both print the code, training_word_clocks, the model's own centre code for comparison and centre_error_ps, the distance from the applied code to the transistor eye centre. The bench runs long enough for at least 16 words (128 bits) after the leading bits and compares every whole word that arrives with the bits sent, 136 bits in lane_4mm and 144 in lane_1mm. The sampling margin is the smaller of setup and hold slack over every compared bit at both samplers. The margin window must hold exactly one sampling edge for each compared bit, and the sign of out − outb at each edge must match the compared bit sent. More mismatched signs than bit errors fail the bench, because they show a misplaced window. The energy per bit is the data lane's vddtx and vdd energy plus one-sixteenth of the clock lane's, over as many UI as bits compared.
 
 Link model
 ----------

@@ -175,7 +175,7 @@ Review of the revised plan
    * - V3
      - CI as planned needed 242 to 354 CPU minutes, with the lane, deskew and model benches booked far below their measured CPU.
      - high
-     - Calibration only in lane_4mm, in the same ngspice session as the compared bits (stop, alter, resume). lane_1mm runs without calibration. 16 compared words after the lead-in. The deskew bench runs groups of eight codes on three parallel ngspice runs. The model's d(code) comes from the bit weights.
+     - Calibration only in lane_4mm, in the same ngspice session as the compared bits (stop, alter, resume). lane_1mm runs without calibration. 16 compared words after the leading bits. The deskew bench runs groups of eight codes on three parallel ngspice runs. The model's d(code) comes from the bit weights.
      - ``.ci/run`` time per bench recorded in the README. ``tests/test_spice.py`` (session stops, alters and resumes).
    * - V4
      - A receiver's threshold offset makes rising and falling edges travel different distances, so it closes the eye by 2δ/s, and the budget had no line for it.

@@ -162,7 +162,7 @@ def test_slot_delays_fail_on_an_inverted_output():
 def test_pattern_jitter_is_peak_to_peak_after_the_lead_in():
     lags = np.array([900, -900, 300, 301.5, 299, 300.2]) * PS
     assert deskew.pattern_jitter(lags, skipped=2) == pytest.approx(2.5 * PS)
-    # the same lags in the opposite order, with the lead-in in front again
+    # the same lags in the opposite order, with the leading bits in front again
     assert deskew.pattern_jitter(np.concatenate([lags[:2], lags[:1:-1]]), skipped=2) == pytest.approx(2.5 * PS)
 
 

@@ -83,7 +83,7 @@ def corner_levels(monkeypatch):
 def test_clean_record():
     table, sent = synthetic_lane(data_shift=5 * PS)
     figures = lane.analyse(table, sent, SAMPLER, TSTOP)
-    # words from the first one sampled after the lead-in to the end of the record
+    # words from the first one sampled after the leading bits to the end of the record
     assert figures["prbs_bits"] == 128
     assert figures["prbs_errors"] == 0
     assert figures["latency_bits"] == 6
