@@ -71,15 +71,15 @@ Wall and CPU times of each bench, measured in that CI run with every bench and t
 
 | Bench | Runs | Wall a run (min) | CPU a run (min) | Time-out (min) |
 |---|---|---|---|---|
-| lane_4mm | tt, ss, ff | 21.2 to 23.3 | about 21 to 23 | 50 |
-| lane_1mm | tt | 20.4 | about 20 | 45 |
-| deskew | tt, ss, ff | 2.3 to 2.8 | 3.6 to 3.9 | 10 |
-| rx_mismatch | tt, ss, ff, and three more for a fault | 2.6 to 2.9 | 1.5 | 10 |
-| link_model | tt, ss, ff, and three more for a fault | 2.6 to 3.5 | about 3 | 10 |
-| logic | once, and once more for a fault | 4.3 | 3.8 | 20 |
-| rx_supply | tt, ss, ff | 0.4 | 0.2 | 5 |
+| lane_4mm | tt, ss, ff | 21.5 to 22.6 | about 21 to 23 | 50 |
+| lane_1mm | tt | 20.5 | about 20 | 45 |
+| deskew | tt, ss, ff | 2.3 to 2.9 | 3.6 to 3.9 | 10 |
+| rx_mismatch | tt, ss, ff, and three more for a fault | 2.9 to 3.0 | 1.5 | 10 |
+| link_model | tt, ss, ff, and three more for a fault | 2.2 to 3.3 | about 3 | 10 |
+| logic | once, and once more for a fault | 3.1 | 3.8 | 20 |
+| rx_supply | tt, ss, ff | 0.4 to 0.5 | 0.2 | 5 |
 
-`.ci/run` took 27.4 minutes on 8 cores, of which 23.3 minutes were the slowest lane run, and used 129 CPU minutes in all. On 2 cores the same work is estimated at about 70 minutes. Inside a lane run, ngspice's operating point takes 20 to 60 s and the transient 740 to 830 s for 24 to 26 ns, on the KLU solver.
+`.ci/run` took 28.4 minutes on 8 cores, of which 22.6 minutes were the slowest lane run, and used 136 CPU minutes in all. On 2 cores the same work is estimated at about 70 minutes. Inside a lane run, ngspice's operating point takes 20 to 60 s and the transient 740 to 830 s for 24 to 26 ns, on the KLU solver.
 
 `doc/datasheet.rst` has the block figures, the deskew sums, the receiver's budgets, the logic's ports, registers and training sequence, the logic bench's cases and the wire-load study, `doc/design_review.rst` the reviews of the plan, of the first lane and of the logic, and `doc/failures.rst` the design failures met so far.
 
