@@ -1,7 +1,7 @@
 PYTHON := build/venv/bin/python
 export TMPDIR := /tmp
 
-.PHONY: setup test tables channel lane-tt lane1-tt signoff model-benchmark bathtub supply-domains wire-study logic logic-parameters training-trace clean
+.PHONY: setup test tables channel lane-tt lane1-tt signoff model-benchmark bathtub supply-domains wire-study noise-study crossed-corners logic flow layout-plots logic-parameters training-trace clean
 
 setup: build/venv/.done
 
@@ -38,6 +38,16 @@ bathtub: setup
 logic: setup
 	signoff sim signoff/arcplate.toml logic
 
+# both logic tops through the OpenROAD flow, as the signoff bench runs them
+flow: setup
+	signoff sim signoff/arcplate.toml flow
+
+# metal 2 to 7 of both routed tops, from the flow's final GDS (needs the klayout module of $PYTHON_EXE)
+layout-plots:
+	for top in rx tx; do $${PYTHON_EXE:?PYTHON_EXE is not set} tools/plot_layout.py \
+		build/flow/arcplate_$$top/results/asap7/arcplate_$$top/base/6_final.gds doc/layout_$$top.png \
+		--width 600 --layers $(FLOW_HOME)/platforms/asap7/KLayout/asap7.lyp || exit 1; done
+
 # regenerates benches/logic/parameters_tt.json from a fresh characterisation at tt
 logic-parameters: setup
 	$(PYTHON) tools/logic_parameters.py
@@ -63,3 +73,15 @@ supply-domains: setup
 wire-study: setup
 	$(PYTHON) tools/wire_study.py run; status=$$?; \
 		$(PYTHON) tools/wire_study.py table && exit $$status
+
+# lane_4mm at ss and tt with both dies' supply networks and with ideal supplies;
+# the table is written even when a run fails
+noise-study: setup
+	$(PYTHON) tools/noise_study.py run; status=$$?; \
+		$(PYTHON) tools/noise_study.py table && exit $$status
+
+# block benches at the crossed corners of benches/crossed_corners.toml (about 30 minutes on 2 cores);
+# the page is written even when a run fails
+crossed-corners: setup
+	$(PYTHON) tools/crossed_corners.py run; status=$$?; \
+		$(PYTHON) tools/crossed_corners.py doc && exit $$status

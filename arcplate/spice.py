@@ -11,6 +11,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "arcplate.limits.toml"
 LANE = ROOT / "lane"
+CROSSED = ROOT / "benches" / "crossed_corners.toml"
 
 # estimated wire loads (every net, and the receiver's own), and the junction
 # area and perimeter of one fin's source or drain: fin pitch 27 nm by 34 nm of
@@ -30,10 +31,75 @@ def pdk_root():
     return Path(root)
 
 
+# the specification's ranges, which a crossed corner must keep within
+CROSSED_RANGES = {"vdd": (0.665, 0.735), "vddtx": (0.665, 0.735), "temp": (0, 105),
+                  "cscale": (0.85, 1.15), "rscale": (0.85, 1.15)}
+CROSSED_PROCESSES = ("tt", "ss", "ff")
+
+
+class Corners(dict):
+    """Corners by name, where a name that is not there raises SpiceError."""
+
+    def __init__(self, table, refused=()):
+        super().__init__(table)
+        self.refused = tuple(refused)
+
+    def __missing__(self, name):
+        if name in self.refused:
+            raise SpiceError(f"corner {name!r} is a crossed corner for design runs, "
+                             "not for runs under signoff")
+        raise SpiceError(f"unknown corner {name!r}")
+
+
+def read_corners(path):
+    try:
+        with open(path, "rb") as handle:
+            table = tomllib.load(handle)
+    except (OSError, tomllib.TOMLDecodeError) as err:
+        raise SpiceError(f"cannot read corners from {path}: {err}") from err
+    found = {}
+    for corner in table.get("corner", []):
+        name = corner.get("name")
+        if not name or name in found:
+            raise SpiceError(f"{path} has a corner without a name or the name {name!r} twice")
+        found[name] = corner
+    return found
+
+
+def crossed_corners(path=None):
+    """Crossed corners of the design runs, checked against the specification's ranges."""
+    path = Path(CROSSED if path is None else path)
+    if not path.exists():
+        return {}
+    crossed = read_corners(path)
+    locked = read_corners(LIMITS)
+    for name, corner in crossed.items():
+        if name in locked:
+            raise SpiceError(f"crossed corner {name!r} takes the name of a locked corner")
+        if corner.get("process") not in CROSSED_PROCESSES:
+            raise SpiceError(f"crossed corner {name!r} has process {corner.get('process')!r}")
+        params = corner.get("params", {})
+        if sorted(params) != ["cscale", "rscale", "vddtx"]:
+            raise SpiceError(f"crossed corner {name!r} sets {sorted(params)}, not vddtx, cscale and rscale")
+        values = dict(params, vdd=corner.get("vdd"), temp=corner.get("temp"))
+        for key, (low, high) in CROSSED_RANGES.items():
+            value = values[key]
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not low <= value <= high:
+                raise SpiceError(f"crossed corner {name!r} has {key} = {value!r}, outside {low} to {high}")
+    return crossed
+
+
 def corners():
-    with open(LIMITS, "rb") as handle:
-        table = tomllib.load(handle)
-    return {corner["name"]: corner for corner in table["corner"]}
+    """The locked corners, and in design runs the crossed ones as well."""
+    locked = read_corners(LIMITS)
+    if os.environ.get("SIGNOFF_HEADER"):
+        # the crossed names are read only to refuse them by name
+        try:
+            refused = read_corners(CROSSED) if CROSSED.exists() else {}
+        except SpiceError:
+            refused = {}
+        return Corners(locked, refused)
+    return Corners(dict(locked, **crossed_corners()))
 
 
 def supply_overrides():

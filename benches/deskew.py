@@ -34,7 +34,10 @@ TAIL = 80e-12
 
 # longest code-0 delay and LSB expected at each corner, with margin; a slot that
 # is still too short shows up as a missing crossing and fails the run
-SPEED = {"tt": (230e-12, 2.1e-12), "ss": (310e-12, 3.2e-12), "ff": (180e-12, 1.42e-12)}
+SPEED = {"tt": (230e-12, 2.1e-12), "ss": (310e-12, 3.2e-12), "ff": (180e-12, 1.42e-12),
+         # crossed corners of benches/crossed_corners.toml, for design runs
+         "x1_ss_cold": (285e-12, 2.92e-12), "x2_ff_hot_low": (219e-12, 1.72e-12),
+         "x3_ss_fast_rc": (308e-12, 2.61e-12), "x4_ff_slow_rc": (193e-12, 1.70e-12)}
 
 # PRBS7 from the all-ones seed opens with its runs of seven ones and six zeros;
 # the first crossings after the leading bits are left out
@@ -84,7 +87,9 @@ def schedule(groups, jitter_code, corner):
     the line; the measurement checks both. The last code of the run is sent once
     more on its own, settled, as a check of the grouping.
     """
-    d0, lsb = SPEED.get(corner, SPEED["ss"])
+    if corner not in SPEED:
+        raise BenchError(f"no slot timing for corner {corner}")
+    d0, lsb = SPEED[corner]
     slots = []
     start = 50e-12
     for codes in groups:

@@ -10,7 +10,8 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from arcplate import characterise, compare, edges, energy, model, prbs, receiver, spice, timing  # noqa: E402
+from arcplate import (characterise, compare, edges, energy, model, prbs, receiver, spice,  # noqa: E402
+                      supply_network, timing)
 from arcplate.deck import LEAF_CELLS  # noqa: E402
 from channel import generate  # noqa: E402
 import logic  # noqa: E402
@@ -67,6 +68,10 @@ BENCHES = {
 # physical lane of the bus that the transistor lane stands for: next to the
 # end of the clock spine, with neighbours on both sides
 LANE_POSITION = 1
+
+# ARCPLATE_NOISE: None, "ideal" (study probes only) or "network"
+NOISE = None
+NOISE_SHAPES = {}
 
 
 class BenchError(RuntimeError):
@@ -227,8 +232,11 @@ def lane_deck(config, count, phases, code, width, mismatch=""):
     lines.append(".options klu")
 
     # supplies, one source per lane and die for the energy split
-    lines.append("vtx vddtx 0 {vddtx}\nvrx vdd 0 {vdd}\nvtxclock vddtx_clock 0 {vddtx}\n"
-                 "vrxclock vdd_clock 0 {vdd}\nvneighbour vdd_neighbour 0 {vddtx}\n")
+    if NOISE == "network":
+        lines.append(noise_supplies(count, phases))
+    else:
+        lines.append("vtx vddtx 0 {vddtx}\nvrx vdd 0 {vdd}\nvtxclock vddtx_clock 0 {vddtx}\n"
+                     "vrxclock vdd_clock 0 {vdd}\nvneighbour vdd_neighbour 0 {vddtx}\n")
     lines.append(sources)
     lines.append(code_sources(code, width))
     lines.append(f"vrstb rstb_src 0 pwl(0 0 {RESET_RELEASE:.4e} 0 {RESET_RELEASE + RAMP:.4e} {{vdd}})")
@@ -247,11 +255,60 @@ def lane_deck(config, count, phases, code, width, mismatch=""):
     return sent, "\n".join(lines)
 
 
+def noise_supplies(count, phases):
+    """Both dies' supply networks, with the 15 neighbour lanes' current drawn
+    from the die nodes. The neighbours' transmitters launch on the victim's c4
+    edges, and their data reaches their receivers with the victim's own."""
+    stop = T0 + count * UI
+    transmit = supply_network.neighbour_current(NOISE_SHAPES["tx"], T0 + NOISE_SHAPES["tx"]["phase"],
+                                                count, stop)
+    receive = supply_network.neighbour_current(NOISE_SHAPES["rx"], T0 + phases["data"], count, stop)
+    return "\n".join([
+        supply_network.NETWORK,
+        "vboardtx boardtx 0 {vddtx}\nvboardrx boardrx 0 {vdd}",
+        "xtxnetwork boardtx vddtx_die 0 supply_network decap=120p\nxrxnetwork boardrx vdd_die 0 supply_network",
+        # the lane's pins join the die nodes through 1 uohm, because 0 V ammeters
+        # there keep the operating point from converging
+        "rtxpins vddtx vddtx_die 1u\nrtxclockpins vddtx_clock vddtx_die 1u",
+        "rrxpins vdd vdd_die 1u\nrrxclockpins vdd_clock vdd_die 1u",
+        "vneighbour vdd_neighbour 0 {vddtx}",
+        supply_network.current_source("txneighbours", "vddtx_die", *transmit),
+        supply_network.current_source("rxneighbours", "vdd_die", *receive), ""])
+
+
 PROBES = ("v(xlane.xrx.dout) v(xlane.xrx.doutb) v(ck) v(ckb) v(ck1) "
           + " ".join(f"v(q{bit})" for bit in range(8))
           + " i(vtx) i(vrx) i(vtxclock) i(vrxclock) v(xlane.xrx.vh) v(xlane.xrx.vl) v(rxpad)")
 COLUMNS = (["dout", "doutb", "ck", "ckb", "ck1"] + [f"q{bit}" for bit in range(8)]
            + ["i_tx", "i_rx", "i_txclock", "i_rxclock", "vh", "vl", "rxpad"])
+NOISE_PROBES = " v(vddtx) v(vdd) v(xlane.xrx.xfront.node)"
+NOISE_COLUMNS = ["vddtx_die", "vdd_die", "node"]
+
+
+def lane_probes():
+    if NOISE == "network":
+        # whole-die currents stand in the lane's own columns, and no energy is given
+        probes = PROBES.replace("i(vtx) i(vrx) i(vtxclock) i(vrxclock)",
+                                "i(vboardtx) i(vboardrx) i(vboardtx) i(vboardrx)")
+        return probes + NOISE_PROBES, COLUMNS + NOISE_COLUMNS
+    if NOISE:
+        return PROBES + NOISE_PROBES, COLUMNS + NOISE_COLUMNS
+    return PROBES, COLUMNS
+
+
+def noise_figures(table, start, stop):
+    """Droop of both dies' supplies and the held node's excursion over the compared bits."""
+    figures = {}
+    for die, column, nominal in (("tx", "vddtx_die", VDDTX), ("rx", "vdd_die", VDD)):
+        dip, spread = supply_network.droop(table["time"], table[column], nominal, start, stop)
+        figures[f"{die}_droop_mv"] = f"{dip * 1e3:.2f}"
+        figures[f"{die}_supply_pp_mv"] = f"{spread * 1e3:.2f}"
+    excursion = supply_network.held_excursion(table["time"], table["node"], table["vh"], table["vl"],
+                                              start, stop)
+    figures["held_excursion_mv"] = f"{excursion * 1e3:.2f}"
+    return figures
+
+
 WRDATA = "set wr_singlescale\nset wr_vecnames\noption numdgt=7"
 
 
@@ -385,6 +442,10 @@ def analyse(table, sent, sampler, tstop, valid_from=SETTLED):
     figures["vh_excursion_mv"] = f"{np.ptp(table['vh'][window]) * 1e3:.2f}"
     figures["vl_excursion_mv"] = f"{np.ptp(table['vl'][window]) * 1e3:.2f}"
     figures["latency_bits"] = start_bit - 8 * keep[0]
+    if NOISE:
+        figures.update(noise_figures(table, start, stop))
+    if NOISE == "network":
+        figures = {name: value for name, value in figures.items() if not name.startswith("energy_")}
     return figures
 
 
@@ -433,14 +494,15 @@ def run_lane(config, folder, phases, width, train=None, code=None):
     count = 8 * int(np.ceil((tstop - DATA_START) / WORD) + 1)
     sent, deck = lane_deck(config, count, phases, start_code, width)
     code = start_code
+    probes, columns = lane_probes()
     with spice.Session(deck, folder, "lane") as session:
         session.command(WRDATA)
         session.command(mismatch_alters(receiver.LANE_SEED))
         if switch:
             session.command(f"stop when time > {switch:.5e}")
             session.command(f"tran 1p {tstop:.5e} 0 2p", pause=True)
-            session.command(f"wrdata calibration.dat {PROBES}")
-            code = train(read_columns(Path(folder) / "calibration.dat"), start_code)
+            session.command(f"wrdata calibration.dat {probes}")
+            code = train(read_columns(Path(folder) / "calibration.dat", columns), start_code)
             session.command(code_alters(code, width) + "\ndelete all")
             session.command("resume")
         else:
@@ -448,13 +510,13 @@ def run_lane(config, folder, phases, width, train=None, code=None):
         reached = session.time()
         if reached < tstop * (1 - 1e-6):
             raise BenchError(f"transient stopped at {reached:g} s before {tstop:g} s")
-        session.command(f"wrdata lane.dat {PROBES}")
+        session.command(f"wrdata lane.dat {probes}")
         session.command("rusage all")
     return sent, tstop, valid_from, code
 
 
 def main(argv=None):
-    global CORNER, VDD, VDDTX
+    global CORNER, VDD, VDDTX, NOISE
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("bench", choices=sorted(BENCHES))
     parser.add_argument("--corner", default="tt")
@@ -468,13 +530,27 @@ def main(argv=None):
     folder = Path(os.environ.get("SIGNOFF_DIR") or args.out or spice.ROOT / "build" / "run" / args.bench / CORNER)
     folder.mkdir(parents=True, exist_ok=True)
     width = spice.code_width()
+    NOISE = supply_network.mode()
 
     # the characterisation measures both receivers' offsets at the lane's seed
-    with ThreadPoolExecutor(max_workers=1) as pool:
-        phases_job = pool.submit(transmit_phases, config["trace"], folder / "transmit")
-        params = characterise.characterise(CORNER, folder / "blocks", jobs=2, trace=config["trace"])
+    if NOISE:
+        # one ngspice process at a time, so that study runs can share cores
+        phases = transmit_phases(config["trace"], folder / "transmit")
+        params = characterise.characterise(CORNER, folder / "blocks", jobs=1, trace=config["trace"])
         sampler = {"setup": params["sampler_setup_ps"] * 1e-12, "hold": params["sampler_hold_ps"] * 1e-12}
-        phases = phases_job.result()
+    else:
+        with ThreadPoolExecutor(max_workers=1) as pool:
+            phases_job = pool.submit(transmit_phases, config["trace"], folder / "transmit")
+            params = characterise.characterise(CORNER, folder / "blocks", jobs=2, trace=config["trace"])
+            sampler = {"setup": params["sampler_setup_ps"] * 1e-12, "hold": params["sampler_hold_ps"] * 1e-12}
+            phases = phases_job.result()
+    if NOISE == "network":
+        NOISE_SHAPES["tx"] = supply_network.transmit_shapes(CORNER, folder / "shapes_tx")
+        NOISE_SHAPES["rx"] = supply_network.receive_shapes(CORNER, folder / "shapes_rx")
+        for die in ("tx", "rx"):
+            shapes = NOISE_SHAPES[die]
+            print(f"neighbour_{die}_mean_ma = {shapes['mean'] * 1e3:.3f}")
+            print(f"neighbour_{die}_fit_rms_ma = {shapes['rms_error'] * 1e3:.3f}")
     print(f"mismatch_seed = {params['mismatch_seed']}")
     print(f"offset_data_mv = {params['offset_data_mv']:.2f}")
     print(f"offset_clock_mv = {params['offset_clock_mv']:.2f}")
@@ -511,7 +587,8 @@ def main(argv=None):
         print(f"calibration_centre_error_ps = {calibration['centre'] * 1e12:.2f}")
         print(f"calibration_edge_centre_ps = {calibration['edge_centre'] * 1e12:.2f}")
         print(f"clock_data_offset_ps = {trained['params']['clock_data_offset_ps']:.2f}")
-    figures = analyse(read_columns(folder / "lane" / "lane.dat"), sent, sampler, tstop, valid_from)
+    figures = analyse(read_columns(folder / "lane" / "lane.dat", lane_probes()[1]), sent, sampler, tstop,
+                      valid_from)
     figures["deskew_code"] = code
     if calibration:
         predicted = model.simulate(trained["params"], code, *model_patterns(len(sent)))
@@ -528,6 +605,6 @@ if __name__ == "__main__":
     try:
         sys.exit(main())
     except (spice.SpiceError, BenchError, receiver.ReceiverError, characterise.CharacteriseError,
-            ValueError) as err:
+            supply_network.NoiseError, ValueError) as err:
         print(f"lane bench failed: {err}", file=sys.stderr)
         sys.exit(1)

@@ -97,7 +97,9 @@ def simulate(folder, tests, tables, extra_env=None):
     """Build the harness and run cocotb tests; the recorded cases, in order."""
     from cocotb_tools.runner import get_runner
 
-    folder = Path(folder)
+    # the simulator runs in its own folder, so every path handed to it is absolute
+    folder = Path(folder).resolve()
+    tables = Path(tables).resolve()
     results = folder / "results.jsonl"
     if results.exists():
         results.unlink()
@@ -124,7 +126,7 @@ def train(params, folder, own_lane=None):
     """The training row's case on one corner's parameters: skews drawn within
     the budget, lane TRAINING_FAILED_LANE stuck at 0. Returns the case record
     and the codes of the 17 physical lanes (None when training failed)."""
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     make_tables(params, folder, "training", spread_skews_ps(SKEW_BUDGET_PS), own_lane=own_lane)
     codes = folder / "codes.json"

@@ -197,3 +197,33 @@ Deskew slots too short for a slower line
 
 Study trained on the longest window
    The study's first lane runs trained with the rule that took the longest window, which put the ss lane at code 26 (see Longest window at ss). Its lane runs were made again with the window nearest mid code.
+
+Logic layout
+------------
+
+Word clock used as data
+   The gearboxes on both dies loaded their ck1 registers when the word clock was high, so the divided clock's net fed 272 enable inputs as data. Before the tree was built that net had a 1.5 ns edge, and repair worked on it as a data path. Fix: a ck1 register that toggles beside the divider gives the gearboxes their phase, and the clock drives clock pins only.
+
+Word clock's tree skipped
+   The clock tree builder found a port buffer on the word clock's net, because the same net left the top as wck (twck on the transmit die), took the net as already buffered and built no tree for it. The receive die then showed a hold slack of −3 ns at the gearboxes. Fix: each top drives its word clock port from a copy of the divider of its own, and the tree's root is one kit buffer (rtl/clock_root.sv, flow/clock_root_asap7.v) on which the generated clock is declared.
+
+Transmit die's word domain reset from tck1
+   The transmit die released its word-clock registers from the tck1 reset synchroniser, and the removal check against the word clock's later edge failed by 175 ps, which hold repair could not mend. Fix: the word clock's domain leaves reset through its own synchroniser, as on the receive die.
+
+Lane consistency check too deep
+   The repair step's spread check chose a lane's delay, compared it with all 17 and counted the agreeing lanes in one refclk cycle. At the slow library corner that path missed setup by 230 ps. Fix: the comparison is registered a cycle ahead of the count, and the step takes one refclk cycle more.
+
+Hold repair on false paths into the word clock
+   The gearbox's word register loads only on the ck1 edge where wck falls, but timing also checked hold against the coincident ck1 and wck edges, where the word clock's tree is 300 to 400 ps later. The flow inserted 2,200 hold buffers and stopped at −380 ps. Fix: a hold multicycle of one ck1 cycle from ck1 to wck on the receive die and from twck to tck1 on the transmit die, which is what the gearboxes do.
+
+Supply noise
+------------
+
+Transmit die's decap too small
+   With the 15 neighbour transmitters drawing their edge currents through one slice's package and bumps, 40 pF of decap on the transmit die let it dip 76 mV at ss (94 mV at tt), and the ss lane's sampling margin fell from 0.344 to 0.250 UI, below the specification's 0.30 UI, with 0 errors in 136 bits (``make noise-study``, schematic). A design run with 80 pF dipped 45 mV and kept 0.311 UI. Fix: the transmit die carries 120 pF under the slice's routing, about 12000 µm² at 10 fF/µm². The receive die, whose slices draw far smaller pulses, keeps 40 pF.
+
+Crossed corners
+---------------
+
+Deskew slots at a crossed corner
+   The deskew bench took its slot timing from a table of the locked corners and gave any other corner the ss entry. Every crossing's line is faster than ss somewhere in its range, so a code change landed on an edge and the bench failed at all four crossings, although the line itself worked. Fix: the table holds an entry for each crossing, and a corner without one is refused. The four crossings then passed with the figures in Crossed corners.

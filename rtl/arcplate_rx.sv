@@ -25,21 +25,39 @@ module arcplate_rx
 );
 
   // resets
-  logic ref_rst_n, ck1_rst_n, wck_rst_n, div_en, div_arst_n;
+  logic ref_rst_n, ck1_rst_n, wck_rst_n, div_en, div_arst_n, word_clock;
 
   reset_sync u_ref_reset (.clk(refclk), .arst_n(rst_n), .rst_n(ref_rst_n));
   reset_sync u_ck1_reset (.clk(ck1), .arst_n(rst_n), .rst_n(ck1_rst_n));
-  reset_sync u_wck_reset (.clk(wck), .arst_n(rst_n), .rst_n(wck_rst_n));
+  reset_sync u_wck_reset (.clk(word_clock), .arst_n(rst_n), .rst_n(wck_rst_n));
 
   // every divider leaves reset on the same ck edge
   assign div_arst_n = rst_n && div_en;
 
   reset_sync u_div_reset (.clk(ck), .arst_n(div_arst_n), .rst_n(div_rstb));
 
-  // word clock
+  // word clock, with a copy of its own for the port, so that no port
+  // buffer sits on the tree's net
+  logic wck_divided, wck_copy;
+
   always_ff @(posedge ck1 or negedge ck1_rst_n)
-    if (!ck1_rst_n) wck <= 1'b0;
-    else wck <= ~wck;
+    if (!ck1_rst_n) begin
+      wck_divided <= 1'b0;
+      wck_copy <= 1'b0;
+    end else begin
+      wck_divided <= ~wck_divided;
+      wck_copy <= ~wck_copy;
+    end
+
+  clock_root u_wck_root (.a(wck_divided), .y(word_clock));
+  assign wck = wck_copy;
+
+  // the gearboxes' ck1 side follows its own copy of the word clock's phase
+  logic word_phase;
+
+  always_ff @(posedge ck1 or negedge ck1_rst_n)
+    if (!ck1_rst_n) word_phase <= 1'b0;
+    else word_phase <= ~word_phase;
 
   // registers
   logic start, clear_toggle, mission, code_write;
@@ -92,7 +110,7 @@ module arcplate_rx
   logic clock_present, clock_window_end;
 
   clock_monitor u_monitor (
-    .wck(wck),
+    .wck(word_clock),
     .wck_rst_n(wck_rst_n),
     .refclk(refclk),
     .ref_rst_n(ref_rst_n),
@@ -172,7 +190,8 @@ module arcplate_rx
       .ck1(ck1),
       .ck1_rst_n(ck1_rst_n),
       .half(rx_q[lane*HALF +: HALF]),
-      .wck(wck),
+      .phase(word_phase),
+      .wck(word_clock),
       .wck_rst_n(wck_rst_n),
       .delay(delay[lane*6 +: 6]),
       .word(words[lane*WORD +: WORD]),
@@ -181,7 +200,7 @@ module arcplate_rx
     );
 
     prbs7_check u_check (
-      .wck(wck),
+      .wck(word_clock),
       .rst_n(wck_rst_n),
       .word(words[lane*WORD +: WORD]),
       .history(tails[lane*7 +: 7]),
@@ -190,7 +209,7 @@ module arcplate_rx
   end
 
   check_engine u_engine (
-    .wck(wck),
+    .wck(word_clock),
     .rst_n(wck_rst_n),
     .meas_req(meas_req),
     .meas_align(meas_align),
@@ -210,7 +229,7 @@ module arcplate_rx
   );
 
   lane_repair u_repair (
-    .wck(wck),
+    .wck(word_clock),
     .rst_n(wck_rst_n),
     .repaired(repaired),
     .physical(aligned),

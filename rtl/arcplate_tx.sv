@@ -22,10 +22,33 @@ module arcplate_tx
     else release_sync <= {release_sync[0], 1'b1};
   assign rst_sync_n = release_sync[1];
 
-  // word clock
+  // word clock, with a copy of its own for the port, so that no port
+  // buffer sits on the tree's net
+  logic twck_divided, twck_copy, word_clock;
+
   always_ff @(posedge tck1 or negedge rst_sync_n)
-    if (!rst_sync_n) twck <= 1'b0;
-    else twck <= ~twck;
+    if (!rst_sync_n) begin
+      twck_divided <= 1'b0;
+      twck_copy <= 1'b0;
+    end else begin
+      twck_divided <= ~twck_divided;
+      twck_copy <= ~twck_copy;
+    end
+
+  clock_root u_wck_root (.a(twck_divided), .y(word_clock));
+  assign twck = twck_copy;
+
+  // the word clock's own domain leaves reset on its third edge
+  logic wck_rst_n;
+
+  reset_sync u_wck_reset (.clk(word_clock), .arst_n(trst_n), .rst_n(wck_rst_n));
+
+  // the gearbox's tck1 side follows its own copy of the word clock's phase
+  logic word_phase;
+
+  always_ff @(posedge tck1 or negedge rst_sync_n)
+    if (!rst_sync_n) word_phase <= 1'b0;
+    else word_phase <= ~word_phase;
 
   // sideband: sb_cmd and sb_data are stable before sb_req toggles. After a
   // reset the request level found on the line is taken as already answered,
@@ -36,13 +59,13 @@ module arcplate_tx
   logic restart, mission;
   logic [LANE_INDEX_BITS-1:0] repaired;
 
-  always_ff @(posedge twck or negedge rst_sync_n)
-    if (!rst_sync_n) request_sync <= '0;
+  always_ff @(posedge word_clock or negedge wck_rst_n)
+    if (!wck_rst_n) request_sync <= '0;
     else request_sync <= {request_sync[1:0], sb_req};
   assign request_seen = sb_ready && (request_sync[2] ^ request_sync[1]);
 
-  always_ff @(posedge twck or negedge rst_sync_n)
-    if (!rst_sync_n) begin
+  always_ff @(posedge word_clock or negedge wck_rst_n)
+    if (!wck_rst_n) begin
       warm <= '0;
       sb_ready <= 1'b0;
     end else if (!sb_ready) begin
@@ -50,8 +73,8 @@ module arcplate_tx
       sb_ready <= warm == 2'd3;
     end
 
-  always_ff @(posedge twck or negedge rst_sync_n)
-    if (!rst_sync_n) begin
+  always_ff @(posedge word_clock or negedge wck_rst_n)
+    if (!wck_rst_n) begin
       restart <= 1'b0;
       mission <= 1'b0;
       repaired <= NO_LANE;
@@ -74,15 +97,15 @@ module arcplate_tx
   logic [PHYS_LANES*WORD-1:0] prbs_words, words;
 
   prbs7_gen u_prbs (
-    .wck(twck),
-    .rst_n(rst_sync_n),
+    .wck(word_clock),
+    .rst_n(wck_rst_n),
     .restart(restart),
     .lane_words(prbs_words)
   );
 
   // shift repair: physical lanes above the repaired one carry the logical lane below them
-  always_ff @(posedge twck or negedge rst_sync_n)
-    if (!rst_sync_n) words <= '0;
+  always_ff @(posedge word_clock or negedge wck_rst_n)
+    if (!wck_rst_n) words <= '0;
     else
       for (int lane = 0; lane < PHYS_LANES; lane++) begin
         if (!mission || LANE_INDEX_BITS'(lane) == repaired || (repaired == NO_LANE && lane == SPARE))
@@ -96,7 +119,7 @@ module arcplate_tx
   tx_gearbox u_gearbox (
     .ck1(tck1),
     .rst_n(rst_sync_n),
-    .wck(twck),
+    .phase(word_phase),
     .words(words),
     .halves(tx_d)
   );

@@ -4,6 +4,7 @@ module rx_gearbox
   input  logic            ck1,
   input  logic            ck1_rst_n,
   input  logic [HALF-1:0] half,
+  input  logic            phase,
   input  logic            wck,
   input  logic            wck_rst_n,
   input  logic [5:0]      delay,
@@ -15,13 +16,14 @@ module rx_gearbox
   logic [HALF-1:0] lower;
   logic [WORD-1:0] assembled;
 
-  // wck toggles on ck1, so the word is built on the ck1 edge where wck
-  // falls and stays put for a whole ck1 cycle either side of its rising edge
+  // phase is a ck1 register that equals wck, so the word is built on the ck1
+  // edge where wck falls and stays put for a whole ck1 cycle either side of
+  // its rising edge. The clock itself is never used as data.
   always_ff @(posedge ck1 or negedge ck1_rst_n)
     if (!ck1_rst_n) begin
       lower <= '0;
       assembled <= '0;
-    end else if (wck) begin
+    end else if (phase) begin
       assembled <= {half, lower};
     end else begin
       lower <= half;

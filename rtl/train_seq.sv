@@ -145,21 +145,32 @@ module train_seq
   assign fine_valid = measured && step == STEP_FINE;
   assign count_enable = pass && counting;
 
-  // lanes whose delay lies within SPREAD_BITS of the lane under test
-  logic [4:0] agree, locked_count, lane_index;
+  // lanes whose delay lies within SPREAD_BITS of the lane under test, taken
+  // a cycle ahead of the decision on that lane to keep the count off the compare
+  logic [4:0] agree, locked_count, lane_index, judged_index;
   logic [5:0] own_delay;
+  logic [PHYS_LANES-1:0] near, near_judged;
 
   assign lane_index = count[4:0];
+  assign judged_index = lane_index - 5'd1;
 
   always_comb begin
-    own_delay = delay[lane_index*6 +: 6];
+    own_delay = lane_index < 5'(PHYS_LANES) ? delay[lane_index*6 +: 6] : '0;
+    for (int lane = 0; lane < PHYS_LANES; lane++)
+      near[lane] = locked[lane] && (delay[lane*6 +: 6] >= own_delay ? delay[lane*6 +: 6] - own_delay
+                                                                     : own_delay - delay[lane*6 +: 6]) <= 6'(SPREAD_BITS);
+  end
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) near_judged <= '0;
+    else near_judged <= near;
+
+  always_comb begin
     agree = '0;
     locked_count = '0;
     for (int lane = 0; lane < PHYS_LANES; lane++) begin
+      agree = agree + 5'(near_judged[lane]);
       locked_count = locked_count + 5'(locked[lane]);
-      if (locked[lane] && (delay[lane*6 +: 6] >= own_delay ? delay[lane*6 +: 6] - own_delay
-                                                            : own_delay - delay[lane*6 +: 6]) <= 6'(SPREAD_BITS))
-        agree = agree + 5'd1;
     end
   end
 
@@ -328,9 +339,10 @@ module train_seq
         // repair step: a locked lane whose delay agrees with no more than half
         // of the locked lanes carries some other lane's data, and fails
         CONSISTENCY: begin
-          if (locked[lane_index] && {agree, 1'b0} <= {1'b0, locked_count}) failed[lane_index] <= 1'b1;
+          if (count != '0 && locked[judged_index] && {agree, 1'b0} <= {1'b0, locked_count})
+            failed[judged_index] <= 1'b1;
           count <= count + 9'd1;
-          if (count == 9'(PHYS_LANES - 1)) state <= REPAIR_SEND;
+          if (count == 9'(PHYS_LANES)) state <= REPAIR_SEND;
         end
         REPAIR_SEND:
           if (failed_count > 5'd1) begin

@@ -3,20 +3,21 @@ module tx_gearbox
 (
   input  logic                         ck1,
   input  logic                         rst_n,
-  input  logic                         wck,
+  input  logic                         phase,
   input  logic [PHYS_LANES*WORD-1:0]   words,
   output logic [PHYS_LANES*HALF-1:0]   halves
 );
 
   logic [PHYS_LANES*HALF-1:0] upper;
 
-  // wck toggles on ck1. The word is taken on the ck1 edge where wck falls,
-  // a whole ck1 cycle after it changed, and its upper half follows one edge later.
+  // phase is a ck1 register that equals wck. The word is taken on the ck1 edge
+  // where wck falls, a whole ck1 cycle after it changed, and its upper half
+  // follows one edge later.
   always_ff @(posedge ck1 or negedge rst_n)
     if (!rst_n) begin
       halves <= '0;
       upper <= '0;
-    end else if (wck) begin
+    end else if (phase) begin
       for (int lane = 0; lane < PHYS_LANES; lane++) begin
         halves[lane*HALF +: HALF] <= words[lane*WORD +: HALF];
         upper[lane*HALF +: HALF] <= words[lane*WORD+HALF +: HALF];

@@ -222,6 +222,14 @@ def test_schedule_holds_every_code_and_the_jitter_pattern():
         assert all(slot[2] <= change[0] < slot[3] for change in slot[5])
 
 
+def test_schedule_refuses_a_corner_without_slot_timing():
+    with pytest.raises(deskew.BenchError, match="nokit_corner"):
+        deskew.schedule([[0, 1]], 1, "nokit_corner")
+    slow = deskew.schedule([[0, 1]], 1, "ss")
+    fast = deskew.schedule([[0, 1]], 1, "ff")
+    assert slow[0][3] - slow[0][2] > fast[0][3] - fast[0][2]
+
+
 def test_jitter_over_budget_fails():
     deskew.check_jitter(2.99)
     deskew.check_jitter(3.0)

@@ -151,3 +151,73 @@ def test_session_without_its_stop_fails(tmp_path):
     with spice.Session(SESSION_DECK, tmp_path, "session", timeout=60) as session:
         with pytest.raises(spice.SpiceError):
             session.command("tran 1p 1n", pause=True)
+
+
+CROSSED_TEXT = """
+[[corner]]
+name = "cold_slow"
+process = "ss"
+vdd = 0.665
+temp = 0
+params = {vddtx = 0.665, cscale = 1.15, rscale = 1.15}
+"""
+
+
+def test_crossed_corner_in_design_runs(monkeypatch, tmp_path):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.delenv("ARCPLATE_SUPPLY", raising=False)
+    monkeypatch.setenv("PDK_ROOT", "/nonexistent")
+    path = tmp_path / "crossed.toml"
+    path.write_text(CROSSED_TEXT)
+    monkeypatch.setattr(spice, "CROSSED", path)
+    assert set(spice.corners()) == {"tt", "ss", "ff", "cold_slow"}
+    header = spice.header_for("cold_slow")
+    assert "7nm_SS.pm" in header and ".temp 0\n" in header
+    assert ".param vdd=0.665\n" in header and ".param cscale=1.15\n" in header
+    assert spice.corner_supplies("cold_slow") == {"vdd": 0.665, "vddtx": 0.665}
+
+
+def test_project_crossed_corners_are_read():
+    crossed = spice.crossed_corners()
+    assert len(crossed) >= 4
+    assert not set(crossed) & set(spice.read_corners(spice.LIMITS))
+
+
+def test_unknown_corner_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.setenv("PDK_ROOT", "/nonexistent")
+    with pytest.raises(spice.SpiceError, match="unknown corner"):
+        spice.header_for("nokit_corner")
+    with pytest.raises(spice.SpiceError):
+        spice.corners()["nokit_corner"]
+
+
+def test_crossed_corner_refused_under_signoff(monkeypatch, tmp_path):
+    path = tmp_path / "crossed.toml"
+    path.write_text(CROSSED_TEXT)
+    monkeypatch.setattr(spice, "CROSSED", path)
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.sp"))
+    monkeypatch.setenv("SIGNOFF_CORNER", "ss")
+    assert set(spice.corners()) == {"tt", "ss", "ff"}
+    for call in (spice.header_for, spice.corner_supplies, lambda name: spice.corners()[name]):
+        with pytest.raises(spice.SpiceError, match="design runs"):
+            call("cold_slow")
+
+
+@pytest.mark.parametrize("old, new", [
+    ('name = "cold_slow"', 'name = "ss"'),
+    ("vdd = 0.665", "vdd = 0.60"),
+    ("temp = 0", "temp = -40"),
+    ("cscale = 1.15", "cscale = 1.30"),
+    ('process = "ss"', 'process = "sf"'),
+    ("vddtx = 0.665, ", ""),
+    ("temp = 0", 'temp = "cold"'),
+    ("[[corner]]", "[[corner]"),
+])
+def test_garbled_crossed_corner_fails(monkeypatch, tmp_path, old, new):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    path = tmp_path / "crossed.toml"
+    path.write_text(CROSSED_TEXT.replace(old, new))
+    monkeypatch.setattr(spice, "CROSSED", path)
+    with pytest.raises(spice.SpiceError):
+        spice.corners()

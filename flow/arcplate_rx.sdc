@@ -1,0 +1,55 @@
+# times in ps, loads in fF
+current_design arcplate_rx
+
+# clocks
+create_clock -name refclk -period 2000 [get_ports refclk]
+create_clock -name ck1 -period 1000 [get_ports ck1]
+create_clock -name ck -period 250 [get_ports ck]
+create_generated_clock -name wck -source [get_ports ck1] -divide_by 2 [get_pins u_wck_root.u_buffer/Y]
+set_clock_uncertainty 20 [all_clocks]
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
+
+# register bus and status, on refclk
+set refclk_inputs [get_ports {reg_addr* reg_write reg_wdata*}]
+set refclk_outputs [get_ports {reg_rdata* train_busy train_done train_pass sb_req sb_cmd* sb_data*}]
+set_input_delay 400 -clock refclk $refclk_inputs
+set_output_delay 400 -clock refclk $refclk_outputs
+
+# the deskew codes settle for a whole measurement before the first word is checked
+set_output_delay 400 -clock refclk [get_ports code*]
+
+# a gearbox's word register loads only on the ck1 edge where wck falls, a whole
+# ck1 cycle before the wck edge that takes it, so the hold check against the
+# coincident edges is false
+set_multicycle_path -hold 1 -from [get_clocks ck1] -to [get_clocks wck]
+
+# deserializer words change 150 to 300 ps after the rising ck1 edge
+set_input_delay -max 300 -clock ck1 [get_ports rx_q*]
+set_input_delay -min 150 -clock ck1 [get_ports rx_q*]
+
+# aligned words leave on wck
+set_output_delay 400 -clock wck [get_ports data_out*]
+
+# every divider must see div_rstb between 0 and 220 ps after its ck edge
+set_output_delay -max 30 -clock ck [get_ports div_rstb]
+set_output_delay -min 0 -clock ck [get_ports div_rstb]
+
+# drive and load
+set_driving_cell -lib_cell BUFx2_ASAP7_75t_L -pin Y [all_inputs -no_clocks]
+set_load 2 [all_outputs]
+
+# asynchronous inputs, each taken by a synchroniser
+set_false_path -from [get_ports {rst_n sb_ack sb_ready}]
+
+# the divider reset is asserted at once and released through the ck synchroniser
+set_false_path -from [get_clocks refclk] -to [get_clocks ck]
+
+# refclk and the word clock are unrelated. What crosses between them (codes,
+# delays, measurement requests, results, error counters) is either taken by a
+# synchroniser or held for many cycles before it is read, so it gets a bound on
+# its skew in place of a single-cycle check.
+set_max_delay 2000 -ignore_clock_latency -from [get_clocks refclk] -to [get_clocks {wck ck1}]
+set_max_delay 2000 -ignore_clock_latency -from [get_clocks {wck ck1}] -to [get_clocks refclk]
+set_false_path -hold -from [get_clocks refclk] -to [get_clocks {wck ck1}]
+set_false_path -hold -from [get_clocks {wck ck1}] -to [get_clocks refclk]
