@@ -3,7 +3,7 @@ arcplate datasheet
 
 arcplate is the data slice of a die-to-die PHY on a silicon interposer. It carries 16 single-ended data lanes and a spare at 8 Gb/s, with a forwarded half-rate clock at 4 GHz. Each lane is AC-coupled into a capacitively coupled latching receiver, so the transmit die (vddtx) and the receive die (vdd) keep separate supplies. The circuits are ASAP7 low-threshold FinFETs at 0.70 V ±5%, from 0 to 105 °C.
 
-Every figure below comes from ngspice on the transistor schematic, with estimated junction areas and wire loads of 0.15 fF a net. No layout exists on this kit, so no figure is from an extracted netlist. Each table names the bench or run that made its figures.
+Every figure of the lane comes from ngspice on the transistor schematic, with estimated junction areas and wire loads of 0.15 fF a net, or from the link model. The lane has no layout on this kit, so no lane figure is from an extracted netlist. The logic's timing figures come from its routed layout on extracted parasitics. Each table names the bench or run that made its figures, and the table of specification rows at the end gives every row at every corner.
 
 .. list-table:: Corners
    :header-rows: 1
@@ -607,7 +607,7 @@ On the transmit die a 1 GHz clock (tck1, the serializer's c1) runs the gearbox, 
 
 On the receive die the deserializers deliver a byte a lane on ck1 at 1 GHz, and ck1 divided by two gives the word clock wck. ``rx_gearbox`` assembles 16-bit words, keeps five words of history and delays each lane by s bits, 0 to 63, as a word select and a bit slip. The same delay aligns the lane's data on ``data_out``, so after training the 16 logical lanes are word-aligned. ``check_engine`` runs the measurements in the wck domain. ``train_seq`` runs the training on the 500 MHz reference clock (refclk) of the receive die, which is asynchronous to the forwarded clock, so a missing forwarded clock still ends training. ``clock_monitor`` counts a toggle that wck makes every four words over windows of 64 refclk cycles and reports the forwarded clock present at 12 or more of the 16 expected edges. ``reset_sync`` releases div_rstb to all 17 dividers from one flop on ck, so every divider starts on the same ck edge. ``lane_repair`` maps the 17 physical lanes onto the 16 logical ones.
 
-Yosys (read_slang and a generic synth, no kit library) maps arcplate_rx to 21,994 cells and arcplate_tx to 1,477, with no latch. Measurements cross between refclk and wck by toggle handshakes. Codes and the measurement mode are set a cycle before the request toggles, and the per-lane results stay still while the done toggle crosses back.
+Synthesis of both tops infers no latch. Their routed figures are under Logic layout. Measurements cross between refclk and wck by toggle handshakes. Codes and the measurement mode are set a cycle before the request toggles, and the per-lane results stay still while the done toggle crosses back.
 
 Checking
 ~~~~~~~~
@@ -640,15 +640,15 @@ Training starts when CONTROL bit 0 is written. All 17 physical lanes, the spare 
      - 2,048
    * - align
      - each lane at the centre of its window, then s = 0, 1 … 63 in parallel, 2 settle and 14 check words each, until the lane has no error against the common reference
-     - 608 with the repair
+     - 609 with the repair
      - 2,048
    * - repair
-     - the spread of s checked over 17 cycles, failed lanes counted, SB_MAP sent
+     - the spread of s checked over 18 cycles, failed lanes counted, SB_MAP sent
      -
      - 256
    * - total
      -
-     - 6,410
+     - 6,411
      - 13,568
 
 A lane fails when its coarse sweep has no run of at least 8 passing points with a failing point on either side, when no delay s clears its errors, or when its s lies more than 4 bits from the s of at least half of the locked lanes, which shows a lane that carries another lane's bits. Of several such runs the one whose centre lies nearest the middle code is taken, and the first of equal ones, because it leaves the most skew either way and lies where the clock buffer matches the line and the model is calibrated. The last code is a coarse point of its own, so that a window ending one code short of the top is still seen closed. A lane with no window is parked at code 64. One failed lane is mapped out onto the spare. A second failed lane sets repair_failed, and training ends with a failure, not a time-out. The training row's figure is printed only when all 16 logical lanes pass.
@@ -928,9 +928,9 @@ The ``link_model`` bench trains all 17 lanes on the model of its own corner, in 
      - ss
      - ff
    * - training_word_clocks (at most 20,000)
-     - 6,410
-     - 6,410
-     - 6,410
+     - 6,411
+     - 6,411
+     - 6,411
    * - repaired lane
      - 5
      - 5
@@ -950,6 +950,102 @@ The word clocks are the same at every corner, because the steps are fixed in len
 
 The trace shows the codes of all 17 lanes against word clocks in the tt run, with each good lane's trained window at the right. At ff, where the deskew span is smallest, a lane with the characterised offset trains for static skews from −26 ps to beyond +40 ps on the model (1 ps steps, lane 1).
 
+Logic layout
+------------
+
+Both tops go through the stock OpenROAD-flow-scripts of the kit's asap7 platform, with its low-threshold cells, by ``flow/run.sh``. One design configuration (``flow/config.mk``) serves both. Synthesis maps to the slow library (0.63 V, 100 °C), and placement, clock trees, repair and routing are timed at the slow and the fast library (0.77 V, 25 °C) together, with a 5 ps hold margin and a 10 ps setup margin. After routing, ``flow/corner_slack.tcl`` loads the final database and its extracted parasitics once for each library on its own and writes the worst setup and hold slack and the power, because a session with both corners can give a divided clock the latency of the other corner. The ``flow`` bench in signoff runs both tops at once and prints the worst slack of the two at each corner, the sum of their detailed-route violations from the router's own report, and each top's cells, area and power. ``make lvs`` of the flow fails as installed and is not part of it. A top is built again from nothing when any of its inputs (the configuration, its constraints, the RTL, the scripts) changes, and otherwise its last complete run stands, so a planted fault in one top's constraints rebuilds that top alone.
+
+The constraints (``flow/arcplate_rx.sdc``, ``flow/arcplate_tx.sdc``) are in ps and fF. Every clock carries 20 ps of uncertainty, and every path a derate of 0.95 early and 1.05 late.
+
+.. list-table:: Clocks and port budgets of the logic
+   :header-rows: 1
+
+   * - Top
+     - Clock or ports
+     - Constraint
+   * - arcplate_rx
+     - refclk, ck1, ck
+     - 2000, 1000 and 250 ps
+   * - arcplate_rx
+     - wck
+     - ck1 divided by two, declared on the tree's root buffer
+   * - arcplate_rx
+     - rx_q
+     - arrive 150 to 300 ps after ck1 rises
+   * - arcplate_rx
+     - reg_addr, reg_write, reg_wdata in, reg_rdata, train status, sb_req, sb_cmd, sb_data, code out
+     - 400 ps of refclk outside the top
+   * - arcplate_rx
+     - data_out
+     - 400 ps of wck outside the top
+   * - arcplate_rx
+     - div_rstb
+     - reaches the port 0 to 220 ps after ck rises at the port
+   * - arcplate_rx
+     - rst_n, sb_ack, sb_ready
+     - asynchronous, each taken by a synchroniser
+   * - arcplate_rx
+     - refclk to and from ck1 and wck
+     - at most 2000 ps, clock latency aside, and no hold check
+   * - arcplate_tx
+     - tck1, twck
+     - 1000 ps, and tck1 divided by two on the tree's root buffer
+   * - arcplate_tx
+     - data_in in, tx_d out
+     - 400 ps of twck, 200 ps of tck1 outside the top
+   * - arcplate_tx
+     - sb_ack, sb_ready out
+     - 400 ps of twck outside the top
+   * - arcplate_tx
+     - trst_n, sb_req, sb_cmd, sb_data
+     - asynchronous; sb_cmd and sb_data hold still from before sb_req toggles until sb_ack returns
+   * - both
+     - gearbox words across ck1 and wck
+     - a hold multicycle of one ck1 cycle, because a word register loads only on the ck1 edge where wck falls
+
+Each top drives its word clock port from a copy of the divider of its own, so that no port buffer sits on the clock tree's net, and the gearboxes take their phase from a third copy on ck1, so that the clock drives clock pins only. The div_rstb window holds at the logic's port. The wire from there to the 17 dividers runs beside the ck spine, which delays ck to the same dividers, and it is not in this layout.
+
+.. list-table:: Routed logic, flow bench (signoff run in .ci/run on a clean clone, routed logic)
+   :header-rows: 1
+
+   * - Figure
+     - arcplate_rx
+     - arcplate_tx
+   * - Instances (cells, taps, ties, buffers)
+     - 32,986
+     - 4,179
+   * - Cell area (µm²)
+     - 3,959
+     - 502
+   * - Core area (µm²)
+     - 6,030
+     - 2,094
+   * - Worst setup slack, slow / fast library (ps)
+     - 63.8 / 125.6
+     - 546.6 / 650.2
+   * - Worst hold slack, slow / fast library (ps)
+     - 27.3 / 3.6
+     - 37.1 / 9.5
+   * - Detailed-route violations (router iterations)
+     - 0 (6)
+     - 0 (6)
+   * - Power, slow / fast library (mW)
+     - 3.34 / 5.03
+     - 0.62 / 0.97
+   * - Threads, wall time of the flow (min)
+     - 6, 72
+     - 4, 20
+
+At 16 lanes of 8 Gb/s (128 Gb/s), the receive top's power is 0.026 pJ/bit at the slow library and 0.039 pJ/bit at the fast one, and the transmit top's 0.005 and 0.008 pJ/bit, beside the 4 mm lane's 0.240 pJ/bit at tt. The lane's share by block is under Lane figures: the data lane's transmitter on vddtx, its receive slice on vdd, and a sixteenth of the clock lane on each die.
+
+The slack rows of the specification take the worse top at each corner. The power is OpenSTA's with the flow's default switching activity, so it is a figure of the layout and not of traffic. The routed tops are in ``build/flow`` and are not committed. ``tools/plot_layout.py`` drew the metal 2 to metal 7 of each final GDS below.
+
+.. image:: layout_rx.png
+   :width: 45%
+
+.. image:: layout_tx.png
+   :width: 45%
+
 Wire-load study
 ---------------
 
@@ -958,6 +1054,14 @@ Wire-load study
 The study was run outside CI with ``make wire-study``'s script, ``tools/wire_study.py``, on the schematic (136 compared bits a lane run). rx_mismatch and rx_supply ran on the circuits of this release, the deskew bench after its slot tail was lengthened to 80 ps, and lane_4mm with the training logic of this release, each configuration training its own code on its own characterisation. The lane runs prove no low error rate.
 
 Doubling the receiver's wire loads costs the 80 mV step 1.2 to 2.7 ps at the worst seed and the lane 0.032 UI of margin at ss, where the margin falls to 0.312 UI against the specification's 0.30. The held node's closest approach to the threshold under the supply step does not move. Doubling every wire load adds little more at ss and takes 0.033 UI at tt, where the serializer and driver slow. It lengthens the deskew line by 6 to 7% at tt and ff and raises its largest step to 2.82 ps at tt. The deskew run at ss with every wire doubled failed: the bench places its code changes from a table of the line's expected delay, and the slower line put a change too close to an edge, so that cell shows failed. Energy grows by at most 0.004 pJ/bit.
+
+.. include:: supply_noise.rst
+
+The rx_noise bench holds a receiver on the receive die's network, with the same 15 neighbour slices drawing current, and counts flips of its held state during traffic, 16 cases a corner. Run by ``signoff sim`` at each corner (schematic), it gave no flip, with a supply dip of 7.5, 5.5 and 10.2 mV and a held-node excursion of 12.6, 13.5 and 11.4 mV at tt, ss and ff. signoff runs no bench whose figures no row of the specification reads, so rx_noise is not part of the signoff run.
+
+.. include:: crossed_corners.rst
+
+The crossed runs of the shorter benches were made before the repair step's spread check took one refclk cycle more, so their training figure is one word clock shorter than the locked corners'.
 
 Channel
 -------
@@ -983,3 +1087,10 @@ The traces are RLGC ladders of 0.2 mm sections with L = 0.45 nH/mm and C = 180 f
      - 10.11% of the neighbours' swing
 
 The crosstalk figures are from ``tests/test_channel.py``, which runs ngspice with both neighbours driven through 40 Ω with 25 ps edges and 120 fF pads at every end, and holds each ratio within 10% of the value above.
+
+Specification rows
+------------------
+
+Every row of the specification at each of its corners, from the signoff run in ``.ci/run`` on a clean clone. A row at tt alone is one that the specification states at the typical corner or that a run times at its own corners. The source names what made the figure: the transistor schematic, the model, the RTL or the routed logic.
+
+.. include:: spec_rows.rst

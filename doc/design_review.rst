@@ -84,7 +84,7 @@ Review of the plan
      - Seventeen dividers released by the reference clock can start on different forwarded-clock edges, so lanes change near the word clock's capture edge.
      - high
      - The divider reset is released synchronously to ck by one synchroniser in the clock lane, within one ck cycle at every divider. The deserializer states its recovery and removal window.
-     - Deserializer block bench (release at both ends of the window gives the same divider phase). ``rtl/reset_sync.sv`` releases div_rstb from one flop on ck. Its timing to the 17 dividers waits for the logic's flow and stands in the pending list.
+     - Deserializer block bench (release at both ends of the window gives the same divider phase). ``rtl/reset_sync.sv`` releases div_rstb from one flop on ck. The routed logic holds div_rstb at its port within 0 to 220 ps of the ck edge at the slow and the fast library (flow bench), and its wire to the dividers runs beside the ck spine.
    * - S5
      - Repair and PRBS restart need the transmit die to act, but every link between the dies runs from transmitter to receiver.
      - high
@@ -248,8 +248,8 @@ The logic as built was reviewed from its RTL, the logic bench's harness and case
    * - F8
      - The crossings between refclk and wck, and the gated reset of the divider flops, need timing constraints, and div_rstb must reach 17 dividers within a ck period.
      - low
-     - For the logic's flow.
-     - Pending list (logic_crossings, reset_synchroniser_timing).
+     - The flow's constraints bound every refclk to wck crossing by a 2000 ps max delay with no hold check, cut refclk to ck, whose synchroniser releases the divider reset, and hold div_rstb within 0 to 220 ps of ck at the port.
+     - Flow bench (routed logic, both libraries). ALIGN and ERRORS read without a handshake stay in the pending list (logic_crossings).
    * - F9
      - A start written during training is ignored without trace.
      - low

@@ -26,7 +26,7 @@ The clock leaves through a copy of the serializer's last stage half a UI after t
 
 ## Results
 
-All figures come from `signoff run signoff/arcplate.toml` in `.ci/run` on a clean clone with an empty HOME. Transistor figures are from ngspice on the schematic with estimated junction areas and wire loads. No layout exists on this kit, so no figure is from an extracted netlist. Corners are tt (0.70 V, 25 °C, passives nominal), ss (0.665 V, 105 °C, passives +15%) and ff (0.735 V, 0 °C, passives −15%).
+All figures come from `signoff run signoff/arcplate.toml` in `.ci/run` on a clean clone with an empty HOME. Transistor figures are from ngspice on the schematic with estimated junction areas and wire loads. The lane has no layout on this kit, so no transistor figure is from an extracted netlist. The logic's slack and route figures are from its routed layout, timed on extracted parasitics. Corners are tt (0.70 V, 25 °C, passives nominal), ss (0.665 V, 105 °C, passives +15%) and ff (0.735 V, 0 °C, passives −15%).
 
 The lane benches send PRBS7 words through the whole lane, with both neighbours of the data and clock traces switching on the victim's own pad edges, and with both receivers and their bias on mismatch seed 3. Both apply the deskew code that the training logic finds on the link model of their own corner, lane_4mm after calibrating the model against the transistor lane. A run of 136 or 144 compared bits shows that the lane carries data. It says nothing about a low error rate.
 
@@ -39,9 +39,12 @@ The lane benches send PRBS7 words through the whole lane, with both neighbours o
 | Sampling margin, deskew code from the logic, centre error, 1 mm | 0.432 UI, 67, +1.3 ps | | | schematic, lane_1mm |
 | Model margin at the same code | 0.399 UI | 0.297 UI | 0.436 UI | model, lane_4mm |
 | Model against transistors (at most 20%) | 0.4% | 13.6% | 3.2% | model and schematic, lane_4mm |
-| Training of 17 lanes, one repaired onto the spare (at most 20,000 word clocks) | 6,410 | 6,410 | 6,410 | logic on the model, link_model |
+| Training of 17 lanes, one repaired onto the spare (at most 20,000 word clocks) | 6,411 | 6,411 | 6,411 | logic on the model, link_model |
 | Failed cases of the logic bench (0), of 18 | 0 | | | RTL on the model at tt, logic |
 | Outputs unknown after reset (0) | 0 | | | RTL in Icarus, logic |
+| Setup slack of the routed logic, slow / fast library, 5% derate (at least 0) | 63.8 ps / 125.6 ps | | | routed logic, flow |
+| Hold slack of the routed logic, slow / fast library, 5% derate (at least 0) | 27.3 ps / 3.6 ps | | | routed logic, flow |
+| Detailed-route violations (0) | 0 | | | routed logic, flow |
 | Margin at an estimated 1e-15 (stretch 0.20 UI) | 0.384 UI | 0.284 UI | 0.413 UI | model estimate, link_model |
 | 80 mV step delay, worst of 64 seeds (at most 50 ps) | 26.5 ps | 41.4 ps | 18.7 ps | schematic, rx_mismatch |
 | Held-state flips under a 30 mV supply step (0) | 0 | 0 | 0 | schematic, rx_supply |
@@ -51,11 +54,15 @@ The lane benches send PRBS7 words through the whole lane, with both neighbours o
 | Energy with a sixteenth of the clock lane, 4 mm (at most 0.6, stretch 0.4 pJ/bit, tt) | 0.240 pJ/bit | 0.190 pJ/bit | 0.303 pJ/bit | schematic, lane_4mm |
 | Energy, 1 mm | 0.154 pJ/bit | | | schematic, lane_1mm |
 
-The 1e-15 figure is an estimate from Gaussian tails with 0.43 to 0.45 mV rms of node noise (ngspice .noise of the receiver at each corner) and an assumed 0.3 ps rms of random jitter. Energy is held at the typical corner only, and the other corners are printed for reference. The training row trains all 17 lanes with lane 5 stuck at 0 and every lane skewed by up to ±25 ps, and is printed only when all 16 logical lanes pass. The logic's OpenROAD flow and its five rows are not built yet, and they stand in `signoff/pending` with every other open item.
+The 1e-15 figure is an estimate from Gaussian tails with 0.43 to 0.45 mV rms of node noise (ngspice .noise of the receiver at each corner) and an assumed 0.3 ps rms of random jitter. Energy is held at the typical corner only, and the other corners are printed for reference. The training row trains all 17 lanes with lane 5 stuck at 0 and every lane skewed by up to ±25 ps, and is printed only when all 16 logical lanes pass. The slack and route rows are the worse of the two logic tops, routed by the kit's stock OpenROAD flow and timed on their extracted parasitics with the slow and the fast library one at a time. The receive top holds 32,986 cells in 3,959 µm² and the transmit top 4,179 cells in 502 µm² (flow, routed logic).
 
-`signoff run` plants three faults, and each is caught: a mistyped resistor in rx_bias's VH divider fails rx_delay_mismatch, the second bit-6 block of the deskew line on the wrong code polarity makes training fail at ff, and a repair count that stops at one lane fails the logic bench's case with two stuck lanes.
+`signoff run` plants four faults, and each is caught: a mistyped resistor in rx_bias's VH divider fails rx_delay_mismatch, the second bit-6 block of the deskew line on the wrong code polarity makes training fail at ff, a repair count that stops at one lane fails the logic bench's case with two stuck lanes, and a sideband output budget with a zero too many in the transmit top's constraints gives the routed logic a negative setup slack.
 
 The datasheet's wire-load study runs the margin benches with the receiver's wire loads doubled and then with every wire load doubled. The ss lane keeps 0.312 UI of margin with the receiver's wires doubled (outside CI, schematic).
+
+In the supply-noise study each die gets the supply network of one 17-lane slice, and the 15 neighbour lanes draw their measured supply current through it on PRBS7 of their own offsets. With 120 pF of decap on the transmit die and 40 pF on the receive die, the transmit die dips 27 mV at ss and 37 mV at tt, and the lane keeps 0.320 UI of margin at ss and 0.389 UI at tt with 0 errors in 136 bits (`make noise-study`, outside CI, schematic). The rx_noise bench holds the receiver on the receive die's network and gave no flip at tt, ss and ff (`signoff sim`, schematic). signoff runs no bench whose figures no row of the specification reads, so it is not part of the signoff run and stands in the pending list.
+
+The blocks' shortest benches were also run at four crossings of the ranges (slow and cold, fast and hot at low supply, and the passives against the transistors) with `make crossed-corners`, outside CI. Every block works and meets its rows there. The whole lane at the slow-transistor, fast-passive crossing, where the model's margin is least, keeps 0.325 UI with 0 errors in 136 bits (schematic).
 
 ![eye at the samplers, 4 mm, ss](doc/eye_4mm_ss.png)
 
@@ -67,21 +74,22 @@ The model cannot know the clock-to-data offset of the transistor lane to the pic
 
 ### Run time
 
-Wall and CPU times of each bench, measured in that CI run with every bench and the faults started at once on 8 cores. Each bench's time-out in `signoff/arcplate.toml` is at least twice its wall time.
+Wall and CPU times of each bench, measured in that CI run on 8 cores. Its first 20 minutes shared the machine with a flow run of the receive top outside it, and the receive top's own flow ran beside the lanes with six threads, which slowed the lane runs by about a quarter against the last release's 21 to 23 minutes. Each bench's time-out in `signoff/arcplate.toml` is at least twice its wall time.
 
 | Bench | Runs | Wall a run (min) | CPU a run (min) | Time-out (min) |
 |---|---|---|---|---|
-| lane_4mm | tt, ss, ff | 21.5 to 22.6 | about 21 to 23 | 50 |
-| lane_1mm | tt | 20.5 | about 20 | 45 |
-| deskew | tt, ss, ff | 2.3 to 2.9 | 3.6 to 3.9 | 10 |
-| rx_mismatch | tt, ss, ff, and three more for a fault | 2.9 to 3.0 | 1.5 | 10 |
-| link_model | tt, ss, ff, and three more for a fault | 2.2 to 3.3 | about 3 | 10 |
-| logic | once, and once more for a fault | 3.1 | 3.8 | 20 |
-| rx_supply | tt, ss, ff | 0.4 to 0.5 | 0.2 | 5 |
+| lane_4mm | tt, ss, ff | 28.4 to 30.5 | about 28 | 65 |
+| lane_1mm | tt | 27.9 | about 27 | 60 |
+| deskew | tt, ss, ff | 2.6 to 2.8 | 2.7 to 3.6 | 10 |
+| rx_mismatch | tt, ss, ff, and three more for a fault | 2.5 to 2.6 | 1.1 to 1.2 | 10 |
+| link_model | tt, ss, ff, and three more for a fault | 3.4 to 4.1 | about 3 | 10 |
+| logic | once, and once more for a fault | 5.9 | 3.2 | 20 |
+| rx_supply | tt, ss, ff | 0.4 | 0.2 | 5 |
+| flow | once, and the transmit top once more for a fault | 72.4 | 335 | 150 |
 
-`.ci/run` took 28.4 minutes on 8 cores, of which 22.6 minutes were the slowest lane run, and used 136 CPU minutes in all. On 2 cores the same work is estimated at about 70 minutes. Inside a lane run, ngspice's operating point takes 20 to 60 s and the transient 740 to 830 s for 24 to 26 ns, on the KLU solver.
+`.ci/run` took 97.6 minutes on 8 cores and ended SIGNOFF PASS, with 23 of 23 rows, 4 of 4 faults and the goal met. The flow bench took 72.4 minutes of it with 335 CPU minutes, almost all of them the receive top's detailed routing, and the faults 17 minutes after it, the longest being the transmit top's flow again under its planted fault. That is over the 30 minutes that CI aims at, and on 2 cores the flow alone would take about 3 hours, over CI's limit of 120 minutes. Inside a lane run, ngspice's operating point takes 20 to 60 s and the transient 740 to 830 s for 24 to 26 ns, on the KLU solver.
 
-`doc/datasheet.rst` has the block figures, the deskew sums, the receiver's budgets, the logic's ports, registers and training sequence, the logic bench's cases and the wire-load study, `doc/design_review.rst` the reviews of the plan, of the first lane and of the logic, and `doc/failures.rst` the design failures met so far.
+`doc/datasheet.rst` has the block figures, the deskew sums, the receiver's budgets, the logic's ports, registers, training sequence and routed layout, the logic bench's cases, the wire-load and supply-noise studies, the crossed corners and every row of the specification at every corner, `doc/design_review.rst` the reviews of the plan, of the first lane and of the logic, and `doc/failures.rst` the design failures met so far.
 
 The logic bench runs cocotb 2.1 from PyPI on Icarus Verilog 13.
 
@@ -92,12 +100,13 @@ The logic bench runs cocotb 2.1 from PyPI on Icarus Verilog 13.
 | `lane/` | leaf blocks (one subcircuit a file) and the parents `tx_lane`, `rx_lane`, `clock_lane`, `lane` that benches include |
 | `rtl/` | the logic of both dies in SystemVerilog, one module a file, with the tops `arcplate_tx` and `arcplate_rx` |
 | `channel/` | trace parameters and the generator of the coupled RLGC ladders |
-| `benches/` | the signoff benches `lane.py` (lane_4mm, lane_1mm), `deskew.py`, `rx_mismatch.py`, `rx_supply.py`, `link_model.py` and `logic.py`, block decks in `benches/blocks/`, and the logic bench's harness, cocotb cases and tt parameters in `benches/logic/` |
+| `benches/` | the signoff benches `lane.py` (lane_4mm, lane_1mm), `deskew.py`, `rx_mismatch.py`, `rx_supply.py`, `rx_noise.py`, `link_model.py`, `logic.py` and `flow.py`, the crossed corners of the design runs, block decks in `benches/blocks/`, and the logic bench's harness, cocotb cases and tt parameters in `benches/logic/` |
 | `arcplate/` | Python package: ngspice runner and session, PRBS7, word comparison, edge, timing and energy measurements, receiver mismatch, block characterisation, the link model and its tables of the 17-lane bus |
-| `tools/` | device tables of the kit's transistors, eye, bathtub and training-trace plots, the logic bench's parameter generator and the wire-load study |
+| `flow/` | the OpenROAD flow of both logic tops: its script, design configuration, constraints, the clock-root cell and the per-corner slack report |
+| `tools/` | device tables of the kit's transistors, eye, bathtub, training-trace and layout plots, the logic bench's parameter generator, the wire-load, supply-noise and crossed-corner studies, and the datasheet's table of specification rows |
 | `signoff/` | the signoff configuration, the locked limits and the pending list |
 | `doc/` | datasheet, design review table, design failure notes, plots |
-| `tests/` | pytest cases, and `tests/faults/` with the planted faults (two in circuits, one in the logic) |
+| `tests/` | pytest cases, and `tests/faults/` with the planted faults (two in circuits, one in the logic, one in the layout's constraints) |
 
 ## Sign-off
 
@@ -105,7 +114,7 @@ The project needs the `signoff` command (read `signoff help`). `signoff run sign
 
 ## Commands
 
-On a fresh machine with ngspice, Icarus Verilog, the ASAP7 kit under `$PDK_ROOT` and `signoff`:
+On a fresh machine with ngspice, Icarus Verilog, the ASAP7 kit under `$PDK_ROOT`, OpenROAD-flow-scripts under `$FLOW_HOME` with OpenROAD and Yosys, and `signoff`:
 
 ```
 make setup && signoff sim signoff/arcplate.toml lane_4mm --corner tt
@@ -117,4 +126,4 @@ sets up the Python environment and runs the 4 mm lane at the typical corner. The
 make test
 ```
 
-`.ci/run` runs the tests and then `signoff run` whole, and fails on SIGNOFF FAIL or ERROR. `make logic` runs the logic bench alone. Longer runs are make targets: `make model-benchmark` prints the model's speed on 17 lanes of PRBS7, `make bathtub` redraws the bathtub plot, `make training-trace` the training trace, `make supply-domains` runs lane_4mm at tt with vdd and vddtx at opposite ends of their range, `make wire-study` runs the wire-load study (about 3 CPU hours), and `make logic-parameters` characterises the blocks at tt again for the logic bench.
+`.ci/run` runs the tests and then `signoff run` whole, and fails on SIGNOFF FAIL or ERROR. `make logic` runs the logic bench alone and `make flow` the OpenROAD flow of both logic tops. Longer runs are make targets: `make model-benchmark` prints the model's speed on 17 lanes of PRBS7, `make bathtub` redraws the bathtub plot, `make training-trace` the training trace, `make supply-domains` runs lane_4mm at tt with vdd and vddtx at opposite ends of their range, `make wire-study` runs the wire-load study (about 3 CPU hours), `make noise-study` the supply-noise study (about 90 CPU minutes), `make crossed-corners` the block benches at the crossed corners (about 40 minutes on 2 cores), and `make logic-parameters` characterises the blocks at tt again for the logic bench.
