@@ -87,7 +87,7 @@ Wall and CPU times of each bench, measured in that CI run on 8 cores. Its first 
 | rx_supply | tt, ss, ff | 0.4 | 0.2 | 5 |
 | flow | once, and the transmit top once more for a fault | 72.4 | 335 | 150 |
 
-`.ci/run` took 97.6 minutes on 8 cores and ended SIGNOFF PASS, with 23 of 23 rows, 4 of 4 faults and the goal met. The flow bench took 72.4 minutes of it with 335 CPU minutes, almost all of them the receive top's detailed routing, and the faults 17 minutes after it, the longest being the transmit top's flow again under its planted fault. That is over the 30 minutes that CI aims at, and on 2 cores the flow alone would take about 3 hours, over CI's limit of 120 minutes. Inside a lane run, ngspice's operating point takes 20 to 60 s and the transient 740 to 830 s for 24 to 26 ns, on the KLU solver.
+`.ci/run` took 97.6 minutes on 8 cores and ended SIGNOFF PASS, with 23 of 23 rows, 4 of 4 faults and the goal met. The flow bench took 72.4 minutes of it with 335 CPU minutes, almost all of them the receive top's detailed routing, and the faults 17 minutes after it, the longest being the transmit top's flow again under its planted fault. `signoff run signoff/arcplate.toml --release`, run once in the working tree of the same commit with the routed tops of that CI run (their inputs were unchanged, so the flow bench took them as they were), also ended SIGNOFF PASS, with 23 of 23 rows and 4 of 4 faults, in 46 minutes. The CI time is over the 30 minutes that CI aims at, and on 2 cores the flow alone would take about 3 hours, over CI's limit of 120 minutes. Inside a lane run, ngspice's operating point takes 20 to 60 s and the transient 740 to 830 s for 24 to 26 ns, on the KLU solver.
 
 `doc/datasheet.rst` has the block figures, the deskew sums, the receiver's budgets, the logic's ports, registers, training sequence and routed layout, the logic bench's cases, the wire-load and supply-noise studies, the crossed corners and every row of the specification at every corner, `doc/design_review.rst` the reviews of the plan, of the first lane and of the logic, and `doc/failures.rst` the design failures met so far.
 
