@@ -179,7 +179,7 @@ def test_switch_is_refused_under_signoff(monkeypatch):
     with pytest.raises(NoiseError):
         network.mode()
     monkeypatch.setenv(network.NOISE_ENV, "1")
-    monkeypatch.setenv("SIGNOFF_HEADER", "/tmp/header.sp")
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
     with pytest.raises(NoiseError):
         network.mode()
 
