@@ -15,9 +15,10 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 # Threads up to global routing, then for detailed routing and the rest. The
 # receive top runs beside the four lane runs, and its detailed routing, two
-# thirds of its run, starts about when they end; the transmit top's fault rerun
-# follows every main run and adds its whole time to CI's.
-CORES = {"arcplate_rx": (4, 8), "arcplate_tx": (4, 4)}
+# thirds of its run, starts about when they end. The transmit top's fault rerun
+# follows every main run and adds its whole time to CI's, with the machine
+# otherwise idle after the other faults' two or three minutes, so it routes on 8.
+CORES = {"arcplate_rx": (4, 8), "arcplate_tx": (4, 8)}
 
 # slack reports of each library corner (ps)
 SLACKS = {
