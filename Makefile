@@ -1,7 +1,7 @@
 PYTHON := build/venv/bin/python
 export TMPDIR := /tmp
 
-.PHONY: setup test tables channel lane-tt lane1-tt signoff model-benchmark bathtub supply-domains wire-study noise-study crossed-corners logic flow layout-plots logic-parameters training-trace clean
+.PHONY: setup test tables channel lane-tt lane1-tt signoff model-benchmark bathtub supply-domains wire-study noise-study crossed-corners logic flow layout-plots logic-parameters training-trace run-times clean
 
 setup: build/venv/.done
 
@@ -61,6 +61,9 @@ logic-parameters: setup
 training-trace: setup
 	$(PYTHON) -u benches/link_model.py --corner tt
 	$(PYTHON) tools/plot_training.py doc/training_trace_tt.png
+
+run-times: setup
+	$(PYTHON) tools/run_times.py build/signoff/arcplate
 
 clean:
 	rm -rf build

@@ -265,7 +265,7 @@ def test_bench_prints_the_figures_of_its_own_run(tmp_path, monkeypatch, capsys):
     assert found["detailed_route_wall_s"] == pytest.approx(360.0)
     assert found["global_route_cpu_s"] == pytest.approx(137.0)
     assert {"cpu_s", "wall_s", "slack_fast_wall_s", "finish_cpu_s"} <= set(found)
-    assert "threads 4 then 4" in (tmp_path / "run" / "flow.log").read_text()
+    assert "threads 4 then 8" in (tmp_path / "run" / "flow.log").read_text()
 
 
 def test_bench_builds_from_nothing(tmp_path, monkeypatch, capsys):
