@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work from the requirements and the plan alone. Each finding below is a failing case that was worked through by hand or confirmed with a short run. The fix is part of the design, and the last column names the test or run that covers it, or says that the part is not yet built. Findings R1 to R10 come from the first review of the plan, S1 to S5 from a second review of the plan and the specification. The first lane as built was reviewed in turn (L1 to L8), and so was the plan as revised after that review (V1 to V4). The logic as built (F1 to F10) and the complete slice with its revised plan (C1 to C17, P1 to P5) follow.
+The plan was reviewed before design work from the requirements and the plan alone. Each finding below is a failing case, worked out from the documents and the design files or shown with a short run. The fix is part of the design, and the last column names the test or run that covers it, or says that the part is not yet built. Findings R1 to R10 come from the first review of the plan, S1 to S5 from a second review of the plan and the specification. The first lane as built was reviewed in turn (L1 to L8), and so was the plan as revised after that review (V1 to V4). The logic as built (F1 to F10) and the complete slice with its revised plan (C1 to C17, P1 to P5) follow.
 
 Review of the plan
 ------------------

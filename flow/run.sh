@@ -25,8 +25,13 @@ set_routing_layers -clock $::env(MIN_CLK_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER
 set_routing_layers -signal $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER)
 TCL
 
-make -C "$FLOW_HOME" grt
-NUM_CORES="$4" make -C "$FLOW_HOME" finish
+# The stages up to global routing skip the flow's metric reports, which the
+# bench does not read and which took a fifth of the transmit top's time before
+# detailed routing; the final stage keeps them, for the cell count and area.
+# The final stage runs no IR-drop analysis of the logic's power grid, whose
+# figures no bench reads.
+SKIP_REPORT_METRICS=1 make -C "$FLOW_HOME" grt
+NUM_CORES="$4" PWR_NETS_VOLTAGES= GND_NETS_VOLTAGES= make -C "$FLOW_HOME" finish
 
 # the flow's run target logs no time, so each corner's log gets the time line
 # of the flow's own steps
