@@ -608,10 +608,10 @@ def main(argv=None):
         def waiting():
             return params
     else:
-        # one ngspice run at a time: the lane waits for the parameters only at
-        # its pause, five to six minutes in, and the short benches that share
-        # the first minutes with the four lane runs finish sooner
-        waiting = pool.submit(characterised, 1).result
+        # two ngspice runs at a time: with one, the characterisation took 1.4
+        # to 1.7 CPU minutes in CI against 1.1, and the short benches beside
+        # the lane runs finished no sooner
+        waiting = pool.submit(characterised, 2).result
         phases = timed_phases()
     print(f"neighbour_phase_data_ps = {phases['data'] * 1e12:.2f}")
     print(f"neighbour_phase_clock_ps = {phases['clock'] * 1e12:.2f}")
