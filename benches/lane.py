@@ -608,9 +608,7 @@ def main(argv=None):
         def waiting():
             return params
     else:
-        # two ngspice runs at a time: with one, the characterisation took 1.4
-        # to 1.7 CPU minutes in CI against 1.1, and the short benches beside
-        # the lane runs finished no sooner
+        # two ngspice runs at a time: one at a time gained nothing in CI
         waiting = pool.submit(characterised, 2).result
         phases = timed_phases()
     print(f"neighbour_phase_data_ps = {phases['data'] * 1e12:.2f}")

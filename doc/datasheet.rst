@@ -1124,8 +1124,8 @@ Each top drives its word clock port from a copy of the divider of its own, so th
      - 7.66 / 12.13
      - 0.59 / 0.89
    * - Threads, wall time and CPU time of the flow (min)
-     - 4 then 8, 18.0, 60.5
-     - 4, 7.1, 14.3
+     - 4 then 8, 21.0, 69.7
+     - 4 then 8, 7.3, 15.4
 
 At 16 lanes of 8 Gb/s (128 Gb/s), the receive top's power is 0.060 pJ/bit at the slow library and 0.095 pJ/bit at the fast one, and the transmit top's 0.005 and 0.007 pJ/bit, beside the 4 mm lane's 0.240 pJ/bit at tt. The lane's share by block is under Lane figures: the data lane's transmitter on vddtx, its receive slice on vdd, and a sixteenth of the clock lane on each die.
 

@@ -78,25 +78,72 @@ The model cannot know the clock-to-data offset of the transistor lane to the pic
 
 ### Run time
 
-Wall and CPU times of every bench run, read from the `wall_s` and `cpu_s` that each bench prints, in the CI run named above on 8 cores, beside those of the last release's CI run. signoff starts eight runs at a time in the order of the specification's rows and then plants each fault in a copy of the tree and reruns its row at every corner, so CI's wall time is the longest chain of main runs plus the longest fault rerun. The lanes were then the longest main runs, and the receive top's flow now is. Each bench's time-out in `signoff/arcplate.toml` is at least twice its wall time.
+Wall and CPU times of every bench run, read from the `wall_s` and `cpu_s` that each bench prints, in the last clean-clone CI run on 8 cores (the commit before the one that wrote this table, whose figures in every row are those above), beside those of the last release's CI run. `make run-times` prints these tables from a signoff run's logs (`tools/run_times.py`). signoff starts eight runs at a time in the order of the specification's rows and then plants each fault in a copy of the tree and reruns its row at every corner, so CI's wall time is the longest chain of main runs plus the longest fault rerun. The lanes were then the longest main runs, and the receive top's flow now is. Each bench's time-out in `signoff/arcplate.toml` is at least twice its wall time.
 
 | Bench | Runs | Last release: wall a run (min) | CPU a run (min) | Now: wall a run (min) | CPU a run (min) | CPU in all (min) | Time-out (min) |
 |---|---|---|---|---|---|---|---|
-| flow_rx | once | 72.4 (both tops in one bench) | 335 (both tops) | 18.0 | 60.5 | 60.5 | 60 |
-| flow_tx | once, and once more for a fault | | | 6.0 to 7.1 | 13.1 to 14.3 | 27.4 | 20 |
-| lane_4mm | tt, ss, ff | 28.4 to 30.5 | about 28 | 12.2 to 14.8 | 10.6 to 12.8 | 35.3 | 65 |
-| lane_1mm | tt | 27.9 | about 27 | 12.3 | 10.7 | 10.7 | 60 |
-| link_model | tt, ss, ff, and three more for a fault | 3.4 to 4.1 | about 3 | 1.1 to 1.7 | 1.5 to 1.9 | 10.1 | 10 |
-| logic | once, and once more for a fault | 5.9 | 3.2 | 2.2 to 2.4 | 5.1 to 5.3 | 10.3 | 20 |
-| deskew | tt, ss, ff | 2.6 to 2.8 | 2.7 to 3.6 | 1.1 to 1.2 | 1.7 to 1.9 | 5.5 | 10 |
-| rx_mismatch | tt, ss, ff, and three more for a fault | 2.5 to 2.6 | 1.1 to 1.2 | 0.7 to 1.4 | 0.8 to 1.0 | 5.2 | 10 |
-| rx_noise | tt, ss, ff | not in signoff | | 0.7 to 0.8 | 0.6 to 0.7 | 1.9 | 5 |
-| rx_supply | tt, ss, ff | 0.4 | 0.2 | 0.1 to 0.2 | 0.1 | 0.3 | 5 |
-| all | | | 485 (a review's run of the same CI) | | | 167 | |
+| flow_rx | once | 72.4 (both tops in one bench) | 335 (both tops) | 21.0 | 69.7 | 69.7 | 60 |
+| flow_tx | once, and once more for a fault | | | 5.3 to 7.3 | 13.2 to 15.4 | 28.6 | 20 |
+| lane_4mm | tt, ss, ff | 28.4 to 30.5 | about 28 | 17.0 to 19.3 | 13.6 to 15.9 | 44.2 | 65 |
+| lane_1mm | tt | 27.9 | about 27 | 16.8 | 13.6 | 13.6 | 60 |
+| link_model | tt, ss, ff, and three more for a fault | 3.4 to 4.1 | about 3 | 1.6 to 2.2 | 2.1 to 2.3 | 13.4 | 10 |
+| logic | once, and once more for a fault | 5.9 | 3.2 | 2.8 to 3.3 | 6.6 to 6.8 | 13.4 | 20 |
+| deskew | tt, ss, ff | 2.6 to 2.8 | 2.7 to 3.6 | 1.6 to 2.0 | 2.4 to 2.6 | 7.5 | 10 |
+| rx_mismatch | tt, ss, ff, and three more for a fault | 2.5 to 2.6 | 1.1 to 1.2 | 0.9 to 1.8 | 1.0 to 1.1 | 6.3 | 10 |
+| rx_noise | tt, ss, ff | not in signoff | | 0.9 to 1.1 | 0.7 to 0.8 | 2.3 | 5 |
+| rx_supply | tt, ss, ff | 0.4 | 0.2 | 0.2 | 0.1 | 0.3 | 5 |
+| all | | | 485 (a review's run of the same CI) | | | 199.4 | |
 
-`.ci/run` on a clean clone with an empty HOME took 28.2 minutes on 8 cores and ended SIGNOFF PASS, against 97.6 minutes at the last release: 1.1 minutes of set-up and tests, 21.0 of main runs and 6.1 of fault reruns, the longest the transmit top's flow again. The bench runs used 167 CPU minutes, so a 2-core machine would need at least 84 minutes for them, inside CI's limit of 120. The link_model run at tt under the deskew fault printed no `cpu_s` in that run, because the model then stopped on a line whose top bit weighs less than nothing; it now trains and fails as the other corners do, and its CPU is counted at the other two fault runs' 1.8 minutes.
+That run took 31.5 minutes and ended SIGNOFF PASS, against 97.6 minutes at the last release: 1.1 minutes of set-up and tests, 25.0 of main runs and 5.4 of fault reruns, the longest the transmit top's flow again. The five clean-clone runs of the same benches since the receive top routes on 8 threads took 28.2, 29.6, 29.0, 30.6 and 31.5 minutes with the same figures in every row, and their bench runs 167 to 199 CPU minutes. The main runs alone took 141 to 169 CPU minutes, so they are bound by CPU, and the same runs cost up to a fifth more CPU in one run than in another. CI's aim of 30 minutes is met only in some runs, and the CPU stays just within the 200 minutes that keep a 2-core machine inside CI's 120-minute limit; both stand on the pending list (ci_time), and the design failures record the attempts.
 
-The receive top's flow took 18.0 minutes and 60.5 CPU minutes: synthesis 0.6, floorplan 0.9, placement 3.2, clock tree 1.4, global routing 1.0, detailed routing 8.7 (48.2 CPU minutes, seven passes from 3,291 violations after the first, then a second short run after antenna repair) and the rest 1.8. It runs on 4 threads up to global routing, beside the four lane runs, and on 8 for detailed routing, which started 2 to 4 minutes before the lane runs ended. The transmit top routed in 6 passes from 406 violations in the main run and in 3 from 339 in its fault rerun, so it still takes more than the one or two passes aimed at. Inside a lane run the operating point takes 5 to 20 s of CPU, the 48 calibration bits 110 to 140 s and the compared bits 395 to 475 s at a 3 ps maximum step, and the characterisation runs beside them.
+The stages of the flow and lane benches in the same run follow, each cell the wall and CPU minutes. In a lane run the characterisation runs beside the transmit-only run, the operating point and the calibration bits, so its stages add up to more than the run's wall time. The receive top's detailed routing took the first pass from nothing and a second that reroutes every net from 3,291 violations, then five short passes; it starts 11 minutes in, on 8 threads, while the lane runs are in their compared bits, so for 6 to 8 minutes the flow and the four lanes share the cores, against the aim of keeping them within 8. The transmit top routed in 6 passes from 406 violations in the main run and in 3 from 339 in its fault rerun, more than the one or two aimed at (pending tx_route_passes). The flow's stages up to global routing skip the flow's own metric reports, which no bench reads.
+
+| flow_rx stage | tt |
+|---|---|
+| synthesis | 0.9 / 0.7 |
+| floorplan | 0.9 / 0.8 |
+| place | 3.2 / 4.6 |
+| cts | 0.9 / 1.0 |
+| global_route | 1.0 / 1.8 |
+| detailed_route | 11.6 / 57.9 |
+| finish | 1.4 / 1.9 |
+| slack_slow | 0.3 / 0.3 |
+| slack_fast | 0.3 / 0.3 |
+| whole run | 21.0 / 69.7 |
+
+| flow_tx stage | tt | tt, fault rerun |
+|---|---|---|
+| synthesis | 0.3 / 0.3 | 0.2 / 0.2 |
+| floorplan | 0.6 / 0.5 | 0.6 / 0.5 |
+| place | 1.3 / 1.7 | 0.9 / 1.3 |
+| cts | 0.3 / 0.3 | 0.3 / 0.3 |
+| global_route | 0.4 / 0.6 | 0.3 / 0.7 |
+| detailed_route | 3.0 / 10.8 | 1.8 / 9.1 |
+| finish | 0.6 / 0.6 | 0.4 / 0.5 |
+| slack_slow | 0.2 / 0.1 | 0.1 / 0.1 |
+| slack_fast | 0.1 / 0.1 | 0.1 / 0.1 |
+| whole run | 7.3 / 15.4 | 5.3 / 13.2 |
+
+| lane_4mm stage | ff | ss | tt |
+|---|---|---|---|
+| characterisation | 1.8 / 1.5 | 1.8 / 1.5 | 1.8 / 1.5 |
+| transmit_phase | 2.0 / 0.9 | 1.6 / 0.7 | 1.9 / 0.9 |
+| operating_point | 0.8 / 0.5 | 0.2 / 0.1 | 0.5 / 0.4 |
+| calibration_bits | 4.1 / 3.0 | 3.6 / 2.7 | 3.7 / 2.8 |
+| training | 0.6 / 0.5 | 0.8 / 0.5 | 0.7 / 0.5 |
+| compared_bits | 11.8 / 9.4 | 10.8 / 8.0 | 11.5 / 8.6 |
+| analysis | 0.0 / 0.0 | 0.0 / 0.0 | 0.0 / 0.0 |
+| whole run | 19.3 / 15.9 | 17.0 / 13.6 | 18.4 / 14.7 |
+
+| lane_1mm stage | tt |
+|---|---|
+| transmit_phase | 1.7 / 0.8 |
+| characterisation | 1.8 / 1.5 |
+| training | 0.9 / 0.5 |
+| operating_point | 0.6 / 0.3 |
+| compared_bits | 13.5 / 10.5 |
+| analysis | 0.0 / 0.0 |
+| whole run | 16.8 / 13.6 |
 
 `doc/datasheet.rst` has the block figures, the deskew sums, the receiver's budgets, the logic's size, ports, registers, training sequence and routed layout, the logic bench's cases, the wire-load and supply-noise studies, the crossed corners and every row of the specification and the project's own rows at every corner, `doc/design_review.rst` the reviews of the plan, of the first lane, of the logic and of the complete slice, and `doc/failures.rst` the design failures met so far.
 
