@@ -278,7 +278,7 @@ The slice as first signed off was reviewed from its netlists, benches, logic, fl
    * - C1
      - CI took 97.6 minutes on 8 cores, most of it the receive top's flow (pin access 23 CPU minutes, about 20 minutes a detailed-routing pass on 6 threads from 4,581 violations). On 2 cores it would take over four hours against CI's 120-minute limit.
      - high
-     - A leaner receive top (C3) routed on 8 threads after its global routing, one flow bench a top, cells padded and M2 kept for pin access, lane runs at a 3 ps maximum step. Five clean-clone CI runs then took 28.2 to 31.5 minutes on 8 cores and 167 to 199 CPU minutes of bench runs, so the aim of 30 minutes is met only in some of them (pending ci_time). The transmit top still routes in 3 to 6 passes.
+     - A leaner receive top (C3) routed on 8 threads after its global routing, one flow bench a top, cells padded and M2 kept for pin access, lane runs at a 3 ps maximum step. Six clean-clone CI runs then took 28.2 to 33.7 minutes on 8 cores and 167 to 212 CPU minutes of bench runs, so the aims of 30 minutes and 200 CPU minutes are met only in some of them (pending ci_time). The transmit top still routes in 3 to 6 passes.
      - ``.ci/run`` times per bench in the README.
    * - C2
      - The flow skipped a top whose input hash was unchanged and kept the tops in ``build/flow``, so the layout fault's run read the receive top's slack from the main run.

@@ -94,7 +94,7 @@ Wall and CPU times of every bench run, read from the `wall_s` and `cpu_s` that e
 | rx_supply | tt, ss, ff | 0.4 | 0.2 | 0.2 | 0.1 | 0.3 | 5 |
 | all | | | 485 (a review's run of the same CI) | | | 199.4 | |
 
-That run took 31.5 minutes and ended SIGNOFF PASS, against 97.6 minutes at the last release: 1.1 minutes of set-up and tests, 25.0 of main runs and 5.4 of fault reruns, the longest the transmit top's flow again. The five clean-clone runs of the same benches since the receive top routes on 8 threads took 28.2, 29.6, 29.0, 30.6 and 31.5 minutes with the same figures in every row, and their bench runs 167 to 199 CPU minutes. The main runs alone took 141 to 169 CPU minutes, so they are bound by CPU, and the same runs cost up to a fifth more CPU in one run than in another. CI's aim of 30 minutes is met only in some runs, and the CPU stays just within the 200 minutes that keep a 2-core machine inside CI's 120-minute limit; both stand on the pending list (ci_time), and the design failures record the attempts.
+That run took 31.5 minutes and ended SIGNOFF PASS, against 97.6 minutes at the last release: 1.1 minutes of set-up and tests, 25.0 of main runs and 5.4 of fault reruns, the longest the transmit top's flow again. The six clean-clone runs of the same benches since the receive top routes on 8 threads took 28.2, 29.6, 29.0, 30.6, 31.5 and 33.7 minutes with the same figures in every row, and their bench runs 167, 186, 184, 194, 199 and 212 CPU minutes; the last is the run of the commit that wrote this table. The main runs alone took 141 to 180 CPU minutes, so they are bound by CPU, and the same runs cost more CPU in each later run of the day. CI's aim of 30 minutes is met only in the first three, and the 200 CPU minutes that keep a 2-core machine inside CI's 120-minute limit only in the first five; both stand on the pending list (ci_time), and the design failures record the attempts.
 
 The stages of the flow and lane benches in the same run follow, each cell the wall and CPU minutes. In a lane run the characterisation runs beside the transmit-only run, the operating point and the calibration bits, so its stages add up to more than the run's wall time. The receive top's detailed routing took the first pass from nothing and a second that reroutes every net from 3,291 violations, then five short passes; it starts 11 minutes in, on 8 threads, while the lane runs are in their compared bits, so for 6 to 8 minutes the flow and the four lanes share the cores, against the aim of keeping them within 8. The transmit top routed in 6 passes from 406 violations in the main run and in 3 from 339 in its fault rerun, more than the one or two aimed at (pending tx_route_passes). The flow's stages up to global routing skip the flow's own metric reports, which no bench reads.
 
