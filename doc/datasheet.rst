@@ -1123,7 +1123,7 @@ Each top drives its word clock port from a copy of the divider of its own, so th
    * - Power, slow / fast library (mW)
      - 7.66 / 12.13
      - 0.59 / 0.89
-   * - Threads, wall time and CPU time of the flow (min)
+   * - Threads, wall time and CPU time of the flow (min), in the clean-clone CI run of commit 1240d38
      - 4 then 8, 21.0, 69.7
      - 4 then 8, 7.3, 15.4
 

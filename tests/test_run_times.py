@@ -78,3 +78,20 @@ def test_bench_without_stages_or_runs_fails(build):
 def test_empty_folder_fails(tmp_path):
     with pytest.raises(run_times.RunTimeError, match="no bench run"):
         run_times.collect(tmp_path)
+
+
+def test_bench_table_orders_by_cpu_and_gives_ranges(build):
+    table = run_times.bench_table(run_times.collect(build))
+    lines = table.splitlines()
+    # flow_tx (720 + 300 s) before deskew (60 s), whatever the names' order
+    assert lines[2] == "| flow_tx | 1, 1 | 3.0 to 4.0 | 5.0 to 12.0 | 17.0 |"
+    assert lines[3] == "| deskew | 1, 0 | 0.5 | 1.0 | 1.0 |"
+    assert lines[4] == "| all | | | | 18.0 |"
+
+
+def test_bench_table_picks_the_costliest_in_either_order(tmp_path):
+    write(tmp_path, "spec/alpha/tt", "cpu_s = 60\nwall_s = 60\n")
+    write(tmp_path, "spec/beta/tt", "cpu_s = 120\nwall_s = 60\n")
+    assert run_times.bench_table(run_times.collect(tmp_path)).splitlines()[2].startswith("| beta |")
+    write(tmp_path, "spec/alpha/tt", "cpu_s = 180\nwall_s = 60\n")
+    assert run_times.bench_table(run_times.collect(tmp_path)).splitlines()[2].startswith("| alpha |")

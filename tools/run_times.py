@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
-"""Wall and CPU time of every bench run of one signoff run, and of each stage
-that a bench prints, as Markdown tables for the README.
+"""Wall and CPU time of each bench and every bench run of one signoff run,
+and of each stage that a bench prints, as Markdown tables for the README.
 
     python3 tools/run_times.py [build/signoff/arcplate]
 
@@ -97,6 +97,29 @@ def run_table(runs):
     return "\n".join(lines)
 
 
+def span(values):
+    low, high = minutes(min(values)), minutes(max(values))
+    return low if low == high else f"{low} to {high}"
+
+
+def bench_table(runs):
+    """A row a bench, the costliest first: its main runs and fault reruns, the
+    range of wall and CPU time a run, and its CPU in all, in minutes."""
+    benches = {}
+    for (phase, bench, _, _), run in runs.items():
+        benches.setdefault(bench, {"main": [], "fault": []})[phase].append(run)
+    lines = ["| Bench | Main runs, fault reruns | Wall a run (min) | CPU a run (min) | CPU in all (min) |",
+             "|---|---|---|---|---|"]
+    total = {bench: sum(run["cpu"] for phase in found.values() for run in phase) for bench, found in benches.items()}
+    for bench in sorted(benches, key=lambda name: (-total[name], name)):
+        every = benches[bench]["main"] + benches[bench]["fault"]
+        lines.append(f"| {bench} | {len(benches[bench]['main'])}, {len(benches[bench]['fault'])} | "
+                     f"{span([run['wall'] for run in every])} | {span([run['cpu'] for run in every])} | "
+                     f"{minutes(total[bench])} |")
+    lines.append(f"| all | | | | {minutes(sum(total.values()))} |")
+    return "\n".join(lines)
+
+
 def stage_table(runs, benches=STAGED):
     """One table a bench: a row for each stage in the order its first run
     printed them, a column for each run, each cell 'wall / CPU' in minutes."""
@@ -135,6 +158,8 @@ def main(argv=None):
     parser.add_argument("folder", nargs="?", default="build/signoff/arcplate")
     args = parser.parse_args(argv)
     runs = collect(args.folder)
+    print(bench_table(runs))
+    print()
     print(run_table(runs))
     print()
     print(stage_table(runs))

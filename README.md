@@ -78,7 +78,7 @@ The model cannot know the clock-to-data offset of the transistor lane to the pic
 
 ### Run time
 
-Wall and CPU times of every bench run, read from the `wall_s` and `cpu_s` that each bench prints, in the last clean-clone CI run on 8 cores (the commit before the one that wrote this table, whose figures in every row are those above), beside those of the last release's CI run. `make run-times` prints these tables from a signoff run's logs (`tools/run_times.py`). signoff starts eight runs at a time in the order of the specification's rows and then plants each fault in a copy of the tree and reruns its row at every corner, so CI's wall time is the longest chain of main runs plus the longest fault rerun. The lanes were then the longest main runs, and the receive top's flow now is. Each bench's time-out in `signoff/arcplate.toml` is at least twice its wall time.
+Wall and CPU times of every bench run, read from the `wall_s` and `cpu_s` that each bench prints, in the last clean-clone CI run on 8 cores (the commit before the one that wrote this table, whose figures in every row are those above), beside those of the last release's CI run. `make run-times` prints the columns of this run and the stage tables below from a signoff run's logs (`tools/run_times.py`); the last release's columns and the time-outs are typed in from that release's run and `signoff/arcplate.toml`. signoff starts eight runs at a time in the order of the specification's rows and then plants each fault in a copy of the tree and reruns its row at every corner, so CI's wall time is the longest chain of main runs plus the longest fault rerun. The lanes were then the longest main runs, and the receive top's flow now is. Each bench's time-out in `signoff/arcplate.toml` is at least twice its wall time.
 
 | Bench | Runs | Last release: wall a run (min) | CPU a run (min) | Now: wall a run (min) | CPU a run (min) | CPU in all (min) | Time-out (min) |
 |---|---|---|---|---|---|---|---|
