@@ -52,9 +52,9 @@ def history_key(bits, index):
 
 
 def sampled(link, code, data, clock, skew):
-    """Clock edge indices and the bit each takes, with the data moved later
-    by skew (s). A decision inside a sampler's setup or hold time takes the
-    other level, so it is always an error."""
+    """Clock edge indices, the level each takes, and whether it falls inside
+    a sampler's setup or hold time, with the data moved later by skew (s).
+    A decision inside that time is an error whatever level it takes."""
     data_times, data_rising, _ = data
     clock_times, _ = clock
     rise, fall = link.deskew_delay(code)
@@ -67,8 +67,7 @@ def sampled(link, code, data, clock, skew):
     before, following = after[inside] - 1, after[inside]
     setup = when - arrivals[before] - link.setup - link.jitter / 2
     hold = arrivals[following] - when - link.hold - link.jitter / 2
-    values = rising[before].astype(np.int8) ^ ((setup < 0) | (hold < 0)).astype(np.int8)
-    return np.flatnonzero(inside), values
+    return np.flatnonzero(inside), rising[before].astype(np.int8), (setup < 0) | (hold < 0)
 
 
 def fit_latency(edges, values, sent, search=LATENCY_SEARCH):
@@ -95,15 +94,17 @@ def history_keys(sent):
     return keys
 
 
-def code_table(edges, values, sent, latency, keys=None):
+def code_table(edges, values, sent, latency, keys=None, violated=None):
     """Wrong decisions at one latency, as two 128-bit masks (even and odd
-    edges) over the history keys."""
+    edges) over the history keys. A violated decision is wrong whatever it took."""
     keys = history_keys(sent) if keys is None else keys
     index = edges - latency
     usable = (index >= HISTORY) & (index < sent.size)
     parity = edges[usable] % 2
     found = keys[index[usable]]
     wrong = values[usable] != sent[index[usable]]
+    if violated is not None:
+        wrong |= np.asarray(violated, dtype=bool)[usable]
     masks = []
     for side in (0, 1):
         here = parity == side
@@ -126,12 +127,12 @@ def lane_table(link, lane, skew_ps=0.0, record_bits=RECORD_BITS, codes=None):
     keys = history_keys(sent)
     latencies, masks = [], []
     for code in range(link.codes if codes is None else codes):
-        edges, values = sampled(link, code, data, clock, skew_ps * 1e-12)
+        edges, values, violated = sampled(link, code, data, clock, skew_ps * 1e-12)
         # the latency moves by at most a bit from one code to the next
         search = LATENCY_SEARCH if not latencies else (latencies[-1] - 2, latencies[-1] + 3)
         latency = fit_latency(edges, values, sent, search)
         latencies.append(latency)
-        masks.append(code_table(edges, values, sent, latency, keys))
+        masks.append(code_table(edges, values, sent, latency, keys, violated))
     return {"latency": latencies, "masks": masks}
 
 
@@ -334,3 +335,39 @@ def training_window(passing, coarse_points=64, min_points=8):
     while right + 1 < point_codes[best[1]] and passing[right + 1]:
         right += 1
     return left, right
+
+
+def wrong_decisions(table):
+    """Wrong decisions of a lane table at every code over two PRBS7 periods,
+    in which every history key falls once on each sampler."""
+    return [bin(even).count("1") + bin(odd).count("1") for even, odd in table["masks"]]
+
+
+def training_code(errors, coarse_points=64, min_points=8, limit=None):
+    """The code that the training logic sets from a lane's error counts at
+    every code, or None for a failed lane. The codes without errors give the
+    window (training_window), and the code is the midpoint of its edges. An
+    odd sum of the edges rounds up when the code beyond the right edge has
+    fewer errors than the code beyond the left edge, and down otherwise.
+    Counts from limit on compare as equal, as in the logic's saturating
+    counters. The logic counts a code's failing words over one sweep, which
+    follow its wrong decisions only roughly, so nearly equal counts may round
+    either way in the logic."""
+    try:
+        counts = list(errors)
+    except TypeError as err:
+        raise BusError("no error counts") from err
+    if not all(isinstance(count, (int, np.integer)) and not isinstance(count, bool) and count >= 0
+               for count in counts):
+        raise BusError("error counts must be whole numbers from 0 up")
+    if limit is not None and limit < 1:
+        raise BusError(f"a count limit of {limit}")
+    window = training_window([count == 0 for count in counts], coarse_points, min_points)
+    if window is None:
+        return None
+    left, right = window
+    beyond_left, beyond_right = counts[left - 1], counts[right + 1]
+    if limit is not None:
+        beyond_left, beyond_right = min(beyond_left, limit), min(beyond_right, limit)
+    up = (left + right) % 2 == 1 and beyond_right < beyond_left
+    return (left + right + up) // 2

@@ -29,13 +29,14 @@ PAD_OHMS = 50
 RECEIVER_OHMS = 5
 STEP_DT = 0.5e-12
 STEP_SPAN = 0.75e-9
-# load on each clock phase beyond this lane, as in the lane bench, and this
-# lane's own sampler and deserializer clock pins
-COTHER = 16 * 2.0e-15 + 250e-15
+# this lane's own sampler and deserializer clock pins on each phase, with wiring
 CLOCK_PINS = 2.0e-15
 # pad steps of the receiver run, and its one-UI pulses, as fractions of the
-# transmit supply
-FLIP_STEPS = (0.38, 0.45, 0.55, 0.62, 0.7, 0.78, 0.86, 0.93, 1.0)
+# transmit supply. The steps past the full swing reach the overdrive of a lane
+# edge that its neighbours' crosstalk adds to (up to 67 mV at tt, against 56 mV
+# from a full swing alone). The pad reaches the node only through the coupling
+# capacitor, so its level beyond the supply does not matter.
+FLIP_STEPS = (0.38, 0.45, 0.55, 0.62, 0.7, 0.78, 0.86, 0.93, 1.0, 1.15, 1.3)
 PULSES = (1.0, 0.8)
 # the held node moves about three quarters of h towards the threshold, where
 # the feedback has weakened as it has when a flip is decided
@@ -470,8 +471,8 @@ def pattern_jitter(run):
     return max(float(np.ptp(run["rise"])), float(np.ptp(run["fall"])))
 
 
-def duty_cycle_error(ck_rises, ckb_rises, period=2 * UI):
-    """Mean of (ckb rise - ck rise) less half a period, over the cycles in the record."""
+def duty_errors(ck_rises, ckb_rises, period=2 * UI):
+    """(ckb rise - ck rise) less half a period, for each ck rise that a ckb rise follows within a period."""
     ck_rises = np.asarray(ck_rises, dtype=float)
     ckb_rises = np.asarray(ckb_rises, dtype=float)
     gaps = []
@@ -481,7 +482,7 @@ def duty_cycle_error(ck_rises, ckb_rises, period=2 * UI):
             gaps.append(later[0] - rise)
     if not gaps:
         raise CharacteriseError("no ckb rise follows a ck rise within a period")
-    return float(np.mean(gaps)) - period / 2
+    return np.array(gaps) - period / 2
 
 
 # transmitter, channel and crosstalk
@@ -491,11 +492,12 @@ T0 = 200e-12
 # falls on a rising edge at bit 13, each from a settled line; then a one-UI
 # high pulse and, from high, a one-UI low pulse, whose second edges show what
 # the driver does differently a UI after its last edge. Each neighbour then
-# rises with the victim held low. The neighbours are linear sources, so their
-# falling responses are the rising ones negated.
+# rises and later falls with the victim held low, because the victim's driver
+# need not hold its pad as firmly against a push as against a pull.
 VICTIM_EDGES = (6, 13, 20, 21, 28, 35, 36, 43)
-NEIGHBOUR_EDGES = {"n1": 50, "n2": 57}
-CHANNEL_BITS = 64
+NEIGHBOUR_EDGES = {"n1": (50, 64), "n2": (57, 71)}
+CHANNEL_BITS = 78
+XTALK_LEAD = 20e-12
 CHANNEL_COLUMNS = ["c4", "c4q", "q", "qc", "txpad", "rxpad", "n1_tx", "n2_tx"]
 
 
@@ -565,9 +567,9 @@ def channel_deck(corner, trace, netlist=None):
               "xload rxout vdd 0 receiver_load"]
 
     # neighbours: bench sources as in the lane bench
-    for name, rise in NEIGHBOUR_EDGES.items():
+    for name, (rise, fall) in NEIGHBOUR_EDGES.items():
         column = np.zeros(CHANNEL_BITS, dtype=np.uint8)
-        column[rise:] = 1
+        column[rise:fall] = 1
         points = nrz_points(column, T0, UI, NEIGHBOUR_RAMP, vddtx)
         lines += [f"v{name} {name}_src 0 {pwl_text(points)}",
                   f"r{name} {name}_src {name}_tx {NEIGHBOUR_OHMS}",
@@ -622,15 +624,28 @@ def channel_parameters(table, vddtx):
             t, table["rxpad"], q_edges[first], q_edges[second], result[f"pad_{earlier}_v"],
             result[f"pad_{kind}_v"]).tolist()
 
-    # crosstalk from 20 ps before each neighbour's near-pad crossing
     for name in NEIGHBOUR_EDGES:
-        crossing = edges.crossings(t, table[f"{name}_tx"], vddtx / 2, "both")
-        if crossing.size != 1:
-            raise CharacteriseError(f"neighbour {name} has {crossing.size} near-pad crossings, expected 1")
-        result[f"xtalk_{name}_v"] = step_response(t, table["rxpad"], crossing[0] - 20e-12).tolist()
+        rise, fall = crosstalk_responses(t, table["rxpad"], table[f"{name}_tx"], vddtx / 2, name)
+        result[f"xtalk_{name}_v"] = rise.tolist()
+        result[f"xtalk_{name}_fall_v"] = fall.tolist()
     result["step_dt_ps"] = STEP_DT * 1e12
-    result["xtalk_lead_ps"] = 20.0
+    result["xtalk_lead_ps"] = XTALK_LEAD * 1e12
     return result
+
+
+def crosstalk_responses(t, victim, neighbour, level, name):
+    """The victim pad's responses to one rising and then one falling
+    neighbour edge, each from XTALK_LEAD before the neighbour's near pad
+    crosses level. The fall's record starts after the rise's has ended."""
+    rises = edges.crossings(t, neighbour, level, "rise")
+    falls = edges.crossings(t, neighbour, level, "fall")
+    if rises.size != 1 or falls.size != 1:
+        raise CharacteriseError(f"neighbour {name} has {rises.size} rising and {falls.size} falling near-pad "
+                                "crossings, expected one of each")
+    if falls[0] - rises[0] < STEP_SPAN:
+        raise CharacteriseError(f"neighbour {name} falls {(falls[0] - rises[0]) * 1e12:.0f} ps after it rises, "
+                                f"inside the {STEP_SPAN * 1e12:.0f} ps of its rising response")
+    return (step_response(t, victim, rises[0] - XTALK_LEAD), step_response(t, victim, falls[0] - XTALK_LEAD))
 
 
 def run_channel(corner, folder, trace):
@@ -910,10 +925,32 @@ def deskew_parameters(weights_runs, jitter_run):
             "deskew_jitter_ps": pattern_jitter(jitter_run) * 1e12}
 
 
-# clock path: receiver and clock buffer
+# clock path: receiver, clock buffer and spine
 
-CLOCK_LEAD_BITS = 3
-CLOCK_BITS = 8
+CLOCK_LEAD_BITS = 1
+CLOCK_BITS = 32
+# The receiver's node starts each bit from where the last one left it, so the
+# first cycles of 1010 carry a start-up error in the receiver's delay (38 ps
+# of duty error in the first cycle at ss, 3.5 ps once settled). The first
+# eight cycles are left out. Over the cycles after them the duty error moves
+# by 0.05 ps at ss and by less at tt and ff, and a move of more than
+# CLOCK_DRIFT fails the run (0.28 ps at ss after four cycles).
+CLOCK_SETTLE_CYCLES = 8
+CLOCK_DRIFT = 0.2e-12
+
+
+def spine_netlist():
+    """The clock spine half of lane/lane.sp, the lane's own line."""
+    path = spice.LANE / "lane.sp"
+    try:
+        text = path.read_text()
+    except OSError as err:
+        raise CharacteriseError(f"cannot read {path}: {err}") from err
+    found = re.search(r"^\.subckt\s+clock_spine_half\s.*?^\.ends\b[^\n]*", text,
+                      re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not found:
+        raise CharacteriseError(f"{path} has no clock_spine_half subcircuit")
+    return found.group(0) + "\n"
 
 
 def clock_deck(corner, ramp):
@@ -921,16 +958,22 @@ def clock_deck(corner, ramp):
     pattern = np.concatenate([np.zeros(CLOCK_LEAD_BITS, dtype=np.uint8), np.arange(CLOCK_BITS + 1) % 2])
     tstop = T0 + (pattern.size + 2) * UI
     points = nrz_points(pattern, T0, UI, ramp, vddtx)
-    lines = ["clock receiver and buffer", spice.header_for(corner), spice.ESTIMATE_PARAMS,
-             spice.cells_netlist(["rx_frontend", "rx_bias", "clock_buffer"]),
+    lines = ["clock receiver, buffer and spine", spice.header_for(corner), spice.ESTIMATE_PARAMS,
+             spice.cells_netlist(["rx_frontend", "rx_bias", "clock_buffer"]), spine_netlist(),
              "vdd vdd 0 {vdd}",
              f"vpad pad_src 0 {pwl_text(points)}",
              f"rpad pad_src pad {PAD_OHMS}",
              "cpad pad 0 120f",
              "xbias vh vl vdd 0 rx_bias",
              "xfront pad rxout vh vl vdd 0 rx_frontend",
-             "xbuf rxout ck ckb vdd 0 clock_buffer",
-             f"cck ck 0 {COTHER + CLOCK_PINS:.4e}", f"cckb ckb 0 {COTHER + CLOCK_PINS:.4e}",
+             "xbuf rxout ckroot ckbroot vdd 0 clock_buffer",
+             "* spine driven at its centre, this lane at the far end of one half",
+             "xspinenear ckroot ck 0 clock_spine_half",
+             "xspinefar ckroot ckfar 0 clock_spine_half",
+             "xspinenearb ckbroot ckb 0 clock_spine_half",
+             "xspinefarb ckbroot ckbfar 0 clock_spine_half",
+             "* the lane's own sampler and divider pins, which the spine's sections carry for the other lanes",
+             f"cck ck 0 {CLOCK_PINS:.4e}", f"cckb ckb 0 {CLOCK_PINS:.4e}",
              spice.tran_control(f".tran 1p {tstop:.5e} 0 2p", "clock.dat", "v(pad) v(rxout) v(ck) v(ckb)")]
     return "\n".join(lines), tstop
 
@@ -947,8 +990,26 @@ def ordered_delays(sources, results, name):
     return delays
 
 
-def clock_parameters(table, vdd, vddtx):
-    """Clock buffer delay from the receiver output, path delay from the pad and duty-cycle error.
+def steady_mean(values, skip, name, drift=CLOCK_DRIFT):
+    """Mean of a cycle-by-cycle series past its first skip cycles. The later
+    half of those cycles must agree with the earlier half within drift, or
+    the start-up has not died out."""
+    values = np.asarray(values, dtype=float)
+    kept = values[skip:]
+    if kept.size < 4 or not np.isfinite(kept).all():
+        raise CharacteriseError(f"{name}: {kept.size} settled cycles after the first {skip}, "
+                                "at least 4 finite ones needed")
+    half = kept.size // 2
+    change = kept[-half:].mean() - kept[:half].mean()
+    if abs(change) > drift:
+        raise CharacteriseError(f"{name} still moves by {change * 1e12:.2f} ps over its last {kept.size} cycles")
+    return float(kept.mean())
+
+
+def clock_parameters(table, vdd, vddtx, skip=CLOCK_SETTLE_CYCLES):
+    """Clock buffer delay from the receiver output to the far end of the
+    spine, path delay from the pad and duty-cycle error, over the cycles
+    after the first skip.
 
     The pad is still before the pattern starts, so the n-th rising edge of ck
     follows the n-th rising receiver output and ckb the falling ones.
@@ -960,14 +1021,14 @@ def clock_parameters(table, vdd, vddtx):
         rises[name] = edges.crossings(t, table[name], vdd / 2, "rise")
         outs = edges.crossings(t, table["rxout"], vdd / 2, kind)
         pads = edges.crossings(t, table["pad"], vddtx / 2, kind)
-        buffer = float(np.mean(ordered_delays(outs, rises[name], name)))
+        buffer = steady_mean(ordered_delays(outs, rises[name], name), skip, f"{name} buffer delay")
         # the receiver may start in either state, so a pad edge need not flip it
-        front = [out - pads[pads < out][-1] for out in outs if (pads < out).any()]
-        if not front or max(front) > UI:
+        front = np.array([out - pads[pads < out][-1] if (pads < out).any() else np.nan for out in outs])
+        if not np.isfinite(front).any() or np.nanmax(front) > UI:
             raise CharacteriseError(f"{name}: receiver output edges do not follow pad edges within a UI")
         result[f"clock_buffer_{name}_ps"] = buffer * 1e12
-        result[f"clock_path_{name}_ps"] = (buffer + float(np.mean(front))) * 1e12
-    result["clock_dcd_ps"] = duty_cycle_error(rises["ck"], rises["ckb"]) * 1e12
+        result[f"clock_path_{name}_ps"] = (buffer + steady_mean(front, skip, f"{name} receiver delay")) * 1e12
+    result["clock_dcd_ps"] = steady_mean(duty_errors(rises["ck"], rises["ckb"]), skip, "duty-cycle error") * 1e12
     return result
 
 

@@ -80,6 +80,14 @@ def check(params):
             raise ModelError(f"{vod} and {delay} differ in length")
         if (np.diff(found[vod]) <= 0).any():
             raise ModelError(f"{vod} does not rise")
+    # falling crosstalk from its own run where the characterisation gives it
+    for name in ("xtalk_n1_fall_v", "xtalk_n2_fall_v"):
+        if name in params:
+            found[name] = _array(params, name, minimum=10)
+    parity = params.get("clock_parity", 0)
+    if isinstance(parity, bool) or parity not in (0, 1):
+        raise ModelError(f"clock_parity {parity!r} must be 0 or 1")
+    found["clock_parity"] = int(parity)
     weights = _array(params, "deskew_weight_ps", minimum=1)
     bits = params.get("deskew_bits")
     if not isinstance(bits, (int, np.integer)) or isinstance(bits, bool) or bits != weights.size:
@@ -250,9 +258,11 @@ def _receiver(starts, kinds, steps, lengths, count, dt, alpha, h, threshold, gri
 # parameters on the model's grid
 
 def _resample(wave, step, lead, shift, tolerance):
-    """Response on the DT grid, started shift after a grid sample, cut where it has settled."""
+    """Response on the DT grid, started shift after a grid sample, cut where
+    it has settled. The wave's record starts lead before its reference
+    crossing, and so does the grid."""
     source = np.arange(wave.size) * step - lead
-    grid = np.arange(0.0, source[-1] + lead, DT) - shift
+    grid = np.arange(0.0, source[-1] + lead, DT) - shift - lead
     values = np.interp(grid, source, wave, left=0.0, right=wave[-1])
     away = np.flatnonzero(np.abs(values - values[-1]) > tolerance)
     stop = min(values.size, (away[-1] + 2) if away.size else 1)
@@ -279,10 +289,10 @@ class Link:
         self.driver = ((found["drv_rise_ps"] + found["drv_fall_ps"]) / 2 + found["neighbour_lag_ps"]) * ps
         self.waves = {"pad": (found["pad_rise_v"], found["pad_fall_v"], 0.0, PAD_TOLERANCE),
                       "short": (found["pad_rise_short_v"], found["pad_fall_short_v"], 0.0, XTALK_TOLERANCE),
-                      "n1": (found["xtalk_n1_v"], -found["xtalk_n1_v"], found["xtalk_lead_ps"] * ps,
-                             XTALK_TOLERANCE),
-                      "n2": (found["xtalk_n2_v"], -found["xtalk_n2_v"], found["xtalk_lead_ps"] * ps,
-                             XTALK_TOLERANCE)}
+                      "n1": (found["xtalk_n1_v"], found.get("xtalk_n1_fall_v", -found["xtalk_n1_v"]),
+                             found["xtalk_lead_ps"] * ps, XTALK_TOLERANCE),
+                      "n2": (found["xtalk_n2_v"], found.get("xtalk_n2_fall_v", -found["xtalk_n2_v"]),
+                             found["xtalk_lead_ps"] * ps, XTALK_TOLERANCE)}
         self.step = step
         self.td = {True: (found["td_rise_vod_mv"] * mv, found["td_rise_ps"] * ps),
                    False: (found["td_fall_vod_mv"] * mv, found["td_fall_ps"] * ps)}
@@ -293,6 +303,8 @@ class Link:
         self.hold = found["sampler_hold_ps"] * ps
         self.buffer = (found["clock_buffer_ck_ps"] * ps, found["clock_buffer_ckb_ps"] * ps)
         self.clock_offset = found["clock_data_offset_ps"] * ps
+        # which of ck and ckb takes even data bits, as the transmit die's pipeline sets it
+        self.clock_parity = found["clock_parity"]
         self.codes = 1 << found["deskew_bits"]
         self._grids = {}
         self.changes = {}
@@ -307,8 +319,10 @@ class Link:
         return self._grids[key]
 
     def neighbour_delays(self, lane):
-        """Launch to the neighbours' near-pad crossings, which come with the victim's."""
-        return tuple(delay + self.driver for delay in self.serializer[lane])
+        """Launch to the neighbours' near-pad crossings. Every neighbour is a
+        data lane, so the clock lane's neighbours cross with the data lanes,
+        half a UI before the clock's own edges."""
+        return tuple(delay + self.driver for delay in self.serializer["data"])
 
     def deskew_delay(self, code):
         if not 0 <= code < self.codes:
@@ -323,9 +337,12 @@ def _transitions(bits, launch, delays, lead):
     bits = np.asarray(bits, dtype=np.int8)
     index = np.flatnonzero(np.diff(bits)) + 1
     kinds = (bits[index] == 0).astype(np.int64)
-    times = launch + index * UI + np.where(kinds == 0, delays[0], delays[1]) - lead
-    starts = np.floor(times / DT).astype(np.int64)
-    shifts = tuple(float(((launch + delay - lead) / DT) % 1.0 * DT) for delay in delays)
+    # a UI is a whole number of samples, so each direction's start is its
+    # first sample plus whole UIs, and rounding never parts start and fraction
+    first = [(launch + delay - lead) / DT for delay in delays]
+    whole = np.array([math.floor(value) for value in first], dtype=np.int64)
+    starts = whole[kinds] + index * int(round(UI / DT))
+    shifts = tuple(float((value - math.floor(value)) * DT) for value in first)
     return starts, kinds, shifts
 
 
@@ -340,11 +357,11 @@ def _changes(link, lane):
         launch = 0.0 if lane == "data" else UI / 2
         lead = link.params["xtalk_lead_ps"] * 1e-12
         waves = []
-        for name, delays, start in (("pad", link.serializer[lane], 0.0),
-                                    ("n1", link.neighbour_delays(lane), lead),
-                                    ("n2", link.neighbour_delays(lane), lead),
-                                    ("short", link.serializer[lane], 0.0)):
-            shifts = tuple(float(((launch + delay - start) / DT) % 1.0 * DT) for delay in delays)
+        for name, delays, start, origin in (("pad", link.serializer[lane], 0.0, launch),
+                                            ("n1", link.neighbour_delays(lane), lead, 0.0),
+                                            ("n2", link.neighbour_delays(lane), lead, 0.0),
+                                            ("short", link.serializer[lane], 0.0, launch)):
+            shifts = tuple(float(((origin + delay - start) / DT) % 1.0 * DT) for delay in delays)
             waves += list(link.responses(name, shifts))
         changes = [np.diff(wave, prepend=0.0) for wave in waves]
         quiet = np.array([np.argmax(np.abs(change) > 1e-9) for change in changes], dtype=np.int64)
@@ -356,9 +373,12 @@ def _changes(link, lane):
     return link.changes[lane]
 
 
-def _sources(link, bits, neighbours, lane):
+def _sources(link, bits, neighbours, lane, neighbour_launch=0.0):
     """Transitions of the lane and its neighbours, sorted by start, with the
-    table of response changes that their kinds index."""
+    table of response changes that their kinds index. Neighbours launch with
+    the data lanes, or neighbour_launch later (a whole number of samples)."""
+    if abs(neighbour_launch / DT - round(neighbour_launch / DT)) > 1e-9:
+        raise ModelError(f"neighbour launch {neighbour_launch:g} s is not a whole number of samples")
     launch = 0.0 if lane == "data" else UI / 2
     table, lengths, quiet = _changes(link, lane)
     lead = link.params["xtalk_lead_ps"] * 1e-12
@@ -366,7 +386,7 @@ def _sources(link, bits, neighbours, lane):
     starts, kinds = [found], [directions]
     for row, other in enumerate(neighbours, start=1):
         if other is not None:
-            others, turns, _ = _transitions(other, launch, link.neighbour_delays(lane), lead)
+            others, turns, _ = _transitions(other, neighbour_launch, link.neighbour_delays(lane), lead)
             starts.append(others)
             kinds.append(turns + 2 * row)
 
@@ -391,10 +411,10 @@ def _output_edges(link, times, rising, overdrive, slope):
     return times + delay, rising, slope
 
 
-def receive(link, bits, neighbours, lane):
+def receive(link, bits, neighbours, lane, neighbour_launch=0.0):
     """Receiver output edges of one lane: times, rising flags and node slopes."""
     count = int(np.ceil((len(bits) + 8) * UI / DT))
-    starts, kinds, table, lengths = _sources(link, bits, neighbours, lane)
+    starts, kinds, table, lengths = _sources(link, bits, neighbours, lane, neighbour_launch)
     found = _receiver(starts, kinds, table, lengths, count, DT, link.alpha, link.h, link.offset[lane],
                       link.grid[0], link.grid[1] - link.grid[0], link.rates["vh"], link.rates["vl"],
                       link.tau_fb["vh"], link.tau_fb["vl"], int(round(UI / DT)), bool(bits[0]))
@@ -403,8 +423,9 @@ def receive(link, bits, neighbours, lane):
 
 def clock_edges(link, neighbours, count_bits):
     """ck and ckb rising edges from the forwarded 1010 pattern, in time order,
-    with the clock receiver's node slope at each."""
-    pattern = np.arange(count_bits) % 2
+    with the clock receiver's node slope at each. The pattern's bit n is
+    (n + clock_parity) % 2."""
+    pattern = (np.arange(count_bits) + link.clock_parity) % 2
     times, rising, slope = receive(link, pattern, neighbours, "clock")
     times = times + np.where(rising, link.buffer[0], link.buffer[1]) + link.clock_offset
     order = np.argsort(times)
@@ -434,14 +455,36 @@ def decide(link, code, data, clock, sent, lead_bits=LEAD_BITS):
     hold = arrivals[next_edge] - when - link.hold - link.jitter / 2
     values = data_rising[before].astype(np.int8)
 
-    errors = int(np.count_nonzero((setup < 0) | (hold < 0) | _wrong_bits(values, sent)))
-    return {"setup": setup, "hold": hold, "values": values,
-            "data_slope": (data_slope[before], data_slope[next_edge]), "clock_slope": clock_slope[inside]}, errors
+    latency = _latency(values, sent)
+    failed = (setup < 0) | (hold < 0) | _wrong_bits(values, sent, latency)
+    return {"setup": setup, "hold": hold, "values": values, "bit": latency + np.arange(values.size),
+            "time": when, "failed": failed, "data_slope": (data_slope[before], data_slope[next_edge]),
+            "clock_slope": clock_slope[inside]}, int(np.count_nonzero(failed))
 
 
-def _wrong_bits(values, sent, search=32, probe=128):
-    """Decisions that differ from the sent pattern at the latency (bit slip)
-    that fits the first probe decisions best."""
+def restrict(decisions, window):
+    """The decisions that take sent bits window[0] to window[1] - 1, and their errors."""
+    first, stop = window
+    chosen = (decisions["bit"] >= first) & (decisions["bit"] < stop)
+    if not chosen.any():
+        raise ModelError(f"no decision takes a sent bit from {first} to {stop - 1}")
+    kept = {name: tuple(part[chosen] for part in value) if isinstance(value, tuple) else value[chosen]
+            for name, value in decisions.items()}
+    return kept, int(np.count_nonzero(kept["failed"]))
+
+
+def _wrong_bits(values, sent, latency):
+    """Decisions that differ from the sent pattern at a latency (bit slip)."""
+    sent = np.asarray(sent, dtype=np.int8)
+    count = min(values.size, sent.size - latency)
+    wrong = np.ones(values.size, dtype=bool)
+    wrong[:count] = values[:count] != sent[latency:latency + count]
+    return wrong
+
+
+def _latency(values, sent, search=32, probe=128):
+    """The latency that fits the first probe decisions best: decision i
+    takes sent bit latency + i."""
     sent = np.asarray(sent, dtype=np.int8)
     head = min(probe, values.size)
     best, fewest = None, None
@@ -453,10 +496,7 @@ def _wrong_bits(values, sent, search=32, probe=128):
             best, fewest = shift, wrong
     if best is None:
         raise ModelError("no latency leaves a sent bit to compare")
-    count = min(values.size, sent.size - best)
-    wrong = np.ones(values.size, dtype=bool)
-    wrong[:count] = values[:count] != sent[best:best + count]
-    return wrong
+    return best
 
 
 def _lane_record(link, bits, neighbour_bits, clock_neighbour_bits):
@@ -479,9 +519,10 @@ def default_patterns(count):
             (prbs.prbs7(count, seed=0x33), prbs.prbs7(count, seed=0x4C)))
 
 
-def simulate(params, code, bits=None, neighbour_bits=None, clock_neighbour_bits=None):
+def simulate(params, code, bits=None, neighbour_bits=None, clock_neighbour_bits=None, window=None):
     """Margin (UI), worst setup and hold slack (ps), centre error (ps) and
-    errors of one lane at one deskew code."""
+    errors of one lane at one deskew code, over every decision or over those
+    that take the sent bits of window (first, stop)."""
     link = params if isinstance(params, Link) else Link(params)
     if bits is None:
         bits, neighbour_bits, clock_neighbour_bits = default_patterns(8 * 127)
@@ -492,7 +533,59 @@ def simulate(params, code, bits=None, neighbour_bits=None, clock_neighbour_bits=
     clock_neighbour_bits = clock_neighbour_bits if clock_neighbour_bits is not None else (None, None)
     data, clock = _lane_record(link, bits, neighbour_bits, clock_neighbour_bits)
     decisions, errors = decide(link, code, data, clock, bits)
-    return summary(decisions, errors)
+    if window is not None:
+        decisions, errors = restrict(decisions, window)
+    found = summary(decisions, errors)
+    found["worst_bit"] = int(decisions["bit"][np.argmin(np.minimum(decisions["setup"], decisions["hold"]))])
+    return found
+
+
+def worst_neighbours(params, code, bits, data_choices, clock_choices, window):
+    """The pairing of a data-neighbour choice and a clock-neighbour choice
+    (each a pair of bit arrays) that leaves the least margin over the
+    decisions of window. Each decision keeps the data transitions around it
+    that it has with quiet neighbours, so every slack is one subtraction;
+    the chosen pairing is simulated again in full. Returns the data index,
+    the clock index and the full simulation's summary."""
+    link = params if isinstance(params, Link) else Link(params)
+    bits = np.asarray(bits, dtype=np.int8)
+    if not data_choices or not clock_choices:
+        raise ModelError("the neighbour search needs at least one choice of each kind")
+    count = len(bits) + 4
+    quiet_clock = clock_edges(link, (None, None), count)
+    reference, _ = decide(link, code, receive(link, bits, (None, None), "data"), quiet_clock, bits)
+    reference, _ = restrict(reference, window)
+    times = reference["time"]
+    edge = np.searchsorted(quiet_clock[0], times)
+    if not np.allclose(quiet_clock[0][edge], times, rtol=0, atol=1e-15):
+        raise ModelError("the window's decisions do not fall on clock edges")
+
+    rise, fall = link.deskew_delay(code)
+    before, after = [], []
+    for pair in data_choices:
+        data_times, data_rising, _ = receive(link, bits, pair, "data")
+        arrivals = np.sort(data_times + np.where(data_rising, rise, fall))
+        index = np.searchsorted(arrivals, times, side="right")
+        if index.min() < 1 or index.max() >= arrivals.size:
+            raise ModelError("a decision of the window has no data transition on one side")
+        before.append(arrivals[index - 1])
+        after.append(arrivals[index])
+    before, after = np.array(before), np.array(after)
+    clocks = np.array([clock_edges(link, pair, count)[0][edge] for pair in clock_choices])
+
+    # margin of every pairing, a block of data choices at a time
+    spread = link.jitter / 2
+    margins = np.empty((len(data_choices), len(clock_choices)))
+    for start in range(0, len(data_choices), 16):
+        setup = clocks[None, :, :] - before[start:start + 16, None, :] - link.setup - spread
+        hold = after[start:start + 16, None, :] - clocks[None, :, :] - link.hold - spread
+        margins[start:start + 16] = np.minimum(setup, hold).min(axis=2)
+    data_index, clock_index = np.unravel_index(np.argmin(margins), margins.shape)
+    found = simulate(link, code, bits, data_choices[data_index], clock_choices[clock_index], window)
+    if abs(found["margin_ui"] * UI - margins[data_index, clock_index]) > 0.05e-12:
+        raise ModelError(f"the search's margin {margins[data_index, clock_index] / UI:.4f} UI differs from "
+                         f"the full simulation's {found['margin_ui']:.4f} UI")
+    return int(data_index), int(clock_index), found
 
 
 def centre_code(params, bits=None, neighbour_bits=None, clock_neighbour_bits=None):
@@ -625,6 +718,54 @@ def bathtub(params, code, noise_sigma_volts, rj_sigma_s, phases_ui, bits=None, n
         hold = decisions["hold"] - phase * UI
         rates.append(np.mean(norm.sf(setup / setup_sigma) + norm.sf(hold / hold_sigma)))
     return np.array(rates)
+
+
+def crosstalk_jitter(params, lane, bits, choices, neighbour_launch=0.0):
+    """Peak-to-peak movement of a lane's receiver output edges over the
+    neighbour choices (pairs of bit arrays), each edge against itself with
+    quiet neighbours, after the lead-in bits (s)."""
+    link = params if isinstance(params, Link) else Link(params)
+    bits = np.asarray(bits, dtype=np.int8)
+    if not choices:
+        raise ModelError("crosstalk jitter needs at least one neighbour choice")
+    quiet = receive(link, bits, (None, None), lane)[0]
+    keep = quiet > LEAD_BITS * UI
+    early, late = 0.0, 0.0
+    for pair in choices:
+        times = receive(link, bits, pair, lane, neighbour_launch)[0]
+        if times.size != quiet.size:
+            raise ModelError(f"neighbours change the {lane} receiver's edge count from {quiet.size} to {times.size}")
+        moved = (times - quiet)[keep]
+        early, late = min(early, moved.min()), max(late, moved.max())
+    return late - early
+
+
+RANDOM_RECORDS = 10
+RANDOM_BITS = 4096
+
+
+def random_patterns(record, count=RANDOM_BITS):
+    """Independent random bits on the victim, its two neighbours and the
+    clock's two, from a fixed seed for each record."""
+    if isinstance(record, bool) or not isinstance(record, (int, np.integer)) or record < 0:
+        raise ModelError(f"record {record!r} must be a non-negative integer")
+    bits = np.random.default_rng(1000 + record).integers(0, 2, size=(5, count), dtype=np.int8)
+    return bits[0], (bits[1], bits[2]), (bits[3], bits[4])
+
+
+def random_margin_at_ber(params, code, ber, noise_sigma_volts, rj_sigma_s, records=RANDOM_RECORDS):
+    """The least margin at a bit error rate over records of random data on
+    the victim and all four neighbours."""
+    link = params if isinstance(params, Link) else Link(params)
+    return min(margin_at_ber(link, code, ber, noise_sigma_volts, rj_sigma_s, *random_patterns(record))
+               for record in range(records))
+
+
+def random_bathtub(params, code, noise_sigma_volts, rj_sigma_s, phases_ui, records=RANDOM_RECORDS):
+    """The bathtub averaged over records of random data on the victim and all four neighbours."""
+    link = params if isinstance(params, Link) else Link(params)
+    return np.mean([bathtub(link, code, noise_sigma_volts, rj_sigma_s, phases_ui, *random_patterns(record))
+                    for record in range(records)], axis=0)
 
 
 def bus_patterns(lanes, count):

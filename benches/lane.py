@@ -59,11 +59,20 @@ COMPARED_WORDS = 16
 LATENCY_BITS = (-12, 40)
 PROBE_WORDS = 4
 
-# neighbours are the victim's sequence advanced by these shifts, all outside
-# the latency search even when added to it
-NEIGHBOUR_SHIFTS = {"ndata1": 54, "ndata2": 66, "nclock1": 60, "nclock2": 72}
+# Neighbours carry the victim's sequence advanced by a shift that stays
+# outside the latency search even when added to it, which leaves 53 to 74.
+# They hold still through the lead-in and calibration bits and start with
+# the trained code, at the shifts that the model finds worst for the
+# compared bits; these are the shifts the bench used before the search.
+LEGAL_SHIFTS = range(53, 75)
+NEIGHBOURS = ("ndata1", "ndata2", "nclock1", "nclock2")
+FIXED_SHIFTS = {"ndata1": 54, "ndata2": 66, "nclock1": 60, "nclock2": 72}
 # the transmit-only run starts 20 bits into the sequence, past its run of seven ones
 TRANSMIT_SHIFT = 20
+
+# data-to-clock skew at the transmitter, the edge of the budget that training
+# must accept: data late at the slow corner and early at the fast one
+SKEW = {"ss": 25e-12, "ff": -25e-12}
 
 # rx_gearbox inputs: a DFFHQNx1 D pin (0.59 fF, the kit's TT Liberty) on each
 # word bit and a clock-tree buffer (0.85 fF) on ck1, each with its wire load
@@ -87,17 +96,22 @@ class BenchError(RuntimeError):
     pass
 
 
-def pwl_bits(bits, start, period, ramp, high):
-    """Points of an NRZ waveform whose bit n starts at start + n * period."""
+def nrz_points(bits, start, period, ramp, high):
+    """Corners of an NRZ waveform whose bit n starts at start + n * period, as text pairs."""
     points = [(0.0, high * bits[0])]
     for index in range(1, len(bits)):
         if bits[index] != bits[index - 1]:
             edge = start + index * period
             points.append((edge - ramp / 2, high * bits[index - 1]))
             points.append((edge + ramp / 2, high * bits[index]))
+    return [f"{time:.5e} {value:.4g}" for time, value in points]
+
+
+def pwl_bits(bits, start, period, ramp, high):
+    """A PWL source of an NRZ waveform whose bit n starts at start + n * period."""
     lines, line = [], []
-    for time, value in points:
-        line.append(f"{time:.5e} {value:.4g}")
+    for point in nrz_points(bits, start, period, ramp, high):
+        line.append(point)
         if len(line) == 6:
             lines.append("+ " + " ".join(line))
             line = []
@@ -131,45 +145,59 @@ def code_alters(code, width):
                      for bit, value in enumerate(code_bits(code, width)))
 
 
-def transmit_sources(count, seed=0x7F):
-    """Serializer clocks and words of the victim sequence."""
+def transmit_sources(count, seed=0x7F, skew=0.0):
+    """Serializer clocks and words of the victim sequence, the data side
+    moved by skew against the forwarded clock's c4q."""
     sent = prbs.prbs7(count, seed=seed)
     words = prbs.to_words(sent)
     lines = []
     for name, period in (("c1", WORD), ("c2", WORD / 2), ("c4", WORD / 4)):
-        lines.append(clock_source(name, name, period, T0 - RAMP / 2, "vddtx"))
+        lines.append(clock_source(name, name, period, T0 - RAMP / 2 + skew, "vddtx"))
     # the forwarded clock leaves half a UI after the data
     lines.append(clock_source("c4q", "c4q", WORD / 4, T0 - RAMP / 2 + UI / 2, "vddtx"))
     for bit in range(8):
-        lines.append(f"vd{bit} d{bit}_src 0 " + pwl_bits(words[:, bit], DATA_START, WORD, RAMP, VDDTX))
+        lines.append(f"vd{bit} d{bit}_src 0 " + pwl_bits(words[:, bit], DATA_START + skew, WORD, RAMP, VDDTX))
         lines.append(f"rd{bit} d{bit}_src d{bit} {SOURCE_OHMS}")
     lines.append(f"rstrong strong {'vddtx' if STRONG else '0'} {SOURCE_OHMS}")
     return sent, "\n".join(lines)
 
 
-def neighbour_bits(count):
-    """Each neighbour's sequence: the victim's advanced by NEIGHBOUR_SHIFTS."""
-    return {name: prbs.prbs7(count, seed=prbs.seed_at_shift(shift))
-            for name, shift in NEIGHBOUR_SHIFTS.items()}
+def neighbour_stream(count, shift, start=0):
+    """A neighbour's bit k at the victim's pad slot k: the victim's sequence
+    advanced by shift, held low before slot start."""
+    bits = prbs.prbs7(count, seed=prbs.seed_at_shift(shift))
+    bits[:start] = 0
+    return bits
 
 
-def neighbour_sources(count, phases):
-    """Other lanes' drivers: 40 ohm sources switching at the victim's own pad phase."""
+def neighbour_sources(streams, phase):
+    """Other lanes' drivers: 40 ohm sources whose bit k switches at T0 +
+    phase + k UI. Every neighbour is a data lane, so the clock lane's
+    neighbours switch with the data too, half a UI before the clock."""
     lines = []
-    for name, bits in neighbour_bits(count).items():
-        phase = phases["clock" if name.startswith("nclock") else "data"]
-        lines.append(f"v{name} {name}_src 0 " + pwl_bits(bits, T0 + phase, UI, NEIGHBOUR_RAMP, VDDTX))
+    for name in NEIGHBOURS:
+        lines.append(f"v{name} {name}_src 0 " + pwl_bits(streams[name], T0 + phase, UI, NEIGHBOUR_RAMP, VDDTX))
         lines.append(f"r{name} {name}_src {name}_tx {NEIGHBOUR_OHMS}")
         lines.append(f"c{name}_tx {name}_tx 0 120f\nc{name}_rx {name}_rx 0 120f\n"
                      f"c{name}_cc {name}_rx 0 5f")
     return "\n".join(lines)
 
 
-def transmit_deck(trace, count, tstop):
+def neighbour_alters(streams, phase):
+    """The neighbour sources' new waveforms, sent while the run is paused."""
+    lines = []
+    for name in NEIGHBOURS:
+        points = nrz_points(streams[name], T0 + phase, UI, NEIGHBOUR_RAMP, VDDTX)
+        lines.append(f"alter @v{name}[pwl] = [ {' '.join(points)} ]")
+    return "\n".join(lines)
+
+
+def transmit_deck(trace, count, tstop, skew=0.0):
     """The victim's transmit side alone, with neighbours on the bit grid, for
     the phase of the victim's pad edges against theirs. The victim sends its
     sequence from a point rich in transitions, because the run is short."""
-    sent, sources = transmit_sources(count, seed=prbs.seed_at_shift(TRANSMIT_SHIFT))
+    sent, sources = transmit_sources(count, seed=prbs.seed_at_shift(TRANSMIT_SHIFT), skew=skew)
+    streams = {name: neighbour_stream(count, shift) for name, shift in FIXED_SHIFTS.items()}
     lines = [f"{trace} transmit phase",
              spice.header_for(CORNER),
              spice.ESTIMATE_PARAMS,
@@ -179,7 +207,7 @@ def transmit_deck(trace, count, tstop):
              generate.spice_text(trace),
              "vtx vddtx 0 {vddtx}",
              sources,
-             neighbour_sources(count, {"data": 0.0, "clock": 0.0}),
+             neighbour_sources(streams, 0.0),
              "xtx d0 d1 d2 d3 d4 d5 d6 d7 c1 c2 c4 strong txpad vddtx 0 tx_lane",
              "xclktx c4q strong clktxpad vddtx 0 clock_lane_tx",
              "ctxpad txpad 0 120f\ncclktxpad clktxpad 0 120f\ncrxpad rxpad 0 120f\n"
@@ -192,7 +220,7 @@ def transmit_deck(trace, count, tstop):
     return sent, "\n".join(lines)
 
 
-def pad_phase(t, v, swing, start):
+def pad_phase(t, v, swing, start, levels=(0.28, 0.72)):
     """Mean position of the near-pad edges after `start` within the UI grid
     that starts at T0, as a delay in [0, UI).
 
@@ -200,8 +228,8 @@ def pad_phase(t, v, swing, start):
     only when the far end's reflection returns, so mid-swing would fall on
     that shelf. Each edge is timed halfway up its first step instead.
     """
-    found = np.concatenate([edges.crossings(t, v, 0.28 * swing, "rise"),
-                            edges.crossings(t, v, 0.72 * swing, "fall")])
+    found = np.concatenate([edges.crossings(t, v, levels[0] * swing, "rise"),
+                            edges.crossings(t, v, levels[1] * swing, "fall")])
     found = found[found > start]
     if found.size < 4:
         raise BenchError(f"only {found.size} pad edges after {start:g} s")
@@ -213,26 +241,76 @@ def pad_phase(t, v, swing, start):
     return float((mean % (2 * np.pi)) * UI / (2 * np.pi))
 
 
-def transmit_phases(trace, folder):
-    """Delay that puts the neighbours' pad edges on the victim's, for the
-    data and the clock trace, from a short transmit-only run at this corner."""
+def pad_bits(t, v, swing, phase, slots):
+    """The near pad's level three quarters into each pad slot k (from T0 + phase + k UI)."""
+    return (np.interp(T0 + phase + (np.asarray(slots) + 0.75) * UI, t, v) > swing / 2).astype(np.uint8)
+
+
+def pad_timing(table, sent, swing, settled):
+    """Pad phase of the data, the serializer's whole-bit latency and the
+    forwarded clock's parity, from a transmit-only record. Sent bit n leaves
+    the data pad in slot n + pipeline, from T0 + phase + slot UI, and the
+    clock pad rises at the model's clock slot m (half a UI after data slot m)
+    exactly when (m + parity) is odd."""
+    t = table["time"]
+    phase = pad_phase(t, table["txpad"], swing, settled)
+    first = int(np.ceil((settled - T0 - phase) / UI))
+    search = min(first, 16)
+    last = min(int((t[-1] - T0 - phase) / UI) - 1, first + len(sent) - search)
+    slots = np.arange(first, last)
+    if slots.size < 16:
+        raise BenchError(f"only {slots.size} settled pad slots in the transmit-only record")
+    found = compare.align(sent, pad_bits(t, table["txpad"], swing, phase, slots), max_offset=search)
+    if found.errors:
+        raise BenchError(f"the data pad differs from the sent bits in {found.errors} of {slots.size} slots")
+    pipeline = first - found.offset
+
+    rises = edges.crossings(t, table["clktxpad"], 0.28 * swing, "rise")
+    rises = rises[rises > settled]
+    if rises.size < 2:
+        raise BenchError(f"only {rises.size} clock pad rises after {settled:g} s")
+    position = (rises - T0 - phase) / UI - pipeline - 0.5
+    slot = np.round(position).astype(int)
+    if np.abs(position - slot).max() > 0.3:
+        raise BenchError("the clock pad does not rise half a UI after the data slots")
+    parities = set(((1 - slot) % 2).tolist())
+    if len(parities) != 1:
+        raise BenchError("the clock pad's rises fall on both parities of the data slots")
+    return phase, pipeline, parities.pop()
+
+
+def transmit_timing(trace, folder, skew):
+    """From a short transmit-only run at this corner: the delay that puts the
+    neighbours' pad edges on the victim's, the victim's pad phase, the
+    serializer's whole-bit latency and the clock's parity."""
     words = 4
     tstop = DATA_START + (words + 1) * WORD
-    _, deck = transmit_deck(trace, 8 * words + 16, tstop)
+    sent, deck = transmit_deck(trace, 8 * words + 16, tstop, skew)
     spice.run(deck, folder, "transmit", tstop=tstop)
     table = read_columns(Path(folder) / "transmit.dat", ["txpad", "ndata1_tx", "clktxpad", "nclock1_tx"])
+    settled = DATA_START + 2 * WORD
+    phase, pipeline, parity = pad_timing(table, sent, VDDTX, settled)
+    neighbour = pad_phase(table["time"], table["ndata1_tx"], VDDTX, settled)
+    return {"neighbour_delay": (phase - neighbour) % UI, "pad_phase": phase, "pipeline_bits": pipeline,
+            "clock_parity": parity, "neighbour_lag": neighbour_lag(table, settled)}
+
+
+def neighbour_lag(table, settled):
+    """How much later a neighbour's near pad crosses mid-swing than the
+    victim's, once their edges are aligned halfway up the first step. The
+    model places the crosstalk by the mid-swing crossings, and the victim's
+    slow first step puts its mid-swing crossing later than the 40 ohm
+    sources' (about 16 ps at ss)."""
     t = table["time"]
-    phases = {}
-    for lane, victim, neighbour in (("data", "txpad", "ndata1_tx"), ("clock", "clktxpad", "nclock1_tx")):
-        settled = DATA_START + 2 * WORD
-        delay = pad_phase(t, table[victim], VDDTX, settled) - pad_phase(t, table[neighbour], VDDTX, settled)
-        phases[lane] = delay % UI
-    return phases
+    rise = {name: pad_phase(t, table[name], VDDTX, settled, (0.5, 0.5))
+            - pad_phase(t, table[name], VDDTX, settled) for name in ("txpad", "ndata1_tx")}
+    lag = (rise["ndata1_tx"] - rise["txpad"]) % UI
+    return lag - UI if lag > UI / 2 else lag
 
 
-def lane_deck(config, count, phases, code, width, mismatch=""):
+def lane_deck(config, count, timing, code, width, streams, skew=0.0):
     trace = config["trace"]
-    sent, sources = transmit_sources(count)
+    sent, sources = transmit_sources(count, skew=skew)
     lines = [f"{config['name']} PRBS7 lane bench",
              spice.header_for(CORNER),
              spice.ESTIMATE_PARAMS,
@@ -243,7 +321,7 @@ def lane_deck(config, count, phases, code, width, mismatch=""):
 
     # supplies, one source per lane and die for the energy split
     if NOISE == "network":
-        lines.append(noise_supplies(count, phases))
+        lines.append(noise_supplies(count, timing))
     else:
         lines.append("vtx vddtx 0 {vddtx}\nvrx vdd 0 {vdd}\nvtxclock vddtx_clock 0 {vddtx}\n"
                      "vrxclock vdd_clock 0 {vdd}\nvneighbour vdd_neighbour 0 {vddtx}\n")
@@ -251,7 +329,7 @@ def lane_deck(config, count, phases, code, width, mismatch=""):
     lines.append(code_sources(code, width))
     lines.append(f"vrstb rstb_src 0 pwl(0 0 {RESET_RELEASE:.4e} 0 {RESET_RELEASE + RAMP:.4e} {{vdd}})")
     lines.append(f"rrstb rstb_src rstb {SOURCE_OHMS}")
-    lines.append(neighbour_sources(count, phases))
+    lines.append(neighbour_sources(streams, timing["neighbour_delay"]))
 
     lines.append(f"xdata txpad ndata1_tx ndata2_tx rxpad ndata1_rx ndata2_rx {trace}")
     lines.append(f"xclock clktxpad nclock1_tx nclock2_tx clkrxpad nclock1_rx nclock2_rx {trace}")
@@ -265,14 +343,14 @@ def lane_deck(config, count, phases, code, width, mismatch=""):
     return sent, "\n".join(lines)
 
 
-def noise_supplies(count, phases):
+def noise_supplies(count, timing):
     """Both dies' supply networks, with the 15 neighbour lanes' current drawn
     from the die nodes. The neighbours' transmitters launch on the victim's c4
     edges, and their data reaches their receivers with the victim's own."""
     stop = T0 + count * UI
     transmit = supply_network.neighbour_current(NOISE_SHAPES["tx"], T0 + NOISE_SHAPES["tx"]["phase"],
                                                 count, stop)
-    receive = supply_network.neighbour_current(NOISE_SHAPES["rx"], T0 + phases["data"], count, stop)
+    receive = supply_network.neighbour_current(NOISE_SHAPES["rx"], T0 + timing["neighbour_delay"], count, stop)
     return "\n".join([
         supply_network.NETWORK,
         "vboardtx boardtx 0 {vddtx}\nvboardrx boardrx 0 {vdd}",
@@ -288,9 +366,10 @@ def noise_supplies(count, phases):
 
 PROBES = ("v(xlane.xrx.dout) v(xlane.xrx.doutb) v(ck) v(ckb) v(ck1) "
           + " ".join(f"v(q{bit})" for bit in range(8))
-          + " i(vtx) i(vrx) i(vtxclock) i(vrxclock) v(xlane.xrx.vh) v(xlane.xrx.vl) v(rxpad)")
+          + " i(vtx) i(vrx) i(vtxclock) i(vrxclock) v(xlane.xrx.vh) v(xlane.xrx.vl) v(rxpad) "
+          + " ".join(f"v({name}_src)" for name in NEIGHBOURS))
 COLUMNS = (["dout", "doutb", "ck", "ckb", "ck1"] + [f"q{bit}" for bit in range(8)]
-           + ["i_tx", "i_rx", "i_txclock", "i_rxclock", "vh", "vl", "rxpad"])
+           + ["i_tx", "i_rx", "i_txclock", "i_rxclock", "vh", "vl", "rxpad"] + list(NEIGHBOURS))
 NOISE_PROBES = " v(vddtx) v(vdd) v(xlane.xrx.xfront.node)"
 NOISE_COLUMNS = ["vddtx_die", "vdd_die", "node"]
 
@@ -427,8 +506,11 @@ def analyse(table, sent, sampler, tstop, valid_from=SETTLED):
                          f"against {result.errors} errors: the margin window is misplaced")
     data_edges = edges.differential_crossings(t, table["dout"], table["doutb"], "both")
     setup, hold = timing.sampling_slacks(data_edges, clocks, sampler["setup"], sampler["hold"])
+    if setup.size != clocks.size:
+        raise BenchError(f"{clocks.size - setup.size} sampling edges lie outside the data transitions")
     margin = timing.margin(setup, hold)
     centre = timing.centre_error(setup, hold)
+    worst_bit = start_bit + int(np.argmin(np.minimum(setup, hold)))
 
     # energy over as many UI as bits compared
     start = sample_start
@@ -441,10 +523,14 @@ def analyse(table, sent, sampler, tstop, valid_from=SETTLED):
 
     window = (t > start) & (t < stop)
     figures = {
+        "first_compared_bit": start_bit,
         "prbs_bits": result.compared,
         "prbs_errors": result.errors,
         "margin_ui": f"{margin / UI:.4f}",
         "centre_error_ps": f"{centre * 1e12:.2f}",
+        "setup_ps": f"{setup.min() * 1e12:.2f}",
+        "hold_ps": f"{hold.min() * 1e12:.2f}",
+        "worst_bit": worst_bit,
         "energy_pj_per_bit": f"{per_bit * 1e12:.4f}",
     }
     for name in supplies:
@@ -459,11 +545,59 @@ def analyse(table, sent, sampler, tstop, valid_from=SETTLED):
     return figures
 
 
-def model_patterns(count):
-    """The victim's sequence and its neighbours' as this bench sends them."""
-    shifted = neighbour_bits(count)
-    return (prbs.prbs7(count), (shifted["ndata1"], shifted["ndata2"]),
-            (shifted["nclock1"], shifted["nclock2"]))
+def model_patterns(count, timing, shifts, start):
+    """The victim's sequence and its neighbours' as this bench sends them, on
+    the model's bit grid: model bit j is sent bit j, and its pad slot is j +
+    the serializer's whole-bit latency, where the neighbours' bit of that
+    slot goes."""
+    pipeline = timing["pipeline_bits"]
+
+    def on_grid(name):
+        if shifts is None:
+            return None
+        return neighbour_stream(count + pipeline, shifts[name], start)[pipeline:]
+
+    return (prbs.prbs7(count), (on_grid("ndata1"), on_grid("ndata2")), (on_grid("nclock1"), on_grid("nclock2")))
+
+
+def predicted_window(params, code, timing, count, start, stop):
+    """Sent bits whose sampling edge falls between start and stop on the
+    model, whose time origin lies at the data's launch: the near pad crosses
+    a pad slot's start the serializer and driver delays after it."""
+    link = model.Link(params)
+    bits = prbs.prbs7(count)
+    data, clock = model._lane_record(link, bits, (None, None), (None, None))
+    decisions, _ = model.decide(link, code, data, clock, bits)
+    launch = ((params["ser_rise_ps"] + params["ser_fall_ps"] + params["drv_rise_ps"] + params["drv_fall_ps"])
+              / 2 * 1e-12)
+    when = decisions["time"] + T0 + timing["pad_phase"] + timing["pipeline_bits"] * UI - launch
+    inside = decisions["bit"][(when > start) & (when < stop)]
+    if inside.size < 8:
+        raise BenchError(f"the model samples only {inside.size} bits between {start:g} and {stop:g} s")
+    return int(inside.min()), int(inside.max()) + 1
+
+
+def search_neighbours(params, code, timing, count, start, window):
+    """The legal shifts that the model finds worst over the window's bits,
+    with the model's margin there at the fixed shifts and at these."""
+    choices = [(first, second) for first in LEGAL_SHIFTS for second in LEGAL_SHIFTS]
+    pipeline = timing["pipeline_bits"]
+    streams = {shift: neighbour_stream(count + pipeline, shift, start)[pipeline:] for shift in LEGAL_SHIFTS}
+    pairs = [(streams[first], streams[second]) for first, second in choices]
+    bits = prbs.prbs7(count)
+    data_index, clock_index, worst = model.worst_neighbours(params, code, bits, pairs, pairs, window)
+    shifts = dict(zip(NEIGHBOURS, choices[data_index] + choices[clock_index]))
+    fixed = model.simulate(params, code, *model_patterns(count, timing, FIXED_SHIFTS, start), window=window)
+    return shifts, fixed, worst
+
+
+def all_phases(params, code, timing):
+    """The model's least margin over every legal shift with each victim
+    and neighbour phase on both samplers: two PRBS7 periods after the lead-in
+    bits, the neighbours running throughout."""
+    count = model.LEAD_BITS + 2 * prbs.PERIOD + 16
+    window = (model.LEAD_BITS + 4, model.LEAD_BITS + 4 + 2 * prbs.PERIOD)
+    return search_neighbours(params, code, timing, count, 0, window)[2]
 
 
 def agreement(model_margin, transistor_margin):
@@ -482,8 +616,12 @@ def mismatch_alters(seed):
 
 
 def trained_code(params, folder):
-    """The code that the training logic finds for this lane on the model."""
-    record, codes = logic.train(params, folder, own_lane=LANE_POSITION)
+    """The code that the training logic finds for this lane on the model. The
+    lane's clock-to-data offset is its own skew, so the other lanes train on
+    the shared clock as characterised."""
+    shared = dict(params, clock_data_offset_ps=0.0)
+    record, codes = logic.train(shared, folder, own_lane=LANE_POSITION,
+                                own_skew_ps=-float(params["clock_data_offset_ps"]))
     if not record["passed"] or codes is None:
         raise BenchError(f"training on the model did not pass: {record}")
     return codes[LANE_POSITION], record
@@ -506,10 +644,11 @@ def print_parameters(params):
 OPERATING_POINT_DONE = "Initial Transient Solution"
 
 
-def run_lane(config, folder, phases, width, stages, train=None, code=None):
+def run_lane(config, folder, timing, width, stages, train=None, code=None, streams=None):
     """One ngspice session of the whole lane. With train, the run stops
-    after the calibration bits, train(table, stop) returns the code for the
-    rest of the run, and the run resumes from where it stopped."""
+    after the calibration bits with the neighbours still, train(table, code)
+    returns the code and the neighbours' streams for the rest of the run, and
+    the run resumes from where it stopped."""
     start_code = 2 ** (width - 1) if code is None else code
     if train:
         switch = SETTLED + CALIBRATION_WORDS * WORD + UI
@@ -519,7 +658,9 @@ def run_lane(config, folder, phases, width, stages, train=None, code=None):
         valid_from = SETTLED
     tstop = valid_from + (COMPARED_WORDS + 3.2) * WORD
     count = 8 * int(np.ceil((tstop - DATA_START) / WORD) + 1)
-    sent, deck = lane_deck(config, count, phases, start_code, width)
+    if streams is None:
+        streams = {name: np.zeros(count, dtype=np.uint8) for name in NEIGHBOURS}
+    sent, deck = lane_deck(config, count, timing, start_code, width, streams, SKEW.get(CORNER, 0.0))
     code = start_code
     probes, columns = lane_probes()
     tran = f"{TRAN} {tstop:.5e} 0 {MAX_STEP}"
@@ -542,8 +683,9 @@ def run_lane(config, folder, phases, width, stages, train=None, code=None):
             session.command(f"wrdata calibration.dat {probes}")
             table = read_columns(Path(folder) / "calibration.dat", columns)
             mark("calibration_bits")
-            code = train(table, start_code)
-            session.command(code_alters(code, width) + "\ndelete all")
+            code, streams = train(table, start_code, count, switch, valid_from, tstop)
+            session.command(code_alters(code, width) + "\n" + neighbour_alters(streams, timing["neighbour_delay"])
+                            + "\ndelete all")
             last[:] = [time.monotonic(), session.cpu() + time.thread_time()]
             session.command("resume")
         else:
@@ -555,7 +697,24 @@ def run_lane(config, folder, phases, width, stages, train=None, code=None):
         session.command(f"wrdata lane.dat {probes}")
         session.command("rusage all")
     mark("compared_bits")
-    return sent, tstop, valid_from, code
+    return sent, tstop, valid_from, code, streams
+
+
+def check_neighbours(table, streams, delay, start):
+    """Every neighbour source switched as its stream says after start: an
+    alter that ngspice drops leaves the source where it was, silently."""
+    t = table["time"]
+    for name in NEIGHBOURS:
+        bits = streams[name]
+        found = edges.crossings(t, table[name], VDDTX / 2, "both")
+        found = found[found > start]
+        slots = np.flatnonzero(np.diff(bits.astype(np.int8))) + 1
+        expected = T0 + delay + slots * UI
+        expected = expected[(expected > start) & (expected < t[-1] - UI)]
+        if expected.size < 4 or found.size < expected.size \
+                or np.abs(found[:expected.size] - expected).max() > NEIGHBOUR_RAMP:
+            raise BenchError(f"neighbour {name} did not switch as sent: {found.size} edges after "
+                             f"{start:g} s, {expected.size} expected")
 
 
 def operating_point(session):
@@ -584,9 +743,9 @@ def main(argv=None):
 
     stages = spice.Stages()
 
-    def timed_phases():
+    def timed_transmit():
         started, cpu = time.monotonic(), time.thread_time()
-        found = transmit_phases(config["trace"], folder / "transmit")
+        found = transmit_timing(config["trace"], folder / "transmit", SKEW.get(CORNER, 0.0))
         stages.add("transmit_phase", time.thread_time() - cpu + spice.usage_under(folder / "transmit")[0],
                    time.monotonic() - started)
         return found
@@ -602,7 +761,7 @@ def main(argv=None):
     pool = ThreadPoolExecutor(max_workers=1)
     if NOISE:
         # one ngspice process at a time, so that study runs can share cores
-        phases = timed_phases()
+        timing = timed_transmit()
         params = characterised(1)
 
         def waiting():
@@ -610,9 +769,13 @@ def main(argv=None):
     else:
         # two ngspice runs at a time: one at a time gained nothing in CI
         waiting = pool.submit(characterised, 2).result
-        phases = timed_phases()
-    print(f"neighbour_phase_data_ps = {phases['data'] * 1e12:.2f}")
-    print(f"neighbour_phase_clock_ps = {phases['clock'] * 1e12:.2f}")
+        timing = timed_transmit()
+    print(f"skew_ps = {SKEW.get(CORNER, 0.0) * 1e12:.1f}")
+    print(f"neighbour_delay_ps = {timing['neighbour_delay'] * 1e12:.2f}")
+    print(f"pad_phase_ps = {timing['pad_phase'] * 1e12:.2f}")
+    print(f"serializer_latency_bits = {timing['pipeline_bits']}")
+    print(f"clock_parity = {timing['clock_parity']}")
+    print(f"neighbour_lag_ps = {timing['neighbour_lag'] * 1e12:.2f}")
     if NOISE == "network":
         NOISE_SHAPES["tx"] = supply_network.transmit_shapes(CORNER, folder / "shapes_tx")
         NOISE_SHAPES["rx"] = supply_network.receive_shapes(CORNER, folder / "shapes_rx")
@@ -621,7 +784,7 @@ def main(argv=None):
             print(f"neighbour_{die}_mean_ma = {shapes['mean'] * 1e3:.3f}")
             print(f"neighbour_{die}_fit_rms_ma = {shapes['rms_error'] * 1e3:.3f}")
     try:
-        figures = lane_run(config, folder, width, phases, waiting, stages)
+        figures = lane_run(config, folder, width, timing, waiting, stages)
     finally:
         pool.shutdown(wait=True, cancel_futures=True)
     for name, value in figures.items():
@@ -632,55 +795,110 @@ def main(argv=None):
     return 0
 
 
-def lane_run(config, folder, width, phases, characterised, stages):
-    """Training and the lane run; characterised() waits for the block parameters."""
+def on_transistors(params, timing):
+    """Block parameters with the lane's own clock parity and skew: the
+    model as characterised, nothing fitted to the lane run."""
+    return dict(params, clock_parity=timing["clock_parity"], neighbour_lag_ps=timing["neighbour_lag"] * 1e12,
+                clock_data_offset_ps=-SKEW.get(CORNER, 0.0) * 1e12)
+
+
+def lane_run(config, folder, width, timing, characterised, stages):
+    """Training, the neighbour search and the lane run; characterised()
+    waits for the block parameters."""
     trained = {}
 
-    def train(table, code):
-        """Clock position over the calibration bits, the model's clock-to-data
-        offset set to match it over the same bits, and the code that the
-        training logic then finds on the model."""
-        params = characterised()
+    def search(params, code, count, start, window):
+        shifts, fixed, worst = search_neighbours(params, code, timing, count, start, window)
+        trained.update(shifts=shifts, fixed=fixed, worst=worst, window=window, start=start,
+                       everywhere=all_phases(params, code, timing))
+        return {name: neighbour_stream(count, shift, start) for name, shift in shifts.items()}
+
+    def train(table, code, count, switch, valid_from, tstop):
+        """Clock position over the calibration bits (neighbours still), the
+        model's clock-to-data offset set to match it over the same bits, the
+        code that the training logic then finds on the model, and the
+        neighbours' worst shifts on that model at that code, switched on
+        with the code."""
+        params = on_transistors(characterised(), timing)
         stages.restart()
         sampler = sampler_window(params)
         print_parameters(params)
         centre, _, edge_centre = centre_in_window(table, sampler, SETTLED, SETTLED + CALIBRATION_WORDS * WORD)
         calibrated = model.calibrate_edge_offset(params, code, edge_centre * 1e12,
-                                                 *model_patterns(CALIBRATION_BITS))
-        trained.update(params=calibrated, sampler=sampler,
+                                                 *model_patterns(CALIBRATION_BITS, timing, None, 0))
+        trained.update(params=calibrated, predictive=params, sampler=sampler,
                        calibration={"code": code, "centre": centre, "edge_centre": edge_centre})
         trained["code"], trained["record"] = trained_code(calibrated, folder / "training")
         stages.mark("training")
-        return trained["code"]
+        start = int(np.ceil((switch - T0 - timing["neighbour_delay"]) / UI)) + 1
+        window = predicted_window(calibrated, trained["code"], timing, count, valid_from, tstop - 2.5 * WORD)
+        streams = search(calibrated, trained["code"], count, start, window)
+        stages.mark("neighbour_search")
+        return trained["code"], streams
 
-    # without calibration the lane runs at the code trained on the model as characterised
+    # without calibration the lane runs at the code trained on the model as
+    # characterised, with the neighbours searched before the run
+    streams = None
     if not config["calibrate"]:
-        params = characterised()
+        params = on_transistors(characterised(), timing)
         stages.restart()
         print_parameters(params)
-        trained.update(params=params, sampler=sampler_window(params))
+        trained.update(params=params, predictive=params, sampler=sampler_window(params))
         trained["code"], trained["record"] = trained_code(params, folder / "training")
         stages.mark("training")
-    sent, tstop, valid_from, code = run_lane(config, folder / "lane", phases, width, stages,
-                                             train if config["calibrate"] else None, trained.get("code"))
+        tstop = SETTLED + (COMPARED_WORDS + 3.2) * WORD
+        count = 8 * int(np.ceil((tstop - DATA_START) / WORD) + 1)
+        window = predicted_window(params, trained["code"], timing, count, SETTLED, tstop - 2.5 * WORD)
+        streams = search(params, trained["code"], count, 0, window)
+        stages.mark("neighbour_search")
+    sent, tstop, valid_from, code, streams = run_lane(config, folder / "lane", timing, width, stages,
+                                                      train if config["calibrate"] else None,
+                                                      trained.get("code"), streams)
     stages.restart()
+    (folder / "parameters.json").write_text(json.dumps(
+        {"predictive": trained["predictive"], "trained": trained["params"], "timing": timing,
+         "shifts": trained["shifts"], "start": trained["start"]}, default=float))
+    table = read_columns(folder / "lane" / "lane.dat", lane_probes()[1])
+    check_neighbours(table, streams, timing["neighbour_delay"], T0 + timing["neighbour_delay"]
+                     + (trained["start"] - 1) * UI)
+
     print(f"training_word_clocks = {trained['record']['word_clocks']}")
-    print(f"model_centre_code = {model.centre_code(trained['params'], *model_patterns(TRAINING_BITS))}")
+    for name in NEIGHBOURS:
+        print(f"shift_{name} = {trained['shifts'][name]}")
+        print(f"fixed_shift_{name} = {FIXED_SHIFTS[name]}")
+    print(f"neighbours_from_slot = {trained['start']}")
+    print(f"search_window_bits = {trained['window'][0]} {trained['window'][1] - 1}")
+    print(f"search_margin_fixed_ui = {trained['fixed']['margin_ui']:.4f}")
+    print(f"search_margin_worst_ui = {trained['worst']['margin_ui']:.4f}")
+    print(f"search_worst_bit = {trained['worst']['worst_bit']}")
+    print(f"model_margin_all_phases_ui = {trained['everywhere']['margin_ui']:.4f}")
     calibration = trained.get("calibration")
     if calibration:
         print(f"calibration_code = {calibration['code']}")
         print(f"calibration_centre_error_ps = {calibration['centre'] * 1e12:.2f}")
         print(f"calibration_edge_centre_ps = {calibration['edge_centre'] * 1e12:.2f}")
         print(f"clock_data_offset_ps = {trained['params']['clock_data_offset_ps']:.2f}")
-    figures = analyse(read_columns(folder / "lane" / "lane.dat", lane_probes()[1]), sent, trained["sampler"],
-                      tstop, valid_from)
+    figures = analyse(table, sent, trained["sampler"], tstop, valid_from)
     figures["deskew_code"] = code
+    # how far the compared bits fall short of the worst that every phase on both samplers gives
+    shortfall = max(0.0, trained["worst"]["margin_ui"] - trained["everywhere"]["margin_ui"]) * UI
+    figures["phase_shortfall_ps"] = f"{shortfall * 1e12:.2f}"
+
+    # the model over exactly the compared bits, with the neighbours sent
+    compared = (figures["first_compared_bit"], figures["first_compared_bit"] + figures["prbs_bits"])
+    patterns = model_patterns(len(sent), timing, trained["shifts"], trained["start"])
+    transistor = float(figures["margin_ui"])
+    predicted = model.simulate(trained["predictive"], code, *patterns, window=compared)
+    figures["model_margin_ui"] = f"{predicted['margin_ui']:.4f}"
+    figures["model_centre_error_ps"] = f"{predicted['centre_error_ps']:.2f}"
+    figures["model_worst_bit"] = predicted["worst_bit"]
+    figures["agreement_pct"] = f"{agreement(predicted['margin_ui'], transistor):.2f}"
+    print(f"model_centre_code = {model.centre_code(trained['params'], *patterns)}")
     if calibration:
-        predicted = model.simulate(trained["params"], code, *model_patterns(len(sent)))
-        transistor = float(figures["margin_ui"])
-        figures["model_margin_ui"] = f"{predicted['margin_ui']:.4f}"
-        figures["model_centre_error_ps"] = f"{predicted['centre_error_ps']:.2f}"
-        figures["agreement_pct"] = f"{agreement(predicted['margin_ui'], transistor):.2f}"
+        fitted = model.simulate(trained["params"], code, *patterns, window=compared)
+        figures["model_fitted_margin_ui"] = f"{fitted['margin_ui']:.4f}"
+        figures["model_fitted_centre_error_ps"] = f"{fitted['centre_error_ps']:.2f}"
+        figures["agreement_fitted_pct"] = f"{agreement(fitted['margin_ui'], transistor):.2f}"
     return figures
 
 

@@ -10,8 +10,9 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from arcplate import bus, characterise, model, spice  # noqa: E402
+from arcplate import bus, characterise, model, prbs, spice  # noqa: E402
 import logic  # noqa: E402
+from lane import LANE_POSITION, LEGAL_SHIFTS  # noqa: E402
 
 BER = 1e-15
 # random jitter between the data and clock paths: the forwarded clock's source
@@ -34,6 +35,7 @@ def figures(params):
         lines.append((f"pad_{kind}_swing_mv", params[f"pad_{kind}_v"][-1] * 1e3))
     for name in ("n1", "n2"):
         lines.append((f"xtalk_{name}_peak_mv", max(params[f"xtalk_{name}_v"], key=abs) * 1e3))
+        lines.append((f"xtalk_{name}_fall_peak_mv", max(params[f"xtalk_{name}_fall_v"], key=abs) * 1e3))
     for kind in ("rise", "fall"):
         vod, delay = params[f"td_{kind}_vod_mv"], params[f"td_{kind}_ps"]
         lines += [(f"td_{kind}_points", len(vod)),
@@ -67,35 +69,9 @@ def main(argv=None):
         print(f"{name} = {number(value)}")
     (folder / "parameters.json").write_text(json.dumps(params, indent=1, default=float))
 
-    link = model.Link(params)
-    try:
-        code = model.centre_code(link)
-    except model.ModelError as err:
-        # the training below still runs and reports the lane failures
-        print(f"the model finds no window of error-free codes ({err}), so its margins are not printed",
-              file=sys.stderr)
-        code = None
-    if code is not None:
-        found = model.simulate(link, code)
-        if found["errors"]:
-            raise model.ModelError(f"{found['errors']} errors at the trained code {code}")
-        noise = params["noise_mv_rms"] * 1e-3
-        at_ber = model.margin_at_ber(link, code, BER, noise, RJ_PS_RMS * 1e-12)
-        print(f"model_code = {code}")
-        print(f"model_bits = {found['decisions']}")
-        print(f"model_errors = {found['errors']}")
-        print(f"model_setup_ps = {found['setup_ps']:.2f}")
-        print(f"model_hold_ps = {found['hold_ps']:.2f}")
-        print(f"model_centre_error_ps = {found['centre_error_ps']:.2f}")
-        print(f"model_margin_ui = {found['margin_ui']:.4f}")
-        print(f"noise_mv_rms = {params['noise_mv_rms']:.3f}")
-        print(f"rj_ps_rms = {RJ_PS_RMS:.2f}")
-        print(f"margin_1e15_ui = {at_ber:.4f}")
-
-    stages.mark("model")
-
-    # the logic trains all 17 lanes on this corner's model, one lane stuck
-    record, codes = logic.train(params, folder / "training")
+    # the logic trains all 17 lanes on this corner's model, one lane stuck and
+    # the lane that the transistor benches run on its own offsets with no skew
+    record, codes = logic.train(params, folder / "training", own_lane=LANE_POSITION)
     stages.mark("training")
     if "status" not in record:
         raise logic.LogicError(f"the training case recorded no status: {record}")
@@ -108,6 +84,45 @@ def main(argv=None):
         print(f"training_word_clocks = {record['word_clocks']}")
     else:
         print(f"training did not pass, so training_word_clocks is not printed: {record}", file=sys.stderr)
+
+    # margins at the code that the logic trained for that lane
+    link = model.Link(params)
+    if codes is None:
+        print("training gave no codes, so the model's margins are not printed", file=sys.stderr)
+    else:
+        code = codes[LANE_POSITION]
+        found = model.simulate(link, code)
+        if found["errors"]:
+            raise model.ModelError(f"{found['errors']} errors at the trained code {code}")
+        noise = params["noise_mv_rms"] * 1e-3
+        at_ber = model.random_margin_at_ber(link, code, BER, noise, RJ_PS_RMS * 1e-12)
+        print(f"model_code = {code}")
+        print(f"model_centre_code = {model.centre_code(link)}")
+        print(f"model_bits = {found['decisions']}")
+        print(f"model_errors = {found['errors']}")
+        print(f"model_setup_ps = {found['setup_ps']:.2f}")
+        print(f"model_hold_ps = {found['hold_ps']:.2f}")
+        print(f"model_centre_error_ps = {found['centre_error_ps']:.2f}")
+        print(f"model_margin_ui = {found['margin_ui']:.4f}")
+        print(f"noise_mv_rms = {params['noise_mv_rms']:.3f}")
+        print(f"rj_ps_rms = {RJ_PS_RMS:.2f}")
+        print(f"random_records = {model.RANDOM_RECORDS}")
+        print(f"random_bits_per_record = {model.RANDOM_BITS}")
+        print(f"margin_1e15_ui = {at_ber:.4f}")
+
+    # crosstalk lines of the timing budget: every legal pair of PRBS7 shifts,
+    # the clock's neighbours on the data lanes' edges as in the bus and, for
+    # comparison, on the clock's own edges
+    count = model.LEAD_BITS + 2 * prbs.PERIOD + 8
+    streams = {shift: prbs.prbs7(count, seed=prbs.seed_at_shift(shift)) for shift in LEGAL_SHIFTS}
+    pairs = [(streams[first], streams[second]) for first in LEGAL_SHIFTS for second in LEGAL_SHIFTS]
+    pattern = np.arange(count) % 2
+    jitter = {"data": model.crosstalk_jitter(link, "data", prbs.prbs7(count), pairs),
+              "clock": model.crosstalk_jitter(link, "clock", pattern, pairs),
+              "clock_on_clock_edges": model.crosstalk_jitter(link, "clock", pattern, pairs, model.UI / 2)}
+    for name, value in jitter.items():
+        print(f"xtalk_jitter_{name}_ps = {value * 1e12:.2f}")
+    stages.mark("model")
     print("\n".join(stages.lines()))
     (folder / "usage.json").write_text(json.dumps(spice.USAGE, indent=1))
     return 0

@@ -36,8 +36,11 @@ BROKEN_LANE = 9
 # above it, and the coarse points that fail to cut it
 NARROW_LANE = 11
 NARROW_CUTS = (28, 36)
+# lanes whose windows are cut to the sum of edges named, with one wrong
+# decision key beyond the edge named and every key wrong beyond the other
+ROUNDING_LANES = {3: ("odd", "right"), 12: ("odd", "left"), 7: ("even", "right")}
 # table sets by the number the harness loads them under
-TABLE_IDS = dict(bus.TABLE_IDS, narrow=len(bus.TABLE_IDS))
+TABLE_IDS = dict(bus.TABLE_IDS, narrow=len(bus.TABLE_IDS), rounding=len(bus.TABLE_IDS) + 1)
 COARSE_POINTS = 64
 # the narrowest window that training accepts, in coarse points
 MIN_POINTS = 8
@@ -48,7 +51,7 @@ RELEASE_TESTS = {f"release_edges_{parity}": [f"release_edge_{edge}_transmit_{par
 
 CASES = ["reset_outputs", "registers", "good_lanes", "stuck_lane_repaired", "two_stuck_lanes", "no_window",
          "neighbour_copy", "clock_held_low", "clock_held_high", "skew_budget", "whole_ui_skew", "narrow_window",
-         "retrain_after_transmit_reset"] + list(RELEASE_TESTS)
+         "retrain_after_transmit_reset", "odd_window"] + list(RELEASE_TESTS)
 # printed cases that each cocotb test must record
 RECORDS = {"reset_outputs": ["reset_outputs"], "registers": ["registers"],
            "good_lanes": ["good_lanes", "prbs_after_training", "bit_errors_counted", "mission_words_aligned",
@@ -61,12 +64,14 @@ RECORDS = {"reset_outputs": ["reset_outputs"], "registers": ["registers"],
            "whole_ui_skew": ["whole_ui_skew_trained", "whole_ui_skew_aligned"],
            "narrow_window": ["narrow_window_skipped"],
            "retrain_after_transmit_reset": ["retrain_after_transmit_reset"],
+           "odd_window": ["odd_window_rounded"],
            "training": ["training"], **RELEASE_TESTS}
 # trainings in each test, to share the tests out among the workers
 TRAININGS = {"reset_outputs": 0.3, "registers": 0.1, "good_lanes": 1.6, "stuck_lane_repaired": 1.2,
              "two_stuck_lanes": 1, "no_window": 1, "neighbour_copy": 1, "clock_held_low": 0.2,
              "clock_held_high": 0.2, "skew_budget": 1, "whole_ui_skew": 1.2, "narrow_window": 1,
-             "retrain_after_transmit_reset": 2.3, "release_edges_early": 8, "release_edges_late": 8, "training": 1}
+             "retrain_after_transmit_reset": 2.3, "odd_window": 1, "release_edges_early": 8, "release_edges_late": 8,
+             "training": 1}
 WORKERS = 3
 
 
@@ -95,14 +100,14 @@ def alternating_skews_ps(limit):
     return [limit if lane % 2 else -limit for lane in range(bus.LANES)]
 
 
-def make_tables(params, folder, name, skews, broken=None, own_lane=None):
+def make_tables(params, folder, name, skews, broken=None, own_lane=None, own_skew_ps=0.0):
     """Tables of the 17 lanes. own_lane keeps the receiver offset that the
-    parameters carry and no skew, for the lane that the transistor bench runs."""
+    parameters carry and its own skew, for the lane that the transistor bench runs."""
     offsets = lane_offsets_mv()
     skews = list(skews)
     if own_lane is not None:
         offsets[own_lane] = None
-        skews[own_lane] = 0.0
+        skews[own_lane] = own_skew_ps
     extra = {"skews_ps": skews, "offsets_mv": offsets}
     if broken is not None:
         skews[broken] = bus.closing_skew(params, broken, offsets[broken])
@@ -144,6 +149,38 @@ def narrow_tables(folder, nominal):
     if points != MIN_POINTS - 1:
         raise LogicError(f"lane {NARROW_LANE}'s run at mid code holds {points} coarse points, not {MIN_POINTS - 1}")
     save_tables(folder, "narrow", tables, narrow_lane=NARROW_LANE, narrow_run=list(narrow), chosen=list(chosen))
+    return tables
+
+
+def rounding_tables(folder, nominal):
+    """The nominal tables with each of ROUNDING_LANES cut at its right edge
+    to the sum of edges named, one wrong key at the code beyond the edge named
+    and every key wrong at the code beyond the other edge. Training must
+    round an odd sum towards the single key and keep the midpoint of an even
+    sum."""
+    one_key = [1 << 0x55, 0]
+    every_error = [(1 << 128) - 2] * 2
+    tables = [dict(table, masks=list(table["masks"])) for table in nominal]
+    chosen = {}
+    for lane, (parity, fewer) in ROUNDING_LANES.items():
+        masks = tables[lane]["masks"]
+        window = bus.training_window([pair == [0, 0] for pair in masks])
+        if window is None:
+            raise LogicError(f"lane {lane} has no window to cut")
+        left, right = window
+        if (left + right) % 2 != (parity == "odd"):
+            right -= 1
+        masks[left - 1] = one_key if fewer == "left" else every_error
+        masks[right + 1] = one_key if fewer == "right" else every_error
+        passing = [pair == [0, 0] for pair in masks]
+        code = bus.training_code(bus.wrong_decisions(tables[lane]))
+        middle = (left + right) // 2
+        wanted = middle + (parity == "odd" and fewer == "right")
+        if bus.training_window(passing) != (left, right) or code != wanted:
+            raise LogicError(f"lane {lane}'s cut window is {bus.training_window(passing)} with code {code}, "
+                             f"not ({left}, {right}) with code {wanted}")
+        chosen[lane] = {"window": [left, right], "code": code, "midpoint": middle, "sum": parity, "fewer": fewer}
+    save_tables(folder, "rounding", tables, rounding_lanes=chosen)
     return tables
 
 
@@ -205,13 +242,14 @@ def simulate_shared(folder, tests, tables, workers):
     return sorted(found, key=lambda case: order.get(case["case"], len(order)))
 
 
-def train(params, folder, own_lane=None):
+def train(params, folder, own_lane=None, own_skew_ps=0.0):
     """The training row's case on one corner's parameters: skews drawn within
     the budget, lane TRAINING_FAILED_LANE stuck at 0. Returns the case record
     and the codes of the 17 physical lanes (None when training failed)."""
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    make_tables(params, folder, "training", spread_skews_ps(SKEW_BUDGET_PS), own_lane=own_lane)
+    make_tables(params, folder, "training", spread_skews_ps(SKEW_BUDGET_PS), own_lane=own_lane,
+                own_skew_ps=own_skew_ps)
     codes = folder / "codes.json"
     if codes.exists():
         codes.unlink()
@@ -240,6 +278,7 @@ def main(argv=None):
         raise LogicError(f"no such case: {', '.join(unknown)}")
     nominal = make_tables(params, folder, "nominal", spread_skews_ps(NOMINAL_SKEW_PS))
     narrow_tables(folder, nominal)
+    rounding_tables(folder, nominal)
     make_tables(params, folder, "skew", alternating_skews_ps(SKEW_BUDGET_PS))
     make_tables(params, folder, "broken", spread_skews_ps(NOMINAL_SKEW_PS), broken=BROKEN_LANE)
 

@@ -420,22 +420,26 @@ The block benches run with ``python3 -m arcplate.deck benches/blocks/NAME.sp --c
 Lane testbench
 --------------
 
-The lane benches ``lane_4mm`` and ``lane_1mm`` (``benches/lane.py``) run one data lane and the clock lane in transistors, from the serializer to the deserializer, through the project's coupled trace models. Clocks, words, code bits and rstb enter through 1 kΩ with 20 ps edges, and the driver is strong. Both first run the link model's characterisation at their own corner and on their own trace, which includes the sampler's setup and hold at 10% clock-to-q push-out (worst of both data edges) and both receivers' offsets at the lane's mismatch seed. Both make a short transmit-only run for the neighbour phase.
+The lane benches ``lane_4mm`` and ``lane_1mm`` (``benches/lane.py``) run one data lane and the clock lane in transistors, from the serializer to the deserializer, through the project's coupled trace models. Clocks, words, code bits and rstb enter through 1 kΩ with 20 ps edges, and the driver is strong. Both first run the link model's characterisation at their own corner and on their own trace, which includes the sampler's setup and hold at 10% clock-to-q push-out (worst of both data edges) and both receivers' offsets at the lane's mismatch seed. Both make a short transmit-only run of the serializer, driver and both traces, which gives the neighbours' phase, the data pad's phase, the serializer's latency in whole bits (7 at every corner) and the clock's parity (which of ck and ckb takes the even data slots). The model takes the last three from it, so that it sees the same bits on the same samplers as the transistors.
+
+lane_4mm carries the skew that training must accept at the edge of its budget: at ss the serializer's clocks and words start 25 ps after c4q, so the data reach the samplers 25 ps late, and at ff 25 ps early. The bench prints skew_ps.
 
 The 1 mm clock spine is a distributed RC line driven at its centre. Each half has 8 sections of 6.25 Ω and 17.6 fF (50 Ω and 125 fF of upper metal, with 2 fF of clock pins for each of the other lanes), both scaled with the corner, and the lane sits at the far end of one half. Each of q0..q7 carries the D pin of a DFFHQNx1 from the kit's typical Liberty (0.59 fF) and ck1 a clock buffer (0.85 fF), each with the wire load {wire}, as the rx_gearbox input load.
 
-The neighbours of the data and clock traces are 40 Ω sources with 25 ps edges and 120 fF pads. They carry the victim's PRBS7 advanced by 54 and 66 bits (data trace) and by 60 and 72 bits (clock trace), so no neighbour's sequence falls inside the latency search of −12 to 40 bits at any latency in it. They switch on the victim's own near-pad edges, whose phase comes from the transmit-only run at the bench's corner and is printed as neighbour_phase_data_ps and neighbour_phase_clock_ps. A near pad first steps to about 0.56 of the swing and reaches the rail only when the reflection returns, so each edge is timed halfway up its first step (28% of the swing rising, 72% falling). Both receivers and their bias carry mismatch seed 3, and the bench prints both offsets.
+The neighbours of the data and clock traces are 40 Ω sources with 25 ps edges and 120 fF pads. Every neighbour is a data lane, so all four switch on the victim's own near-pad edges, and the clock trace's neighbours switch half a UI before the clock's edges, as in the bus. The delay that puts them there comes from the transmit-only run and is printed as neighbour_delay_ps. A near pad first steps to about 0.56 of the swing and reaches the rail only when the reflection returns, so each edge is timed halfway up its first step (28% of the swing rising, 72% falling). The victim's slow first step then crosses mid-swing later than the 40 Ω sources do (neighbour_lag_ps, −15.6 ps at ss), and the model places its crosstalk with that lag. Both receivers and their bias carry mismatch seed 3, and the bench prints both offsets.
 
-The lane itself runs in one ngspice session with the KLU solver. lane_4mm starts at code 64 and stops after two calibration words. It takes the clock position in the eye from every transition in those words and sets the model's clock-to-data offset to give the same figure. The training logic then runs in the logic bench's harness on the calibrated model of all 17 lanes, with the transistor lane as physical lane 1 on its own offsets and no added skew, lane 5 stuck at 0 and the other lanes skewed within ±25 ps. The bench sets the code that the logic found for lane 1 and resumes from where it stopped, so one operating point and one lead-in serve both parts. lane_1mm trains the same way on the uncalibrated model of the 1 mm trace before its run. Both print the code, training_word_clocks, the model's own centre code for comparison and centre_error_ps, the distance from the applied code to the transistor eye centre. The bench runs long enough for at least 16 words (128 bits) after the leading bits and compares every whole word that arrives with the bits sent, 136 bits in lane_4mm and 144 in lane_1mm. The sampling margin is the smaller of setup and hold slack over every compared bit at both samplers. The margin window must hold exactly one sampling edge for each compared bit, and the sign of out − outb at each edge must match the compared bit sent. More mismatched signs than bit errors fail the bench, because they show a misplaced window. The energy per bit is the data lane's vddtx and vdd energy plus one-sixteenth of the clock lane's, over as many UI as bits compared.
+Each neighbour carries the victim's PRBS7 advanced by a shift of 53 to 74 bits, the shifts that stay outside the latency search of −12 to 40 bits at any latency in it. The shifts are the worst legal ones for the compared bits. At the trained code the model runs every pairing of the 484 data-neighbour choices with the 484 clock-neighbour choices (234,256 patterns, about 1.5 CPU seconds) over the bits that the transistor lane will compare, and the bench sends the pairing with the least margin. It prints the shifts, the model's margin there and at the bench's former fixed shifts (54, 66, 60 and 72), the model's worst bit, and the model's least margin over two PRBS7 periods with the neighbours running throughout (model_margin_all_phases_ui). PRBS7 has an odd period, so the compared bits hold each victim and neighbour phase on one sampler only. The two-period figure holds every phase on both samplers, and it equals the compared bits' figure when the compared bits hold the worst combination.
+
+The lane itself runs in one ngspice session with the KLU solver. lane_4mm starts at code 64 with the neighbours held low and stops after two calibration words. It takes the clock position in the eye from every transition in those words and sets the model's clock-to-data offset to give the same figure, on a model whose neighbours are also still. The training logic then runs in the logic bench's harness on the calibrated model of all 17 lanes, with the transistor lane as physical lane 1 on its own offsets and with the calibrated offset as its own skew, lane 5 stuck at 0 and the other lanes skewed within ±25 ps on the shared clock as characterised. The bench searches the neighbours' shifts on the calibrated model at the code that the logic found for lane 1, sets that code, sends the neighbour sources their new waveforms (an ngspice alter of each PWL source, checked afterwards against the recorded source voltages) and resumes from where it stopped, so one operating point and one lead-in serve both parts. The neighbours start a slot after the pause, about 4 UI before the first compared bit reaches the samplers. lane_1mm trains the same way on the uncalibrated model of the 1 mm trace before its run and sends its searched neighbours from the start. Both print the code, training_word_clocks, the model's own centre code for comparison and centre_error_ps, the distance from the applied code to the transistor eye centre (half the worst setup slack less the worst hold slack), which the project row centre_error holds within ±3 ps at every corner. The bench runs long enough for at least 16 words (128 bits) after the leading bits and compares every whole word that arrives with the bits sent, 136 bits in lane_4mm and 144 in lane_1mm. The sampling margin is the smaller of setup and hold slack over every compared bit at both samplers. The margin window must hold exactly one sampling edge for each compared bit, and the sign of out − outb at each edge must match the compared bit sent. More mismatched signs than bit errors fail the bench, because they show a misplaced window. The energy per bit is the data lane's vddtx and vdd energy plus one-sixteenth of the clock lane's, over as many UI as bits compared.
 
 Link model
 ----------
 
-The link model (``arcplate/model.py``) follows one data lane and the forwarded clock bit by bit. The pad voltage of a lane is the superposition of the far-pad step response of every transition that the serializer launches, a correction for a transition one UI after the previous one, and the crosstalk response of every transition of its two neighbours. The model moves the receiver node by α times each change of the pad, in steps of a 32nd of a UI. Between changes the node relaxes to VH or VL at a measured rate for each distance from its level. The latch flips where the node passes its threshold, set by the receiver's input-referred offset, and the output follows after t_d, taken from a table against the overdrive of that flip. The deskew line adds its delay at code 0 plus the weight of every set bit, and half its pattern jitter on each side of every decision. The clock is the same kind of lane launched half a UI later from the c4q edges, with its own receiver offset, and a rising receiver output reaches ck and a falling one ckb after the clock buffer's delays. The sampling margin is the smaller of the worst setup and worst hold slack at the two samplers.
+The link model (``arcplate/model.py``) follows one data lane and the forwarded clock bit by bit. The pad voltage of a lane is the superposition of the far-pad step response of every transition that the serializer launches, a correction for a transition one UI after the previous one, and the crosstalk response of every rising and falling transition of its two neighbours, each from its own run. Every neighbour is a data lane, launched with the data, so the clock lane's neighbours switch half a UI before the clock. The model moves the receiver node by α times each change of the pad, in steps of a 32nd of a UI. Between changes the node relaxes to VH or VL at a measured rate for each distance from its level. The latch flips where the node passes its threshold, set by the receiver's input-referred offset, and the output follows after t_d, taken from a table against the overdrive of that flip. The deskew line adds its delay at code 0 plus the weight of every set bit, and half its pattern jitter on each side of every decision. The clock is the same kind of lane launched half a UI later from the c4q edges, with its own receiver offset, and a rising receiver output reaches ck and a falling one ckb after the clock buffer's delays. The clock's parity sets which of ck and ckb takes the even data bits. The sampling margin is the smaller of the worst setup and worst hold slack at the two samplers, over every decision or over the sent bits of a window, as the lane benches compare them.
 
-The model's own centre code is the code whose eye centre lies nearest the clock, inside a window of error-free codes that touches neither end of the code range. It is printed beside the code that the training logic finds on the model (see Logic). The clock-to-data offset is the one parameter set from the transistor lane, in lane_4mm. The error-rate figure is an estimate from Gaussian tails: each slack loses Q (7.94 at 1e-15) times a sigma that joins the node noise of both receivers, each through its node slope at that edge, with a random jitter.
+The model's own centre code is the code whose eye centre lies nearest the clock, inside a window of error-free codes that touches neither end of the code range. It is printed beside the code that the training logic finds on the model (see Logic). The lane benches set the clock's parity, the neighbours' lag and the skew from their own transmit-only run and bench settings. The calibrated model of lane_4mm also takes its clock-to-data offset from the calibration words. The model_agreement row compares the transistor margin with the model that has no offset fitted (model_margin_ui, agreement_pct), and the calibrated model's figures are printed beside it (model_fitted_margin_ui, agreement_fitted_pct). The error-rate figure is an estimate from Gaussian tails: each slack loses Q (7.94 at 1e-15) times a sigma that joins the node noise of both receivers, each through its node slope at that edge, with a random jitter.
 
-Every parameter is measured by ``arcplate/characterise.py`` at the bench's corner, two ngspice runs at a time: the last serializer stage, strong driver, pads and 4 mm trace with the receiver as load (serializer delays, far-pad step responses, neighbour crosstalk responses), the receiver driven with those far-pad edges (α, h, relaxation rates, threshold, t_d against overdrive), both receivers' offsets at seed 3, the deskew line at code 0 and with each bit alone (b + 1 codes) and with PRBS7 at the middle code, the sampler's setup and hold, the clock path with the spine as load, and an ngspice .noise run of the receiver holding a zero. The noise analysis uses the default solver, because KLU breaks it.
+Every parameter is measured by ``arcplate/characterise.py`` at the bench's corner, two ngspice runs at a time: the last serializer stage, strong driver, pads and 4 mm trace with the receiver as load (serializer delays, far-pad step responses, neighbour crosstalk responses), the receiver driven with those far-pad edges (α, h, relaxation rates, threshold, t_d against overdrive), both receivers' offsets at seed 3, the deskew line at code 0 and with each bit alone (b + 1 codes) and with PRBS7 at the middle code, the sampler's setup and hold, the clock path with the spine as load, and an ngspice .noise run of the receiver holding a zero. The clock path runs 32 bits of 1010 into the spine as the lane has it (both halves of each phase, 2 fF of pins at the far end), and its figures are means over the cycles after the first eight, which hold the receiver's start-up. The receiver's step set reaches 1.3 times the transmit supply, so that its t_d table covers the overdrive of every flip that the model makes at the lane's seed (about 70 mV at most, with at least 1.2 times that in the table). The noise analysis uses the default solver, because KLU breaks it.
 
 .. list-table:: Link model, link_model bench in the signoff run (model from schematic block runs, 4 mm, 1,016 PRBS7 bits, seed 3)
    :header-rows: 1

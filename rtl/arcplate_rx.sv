@@ -146,8 +146,8 @@ module arcplate_rx
   );
 
   // training
-  logic meas_req, meas_align, meas_done;
-  logic [PHYS_LANES-1:0] align_mask, meas_result;
+  logic meas_req, meas_align, meas_done, beside_left, beside_right;
+  logic [PHYS_LANES-1:0] align_mask, meas_result, right_fewer;
 
   train_seq u_train (
     .clk(refclk),
@@ -162,9 +162,12 @@ module arcplate_rx
     .div_en(div_en),
     .meas_req(meas_req),
     .meas_align(meas_align),
+    .beside_left(beside_left),
+    .beside_right(beside_right),
     .align_mask(align_mask),
     .meas_done(meas_done),
     .meas_result(meas_result),
+    .right_fewer(right_fewer),
     .tx_ready(sb_ready),
     .sb_start(sb_start),
     .sb_cmd(sb_cmd_next),
@@ -224,6 +227,44 @@ module arcplate_rx
     .offset(offset),
     .errors(errors)
   );
+
+  // errors beyond the window's edges. On the fine sweep's two count steps
+  // every lane counts its failing words, up beyond the left edge and down
+  // beyond the right one, so a count left above zero means fewer errors on
+  // the right. Both directions stop at their limit, so counts from
+  // BESIDE_LIMIT up compare as equal.
+  localparam int BESIDE_BITS = 4;
+  localparam logic [BESIDE_BITS-1:0] BESIDE_LIMIT = '1;
+  // words count from the ninth word clock after the request, where the
+  // engine's sweep check starts, until the engine answers. This copy of the
+  // request may resolve a word clock apart from the engine's, which moves
+  // the counted words by one.
+  localparam int BESIDE_SETTLE = 9;
+  logic beside_req, measuring, beside_clear, beside_count;
+  logic [3:0] settle;
+
+  synchronizer u_beside_sync (.clk(word_clock), .rst_n(wck_rst_n), .d(meas_req), .q(beside_req));
+
+  assign measuring = beside_req != meas_done;
+  assign beside_clear = measuring && settle == '0 && beside_left;
+  assign beside_count = measuring && settle == 4'(BESIDE_SETTLE) && (beside_left || beside_right);
+
+  always_ff @(posedge word_clock or negedge wck_rst_n)
+    if (!wck_rst_n) settle <= '0;
+    else if (!measuring) settle <= '0;
+    else if (settle != 4'(BESIDE_SETTLE)) settle <= settle + 4'd1;
+
+  for (genvar lane = 0; lane < PHYS_LANES; lane++) begin : g_beside
+    logic [BESIDE_BITS-1:0] beside;
+
+    // no reset: the left count step clears it first
+    always_ff @(posedge word_clock)
+      if (beside_clear) beside <= '0;
+      else if (beside_count && sweep_bad[lane] && beside != (beside_left ? BESIDE_LIMIT : '0))
+        beside <= beside + (beside_left ? BESIDE_BITS'(1) : '1);
+
+    assign right_fewer[lane] = beside != '0;
+  end
 
   lane_repair u_repair (
     .wck(word_clock),

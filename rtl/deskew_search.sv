@@ -13,6 +13,7 @@ module deskew_search
   input  logic                 right_open,
   input  logic [CODE_BITS-1:0] left,
   input  logic [CODE_BITS-1:0] right,
+  input  logic                 right_fewer,
   output logic                 last_pass_next,
   output logic                 run_open_next,
   output logic [6:0]           run_start_next,
@@ -51,12 +52,17 @@ module deskew_search
   logic better;
 
   assign edge_sum = {1'b0, left} + {1'b0, right};
-  assign centre = edge_sum[CODE_BITS:1];
   assign best_middle = 8'(edge_sum >> SHIFT);
   assign run_middle = {1'b0, run_start} + {1'b0, point} - 8'd1;
   assign run_length = point - run_start;
   assign better = !found || from_middle(run_middle) < from_middle(best_middle);
   assign fine_code = fine_right ? right + 1'b1 : left - 1'b1;
+
+  // with an odd sum the eye centre lies between the two middle codes, on the
+  // side of the edge that reaches further past its last passing code. The code
+  // beyond that edge fails with fewer errors, so the centre rounds up when the
+  // right one did. An even sum is already the code nearest the centre.
+  assign centre = edge_sum[CODE_BITS:1] + CODE_BITS'(edge_sum[0] && right_fewer);
 
   // a run counts only if it starts after a failing point and ends before one;
   // in the fine sweep an edge moves out only while every code beyond it passes

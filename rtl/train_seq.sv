@@ -13,9 +13,12 @@ module train_seq
   output logic                             div_en,
   output logic                             meas_req,
   output logic                             meas_align,
+  output logic                             beside_left,
+  output logic                             beside_right,
   output logic [PHYS_LANES-1:0]            align_mask,
   input  logic                             meas_done,
   input  logic [PHYS_LANES-1:0]            meas_result,
+  input  logic [PHYS_LANES-1:0]            right_fewer,
   input  logic                             tx_ready,
   output logic                             sb_start,
   output logic [1:0]                       sb_cmd,
@@ -49,6 +52,8 @@ module train_seq
 
   localparam int SHIFT = CODE_BITS - 6;
   localparam int FINE_STEPS = (1 << SHIFT) - 1;
+  // each side of the fine sweep ends with a count step at the code beyond its edge
+  localparam int BESIDE_STEP = FINE_STEPS + 1;
   localparam int DIVIDER_RESET_CYCLES = 8;
   localparam int CLOCK_SETTLE_CYCLES = 256;
   localparam logic [CODE_BITS-1:0] MIDDLE_CODE = CODE_BITS'(1 << (CODE_BITS - 1));
@@ -73,7 +78,7 @@ module train_seq
   state_t state;
   logic [13:0] timer, limit;
   logic [8:0] count;
-  logic fine_right, tx_mission, done_sync, counting, ready_sync;
+  logic fine_right, tx_mission, done_sync, counting, ready_sync, beside;
   logic [5:0] flush;
 
   synchronizer u_ready_sync (
@@ -112,6 +117,7 @@ module train_seq
   logic [PHYS_LANES-1:0] walk_result;
 
   assign walking = walk != WALK_NONE;
+  assign beside = step == STEP_FINE && count == 9'(BESIDE_STEP);
   assign searching = walk == WALK_COARSE || walk == WALK_FINE;
   assign restart = state == IDLE && start;
 
@@ -136,6 +142,7 @@ module train_seq
     .right_open(right_open[0]),
     .left(window_left[CODE_BITS-1:0]),
     .right(window_right[CODE_BITS-1:0]),
+    .right_fewer(walk_result[0]),
     .last_pass_next(last_pass_next),
     .run_open_next(run_open_next),
     .run_start_next(run_start_next),
@@ -156,7 +163,9 @@ module train_seq
                        window_right[PHYS_LANES*CODE_BITS-1:CODE_BITS]};
       walk_result <= {walk_result[0], walk_result[PHYS_LANES-1:1]};
     end else if (state == MEASURE_WAIT) begin
-      walk_result <= meas_result;
+      // the right count step leaves the rounding of every lane's centre
+      // here for the code walk, as it starts no result walk
+      walk_result <= beside && fine_right ? right_fewer : meas_result;
     end
 
   always_ff @(posedge clk or negedge rst_n)
@@ -238,6 +247,8 @@ module train_seq
       div_en <= 1'b0;
       meas_req <= 1'b0;
       meas_align <= 1'b0;
+      beside_left <= 1'b0;
+      beside_right <= 1'b0;
       sb_start <= 1'b0;
       sb_cmd <= SB_RESTART;
       sb_data <= NO_LANE;
@@ -343,6 +354,8 @@ module train_seq
         // takes one code; the fine and centre codes wait for the last result walk.
         MEASURE_SET: begin
           meas_align <= step == STEP_ALIGN;
+          beside_left <= beside && !fine_right;
+          beside_right <= beside && fine_right;
           if (step == STEP_COARSE) begin
             state <= MEASURE_REQUEST;
           end else if (!walking) begin
@@ -375,9 +388,11 @@ module train_seq
                   timer <= 14'd1;
                 end
               end
-              STEP_FINE: begin
-                walk <= WALK_FINE;
-                if (count == 9'(FINE_STEPS)) begin
+              STEP_FINE:
+                // a count step moves no edge, so no result walk follows it
+                if (!beside) begin
+                  walk <= WALK_FINE;
+                end else begin
                   count <= 9'd1;
                   fine_right <= 1'b1;
                   if (fine_right) begin
@@ -385,7 +400,6 @@ module train_seq
                     timer <= 14'd1;
                   end
                 end
-              end
               default: begin
                 // a lane that locked did so within SPREAD_BITS of the slip where
                 // most lanes match, so it agrees with more than half of them

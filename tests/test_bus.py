@@ -1,5 +1,6 @@
 import json
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -216,3 +217,89 @@ def test_training_window_fails_a_lane_without_a_closed_run():
     assert bus.training_window(passing_from([(60, 127)])) is None
     with pytest.raises(bus.BusError):
         bus.training_window([True] * 100)
+
+
+def beside_counts(runs, counts, codes=128):
+    """Error counts of a lane: 0 inside the runs, 50 outside, and the given
+    counts at chosen codes."""
+    errors = [0 if passing else 50 for passing in passing_from(runs, codes)]
+    for code, count in counts.items():
+        errors[code] = count
+    return errors
+
+
+def test_training_code_rounds_an_odd_sum_towards_fewer_errors():
+    # window 47 to 90: the fine sweep moved the left edge off coarse point 48,
+    # and codes 46 and 91 fail beyond it; codes 45 and 92 would reverse the choice
+    far = {45: 1, 92: 40}
+    assert bus.training_window(passing_from([(47, 90)])) == (47, 90)
+    assert bus.training_code(beside_counts([(47, 90)], {46: 9, 91: 3, **far})) == 69
+    assert bus.training_code(beside_counts([(47, 90)], {46: 3, 91: 9, **far})) == 68
+    # and with the right edge moved off coarse point 90
+    assert bus.training_code(beside_counts([(48, 91)], {47: 12, 92: 2})) == 70
+    assert bus.training_code(beside_counts([(48, 91)], {47: 2, 92: 12})) == 69
+
+
+def test_training_code_rounds_a_tie_down():
+    assert bus.training_code(beside_counts([(47, 90)], {46: 5, 91: 5})) == 68
+    # saturated counts are equal
+    assert bus.training_code(beside_counts([(47, 90)], {46: 30, 91: 20}), limit=15) == 68
+    assert bus.training_code(beside_counts([(47, 90)], {46: 30, 91: 14}), limit=15) == 69
+
+
+def test_training_code_keeps_the_midpoint_of_an_even_sum():
+    assert bus.training_code(beside_counts([(46, 90)], {45: 9, 91: 1})) == 68
+    assert bus.training_code(beside_counts([(46, 90)], {45: 1, 91: 9})) == 68
+    assert bus.training_code(beside_counts([(47, 91)], {46: 9, 92: 1})) == 69
+
+
+def test_training_code_of_a_failed_lane_is_none():
+    assert bus.training_code([50] * 128) is None
+    assert bus.training_code(beside_counts([(20, 32)], {})) is None
+
+
+def test_training_code_refuses_garbled_counts():
+    good = beside_counts([(47, 90)], {46: 9, 91: 3})
+    with pytest.raises(bus.BusError):
+        bus.training_code(good[:100])
+    with pytest.raises(bus.BusError):
+        bus.training_code(good[:46] + [-3] + good[47:])
+    with pytest.raises(bus.BusError):
+        bus.training_code(good[:46] + [2.5] + good[47:])
+    with pytest.raises(bus.BusError):
+        bus.training_code(good[:46] + [None] + good[47:])
+    with pytest.raises(bus.BusError):
+        bus.training_code([True] * 128)
+    with pytest.raises(bus.BusError):
+        bus.training_code(None)
+    with pytest.raises(bus.BusError):
+        bus.training_code(good, limit=0)
+
+
+def test_wrong_decisions_count_both_samplers():
+    table = {"latency": [0, 0, 0], "masks": [[0, 0], [0b1011, 0], [1 << 127, (1 << 128) - 2]]}
+    assert bus.wrong_decisions(table) == [0, 3, 128]
+
+
+def test_a_violated_decision_is_wrong_whatever_level_it_takes():
+    ps = 1e-12
+    link = SimpleNamespace(setup=5 * ps, hold=10 * ps, jitter=0.0, deskew_delay=lambda code: (0.0, 0.0))
+    bits = np.arange(40) % 2
+    # transition k ends bit k - 1 at k UI; clock edge k takes bit k at k + 0.5 UI
+    times = np.arange(1, bits.size) * model.UI
+    times[19] = 20.5 * model.UI + 4 * ps
+    data = (times, bits[1:] == 1, np.ones(times.size))
+    clocks = (np.arange(bits.size) + 0.5) * model.UI
+    edges, values, violated = bus.sampled(link, 0, data, (clocks, None), 0.0)
+    late = int(np.flatnonzero(edges == 20)[0])
+    # the edge still takes bit 19's level, 4 ps before the transition, inside the hold time
+    assert values[late] == bits[19] and violated[late]
+    assert np.count_nonzero(violated) == 1
+
+    sent = prbs.prbs7(600).astype(np.int8)
+    keys = bus.history_keys(sent)
+    edges = np.arange(20, 560)
+    marked = edges == 121
+    masks = bus.code_table(edges, sent[edges], sent, 0, keys, marked)
+    assert masks == [0, 1 << int(keys[121])]
+    assert bus.code_table(edges, sent[edges], sent, 0, keys) == [0, 0]

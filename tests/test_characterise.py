@@ -213,12 +213,114 @@ def test_pattern_delays_pair_edges_longer_than_a_ui():
         ch.pattern_delays(t, v_in, short, VDD - short, VDD / 2)
 
 
-def test_duty_cycle_error_sign():
+def test_duty_errors_sign():
     ck = np.arange(5) * 2 * UI
-    assert ch.duty_cycle_error(ck, ck + UI + 3 * PS) == pytest.approx(3 * PS)
-    assert ch.duty_cycle_error(ck, ck + UI - 2 * PS) == pytest.approx(-2 * PS)
+    assert ch.duty_errors(ck, ck + UI + 3 * PS) == pytest.approx([3 * PS] * 5)
+    assert ch.duty_errors(ck, ck + UI - 2 * PS) == pytest.approx([-2 * PS] * 5)
     with pytest.raises(ch.CharacteriseError):
-        ch.duty_cycle_error(ck, [])
+        ch.duty_errors(ck, [])
+
+
+def decaying(settled, first, ratio, count):
+    return settled + (first - settled) * ratio ** np.arange(count)
+
+
+def test_steady_mean_leaves_out_the_start_up():
+    # the duty error at ss ran 38.4, 12.6, 6.1 ... ps and settled at 3.4 ps
+    values = decaying(3.4 * PS, 38.4 * PS, 0.33, 16)
+    assert np.mean(values) > 5 * PS
+    assert ch.steady_mean(values, 8, "duty") == pytest.approx(3.4 * PS, abs=0.01 * PS)
+    with pytest.raises(ch.CharacteriseError, match="still moves"):
+        ch.steady_mean(values, 2, "duty")
+
+
+def test_steady_mean_needs_enough_finite_cycles():
+    values = np.full(12, 3 * PS)
+    assert ch.steady_mean(values, 8, "duty") == pytest.approx(3 * PS)
+    with pytest.raises(ch.CharacteriseError):
+        ch.steady_mean(values[:11], 8, "duty")
+    values[10] = np.nan
+    with pytest.raises(ch.CharacteriseError):
+        ch.steady_mean(values, 8, "duty")
+    # a slow drift that never settles fails however many cycles are left out
+    with pytest.raises(ch.CharacteriseError):
+        ch.steady_mean(np.arange(32) * 0.05 * PS, 8, "duty")
+
+
+def clock_record(front_rise, front_fall, buffer_ck, buffer_ckb, bits=ch.CLOCK_BITS):
+    """Pad, receiver output, ck and ckb of 1010 after the lead zeros, as long
+    as the run's record. The receiver's delays are functions of the cycle and
+    the buffer's are fixed."""
+    start = ch.T0 + ch.CLOCK_LEAD_BITS * UI
+    pad_rises = start + UI + 2 * UI * np.arange(bits // 2)
+    pad_falls = pad_rises + UI
+    out_rises = pad_rises + front_rise(np.arange(pad_rises.size))
+    out_falls = pad_falls + front_fall(np.arange(pad_falls.size))
+    t = np.arange(0, start + (bits + 3) * UI, 0.5 * PS)
+
+    def square(rises, falls, ramp=10 * PS):
+        times = np.sort(np.concatenate([rises, falls]))
+        times = times[times < t[-1] - ramp]
+        return ramp_wave(t, times, VDD * (np.arange(times.size + 1) % 2), ramp=ramp)
+
+    return {"time": t, "pad": square(pad_rises, pad_falls, 60 * PS), "rxout": square(out_rises, out_falls),
+            "ck": square(out_rises + buffer_ck, out_falls + buffer_ck),
+            "ckb": VDD - square(out_rises + buffer_ckb, out_falls + buffer_ckb)}
+
+
+def test_clock_parameters_of_a_settling_receiver():
+    # the receiver's rising delay settles from 40 to 18 ps and its falling
+    # delay from 10 to 20 ps; the buffer takes 300 ps to ck and 303 ps to ckb
+    table = clock_record(lambda n: decaying(18 * PS, 40 * PS, 0.4, n.size),
+                         lambda n: decaying(20 * PS, 10 * PS, 0.4, n.size), 300 * PS, 303 * PS)
+    found = ch.clock_parameters(table, VDD, VDD)
+    assert found["clock_buffer_ck_ps"] == pytest.approx(300.0, abs=0.02)
+    assert found["clock_buffer_ckb_ps"] == pytest.approx(303.0, abs=0.02)
+    assert found["clock_path_ck_ps"] == pytest.approx(318.0, abs=0.05)
+    assert found["clock_path_ckb_ps"] == pytest.approx(323.0, abs=0.05)
+    # ckb rises 20 + 303 ps after a pad fall, ck 18 + 300 ps after the rise a UI before
+    assert found["clock_dcd_ps"] == pytest.approx(5.0, abs=0.05)
+
+
+def test_clock_parameters_fail_on_a_drifting_or_short_record():
+    drifting = clock_record(lambda n: 18 * PS + 0.2 * PS * n, lambda n: np.full(n.size, 20 * PS),
+                            300 * PS, 303 * PS)
+    with pytest.raises(ch.CharacteriseError, match="moves"):
+        ch.clock_parameters(drifting, VDD, VDD)
+    short = clock_record(lambda n: np.full(n.size, 18 * PS), lambda n: np.full(n.size, 20 * PS),
+                         300 * PS, 303 * PS, bits=16)
+    with pytest.raises(ch.CharacteriseError):
+        ch.clock_parameters(short, VDD, VDD)
+
+
+def test_clock_deck_loads_the_buffer_with_the_lane_spine():
+    deck, tstop = ch.clock_deck("tt", 60e-12)
+    instances = re.findall(r"^x\S+ .*$", deck, re.MULTILINE)
+    assert "xbuf rxout ckroot ckbroot vdd 0 clock_buffer" in instances
+    assert sorted(line for line in instances if "clock_spine_half" in line) == sorted([
+        "xspinenear ckroot ck 0 clock_spine_half", "xspinefar ckroot ckfar 0 clock_spine_half",
+        "xspinenearb ckbroot ckb 0 clock_spine_half", "xspinefarb ckbroot ckbfar 0 clock_spine_half"])
+    # the far ends carry the lane's own pins and nothing lumped
+    loads = re.findall(r"^c\S+ (ck|ckb) 0 (\S+)$", deck, re.MULTILINE)
+    assert sorted(node for node, _ in loads) == ["ck", "ckb"]
+    assert [float(value) * 1e15 for _, value in loads] == pytest.approx([2.0, 2.0])
+    spine = re.search(r"^\.subckt clock_spine_half a b vss$(.*?)^\.ends", deck, re.MULTILINE | re.DOTALL)
+    assert len(re.findall(r"^r\d ", spine.group(1), re.MULTILINE)) == 8
+    assert len(re.findall(r"^c\d ", spine.group(1), re.MULTILINE)) == 8
+    # 1010 for at least 32 bits, then time for the last edges to leave the buffer
+    pad = re.search(r"^vpad pad_src 0 pwl\(\n(.*?)\)$", deck, re.MULTILINE | re.DOTALL).group(1)
+    levels = np.array([float(line.split()[2]) for line in pad.splitlines()])
+    assert np.count_nonzero(np.diff(levels)) >= 32
+    assert tstop >= ch.T0 + (ch.CLOCK_LEAD_BITS + 34) * UI
+
+
+def test_spine_netlist_fails_without_the_lane_spine(monkeypatch, tmp_path):
+    monkeypatch.setattr(ch.spice, "LANE", tmp_path)
+    with pytest.raises(ch.CharacteriseError):
+        ch.spine_netlist()
+    (tmp_path / "lane.sp").write_text(".subckt lane a b vss\n.ends lane\n")
+    with pytest.raises(ch.CharacteriseError, match="clock_spine_half"):
+        ch.spine_netlist()
 
 
 def test_ordered_delays():
@@ -327,6 +429,18 @@ def test_receiver_steps_end_low_and_hold_one_ui_pulses():
     assert all(first[1] == pytest.approx(-second[1]) for first, second in pulses)
 
 
+def test_receiver_flip_steps_reach_past_the_full_swing():
+    # a lane edge with its neighbours' crosstalk flips the node harder than a
+    # full-swing step alone, so the steps run to 1.3 times the swing and back
+    steps, _ = ch.receiver_steps(VDD)
+    changes = np.array([change for _, change in steps])
+    flips = changes[6:6 + 2 * len(ch.FLIP_STEPS)]
+    assert flips[0::2] == pytest.approx(np.array(ch.FLIP_STEPS) * VDD)
+    assert flips[1::2] == pytest.approx(-np.array(ch.FLIP_STEPS) * VDD)
+    assert flips.max() == pytest.approx(1.3 * VDD)
+    assert np.count_nonzero(flips > 1.01 * VDD) == 2
+
+
 def test_edge_shapes_run_from_zero_to_one():
     grid = np.arange(1501) * ch.STEP_DT
     params = {"pad_rise_v": (0.7 * (1 - np.exp(-np.clip(grid - 60 * PS, 0, None) / (20 * PS)))).tolist(),
@@ -378,3 +492,115 @@ def test_deck_steps_that_were_measured():
         assert re.search(r"^\.tran 1p \S+ 0 2p$", text, re.MULTILINE)
     text, _ = ch.clock_deck("tt", 60e-12)
     assert re.search(r"^\.tran 1p \S+ 0 2p$", text, re.MULTILINE)
+
+
+# neighbour crosstalk
+
+def bump(t, start, peak, tau=30 * PS):
+    """Zero before start, then a pulse that peaks at peak tau after start."""
+    s = np.clip(t - start, 0, None) / tau
+    return peak * s * np.exp(1 - s)
+
+
+def crosstalk_record(rise_at, fall_at, rise_peak, fall_peak):
+    t = np.arange(0, 3e-9, 0.5 * PS)
+    neighbour = ramp_wave(t, [rise_at, fall_at], [0, VDD, 0], ramp=25 * PS)
+    victim = 0.01 + bump(t, rise_at, rise_peak) + bump(t, fall_at, fall_peak)
+    return t, victim, neighbour
+
+
+@pytest.mark.parametrize("rise_peak, fall_peak", [(0.033, -0.033), (0.033, -0.02), (-0.01, 0.005)])
+def test_crosstalk_responses_of_each_edge(rise_peak, fall_peak):
+    t, victim, neighbour = crosstalk_record(500 * PS, 1600 * PS, rise_peak, fall_peak)
+    rise, fall = ch.crosstalk_responses(t, victim, neighbour, VDD / 2, "n1")
+    # both start 20 ps before the crossing and peak 30 ps after it
+    grid = np.arange(rise.size) * ch.STEP_DT
+    assert rise.size == fall.size == int(round(ch.STEP_SPAN / ch.STEP_DT)) + 1
+    assert rise == pytest.approx(bump(grid, ch.XTALK_LEAD, rise_peak), abs=1e-6)
+    assert fall == pytest.approx(bump(grid, ch.XTALK_LEAD, fall_peak), abs=1e-6)
+    assert grid[np.argmax(np.abs(fall))] == pytest.approx(50 * PS)
+
+
+def test_crosstalk_responses_of_a_linear_channel_mirror():
+    t, victim, neighbour = crosstalk_record(500 * PS, 1600 * PS, 0.033, -0.033)
+    rise, fall = ch.crosstalk_responses(t, victim, neighbour, VDD / 2, "n2")
+    assert fall == pytest.approx(-rise, abs=1e-6)
+    assert rise.max() == pytest.approx(0.033, rel=1e-3)
+
+
+def test_crosstalk_responses_need_one_settled_edge_of_each_kind():
+    t, victim, neighbour = crosstalk_record(500 * PS, 1600 * PS, 0.033, -0.033)
+    twice = ramp_wave(t, [500 * PS, 1600 * PS, 2000 * PS], [0, VDD, 0, VDD])
+    with pytest.raises(ch.CharacteriseError):
+        ch.crosstalk_responses(t, victim, twice, VDD / 2, "n1")
+    with pytest.raises(ch.CharacteriseError):
+        ch.crosstalk_responses(t, victim, VDD - neighbour, VDD / 2, "n1")
+    with pytest.raises(ch.CharacteriseError):
+        ch.crosstalk_responses(t, victim, ramp_wave(t, [500 * PS], [0, VDD]), VDD / 2, "n1")
+    _, victim, neighbour = crosstalk_record(500 * PS, 900 * PS, 0.033, -0.033)
+    with pytest.raises(ch.CharacteriseError, match="inside"):
+        ch.crosstalk_responses(t, victim, neighbour, VDD / 2, "n1")
+    # the falling response needs its whole span of record
+    _, victim, neighbour = crosstalk_record(500 * PS, 2500 * PS, 0.033, -0.033)
+    with pytest.raises(ch.CharacteriseError):
+        ch.crosstalk_responses(t, victim, neighbour, VDD / 2, "n1")
+
+
+def channel_record(fall_peaks):
+    """Channel run columns: q follows c4 by 20 ps and the near pad q by 30 ps;
+    the far pad steps 60 ps after q with a 20 ps time constant, and each
+    neighbour's crossing brings a bump, rising peak 33 mV and falling peak
+    fall_peaks[name]."""
+    t = np.arange(0, ch.T0 + (ch.CHANNEL_BITS + 1) * UI, 0.5 * PS)
+    clock = ch.T0 + np.arange(ch.CHANNEL_BITS) * UI
+    victim = ch.T0 + np.array(ch.VICTIM_EDGES) * UI + 20 * PS
+    levels = VDD * (np.arange(victim.size + 1) % 2)
+    rxpad = sum(sign * VDD * (1 - np.exp(-np.clip(t - edge - 60 * PS, 0, None) / (20 * PS)))
+                for edge, sign in zip(victim, np.diff(levels) / VDD))
+    table = {"time": t, "c4": ramp_wave(t, clock, VDD * (np.arange(clock.size + 1) % 2)),
+             "c4q": ramp_wave(t, clock + UI / 2, VDD * (np.arange(clock.size + 1) % 2)),
+             "q": ramp_wave(t, victim, levels), "qc": ramp_wave(t, clock + UI / 2 + 20 * PS,
+                                                               VDD * (np.arange(clock.size + 1) % 2)),
+             "txpad": ramp_wave(t, victim + 30 * PS, levels)}
+    for name, (rise, fall) in ch.NEIGHBOUR_EDGES.items():
+        crossings = ch.T0 + np.array([rise, fall]) * UI
+        table[f"{name}_tx"] = ramp_wave(t, crossings, [0, VDD, 0], ramp=25 * PS)
+        rxpad = rxpad + bump(t, crossings[0], 0.033) + bump(t, crossings[1], fall_peaks[name])
+    table["rxpad"] = rxpad
+    return table
+
+
+def test_channel_parameters_give_both_crosstalk_edges():
+    found = ch.channel_parameters(channel_record({"n1": -0.033, "n2": -0.02}), VDD)
+    grid = np.arange(int(round(ch.STEP_SPAN / ch.STEP_DT)) + 1) * ch.STEP_DT
+    assert found["xtalk_lead_ps"] == pytest.approx(20.0)
+    for name, peak in (("n1", -0.033), ("n2", -0.02)):
+        assert found[f"xtalk_{name}_v"] == pytest.approx(bump(grid, 20 * PS, 0.033), abs=1e-5)
+        assert found[f"xtalk_{name}_fall_v"] == pytest.approx(bump(grid, 20 * PS, peak), abs=1e-5)
+    assert found["ser_rise_ps"] == pytest.approx(20.0, abs=0.01)
+    assert found["drv_fall_ps"] == pytest.approx(30.0, abs=0.01)
+
+
+def test_channel_schedule_leaves_each_crosstalk_edge_alone():
+    # every neighbour edge has its response's span to itself, the victim
+    # quiet, and the record holds the last span
+    span_bits = math.ceil((ch.STEP_SPAN + ch.XTALK_LEAD) / UI)
+    schedule = sorted([(bit, "victim") for bit in ch.VICTIM_EDGES]
+                      + [(bit, name) for name, pair in ch.NEIGHBOUR_EDGES.items() for bit in pair])
+    kinds = {name: [bit for bit, source in schedule if source == name] for name in ch.NEIGHBOUR_EDGES}
+    assert all(len(bits) == 2 and bits == list(ch.NEIGHBOUR_EDGES[name]) for name, bits in kinds.items())
+    for (bit, source), (after, _) in zip(schedule, schedule[1:] + [(ch.CHANNEL_BITS + 1, "end")]):
+        if source != "victim":
+            assert after - bit >= span_bits, (bit, source)
+    assert min(bit for bit, source in schedule if source != "victim") - max(ch.VICTIM_EDGES) >= span_bits
+
+
+def test_channel_deck_neighbours_rise_and_fall_once():
+    deck, _ = ch.channel_deck("tt", "trace_4mm", netlist="* cells\n")
+    for name, (rise, fall) in ch.NEIGHBOUR_EDGES.items():
+        body = re.search(rf"^v{name} {name}_src 0 pwl\(\n(.*?)\)$", deck, re.MULTILINE | re.DOTALL).group(1)
+        points = np.array([[float(word) for word in line.split()[1:]] for line in body.splitlines()])
+        moves = np.flatnonzero(np.diff(points[:, 1]))
+        centres = (points[moves, 0] + points[moves + 1, 0]) / 2
+        assert centres == pytest.approx([ch.T0 + rise * UI, ch.T0 + fall * UI], abs=0.01 * PS)
+        assert np.sign(np.diff(points[:, 1])[moves]).tolist() == [1, -1]

@@ -231,20 +231,87 @@ def test_agreement_is_relative_to_the_transistor_margin():
         lane.agreement(0.3, -0.1)
 
 
-def test_model_patterns_are_the_sent_sequences():
-    victim, data, clock = lane.model_patterns(200)
+def test_model_patterns_put_each_neighbour_bit_on_its_pad_slot():
+    timing = {"pipeline_bits": 7}
+    shifts = {"ndata1": 54, "ndata2": 74, "nclock1": 55, "nclock2": 60}
+    victim, data, clock = lane.model_patterns(200, timing, shifts, 30)
     assert np.array_equal(victim, prbs.prbs7(200))
-    for neighbour, name in zip(data + clock, ("ndata1", "ndata2", "nclock1", "nclock2")):
-        shift = lane.NEIGHBOUR_SHIFTS[name]
-        assert np.array_equal(neighbour, prbs.prbs7(200 + 127)[shift:shift + 200])
+    sequence = prbs.prbs7(400)
+    for neighbour, name in zip(data + clock, lane.NEIGHBOURS):
+        # pad slot k carries sent bit k - 7 and the neighbour's bit k, which is
+        # sequence bit k + shift from slot 30 on and low before it
+        slots = np.arange(200) + 7
+        expected = np.where(slots >= 30, sequence[slots + shifts[name]], 0)
+        assert np.array_equal(neighbour, expected)
+    assert lane.model_patterns(50, timing, None, 0)[1] == (None, None)
 
 
-def test_neighbour_shifts_stay_outside_the_latency_search():
+def test_legal_shifts_are_exactly_those_outside_the_latency_search():
     low, high = lane.LATENCY_BITS
-    for shift in lane.NEIGHBOUR_SHIFTS.values():
-        for latency in range(low, high + 1):
-            # the neighbour's offset, taken modulo the period from the search's low end
-            assert (latency + shift - low) % 127 > high - low
+
+    def outside(shift):
+        # the neighbour's offset, taken modulo the period from the search's low end
+        return all((latency + shift - low) % 127 > high - low for latency in range(low, high + 1))
+
+    assert list(lane.LEGAL_SHIFTS) == [shift for shift in range(127) if outside(shift)]
+    assert all(lane.FIXED_SHIFTS[name] in lane.LEGAL_SHIFTS for name in lane.NEIGHBOURS)
+
+
+def transmit_record(pipeline, parity, phase=30 * PS, garble=None):
+    """Near pads of a transmit-only run: sent bit n in data slot n +
+    pipeline, and the clock rising half a UI after data slot m + pipeline
+    for (m + parity) odd."""
+    sent = prbs.prbs7(48, seed=prbs.seed_at_shift(20))
+    t = np.arange(0, 7.5e-9, 1 * PS)
+    slots = np.arange(pipeline, pipeline + sent.size)
+    pad = sent.astype(float).copy()
+    if garble is not None:
+        pad[garble] = 1 - pad[garble]
+    edges = lane.T0 + phase + slots[1:] * lane.UI
+    table = {"time": t, "txpad": levels(t, edges, VDD * pad)}
+    clock_slots = np.arange(60)
+    clock = ((clock_slots + parity) % 2).astype(float)
+    clock_edges = lane.T0 + phase + (clock_slots[1:] + pipeline + 0.5) * lane.UI
+    table["clktxpad"] = levels(t, clock_edges, VDD * clock)
+    return table, sent
+
+
+@pytest.mark.parametrize("pipeline, parity", [(7, 0), (7, 1), (6, 1), (9, 0)])
+def test_pad_timing_finds_latency_and_clock_parity(pipeline, parity):
+    table, sent = transmit_record(pipeline, parity)
+    phase, found_pipeline, found_parity = lane.pad_timing(table, sent, VDD, lane.DATA_START + 2 * lane.WORD)
+    assert (found_pipeline, found_parity) == (pipeline, parity)
+    # edges are timed a little ahead of their middle, on the first step of a near pad
+    assert phase == pytest.approx(30 * PS - 4.4 * PS, abs=0.5 * PS)
+
+
+def test_pad_timing_rejects_a_pad_that_differs_from_the_sent_bits():
+    table, sent = transmit_record(7, 0, garble=30)
+    with pytest.raises((lane.BenchError, lane.compare.AlignmentError)):
+        lane.pad_timing(table, sent, VDD, lane.DATA_START + 2 * lane.WORD)
+    table, sent = transmit_record(7, 0)
+    table["clktxpad"] = np.zeros_like(table["time"])
+    with pytest.raises(lane.BenchError):
+        lane.pad_timing(table, sent, VDD, lane.DATA_START + 2 * lane.WORD)
+
+
+def test_neighbour_alters_carry_the_stream():
+    streams = {name: np.zeros(40, dtype=np.uint8) for name in lane.NEIGHBOURS}
+    streams["ndata2"][10:] = 1
+    monkey = lane.VDDTX if hasattr(lane, "VDDTX") else None
+    lane.VDDTX = 0.7
+    try:
+        text = lane.neighbour_alters(streams, 20 * PS)
+    finally:
+        if monkey is None:
+            del lane.VDDTX
+        else:
+            lane.VDDTX = monkey
+    lines = text.splitlines()
+    assert len(lines) == 4 and all(line.startswith("alter @v") for line in lines)
+    edge = lane.T0 + 20 * PS + 10 * lane.UI
+    assert f"{edge - lane.NEIGHBOUR_RAMP / 2:.5e} 0 {edge + lane.NEIGHBOUR_RAMP / 2:.5e} 0.7" in lines[1]
+    assert lines[0].endswith("[ 0.00000e+00 0 ]")
 
 
 def test_transient_settings_that_were_measured(monkeypatch):
@@ -279,3 +346,25 @@ def test_operating_point_end_is_read_from_the_session():
     assert lane.operating_point(FakeSession({lane.OPERATING_POINT_DONE: (12.0, 3.5)})) == (12.0, 3.5)
     with pytest.raises(lane.BenchError):
         lane.operating_point(FakeSession({}))
+
+
+def ramps(t, edges, values, width):
+    """Linear edges of the given width, each starting at its edge time."""
+    points_t, points_v = [0.0], [values[0]]
+    for edge, before, after in zip(edges, values[:-1], values[1:]):
+        points_t += [edge, edge + width]
+        points_v += [before, after]
+    return np.interp(t, points_t, points_v)
+
+
+@pytest.mark.parametrize("victim, neighbour", [(100, 25), (25, 100)])
+def test_neighbour_lag_is_the_mid_swing_difference_of_aligned_edges(monkeypatch, victim, neighbour):
+    monkeypatch.setattr(lane, "VDDTX", VDD, raising=False)
+    t = np.arange(0, 6e-9, 0.5 * PS)
+    bits = prbs.prbs7(40).astype(float)
+    slots = lane.T0 + np.arange(1, 40) * lane.UI
+    table = {"time": t, "txpad": ramps(t, slots, VDD * bits, victim * PS),
+             "ndata1_tx": ramps(t, slots + 7 * PS, VDD * bits, neighbour * PS)}
+    # aligned at 28% of the swing, linear edges part by 0.22 of their widths at mid-swing
+    expected = 0.22 * (neighbour - victim) * PS
+    assert lane.neighbour_lag(table, lane.T0 + 2 * lane.UI) == pytest.approx(expected, abs=0.2 * PS)

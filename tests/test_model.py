@@ -1,9 +1,11 @@
+import json
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from arcplate import model
+from arcplate import model, prbs
 
 PS = 1e-12
 UI = model.UI
@@ -245,3 +247,192 @@ def test_training_survives_a_bit_of_negative_weight():
     params = ideal(sampler_setup_ps=HOLD_PS, deskew_weight_ps=[2.0, 4.0, 8.0, 16.0, 32.0, 64.0, -0.05],
                    clock_buffer_ck_ps=200.0 + 64.0, clock_buffer_ckb_ps=200.0 + 64.0)
     assert model.centre_code(params) in (32, 96)
+
+
+# asymmetric lane
+
+DT_PS = model.DT / PS
+EDGE_SWING = 0.8
+EDGE_SAMPLES = 4
+SHARES = (0.1, 0.25)
+CODE = 23
+
+
+def asymmetric(**changes):
+    """Every pair of values that the model could confuse differs: ck and ckb,
+    rise and fall of each delay, VH and VL, the two neighbours, the data and
+    clock receivers' offsets. Pad edges are linear ramps of four model
+    samples, crosstalk is shaped like the pad edge and launched with it, and
+    the relaxation tables agree with tau_fb on each side."""
+    step = DT_PS / 16
+    # the pad waits half a sample and every serializer delay is a whole number
+    # of samples and a half, so each ramp starts and ends on a sample and the
+    # model's steps of the node are exact. whole-sample delays are avoided
+    # because rounding can then place an edge a sample off
+    ramp = np.clip((np.arange(400) - 8) / (16 * EDGE_SAMPLES), 0, 1) * EDGE_SWING
+    tau_vh, tau_vl = 12.0, 8.0
+    params = {
+        "ser_rise_ps": 5.5 * DT_PS, "ser_fall_ps": 7.5 * DT_PS, "serq_rise_ps": 6.5 * DT_PS,
+        "serq_fall_ps": 4.5 * DT_PS, "drv_rise_ps": 0.0, "drv_fall_ps": 0.0, "step_dt_ps": step,
+        "xtalk_lead_ps": 0.0, "pad_rise_v": ramp.tolist(), "pad_fall_v": (-ramp).tolist(),
+        "pad_rise_short_v": [0.0] * 400, "pad_fall_short_v": [0.0] * 400,
+        "xtalk_n1_v": (SHARES[0] * ramp).tolist(), "xtalk_n2_v": (SHARES[1] * ramp).tolist(),
+        "alpha": 0.3, "h_mv": 40.0, "tau_fb_vh_ps": tau_vh, "tau_fb_vl_ps": tau_vl,
+        "relax_distance_mv": GRID_MV.tolist(),
+        "relax_vh_per_ns": [1e3 / tau_vh] * GRID_MV.size, "relax_vl_per_ns": [1e3 / tau_vl] * GRID_MV.size,
+        "offset_data_mv": -6.0, "offset_clock_mv": 15.0,
+        "td_rise_vod_mv": [0.0, 400.0], "td_rise_ps": [36.0, 12.0],
+        "td_fall_vod_mv": [0.0, 400.0], "td_fall_ps": [30.0, 14.0],
+        "deskew_bits": 7, "deskew_d0_rise_ps": 200.0, "deskew_d0_fall_ps": 207.0,
+        "deskew_weight_ps": [1.0, 2.0, 4.0, 8.0, 16.0, 32.0, 64.0], "deskew_jitter_ps": 2.0,
+        "sampler_setup_ps": 4.0, "sampler_hold_ps": 9.0,
+        "clock_buffer_ck_ps": 220.0, "clock_buffer_ckb_ps": 228.0,
+        "clock_data_offset_ps": 1.5, "neighbour_lag_ps": 0.0,
+    }
+    params.update(changes)
+    return params
+
+
+def travelled(amplitude, tau, time):
+    return amplitude * (1 - math.exp(-time / tau))
+
+
+def sampled_crossing(amplitude, tau, distance):
+    """Time after the ramp's start at which the node has travelled distance
+    from its level: exact on the samples, linear between them, as the model
+    interpolates."""
+    for sample in range(EDGE_SAMPLES):
+        before = travelled(amplitude, tau, sample * model.DT)
+        after = travelled(amplitude, tau, (sample + 1) * model.DT)
+        if after >= distance:
+            return (sample + (distance - before) / (after - before)) * model.DT
+    raise AssertionError("the node does not cross its threshold within the ramp")
+
+
+def receiver_delay(params, rising, threshold_mv, gain=1.0):
+    """Ramp start to receiver output. The node leaves its old level (VL for a
+    rising edge) as alpha s tau (1 - exp(-t / tau)) with that level's tau,
+    and the overdrive is how far it has gone past the threshold at the
+    ramp's end, where the free-running node peaks."""
+    tau = params["tau_fb_vl_ps" if rising else "tau_fb_vh_ps"] * PS
+    amplitude = params["alpha"] * EDGE_SWING * gain / (EDGE_SAMPLES * model.DT) * tau
+    distance = (params["h_mv"] + (threshold_mv if rising else -threshold_mv)) * 1e-3
+    overdrive = travelled(amplitude, tau, EDGE_SAMPLES * model.DT) - distance
+    side = "rise" if rising else "fall"
+    table = np.interp(overdrive * 1e3, params[f"td_{side}_vod_mv"], params[f"td_{side}_ps"]) * PS
+    return sampled_crossing(amplitude, tau, distance) + table
+
+
+def data_edge(params, rising, gain=1.0):
+    """Launch of a data bit to its receiver output edge."""
+    serializer = params["ser_rise_ps" if rising else "ser_fall_ps"] * PS
+    return serializer + model.DT / 2 + receiver_delay(params, rising, params["offset_data_mv"], gain)
+
+
+def clock_edge(params, rising):
+    """Launch of a data bit to the ck (rising) or ckb edge that the clock
+    lane, half a UI later, makes of it."""
+    serializer = params["serq_rise_ps" if rising else "serq_fall_ps"] * PS
+    buffer = params["clock_buffer_ck_ps" if rising else "clock_buffer_ckb_ps"] * PS
+    return (UI / 2 + serializer + model.DT / 2 + receiver_delay(params, rising, params["offset_clock_mv"])
+            + buffer + params["clock_data_offset_ps"] * PS)
+
+
+@pytest.mark.parametrize("n1, n2", [(False, False), (True, False), (False, True), (True, True)])
+def test_asymmetric_data_edges(n1, n2):
+    # neighbours switching with the victim add their shares to its swing
+    params = asymmetric()
+    bits = np.array([0] * 20 + [1] * 20 + [0] * 20)
+    neighbours = (bits if n1 else None, bits if n2 else None)
+    gain = 1 + SHARES[0] * n1 + SHARES[1] * n2
+    times, rising, _ = model.receive(model.Link(params), bits, neighbours, "data")
+    assert rising.tolist() == [True, False]
+    expected = [20 * UI + data_edge(params, True, gain), 40 * UI + data_edge(params, False, gain)]
+    assert times == pytest.approx(expected, rel=0, abs=0.01 * PS)
+
+
+def test_asymmetric_clock_edges():
+    # bit n of the clock lane is n % 2: ck from the rises at odd n, ckb from the falls
+    params = asymmetric()
+    times, _ = model.clock_edges(model.Link(params), (None, None), 40)
+    expected = sorted(n * UI + clock_edge(params, n % 2 == 1) for n in range(1, 40))
+    assert times == pytest.approx(expected, rel=0, abs=0.01 * PS)
+
+
+@pytest.mark.parametrize("changes", [
+    {}, {"clock_buffer_ck_ps": 228.0, "clock_buffer_ckb_ps": 220.0, "deskew_d0_rise_ps": 207.0,
+         "deskew_d0_fall_ps": 200.0}], ids=["asymmetric", "mirrored"])
+def test_asymmetric_setup_and_hold(changes):
+    # both neighbours copy the victim, and PRBS7 holds every pairing of ck or
+    # ckb with a rising or falling transition a bit before or after it, so the
+    # worst slacks are the worst of the four pairings
+    params = asymmetric(**changes)
+    bits = prbs.prbs7(2 * 127)
+    found = model.simulate(params, CODE, bits, (bits, bits), None)
+
+    added = sum(weight for bit, weight in enumerate(params["deskew_weight_ps"]) if CODE >> bit & 1)
+    arrivals = [data_edge(params, rising, 1 + sum(SHARES))
+                + (params["deskew_d0_rise_ps" if rising else "deskew_d0_fall_ps"] + added) * PS
+                for rising in (True, False)]
+    spans = [(clock_edge(params, rising) - arrival) % UI for rising in (True, False) for arrival in arrivals]
+    spread = params["deskew_jitter_ps"] * PS / 2
+    setup = (min(spans) - params["sampler_setup_ps"] * PS - spread) / PS
+    hold = (UI - max(spans) - params["sampler_hold_ps"] * PS - spread) / PS
+    assert found["errors"] == 0
+    assert found["setup_ps"] == pytest.approx(setup, abs=0.01)
+    assert found["hold_ps"] == pytest.approx(hold, abs=0.01)
+    assert found["margin_ui"] == pytest.approx(min(setup, hold) * PS / UI, abs=1e-4)
+    assert found["centre_error_ps"] == pytest.approx((setup - hold) / 2, abs=0.01)
+
+
+def test_crosstalk_lead_leaves_the_crosstalk_in_place():
+    # the same crosstalk, its record started at the neighbour's crossing or four samples before it
+    bits = np.array([0] * 20 + [1] * 20 + [0] * 20)
+    plain = asymmetric()
+    early = asymmetric(xtalk_lead_ps=4 * DT_PS, xtalk_n1_v=[0.0] * 64 + plain["xtalk_n1_v"])
+    expected = model.receive(model.Link(plain), bits, (bits, None), "data")[0]
+    found = model.receive(model.Link(early), bits, (bits, None), "data")[0]
+    assert found == pytest.approx(expected, rel=0, abs=0.01 * PS)
+
+
+# characterised tt lane
+
+TT_PARAMETERS = Path(__file__).resolve().parent.parent / "benches" / "logic" / "parameters_tt.json"
+# regression figures from the model itself, not known answers. whenever the
+# model's equations or parameters_tt.json change, they must be taken again
+# from the two calls below (centre_code on its default patterns, simulate at
+# TT_CENTRE) and entered here
+TT_CENTRE = 68
+TT_AT_CENTRE = {"margin_ui": 0.39894, "setup_ps": 50.897, "hold_ps": 49.868}
+TT_TOLERANCE_UI = 0.002
+
+
+def test_tt_training_and_margin_hold_their_figures():
+    params = json.loads(TT_PARAMETERS.read_text())["parameters"]
+    assert model.centre_code(params) == TT_CENTRE
+    found = model.simulate(params, TT_CENTRE)
+    assert found["errors"] == 0
+    assert found["margin_ui"] == pytest.approx(TT_AT_CENTRE["margin_ui"], abs=TT_TOLERANCE_UI)
+    for name in ("setup_ps", "hold_ps"):
+        assert found[name] == pytest.approx(TT_AT_CENTRE[name], abs=TT_TOLERANCE_UI * UI / PS)
+
+
+def test_crosstalk_jitter_is_zero_without_crosstalk_and_grows_with_it():
+    bits = np.array(([0] * 4 + [1] * 4) * 8)
+    assert model.crosstalk_jitter(ideal(), "data", bits, [(bits, 1 - bits)]) == pytest.approx(0.0, abs=1e-15)
+
+    # the neighbour's step lands where the victim's pad starts to move (the
+    # driver's 30 ps less a 40 ps lead plus the record's 10 ps), so a neighbour
+    # switching with the victim moves its edges early and an opposite one late
+    def coupled(share):
+        return ideal(xtalk_lead_ps=40.0, xtalk_n1_v=[0.0] * 20 + [share * SWING] * 380)
+
+    same, opposite = (bits, None), (1 - bits, None)
+    both = model.crosstalk_jitter(coupled(0.05), "data", bits, [same, opposite])
+    assert both > 2 * model.crosstalk_jitter(coupled(0.05), "data", bits, [same])
+    assert both > 1 * PS
+    assert model.crosstalk_jitter(coupled(0.1), "data", bits, [same, opposite]) > 1.5 * both
+    with pytest.raises(model.ModelError):
+        model.crosstalk_jitter(coupled(0.05), "data", bits, [])
+    with pytest.raises(model.ModelError):
+        model.crosstalk_jitter(coupled(0.05), "data", bits, [same], neighbour_launch=0.3 * model.DT)

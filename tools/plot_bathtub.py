@@ -1,10 +1,8 @@
 #!/usr/bin/env python3
-"""Bathtub of the 4 mm lane at ss from the link model.
+"""Bathtub of the 4 mm lane at ss from the link model, at the code that the
+training logic found in the link_model bench's run.
 
-    python3 tools/plot_bathtub.py doc/bathtub_ss.png [--params build/run/link_model/ss/parameters.json]
-
-Without the link_model bench's parameter file the blocks are characterised at
-ss first (about 3 CPU minutes, two ngspice runs at once).
+    python3 tools/plot_bathtub.py doc/bathtub_ss.png --run build/signoff/arcplate.sim.link_model/spec/link_model/ss
 """
 
 import argparse
@@ -21,37 +19,41 @@ import numpy as np  # noqa: E402
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 from arcplate import model, spice  # noqa: E402
+from lane import LANE_POSITION  # noqa: E402
 from link_model import BER, RJ_PS_RMS  # noqa: E402
 
 CORNER = "ss"
 
 
-def parameters(path):
-    if path.exists():
-        return json.loads(path.read_text()), f"parameters from {path}"
-    from arcplate import characterise
-    folder = spice.ROOT / "build" / "model" / CORNER
-    print(f"{path} is missing, so the blocks are characterised at {CORNER}", flush=True)
-    found = characterise.characterise(CORNER, folder)
-    (folder / "parameters.json").write_text(json.dumps(found, indent=1, default=float))
-    return found, "parameters characterised for this plot"
+def run_record(folder):
+    """The parameters and the trained code of the transistor benches' lane from a link_model run."""
+    folder = Path(folder)
+    for name in ("parameters.json", "training/codes.json"):
+        if not (folder / name).exists():
+            raise SystemExit(f"{folder / name} is missing: run the link_model bench at {CORNER} first")
+    params = json.loads((folder / "parameters.json").read_text())
+    if params.get("corner") != CORNER:
+        raise SystemExit(f"{folder} holds parameters for {params.get('corner')!r}, not {CORNER}")
+    return params, json.loads((folder / "training/codes.json").read_text())[LANE_POSITION]
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     parser.add_argument("png")
-    parser.add_argument("--params", default=str(spice.ROOT / "build" / "run" / "link_model" / CORNER /
-                                                "parameters.json"))
+    parser.add_argument("--run", default=str(spice.ROOT / "build" / "signoff" / "arcplate.sim.link_model" / "spec" /
+                                             "link_model" / CORNER))
     args = parser.parse_args(argv)
-    params, source = parameters(Path(args.params))
+    params, code = run_record(args.run)
     link = model.Link(params)
-    code = model.centre_code(link)
     noise = params["noise_mv_rms"] * 1e-3
     rj = RJ_PS_RMS * 1e-12
     phases = np.linspace(-0.5, 0.5, 401)
-    rates = model.bathtub(link, code, noise, rj, phases)
-    margin = model.margin_at_ber(link, code, BER, noise, rj)
-    plain = model.simulate(link, code)["margin_ui"]
+    rates = model.random_bathtub(link, code, noise, rj, phases)
+    margin = model.random_margin_at_ber(link, code, BER, noise, rj)
+    plain = min(model.simulate(link, code, *model.random_patterns(record))["margin_ui"]
+                for record in range(model.RANDOM_RECORDS))
+    source = (f"{model.RANDOM_RECORDS} records of {model.RANDOM_BITS} random bits on the victim and its four "
+              f"neighbours, trained code from {args.run}")
 
     figure, axis = plt.subplots(figsize=(6.4, 3.6), dpi=90)
     floor = 1e-30
@@ -62,7 +64,7 @@ def main(argv=None):
     axis.set_xlim(-0.5, 0.5)
     axis.set_xlabel("clock moved from the trained position (UI)")
     axis.set_ylabel("estimated error rate")
-    axis.set_title(f"Link model, 4 mm, {CORNER}, code {code}: margin {plain:.3f} UI, "
+    axis.set_title(f"Link model, 4 mm, {CORNER}, trained code {code}, random data: margin {plain:.3f} UI, "
                    f"{margin:.3f} UI at {BER:g}\nnode noise {params['noise_mv_rms']:.2f} mV rms, "
                    f"random jitter {RJ_PS_RMS:.2f} ps rms (model estimate)", fontsize=9)
     axis.grid(True, linewidth=0.3)

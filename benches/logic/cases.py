@@ -555,3 +555,26 @@ async def narrow_window(dut):
     read = [window & 0x7F, (window >> 8) & 0x7F]
     await check_trained(bench, "narrow_window_skipped", result, [], NO_LANE, required=read == bench.tables["chosen"],
                         lane=lane, narrow_run=bench.tables["narrow_run"], chosen=bench.tables["chosen"], window=read)
+
+
+@cocotb.test()
+async def odd_window(dut):
+    """Lanes whose windows have an odd sum of edges, one with fewer errors
+    beyond the right edge and one beyond the left, train to the midpoint
+    rounded towards the fewer errors, and a lane with an even sum keeps its
+    midpoint. Each window reads back its passing edges."""
+    bench = Bench(dut, "rounding")
+    await bench.start()
+    result = await bench.train()
+    cuts = bench.tables["rounding_lanes"]
+    lanes = {}
+    matched = {(cut["sum"], cut["fewer"]) for cut in cuts.values()} == {("odd", "right"), ("odd", "left"),
+                                                                         ("even", "right")}
+    for lane, cut in cuts.items():
+        lane = int(lane)
+        window = await bench.read(WINDOW + lane)
+        read = [window & 0x7F, (window >> 8) & 0x7F]
+        wanted = bus.training_code(bus.wrong_decisions(bench.tables["lanes"][lane]))
+        lanes[lane] = {"window": read, "code": result["codes"][lane], "wanted": wanted, "midpoint": cut["midpoint"]}
+        matched = matched and read == cut["window"] and result["codes"][lane] == wanted
+    await check_trained(bench, "odd_window_rounded", result, [], NO_LANE, required=matched, lanes=lanes)
