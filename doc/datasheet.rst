@@ -441,7 +441,7 @@ The model's own centre code is the code whose eye centre lies nearest the clock,
 
 Every parameter is measured by ``arcplate/characterise.py`` at the bench's corner, two ngspice runs at a time: the last serializer stage, strong driver, pads and 4 mm trace with the receiver as load (serializer delays, far-pad step responses, neighbour crosstalk responses), the receiver driven with those far-pad edges (α, h, relaxation rates, threshold, t_d against overdrive), both receivers' offsets at seed 3, the deskew line at code 0 and with each bit alone (b + 1 codes) and with PRBS7 at the middle code, the sampler's setup and hold, the clock path with the spine as load, and an ngspice .noise run of the receiver holding a zero. The clock path runs 32 bits of 1010 into the spine as the lane has it (both halves of each phase, 2 fF of pins at the far end), and its figures are means over the cycles after the first eight, which hold the receiver's start-up. The receiver's step set reaches 1.3 times the transmit supply, so that its t_d table covers the overdrive of every flip that the model makes at the lane's seed (about 70 mV at most, with at least 1.2 times that in the table). The noise analysis uses the default solver, because KLU breaks it.
 
-.. list-table:: Link model, link_model bench in the signoff run (model from schematic block runs, 4 mm, 1,016 PRBS7 bits, seed 3)
+.. list-table:: Link model, link_model bench in the signoff run (model from schematic block runs, 4 mm, seed 3)
    :header-rows: 1
 
    * - Figure
@@ -453,12 +453,12 @@ Every parameter is measured by ``arcplate/characterise.py`` at the bench's corne
      - 0.197
      - 0.167
    * - h (mV)
-     - 29.6
-     - 28.3
+     - 29.7
+     - 28.4
      - 30.8
    * - τ_fb to VH / VL (ps)
-     - 124 / 124
-     - 162 / 299
+     - 125 / 125
+     - 164 / 301
      - 96 / 78
    * - data / clock receiver offset (mV)
      - −7.48 / +3.88
@@ -468,32 +468,36 @@ Every parameter is measured by ``arcplate/characterise.py`` at the bench's corne
      - 38.4 / 37.1
      - 81.5 / 69.5
      - 23.8 / 24.0
-   * - clock path duty-cycle error, no mismatch (ps)
-     - 2.77
-     - 19.01
-     - 0.30
-   * - the model's own centre code, no skew (the training row's codes are under Logic)
-     - 68
-     - 64
-     - 69
-   * - model margin at the trained code (UI)
-     - 0.406
-     - 0.311
-     - 0.434
+   * - t_d table's overdrive, rise / fall (mV)
+     - 19 to 82 / 10 to 83
+     - 5 to 86 / 8 to 70
+     - 3 to 75 / 9 to 80
+   * - clock path ck / ckb from the pad (ps), duty-cycle error with no mismatch (ps)
+     - 362.4 / 363.4, 0.91
+     - 521.0 / 524.5, 3.50
+     - 271.6 / 271.4, −0.25
+   * - code that the training logic found for lane 1, the model's own centre code (no skew)
+     - 68, 68
+     - 67, 66
+     - 70, 69
+   * - model margin at the trained code, 1,016 PRBS7 bits (UI)
+     - 0.399
+     - 0.299
+     - 0.412
    * - node noise (mV rms), random jitter assumed (ps rms)
      - 0.426, 0.30
      - 0.451, 0.30
      - 0.433, 0.30
-   * - margin at an estimated 1e-15 (UI)
-     - 0.384
-     - 0.284
-     - 0.413
+   * - margin at an estimated 1e-15, ten records of 4,096 random bits on the victim and all four neighbours (UI)
+     - 0.349
+     - 0.160
+     - 0.375
    * - characterisation CPU (s)
-     - 147
-     - 137
-     - 125
+     - 81
+     - 80
+     - 84
 
-The random jitter of 0.3 ps rms is assumed, not measured: the forwarded clock's source jitter reaches data and clock alike and cancels, which leaves the thermal jitter of about 40 uncorrelated stages of the clock buffer and the deskew line. At ss the receiver relaxes to VL with a τ_fb of 299 ps, more than two UI, which gives the clock path's 19 ps duty-cycle error and most of the loss of margin at ss.
+The random jitter of 0.3 ps rms is assumed, not measured: the forwarded clock's source jitter reaches data and clock alike and cancels, which leaves the thermal jitter of about 40 uncorrelated stages of the clock buffer and the deskew line. The 1e-15 figure takes random data on all four neighbours, whose crosstalk patterns PRBS7 at fixed shifts never brings, and at ss it falls below the stretch goal of 0.20 UI (pending, margin_1e15_stretch). The code trained on PRBS7 sits about 0.07 UI early against the centre of the random-data bathtub at ss, so centring on random data would leave about 0.24 UI there. At ss the receiver relaxes to VL with a τ_fb of 301 ps, more than two UI, which slows the falling edges after long runs. The clock path's duty-cycle error is the settled one. Over its first eight cycles the receiver's start-up gives up to 38 ps at ss, which the model took as 19 ps until the start-up was dropped.
 
 A 48-bit PRBS7 transistor run of the serializer's last stage, the strong driver, the 4 mm trace with both neighbours switching and the receiver was compared with the model's receiver output edges: every edge lies within 3 ps of the transistor edge at tt and within 6 ps at ss, the largest errors on edges that end a one-UI bit. ``make model-benchmark`` gave 1.00 million decided bits a second on one core for 17 lanes of PRBS7, on an otherwise idle machine. Earlier measurements on the shared machine with other simulations running gave 0.89 to 1.03 million.
 
@@ -502,7 +506,7 @@ A 48-bit PRBS7 transistor run of the serializer's last stage, the strong driver,
 Lane figures
 ------------
 
-From the lane benches in the signoff run (schematic, lane runs at a 3 ps maximum step), with both neighbours of the data and clock traces switching on the victim's pad edges and both receivers on mismatch seed 3. lane_4mm compares 136 bits and lane_1mm 144 bits, each at the code that the training logic found on the model. These runs show that the lane carries data at each corner. They prove no low error rate.
+From the lane benches in the signoff run (schematic, lane runs at a 3 ps maximum step), with the neighbours of the data and clock traces on the legal shifts that the model found worst, switching with the victim's data, and both receivers on mismatch seed 3. lane_4mm carries +25 ps of skew at ss and −25 ps at ff. lane_4mm compares 136 bits and lane_1mm 144 bits, each at the code that the training logic found on the model. These runs show that the lane carries data at each corner. They prove no low error rate.
 
 .. list-table::
    :header-rows: 1
@@ -518,62 +522,87 @@ From the lane benches in the signoff run (schematic, lane runs at a 3 ps maximum
      - 0 of 136
      - 0 of 144
    * - sampling margin (UI)
-     - 0.400
-     - 0.345
-     - 0.418
-     - 0.433
-   * - deskew code from the training logic, the model's own centre code
-     - 67, 68
-     - 66, 66
-     - 67, 67
-     - 67, 67
+     - 0.393
+     - 0.318
+     - 0.429
+     - 0.432
+   * - worst setup / hold slack (ps)
+     - 49.1 / 52.0
+     - 40.3 / 39.8
+     - 53.6 / 54.0
+     - 53.9 / 55.9
+   * - skew (ps), deskew code from the training logic, the model's own centre code
+     - 0, 68, 67
+     - +25, 58, 57
+     - −25, 86, 85
+     - 0, 68, 68
    * - centre error at that code (ps)
-     - −0.13
-     - +0.07
-     - +1.32
-     - +1.23
+     - −1.45
+     - +0.26
+     - −0.18
+     - −0.95
+   * - neighbour shifts, data / clock trace
+     - 74, 74 / 55, 55
+     - 74, 74 / 59, 59
+     - 53, 53 / 70, 70
+     - 63, 63 / 69, 69
+   * - model margin over the compared bits at the former fixed shifts, at the chosen ones, over two periods (UI)
+     - 0.380, 0.370, 0.370
+     - 0.306, 0.256, 0.256
+     - 0.411, 0.405, 0.405
+     - 0.431, 0.424, 0.424
    * - calibration at code 64: worst-slack centre, centre from every transition (ps)
-     - 8.01, 7.52
-     - 10.09, 7.32
-     - 4.16, 4.45
+     - 8.59, 7.74
+     - −15.15, −16.03
+     - 30.06, 30.05
      -
-   * - model margin at the applied code (UI), agreement
-     - 0.399, 0.4%
-     - 0.297, 13.8%
-     - 0.435, 4.0%
+   * - clock-to-data offset, fitted (ps)
+     - −1.96
+     - −27.33
+     - 23.29
      -
-   * - neighbour phase, data / clock trace (ps)
-     - 68.9 / 3.8
-     - 90.3 / 20.4
-     - 56.6 / 117.9
-     - 68.8 / 5.6
+   * - model margin with no offset fitted (UI), agreement
+     - 0.385, 1.9%
+     - 0.275, 13.6%
+     - 0.409, 4.7%
+     - 0.424, 1.8%
+   * - calibrated model's margin (UI), agreement
+     - 0.370, 5.8%
+     - 0.256, 19.4%
+     - 0.405, 5.5%
+     -
+   * - neighbour delay, mid-swing lag (ps)
+     - 68.9, −1.2
+     - 115.0, −15.6
+     - 31.9, +4.3
+     - 68.8, −2.5
    * - sampler setup / hold (ps)
      - 0.55 / 6.55
      - −0.21 / 8.49
      - 1.57 / 4.94
      - 0.55 / 6.55
    * - energy, data lane with a sixteenth of the clock lane (pJ/bit)
-     - 0.240
+     - 0.241
      - 0.190
-     - 0.303
-     - 0.154
+     - 0.305
+     - 0.155
    * - of which vddtx / vdd of the data lane (pJ/bit)
      - 0.153 / 0.056
      - 0.120 / 0.045
-     - 0.185 / 0.080
+     - 0.185 / 0.082
      - 0.076 / 0.055
    * - clock lane vddtx / vdd, whole (pJ/bit)
-     - 0.278 / 0.229
+     - 0.279 / 0.229
      - 0.197 / 0.216
-     - 0.361 / 0.252
-     - 0.142 / 0.228
+     - 0.360 / 0.252
+     - 0.143 / 0.229
    * - VH / VL excursion under traffic (mV)
-     - 2.79 / 2.63
-     - 2.51 / 2.27
-     - 3.02 / 3.03
-     - 2.82 / 2.65
+     - 2.87 / 2.70
+     - 2.47 / 2.46
+     - 3.13 / 3.03
+     - 2.81 / 2.68
 
-The energy is held to the specification at tt only. At ss the trained code leaves the clock at the centre of the eye, and the margin of 0.345 UI is what the eye leaves after the clock path's duty-cycle error. The training logic's code differs from the model's own centre code by at most one code, because the logic takes the midpoint of the window's edges and the model the code whose slacks are most even. The model's margin at ss is 0.048 UI below the transistors', the largest disagreement of the three corners.
+The energy is held to the specification at tt only. The searched neighbours cost the model 0.05 UI at ss against the former fixed shifts, and in every lane_4mm run the compared bits held the model's worst combination of victim, neighbours and sampler (the two-period figure equals the compared bits' one, row phase_coverage). The model's worst bit is not always the transistors' (141 against 124 at ss), and the model with no offset fitted lies 0.043 UI below the transistors at ss, within the 20% of model_agreement. The calibrated model lies further below at ss (19.4%), because the calibration words' transitions put the model's clock 2.3 ps earlier than the characterisation does. The training logic's code differs from the model's own centre code by at most one code, because the logic takes the midpoint of the window's edges, rounded by the error counts beside them, and the model the code whose slacks are most even.
 
 The two dies sit in separate supply domains. ``make supply-domains`` runs lane_4mm at tt devices and 25 °C with the receive die's vdd and the transmit die's vddtx at opposite ends of their range (schematic, 136 bits each, outside CI). These runs were made before the training logic existed, so the lane took the model's own centre code.
 
@@ -601,6 +630,57 @@ The two dies sit in separate supply domains. ``make supply-domains`` runs lane_4
    * - energy (pJ/bit)
      - 0.236
      - 0.248
+
+Timing budget
+-------------
+
+The budget was drawn up at the slow corner before the lane was built. The measured column gives each line from the signoff run at ss. The crosstalk lines are the peak-to-peak movement of a receiver's output edges over every legal pair of PRBS7 shifts on its two neighbours, each edge against itself with quiet neighbours, on the model with the coupled channel's measured rising and falling responses (link_model, 254 bits). The clock's line is given with its neighbours on the data lanes' edges, as in the bus, and on the clock's own edges, where the lane benches put them before the neighbour search.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Line
+     - Budget (ps)
+     - Measured at ss (ps)
+     - Source
+   * - ISI and regeneration spread
+     - 12
+     - not measured on its own
+     -
+   * - data crosstalk
+     - 7
+     - 27.8
+     - link_model, model
+   * - clock crosstalk, neighbours on the data lanes' edges (on the clock's own edges)
+     - 7 with the duty-cycle error
+     - 5.6 (9.1)
+     - link_model, model
+   * - clock duty-cycle error, settled, no mismatch
+     -
+     - 3.5
+     - link_model, schematic blocks
+   * - deskew jitter
+     - 3
+     - 2.44
+     - deskew, schematic
+   * - receiver offsets, data and clock receivers at one sigma
+     - 6
+     - 3.8
+     - Offset as duty-cycle error
+   * - placement of the trained code
+     - 3
+     - 0.26
+     - lane_4mm centre error, schematic
+   * - sampler aperture (setup and hold time)
+     - 12
+     - 8.28
+     - lane_4mm, schematic
+   * - closure of the eye that the compared bits leave
+     - 50
+     - 36.7
+     - lane_4mm, schematic
+
+The closure is 125 ps less the worst setup and hold slacks and the aperture (40.3, 39.8 and 8.3 ps), so the eye at ss is 88.3 ps wide. The data crosstalk alone moves the edges by 27.8 ps peak to peak, four times its line, and the eye still closes by less than the budget, because the lines do not add: the neighbours' worst early and late pushes fall on other bits than the worst ISI and the worst clock edges. The neighbour search finds the patterns where they do meet, and lane_4mm measures the margin there. At tt and ff the data crosstalk is 10.8 and 8.0 ps and the clock's 3.0 and 1.9 ps.
 
 Logic
 -----
@@ -643,20 +723,20 @@ The receive top was first built with five words of history and a 0 to 63 bit del
      - 17 first, 1 now
      - 5,083
      - 578 (578)
-     - 381
+     - 397
      - 0
    * - check_engine
      - 1
      - 4,068
      - 573 (573)
-     - 3,734
+     - 3,762
      - 537 (95)
    * - train_seq
      - 1
      - 3,811
      - 273 (273)
-     - 1,601
-     - 696 (322)
+     - 1,590
+     - 698 (324)
    * - regs, with lane_select now
      - 1
      - 1,972
@@ -675,18 +755,18 @@ The receive top was first built with five words of history and a 0 to 63 bit del
      - 256 (256)
      - 540
      - 256 (256)
-   * - clock monitor, synchronisers, sideband, resets, top
+   * - clock monitor, synchronisers, sideband, resets, top (now with the 17 error counters beside the window edges)
      - 
      - 119
      - 67 (67)
-     - 119
-     - 67 (67)
+     - 611
+     - 141 (73)
    * - total
      - 
      - 22,597
      - 3,827 (3,827)
-     - 10,586
-     - 2,429 (763)
+     - 11,111
+     - 2,505 (771)
 
 The transmit top went from 1,600 cells and 573 flip-flops, all reset, to 1,642 cells and 573 flip-flops, 165 of them reset, because its lane words and the gearbox's upper halves no longer carry a reset.
 
@@ -716,12 +796,12 @@ Training starts when CONTROL bit 0 is written. All 17 physical lanes, the spare 
      - 5,218
      - 8,192
    * - fine
-     - the skipped code beside each edge of each lane's window, 80 words each, with the codes set one lane a cycle
-     - 230
+     - the skipped code beside each edge of each lane's window, 80 words each, with the codes set one lane a cycle, then the code beyond each final edge once more, its failing words counted
+     - 426
      - 2,048
    * - align
      - each lane at the centre of its window, the common offset found a bit at a time, the words framed, then each lane's slip within 4 bits of the frame (see Checking)
-     - 584 with the repair
+     - 585 with the repair
      - 2,048
    * - repair
      - failed lanes counted, SB_MAP sent
@@ -729,10 +809,10 @@ Training starts when CONTROL bit 0 is written. All 17 physical lanes, the spare 
      - 256
    * - total
      -
-     - 6,474
+     - 6,671
      - 13,568
 
-A lane fails when its coarse sweep has no run of at least 8 passing points with a failing point on either side, or when no slip within 4 bits of the common frame clears its errors, which also shows a lane that carries another lane's bits. The window searches of the 17 lanes share one search step that takes the lanes in turn, one a refclk cycle, while the next coarse point is measured, and the fine codes and the window centres are set one lane a cycle. Of several such runs the one whose centre lies nearest the middle code is taken, and the first of equal ones, because it leaves the most skew either way and lies where the clock buffer matches the line and the model is calibrated. The last code is a coarse point of its own, so that a window ending one code short of the top is still seen closed. A lane with no window is parked at code 64. One failed lane is mapped out onto the spare. A second failed lane sets repair_failed, and training ends with a failure, not a time-out. The training row's figure is printed only when all 16 logical lanes pass.
+A lane fails when its coarse sweep has no run of at least 8 passing points with a failing point on either side, or when no slip within 4 bits of the common frame clears its errors, which also shows a lane that carries another lane's bits. The window searches of the 17 lanes share one search step that takes the lanes in turn, one a refclk cycle, while the next coarse point is measured, and the fine codes and the window centres are set one lane a cycle. The centre is the midpoint of the window's passing edges. When their sum is odd, the code beyond each final edge is measured once more, each lane counting its failing words in a 4-bit counter (up on the left, down on the right, saturating), and the centre rounds towards the side with fewer, ties rounding down. A decision inside a sampler's setup or hold time is an error in the model's tables whatever level it takes. Of several such runs the one whose centre lies nearest the middle code is taken, and the first of equal ones, because it leaves the most skew either way and lies where the clock buffer matches the line and the model is calibrated. The last code is a coarse point of its own, so that a window ending one code short of the top is still seen closed. A lane with no window is parked at code 64. One failed lane is mapped out onto the spare. A second failed lane sets repair_failed, and training ends with a failure, not a time-out. The training row's figure is printed only when all 16 logical lanes pass.
 
 Training waits for sb_ready before it restarts the transmit die. When sb_ready falls after a passing training, pass is cleared and tx_reset is set, because the transmit die has lost its repair map and mode. A time-out in any step ends training with the timeout bit set, and with no_clock set as well when the clock monitor reports the forwarded clock absent at that moment. A forwarded clock held at either level ends training in 1,024 refclk cycles with both bits set.
 
@@ -937,11 +1017,11 @@ Logic testbench
 
 The logic bench (``benches/logic.py``) runs cocotb 2.1 on Icarus 13 with both tops in ``benches/logic/harness.sv``, joined only by the sideband. The harness makes the clocks. tck1 and the forwarded ck share one source, refclk is a separate oscillator 0.1% slow, so its phase to the word clock drifts, and ck1 is ck divided by four, held in reset by div_rstb as the deserializer's divider is. A case can release that divider on a chosen one of the eight ck edges of a word, and hold the transmit die's reset one tck1 cycle longer, which moves its words by 8 bits. The cases run on three Icarus processes side by side, and a case that records nothing fails.
 
-The link model stands between the dies. ``arcplate/bus.py`` runs the model for every physical lane at every code, with the lane's two neighbours carrying their own PRBS7 offsets and the clock lane between physical lanes 8 and 9. For each code it keeps the latency from sent to sampled bits and the decisions that differ from the sent bit, keyed by the sampler and the seven sent bits that end at the sampled one. For PRBS7 traffic at fixed lane phases this gives the model's decisions exactly. A decision inside a sampler's setup or hold time takes the other level. The harness applies these tables bit by bit, with a channel latency of 12 bits. The parameters come from a characterisation at tt (schematic), committed as ``benches/logic/parameters_tt.json``, which ``tools/logic_parameters.py`` generates. Each lane carries a receiver offset drawn with σ = 1.96 mV (seed 17), the data receiver's sigma in rx_mismatch, and a static skew drawn within ±10 ps (seed 29) unless a case sets it.
+The link model stands between the dies. ``arcplate/bus.py`` runs the model for every physical lane at every code, with the lane's two neighbours carrying their own PRBS7 offsets and the clock lane between physical lanes 8 and 9. For each code it keeps the latency from sent to sampled bits and the decisions that differ from the sent bit, keyed by the sampler and the seven sent bits that end at the sampled one. For PRBS7 traffic at fixed lane phases this gives the model's decisions exactly. A decision inside a sampler's setup or hold time is an error whatever level it takes. The harness applies these tables bit by bit, with a channel latency of 12 bits. The parameters come from a characterisation at tt (schematic), committed as ``benches/logic/parameters_tt.json``, which ``tools/logic_parameters.py`` generates. Each lane carries a receiver offset drawn with σ = 1.96 mV (seed 17), the data receiver's sigma in rx_mismatch, and a static skew drawn within ±10 ps (seed 29) unless a case sets it.
 
 A case passes only when every check in it holds. A trained lane must sit within one code of the centre of the window that the training rules take from the lane's own table.
 
-.. list-table:: Logic bench cases in the signoff run (RTL on the model at tt, 37 cases, 0 failed)
+.. list-table:: Logic bench cases in the signoff run (RTL on the model at tt, 38 cases, 0 failed)
    :header-rows: 1
 
    * - Case
@@ -955,7 +1035,7 @@ A case passes only when every check in it holds. A trained lane must sit within 
      - pass
    * - good_lanes
      - 17 good lanes pass with no lane failed or repaired, every code within one code of its window's centre
-     - pass, 6,474 word clocks
+     - pass, 6,671 word clocks
    * - prbs_after_training
      - no error counted over 200 words of PRBS7 after training
      - pass
@@ -995,6 +1075,9 @@ A case passes only when every check in it holds. A trained lane must sit within 
    * - narrow_window_skipped
      - lane 11 passes only in a run of 7 coarse points at mid code (codes 58 to 70) and a wider run above it, and trains in the wider run (codes 74 to 92)
      - pass
+   * - odd_window_rounded
+     - lanes 3 and 12 have windows with odd sums and one wrong history key beyond one edge against every key wrong beyond the other, lane 7 an even sum; each window reads back and each code equals the rounding rule's
+     - pass, lane 3 at 71 (midpoint 70), lane 12 at 63, lane 7 at 69
    * - clock_held_low, clock_held_high
      - the forwarded clock held at either level ends training with no_clock and timeout
      - pass, 1,024 reference clocks each
@@ -1011,7 +1094,7 @@ A case passes only when every check in it holds. A trained lane must sit within 
 Training on the model
 ---------------------
 
-The ``link_model`` bench trains all 17 lanes on the model of its own corner, in the logic bench's harness, after the characterisation. Each lane carries a static skew drawn uniformly within the design's budget of ±25 ps (seed 29) and a receiver offset drawn as above, and physical lane 5 is stuck at 0. The bench prints training_word_clocks, the word clocks from the start of training to its end, only when all 16 logical lanes pass.
+The ``link_model`` bench trains all 17 lanes on the model of its own corner, in the logic bench's harness, after the characterisation. Each lane carries a static skew drawn uniformly within the design's budget of ±25 ps (seed 29) and a receiver offset drawn as above, except physical lane 1, which keeps the characterised offsets and no skew as the transistor benches' lane, and physical lane 5 is stuck at 0. The margins of the link model table are taken at lane 1's trained code. The bench prints training_word_clocks, the word clocks from the start of training to its end, only when all 16 logical lanes pass.
 
 .. list-table:: Training row in the signoff run (logic on the model of each corner, lane 5 stuck at 0)
    :header-rows: 1
@@ -1021,20 +1104,20 @@ The ``link_model`` bench trains all 17 lanes on the model of its own corner, in 
      - ss
      - ff
    * - training_word_clocks (at most 20,000)
-     - 6,474
-     - 6,474
-     - 6,474
+     - 6,671
+     - 6,671
+     - 6,671
    * - repaired lane
      - 5
      - 5
      - 5
    * - codes of lanes 0 to 16, from the logic
-     - 79 68 67 74 77 – 70 71 79 74 60 66 55 59 64 75 59
-     - 73 67 65 70 72 – 68 68 74 70 62 65 59 61 64 71 61
-     - 85 68 68 77 82 – 73 73 86 78 58 65 51 56 64 80 56
-   * - the model's own centre code, no skew
+     - 80 68 69 75 78 – 71 72 81 75 61 66 56 60 66 76 61
+     - 74 67 67 70 73 – 68 69 75 71 62 65 59 60 65 72 62
+     - 85 70 69 77 82 – 73 73 86 78 58 65 51 56 64 80 56
+   * - the model's own centre code of lane 1
      - 68
-     - 64
+     - 66
      - 69
 
 The word clocks are the same at every corner, because the steps are fixed in length and the common offset was found at the same bit. The stuck lane is parked at code 64 (shown as –). The spread of the codes is the drawn skew: at ff, where a code is 1.4 ps, ±25 ps covers about 36 codes.
@@ -1110,28 +1193,28 @@ Each top drives its word clock port from a copy of the divider of its own, so th
      - arcplate_rx
      - arcplate_tx
    * - Instances (cells, taps, ties, buffers)
-     - 17,542
+     - 18,158
      - 3,357
    * - Cell area (µm²)
-     - 2,253
+     - 2,342
      - 452
    * - Worst setup slack, slow / fast library (ps)
-     - 56.8 / 122.7
+     - 57.0 / 122.6
      - 441.1 / 646.5
    * - Worst hold slack, slow / fast library (ps)
-     - 25.6 / 4.3
+     - 23.5 / 3.3
      - 39.1 / 8.4
    * - Detailed-route violations (router passes, violations after the first)
-     - 0 (7, 3,291)
+     - 0 (6, 2,946)
      - 0 (6, 406)
    * - Power, slow / fast library (mW)
-     - 7.66 / 12.13
+     - 7.63 / 12.07
      - 0.59 / 0.89
-   * - Threads, wall time and CPU time of the flow (min), in the clean-clone CI run of commit 1240d38
-     - 4 then 8, 21.0, 69.7
-     - 4 then 8, 7.3, 15.4
+   * - Threads, wall time and CPU time of the flow (min)
+     - 4 then 8, 16.8, 58.4
+     - 4 then 8, 6.5, 14.0
 
-At 16 lanes of 8 Gb/s (128 Gb/s), the receive top's power is 0.060 pJ/bit at the slow library and 0.095 pJ/bit at the fast one, and the transmit top's 0.005 and 0.007 pJ/bit, beside the 4 mm lane's 0.240 pJ/bit at tt. The lane's share by block is under Lane figures: the data lane's transmitter on vddtx, its receive slice on vdd, and a sixteenth of the clock lane on each die.
+At 16 lanes of 8 Gb/s (128 Gb/s), the receive top's power is 0.060 pJ/bit at the slow library and 0.094 pJ/bit at the fast one, and the transmit top's 0.005 and 0.007 pJ/bit, beside the 4 mm lane's 0.241 pJ/bit at tt. The lane's share by block is under Lane figures: the data lane's transmitter on vddtx, its receive slice on vdd, and a sixteenth of the clock lane on each die.
 
 The slack rows of the specification hold each top on its own. The power is OpenSTA's with the flow's default switching activity, so it is a figure of the layout and not of traffic. Half of the receive top's is in combinational logic and 18% in its clock trees (report_power on the routed top at the slow library). The routed tops stay in the run folders of the signoff run and are not committed. ``tools/plot_layout.py`` drew the metal 2 to metal 7 of each final GDS below (``make layout-plots`` with the run folders of that run).
 
@@ -1146,7 +1229,7 @@ Wire-load study
 
 .. include:: wire_study.rst
 
-The study was run outside CI with ``make wire-study``'s script, ``tools/wire_study.py``, on the schematic (136 compared bits a lane run). rx_mismatch and rx_supply ran on the circuits of this release, the deskew bench after its slot tail was lengthened to 80 ps, and lane_4mm with the training logic of this release, each configuration training its own code on its own characterisation. The lane runs prove no low error rate.
+The study was run outside CI with ``make wire-study``'s script, ``tools/wire_study.py``, on the schematic (136 compared bits a lane run). Its lane runs were made before the neighbour search, with the neighbours at the former fixed shifts, the clock trace's neighbours on the clock's own edges and no added skew, and have not been run again. rx_mismatch and rx_supply ran on the circuits of this release, the deskew bench after its slot tail was lengthened to 80 ps, and lane_4mm with the training logic of this release, each configuration training its own code on its own characterisation. The lane runs prove no low error rate.
 
 Doubling the receiver's wire loads costs the 80 mV step 1.2 to 2.7 ps at the worst seed and the lane 0.032 UI of margin at ss, where the margin falls to 0.312 UI against the specification's 0.30. The held node's closest approach to the threshold under the supply step does not move. Doubling every wire load adds little more at ss and takes 0.033 UI at tt, where the serializer and driver slow. It lengthens the deskew line by 6 to 7% at tt and ff and raises its largest step to 2.82 ps at tt. The deskew run at ss with every wire doubled failed: the bench places its code changes from a table of the line's expected delay, and the slower line put a change too close to an edge, so that cell shows failed. Energy grows by at most 0.004 pJ/bit.
 

@@ -130,8 +130,8 @@ The lane was reviewed as built, from its netlists, block benches, lane bench, me
    * - L5
      - The lane's neighbours switched 0.55 UI before the victim, so crosstalk landed in mid-bit and never on the data or clock edges.
      - high
-     - The neighbours switch on the victim's own near-pad edges, whose phase comes from a short transmit-only run at the bench's corner. The mid-bit case stays in rx_supply.
-     - ``lane_4mm`` and ``lane_1mm`` print neighbour_phase_data_ps and neighbour_phase_clock_ps. ``tests/test_lane_bench.py`` (pad phase, and a record without one phase fails). ``rx_supply`` runs with neighbour edges on the bit boundaries and in mid-bit.
+     - The neighbours switch on the victim's own near-pad edges, whose phase comes from a short transmit-only run at the bench's corner. The clock trace's neighbours are data lanes, so they switch with the victim's data, half a UI before the clock's edges, as in the bus (C5). The mid-bit case stays in rx_supply.
+     - ``lane_4mm`` and ``lane_1mm`` print neighbour_delay_ps and neighbour_lag_ps. ``tests/test_lane_bench.py`` (pad phase, lag, and a record without one phase fails). ``link_model`` prints the clock's crosstalk jitter with its neighbours on the data edges and on its own edges. ``rx_supply`` runs with neighbour edges on the bit boundaries and in mid-bit.
    * - L6
      - The energy split passed with the wrong supply divided by 16, the sampler's worst-of passed with max changed to min, and the channel passed with one neighbour uncoupled.
      - medium
@@ -145,7 +145,7 @@ The lane was reviewed as built, from its netlists, block benches, lane bench, me
    * - L8
      - q0..q7 and ck1 drove nothing, the clock spine was a lumped 250 fF, one neighbour's sequence lay inside the alignment search, and vddtx always equalled vdd.
      - low
-     - Each of q0..q7 carries a DFFHQNx1 D pin (0.59 fF) and 0.15 fF of wire, and ck1 1 fF. The spine is a distributed RC line driven at its centre, 8 sections of 6.25 Ω and 17.6 fF a half, with the lane at the far end of one half. The neighbours are the victim's PRBS7 advanced by 54 and 66 bits (data) and 60 and 72 bits (clock), outside the latency search of −12 to 40 bits at any latency in it. Design runs can set vdd and vddtx apart (``make supply-domains``).
+     - Each of q0..q7 carries a DFFHQNx1 D pin (0.59 fF) and 0.15 fF of wire, and ck1 1 fF. The spine is a distributed RC line driven at its centre, 8 sections of 6.25 Ω and 17.6 fF a half, with the lane at the far end of one half. The neighbours are the victim's PRBS7 advanced by the legal shifts of 53 to 74 bits that the model finds worst, outside the latency search of −12 to 40 bits at any latency in it. Design runs can set vdd and vddtx apart (``make supply-domains``).
      - ``lane_4mm`` and ``lane_1mm``. ``tests/test_lane_bench.py`` (no neighbour inside the latency search). The runs with vddtx and vdd at opposite ends of their range are in the datasheet.
 
 Checked and not accepted as faults: drift of the held node over runs of eight at 105 °C, the supply step with a 10 mV offset at ss, the VH and VL movement under traffic, the clock buffer's skew and duty error at ss, the deserializer's release at both ends of its reset window, and the driver's far-pad duty distortion.
@@ -298,33 +298,33 @@ The slice as first signed off was reviewed from its netlists, benches, logic, fl
    * - C5
      - lane_4mm at ss with legal neighbour data (data neighbours at shifts 74 and 74, clock neighbours at 55 and 55) gave 0.191 UI of margin against 0.344 UI at the bench's shifts, and independent random neighbours 0.292 UI with one seed.
      - high
-     - Not yet built. The lane benches are to send the legal neighbour data that the per-bit model finds worst, and the design is to change until the row holds.
-     - Pending item worst_case_neighbours.
+     - The lane benches send the legal neighbour data that the per-bit model finds worst over the compared bits at the trained code (234,256 patterns). The clock trace's neighbours switch with the data lanes that they are, half a UI before the clock's edges, where the bench had put them on the clock's own edges. lane_4mm's compared bits are shown on the model to hold the worst combination of victim, neighbours and sampler (row phase_coverage).
+     - ``lane_4mm`` at every corner (rows sampling_margin, prbs_4mm, phase_coverage). ``tests/test_model.py`` (the search against a full simulation). ``link_model`` crosstalk jitter lines.
    * - C6
      - The model saw other bits than the transistors: neighbours without the serializer's whole-bit delay, the 1010 clock on the opposite phase, and a margin window of other bits.
      - high
-     - Not yet built.
-     - Pending item model_bit_alignment.
+     - The transmit-only run gives the serializer's latency in whole bits, the clock's parity and the neighbours' mid-swing lag, the model places every neighbour bit on its pad slot, and its margin is taken over the compared bits.
+     - ``tests/test_lane_bench.py`` (each neighbour bit on its pad slot, latency and parity found on synthetic records in both parities, lag of aligned edges). ``tests/test_model.py`` (each decision names the sent bit that it takes, a window keeps exactly its bits, the clock's parity swaps the samplers). Row model_agreement.
    * - C7
      - Under the worst shifts the calibration bits moved the fitted clock-to-data offset from 1.7 to 9.8 ps, and the trained code sat 12.4 ps off the transistor eye centre.
      - high
-     - Not yet built.
-     - Pending item centring.
+     - The neighbours hold still through the lead-in and calibration words, and model_agreement compares the transistor margin with the model that has no offset fitted. A violated decision in the training tables is an error whatever level it takes (the flip had widened the window at ss by two codes).
+     - Project row centre_error at every corner. Row model_agreement. ``tests/test_bus.py`` (a decision in the hold time that takes the previous bit is wrong).
    * - C8
      - The model's duty-cycle error came from the clock path's start-up (19.0 ps at ss against 3.4 ps settled), into a lumped load, with a t_d table that ends below most of the lane's overdrive.
      - medium
-     - Not yet built.
-     - Pending item model_clock.
+     - 32 bits into the spine as the lane has it, the first eight cycles dropped and the rest checked for drift. The receiver's steps reach 1.3 times the supply, and falling crosstalk has its own run.
+     - ``tests/test_characterise.py`` (settled cycles, spine load, falling crosstalk). ``link_model`` (clock_dcd_ps). Row model_agreement.
    * - C9
      - No transistor lane trains away from code 64, where the clock buffer matches the line.
      - medium
-     - Not yet built.
-     - Pending item skew_edge.
+     - lane_4mm starts its serializer's clocks and words 25 ps after c4q at ss and 25 ps before it at ff, and trains with that skew as its own.
+     - ``lane_4mm`` at ss and ff (skew_ps, deskew_code, rows sampling_margin and centre_error).
    * - C10
      - Six single-line model bugs passed every model test.
      - medium
-     - Not yet built.
-     - Pending item model_tests.
+     - An asymmetric known-answer case (ck and ckb apart, rise and fall apart at code 0, τ_fb of VH and VL apart, a sloped t_d table, a clock offset, unequal neighbours) whose expected edges come from the model's equations, and a golden case on the committed tt parameters. The known-answer case found the crosstalk placed 20 ps early.
+     - ``tests/test_model.py`` (test_asymmetric_data_edges, test_asymmetric_clock_edges, test_asymmetric_setup_and_hold, test_crosstalk_lead_leaves_the_crosstalk_in_place, test_tt_training_and_margin_hold_their_figures). Each of the six bugs and alpha doubled fails at least two of them.
    * - C11
      - The deskew rows averaged rise and fall, and at ff the rising edge steps back 0.38 ps from code 31 to 32.
      - medium
@@ -378,10 +378,10 @@ The slice as first signed off was reviewed from its netlists, benches, logic, fl
    * - P4
      - Worst-case neighbours also bias the calibration bits.
      - high
-     - Not yet built.
-     - Pending item centring.
+     - The neighbours hold still through the calibration words, the search runs at the pause on the calibrated model at the trained code, and the neighbour sources take their waveforms with the code, about 4 UI before the first compared bit.
+     - ``lane_4mm`` (check of the sources' recorded voltages against the streams sent). Project row centre_error.
    * - P5
      - A window midpoint places a 7-bit code up to one step (3.1 to 3.5 ps at ss) from the eye centre.
      - medium
-     - Not yet built.
-     - Pending item centring.
+     - The fine sweep counts the failing words at the code beyond each final edge, and an odd window sum rounds towards the side with fewer. A trial at tt on 156 odd-sum windows cut the mean centring error from 1.04 to 0.87 ps, while the worst stayed at about 2.1 ps, so the rule narrows the spread without bounding it to half a step.
+     - Logic bench case odd_window_rounded. ``tests/test_bus.py`` (the rounding in both orders, ties, even sums). Project row centre_error.

@@ -156,6 +156,15 @@ Lane run without its transient
 Calibration on the worst slacks of two words
    The first lane_4mm runs at the re-paired corners calibrated the model with the centre error of the worst setup and hold slacks over the two calibration words. At ss the model then trained to code 68, where the transistor lane's clock sat 6.5 ps early and the margin was 0.288 UI, below the specification's 0.30 UI. Cause: over 16 bits the worst slacks depend on which patterns fall in the window, and the calibration words gave a centre 2.8 ps away from the one that all their transitions give, while the model took its centre over other bits. Fix: both the transistor lane and the model take the clock position from every transition (half of each transition's distance to the next sampling edge less its distance from the previous one), which moves exactly with the clock and hardly with the pattern. At ss the model then trains to code 66, where the clock sits in the centre and the margin is 0.344 UI.
 
+Margin with the worst legal neighbours
+   With the neighbours at the legal shifts that a model search found worst (74, 74, 55, 55), lane_4mm at ss gave 0.191 UI, with 0 errors in 136 bits, against the specification's 0.30 UI and 0.344 UI at the bench's fixed shifts. Independent random neighbours gave 0.292 UI with one seed. Cause: the bench switched the clock trace's neighbours on the clock's own edges, which put the Miller push of both neighbours on every clock edge, while the bus has data lanes beside the clock lane, launched half a UI before it. The calibration words also carried the neighbours' crosstalk, which moved the fitted clock-to-data offset from 1.7 to 9.8 ps and left the code 12.4 ps off the eye centre (design review findings C5 and C7). Fix: every neighbour switches with the data, the neighbours are still through the lead-in and calibration words, and the bench searches the worst legal shifts on the calibrated model at the trained code.
+
+Training window two codes wide at ss
+   The first lane_4mm run at ss with the searched neighbours and 25 ps of skew trained code 59 and gave 0.296 UI and a centre error of −3.05 ps, against the specification's 0.30 UI and the project's 3 ps (0 errors in 136 bits, setup 37.0 ps, hold 43.1 ps). On the model the eye of the worst legal data was centred at code 58. Cause: the decision tables that the training logic runs on gave a decision inside the sampler's setup or hold time the other level. Once the data had moved past a clock edge, that edge took the previous bit, and the flip made it right, so codes 72 and 73 passed although the model counted errors there, and the window's midpoint moved a code late. Fix: a violated decision is an error whatever level it takes. The window became 45 to 71, the code 58, and the run gave 0.318 UI and a centre error of +0.26 ps.
+
+Bus trained on the lane's skew
+   With the lane's 25 ps of skew carried by the shared clock-to-data offset, training at ff failed on all 17 lanes, because every lane took the lane's skew on top of its own and the lanes at −25 ps had no window inside the code range. Fix: the lane's calibrated offset enters the bus as that lane's own skew, and the other lanes train on the shared clock as characterised.
+
 Link model
 ----------
 
@@ -170,6 +179,18 @@ Model time step
 
 Deskew delay longer than the segments
    The deskew line's delay at code 0 is above 2 UI, and at ss the top bit alone takes 3.95 UI, which ran past the first 6 UI segments of the characterisation. Fix: the characterisation pairs input and output edges in order and checks that no edge is still in the line when the code changes.
+
+Crosstalk a lead early
+   The model placed each neighbour's crosstalk record 20 ps before the neighbour's crossing but read the record from the crossing on, so the crosstalk came 20 ps early and lost its first 20 ps. An asymmetric known-answer test found it (design review finding C10). Fix: the record is resampled from its own start. At ss this moved the model's worst setup slack by about 9 ps.
+
+Neighbours' bits and the clock's phase
+   The model's neighbours lost the serializer's 7-bit latency, its 1010 clock started on the other parity, so ck and ckb took each other's bits, and its margin covered other bits than the transistors compared (design review finding C6). Fix: the transmit-only run gives the latency in whole bits and the clock's parity, and the model's margin is taken over the compared bits.
+
+Neighbours' mid-swing lag
+   The bench aligns its 40 Ω neighbour sources with the victim halfway up the near pad's first step, while the model places crosstalk by mid-swing crossings. At ss the victim's slow first step crosses mid-swing 15.6 ps after the sources do, so the model's crosstalk came late and its worst setup slack was 13 ps short of the transistors'. Fix: the transmit-only run measures the lag and the model carries it.
+
+Clock from the start-up cycles
+   The clock path's duty-cycle error was taken from 8 bits after a 3-bit lead-in into a lumped load, which gave 19.0 ps at ss against 3.5 ps once settled (design review finding C8). Fix: 32 bits into the spine as the lane has it, with the first eight cycles dropped and a check that the rest do not drift.
 
 Noise analysis from the balance point
    The noise analysis at ff started from the latch's balance point between VH and VL. Fix: a node set below the threshold starts it from a held zero.
@@ -232,7 +253,7 @@ CI over 30 minutes with the receive top on 4 threads
    With the lean logic, the new flow settings and the lane runs at 3 ps, the first clean-clone CI run took 33.0 minutes on 8 cores against the 30 that CI aims at, in 171 CPU minutes. signoff started the receive top's flow 3.6 minutes in, behind the short benches in the order of the rows, and the flow took 22.8 minutes on 4 threads, 13.3 of them in detailed routing, whose first two passes reroute every net. The transmit top's fault rerun then took 5.3 minutes. Fix: the receive top's flow keeps 4 threads up to global routing, beside the lane runs, and routes on 8, because its detailed routing starts about when the lane runs end. The next run took 28.2 minutes, with the flow at 18.0 minutes and its detailed routing at 8.7.
 
 CI at the edge of 30 minutes
-   After the receive top moved to 8 routing threads, six clean-clone CI runs on this machine took 28.2, 29.6, 29.0, 30.6, 31.5 and 33.7 minutes on 8 cores, with the same figures in every row, against the 30 that CI aims at, and their bench runs 167 to 212 CPU minutes against the 200 that keep a 2-core machine inside CI's limit. Their main runs used 141 to 180 CPU minutes, which 8 cores cannot run in under 18 to 23 minutes however they are packed, and took 21.0 to 26.4; the transmit top's fault rerun then adds its whole time. Cause: the main phase is bound by CPU, not by the order of the runs, and the same runs took more CPU in each later run of the day, the lane runs 46 CPU minutes in the first and 63 in the last. Attempt 1 (29.0 minutes): the transmit top routes on 8 threads, which brought its fault rerun from 6.0 to 4.6 to 5.4 minutes; the lane's characterisation also ran one ngspice run at a time, which was taken back, because its CPU (1.4 to 1.7 minutes against 1.1 before) could not be told from the machine's drift, and with two runs at a time again it took 1.5. Attempt 2 (30.6 minutes): the flow's stages up to global routing skip their metric reports and the final stage the IR-drop analysis, which saved 2 minutes before the receive top's detailed routing, but that routing then overlapped the lane runs longer and took 2 minutes more. Attempt 3 (not kept): OpenMP's passive wait policy changed neither the CPU nor the wall time of the transmit top's routing with two flows at once. The run time and the CPU stay on the pending list with their best figures, 28.2 minutes and 167 CPU minutes. What would cut it is CPU out of the main phase: the receive top's detailed routing (48 to 58 CPU minutes, two passes that reroute every net) and the four lane runs (46 to 63).
+   After the receive top moved to 8 routing threads, six clean-clone CI runs on this machine took 28.2, 29.6, 29.0, 30.6, 31.5 and 33.7 minutes on 8 cores, with the same figures in every row, against the 30 that CI aims at, and their bench runs 167 to 212 CPU minutes against the 200 that keep a 2-core machine inside CI's limit. Their main runs used 141 to 180 CPU minutes, which 8 cores cannot run in under 18 to 23 minutes however they are packed, and took 21.0 to 26.4; the transmit top's fault rerun then adds its whole time. Cause: the main phase is bound by CPU, not by the order of the runs, and the same runs took more CPU in each later run of the day, the lane runs 46 CPU minutes in the first and 63 in the last. Attempt 1 (29.0 minutes): the transmit top routes on 8 threads, which brought its fault rerun from 6.0 to 4.6 to 5.4 minutes; the lane's characterisation also ran one ngspice run at a time, which was taken back, because its CPU (1.4 to 1.7 minutes against 1.1 before) could not be told from the machine's drift, and with two runs at a time again it took 1.5. Attempt 2 (30.6 minutes): the flow's stages up to global routing skip their metric reports and the final stage the IR-drop analysis, which saved 2 minutes before the receive top's detailed routing, but that routing then overlapped the lane runs longer and took 2 minutes more. Attempt 3 (not kept): OpenMP's passive wait policy changed neither the CPU nor the wall time of the transmit top's routing with two flows at once. The run time and the CPU stay on the pending list with their best figures, 28.2 minutes and 167 CPU minutes. What would cut it is CPU out of the main phase: the receive top's detailed routing (48 to 58 CPU minutes, two passes that reroute every net) and the four lane runs (46 to 63). The first clean-clone run with the lane benches' neighbours still through calibration took 26.2 minutes and 167.9 CPU minutes, its lane runs 48 CPU minutes and the receive top's flow 58, which is within both aims once; the row stays pending until runs across a day show it.
 
 Model stopped on a line of negative weight
    Under the planted deskew fault the link_model run at tt stopped on an empty choice of windows instead of failing its training row, because the model kept the windows centred within half the smallest bit weight of the best, and that weight was negative. The fault was still caught at ss and ff. Fix: the tolerance is never below zero, and the run trains and fails as the other corners do.

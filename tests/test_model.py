@@ -436,3 +436,37 @@ def test_crosstalk_jitter_is_zero_without_crosstalk_and_grows_with_it():
         model.crosstalk_jitter(coupled(0.05), "data", bits, [])
     with pytest.raises(model.ModelError):
         model.crosstalk_jitter(coupled(0.05), "data", bits, [same], neighbour_launch=0.3 * model.DT)
+
+
+def test_each_decision_names_the_sent_bit_it_takes():
+    link = model.Link(ideal())
+    bits, neighbours, clock_neighbours = model.default_patterns(300)
+    data, clock = model._lane_record(link, bits, neighbours, clock_neighbours)
+    decisions, errors = model.decide(link, 20, data, clock, bits)
+    assert errors == 0
+    assert np.array_equal(decisions["values"], bits[decisions["bit"]])
+    assert np.array_equal(np.diff(decisions["bit"]), np.ones(decisions["bit"].size - 1))
+    # a window keeps exactly its own bits, and a later clock moves the setup slack up
+    kept, _ = model.restrict(decisions, (100, 140))
+    assert list(kept["bit"]) == list(range(100, 140))
+    later = model.simulate(ideal(clock_data_offset_ps=3.0), 20, bits, neighbours, clock_neighbours, window=(100, 140))
+    plain = model.simulate(ideal(), 20, bits, neighbours, clock_neighbours, window=(100, 140))
+    assert later["setup_ps"] - plain["setup_ps"] == pytest.approx(3.0, abs=0.01)
+    with pytest.raises(model.ModelError):
+        model.restrict(decisions, (5000, 5010))
+
+
+def test_the_clock_parity_swaps_the_samplers():
+    def early_phase(parity):
+        # ck 4 ps ahead of ckb: the edges that come 4 ps early after the one before are ck's
+        link = model.Link(ideal(clock_buffer_ck_ps=216.0, clock_parity=parity))
+        times = model.clock_edges(link, (None, None), 40)[0][2:-2]
+        early = times[1:][np.diff(times) < UI - 2 * PS]
+        phases = np.unique(np.round((early % (2 * UI)) / UI, 3))
+        assert phases.size == 1 and early.size > 5
+        return phases[0]
+
+    # ck takes the other data slots, a UI apart modulo two
+    assert abs(early_phase(1) - early_phase(0)) == pytest.approx(1.0, abs=0.002)
+    with pytest.raises(model.ModelError):
+        model.Link(ideal(clock_parity=2))

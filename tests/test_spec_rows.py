@@ -55,3 +55,12 @@ def test_a_project_row_says_so(tmp_path):
     cells = [line.strip()[1:].strip() for line in block.splitlines() if line.strip().startswith("-")]
     assert cells == ["at most 3 ps (project row)", "1.2 ps", "2.44 ps", "1.79 ps", "deskew", "transistors, schematic"]
     assert "(project row)" not in text.split("pattern jitter")[0]
+
+
+def test_a_row_with_both_limits_gives_both(tmp_path):
+    limits = {"spec": [{"name": "centre", "figure": "lane_4mm.centre_error_ps", "min": -3, "max": 3, "unit": "ps",
+                        "about": "centre error (transistors, schematic)"}]}
+    values = {("centre", "tt"): -1.45, ("centre", "ss"): 0.26, ("centre", "ff"): -0.18}
+    block = spec_rows.rows_text(limits, values, "a test run").split("centre error (transistors, schematic)")[1]
+    cells = [line.strip()[1:].strip() for line in block.splitlines() if line.strip().startswith("-")]
+    assert cells[:4] == ["from -3 to 3 ps", "-1.45 ps", "0.26 ps", "-0.18 ps"]

@@ -58,8 +58,11 @@ def rows_text(limits, values, run):
              "   * - Row", "     - Limit", "     - tt", "     - ss", "     - ff", "     - Bench", "     - Source"]
     for spec in limits["spec"]:
         name, unit = spec["name"], spec.get("unit", "")
-        kind = "at most" if "max" in spec else "at least"
-        limit = f"{kind} {number(spec.get('max', spec.get('min')), unit)} {unit}".strip()
+        if "max" in spec and "min" in spec:
+            limit = f"from {number(spec['min'], unit)} to {number(spec['max'], unit)} {unit}".strip()
+        else:
+            kind = "at most" if "max" in spec else "at least"
+            limit = f"{kind} {number(spec.get('max', spec.get('min')), unit)} {unit}".strip()
         if spec.get("stretch"):
             limit += " (stretch)"
         if spec.get("own"):

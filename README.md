@@ -28,37 +28,38 @@ The clock leaves through a copy of the serializer's last stage half a UI after t
 
 All figures come from `signoff run signoff/arcplate.toml` in `.ci/run` on a clean clone with an empty HOME. Transistor figures are from ngspice on the schematic with estimated junction areas and wire loads. The lane has no layout on this kit, so no transistor figure is from an extracted netlist. The logic's slack and route figures are from its routed layout, timed on extracted parasitics. Corners are tt (0.70 V, 25 °C, passives nominal), ss (0.665 V, 105 °C, passives +15%) and ff (0.735 V, 0 °C, passives −15%).
 
-The lane benches send PRBS7 words through the whole lane, with both neighbours of the data and clock traces switching on the victim's own pad edges, and with both receivers and their bias on mismatch seed 3. Both apply the deskew code that the training logic finds on the link model of their own corner, lane_4mm after calibrating the model against the transistor lane. A run of 136 or 144 compared bits shows that the lane carries data. It says nothing about a low error rate.
+The lane benches send PRBS7 words through the whole lane, with both neighbours of the data and clock traces switching with the victim's data, and with both receivers and their bias on mismatch seed 3. The neighbours send the legal data that the link model finds worst for the compared bits, and lane_4mm carries 25 ps of data-to-clock skew at ss (data late) and at ff (data early), the edge of the budget that training must accept. Both apply the deskew code that the training logic finds on the link model of their own corner, lane_4mm after calibrating the model against the transistor lane. A run of 136 or 144 compared bits shows that the lane carries data. It says nothing about a low error rate.
 
 | Row (limit) | tt | ss | ff | Source and run |
 |---|---|---|---|---|
 | PRBS7 errors, 4 mm (0) | 0 of 136 | 0 of 136 | 0 of 136 | schematic, lane_4mm |
 | PRBS7 errors, 1 mm (0, tt) | 0 of 144 | | | schematic, lane_1mm |
-| Sampling margin, 4 mm (at least 0.30 UI) | 0.400 UI | 0.345 UI | 0.418 UI | schematic, lane_4mm |
-| Deskew code from the training logic, centre error, 4 mm | 67, −0.1 ps | 66, +0.1 ps | 67, +1.3 ps | logic on the model, schematic, lane_4mm |
-| Sampling margin, deskew code from the logic, centre error, 1 mm | 0.433 UI, 67, +1.2 ps | | | schematic, lane_1mm |
-| Model margin at the same code | 0.399 UI | 0.297 UI | 0.435 UI | model, lane_4mm |
-| Model against transistors (at most 20%) | 0.4% | 13.8% | 4.0% | model and schematic, lane_4mm |
-| Training of 17 lanes, one repaired onto the spare (at most 20,000 word clocks) | 6,474 | 6,474 | 6,474 | logic on the model, link_model |
-| Failed cases of the logic bench (0), of 37 | 0 | | | RTL on the model at tt, logic |
+| Sampling margin, 4 mm, worst legal neighbours, skew 0, +25, −25 ps (at least 0.30 UI) | 0.393 UI | 0.318 UI | 0.429 UI | schematic, lane_4mm |
+| Deskew code from the training logic, centre error, 4 mm (at most ±3 ps, project row) | 68, −1.45 ps | 58, +0.26 ps | 86, −0.18 ps | logic on the model, schematic, lane_4mm |
+| Sampling margin, deskew code from the logic, centre error, 1 mm | 0.432 UI, 68, −0.95 ps | | | schematic, lane_1mm |
+| Model margin over the compared bits, no offset fitted | 0.385 UI | 0.275 UI | 0.409 UI | model, lane_4mm |
+| Model against transistors (at most 20%) | 1.9% | 13.6% | 4.7% | model and schematic, lane_4mm |
+| Compared bits short of the model's worst over two periods (at most 0.5 ps, project row) | 0 | 0 | 0 | model, lane_4mm |
+| Training of 17 lanes, one repaired onto the spare (at most 20,000 word clocks) | 6,671 | 6,671 | 6,671 | logic on the model, link_model |
+| Failed cases of the logic bench (0), of 38 | 0 | | | RTL on the model at tt, logic |
 | Outputs unknown after reset (0) | 0 | | | RTL in Icarus, logic |
-| Setup slack, receive top, slow / fast library, 5% derate (at least 0) | 56.8 ps / 122.7 ps | | | routed logic, flow_rx |
-| Hold slack, receive top, slow / fast library, 5% derate (at least 0) | 25.6 ps / 4.3 ps | | | routed logic, flow_rx |
+| Setup slack, receive top, slow / fast library, 5% derate (at least 0) | 57.0 ps / 122.6 ps | | | routed logic, flow_rx |
+| Hold slack, receive top, slow / fast library, 5% derate (at least 0) | 23.5 ps / 3.3 ps | | | routed logic, flow_rx |
 | Detailed-route violations, receive top (0) | 0 | | | routed logic, flow_rx |
 | Setup slack, transmit top, slow / fast library, 5% derate (at least 0) | 441.1 ps / 646.5 ps | | | routed logic, flow_tx |
 | Hold slack, transmit top, slow / fast library, 5% derate (at least 0) | 39.1 ps / 8.4 ps | | | routed logic, flow_tx |
 | Detailed-route violations, transmit top (0) | 0 | | | routed logic, flow_tx |
-| Margin at an estimated 1e-15 (stretch 0.20 UI) | 0.384 UI | 0.284 UI | 0.413 UI | model estimate, link_model |
+| Margin at an estimated 1e-15, random data (stretch 0.20 UI) | 0.349 UI | 0.160 UI | 0.375 UI | model estimate, link_model |
 | 80 mV step delay, worst of 64 seeds (at most 50 ps) | 26.5 ps | 41.4 ps | 18.7 ps | schematic, rx_mismatch |
 | Held-state flips under a 30 mV supply step (0) | 0 | 0 | 0 | schematic, rx_supply |
 | Held-state flips on the receive die's supply network, neighbours switching (0, project row) | 0 | 0 | 0 | schematic, rx_noise |
 | Deskew range (at least 0.5 UI, goal 1.4 UI) | 2.07 UI | 3.19 UI | 1.40 UI | schematic, deskew |
 | Deskew largest step (at most 4 ps), backward steps (0) | 2.43 ps, 0 | 3.52 ps, 0 | 1.89 ps, 0 | schematic, deskew |
 | Deskew PRBS7 pattern jitter (at most 3 ps, project row) | 1.20 ps | 2.44 ps | 1.79 ps | schematic, deskew |
-| Energy with a sixteenth of the clock lane, 4 mm (at most 0.6, stretch 0.4 pJ/bit, tt) | 0.240 pJ/bit | 0.190 pJ/bit | 0.303 pJ/bit | schematic, lane_4mm |
-| Energy, 1 mm | 0.154 pJ/bit | | | schematic, lane_1mm |
+| Energy with a sixteenth of the clock lane, 4 mm (at most 0.6, stretch 0.4 pJ/bit, tt) | 0.241 pJ/bit | 0.190 pJ/bit | 0.305 pJ/bit | schematic, lane_4mm |
+| Energy, 1 mm | 0.155 pJ/bit | | | schematic, lane_1mm |
 
-The 1e-15 figure is an estimate from Gaussian tails with 0.43 to 0.45 mV rms of node noise (ngspice .noise of the receiver at each corner) and an assumed 0.3 ps rms of random jitter. Energy is held at the typical corner only, and the other corners are printed for reference. The training row trains all 17 lanes with lane 5 stuck at 0 and every lane skewed by up to ±25 ps, and is printed only when all 16 logical lanes pass. Each logic top is routed by the kit's stock OpenROAD flow in a bench of its own, from nothing on every run, and timed on its extracted parasitics with the slow and the fast library one at a time. The receive top holds 17,542 instances in 2,253 µm² and the transmit top 3,357 in 452 µm² (flow_rx, flow_tx, routed logic). The two project rows hold the rx_noise bench's flips and the deskew line's pattern jitter, the budget line of the timing budget, at every corner.
+The 1e-15 figure is an estimate from Gaussian tails with 0.43 to 0.45 mV rms of node noise (ngspice .noise of the receiver at each corner) and an assumed 0.3 ps rms of random jitter, over ten records of 4,096 random bits on the victim and all four neighbours (fixed seeds) at the code that the training logic found. It misses the stretch goal at ss, which the pending list carries. Energy is held at the typical corner only, and the other corners are printed for reference. The training row trains all 17 lanes with lane 5 stuck at 0 and every lane but lane 1 skewed by up to ±25 ps, and is printed only when all 16 logical lanes pass. Each logic top is routed by the kit's stock OpenROAD flow in a bench of its own, from nothing on every run, and timed on its extracted parasitics with the slow and the fast library one at a time. The receive top holds 18,158 instances in 2,342 µm² and the transmit top 3,357 in 452 µm² (flow_rx, flow_tx, routed logic). Four project rows hold the rx_noise bench's flips, the deskew line's pattern jitter (the budget line of the timing budget), the trained code's centre error and the model's proof that the compared bits hold the worst combination of victim, neighbours and sampler, at every corner.
 
 `signoff run` plants four faults, and each is caught: a mistyped resistor in rx_bias's VH divider fails rx_delay_mismatch, the second bit-6 block of the deskew line on the wrong code polarity makes training fail at ff, a repair count that stops at one lane fails the logic bench's case with two stuck lanes, and a sideband output budget with a zero too many in the transmit top's constraints gives the routed transmit top a setup slack of −2.25 ns at the slow library, which only flow_tx reruns.
 
@@ -68,13 +69,17 @@ In the supply-noise study each die gets the supply network of one 17-lane slice,
 
 The blocks' shortest benches were also run at four crossings of the ranges (slow and cold, fast and hot at low supply, and the passives against the transistors) with `make crossed-corners`, outside CI. Every block works and meets its rows there. The whole lane at the slow-transistor, fast-passive crossing, where the model's margin is least, keeps 0.325 UI with 0 errors in 136 bits (schematic).
 
+The wire-load, supply-noise, supply-domain and crossed-corner lane runs were made before the neighbour search, with the neighbours at the former fixed shifts (54, 66, 60 and 72 bits), the clock trace's neighbours on the clock's own edges, and no added skew. They have not been run again.
+
 ![eye at the samplers, 4 mm, ss](doc/eye_4mm_ss.png)
 
 The eye is out minus outb at the samplers' inputs, folded on the ck rising edges of the ss lane_4mm run after training. `tools/plot_eye.py` made it and `doc/eye_4mm_tt.png` from those runs' waveforms, `channel/plot_loss.py` made `doc/channel_loss.png`, `tools/plot_bathtub.py` made `doc/bathtub_ss.png` from the model, and `tools/plot_training.py` made `doc/training_trace_tt.png` from the link_model bench's training run at tt.
 
-### How lane_4mm calibrates the model
+### How lane_4mm calibrates the model and picks its neighbours
 
-The model cannot know the clock-to-data offset of the transistor lane to the picosecond, so lane_4mm measures it. The lane runs in one ngspice session. It starts at code 64 and stops after two calibration words that follow the 16-bit lead-in. The bench then finds the clock's position in the eye from every data transition in those words (the mean of each transition's distance to the next sampling edge less its distance from the previous one) and sets the model's clock-to-data offset so that the model gives the same figure at code 64 over the same bits. The training logic then runs in Icarus on the calibrated model of all 17 lanes, with the transistor lane as physical lane 1, and the bench takes the code that the logic found for that lane. The bench alters the code sources and resumes the run, and 16 further words are compared with the bits sent. The calibration bits are never compared. The agreement row compares the model's margin at the applied code with the transistor margin over the compared bits.
+The model cannot know the clock-to-data offset of the transistor lane to the picosecond, so lane_4mm measures it. The lane runs in one ngspice session. It starts at code 64 with the neighbours held still and stops after two calibration words that follow the 16-bit lead-in. The bench then finds the clock's position in the eye from every data transition in those words (the mean of each transition's distance to the next sampling edge less its distance from the previous one) and sets the model's clock-to-data offset so that the model, with its neighbours also still, gives the same figure at code 64 over the same bits. The training logic then runs in Icarus on the calibrated model of all 17 lanes, with the transistor lane as physical lane 1 and the calibrated offset as its own skew, and the bench takes the code that the logic found for that lane. At that code the calibrated model runs all 234,256 pairings of legal shifts for the two data and two clock neighbours over the bits that the transistor lane will compare, in about 1.5 CPU seconds. The bench alters the code sources, gives the neighbour sources the worst pairing's waveforms, and resumes the run, and 16 further words are compared with the bits sent. The calibration bits are never compared.
+
+The model takes the serializer's latency in whole bits, the forwarded clock's parity and the neighbours' mid-swing lag from a short transmit-only run, so that it sees the same bits on the same samplers as the transistors. The agreement row compares the transistor margin over the compared bits with the model's margin over the same bits, on the model with no offset fitted; the calibrated model's agreement is printed beside it. A project row holds the trained code within 3 ps of the transistor eye centre, and another holds the model's proof that the compared bits bring the worst combination of victim, neighbours and sampler that two PRBS7 periods give.
 
 ### Run time
 
@@ -82,68 +87,70 @@ Wall and CPU times of every bench run, read from the `wall_s` and `cpu_s` that e
 
 | Bench | Runs | Last release: wall a run (min) | CPU a run (min) | Now: wall a run (min) | CPU a run (min) | CPU in all (min) | Time-out (min) |
 |---|---|---|---|---|---|---|---|
-| flow_rx | once | 72.4 (both tops in one bench) | 335 (both tops) | 21.0 | 69.7 | 69.7 | 60 |
-| flow_tx | once, and once more for a fault | | | 5.3 to 7.3 | 13.2 to 15.4 | 28.6 | 20 |
-| lane_4mm | tt, ss, ff | 28.4 to 30.5 | about 28 | 17.0 to 19.3 | 13.6 to 15.9 | 44.2 | 65 |
-| lane_1mm | tt | 27.9 | about 27 | 16.8 | 13.6 | 13.6 | 60 |
-| link_model | tt, ss, ff, and three more for a fault | 3.4 to 4.1 | about 3 | 1.6 to 2.2 | 2.1 to 2.3 | 13.4 | 10 |
-| logic | once, and once more for a fault | 5.9 | 3.2 | 2.8 to 3.3 | 6.6 to 6.8 | 13.4 | 20 |
-| deskew | tt, ss, ff | 2.6 to 2.8 | 2.7 to 3.6 | 1.6 to 2.0 | 2.4 to 2.6 | 7.5 | 10 |
-| rx_mismatch | tt, ss, ff, and three more for a fault | 2.5 to 2.6 | 1.1 to 1.2 | 0.9 to 1.8 | 1.0 to 1.1 | 6.3 | 10 |
-| rx_noise | tt, ss, ff | not in signoff | | 0.9 to 1.1 | 0.7 to 0.8 | 2.3 | 5 |
+| flow_rx | once | 72.4 (both tops in one bench) | 335 (both tops) | 16.8 | 58.4 | 58.4 | 60 |
+| flow_tx | once, and once more for a fault | | | 4.1 to 6.5 | 9.6 to 14.0 | 23.6 | 20 |
+| lane_4mm | tt, ss, ff | 28.4 to 30.5 | about 28 | 13.2 to 15.0 | 10.9 to 12.3 | 35.3 | 65 |
+| lane_1mm | tt | 27.9 | about 27 | 15.1 | 12.4 | 12.4 | 60 |
+| link_model | tt, ss, ff, and three more for a fault | 3.4 to 4.1 | about 3 | 1.1 to 1.9 | 1.6 to 2.2 | 11.6 | 10 |
+| logic | once, and once more for a fault | 5.9 | 3.2 | 2.4 to 2.9 | 5.5 to 5.7 | 11.1 | 20 |
+| deskew | tt, ss, ff | 2.6 to 2.8 | 2.7 to 3.6 | 1.3 to 2.2 | 2.0 to 2.7 | 6.7 | 10 |
+| rx_mismatch | tt, ss, ff, and three more for a fault | 2.5 to 2.6 | 1.1 to 1.2 | 0.9 to 2.3 | 1.0 to 1.2 | 6.5 | 10 |
+| rx_noise | tt, ss, ff | not in signoff | | 0.7 to 1.0 | 0.6 to 0.7 | 1.9 | 5 |
 | rx_supply | tt, ss, ff | 0.4 | 0.2 | 0.2 | 0.1 | 0.3 | 5 |
-| all | | | 485 (a review's run of the same CI) | | | 199.4 | |
+| all | | | 485 (a review's run of the same CI) | | | 167.9 | |
 
-That run took 31.5 minutes and ended SIGNOFF PASS, against 97.6 minutes at the last release: 1.1 minutes of set-up and tests, 25.0 of main runs and 5.4 of fault reruns, the longest the transmit top's flow again. The six clean-clone runs of the same benches since the receive top routes on 8 threads took 28.2, 29.6, 29.0, 30.6, 31.5 and 33.7 minutes with the same figures in every row, and their bench runs 167, 186, 184, 194, 199 and 212 CPU minutes; the last is the run of the commit that wrote this table. The main runs alone took 141 to 180 CPU minutes, so they are bound by CPU, and the same runs cost more CPU in each later run of the day. CI's aim of 30 minutes is met only in the first three, and the 200 CPU minutes that keep a 2-core machine inside CI's 120-minute limit only in the first five; both stand on the pending list (ci_time), and the design failures record the attempts.
+That run took 26.2 minutes and ended SIGNOFF PASS, against 97.6 minutes at the last release: 1.0 minute of set-up and tests, 21.0 of main runs and 4.2 of fault reruns, the longest the transmit top's flow again. The lane runs cost about a fifth less CPU than before, because their neighbours hold still through the lead-in and calibration words, and the neighbour search adds about 1.5 CPU seconds a run. The seven earlier clean-clone runs of the previous design took 28.2 to 33.7 minutes and 167 to 212 CPU minutes with the same figures in every row, the same runs costing more CPU in each later run of the day, so one run under the aim does not show that every run will be.
 
-The stages of the flow and lane benches in the same run follow, each cell the wall and CPU minutes. In a lane run the characterisation runs beside the transmit-only run, the operating point and the calibration bits, so its stages add up to more than the run's wall time. The receive top's detailed routing took the first pass from nothing and a second that reroutes every net from 3,291 violations, then five short passes; it starts 11 minutes in, on 8 threads, while the lane runs are in their compared bits, so for 6 to 8 minutes the flow and the four lanes share the cores, against the aim of keeping them within 8. The transmit top routed in 6 passes from 406 violations in the main run and in 3 from 339 in its fault rerun, more than the one or two aimed at (pending tx_route_passes). The flow's stages up to global routing skip the flow's own metric reports, which no bench reads.
+The stages of the flow and lane benches in the same run follow, each cell the wall and CPU minutes. In a lane run the characterisation runs beside the transmit-only run, the operating point and the calibration bits, so its stages add up to more than the run's wall time. The receive top's detailed routing took the first pass from nothing and a second that reroutes every net from 2,946 violations, then four short passes. It starts about 6 minutes in, on 8 threads, while the lane runs are in their calibration and compared bits, so for about 8 minutes the flow and the four lanes share the cores, against the aim of keeping them within 8. The transmit top routed in 6 passes from 406 violations in the main run, more than the one or two aimed at (pending tx_route_passes). The flow's stages up to global routing skip the flow's own metric reports, which no bench reads.
 
 | flow_rx stage | tt |
 |---|---|
-| synthesis | 0.9 / 0.7 |
-| floorplan | 0.9 / 0.8 |
-| place | 3.2 / 4.6 |
-| cts | 0.9 / 1.0 |
+| synthesis | 0.7 / 0.5 |
+| floorplan | 0.7 / 0.6 |
+| place | 2.9 / 4.2 |
+| cts | 0.8 / 0.9 |
 | global_route | 1.0 / 1.8 |
-| detailed_route | 11.6 / 57.9 |
-| finish | 1.4 / 1.9 |
-| slack_slow | 0.3 / 0.3 |
+| detailed_route | 8.7 / 47.7 |
+| finish | 1.1 / 1.7 |
+| slack_slow | 0.2 / 0.3 |
 | slack_fast | 0.3 / 0.3 |
-| whole run | 21.0 / 69.7 |
+| whole run | 16.8 / 58.4 |
 
 | flow_tx stage | tt | tt, fault rerun |
 |---|---|---|
-| synthesis | 0.3 / 0.3 | 0.2 / 0.2 |
-| floorplan | 0.6 / 0.5 | 0.6 / 0.5 |
-| place | 1.3 / 1.7 | 0.9 / 1.3 |
-| cts | 0.3 / 0.3 | 0.3 / 0.3 |
-| global_route | 0.4 / 0.6 | 0.3 / 0.7 |
-| detailed_route | 3.0 / 10.8 | 1.8 / 9.1 |
-| finish | 0.6 / 0.6 | 0.4 / 0.5 |
-| slack_slow | 0.2 / 0.1 | 0.1 / 0.1 |
+| synthesis | 0.3 / 0.2 | 0.2 / 0.2 |
+| floorplan | 0.4 / 0.3 | 0.5 / 0.4 |
+| place | 1.1 / 1.2 | 0.7 / 1.0 |
+| cts | 0.3 / 0.2 | 0.2 / 0.2 |
+| global_route | 0.3 / 0.5 | 0.3 / 0.5 |
+| detailed_route | 2.9 / 10.5 | 1.2 / 6.3 |
+| finish | 0.5 / 0.5 | 0.4 / 0.4 |
+| slack_slow | 0.1 / 0.1 | 0.1 / 0.1 |
 | slack_fast | 0.1 / 0.1 | 0.1 / 0.1 |
-| whole run | 7.3 / 15.4 | 5.3 / 13.2 |
+| whole run | 6.5 / 14.0 | 4.1 / 9.6 |
 
 | lane_4mm stage | ff | ss | tt |
 |---|---|---|---|
-| characterisation | 1.8 / 1.5 | 1.8 / 1.5 | 1.8 / 1.5 |
-| transmit_phase | 2.0 / 0.9 | 1.6 / 0.7 | 1.9 / 0.9 |
-| operating_point | 0.8 / 0.5 | 0.2 / 0.1 | 0.5 / 0.4 |
-| calibration_bits | 4.1 / 3.0 | 3.6 / 2.7 | 3.7 / 2.8 |
-| training | 0.6 / 0.5 | 0.8 / 0.5 | 0.7 / 0.5 |
-| compared_bits | 11.8 / 9.4 | 10.8 / 8.0 | 11.5 / 8.6 |
+| transmit_phase | 2.2 / 1.0 | 2.0 / 0.8 | 2.2 / 0.9 |
+| characterisation | 2.3 / 1.9 | 2.2 / 1.9 | 2.3 / 2.0 |
+| operating_point | 0.6 / 0.4 | 0.2 / 0.1 | 0.5 / 0.3 |
+| calibration_bits | 2.6 / 1.9 | 2.6 / 1.7 | 2.4 / 1.7 |
+| training | 0.7 / 0.4 | 0.5 / 0.4 | 0.7 / 0.5 |
+| neighbour_search | 0.0 / 0.0 | 0.0 / 0.0 | 0.1 / 0.0 |
+| compared_bits | 8.8 / 6.8 | 7.9 / 6.0 | 8.8 / 6.7 |
 | analysis | 0.0 / 0.0 | 0.0 / 0.0 | 0.0 / 0.0 |
-| whole run | 19.3 / 15.9 | 17.0 / 13.6 | 18.4 / 14.7 |
+| whole run | 15.0 / 12.3 | 13.2 / 10.9 | 14.7 / 12.1 |
 
 | lane_1mm stage | tt |
 |---|---|
-| transmit_phase | 1.7 / 0.8 |
-| characterisation | 1.8 / 1.5 |
-| training | 0.9 / 0.5 |
-| operating_point | 0.6 / 0.3 |
-| compared_bits | 13.5 / 10.5 |
+| transmit_phase | 1.9 / 0.8 |
+| characterisation | 2.3 / 1.9 |
+| training | 0.7 / 0.4 |
+| neighbour_search | 0.0 / 0.0 |
+| operating_point | 0.4 / 0.3 |
+| compared_bits | 11.6 / 9.1 |
 | analysis | 0.0 / 0.0 |
-| whole run | 16.8 / 13.6 |
+| whole run | 15.1 / 12.4 |
 
 `doc/datasheet.rst` has the block figures, the deskew sums, the receiver's budgets, the logic's size, ports, registers, training sequence and routed layout, the logic bench's cases, the wire-load and supply-noise studies, the crossed corners and every row of the specification and the project's own rows at every corner, `doc/design_review.rst` the reviews of the plan, of the first lane, of the logic and of the complete slice, and `doc/failures.rst` the design failures met so far.
 
