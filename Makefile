@@ -32,8 +32,10 @@ signoff: setup
 model-benchmark: setup
 	$(PYTHON) -m arcplate.model
 
+# the bathtub at the trained code of the link_model bench's run at ss
 bathtub: setup
-	$(PYTHON) tools/plot_bathtub.py doc/bathtub_ss.png
+	$(PYTHON) -u benches/link_model.py --corner ss
+	$(PYTHON) tools/plot_bathtub.py doc/bathtub_ss.png --run build/run/link_model/ss
 
 logic: setup
 	signoff sim signoff/arcplate.toml logic

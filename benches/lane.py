@@ -646,9 +646,9 @@ OPERATING_POINT_DONE = "Initial Transient Solution"
 
 def run_lane(config, folder, timing, width, stages, train=None, code=None, streams=None):
     """One ngspice session of the whole lane. With train, the run stops
-    after the calibration bits with the neighbours still, train(table, code)
-    returns the code and the neighbours' streams for the rest of the run, and
-    the run resumes from where it stopped."""
+    after the calibration bits with the neighbours still, train() returns the
+    code and the neighbours' streams for the rest of the run, and the run
+    resumes from where it stopped."""
     start_code = 2 ** (width - 1) if code is None else code
     if train:
         switch = SETTLED + CALIBRATION_WORDS * WORD + UI

@@ -278,7 +278,7 @@ The slice as first signed off was reviewed from its netlists, benches, logic, fl
    * - C1
      - CI took 97.6 minutes on 8 cores, most of it the receive top's flow (pin access 23 CPU minutes, about 20 minutes a detailed-routing pass on 6 threads from 4,581 violations). On 2 cores it would take over four hours against CI's 120-minute limit.
      - high
-     - A leaner receive top (C3) routed on 8 threads after its global routing, one flow bench a top, cells padded and M2 kept for pin access, lane runs at a 3 ps maximum step. Six clean-clone CI runs then took 28.2 to 33.7 minutes on 8 cores and 167 to 212 CPU minutes of bench runs, so the aims of 30 minutes and 200 CPU minutes are met only in some of them (pending ci_time). The transmit top still routes in 3 to 6 passes.
+     - A leaner receive top (C3) routed on 8 threads after its global routing, one flow bench a top, cells padded and M2 kept for pin access, lane runs at a 3 ps maximum step. Six clean-clone CI runs then took 28.2 to 33.7 minutes on 8 cores and 167 to 212 CPU minutes of bench runs, meeting the aims of 30 minutes and 200 CPU minutes only in some of them. Lane runs whose neighbours hold still through calibration then brought two runs to 26.2 and 28.7 minutes and 168 and 186 CPU minutes. The transmit top still routes in 3 to 6 passes.
      - ``.ci/run`` times per bench in the README.
    * - C2
      - The flow skipped a top whose input hash was unchanged and kept the tops in ``build/flow``, so the layout fault's run read the receive top's slack from the main run.
@@ -299,7 +299,7 @@ The slice as first signed off was reviewed from its netlists, benches, logic, fl
      - lane_4mm at ss with legal neighbour data (data neighbours at shifts 74 and 74, clock neighbours at 55 and 55) gave 0.191 UI of margin against 0.344 UI at the bench's shifts, and independent random neighbours 0.292 UI with one seed.
      - high
      - The lane benches send the legal neighbour data that the per-bit model finds worst over the compared bits at the trained code (234,256 patterns). The clock trace's neighbours switch with the data lanes that they are, half a UI before the clock's edges, where the bench had put them on the clock's own edges. lane_4mm's compared bits are shown on the model to hold the worst combination of victim, neighbours and sampler (row phase_coverage).
-     - ``lane_4mm`` at every corner (rows sampling_margin, prbs_4mm, phase_coverage). ``tests/test_model.py`` (the search against a full simulation). ``link_model`` crosstalk jitter lines.
+     - ``lane_4mm`` at every corner (rows sampling_margin, prbs_4mm, phase_coverage). ``tests/test_model.py`` (the search against a full simulation of every pairing, in both orders, and the crosstalk jitter with a known coupling). ``link_model`` crosstalk jitter lines and the 1e-15 margin over random records.
    * - C6
      - The model saw other bits than the transistors: neighbours without the serializer's whole-bit delay, the 1010 clock on the opposite phase, and a margin window of other bits.
      - high

@@ -470,3 +470,38 @@ def test_the_clock_parity_swaps_the_samplers():
     assert abs(early_phase(1) - early_phase(0)) == pytest.approx(1.0, abs=0.002)
     with pytest.raises(model.ModelError):
         model.Link(ideal(clock_parity=2))
+
+
+def test_neighbour_search_finds_the_worst_pairing_in_either_order():
+    params = ideal(xtalk_lead_ps=40.0, xtalk_n1_v=[0.0] * 20 + [0.08 * SWING] * 380,
+                   xtalk_n2_v=[0.0] * 20 + [0.05 * SWING] * 380)
+    bits, _, _ = model.default_patterns(200)
+    zeros = np.zeros(200, dtype=np.int8)
+    data = [(zeros, zeros), (bits, bits), (1 - bits, 1 - bits), (1 - bits, bits)]
+    clock = [(zeros, zeros), (bits, 1 - bits)]
+    window = (40, 160)
+    full = [[model.simulate(params, 20, bits, pair, other, window=window)["margin_ui"] for other in clock]
+            for pair in data]
+    worst = np.unravel_index(np.argmin(full), (len(data), len(clock)))
+    found = model.worst_neighbours(params, 20, bits, data, clock, window)
+    assert found[:2] == tuple(int(index) for index in worst)
+    assert found[2]["margin_ui"] == pytest.approx(np.min(full), abs=1e-6)
+    # crosstalk must move the answer, and the answer follows its pairing through a reversed list
+    assert len({round(value, 6) for row in full for value in row}) > 2
+    reversed_found = model.worst_neighbours(params, 20, bits, data[::-1], clock[::-1], window)
+    assert reversed_found[:2] == (len(data) - 1 - found[0], len(clock) - 1 - found[1])
+    with pytest.raises(model.ModelError):
+        model.worst_neighbours(params, 20, bits, [], clock, window)
+
+
+def test_random_records_are_fixed_and_the_margin_takes_their_worst():
+    first, again = model.random_patterns(0, 300), model.random_patterns(0, 300)
+    other = model.random_patterns(1, 300)
+    assert np.array_equal(first[0], again[0]) and not np.array_equal(first[0], other[0])
+    assert all(np.array_equal(a, b) for a, b in zip(first[1] + first[2], again[1] + again[2]))
+    params = ideal(xtalk_lead_ps=40.0, xtalk_n1_v=[0.0] * 20 + [0.08 * SWING] * 380)
+    each = [model.margin_at_ber(params, 20, 1e-15, 0.4e-3, 0.3e-12, *model.random_patterns(record))
+            for record in range(3)]
+    assert model.random_margin_at_ber(params, 20, 1e-15, 0.4e-3, 0.3e-12, records=3) == pytest.approx(min(each))
+    with pytest.raises(model.ModelError):
+        model.random_patterns(-1)

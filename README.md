@@ -73,7 +73,7 @@ The wire-load, supply-noise, supply-domain and crossed-corner lane runs were mad
 
 ![eye at the samplers, 4 mm, ss](doc/eye_4mm_ss.png)
 
-The eye is out minus outb at the samplers' inputs, folded on the ck rising edges of the ss lane_4mm run after training. `tools/plot_eye.py` made it and `doc/eye_4mm_tt.png` from those runs' waveforms, `channel/plot_loss.py` made `doc/channel_loss.png`, `tools/plot_bathtub.py` made `doc/bathtub_ss.png` from the model, and `tools/plot_training.py` made `doc/training_trace_tt.png` from the link_model bench's training run at tt.
+The eye is out minus outb at the samplers' inputs, folded on the ck rising edges of the ss lane_4mm run over its compared bits, after training and with the worst legal neighbours. `tools/plot_eye.py` made it and `doc/eye_4mm_tt.png` from those runs' waveforms, `channel/plot_loss.py` made `doc/channel_loss.png`, `tools/plot_bathtub.py` made `doc/bathtub_ss.png` from the model at the link_model bench's trained code, over ten records of random data, and `tools/plot_training.py` made `doc/training_trace_tt.png` from the link_model bench's training run at tt.
 
 ### How lane_4mm calibrates the model and picks its neighbours
 
@@ -99,7 +99,7 @@ Wall and CPU times of every bench run, read from the `wall_s` and `cpu_s` that e
 | rx_supply | tt, ss, ff | 0.4 | 0.2 | 0.2 | 0.1 | 0.3 | 5 |
 | all | | | 485 (a review's run of the same CI) | | | 167.9 | |
 
-That run took 26.2 minutes and ended SIGNOFF PASS, against 97.6 minutes at the last release: 1.0 minute of set-up and tests, 21.0 of main runs and 4.2 of fault reruns, the longest the transmit top's flow again. The lane runs cost about a fifth less CPU than before, because their neighbours hold still through the lead-in and calibration words, and the neighbour search adds about 1.5 CPU seconds a run. The seven earlier clean-clone runs of the previous design took 28.2 to 33.7 minutes and 167 to 212 CPU minutes with the same figures in every row, the same runs costing more CPU in each later run of the day, so one run under the aim does not show that every run will be.
+That run took 26.2 minutes and ended SIGNOFF PASS, against 97.6 minutes at the last release: 1.0 minute of set-up and tests, 21.0 of main runs and 4.2 of fault reruns, the longest the transmit top's flow again. The lane_4mm runs cost about a fifth less CPU than before, because their neighbours hold still through the lead-in and calibration words, and the neighbour search adds about 1.5 CPU seconds a run. A second clean-clone run of the next commit, half an hour later, gave the same figures in every row in 28.7 minutes and 185.9 CPU minutes, so both runs of this design meet the aims of 30 minutes and 200 CPU minutes. The same benches' CPU rose by a tenth between the two, as it did through the day in the seven runs of the previous design (28.2 to 33.7 minutes, 167 to 212 CPU minutes), so the lane runs' saving is what keeps CI inside the aims, with about 1.3 minutes and 14 CPU minutes to spare in the slower run.
 
 The stages of the flow and lane benches in the same run follow, each cell the wall and CPU minutes. In a lane run the characterisation runs beside the transmit-only run, the operating point and the calibration bits, so its stages add up to more than the run's wall time. The receive top's detailed routing took the first pass from nothing and a second that reroutes every net from 2,946 violations, then four short passes. It starts about 6 minutes in, on 8 threads, while the lane runs are in their calibration and compared bits, so for about 8 minutes the flow and the four lanes share the cores, against the aim of keeping them within 8. The transmit top routed in 6 passes from 406 violations in the main run, more than the one or two aimed at (pending tx_route_passes). The flow's stages up to global routing skip the flow's own metric reports, which no bench reads.
 
