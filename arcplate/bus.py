@@ -21,7 +21,7 @@ SPARE = 16
 # the clock lane sits between these two physical lanes
 CLOCK_NEIGHBOURS = (8, 9)
 HISTORY = 7
-# record: lead-in, three PRBS7 periods and a tail
+# record: leading bits, three PRBS7 periods and a tail
 RECORD_BITS = model.LEAD_BITS + 3 * prbs.PERIOD + 24
 LATENCY_SEARCH = (-8, 40)
 # the lane the training row runs stuck at 0

@@ -723,7 +723,7 @@ def bathtub(params, code, noise_sigma_volts, rj_sigma_s, phases_ui, bits=None, n
 def crosstalk_jitter(params, lane, bits, choices, neighbour_launch=0.0):
     """Peak-to-peak movement of a lane's receiver output edges over the
     neighbour choices (pairs of bit arrays), each edge against itself with
-    quiet neighbours, after the lead-in bits (s)."""
+    quiet neighbours, after the leading bits (s)."""
     link = params if isinstance(params, Link) else Link(params)
     bits = np.asarray(bits, dtype=np.int8)
     if not choices:

@@ -44,7 +44,7 @@ DATA_START = T0 + WORD_PHASE
 RESET_RELEASE = 1.175e-9
 
 # Bit 16 reaches the samplers within two words of leaving the serializer, so
-# sampling after this time sees no lead-in bit.
+# sampling after this time sees no leading bit.
 SETTLED = DATA_START + (LEAD_IN_BITS // 8 + 2) * WORD
 CALIBRATION_WORDS = 2
 # the model sees the bits up to the end of the calibration window, and trains
@@ -61,7 +61,7 @@ PROBE_WORDS = 4
 
 # Neighbours carry the victim's sequence advanced by a shift that stays
 # outside the latency search even when added to it, which leaves 53 to 74.
-# They hold still through the lead-in and calibration bits and start with
+# They hold still through the leading and calibration bits and start with
 # the trained code, at the shifts that the model finds worst for the
 # compared bits; these are the shifts the bench used before the search.
 LEGAL_SHIFTS = range(53, 75)
@@ -593,7 +593,7 @@ def search_neighbours(params, code, timing, count, start, window):
 
 def all_phases(params, code, timing):
     """The model's least margin over every legal shift with each victim
-    and neighbour phase on both samplers: two PRBS7 periods after the lead-in
+    and neighbour phase on both samplers: two PRBS7 periods after the leading
     bits, the neighbours running throughout."""
     count = model.LEAD_BITS + 2 * prbs.PERIOD + 16
     window = (model.LEAD_BITS + 4, model.LEAD_BITS + 4 + 2 * prbs.PERIOD)

@@ -26,7 +26,7 @@ from arcplate import edges, receiver, spice  # noqa: E402
 STEP = 80e-3
 SOURCE_OHMS = 50
 PAD_FARADS = 120e-15
-# lead-in of twice the step sets a held one from any operating point, then a
+# a preamble of twice the step sets a held one from any operating point, then a
 # falling and a rising test step, each after about ten feedback time constants
 LEAD_IN_AT = 100e-12
 FALL_AT = 700e-12

@@ -3,7 +3,7 @@
 
 The two receivers of rx_supply, with the worst rx_mismatch offset narrowing
 the held one on one and the held zero on the other, see the same runs of
-eight ones and eight zeros after a 1010 lead-in, and both neighbour traces
+eight ones and eight zeros after a 1010 preamble, and both neighbour traces
 switch against the held level as in rx_supply. Their supply is the die node
 of the receive die's network, from which the current of 15 neighbour receive
 slices on PRBS7 of the bus's lane offsets is drawn. The slices' current

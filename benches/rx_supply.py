@@ -2,7 +2,7 @@
 """Held states of the receiver under a 30 mV, 50 ps step on its supply, with opposing neighbours.
 
 Two receivers, each behind its own 4 mm channel with both neighbours, see the
-same runs of eight ones and eight zeros after a 1010 lead-in. Their input
+same runs of eight ones and eight zeros after a 1010 preamble. Their input
 inverters carry the worst rx_mismatch offset (arcplate.receiver.WORST_OFFSET),
 one with the sign that narrows the held one and one with the sign that narrows
 the held zero. In every run the supply steps up and back down, and at each
@@ -253,7 +253,7 @@ def main(argv=None):
     print(f"neighbour_arrival_ps = {arrival * 1e12:.1f}")
     if arrival > UI / 4:
         raise BenchError(f"neighbour edges reach the far pad {arrival * 1e12:.0f} ps from the supply step")
-    # the first lead-in edge can push the held state further and pump far more charge
+    # the first preamble edge can push the held state further and pump far more charge
     # than a data edge, so the shift is read after eight bits of 1010
     traffic = (t > T0 + 8 * UI) & (t < run_start(0))
     print(f"vh_traffic_shift_mv = {np.max(np.abs(data[traffic, 6] - data[0, 6])) * 1e3:.2f}")

@@ -42,7 +42,7 @@ At the receive die, a 5 fF coupling capacitor feeds the receiver node. An input 
 
 The data then passes a deskew line of 38 inverting stages with a 7-bit code (k0 to k6). Its true and complement outputs feed two sense-amplifier flip-flops. The rising-edge sampler on ck takes the even bits and the one on ckb the odd bits. The deserializer divides ck by four and delivers eight-bit words on ck1 at 1 GHz, q0 first. In the clock lane the receiver drives the clock buffer, whose replica of the deskew line at code 64 makes its delay track the line's mid-code delay. The buffer drives ck and ckb onto a 1 mm spine that serves all 17 lanes.
 
-An AC-coupled receiver holds an arbitrary state after power-up until its first transition, and at ff its operating point can settle with the node at the threshold. Every bench therefore sends a lead-in of at least 16 bits before its first counted bit. The dividers start from rstb, which must be released synchronously to ck, and words are searched only after rstb rises, because ck1 rises once during power-up while rstb is low.
+An AC-coupled receiver holds an arbitrary state after power-up until its first transition, and at ff its operating point can settle with the node at the threshold. Every bench therefore sends a preamble of at least 16 bits before its first counted bit. The dividers start from rstb, which must be released synchronously to ck, and words are searched only after rstb rises, because ck1 rises once during power-up while rstb is low.
 
 Ports of the leaf blocks
 ------------------------
@@ -203,7 +203,7 @@ A held node must keep clear of the threshold by the worst offset of the 64 seeds
 
 h and the worst offset are from rx_mismatch. The glitch is the far-end crosstalk ratio of the 4 mm trace (10.1% of the neighbour swing) times α and the transmit supply. The shift under traffic is the largest VH or VL movement that rx_supply prints under 1010 traffic. The supply-step column is an estimate from an rx_supply run at ss with the neighbours held, where the node's closest approach to the threshold stayed at the static margin. It is taken as under 1 mV at tt and ff too. With the whole 5 mV that the receiver budget allows for the traffic shift, 0.2 mV would be left at ss.
 
-rx_supply runs all of these together on the schematic. Its input inverters carry an 8 mV offset in the direction that narrows the held level, both neighbours switch against the held level as the supply steps, and the runs of eight ones and eight zeros follow a 1010 lead-in. Four runs have the neighbour edges on the victim's bit boundaries and four have them in mid-bit. It counts no flip at any corner. The node's closest approach to the threshold, estimated with the threshold following half of the supply, is 9.7 mV at tt, 8.7 mV at ss and 12.6 mV at ff.
+rx_supply runs all of these together on the schematic. Its input inverters carry an 8 mV offset in the direction that narrows the held level, both neighbours switch against the held level as the supply steps, and the runs of eight ones and eight zeros follow a 1010 preamble. Four runs have the neighbour edges on the victim's bit boundaries and four have them in mid-bit. It counts no flip at any corner. The node's closest approach to the threshold, estimated with the threshold following half of the supply, is 9.7 mV at tt, 8.7 mV at ss and 12.6 mV at ff.
 
 Offset as duty-cycle error
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -430,7 +430,7 @@ The neighbours of the data and clock traces are 40 Ω sources with 25 ps edges a
 
 Each neighbour carries the victim's PRBS7 advanced by a shift of 53 to 74 bits, the shifts that stay outside the latency search of −12 to 40 bits at any latency in it. The shifts are the worst legal ones for the compared bits. At the trained code the model runs every pairing of the 484 data-neighbour choices with the 484 clock-neighbour choices (234,256 patterns, about 1.5 CPU seconds) over the bits that the transistor lane will compare, and the bench sends the pairing with the least margin. It prints the shifts, the model's margin there and at the bench's former fixed shifts (54, 66, 60 and 72), the model's worst bit, and the model's least margin over two PRBS7 periods with the neighbours running throughout (model_margin_all_phases_ui). PRBS7 has an odd period, so the compared bits hold each victim and neighbour phase on one sampler only. The two-period figure holds every phase on both samplers, and it equals the compared bits' figure when the compared bits hold the worst combination.
 
-The lane itself runs in one ngspice session with the KLU solver. lane_4mm starts at code 64 with the neighbours held low and stops after two calibration words. It takes the clock position in the eye from every transition in those words and sets the model's clock-to-data offset to give the same figure, on a model whose neighbours are also still. The training logic then runs in the logic bench's harness on the calibrated model of all 17 lanes, with the transistor lane as physical lane 1 on its own offsets and with the calibrated offset as its own skew, lane 5 stuck at 0 and the other lanes skewed within ±25 ps on the shared clock as characterised. The bench searches the neighbours' shifts on the calibrated model at the code that the logic found for lane 1, sets that code, sends the neighbour sources their new waveforms (an ngspice alter of each PWL source, checked afterwards against the recorded source voltages) and resumes from where it stopped, so one operating point and one lead-in serve both parts. The neighbours start a slot after the pause, about 4 UI before the first compared bit reaches the samplers. lane_1mm trains the same way on the uncalibrated model of the 1 mm trace before its run and sends its searched neighbours from the start. Both print the code, training_word_clocks, the model's own centre code for comparison and centre_error_ps, the distance from the applied code to the transistor eye centre (half the worst setup slack less the worst hold slack), which the project row centre_error holds within ±3 ps at every corner. The bench runs long enough for at least 16 words (128 bits) after the leading bits and compares every whole word that arrives with the bits sent, 136 bits in lane_4mm and 144 in lane_1mm. The sampling margin is the smaller of setup and hold slack over every compared bit at both samplers. The margin window must hold exactly one sampling edge for each compared bit, and the sign of out − outb at each edge must match the compared bit sent. More mismatched signs than bit errors fail the bench, because they show a misplaced window. The energy per bit is the data lane's vddtx and vdd energy plus one-sixteenth of the clock lane's, over as many UI as bits compared.
+The lane itself runs in one ngspice session with the KLU solver. lane_4mm starts at code 64 with the neighbours held low and stops after two calibration words. It takes the clock position in the eye from every transition in those words and sets the model's clock-to-data offset to give the same figure, on a model whose neighbours are also still. The training logic then runs in the logic bench's harness on the calibrated model of all 17 lanes, with the transistor lane as physical lane 1 on its own offsets and with the calibrated offset as its own skew, lane 5 stuck at 0 and the other lanes skewed within ±25 ps on the shared clock as characterised. The bench searches the neighbours' shifts on the calibrated model at the code that the logic found for lane 1, sets that code, sends the neighbour sources their new waveforms (an ngspice alter of each PWL source, checked afterwards against the recorded source voltages) and resumes from where it stopped, so one operating point and one set of leading bits serve both parts. The neighbours start a slot after the pause, about 4 UI before the first compared bit reaches the samplers. lane_1mm trains the same way on the uncalibrated model of the 1 mm trace before its run and sends its searched neighbours from the start. Both print the code, training_word_clocks, the model's own centre code for comparison and centre_error_ps, the distance from the applied code to the transistor eye centre (half the worst setup slack less the worst hold slack), which the project row centre_error holds within ±3 ps at every corner. The bench runs long enough for at least 16 words (128 bits) after the leading bits and compares every whole word that arrives with the bits sent, 136 bits in lane_4mm and 144 in lane_1mm. The sampling margin is the smaller of setup and hold slack over every compared bit at both samplers. The margin window must hold exactly one sampling edge for each compared bit, and the sign of out − outb at each edge must match the compared bit sent. More mismatched signs than bit errors fail the bench, because they show a misplaced window. The energy per bit is the data lane's vddtx and vdd energy plus one-sixteenth of the clock lane's, over as many UI as bits compared.
 
 Link model
 ----------
@@ -499,7 +499,7 @@ Every parameter is measured by ``arcplate/characterise.py`` at the bench's corne
 
 The random jitter of 0.3 ps rms is assumed, not measured: the forwarded clock's source jitter reaches data and clock alike and cancels, which leaves the thermal jitter of about 40 uncorrelated stages of the clock buffer and the deskew line. The 1e-15 figure takes random data on all four neighbours, whose crosstalk patterns PRBS7 at fixed shifts never brings, and at ss it falls below the stretch goal of 0.20 UI (pending, margin_1e15_stretch). The code trained on PRBS7 sits about 0.07 UI early against the centre of the random-data bathtub at ss, so centring on random data would leave about 0.24 UI there. At ss the receiver relaxes to VL with a τ_fb of 301 ps, more than two UI, which slows the falling edges after long runs. The clock path's duty-cycle error is the settled one. Over its first eight cycles the receiver's start-up gives up to 38 ps at ss, which the model took as 19 ps until the start-up was dropped.
 
-A 48-bit PRBS7 transistor run of the serializer's last stage, the strong driver, the 4 mm trace with both neighbours switching and the receiver was compared with the model's receiver output edges: every edge lies within 3 ps of the transistor edge at tt and within 6 ps at ss, the largest errors on edges that end a one-UI bit. That comparison was made before the model's crosstalk was moved 20 ps later to where its record starts (see Design failures, Crosstalk a lead early) and has not been made again. The lane benches' agreement rows and worst bits now stand in for it. ``make model-benchmark`` gave 1.00 million decided bits a second on one core for 17 lanes of PRBS7, on an otherwise idle machine. Earlier measurements on the shared machine with other simulations running gave 0.89 to 1.03 million.
+A 48-bit PRBS7 transistor run of the serializer's last stage, the strong driver, the 4 mm trace with both neighbours switching and the receiver was compared with the model's receiver output edges: every edge lies within 3 ps of the transistor edge at tt and within 6 ps at ss, the largest errors on edges that end a one-UI bit. That comparison was made before the model's crosstalk was moved 20 ps later to where its record starts (see Design failures, Crosstalk 20 ps early) and has not been made again. The lane benches' agreement rows and worst bits now stand in for it. ``make model-benchmark`` gave 1.00 million decided bits a second on one core for 17 lanes of PRBS7, on an otherwise idle machine. Earlier measurements on the shared machine with other simulations running gave 0.89 to 1.03 million.
 
 .. image:: bathtub_ss.png
 

@@ -308,7 +308,7 @@ The slice as first signed off was reviewed from its netlists, benches, logic, fl
    * - C7
      - Under the worst shifts the calibration bits moved the fitted clock-to-data offset from 1.7 to 9.8 ps, and the trained code sat 12.4 ps off the transistor eye centre.
      - high
-     - The neighbours hold still through the lead-in and calibration words, and model_agreement compares the transistor margin with the model that has no offset fitted. A violated decision in the training tables is an error whatever level it takes (the flip had widened the window at ss by two codes).
+     - The neighbours hold still through the leading and calibration words, and model_agreement compares the transistor margin with the model that has no offset fitted. A violated decision in the training tables is an error whatever level it takes (the flip had widened the window at ss by two codes).
      - Project row centre_error at every corner. Row model_agreement. ``tests/test_bus.py`` (a decision in the hold time that takes the previous bit is wrong).
    * - C8
      - The model's duty-cycle error came from the clock path's start-up (19.0 ps at ss against 3.4 ps settled), into a lumped load, with a t_d table that ends below most of the lane's overdrive.
@@ -324,7 +324,7 @@ The slice as first signed off was reviewed from its netlists, benches, logic, fl
      - Six single-line model bugs passed every model test.
      - medium
      - An asymmetric known-answer case (ck and ckb apart, rise and fall apart at code 0, τ_fb of VH and VL apart, a sloped t_d table, a clock offset, unequal neighbours) whose expected edges come from the model's equations, and a golden case on the committed tt parameters. The known-answer case found the crosstalk placed 20 ps early.
-     - ``tests/test_model.py`` (test_asymmetric_data_edges, test_asymmetric_clock_edges, test_asymmetric_setup_and_hold, test_crosstalk_lead_leaves_the_crosstalk_in_place, test_tt_training_and_margin_hold_their_figures). Each of the six bugs and alpha doubled fails at least two of them.
+     - ``tests/test_model.py`` (test_asymmetric_data_edges, test_asymmetric_clock_edges, test_asymmetric_setup_and_hold, test_crosstalk_record_start_keeps_the_crosstalk_in_place, test_tt_training_and_margin_hold_their_figures). Each of the six bugs and alpha doubled fails at least two of them.
    * - C11
      - The deskew rows averaged rise and fall, and at ff the rising edge steps back 0.38 ps from code 31 to 32.
      - medium

@@ -28,7 +28,7 @@ Relaxation time read from traffic
    τ_fb read from the PRBS waveform came out at 90 to 130 ps because the channel's slow tail keeps coupling into the node. Fix: τ_fb is measured on a second receiver stepped directly at its pad.
 
 Metastable operating point
-   At ff the operating point can settle with the node at the threshold. Fix: every bench has a lead-in before its first counted edge.
+   At ff the operating point can settle with the node at the threshold. Fix: every bench has a preamble before its first counted edge.
 
 80 mV step past 50 ps at ss with the far pad's real edge
    With the first lane's receiver, the 4 mm far pad's own edge (81.5 ps rise and 69.6 ps fall, 20 to 80%, at ss) gave a nominal step delay of 60 ps and a worst of 100.6 ps over 64 seeds, and three of the 128 receivers did not flip at all. Cause: h of 42 mV at ss and an offset σ of 3.4 mV (2.7 mV from the input inverter, 1.8 mV from the bias generators), while the node moves only about 0.6 mV/ps and the feedback takes back part of it. Fix: h held at 27 to 31 mV at every corner, an offset σ of 1.96 mV from a 40n/40p input inverter and a 48n/48p replica, and a smaller restoring inverter to unload the sense node. The worst step is now 41.4 ps at ss (rx_mismatch).
@@ -136,7 +136,7 @@ Lane run time
    With a whole serializer in the clock lane the deck held 1,529 devices, and a 9 ns run took about 4 minutes. Fix: the clock lane sends 1010 through its own copy of the serializer's half-rate stage (the same subcircuit as the data's last stage), which removes about 370 devices.
 
 Words from before the record
-   The first 4 mm run at tt stopped with no alignment: the best offset left 28 of 64 bits wrong. Cause: with the reset released earlier, the first words after reset held two bits from before the first sent word, so the record started at a negative offset that the search does not cover. Fix: the coarse alignment starts two words in, and words with bits outside the sent record are dropped together with lead-in words.
+   The first 4 mm run at tt stopped with no alignment: the best offset left 28 of 64 bits wrong. Cause: with the reset released earlier, the first words after reset held two bits from before the first sent word, so the record started at a negative offset that the search does not cover. Fix: the coarse alignment starts two words in, and words with bits outside the sent record are dropped together with the leading words.
 
 Operating point of the lane
    The first lane's operating point took about 80 s, reached by source stepping after both kinds of gmin stepping failed. Two ways around it were tried: a supply ramp from zero with uic, and optran with a supply ramp. Neither was cheaper. Each took about 230 s for the operating point and 3 ns of transient on a loaded machine, so both were dropped. With the KLU solver, the smaller deskew line and clock buffer and the new receiver, the operating point takes 20 to 60 s in the signoff run.
@@ -157,7 +157,7 @@ Calibration on the worst slacks of two words
    The first lane_4mm runs at the re-paired corners calibrated the model with the centre error of the worst setup and hold slacks over the two calibration words. At ss the model then trained to code 68, where the transistor lane's clock sat 6.5 ps early and the margin was 0.288 UI, below the specification's 0.30 UI. Cause: over 16 bits the worst slacks depend on which patterns fall in the window, and the calibration words gave a centre 2.8 ps away from the one that all their transitions give, while the model took its centre over other bits. Fix: both the transistor lane and the model take the clock position from every transition (half of each transition's distance to the next sampling edge less its distance from the previous one), which moves exactly with the clock and hardly with the pattern. At ss the model then trains to code 66, where the clock sits in the centre and the margin is 0.344 UI.
 
 Margin with the worst legal neighbours
-   With the neighbours at the legal shifts that a model search found worst (74, 74, 55, 55), lane_4mm at ss gave 0.191 UI, with 0 errors in 136 bits, against the specification's 0.30 UI and 0.344 UI at the bench's fixed shifts. Independent random neighbours gave 0.292 UI with one seed. Cause: the bench switched the clock trace's neighbours on the clock's own edges, which put the Miller push of both neighbours on every clock edge, while the bus has data lanes beside the clock lane, launched half a UI before it. The calibration words also carried the neighbours' crosstalk, which moved the fitted clock-to-data offset from 1.7 to 9.8 ps and left the code 12.4 ps off the eye centre (design review findings C5 and C7). Fix: every neighbour switches with the data, the neighbours are still through the lead-in and calibration words, and the bench searches the worst legal shifts on the calibrated model at the trained code.
+   With the neighbours at the legal shifts that a model search found worst (74, 74, 55, 55), lane_4mm at ss gave 0.191 UI, with 0 errors in 136 bits, against the specification's 0.30 UI and 0.344 UI at the bench's fixed shifts. Independent random neighbours gave 0.292 UI with one seed. Cause: the bench switched the clock trace's neighbours on the clock's own edges, which put the Miller push of both neighbours on every clock edge, while the bus has data lanes beside the clock lane, launched half a UI before it. The calibration words also carried the neighbours' crosstalk, which moved the fitted clock-to-data offset from 1.7 to 9.8 ps and left the code 12.4 ps off the eye centre (design review findings C5 and C7). Fix: every neighbour switches with the data, the neighbours are still through the leading and calibration words, and the bench searches the worst legal shifts on the calibrated model at the trained code.
 
 Training window two codes wide at ss
    The first lane_4mm run at ss with the searched neighbours and 25 ps of skew trained code 59 and gave 0.296 UI and a centre error of −3.05 ps, against the specification's 0.30 UI and the project's 3 ps (0 errors in 136 bits, setup 37.0 ps, hold 43.1 ps). On the model the eye of the worst legal data was centred at code 58. Cause: the decision tables that the training logic runs on gave a decision inside the sampler's setup or hold time the other level. Once the data had moved past a clock edge, that edge took the previous bit, and the flip made it right, so codes 72 and 73 passed although the model counted errors there, and the window's midpoint moved a code late. Fix: a violated decision is an error whatever level it takes. The window became 45 to 71, the code 58, and the run gave 0.318 UI and a centre error of +0.26 ps.
@@ -180,7 +180,7 @@ Model time step
 Deskew delay longer than the segments
    The deskew line's delay at code 0 is above 2 UI, and at ss the top bit alone takes 3.95 UI, which ran past the first 6 UI segments of the characterisation. Fix: the characterisation pairs input and output edges in order and checks that no edge is still in the line when the code changes.
 
-Crosstalk a lead early
+Crosstalk 20 ps early
    The model placed each neighbour's crosstalk record 20 ps before the neighbour's crossing but read the record from the crossing on, so the crosstalk came 20 ps early and lost its first 20 ps. An asymmetric known-answer test found it (design review finding C10). Fix: the record is resampled from its own start. At ss this moved the model's worst setup slack by about 9 ps.
 
 Neighbours' bits and the clock's phase
@@ -190,7 +190,7 @@ Neighbours' mid-swing lag
    The bench aligns its 40 Ω neighbour sources with the victim halfway up the near pad's first step, while the model places crosstalk by mid-swing crossings. At ss the victim's slow first step crosses mid-swing 15.6 ps after the sources do, so the model's crosstalk came late and its worst setup slack was 13 ps short of the transistors'. Fix: the transmit-only run measures the lag and the model carries it.
 
 Clock from the start-up cycles
-   The clock path's duty-cycle error was taken from 8 bits after a 3-bit lead-in into a lumped load, which gave 19.0 ps at ss against 3.5 ps once settled (design review finding C8). Fix: 32 bits into the spine as the lane has it, with the first eight cycles dropped and a check that the rest do not drift.
+   The clock path's duty-cycle error was taken from 8 bits after 3 leading bits into a lumped load, which gave 19.0 ps at ss against 3.5 ps once settled (design review finding C8). Fix: 32 bits into the spine as the lane has it, with the first eight cycles dropped and a check that the rest do not drift.
 
 Noise analysis from the balance point
    The noise analysis at ff started from the latch's balance point between VH and VL. Fix: a node set below the threshold starts it from a held zero.
@@ -253,7 +253,7 @@ CI over 30 minutes with the receive top on 4 threads
    With the lean logic, the new flow settings and the lane runs at 3 ps, the first clean-clone CI run took 33.0 minutes on 8 cores against the 30 that CI aims at, in 171 CPU minutes. signoff started the receive top's flow 3.6 minutes in, behind the short benches in the order of the rows, and the flow took 22.8 minutes on 4 threads, 13.3 of them in detailed routing, whose first two passes reroute every net. The transmit top's fault rerun then took 5.3 minutes. Fix: the receive top's flow keeps 4 threads up to global routing, beside the lane runs, and routes on 8, because its detailed routing starts about when the lane runs end. The next run took 28.2 minutes, with the flow at 18.0 minutes and its detailed routing at 8.7.
 
 CI at the edge of 30 minutes (closed)
-   After the receive top moved to 8 routing threads, six clean-clone CI runs on this machine took 28.2, 29.6, 29.0, 30.6, 31.5 and 33.7 minutes on 8 cores, with the same figures in every row, against the 30 that CI aims at, and their bench runs 167 to 212 CPU minutes against the 200 that keep a 2-core machine inside CI's limit. Their main runs used 141 to 180 CPU minutes, which 8 cores cannot run in under 18 to 23 minutes however they are packed, and took 21.0 to 26.4; the transmit top's fault rerun then adds its whole time. Cause: the main phase is bound by CPU, not by the order of the runs, and the same runs took more CPU in each later run of the day, the lane runs 46 CPU minutes in the first and 63 in the last. Attempt 1 (29.0 minutes): the transmit top routes on 8 threads, which brought its fault rerun from 6.0 to 4.6 to 5.4 minutes; the lane's characterisation also ran one ngspice run at a time, which was taken back, because its CPU (1.4 to 1.7 minutes against 1.1 before) could not be told from the machine's drift, and with two runs at a time again it took 1.5. Attempt 2 (30.6 minutes): the flow's stages up to global routing skip their metric reports and the final stage the IR-drop analysis, which saved 2 minutes before the receive top's detailed routing, but that routing then overlapped the lane runs longer and took 2 minutes more. Attempt 3 (not kept): OpenMP's passive wait policy changed neither the CPU nor the wall time of the transmit top's routing with two flows at once. The run time and the CPU stay on the pending list with their best figures, 28.2 minutes and 167 CPU minutes. What would cut it is CPU out of the main phase: the receive top's detailed routing (48 to 58 CPU minutes, two passes that reroute every net) and the four lane runs (46 to 63). Closed when the lane benches' neighbours came to hold still through the lead-in and calibration words, which cut each lane_4mm run by about a fifth: two clean-clone runs half an hour apart took 26.2 and 28.7 minutes and 167.9 and 185.9 CPU minutes, with the same figures in every row.
+   After the receive top moved to 8 routing threads, six clean-clone CI runs on this machine took 28.2, 29.6, 29.0, 30.6, 31.5 and 33.7 minutes on 8 cores, with the same figures in every row, against the 30 that CI aims at, and their bench runs 167 to 212 CPU minutes against the 200 that keep a 2-core machine inside CI's limit. Their main runs used 141 to 180 CPU minutes, which 8 cores cannot run in under 18 to 23 minutes however they are packed, and took 21.0 to 26.4; the transmit top's fault rerun then adds its whole time. Cause: the main phase is bound by CPU, not by the order of the runs, and the same runs took more CPU in each later run of the day, the lane runs 46 CPU minutes in the first and 63 in the last. Attempt 1 (29.0 minutes): the transmit top routes on 8 threads, which brought its fault rerun from 6.0 to 4.6 to 5.4 minutes; the lane's characterisation also ran one ngspice run at a time, which was taken back, because its CPU (1.4 to 1.7 minutes against 1.1 before) could not be told from the machine's drift, and with two runs at a time again it took 1.5. Attempt 2 (30.6 minutes): the flow's stages up to global routing skip their metric reports and the final stage the IR-drop analysis, which saved 2 minutes before the receive top's detailed routing, but that routing then overlapped the lane runs longer and took 2 minutes more. Attempt 3 (not kept): OpenMP's passive wait policy changed neither the CPU nor the wall time of the transmit top's routing with two flows at once. The run time and the CPU stay on the pending list with their best figures, 28.2 minutes and 167 CPU minutes. What would cut it is CPU out of the main phase: the receive top's detailed routing (48 to 58 CPU minutes, two passes that reroute every net) and the four lane runs (46 to 63). Closed when the lane benches' neighbours came to hold still through the leading and calibration words, which cut each lane_4mm run by about a fifth: two clean-clone runs half an hour apart took 26.2 and 28.7 minutes and 167.9 and 185.9 CPU minutes, with the same figures in every row.
 
 Model stopped on a line of negative weight
    Under the planted deskew fault the link_model run at tt stopped on an empty choice of windows instead of failing its training row, because the model kept the windows centred within half the smallest bit weight of the best, and that weight was negative. The fault was still caught at ss and ff. Fix: the tolerance is never below zero, and the run trains and fails as the other corners do.

@@ -385,7 +385,7 @@ def test_asymmetric_setup_and_hold(changes):
     assert found["centre_error_ps"] == pytest.approx((setup - hold) / 2, abs=0.01)
 
 
-def test_crosstalk_lead_leaves_the_crosstalk_in_place():
+def test_crosstalk_record_start_keeps_the_crosstalk_in_place():
     # the same crosstalk, its record started at the neighbour's crossing or four samples before it
     bits = np.array([0] * 20 + [1] * 20 + [0] * 20)
     plain = asymmetric()

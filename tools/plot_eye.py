@@ -25,7 +25,7 @@ def main():
     parser.add_argument("data")
     parser.add_argument("png")
     parser.add_argument("--vdd", type=float, default=0.70)
-    parser.add_argument("--skip", type=float, default=4e-9, help="lead-in left out (s)")
+    parser.add_argument("--skip", type=float, default=4e-9, help="leading bits left out (s)")
     parser.add_argument("--title", default="")
     args = parser.parse_args()
 

@@ -6,7 +6,7 @@ vload vload 0 {vdd}
 vmon vmon 0 {vdd}
 vprobe vprobe 0 {vdd}
 
-* 1010 lead-in, runs of eight, 64 bits of PRBS7 (x^7 + x^6 + 1), runs and 1010 again
+* 1010 preamble, runs of eight, 64 bits of PRBS7 (x^7 + x^6 + 1), runs and 1010 again
 * one bit every 125 ps from 200 ps, 40 ohm driver with 25 ps edges
 vdata src 0 pwl(
 + 0.0p {vddtx} 312.5p {vddtx} 337.5p 0 437.5p 0 462.5p {vddtx} 562.5p {vddtx}
@@ -95,7 +95,7 @@ let half = v(vdd)[0]/2
 let halftx = v(vtx)[0]/2
 let node_from_vm = v(xrx.node) - v(vm)
 
-* edge timing after an 8-bit lead-in
+* edge timing after an 8-bit preamble
 let rise_count = 0
 let fall_count = 0
 let rise_sum = 0
@@ -147,7 +147,7 @@ while k < nbits
 end
 let latency = latency_sum/(rise_count + fall_count)
 
-* compare out with the sent bits after a 16-bit lead-in
+* compare out with the sent bits after a 16 leading bits
 let bit_errors = 0
 let bits_checked = 0
 let k = 16

@@ -77,7 +77,7 @@ The eye is out minus outb at the samplers' inputs, folded on the ck rising edges
 
 ### How lane_4mm calibrates the model and picks its neighbours
 
-The model cannot know the clock-to-data offset of the transistor lane to the picosecond, so lane_4mm measures it. The lane runs in one ngspice session. It starts at code 64 with the neighbours held still and stops after two calibration words that follow the 16-bit lead-in. The bench then finds the clock's position in the eye from every data transition in those words (the mean of each transition's distance to the next sampling edge less its distance from the previous one) and sets the model's clock-to-data offset so that the model, with its neighbours also still, gives the same figure at code 64 over the same bits. The training logic then runs in Icarus on the calibrated model of all 17 lanes, with the transistor lane as physical lane 1 and the calibrated offset as its own skew, and the bench takes the code that the logic found for that lane. At that code the calibrated model runs all 234,256 pairings of legal shifts for the two data and two clock neighbours over the bits that the transistor lane will compare, in about 1.5 CPU seconds. The bench alters the code sources, gives the neighbour sources the worst pairing's waveforms, and resumes the run, and 16 further words are compared with the bits sent. The calibration bits are never compared.
+The model cannot know the clock-to-data offset of the transistor lane to the picosecond, so lane_4mm measures it. The lane runs in one ngspice session. It starts at code 64 with the neighbours held still and stops after two calibration words that follow the 16 leading bits. The bench then finds the clock's position in the eye from every data transition in those words (the mean of each transition's distance to the next sampling edge less its distance from the previous one) and sets the model's clock-to-data offset so that the model, with its neighbours also still, gives the same figure at code 64 over the same bits. The training logic then runs in Icarus on the calibrated model of all 17 lanes, with the transistor lane as physical lane 1 and the calibrated offset as its own skew, and the bench takes the code that the logic found for that lane. At that code the calibrated model runs all 234,256 pairings of legal shifts for the two data and two clock neighbours over the bits that the transistor lane will compare, in about 1.5 CPU seconds. The bench alters the code sources, gives the neighbour sources the worst pairing's waveforms, and resumes the run, and 16 further words are compared with the bits sent. The calibration bits are never compared.
 
 The model takes the serializer's latency in whole bits, the forwarded clock's parity and the neighbours' mid-swing lag from a short transmit-only run, so that it sees the same bits on the same samplers as the transistors. The agreement row compares the transistor margin over the compared bits with the model's margin over the same bits, on the model with no offset fitted; the calibrated model's agreement is printed beside it. A project row holds the trained code within 3 ps of the transistor eye centre, and another holds the model's proof that the compared bits bring the worst combination of victim, neighbours and sampler that two PRBS7 periods give.
 
@@ -99,7 +99,7 @@ Wall and CPU times of every bench run, read from the `wall_s` and `cpu_s` that e
 | rx_supply | tt, ss, ff | 0.4 | 0.2 | 0.2 | 0.1 | 0.3 | 5 |
 | all | | | 485 (a review's run of the same CI) | | | 167.9 | |
 
-That run took 26.2 minutes and ended SIGNOFF PASS, against 97.6 minutes at the last release: 1.0 minute of set-up and tests, 21.0 of main runs and 4.2 of fault reruns, the longest the transmit top's flow again. The lane_4mm runs cost about a fifth less CPU than before, because their neighbours hold still through the lead-in and calibration words, and the neighbour search adds about 1.5 CPU seconds a run. A second clean-clone run of the next commit, half an hour later, gave the same figures in every row in 28.7 minutes and 185.9 CPU minutes, so both runs of this design meet the aims of 30 minutes and 200 CPU minutes. The same benches' CPU rose by a tenth between the two, as it did through the day in the seven runs of the previous design (28.2 to 33.7 minutes, 167 to 212 CPU minutes), so the lane runs' saving is what keeps CI inside the aims, with about 1.3 minutes and 14 CPU minutes to spare in the slower run.
+That run took 26.2 minutes and ended SIGNOFF PASS, against 97.6 minutes at the last release: 1.0 minute of set-up and tests, 21.0 of main runs and 4.2 of fault reruns, the longest the transmit top's flow again. The lane_4mm runs cost about a fifth less CPU than before, because their neighbours hold still through the leading and calibration words, and the neighbour search adds about 1.5 CPU seconds a run. A second clean-clone run of the next commit, half an hour later, gave the same figures in every row in 28.7 minutes and 185.9 CPU minutes, so both runs of this design meet the aims of 30 minutes and 200 CPU minutes. The same benches' CPU rose by a tenth between the two, as it did through the day in the seven runs of the previous design (28.2 to 33.7 minutes, 167 to 212 CPU minutes), so the lane runs' saving is what keeps CI inside the aims, with about 1.3 minutes and 14 CPU minutes to spare in the slower run.
 
 The stages of the flow and lane benches in the same run follow, each cell the wall and CPU minutes. In a lane run the characterisation runs beside the transmit-only run, the operating point and the calibration bits, so its stages add up to more than the run's wall time. The receive top's detailed routing took the first pass from nothing and a second that reroutes every net from 2,946 violations, then four short passes. It starts about 6 minutes in, on 8 threads, while the lane runs are in their calibration and compared bits, so for about 8 minutes the flow and the four lanes share the cores, against the aim of keeping them within 8. The transmit top routed in 6 passes from 406 violations in the main run, more than the one or two aimed at (pending tx_route_passes). The flow's stages up to global routing skip the flow's own metric reports, which no bench reads.
 
