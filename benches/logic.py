@@ -39,8 +39,14 @@ NARROW_CUTS = (28, 36)
 # lanes whose windows are cut to the sum of edges named, with one wrong
 # decision key beyond the edge named and every key wrong beyond the other
 ROUNDING_LANES = {3: ("odd", "right"), 12: ("odd", "left"), 7: ("even", "right")}
+# lanes whose windows are cut to an odd sum of edges, with keys wrong on both
+# samplers at the codes beyond the left and the right edge: more failing
+# words on both sides than a 4-bit count holds
+TIE_BREAK_LANES = {4: (3, 5), 13: (5, 3)}
+TIE_BREAK_KEYS = (0x11, 0x2A, 0x47, 0x5C, 0x63)
 # table sets by the number the harness loads them under
-TABLE_IDS = dict(bus.TABLE_IDS, narrow=len(bus.TABLE_IDS), rounding=len(bus.TABLE_IDS) + 1)
+TABLE_IDS = dict(bus.TABLE_IDS, narrow=len(bus.TABLE_IDS), rounding=len(bus.TABLE_IDS) + 1,
+                 tie_break=len(bus.TABLE_IDS) + 2)
 COARSE_POINTS = 64
 # the narrowest window that training accepts, in coarse points
 MIN_POINTS = 8
@@ -49,13 +55,20 @@ MIN_POINTS = 8
 RELEASE_TESTS = {f"release_edges_{parity}": [f"release_edge_{edge}_transmit_{parity}" for edge in range(8)]
                  for parity in ("early", "late")}
 
+# a reset of the transmit die in each training step, at each level of sb_req
+TRANSMIT_RESET_TESTS = {f"transmit_reset_{step}": [f"transmit_reset_{step}_req{level}" for level in (0, 1)]
+                        for step in ("coarse", "fine", "align")}
+# single-record tests on framing, counting and the alignment spread
+FRAMING_TESTS = ["reference_wait_0", "reference_wait_4", "reference_wait_8", "acknowledge_delayed_10_ns",
+                 "acknowledge_delayed_40_ns", "every_lane_bit_late", "tie_break", "spread_edges", "spread_beyond"]
+
 CASES = ["reset_outputs", "registers", "good_lanes", "stuck_lane_repaired", "two_stuck_lanes", "no_window",
          "neighbour_copy", "clock_held_low", "clock_held_high", "skew_budget", "whole_ui_skew", "narrow_window",
-         "retrain_after_transmit_reset", "odd_window"] + list(RELEASE_TESTS)
+         "retrain_after_transmit_reset", "odd_window"] + list(RELEASE_TESTS) + list(TRANSMIT_RESET_TESTS) + FRAMING_TESTS
 # printed cases that each cocotb test must record
 RECORDS = {"reset_outputs": ["reset_outputs"], "registers": ["registers"],
            "good_lanes": ["good_lanes", "prbs_after_training", "bit_errors_counted", "mission_words_aligned",
-                          "prbs_after_mission", "error_after_mission_counted"],
+                          "prbs_after_mission", "error_after_mission_counted", "clear_after_errors"],
            "stuck_lane_repaired": ["stuck_at_0_repaired", "repaired_words_aligned", "transmit_reset_clears_pass"],
            "neighbour_copy": ["neighbour_copy_fails"],
            "two_stuck_lanes": ["two_stuck_repair_failed"], "no_window": ["no_window_fails"],
@@ -65,13 +78,15 @@ RECORDS = {"reset_outputs": ["reset_outputs"], "registers": ["registers"],
            "narrow_window": ["narrow_window_skipped"],
            "retrain_after_transmit_reset": ["retrain_after_transmit_reset"],
            "odd_window": ["odd_window_rounded"],
-           "training": ["training"], **RELEASE_TESTS}
+           "training": ["training"], **RELEASE_TESTS, **TRANSMIT_RESET_TESTS,
+           **{test: [test] for test in FRAMING_TESTS}}
 # trainings in each test, to share the tests out among the workers
-TRAININGS = {"reset_outputs": 0.3, "registers": 0.1, "good_lanes": 1.6, "stuck_lane_repaired": 1.2,
+TRAININGS = {"reset_outputs": 1.1, "registers": 0.1, "good_lanes": 1.6, "stuck_lane_repaired": 1.2,
              "two_stuck_lanes": 1, "no_window": 1, "neighbour_copy": 1, "clock_held_low": 0.2,
              "clock_held_high": 0.2, "skew_budget": 1, "whole_ui_skew": 1.2, "narrow_window": 1,
              "retrain_after_transmit_reset": 2.3, "odd_window": 1, "release_edges_early": 8, "release_edges_late": 8,
-             "training": 1}
+             "training": 1, "transmit_reset_coarse": 1.3, "transmit_reset_fine": 2.6, "transmit_reset_align": 3.8,
+             **{test: 1 for test in FRAMING_TESTS}}
 WORKERS = 3
 
 
@@ -184,6 +199,38 @@ def rounding_tables(folder, nominal):
     return tables
 
 
+def tie_break_tables(folder, nominal):
+    """The nominal tables with each of TIE_BREAK_LANES cut at its right edge
+    to an odd sum of edges, and the given numbers of TIE_BREAK_KEYS wrong on
+    both samplers at the code beyond the left and the right edge. Training
+    must round towards the edge with fewer keys."""
+    every_error = [(1 << 128) - 2] * 2
+    tables = [dict(table, masks=list(table["masks"])) for table in nominal]
+    chosen = {}
+    for lane, (left_keys, right_keys) in TIE_BREAK_LANES.items():
+        masks = tables[lane]["masks"]
+        window = bus.training_window([pair == [0, 0] for pair in masks])
+        if window is None:
+            raise LogicError(f"lane {lane} has no window to cut")
+        left, right = window
+        if (left + right) % 2 == 0:
+            right -= 1
+        for code, keys in ((left - 1, left_keys), (right + 1, right_keys)):
+            mask = sum(1 << key for key in TIE_BREAK_KEYS[:keys])
+            masks[code] = [mask, mask]
+        # the codes past those, so that a coarse point cannot pass there
+        masks[left - 2] = every_error
+        masks[right + 2] = every_error
+        code = bus.training_code(bus.wrong_decisions(tables[lane]))
+        wanted = (left + right + (right_keys < left_keys)) // 2
+        if bus.training_window([pair == [0, 0] for pair in masks]) != (left, right) or code != wanted:
+            raise LogicError(f"lane {lane}'s cut window is {bus.training_window([p == [0, 0] for p in masks])} "
+                             f"with code {code}, not ({left}, {right}) with code {wanted}")
+        chosen[lane] = {"window": [left, right], "code": code, "keys": [left_keys, right_keys]}
+    save_tables(folder, "tie_break", tables, tie_break_lanes=chosen)
+    return tables
+
+
 def simulate(folder, tests, tables, extra_env=None):
     """Build the harness and run cocotb tests; the recorded cases, in order,
     with every case a test should have recorded and did not as a failure."""
@@ -279,6 +326,7 @@ def main(argv=None):
     nominal = make_tables(params, folder, "nominal", spread_skews_ps(NOMINAL_SKEW_PS))
     narrow_tables(folder, nominal)
     rounding_tables(folder, nominal)
+    tie_break_tables(folder, nominal)
     make_tables(params, folder, "skew", alternating_skews_ps(SKEW_BUDGET_PS))
     make_tables(params, folder, "broken", spread_skews_ps(NOMINAL_SKEW_PS), broken=BROKEN_LANE)
 

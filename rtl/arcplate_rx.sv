@@ -77,6 +77,11 @@ module arcplate_rx
   logic [PHYS_LANES-1:0] locked, found;
   logic [PHYS_LANES*WORD-1:0] errors;
   logic [PHYS_LANES*CODE_BITS-1:0] window_left, window_right;
+  logic snapshot_request, snapshot_ready, snapshot_locked;
+  logic [LANE_INDEX_BITS-1:0] snapshot_lane;
+  logic [SLIP_BITS-1:0] snapshot_slip;
+  logic [WORD-1:0] snapshot_errors;
+  logic [OFFSET_BITS-1:0] snapshot_offset;
 
   regs u_regs (
     .clk(refclk),
@@ -105,13 +110,35 @@ module arcplate_rx
     .train_cycles(train_cycles),
     .clock_count(clock_count),
     .code(code),
-    .slip(slip),
-    .offset(offset),
-    .locked(locked),
-    .errors(errors),
+    .snapshot_request(snapshot_request),
+    .snapshot_lane(snapshot_lane),
+    .snapshot_ready(snapshot_ready),
+    .snapshot_locked(snapshot_locked),
+    .snapshot_slip(snapshot_slip),
+    .snapshot_errors(snapshot_errors),
+    .snapshot_offset(snapshot_offset),
     .found(found),
     .window_left(window_left),
     .window_right(window_right)
+  );
+
+  // alignment and error counts for the registers
+  lane_snapshot u_snapshot (
+    .wck(word_clock),
+    .wck_rst_n(wck_rst_n),
+    .refclk(refclk),
+    .ref_rst_n(ref_rst_n),
+    .request(snapshot_request),
+    .lane(snapshot_lane),
+    .locked(locked),
+    .slip(slip),
+    .errors(errors),
+    .offset(offset),
+    .ready(snapshot_ready),
+    .lane_locked(snapshot_locked),
+    .lane_slip(snapshot_slip),
+    .lane_errors(snapshot_errors),
+    .common_offset(snapshot_offset)
   );
 
   // clock presence
@@ -215,7 +242,6 @@ module arcplate_rx
     .meas_done(meas_done),
     .result(meas_result),
     .sb_req(sb_req),
-    .sb_ack(sb_ack),
     .sb_cmd(sb_cmd),
     .ref_wait(ref_wait),
     .count_enable(count_enable),
@@ -231,9 +257,9 @@ module arcplate_rx
   // errors beyond the window's edges. On the fine sweep's two count steps
   // every lane counts its failing words, up beyond the left edge and down
   // beyond the right one, so a count left above zero means fewer errors on
-  // the right. Both directions stop at their limit, so counts from
-  // BESIDE_LIMIT up compare as equal.
-  localparam int BESIDE_BITS = 4;
+  // the right. Both directions stop at their limit, which lies above the 65
+  // words that a count step can count.
+  localparam int BESIDE_BITS = 7;
   localparam logic [BESIDE_BITS-1:0] BESIDE_LIMIT = '1;
   // words count from the ninth word clock after the request, where the
   // engine's sweep check starts, until the engine answers. This copy of the

@@ -13,14 +13,17 @@ module arcplate_tx
   output logic                          sb_ready
 );
 
-  // reset released on tck1
-  logic [1:0] release_sync;
-  logic rst_sync_n;
+  // reset released on tck1. The gearbox's output leaves reset an edge
+  // later, when its word has been loaded once, so that no half word without
+  // a reset reaches tx_d.
+  logic [2:0] release_sync;
+  logic rst_sync_n, gearbox_rst_n;
 
   always_ff @(posedge tck1 or negedge trst_n)
     if (!trst_n) release_sync <= '0;
-    else release_sync <= {release_sync[0], 1'b1};
+    else release_sync <= {release_sync[1:0], 1'b1};
   assign rst_sync_n = release_sync[1];
+  assign gearbox_rst_n = release_sync[2];
 
   // word clock, with a copy of its own for the port, so that no port
   // buffer sits on the tree's net
@@ -116,7 +119,7 @@ module arcplate_tx
 
   tx_gearbox u_gearbox (
     .ck1(tck1),
-    .rst_n(rst_sync_n),
+    .rst_n(gearbox_rst_n),
     .phase(word_phase),
     .words(words),
     .halves(tx_d)

@@ -9,7 +9,6 @@ module check_engine
   output logic                              meas_done,
   output logic [PHYS_LANES-1:0]             result,
   input  logic                              sb_req,
-  input  logic                              sb_ack,
   input  logic [1:0]                        sb_cmd,
   input  logic [3:0]                        ref_wait,
   input  logic                              count_enable,
@@ -29,36 +28,44 @@ module check_engine
   localparam int SLIP_SETTLE = 3;
   localparam int SLIP_CHECK = 13;
   localparam int MAJORITY = PHYS_LANES / 2 + 1;
-  // A match fixes the reference's offset only modulo the 127-bit period, and
-  // 8 words are 128 bits, so a search that wrapped would frame the words a bit
-  // off. The reference therefore loads REF_LEAD_WORDS ahead of the seed, to
-  // start ahead of the data by less than OFFSET_STEPS, and the search stops
-  // short of a period, so that a latency outside it fails instead.
-  localparam int REF_LEAD_WORDS = 4;
+  // A match fixes the reference's offset only modulo the 127-bit period, so
+  // the reference starts from the framing marker that the transmit die sends
+  // after each restart, two words of zeros, a run that no sequence up to
+  // PRBS15 holds. It loads on the word after most lanes show a word of zeros,
+  // MARKER_LEAD_WORDS words on from the seed, which puts it 34 to 48 bits
+  // ahead of the data at the bench's latencies, and the search stops short
+  // of a period, so that it can never settle on the match a period away.
+  localparam int MARKER_LEAD_WORDS = 2;
   localparam int OFFSET_STEPS = 96;
-  localparam logic [6:0] REF_LOAD = prbs7_advance(PRBS_SEED, WORD * REF_LEAD_WORDS);
+  // words that the search waits for a marker before it fails
+  localparam int MARKER_WAIT = 120;
+  localparam logic [6:0] MARKER_LOAD = prbs7_advance(PRBS_SEED, WORD * MARKER_LEAD_WORDS);
 
-  logic req_sync, sb_req_sync, sb_ack_sync, count_sync, clear_sync;
+  logic req_sync, sb_req_sync, count_sync, clear_sync, sb_req_last;
 
-  synchronizer #(.WIDTH(5)) u_sync (
+  synchronizer #(.WIDTH(4)) u_sync (
     .clk(wck),
     .rst_n(rst_n),
-    .d({meas_req, sb_req, sb_ack, count_enable, clear_toggle}),
-    .q({req_sync, sb_req_sync, sb_ack_sync, count_sync, clear_sync})
+    .d({meas_req, sb_req, count_enable, clear_toggle}),
+    .q({req_sync, sb_req_sync, count_sync, clear_sync})
   );
 
-  // common reference, loaded ref_wait words after the restart is acknowledged
-  // with the sequence REF_LEAD_WORDS on. A bit step advances it by WORD-1 bits
-  // for one word, which delays it a bit.
+  // common reference. A restart that this die requests arms it at the all-zero
+  // state, whose words are zeros, so that the lanes' match count finds the
+  // marker. A reset of the transmit die can move the acknowledge but never
+  // the request, so only this die's restart re-arms it.
+  // A bit step advances it by WORD-1 bits for one word, which delays it a bit.
   // Once most lanes match it, a frame step takes back the steps' part of a
   // word while every lane's slip grows by as much, so that the reference keeps
   // whole words of delay and the lanes' words are the transmit die's words.
-  logic armed, waiting, ref_step, frame_step;
+  logic armed, waiting, loaded, restarted, marker, ref_step, frame_step;
   logic [3:0] wait_count;
   logic [6:0] ref_state, framed_state;
   logic [SEQUENCE_BITS-1:0] reference;
 
   prbs7_sequence u_sequence (.state(ref_state), .bits(reference));
+
+  assign restarted = sb_req_sync != sb_req_last && sb_cmd == SB_RESTART;
 
   // the state a word and the steps' part of a word on, by shift stages
   always_comb begin
@@ -71,24 +78,33 @@ module check_engine
 
   always_ff @(posedge wck or negedge rst_n)
     if (!rst_n) begin
+      sb_req_last <= 1'b0;
       armed <= 1'b0;
       waiting <= 1'b0;
+      loaded <= 1'b0;
       wait_count <= '0;
       ref_state <= PRBS_SEED;
     end else begin
-      if (waiting && wait_count == ref_wait) ref_state <= REF_LOAD;
+      sb_req_last <= sb_req_sync;
+      if (restarted) ref_state <= '0;
+      else if (marker) ref_state <= MARKER_LOAD;
       else if (ref_step) ref_state <= prbs7_state_at(reference, WORD - 1);
       else if (frame_step) ref_state <= framed_state;
       else ref_state <= prbs7_state_at(reference, WORD);
 
-      if (sb_req_sync != sb_ack_sync && sb_cmd == SB_RESTART) armed <= 1'b1;
-      else if (armed && sb_req_sync == sb_ack_sync) armed <= 1'b0;
-
-      if (armed && sb_req_sync == sb_ack_sync) begin
+      if (restarted) begin
+        armed <= 1'b1;
+        waiting <= 1'b0;
+        loaded <= 1'b0;
+      end else if (marker) begin
+        armed <= 1'b0;
         waiting <= 1'b1;
         wait_count <= '0;
       end else if (waiting) begin
-        if (wait_count == ref_wait) waiting <= 1'b0;
+        if (wait_count == ref_wait) begin
+          waiting <= 1'b0;
+          loaded <= 1'b1;
+        end
         wait_count <= wait_count + 4'd1;
       end
     end
@@ -118,10 +134,10 @@ module check_engine
   end
 
   // measurement sequencer: a sweep check of every lane, or alignment, which
-  // first delays the reference a bit at a time until most lanes match it at
+  // waits for the marker to load the reference, delays it a bit at a time until most lanes match it at
   // OFFSET_SLIP, then frames the words and locks each lane at the first slip
   // within SPREAD_BITS of the frame that matches
-  typedef enum logic [2:0] {IDLE, SWEEP, OFFSET, SLIP, FINISH} state_t;
+  typedef enum logic [2:0] {IDLE, SWEEP, AWAIT, OFFSET, SLIP, FINISH} state_t;
   state_t state;
   logic [6:0] count;
   logic [SLIP_BITS-1:0] search, frame;
@@ -136,6 +152,8 @@ module check_engine
                                      : count == 7'(SLIP_SETTLE + SLIP_CHECK - 1);
   assign ref_step = state == OFFSET && check_end && good_count < MAJORITY;
   assign frame_step = state == OFFSET && check_end && good_count >= MAJORITY;
+  // while the marker is awaited, the match count is the count of lanes whose word is all zeros
+  assign marker = armed && state != SWEEP && good_count >= MAJORITY;
 
   // a lane's slip follows the search a word later until the lane locks, and
   // so is known from the first word clock on, reset or not
@@ -166,7 +184,7 @@ module check_engine
               locked <= '0;
               search <= OFFSET_SLIP;
               offset <= '0;
-              state <= OFFSET;
+              state <= AWAIT;
             end else begin
               state <= SWEEP;
             end
@@ -176,6 +194,16 @@ module check_engine
           if (count >= 7'(SWEEP_SETTLE)) failing <= failing_next;
           if (count == 7'(SWEEP_SETTLE + SWEEP_CHECK - 1)) begin
             result <= ~failing_next;
+            state <= FINISH;
+          end
+        end
+        AWAIT: begin
+          count <= count + 7'd1;
+          if (loaded) begin
+            count <= '0;
+            state <= OFFSET;
+          end else if (count == 7'(MARKER_WAIT)) begin
+            result <= '0;
             state <= FINISH;
           end
         end
@@ -214,6 +242,8 @@ module check_engine
           end
         end
         FINISH: begin
+          // no lane fails while the marker is awaited
+          failing <= '0;
           meas_done <= ~meas_done;
           state <= IDLE;
         end

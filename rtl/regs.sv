@@ -27,10 +27,13 @@ module regs
   input  logic [15:0]                      train_cycles,
   input  logic [6:0]                       clock_count,
   input  logic [PHYS_LANES*CODE_BITS-1:0]  code,
-  input  logic [PHYS_LANES*SLIP_BITS-1:0]  slip,
-  input  logic [OFFSET_BITS-1:0]           offset,
-  input  logic [PHYS_LANES-1:0]            locked,
-  input  logic [PHYS_LANES*WORD-1:0]       errors,
+  output logic                             snapshot_request,
+  output logic [LANE_INDEX_BITS-1:0]       snapshot_lane,
+  input  logic                             snapshot_ready,
+  input  logic                             snapshot_locked,
+  input  logic [SLIP_BITS-1:0]             snapshot_slip,
+  input  logic [WORD-1:0]                  snapshot_errors,
+  input  logic [OFFSET_BITS-1:0]           snapshot_offset,
   input  logic [PHYS_LANES-1:0]            found,
   input  logic [PHYS_LANES*CODE_BITS-1:0]  window_left,
   input  logic [PHYS_LANES*CODE_BITS-1:0]  window_right
@@ -45,14 +48,18 @@ module regs
   localparam logic [7:0] CLOCK_COUNT = 8'h06;
   localparam logic [7:0] SCRATCH = 8'h07;
   localparam logic [7:0] REF_WAIT = 8'h08;
+  localparam logic [7:0] SNAPSHOT = 8'h09;
+  localparam logic [7:0] SNAPSHOT_ALIGN = 8'h0a;
+  localparam logic [7:0] SNAPSHOT_ERRORS = 8'h0b;
   localparam logic [7:0] LANE_BASE = 8'h10;
 
   logic [15:0] scratch, failed_low, failed_high;
+  logic snapshot_valid, snapshot_pending;
 
   assign failed_low = failed[15:0];
   assign failed_high = 16'(failed[PHYS_LANES-1:16]);
 
-  // lane registers from 0x10 in four groups of 0x20: code, align, errors, window
+  // lane registers from 0x10 in groups of 0x20: code, and window in the fourth
   logic [7:0] lane_address;
   logic [1:0] group;
   logic [4:0] lane;
@@ -74,6 +81,10 @@ module regs
       mission <= 1'b0;
       ref_wait <= 4'd2;
       scratch <= '0;
+      snapshot_request <= 1'b0;
+      snapshot_lane <= '0;
+      snapshot_valid <= 1'b0;
+      snapshot_pending <= 1'b0;
     end else begin
       start <= reg_write && reg_addr == CONTROL && reg_wdata[0];
       if (reg_write && reg_addr == CONTROL) begin
@@ -82,47 +93,52 @@ module regs
       end
       if (reg_write && reg_addr == SCRATCH) scratch <= reg_wdata;
       if (reg_write && reg_addr == REF_WAIT) ref_wait <= reg_wdata[3:0];
+
+      // the lane first, the request a cycle later
+      snapshot_pending <= reg_write && reg_addr == SNAPSHOT;
+      if (snapshot_pending) snapshot_request <= ~snapshot_request;
+      if (reg_write && reg_addr == SNAPSHOT) begin
+        snapshot_lane <= reg_wdata[LANE_INDEX_BITS-1:0];
+        snapshot_valid <= 1'b1;
+      end
     end
 
-  // one lane's fields first, then the field. Slips and error counts come from
-  // the wck domain, so a read is exact only while they hold still. A slip or
-  // a count reads only while its lane is locked and a window only once it is
-  // found, because none of them has a reset of its own.
-  localparam int LANE_FIELDS = 3 + SLIP_BITS + 3 * CODE_BITS + WORD;
+  // one lane's fields first, then the field. A window reads only once its
+  // lane is found, because it has no reset of its own.
+  localparam int LANE_FIELDS = 1 + 3 * CODE_BITS;
   logic [PHYS_LANES*LANE_FIELDS-1:0] lane_records;
   logic [LANE_FIELDS-1:0] lane_record;
-  logic lane_failed, lane_locked, lane_found;
-  logic [SLIP_BITS-1:0] lane_slip;
+  logic lane_found;
   logic [CODE_BITS-1:0] lane_code, lane_left, lane_right;
-  logic [WORD-1:0] lane_errors;
 
   for (genvar index = 0; index < PHYS_LANES; index++) begin : g_record
     assign lane_records[index*LANE_FIELDS +: LANE_FIELDS] = {
-      failed[index], locked[index], found[index], slip[index*SLIP_BITS +: SLIP_BITS],
-      code[index*CODE_BITS +: CODE_BITS], errors[index*WORD +: WORD],
+      found[index], code[index*CODE_BITS +: CODE_BITS],
       window_left[index*CODE_BITS +: CODE_BITS], window_right[index*CODE_BITS +: CODE_BITS]};
   end
 
   lane_select #(.WIDTH(LANE_FIELDS)) u_lane (.values(lane_records), .lane(lane), .value(lane_record));
 
-  assign {lane_failed, lane_locked, lane_found, lane_slip, lane_code, lane_errors, lane_left, lane_right} = lane_record;
+  assign {lane_found, lane_code, lane_left, lane_right} = lane_record;
+
+  // a snapshot's fields read once it is taken, and a slip and a count only
+  // if the lane was locked
+  logic snapshot_taken, snapshot_counted;
+
+  assign snapshot_taken = snapshot_valid && snapshot_ready && !snapshot_pending;
+  assign snapshot_counted = snapshot_taken && snapshot_locked;
 
   always_comb begin
     reg_rdata = '0;
     if (lane_space)
       case (group)
         2'd0: reg_rdata[CODE_BITS-1:0] = lane_code;
-        2'd1: begin
-          if (lane_locked) reg_rdata[SLIP_BITS-1:0] = lane_slip;
-          reg_rdata[8 +: OFFSET_BITS] = offset;
-          reg_rdata[15] = lane_failed;
-        end
-        2'd2: if (lane_locked) reg_rdata = lane_errors;
-        default:
+        2'd3:
           if (lane_found) begin
             reg_rdata[CODE_BITS-1:0] = lane_left;
             reg_rdata[8 +: CODE_BITS] = lane_right;
           end
+        default: reg_rdata = '0;
       endcase
     else
       case (reg_addr)
@@ -135,6 +151,18 @@ module regs
         CLOCK_COUNT: reg_rdata[6:0] = clock_count;
         SCRATCH: reg_rdata = scratch;
         REF_WAIT: reg_rdata[3:0] = ref_wait;
+        SNAPSHOT: begin
+          reg_rdata[LANE_INDEX_BITS-1:0] = snapshot_lane;
+          reg_rdata[15] = snapshot_taken;
+        end
+        SNAPSHOT_ALIGN: begin
+          if (snapshot_counted) reg_rdata[SLIP_BITS-1:0] = snapshot_slip;
+          if (snapshot_taken) begin
+            reg_rdata[7] = snapshot_locked;
+            reg_rdata[8 +: OFFSET_BITS] = snapshot_offset;
+          end
+        end
+        SNAPSHOT_ERRORS: if (snapshot_counted) reg_rdata = snapshot_errors;
         default: reg_rdata = '0;
       endcase
   end

@@ -78,7 +78,7 @@ module train_seq
   state_t state;
   logic [13:0] timer, limit;
   logic [8:0] count;
-  logic fine_right, tx_mission, done_sync, counting, ready_sync, beside;
+  logic fine_right, tx_mission, done_sync, counting, ready_sync, beside, handshake;
   logic [5:0] flush;
 
   synchronizer u_ready_sync (
@@ -256,6 +256,7 @@ module train_seq
       counting <= 1'b0;
       flush <= '0;
       tx_reset <= 1'b0;
+      handshake <= 1'b0;
       done <= 1'b0;
       pass <= 1'b0;
       repair_failed <= 1'b0;
@@ -293,6 +294,7 @@ module train_seq
             no_clock <= 1'b0;
             timeout <= 1'b0;
             tx_reset <= 1'b0;
+            handshake <= 1'b0;
             counting <= 1'b0;
             failed <= '0;
             repaired <= NO_LANE;
@@ -328,17 +330,21 @@ module train_seq
             if (count[0] && clock_present) state <= RESTART_SEND;
             count[0] <= 1'b1;
           end
+        // the clock step returns the transmit die to PRBS7, and alignment
+        // restarts it behind the framing marker once every lane has its code
         RESTART_SEND:
           if (sb_idle && !sb_start && ready_sync) begin
             sb_start <= 1'b1;
-            sb_cmd <= SB_RESTART;
+            sb_cmd <= step == STEP_ALIGN ? SB_RESTART : SB_PRBS;
             tx_mission <= 1'b0;
+            handshake <= 1'b1;
             state <= RESTART_ACK;
           end
         RESTART_ACK:
           if (sb_idle && !sb_start) begin
             count <= '0;
-            state <= CLOCK_SETTLE;
+            if (step == STEP_ALIGN) state <= MEASURE_REQUEST;
+            else state <= CLOCK_SETTLE;
           end
         CLOCK_SETTLE: begin
           count <= count + 9'd1;
@@ -365,7 +371,9 @@ module train_seq
           end
         end
         MEASURE_CODES:
-          if (!walking) state <= MEASURE_REQUEST;
+          if (walking) state <= MEASURE_CODES;
+          else if (step == STEP_ALIGN) state <= RESTART_SEND;
+          else state <= MEASURE_REQUEST;
         MEASURE_REQUEST:
           if (done_sync == meas_req) begin
             meas_req <= ~meas_req;
@@ -438,12 +446,19 @@ module train_seq
         default: state <= IDLE;
       endcase
 
-      // the transmit die lost its map and mode in a reset of its own
-      if (pass && !ready_sync) begin
+      // the transmit die lost its sequence, map and mode in a reset of its
+      // own, after which neither a training under way nor a pass holds
+      if ((pass || busy && handshake) && !ready_sync) begin
         pass <= 1'b0;
         tx_reset <= 1'b1;
         tx_mission <= 1'b0;
         counting <= 1'b0;
+        if (busy) begin
+          done <= 1'b1;
+          if (walking && walk_lane != LANE_INDEX_BITS'(PHYS_LANES - 1)) walk <= WALK_TURN;
+          step <= STEP_FINISHED;
+          state <= IDLE;
+        end
       end
 
       if (busy && timer == limit) begin

@@ -45,3 +45,28 @@ def test_rounding_tables_refuse_a_lane_without_a_window(tmp_path):
     windows[12] = (0, 127)
     with pytest.raises(logic.LogicError):
         logic.rounding_tables(tmp_path, window_tables(windows))
+
+
+def test_tie_break_tables_put_three_and_five_keys_beyond_the_edges(tmp_path):
+    # lane 4 even (44 + 90) cut to odd, lane 13 odd (45 + 90) kept
+    windows = [(44, 90)] * bus.LANES
+    windows[13] = (45, 90)
+    tables = logic.tie_break_tables(tmp_path, window_tables(windows))
+    chosen = json.loads((tmp_path / "tie_break.json").read_text())["tie_break_lanes"]
+    # 3 keys beyond the left edge and 5 beyond the right round down, and the reverse up
+    assert chosen["4"] == {"window": [44, 89], "code": 66, "keys": [3, 5]}
+    assert chosen["13"] == {"window": [45, 90], "code": 68, "keys": [5, 3]}
+    counts = bus.wrong_decisions(tables[4])
+    assert counts[43] == 6 and counts[90] == 10 and counts[42] == counts[91] == 254
+    counts = bus.wrong_decisions(tables[13])
+    assert counts[44] == 10 and counts[91] == 6
+    # each key wrong on both samplers
+    assert tables[13]["masks"][91][0] == tables[13]["masks"][91][1] != 0
+    assert tables[0]["masks"] == window_tables(windows)[0]["masks"]
+
+
+def test_tie_break_tables_refuse_a_lane_without_a_window(tmp_path):
+    windows = [(44, 90)] * bus.LANES
+    windows[4] = (0, 127)
+    with pytest.raises(logic.LogicError):
+        logic.tie_break_tables(tmp_path, window_tables(windows))

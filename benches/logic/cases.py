@@ -22,9 +22,13 @@ WORD = 16
 NO_LANE = 31
 
 # registers
-CONTROL, STATUS, FAILED_LOW, FAILED_HIGH, REPAIR, TRAIN_CYCLES, CLOCK_COUNT, SCRATCH, REF_WAIT = range(9)
-CODE, ALIGN, ERRORS, WINDOW = 0x10, 0x30, 0x50, 0x70
-MAPPED = list(range(REF_WAIT + 1)) + [base + lane for base in (CODE, ALIGN, ERRORS, WINDOW) for lane in range(17)]
+(CONTROL, STATUS, FAILED_LOW, FAILED_HIGH, REPAIR, TRAIN_CYCLES, CLOCK_COUNT, SCRATCH, REF_WAIT, SNAPSHOT,
+ SNAPSHOT_ALIGN, SNAPSHOT_ERRORS) = range(12)
+CODE, WINDOW = 0x10, 0x70
+MAPPED = list(range(SNAPSHOT_ERRORS + 1)) + [base + lane for base in (CODE, WINDOW) for lane in range(17)]
+SNAPSHOT_READY = 1 << 15
+# reference clocks that a snapshot may take
+SNAPSHOT_LIMIT = 64
 START, CLEAR, MISSION = 1, 2, 4
 BUSY, DONE, PASS, REPAIR_FAILED, NO_CLOCK, TIMEOUT, TX_RESET = (1 << bit for bit in range(7))
 
@@ -47,7 +51,7 @@ def unpack(value, width, count):
 
 class Bench:
     def __init__(self, dut, table_name="nominal", stuck=None, extra=None, ck_mode=0, trace=False, copy=None,
-                 tx_late=False):
+                 tx_late=False, ack_delay_ps=0):
         self.dut = dut
         self.table_name = table_name
         self.tables = bus.load(TABLES / f"{table_name}.json")
@@ -59,12 +63,14 @@ class Bench:
         self.trace = trace
         self.copy = copy
         self.tx_late = tx_late
+        self.ack_delay_ps = ack_delay_ps
 
     async def start(self):
         dut = self.dut
         dut.rst_n.value = 0
         dut.tx_rst_n.value = 1
         dut.tx_late.value = int(self.tx_late)
+        dut.ack_delay.value = self.ack_delay_ps
         dut.div_hold.value = 0
         dut.ck_mode.value = self.ck_mode
         dut.copy_on.value = int(self.copy is not None)
@@ -79,6 +85,7 @@ class Bench:
         dut.flip_lane.value = 0
         dut.flip_at.value = 0
         dut.trace_on.value = int(self.trace)
+        dut.monitor_on.value = 0
         dut.reg_addr.value = 0
         dut.reg_write.value = 0
         dut.reg_wdata.value = 0
@@ -123,16 +130,35 @@ class Bench:
             raise AssertionError(f"register {address:#x} reads {value}")
         return value.to_unsigned()
 
+    async def snapshot(self, lane):
+        """One lane's locked flag, slip and error count and the common offset,
+        taken together on one word clock."""
+        await self.write(SNAPSHOT, lane)
+        for _ in range(SNAPSHOT_LIMIT):
+            state = await self.read(SNAPSHOT)
+            if state & SNAPSHOT_READY:
+                break
+        else:
+            raise AssertionError(f"no snapshot of lane {lane} within {SNAPSHOT_LIMIT} reference clocks")
+        if state & 0x1F != lane:
+            raise AssertionError(f"a snapshot of lane {state & 0x1F}, not {lane}")
+        align = await self.read(SNAPSHOT_ALIGN)
+        return {"locked": bool(align & 0x80), "slip": align & 0x1F, "offset": (align >> 8) & 0x7F,
+                "errors": await self.read(SNAPSHOT_ERRORS)}
+
+    async def error_counts(self):
+        return [(await self.snapshot(lane))["errors"] for lane in range(LANES)]
+
     async def prbs_errors(self, words=128):
         """Error counts of every lane over `words` word clocks of PRBS7 from a clear."""
         await self.write(CONTROL, CLEAR)
         await ClockCycles(self.dut.wck, words)
-        return [await self.read(ERRORS + lane) for lane in range(LANES)]
+        return await self.error_counts()
 
     async def alignment(self):
-        """Every lane's slip and the common offset from the ALIGN registers."""
-        values = [await self.read(ALIGN + lane) for lane in range(LANES)]
-        return [value & 0x1F for value in values], (values[0] >> 8) & 0x7F
+        """Every lane's slip and the common offset, from snapshots."""
+        taken = [await self.snapshot(lane) for lane in range(LANES)]
+        return [lane["slip"] for lane in taken], taken[0]["offset"]
 
     async def train(self):
         """Start training and wait for done; word clocks and reference clocks
@@ -153,9 +179,11 @@ class Bench:
 
     async def mission_check(self, words=24):
         """Send numbered words on every logical lane and find them all on
-        data_out in the same word, in lane order."""
+        data_out in the same word, in lane order, as consecutive numbers
+        that were sent."""
         dut = self.dut
         await self.write(CONTROL, MISSION)
+        sent = set()
 
         async def drive():
             count = 0
@@ -163,18 +191,22 @@ class Bench:
                 await RisingEdge(dut.twck)
                 dut.data_in.value = sum(((lane << 12) | (count & 0xFFF)) << (WORD * lane)
                                         for lane in range(LOGIC_LANES))
+                sent.add(count & 0xFFF)
                 count += 1
 
         driver = cocotb.start_soon(drive())
         await ClockCycles(dut.wck, 64)
-        good = 0
+        good, last = 0, None
         for _ in range(words):
             await RisingEdge(dut.wck)
             await ReadOnly()
             lanes = unpack(dut.data_out.value.to_unsigned(), WORD, LOGIC_LANES)
             numbers = {value & 0xFFF for value in lanes}
-            if [value >> 12 for value in lanes] == list(range(LOGIC_LANES)) and len(numbers) == 1:
+            number = min(numbers)
+            if ([value >> 12 for value in lanes] == list(range(LOGIC_LANES)) and len(numbers) == 1
+                    and number in sent and (last is None or number == (last + 1) & 0xFFF)):
                 good += 1
+            last = number
         driver.cancel()
         await self.write(CONTROL, 0)
         return good == words, good
@@ -211,55 +243,57 @@ async def check_trained(bench, name, result, failed_lanes, repaired, required=Tr
     return passed
 
 
+async def check_mission(bench, name, result, failed_lanes, repaired, **extra):
+    """check_trained, and after a passing training numbered mission words
+    aligned on every logical lane."""
+    aligned, good = False, 0
+    if result["status"] & PASS:
+        aligned, good = await bench.mission_check()
+    required = extra.pop("required", True)
+    return await check_trained(bench, name, result, failed_lanes, repaired, required=required and aligned,
+                               aligned_words=good, **extra)
+
+
 @cocotb.test()
 async def reset_outputs(dut):
-    """Every output of both tops is 0 or 1 during and after reset and once the
-    dividers have first left reset, and so is every mapped register after reset
-    and after that release."""
+    """Every output of both tops is 0 or 1 on every half ck period from
+    10 ns into reset to the end of a training, and every mapped register
+    reads 0 or 1 after reset and at the end of that training."""
     bench = Bench(dut)
-    unknown = 0
     names = []
 
-    async def outputs(phase):
-        nonlocal unknown
-        await ReadOnly()
-        for top in (dut.u_tx, dut.u_rx):
-            for port in PORTS[top._name]:
-                count = sum(1 for bit in str(getattr(top, port).value) if bit not in "01")
-                if count:
-                    names.append(f"{top._name}.{port} {phase}")
-                unknown += count
-        await Timer(1, unit="ns")
-
     async def registers(phase):
-        nonlocal unknown
+        unknown = 0
         for address in MAPPED:
             count = sum(1 for bit in str(await bench.read_raw(address)) if bit not in "01")
             if count:
                 names.append(f"register {address:#x} {phase}")
             unknown += count
+        return unknown
 
     start = cocotb.start_soon(bench.start())
     await Timer(10, unit="ns")
-    await outputs("in reset")
+    dut.monitor_on.value = 1
     await start
     await Timer(200, unit="ns")
-    await outputs("after reset")
-    await registers("after reset")
+    unknown = await registers("after reset")
+    result = await bench.train()
+    await Timer(1, unit="ns")
+    dut.monitor_on.value = 0
+    unknown += await registers("after training")
+    samples = int(dut.unknown_samples.value.to_unsigned())
+    ports = int(dut.unknown_ports.value.to_unsigned())
+    names += [name for bit, name in enumerate(MONITORED) if ports >> bit & 1]
+    trained = bool(result["status"] & DONE)
+    record("reset_outputs", samples == 0 and unknown == 0 and trained, reset_unknowns=samples + unknown,
+           unknown_samples=samples, unknown_ports=names, registers=len(MAPPED), trained=trained,
+           status=hex(result["status"]))
 
-    await bench.write(CONTROL, START)
-    await First(RisingEdge(dut.div_rstb), Timer(NO_CLOCK_LIMIT * REFCLK_PS, unit="ps"))
-    released = dut.div_rstb.value == 1
-    await ClockCycles(dut.refclk, 64)
-    await outputs("after the divider release")
-    await registers("after the divider release")
-    record("reset_outputs", unknown == 0 and released, reset_unknowns=unknown, unknown_ports=names,
-           registers=len(MAPPED), dividers_released=bool(released))
 
-
-PORTS = {"u_tx": ("twck", "tx_d", "sb_ack", "sb_ready"),
-         "u_rx": ("div_rstb", "code", "wck", "data_out", "reg_rdata", "train_busy", "train_done",
-                  "train_pass", "sb_req", "sb_cmd", "sb_data")}
+# output ports in the order of the harness's unknown_ports bits
+MONITORED = ["u_tx.twck", "u_tx.tx_d", "u_tx.sb_ack", "u_tx.sb_ready", "u_rx.div_rstb", "u_rx.code", "u_rx.wck",
+             "u_rx.data_out", "u_rx.reg_rdata", "u_rx.train_busy", "u_rx.train_done", "u_rx.train_pass",
+             "u_rx.sb_req", "u_rx.sb_cmd", "u_rx.sb_data"]
 
 
 @cocotb.test()
@@ -301,7 +335,7 @@ async def good_lanes(dut):
 
     await bench.write(CONTROL, CLEAR)
     await ClockCycles(dut.wck, 200)
-    errors = [await bench.read(ERRORS + lane) for lane in range(LANES)]
+    errors = await bench.error_counts()
     record("prbs_after_training", trained and not any(errors), errors=errors)
 
     # single bit errors on three lanes, the spare among them
@@ -312,7 +346,7 @@ async def good_lanes(dut):
         for _ in range(count):
             await bench.flip(lane, ahead=97)
     await ClockCycles(dut.wck, 64)
-    errors = [await bench.read(ERRORS + lane) for lane in range(LANES)]
+    errors = await bench.error_counts()
     wanted = [flips.get(lane, 0) for lane in range(LANES)]
     record("bit_errors_counted", trained and errors == wanted, counted=errors, injected=wanted)
 
@@ -322,15 +356,21 @@ async def good_lanes(dut):
     # back in PRBS7 the counters restart only after the mission words have
     # drained, so they still hold the injected errors and nothing more
     await ClockCycles(dut.wck, 300)
-    after = [await bench.read(ERRORS + lane) for lane in range(LANES)]
+    after = await bench.error_counts()
     record("prbs_after_mission", trained and after == errors, before=errors, after=after)
 
     # and they count again: one more error, counted once
     await bench.flip(6, ahead=97)
     await ClockCycles(dut.wck, 64)
-    later = [await bench.read(ERRORS + lane) for lane in range(LANES)]
+    later = await bench.error_counts()
     wanted = [count + (lane == 6) for lane, count in enumerate(after)]
     record("error_after_mission_counted", trained and later == wanted, counted=later, wanted=wanted)
+
+    # a clear empties counts that hold errors
+    await bench.write(CONTROL, CLEAR)
+    await ClockCycles(dut.wck, 16)
+    cleared = await bench.error_counts()
+    record("clear_after_errors", trained and any(later) and not any(cleared), before=later, after=cleared)
 
 
 @cocotb.test()
@@ -359,7 +399,7 @@ async def neighbour_copy(dut):
     bench = Bench(dut, copy=(4, 5))
     await bench.start()
     result = await bench.train()
-    await check_trained(bench, "neighbour_copy_fails", result, [5], 5)
+    await check_mission(bench, "neighbour_copy_fails", result, [5], 5)
 
 
 @cocotb.test()
@@ -383,7 +423,7 @@ async def no_window(dut):
     await bench.start()
     result = await bench.train()
     lane = bench.tables["broken_lane"]
-    await check_trained(bench, "no_window_fails", result, [lane], lane)
+    await check_mission(bench, "no_window_fails", result, [lane], lane)
 
 
 async def clock_held(dut, mode, name):
@@ -413,7 +453,7 @@ async def skew_budget(dut):
     bench = Bench(dut, "skew")
     await bench.start()
     result = await bench.train()
-    await check_trained(bench, "skew_budget_centred", result, [], NO_LANE, skews_ps=bench.tables["skews_ps"])
+    await check_mission(bench, "skew_budget_centred", result, [], NO_LANE, skews_ps=bench.tables["skews_ps"])
 
 
 @cocotb.test()
@@ -435,7 +475,7 @@ async def training(dut):
     await bench.start()
     result = await bench.train()
     lane = bus.TRAINING_FAILED_LANE
-    passed = await check_trained(bench, "training", result, [lane], lane, codes=result["codes"],
+    passed = await check_mission(bench, "training", result, [lane], lane, codes=result["codes"],
                                  refclks=result["refclks"])
     # codes of all 17 physical lanes, the spare included, with the trace of the sweep
     if passed:
@@ -464,11 +504,11 @@ async def release_edges(dut, late):
         result = await bench.train()
         name = f"release_edge_{edge}_transmit_{parity}"
         if not result["status"] & PASS:
-            await check_trained(bench, name, result, [], NO_LANE)
+            await check_mission(bench, name, result, [], NO_LANE)
             continue
         errors = await bench.prbs_errors()
         slips, offset = await bench.alignment()
-        await check_trained(bench, name, result, [], NO_LANE, required=not any(errors), errors=errors, slips=slips,
+        await check_mission(bench, name, result, [], NO_LANE, required=not any(errors), errors=errors, slips=slips,
                             common_offset=offset)
 
 
@@ -553,7 +593,7 @@ async def narrow_window(dut):
     lane = bench.tables["narrow_lane"]
     window = await bench.read(WINDOW + lane)
     read = [window & 0x7F, (window >> 8) & 0x7F]
-    await check_trained(bench, "narrow_window_skipped", result, [], NO_LANE, required=read == bench.tables["chosen"],
+    await check_mission(bench, "narrow_window_skipped", result, [], NO_LANE, required=read == bench.tables["chosen"],
                         lane=lane, narrow_run=bench.tables["narrow_run"], chosen=bench.tables["chosen"], window=read)
 
 
@@ -577,4 +617,179 @@ async def odd_window(dut):
         wanted = bus.training_code(bus.wrong_decisions(bench.tables["lanes"][lane]))
         lanes[lane] = {"window": read, "code": result["codes"][lane], "wanted": wanted, "midpoint": cut["midpoint"]}
         matched = matched and read == cut["window"] and result["codes"][lane] == wanted
-    await check_trained(bench, "odd_window_rounded", result, [], NO_LANE, required=matched, lanes=lanes)
+    await check_mission(bench, "odd_window_rounded", result, [], NO_LANE, required=matched, lanes=lanes)
+
+
+STEP_COARSE, STEP_FINE, STEP_ALIGN = 2, 3, 4
+# reference clocks into the step at which the transmit die is reset
+RESET_INTO_STEP = {STEP_COARSE: 1000, STEP_FINE: 60, STEP_ALIGN: 100}
+STEP_NAMES = {STEP_COARSE: "coarse", STEP_FINE: "fine", STEP_ALIGN: "align"}
+
+
+async def reset_transmit_die_in_step(dut, step, levels):
+    """Pulse the transmit die's reset for 20 ns RESET_INTO_STEP reference
+    clocks into a training step, if sb_req is then at one of levels; the
+    level, or None."""
+    while dut.train_busy.value != 1:
+        await RisingEdge(dut.refclk)
+    while int(dut.u_rx.u_train.step.value) != step:
+        await RisingEdge(dut.refclk)
+        if dut.train_busy.value != 1:
+            return None
+    await ClockCycles(dut.refclk, RESET_INTO_STEP[step])
+    level = int(dut.sb_req.value)
+    if int(dut.u_rx.u_train.step.value) != step or level not in levels:
+        return None
+    await FallingEdge(dut.tck1)
+    dut.tx_rst_n.value = 0
+    await Timer(20, unit="ns")
+    dut.tx_rst_n.value = 1
+    return level
+
+
+async def transmit_reset_during(dut, step):
+    """A 20 ns reset of the transmit die during a training step, once with
+    sb_req at 0 and once at 1: each training must end failed with TX_RESET
+    set, or pass with every mission word aligned, and a retrain must then
+    carry aligned words. Trainings follow one another until the reset has
+    met both levels, so a training in between may run without one."""
+    bench = Bench(dut)
+    await bench.start()
+    outcomes = {}
+    for attempt in range(MAXIMUM_ATTEMPTS):
+        if len(outcomes) == 2:
+            break
+        injection = cocotb.start_soon(reset_transmit_die_in_step(dut, step, {0, 1} - set(outcomes)))
+        result = await bench.train()
+        injection.cancel()
+        level = injection.result() if injection.done() else None
+        if level is None:
+            continue
+        status = result["status"]
+        aligned, good = False, 0
+        if status & PASS:
+            aligned, good = await bench.mission_check()
+        failed_cleanly = bool(status & DONE and status & TX_RESET and not status & PASS)
+        outcomes[level] = {"held": failed_cleanly or aligned, "status_under_reset": hex(status),
+                           "aligned_words_under_reset": good, "training": attempt + 1}
+        await ClockCycles(dut.refclk, 64)
+    retrain = await bench.train()
+    recovered, good = False, 0
+    if retrain["status"] & PASS:
+        recovered, good = await bench.mission_check()
+    for level in (0, 1):
+        name = f"transmit_reset_{STEP_NAMES[step]}_req{level}"
+        if level not in outcomes:
+            record(name, False, reason=f"sb_req never at {level} in the step in {MAXIMUM_ATTEMPTS} trainings")
+            continue
+        outcome = outcomes[level]
+        record(name, outcome["held"] and recovered, retrain_status=hex(retrain["status"]),
+               aligned_words_after_retrain=good, **outcome)
+
+
+MAXIMUM_ATTEMPTS = 4
+
+
+@cocotb.test()
+async def transmit_reset_coarse(dut):
+    await transmit_reset_during(dut, STEP_COARSE)
+
+
+@cocotb.test()
+async def transmit_reset_fine(dut):
+    await transmit_reset_during(dut, STEP_FINE)
+
+
+@cocotb.test()
+async def transmit_reset_align(dut):
+    await transmit_reset_during(dut, STEP_ALIGN)
+
+
+async def reference_wait(dut, wait):
+    bench = Bench(dut)
+    await bench.start()
+    await bench.write(REF_WAIT, wait)
+    result = await bench.train()
+    await check_mission(bench, f"reference_wait_{wait}", result, [], NO_LANE, ref_wait=wait)
+
+
+@cocotb.test()
+async def reference_wait_0(dut):
+    await reference_wait(dut, 0)
+
+
+@cocotb.test()
+async def reference_wait_4(dut):
+    await reference_wait(dut, 4)
+
+
+@cocotb.test()
+async def reference_wait_8(dut):
+    await reference_wait(dut, 8)
+
+
+async def acknowledge_delayed(dut, delay_ns):
+    bench = Bench(dut, ack_delay_ps=delay_ns * 1000)
+    await bench.start()
+    result = await bench.train()
+    await check_mission(bench, f"acknowledge_delayed_{delay_ns}_ns", result, [], NO_LANE, ack_delay_ns=delay_ns)
+
+
+@cocotb.test()
+async def acknowledge_delayed_10_ns(dut):
+    await acknowledge_delayed(dut, 10)
+
+
+@cocotb.test()
+async def acknowledge_delayed_40_ns(dut):
+    await acknowledge_delayed(dut, 40)
+
+
+@cocotb.test()
+async def every_lane_bit_late(dut):
+    """Every lane a bit later than the bench's nominal latency frames the
+    words a bit later, not a sequence period away."""
+    bench = Bench(dut, extra={lane: 1 for lane in range(LANES)})
+    await bench.start()
+    result = await bench.train()
+    slips, offset = await bench.alignment() if result["status"] & PASS else (None, None)
+    await check_mission(bench, "every_lane_bit_late", result, [], NO_LANE, slips=slips, common_offset=offset)
+
+
+@cocotb.test()
+async def tie_break(dut):
+    """Lanes with more failing words beyond both edges than a 4-bit count
+    holds, 3 keys wrong on both samplers beyond one edge and 5 beyond the
+    other, round an odd sum of edges towards the edge with fewer."""
+    bench = Bench(dut, "tie_break")
+    await bench.start()
+    result = await bench.train()
+    lanes, matched = {}, True
+    for lane, cut in bench.tables["tie_break_lanes"].items():
+        lane = int(lane)
+        lanes[lane] = {"code": result["codes"][lane], "wanted": cut["code"], "keys": cut["keys"]}
+        matched = matched and result["codes"][lane] == cut["code"]
+    await check_mission(bench, "tie_break", result, [], NO_LANE, required=matched and len(lanes) == 2, lanes=lanes)
+
+
+@cocotb.test()
+async def spread_edges(dut):
+    """Lanes 4 bits early and 4 bits late, the edges of the alignment
+    spread, lock and carry aligned words."""
+    extra = {3: -4, 9: 4}
+    bench = Bench(dut, extra=extra)
+    await bench.start()
+    result = await bench.train()
+    slips, offset = await bench.alignment() if result["status"] & PASS else (None, None)
+    await check_mission(bench, "spread_edges", result, [], NO_LANE, extra_bits=extra, slips=slips,
+                        common_offset=offset)
+
+
+@cocotb.test()
+async def spread_beyond(dut):
+    """A lane 5 bits late lies beyond the alignment spread; it fails and is repaired."""
+    extra = {6: 5}
+    bench = Bench(dut, extra=extra)
+    await bench.start()
+    result = await bench.train()
+    await check_mission(bench, "spread_beyond", result, [6], 6, extra_bits=extra)

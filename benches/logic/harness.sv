@@ -14,6 +14,7 @@ module logic_harness
   input  logic                         rst_n,
   input  logic                         tx_rst_n,
   input  logic                         tx_late,
+  input  logic [31:0]                  ack_delay,
   input  logic [2:0]                   div_hold,
   input  logic [1:0]                   ck_mode,
   input  logic                         copy_on,
@@ -28,6 +29,7 @@ module logic_harness
   input  logic [31:0]                  flip_at,
   input  logic                         flip_arm,
   input  logic                         trace_on,
+  input  logic                         monitor_on,
   input  logic [7:0]                   reg_addr,
   input  logic                         reg_write,
   input  logic [15:0]                  reg_wdata,
@@ -47,7 +49,9 @@ module logic_harness
   output logic                         train_pass,
   output logic [31:0]                  busy_words,
   output logic [31:0]                  busy_refclks,
-  output logic [31:0]                  received_low
+  output logic [31:0]                  received_low,
+  output logic [31:0]                  unknown_samples,
+  output logic [14:0]                  unknown_ports
 );
 
   // clocks: tck1 and the forwarded ck share one source; refclk is a separate
@@ -55,7 +59,7 @@ module logic_harness
   logic ck_source;
   logic [1:0] divider;
   logic [PHYS_LANES*HALF-1:0] rx_q, tx_d;
-  logic sb_req, sb_ack, sb_ready;
+  logic sb_req, sb_ack, sb_ack_sent, sb_ready;
   logic [1:0] sb_cmd;
   logic [LANE_INDEX_BITS-1:0] sb_data;
 
@@ -198,6 +202,28 @@ module logic_harness
 
   assign received_low = received_count;
 
+  // every output port of both tops, 60 ps after every half ck period while
+  // monitor_on: samples that held an unknown bit, and the ports that did
+  logic [14:0] unknown_now;
+
+  initial begin
+    unknown_samples = 0;
+    unknown_ports = '0;
+    #60;
+    forever begin
+      #125;
+      if (monitor_on) begin
+        unknown_now = {$isunknown(u_rx.sb_data), $isunknown(u_rx.sb_cmd), $isunknown(u_rx.sb_req),
+                       $isunknown(u_rx.train_pass), $isunknown(u_rx.train_done), $isunknown(u_rx.train_busy),
+                       $isunknown(u_rx.reg_rdata), $isunknown(u_rx.data_out), $isunknown(u_rx.wck),
+                       $isunknown(u_rx.code), $isunknown(u_rx.div_rstb), $isunknown(u_tx.sb_ready),
+                       $isunknown(u_tx.sb_ack), $isunknown(u_tx.tx_d), $isunknown(u_tx.twck)};
+        if (unknown_now != '0) unknown_samples = unknown_samples + 1;
+        unknown_ports = unknown_ports | unknown_now;
+      end
+    end
+  end
+
   always @(posedge wck or negedge rst_n)
     if (!rst_n) busy_words <= '0;
     else if (train_busy) busy_words <= busy_words + 1;
@@ -205,6 +231,10 @@ module logic_harness
   always @(posedge refclk or negedge rst_n)
     if (!rst_n) busy_refclks <= '0;
     else if (train_busy) busy_refclks <= busy_refclks + 1;
+
+  // the acknowledge reaches the receive die ack_delay ps after the transmit die sends it
+  initial sb_ack = 1'b0;
+  always @(sb_ack_sent) sb_ack <= #(ack_delay) sb_ack_sent;
 
   arcplate_tx u_tx (
     .tck1(tck1),
@@ -215,7 +245,7 @@ module logic_harness
     .sb_req(sb_req),
     .sb_cmd(sb_cmd),
     .sb_data(sb_data),
-    .sb_ack(sb_ack),
+    .sb_ack(sb_ack_sent),
     .sb_ready(sb_ready)
   );
 
