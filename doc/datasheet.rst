@@ -689,9 +689,9 @@ The logic is synthesisable SystemVerilog in ``rtl/``, one module a file. The tra
 
 On the transmit die a 1 GHz clock (tck1, the serializer's c1) runs the gearbox, and a word clock of 500 MHz is divided from it. One PRBS7 generator serves all 17 physical lanes. Lane p carries the common sequence advanced by 7 × (5 p mod 17) bits, taken from the 128 bits of the sequence that the generator's state fixes, each bit the parity of a constant set of state bits. Neighbours are 35 bits apart and any two lanes at least 7, so neighbours never switch in step and a lane that carries another lane's bits aligns at least 7 bits away from the rest. The gearbox (``tx_gearbox``) sends the lower byte of each 16-bit word first, with the earliest bit on d0. In mission mode the logical lanes pass through the shift repair, and the unused physical lane keeps sending PRBS7, so its receiver keeps toggling. sb_ready is low in the transmit die's reset and for four words after it, and a request found on the sideband at that time is taken as already answered, so no command is replayed after a reset.
 
-On the receive die the deserializers deliver a byte a lane on ck1 at 1 GHz, and ck1 divided by two gives the word clock wck. ``rx_gearbox`` keeps four bytes of history on ck1 and assembles each lane's 16-bit word from its own slip of 0 to 23 bits, so that after training every lane's word is framed as the transmit die sent it and the 16 logical lanes on ``data_out`` are word-aligned. Its registers carry no reset. The dividers' release lands on any of the eight ck edges of a word, and a reset of the transmit die moves its words by 8 bits, so the offset common to all lanes is found again at every training (see Checking), and a lane's own slip only covers the frame of the words and 4 bits of skew either side. ``check_engine`` runs the measurements in the wck domain. ``train_seq`` runs the training on the 500 MHz reference clock (refclk) of the receive die, which is asynchronous to the forwarded clock, so a missing forwarded clock still ends training. ``clock_monitor`` counts a toggle that wck makes every four words over windows of 64 refclk cycles and reports the forwarded clock present at 12 or more of the 16 expected edges. ``reset_sync`` releases div_rstb to all 17 dividers from one flop on ck, so every divider starts on the same ck edge. The same restart resets the ck1 and wck domains, and each leaves reset on its own clock, so the word clock and the gearboxes' phase always start together. ``lane_repair`` maps the 17 physical lanes onto the 16 logical ones.
+On the receive die the deserializers deliver a byte a lane on ck1 at 1 GHz, and ck1 divided by two gives the word clock wck. ``rx_gearbox`` keeps four bytes of history on ck1 and assembles each lane's 16-bit word from its own slip of 0 to 23 bits, so that after training every lane's word is framed as the transmit die sent it and the 16 logical lanes on ``data_out`` are word-aligned. Its registers carry no reset. The dividers' release lands on any of the eight ck edges of a word, and a reset of the transmit die moves its words by 8 bits, so the offset common to all lanes is found again at every training (see Checking), and a lane's own slip only covers the frame of the words and 4 bits of skew either side. ``check_engine`` runs the measurements in the wck domain. ``train_seq`` runs the training on the 500 MHz reference clock (refclk) of the receive die, which is asynchronous to the forwarded clock, so a missing forwarded clock still ends training. ``clock_monitor`` counts a toggle that wck makes every four words over windows of 64 refclk cycles and reports the forwarded clock present at 12 or more of the 16 expected edges. ``reset_sync`` releases div_rstb to all 17 dividers from one flop on ck, so every divider starts on the same ck edge. The same restart resets the ck1 and wck domains, and each leaves reset on its own clock, so the word clock and the gearboxes' phase always start together. ``lane_repair`` maps the 17 physical lanes onto the 16 logical ones. ``lane_snapshot`` takes one lane's slip and error count with the common offset on one word clock for the registers.
 
-Synthesis of both tops infers no latch. Their routed figures are under Logic layout. Measurements cross between refclk and wck by toggle handshakes. Codes and the measurement mode are set a cycle before the request toggles, and the per-lane results stay still while the done toggle crosses back.
+Synthesis of both tops infers no latch. Their routed figures are under Logic layout. Measurements and snapshots cross between refclk and wck by toggle handshakes. Codes, the measurement mode and the snapshot's lane are set a cycle before the request toggles, and the per-lane results and the counts beside the window edges stay still while the done toggle crosses back.
 
 Size
 ~~~~
@@ -729,25 +729,25 @@ The receive top was first built with five words of history and a 0 to 63 bit del
      - 1
      - 4,068
      - 573 (573)
-     - 3,762
-     - 537 (95)
+     - 3,789
+     - 540 (98)
    * - train_seq
      - 1
      - 3,811
      - 273 (273)
-     - 1,590
-     - 698 (324)
-   * - regs, with lane_select now
+     - 1,657
+     - 699 (325)
+   * - regs, with lane_snapshot and their lane_select now
      - 1
      - 1,972
      - 23 (23)
-     - 1,306
-     - 23 (23)
+     - 1,335
+     - 61 (32)
    * - prbs7_sequence
      - 1 now
      - 
      - 
-     - 134
+     - 136
      - 0
    * - lane_repair
      - 1
@@ -755,25 +755,31 @@ The receive top was first built with five words of history and a 0 to 63 bit del
      - 256 (256)
      - 540
      - 256 (256)
-   * - clock monitor, synchronisers, sideband, resets, top (now with the 17 error counters beside the window edges)
+   * - clock monitor, synchronisers, sideband, resets, top (now with the 17 counts beside the window edges)
      - 
      - 119
      - 67 (67)
-     - 611
-     - 141 (73)
+     - 1,067
+     - 194 (75)
    * - total
      - 
      - 22,597
      - 3,827 (3,827)
-     - 11,111
-     - 2,505 (771)
+     - 11,692
+     - 2,600 (786)
 
-The transmit top went from 1,600 cells and 573 flip-flops, all reset, to 1,642 cells and 573 flip-flops, 165 of them reset, because its lane words and the gearbox's upper halves no longer carry a reset.
+The 7-bit counts beside the window edges and the lane snapshot added 581 cells and 95 flip-flops to the receive top of the last release (11,111 cells). The transmit top went from 1,600 cells and 573 flip-flops, all reset, to 1,655 cells and 576 flip-flops, 168 of them reset, because its lane words and the gearbox's upper halves carry no reset.
 
 Checking
 ~~~~~~~~
 
-Two checks serve training. The sweep check needs no alignment: every received bit must equal the bit seven before it xor the bit six before it, and no seven received bits in a row may all be zero, so a lane stuck at either level fails. It accepts a shifted copy, which is harmless during the sweeps. The alignment and the error counters compare every lane with one common reference, a PRBS7 state loaded REF_WAIT words after the transmit die acknowledges the restart with the seed 0x7f advanced by four words, and taken at the lane's offset. Alignment first holds every lane at a slip of 4 and delays the reference one bit at a time, 2 settle and 6 check words a step and at most 96 steps, until at least 9 of the 17 lanes are error-free. That common offset is then moved into whole words of the reference and the same remainder of a word into every lane's slip, so that the words are framed as sent. Each lane not yet error-free then tries the slips within 4 bits of that frame, 3 settle and 13 check words a slip, and locks at the first error-free one. A lane stuck at either level, a lane that matches only outside its 4 bits, or a copy of another lane, at least 7 bits away, finds no slip and fails. A PRBS7 match fixes an offset only modulo 127 bits, and the reference starts four words ahead of the data, so a latency outside the 96 steps fails the lanes and never frames them wrong. The error counters count every bit in error, a word clock after the word, and saturate at 65,535. They carry no reset, clear while their lane is unlocked, and read 0 then. They run after a passing training while the transmit die sends PRBS7, and after a return from mission mode only once SB_PRBS is acknowledged and 32 further reference clocks have let the mission words drain.
+Two checks serve training. The sweep check needs no alignment: every received bit must equal the bit seven before it xor the bit six before it, and no seven received bits in a row may all be zero, so a lane stuck at either level fails. It accepts a shifted copy, which is harmless during the sweeps.
+
+The alignment and the error counters compare every lane with one common reference, a PRBS7 generator taken at the lane's offset. A PRBS7 match fixes an offset only modulo 127 bits, while eight words are 128, so a reference that starts a period away from the data frames every word a bit off and still counts no error. The reference therefore starts from a framing marker. Alignment restarts the transmit die over the sideband once every lane has its trained code, and the transmit die then sends two words of zeros on every lane and PRBS7 from the seed 0x7f on the next word. The restart request arms the reference at the all-zero state, and on the word after the one in which at least 9 lanes with a window show a word of zeros, it loads the seed advanced by two words. That put it 34 to 50 bits ahead of the data in the logic bench's cases. Alignment waits REF_WAIT words more, holds every lane at a slip of 4 and delays the reference one bit at a time, 2 settle and 6 check words a step and at most 96 steps, until at least 9 of the 17 lanes are error-free. The images of the match a period away lie at least 66 bits outside the search, so the search never settles on one. That common offset is then moved into whole words of the reference and the same remainder of a word into every lane's slip, so that the words are framed as sent. Each lane not yet error-free then tries the slips within 4 bits of that frame, 3 settle and 13 check words a slip, and locks at the first error-free one. A lane stuck at either level, a lane that matches only outside its 4 bits, or a copy of another lane, at least 7 bits away, finds no slip and fails. A marker that has not come 120 words after the alignment request fails every lane.
+
+The marker is a run of 32 zeros, because no training sequence up to PRBS15 holds a run of more than 15 equal bits, so it cannot be mistaken for a shift of the sequence, and the latching receiver holds a run of any length. It is sent at alignment and not at the clock step, because the lanes then sit at their trained codes, where every bit is decided cleanly, instead of at code 64. Only a restart that the receive die requests arms the reference, because a reset of the transmit die can move the acknowledge but never the request. The framing then depends on neither the acknowledge's delay nor REF_WAIT.
+
+The error counters count every bit in error, a word clock after the word, and saturate at 65,535. They carry no reset, clear while their lane is unlocked, and read 0 then. They run after a passing training while the transmit die sends PRBS7, and after a return from mission mode only once SB_PRBS is acknowledged and 32 further reference clocks have let the mission words drain.
 
 Training
 ~~~~~~~~
@@ -788,7 +794,7 @@ Training starts when CONTROL bit 0 is written. All 17 physical lanes, the spare 
      - Word clocks
      - Time-out (refclk)
    * - clock
-     - dividers held in reset for 8 refclk cycles and released on ck, two clock monitor windows, PRBS restart over the sideband, 256 word clocks
+     - dividers held in reset for 8 refclk cycles and released on ck, two clock monitor windows, SB_PRBS over the sideband, 256 word clocks
      - 442
      - 1,024
    * - coarse
@@ -800,7 +806,7 @@ Training starts when CONTROL bit 0 is written. All 17 physical lanes, the spare 
      - 426
      - 2,048
    * - align
-     - each lane at the centre of its window, the common offset found a bit at a time, the words framed, then each lane's slip within 4 bits of the frame (see Checking)
+     - each lane at the centre of its window, SB_RESTART and the framing marker, the common offset found a bit at a time, the words framed, then each lane's slip within 4 bits of the frame (see Checking)
      - 585 with the repair
      - 2,048
    * - repair
@@ -812,9 +818,9 @@ Training starts when CONTROL bit 0 is written. All 17 physical lanes, the spare 
      - 6,671
      - 13,568
 
-A lane fails when its coarse sweep has no run of at least 8 passing points with a failing point on either side, or when no slip within 4 bits of the common frame clears its errors, which also shows a lane that carries another lane's bits. The window searches of the 17 lanes share one search step that takes the lanes in turn, one a refclk cycle, while the next coarse point is measured, and the fine codes and the window centres are set one lane a cycle. The centre is the midpoint of the window's passing edges. When their sum is odd, the code beyond each final edge is measured once more, each lane counting its failing words in a 4-bit counter (up on the left, down on the right, saturating), and the centre rounds towards the side with fewer, ties rounding down. A decision inside a sampler's setup or hold time is an error in the model's tables whatever level it takes. Of several such runs the one whose centre lies nearest the middle code is taken, and the first of equal ones, because it leaves the most skew either way and lies where the clock buffer matches the line and the model is calibrated. The last code is a coarse point of its own, so that a window ending one code short of the top is still seen closed. A lane with no window is parked at code 64. One failed lane is mapped out onto the spare. A second failed lane sets repair_failed, and training ends with a failure, not a time-out. The training row's figure is printed only when all 16 logical lanes pass.
+A lane fails when its coarse sweep has no run of at least 8 passing points with a failing point on either side, or when no slip within 4 bits of the common frame clears its errors, which also shows a lane that carries another lane's bits. The window searches of the 17 lanes share one search step that takes the lanes in turn, one a refclk cycle, while the next coarse point is measured, and the fine codes and the window centres are set one lane a cycle. The centre is the midpoint of the window's passing edges. When their sum is odd, the code beyond each final edge is measured once more, each lane counting its failing words in a 7-bit counter (up on the left, down on the right, stopping at its ends, which lie above the 65 words counted), and the centre rounds towards the side with fewer, ties rounding down. A decision inside a sampler's setup or hold time is an error in the model's tables whatever level it takes. Of several such runs the one whose centre lies nearest the middle code is taken, and the first of equal ones, because it leaves the most skew either way and lies where the clock buffer matches the line and the model is calibrated. The last code is a coarse point of its own, so that a window ending one code short of the top is still seen closed. A lane with no window is parked at code 64. One failed lane is mapped out onto the spare. A second failed lane sets repair_failed, and training ends with a failure, not a time-out. The training row's figure is printed only when all 16 logical lanes pass.
 
-Training waits for sb_ready before it restarts the transmit die. When sb_ready falls after a passing training, pass is cleared and tx_reset is set, because the transmit die has lost its repair map and mode. A time-out in any step ends training with the timeout bit set, and with no_clock set as well when the clock monitor reports the forwarded clock absent at that moment. A forwarded clock held at either level ends training in 1,024 refclk cycles with both bits set.
+Training waits for sb_ready before its first sideband command. When sb_ready falls after that, training ends with done and tx_reset set and pass clear, because the transmit die has lost its sequence and its sweep or framing no longer holds. When sb_ready falls after a passing training, pass is cleared and tx_reset is set, because the transmit die has lost its repair map and mode. Training can be started again once sb_ready has returned. A time-out in any step ends training with the timeout bit set, and with no_clock set as well when the clock monitor reports the forwarded clock absent at that moment. A forwarded clock held at either level ends training in 1,024 refclk cycles with both bits set.
 
 Sideband
 ~~~~~~~~
@@ -829,7 +835,7 @@ The sideband is bundled data with a two-phase handshake. The receive die sets sb
      - Transmit die
    * - 0
      - SB_RESTART
-     - loads the seed 0x7f at its next word and sends PRBS7 on every lane
+     - sends two words of zeros on every lane from its next word, the framing marker, and then PRBS7 from the seed 0x7f
    * - 1
      - SB_MAP
      - takes sb_data as the repaired physical lane, 31 for none
@@ -950,7 +956,7 @@ Ports of the logic
 Registers
 ~~~~~~~~~
 
-The registers sit on refclk, 16 bits wide. Unmapped addresses read 0, writes to read-only registers are ignored, and a start written while training is busy is ignored. CONTROL bit 2 is a level, so a write of bit 0 or 1 must keep it, and mission mode follows it only after a passing training. A read selects the lane's record first and then the field. ALIGN and ERRORS are read straight from the wck domain, so a read is exact only while the value holds still (after alignment, and between error bursts). WINDOW turns through the lanes while training runs, so it is exact once training has ended.
+The registers sit on refclk, 16 bits wide. Unmapped addresses read 0, writes to read-only registers are ignored, and a start written while training is busy is ignored. CONTROL bit 2 is a level, so a write of bit 0 or 1 must keep it, and mission mode follows it only after a passing training. A read of CODE or WINDOW selects the lane's record first and then the field. WINDOW turns through the lanes while training runs, so it is exact once training has ended. A lane's slip and error count live in the wck domain and are read through a snapshot: a write of the lane to SNAPSHOT takes its slip, locked flag and error count and the common offset on one word clock, SNAPSHOT bit 15 reads 1 once they have been taken, and SNAPSHOT_ALIGN and SNAPSHOT_ERRORS then hold them until the next write.
 
 .. list-table::
    :header-rows: 1
@@ -994,19 +1000,23 @@ The registers sit on refclk, 16 bits wide. Unmapped addresses read 0, writes to 
    * - 0x08
      - REF_WAIT
      - RW
-     - 3:0 words from the restart's acknowledge to the reference's start, 2 after reset
+     - 3:0 words from the framing marker to the start of the common offset's search, 2 after reset
+   * - 0x09
+     - SNAPSHOT
+     - RW
+     - 4:0 lane of the snapshot (a write takes one), 15 snapshot taken (read only)
+   * - 0x0a
+     - SNAPSHOT_ALIGN
+     - RO
+     - 4:0 the lane's slip, 0 to 23 bits, 0 unless the lane was locked; 7 the lane was locked; 14:8 the common offset in bits
+   * - 0x0b
+     - SNAPSHOT_ERRORS
+     - RO
+     - the lane's bit errors against the common reference, 0 unless the lane was locked
    * - 0x10 + p
      - CODE
      - RW
      - 6:0 lane p's code; a write takes effect only while training is not busy
-   * - 0x30 + p
-     - ALIGN
-     - RO
-     - 4:0 lane p's slip, 0 to 23 bits, 0 while the lane is unlocked; 14:8 the common offset in bits, the same for every lane; 15 lane p failed
-   * - 0x50 + p
-     - ERRORS
-     - RO
-     - lane p's bit errors against the common reference, 0 while the lane is unlocked
    * - 0x70 + p
      - WINDOW
      - RO
@@ -1015,27 +1025,27 @@ The registers sit on refclk, 16 bits wide. Unmapped addresses read 0, writes to 
 Logic testbench
 ---------------
 
-The logic bench (``benches/logic.py``) runs cocotb 2.1 on Icarus 13 with both tops in ``benches/logic/harness.sv``, joined only by the sideband. The harness makes the clocks. tck1 and the forwarded ck share one source, refclk is a separate oscillator 0.1% slow, so its phase to the word clock drifts, and ck1 is ck divided by four, held in reset by div_rstb as the deserializer's divider is. A case can release that divider on a chosen one of the eight ck edges of a word, and hold the transmit die's reset one tck1 cycle longer, which moves its words by 8 bits. The cases run on three Icarus processes side by side, and a case that records nothing fails.
+The logic bench (``benches/logic.py``) runs cocotb 2.1 on Icarus 13 with both tops in ``benches/logic/harness.sv``, joined only by the sideband. The harness makes the clocks. tck1 and the forwarded ck share one source, refclk is a separate oscillator 0.1% slow, so its phase to the word clock drifts, and ck1 is ck divided by four, held in reset by div_rstb as the deserializer's divider is. A case can release that divider on a chosen one of the eight ck edges of a word, hold the transmit die's reset one tck1 cycle longer, which moves its words by 8 bits, delay the acknowledge on its way to the receive die, and make any lane whole bits early or late. The cases run on three Icarus processes side by side, and a case that records nothing fails.
 
-The link model stands between the dies. ``arcplate/bus.py`` runs the model for every physical lane at every code, with the lane's two neighbours carrying their own PRBS7 offsets and the clock lane between physical lanes 8 and 9. For each code it keeps the latency from sent to sampled bits and the decisions that differ from the sent bit, keyed by the sampler and the seven sent bits that end at the sampled one. For PRBS7 traffic at fixed lane phases this gives the model's decisions exactly. A decision inside a sampler's setup or hold time is an error whatever level it takes. The harness applies these tables bit by bit, with a channel latency of 12 bits. The parameters come from a characterisation at tt (schematic), committed as ``benches/logic/parameters_tt.json``, which ``tools/logic_parameters.py`` generates. Each lane carries a receiver offset drawn with σ = 1.96 mV (seed 17), the data receiver's sigma in rx_mismatch, and a static skew drawn within ±10 ps (seed 29) unless a case sets it.
+The link model stands between the dies. ``arcplate/bus.py`` runs the model for every physical lane at every code, with the lane's two neighbours carrying their own PRBS7 offsets and the clock lane between physical lanes 8 and 9. For each code it keeps the latency from sent to sampled bits and the decisions that differ from the sent bit, keyed by the sampler and the seven sent bits that end at the sampled one. For PRBS7 traffic at fixed lane phases this gives the model's decisions exactly. A decision inside a sampler's setup or hold time is an error whatever level it takes. The marker's run of zeros takes the key of seven zeros, which PRBS7 never sends, and is decided without error. The harness applies these tables bit by bit, with a channel latency of 12 bits. The parameters come from a characterisation at tt (schematic), committed as ``benches/logic/parameters_tt.json``, which ``tools/logic_parameters.py`` generates. Each lane carries a receiver offset drawn with σ = 1.96 mV (seed 17), the data receiver's sigma in rx_mismatch, and a static skew drawn within ±10 ps (seed 29) unless a case sets it.
 
-A case passes only when every check in it holds. A trained lane must sit within one code of the centre of the window that the training rules take from the lane's own table.
+A case passes only when every check in it holds. A trained lane must sit within one code of the centre of the window that the training rules take from the lane's own table. Every training that passes is followed by a mission check: numbered words sent on all 16 logical lanes for 64 word clocks must then arrive for 24 words in the same word, in lane order and as consecutive numbers that were sent. A word framed a bit off fails it, where PRBS7 against a reference framed the same way would count no error.
 
-.. list-table:: Logic bench cases in the signoff run (RTL on the model at tt, 38 cases, 0 failed)
+.. list-table:: Logic bench cases (RTL on the model at tt, 54 cases, 0 failed)
    :header-rows: 1
 
    * - Case
      - What it checks
      - Result
    * - reset_outputs
-     - every output of both tops is 0 or 1 in reset, 200 ns after it and again after the first divider release, and all 77 mapped registers read known values (reset_unknowns)
-     - pass, 0 unknown bits
+     - every output port of both tops is 0 or 1 every 125 ps from 10 ns into reset to the end of a training, and all 46 mapped registers read known values after reset and after that training (reset_unknowns)
+     - pass, 0 unknown samples
    * - registers
      - SCRATCH and REF_WAIT read back, a CODE write reaches the code output, STATUS ignores a write, an unmapped address reads 0
      - pass
    * - good_lanes
      - 17 good lanes pass with no lane failed or repaired, every code within one code of its window's centre
-     - pass, 6,671 word clocks
+     - pass, 6,491 word clocks
    * - prbs_after_training
      - no error counted over 200 words of PRBS7 after training
      - pass
@@ -1043,7 +1053,7 @@ A case passes only when every check in it holds. A trained lane must sit within 
      - 3, 1 and 5 single-bit errors injected on lanes 4, 10 and 16 are counted exactly, and no other lane counts
      - pass
    * - mission_words_aligned
-     - numbered words sent on all 16 logical lanes arrive in the same word and lane order, 24 words
+     - the mission check
      - pass
    * - prbs_after_mission
      - back in PRBS7 after mission mode, the counters hold what they held before
@@ -1051,26 +1061,44 @@ A case passes only when every check in it holds. A trained lane must sit within 
    * - error_after_mission_counted
      - one bit error injected on lane 6 after the return to PRBS7 is counted exactly once
      - pass
-   * - stuck_at_0_repaired
-     - lane 5 stuck at 0 fails and is mapped out onto the spare
-     - pass, 6,473 word clocks
-   * - repaired_words_aligned
-     - numbered words arrive in order through the repair
+   * - clear_after_errors
+     - CLEAR written while lanes 4, 6, 10 and 16 hold counts of 3, 1, 1 and 5 leaves every count at 0
      - pass
+   * - stuck_at_0_repaired, repaired_words_aligned
+     - lane 5 stuck at 0 fails and is mapped out onto the spare, and the mission check holds through the repair
+     - pass, 6,492 word clocks
    * - transmit_reset_clears_pass
      - a reset of the transmit die alone clears pass and sets tx_reset
      - pass
    * - retrain_after_transmit_reset
-     - after a reset of the transmit die that moves its words by 8 bits, a retrain passes with every lane error-free, and mission words arrive aligned with the word phase intact
-     - pass, 6,383 word clocks
+     - after a reset of the transmit die that moves its words by 8 bits, a retrain passes with every lane error-free and the mission check holds, with the word phase intact
+     - pass, common offset 42 and then 34 bits
+   * - transmit_reset_coarse_req0 to transmit_reset_align_req1
+     - a 20 ns reset of the transmit die 1,000, 60 and 100 reference clocks into the coarse sweep, the fine sweep and alignment, once with sb_req at 0 and once at 1, ends that training with tx_reset set and without pass (or, had it passed, the mission check must hold), and the next training passes the mission check
+     - pass, each ended with tx_reset
+   * - reference_wait_0, reference_wait_4, reference_wait_8
+     - REF_WAIT at 0, 4 and 8 words trains and passes the mission check
+     - pass
+   * - acknowledge_delayed_10_ns, acknowledge_delayed_40_ns
+     - the acknowledge reaches the receive die 10 ns or 40 ns late, and training passes the mission check
+     - pass
+   * - every_lane_bit_late
+     - every lane a bit later than the bench's latency trains and passes the mission check
+     - pass, common offset 35 bits
    * - neighbour_copy_fails
      - lane 5 wired to lane 4's transmitter finds no slip within 4 bits of the common frame, fails and is repaired
-     - pass, 6,538 word clocks
+     - pass
    * - two_stuck_repair_failed
      - lanes 3 (stuck at 0) and 12 (stuck at 1) end in repair_failed, without a time-out
-     - pass, 6,470 reference clocks
+     - pass, 6,551 reference clocks
    * - no_window_fails
      - lane 9 with a deskew line stuck at a delay that puts the clock on the data edges has no window, fails and is repaired
+     - pass
+   * - spread_edges
+     - lanes 3 and 9 four bits early and four bits late lock at slips 10 and 18 beside the others at 14
+     - pass
+   * - spread_beyond
+     - lane 6 five bits late finds no slip, fails and is repaired
      - pass
    * - narrow_window_skipped
      - lane 11 passes only in a run of 7 coarse points at mid code (codes 58 to 70) and a wider run above it, and trains in the wider run (codes 74 to 92)
@@ -1078,6 +1106,9 @@ A case passes only when every check in it holds. A trained lane must sit within 
    * - odd_window_rounded
      - lanes 3 and 12 have windows with odd sums and one wrong history key beyond one edge against every key wrong beyond the other, lane 7 an even sum; each window reads back and each code equals the rounding rule's
      - pass, lane 3 at 71 (midpoint 70), lane 12 at 63, lane 7 at 69
+   * - tie_break
+     - lanes 4 and 13 have windows with odd sums and 3 history keys wrong on both samplers beyond one edge against 5 beyond the other, more failing words on each side than a 4-bit count holds; each rounds towards the 3 keys
+     - pass, lane 4 at 71 and lane 13 at 65
    * - clock_held_low, clock_held_high
      - the forwarded clock held at either level ends training with no_clock and timeout
      - pass, 1,024 reference clocks each
@@ -1085,11 +1116,13 @@ A case passes only when every check in it holds. A trained lane must sit within 
      - lanes at −25 and +25 ps in turn train to the centres of their windows
      - pass
    * - whole_ui_skew_trained, whole_ui_skew_aligned
-     - lanes 2, 7 and 13 late by 2, early by 1 and late by 3 bits train, and their words line up with the others
+     - lanes 2, 7 and 13 late by 2, early by 1 and late by 3 bits train, and the mission check holds
      - pass
    * - release_edge_0_transmit_early to release_edge_7_transmit_late
-     - the dividers released on each of the eight ck edges of a word, with the transmit die's reset released on either tck1 parity, train with every lane error-free (16 trainings, common offsets 44 to 58 bits)
-     - pass, 6,267 to 6,473 word clocks
+     - the dividers released on each of the eight ck edges of a word, with the transmit die's reset released on either tck1 parity, train with every lane error-free and pass the mission check (16 trainings)
+     - pass, common offsets 34 to 50 bits, 6,418 to 6,619 word clocks
+
+The transmit-reset, reference-wait, acknowledge and late-lane cases were first run on the RTL of the last release, before any fix, and 7 of the 12 failed there (see the design failures). reset_outputs failed there as well, on 8 samples of tx_d. A copy of the check engine whose frame step ignores the lowest bit of the common offset (the loop bound ``index >= 1``) fails every_lane_bit_late with 0 of 24 words aligned and passes every other case, because the other cases settle on even offsets. A copy with the 4-bit counts beside the window edges of the last release fails tie_break, with lane 13 at 64 in place of 65.
 
 Training on the model
 ---------------------
@@ -1149,7 +1182,7 @@ The constraints (``flow/arcplate_rx.sdc``, ``flow/arcplate_tx.sdc``) are in ps a
      - ck1 divided by two, declared on the tree's root buffer
    * - arcplate_rx
      - rx_q
-     - arrive 150 to 300 ps after ck1 rises
+     - change 499 to 548 ps after ck1 rises: the deserializer bench's q changes on ck1 falling, 523.8 to 533.6 ps after ck1 rises at ss and 513.7 to 519.7 ps at ff, widened by the 14 ps of the ck spine's skew
    * - arcplate_rx
      - reg_addr, reg_write, reg_wdata in, reg_rdata, train status, sb_req, sb_cmd, sb_data, code out
      - 400 ps of refclk outside the top

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work from the requirements and the plan alone. Each finding below is a failing case, worked out from the documents and the design files or shown with a short run. The fix is part of the design, and the last column names the test or run that covers it, or says that the part is not yet built. Findings R1 to R10 come from the first review of the plan, S1 to S5 from a second review of the plan and the specification. The first lane as built was reviewed in turn (L1 to L8), and so was the plan as revised after that review (V1 to V4). The logic as built (F1 to F10) and the complete slice with its revised plan (C1 to C17, P1 to P5) follow.
+The plan was reviewed before design work from the requirements and the plan alone. Each finding below is a failing case, worked out from the documents and the design files or shown with a short run. The fix is part of the design, and the last column names the test or run that covers it, or says that the part is not yet built. Findings R1 to R10 come from the first review of the plan, S1 to S5 from a second review of the plan and the specification. The first lane as built was reviewed in turn (L1 to L8), and so was the plan as revised after that review (V1 to V4). The logic as built (F1 to F10), the complete slice with its revised plan (C1 to C17, P1 to P5) and the slice after the worst-neighbour work (W1 to W6, so far) follow.
 
 Review of the plan
 ------------------
@@ -228,7 +228,7 @@ The logic as built was reviewed from its RTL, the logic bench's harness and case
    * - F4
      - ALIGN of a failed lane read the search counter as if it were a delay.
      - low
-     - ALIGN bit 15 marks a failed lane.
+     - ALIGN bit 15 marked a failed lane. A slip now reads only from a snapshot of a locked lane (W6), and a failed lane from FAILED_LOW and FAILED_HIGH.
      - Register map in the datasheet.
    * - F5
      - Every CONTROL write set the mission bit, and a start with the mission bit set entered mission mode after a failed training.
@@ -249,7 +249,7 @@ The logic as built was reviewed from its RTL, the logic bench's harness and case
      - The crossings between refclk and wck, and the gated reset of the divider flops, need timing constraints, and div_rstb must reach 17 dividers within a ck period.
      - low
      - The flow's constraints bound every refclk to wck crossing by a 2000 ps max delay with no hold check, cut refclk to ck, whose synchroniser releases the divider reset, and hold div_rstb within 0 to 220 ps of ck at the port.
-     - Flow bench (routed logic, both libraries). ALIGN and ERRORS read without a handshake stay in the pending list (logic_crossings).
+     - Flow bench (routed logic, both libraries). Slips and error counts are read through a snapshot since W6.
    * - F9
      - A start written during training is ignored without trace.
      - low
@@ -385,3 +385,50 @@ The slice as first signed off was reviewed from its netlists, benches, logic, fl
      - medium
      - The fine sweep counts the failing words at the code beyond each final edge, and an odd window sum rounds towards the side with fewer. A trial at tt on 156 odd-sum windows cut the mean centring error from 1.04 to 0.87 ps, while the worst stayed at about 2.1 ps, so the rule narrows the spread without bounding it to half a step.
      - Logic bench case odd_window_rounded. ``tests/test_bus.py`` (the rounding in both orders, ties, even sums). Project row centre_error.
+
+
+Review of the worst-neighbour slice
+-----------------------------------
+
+The slice after the worst-neighbour work was reviewed from its RTL, bench cases, flow constraints, link model, lane bench and documents, and by runs: a clean-clone CI run, short Icarus probes of the receive logic in a copy of the logic bench, link model runs at tt, and transistor runs of lane_4mm at ss in a copy of its bench. W1 to W6 concern the logic and its constraints. Each is covered by logic cases that were first run on the RTL before the fix, with the results in the design failures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - W1
+     - A 20 ns reset of the transmit die during training passed with every mission word misframed, 3 µs into a retrain from mission and 12.5 µs into a first training, with tx_reset never set, because sb_ready was watched only after a passing training.
+     - high
+     - A drop of sb_ready after the training's first sideband command ends the training with tx_reset set and pass clear. Only a restart that the receive die requests arms the reference.
+     - Logic bench cases transmit_reset_coarse_req0 to transmit_reset_align_req1, each ending with tx_reset and followed by a training that passes the mission check.
+   * - W2
+     - REF_WAIT 8, or an acknowledge 10 ns late, let the bit search settle on the match a PRBS7 period away, and training passed with 0 of 24 mission words aligned.
+     - high
+     - Alignment restarts the transmit die behind a framing marker of 32 zeros, which no sequence up to PRBS15 holds, sent once the lanes have their trained codes. The reference loads from the marker as received, 34 to 50 bits ahead of the data, so its images a period away lie at least 66 bits outside the 96-step search. The datasheet gives the choice and its reason under Checking.
+     - Logic bench cases reference_wait_0, reference_wait_4, reference_wait_8, acknowledge_delayed_10_ns and acknowledge_delayed_40_ns, each with the mission check.
+   * - W3
+     - The release-edge cases compared PRBS7 with a reference framed by the same logic, every offset they met was even, and the mutant ``index >= 1`` in the frame step passed a probe with every lane one bit late.
+     - medium
+     - A mission check (numbered words aligned across the 16 logical lanes, consecutive and as sent) after every training that passes, and a case with every lane a bit late.
+     - Logic bench case every_lane_bit_late and the mission check in every passing case. The mutant, applied once to a copy, failed every_lane_bit_late with 0 of 24 words aligned.
+   * - W4
+     - The receive top's constraints took rx_q as changing 150 to 300 ps after ck1 rises, while the deserializer changes it on ck1 falling, about 220 ps later for setup.
+     - medium
+     - rx_q's input delays come from the deserializer block bench at ss and ff, with the figures in the constraints.
+     - flow_rx slack rows.
+   * - W5
+     - tx_d was unknown for one tck1 cycle after the transmit die's first release, and the reset test sampled three instants.
+     - medium
+     - The transmit gearbox's output leaves reset a tck1 edge later, once its word is loaded. The reset test samples every output port of both tops every 125 ps from reset to the end of a training.
+     - Logic bench case reset_outputs, which found 8 unknown samples of tx_d on the RTL before the fix.
+   * - W6
+     - The tie-break counts stopped at 15 of about 65 counted words, CLEAR was only written while the counts were 0, the alignment spread was exercised at −1, +2 and +3 bits only, and ALIGN and ERRORS could be read torn across a carry.
+     - low
+     - 7-bit counts beside the window edges. A lane's slip and error count and the common offset are read through a snapshot taken on one word clock (SNAPSHOT, SNAPSHOT_ALIGN, SNAPSHOT_ERRORS), and every other value that crosses to refclk is stable while its handshake crosses.
+     - Logic bench cases tie_break (which a copy with 4-bit counts fails), clear_after_errors, spread_edges (−4 and +4 bits) and spread_beyond (+5 bits), and every case that reads slips and counts through the snapshot.
+

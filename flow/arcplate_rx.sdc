@@ -26,9 +26,12 @@ set_output_delay 400 -clock refclk [get_ports code*]
 set gearbox_words [get_cells {*u_gearbox.assembled* *u_gearbox.bad*}]
 set_multicycle_path -hold 1 -from $gearbox_words -to [get_clocks wck]
 
-# deserializer words change 150 to 300 ps after the rising ck1 edge
-set_input_delay -max 300 -clock ck1 [get_ports rx_q*]
-set_input_delay -min 150 -clock ck1 [get_ports rx_q*]
+# deserializer words change on ck1 falling, which its block bench puts 523.8 to
+# 533.6 ps after ck1 rises at ss and 513.7 to 519.7 ps at ff. Both ends widen
+# by the 14 ps of ck spine skew, because the top's ck1 comes from one lane's
+# divider and the words from all 17.
+set_input_delay -max 548 -clock ck1 [get_ports rx_q*]
+set_input_delay -min 499 -clock ck1 [get_ports rx_q*]
 
 # aligned words leave on wck
 set_output_delay 400 -clock wck [get_ports data_out*]

@@ -32,7 +32,7 @@ module check_engine
   // the reference starts from the framing marker that the transmit die sends
   // after each restart, two words of zeros, a run that no sequence up to
   // PRBS15 holds. It loads on the word after most lanes show a word of zeros,
-  // MARKER_LEAD_WORDS words on from the seed, which puts it 34 to 48 bits
+  // MARKER_LEAD_WORDS words on from the seed, which puts it 34 to 50 bits
   // ahead of the data at the bench's latencies, and the search stops short
   // of a period, so that it can never settle on the match a period away.
   localparam int MARKER_LEAD_WORDS = 2;

@@ -202,17 +202,19 @@ module logic_harness
 
   assign received_low = received_count;
 
-  // every output port of both tops, 60 ps after every half ck period while
-  // monitor_on: samples that held an unknown bit, and the ports that did
+  // every output port of both tops every half ck period while monitor_on,
+  // from 60 ps after it rises: samples that held an unknown bit, and the
+  // ports that did. The loop sleeps while monitor_on is low, because it
+  // would otherwise cost a sixth of a training's time.
   logic [14:0] unknown_now;
 
   initial begin
     unknown_samples = 0;
     unknown_ports = '0;
-    #60;
     forever begin
-      #125;
-      if (monitor_on) begin
+      wait (monitor_on);
+      #60;
+      while (monitor_on) begin
         unknown_now = {$isunknown(u_rx.sb_data), $isunknown(u_rx.sb_cmd), $isunknown(u_rx.sb_req),
                        $isunknown(u_rx.train_pass), $isunknown(u_rx.train_done), $isunknown(u_rx.train_busy),
                        $isunknown(u_rx.reg_rdata), $isunknown(u_rx.data_out), $isunknown(u_rx.wck),
@@ -220,6 +222,7 @@ module logic_harness
                        $isunknown(u_tx.sb_ack), $isunknown(u_tx.tx_d), $isunknown(u_tx.twck)};
         if (unknown_now != '0) unknown_samples = unknown_samples + 1;
         unknown_ports = unknown_ports | unknown_now;
+        #125;
       end
     end
   end
