@@ -479,11 +479,11 @@ Every parameter is measured by ``arcplate/characterise.py`` at the bench's corne
    * - code that the training logic found for lane 1, the model's own centre code (no skew)
      - 68, 68
      - 67, 66
-     - 70, 69
+     - 69, 69
    * - model margin at the trained code, 1,016 PRBS7 bits (UI)
      - 0.399
      - 0.299
-     - 0.412
+     - 0.420
    * - node noise (mV rms), random jitter assumed (ps rms)
      - 0.426, 0.30
      - 0.451, 0.30
@@ -491,11 +491,11 @@ Every parameter is measured by ``arcplate/characterise.py`` at the bench's corne
    * - margin at an estimated 1e-15, ten records of 4,096 random bits on the victim and all four neighbours (UI)
      - 0.349
      - 0.160
-     - 0.375
+     - 0.383
    * - characterisation CPU (s)
-     - 81
-     - 80
-     - 84
+     - 105
+     - 102
+     - 111
 
 The random jitter of 0.3 ps rms is assumed, not measured: the forwarded clock's source jitter reaches data and clock alike and cancels, which leaves the thermal jitter of about 40 uncorrelated stages of the clock buffer and the deskew line. The 1e-15 figure takes random data on all four neighbours, whose crosstalk patterns PRBS7 at fixed shifts never brings, and at ss it falls below the stretch goal of 0.20 UI (pending, margin_1e15_stretch). The code trained on PRBS7 sits about 0.07 UI early against the centre of the random-data bathtub at ss, so centring on random data would leave about 0.24 UI there. At ss the receiver relaxes to VL with a τ_fb of 301 ps, more than two UI, which slows the falling edges after long runs. The clock path's duty-cycle error is the settled one. Over its first eight cycles the receiver's start-up gives up to 38 ps at ss, which the model took as 19 ps until the start-up was dropped.
 
@@ -522,32 +522,32 @@ From the lane benches in the signoff run (schematic, lane runs at a 3 ps maximum
      - 0 of 136
      - 0 of 144
    * - sampling margin (UI)
-     - 0.393
+     - 0.400
      - 0.318
      - 0.429
      - 0.432
    * - worst setup / hold slack (ps)
-     - 49.1 / 52.0
+     - 51.5 / 49.9
      - 40.3 / 39.8
      - 53.6 / 54.0
      - 53.9 / 55.9
    * - skew (ps), deskew code from the training logic, the model's own centre code
-     - 0, 68, 67
+     - 0, 67, 68
      - +25, 58, 57
      - −25, 86, 85
      - 0, 68, 68
    * - centre error at that code (ps)
-     - −1.45
+     - +0.78
      - +0.26
      - −0.18
      - −0.95
    * - neighbour shifts, data / clock trace
-     - 74, 74 / 55, 55
+     - 53, 53 / 67, 67
      - 74, 74 / 59, 59
      - 53, 53 / 70, 70
      - 63, 63 / 69, 69
    * - model margin over the compared bits at the former fixed shifts, at the chosen ones, over two periods (UI)
-     - 0.380, 0.370, 0.370
+     - 0.389, 0.364, 0.362
      - 0.306, 0.256, 0.256
      - 0.411, 0.405, 0.405
      - 0.431, 0.424, 0.424
@@ -562,12 +562,12 @@ From the lane benches in the signoff run (schematic, lane runs at a 3 ps maximum
      - 23.29
      -
    * - model margin with no offset fitted (UI), agreement
-     - 0.385, 1.9%
+     - 0.348, 12.9%
      - 0.275, 13.6%
      - 0.409, 4.7%
      - 0.424, 1.8%
    * - calibrated model's margin (UI), agreement
-     - 0.370, 5.8%
+     - 0.364, 9.0%
      - 0.256, 19.4%
      - 0.405, 5.5%
      -
@@ -582,7 +582,7 @@ From the lane benches in the signoff run (schematic, lane runs at a 3 ps maximum
      - 1.57 / 4.94
      - 0.55 / 6.55
    * - energy, data lane with a sixteenth of the clock lane (pJ/bit)
-     - 0.241
+     - 0.240
      - 0.190
      - 0.305
      - 0.155
@@ -592,17 +592,17 @@ From the lane benches in the signoff run (schematic, lane runs at a 3 ps maximum
      - 0.185 / 0.082
      - 0.076 / 0.055
    * - clock lane vddtx / vdd, whole (pJ/bit)
-     - 0.279 / 0.229
+     - 0.278 / 0.229
      - 0.197 / 0.216
      - 0.360 / 0.252
      - 0.143 / 0.229
    * - VH / VL excursion under traffic (mV)
-     - 2.87 / 2.70
+     - 2.89 / 2.63
      - 2.47 / 2.46
      - 3.13 / 3.03
      - 2.81 / 2.68
 
-The energy is held to the specification at tt only. The searched neighbours cost the model 0.05 UI at ss against the former fixed shifts, and in every lane_4mm run the compared bits held the model's worst combination of victim, neighbours and sampler (the two-period figure equals the compared bits' one, row phase_coverage). The model's worst bit is not always the transistors' (141 against 124 at ss), and the model with no offset fitted lies 0.043 UI below the transistors at ss, within the 20% of model_agreement. The calibrated model lies further below at ss (19.4%), because the calibration words' transitions put the model's clock 2.3 ps earlier than the characterisation does. The training logic's code differs from the model's own centre code by at most one code, because the logic takes the midpoint of the window's edges, rounded by the error counts beside them, and the model the code whose slacks are most even.
+The energy is held to the specification at tt only. The searched neighbours cost the model 0.05 UI at ss against the former fixed shifts. At ss and ff the compared bits held the model's worst combination of victim, neighbours and sampler (the two-period figure equals the compared bits' one), and at tt they fell 0.16 ps short of it, within row phase_coverage's 0.5 ps. The model's worst bit is not always the transistors' (141 against 124 at ss). The model with no offset fitted lies 0.043 UI below the transistors at ss and 0.052 UI below at tt, within the 20% of model_agreement. At tt the logic now trains code 67, a code below the model's own centre, where the model puts the eye's centre 4.5 ps away and the transistors 0.78 ps. Lane 1's window there (codes 44 to 91) has an odd sum and one wrong decision beyond either edge, a tie that the rounding rule takes down. The last release's logic took 68 with 1.9% of agreement, because the transmit die then restarted its PRBS7 at the clock step, so other words were counted beside the edges, and those held fewer failing words on the right. Its PRBS7 now runs on from its reset through the sweeps. The calibrated model lies further below at ss (19.4%), because the calibration words' transitions put the model's clock 2.3 ps earlier than the characterisation does. The training logic's code differs from the model's own centre code by at most one code, because the logic takes the midpoint of the window's edges, rounded by the error counts beside them, and the model the code whose slacks are most even.
 
 The two dies sit in separate supply domains. ``make supply-domains`` runs lane_4mm at tt devices and 25 °C with the receive die's vdd and the transmit die's vddtx at opposite ends of their range (schematic, 136 bits each, outside CI). These runs were made before the training logic existed, so the lane took the model's own centre code.
 
@@ -759,16 +759,16 @@ The receive top was first built with five words of history and a 0 to 63 bit del
      - 
      - 119
      - 67 (67)
-     - 1,067
+     - 1,062
      - 194 (75)
    * - total
      - 
      - 22,597
      - 3,827 (3,827)
-     - 11,692
+     - 11,687
      - 2,600 (786)
 
-The 7-bit counts beside the window edges and the lane snapshot added 581 cells and 95 flip-flops to the receive top of the last release (11,111 cells). The transmit top went from 1,600 cells and 573 flip-flops, all reset, to 1,655 cells and 576 flip-flops, 168 of them reset, because its lane words and the gearbox's upper halves carry no reset.
+The 7-bit counts beside the window edges and the lane snapshot added 576 cells and 95 flip-flops to the receive top of the last release (11,111 cells). The transmit top went from 1,600 cells and 573 flip-flops, all reset, to 1,655 cells and 576 flip-flops, 168 of them reset, because its lane words and the gearbox's upper halves carry no reset.
 
 Checking
 ~~~~~~~~
@@ -795,7 +795,7 @@ Training starts when CONTROL bit 0 is written. All 17 physical lanes, the spare 
      - Time-out (refclk)
    * - clock
      - dividers held in reset for 8 refclk cycles and released on ck, two clock monitor windows, SB_PRBS over the sideband, 256 word clocks
-     - 442
+     - 441
      - 1,024
    * - coarse
      - 65 points: every second code from 0 to 126, then code 127, each 8 settle and 64 check words and the handshakes, with each point's results walked through the lanes while the next is measured
@@ -807,7 +807,7 @@ Training starts when CONTROL bit 0 is written. All 17 physical lanes, the spare 
      - 2,048
    * - align
      - each lane at the centre of its window, SB_RESTART and the framing marker, the common offset found a bit at a time, the words framed, then each lane's slip within 4 bits of the frame (see Checking)
-     - 585 with the repair
+     - 470 with the repair
      - 2,048
    * - repair
      - failed lanes counted, SB_MAP sent
@@ -815,7 +815,7 @@ Training starts when CONTROL bit 0 is written. All 17 physical lanes, the spare 
      - 256
    * - total
      -
-     - 6,671
+     - 6,555
      - 13,568
 
 A lane fails when its coarse sweep has no run of at least 8 passing points with a failing point on either side, or when no slip within 4 bits of the common frame clears its errors, which also shows a lane that carries another lane's bits. The window searches of the 17 lanes share one search step that takes the lanes in turn, one a refclk cycle, while the next coarse point is measured, and the fine codes and the window centres are set one lane a cycle. The centre is the midpoint of the window's passing edges. When their sum is odd, the code beyond each final edge is measured once more, each lane counting its failing words in a 7-bit counter (up on the left, down on the right, stopping at its ends, which lie above the 65 words counted), and the centre rounds towards the side with fewer, ties rounding down. A decision inside a sampler's setup or hold time is an error in the model's tables whatever level it takes. Of several such runs the one whose centre lies nearest the middle code is taken, and the first of equal ones, because it leaves the most skew either way and lies where the clock buffer matches the line and the model is calibrated. The last code is a coarse point of its own, so that a window ending one code short of the top is still seen closed. A lane with no window is parked at code 64. One failed lane is mapped out onto the spare. A second failed lane sets repair_failed, and training ends with a failure, not a time-out. The training row's figure is printed only when all 16 logical lanes pass.
@@ -1137,17 +1137,17 @@ The ``link_model`` bench trains all 17 lanes on the model of its own corner, in 
      - ss
      - ff
    * - training_word_clocks (at most 20,000)
-     - 6,671
-     - 6,671
-     - 6,671
+     - 6,555
+     - 6,555
+     - 6,555
    * - repaired lane
      - 5
      - 5
      - 5
    * - codes of lanes 0 to 16, from the logic
-     - 80 68 69 75 78 – 71 72 81 75 61 66 56 60 66 76 61
-     - 74 67 67 70 73 – 68 69 75 71 62 65 59 60 65 72 62
-     - 85 70 69 77 82 – 73 73 86 78 58 65 51 56 64 80 56
+     - 80 68 69 75 77 – 71 71 81 75 61 66 57 60 66 76 61
+     - 74 67 67 71 73 – 69 69 75 71 62 66 59 60 65 72 62
+     - 85 69 69 77 82 – 73 73 86 78 58 64 51 56 64 80 56
    * - the model's own centre code of lane 1
      - 68
      - 66
@@ -1226,28 +1226,28 @@ Each top drives its word clock port from a copy of the divider of its own, so th
      - arcplate_rx
      - arcplate_tx
    * - Instances (cells, taps, ties, buffers)
-     - 18,158
-     - 3,357
+     - 18,749
+     - 3,381
    * - Cell area (µm²)
-     - 2,342
-     - 452
+     - 2,430
+     - 453
    * - Worst setup slack, slow / fast library (ps)
-     - 57.0 / 122.6
-     - 441.1 / 646.5
+     - 61.5 / 124.5
+     - 535.1 / 647.3
    * - Worst hold slack, slow / fast library (ps)
-     - 23.5 / 3.3
-     - 39.1 / 8.4
+     - 26.3 / 5.1
+     - 40.3 / 9.4
    * - Detailed-route violations (router passes, violations after the first)
-     - 0 (6, 2,946)
-     - 0 (6, 406)
+     - 0 (5, 3,028)
+     - 0 (6, 319)
    * - Power, slow / fast library (mW)
-     - 7.63 / 12.07
-     - 0.59 / 0.89
+     - 7.55 / 11.92
+     - 0.58 / 0.88
    * - Threads, wall time and CPU time of the flow (min)
-     - 4 then 8, 16.8, 58.4
-     - 4 then 8, 6.5, 14.0
+     - 4 then 8, 20.5, 68.7
+     - 4 then 8, 9.1, 18.9
 
-At 16 lanes of 8 Gb/s (128 Gb/s), the receive top's power is 0.060 pJ/bit at the slow library and 0.094 pJ/bit at the fast one, and the transmit top's 0.005 and 0.007 pJ/bit, beside the 4 mm lane's 0.241 pJ/bit at tt. The lane's share by block is under Lane figures: the data lane's transmitter on vddtx, its receive slice on vdd, and a sixteenth of the clock lane on each die.
+At 16 lanes of 8 Gb/s (128 Gb/s), the receive top's power is 0.059 pJ/bit at the slow library and 0.093 pJ/bit at the fast one, and the transmit top's 0.005 and 0.007 pJ/bit, beside the 4 mm lane's 0.240 pJ/bit at tt. The lane's share by block is under Lane figures: the data lane's transmitter on vddtx, its receive slice on vdd, and a sixteenth of the clock lane on each die.
 
 The slack rows of the specification hold each top on its own. The power is OpenSTA's with the flow's default switching activity, so it is a figure of the layout and not of traffic. Half of the receive top's is in combinational logic and 18% in its clock trees (report_power on the routed top at the slow library). The routed tops stay in the run folders of the signoff run and are not committed. ``tools/plot_layout.py`` drew the metal 2 to metal 7 of each final GDS below (``make layout-plots`` with the run folders of that run).
 

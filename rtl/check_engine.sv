@@ -134,9 +134,9 @@ module check_engine
   end
 
   // measurement sequencer: a sweep check of every lane, or alignment, which
-  // waits for the marker to load the reference, delays it a bit at a time until most lanes match it at
-  // OFFSET_SLIP, then frames the words and locks each lane at the first slip
-  // within SPREAD_BITS of the frame that matches
+  // waits for the marker to load the reference, delays it a bit at a time
+  // until most lanes match it at OFFSET_SLIP, then frames the words and locks
+  // each lane at the first slip within SPREAD_BITS of the frame that matches
   typedef enum logic [2:0] {IDLE, SWEEP, AWAIT, OFFSET, SLIP, FINISH} state_t;
   state_t state;
   logic [6:0] count;
@@ -152,7 +152,7 @@ module check_engine
                                      : count == 7'(SLIP_SETTLE + SLIP_CHECK - 1);
   assign ref_step = state == OFFSET && check_end && good_count < MAJORITY;
   assign frame_step = state == OFFSET && check_end && good_count >= MAJORITY;
-  // while the marker is awaited, the match count is the count of lanes whose word is all zeros
+  // while the marker is awaited, the match count counts the lanes whose word is all zeros
   assign marker = armed && state != SWEEP && good_count >= MAJORITY;
 
   // a lane's slip follows the search a word later until the lane locks, and

@@ -17,14 +17,14 @@ module rx_gearbox
 
   // a shift stage for each slip bit, which synthesises to far fewer cells
   // than an indexed part-select
-  function automatic logic [HALF-1:0] shifted(input logic [4*HALF-1:0] bits, input logic [SLIP_BITS-1:0] by);
-    for (int index = SLIP_BITS - 1; index >= 0; index--)
-      if (by[index]) bits = bits >> (1 << index);
-    return bits[HALF-1:0];
-  endfunction
+  logic [4*HALF-1:0] stage [SLIP_BITS+1];
 
   assign window = {half, lower, older, oldest};
-  assign slipped = shifted(window, slip);
+  assign stage[SLIP_BITS] = window;
+  for (genvar index = SLIP_BITS - 1; index >= 0; index--) begin : g_stage
+    assign stage[index] = slip[index] ? stage[index+1] >> (1 << index) : stage[index+1];
+  end
+  assign slipped = stage[0][HALF-1:0];
 
   prbs7_check #(.WIDTH(HALF)) u_check (.bits(window[4*HALF-1:2*HALF+1]), .error(error));
 

@@ -34,32 +34,32 @@ The lane benches send PRBS7 words through the whole lane, with both neighbours o
 |---|---|---|---|---|
 | PRBS7 errors, 4 mm (0) | 0 of 136 | 0 of 136 | 0 of 136 | schematic, lane_4mm |
 | PRBS7 errors, 1 mm (0, tt) | 0 of 144 | | | schematic, lane_1mm |
-| Sampling margin, 4 mm, worst legal neighbours, skew 0, +25, −25 ps (at least 0.30 UI) | 0.393 UI | 0.318 UI | 0.429 UI | schematic, lane_4mm |
-| Deskew code from the training logic, centre error, 4 mm (at most ±3 ps) | 68, −1.45 ps | 58, +0.26 ps | 86, −0.18 ps | logic on the model, schematic, lane_4mm |
+| Sampling margin, 4 mm, worst legal neighbours, skew 0, +25, −25 ps (at least 0.30 UI) | 0.400 UI | 0.318 UI | 0.429 UI | schematic, lane_4mm |
+| Deskew code from the training logic, centre error, 4 mm (at most ±3 ps) | 67, +0.78 ps | 58, +0.26 ps | 86, −0.18 ps | logic on the model, schematic, lane_4mm |
 | Sampling margin, deskew code from the logic, centre error, 1 mm | 0.432 UI, 68, −0.95 ps | | | schematic, lane_1mm |
-| Model margin over the compared bits, no offset fitted | 0.385 UI | 0.275 UI | 0.409 UI | model, lane_4mm |
-| Model against transistors (at most 20%) | 1.9% | 13.6% | 4.7% | model and schematic, lane_4mm |
-| Compared bits short of the model's worst over two periods (at most 0.5 ps, project row) | 0 | 0 | 0 | model, lane_4mm |
-| Training of 17 lanes, one repaired onto the spare (at most 20,000 word clocks) | 6,671 | 6,671 | 6,671 | logic on the model, link_model |
-| Failed cases of the logic bench (0), of 38 | 0 | | | RTL on the model at tt, logic |
+| Model margin over the compared bits, no offset fitted | 0.348 UI | 0.275 UI | 0.409 UI | model, lane_4mm |
+| Model against transistors (at most 20%) | 12.9% | 13.6% | 4.7% | model and schematic, lane_4mm |
+| Compared bits short of the model's worst over two periods (at most 0.5 ps, project row) | 0.16 ps | 0 | 0 | model, lane_4mm |
+| Training of 17 lanes, one repaired onto the spare (at most 20,000 word clocks) | 6,555 | 6,555 | 6,555 | logic on the model, link_model |
+| Failed cases of the logic bench (0), of 54 | 0 | | | RTL on the model at tt, logic |
 | Outputs unknown after reset (0) | 0 | | | RTL in Icarus, logic |
-| Setup slack, receive top, slow / fast library, 5% derate (at least 0) | 57.0 ps / 122.6 ps | | | routed logic, flow_rx |
-| Hold slack, receive top, slow / fast library, 5% derate (at least 0) | 23.5 ps / 3.3 ps | | | routed logic, flow_rx |
+| Setup slack, receive top, slow / fast library, 5% derate (at least 0) | 61.5 ps / 124.5 ps | | | routed logic, flow_rx |
+| Hold slack, receive top, slow / fast library, 5% derate (at least 0) | 26.3 ps / 5.1 ps | | | routed logic, flow_rx |
 | Detailed-route violations, receive top (0) | 0 | | | routed logic, flow_rx |
-| Setup slack, transmit top, slow / fast library, 5% derate (at least 0) | 441.1 ps / 646.5 ps | | | routed logic, flow_tx |
-| Hold slack, transmit top, slow / fast library, 5% derate (at least 0) | 39.1 ps / 8.4 ps | | | routed logic, flow_tx |
+| Setup slack, transmit top, slow / fast library, 5% derate (at least 0) | 535.1 ps / 647.3 ps | | | routed logic, flow_tx |
+| Hold slack, transmit top, slow / fast library, 5% derate (at least 0) | 40.3 ps / 9.4 ps | | | routed logic, flow_tx |
 | Detailed-route violations, transmit top (0) | 0 | | | routed logic, flow_tx |
-| Margin at an estimated 1e-15, random data (stretch 0.20 UI) | 0.349 UI | 0.160 UI | 0.375 UI | model estimate, link_model |
+| Margin at an estimated 1e-15, random data (stretch 0.20 UI) | 0.349 UI | 0.160 UI | 0.383 UI | model estimate, link_model |
 | 80 mV step delay, worst of 64 seeds (at most 50 ps) | 26.5 ps | 41.4 ps | 18.7 ps | schematic, rx_mismatch |
 | Held-state flips under a 30 mV supply step (0) | 0 | 0 | 0 | schematic, rx_supply |
 | Held-state flips on the receive die's supply network, neighbours switching (0) | 0 | 0 | 0 | schematic, rx_noise |
 | Deskew range (at least 0.5 UI, goal 1.4 UI) | 2.07 UI | 3.19 UI | 1.40 UI | schematic, deskew |
 | Deskew largest step (at most 4 ps), backward steps (0) | 2.43 ps, 0 | 3.52 ps, 0 | 1.89 ps, 0 | schematic, deskew |
 | Deskew PRBS7 pattern jitter (at most 3 ps) | 1.20 ps | 2.44 ps | 1.79 ps | schematic, deskew |
-| Energy with a sixteenth of the clock lane, 4 mm (at most 0.6, stretch 0.4 pJ/bit, tt) | 0.241 pJ/bit | 0.190 pJ/bit | 0.305 pJ/bit | schematic, lane_4mm |
+| Energy with a sixteenth of the clock lane, 4 mm (at most 0.6, stretch 0.4 pJ/bit, tt) | 0.240 pJ/bit | 0.190 pJ/bit | 0.305 pJ/bit | schematic, lane_4mm |
 | Energy, 1 mm | 0.155 pJ/bit | | | schematic, lane_1mm |
 
-The 1e-15 figure is an estimate from Gaussian tails with 0.43 to 0.45 mV rms of node noise (ngspice .noise of the receiver at each corner) and an assumed 0.3 ps rms of random jitter, over ten records of 4,096 random bits on the victim and all four neighbours (fixed seeds) at the code that the training logic found. It misses the stretch goal at ss, which the pending list carries. Energy is held at the typical corner only, and the other corners are printed for reference. The training row trains all 17 lanes with lane 5 stuck at 0 and every lane but lane 1 skewed by up to ±25 ps, and is printed only when all 16 logical lanes pass. Each logic top is routed by the kit's stock OpenROAD flow in a bench of its own, from nothing on every run, and timed on its extracted parasitics with the slow and the fast library one at a time. The receive top holds 18,158 instances in 2,342 µm² and the transmit top 3,357 in 452 µm² (flow_rx, flow_tx, routed logic). The rx_noise bench's flips, the deskew line's pattern jitter (the budget line of the timing budget) and the trained code's centre error are locked rows at every corner, and a project row holds the model's proof that the compared bits hold the worst combination of victim, neighbours and sampler.
+The 1e-15 figure is an estimate from Gaussian tails with 0.43 to 0.45 mV rms of node noise (ngspice .noise of the receiver at each corner) and an assumed 0.3 ps rms of random jitter, over ten records of 4,096 random bits on the victim and all four neighbours (fixed seeds) at the code that the training logic found. It misses the stretch goal at ss, which the pending list carries. Energy is held at the typical corner only, and the other corners are printed for reference. The training row trains all 17 lanes with lane 5 stuck at 0 and every lane but lane 1 skewed by up to ±25 ps, and is printed only when all 16 logical lanes pass. Each logic top is routed by the kit's stock OpenROAD flow in a bench of its own, from nothing on every run, and timed on its extracted parasitics with the slow and the fast library one at a time. The receive top holds 18,749 instances in 2,430 µm² and the transmit top 3,381 in 453 µm² (flow_rx, flow_tx, routed logic). The rx_noise bench's flips, the deskew line's pattern jitter (the budget line of the timing budget) and the trained code's centre error are locked rows at every corner, and a project row holds the model's proof that the compared bits hold the worst combination of victim, neighbours and sampler.
 
 `signoff run` plants four faults, and each is caught: a mistyped resistor in rx_bias's VH divider fails rx_delay_mismatch, the second bit-6 block of the deskew line on the wrong code polarity makes training fail at ff, a repair count that stops at one lane fails the logic bench's case with two stuck lanes, and a sideband output budget with a zero too many in the transmit top's constraints gives the routed transmit top a setup slack of −2.25 ns at the slow library, which only flow_tx reruns.
 
