@@ -1164,7 +1164,7 @@ Logic layout
 
 Both tops go through the stock OpenROAD-flow-scripts of the kit's asap7 platform, with its low-threshold cells, by ``flow/run.sh``, each in a signoff bench of its own (flow_rx, flow_tx) that builds the top from nothing in the run's own folder on every run. One design configuration (``flow/config.mk``) serves both. Synthesis maps to the slow library (0.63 V, 100 °C), and placement, clock trees, repair and routing are timed at the slow and the fast library (0.77 V, 25 °C) together, with a 5 ps hold margin and a 10 ps setup margin. After routing, ``flow/corner_slack.tcl`` loads the final database and its extracted parasitics once for each library on its own and writes the worst setup and hold slack and the power, because a session with both corners can give a divided clock the latency of the other corner. Each bench prints its top's worst slack at each corner, its detailed-route violations from the router's own report, its cells, area and power, the router's passes, and the wall and CPU time of every stage from the flow's logs. ``make lvs`` of the flow fails as installed and is not part of it. A planted fault in one top's constraints reruns that top alone.
 
-Detailed routing takes most of each run, and its first three passes reroute every net whatever is left to mend. The first pass leaves end-of-line keep-out violations on M2 between neighbouring pins, so every cell keeps 4 free sites either side in global placement and 2 in detailed placement, the global router takes only a fifth of M2 and a quarter of each layer above, and nothing is routed above M5. The transmit top's die is 36 × 36 µm, set by its 405 pins, and the receive top's core is at 45% utilisation. The receive top's flow runs on 4 threads up to global routing, beside the lane runs of the signoff run, and on 8 for detailed routing, which starts about when the lane runs end. The transmit top's runs on 4.
+Detailed routing takes most of each run, and its first three passes reroute every net whatever is left to mend. The first pass leaves end-of-line keep-out violations on M2 between neighbouring pins, so every cell keeps 4 free sites either side in global placement and 2 in detailed placement, the global router takes only a fifth of M2 and a quarter of each layer above, and nothing is routed above M5. The transmit top's die is 36 × 36 µm, set by its 405 pins, and the receive top's core is at 45% utilisation. The receive top's flow runs on 4 threads up to global routing, beside the lane runs of the signoff run, and on 8 for detailed routing, which starts about 12 minutes into the main runs, a few minutes before the lane runs end. The transmit top's runs on 4.
 
 The constraints (``flow/arcplate_rx.sdc``, ``flow/arcplate_tx.sdc``) are in ps and fF. Every clock carries 20 ps of uncertainty, and every path a derate of 0.95 early and 1.05 late.
 
@@ -1226,28 +1226,28 @@ Each top drives its word clock port from a copy of the divider of its own, so th
      - arcplate_rx
      - arcplate_tx
    * - Instances (cells, taps, ties, buffers)
-     - 18,749
+     - 18,712
      - 3,381
    * - Cell area (µm²)
-     - 2,430
+     - 2,426
      - 453
    * - Worst setup slack, slow / fast library (ps)
-     - 61.5 / 124.5
+     - 62.4 / 125.0
      - 535.1 / 647.3
    * - Worst hold slack, slow / fast library (ps)
-     - 26.3 / 5.1
+     - 23.9 / 3.4
      - 40.3 / 9.4
    * - Detailed-route violations (router passes, violations after the first)
-     - 0 (5, 3,028)
+     - 0 (5, 2,996)
      - 0 (6, 319)
    * - Power, slow / fast library (mW)
-     - 7.55 / 11.92
+     - 7.68 / 12.13
      - 0.58 / 0.88
    * - Threads, wall time and CPU time of the flow (min)
-     - 4 then 8, 20.5, 68.7
-     - 4 then 8, 9.1, 18.9
+     - 4 then 8, 19.1, 68.3
+     - 4 then 8, 7.6, 17.5
 
-At 16 lanes of 8 Gb/s (128 Gb/s), the receive top's power is 0.059 pJ/bit at the slow library and 0.093 pJ/bit at the fast one, and the transmit top's 0.005 and 0.007 pJ/bit, beside the 4 mm lane's 0.240 pJ/bit at tt. The lane's share by block is under Lane figures: the data lane's transmitter on vddtx, its receive slice on vdd, and a sixteenth of the clock lane on each die.
+At 16 lanes of 8 Gb/s (128 Gb/s), the receive top's power is 0.060 pJ/bit at the slow library and 0.095 pJ/bit at the fast one, and the transmit top's 0.005 and 0.007 pJ/bit, beside the 4 mm lane's 0.240 pJ/bit at tt. The lane's share by block is under Lane figures: the data lane's transmitter on vddtx, its receive slice on vdd, and a sixteenth of the clock lane on each die.
 
 The slack rows of the specification hold each top on its own. The power is OpenSTA's with the flow's default switching activity, so it is a figure of the layout and not of traffic. Half of the receive top's is in combinational logic and 18% in its clock trees (report_power on the routed top at the slow library). The routed tops stay in the run folders of the signoff run and are not committed. ``tools/plot_layout.py`` drew the metal 2 to metal 7 of each final GDS below (``make layout-plots`` with the run folders of that run).
 

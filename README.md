@@ -43,8 +43,8 @@ The lane benches send PRBS7 words through the whole lane, with both neighbours o
 | Training of 17 lanes, one repaired onto the spare (at most 20,000 word clocks) | 6,555 | 6,555 | 6,555 | logic on the model, link_model |
 | Failed cases of the logic bench (0), of 54 | 0 | | | RTL on the model at tt, logic |
 | Outputs unknown after reset (0) | 0 | | | RTL in Icarus, logic |
-| Setup slack, receive top, slow / fast library, 5% derate (at least 0) | 61.5 ps / 124.5 ps | | | routed logic, flow_rx |
-| Hold slack, receive top, slow / fast library, 5% derate (at least 0) | 26.3 ps / 5.1 ps | | | routed logic, flow_rx |
+| Setup slack, receive top, slow / fast library, 5% derate (at least 0) | 62.4 ps / 125.0 ps | | | routed logic, flow_rx |
+| Hold slack, receive top, slow / fast library, 5% derate (at least 0) | 23.9 ps / 3.4 ps | | | routed logic, flow_rx |
 | Detailed-route violations, receive top (0) | 0 | | | routed logic, flow_rx |
 | Setup slack, transmit top, slow / fast library, 5% derate (at least 0) | 535.1 ps / 647.3 ps | | | routed logic, flow_tx |
 | Hold slack, transmit top, slow / fast library, 5% derate (at least 0) | 40.3 ps / 9.4 ps | | | routed logic, flow_tx |
@@ -59,7 +59,7 @@ The lane benches send PRBS7 words through the whole lane, with both neighbours o
 | Energy with a sixteenth of the clock lane, 4 mm (at most 0.6, stretch 0.4 pJ/bit, tt) | 0.240 pJ/bit | 0.190 pJ/bit | 0.305 pJ/bit | schematic, lane_4mm |
 | Energy, 1 mm | 0.155 pJ/bit | | | schematic, lane_1mm |
 
-The 1e-15 figure is an estimate from Gaussian tails with 0.43 to 0.45 mV rms of node noise (ngspice .noise of the receiver at each corner) and an assumed 0.3 ps rms of random jitter, over ten records of 4,096 random bits on the victim and all four neighbours (fixed seeds) at the code that the training logic found. It misses the stretch goal at ss, which the pending list carries. Energy is held at the typical corner only, and the other corners are printed for reference. The training row trains all 17 lanes with lane 5 stuck at 0 and every lane but lane 1 skewed by up to ±25 ps, and is printed only when all 16 logical lanes pass. Each logic top is routed by the kit's stock OpenROAD flow in a bench of its own, from nothing on every run, and timed on its extracted parasitics with the slow and the fast library one at a time. The receive top holds 18,749 instances in 2,430 µm² and the transmit top 3,381 in 453 µm² (flow_rx, flow_tx, routed logic). The rx_noise bench's flips, the deskew line's pattern jitter (the budget line of the timing budget) and the trained code's centre error are locked rows at every corner, and a project row holds the model's proof that the compared bits hold the worst combination of victim, neighbours and sampler.
+The 1e-15 figure is an estimate from Gaussian tails with 0.43 to 0.45 mV rms of node noise (ngspice .noise of the receiver at each corner) and an assumed 0.3 ps rms of random jitter, over ten records of 4,096 random bits on the victim and all four neighbours (fixed seeds) at the code that the training logic found. It misses the stretch goal at ss, which the pending list carries. Energy is held at the typical corner only, and the other corners are printed for reference. The training row trains all 17 lanes with lane 5 stuck at 0 and every lane but lane 1 skewed by up to ±25 ps, and is printed only when all 16 logical lanes pass. Each logic top is routed by the kit's stock OpenROAD flow in a bench of its own, from nothing on every run, and timed on its extracted parasitics with the slow and the fast library one at a time. The receive top holds 18,712 instances in 2,426 µm² and the transmit top 3,381 in 453 µm² (flow_rx, flow_tx, routed logic). The rx_noise bench's flips, the deskew line's pattern jitter (the budget line of the timing budget) and the trained code's centre error are locked rows at every corner, and a project row holds the model's proof that the compared bits hold the worst combination of victim, neighbours and sampler.
 
 `signoff run` plants four faults, and each is caught: a mistyped resistor in rx_bias's VH divider fails rx_delay_mismatch, the second bit-6 block of the deskew line on the wrong code polarity makes training fail at ff, a repair count that stops at one lane fails the logic bench's case with two stuck lanes, and a sideband output budget with a zero too many in the transmit top's constraints gives the routed transmit top a setup slack of −2.25 ns at the slow library, which only flow_tx reruns.
 
@@ -83,76 +83,76 @@ The model takes the serializer's latency in whole bits, the forwarded clock's pa
 
 ### Run time
 
-Wall and CPU times of every bench run, read from the `wall_s` and `cpu_s` that each bench prints, in the last clean-clone CI run on 8 cores (the commit before the one that wrote this table, whose figures in every row are those above), beside those of the last release's CI run. `make run-times` prints the columns of this run and the stage tables below from a signoff run's logs (`tools/run_times.py`); the last release's columns and the time-outs are typed in from that release's run and `signoff/arcplate.toml`. signoff starts eight runs at a time in the order of the specification's rows and then plants each fault in a copy of the tree and reruns its row at every corner, so CI's wall time is the longest chain of main runs plus the longest fault rerun. The lanes were then the longest main runs, and the receive top's flow now is. Each bench's time-out in `signoff/arcplate.toml` is at least twice its wall time.
+Wall and CPU times of every bench run, read from the `wall_s` and `cpu_s` that each bench prints, in the last clean-clone CI run on 8 cores (commit 8fb4072, whose figures in every row are those above), beside those of the clean-clone run of the design before the framing work (commit 959418f) on an earlier machine of the same kind. `make run-times` prints the columns of this run and the stage tables below from a signoff run's logs (`tools/run_times.py`); the earlier columns and the time-outs are typed in from that run and `signoff/arcplate.toml`. signoff starts eight runs at a time in the order of the specification's rows and then plants each fault in a copy of the tree and reruns its row at every corner, so CI's wall time is the longest chain of main runs plus the longest fault rerun. The receive top's flow is the longest main run. Each bench's time-out in `signoff/arcplate.toml` is at least twice its wall time.
 
-| Bench | Runs | Last release: wall a run (min) | CPU a run (min) | Now: wall a run (min) | CPU a run (min) | CPU in all (min) | Time-out (min) |
+| Bench | Runs | Before: wall a run (min) | CPU a run (min) | Now: wall a run (min) | CPU a run (min) | CPU in all (min) | Time-out (min) |
 |---|---|---|---|---|---|---|---|
-| flow_rx | once | 72.4 (both tops in one bench) | 335 (both tops) | 16.8 | 58.4 | 58.4 | 60 |
-| flow_tx | once, and once more for a fault | | | 4.1 to 6.5 | 9.6 to 14.0 | 23.6 | 20 |
-| lane_4mm | tt, ss, ff | 28.4 to 30.5 | about 28 | 13.2 to 15.0 | 10.9 to 12.3 | 35.3 | 65 |
-| lane_1mm | tt | 27.9 | about 27 | 15.1 | 12.4 | 12.4 | 60 |
-| link_model | tt, ss, ff, and three more for a fault | 3.4 to 4.1 | about 3 | 1.1 to 1.9 | 1.6 to 2.2 | 11.6 | 10 |
-| logic | once, and once more for a fault | 5.9 | 3.2 | 2.4 to 2.9 | 5.5 to 5.7 | 11.1 | 20 |
-| deskew | tt, ss, ff | 2.6 to 2.8 | 2.7 to 3.6 | 1.3 to 2.2 | 2.0 to 2.7 | 6.7 | 10 |
-| rx_mismatch | tt, ss, ff, and three more for a fault | 2.5 to 2.6 | 1.1 to 1.2 | 0.9 to 2.3 | 1.0 to 1.2 | 6.5 | 10 |
-| rx_noise | tt, ss, ff | not in signoff | | 0.7 to 1.0 | 0.6 to 0.7 | 1.9 | 5 |
-| rx_supply | tt, ss, ff | 0.4 | 0.2 | 0.2 | 0.1 | 0.3 | 5 |
-| all | | | 485 (a review's run of the same CI) | | | 167.9 | |
+| flow_rx | once | 16.8 | 58.4 | 19.1 | 68.3 | 68.3 | 60 |
+| flow_tx | once, and once more for a fault | 4.1 to 6.5 | 9.6 to 14.0 | 5.8 to 7.6 | 13.4 to 17.5 | 31.0 | 20 |
+| lane_4mm | tt, ss, ff | 13.2 to 15.0 | 10.9 to 12.3 | 14.6 to 16.8 | 12.2 to 14.2 | 39.9 | 65 |
+| lane_1mm | tt | 15.1 | 12.4 | 16.5 | 13.9 | 13.9 | 60 |
+| link_model | tt, ss, ff, and three more for a fault | 1.1 to 1.9 | 1.6 to 2.2 | 1.4 to 1.9 | 1.9 to 2.4 | 12.7 | 10 |
+| logic | once, and once more for a fault | 2.4 to 2.9 | 5.5 to 5.7 | 3.1 to 3.5 | 7.3 to 8.2 | 15.5 | 20 |
+| deskew | tt, ss, ff | 1.3 to 2.2 | 2.0 to 2.7 | 1.2 to 1.3 | 2.1 to 2.3 | 6.6 | 10 |
+| rx_mismatch | tt, ss, ff, and three more for a fault | 0.9 to 2.3 | 1.0 to 1.2 | 0.9 to 1.7 | 1.0 to 1.1 | 6.2 | 10 |
+| rx_noise | tt, ss, ff | 0.7 to 1.0 | 0.6 to 0.7 | 1.6 | 0.8 | 2.4 | 5 |
+| rx_supply | tt, ss, ff | 0.2 | 0.1 | 0.2 | 0.1 | 0.3 | 5 |
+| all | | | 167.9 | | | 196.7 | |
 
-That run took 26.2 minutes and ended SIGNOFF PASS, against 97.6 minutes at the last release: 1.0 minute of set-up and tests, 21.0 of main runs and 4.2 of fault reruns, the longest the transmit top's flow again. The lane_4mm runs cost about a fifth less CPU than before, because their neighbours hold still through the leading and calibration words, and the neighbour search adds about 1.5 CPU seconds a run. A second clean-clone run of the next commit, half an hour later, gave the same figures in every row in 28.7 minutes and 185.9 CPU minutes, so both runs of this design meet the aims of 30 minutes and 200 CPU minutes. The same benches' CPU rose by a tenth between the two, as it did through the day in the seven runs of the previous design (28.2 to 33.7 minutes, 167 to 212 CPU minutes), so the lane runs' saving is what keeps CI inside the aims, with about 1.3 minutes and 14 CPU minutes to spare in the slower run.
+That run took 31.0 minutes and ended SIGNOFF PASS: 1.0 minute of set-up and tests, 24.0 of main runs and 5.9 of fault reruns, the longest the transmit top's flow. It meets the aim of 200 CPU minutes and misses the 30 minutes by one (pending ci_time). The logic bench has 54 cases against 38, with six trainings under a transmit-die reset, and its fault rerun runs them all again, so it costs 15.5 CPU minutes in all against 11.1. The run of the commit before, whose logic bench took 12.7 to 13.4 CPU minutes a run before the gearbox's slip stages were written as continuous assigns, took 34.9 minutes and 221.8 CPU minutes with the same figures in every row but the receive top's, whose routing differed slightly. The benches that did not change took about an eighth more CPU in these runs than in the earlier one (the lanes 53.8 against 47.7 CPU minutes), as runs of one design have done from machine to machine. The receive top's flow starts about 5 minutes in, behind the short benches in the order of the rows, and ends 24 minutes in.
 
-The stages of the flow and lane benches in the same run follow, each cell the wall and CPU minutes. In a lane run the characterisation runs beside the transmit-only run, the operating point and the calibration bits, so its stages add up to more than the run's wall time. The receive top's detailed routing took the first pass from nothing and a second that reroutes every net from 2,946 violations, then four short passes. It starts about 6 minutes in, on 8 threads, while the lane runs are in their calibration and compared bits, so for about 8 minutes the flow and the four lanes share the cores, against the aim of keeping them within 8. The transmit top routed in 6 passes from 406 violations in the main run, more than the one or two aimed at (pending tx_route_passes). The flow's stages up to global routing skip the flow's own metric reports, which no bench reads.
+The stages of the flow and lane benches in the same run follow, each cell the wall and CPU minutes. In a lane run the characterisation runs beside the transmit-only run, the operating point and the calibration bits, so its stages add up to more than the run's wall time. The receive top's detailed routing took the first pass from nothing and a second that reroutes every net from 2,996 violations, then three short passes. It starts about 12 minutes into the main runs, on 8 threads, while the lane runs are in their compared bits, so for about 4 minutes the flow and the four lanes share the cores (pending flow_threads_beside_lanes). The transmit top routed in 6 passes from 319 violations in the main run, more than the one or two aimed at (pending tx_route_passes). The flow's stages up to global routing skip the flow's own metric reports, which no bench reads.
 
 | flow_rx stage | tt |
 |---|---|
-| synthesis | 0.7 / 0.5 |
-| floorplan | 0.7 / 0.6 |
-| place | 2.9 / 4.2 |
-| cts | 0.8 / 0.9 |
-| global_route | 1.0 / 1.8 |
-| detailed_route | 8.7 / 47.7 |
-| finish | 1.1 / 1.7 |
-| slack_slow | 0.2 / 0.3 |
-| slack_fast | 0.3 / 0.3 |
-| whole run | 16.8 / 58.4 |
+| synthesis | 0.8 / 0.7 |
+| floorplan | 0.9 / 0.9 |
+| place | 3.0 / 4.0 |
+| cts | 0.6 / 0.8 |
+| global_route | 1.7 / 2.8 |
+| detailed_route | 9.7 / 55.9 |
+| finish | 1.4 / 2.0 |
+| slack_slow | 0.3 / 0.4 |
+| slack_fast | 0.3 / 0.4 |
+| whole run | 19.1 / 68.3 |
 
 | flow_tx stage | tt | tt, fault rerun |
 |---|---|---|
-| synthesis | 0.3 / 0.2 | 0.2 / 0.2 |
-| floorplan | 0.4 / 0.3 | 0.5 / 0.4 |
-| place | 1.1 / 1.2 | 0.7 / 1.0 |
-| cts | 0.3 / 0.2 | 0.2 / 0.2 |
-| global_route | 0.3 / 0.5 | 0.3 / 0.5 |
-| detailed_route | 2.9 / 10.5 | 1.2 / 6.3 |
-| finish | 0.5 / 0.5 | 0.4 / 0.4 |
+| synthesis | 0.3 / 0.2 | 0.3 / 0.2 |
+| floorplan | 0.5 / 0.4 | 0.5 / 0.4 |
+| place | 1.2 / 1.4 | 0.9 / 1.1 |
+| cts | 0.3 / 0.3 | 0.2 / 0.3 |
+| global_route | 0.3 / 0.6 | 0.3 / 0.6 |
+| detailed_route | 3.7 / 13.4 | 2.4 / 9.5 |
+| finish | 0.6 / 0.6 | 0.6 / 0.6 |
 | slack_slow | 0.1 / 0.1 | 0.1 / 0.1 |
 | slack_fast | 0.1 / 0.1 | 0.1 / 0.1 |
-| whole run | 6.5 / 14.0 | 4.1 / 9.6 |
+| whole run | 7.6 / 17.5 | 5.8 / 13.4 |
 
 | lane_4mm stage | ff | ss | tt |
 |---|---|---|---|
-| transmit_phase | 2.2 / 1.0 | 2.0 / 0.8 | 2.2 / 0.9 |
-| characterisation | 2.3 / 1.9 | 2.2 / 1.9 | 2.3 / 2.0 |
-| operating_point | 0.6 / 0.4 | 0.2 / 0.1 | 0.5 / 0.3 |
-| calibration_bits | 2.6 / 1.9 | 2.6 / 1.7 | 2.4 / 1.7 |
-| training | 0.7 / 0.4 | 0.5 / 0.4 | 0.7 / 0.5 |
-| neighbour_search | 0.0 / 0.0 | 0.0 / 0.0 | 0.1 / 0.0 |
-| compared_bits | 8.8 / 6.8 | 7.9 / 6.0 | 8.8 / 6.7 |
+| transmit_phase | 1.8 / 0.9 | 1.6 / 0.8 | 1.8 / 0.9 |
+| characterisation | 1.9 / 1.8 | 1.7 / 1.7 | 1.9 / 1.8 |
+| operating_point | 0.6 / 0.5 | 0.3 / 0.1 | 0.6 / 0.4 |
+| calibration_bits | 2.9 / 2.2 | 2.9 / 1.9 | 2.6 / 1.9 |
+| training | 0.6 / 0.5 | 0.6 / 0.5 | 0.5 / 0.5 |
+| neighbour_search | 0.0 / 0.0 | 0.0 / 0.0 | 0.0 / 0.0 |
+| compared_bits | 10.8 / 8.3 | 9.2 / 7.2 | 10.2 / 7.8 |
 | analysis | 0.0 / 0.0 | 0.0 / 0.0 | 0.0 / 0.0 |
-| whole run | 15.0 / 12.3 | 13.2 / 10.9 | 14.7 / 12.1 |
+| whole run | 16.8 / 14.2 | 14.6 / 12.2 | 15.8 / 13.4 |
 
 | lane_1mm stage | tt |
 |---|---|
-| transmit_phase | 1.9 / 0.8 |
-| characterisation | 2.3 / 1.9 |
-| training | 0.7 / 0.4 |
+| transmit_phase | 1.5 / 0.7 |
+| characterisation | 1.8 / 1.8 |
+| training | 0.7 / 0.5 |
 | neighbour_search | 0.0 / 0.0 |
 | operating_point | 0.4 / 0.3 |
-| compared_bits | 11.6 / 9.1 |
+| compared_bits | 13.5 / 10.7 |
 | analysis | 0.0 / 0.0 |
-| whole run | 15.1 / 12.4 |
+| whole run | 16.5 / 13.9 |
 
-`doc/datasheet.rst` has the block figures, the deskew sums, the receiver's budgets, the logic's size, ports, registers, training sequence and routed layout, the logic bench's cases, the wire-load and supply-noise studies, the crossed corners and every row of the specification and the project's own rows at every corner, `doc/design_review.rst` the reviews of the plan, of the first lane, of the logic and of the complete slice, and `doc/failures.rst` the design failures met so far.
+`doc/datasheet.rst` has the block figures, the deskew sums, the receiver's budgets, the logic's size, ports, registers, training sequence and routed layout, the logic bench's cases, the wire-load and supply-noise studies, the crossed corners and every row of the specification and the project's own rows at every corner, `doc/design_review.rst` the reviews of the plan, of the first lane, of the logic, of the complete slice and of the worst-neighbour slice, and `doc/failures.rst` the design failures met so far.
 
 The logic bench runs cocotb 2.1 from PyPI on Icarus Verilog 13.
 
