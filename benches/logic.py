@@ -167,6 +167,19 @@ def narrow_tables(folder, nominal):
     return tables
 
 
+def cut_window(tables, lane, odd):
+    """A lane's masks and the edges of its window, the right edge moved in a
+    code where needed to give an odd or an even sum."""
+    masks = tables[lane]["masks"]
+    window = bus.training_window([pair == [0, 0] for pair in masks])
+    if window is None:
+        raise LogicError(f"lane {lane} has no window to cut")
+    left, right = window
+    if (left + right) % 2 != odd:
+        right -= 1
+    return masks, left, right
+
+
 def rounding_tables(folder, nominal):
     """The nominal tables with each of ROUNDING_LANES cut at its right edge
     to the sum of edges named, one wrong key at the code beyond the edge named
@@ -178,13 +191,7 @@ def rounding_tables(folder, nominal):
     tables = [dict(table, masks=list(table["masks"])) for table in nominal]
     chosen = {}
     for lane, (parity, fewer) in ROUNDING_LANES.items():
-        masks = tables[lane]["masks"]
-        window = bus.training_window([pair == [0, 0] for pair in masks])
-        if window is None:
-            raise LogicError(f"lane {lane} has no window to cut")
-        left, right = window
-        if (left + right) % 2 != (parity == "odd"):
-            right -= 1
+        masks, left, right = cut_window(tables, lane, parity == "odd")
         masks[left - 1] = one_key if fewer == "left" else every_error
         masks[right + 1] = one_key if fewer == "right" else every_error
         passing = [pair == [0, 0] for pair in masks]
@@ -208,13 +215,7 @@ def tie_break_tables(folder, nominal):
     tables = [dict(table, masks=list(table["masks"])) for table in nominal]
     chosen = {}
     for lane, (left_keys, right_keys) in TIE_BREAK_LANES.items():
-        masks = tables[lane]["masks"]
-        window = bus.training_window([pair == [0, 0] for pair in masks])
-        if window is None:
-            raise LogicError(f"lane {lane} has no window to cut")
-        left, right = window
-        if (left + right) % 2 == 0:
-            right -= 1
+        masks, left, right = cut_window(tables, lane, True)
         for code, keys in ((left - 1, left_keys), (right + 1, right_keys)):
             mask = sum(1 << key for key in TIE_BREAK_KEYS[:keys])
             masks[code] = [mask, mask]
