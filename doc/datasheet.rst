@@ -1244,8 +1244,8 @@ Each top drives its word clock port from a copy of the divider of its own, so th
      - 7.68 / 12.13
      - 0.58 / 0.88
    * - Threads, wall time and CPU time of the flow (min)
-     - 4 then 8, 19.1, 68.3
-     - 4 then 8, 7.6, 17.5
+     - 4 then 8, 17.7, 61.1
+     - 4 then 8, 7.6, 17.8
 
 At 16 lanes of 8 Gb/s (128 Gb/s), the receive top's power is 0.060 pJ/bit at the slow library and 0.095 pJ/bit at the fast one, and the transmit top's 0.005 and 0.007 pJ/bit, beside the 4 mm lane's 0.240 pJ/bit at tt. The lane's share by block is under Lane figures: the data lane's transmitter on vddtx, its receive slice on vdd, and a sixteenth of the clock lane on each die.
 
