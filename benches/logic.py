@@ -68,7 +68,8 @@ CASES = ["reset_outputs", "registers", "good_lanes", "stuck_lane_repaired", "two
 # printed cases that each cocotb test must record
 RECORDS = {"reset_outputs": ["reset_outputs"], "registers": ["registers"],
            "good_lanes": ["good_lanes", "prbs_after_training", "bit_errors_counted", "mission_words_aligned",
-                          "prbs_after_mission", "error_after_mission_counted", "clear_after_errors"],
+                          "prbs_after_mission", "error_after_mission_counted", "snapshot_write_while_busy",
+                          "clear_after_errors"],
            "stuck_lane_repaired": ["stuck_at_0_repaired", "repaired_words_aligned", "transmit_reset_clears_pass"],
            "neighbour_copy": ["neighbour_copy_fails"],
            "two_stuck_lanes": ["two_stuck_repair_failed"], "no_window": ["no_window_fails"],

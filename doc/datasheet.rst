@@ -741,7 +741,7 @@ The receive top was first built with five words of history and a 0 to 63 bit del
      - 1
      - 1,972
      - 23 (23)
-     - 1,335
+     - 1,338
      - 61 (32)
    * - prbs7_sequence
      - 1 now
@@ -765,17 +765,17 @@ The receive top was first built with five words of history and a 0 to 63 bit del
      - 
      - 22,597
      - 3,827 (3,827)
-     - 11,687
+     - 11,690
      - 2,600 (786)
 
-The 7-bit counts beside the window edges and the lane snapshot added 576 cells and 95 flip-flops to the receive top of the last release (11,111 cells). The transmit top went from 1,600 cells and 573 flip-flops, all reset, to 1,655 cells and 576 flip-flops, 168 of them reset, because its lane words and the gearbox's upper halves carry no reset.
+The 7-bit counts beside the window edges and the lane snapshot added 579 cells and 95 flip-flops to the receive top of the last release (11,111 cells). The transmit top went from 1,600 cells and 573 flip-flops, all reset, to 1,655 cells and 576 flip-flops, 168 of them reset, because its lane words and the gearbox's upper halves carry no reset.
 
 Checking
 ~~~~~~~~
 
 Two checks serve training. The sweep check needs no alignment: every received bit must equal the bit seven before it xor the bit six before it, and no seven received bits in a row may all be zero, so a lane stuck at either level fails. It accepts a shifted copy, which is harmless during the sweeps.
 
-The alignment and the error counters compare every lane with one common reference, a PRBS7 generator taken at the lane's offset. A PRBS7 match fixes an offset only modulo 127 bits, while eight words are 128, so a reference that starts a period away from the data frames every word a bit off and still counts no error. The reference therefore starts from a framing marker. Alignment restarts the transmit die over the sideband once every lane has its trained code, and the transmit die then sends two words of zeros on every lane and PRBS7 from the seed 0x7f on the next word. The restart request arms the reference at the all-zero state, and on the word after the one in which at least 9 lanes with a window show a word of zeros, it loads the seed advanced by two words. That put it 34 to 50 bits ahead of the data in the logic bench's cases. Alignment waits REF_WAIT words more, holds every lane at a slip of 4 and delays the reference one bit at a time, 2 settle and 6 check words a step and at most 96 steps, until at least 9 of the 17 lanes are error-free. The images of the match a period away lie at least 66 bits outside the search, so the search never settles on one. That common offset is then moved into whole words of the reference and the same remainder of a word into every lane's slip, so that the words are framed as sent. Each lane not yet error-free then tries the slips within 4 bits of that frame, 3 settle and 13 check words a slip, and locks at the first error-free one. A lane stuck at either level, a lane that matches only outside its 4 bits, or a copy of another lane, at least 7 bits away, finds no slip and fails. A marker that has not come 120 words after the alignment request fails every lane.
+The alignment and the error counters compare every lane with one common reference, a PRBS7 generator taken at the lane's offset. A PRBS7 match fixes an offset only modulo 127 bits, while eight words are 128, so a reference that starts a period away from the data frames every word a bit off and still counts no error. The reference therefore starts from a framing marker. Alignment restarts the transmit die over the sideband once every lane has its trained code, and the transmit die then sends two words of zeros on every lane and PRBS7 from the seed 0x7f on the next word. The restart request arms the reference at the all-zero state, and on the word after the one in which at least 9 lanes with a window show a word of zeros, it loads the seed advanced by two words. That put it 34 to 50 bits ahead of the data in the logic bench's cases in the signoff run. Alignment waits REF_WAIT words more, holds every lane at a slip of 4 and delays the reference one bit at a time, 2 settle and 6 check words a step and at most 96 steps, until at least 9 of the 17 lanes are error-free. The images of the match a period away lie at least 66 bits outside the search, so the search never settles on one. That common offset is then moved into whole words of the reference and the same remainder of a word into every lane's slip, so that the words are framed as sent. Each lane not yet error-free then tries the slips within 4 bits of that frame, 3 settle and 13 check words a slip, and locks at the first error-free one. A lane stuck at either level, a lane that matches only outside its 4 bits, or a copy of another lane, at least 7 bits away, finds no slip and fails. A marker that has not come 120 words after the alignment request fails every lane.
 
 The marker is a run of 32 zeros, because no training sequence up to PRBS15 holds a run of more than 15 equal bits, so it cannot be mistaken for a shift of the sequence, and the latching receiver holds a run of any length. It is sent at alignment and not at the clock step, because the lanes then sit at their trained codes, where every bit is decided cleanly, instead of at code 64. Only a restart that the receive die requests arms the reference, because a reset of the transmit die can move the acknowledge but never the request. The framing then depends on neither the acknowledge's delay nor REF_WAIT.
 
@@ -956,7 +956,7 @@ Ports of the logic
 Registers
 ~~~~~~~~~
 
-The registers sit on refclk, 16 bits wide. Unmapped addresses read 0, writes to read-only registers are ignored, and a start written while training is busy is ignored. CONTROL bit 2 is a level, so a write of bit 0 or 1 must keep it, and mission mode follows it only after a passing training. A read of CODE or WINDOW selects the lane's record first and then the field. WINDOW turns through the lanes while training runs, so it is exact once training has ended. A lane's slip and error count live in the wck domain and are read through a snapshot: a write of the lane to SNAPSHOT takes its slip, locked flag and error count and the common offset on one word clock, SNAPSHOT bit 15 reads 1 once they have been taken, and SNAPSHOT_ALIGN and SNAPSHOT_ERRORS then hold them until the next write.
+The registers sit on refclk, 16 bits wide. Unmapped addresses read 0, writes to read-only registers are ignored, and a start written while training is busy is ignored. CONTROL bit 2 is a level, so a write of bit 0 or 1 must keep it, and mission mode follows it only after a passing training. A read of CODE or WINDOW selects the lane's record first and then the field. WINDOW turns through the lanes while training runs, so it is exact once training has ended. A lane's slip and error count live in the wck domain and are read through a snapshot: a write of the lane to SNAPSHOT takes its slip, locked flag and error count and the common offset on one word clock, SNAPSHOT bit 15 reads 1 once they have been taken, and SNAPSHOT_ALIGN and SNAPSHOT_ERRORS then hold them until the next write. A write to SNAPSHOT while a snapshot is under way is ignored, so that two requests inside the crossing cannot cancel, and SNAPSHOT reads back the lane that is being taken.
 
 .. list-table::
    :header-rows: 1
@@ -1031,7 +1031,7 @@ The link model stands between the dies. ``arcplate/bus.py`` runs the model for e
 
 A case passes only when every check in it holds. A trained lane must sit within one code of the centre of the window that the training rules take from the lane's own table. Every training that passes is followed by a mission check: numbered words sent on all 16 logical lanes for 64 word clocks must then arrive for 24 words in the same word, in lane order and as consecutive numbers that were sent. A word framed a bit off fails it, where PRBS7 against a reference framed the same way would count no error.
 
-.. list-table:: Logic bench cases (RTL on the model at tt, 54 cases, 0 failed)
+.. list-table:: Logic bench cases in the signoff run of the clean-clone CI run of commit 0087b2c (RTL on the model at tt, 55 cases, 0 failed)
    :header-rows: 1
 
    * - Case
@@ -1061,12 +1061,15 @@ A case passes only when every check in it holds. A trained lane must sit within 
    * - error_after_mission_counted
      - one bit error injected on lane 6 after the return to PRBS7 is counted exactly once
      - pass
+   * - snapshot_write_while_busy
+     - a second SNAPSHOT write, of lane 10, two reference clocks after one of lane 4 is ignored, and the snapshot reads lane 4 with its 3 errors
+     - pass
    * - clear_after_errors
      - CLEAR written while lanes 4, 6, 10 and 16 hold counts of 3, 1, 1 and 5 leaves every count at 0
      - pass
    * - stuck_at_0_repaired, repaired_words_aligned
      - lane 5 stuck at 0 fails and is mapped out onto the spare, and the mission check holds through the repair
-     - pass, 6,492 word clocks
+     - pass, 6,554 word clocks
    * - transmit_reset_clears_pass
      - a reset of the transmit die alone clears pass and sets tx_reset
      - pass
@@ -1084,13 +1087,13 @@ A case passes only when every check in it holds. A trained lane must sit within 
      - pass
    * - every_lane_bit_late
      - every lane a bit later than the bench's latency trains and passes the mission check
-     - pass, common offset 35 bits
+     - pass, common offset 43 bits
    * - neighbour_copy_fails
      - lane 5 wired to lane 4's transmitter finds no slip within 4 bits of the common frame, fails and is repaired
      - pass
    * - two_stuck_repair_failed
      - lanes 3 (stuck at 0) and 12 (stuck at 1) end in repair_failed, without a time-out
-     - pass, 6,551 reference clocks
+     - pass, 6,616 reference clocks
    * - no_window_fails
      - lane 9 with a deskew line stuck at a delay that puts the clock on the data edges has no window, fails and is repaired
      - pass
@@ -1120,9 +1123,9 @@ A case passes only when every check in it holds. A trained lane must sit within 
      - pass
    * - release_edge_0_transmit_early to release_edge_7_transmit_late
      - the dividers released on each of the eight ck edges of a word, with the transmit die's reset released on either tck1 parity, train with every lane error-free and pass the mission check (16 trainings)
-     - pass, common offsets 34 to 50 bits, 6,418 to 6,619 word clocks
+     - pass, common offsets 34 to 50 bits, 6,416 to 6,619 word clocks
 
-The transmit-reset, reference-wait, acknowledge and late-lane cases were first run on the RTL of the last release, before any fix, and 7 of the 12 failed there (see the design failures). reset_outputs failed there as well, on 8 samples of tx_d. A copy of the check engine whose frame step ignores the lowest bit of the common offset (the loop bound ``index >= 1``) fails every_lane_bit_late with 0 of 24 words aligned and passes every other case, because the other cases settle on even offsets. A copy with the 4-bit counts beside the window edges of the last release fails tie_break, with lane 13 at 64 in place of 65.
+The transmit-reset, reference-wait, acknowledge and late-lane cases were first run on the RTL of the last release, before any fix, and 7 of the 12 failed there (see the design failures). reset_outputs failed there as well, on 8 samples of tx_d. The common offsets and word clocks vary by a few bits and words from run to run, because each worker's cases start at another phase of refclk against the word clock. A copy of the check engine whose frame step ignores the lowest bit of the common offset (the loop bound ``index >= 1``), run once outside CI, failed every_lane_bit_late with 0 of 24 words aligned and passed every other case, because the other cases settled on even offsets. A copy with the 4-bit counts beside the window edges of the last release fails tie_break, with lane 13 at 64 in place of 65.
 
 Training on the model
 ---------------------

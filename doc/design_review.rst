@@ -430,5 +430,5 @@ The slice after the worst-neighbour work was reviewed from its RTL, bench cases,
      - The tie-break counts stopped at 15 of about 65 counted words, CLEAR was only written while the counts were 0, the alignment spread was exercised at −1, +2 and +3 bits only, and ALIGN and ERRORS could be read torn across a carry.
      - low
      - 7-bit counts beside the window edges. A lane's slip and error count and the common offset are read through a snapshot taken on one word clock (SNAPSHOT, SNAPSHOT_ALIGN, SNAPSHOT_ERRORS), and every other value that crosses to refclk is stable while its handshake crosses.
-     - Logic bench cases tie_break (which a copy with 4-bit counts fails), clear_after_errors, spread_edges (−4 and +4 bits) and spread_beyond (+5 bits), and every case that reads slips and counts through the snapshot.
+     - Logic bench cases tie_break (which a copy with 4-bit counts fails), snapshot_write_while_busy, clear_after_errors, spread_edges (−4 and +4 bits) and spread_beyond (+5 bits), and every case that reads slips and counts through the snapshot.
 

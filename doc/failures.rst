@@ -231,11 +231,14 @@ Training passed over a transmit-die reset
 Framing a sequence period away
    On the same RTL, REF_WAIT 8 gave PASS with 0 PRBS7 errors and 0 of 24 mission words aligned, and an acknowledge 10 or 40 ns late failed all 17 lanes. REF_WAIT 0 and 4 and every lane a bit late passed. Cause: the reference started REF_WAIT words after the acknowledge, and a PRBS7 match fixes the offset only modulo 127 bits, so a later start let the bit search settle on the image a period away, one bit off the frame, and a still later one left the search. Fix: alignment restarts the transmit die behind a marker of 32 zeros, which no sequence up to PRBS15 holds, and the reference loads from the marker as received, 34 to 50 bits ahead of the data, whatever the acknowledge's delay or REF_WAIT.
 
-Marker lead not a whole word
-   The first marker design loaded the reference 45 bits on from the seed, and every lane then trained with 0 PRBS7 errors while every mission check failed with 0 of 24 words aligned. Cause: the reference's word boundaries are the frame that alignment gives the lanes, so its lead must be whole words. Fix: it loads the seed advanced by two words.
+Reference loaded a part word on
+   The first marker design loaded the reference 45 bits on from the seed, and every lane then trained with 0 PRBS7 errors while every mission check failed with 0 of 24 words aligned. Cause: the reference's word boundaries are the frame that alignment gives the lanes, so it must load whole words on from the seed. Fix: it loads the seed advanced by two words.
 
 Transmit words unknown after release
    The reset test, sampling every output every 125 ps, found tx_d unknown for 8 samples after the transmit die's release. Cause: the gearbox's upper halves carry no reset and are not loaded while the word phase is held, and the first tck1 edge after release passed them to tx_d. Fix: the gearbox's output leaves reset a tck1 edge after the rest of the tck1 domain, once it has loaded a word.
+
+Snapshot requests that cancel
+   The first lane snapshot took a request on every write to SNAPSHOT. A second write two reference clocks after the first toggled the request back inside the crossing, and the snapshot then read as taken with lane 10 named and 0 errors, fields that were not lane 10's. Fix: a write while a snapshot is under way is ignored, and the case snapshot_write_while_busy holds it.
 
 Tie-break counts saturated
    The counts of failing words beside the window edges were 4 bits wide, about 65 words are counted, and with 3 history keys wrong on both samplers beyond one edge and 5 beyond the other both counts saturated, so lane 13 of the tie_break case rounded to 64 instead of 65. Fix: 7-bit counts.

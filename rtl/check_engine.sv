@@ -32,14 +32,14 @@ module check_engine
   // the reference starts from the framing marker that the transmit die sends
   // after each restart, two words of zeros, a run that no sequence up to
   // PRBS15 holds. It loads on the word after most lanes show a word of zeros,
-  // MARKER_LEAD_WORDS words on from the seed, which puts it 34 to 50 bits
+  // REFERENCE_AHEAD_WORDS words on from the seed, which puts it 34 to 50 bits
   // ahead of the data at the bench's latencies, and the search stops short
   // of a period, so that it can never settle on the match a period away.
-  localparam int MARKER_LEAD_WORDS = 2;
+  localparam int REFERENCE_AHEAD_WORDS = 2;
   localparam int OFFSET_STEPS = 96;
   // words that the search waits for a marker before it fails
   localparam int MARKER_WAIT = 120;
-  localparam logic [6:0] MARKER_LOAD = prbs7_advance(PRBS_SEED, WORD * MARKER_LEAD_WORDS);
+  localparam logic [6:0] MARKER_LOAD = prbs7_advance(PRBS_SEED, WORD * REFERENCE_AHEAD_WORDS);
 
   logic req_sync, sb_req_sync, count_sync, clear_sync, sb_req_last;
 

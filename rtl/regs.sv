@@ -54,7 +54,9 @@ module regs
   localparam logic [7:0] LANE_BASE = 8'h10;
 
   logic [15:0] scratch, failed_low, failed_high;
-  logic snapshot_valid, snapshot_pending;
+  logic snapshot_valid, snapshot_pending, snapshot_write, snapshot_taken, snapshot_counted;
+
+  assign snapshot_write = reg_write && reg_addr == SNAPSHOT && (!snapshot_valid || snapshot_taken);
 
   assign failed_low = failed[15:0];
   assign failed_high = 16'(failed[PHYS_LANES-1:16]);
@@ -94,10 +96,12 @@ module regs
       if (reg_write && reg_addr == SCRATCH) scratch <= reg_wdata;
       if (reg_write && reg_addr == REF_WAIT) ref_wait <= reg_wdata[3:0];
 
-      // the lane first, the request a cycle later
-      snapshot_pending <= reg_write && reg_addr == SNAPSHOT;
+      // the lane first, the request a cycle later. A write while a snapshot
+      // is under way is ignored, because two toggles inside the crossing
+      // could cancel and leave ready set over another lane's fields.
+      snapshot_pending <= snapshot_write;
       if (snapshot_pending) snapshot_request <= ~snapshot_request;
-      if (reg_write && reg_addr == SNAPSHOT) begin
+      if (snapshot_write) begin
         snapshot_lane <= reg_wdata[LANE_INDEX_BITS-1:0];
         snapshot_valid <= 1'b1;
       end
@@ -123,8 +127,6 @@ module regs
 
   // a snapshot's fields read once it is taken, and a slip and a count only
   // if the lane was locked
-  logic snapshot_taken, snapshot_counted;
-
   assign snapshot_taken = snapshot_valid && snapshot_ready && !snapshot_pending;
   assign snapshot_counted = snapshot_taken && snapshot_locked;
 

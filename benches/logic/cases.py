@@ -134,17 +134,26 @@ class Bench:
         """One lane's locked flag, slip and error count and the common offset,
         taken together on one word clock."""
         await self.write(SNAPSHOT, lane)
+        return await self.snapshot_taken(lane)
+
+    async def snapshot_fields(self):
+        """The lane that the snapshot under way or last taken is of, and its error count."""
+        taken = await self.snapshot_taken(None)
+        return {"lane": taken["lane"], "errors": taken["errors"]}
+
+    async def snapshot_taken(self, lane):
+        """The snapshot's fields once it is taken, of lane unless lane is None."""
         for _ in range(SNAPSHOT_LIMIT):
             state = await self.read(SNAPSHOT)
             if state & SNAPSHOT_READY:
                 break
         else:
-            raise AssertionError(f"no snapshot of lane {lane} within {SNAPSHOT_LIMIT} reference clocks")
-        if state & 0x1F != lane:
+            raise AssertionError(f"no snapshot taken within {SNAPSHOT_LIMIT} reference clocks")
+        if lane is not None and state & 0x1F != lane:
             raise AssertionError(f"a snapshot of lane {state & 0x1F}, not {lane}")
         align = await self.read(SNAPSHOT_ALIGN)
-        return {"locked": bool(align & 0x80), "slip": align & 0x1F, "offset": (align >> 8) & 0x7F,
-                "errors": await self.read(SNAPSHOT_ERRORS)}
+        return {"lane": state & 0x1F, "locked": bool(align & 0x80), "slip": align & 0x1F,
+                "offset": (align >> 8) & 0x7F, "errors": await self.read(SNAPSHOT_ERRORS)}
 
     async def error_counts(self):
         return [(await self.snapshot(lane))["errors"] for lane in range(LANES)]
@@ -243,13 +252,12 @@ async def check_trained(bench, name, result, failed_lanes, repaired, required=Tr
     return passed
 
 
-async def check_mission(bench, name, result, failed_lanes, repaired, **extra):
+async def check_mission(bench, name, result, failed_lanes, repaired, required=True, **extra):
     """check_trained, and after a passing training numbered mission words
     aligned on every logical lane."""
     aligned, good = False, 0
     if result["status"] & PASS:
         aligned, good = await bench.mission_check()
-    required = extra.pop("required", True)
     return await check_trained(bench, name, result, failed_lanes, repaired, required=required and aligned,
                                aligned_words=good, **extra)
 
@@ -365,6 +373,13 @@ async def good_lanes(dut):
     later = await bench.error_counts()
     wanted = [count + (lane == 6) for lane, count in enumerate(after)]
     record("error_after_mission_counted", trained and later == wanted, counted=later, wanted=wanted)
+
+    # a snapshot request while one is under way is ignored
+    await bench.write(SNAPSHOT, 4)
+    await bench.write(SNAPSHOT, 10)
+    first = await bench.snapshot_fields()
+    record("snapshot_write_while_busy", trained and first == {"lane": 4, "errors": later[4]},
+           read=first, wanted={"lane": 4, "errors": later[4]})
 
     # a clear empties counts that hold errors
     await bench.write(CONTROL, CLEAR)

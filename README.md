@@ -41,7 +41,7 @@ The lane benches send PRBS7 words through the whole lane, with both neighbours o
 | Model against transistors (at most 20%) | 12.9% | 13.6% | 4.7% | model and schematic, lane_4mm |
 | Compared bits short of the model's worst over two periods (at most 0.5 ps, project row) | 0.16 ps | 0 | 0 | model, lane_4mm |
 | Training of 17 lanes, one repaired onto the spare (at most 20,000 word clocks) | 6,555 | 6,555 | 6,555 | logic on the model, link_model |
-| Failed cases of the logic bench (0), of 54 | 0 | | | RTL on the model at tt, logic |
+| Failed cases of the logic bench (0), of 55 | 0 | | | RTL on the model at tt, logic |
 | Outputs unknown after reset (0) | 0 | | | RTL in Icarus, logic |
 | Setup slack, receive top, slow / fast library, 5% derate (at least 0) | 62.4 ps / 125.0 ps | | | routed logic, flow_rx |
 | Hold slack, receive top, slow / fast library, 5% derate (at least 0) | 23.9 ps / 3.4 ps | | | routed logic, flow_rx |
@@ -99,7 +99,7 @@ Wall and CPU times of every bench run, read from the `wall_s` and `cpu_s` that e
 | rx_supply | tt, ss, ff | 0.2 | 0.1 | 0.1 to 0.2 | 0.1 | 0.3 | 5 |
 | all | | | 167.9 | | | 187.7 | |
 
-That run took 29.4 minutes and ended SIGNOFF PASS: 1.0 minute of set-up and tests, 22.4 of main runs and 6.0 of fault reruns, the longest the transmit top's flow. It meets both aims, of 30 minutes and 200 CPU minutes. The run of commit 8fb4072, with the same RTL and the same figures in every row, took 31.0 minutes and 196.7 CPU minutes in a run started 43 minutes earlier, so CI sits at the edge of its wall-time aim (pending ci_time). The logic bench has 54 cases against 38, with six trainings under a transmit-die reset, and its fault rerun runs them all again, so it costs 15.1 CPU minutes in all against 11.1. The first run of the framing work, whose logic bench took 12.7 to 13.4 CPU minutes a run before the gearbox's slip stages were written as continuous assigns, took 34.9 minutes and 221.8 CPU minutes with the same figures in every row but the receive top's, whose routing differed slightly. The benches that did not change took up to an eighth more CPU in these runs than in the earlier one (the lanes 50.3 and 53.8 against 47.7 CPU minutes), as runs of one design have done from machine to machine. The receive top's flow starts about 5 minutes in, behind the short benches in the order of the rows, and ends the main runs.
+That run took 29.4 minutes and ended SIGNOFF PASS: 1.0 minute of set-up and tests, 22.4 of main runs and 6.0 of fault reruns, the longest the transmit top's flow. It meets both aims, of 30 minutes and 200 CPU minutes. The run of commit 8fb4072, with the same RTL and the same figures in every row, took 31.0 minutes and 196.7 CPU minutes in a run started 43 minutes earlier, so CI sits at the edge of its wall-time aim (pending ci_time). The logic bench has 55 cases against 38, with six trainings under a transmit-die reset, and its fault rerun runs them all again, so it costs 15.1 CPU minutes in all against 11.1. The first run of the framing work, whose logic bench took 12.7 to 13.4 CPU minutes a run before the gearbox's slip stages were written as continuous assigns, took 34.9 minutes and 221.8 CPU minutes with the same figures in every row but the receive top's, whose routing differed slightly. The benches that did not change took up to an eighth more CPU in these runs than in the earlier one (the lanes 50.3 and 53.8 against 47.7 CPU minutes), as runs of one design have done from machine to machine. The receive top's flow starts about 5 minutes in, behind the short benches in the order of the rows, and ends the main runs.
 
 The stages of the flow and lane benches in the same run follow, each cell the wall and CPU minutes. In a lane run the characterisation runs beside the transmit-only run, the operating point and the calibration bits, so its stages add up to more than the run's wall time. The receive top's detailed routing took the first pass from nothing and a second that reroutes every net from 2,996 violations, then three short passes. It starts about 12 minutes into the main runs, on 8 threads, while the lane runs are in their compared bits, so for about 4 minutes the flow and the four lanes share the cores (pending flow_threads_beside_lanes). The transmit top routed in 6 passes from 319 violations in the main run, more than the one or two aimed at (pending tx_route_passes). The flow's stages up to global routing skip the flow's own metric reports, which no bench reads.
 
