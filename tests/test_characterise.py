@@ -248,7 +248,7 @@ def test_steady_mean_needs_enough_finite_cycles():
 
 
 def clock_record(front_rise, front_fall, buffer_ck, buffer_ckb, bits=ch.CLOCK_BITS):
-    """Pad, receiver output, ck and ckb of 1010 after the lead zeros, as long
+    """Pad, receiver output, ck and ckb of 1010 after the leading zeros, as long
     as the run's record. The receiver's delays are functions of the cycle and
     the buffer's are fixed."""
     start = ch.T0 + ch.CLOCK_LEAD_BITS * UI
