@@ -775,7 +775,7 @@ Checking
 
 Two checks serve training. The sweep check needs no alignment: every received bit must equal the bit seven before it xor the bit six before it, and no seven received bits in a row may all be zero, so a lane stuck at either level fails. It accepts a shifted copy, which is harmless during the sweeps.
 
-The alignment and the error counters compare every lane with one common reference, a PRBS7 generator taken at the lane's offset. A PRBS7 match fixes an offset only modulo 127 bits, while eight words are 128, so a reference that starts a period away from the data frames every word a bit off and still counts no error. The reference therefore starts from a framing marker. Alignment restarts the transmit die over the sideband once every lane has its trained code, and the transmit die then sends two words of zeros on every lane and PRBS7 from the seed 0x7f on the next word. The restart request arms the reference at the all-zero state, and on the word after the one in which at least 9 lanes with a window show a word of zeros, it loads the seed advanced by two words. That put it 34 to 50 bits ahead of the data in the logic bench's cases in the signoff run. Alignment waits REF_WAIT words more, holds every lane at a slip of 4 and delays the reference one bit at a time, 2 settle and 6 check words a step and at most 96 steps, until at least 9 of the 17 lanes are error-free. The images of the match a period away lie at least 66 bits outside the search, so the search never settles on one. That common offset is then moved into whole words of the reference and the same remainder of a word into every lane's slip, so that the words are framed as sent. Each lane not yet error-free then tries the slips within 4 bits of that frame, 3 settle and 13 check words a slip, and locks at the first error-free one. A lane stuck at either level, a lane that matches only outside its 4 bits, or a copy of another lane, at least 7 bits away, finds no slip and fails. A marker that has not come 120 words after the alignment request fails every lane.
+The alignment and the error counters compare every lane with one common reference, a PRBS7 generator taken at the lane's offset. A PRBS7 match fixes an offset only modulo 127 bits, while eight words are 128, so a reference that starts a period away from the data frames every word a bit off and still counts no error. The reference therefore starts from a framing marker. Alignment restarts the transmit die over the sideband once every lane has its trained code, and the transmit die then sends two words of zeros on every lane and PRBS7 from the seed 0x7f on the next word. The restart request arms the reference at the all-zero state, and on the word after the one in which at least 9 lanes with a window show a word of zeros, it loads the seed advanced by two words. That put it 34 to 50 bits ahead of the data in the logic bench's cases over the clean-clone CI runs. Alignment waits REF_WAIT words more, holds every lane at a slip of 4 and delays the reference one bit at a time, 2 settle and 6 check words a step and at most 96 steps, until at least 9 of the 17 lanes are error-free. The images of the match a period away lie at least 66 bits outside the search, so the search never settles on one. That common offset is then moved into whole words of the reference and the same remainder of a word into every lane's slip, so that the words are framed as sent. Each lane not yet error-free then tries the slips within 4 bits of that frame, 3 settle and 13 check words a slip, and locks at the first error-free one. A lane stuck at either level, a lane that matches only outside its 4 bits, or a copy of another lane, at least 7 bits away, finds no slip and fails. A marker that has not come 120 words after the alignment request fails every lane.
 
 The marker is a run of 32 zeros, because no training sequence up to PRBS15 holds a run of more than 15 equal bits, so it cannot be mistaken for a shift of the sequence, and the latching receiver holds a run of any length. It is sent at alignment and not at the clock step, because the lanes then sit at their trained codes, where every bit is decided cleanly, instead of at code 64. Only a restart that the receive die requests arms the reference, because a reset of the transmit die can move the acknowledge but never the request. The framing then depends on neither the acknowledge's delay nor REF_WAIT.
 
@@ -1031,7 +1031,7 @@ The link model stands between the dies. ``arcplate/bus.py`` runs the model for e
 
 A case passes only when every check in it holds. A trained lane must sit within one code of the centre of the window that the training rules take from the lane's own table. Every training that passes is followed by a mission check: numbered words sent on all 16 logical lanes for 64 word clocks must then arrive for 24 words in the same word, in lane order and as consecutive numbers that were sent. A word framed a bit off fails it, where PRBS7 against a reference framed the same way would count no error.
 
-.. list-table:: Logic bench cases in the signoff run of the clean-clone CI run of commit 0087b2c (RTL on the model at tt, 55 cases, 0 failed)
+.. list-table:: Logic bench cases in the signoff run of the clean-clone CI run of commit b13bb80 (RTL on the model at tt, 55 cases, 0 failed)
    :header-rows: 1
 
    * - Case
@@ -1087,7 +1087,7 @@ A case passes only when every check in it holds. A trained lane must sit within 
      - pass
    * - every_lane_bit_late
      - every lane a bit later than the bench's latency trains and passes the mission check
-     - pass, common offset 43 bits
+     - pass, common offset 35 bits
    * - neighbour_copy_fails
      - lane 5 wired to lane 4's transmitter finds no slip within 4 bits of the common frame, fails and is repaired
      - pass
@@ -1123,7 +1123,7 @@ A case passes only when every check in it holds. A trained lane must sit within 
      - pass
    * - release_edge_0_transmit_early to release_edge_7_transmit_late
      - the dividers released on each of the eight ck edges of a word, with the transmit die's reset released on either tck1 parity, train with every lane error-free and pass the mission check (16 trainings)
-     - pass, common offsets 34 to 50 bits, 6,416 to 6,619 word clocks
+     - pass, common offsets 34 to 48 bits, 6,416 to 6,546 word clocks
 
 The transmit-reset, reference-wait, acknowledge and late-lane cases were first run on the RTL of the last release, before any fix, and 7 of the 12 failed there (see the design failures). reset_outputs failed there as well, on 8 samples of tx_d. The common offsets and word clocks vary by a few bits and words from run to run, because each worker's cases start at another phase of refclk against the word clock. A copy of the check engine whose frame step ignores the lowest bit of the common offset (the loop bound ``index >= 1``), run once outside CI, failed every_lane_bit_late with 0 of 24 words aligned and passed every other case, because the other cases settled on even offsets. A copy with the 4-bit counts beside the window edges of the last release fails tie_break, with lane 13 at 64 in place of 65.
 
@@ -1229,28 +1229,28 @@ Each top drives its word clock port from a copy of the divider of its own, so th
      - arcplate_rx
      - arcplate_tx
    * - Instances (cells, taps, ties, buffers)
-     - 18,712
+     - 18,660
      - 3,381
    * - Cell area (µm²)
-     - 2,426
+     - 2,418
      - 453
    * - Worst setup slack, slow / fast library (ps)
-     - 62.4 / 125.0
+     - 58.7 / 123.0
      - 535.1 / 647.3
    * - Worst hold slack, slow / fast library (ps)
-     - 23.9 / 3.4
+     - 23.7 / 1.2
      - 40.3 / 9.4
    * - Detailed-route violations (router passes, violations after the first)
-     - 0 (5, 2,996)
+     - 0 (5, 3,072)
      - 0 (6, 319)
    * - Power, slow / fast library (mW)
-     - 7.68 / 12.13
+     - 7.59 / 12.01
      - 0.58 / 0.88
    * - Threads, wall time and CPU time of the flow (min)
-     - 4 then 8, 17.7, 61.1
-     - 4 then 8, 7.6, 17.8
+     - 4 then 8, 18.5, 65.3
+     - 4 then 8, 8.2, 19.3
 
-At 16 lanes of 8 Gb/s (128 Gb/s), the receive top's power is 0.060 pJ/bit at the slow library and 0.095 pJ/bit at the fast one, and the transmit top's 0.005 and 0.007 pJ/bit, beside the 4 mm lane's 0.240 pJ/bit at tt. The lane's share by block is under Lane figures: the data lane's transmitter on vddtx, its receive slice on vdd, and a sixteenth of the clock lane on each die.
+At 16 lanes of 8 Gb/s (128 Gb/s), the receive top's power is 0.059 pJ/bit at the slow library and 0.094 pJ/bit at the fast one, and the transmit top's 0.005 and 0.007 pJ/bit, beside the 4 mm lane's 0.240 pJ/bit at tt. The lane's share by block is under Lane figures: the data lane's transmitter on vddtx, its receive slice on vdd, and a sixteenth of the clock lane on each die.
 
 The slack rows of the specification hold each top on its own. The power is OpenSTA's with the flow's default switching activity, so it is a figure of the layout and not of traffic. Half of the receive top's is in combinational logic and 18% in its clock trees (report_power on the routed top at the slow library). The routed tops stay in the run folders of the signoff run and are not committed. ``tools/plot_layout.py`` drew the metal 2 to metal 7 of each final GDS below (``make layout-plots`` with the run folders of that run).
 

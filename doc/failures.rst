@@ -274,7 +274,7 @@ CI at the edge of 30 minutes (closed)
    After the receive top moved to 8 routing threads, six clean-clone CI runs on this machine took 28.2, 29.6, 29.0, 30.6, 31.5 and 33.7 minutes on 8 cores, with the same figures in every row, against the 30 that CI aims at, and their bench runs 167 to 212 CPU minutes against the 200 that keep a 2-core machine inside CI's limit. Their main runs used 141 to 180 CPU minutes, which 8 cores cannot run in under 18 to 23 minutes however they are packed, and took 21.0 to 26.4; the transmit top's fault rerun then adds its whole time. Cause: the main phase is bound by CPU, not by the order of the runs, and the same runs took more CPU in each later run of the day, the lane runs 46 CPU minutes in the first and 63 in the last. Attempt 1 (29.0 minutes): the transmit top routes on 8 threads, which brought its fault rerun from 6.0 to 4.6 to 5.4 minutes; the lane's characterisation also ran one ngspice run at a time, which was taken back, because its CPU (1.4 to 1.7 minutes against 1.1 before) could not be told from the machine's drift, and with two runs at a time again it took 1.5. Attempt 2 (30.6 minutes): the flow's stages up to global routing skip their metric reports and the final stage the IR-drop analysis, which saved 2 minutes before the receive top's detailed routing, but that routing then overlapped the lane runs longer and took 2 minutes more. Attempt 3 (not kept): OpenMP's passive wait policy changed neither the CPU nor the wall time of the transmit top's routing with two flows at once. The run time and the CPU stay on the pending list with their best figures, 28.2 minutes and 167 CPU minutes. What would cut it is CPU out of the main phase: the receive top's detailed routing (48 to 58 CPU minutes, two passes that reroute every net) and the four lane runs (46 to 63). Closed when the lane benches' neighbours came to hold still through the leading and calibration words, which cut each lane_4mm run by about a fifth: two clean-clone runs half an hour apart took 26.2 and 28.7 minutes and 167.9 and 185.9 CPU minutes, with the same figures in every row.
 
 CI over 30 minutes with the framing cases
-   The logic bench's 16 new cases, with six trainings under a transmit-die reset and a mission check after every passing training, took the bench from 5.5 to 12.7 to 13.4 CPU minutes a run, and it runs twice in CI. The first clean-clone CI run of the framing work took 34.9 minutes and 221.8 CPU minutes of bench runs, against 30 and 200, with the reset test's monitor of every output already asleep while it is off (its loop on every half ck period would cost a sixth of every training's time). Attempt 1: each lane's gearbox slip stages are continuous assigns in place of a function, whose every call Icarus ran as a thread of its own, with the same cells in synthesis. The logic bench then took 7.2 to 8.2 CPU minutes a run, and the next two runs, started 43 minutes apart, 31.0 and 29.4 minutes and 196.7 and 187.7 CPU minutes. The benches that did not change took up to an eighth more CPU in these runs than on the machine of the run before the framing work. With one of the two runs over 30 minutes, the run time stays on the pending list (ci_time). What would cut it is CPU out of the main phase, above all the receive top's detailed routing (56 CPU minutes).
+   The logic bench's 16 new cases, with six trainings under a transmit-die reset and a mission check after every passing training, took the bench from 5.5 to 12.7 to 13.4 CPU minutes a run, and it runs twice in CI. The first clean-clone CI run of the framing work took 34.9 minutes and 221.8 CPU minutes of bench runs, against 30 and 200, with the reset test's monitor of every output already asleep while it is off (its loop on every half ck period would cost a sixth of every training's time). Attempt 1: each lane's gearbox slip stages are continuous assigns in place of a function, whose every call Icarus ran as a thread of its own, with the same cells in synthesis. The logic bench then took 7.2 to 8.2 CPU minutes a run, and the next three runs 31.0, 29.4 and 29.8 minutes and 196.7, 187.7 and 192.9 CPU minutes. The benches that did not change took up to an eighth more CPU in these runs than on the machine of the run before the framing work. With one of the three runs over 30 minutes, the run time stays on the pending list (ci_time). What would cut it is CPU out of the main phase, above all the receive top's detailed routing (56 CPU minutes).
 
 Model stopped on a line of negative weight
    Under the planted deskew fault the link_model run at tt stopped on an empty choice of windows instead of failing its training row, because the model kept the windows centred within half the smallest bit weight of the best, and that weight was negative. The fault was still caught at ss and ff. Fix: the tolerance is never below zero, and the run trains and fails as the other corners do.

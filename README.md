@@ -43,8 +43,8 @@ The lane benches send PRBS7 words through the whole lane, with both neighbours o
 | Training of 17 lanes, one repaired onto the spare (at most 20,000 word clocks) | 6,555 | 6,555 | 6,555 | logic on the model, link_model |
 | Failed cases of the logic bench (0), of 55 | 0 | | | RTL on the model at tt, logic |
 | Outputs unknown after reset (0) | 0 | | | RTL in Icarus, logic |
-| Setup slack, receive top, slow / fast library, 5% derate (at least 0) | 62.4 ps / 125.0 ps | | | routed logic, flow_rx |
-| Hold slack, receive top, slow / fast library, 5% derate (at least 0) | 23.9 ps / 3.4 ps | | | routed logic, flow_rx |
+| Setup slack, receive top, slow / fast library, 5% derate (at least 0) | 58.7 ps / 123.0 ps | | | routed logic, flow_rx |
+| Hold slack, receive top, slow / fast library, 5% derate (at least 0) | 23.7 ps / 1.2 ps | | | routed logic, flow_rx |
 | Detailed-route violations, receive top (0) | 0 | | | routed logic, flow_rx |
 | Setup slack, transmit top, slow / fast library, 5% derate (at least 0) | 535.1 ps / 647.3 ps | | | routed logic, flow_tx |
 | Hold slack, transmit top, slow / fast library, 5% derate (at least 0) | 40.3 ps / 9.4 ps | | | routed logic, flow_tx |
@@ -59,7 +59,7 @@ The lane benches send PRBS7 words through the whole lane, with both neighbours o
 | Energy with a sixteenth of the clock lane, 4 mm (at most 0.6, stretch 0.4 pJ/bit, tt) | 0.240 pJ/bit | 0.190 pJ/bit | 0.305 pJ/bit | schematic, lane_4mm |
 | Energy, 1 mm | 0.155 pJ/bit | | | schematic, lane_1mm |
 
-The 1e-15 figure is an estimate from Gaussian tails with 0.43 to 0.45 mV rms of node noise (ngspice .noise of the receiver at each corner) and an assumed 0.3 ps rms of random jitter, over ten records of 4,096 random bits on the victim and all four neighbours (fixed seeds) at the code that the training logic found. It misses the stretch goal at ss, which the pending list carries. Energy is held at the typical corner only, and the other corners are printed for reference. The training row trains all 17 lanes with lane 5 stuck at 0 and every lane but lane 1 skewed by up to ±25 ps, and is printed only when all 16 logical lanes pass. Each logic top is routed by the kit's stock OpenROAD flow in a bench of its own, from nothing on every run, and timed on its extracted parasitics with the slow and the fast library one at a time. The receive top holds 18,712 instances in 2,426 µm² and the transmit top 3,381 in 453 µm² (flow_rx, flow_tx, routed logic). The rx_noise bench's flips, the deskew line's pattern jitter (the budget line of the timing budget) and the trained code's centre error are locked rows at every corner, and a project row holds the model's proof that the compared bits hold the worst combination of victim, neighbours and sampler.
+The 1e-15 figure is an estimate from Gaussian tails with 0.43 to 0.45 mV rms of node noise (ngspice .noise of the receiver at each corner) and an assumed 0.3 ps rms of random jitter, over ten records of 4,096 random bits on the victim and all four neighbours (fixed seeds) at the code that the training logic found. It misses the stretch goal at ss, which the pending list carries. Energy is held at the typical corner only, and the other corners are printed for reference. The training row trains all 17 lanes with lane 5 stuck at 0 and every lane but lane 1 skewed by up to ±25 ps, and is printed only when all 16 logical lanes pass. Each logic top is routed by the kit's stock OpenROAD flow in a bench of its own, from nothing on every run, and timed on its extracted parasitics with the slow and the fast library one at a time. The receive top holds 18,660 instances in 2,418 µm² and the transmit top 3,381 in 453 µm² (flow_rx, flow_tx, routed logic). The rx_noise bench's flips, the deskew line's pattern jitter (the budget line of the timing budget) and the trained code's centre error are locked rows at every corner, and a project row holds the model's proof that the compared bits hold the worst combination of victim, neighbours and sampler.
 
 `signoff run` plants four faults, and each is caught: a mistyped resistor in rx_bias's VH divider fails rx_delay_mismatch, the second bit-6 block of the deskew line on the wrong code polarity makes training fail at ff, a repair count that stops at one lane fails the logic bench's case with two stuck lanes, and a sideband output budget with a zero too many in the transmit top's constraints gives the routed transmit top a setup slack of −2.25 ns at the slow library, which only flow_tx reruns.
 
@@ -83,74 +83,74 @@ The model takes the serializer's latency in whole bits, the forwarded clock's pa
 
 ### Run time
 
-Wall and CPU times of every bench run, read from the `wall_s` and `cpu_s` that each bench prints, in the last clean-clone CI run on 8 cores (commit 0087b2c, whose figures in every row are those above), beside those of the clean-clone run of the design before the framing work (commit 959418f) on an earlier machine of the same kind. `make run-times` prints the columns of this run and the stage tables below from a signoff run's logs (`tools/run_times.py`); the earlier columns and the time-outs are typed in from that run and `signoff/arcplate.toml`. signoff starts eight runs at a time in the order of the specification's rows and then plants each fault in a copy of the tree and reruns its row at every corner, so CI's wall time is the longest chain of main runs plus the longest fault rerun. The receive top's flow is the longest main run. Each bench's time-out in `signoff/arcplate.toml` is at least twice its wall time.
+Wall and CPU times of every bench run, read from the `wall_s` and `cpu_s` that each bench prints, in the last clean-clone CI run on 8 cores (commit b13bb80, whose figures in every row are those above), beside those of the clean-clone run of the design before the framing work (commit 959418f) on an earlier machine of the same kind. `make run-times` prints the columns of this run and the stage tables below from a signoff run's logs (`tools/run_times.py`); the earlier columns and the time-outs are typed in from that run and `signoff/arcplate.toml`. signoff starts eight runs at a time in the order of the specification's rows and then plants each fault in a copy of the tree and reruns its row at every corner, so CI's wall time is the longest chain of main runs plus the longest fault rerun. The receive top's flow is the longest main run. Each bench's time-out in `signoff/arcplate.toml` is at least twice its wall time.
 
 | Bench | Runs | Before: wall a run (min) | CPU a run (min) | Now: wall a run (min) | CPU a run (min) | CPU in all (min) | Time-out (min) |
 |---|---|---|---|---|---|---|---|
-| flow_rx | once | 16.8 | 58.4 | 17.7 | 61.1 | 61.1 | 60 |
-| flow_tx | once, and once more for a fault | 4.1 to 6.5 | 9.6 to 14.0 | 5.9 to 7.6 | 13.9 to 17.8 | 31.7 | 20 |
-| lane_4mm | tt, ss, ff | 13.2 to 15.0 | 10.9 to 12.3 | 13.6 to 16.1 | 11.2 to 13.2 | 37.3 | 65 |
-| lane_1mm | tt | 15.1 | 12.4 | 15.5 | 13.0 | 13.0 | 60 |
-| link_model | tt, ss, ff, and three more for a fault | 1.1 to 1.9 | 1.6 to 2.2 | 1.5 to 2.0 | 2.1 to 2.5 | 13.6 | 10 |
-| logic | once, and once more for a fault | 2.4 to 2.9 | 5.5 to 5.7 | 3.3 | 7.2 to 7.9 | 15.1 | 20 |
-| deskew | tt, ss, ff | 1.3 to 2.2 | 2.0 to 2.7 | 1.2 to 1.4 | 2.2 to 2.4 | 6.9 | 10 |
-| rx_mismatch | tt, ss, ff, and three more for a fault | 0.9 to 2.3 | 1.0 to 1.2 | 1.0 to 1.6 | 1.0 to 1.2 | 6.5 | 10 |
-| rx_noise | tt, ss, ff | 0.7 to 1.0 | 0.6 to 0.7 | 1.4 | 0.7 | 2.1 | 5 |
-| rx_supply | tt, ss, ff | 0.2 | 0.1 | 0.1 to 0.2 | 0.1 | 0.3 | 5 |
-| all | | | 167.9 | | | 187.7 | |
+| flow_rx | once | 16.8 | 58.4 | 18.5 | 65.3 | 65.3 | 60 |
+| flow_tx | once, and once more for a fault | 4.1 to 6.5 | 9.6 to 14.0 | 5.3 to 8.2 | 12.7 to 19.3 | 31.9 | 20 |
+| lane_4mm | tt, ss, ff | 13.2 to 15.0 | 10.9 to 12.3 | 14.8 to 16.8 | 12.3 to 13.9 | 39.4 | 65 |
+| lane_1mm | tt | 15.1 | 12.4 | 16.8 | 13.8 | 13.8 | 60 |
+| link_model | tt, ss, ff, and three more for a fault | 1.1 to 1.9 | 1.6 to 2.2 | 1.3 to 2.0 | 1.8 to 2.3 | 12.5 | 10 |
+| logic | once, and once more for a fault | 2.4 to 2.9 | 5.5 to 5.7 | 2.6 to 3.3 | 6.6 to 7.5 | 14.1 | 20 |
+| deskew | tt, ss, ff | 1.3 to 2.2 | 2.0 to 2.7 | 1.4 to 1.5 | 2.5 to 2.6 | 7.5 | 10 |
+| rx_mismatch | tt, ss, ff, and three more for a fault | 0.9 to 2.3 | 1.0 to 1.2 | 0.8 to 1.7 | 0.8 to 1.0 | 5.7 | 10 |
+| rx_noise | tt, ss, ff | 0.7 to 1.0 | 0.6 to 0.7 | 1.4 to 1.6 | 0.7 to 0.8 | 2.3 | 5 |
+| rx_supply | tt, ss, ff | 0.2 | 0.1 | 0.2 | 0.1 | 0.3 | 5 |
+| all |  |  | 167.9 |  |  | 192.9 |  |
 
-That run took 29.4 minutes and ended SIGNOFF PASS: 1.0 minute of set-up and tests, 22.4 of main runs and 6.0 of fault reruns, the longest the transmit top's flow. It meets both aims, of 30 minutes and 200 CPU minutes. The run of commit 8fb4072, with the same RTL and the same figures in every row, took 31.0 minutes and 196.7 CPU minutes in a run started 43 minutes earlier, so CI sits at the edge of its wall-time aim (pending ci_time). The logic bench has 55 cases against 38, with six trainings under a transmit-die reset, and its fault rerun runs them all again, so it costs 15.1 CPU minutes in all against 11.1. The first run of the framing work, whose logic bench took 12.7 to 13.4 CPU minutes a run before the gearbox's slip stages were written as continuous assigns, took 34.9 minutes and 221.8 CPU minutes with the same figures in every row but the receive top's, whose routing differed slightly. The benches that did not change took up to an eighth more CPU in these runs than in the earlier one (the lanes 50.3 and 53.8 against 47.7 CPU minutes), as runs of one design have done from machine to machine. The receive top's flow starts about 5 minutes in, behind the short benches in the order of the rows, and ends the main runs.
+That run took 29.8 minutes and ended SIGNOFF PASS: 1.0 minute of set-up and tests, 23.4 of main runs and 5.4 of fault reruns, the longest the transmit top's flow. It meets both aims, of 30 minutes and 200 CPU minutes. Runs of commits 0087b2c and 8fb4072, whose RTL differs only in the snapshot's guard against a second write, took 29.4 and 31.0 minutes and 187.7 and 196.7 CPU minutes, so CI sits at the edge of its wall-time aim (pending ci_time). The logic bench has 55 cases against 38, with six trainings under a transmit-die reset, and its fault rerun runs them all again, so it costs 14.1 CPU minutes in all against 11.1. The first run of the framing work, whose logic bench took 12.7 to 13.4 CPU minutes a run before the gearbox's slip stages were written as continuous assigns, took 34.9 minutes and 221.8 CPU minutes with the same figures in every row but the receive top's, whose routing differed slightly. The benches that did not change took up to an eighth more CPU in these runs than in the earlier one (the lanes 50.3 to 53.8 against 47.7 CPU minutes), as runs of one design have done from machine to machine. The receive top's flow starts about 5 minutes in, behind the short benches in the order of the rows, and ends the main runs.
 
-The stages of the flow and lane benches in the same run follow, each cell the wall and CPU minutes. In a lane run the characterisation runs beside the transmit-only run, the operating point and the calibration bits, so its stages add up to more than the run's wall time. The receive top's detailed routing took the first pass from nothing and a second that reroutes every net from 2,996 violations, then three short passes. It starts about 12 minutes into the main runs, on 8 threads, while the lane runs are in their compared bits, so for about 4 minutes the flow and the four lanes share the cores (pending flow_threads_beside_lanes). The transmit top routed in 6 passes from 319 violations in the main run, more than the one or two aimed at (pending tx_route_passes). The flow's stages up to global routing skip the flow's own metric reports, which no bench reads.
+The stages of the flow and lane benches in the same run follow, each cell the wall and CPU minutes. In a lane run the characterisation runs beside the transmit-only run, the operating point and the calibration bits, so its stages add up to more than the run's wall time. The receive top's detailed routing took the first pass from nothing and a second that reroutes every net from 3,072 violations, then three short passes. It starts about 12 minutes into the main runs, on 8 threads, while the lane runs are in their compared bits, so for about 4 minutes the flow and the four lanes share the cores (pending flow_threads_beside_lanes). The transmit top routed in 6 passes from 319 violations in the main run, more than the one or two aimed at (pending tx_route_passes). The flow's stages up to global routing skip the flow's own metric reports, which no bench reads.
 
 | flow_rx stage | tt |
 |---|---|
 | synthesis | 0.7 / 0.6 |
 | floorplan | 0.8 / 0.8 |
-| place | 3.0 / 4.2 |
-| cts | 0.6 / 0.8 |
-| global_route | 1.7 / 2.8 |
-| detailed_route | 8.6 / 49.0 |
-| finish | 1.2 / 1.8 |
-| slack_slow | 0.3 / 0.3 |
+| place | 3.1 / 4.0 |
+| cts | 0.8 / 0.9 |
+| global_route | 1.6 / 2.3 |
+| detailed_route | 9.5 / 54.2 |
+| finish | 1.0 / 1.5 |
+| slack_slow | 0.2 / 0.3 |
 | slack_fast | 0.2 / 0.3 |
-| whole run | 17.7 / 61.1 |
+| whole run | 18.5 / 65.3 |
 
 | flow_tx stage | tt | tt, fault rerun |
 |---|---|---|
-| synthesis | 0.2 / 0.2 | 0.3 / 0.2 |
-| floorplan | 0.5 / 0.4 | 0.6 / 0.5 |
-| place | 1.1 / 1.4 | 0.9 / 1.3 |
-| cts | 0.2 / 0.2 | 0.3 / 0.3 |
-| global_route | 0.4 / 0.6 | 0.3 / 0.6 |
-| detailed_route | 3.8 / 13.7 | 2.5 / 9.9 |
-| finish | 0.6 / 0.6 | 0.5 / 0.6 |
-| slack_slow | 0.1 / 0.1 | 0.1 / 0.1 |
-| slack_fast | 0.1 / 0.1 | 0.1 / 0.1 |
-| whole run | 7.6 / 17.8 | 5.9 / 13.9 |
+| synthesis | 0.2 / 0.2 | 0.2 / 0.2 |
+| floorplan | 0.4 / 0.4 | 0.4 / 0.4 |
+| place | 1.2 / 1.4 | 0.9 / 1.3 |
+| cts | 0.3 / 0.3 | 0.2 / 0.3 |
+| global_route | 0.3 / 0.7 | 0.2 / 0.5 |
+| detailed_route | 4.1 / 15.0 | 2.1 / 8.9 |
+| finish | 0.7 / 0.6 | 0.5 / 0.5 |
+| slack_slow | 0.2 / 0.1 | 0.1 / 0.1 |
+| slack_fast | 0.2 / 0.1 | 0.1 / 0.1 |
+| whole run | 8.2 / 19.3 | 5.3 / 12.7 |
 
 | lane_4mm stage | ff | ss | tt |
 |---|---|---|---|
-| characterisation | 1.6 / 1.5 | 1.7 / 1.6 | 1.8 / 1.8 |
-| transmit_phase | 1.8 / 0.9 | 1.4 / 0.7 | 1.6 / 0.8 |
-| operating_point | 0.8 / 0.4 | 0.2 / 0.1 | 0.6 / 0.4 |
-| calibration_bits | 3.0 / 2.3 | 3.0 / 2.0 | 3.0 / 2.1 |
-| training | 0.6 / 0.5 | 0.6 / 0.5 | 0.5 / 0.4 |
+| characterisation | 1.6 / 1.6 | 1.7 / 1.6 | 1.7 / 1.7 |
+| transmit_phase | 1.7 / 0.9 | 1.5 / 0.7 | 1.5 / 0.8 |
+| operating_point | 0.7 / 0.4 | 0.2 / 0.1 | 0.5 / 0.3 |
+| calibration_bits | 3.3 / 2.3 | 3.0 / 2.0 | 3.3 / 2.1 |
+| training | 0.6 / 0.4 | 0.6 / 0.4 | 0.5 / 0.4 |
 | neighbour_search | 0.0 / 0.0 | 0.0 / 0.0 | 0.0 / 0.0 |
-| compared_bits | 9.8 / 7.5 | 8.4 / 6.4 | 9.4 / 7.3 |
+| compared_bits | 10.5 / 8.2 | 9.5 / 7.3 | 10.4 / 7.9 |
 | analysis | 0.0 / 0.0 | 0.0 / 0.0 | 0.0 / 0.0 |
-| whole run | 16.1 / 13.2 | 13.6 / 11.2 | 15.1 / 12.9 |
+| whole run | 16.8 / 13.9 | 14.8 / 12.3 | 16.2 / 13.2 |
 
 | lane_1mm stage | tt |
 |---|---|
 | transmit_phase | 1.4 / 0.7 |
-| characterisation | 1.8 / 1.6 |
-| training | 0.7 / 0.5 |
-| neighbour_search | 0.1 / 0.0 |
-| operating_point | 0.4 / 0.3 |
-| compared_bits | 12.5 / 9.8 |
+| characterisation | 1.7 / 1.6 |
+| training | 0.8 / 0.5 |
+| neighbour_search | 0.0 / 0.0 |
+| operating_point | 0.5 / 0.3 |
+| compared_bits | 13.7 / 10.6 |
 | analysis | 0.0 / 0.0 |
-| whole run | 15.5 / 13.0 |
+| whole run | 16.8 / 13.8 |
 
 `doc/datasheet.rst` has the block figures, the deskew sums, the receiver's budgets, the logic's size, ports, registers, training sequence and routed layout, the logic bench's cases, the wire-load and supply-noise studies, the crossed corners and every row of the specification and the project's own rows at every corner, `doc/design_review.rst` the reviews of the plan, of the first lane, of the logic, of the complete slice and of the worst-neighbour slice, and `doc/failures.rst` the design failures met so far.
 
