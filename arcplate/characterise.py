@@ -15,7 +15,7 @@ from pathlib import Path
 import numpy as np
 from scipy import optimize
 
-from arcplate import edges, prbs, spice, timing
+from arcplate import edges, spice, timing
 
 UI = 125e-12
 WORD = 8 * UI
@@ -492,12 +492,17 @@ T0 = 200e-12
 # falls on a rising edge at bit 13, each from a settled line; then a one-UI
 # high pulse and, from high, a one-UI low pulse, whose second edges show what
 # the driver does differently a UI after its last edge. Each neighbour then
-# rises and later falls with the victim held low, because the victim's driver
-# need not hold its pad as firmly against a push as against a pull.
-VICTIM_EDGES = (6, 13, 20, 21, 28, 35, 36, 43)
-NEIGHBOUR_EDGES = {"n1": (50, 64), "n2": (57, 71)}
-CHANNEL_BITS = 78
+# rises and later falls with the victim held low, and again once the victim
+# has risen at bit 66 and settled, because the victim's driver need not hold
+# its pad as firmly high as low, nor against a push as against a pull. A
+# crosstalk response settles within 0.3 mV in 280 ps at ss, so the neighbours'
+# edges come four bits apart.
+VICTIM_EDGES = (6, 13, 20, 21, 28, 35, 36, 43, 66)
+NEIGHBOUR_EDGES = {"n1": (50, 58, 73, 81), "n2": (54, 62, 77, 85)}
+CHANNEL_BITS = 89
 XTALK_LEAD = 20e-12
+XTALK_SPAN = 450e-12
+XTALK_SETTLED = 0.3e-3
 CHANNEL_COLUMNS = ["c4", "c4q", "q", "qc", "txpad", "rxpad", "n1_tx", "n2_tx"]
 
 
@@ -567,9 +572,10 @@ def channel_deck(corner, trace, netlist=None):
               "xload rxout vdd 0 receiver_load"]
 
     # neighbours: bench sources as in the lane bench
-    for name, (rise, fall) in NEIGHBOUR_EDGES.items():
+    for name, toggles in NEIGHBOUR_EDGES.items():
         column = np.zeros(CHANNEL_BITS, dtype=np.uint8)
-        column[rise:fall] = 1
+        for bit in toggles:
+            column[bit:] ^= 1
         points = nrz_points(column, T0, UI, NEIGHBOUR_RAMP, vddtx)
         lines += [f"v{name} {name}_src 0 {pwl_text(points)}",
                   f"r{name} {name}_src {name}_tx {NEIGHBOUR_OHMS}",
@@ -595,16 +601,19 @@ def channel_parameters(table, vddtx):
         raise CharacteriseError(f"serializer output has {q_edges.size} edges, expected {len(VICTIM_EDGES)}")
     settled_edges = {"rise": q_edges[0], "fall": q_edges[1]}
     result = {}
+    # delays are means over the victim's steps and pulses, before the neighbours
+    # switch, because one settled edge more moves the driver's mean by 2 ps at ss
+    pulses = late & (t < T0 + min(min(toggles) for toggles in NEIGHBOUR_EDGES.values()) * UI)
 
     # c4 to q, and c4q to q of the clock replica, by q direction
     for name, clock, out in (("ser", "c4", "q"), ("serq", "c4q", "qc")):
         for kind in ("rise", "fall"):
-            delays = edge_delays(t[late], table[clock][late], table[out][late], half, half, kind)
+            delays = edge_delays(t[pulses], table[clock][pulses], table[out][pulses], half, half, kind)
             result[f"{name}_{kind}_ps"] = float(np.mean(delays)) * 1e12
 
     # driver: q to the near pad
     for kind in ("rise", "fall"):
-        delays = edge_delays(t[late], table["q"][late], table["txpad"][late], half, half, kind)
+        delays = edge_delays(t[pulses], table["q"][pulses], table["txpad"][pulses], half, half, kind)
         result[f"drv_{kind}_ps"] = float(np.mean(delays)) * 1e12
 
     # far-pad steps from the q crossing
@@ -625,27 +634,47 @@ def channel_parameters(table, vddtx):
             result[f"pad_{kind}_v"]).tolist()
 
     for name in NEIGHBOUR_EDGES:
-        rise, fall = crosstalk_responses(t, table["rxpad"], table[f"{name}_tx"], vddtx / 2, name)
-        result[f"xtalk_{name}_v"] = rise.tolist()
-        result[f"xtalk_{name}_fall_v"] = fall.tolist()
+        found = crosstalk_responses(t, table["rxpad"], table[f"{name}_tx"], vddtx / 2, name)
+        if len(found) != 4:
+            raise CharacteriseError(f"neighbour {name} has {len(found)} edges, expected a rise and a fall "
+                                    "with the victim low and again with it high")
+        crossings = edges.crossings(t, table[f"{name}_tx"], vddtx / 2, "both")
+        victim = np.interp(crossings, t, table["rxpad"]) > vddtx / 2
+        if victim.tolist() != [False, False, True, True]:
+            raise CharacteriseError(f"the victim is high at {victim.astype(int).tolist()} of neighbour {name}'s "
+                                    "edges, expected low at the first two and high at the last two")
+        for level, (rise, fall) in (("", found[:2]), ("_high", found[2:])):
+            result[f"xtalk_{name}{level}_v"] = rise.tolist()
+            result[f"xtalk_{name}_fall{level}_v"] = fall.tolist()
     result["step_dt_ps"] = STEP_DT * 1e12
     result["xtalk_lead_ps"] = XTALK_LEAD * 1e12
     return result
 
 
 def crosstalk_responses(t, victim, neighbour, level, name):
-    """The victim pad's responses to one rising and then one falling
-    neighbour edge, each from XTALK_LEAD before the neighbour's near pad
-    crosses level. The fall's record starts after the rise's has ended."""
+    """The victim pad's responses to the neighbour's edges, which rise and
+    fall in turn, each from XTALK_LEAD before the neighbour's near pad
+    crosses level. Each record starts after the one before has ended."""
     rises = edges.crossings(t, neighbour, level, "rise")
     falls = edges.crossings(t, neighbour, level, "fall")
-    if rises.size != 1 or falls.size != 1:
+    if rises.size < 1 or rises.size != falls.size:
         raise CharacteriseError(f"neighbour {name} has {rises.size} rising and {falls.size} falling near-pad "
-                                "crossings, expected one of each")
-    if falls[0] - rises[0] < STEP_SPAN:
-        raise CharacteriseError(f"neighbour {name} falls {(falls[0] - rises[0]) * 1e12:.0f} ps after it rises, "
-                                f"inside the {STEP_SPAN * 1e12:.0f} ps of its rising response")
-    return (step_response(t, victim, rises[0] - XTALK_LEAD), step_response(t, victim, falls[0] - XTALK_LEAD))
+                                "crossings, expected one of each or more in pairs")
+    crossings = np.ravel(np.column_stack([rises, falls]))
+    if (np.diff(crossings) <= 0).any():
+        raise CharacteriseError(f"neighbour {name} does not rise first and then fall in turn")
+    close = np.flatnonzero(np.diff(crossings) < XTALK_SPAN)
+    if close.size:
+        raise CharacteriseError(f"neighbour {name} switches {np.diff(crossings)[close[0]] * 1e12:.0f} ps after "
+                                f"its edge before, inside the {XTALK_SPAN * 1e12:.0f} ps of that edge's response")
+    responses = tuple(step_response(t, victim, crossing - XTALK_LEAD, span=XTALK_SPAN) for crossing in crossings)
+    tail = int(round(100e-12 / STEP_DT))
+    for response in responses:
+        if np.ptp(response[-tail:]) > XTALK_SETTLED:
+            raise CharacteriseError(f"neighbour {name}'s crosstalk still moves by "
+                                    f"{np.ptp(response[-tail:]) * 1e3:.2f} mV over the last 100 ps of its "
+                                    f"{XTALK_SPAN * 1e12:.0f} ps record")
+    return responses
 
 
 def run_channel(corner, folder, trace):
@@ -795,19 +824,41 @@ def run_receiver(corner, folder, shapes):
     return receiver_parameters(table, sweep.T, vdd)
 
 
-# deskew line: delay at code 0, bit weights and pattern jitter
+# deskew line: delay at code 0, bit weights and delay against the edge's history
 
 # The code steps through 0 and each bit alone in one run, a segment each, with
 # the line empty at every step. Code 0 takes a rise half a UI into its segment
 # and a fall 1.5 UI later; each bit takes one edge, rising and falling in turn,
 # half a UI into a shorter segment, the top bit into a longer one. Every edge
 # leaves the line before the code changes (the top bit of 7 alone takes 3.95 UI
-# at ss). The jitter run holds the mid code.
+# at ss).
 DESKEW_FIRST = 7 * UI
 DESKEW_SEGMENT = 5 * UI
 DESKEW_TOP = 7 * UI
 DESKEW_FALL = 1.5 * UI
-JITTER_BITS = 16
+
+# The gap run holds the lowest, middle and top codes in turn, a segment each.
+# A segment opens with GAP_LEAD bits low. The last code's edges leave the line
+# in the first GAP_CHANGE of them (the middle code takes 4 UI at ss), then the
+# code changes, and the segment's first rise ends a long run. Runs of ones and
+# zeros of every length in GAP_BITS follow, so each direction has one edge of
+# each gap. Gaps 3 to 6 are left out to save CPU and the model interpolates
+# them: at ss, gaps 3 and 4 lay within 0.12 ps of that line at every code.
+GAP_BITS = (1, 2, 7)
+GAP_LEAD = 7
+GAP_CHANGE = 5
+GAP_TAIL = 7
+
+
+def gap_codes(bits):
+    return [0, 1 << (bits - 1), (1 << bits) - 1]
+
+
+def gap_segment():
+    pattern = [0] * GAP_LEAD
+    for length in GAP_BITS[:-1]:
+        pattern += [1] * length + [0] * length
+    return pattern + [1] * GAP_BITS[-1]
 
 
 def deskew_codes(bits):
@@ -830,11 +881,15 @@ def deskew_deck(corner, bits, kind, netlist=None):
             points += [(edge - RAMP / 2, level), (edge + RAMP / 2, vdd - level)]
             level = vdd - level
         tstop = starts[-1] + UI
-    elif kind == "jitter":
-        pattern = np.concatenate([[0, 0], prbs.prbs7(JITTER_BITS, seed=0x5A), [0]])
-        schedule = [(0.0, None, 1 << (bits - 1))]
+    elif kind == "gaps":
+        segment = gap_segment()
+        codes = gap_codes(bits)
+        pattern = np.concatenate([np.tile(segment, len(codes)), np.zeros(GAP_TAIL, dtype=int)])
+        changes = T0 + (np.arange(len(codes)) * len(segment) + GAP_CHANGE) * UI
+        ends = np.append(changes[1:], T0 + pattern.size * UI)
+        schedule = list(zip(changes, ends, codes))
         points = nrz_points(pattern, T0, UI, RAMP, vdd)
-        tstop = T0 + (pattern.size + 6) * UI
+        tstop = T0 + (pattern.size + 1) * UI
     else:
         raise CharacteriseError(f"unknown deskew run {kind!r}")
     lines = [f"deskew line {kind}", spice.header_for(corner), spice.ESTIMATE_PARAMS,
@@ -898,14 +953,15 @@ def split_directions(rising, delays):
 
 
 def run_deskew(corner, folder, bits, kind):
-    """Edge delays by direction: one entry a code for the weights run, one for the jitter run."""
+    """Edges of each segment. The weights run gives one entry a code of delays
+    by direction, the gap run one (code, input times, rising, delays) a code."""
     vdd, _ = corner_levels(corner)
     deck, tstop, schedule = deskew_deck(corner, bits, kind)
     spice.run(deck, folder, f"deskew_{kind}", tstop=tstop)
     table = read_table(Path(folder) / f"deskew_{kind}.dat", ["in", "out", "outb"])
+    # ngspice can write the last time point twice
+    table = {name: values[np.append(True, np.diff(table["time"]) != 0)] for name, values in table.items()}
     times, rising, delays = pattern_delays(table["time"], table["in"], table["out"], table["outb"], vdd / 2)
-    if kind != "weights":
-        return split_directions(rising, delays)
     runs = []
     for start, end, code in schedule:
         inside = (times > start) & (times < end)
@@ -913,16 +969,49 @@ def run_deskew(corner, folder, bits, kind):
             raise CharacteriseError(f"no edge at code {code}")
         if (times[inside] + delays[inside] > end).any():
             raise CharacteriseError(f"an edge at code {code} leaves the line after the code has changed")
-        runs.append(split_directions(rising[inside], delays[inside]))
+        if kind == "weights":
+            runs.append(split_directions(rising[inside], delays[inside]))
+        else:
+            runs.append((code, times[inside], rising[inside], delays[inside]))
     return runs
 
 
-def deskew_parameters(weights_runs, jitter_run):
+def gap_delays(times, rising, delays, bins=GAP_BITS):
+    """Mean delay of each direction against the bits since the edge before,
+    at the gaps of bins, the last bin taking every longer run. The first
+    edge follows a long run."""
+    times = np.asarray(times, dtype=float)
+    rising = np.asarray(rising, dtype=bool)
+    delays = np.asarray(delays, dtype=float)
+    gaps = np.full(times.size, bins[-1])
+    gaps[1:] = np.minimum(np.rint(np.diff(times) / UI), bins[-1])
+    unknown = sorted(set(gaps.tolist()) - set(bins))
+    if unknown:
+        raise CharacteriseError(f"edges after gaps of {unknown} bits, which the table of {list(bins)} lacks")
+    table = {}
+    for name, direction in (("rise", True), ("fall", False)):
+        row = []
+        for gap in bins:
+            chosen = (rising == direction) & (gaps == gap)
+            if not chosen.any():
+                raise CharacteriseError(f"no {name} edge after a gap of {gap} bits")
+            row.append(float(np.mean(delays[chosen])))
+        table[name] = np.array(row)
+    return table
+
+
+def deskew_parameters(weights_runs, gap_runs):
     base, weights = code_weights(weights_runs)
-    return {"deskew_bits": len(weights),
-            "deskew_d0_rise_ps": base["rise"] * 1e12, "deskew_d0_fall_ps": base["fall"] * 1e12,
-            "deskew_weight_ps": (weights * 1e12).tolist(),
-            "deskew_jitter_ps": pattern_jitter(jitter_run) * 1e12}
+    result = {"deskew_bits": len(weights),
+              "deskew_d0_rise_ps": base["rise"] * 1e12, "deskew_d0_fall_ps": base["fall"] * 1e12,
+              "deskew_weight_ps": (weights * 1e12).tolist(),
+              "deskew_gap_bits": list(GAP_BITS), "deskew_gap_codes": [int(run[0]) for run in gap_runs]}
+    tables = [gap_delays(*run[1:]) for run in gap_runs]
+    for name in ("rise", "fall"):
+        result[f"deskew_gap_{name}_ps"] = [(table[name] * 1e12).tolist() for table in tables]
+    _, _, rising, delays = gap_runs[len(gap_runs) // 2]
+    result["deskew_jitter_ps"] = pattern_jitter(split_directions(rising, delays)) * 1e12
+    return result
 
 
 # clock path: receiver, clock buffer and spine
@@ -1132,7 +1221,7 @@ def characterise(corner, folder, jobs=2, trace="trace_4mm"):
             "sampler": submit(lambda: sampler_parameters(
                 characterise_sampler(folder / "sampler", corner, **SAMPLER_SWEEP))),
             "weights": submit(run_deskew, corner, folder / "deskew_weights", bits, "weights"),
-            "jitter": submit(run_deskew, corner, folder / "deskew_jitter", bits, "jitter"),
+            "gaps": submit(run_deskew, corner, folder / "deskew_gaps", bits, "gaps"),
             "offsets": submit(lane_offsets, corner, folder / "offsets"),
             "noise": submit(run_noise, corner, folder / "noise"),
         }
@@ -1151,7 +1240,7 @@ def characterise(corner, folder, jobs=2, trace="trace_4mm"):
             params.update(channel.result())
             for name in ("sampler", "offsets", "noise", "receiver", "clock"):
                 params.update(tasks[name].result())
-            params.update(deskew_parameters(tasks["weights"].result(), tasks["jitter"].result()))
+            params.update(deskew_parameters(tasks["weights"].result(), tasks["gaps"].result()))
         except BaseException:
             # the first failure ends the characterisation; runs not yet started are dropped
             pool.shutdown(wait=True, cancel_futures=True)
@@ -1159,6 +1248,7 @@ def characterise(corner, folder, jobs=2, trace="trace_4mm"):
 
     params["clock_data_offset_ps"] = 0.0
     params["neighbour_lag_ps"] = 0.0
+    params["clock_neighbour_launch_ps"] = 0.0
     params["characterise_cpu_s"] = clock.cpu + spice.usage_under(folder)[0]
     params["characterise_wall_s"] = time.monotonic() - started
     return params

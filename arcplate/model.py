@@ -31,9 +31,10 @@ XTALK_TOLERANCE = 0.3e-3
 SCALARS = ("ser_rise_ps", "ser_fall_ps", "serq_rise_ps", "serq_fall_ps", "drv_rise_ps", "drv_fall_ps",
            "step_dt_ps", "xtalk_lead_ps", "alpha", "h_mv", "tau_fb_vh_ps", "tau_fb_vl_ps",
            "offset_data_mv", "offset_clock_mv", "deskew_d0_rise_ps", "deskew_d0_fall_ps",
-           "deskew_jitter_ps", "sampler_setup_ps", "sampler_hold_ps", "clock_buffer_ck_ps",
-           "clock_buffer_ckb_ps", "clock_data_offset_ps", "neighbour_lag_ps")
-WAVES = ("pad_rise_v", "pad_fall_v", "pad_rise_short_v", "pad_fall_short_v", "xtalk_n1_v", "xtalk_n2_v")
+           "sampler_setup_ps", "sampler_hold_ps", "clock_buffer_ck_ps", "clock_buffer_ckb_ps",
+           "clock_data_offset_ps", "neighbour_lag_ps", "clock_neighbour_launch_ps")
+WAVES = ("pad_rise_v", "pad_fall_v", "pad_rise_short_v", "pad_fall_short_v", "xtalk_n1_v", "xtalk_n2_v",
+         "xtalk_n1_high_v", "xtalk_n2_high_v", "xtalk_n1_fall_high_v", "xtalk_n2_fall_high_v")
 TABLES = (("td_rise_vod_mv", "td_rise_ps"), ("td_fall_vod_mv", "td_fall_ps"))
 
 
@@ -94,6 +95,7 @@ def check(params):
         raise ModelError(f"deskew_bits {bits!r} does not match {weights.size} bit weights")
     found["deskew_weight_ps"] = weights
     found["deskew_bits"] = int(bits)
+    found.update(_gap_tables(params, found["deskew_bits"]))
     grid = _array(params, "relax_distance_mv", minimum=2)
     steps = np.diff(grid)
     if (steps <= 0).any() or np.ptp(steps) > 1e-6 * steps.mean():
@@ -108,6 +110,28 @@ def check(params):
     for name in ("alpha", "h_mv", "tau_fb_vh_ps", "tau_fb_vl_ps", "step_dt_ps"):
         if found[name] <= 0:
             raise ModelError(f"parameter {name} must be positive, got {found[name]}")
+    return found
+
+
+def _gap_tables(params, bits):
+    gaps = _array(params, "deskew_gap_bits", minimum=1)
+    if (gaps != np.round(gaps)).any() or gaps[0] != 1 or (np.diff(gaps) <= 0).any():
+        raise ModelError(f"deskew_gap_bits {gaps.tolist()} must be whole numbers of bits rising from 1")
+    codes = _array(params, "deskew_gap_codes", minimum=2)
+    if (codes != np.round(codes)).any() or (np.diff(codes) <= 0).any() or codes[0] != 0 \
+            or codes[-1] != (1 << bits) - 1:
+        raise ModelError(f"deskew_gap_codes {codes.tolist()} must rise from 0 to {(1 << bits) - 1}")
+    found = {"deskew_gap_bits": gaps, "deskew_gap_codes": codes}
+    for name in ("deskew_gap_rise_ps", "deskew_gap_fall_ps"):
+        if name not in params:
+            raise ModelError(f"parameter {name} is missing")
+        try:
+            table = np.asarray(params[name], dtype=float)
+        except (TypeError, ValueError) as err:
+            raise ModelError(f"parameter {name} is not a table of numbers") from err
+        if table.shape != (codes.size, gaps.size) or not np.isfinite(table).all():
+            raise ModelError(f"{name} needs {codes.size} rows of {gaps.size} finite delays, got shape {table.shape}")
+        found[name] = table
     return found
 
 
@@ -292,22 +316,39 @@ class Link:
                       "n1": (found["xtalk_n1_v"], found.get("xtalk_n1_fall_v", -found["xtalk_n1_v"]),
                              found["xtalk_lead_ps"] * ps, XTALK_TOLERANCE),
                       "n2": (found["xtalk_n2_v"], found.get("xtalk_n2_fall_v", -found["xtalk_n2_v"]),
-                             found["xtalk_lead_ps"] * ps, XTALK_TOLERANCE)}
+                             found["xtalk_lead_ps"] * ps, XTALK_TOLERANCE),
+                      "n1_high": (found["xtalk_n1_high_v"], found["xtalk_n1_fall_high_v"],
+                                  found["xtalk_lead_ps"] * ps, XTALK_TOLERANCE),
+                      "n2_high": (found["xtalk_n2_high_v"], found["xtalk_n2_fall_high_v"],
+                                  found["xtalk_lead_ps"] * ps, XTALK_TOLERANCE)}
         self.step = step
         self.td = {True: (found["td_rise_vod_mv"] * mv, found["td_rise_ps"] * ps),
                    False: (found["td_fall_vod_mv"] * mv, found["td_fall_ps"] * ps)}
         self.weights = found["deskew_weight_ps"] * ps
         self.deskew = (found["deskew_d0_rise_ps"] * ps, found["deskew_d0_fall_ps"] * ps)
-        self.jitter = found["deskew_jitter_ps"] * ps
         self.setup = found["sampler_setup_ps"] * ps
         self.hold = found["sampler_hold_ps"] * ps
         self.buffer = (found["clock_buffer_ck_ps"] * ps, found["clock_buffer_ckb_ps"] * ps)
         self.clock_offset = found["clock_data_offset_ps"] * ps
+        # the clock trace's neighbours launch this much after the data lanes
+        self.clock_neighbour_launch = found["clock_neighbour_launch_ps"] * ps
         # which of ck and ckb takes even data bits, as the transmit die's pipeline sets it
         self.clock_parity = found["clock_parity"]
         self.codes = 1 << found["deskew_bits"]
+        self.gap_bits = found["deskew_gap_bits"]
+        self.gap_codes = found["deskew_gap_codes"]
+        # The gap tables only move an edge against one of its direction after a
+        # long run, and the weights keep the delay of each code. A line whose
+        # weights are zeroed (a stuck line) then stays stuck at every code.
+        self.gap_extra = tuple((table - table[:, -1:]) * ps
+                               for table in (found["deskew_gap_rise_ps"], found["deskew_gap_fall_ps"]))
         self._grids = {}
         self.changes = {}
+
+    @property
+    def jitter(self):
+        raise ModelError("the deskew pattern jitter is no longer taken off the slacks: the arrivals carry "
+                         "the line's delay of each edge (model.arrivals)")
 
     def responses(self, name, shifts):
         """Rising and falling responses of one source, each started at its own grid fraction."""
@@ -330,6 +371,15 @@ class Link:
         added = sum(weight for bit, weight in enumerate(self.weights) if (code >> bit) & 1)
         return self.deskew[0] + added, self.deskew[1] + added
 
+    def gap_delays(self, code):
+        """The line's rising and falling delays at code after each gap of
+        gap_bits: deskew_delay, and what each gap adds over the longest,
+        linear in code between the measured codes."""
+        rise, fall = self.deskew_delay(code)
+        extra = [np.array([np.interp(code, self.gap_codes, column) for column in table.T])
+                 for table in self.gap_extra]
+        return rise + extra[0], fall + extra[1]
+
 
 def _transitions(bits, launch, delays, lead):
     """Start sample and kind (0 rising, 1 falling) of every transition of bits
@@ -346,22 +396,26 @@ def _transitions(bits, launch, delays, lead):
     return starts, kinds, shifts
 
 
-def _changes(link, lane):
+def _changes(link, lane, neighbour_launch):
     """Table of response changes of one kind of lane, the same for every lane
     of it: rows 0 and 1 rise and fall of the lane's own pad, 2 to 5 those of
-    the two neighbours, 6 and 7 the corrections of a rise and a fall that come
-    one UI after the lane's last edge. Each response is kept as its
+    the two neighbours with the lane low, 6 and 7 the corrections of a rise
+    and a fall that come one UI after the lane's last edge, 8 to 11 the
+    neighbours' with the lane high. Each response is kept as its
     sample-to-sample changes, less the quiet samples before it moves (the
     driver and flight delay), which start it later."""
-    if lane not in link.changes:
+    key = (lane, neighbour_launch)
+    if key not in link.changes:
         launch = 0.0 if lane == "data" else UI / 2
         lead = link.params["xtalk_lead_ps"] * 1e-12
         waves = []
         for name, delays, start, origin in (("pad", link.serializer[lane], 0.0, launch),
-                                            ("n1", link.neighbour_delays(lane), lead, 0.0),
-                                            ("n2", link.neighbour_delays(lane), lead, 0.0),
-                                            ("short", link.serializer[lane], 0.0, launch)):
-            shifts = tuple(float(((origin + delay - start) / DT) % 1.0 * DT) for delay in delays)
+                                            ("n1", link.neighbour_delays(lane), lead, neighbour_launch),
+                                            ("n2", link.neighbour_delays(lane), lead, neighbour_launch),
+                                            ("short", link.serializer[lane], 0.0, launch),
+                                            ("n1_high", link.neighbour_delays(lane), lead, neighbour_launch),
+                                            ("n2_high", link.neighbour_delays(lane), lead, neighbour_launch)):
+            shifts = tuple(_fraction(origin + delay - start) for delay in delays)
             waves += list(link.responses(name, shifts))
         changes = [np.diff(wave, prepend=0.0) for wave in waves]
         quiet = np.array([np.argmax(np.abs(change) > 1e-9) for change in changes], dtype=np.int64)
@@ -369,26 +423,44 @@ def _changes(link, lane):
         table = np.zeros((len(waves), lengths.max()))
         for row, (change, skip) in enumerate(zip(changes, quiet)):
             table[row, :lengths[row]] = change[skip:]
-        link.changes[lane] = (table, lengths, quiet)
-    return link.changes[lane]
+        link.changes[key] = (table, lengths, quiet)
+    return link.changes[key]
+
+
+def _fraction(time):
+    """Time past the last grid sample, as _transitions splits it."""
+    first = time / DT
+    return float((first - math.floor(first)) * DT)
+
+
+def _levels(bits, launch, times):
+    """The lane's bit in the slot where each of times falls, times counted
+    from the data lanes' launch and the lane launched at launch. An edge
+    launched with the lane's own takes its new bit."""
+    bits = np.asarray(bits, dtype=np.int8)
+    slot = np.floor((np.asarray(times, dtype=float) - launch) / UI + 1e-6).astype(np.int64)
+    return bits[np.clip(slot, 0, bits.size - 1)]
 
 
 def _sources(link, bits, neighbours, lane, neighbour_launch=0.0):
     """Transitions of the lane and its neighbours, sorted by start, with the
-    table of response changes that their kinds index. Neighbours launch with
-    the data lanes, or neighbour_launch later (a whole number of samples)."""
-    if abs(neighbour_launch / DT - round(neighbour_launch / DT)) > 1e-9:
-        raise ModelError(f"neighbour launch {neighbour_launch:g} s is not a whole number of samples")
+    table of response changes that their kinds index. Neighbours launch
+    neighbour_launch after the data lanes; each one's crosstalk is the
+    response measured with the lane at the level it sends in that slot."""
+    if not math.isfinite(neighbour_launch):
+        raise ModelError(f"neighbour launch {neighbour_launch!r} is not finite")
     launch = 0.0 if lane == "data" else UI / 2
-    table, lengths, quiet = _changes(link, lane)
+    table, lengths, quiet = _changes(link, lane, neighbour_launch)
     lead = link.params["xtalk_lead_ps"] * 1e-12
     found, directions, _ = _transitions(bits, launch, link.serializer[lane], 0.0)
     starts, kinds = [found], [directions]
     for row, other in enumerate(neighbours, start=1):
         if other is not None:
             others, turns, _ = _transitions(other, neighbour_launch, link.neighbour_delays(lane), lead)
+            index = np.flatnonzero(np.diff(np.asarray(other, dtype=np.int8))) + 1
+            high = _levels(bits, launch, neighbour_launch + index * UI).astype(np.int64)
             starts.append(others)
-            kinds.append(turns + 2 * row)
+            kinds.append(turns + 2 * row + 6 * high)
 
     # a transition one UI after the last one adds the driver's short-run correction
     index = np.flatnonzero(np.diff(np.asarray(bits, dtype=np.int8))) + 1
@@ -411,8 +483,13 @@ def _output_edges(link, times, rising, overdrive, slope):
     return times + delay, rising, slope
 
 
-def receive(link, bits, neighbours, lane, neighbour_launch=0.0):
-    """Receiver output edges of one lane: times, rising flags and node slopes."""
+def receive(link, bits, neighbours, lane, neighbour_launch=None):
+    """Receiver output edges of one lane: times, rising flags and node slopes.
+    The neighbours launch neighbour_launch (s) after the data lanes, by
+    default with them for a data lane and clock_neighbour_launch_ps after
+    them for the clock lane."""
+    if neighbour_launch is None:
+        neighbour_launch = 0.0 if lane == "data" else link.clock_neighbour_launch
     count = int(np.ceil((len(bits) + 8) * UI / DT))
     starts, kinds, table, lengths = _sources(link, bits, neighbours, lane, neighbour_launch)
     found = _receiver(starts, kinds, table, lengths, count, DT, link.alpha, link.h, link.offset[lane],
@@ -424,35 +501,59 @@ def receive(link, bits, neighbours, lane, neighbour_launch=0.0):
 def clock_edges(link, neighbours, count_bits):
     """ck and ckb rising edges from the forwarded 1010 pattern, in time order,
     with the clock receiver's node slope at each. The pattern's bit n is
-    (n + clock_parity) % 2."""
+    (n + clock_parity) % 2. Its neighbours launch clock_neighbour_launch_ps
+    after the data lanes."""
     pattern = (np.arange(count_bits) + link.clock_parity) % 2
-    times, rising, slope = receive(link, pattern, neighbours, "clock")
+    times, rising, slope = receive(link, pattern, neighbours, "clock", link.clock_neighbour_launch)
     times = times + np.where(rising, link.buffer[0], link.buffer[1]) + link.clock_offset
     order = np.argsort(times)
     return times[order], slope[order]
 
 
+def _arrivals(link, code, data, skew=0.0):
+    """Arrival times at the samplers in time order, and the order that sorts
+    the receiver's edges into them."""
+    times, rising = np.asarray(data[0], dtype=float), np.asarray(data[1], dtype=bool)
+    if times.ndim != 1 or times.shape != rising.shape:
+        raise ModelError(f"edge times of shape {times.shape} against directions of shape {rising.shape}")
+    rise, fall = link.gap_delays(code)
+    longest = link.gap_bits[-1]
+    entered = np.argsort(times, kind="stable")
+    gaps = np.full(times.size, longest)
+    gaps[entered[1:]] = np.clip(np.rint(np.diff(times[entered]) / UI), 1, longest)
+    delay = np.where(rising, np.interp(gaps, link.gap_bits, rise), np.interp(gaps, link.gap_bits, fall))
+    arrived = times + skew + delay
+    order = np.argsort(arrived, kind="stable")
+    return arrived[order], rising[order], order
+
+
+def arrivals(link, code, data, skew=0.0):
+    """Times and rising flags of a lane's receiver edges at the samplers, in
+    time order, the data moved later by skew (s). The deskew line delays each
+    edge by its direction and the bits since the edge before (the first edge
+    follows a long run), at code."""
+    found, rising, _ = _arrivals(link, code, data, skew)
+    return found, rising
+
+
 def decide(link, code, data, clock, sent, lead_bits=LEAD_BITS):
     """Decisions at every clock edge inside the record, against the setup and hold of the samplers."""
-    data_times, data_rising, data_slope = data
     clock_times, clock_slope = clock
-    rise, fall = link.deskew_delay(code)
-    arrivals = data_times + np.where(data_rising, rise, fall)
-    order = np.argsort(arrivals)
-    arrivals, data_rising, data_slope = arrivals[order], data_rising[order], data_slope[order]
-    if arrivals.size < 2:
+    arrived, data_rising, order = _arrivals(link, code, data)
+    data_slope = np.asarray(data[2])[order]
+    if arrived.size < 2:
         raise ModelError("fewer than two data transitions reach the samplers")
 
     # skip the leading bits, and clock edges outside the data record
     start = lead_bits * UI
-    after = np.searchsorted(arrivals, clock_times, side="right")
-    inside = (after > 0) & (after < arrivals.size) & (clock_times > start)
+    after = np.searchsorted(arrived, clock_times, side="right")
+    inside = (after > 0) & (after < arrived.size) & (clock_times > start)
     if not inside.any():
         raise ModelError("no clock edge falls between two data transitions")
     when = clock_times[inside]
     before, next_edge = after[inside] - 1, after[inside]
-    setup = when - arrivals[before] - link.setup - link.jitter / 2
-    hold = arrivals[next_edge] - when - link.hold - link.jitter / 2
+    setup = when - arrived[before] - link.setup
+    hold = arrived[next_edge] - when - link.hold
     values = data_rising[before].astype(np.int8)
 
     latency = _latency(values, sent)
@@ -560,25 +661,22 @@ def worst_neighbours(params, code, bits, data_choices, clock_choices, window):
     if not np.allclose(quiet_clock[0][edge], times, rtol=0, atol=1e-15):
         raise ModelError("the window's decisions do not fall on clock edges")
 
-    rise, fall = link.deskew_delay(code)
     before, after = [], []
     for pair in data_choices:
-        data_times, data_rising, _ = receive(link, bits, pair, "data")
-        arrivals = np.sort(data_times + np.where(data_rising, rise, fall))
-        index = np.searchsorted(arrivals, times, side="right")
-        if index.min() < 1 or index.max() >= arrivals.size:
+        arrived, _ = arrivals(link, code, receive(link, bits, pair, "data"))
+        index = np.searchsorted(arrived, times, side="right")
+        if index.min() < 1 or index.max() >= arrived.size:
             raise ModelError("a decision of the window has no data transition on one side")
-        before.append(arrivals[index - 1])
-        after.append(arrivals[index])
+        before.append(arrived[index - 1])
+        after.append(arrived[index])
     before, after = np.array(before), np.array(after)
     clocks = np.array([clock_edges(link, pair, count)[0][edge] for pair in clock_choices])
 
     # margin of every pairing, a block of data choices at a time
-    spread = link.jitter / 2
     margins = np.empty((len(data_choices), len(clock_choices)))
     for start in range(0, len(data_choices), 16):
-        setup = clocks[None, :, :] - before[start:start + 16, None, :] - link.setup - spread
-        hold = after[start:start + 16, None, :] - clocks[None, :, :] - link.hold - spread
+        setup = clocks[None, :, :] - before[start:start + 16, None, :] - link.setup
+        hold = after[start:start + 16, None, :] - clocks[None, :, :] - link.hold
         margins[start:start + 16] = np.minimum(setup, hold).min(axis=2)
     data_index, clock_index = np.unravel_index(np.argmin(margins), margins.shape)
     found = simulate(link, code, bits, data_choices[data_index], clock_choices[clock_index], window)
@@ -648,11 +746,9 @@ def edge_centre_ps(params, code, bits=None, neighbour_bits=None, clock_neighbour
         bits, neighbour_bits, clock_neighbour_bits = default_patterns(8 * 127)
     bits = np.asarray(bits, dtype=np.int8)
     data, clock = _lane_record(link, bits, neighbour_bits or (None, None), clock_neighbour_bits or (None, None))
-    data_times, data_rising, _ = data
-    rise, fall = link.deskew_delay(code)
-    arrivals = np.sort(data_times + np.where(data_rising, rise, fall))
-    arrivals = arrivals[arrivals > LEAD_BITS * UI]
-    return timing.edge_centre(arrivals, clock[0], link.setup, link.hold) * 1e12
+    arrived, _ = arrivals(link, code, data)
+    arrived = arrived[arrived > LEAD_BITS * UI]
+    return timing.edge_centre(arrived, clock[0], link.setup, link.hold) * 1e12
 
 
 def calibrate_edge_offset(params, code, edge_centre_measured_ps, bits=None, neighbour_bits=None,
@@ -720,10 +816,11 @@ def bathtub(params, code, noise_sigma_volts, rj_sigma_s, phases_ui, bits=None, n
     return np.array(rates)
 
 
-def crosstalk_jitter(params, lane, bits, choices, neighbour_launch=0.0):
+def crosstalk_jitter(params, lane, bits, choices, neighbour_launch=None):
     """Peak-to-peak movement of a lane's receiver output edges over the
     neighbour choices (pairs of bit arrays), each edge against itself with
-    quiet neighbours, after the leading bits (s)."""
+    quiet neighbours, after the leading bits (s). The neighbours launch as
+    receive() places them unless neighbour_launch (s) is given."""
     link = params if isinstance(params, Link) else Link(params)
     bits = np.asarray(bits, dtype=np.int8)
     if not choices:

@@ -10,9 +10,9 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from arcplate import bus, characterise, model, prbs, spice  # noqa: E402
+from arcplate import bus, characterise, model, spice  # noqa: E402
 import logic  # noqa: E402
-from lane import LANE_POSITION, LEGAL_SHIFTS  # noqa: E402
+from lane import LANE_POSITION  # noqa: E402
 
 BER = 1e-15
 # random jitter between the data and clock paths: the forwarded clock's source
@@ -34,8 +34,10 @@ def figures(params):
     for kind in ("rise", "fall"):
         lines.append((f"pad_{kind}_swing_mv", params[f"pad_{kind}_v"][-1] * 1e3))
     for name in ("n1", "n2"):
-        lines.append((f"xtalk_{name}_peak_mv", max(params[f"xtalk_{name}_v"], key=abs) * 1e3))
-        lines.append((f"xtalk_{name}_fall_peak_mv", max(params[f"xtalk_{name}_fall_v"], key=abs) * 1e3))
+        for level in ("", "_high"):
+            lines.append((f"xtalk_{name}{level}_peak_mv", max(params[f"xtalk_{name}{level}_v"], key=abs) * 1e3))
+            lines.append((f"xtalk_{name}_fall{level}_peak_mv",
+                          max(params[f"xtalk_{name}_fall{level}_v"], key=abs) * 1e3))
     for kind in ("rise", "fall"):
         vod, delay = params[f"td_{kind}_vod_mv"], params[f"td_{kind}_ps"]
         lines += [(f"td_{kind}_points", len(vod)),
@@ -43,6 +45,10 @@ def figures(params):
                   (f"td_{kind}_most_vod_mv", vod[-1]), (f"td_{kind}_at_most_vod_ps", delay[-1])]
     for bit, weight in enumerate(params["deskew_weight_ps"]):
         lines.append((f"deskew_weight{bit}_ps", weight))
+    # how far the bits since the last edge move the line's delay of one direction
+    for index, code in enumerate(params["deskew_gap_codes"]):
+        spread = max(np.ptp(params[f"deskew_gap_{kind}_ps"][index]) for kind in ("rise", "fall"))
+        lines.append((f"deskew_gap_spread_code{code}_ps", spread))
     return lines
 
 
@@ -109,19 +115,6 @@ def main(argv=None):
         print(f"random_records = {model.RANDOM_RECORDS}")
         print(f"random_bits_per_record = {model.RANDOM_BITS}")
         print(f"margin_1e15_ui = {at_ber:.4f}")
-
-    # crosstalk lines of the timing budget: every legal pair of PRBS7 shifts,
-    # the clock's neighbours on the data lanes' edges as in the bus and, for
-    # comparison, on the clock's own edges
-    count = model.LEAD_BITS + 2 * prbs.PERIOD + 8
-    streams = {shift: prbs.prbs7(count, seed=prbs.seed_at_shift(shift)) for shift in LEGAL_SHIFTS}
-    pairs = [(streams[first], streams[second]) for first in LEGAL_SHIFTS for second in LEGAL_SHIFTS]
-    pattern = np.arange(count) % 2
-    jitter = {"data": model.crosstalk_jitter(link, "data", prbs.prbs7(count), pairs),
-              "clock": model.crosstalk_jitter(link, "clock", pattern, pairs),
-              "clock_on_clock_edges": model.crosstalk_jitter(link, "clock", pattern, pairs, model.UI / 2)}
-    for name, value in jitter.items():
-        print(f"xtalk_jitter_{name}_ps = {value * 1e12:.2f}")
     stages.mark("model")
     print("\n".join(stages.lines()))
     (folder / "usage.json").write_text(json.dumps(spice.USAGE, indent=1))

@@ -186,15 +186,94 @@ def test_pattern_jitter_takes_the_wider_direction(rise, fall, widest):
         ch.pattern_jitter({"rise": np.array(rise) * PS, "fall": np.array([1.0]) * PS})
 
 
+def gap_run(code, rise, fall, start=0.0):
+    """Input edges of one gap segment and their delays: rise(gap) and
+    fall(gap), in ps, for the bits since the edge before."""
+    bits = np.array(ch.gap_segment() + [0])
+    index = np.flatnonzero(np.diff(bits)) + 1
+    times = start + index * UI
+    rising = bits[index] == 1
+    gaps = np.concatenate([[ch.GAP_BITS[-1]], np.minimum(np.diff(index), ch.GAP_BITS[-1])])
+    delays = np.array([(rise if up else fall)(gap) for up, gap in zip(rising, gaps)]) * PS
+    return code, times, rising, delays
+
+
+def test_gap_segment_gives_each_direction_every_gap_once():
+    found = gap_run(0, lambda gap: 300 + gap, lambda gap: 400 + gap)
+    gaps = (found[3] / PS - np.where(found[2], 300, 400)).round().astype(int)
+    for direction in (True, False):
+        assert sorted(gaps[found[2] == direction].tolist()) == list(ch.GAP_BITS)
+    assert ch.gap_segment()[:ch.GAP_LEAD] == [0] * ch.GAP_LEAD and ch.GAP_LEAD >= ch.GAP_BITS[-1]
+
+
+def test_gap_delays_by_direction_and_gap():
+    # 1.5 ps a bit of gap on rises, falls 20 ps slower and 0.5 ps less a bit
+    _, times, rising, delays = gap_run(64, lambda gap: 300 + 1.5 * gap, lambda gap: 320 - 0.5 * gap)
+    table = ch.gap_delays(times, rising, delays)
+    assert table["rise"] == pytest.approx((300 + 1.5 * np.array(ch.GAP_BITS)) * PS, rel=0, abs=1e-6 * PS)
+    assert table["fall"] == pytest.approx((320 - 0.5 * np.array(ch.GAP_BITS)) * PS, rel=0, abs=1e-6 * PS)
+    # two edges of one bin are averaged, and a run longer than the last bin counts in it
+    times = np.array([0, 1, 2, 3, 12, 20]) * UI
+    rising = np.array([True, False, True, False, True, False])
+    delays = np.array([300, 310, 301, 312, 305, 315]) * PS
+    table = ch.gap_delays(times, rising, delays, bins=(1, 7))
+    assert table["rise"] == pytest.approx(np.array([301, 302.5]) * PS)
+    assert table["fall"] == pytest.approx(np.array([311, 315]) * PS)
+
+
+def test_gap_delays_need_every_gap_of_each_direction():
+    _, times, rising, delays = gap_run(0, lambda gap: 300.0, lambda gap: 300.0)
+    # a segment cut before its last fall lacks the falling long run
+    with pytest.raises(ch.CharacteriseError, match="fall edge after a gap of 7"):
+        ch.gap_delays(times[:-1], rising[:-1], delays[:-1])
+    # a gap that the table has no bin for
+    with pytest.raises(ch.CharacteriseError, match="5"):
+        ch.gap_delays(np.array([0, 5, 6, 7]) * UI, np.array([True, False, True, False]), np.full(4, 300 * PS),
+                      bins=(1, 7))
+
+
 def test_deskew_parameters():
     base = (260 * PS, 258 * PS)
     runs = [deskew_run(base, 0, 0, 0), deskew_run(base, 2 * PS, 0, 0), deskew_run(base, 4 * PS, 0, 0)]
-    jitter = {"rise": np.array([300, 302.5]) * PS, "fall": np.array([301, 302]) * PS}
-    found = ch.deskew_parameters(runs, jitter)
+    gaps = [gap_run(0, lambda gap: 260 + 0.1 * gap, lambda gap: 258.0),
+            gap_run(2, lambda gap: 262 + 2.5 * (gap == 1), lambda gap: 261 + (gap == 2)),
+            gap_run(3, lambda gap: 266.0, lambda gap: 264 - gap)]
+    found = ch.deskew_parameters(runs, gaps)
     assert found["deskew_bits"] == 2
     assert found["deskew_weight_ps"] == pytest.approx([2.0, 4.0])
-    assert found["deskew_jitter_ps"] == pytest.approx(2.5)
     assert found["deskew_d0_fall_ps"] == pytest.approx(258.0)
+    assert found["deskew_gap_codes"] == [0, 2, 3]
+    assert found["deskew_gap_bits"] == list(ch.GAP_BITS)
+    gap_bits = np.array(ch.GAP_BITS)
+    assert found["deskew_gap_rise_ps"][0] == pytest.approx(260 + 0.1 * gap_bits)
+    assert found["deskew_gap_fall_ps"][2] == pytest.approx(264 - gap_bits)
+    assert found["deskew_gap_rise_ps"][1] == pytest.approx([264.5] + [262] * (len(ch.GAP_BITS) - 1))
+    # the middle code's widest spread of one direction
+    assert found["deskew_jitter_ps"] == pytest.approx(2.5)
+
+
+def test_gap_deck_changes_the_code_between_segments():
+    deck, tstop, schedule = ch.deskew_deck("tt", 7, "gaps", netlist="* line\n")
+    assert [code for _, _, code in schedule] == [0, 64, 127]
+    length = len(ch.gap_segment())
+    for index, (start, end, code) in enumerate(schedule):
+        assert start == pytest.approx(ch.T0 + (index * length + ch.GAP_CHANGE) * UI)
+        assert end > start + (length - ch.GAP_CHANGE) * UI - 1e-15
+        # the code pins step at the segment's change, while the line is quiet
+        for bit in range(7):
+            body = re.search(rf"^vk{bit} k{bit}_src 0 pwl\(\n(.*?)\)$", deck, re.MULTILINE | re.DOTALL).group(1)
+            points = np.array([[float(word) for word in line.split()[1:]] for line in body.splitlines()])
+            level = points[np.searchsorted(points[:, 0], start + UI, side="right") - 1, 1]
+            assert (level > 0) == bool(code >> bit & 1)
+    data = re.search(r"^vdata data_src 0 pwl\(\n(.*?)\)$", deck, re.MULTILINE | re.DOTALL).group(1)
+    points = np.array([[float(word) for word in line.split()[1:]] for line in data.splitlines()])
+    moves = np.flatnonzero(np.diff(points[:, 1]))
+    edges_at = (points[moves, 0] + points[moves + 1, 0]) / 2
+    # no data edge within two UI after a change, and the last leaves seven UI before the end
+    for start, _, _ in schedule:
+        assert not ((edges_at > start - 1e-15) & (edges_at < start + 2 * UI - 1e-15)).any()
+    assert tstop - edges_at[-1] > 7 * UI
+    assert edges_at.size == 3 * 2 * (len(ch.GAP_BITS))
 
 
 def test_pattern_delays_pair_edges_longer_than_a_ui():
@@ -487,7 +566,7 @@ def test_deck_steps_that_were_measured():
     deck, _ = ch.sampler_deck("setup", [10e-12, 0.0], "sampler_setup_2", "tt",
                                         ch.SAMPLER_SWEEP["max_step"])
     assert re.search(r"^\.tran 0\.25p \S+ 0 1\.0000e-12$", deck, re.MULTILINE)
-    for kind in ("weights", "jitter"):
+    for kind in ("weights", "gaps"):
         text, _, _ = ch.deskew_deck("tt", 7, kind, netlist="* line\n")
         assert re.search(r"^\.tran 1p \S+ 0 2p$", text, re.MULTILINE)
     text, _ = ch.clock_deck("tt", 60e-12)
@@ -515,7 +594,7 @@ def test_crosstalk_responses_of_each_edge(rise_peak, fall_peak):
     rise, fall = ch.crosstalk_responses(t, victim, neighbour, VDD / 2, "n1")
     # both start 20 ps before the crossing and peak 30 ps after it
     grid = np.arange(rise.size) * ch.STEP_DT
-    assert rise.size == fall.size == int(round(ch.STEP_SPAN / ch.STEP_DT)) + 1
+    assert rise.size == fall.size == int(round(ch.XTALK_SPAN / ch.STEP_DT)) + 1
     assert rise == pytest.approx(bump(grid, ch.XTALK_LEAD, rise_peak), abs=1e-6)
     assert fall == pytest.approx(bump(grid, ch.XTALK_LEAD, fall_peak), abs=1e-6)
     assert grid[np.argmax(np.abs(fall))] == pytest.approx(50 * PS)
@@ -540,17 +619,26 @@ def test_crosstalk_responses_need_one_settled_edge_of_each_kind():
     _, victim, neighbour = crosstalk_record(500 * PS, 900 * PS, 0.033, -0.033)
     with pytest.raises(ch.CharacteriseError, match="inside"):
         ch.crosstalk_responses(t, victim, neighbour, VDD / 2, "n1")
+    # a response still moving at the end of its record
+    _, _, neighbour = crosstalk_record(500 * PS, 1600 * PS, 0.033, -0.033)
+    slow = 0.01 + bump(t, 500 * PS, 0.033, tau=150 * PS) + bump(t, 1600 * PS, -0.033)
+    with pytest.raises(ch.CharacteriseError, match="still moves"):
+        ch.crosstalk_responses(t, slow, neighbour, VDD / 2, "n1")
     # the falling response needs its whole span of record
-    _, victim, neighbour = crosstalk_record(500 * PS, 2500 * PS, 0.033, -0.033)
+    _, victim, neighbour = crosstalk_record(500 * PS, 2700 * PS, 0.033, -0.033)
     with pytest.raises(ch.CharacteriseError):
         ch.crosstalk_responses(t, victim, neighbour, VDD / 2, "n1")
 
 
-def channel_record(fall_peaks):
+HIGH_PEAKS = {"n1": (0.025, -0.03), "n2": (0.02, -0.015)}
+
+
+def channel_record(fall_peaks, high_peaks=HIGH_PEAKS):
     """Channel run columns: q follows c4 by 20 ps and the near pad q by 30 ps;
     the far pad steps 60 ps after q with a 20 ps time constant, and each
-    neighbour's crossing brings a bump, rising peak 33 mV and falling peak
-    fall_peaks[name]."""
+    neighbour's crossing brings a bump, with the victim low a rising peak of
+    33 mV and a falling peak of fall_peaks[name], with it high the peaks of
+    high_peaks[name]."""
     t = np.arange(0, ch.T0 + (ch.CHANNEL_BITS + 1) * UI, 0.5 * PS)
     clock = ch.T0 + np.arange(ch.CHANNEL_BITS) * UI
     victim = ch.T0 + np.array(ch.VICTIM_EDGES) * UI + 20 * PS
@@ -562,45 +650,67 @@ def channel_record(fall_peaks):
              "q": ramp_wave(t, victim, levels), "qc": ramp_wave(t, clock + UI / 2 + 20 * PS,
                                                                VDD * (np.arange(clock.size + 1) % 2)),
              "txpad": ramp_wave(t, victim + 30 * PS, levels)}
-    for name, (rise, fall) in ch.NEIGHBOUR_EDGES.items():
-        crossings = ch.T0 + np.array([rise, fall]) * UI
-        table[f"{name}_tx"] = ramp_wave(t, crossings, [0, VDD, 0], ramp=25 * PS)
-        rxpad = rxpad + bump(t, crossings[0], 0.033) + bump(t, crossings[1], fall_peaks[name])
+    for name, toggles in ch.NEIGHBOUR_EDGES.items():
+        crossings = ch.T0 + np.array(toggles) * UI
+        table[f"{name}_tx"] = ramp_wave(t, crossings, [0, VDD, 0, VDD, 0], ramp=25 * PS)
+        peaks = (0.033, fall_peaks[name]) + high_peaks[name]
+        rxpad = rxpad + sum(bump(t, crossing, peak) for crossing, peak in zip(crossings, peaks))
     table["rxpad"] = rxpad
     return table
 
 
 def test_channel_parameters_give_both_crosstalk_edges():
     found = ch.channel_parameters(channel_record({"n1": -0.033, "n2": -0.02}), VDD)
-    grid = np.arange(int(round(ch.STEP_SPAN / ch.STEP_DT)) + 1) * ch.STEP_DT
+    grid = np.arange(int(round(ch.XTALK_SPAN / ch.STEP_DT)) + 1) * ch.STEP_DT
     assert found["xtalk_lead_ps"] == pytest.approx(20.0)
     for name, peak in (("n1", -0.033), ("n2", -0.02)):
         assert found[f"xtalk_{name}_v"] == pytest.approx(bump(grid, 20 * PS, 0.033), abs=1e-5)
         assert found[f"xtalk_{name}_fall_v"] == pytest.approx(bump(grid, 20 * PS, peak), abs=1e-5)
+        rise, fall = HIGH_PEAKS[name]
+        assert found[f"xtalk_{name}_high_v"] == pytest.approx(bump(grid, 20 * PS, rise), abs=1e-5)
+        assert found[f"xtalk_{name}_fall_high_v"] == pytest.approx(bump(grid, 20 * PS, fall), abs=1e-5)
     assert found["ser_rise_ps"] == pytest.approx(20.0, abs=0.01)
+    assert found["drv_fall_ps"] == pytest.approx(30.0, abs=0.01)
+
+
+def test_channel_delays_leave_out_the_victims_rise_for_crosstalk():
+    # the rise that sets the victim high for the crosstalk runs takes 10 ps
+    # longer through the driver, and the driver's delays stay the pulses' own
+    table = channel_record({"n1": -0.033, "n2": -0.02})
+    victim = ch.T0 + np.array(ch.VICTIM_EDGES) * UI + 20 * PS
+    levels = VDD * (np.arange(victim.size + 1) % 2)
+    table["txpad"] = ramp_wave(table["time"], victim + np.where(np.arange(victim.size) == victim.size - 1, 40, 30) * PS,
+                               levels)
+    found = ch.channel_parameters(table, VDD)
+    assert found["drv_rise_ps"] == pytest.approx(30.0, abs=0.01)
     assert found["drv_fall_ps"] == pytest.approx(30.0, abs=0.01)
 
 
 def test_channel_schedule_leaves_each_crosstalk_edge_alone():
     # every neighbour edge has its response's span to itself, the victim
-    # quiet, and the record holds the last span
-    span_bits = math.ceil((ch.STEP_SPAN + ch.XTALK_LEAD) / UI)
+    # quiet and settled, and the record holds the last span; each neighbour
+    # rises and falls with the victim low, then again with it high
+    span_bits = math.ceil((ch.XTALK_SPAN + ch.XTALK_LEAD) / UI)
+    settle_bits = math.ceil(ch.STEP_SPAN / UI)
     schedule = sorted([(bit, "victim") for bit in ch.VICTIM_EDGES]
-                      + [(bit, name) for name, pair in ch.NEIGHBOUR_EDGES.items() for bit in pair])
-    kinds = {name: [bit for bit, source in schedule if source == name] for name in ch.NEIGHBOUR_EDGES}
-    assert all(len(bits) == 2 and bits == list(ch.NEIGHBOUR_EDGES[name]) for name, bits in kinds.items())
+                      + [(bit, name) for name, toggles in ch.NEIGHBOUR_EDGES.items() for bit in toggles])
     for (bit, source), (after, _) in zip(schedule, schedule[1:] + [(ch.CHANNEL_BITS + 1, "end")]):
         if source != "victim":
             assert after - bit >= span_bits, (bit, source)
-    assert min(bit for bit, source in schedule if source != "victim") - max(ch.VICTIM_EDGES) >= span_bits
+    victim = ch.serial_bits()
+    for name, toggles in ch.NEIGHBOUR_EDGES.items():
+        assert len(toggles) == 4
+        assert [int(victim[bit]) for bit in toggles] == [0, 0, 1, 1]
+        for bit in toggles:
+            assert bit - max(edge for edge in ch.VICTIM_EDGES if edge < bit) >= settle_bits
 
 
-def test_channel_deck_neighbours_rise_and_fall_once():
+def test_channel_deck_neighbours_rise_and_fall_twice():
     deck, _ = ch.channel_deck("tt", "trace_4mm", netlist="* cells\n")
-    for name, (rise, fall) in ch.NEIGHBOUR_EDGES.items():
+    for name, toggles in ch.NEIGHBOUR_EDGES.items():
         body = re.search(rf"^v{name} {name}_src 0 pwl\(\n(.*?)\)$", deck, re.MULTILINE | re.DOTALL).group(1)
         points = np.array([[float(word) for word in line.split()[1:]] for line in body.splitlines()])
         moves = np.flatnonzero(np.diff(points[:, 1]))
         centres = (points[moves, 0] + points[moves + 1, 0]) / 2
-        assert centres == pytest.approx([ch.T0 + rise * UI, ch.T0 + fall * UI], abs=0.01 * PS)
-        assert np.sign(np.diff(points[:, 1])[moves]).tolist() == [1, -1]
+        assert centres == pytest.approx([ch.T0 + bit * UI for bit in toggles], abs=0.01 * PS)
+        assert np.sign(np.diff(points[:, 1])[moves]).tolist() == [1, -1, 1, -1]

@@ -18,6 +18,30 @@ SETUP_PS = 5.0
 HOLD_PS = 10.0
 TAU_PS = 10.0
 GRID_MV = np.arange(-200.0, 201.0, 1.0)
+GAP_BITS = [1, 2, 3, 4, 7]
+GAP_CODES = [0, 64, 127]
+
+
+def line_delay(params, code, rising):
+    added = sum(weight for bit, weight in enumerate(params["deskew_weight_ps"]) if code >> bit & 1)
+    return params["deskew_d0_rise_ps" if rising else "deskew_d0_fall_ps"] + added
+
+
+def completed(params, **changes):
+    """The changes applied, then the parameters that they leave out: gap
+    tables that add nothing to the line's delay, crosstalk with the victim
+    high equal to that with it low, falls the mirror of rises."""
+    params.update(changes)
+    for name in ("n1", "n2"):
+        params.setdefault(f"xtalk_{name}_high_v", params[f"xtalk_{name}_v"])
+        params.setdefault(f"xtalk_{name}_fall_high_v",
+                          params.get(f"xtalk_{name}_fall_v", [-value for value in params[f"xtalk_{name}_high_v"]]))
+    params.setdefault("deskew_gap_bits", GAP_BITS)
+    params.setdefault("deskew_gap_codes", GAP_CODES)
+    for side, rising in (("rise", True), ("fall", False)):
+        params.setdefault(f"deskew_gap_{side}_ps", [[line_delay(params, code, rising)] * len(params["deskew_gap_bits"])
+                                                    for code in params["deskew_gap_codes"]])
+    return params
 
 
 def ideal(**changes):
@@ -40,13 +64,12 @@ def ideal(**changes):
         "td_rise_vod_mv": [1.0, 500.0], "td_rise_ps": [CLOCK_TO_Q, CLOCK_TO_Q],
         "td_fall_vod_mv": [1.0, 500.0], "td_fall_ps": [CLOCK_TO_Q, CLOCK_TO_Q],
         "deskew_bits": 7, "deskew_d0_rise_ps": 200.0, "deskew_d0_fall_ps": 200.0,
-        "deskew_weight_ps": weights, "deskew_jitter_ps": 0.0,
+        "deskew_weight_ps": weights,
         "sampler_setup_ps": SETUP_PS, "sampler_hold_ps": HOLD_PS,
         "clock_buffer_ck_ps": 200.0 + 4.0 + 16.0, "clock_buffer_ckb_ps": 200.0 + 4.0 + 16.0,
-        "clock_data_offset_ps": 0.0, "neighbour_lag_ps": 0.0,
+        "clock_data_offset_ps": 0.0, "neighbour_lag_ps": 0.0, "clock_neighbour_launch_ps": 0.0,
     }
-    params.update(changes)
-    return params
+    return completed(params, **changes)
 
 
 def crossing_delay(offset_mv=0.0):
@@ -206,10 +229,90 @@ def test_margin_at_ber_takes_q_sigma_of_jitter_and_noise():
         model.margin_at_ber(params, 20, 2.0, 1e-3, 0.0)
 
 
-def test_jitter_takes_half_from_each_side():
-    found = model.simulate(ideal(deskew_jitter_ps=4.0), 20)
-    assert found["setup_ps"] == pytest.approx(UI / 2 / PS - SETUP_PS - 2.0, abs=0.01)
-    assert found["hold_ps"] == pytest.approx(UI / 2 / PS - HOLD_PS - 2.0, abs=0.01)
+def sloped(extra_rise=lambda code, gap: 0.0, extra_fall=lambda code, gap: 0.0, **changes):
+    """ideal() with gap tables that add extra_rise(code, gap) and
+    extra_fall(code, gap) ps to the line's delay."""
+    params = ideal(**changes)
+    for side, rising, extra in (("rise", True, extra_rise), ("fall", False, extra_fall)):
+        params[f"deskew_gap_{side}_ps"] = [[line_delay(params, code, rising) + extra(code, gap) for gap in GAP_BITS]
+                                           for code in GAP_CODES]
+    return params
+
+
+def test_arrivals_follow_the_gap_table():
+    # 2 ps a bit of gap on rises and 3 ps on falls, against an edge after a
+    # long run; gaps 5 and 6 lie on the line between the measured 4 and 7, and
+    # the 7 ps that every fall's row adds is the weights' to give
+    link = model.Link(sloped(lambda code, gap: 2.0 * gap, lambda code, gap: 7.0 + 3.0 * gap))
+    gaps = [None, 1, 2, 5, 3, 9, 6, 4]
+    times = np.cumsum([10.0] + [gap for gap in gaps[1:]]) * UI
+    rising = np.arange(len(gaps)) % 2 == 0
+    found, directions = model.arrivals(link, 5, (times, rising, np.ones(times.size)))
+    rise, fall = link.deskew_delay(5)
+    bins = [7 if gap is None else min(gap, 7) for gap in gaps]
+    expected = [when + (rise + 2.0 * PS * (gap - 7) if up else fall + 3.0 * PS * (gap - 7))
+                for when, up, gap in zip(times, rising, bins)]
+    assert found == pytest.approx(expected, rel=0, abs=1e-4 * PS)
+    assert directions.tolist() == rising.tolist()
+
+    # a later skew moves every arrival, and the edges come back in time order
+    moved, _ = model.arrivals(link, 5, (times[::-1], rising[::-1], np.ones(times.size)), skew=3 * PS)
+    assert moved == pytest.approx(np.array(expected) + 3 * PS, rel=0, abs=1e-4 * PS)
+
+
+def test_rising_and_falling_edges_take_their_own_table():
+    # rises after one bit come 4 ps late and falls after one bit 1 ps early
+    link = model.Link(sloped(lambda code, gap: 4.0 * (gap == 1), lambda code, gap: -1.0 * (gap == 1)))
+    times = np.array([10, 11, 12, 20]) * UI
+    for first in (True, False):
+        rising = np.array([first, not first, first, not first])
+        found, directions = model.arrivals(link, 20, (times, rising, np.ones(4)))
+        rise, fall = link.deskew_delay(20)
+        late = [0.0] + [4.0 * PS if up else -1.0 * PS for up in rising[1:3]] + [0.0]
+        plain = [rise if up else fall for up in rising]
+        assert found == pytest.approx(times + np.array(plain) + np.array(late), rel=0, abs=1e-4 * PS)
+        assert directions.tolist() == rising.tolist()
+
+
+def test_gap_table_is_linear_in_code_between_measured_codes():
+    # a rise after one bit comes 0, 6 and 2 ps late at codes 0, 64 and 127;
+    # the falls' rows move as a whole, which leaves their delay to the weights
+    def extra(code, gap):
+        return {0: 0.0, 64: 6.0, 127: 2.0}[code] * (gap == 1)
+
+    link = model.Link(sloped(extra, lambda code, gap: {0: 1.0, 64: 3.0, 127: -1.0}[code]))
+    middle = [np.array(value) for value in link.gap_delays(32)]
+    for low, high, found in zip(link.gap_delays(0), link.gap_delays(64), middle):
+        assert found == pytest.approx((low + high) / 2, rel=0, abs=1e-6 * PS)
+    assert middle[0] - (200 + 32) * PS == pytest.approx([3.0 * PS] + [0.0] * 4, rel=0, abs=1e-6 * PS)
+    assert middle[1] - (200 + 32) * PS == pytest.approx([0.0] * 5, rel=0, abs=1e-6 * PS)
+    assert link.gap_delays(127)[0] - 327 * PS == pytest.approx([2.0 * PS] + [0.0] * 4, rel=0, abs=1e-6 * PS)
+    assert link.gap_delays(96)[0][0] - 296 * PS == pytest.approx((6.0 - 4.0 * 32 / 63) * PS, rel=0, abs=1e-6 * PS)
+
+
+def test_a_stuck_line_stays_stuck_with_its_gap_table():
+    # weights zeroed, as a broken line is modelled, with a table measured on a working line
+    params = sloped(lambda code, gap: 2.0 * (gap == 1))
+    params["deskew_weight_ps"] = [0.0] * 7
+    link = model.Link(params)
+    for code in (0, 32, 100, 127):
+        assert link.gap_delays(code)[0] == pytest.approx([202 * PS] + [200 * PS] * 4, rel=0, abs=1e-6 * PS)
+
+
+def test_slacks_take_the_arrivals_as_they_are():
+    # rises after a one-bit gap come 3 ps late: the worst setup loses 3 ps and
+    # no slack loses anything for the pattern jitter
+    found = model.simulate(sloped(lambda code, gap: 3.0 * (gap == 1)), 20)
+    assert found["setup_ps"] == pytest.approx(UI / 2 / PS - SETUP_PS - 3.0, abs=0.01)
+    assert found["hold_ps"] == pytest.approx(UI / 2 / PS - HOLD_PS, abs=0.01)
+    early = model.simulate(sloped(extra_fall=lambda code, gap: -2.0 * (gap == 1)), 20)
+    assert early["setup_ps"] == pytest.approx(UI / 2 / PS - SETUP_PS, abs=0.01)
+    assert early["hold_ps"] == pytest.approx(UI / 2 / PS - HOLD_PS - 2.0, abs=0.01)
+
+
+def test_pattern_jitter_allowance_is_gone():
+    with pytest.raises(model.ModelError):
+        model.Link(ideal()).jitter
 
 
 def test_closed_eye_counts_errors():
@@ -224,6 +327,11 @@ def test_closed_eye_counts_errors():
     {"pad_rise_v": [0.0, 0.7]}, {"deskew_bits": 6}, {"deskew_weight_ps": [1.0, "x"]},
     {"xtalk_n2_v": [0.0, float("inf")] * 10}, {"relax_vh_per_ns": [100.0] * 3},
     {"relax_distance_mv": [0.0, 1.0, 3.0] + list(range(4, 402))}, {"relax_vl_per_ns": [-1.0] * 401},
+    {"clock_neighbour_launch_ps": None}, {"clock_neighbour_launch_ps": "25"},
+    {"clock_neighbour_launch_ps": float("inf")}, {"xtalk_n1_high_v": None}, {"xtalk_n2_fall_high_v": [0.0] * 3},
+    {"deskew_gap_rise_ps": None}, {"deskew_gap_fall_ps": [[200.0] * 5] * 2},
+    {"deskew_gap_rise_ps": [[200.0, "x", 200.0, 200.0, 200.0]] * 3}, {"deskew_gap_codes": [0, 64, 100]},
+    {"deskew_gap_codes": [0, 64.5, 127]}, {"deskew_gap_bits": [2, 3, 4, 5, 7]}, {"deskew_gap_bits": [1, 3, 2, 4, 7]},
 ])
 def test_missing_or_garbled_parameter_fails(change):
     params = ideal()
@@ -284,13 +392,12 @@ def asymmetric(**changes):
         "td_rise_vod_mv": [0.0, 400.0], "td_rise_ps": [36.0, 12.0],
         "td_fall_vod_mv": [0.0, 400.0], "td_fall_ps": [30.0, 14.0],
         "deskew_bits": 7, "deskew_d0_rise_ps": 200.0, "deskew_d0_fall_ps": 207.0,
-        "deskew_weight_ps": [1.0, 2.0, 4.0, 8.0, 16.0, 32.0, 64.0], "deskew_jitter_ps": 2.0,
+        "deskew_weight_ps": [1.0, 2.0, 4.0, 8.0, 16.0, 32.0, 64.0],
         "sampler_setup_ps": 4.0, "sampler_hold_ps": 9.0,
         "clock_buffer_ck_ps": 220.0, "clock_buffer_ckb_ps": 228.0,
-        "clock_data_offset_ps": 1.5, "neighbour_lag_ps": 0.0,
+        "clock_data_offset_ps": 1.5, "neighbour_lag_ps": 0.0, "clock_neighbour_launch_ps": 0.0,
     }
-    params.update(changes)
-    return params
+    return completed(params, **changes)
 
 
 def travelled(amplitude, tau, time):
@@ -375,9 +482,8 @@ def test_asymmetric_setup_and_hold(changes):
                 + (params["deskew_d0_rise_ps" if rising else "deskew_d0_fall_ps"] + added) * PS
                 for rising in (True, False)]
     spans = [(clock_edge(params, rising) - arrival) % UI for rising in (True, False) for arrival in arrivals]
-    spread = params["deskew_jitter_ps"] * PS / 2
-    setup = (min(spans) - params["sampler_setup_ps"] * PS - spread) / PS
-    hold = (UI - max(spans) - params["sampler_hold_ps"] * PS - spread) / PS
+    setup = (min(spans) - params["sampler_setup_ps"] * PS) / PS
+    hold = (UI - max(spans) - params["sampler_hold_ps"] * PS) / PS
     assert found["errors"] == 0
     assert found["setup_ps"] == pytest.approx(setup, abs=0.01)
     assert found["hold_ps"] == pytest.approx(hold, abs=0.01)
@@ -403,7 +509,7 @@ TT_PARAMETERS = Path(__file__).resolve().parent.parent / "benches" / "logic" / "
 # from the two calls below (centre_code on its default patterns, simulate at
 # TT_CENTRE) and entered here
 TT_CENTRE = 68
-TT_AT_CENTRE = {"margin_ui": 0.39894, "setup_ps": 50.897, "hold_ps": 49.868}
+TT_AT_CENTRE = {"margin_ui": 0.39896, "setup_ps": 51.121, "hold_ps": 49.869}
 TT_TOLERANCE_UI = 0.002
 
 
@@ -435,7 +541,7 @@ def test_crosstalk_jitter_is_zero_without_crosstalk_and_grows_with_it():
     with pytest.raises(model.ModelError):
         model.crosstalk_jitter(coupled(0.05), "data", bits, [])
     with pytest.raises(model.ModelError):
-        model.crosstalk_jitter(coupled(0.05), "data", bits, [same], neighbour_launch=0.3 * model.DT)
+        model.crosstalk_jitter(coupled(0.05), "data", bits, [same], neighbour_launch=float("nan"))
 
 
 def test_each_decision_names_the_sent_bit_it_takes():
@@ -505,3 +611,102 @@ def test_random_records_are_fixed_and_the_margin_takes_their_worst():
     assert model.random_margin_at_ber(params, 20, 1e-15, 0.4e-3, 0.3e-12, records=3) == pytest.approx(min(each))
     with pytest.raises(model.ModelError):
         model.random_patterns(-1)
+
+
+# the clock trace's neighbours and the victim's level
+
+def clock_coupled(**changes):
+    """asymmetric() with crosstalk on the clock lane that differs with the
+    clock high and low."""
+    ramp = np.asarray(asymmetric()["pad_rise_v"])
+    params = dict(xtalk_n1_v=(0.2 * ramp).tolist(), xtalk_n2_v=(0.1 * ramp).tolist(),
+                  xtalk_n1_high_v=(0.05 * ramp).tolist(), xtalk_n2_high_v=(0.3 * ramp).tolist())
+    params.update(changes)
+    return asymmetric(**params)
+
+
+def test_clock_neighbours_a_ui_late_are_their_bits_a_bit_later():
+    bits, _, (first, second) = model.default_patterns(120)
+    later = [np.concatenate([[pattern[0]], pattern[:-1]]) for pattern in (first, second)]
+    moved = model.clock_edges(model.Link(clock_coupled(clock_neighbour_launch_ps=UI / PS)), (first, second), 120)[0]
+    shifted = model.clock_edges(model.Link(clock_coupled()), tuple(later), 120)[0]
+    plain = model.clock_edges(model.Link(clock_coupled()), (first, second), 120)[0]
+    assert moved == pytest.approx(shifted, rel=0, abs=1e-3 * PS)
+    assert np.abs(moved - plain).max() > 0.5 * PS
+
+
+@pytest.mark.parametrize("launch_ps", [10.0, -10.0])
+def test_clock_neighbours_launch_between_samples(launch_ps):
+    # the neighbours on the clock's own edges and 10 ps either side of them,
+    # not a whole number of samples: launching them later is the same as
+    # starting their crosstalk record that much later
+    ramp = np.asarray(asymmetric()["pad_rise_v"])
+    even = dict(xtalk_n1_v=(0.2 * ramp).tolist(), xtalk_n2_v=(0.1 * ramp).tolist(),
+                xtalk_n1_high_v=(0.2 * ramp).tolist(), xtalk_n2_high_v=(0.1 * ramp).tolist())
+    lead = asymmetric()["xtalk_lead_ps"] + 8 * DT_PS
+    pattern = np.arange(60) % 2
+    neighbours = (pattern, 1 - pattern)
+    centre = UI / 2 / PS
+    times = {}
+    for launch in (-launch_ps, launch_ps):
+        link = model.Link(asymmetric(clock_neighbour_launch_ps=centre + launch, xtalk_lead_ps=lead, **even))
+        times[launch] = model.clock_edges(link, neighbours, 60)[0]
+        record = model.Link(asymmetric(clock_neighbour_launch_ps=centre, xtalk_lead_ps=lead - launch, **even))
+        assert times[launch] == pytest.approx(model.clock_edges(record, neighbours, 60)[0], rel=0, abs=1e-3 * PS)
+    assert abs(launch_ps) / DT_PS % 1 > 0.1
+    assert np.abs(times[launch_ps] - times[-launch_ps]).max() > 0.3 * PS
+
+
+def test_data_neighbours_take_the_clock_neighbour_launch_only_on_the_clock():
+    bits, data_neighbours, clock_neighbours = model.default_patterns(200)
+    plain, late = model.Link(clock_coupled()), model.Link(clock_coupled(clock_neighbour_launch_ps=25.0))
+    assert model.receive(late, bits, data_neighbours, "data")[0] == pytest.approx(
+        model.receive(plain, bits, data_neighbours, "data")[0], rel=0, abs=1e-6 * PS)
+    assert np.abs(model.clock_edges(late, clock_neighbours, 200)[0]
+                  - model.clock_edges(plain, clock_neighbours, 200)[0]).max() > 0.5 * PS
+    # a search and a simulation see the same clock
+    window = (40, 160)
+    found = model.worst_neighbours(late, CODE, bits, [data_neighbours], [clock_neighbours], window)
+    assert found[2]["margin_ui"] == pytest.approx(
+        model.simulate(late, CODE, bits, data_neighbours, clock_neighbours, window=window)["margin_ui"], abs=1e-9)
+
+
+@pytest.mark.parametrize("victim_high", [False, True])
+def test_crosstalk_matches_the_victims_level(victim_high):
+    # the victim rises at bit 20 and falls at bit 40; a neighbour rising with
+    # it couples in while the victim is high, one rising with its fall while
+    # it is low. only the response of that level moves the victim's edge
+    bits = np.array([0] * 20 + [1] * 20 + [0] * 20)
+    step = [0.0] * 20 + [0.1] * 380
+    quiet = [0.0] * 400
+    coupled = ideal(xtalk_lead_ps=40.0, xtalk_n1_v=quiet if victim_high else step,
+                    xtalk_n1_high_v=step if victim_high else quiet)
+    clean = model.receive(model.Link(coupled), bits, (None, None), "data")[0]
+    for bit in (20, 40):
+        neighbour = np.array([0] * bit + [1] * (60 - bit))
+        moved = model.receive(model.Link(coupled), bits, (neighbour, None), "data")[0] - clean
+        felt = (bit == 20) == victim_high
+        edge = 0 if bit == 20 else 1
+        if felt:
+            # a rise that comes with the victim's rise brings it early, with its fall late
+            assert (1 if bit == 40 else -1) * moved[edge] > 0.5 * PS
+        else:
+            assert moved[edge] == pytest.approx(0.0, abs=0.01 * PS)
+
+
+@pytest.mark.parametrize("clock_high", [False, True])
+def test_clock_crosstalk_takes_the_clock_bit_of_the_neighbours_slot(clock_high):
+    # a neighbour's edge at data bit n lands mid clock bit n - 1 (the clock
+    # launches half a UI later), and its step reaches the clock's pad 2.5 ps
+    # after the clock's next transition starts; bit 20 is low and 21 high
+    step = [0.0] * 70 + [0.05] * 330
+    quiet = [0.0] * 400
+    params = ideal(xtalk_n1_v=quiet if clock_high else step, xtalk_n1_high_v=step if clock_high else quiet)
+    clean = model.clock_edges(model.Link(params), (None, None), 60)[0]
+    for bit in (21, 22):
+        neighbour = np.array([0] * bit + [1] * (60 - bit))
+        moved = model.clock_edges(model.Link(params), (neighbour, None), 60)[0] - clean
+        if (bit == 22) == clock_high:
+            assert np.abs(moved).max() > 0.5 * PS
+        else:
+            assert np.abs(moved).max() < 0.01 * PS
