@@ -1,7 +1,7 @@
 PYTHON := build/venv/bin/python
 export TMPDIR := /tmp
 
-.PHONY: setup test tables channel lane-tt lane1-tt signoff model-benchmark bathtub supply-domains wire-study noise-study crossed-corners logic flow layout-plots logic-parameters training-trace run-times clean
+.PHONY: setup test tables channel lane-tt lane1-tt signoff model-benchmark bathtub supply-domains wire-study noise-study crossed-corners mission-data logic flow layout-plots logic-parameters training-trace run-times clean
 
 setup: build/venv/.done
 
@@ -77,6 +77,20 @@ supply-domains: setup
 		--out build/supply_domains/rx_high > build/supply_domains/rx_high.log
 	ARCPLATE_SUPPLY="vdd=0.665,vddtx=0.735" $(PYTHON) -u benches/lane.py lane_4mm --corner tt \
 		--out build/supply_domains/rx_low > build/supply_domains/rx_low.log
+
+# lane_4mm at ss on random neighbour data of three seeds, then with -25 ps of
+# skew, one run after another; every run is recorded even when one fails
+MISSION_SEEDS ?= 7 2026 1
+mission-data: setup
+	mkdir -p build/mission_data
+	status=0; \
+	for seed in $(MISSION_SEEDS); do \
+		$(PYTHON) -u benches/lane.py lane_4mm --corner ss --neighbours random:$$seed \
+			--out build/mission_data/random_$$seed > build/mission_data/random_$$seed.log 2>&1 || status=1; \
+	done; \
+	$(PYTHON) -u benches/lane.py lane_4mm --corner ss --skew-ps -25 \
+		--out build/mission_data/skew_minus_25 > build/mission_data/skew_minus_25.log 2>&1 || status=1; \
+	exit $$status
 
 # margin benches with the estimated wire loads, the receiver's doubled and all doubled;
 # the table is written even when a run fails

@@ -60,13 +60,23 @@ LATENCY_BITS = (-12, 40)
 PROBE_WORDS = 4
 
 # Neighbours carry the victim's sequence advanced by a shift that stays
-# outside the latency search even when added to it, which leaves 53 to 74.
-# They hold still through the leading and calibration bits and start with
-# the trained code, at the shifts that the model finds worst for the
-# compared bits; these are the shifts the bench used before the search.
+# outside the latency search even when added to it, which leaves 53 to 74,
+# or random data. They hold still through the leading and calibration bits
+# and start with the trained code. The fixed shifts are the ones the bench
+# used before the search.
 LEGAL_SHIFTS = range(53, 75)
 NEIGHBOURS = ("ndata1", "ndata2", "nclock1", "nclock2")
+PAIRS = {"data": ("ndata1", "ndata2"), "clock": ("nclock1", "nclock2")}
 FIXED_SHIFTS = {"ndata1": 54, "ndata2": 66, "nclock1": 60, "nclock2": 72}
+FIXED = {"data": ("shifts", 54, 66), "clock": ("shifts", 60, 72)}
+
+# Random records stand for mission data beside the shifts. Seed N draws
+# 8192 bits for each neighbour in the order of NEIGHBOURS, one call each.
+# With 256 records the chance that some compared bit misses one of the 16
+# two-bit histories of a pair is about 1e-4, against about one half with
+# 128, and they add about 0.3 CPU s to the search.
+RANDOM_SEEDS = range(1, 257)
+RANDOM_DRAW_BITS = 8192
 # the transmit-only run starts 20 bits into the sequence, past its run of seven ones
 TRANSMIT_SHIFT = 20
 
@@ -170,6 +180,50 @@ def neighbour_stream(count, shift, start=0):
     return bits
 
 
+def random_record(seed):
+    """Every neighbour's random bits for one seed, in the order they are drawn."""
+    if isinstance(seed, bool) or not isinstance(seed, (int, np.integer)) or seed < 0:
+        raise BenchError(f"random record seed {seed!r} must be a non-negative integer")
+    generator = np.random.default_rng(seed)
+    return {name: generator.integers(0, 2, RANDOM_DRAW_BITS).astype(np.uint8) for name in NEIGHBOURS}
+
+
+def pair_streams(source, pair, count, start=0):
+    """The two neighbours of pair ("data" or "clock") from source, a tuple
+    ("shifts", first, second) or ("random", seed), on the pad slots and held
+    low before slot start."""
+    names = PAIRS[pair]
+    if source[0] == "shifts" and len(source) == 3:
+        return [neighbour_stream(count, shift, start) for shift in source[1:]]
+    if source[0] == "random" and len(source) == 2:
+        if count > RANDOM_DRAW_BITS:
+            raise BenchError(f"{count} slots need more than the {RANDOM_DRAW_BITS} bits of a random record")
+        record = random_record(source[1])
+        streams = [record[name][:count].copy() for name in names]
+        for bits in streams:
+            bits[:start] = 0
+        return streams
+    raise BenchError(f"unknown neighbour source {source!r}")
+
+
+def pad_streams(choice, count, start=0):
+    """All four neighbours' streams on the pad slots for a choice of a source for each pair."""
+    streams = {}
+    for pair, names in PAIRS.items():
+        streams.update(zip(names, pair_streams(choice[pair], pair, count, start)))
+    return streams
+
+
+def source_lines(prefix, choice):
+    """Which data each pair carries, as the bench prints it."""
+    lines = []
+    for pair in PAIRS:
+        kind, *values = choice[pair]
+        name = "shifts" if kind == "shifts" else "seed"
+        lines.append(f"{prefix}{pair}_neighbour_{name} = {' '.join(str(value) for value in values)}")
+    return lines
+
+
 def neighbour_sources(streams, phase):
     """Other lanes' drivers: 40 ohm sources whose bit k switches at T0 +
     phase + k UI. Every neighbour is a data lane, so the clock lane's
@@ -216,7 +270,7 @@ def transmit_deck(trace, count, tstop, skew=0.0):
              f"xclock clktxpad nclock1_tx nclock2_tx clkrxpad nclock1_rx nclock2_rx {trace}",
              ".options klu",
              spice.tran_control(f".tran 1p {tstop:.5e} 0 2p", "transmit.dat",
-                                "v(txpad) v(ndata1_tx) v(clktxpad) v(nclock1_tx)")]
+                                "v(txpad) v(ndata1_tx) v(clktxpad) v(nclock1_tx) v(xtx.serial)")]
     return sent, "\n".join(lines)
 
 
@@ -279,32 +333,47 @@ def pad_timing(table, sent, swing, settled):
     return phase, pipeline, parities.pop()
 
 
+TRANSMIT_COLUMNS = ["txpad", "ndata1_tx", "clktxpad", "nclock1_tx", "serial"]
+
+
 def transmit_timing(trace, folder, skew):
-    """From a short transmit-only run at this corner: the delay that puts the
-    neighbours' pad edges on the victim's, the victim's pad phase, the
-    serializer's whole-bit latency and the clock's parity."""
+    """From a short transmit-only run at this corner: the victim's pad
+    phase, the serializer's whole-bit latency, the clock's parity and where
+    the neighbours go (neighbour_timing)."""
     words = 4
     tstop = DATA_START + (words + 1) * WORD
     sent, deck = transmit_deck(trace, 8 * words + 16, tstop, skew)
     spice.run(deck, folder, "transmit", tstop=tstop)
-    table = read_columns(Path(folder) / "transmit.dat", ["txpad", "ndata1_tx", "clktxpad", "nclock1_tx"])
+    table = read_columns(Path(folder) / "transmit.dat", TRANSMIT_COLUMNS)
     settled = DATA_START + 2 * WORD
     phase, pipeline, parity = pad_timing(table, sent, VDDTX, settled)
-    neighbour = pad_phase(table["time"], table["ndata1_tx"], VDDTX, settled)
-    return {"neighbour_delay": (phase - neighbour) % UI, "pad_phase": phase, "pipeline_bits": pipeline,
-            "clock_parity": parity, "neighbour_lag": neighbour_lag(table, settled)}
+    found = {"skew": skew, "pad_phase": phase, "pipeline_bits": pipeline, "clock_parity": parity}
+    found.update(neighbour_timing(table, phase, VDDTX, settled))
+    return found
 
 
-def neighbour_lag(table, settled):
-    """How much later a neighbour's near pad crosses mid-swing than the
-    victim's, once their edges are aligned halfway up the first step. The
-    model places the crosstalk by the mid-swing crossings, and the victim's
-    slow first step puts its mid-swing crossing later than the 40 ohm
-    sources' (about 16 ps at ss)."""
+def neighbour_timing(table, phase, swing, settled):
+    """The delay that puts the neighbours' near-pad edges on the victim's,
+    both timed halfway up the first step, and the time from the victim's
+    serializer output crossing mid-rail to a neighbour's near pad crossing
+    mid-swing once it is so placed. The victim's own pad is never timed at
+    mid-swing, because there it sits on the first step's shelf, where a
+    neighbour's edge beside it moves the crossing by tens of ps."""
     t = table["time"]
-    rise = {name: pad_phase(t, table[name], VDDTX, settled, (0.5, 0.5))
-            - pad_phase(t, table[name], VDDTX, settled) for name in ("txpad", "ndata1_tx")}
-    lag = (rise["ndata1_tx"] - rise["txpad"]) % UI
+    first_step = pad_phase(t, table["ndata1_tx"], swing, settled)
+    delay = (phase - first_step) % UI
+    middle = pad_phase(t, table["ndata1_tx"], swing, settled, (0.5, 0.5))
+    serial = pad_phase(t, table["serial"], swing, settled, (0.5, 0.5))
+    return {"neighbour_delay": delay, "serial_to_neighbour": (middle + delay - serial) % UI}
+
+
+def neighbour_lag(timing, params):
+    """How much later a neighbour's near pad crosses mid-swing in the lane
+    than the model's victim pad, which crosses the characterised driver
+    delay after the serializer output. The model places the crosstalk by
+    these crossings."""
+    driver = (params["drv_rise_ps"] + params["drv_fall_ps"]) / 2 * 1e-12
+    lag = (timing["serial_to_neighbour"] - driver) % UI
     return lag - UI if lag > UI / 2 else lag
 
 
@@ -545,19 +614,21 @@ def analyse(table, sent, sampler, tstop, valid_from=SETTLED):
     return figures
 
 
-def model_patterns(count, timing, shifts, start):
+def model_pair(source, pair, count, pipeline, start):
+    """One pair's streams on the model's bit grid: model bit j is sent bit j,
+    and its pad slot is j + the serializer's whole-bit latency, where the
+    neighbours' bit of that slot goes."""
+    return tuple(bits[pipeline:] for bits in pair_streams(source, pair, count + pipeline, start))
+
+
+def model_patterns(count, timing, choice, start):
     """The victim's sequence and its neighbours' as this bench sends them, on
-    the model's bit grid: model bit j is sent bit j, and its pad slot is j +
-    the serializer's whole-bit latency, where the neighbours' bit of that
-    slot goes."""
+    the model's bit grid, with quiet neighbours for no choice."""
+    if choice is None:
+        return prbs.prbs7(count), (None, None), (None, None)
     pipeline = timing["pipeline_bits"]
-
-    def on_grid(name):
-        if shifts is None:
-            return None
-        return neighbour_stream(count + pipeline, shifts[name], start)[pipeline:]
-
-    return (prbs.prbs7(count), (on_grid("ndata1"), on_grid("ndata2")), (on_grid("nclock1"), on_grid("nclock2")))
+    return (prbs.prbs7(count), model_pair(choice["data"], "data", count, pipeline, start),
+            model_pair(choice["clock"], "clock", count, pipeline, start))
 
 
 def predicted_window(params, code, timing, count, start, stop):
@@ -577,27 +648,40 @@ def predicted_window(params, code, timing, count, start, stop):
     return int(inside.min()), int(inside.max()) + 1
 
 
-def search_neighbours(params, code, timing, count, start, window):
-    """The legal shifts that the model finds worst over the window's bits,
-    with the model's margin there at the fixed shifts and at these."""
-    choices = [(first, second) for first in LEGAL_SHIFTS for second in LEGAL_SHIFTS]
-    pipeline = timing["pipeline_bits"]
-    streams = {shift: neighbour_stream(count + pipeline, shift, start)[pipeline:] for shift in LEGAL_SHIFTS}
-    pairs = [(streams[first], streams[second]) for first, second in choices]
+def candidate_sources():
+    """Every legal pairing of shifts, then every random record."""
+    return ([("shifts", first, second) for first in LEGAL_SHIFTS for second in LEGAL_SHIFTS]
+            + [("random", seed) for seed in RANDOM_SEEDS])
+
+
+def search_neighbours(params, code, timing, count, start, window, sources=None):
+    """The pairing of a data-pair source and a clock-pair source that the
+    model finds worst over the window's bits, the next worst pairing, and
+    the model's summaries at both and at the fixed shifts."""
+    sources = candidate_sources() if sources is None else list(sources)
+    if len(sources) < 2:
+        raise BenchError(f"the neighbour search needs at least two sources, got {len(sources)}")
+    link = model.Link(params)
     bits = prbs.prbs7(count)
-    data_index, clock_index, worst = model.worst_neighbours(params, code, bits, pairs, pairs, window)
-    shifts = dict(zip(NEIGHBOURS, choices[data_index] + choices[clock_index]))
-    fixed = model.simulate(params, code, *model_patterns(count, timing, FIXED_SHIFTS, start), window=window)
-    return shifts, fixed, worst
+    pipeline = timing["pipeline_bits"]
+    grids = {pair: [model_pair(source, pair, count, pipeline, start) for source in sources] for pair in PAIRS}
+    data, clock, worst = model.worst_neighbours(link, code, bits, grids["data"], grids["clock"], window)
 
+    # the next worst pairing either leaves out the worst's data pair or keeps
+    # it beside another clock pair
+    others = [index for index in range(len(sources)) if index != data]
+    found = model.worst_neighbours(link, code, bits, [grids["data"][index] for index in others], grids["clock"],
+                                   window)
+    runner_up = {"data": sources[others[found[0]]], "clock": sources[found[1]]}, found[2]
+    others = [index for index in range(len(sources)) if index != clock]
+    found = model.worst_neighbours(link, code, bits, [grids["data"][data]],
+                                   [grids["clock"][index] for index in others], window)
+    if found[2]["margin_ui"] < runner_up[1]["margin_ui"]:
+        runner_up = {"data": sources[data], "clock": sources[others[found[1]]]}, found[2]
 
-def all_phases(params, code, timing):
-    """The model's least margin over every legal shift with each victim
-    and neighbour phase on both samplers: two PRBS7 periods after the leading
-    bits, the neighbours running throughout."""
-    count = model.LEAD_BITS + 2 * prbs.PERIOD + 16
-    window = (model.LEAD_BITS + 4, model.LEAD_BITS + 4 + 2 * prbs.PERIOD)
-    return search_neighbours(params, code, timing, count, 0, window)[2]
+    fixed = model.simulate(link, code, *model_patterns(count, timing, FIXED, start), window=window)
+    return {"choice": {"data": sources[data], "clock": sources[clock]}, "worst": worst,
+            "runner_up": runner_up[0], "runner_up_summary": runner_up[1], "fixed": fixed}
 
 
 def agreement(model_margin, transistor_margin):
@@ -639,6 +723,8 @@ def print_parameters(params):
     print(f"offset_clock_mv = {params['offset_clock_mv']:.2f}")
     print(f"sampler_setup_ps = {params['sampler_setup_ps']:.2f}")
     print(f"sampler_hold_ps = {params['sampler_hold_ps']:.2f}")
+    print(f"neighbour_lag_ps = {params['neighbour_lag_ps']:.2f}")
+    print(f"clock_neighbour_launch_ps = {params['clock_neighbour_launch_ps']:.2f}")
 
 
 OPERATING_POINT_DONE = "Initial Transient Solution"
@@ -660,7 +746,7 @@ def run_lane(config, folder, timing, width, stages, train=None, code=None, strea
     count = 8 * int(np.ceil((tstop - DATA_START) / WORD) + 1)
     if streams is None:
         streams = {name: np.zeros(count, dtype=np.uint8) for name in NEIGHBOURS}
-    sent, deck = lane_deck(config, count, timing, start_code, width, streams, SKEW.get(CORNER, 0.0))
+    sent, deck = lane_deck(config, count, timing, start_code, width, streams, timing["skew"])
     code = start_code
     probes, columns = lane_probes()
     tran = f"{TRAN} {tstop:.5e} 0 {MAX_STEP}"
@@ -724,12 +810,22 @@ def operating_point(session):
     return session.seen[OPERATING_POINT_DONE]
 
 
+def neighbour_option(text):
+    kind, _, seed = text.partition(":")
+    if kind != "random" or not seed.isdigit():
+        raise argparse.ArgumentTypeError(f"expected random:SEED with a whole seed, got {text!r}")
+    return {"data": ("random", int(seed)), "clock": ("random", int(seed))}
+
+
 def main(argv=None):
     global CORNER, VDD, VDDTX, NOISE
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("bench", choices=sorted(BENCHES))
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--out", help="run folder outside signoff (default build/run/BENCH/CORNER)")
+    parser.add_argument("--neighbours", type=neighbour_option, metavar="random:SEED",
+                        help="every neighbour on random data of this seed in place of the search")
+    parser.add_argument("--skew-ps", type=float, help="data-to-clock skew in place of the corner's")
     args = parser.parse_args(argv)
     CORNER = os.environ.get("SIGNOFF_CORNER", args.corner)
     supplies = spice.corner_supplies(CORNER)
@@ -740,12 +836,17 @@ def main(argv=None):
     folder.mkdir(parents=True, exist_ok=True)
     width = spice.code_width()
     NOISE = supply_network.mode()
+    skew = SKEW.get(CORNER, 0.0) if args.skew_ps is None else args.skew_ps * 1e-12
+    if args.skew_ps is not None:
+        print(f"forced_skew_ps = {args.skew_ps:.1f}")
+    if args.neighbours:
+        print(f"forced_neighbour_seed = {args.neighbours['data'][1]}")
 
     stages = spice.Stages()
 
     def timed_transmit():
         started, cpu = time.monotonic(), time.thread_time()
-        found = transmit_timing(config["trace"], folder / "transmit", SKEW.get(CORNER, 0.0))
+        found = transmit_timing(config["trace"], folder / "transmit", skew)
         stages.add("transmit_phase", time.thread_time() - cpu + spice.usage_under(folder / "transmit")[0],
                    time.monotonic() - started)
         return found
@@ -770,12 +871,12 @@ def main(argv=None):
         # two ngspice runs at a time: one at a time gained nothing in CI
         waiting = pool.submit(characterised, 2).result
         timing = timed_transmit()
-    print(f"skew_ps = {SKEW.get(CORNER, 0.0) * 1e12:.1f}")
+    print(f"skew_ps = {timing['skew'] * 1e12:.1f}")
     print(f"neighbour_delay_ps = {timing['neighbour_delay'] * 1e12:.2f}")
     print(f"pad_phase_ps = {timing['pad_phase'] * 1e12:.2f}")
     print(f"serializer_latency_bits = {timing['pipeline_bits']}")
     print(f"clock_parity = {timing['clock_parity']}")
-    print(f"neighbour_lag_ps = {timing['neighbour_lag'] * 1e12:.2f}")
+    print(f"serial_to_neighbour_ps = {timing['serial_to_neighbour'] * 1e12:.2f}")
     if NOISE == "network":
         NOISE_SHAPES["tx"] = supply_network.transmit_shapes(CORNER, folder / "shapes_tx")
         NOISE_SHAPES["rx"] = supply_network.receive_shapes(CORNER, folder / "shapes_rx")
@@ -784,7 +885,7 @@ def main(argv=None):
             print(f"neighbour_{die}_mean_ma = {shapes['mean'] * 1e3:.3f}")
             print(f"neighbour_{die}_fit_rms_ma = {shapes['rms_error'] * 1e3:.3f}")
     try:
-        figures = lane_run(config, folder, width, timing, waiting, stages)
+        figures = lane_run(config, folder, width, timing, waiting, stages, args.neighbours)
     finally:
         pool.shutdown(wait=True, cancel_futures=True)
     for name, value in figures.items():
@@ -796,28 +897,46 @@ def main(argv=None):
 
 
 def on_transistors(params, timing):
-    """Block parameters with the lane's own clock parity and skew: the
-    model as characterised, nothing fitted to the lane run."""
-    return dict(params, clock_parity=timing["clock_parity"], neighbour_lag_ps=timing["neighbour_lag"] * 1e12,
-                clock_data_offset_ps=-SKEW.get(CORNER, 0.0) * 1e12)
+    """Block parameters with the lane's own clock parity, neighbour lag and
+    skew: the model as characterised, nothing fitted to the lane run. The
+    skew moves the victim and all four neighbours against the clock, so the
+    clock trace's neighbours launch with the skewed data."""
+    skew_ps = timing["skew"] * 1e12
+    return dict(params, clock_parity=timing["clock_parity"], neighbour_lag_ps=neighbour_lag(timing, params) * 1e12,
+                clock_data_offset_ps=-skew_ps, clock_neighbour_launch_ps=skew_ps)
 
 
-def lane_run(config, folder, width, timing, characterised, stages):
-    """Training, the neighbour search and the lane run; characterised()
-    waits for the block parameters."""
+def crosstalk_jitter(params):
+    """The timing budget's crosstalk lines: how far the data and clock
+    receivers' output edges move over every legal pairing of PRBS7 shifts,
+    peak to peak, with the clock trace's neighbours on the data lanes'
+    edges."""
+    count = model.LEAD_BITS + 2 * prbs.PERIOD + 8
+    streams = {shift: prbs.prbs7(count, seed=prbs.seed_at_shift(shift)) for shift in LEGAL_SHIFTS}
+    pairs = [(streams[first], streams[second]) for first in LEGAL_SHIFTS for second in LEGAL_SHIFTS]
+    link = model.Link(params)
+    pattern = (np.arange(count) + params["clock_parity"]) % 2
+    return {"data": model.crosstalk_jitter(link, "data", prbs.prbs7(count), pairs),
+            "clock": model.crosstalk_jitter(link, "clock", pattern, pairs)}
+
+
+def lane_run(config, folder, width, timing, characterised, stages, forced=None):
+    """Training, the neighbour search (or the forced neighbours) and the
+    lane run; characterised() waits for the block parameters."""
     trained = {}
 
     def search(params, code, count, start, window):
-        shifts, fixed, worst = search_neighbours(params, code, timing, count, start, window)
-        trained.update(shifts=shifts, fixed=fixed, worst=worst, window=window, start=start,
-                       everywhere=all_phases(params, code, timing))
-        return {name: neighbour_stream(count, shift, start) for name, shift in shifts.items()}
+        trained.update(window=window, start=start, search=None, choice=forced)
+        if forced is None:
+            trained["search"] = search_neighbours(params, code, timing, count, start, window)
+            trained["choice"] = trained["search"]["choice"]
+        return pad_streams(trained["choice"], count, start)
 
     def train(table, code, count, switch, valid_from, tstop):
         """Clock position over the calibration bits (neighbours still), the
         model's clock-to-data offset set to match it over the same bits, the
         code that the training logic then finds on the model, and the
-        neighbours' worst shifts on that model at that code, switched on
+        neighbours that the model finds worst at that code, switched on
         with the code."""
         params = on_transistors(characterised(), timing)
         stages.restart()
@@ -857,21 +976,23 @@ def lane_run(config, folder, width, timing, characterised, stages):
     stages.restart()
     (folder / "parameters.json").write_text(json.dumps(
         {"predictive": trained["predictive"], "trained": trained["params"], "timing": timing,
-         "shifts": trained["shifts"], "start": trained["start"]}, default=float))
+         "neighbours": trained["choice"], "start": trained["start"]}, default=float))
     table = read_columns(folder / "lane" / "lane.dat", lane_probes()[1])
     check_neighbours(table, streams, timing["neighbour_delay"], T0 + timing["neighbour_delay"]
                      + (trained["start"] - 1) * UI)
 
     print(f"training_word_clocks = {trained['record']['word_clocks']}")
-    for name in NEIGHBOURS:
-        print(f"shift_{name} = {trained['shifts'][name]}")
-        print(f"fixed_shift_{name} = {FIXED_SHIFTS[name]}")
+    print("\n".join(source_lines("", trained["choice"])))
     print(f"neighbours_from_slot = {trained['start']}")
     print(f"search_window_bits = {trained['window'][0]} {trained['window'][1] - 1}")
-    print(f"search_margin_fixed_ui = {trained['fixed']['margin_ui']:.4f}")
-    print(f"search_margin_worst_ui = {trained['worst']['margin_ui']:.4f}")
-    print(f"search_worst_bit = {trained['worst']['worst_bit']}")
-    print(f"model_margin_all_phases_ui = {trained['everywhere']['margin_ui']:.4f}")
+    found = trained["search"]
+    if found:
+        print(f"random_records = {len(RANDOM_SEEDS)}")
+        print("\n".join(source_lines("runner_up_", found["runner_up"])))
+        print(f"search_margin_worst_ui = {found['worst']['margin_ui']:.4f}")
+        print(f"search_margin_runner_up_ui = {found['runner_up_summary']['margin_ui']:.4f}")
+        print(f"search_margin_fixed_ui = {found['fixed']['margin_ui']:.4f}")
+        print(f"search_worst_bit = {found['worst']['worst_bit']}")
     calibration = trained.get("calibration")
     if calibration:
         print(f"calibration_code = {calibration['code']}")
@@ -880,13 +1001,10 @@ def lane_run(config, folder, width, timing, characterised, stages):
         print(f"clock_data_offset_ps = {trained['params']['clock_data_offset_ps']:.2f}")
     figures = analyse(table, sent, trained["sampler"], tstop, valid_from)
     figures["deskew_code"] = code
-    # how far the compared bits fall short of the worst that every phase on both samplers gives
-    shortfall = max(0.0, trained["worst"]["margin_ui"] - trained["everywhere"]["margin_ui"]) * UI
-    figures["phase_shortfall_ps"] = f"{shortfall * 1e12:.2f}"
 
     # the model over exactly the compared bits, with the neighbours sent
     compared = (figures["first_compared_bit"], figures["first_compared_bit"] + figures["prbs_bits"])
-    patterns = model_patterns(len(sent), timing, trained["shifts"], trained["start"])
+    patterns = model_patterns(len(sent), timing, trained["choice"], trained["start"])
     transistor = float(figures["margin_ui"])
     predicted = model.simulate(trained["predictive"], code, *patterns, window=compared)
     figures["model_margin_ui"] = f"{predicted['margin_ui']:.4f}"
@@ -899,6 +1017,13 @@ def lane_run(config, folder, width, timing, characterised, stages):
         figures["model_fitted_margin_ui"] = f"{fitted['margin_ui']:.4f}"
         figures["model_fitted_centre_error_ps"] = f"{fitted['centre_error_ps']:.2f}"
         figures["agreement_fitted_pct"] = f"{agreement(fitted['margin_ui'], transistor):.2f}"
+    stages.mark("analysis")
+
+    # crosstalk lines of the timing budget at the trained code's parameters
+    jitter = crosstalk_jitter(trained["params"])
+    figures["xtalk_jitter_data_ps"] = f"{jitter['data'] * 1e12:.2f}"
+    figures["xtalk_jitter_clock_ps"] = f"{jitter['clock'] * 1e12:.2f}"
+    stages.mark("crosstalk_jitter")
     return figures
 
 

@@ -233,17 +233,124 @@ def test_agreement_is_relative_to_the_transistor_margin():
 
 def test_model_patterns_put_each_neighbour_bit_on_its_pad_slot():
     timing = {"pipeline_bits": 7}
-    shifts = {"ndata1": 54, "ndata2": 74, "nclock1": 55, "nclock2": 60}
-    victim, data, clock = lane.model_patterns(200, timing, shifts, 30)
+    choice = {"data": ("shifts", 54, 74), "clock": ("random", 7)}
+    victim, data, clock = lane.model_patterns(200, timing, choice, 30)
     assert np.array_equal(victim, prbs.prbs7(200))
     sequence = prbs.prbs7(400)
-    for neighbour, name in zip(data + clock, lane.NEIGHBOURS):
-        # pad slot k carries sent bit k - 7 and the neighbour's bit k, which is
-        # sequence bit k + shift from slot 30 on and low before it
-        slots = np.arange(200) + 7
-        expected = np.where(slots >= 30, sequence[slots + shifts[name]], 0)
-        assert np.array_equal(neighbour, expected)
+    record = lane.random_record(7)
+    # pad slot k carries sent bit k - 7 and the neighbour's bit k, low before slot 30
+    slots = np.arange(200) + 7
+    for neighbour, shift in zip(data, (54, 74)):
+        assert np.array_equal(neighbour, np.where(slots >= 30, sequence[slots + shift], 0))
+    for neighbour, name in zip(clock, ("nclock1", "nclock2")):
+        assert np.array_equal(neighbour, np.where(slots >= 30, record[name][slots], 0))
     assert lane.model_patterns(50, timing, None, 0)[1] == (None, None)
+
+
+def test_random_records_follow_the_seed_convention():
+    # seed 7: 8192 bits a neighbour from default_rng(7), in the order ndata1,
+    # ndata2, nclock1, nclock2; uint8 draws or another order give other bits
+    record = lane.random_record(7)
+    heads = {"ndata1": "1111111000011001", "ndata2": "0000000110010100",
+             "nclock1": "0101110111011100", "nclock2": "1100110000111111"}
+    for name, head in heads.items():
+        assert record[name].size == 8192
+        assert "".join(str(bit) for bit in record[name][:16]) == head
+    assert not np.array_equal(lane.random_record(8)["ndata1"], record["ndata1"])
+    with pytest.raises(lane.BenchError):
+        lane.random_record(-1)
+    with pytest.raises(lane.BenchError):
+        lane.random_record("7")
+
+
+def test_pair_streams_hold_low_before_the_start():
+    first, second = lane.pair_streams(("random", 2026), "clock", 300, 40)
+    record = lane.random_record(2026)
+    assert not first[:40].any() and not second[:40].any()
+    assert np.array_equal(first[40:], record["nclock1"][40:300])
+    assert np.array_equal(second[40:], record["nclock2"][40:300])
+    shifted = lane.pair_streams(("shifts", 53, 74), "data", 300, 40)
+    assert np.array_equal(shifted[1], lane.neighbour_stream(300, 74, 40))
+    streams = lane.pad_streams({"data": ("random", 3), "clock": ("shifts", 60, 72)}, 100)
+    assert np.array_equal(streams["ndata2"], lane.random_record(3)["ndata2"][:100])
+    assert np.array_equal(streams["nclock1"], lane.neighbour_stream(100, 60))
+    with pytest.raises(lane.BenchError):
+        lane.pair_streams(("random", 1), "data", 8193)
+    for source in (("shift", 53, 54), ("shifts", 53), ("random",), ("random", 1, 2)):
+        with pytest.raises(lane.BenchError):
+            lane.pair_streams(source, "data", 100)
+
+
+def test_neighbour_option():
+    assert lane.neighbour_option("random:2026") == {"data": ("random", 2026), "clock": ("random", 2026)}
+    for text in ("random:", "random:x", "random:-3", "shifts:54", "2026", "random:7.5"):
+        with pytest.raises(lane.argparse.ArgumentTypeError):
+            lane.neighbour_option(text)
+
+
+def test_source_lines():
+    choice = {"data": ("shifts", 61, 70), "clock": ("random", 12)}
+    assert lane.source_lines("runner_up_", choice) == ["runner_up_data_neighbour_shifts = 61 70",
+                                                        "runner_up_clock_neighbour_seed = 12"]
+
+
+SOURCES = [("shifts", 53, 60), ("shifts", 70, 74), ("random", 3), ("random", 9)]
+
+
+def scored_search(monkeypatch, data_scores, clock_scores, sources):
+    """search_neighbours on a stand-in model whose margin of a pairing is
+    the data pair's score plus the clock pair's, each known by its streams."""
+    timing = {"pipeline_bits": 7}
+    count, start, window = 120, 20, (30, 100)
+    scores = {"data": {}, "clock": {}}
+
+    def key(streams):
+        return b"".join(bits.tobytes() for bits in streams)
+
+    for source, data, clock in zip(SOURCES, data_scores, clock_scores):
+        scores["data"][key(lane.model_pair(source, "data", count, 7, start))] = data
+        scores["clock"][key(lane.model_pair(source, "clock", count, 7, start))] = clock
+
+    def worst_neighbours(link, code, bits, data, clock, found_window):
+        assert found_window == window and len(bits) == count
+        margins = np.array([[scores["data"][key(first)] + scores["clock"][key(second)] for second in clock]
+                            for first in data])
+        index = np.unravel_index(np.argmin(margins), margins.shape)
+        return int(index[0]), int(index[1]), {"margin_ui": float(margins.min()), "worst_bit": 50}
+
+    monkeypatch.setattr(lane.model, "Link", lambda params: params)
+    monkeypatch.setattr(lane.model, "worst_neighbours", worst_neighbours)
+    monkeypatch.setattr(lane.model, "simulate", lambda *args, **kwargs: {"margin_ui": 0.5})
+    return lane.search_neighbours({}, 58, timing, count, start, window, sources)
+
+
+@pytest.mark.parametrize("clock_third, runner_up", [
+    # the next worst keeps the worst's data pair beside another clock pair
+    (0.12, {"data": SOURCES[2], "clock": SOURCES[3]}),
+    # the next worst takes another data pair
+    (0.19, {"data": SOURCES[1], "clock": SOURCES[1]}),
+])
+@pytest.mark.parametrize("order", [1, -1])
+def test_search_sends_the_worst_pairing_and_names_the_next(monkeypatch, clock_third, runner_up, order):
+    data_scores = [0.10, 0.05, 0.02, 0.07]
+    clock_scores = [0.20, 0.11, 0.25, clock_third]
+    found = scored_search(monkeypatch, data_scores, clock_scores, SOURCES[::order])
+    assert found["choice"] == {"data": ("random", 3), "clock": ("shifts", 70, 74)}
+    assert found["worst"]["margin_ui"] == pytest.approx(0.13)
+    assert found["runner_up"] == runner_up
+    assert found["runner_up_summary"]["margin_ui"] == pytest.approx(min(0.16, 0.02 + clock_third))
+
+
+def test_search_needs_two_sources(monkeypatch):
+    with pytest.raises(lane.BenchError):
+        scored_search(monkeypatch, [0.1] * 4, [0.1] * 4, SOURCES[:1])
+
+
+def test_candidates_hold_every_legal_pairing_and_every_record():
+    sources = lane.candidate_sources()
+    assert len(sources) == 22 * 22 + len(lane.RANDOM_SEEDS) and len(set(sources)) == len(sources)
+    assert ("shifts", 53, 74) in sources and ("shifts", 74, 53) in sources
+    assert [source[1] for source in sources if source[0] == "random"] == list(lane.RANDOM_SEEDS)
 
 
 def test_legal_shifts_are_exactly_those_outside_the_latency_search():
@@ -255,6 +362,9 @@ def test_legal_shifts_are_exactly_those_outside_the_latency_search():
 
     assert list(lane.LEGAL_SHIFTS) == [shift for shift in range(127) if outside(shift)]
     assert all(lane.FIXED_SHIFTS[name] in lane.LEGAL_SHIFTS for name in lane.NEIGHBOURS)
+    assert lane.pad_streams(lane.FIXED, 60).keys() == set(lane.NEIGHBOURS)
+    for name, bits in lane.pad_streams(lane.FIXED, 60).items():
+        assert np.array_equal(bits, lane.neighbour_stream(60, lane.FIXED_SHIFTS[name]))
 
 
 def transmit_record(pipeline, parity, phase=30 * PS, garble=None):
@@ -348,23 +458,124 @@ def test_operating_point_end_is_read_from_the_session():
         lane.operating_point(FakeSession({}))
 
 
-def ramps(t, edges, values, width):
-    """Linear edges of the given width, each starting at its edge time."""
-    points_t, points_v = [0.0], [values[0]]
-    for edge, before, after in zip(edges, values[:-1], values[1:]):
-        points_t += [edge, edge + width]
-        points_v += [before, after]
+def shelf_pad(t, edges, values, shelves, full_step):
+    """A near pad whose edge n climbs at one slope (the whole swing in
+    full_step) to shelves[n] of the way, holds there and reaches the rail
+    when the reflection returns 70 ps after the edge."""
+    points_t, points_v, level = [0.0], [values[0]], values[0]
+    for edge, after, shelf in zip(edges, values[1:], shelves):
+        middle = level + shelf * (after - level)
+        points_t += [edge, edge + shelf * full_step, edge + 70 * PS, edge + 90 * PS]
+        points_v += [level, middle, middle, after]
+        level = after
     return np.interp(t, points_t, points_v)
 
 
-@pytest.mark.parametrize("victim, neighbour", [(100, 25), (25, 100)])
-def test_neighbour_lag_is_the_mid_swing_difference_of_aligned_edges(monkeypatch, victim, neighbour):
-    monkeypatch.setattr(lane, "VDDTX", VDD, raising=False)
+def transmit_edges(victim_phase, serial_phase, neighbour_jitter=0.0, serial_jitter=0.0):
+    """Serializer output and near pads of a transmit-only run. The victim's
+    pad climbs the swing in 40 ps, to a shelf that alternates between 0.46
+    and 0.54 of the swing, so its mid-swing crossings come either on the
+    first step or with the reflection. The neighbour's climbs in 125 / 3 ps
+    to a shelf at 0.6. Halfway up the first step (28% of the swing) both
+    cross 11.2 and 11.67 ps after their edges start, and the neighbour
+    crosses mid-swing at 20.83 ps."""
     t = np.arange(0, 6e-9, 0.5 * PS)
-    bits = prbs.prbs7(40).astype(float)
-    slots = lane.T0 + np.arange(1, 40) * lane.UI
-    table = {"time": t, "txpad": ramps(t, slots, VDD * bits, victim * PS),
-             "ndata1_tx": ramps(t, slots + 7 * PS, VDD * bits, neighbour * PS)}
-    # aligned at 28% of the swing, linear edges part by 0.22 of their widths at mid-swing
-    expected = 0.22 * (neighbour - victim) * PS
-    assert lane.neighbour_lag(table, lane.T0 + 2 * lane.UI) == pytest.approx(expected, abs=0.2 * PS)
+    bits = prbs.prbs7(44, seed=prbs.seed_at_shift(20))
+    changes = np.flatnonzero(np.diff(bits.astype(int))) + 1
+    values = VDD * bits[np.concatenate([[0], changes])].astype(float)
+    shelves = np.where(np.arange(changes.size) % 2, 0.46, 0.54)
+    serial = lane.T0 + serial_phase + changes * lane.UI
+    serial[::2] += serial_jitter
+    table = {"time": t, "serial": levels(t, serial, values),
+             "txpad": shelf_pad(t, lane.T0 + victim_phase + changes * lane.UI, values, shelves, 40 * PS)}
+    others = prbs.prbs7(44, seed=prbs.seed_at_shift(60))
+    moves = np.flatnonzero(np.diff(others.astype(int))) + 1
+    starts = lane.T0 + moves * lane.UI
+    starts[::2] += neighbour_jitter
+    table["ndata1_tx"] = shelf_pad(t, starts, VDD * others[np.concatenate([[0], moves])].astype(float),
+                                   np.full(moves.size, 0.6), 125 / 3 * PS)
+    return table
+
+
+SETTLED = lane.DATA_START + 2 * lane.WORD
+
+
+@pytest.mark.parametrize("victim_phase", [60 * PS, 120 * PS])
+@pytest.mark.parametrize("lag_ps", [-20.0, 10.0])
+def test_neighbour_lag_from_the_serializer_output_and_the_first_step(victim_phase, lag_ps):
+    table = transmit_edges(victim_phase, 5 * PS)
+    # the victim's mid-swing crossings spread over the shelf
+    with pytest.raises(lane.BenchError):
+        lane.pad_phase(table["time"], table["txpad"], VDD, SETTLED, (0.5, 0.5))
+
+    phase = lane.pad_phase(table["time"], table["txpad"], VDD, SETTLED)
+    assert phase == pytest.approx((victim_phase + 11.2 * PS) % lane.UI, abs=0.1 * PS)
+    found = lane.neighbour_timing(table, phase, VDD, SETTLED)
+    delay = (victim_phase + 11.2 * PS - 35 / 3 * PS) % lane.UI
+    assert found["neighbour_delay"] == pytest.approx(delay, abs=0.1 * PS)
+    # placed so, the neighbour crosses mid-swing 125 / 6 ps after 11.2 ps into the victim's edge
+    after_serial = victim_phase - 5 * PS + 11.2 * PS + 55 / 6 * PS
+    assert found["serial_to_neighbour"] == pytest.approx(after_serial % lane.UI, abs=0.1 * PS)
+
+    # a driver delay (the mean of rise and fall) that puts the model's victim lag_ps earlier
+    driver_ps = after_serial / PS - lag_ps
+    params = {"drv_rise_ps": driver_ps + 4.0, "drv_fall_ps": driver_ps - 4.0}
+    assert lane.neighbour_lag(found, params) == pytest.approx(lag_ps * PS, abs=0.1 * PS)
+
+
+def test_neighbour_lag_wraps_into_half_a_ui_either_side():
+    timing = {"serial_to_neighbour": 75 * PS}
+    assert lane.neighbour_lag(timing, {"drv_rise_ps": 155.0, "drv_fall_ps": 155.0}) == pytest.approx(45 * PS)
+    assert lane.neighbour_lag(timing, {"drv_rise_ps": 5.0, "drv_fall_ps": 5.0}) == pytest.approx(-55 * PS)
+    with pytest.raises(KeyError):
+        lane.neighbour_lag(timing, {"drv_rise_ps": 5.0})
+
+
+@pytest.mark.parametrize("jitter", [{"neighbour_jitter": 60 * PS}, {"serial_jitter": 60 * PS}])
+def test_neighbour_timing_fails_on_edges_that_spread(jitter):
+    table = transmit_edges(60 * PS, 5 * PS, **jitter)
+    phase = lane.pad_phase(table["time"], table["txpad"], VDD, SETTLED)
+    with pytest.raises(lane.BenchError):
+        lane.neighbour_timing(table, phase, VDD, SETTLED)
+
+
+def test_transmit_deck_probes_the_serializer_output(monkeypatch):
+    monkeypatch.setattr(lane, "CORNER", "tt", raising=False)
+    _, text = lane.transmit_deck("trace_4mm", 48, 5.25e-9)
+    probes = next(line for line in text.splitlines() if "transmit.dat" in line)
+    assert probes.split()[-len(lane.TRANSMIT_COLUMNS):] == [f"v(xtx.{name})" if name == "serial" else f"v({name})"
+                                                             for name in lane.TRANSMIT_COLUMNS]
+
+
+@pytest.mark.parametrize("skew_ps", [25.0, -25.0])
+def test_model_parameters_carry_the_skew_and_the_lag(skew_ps):
+    params = {"drv_rise_ps": 80.0, "drv_fall_ps": 70.0, "clock_data_offset_ps": 0.0}
+    timing = {"skew": skew_ps * PS, "clock_parity": 1, "serial_to_neighbour": 55 * PS}
+    found = lane.on_transistors(params, timing)
+    # the clock moves against the data by the skew, and the clock trace's neighbours go with the data
+    assert found["clock_data_offset_ps"] == pytest.approx(-skew_ps)
+    assert found["clock_neighbour_launch_ps"] == pytest.approx(skew_ps)
+    assert found["neighbour_lag_ps"] == pytest.approx(-20.0)
+    assert found["clock_parity"] == 1
+    assert params == {"drv_rise_ps": 80.0, "drv_fall_ps": 70.0, "clock_data_offset_ps": 0.0}
+
+
+@pytest.mark.parametrize("parity", [0, 1])
+def test_crosstalk_jitter_lines(monkeypatch, parity):
+    calls = {}
+
+    def jitter(link, lane_name, bits, pairs, neighbour_launch=0.0):
+        calls[lane_name] = (np.asarray(bits), pairs, neighbour_launch)
+        return {"data": 11e-12, "clock": 4e-12}[lane_name]
+
+    monkeypatch.setattr(lane.model, "Link", lambda params: params)
+    monkeypatch.setattr(lane.model, "crosstalk_jitter", jitter)
+    found = lane.crosstalk_jitter({"clock_parity": parity})
+    assert found == {"data": 11e-12, "clock": 4e-12}
+    data, pairs, launch = calls["data"]
+    count = data.size
+    assert np.array_equal(data, prbs.prbs7(count)) and len(pairs) == 22 * 22 and launch == 0.0
+    assert np.array_equal(pairs[1][1], prbs.prbs7(count, seed=prbs.seed_at_shift(54)))
+    # the clock lane's pattern starts on its parity, and its neighbours launch with the data lanes
+    clock, _, launch = calls["clock"]
+    assert np.array_equal(clock, (np.arange(count) + parity) % 2) and launch == 0.0
