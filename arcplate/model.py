@@ -858,6 +858,17 @@ def random_margin_at_ber(params, code, ber, noise_sigma_volts, rj_sigma_s, recor
                for record in range(records))
 
 
+def random_eye(params, code, records=RANDOM_RECORDS):
+    """Margin, worst slacks and centre error over every decision of records
+    of random data on the victim and all four neighbours, taken together."""
+    link = params if isinstance(params, Link) else Link(params)
+    if isinstance(records, bool) or not isinstance(records, (int, np.integer)) or records < 1:
+        raise ModelError(f"{records!r} random records, at least one needed")
+    taken = [_decisions(link, code, *random_patterns(record)) for record in range(records)]
+    decisions = {name: np.concatenate([each[name] for each in taken]) for name in ("setup", "hold")}
+    return summary(decisions, int(sum(np.count_nonzero(each["failed"]) for each in taken)))
+
+
 def random_bathtub(params, code, noise_sigma_volts, rj_sigma_s, phases_ui, records=RANDOM_RECORDS):
     """The bathtub averaged over records of random data on the victim and all four neighbours."""
     link = params if isinstance(params, Link) else Link(params)

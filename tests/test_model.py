@@ -613,6 +613,20 @@ def test_random_records_are_fixed_and_the_margin_takes_their_worst():
         model.random_patterns(-1)
 
 
+def test_random_eye_takes_every_record_and_follows_the_clock():
+    params = ideal(xtalk_lead_ps=40.0, xtalk_n1_v=[0.0] * 20 + [0.08 * SWING] * 380)
+    each = [model.simulate(params, 20, *model.random_patterns(record)) for record in range(3)]
+    found = model.random_eye(params, 20, records=3)
+    assert found["setup_ps"] == pytest.approx(min(one["setup_ps"] for one in each))
+    assert found["hold_ps"] == pytest.approx(min(one["hold_ps"] for one in each))
+    assert found["decisions"] == sum(one["decisions"] for one in each)
+    # a clock 4 ps later moves the centre error 4 ps towards setup
+    later = model.random_eye(dict(params, clock_data_offset_ps=params["clock_data_offset_ps"] + 4.0), 20, records=3)
+    assert later["centre_error_ps"] - found["centre_error_ps"] == pytest.approx(4.0, abs=0.05)
+    with pytest.raises(model.ModelError):
+        model.random_eye(params, 20, records=0)
+
+
 # the clock trace's neighbours and the victim's level
 
 def clock_coupled(**changes):
