@@ -1,28 +1,38 @@
 """The 17 physical lanes of the bus on the link model, as decision tables for
 the logic bench.
 
-Each physical lane carries the common PRBS7 sequence advanced by its own
-offset, as the transmit die sends it in training. At every deskew code the
+In training each physical lane carries the common PRBS9 sequence advanced by
+eight bits a lane, as the transmit die sends it. At every deskew code the
 model gives the bit that each sampling edge takes. A table holds, for each
 code, the latency from the sent bits to the sampled ones and the decisions
 that differ from the sent bit, keyed by the sampler (even or odd bit) and the
-seven sent bits that end at the sampled one. For PRBS7 traffic with fixed
-lane-to-lane phases the table reproduces the model's decisions exactly.
+nine sent bits that end at the sampled one. With the lanes at fixed phases
+those nine bits fix the neighbours' bits too, so for PRBS9 training traffic
+the table reproduces the model's decisions exactly. Other traffic (the PRBS7
+link test, mission words, the framing marker's zeros) takes the entry of its
+last nine bits, and the all-zero key, which PRBS9 never sends, is decided
+without error.
 """
 
 import json
 
 import numpy as np
 
-from arcplate import model, prbs
+# The functions that run the link model import it themselves, because it
+# loads numba and scipy, which the logic bench's simulators never use when
+# they read tables with this module.
+from arcplate import prbs
 
 LANES = 17
 SPARE = 16
 # the clock lane sits between these two physical lanes
 CLOCK_NEIGHBOURS = (8, 9)
-HISTORY = 7
-# record: leading bits, three PRBS7 periods and a tail
-RECORD_BITS = model.LEAD_BITS + 3 * prbs.PERIOD + 24
+HISTORY = 9
+KEYS = 1 << HISTORY
+# 32-bit lines a mask takes in the harness's files
+PIECES = KEYS // 32
+# record after the model's leading bits: two PRBS9 periods and a tail
+RECORD_BITS = 2 * prbs.PERIOD9 + 24
 LATENCY_SEARCH = (-8, 40)
 # the lane the training row runs stuck at 0
 TRAINING_FAILED_LANE = 5
@@ -34,17 +44,54 @@ class BusError(ValueError):
     pass
 
 
+def training_offset(lane):
+    """Bits by which physical lane `lane` leads the common PRBS9 sequence in training."""
+    return 8 * lane
+
+
 def lane_offset(lane):
-    """Bits by which physical lane `lane` leads the common sequence."""
+    """Bits by which physical lane `lane` leads the common PRBS7 sequence in the link test."""
     return 7 * ((5 * lane) % 17)
 
 
 def lane_bits(lane, count):
+    """The training sequence of a physical lane."""
+    return prbs.prbs9(count, seed=prbs.seed_at_shift(training_offset(lane), order=9))
+
+
+def link_bits(lane, count):
+    """The link test's sequence of a physical lane."""
     return prbs.prbs7(count, seed=prbs.seed_at_shift(lane_offset(lane)))
 
 
+def common_position(streams, training=True):
+    """The bit of the common sequence at which the sent streams of all 17
+    lanes start, taken from lane 0: PRBS9 at the training offsets, or PRBS7
+    at the link test's. None when any lane departs from that sequence."""
+    order, offset = (9, training_offset) if training else (7, lane_offset)
+    if len(streams) != LANES:
+        raise BusError(f"{len(streams)} streams for {LANES} lanes")
+    streams = [np.asarray(stream) for stream in streams]
+    if any(stream.ndim != 1 or not np.isin(stream, (0, 1)).all() for stream in streams):
+        raise BusError("a stream holds values other than 0 and 1")
+    if min(stream.size for stream in streams) < order:
+        raise BusError(f"a stream of fewer than {order} bits")
+    period = (1 << order) - 1
+    common = prbs.sequence(period + order - 1, order)
+    head = streams[0][:order]
+    starts = [start for start in range(period) if np.array_equal(common[start:start + order], head)]
+    if not starts:
+        return None
+    position = starts[0]
+    for lane, stream in enumerate(streams):
+        seed = prbs.seed_at_shift(position + offset(lane), order=order)
+        if not np.array_equal(stream, prbs.sequence(stream.size, order, seed)):
+            return None
+    return position
+
+
 def history_key(bits, index):
-    """The seven bits ending at bits[index], the earliest in the MSB."""
+    """The nine bits ending at bits[index], the earliest in the MSB."""
     key = 0
     for bit in bits[index - HISTORY + 1:index + 1]:
         key = (key << 1) | int(bit)
@@ -55,18 +102,15 @@ def sampled(link, code, data, clock, skew):
     """Clock edge indices, the level each takes, and whether it falls inside
     a sampler's setup or hold time, with the data moved later by skew (s).
     A decision inside that time is an error whatever level it takes."""
-    data_times, data_rising, _ = data
+    from arcplate import model
     clock_times, _ = clock
-    rise, fall = link.deskew_delay(code)
-    arrivals = data_times + skew + np.where(data_rising, rise, fall)
-    order = np.argsort(arrivals, kind="stable")
-    arrivals, rising = arrivals[order], data_rising[order]
+    arrivals, rising = model.arrivals(link, code, data, skew)
     after = np.searchsorted(arrivals, clock_times, side="right")
     inside = (after > 0) & (after < arrivals.size) & (clock_times > model.LEAD_BITS * model.UI)
     when = clock_times[inside]
     before, following = after[inside] - 1, after[inside]
-    setup = when - arrivals[before] - link.setup - link.jitter / 2
-    hold = arrivals[following] - when - link.hold - link.jitter / 2
+    setup = when - arrivals[before] - link.setup
+    hold = arrivals[following] - when - link.hold
     return np.flatnonzero(inside), rising[before].astype(np.int8), (setup < 0) | (hold < 0)
 
 
@@ -76,13 +120,13 @@ def fit_latency(edges, values, sent, search=LATENCY_SEARCH):
     for latency in range(*search):
         index = edges - latency
         usable = (index >= HISTORY) & (index < sent.size)
-        if usable.sum() < 2 * prbs.PERIOD:
+        if usable.sum() < prbs.PERIOD9:
             continue
         wrong = int(np.count_nonzero(values[usable] != sent[index[usable]]))
         if fewest is None or wrong < fewest:
             best, fewest = latency, wrong
     if best is None:
-        raise BusError("no latency leaves two PRBS7 periods to compare")
+        raise BusError("no latency leaves a PRBS9 period to compare")
     return best
 
 
@@ -94,8 +138,13 @@ def history_keys(sent):
     return keys
 
 
+def bits_to_mask(flags):
+    """A boolean array as an integer whose bit k is flags[k]."""
+    return int.from_bytes(np.packbits(np.asarray(flags, dtype=bool), bitorder="little").tobytes(), "little")
+
+
 def code_table(edges, values, sent, latency, keys=None, violated=None):
-    """Wrong decisions at one latency, as two 128-bit masks (even and odd
+    """Wrong decisions at one latency, as two 512-bit masks (even and odd
     edges) over the history keys. A violated decision is wrong whatever it took."""
     keys = history_keys(sent) if keys is None else keys
     index = edges - latency
@@ -105,19 +154,23 @@ def code_table(edges, values, sent, latency, keys=None, violated=None):
     wrong = values[usable] != sent[index[usable]]
     if violated is not None:
         wrong |= np.asarray(violated, dtype=bool)[usable]
-    masks = []
-    for side in (0, 1):
-        here = parity == side
-        # every one of the 127 nonzero keys on both samplers
-        if np.unique(found[here]).size < prbs.PERIOD:
-            raise BusError("the record does not hold every PRBS7 phase on both samplers")
-        masks.append(sum(1 << int(key) for key in np.unique(found[here & wrong])))
-    return masks
+    seen = np.zeros((2, KEYS), dtype=bool)
+    seen[parity, found] = True
+    bad = np.zeros((2, KEYS), dtype=bool)
+    bad[parity[wrong], found[wrong]] = True
+    # every one of the 511 nonzero keys on both samplers
+    if np.count_nonzero(seen[:, 1:]) < 2 * prbs.PERIOD9:
+        raise BusError("the record does not hold every PRBS9 phase on both samplers")
+    return [bits_to_mask(bad[side]) for side in (0, 1)]
 
 
 def lane_table(link, lane, skew_ps=0.0, record_bits=RECORD_BITS, codes=None):
     """Latency and wrong-decision masks of one physical lane at every code
-    (or at the first `codes` codes)."""
+    (or at the first `codes` codes), from a record of record_bits after the
+    model's leading bits."""
+    from arcplate import model
+
+    record_bits += model.LEAD_BITS
     patterns = [lane_bits(other, record_bits) for other in range(LANES)]
     sent = patterns[lane].astype(np.int8)
     neighbours = tuple(patterns[other] if 0 <= other < LANES else None for other in (lane - 1, lane + 1))
@@ -155,6 +208,8 @@ def bus_tables(params, skews_ps, offsets_mv=None, broken=()):
     """Tables of every physical lane. skews_ps and offsets_mv give each lane's
     static skew and receiver offset; a lane in broken has a deskew line
     stuck at its code-0 delay."""
+    from arcplate import model
+
     if len(skews_ps) != LANES:
         raise BusError(f"{len(skews_ps)} skews for {LANES} lanes")
     if offsets_mv is not None and len(offsets_mv) != LANES:
@@ -170,6 +225,8 @@ def bus_tables(params, skews_ps, offsets_mv=None, broken=()):
 def closing_skew(params, lane, offset_mv=None, step_ps=2.0):
     """A skew (ps) in the middle of the failing skews of a lane with a stuck
     deskew line, which then has no passing code."""
+    from arcplate import model
+
     link = model.Link(lane_params(params, offset_mv, stuck_delay=True))
     skews = np.arange(0.0, model.UI * 1e12, step_ps)
     failing = [float(skew) for skew in skews if lane_table(link, lane, float(skew), codes=1)["masks"][0] != [0, 0]]
@@ -249,7 +306,7 @@ class Channel:
             for bit in range(half):
                 value = (chunk >> bit) & 1
                 sent.append(value)
-                key = ((key << 1) | value) & 0x7F
+                key = ((key << 1) | value) & (KEYS - 1)
                 keys.append(key)
             table = self.tables[lane]
             code = codes[lane]
@@ -275,31 +332,43 @@ class Channel:
         return out
 
 
-REVERSED = [int(f"{key:07b}"[::-1], 2) for key in range(128)]
+REVERSED = np.array([int(f"{key:0{HISTORY}b}"[::-1], 2) for key in range(KEYS)])
+
+
+def mask_to_bits(mask):
+    """An integer mask over the history keys as a boolean array."""
+    if not 0 <= mask < 1 << KEYS:
+        raise BusError(f"a mask of {mask.bit_length()} bits for {KEYS} keys")
+    return np.unpackbits(np.frombuffer(mask.to_bytes(KEYS // 8, "little"), dtype=np.uint8),
+                         bitorder="little").astype(bool)
 
 
 def reversed_keys(mask):
     """A mask over history keys re-indexed by the keys read oldest bit first."""
-    result = 0
-    while mask:
-        low = mask & -mask
-        result |= 1 << REVERSED[low.bit_length() - 1]
-        mask ^= low
-    return result
+    flags = np.zeros(KEYS, dtype=bool)
+    flags[REVERSED] = mask_to_bits(mask)
+    return bits_to_mask(flags)
 
 
 def write_hex(tables, folder, table_id):
     """The tables as $readmemh files for the logic bench's harness:
-    latencies (8-bit two's complement) by lane and code, masks by lane, code
-    and sampler, indexed by the seven sent bits read oldest first."""
-    latency_lines, mask_lines = [], []
+    latencies (8-bit two's complement) by lane and code, a flag by lane and
+    code that is 1 where both masks are empty, and the masks by lane, code
+    and sampler, indexed by the nine sent bits read oldest first. Each mask
+    takes PIECES lines of 32 bits, its lowest keys first, because a simulator
+    reads a piece far faster than a whole mask."""
+    latency_lines, clean_lines, mask_lines = [], [], []
     for table in tables:
         for latency, masks in zip(table["latency"], table["masks"]):
             if not -128 <= latency < 128:
                 raise BusError(f"latency {latency} does not fit eight bits")
             latency_lines.append(f"{latency & 0xFF:02x}")
-            mask_lines += [f"{reversed_keys(mask):032x}" for mask in masks]
+            clean_lines.append("1" if masks == [0, 0] else "0")
+            for mask in masks:
+                value = reversed_keys(mask)
+                mask_lines += [f"{value >> (32 * piece) & 0xFFFFFFFF:08x}" for piece in range(PIECES)]
     (folder / f"tables_{table_id}_latency.hex").write_text("\n".join(latency_lines) + "\n")
+    (folder / f"tables_{table_id}_clean.hex").write_text("\n".join(clean_lines) + "\n")
     (folder / f"tables_{table_id}_masks.hex").write_text("\n".join(mask_lines) + "\n")
 
 
@@ -338,7 +407,7 @@ def training_window(passing, coarse_points=64, min_points=8):
 
 
 def wrong_decisions(table):
-    """Wrong decisions of a lane table at every code over two PRBS7 periods,
+    """Wrong decisions of a lane table at every code over two PRBS9 periods,
     in which every history key falls once on each sampler."""
     return [bin(even).count("1") + bin(odd).count("1") for even, odd in table["masks"]]
 

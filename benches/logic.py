@@ -10,7 +10,11 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-import numpy as np
+# one BLAS thread, because the bench's parallel work is its simulators and
+# idle BLAS threads spin
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
+
+import numpy as np  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parent))
@@ -41,9 +45,12 @@ NARROW_CUTS = (28, 36)
 ROUNDING_LANES = {3: ("odd", "right"), 12: ("odd", "left"), 7: ("even", "right")}
 # lanes whose windows are cut to an odd sum of edges, with keys wrong on both
 # samplers at the codes beyond the left and the right edge: more failing
-# words on both sides than a 4-bit count holds
+# words on both sides than a 4-bit count holds. A PRBS9 key comes once in a
+# period, so each of TIE_BREAK_KEYS stands for the four nine-bit keys that end
+# in its seven bits, which a coarse point's 1,024 bits carry about eight times.
 TIE_BREAK_LANES = {4: (3, 5), 13: (5, 3)}
 TIE_BREAK_KEYS = (0x11, 0x2A, 0x47, 0x5C, 0x63)
+TIE_BREAK_LEADS = 4
 # table sets by the number the harness loads them under
 TABLE_IDS = dict(bus.TABLE_IDS, narrow=len(bus.TABLE_IDS), rounding=len(bus.TABLE_IDS) + 1,
                  tie_break=len(bus.TABLE_IDS) + 2)
@@ -63,15 +70,18 @@ FRAMING_TESTS = ["reference_wait_0", "reference_wait_4", "reference_wait_8", "ac
                  "acknowledge_delayed_40_ns", "every_lane_bit_late", "tie_break", "spread_edges", "spread_beyond"]
 
 CASES = ["reset_outputs", "registers", "good_lanes", "stuck_lane_repaired", "two_stuck_lanes", "no_window",
-         "neighbour_copy", "clock_held_low", "clock_held_high", "skew_budget", "whole_ui_skew", "narrow_window",
-         "retrain_after_transmit_reset", "odd_window"] + list(RELEASE_TESTS) + list(TRANSMIT_RESET_TESTS) + FRAMING_TESTS
+         "neighbour_copy", "copy_from_two_lanes_up", "link_sequence_forced", "clock_held_low", "clock_held_high",
+         "skew_budget", "whole_ui_skew", "narrow_window", "retrain_after_transmit_reset",
+         "odd_window"] + list(RELEASE_TESTS) + list(TRANSMIT_RESET_TESTS) + FRAMING_TESTS
 # printed cases that each cocotb test must record
 RECORDS = {"reset_outputs": ["reset_outputs"], "registers": ["registers"],
            "good_lanes": ["good_lanes", "prbs_after_training", "bit_errors_counted", "mission_words_aligned",
+                          "training_sequence_sent", "marker_then_seed_sent", "link_sequence_after_pass",
                           "prbs_after_mission", "error_after_mission_counted", "snapshot_write_while_busy",
                           "clear_after_errors"],
            "stuck_lane_repaired": ["stuck_at_0_repaired", "repaired_words_aligned", "transmit_reset_clears_pass"],
-           "neighbour_copy": ["neighbour_copy_fails"],
+           "neighbour_copy": ["neighbour_copy_fails"], "copy_from_two_lanes_up": ["copy_from_two_lanes_up_fails"],
+           "link_sequence_forced": ["link_sequence_forced_fails"],
            "two_stuck_lanes": ["two_stuck_repair_failed"], "no_window": ["no_window_fails"],
            "clock_held_low": ["clock_held_low"], "clock_held_high": ["clock_held_high"],
            "skew_budget": ["skew_budget_centred"],
@@ -83,7 +93,8 @@ RECORDS = {"reset_outputs": ["reset_outputs"], "registers": ["registers"],
            **{test: [test] for test in FRAMING_TESTS}}
 # trainings in each test, to share the tests out among the workers
 TRAININGS = {"reset_outputs": 1.1, "registers": 0.1, "good_lanes": 1.6, "stuck_lane_repaired": 1.2,
-             "two_stuck_lanes": 1, "no_window": 1, "neighbour_copy": 1, "clock_held_low": 0.2,
+             "two_stuck_lanes": 1, "no_window": 1, "neighbour_copy": 1, "copy_from_two_lanes_up": 1,
+             "link_sequence_forced": 2, "clock_held_low": 0.2,
              "clock_held_high": 0.2, "skew_budget": 1, "whole_ui_skew": 1.2, "narrow_window": 1,
              "retrain_after_transmit_reset": 2.3, "odd_window": 1, "release_edges_early": 8, "release_edges_late": 8,
              "training": 1, "transmit_reset_coarse": 1.3, "transmit_reset_fine": 2.6, "transmit_reset_align": 3.8,
@@ -149,7 +160,7 @@ def narrow_tables(folder, nominal):
     a wider run further out. Training must skip the narrow run."""
     codes = len(nominal[NARROW_LANE]["masks"])
     step = codes // COARSE_POINTS
-    every_error = [(1 << 128) - 2] * 2
+    every_error = [(1 << bus.KEYS) - 2] * 2
     tables = [dict(table, masks=list(table["masks"])) for table in nominal]
     for point in NARROW_CUTS:
         for code in range(point * step - step + 1, point * step + step):
@@ -188,7 +199,7 @@ def rounding_tables(folder, nominal):
     round an odd sum towards the single key and keep the midpoint of an even
     sum."""
     one_key = [1 << 0x55, 0]
-    every_error = [(1 << 128) - 2] * 2
+    every_error = [(1 << bus.KEYS) - 2] * 2
     tables = [dict(table, masks=list(table["masks"])) for table in nominal]
     chosen = {}
     for lane, (parity, fewer) in ROUNDING_LANES.items():
@@ -209,16 +220,16 @@ def rounding_tables(folder, nominal):
 
 def tie_break_tables(folder, nominal):
     """The nominal tables with each of TIE_BREAK_LANES cut at its right edge
-    to an odd sum of edges, and the given numbers of TIE_BREAK_KEYS wrong on
-    both samplers at the code beyond the left and the right edge. Training
-    must round towards the edge with fewer keys."""
-    every_error = [(1 << 128) - 2] * 2
+    to an odd sum of edges, and the keys of the given numbers of
+    TIE_BREAK_KEYS wrong on both samplers at the code beyond the left and the
+    right edge. Training must round towards the edge with fewer keys."""
+    every_error = [(1 << bus.KEYS) - 2] * 2
     tables = [dict(table, masks=list(table["masks"])) for table in nominal]
     chosen = {}
     for lane, (left_keys, right_keys) in TIE_BREAK_LANES.items():
         masks, left, right = cut_window(tables, lane, True)
         for code, keys in ((left - 1, left_keys), (right + 1, right_keys)):
-            mask = sum(1 << key for key in TIE_BREAK_KEYS[:keys])
+            mask = sum(1 << (lead << 7 | key) for key in TIE_BREAK_KEYS[:keys] for lead in range(TIE_BREAK_LEADS))
             masks[code] = [mask, mask]
         # the codes past those, so that a coarse point cannot pass there
         masks[left - 2] = every_error
@@ -248,7 +259,9 @@ def simulate(folder, tests, tables, extra_env=None):
     runner = get_runner("icarus")
     runner.build(sources=rtl_sources(), hdl_toplevel="logic_harness", build_args=["-g2012"],
                  build_dir=folder / "sim", timescale=("1ps", "1ps"), always=True, log_file=folder / "build.log")
-    env = {"ARCPLATE_LOGIC_TABLES": str(tables), "ARCPLATE_LOGIC_RESULTS": str(results)}
+    # numpy's BLAS threads would only spin beside the simulator
+    env = {"ARCPLATE_LOGIC_TABLES": str(tables), "ARCPLATE_LOGIC_RESULTS": str(results),
+           "OPENBLAS_NUM_THREADS": "1"}
     env.update(extra_env or {})
     try:
         runner.test(hdl_toplevel="logic_harness", test_module="cases", testcase=tests, build_dir=folder / "sim",

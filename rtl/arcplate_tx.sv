@@ -59,7 +59,7 @@ module arcplate_tx
   logic [2:0] request_sync;
   logic [1:0] warm;
   logic request_seen;
-  logic restart, mission;
+  logic restart, mission, link;
   logic [LANE_INDEX_BITS-1:0] repaired;
 
   always_ff @(posedge word_clock or negedge wck_rst_n)
@@ -80,37 +80,48 @@ module arcplate_tx
     if (!wck_rst_n) begin
       restart <= 1'b0;
       mission <= 1'b0;
+      link <= 1'b0;
       repaired <= NO_LANE;
       sb_ack <= 1'b0;
     end else begin
       restart <= request_seen && sb_cmd == SB_RESTART;
       if (request_seen) begin
         case (sb_cmd)
-          SB_RESTART: mission <= 1'b0;
+          SB_RESTART: begin
+            mission <= 1'b0;
+            link <= 1'b0;
+          end
           SB_MAP: repaired <= sb_data;
           SB_MISSION: mission <= 1'b1;
-          SB_PRBS: mission <= 1'b0;
+          SB_PRBS: begin
+            mission <= 1'b0;
+            link <= sb_data == SEQUENCE_LINK;
+          end
         endcase
       end
       // acknowledged once the command has taken effect
       if (!sb_ready || restart || (request_seen && sb_cmd != SB_RESTART)) sb_ack <= request_sync[1];
     end
 
-  // lane words
-  logic [PHYS_LANES*WORD-1:0] prbs_words, words;
+  // lane words: the training sequence from reset, the link test's after SB_PRBS names it
+  logic [TRAINING_BITS-1:0] training_bits;
+  logic [LINK_BITS-1:0] link_bits;
+  logic [PHYS_LANES*WORD-1:0] words;
 
-  prbs7_gen u_prbs (
+  prbs_gen u_prbs (
     .wck(word_clock),
     .rst_n(wck_rst_n),
     .restart(restart),
-    .lane_words(prbs_words)
+    .training_bits(training_bits),
+    .link_bits(link_bits)
   );
 
   // shift repair: physical lanes above the repaired one carry the logical lane below them
   always_ff @(posedge word_clock)
     for (int lane = 0; lane < PHYS_LANES; lane++) begin
       if (!mission || LANE_INDEX_BITS'(lane) == repaired || (repaired == NO_LANE && lane == SPARE))
-        words[lane*WORD +: WORD] <= prbs_words[lane*WORD +: WORD];
+        words[lane*WORD +: WORD] <= link ? link_bits[lane_offset(lane) +: WORD]
+                                         : training_bits[training_offset(lane) +: WORD];
       else if (repaired != NO_LANE && LANE_INDEX_BITS'(lane) > repaired)
         words[lane*WORD +: WORD] <= data_in[(lane-1)*WORD +: WORD];
       else

@@ -28,18 +28,18 @@ module check_engine
   localparam int SLIP_SETTLE = 3;
   localparam int SLIP_CHECK = 13;
   localparam int MAJORITY = PHYS_LANES / 2 + 1;
-  // A match fixes the reference's offset only modulo the 127-bit period, so
-  // the reference starts from the framing marker that the transmit die sends
-  // after each restart, two words of zeros, a run that no sequence up to
-  // PRBS15 holds. It loads on the word after most lanes show a word of zeros,
-  // REFERENCE_AHEAD_WORDS words on from the seed, which puts it 34 to 50 bits
-  // ahead of the data at the bench's latencies, and the search stops short
-  // of a period, so that it can never settle on the match a period away.
+  // A match fixes the references' offset only modulo the PRBS9 period, so
+  // they start from the framing marker that the transmit die sends after
+  // each restart, two words of zeros, a run that no sequence up to PRBS15
+  // holds. They load on the word after most lanes show a word of zeros,
+  // REFERENCE_AHEAD_WORDS words on from the seeds, which puts them 34 to 50
+  // bits ahead of the data at the bench's latencies, and the search stops
+  // short of a period, so that it can never settle on the match a period away.
   localparam int REFERENCE_AHEAD_WORDS = 2;
-  localparam int OFFSET_STEPS = 96;
   // words that the search waits for a marker before it fails
   localparam int MARKER_WAIT = 120;
-  localparam logic [6:0] MARKER_LOAD = prbs7_advance(PRBS_SEED, WORD * REFERENCE_AHEAD_WORDS);
+  localparam logic [8:0] TRAINING_LOAD = prbs9_advance(PRBS9_SEED, WORD * REFERENCE_AHEAD_WORDS);
+  localparam logic [6:0] LINK_LOAD = prbs7_advance(PRBS7_SEED, WORD * REFERENCE_AHEAD_WORDS);
 
   logic req_sync, sb_req_sync, count_sync, clear_sync, sb_req_last;
 
@@ -50,30 +50,44 @@ module check_engine
     .q({req_sync, sb_req_sync, count_sync, clear_sync})
   );
 
-  // common reference. A restart that this die requests arms it at the all-zero
-  // state, whose words are zeros, so that the lanes' match count finds the
-  // marker. A reset of the transmit die can move the acknowledge but never
-  // the request, so only this die's restart re-arms it.
-  // A bit step advances it by WORD-1 bits for one word, which delays it a bit.
-  // Once most lanes match it, a frame step takes back the steps' part of a
-  // word while every lane's slip grows by as much, so that the reference keeps
-  // whole words of delay and the lanes' words are the transmit die's words.
+  // Common references, PRBS9 for training and PRBS7 for the link test, which
+  // load together. A restart that this die requests arms them at the
+  // all-zero state, whose words are zeros, so that the lanes' match count
+  // finds the marker. A reset of the transmit die can move the acknowledge
+  // but never the request, so only this die's restart re-arms them.
+  // A bit step advances the training reference by WORD-1 bits for one word,
+  // which delays it a bit. Once most lanes match it, a frame step takes back
+  // the steps' part of a word while every lane's slip grows by as much, so
+  // that it keeps whole words of delay and the lanes' words are the transmit
+  // die's words. The link test's reference takes only those whole words: it
+  // holds for a word on every sixteenth bit step.
   logic armed, waiting, loaded, restarted, marker, ref_step, frame_step;
   logic [3:0] wait_count;
-  logic [6:0] ref_state, framed_state;
-  logic [SEQUENCE_BITS-1:0] reference;
+  logic [8:0] training_state, training_framed;
+  logic [6:0] link_state;
+  logic [TRAINING_BITS-1:0] training_reference;
+  logic [LINK_BITS-1:0] link_reference;
 
-  prbs7_sequence u_sequence (.state(ref_state), .bits(reference));
+  prbs_sequence #(.ORDER(9), .TAP(5), .BITS(TRAINING_BITS)) u_training (
+    .state(training_state),
+    .bits(training_reference)
+  );
+  prbs_sequence #(.ORDER(7), .TAP(6), .BITS(LINK_BITS)) u_link (.state(link_state), .bits(link_reference));
 
   assign restarted = sb_req_sync != sb_req_last && sb_cmd == SB_RESTART;
 
   // the state a word and the steps' part of a word on, by shift stages
+  // on the bits they can reach
+  logic [WORD+7:0] frame_bits;
+
+  assign frame_bits = training_reference[WORD +: WORD + 8];
+
   always_comb begin
-    logic [SEQUENCE_BITS-1:0] stage;
-    stage = reference >> WORD;
+    logic [WORD+7:0] stage;
+    stage = frame_bits;
     for (int index = 3; index >= 0; index--)
       if (offset[index]) stage = stage >> (1 << index);
-    framed_state = prbs7_state_at(stage, 0);
+    training_framed = prbs9_state_at(TRAINING_BITS'(stage), 0);
   end
 
   always_ff @(posedge wck or negedge rst_n)
@@ -83,14 +97,19 @@ module check_engine
       waiting <= 1'b0;
       loaded <= 1'b0;
       wait_count <= '0;
-      ref_state <= PRBS_SEED;
+      training_state <= PRBS9_SEED;
+      link_state <= PRBS7_SEED;
     end else begin
       sb_req_last <= sb_req_sync;
-      if (restarted) ref_state <= '0;
-      else if (marker) ref_state <= MARKER_LOAD;
-      else if (ref_step) ref_state <= prbs7_state_at(reference, WORD - 1);
-      else if (frame_step) ref_state <= framed_state;
-      else ref_state <= prbs7_state_at(reference, WORD);
+      if (restarted) training_state <= '0;
+      else if (marker) training_state <= TRAINING_LOAD;
+      else if (ref_step) training_state <= prbs9_state_at(training_reference, WORD - 1);
+      else if (frame_step) training_state <= training_framed;
+      else training_state <= prbs9_state_at(training_reference, WORD);
+
+      if (restarted) link_state <= '0;
+      else if (marker) link_state <= LINK_LOAD;
+      else if (!(ref_step && offset[3:0] == 4'hf)) link_state <= prbs7_state_at(link_reference, WORD);
 
       if (restarted) begin
         armed <= 1'b1;
@@ -109,17 +128,25 @@ module check_engine
       end
     end
 
-  // compare and count. The counters hold no reset: they clear while their
-  // lane is unlocked, and the registers read them only while it is locked.
+  // Compare and count. Every lane is compared with the training reference,
+  // or with the link test's while its errors are counted. A word is counted
+  // a word clock after its compare, so the counters take only words compared
+  // with the link test's reference. The counters hold no reset: they clear
+  // while their lane is unlocked, and the registers read them only while it
+  // is locked.
   logic [PHYS_LANES-1:0] word_bad;
-  logic clear_last;
+  logic clear_last, count_last;
 
   for (genvar lane = 0; lane < PHYS_LANES; lane++) begin : g_lane
-    logic [WORD-1:0] mismatch;
+    logic [WORD-1:0] expected, mismatch;
     logic [$clog2(WORD+1)-1:0] ones;
     logic [WORD:0] sum;
 
-    assign mismatch = words[lane*WORD +: WORD] ^ reference[lane_offset(lane) +: WORD];
+    localparam int TRAINING_FIRST = training_offset(lane);
+    localparam int LINK_FIRST = lane_offset(lane);
+
+    assign expected = count_sync ? link_reference[LINK_FIRST +: WORD] : training_reference[TRAINING_FIRST +: WORD];
+    assign mismatch = words[lane*WORD +: WORD] ^ expected;
     assign word_bad[lane] = |mismatch;
     assign sum = {1'b0, errors[lane*WORD +: WORD]} + (WORD+1)'(ones);
 
@@ -130,12 +157,12 @@ module check_engine
 
     always_ff @(posedge wck)
       if ((clear_sync ^ clear_last) || !locked[lane]) errors[lane*WORD +: WORD] <= '0;
-      else if (count_sync) errors[lane*WORD +: WORD] <= sum[WORD] ? '1 : sum[WORD-1:0];
+      else if (count_last) errors[lane*WORD +: WORD] <= sum[WORD] ? '1 : sum[WORD-1:0];
   end
 
   // measurement sequencer: a sweep check of every lane, or alignment, which
-  // waits for the marker to load the reference, delays it a bit at a time
-  // until most lanes match it at OFFSET_SLIP, then frames the words and locks
+  // waits for the marker to load the references, delays them a bit at a time
+  // until most lanes match at OFFSET_SLIP, then frames the words and locks
   // each lane at the first slip within SPREAD_BITS of the frame that matches
   typedef enum logic [2:0] {IDLE, SWEEP, AWAIT, OFFSET, SLIP, FINISH} state_t;
   state_t state;
@@ -173,8 +200,10 @@ module check_engine
       result <= '0;
       meas_done <= 1'b0;
       clear_last <= 1'b0;
+      count_last <= 1'b0;
     end else begin
       clear_last <= clear_sync;
+      count_last <= count_sync;
       case (state)
         IDLE:
           if (req_sync != meas_done) begin

@@ -26,7 +26,7 @@ module rx_gearbox
   end
   assign slipped = stage[0][HALF-1:0];
 
-  prbs7_check #(.WIDTH(HALF)) u_check (.bits(window[4*HALF-1:2*HALF+1]), .error(error));
+  prbs9_check #(.WIDTH(HALF)) u_check (.bits(window[4*HALF-1:2*HALF-1]), .error(error));
 
   always_ff @(posedge ck1) begin
     oldest <= older;

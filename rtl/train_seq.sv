@@ -57,7 +57,7 @@ module train_seq
   localparam int DIVIDER_RESET_CYCLES = 8;
   localparam int CLOCK_SETTLE_CYCLES = 256;
   localparam logic [CODE_BITS-1:0] MIDDLE_CODE = CODE_BITS'(1 << (CODE_BITS - 1));
-  // words still in flight after the transmit die returns to PRBS7
+  // words still in flight after the transmit die changes to the link test's PRBS7
   localparam int FLUSH_CYCLES = 32;
 
   typedef enum logic [3:0] {
@@ -78,7 +78,7 @@ module train_seq
   state_t state;
   logic [13:0] timer, limit;
   logic [8:0] count;
-  logic fine_right, tx_mission, done_sync, counting, ready_sync, beside, handshake;
+  logic fine_right, tx_mission, tx_link, done_sync, counting, ready_sync, beside, handshake;
   logic [5:0] flush;
 
   synchronizer u_ready_sync (
@@ -231,8 +231,9 @@ module train_seq
   // the found lanes hold still from the last fine walk to the end of alignment
   assign align_mask = found;
 
-  logic measured;
+  logic measured, tx_change;
 
+  assign tx_change = (mission && pass) != tx_mission || pass && !mission && !tx_link;
   assign busy = step != STEP_IDLE && step != STEP_FINISHED;
   assign measured = state == MEASURE_WAIT && done_sync == meas_req && !walking;
   assign count_enable = pass && counting;
@@ -253,6 +254,7 @@ module train_seq
       sb_cmd <= SB_RESTART;
       sb_data <= NO_LANE;
       tx_mission <= 1'b0;
+      tx_link <= 1'b0;
       counting <= 1'b0;
       flush <= '0;
       tx_reset <= 1'b0;
@@ -302,14 +304,17 @@ module train_seq
             // a walk still under way finishes its turn without updates
             if (walking && walk_lane != LANE_INDEX_BITS'(PHYS_LANES - 1)) walk <= WALK_TURN;
             state <= DIVIDER_RESET;
-          end else if (sb_idle && (mission && pass) != tx_mission && !sb_start) begin
-            // mission only after a passing training; counting stops until PRBS7 is back
+          end else if (sb_idle && !sb_start && tx_change) begin
+            // after a passing training mission data or the link test's PRBS7,
+            // and counting only once PRBS7 is back
             sb_start <= 1'b1;
             sb_cmd <= mission && pass ? SB_MISSION : SB_PRBS;
+            sb_data <= pass ? SEQUENCE_LINK : SEQUENCE_TRAINING;
             tx_mission <= mission && pass;
+            tx_link <= pass && !mission;
             counting <= 1'b0;
             flush <= '0;
-          end else if (pass && !tx_mission && !counting && sb_idle && !sb_start) begin
+          end else if (pass && tx_link && !counting && sb_idle && !sb_start) begin
             flush <= flush + 6'd1;
             if (flush == 6'(FLUSH_CYCLES - 1)) counting <= 1'b1;
           end
@@ -330,13 +335,15 @@ module train_seq
             if (count[0] && clock_present) state <= RESTART_SEND;
             count[0] <= 1'b1;
           end
-        // the clock step returns the transmit die to PRBS7, and alignment
-        // restarts it behind the framing marker once every lane has its code
+        // the clock step returns the transmit die to the training sequence, and
+        // alignment restarts it behind the framing marker once every lane has its code
         RESTART_SEND:
           if (sb_idle && !sb_start && ready_sync) begin
             sb_start <= 1'b1;
             sb_cmd <= step == STEP_ALIGN ? SB_RESTART : SB_PRBS;
+            sb_data <= SEQUENCE_TRAINING;
             tx_mission <= 1'b0;
+            tx_link <= 1'b0;
             handshake <= 1'b1;
             state <= RESTART_ACK;
           end
@@ -437,7 +444,6 @@ module train_seq
         REPAIR_ACK:
           if (sb_idle && !sb_start) begin
             pass <= 1'b1;
-            counting <= 1'b1;
             step <= STEP_FINISHED;
             done <= 1'b1;
             state <= IDLE;
@@ -452,6 +458,7 @@ module train_seq
         pass <= 1'b0;
         tx_reset <= 1'b1;
         tx_mission <= 1'b0;
+        tx_link <= 1'b0;
         counting <= 1'b0;
         if (busy) begin
           done <= 1'b1;

@@ -23,7 +23,7 @@ def unpack(value, width=8):
 
 
 def run(channel, cycles, codes=None, source=None):
-    """Send each lane's PRBS7 through the channel; sent and received bit lists per lane."""
+    """Send each lane's training sequence through the channel; sent and received bit lists per lane."""
     codes = codes or [0] * bus.LANES
     sent = [bus.lane_bits(lane, 8 * cycles) for lane in range(bus.LANES)]
     received = [[] for _ in range(bus.LANES)]
@@ -35,7 +35,7 @@ def run(channel, cycles, codes=None, source=None):
     return sent, received
 
 
-def test_lane_offsets_follow_the_logic():
+def test_link_offsets_follow_the_logic():
     assert [bus.lane_offset(lane) for lane in (0, 1, 5, 16)] == [0, 35, 56, 84]
     # any two lanes at least 7 bits apart, both ways round the period
     offsets = [bus.lane_offset(lane) for lane in range(bus.LANES)]
@@ -43,30 +43,45 @@ def test_lane_offsets_follow_the_logic():
     assert len(set(offsets)) == bus.LANES and min(gaps) >= 7
     common = prbs.prbs7(400)
     for lane in (1, 5, 16):
-        assert np.array_equal(bus.lane_bits(lane, 200), common[bus.lane_offset(lane):bus.lane_offset(lane) + 200])
+        assert np.array_equal(bus.link_bits(lane, 200), common[bus.lane_offset(lane):bus.lane_offset(lane) + 200])
+
+
+def test_training_offsets_follow_the_logic():
+    assert [bus.training_offset(lane) for lane in (0, 1, 5, 16)] == [0, 8, 40, 128]
+    common = prbs.prbs9(800)
+    for lane in (0, 1, 5, 16):
+        first = bus.training_offset(lane)
+        assert np.array_equal(bus.lane_bits(lane, 600), common[first:first + 600])
 
 
 def test_history_keys():
-    bits = np.array([1, 0, 0, 0, 0, 0, 0, 1, 1], dtype=np.int8)
+    bits = np.array([1, 0, 0, 0, 0, 0, 0, 0, 0, 1, 1], dtype=np.int8)
     keys = bus.history_keys(bits)
-    assert list(keys[:6]) == [0] * 6
-    assert keys[6] == 0b1000000
-    assert keys[7] == 0b0000001
-    assert keys[8] == 0b0000011
-    assert bus.history_key(bits, 8) == 0b0000011
+    assert list(keys[:8]) == [0] * 8
+    assert keys[8] == 0b100000000
+    assert keys[9] == 0b000000001
+    assert keys[10] == 0b000000011
+    assert bus.history_key(bits, 10) == 0b000000011
 
 
 def test_fit_latency_finds_the_shift():
-    sent = prbs.prbs7(600).astype(np.int8)
-    edges = np.arange(20, 560)
+    sent = prbs.prbs9(800).astype(np.int8)
+    edges = np.arange(20, 760)
     for shift in (3, -2):
         values = sent[edges - shift]
         assert bus.fit_latency(edges, values, sent) == shift
 
 
+def test_fit_latency_refuses_less_than_a_period():
+    sent = prbs.prbs9(800).astype(np.int8)
+    edges = np.arange(20, 500)
+    with pytest.raises(bus.BusError):
+        bus.fit_latency(edges, sent[edges], sent)
+
+
 def test_code_table_marks_the_wrong_key_on_its_sampler():
-    sent = prbs.prbs7(600).astype(np.int8)
-    edges = np.arange(20, 560)
+    sent = prbs.prbs9(1200).astype(np.int8)
+    edges = np.arange(20, 1150)
     values = sent[edges].copy()
     keys = bus.history_keys(sent)
     # the same phase, wrong only on odd edges
@@ -76,13 +91,53 @@ def test_code_table_marks_the_wrong_key_on_its_sampler():
     masks = bus.code_table(edges, values, sent, 0)
     assert masks[0] == 0
     assert masks[1] == 1 << int(wrong_key)
+    # and on even edges, at a key in the upper half of the mask
+    high_key = next(int(key) for key in keys[200:] if key >= 256)
+    values = sent[edges].copy()
+    values[(edges % 2 == 0) & (keys[edges] == high_key)] ^= 1
+    assert bus.code_table(edges, values, sent, 0) == [1 << high_key, 0]
 
 
 def test_code_table_refuses_a_short_record():
-    sent = prbs.prbs7(600).astype(np.int8)
-    edges = np.arange(20, 140)
+    sent = prbs.prbs9(1200).astype(np.int8)
+    # a PRBS9 period and a bit leaves one key on a single sampler
+    edges = np.arange(20, 20 + prbs.PERIOD9 + 1)
     with pytest.raises(bus.BusError):
         bus.code_table(edges, sent[edges], sent, 0)
+    # a PRBS7 record holds 127 keys only
+    sent = prbs.prbs7(1200).astype(np.int8)
+    edges = np.arange(20, 1150)
+    with pytest.raises(bus.BusError):
+        bus.code_table(edges, sent[edges], sent, 0)
+
+
+def test_masks_and_flags_round_trip():
+    flags = np.zeros(bus.KEYS, dtype=bool)
+    flags[[1, 255, 256, 511]] = True
+    mask = bus.bits_to_mask(flags)
+    assert mask == (1 << 1) | (1 << 255) | (1 << 256) | (1 << 511)
+    assert np.array_equal(bus.mask_to_bits(mask), flags)
+    with pytest.raises(bus.BusError):
+        bus.mask_to_bits(1 << bus.KEYS)
+
+
+def test_hex_masks_index_the_keys_oldest_bit_first(tmp_path):
+    tables = flat_tables(latency=-3, codes=2)
+    # key 0b000000011: the two newest bits set, read oldest first 0b110000000
+    tables[0]["masks"][1] = [1 << 0b000000011, 1 << 0b100000000]
+    bus.write_hex(tables, tmp_path, 5)
+    latency = (tmp_path / "tables_5_latency.hex").read_text().split()
+    clean = (tmp_path / "tables_5_clean.hex").read_text().split()
+    lines = (tmp_path / "tables_5_masks.hex").read_text().split()
+    assert latency[:2] == ["fd", "fd"] and len(latency) == 2 * bus.LANES
+    assert clean[:3] == ["1", "0", "1"] and len(clean) == 2 * bus.LANES
+    # sixteen 32-bit pieces a mask, lowest keys first
+    assert len(lines) == 4 * 16 * bus.LANES and all(len(line) == 8 for line in lines)
+    masks = [sum(int(line, 16) << (32 * piece) for piece, line in enumerate(lines[first:first + 16]))
+             for first in range(0, len(lines), 16)]
+    assert masks[2] == 1 << 0b110000000 and lines[2 * 16 + 12] == "00000001"
+    assert masks[3] == 1 << 0b000000001 and lines[3 * 16] == "00000002"
+    assert masks[0] == masks[1] == 0 and not any(masks[4:])
 
 
 def test_channel_delays_by_base_and_latency():
@@ -107,17 +162,21 @@ def test_channel_uses_each_lanes_own_code():
 
 def test_channel_flips_wrong_keys_stuck_lanes_and_injected_bits():
     tables = flat_tables()
-    key = 0b1111111
+    keys = bus.history_keys(np.array(bus.lane_bits(2, 320), dtype=np.int8))
+    # the key of received bit 150, an even one
+    key = int(keys[150 - 24])
     tables[2]["masks"][0] = [1 << key, 0]
     channel = bus.Channel(tables, base=24)
     channel.stuck = {7: 1}
     channel.flip(9, 100)
     sent, received = run(channel, 40)
-    keys = bus.history_keys(np.array(sent[2], dtype=np.int8))
+    flipped = 0
     for index in range(60, 300):
         source = index - 24
-        wanted = sent[2][source] ^ (1 if keys[source] == key and index % 2 == 0 else 0)
-        assert received[2][index] == wanted
+        wrong = keys[source] == key and index % 2 == 0
+        flipped += wrong
+        assert received[2][index] == sent[2][source] ^ wrong
+    assert flipped >= 1
     assert set(received[7][8:]) == {1}
     differ = [index for index in range(40, 300) if received[9][index] != sent[9][index - 24]]
     assert differ == [100]
@@ -283,7 +342,8 @@ def test_wrong_decisions_count_both_samplers():
 
 def test_a_violated_decision_is_wrong_whatever_level_it_takes():
     ps = 1e-12
-    link = SimpleNamespace(setup=5 * ps, hold=10 * ps, jitter=0.0, deskew_delay=lambda code: (0.0, 0.0))
+    link = SimpleNamespace(setup=5 * ps, hold=10 * ps, gap_bits=np.array([1.0]),
+                           gap_delays=lambda code: (np.zeros(1), np.zeros(1)))
     bits = np.arange(40) % 2
     # transition k ends bit k - 1 at k UI; clock edge k takes bit k at k + 0.5 UI
     times = np.arange(1, bits.size) * model.UI
@@ -296,10 +356,50 @@ def test_a_violated_decision_is_wrong_whatever_level_it_takes():
     assert values[late] == bits[19] and violated[late]
     assert np.count_nonzero(violated) == 1
 
-    sent = prbs.prbs7(600).astype(np.int8)
+    sent = prbs.prbs9(1200).astype(np.int8)
     keys = bus.history_keys(sent)
-    edges = np.arange(20, 560)
+    edges = np.arange(20, 1150)
     marked = edges == 121
     masks = bus.code_table(edges, sent[edges], sent, 0, keys, marked)
     assert masks == [0, 1 << int(keys[121])]
     assert bus.code_table(edges, sent[edges], sent, 0, keys) == [0, 0]
+
+
+def test_common_position_of_the_training_sequence():
+    streams = [bus.lane_bits(lane, 700)[37:] for lane in range(bus.LANES)]
+    assert bus.common_position(streams) == 37
+    # the seed's position, and one a period on
+    assert bus.common_position([bus.lane_bits(lane, 200) for lane in range(bus.LANES)]) == 0
+    streams = [bus.lane_bits(lane, 1200)[prbs.PERIOD9 + 3:] for lane in range(bus.LANES)]
+    assert bus.common_position(streams) == 3
+
+
+def test_common_position_of_the_link_sequence():
+    streams = [bus.link_bits(lane, 400)[21:] for lane in range(bus.LANES)]
+    assert bus.common_position(streams, training=False) == 21
+    # PRBS7 is not the training sequence, nor PRBS9 the link test's
+    assert bus.common_position(streams) is None
+    training = [bus.lane_bits(lane, 400) for lane in range(bus.LANES)]
+    assert bus.common_position(training, training=False) is None
+
+
+def test_common_position_finds_a_lane_out_of_place():
+    streams = [bus.lane_bits(lane, 400) for lane in range(bus.LANES)]
+    for wrong in (bus.lane_bits(7, 400), bus.lane_bits(4, 400), np.roll(streams[5], 1)):
+        moved = list(streams)
+        moved[5] = wrong
+        assert bus.common_position(moved) is None
+    flipped = [stream.copy() for stream in streams]
+    flipped[16][300] ^= 1
+    assert bus.common_position(flipped) is None
+    assert bus.common_position([np.zeros(400, dtype=np.uint8)] * bus.LANES) is None
+
+
+def test_common_position_refuses_garbled_streams():
+    streams = [bus.lane_bits(lane, 100) for lane in range(bus.LANES)]
+    with pytest.raises(bus.BusError):
+        bus.common_position(streams[:16])
+    with pytest.raises(bus.BusError):
+        bus.common_position(streams[:16] + [np.full(100, 2)])
+    with pytest.raises(bus.BusError):
+        bus.common_position(streams[:16] + [streams[16][:8]])

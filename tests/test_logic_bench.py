@@ -32,9 +32,9 @@ def test_rounding_tables_cut_each_window_and_mark_the_codes_beyond(tmp_path):
     assert chosen["7"]["window"] == [45, 89] and chosen["7"]["code"] == 67
     # the single key lies beyond the edge named, every key beyond the other
     counts = bus.wrong_decisions(tables[3])
-    assert counts[43] == 254 and counts[90] == 1
+    assert counts[43] == 2 * 511 and counts[90] == 1
     counts = bus.wrong_decisions(tables[12])
-    assert counts[44] == 1 and counts[91] == 254
+    assert counts[44] == 1 and counts[91] == 2 * 511
     # other lanes are the nominal ones
     assert tables[0]["masks"] == window_tables(windows)[0]["masks"]
     assert (tmp_path / "tables" / f"tables_{logic.TABLE_IDS['rounding']}_masks.hex").exists()
@@ -53,13 +53,17 @@ def test_tie_break_tables_put_three_and_five_keys_beyond_the_edges(tmp_path):
     windows[13] = (45, 90)
     tables = logic.tie_break_tables(tmp_path, window_tables(windows))
     chosen = json.loads((tmp_path / "tie_break.json").read_text())["tie_break_lanes"]
-    # 3 keys beyond the left edge and 5 beyond the right round down, and the reverse up
+    # 3 groups of keys beyond the left edge and 5 beyond the right round down, and the reverse up
     assert chosen["4"] == {"window": [44, 89], "code": 66, "keys": [3, 5]}
     assert chosen["13"] == {"window": [45, 90], "code": 68, "keys": [5, 3]}
+    # four nine-bit keys a group, on both samplers
     counts = bus.wrong_decisions(tables[4])
-    assert counts[43] == 6 and counts[90] == 10 and counts[42] == counts[91] == 254
+    assert counts[43] == 24 and counts[90] == 40 and counts[42] == counts[91] == 2 * 511
     counts = bus.wrong_decisions(tables[13])
-    assert counts[44] == 10 and counts[91] == 6
+    assert counts[44] == 40 and counts[91] == 24
+    wrong = bus.mask_to_bits(tables[4]["masks"][43][0])
+    assert [key for key in range(bus.KEYS) if wrong[key]] == sorted(
+        lead << 7 | key for key in logic.TIE_BREAK_KEYS[:3] for lead in range(4))
     # each key wrong on both samplers
     assert tables[13]["masks"][91][0] == tables[13]["masks"][91][1] != 0
     assert tables[0]["masks"] == window_tables(windows)[0]["masks"]
@@ -70,3 +74,12 @@ def test_tie_break_tables_refuse_a_lane_without_a_window(tmp_path):
     windows[4] = (0, 127)
     with pytest.raises(logic.LogicError):
         logic.tie_break_tables(tmp_path, window_tables(windows))
+
+
+def test_no_test_name_ends_with_another():
+    # the cocotb runner picks tests by a pattern that matches any name ending
+    # in the one asked for, so such a pair would run twice or in the wrong run
+    names = list(logic.RECORDS)
+    assert set(logic.CASES) <= set(names) and "training" in names
+    clashes = [(short, long) for short in names for long in names if short != long and long.endswith(short)]
+    assert clashes == []

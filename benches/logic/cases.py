@@ -19,6 +19,7 @@ LANES = 17
 LOGIC_LANES = 16
 CODE_BITS = 7
 WORD = 16
+HALF = 8
 NO_LANE = 31
 
 # registers
@@ -51,7 +52,7 @@ def unpack(value, width, count):
 
 class Bench:
     def __init__(self, dut, table_name="nominal", stuck=None, extra=None, ck_mode=0, trace=False, copy=None,
-                 tx_late=False, ack_delay_ps=0):
+                 tx_late=False, ack_delay_ps=0, link_forced=False):
         self.dut = dut
         self.table_name = table_name
         self.tables = bus.load(TABLES / f"{table_name}.json")
@@ -64,6 +65,7 @@ class Bench:
         self.copy = copy
         self.tx_late = tx_late
         self.ack_delay_ps = ack_delay_ps
+        self.link_forced = link_forced
 
     async def start(self):
         dut = self.dut
@@ -73,6 +75,7 @@ class Bench:
         dut.ack_delay.value = self.ack_delay_ps
         dut.div_hold.value = 0
         dut.ck_mode.value = self.ck_mode
+        dut.link_forced.value = int(self.link_forced)
         dut.copy_on.value = int(self.copy is not None)
         dut.copy_from.value = self.copy[0] if self.copy else 0
         dut.copy_to.value = self.copy[1] if self.copy else 0
@@ -234,6 +237,45 @@ def lane_mask(lanes):
     return sum(1 << lane for lane in lanes)
 
 
+# tck1 cycles of tx_d that one look at the sent sequences takes
+CAPTURE_HALVES = 80
+MARKER_BITS = 2 * WORD
+
+
+async def sent_streams(dut, halves=CAPTURE_HALVES):
+    """Every physical lane's bits on tx_d over `halves` tck1 cycles, earliest first."""
+    streams = [[] for _ in range(LANES)]
+    for _ in range(halves):
+        await FallingEdge(dut.tck1)
+        value = dut.tx_d.value.to_unsigned()
+        for lane in range(LANES):
+            half = value >> (HALF * lane) & 0xFF
+            streams[lane] += [half >> bit & 1 for bit in range(HALF)]
+    return streams
+
+
+async def training_streams(dut):
+    """The sent streams in the coarse sweep, and from the restart that alignment sends."""
+    while int(dut.u_rx.u_train.step.value) != STEP_COARSE:
+        await RisingEdge(dut.refclk)
+    await ClockCycles(dut.refclk, 100)
+    sweep = await sent_streams(dut)
+    await RisingEdge(dut.u_tx.restart)
+    return sweep, await sent_streams(dut)
+
+
+def after_marker(streams):
+    """The bits that follow the framing marker, two words of zeros on every
+    lane, or None. Lane 0's training sequence starts with a one."""
+    first = streams[0]
+    for index in range(MARKER_BITS, len(first)):
+        if first[index] and not any(first[index - MARKER_BITS:index]):
+            if any(any(stream[index - MARKER_BITS:index]) for stream in streams):
+                return None
+            return [stream[index:] for stream in streams]
+    return None
+
+
 async def check_trained(bench, name, result, failed_lanes, repaired, required=True, **extra):
     """Training passed, with the failed lanes and repair expected, and every
     good lane's code at the centre of its window, and what the case requires
@@ -333,18 +375,22 @@ async def registers(dut):
 
 @cocotb.test()
 async def good_lanes(dut):
-    """17 good lanes train, carry PRBS7 with no error, and carry numbered
-    words aligned across the logical lanes; injected bit errors are counted
-    exactly."""
+    """17 good lanes train on PRBS9, carry the link test's PRBS7 with no
+    error, and carry numbered words aligned across the logical lanes;
+    injected bit errors are counted exactly."""
     bench = Bench(dut)
     await bench.start()
+    watcher = cocotb.start_soon(training_streams(dut))
     result = await bench.train()
     trained = await check_trained(bench, "good_lanes", result, [], NO_LANE)
+    sweep, restart = watcher.result() if watcher.done() else (None, None)
+    watcher.cancel()
 
     await bench.write(CONTROL, CLEAR)
     await ClockCycles(dut.wck, 200)
     errors = await bench.error_counts()
     record("prbs_after_training", trained and not any(errors), errors=errors)
+    link = await sent_streams(dut)
 
     # single bit errors on three lanes, the spare among them
     flips = {4: 3, 10: 1, 16: 5}
@@ -360,6 +406,18 @@ async def good_lanes(dut):
 
     aligned, good = await bench.mission_check()
     record("mission_words_aligned", trained and aligned, aligned_words=good)
+
+    # the sent sequences: PRBS9 at the training offsets in the sweep, the
+    # marker and then each lane's PRBS9 from the seed after the restart, and
+    # PRBS7 at the link test's offsets once training has passed
+    position = None if sweep is None else bus.common_position(sweep)
+    record("training_sequence_sent", trained and aligned and position is not None, position=position)
+    following = None if restart is None else after_marker(restart)
+    position = None if following is None else bus.common_position(following)
+    record("marker_then_seed_sent", trained and aligned and position == 0, marker=following is not None,
+           position=position)
+    position = bus.common_position(link, training=False)
+    record("link_sequence_after_pass", trained and aligned and position is not None, position=position)
 
     # back in PRBS7 the counters restart only after the mission words have
     # drained, so they still hold the injected errors and nothing more
@@ -409,12 +467,41 @@ async def stuck_lane_repaired(dut):
 
 @cocotb.test()
 async def neighbour_copy(dut):
-    """A lane wired to its neighbour's transmitter aligns 35 bits away from
+    """A lane wired to its neighbour's transmitter aligns 8 bits away from
     the others; it fails and is repaired."""
     bench = Bench(dut, copy=(4, 5))
     await bench.start()
     result = await bench.train()
     await check_mission(bench, "neighbour_copy_fails", result, [5], 5)
+
+
+@cocotb.test()
+async def copy_from_two_lanes_up(dut):
+    """A lane wired to the transmitter two lanes up carries its own sequence
+    a whole word early, which the common word delay rejects; it fails and
+    is repaired."""
+    bench = Bench(dut, copy=(7, 5))
+    await bench.start()
+    result = await bench.train()
+    await check_mission(bench, "copy_from_two_lanes_up_fails", result, [5], 5)
+
+
+@cocotb.test()
+async def link_sequence_forced(dut):
+    """A transmit die held on the link test's PRBS7 fails every lane's sweep
+    check and ends training in repair-failed rather than passing on the wrong
+    sequence. Released, it trains and carries aligned mission words."""
+    bench = Bench(dut, link_forced=True)
+    await bench.start()
+    forced = await bench.train()
+    status = forced["status"]
+    refused = (status & DONE and status & REPAIR_FAILED and not status & (PASS | TIMEOUT | NO_CLOCK)
+               and forced["failed"] == lane_mask(range(LANES)))
+    await FallingEdge(dut.refclk)
+    dut.link_forced.value = 0
+    result = await bench.train()
+    await check_mission(bench, "link_sequence_forced_fails", result, [], NO_LANE, required=refused,
+                        status_forced=hex(status), failed_forced=hex(forced["failed"]))
 
 
 @cocotb.test()
@@ -667,7 +754,10 @@ async def transmit_reset_during(dut, step):
     sb_req at 0 and once at 1: each training must end failed with TX_RESET
     set, or pass with every mission word aligned, and a retrain must then
     carry aligned words. Trainings follow one another until the reset has
-    met both levels, so a training in between may run without one."""
+    met both levels, so a training in between may run without one. A
+    training passes with an even number of sideband commands, so after one
+    that ran without a reset a mission command moves sb_req's level for the
+    next."""
     bench = Bench(dut)
     await bench.start()
     outcomes = {}
@@ -679,6 +769,10 @@ async def transmit_reset_during(dut, step):
         injection.cancel()
         level = injection.result() if injection.done() else None
         if level is None:
+            if result["status"] & PASS:
+                await ClockCycles(dut.refclk, SIDEBAND_SETTLE)
+                await bench.write(CONTROL, MISSION)
+                await ClockCycles(dut.refclk, SIDEBAND_SETTLE)
             continue
         status = result["status"]
         aligned, good = False, 0
@@ -703,6 +797,8 @@ async def transmit_reset_during(dut, step):
 
 
 MAXIMUM_ATTEMPTS = 4
+# reference clocks for a sideband command and the flush behind it
+SIDEBAND_SETTLE = 200
 
 
 @cocotb.test()
@@ -774,8 +870,8 @@ async def every_lane_bit_late(dut):
 @cocotb.test()
 async def tie_break(dut):
     """Lanes with more failing words beyond both edges than a 4-bit count
-    holds, 3 keys wrong on both samplers beyond one edge and 5 beyond the
-    other, round an odd sum of edges towards the edge with fewer."""
+    holds, 3 groups of keys wrong on both samplers beyond one edge and 5
+    beyond the other, round an odd sum of edges towards the edge with fewer."""
     bench = Bench(dut, "tie_break")
     await bench.start()
     result = await bench.train()

@@ -2,10 +2,10 @@
 
 // Both dies' logic with the clocks of the bench. The analog lanes between
 // them are the link model's decision tables (arcplate.bus), loaded from
-// tables_ID_latency.hex and tables_ID_masks.hex in the folder that +tables=
-// names; the deserializer divider is modelled as a divide-by-four of ck held
-// in reset by div_rstb, which leaves reset on the next ck edge whose place
-// among the eight ck edges of a word is div_hold.
+// tables_ID_latency.hex, tables_ID_clean.hex and tables_ID_masks.hex in the
+// folder that +tables= names; the deserializer divider is modelled as a
+// divide-by-four of ck held in reset by div_rstb, which leaves reset on the
+// next ck edge whose place among the eight ck edges of a word is div_hold.
 module logic_harness
   import arcplate_pkg::*;
 #(
@@ -17,6 +17,7 @@ module logic_harness
   input  logic [31:0]                  ack_delay,
   input  logic [2:0]                   div_hold,
   input  logic [1:0]                   ck_mode,
+  input  logic                         link_forced,
   input  logic                         copy_on,
   input  logic [4:0]                   copy_from,
   input  logic [4:0]                   copy_to,
@@ -111,16 +112,17 @@ module logic_harness
     else tx_release <= 1'b1;
 
   // channel: received bit j of a lane is sent bit j - BASE - extra - latency(code),
-  // inverted where the lane's table marks the sampler and the seven sent bits
+  // inverted where the lane's table marks the sampler and the nine sent bits
   // ending at it. history holds the sent bits in time order, the newest at
-  // the top, and the mask files index the seven bits oldest first. stream
+  // the top, and the mask files index the nine bits oldest first. stream
   // holds the received bits the same way.
   localparam int CODES = 1 << CODE_BITS;
   localparam int DEPTH = 128;
   localparam int STREAM = 64;
+  localparam int PIECES = 16;
   logic signed [7:0] latency [PHYS_LANES*CODES];
-  logic [127:0] masks [PHYS_LANES*CODES*2];
   logic clean [PHYS_LANES*CODES];
+  logic [31:0] masks [PHYS_LANES*CODES*2*PIECES];
   logic [DEPTH-1:0] history [PHYS_LANES];
   logic [STREAM-1:0] stream [PHYS_LANES];
   logic [PHYS_LANES*HALF-1:0] tx_held;
@@ -133,10 +135,10 @@ module logic_harness
   always @(posedge load_tables) begin
     name = $sformatf("%s/tables_%0d_latency.hex", folder, table_id);
     $readmemh(name, latency);
+    name = $sformatf("%s/tables_%0d_clean.hex", folder, table_id);
+    $readmemh(name, clean);
     name = $sformatf("%s/tables_%0d_masks.hex", folder, table_id);
     $readmemh(name, masks);
-    for (int entry = 0; entry < PHYS_LANES*CODES; entry++)
-      clean[entry] = masks[2*entry] == '0 && masks[2*entry + 1] == '0;
   end
 
   initial begin
@@ -151,9 +153,11 @@ module logic_harness
   always @(negedge tck1) tx_held <= tx_d;
 
   always @(posedge tck1) begin : channel
-    int first, entry, source;
+    int first, entry, source, piece;
     logic [DEPTH-1:0] bits;
     logic [HALF-1:0] word;
+    logic [HALF+7:0] keys;
+    logic [8:0] key;
     for (int lane = 0; lane < PHYS_LANES; lane++) begin
       // a lane wired to another lane's transmitter carries that lane's bits
       source = copy_on && copy_to == lane ? copy_from : lane;
@@ -162,9 +166,17 @@ module logic_harness
       entry = lane * CODES + code[lane*CODE_BITS +: CODE_BITS];
       first = DEPTH - HALF - BASE - $signed(extra_bits[lane*8 +: 8]) - latency[entry];
       word = bits[first +: HALF];
-      if (!clean[entry])
-        for (int bit_index = 0; bit_index < HALF; bit_index++)
-          word[bit_index] ^= masks[2*entry + bit_index % 2][bits[first + bit_index - 6 +: 7]];
+      // the masks in 32-bit pieces, because Icarus copies a whole vector to select one bit of it
+      if (!clean[entry]) begin
+        keys = bits[first - 8 +: HALF + 8];
+        piece = 2 * PIECES * entry;
+        for (int bit_index = 0; bit_index < HALF; bit_index += 2) begin
+          key = keys[bit_index +: 9];
+          word[bit_index] ^= masks[piece + key[8:5]][key[4:0]];
+          key = keys[bit_index + 1 +: 9];
+          word[bit_index + 1] ^= masks[piece + PIECES + key[8:5]][key[4:0]];
+        end
+      end
       if (flip_arm && flip_lane == lane)
         for (int bit_index = 0; bit_index < HALF; bit_index++)
           if (flip_at == received_count + bit_index) word[bit_index] = ~word[bit_index];
@@ -234,6 +246,11 @@ module logic_harness
   always @(posedge refclk or negedge rst_n)
     if (!rst_n) busy_refclks <= '0;
     else if (train_busy) busy_refclks <= busy_refclks + 1;
+
+  // the transmit die left on the link test's PRBS7 whatever the sideband asks
+  always @(link_forced)
+    if (link_forced) force u_tx.link = 1'b1;
+    else release u_tx.link;
 
   // the acknowledge reaches the receive die ack_delay ps after the transmit die sends it
   initial sb_ack = 1'b0;
