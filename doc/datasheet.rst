@@ -422,26 +422,26 @@ Lane testbench
 
 The lane benches ``lane_4mm`` and ``lane_1mm`` (``benches/lane.py``) run one data lane and the clock lane in transistors, from the serializer to the deserializer, through the project's coupled trace models. Clocks, words, code bits and rstb enter through 1 kΩ with 20 ps edges, and the driver is strong. Both first run the link model's characterisation at their own corner and on their own trace, which includes the sampler's setup and hold at 10% clock-to-q push-out (worst of both data edges) and both receivers' offsets at the lane's mismatch seed. Both make a short transmit-only run of the serializer, driver and both traces, which gives the neighbours' phase, the data pad's phase, the serializer's latency in whole bits (7 at every corner) and the clock's parity (which of ck and ckb takes the even data slots). The model takes the last three from it, so that it sees the same bits on the same samplers as the transistors.
 
-lane_4mm carries the skew that training must accept at the edge of its budget: at ss the serializer's clocks and words start 25 ps after c4q, so the data reach the samplers 25 ps late, and at ff 25 ps early. The bench prints skew_ps.
+lane_4mm carries the skew that training must accept at the edge of its budget: at ss the serializer's clocks and words start 25 ps after c4q, so the data reach the samplers 25 ps late, and at ff 25 ps early. The bench prints skew_ps. CI runs these two signs, and the other sign at ss is a run outside CI under Lane figures.
 
 The 1 mm clock spine is a distributed RC line driven at its centre. Each half has 8 sections of 6.25 Ω and 17.6 fF (50 Ω and 125 fF of upper metal, with 2 fF of clock pins for each of the other lanes), both scaled with the corner, and the lane sits at the far end of one half. Each of q0..q7 carries the D pin of a DFFHQNx1 from the kit's typical Liberty (0.59 fF) and ck1 a clock buffer (0.85 fF), each with the wire load {wire}, as the rx_gearbox input load.
 
-The neighbours of the data and clock traces are 40 Ω sources with 25 ps edges and 120 fF pads. Every neighbour is a data lane, so all four switch on the victim's own near-pad edges, and the clock trace's neighbours switch half a UI before the clock's edges, as in the bus. The delay that puts them there comes from the transmit-only run and is printed as neighbour_delay_ps. A near pad first steps to about 0.56 of the swing and reaches the rail only when the reflection returns, so each edge is timed halfway up its first step (28% of the swing rising, 72% falling). The victim's slow first step then crosses mid-swing later than the 40 Ω sources do (neighbour_lag_ps, −15.6 ps at ss), and the model places its crosstalk with that lag. Both receivers and their bias carry mismatch seed 3, and the bench prints both offsets.
+The neighbours of the data and clock traces are 40 Ω sources with 25 ps edges and 120 fF pads. Every neighbour is a data lane, so all four switch on the victim's own near-pad edges, and the clock trace's neighbours switch half a UI before the clock's edges, as in the bus. The delay that puts them there comes from the transmit-only run and is printed as neighbour_delay_ps. A near pad first steps to about 0.56 of the swing and reaches the rail only when the reflection returns, so each edge is timed halfway up its first step (28% of the swing rising, 72% falling). The victim's mid-swing crossing lies on that shelf, where a neighbour's edge beside it moves the crossing by tens of picoseconds, so the victim is never timed there. The transmit-only run times the victim's serializer output at mid-rail instead, and neighbour_lag_ps is the time from that crossing to a neighbour's mid-swing crossing, less the characterised driver delay, which is where the model puts the victim's edge. The model places its crosstalk with that lag, −20.2 ps at ss with +25 ps of skew and −20.4 ps with −25 ps. Both receivers and their bias carry mismatch seed 3, and the bench prints both offsets.
 
-Each neighbour carries the victim's PRBS7 advanced by a shift of 53 to 74 bits, the shifts that stay outside the latency search of −12 to 40 bits at any latency in it. The shifts are the worst legal ones for the compared bits. At the trained code the model runs every pairing of the 484 data-neighbour choices with the 484 clock-neighbour choices (234,256 patterns, about 1.5 CPU seconds) over the bits that the transistor lane will compare, and the bench sends the pairing with the least margin. It prints the shifts, the model's margin there and at the bench's former fixed shifts (54, 66, 60 and 72), the model's worst bit, and the model's least margin over two PRBS7 periods with the neighbours running throughout (model_margin_all_phases_ui). PRBS7 has an odd period, so the compared bits hold each victim and neighbour phase on one sampler only. The two-period figure holds every phase on both samplers, and it equals the compared bits' figure when the compared bits hold the worst combination.
+The neighbour data are chosen from two kinds of candidate: the victim's PRBS7 advanced by a shift of 53 to 74 bits, the shifts that stay outside the latency search of −12 to 40 bits at any latency in it, and 256 records of random data, as mission data brings (``numpy.random.default_rng(N).integers(0, 2, 8192)`` for ndata1, ndata2, nclock1 and nclock2 in that order, N from 1 to 256, held low before the neighbours start). With 256 records every compared bit meets all 16 two-bit patterns of a neighbour pair with a chance of a gap of about 1e-4. At the trained code the model runs every data-pair candidate against every clock-pair candidate over the bits that the transistor lane will compare (547,600 pairings, about 3 CPU seconds with the runner-up), and the bench sends the pairing with the least margin. It prints the sources of both pairs (shifts or a record's seed), the model's margin there, at the runner-up and at the former fixed shifts (54, 66, 60 and 72), and the model's worst bit. ``--neighbours random:N`` sends record N on all four neighbours instead, and ``--skew-ps`` sets another skew, which ``make mission-data`` uses for the runs outside CI under Lane figures.
 
 The lane itself runs in one ngspice session with the KLU solver. lane_4mm starts at code 64 with the neighbours held low and stops after two calibration words. It takes the clock position in the eye from every transition in those words and sets the model's clock-to-data offset to give the same figure, on a model whose neighbours are also still. The training logic then runs in the logic bench's harness on the calibrated model of all 17 lanes, with the transistor lane as physical lane 1 on its own offsets and with the calibrated offset as its own skew, lane 5 stuck at 0 and the other lanes skewed within ±25 ps on the shared clock as characterised. The bench searches the neighbours' shifts on the calibrated model at the code that the logic found for lane 1, sets that code, sends the neighbour sources their new waveforms (an ngspice alter of each PWL source, checked afterwards against the recorded source voltages) and resumes from where it stopped, so one operating point and one set of leading bits serve both parts. The neighbours start a slot after the pause, about 4 UI before the first compared bit reaches the samplers. lane_1mm trains the same way on the uncalibrated model of the 1 mm trace before its run and sends its searched neighbours from the start. Both print the code, training_word_clocks, the model's own centre code for comparison and centre_error_ps, the distance from the applied code to the transistor eye centre (half the worst setup slack less the worst hold slack), which the project row centre_error holds within ±3 ps at every corner. The bench runs long enough for at least 16 words (128 bits) after the leading bits and compares every whole word that arrives with the bits sent, 136 bits in lane_4mm and 144 in lane_1mm. The sampling margin is the smaller of setup and hold slack over every compared bit at both samplers. The margin window must hold exactly one sampling edge for each compared bit, and the sign of out − outb at each edge must match the compared bit sent. More mismatched signs than bit errors fail the bench, because they show a misplaced window. The energy per bit is the data lane's vddtx and vdd energy plus one-sixteenth of the clock lane's, over as many UI as bits compared.
 
 Link model
 ----------
 
-The link model (``arcplate/model.py``) follows one data lane and the forwarded clock bit by bit. The pad voltage of a lane is the superposition of the far-pad step response of every transition that the serializer launches, a correction for a transition one UI after the previous one, and the crosstalk response of every rising and falling transition of its two neighbours, each from its own run. Every neighbour is a data lane, launched with the data, so the clock lane's neighbours switch half a UI before the clock. The model moves the receiver node by α times each change of the pad, in steps of a 32nd of a UI. Between changes the node relaxes to VH or VL at a measured rate for each distance from its level. The latch flips where the node passes its threshold, set by the receiver's input-referred offset, and the output follows after t_d, taken from a table against the overdrive of that flip. The deskew line adds its delay at code 0 plus the weight of every set bit, and half its pattern jitter on each side of every decision. The clock is the same kind of lane launched half a UI later from the c4q edges, with its own receiver offset, and a rising receiver output reaches ck and a falling one ckb after the clock buffer's delays. The clock's parity sets which of ck and ckb takes the even data bits. The sampling margin is the smaller of the worst setup and worst hold slack at the two samplers, over every decision or over the sent bits of a window, as the lane benches compare them.
+The link model (``arcplate/model.py``) follows one data lane and the forwarded clock bit by bit. The pad voltage of a lane is the superposition of the far-pad step response of every transition that the serializer launches, a correction for a transition one UI after the previous one, and the crosstalk response of every rising and falling transition of its two neighbours, each from its own run, taken with the victim at the level that it sends in that slot. Every neighbour is a data lane, launched with the data, so the clock lane's neighbours switch half a UI before the clock, and later by clock_neighbour_launch_ps, which the lane benches set to their skew, because their data lanes and all four neighbours launch with it. The model moves the receiver node by α times each change of the pad, in steps of a 32nd of a UI. Between changes the node relaxes to VH or VL at a measured rate for each distance from its level. The latch flips where the node passes its threshold, set by the receiver's input-referred offset, and the output follows after t_d, taken from a table against the overdrive of that flip. The deskew line adds its delay at code 0 plus the weight of every set bit, and what the bits since the previous edge add over an edge after a long run. That addition is measured at codes 0, 64 and 127 after gaps of 1, 2 and 7 or more bits in each direction, and is taken linear in code and in gap between those points. Every slack is then taken as the transistor analysis takes it, with nothing subtracted for jitter. The line's delay at a code still comes from the bit weights, so that a line with every weight zero stays stuck, and at ss those fall 1.4 to 2.0 ps short of the gap run's own delay at code 127, against 0.1 to 0.2 ps at code 64. The clock is the same kind of lane launched half a UI later from the c4q edges, with its own receiver offset, and a rising receiver output reaches ck and a falling one ckb after the clock buffer's delays. The clock's parity sets which of ck and ckb takes the even data bits. The sampling margin is the smaller of the worst setup and worst hold slack at the two samplers, over every decision or over the sent bits of a window, as the lane benches compare them.
 
 The model's own centre code is the code whose eye centre lies nearest the clock, inside a window of error-free codes that touches neither end of the code range. It is printed beside the code that the training logic finds on the model (see Logic). The lane benches set the clock's parity, the neighbours' lag and the skew from their own transmit-only run and bench settings. The calibrated model of lane_4mm also takes its clock-to-data offset from the calibration words. The model_agreement row compares the transistor margin with the model that has no offset fitted (model_margin_ui, agreement_pct), and the calibrated model's figures are printed beside it (model_fitted_margin_ui, agreement_fitted_pct). The error-rate figure is an estimate from Gaussian tails: each slack loses Q (7.94 at 1e-15) times a sigma that joins the node noise of both receivers, each through its node slope at that edge, with a random jitter.
 
-Every parameter is measured by ``arcplate/characterise.py`` at the bench's corner, two ngspice runs at a time: the last serializer stage, strong driver, pads and 4 mm trace with the receiver as load (serializer delays, far-pad step responses, neighbour crosstalk responses), the receiver driven with those far-pad edges (α, h, relaxation rates, threshold, t_d against overdrive), both receivers' offsets at seed 3, the deskew line at code 0 and with each bit alone (b + 1 codes) and with PRBS7 at the middle code, the sampler's setup and hold, the clock path with the spine as load, and an ngspice .noise run of the receiver holding a zero. The clock path runs 32 bits of 1010 into the spine as the lane has it (both halves of each phase, 2 fF of pins at the far end), and its figures are means over the cycles after the first eight, which hold the receiver's start-up. The receiver's step set reaches 1.3 times the transmit supply, so that its t_d table covers the overdrive of every flip that the model makes at the lane's seed (about 70 mV at most, with at least 1.2 times that in the table). The noise analysis uses the default solver, because KLU breaks it.
+Every parameter is measured by ``arcplate/characterise.py`` at the bench's corner, two ngspice runs at a time: the last serializer stage, strong driver, pads and 4 mm trace with the receiver as load (serializer delays, far-pad step responses, each neighbour's rising and falling crosstalk with the victim held low and held high), the receiver driven with those far-pad edges (α, h, relaxation rates, threshold, t_d against overdrive), both receivers' offsets at seed 3, the deskew line at code 0 and with each bit alone (b + 1 codes) and in one run at codes 0, 64 and 127 with runs of 1, 2 and 7 equal bits, the sampler's setup and hold, the clock path with the spine as load, and an ngspice .noise run of the receiver holding a zero. The clock path runs 32 bits of 1010 into the spine as the lane has it (both halves of each phase, 2 fF of pins at the far end), and its figures are means over the cycles after the first eight, which hold the receiver's start-up. The receiver's step set reaches 1.3 times the transmit supply, so that its t_d table covers the overdrive of every flip that the model makes at the lane's seed (about 70 mV at most, with at least 1.2 times that in the table). The noise analysis uses the default solver, because KLU breaks it.
 
-.. list-table:: Link model, link_model bench in the signoff run (model from schematic block runs, 4 mm, seed 3)
+.. list-table:: Link model, link_model bench in the signoff run of the clean-clone CI run of commit 41464ce (model from schematic block runs, 4 mm, seed 3)
    :header-rows: 1
 
    * - Figure
@@ -476,37 +476,51 @@ Every parameter is measured by ``arcplate/characterise.py`` at the bench's corne
      - 362.4 / 363.4, 0.91
      - 521.0 / 524.5, 3.50
      - 271.6 / 271.4, −0.25
-   * - code that the training logic found for lane 1, the model's own centre code (no skew)
+   * - neighbour crosstalk peak, victim low / high (mV)
+     - 33.3 / 33.4
+     - 32.3 / 32.6
+     - 34.5 / 34.5
+   * - deskew gap spread at codes 0 / 64 / 127 (ps)
+     - 0.07 / 0.22 / 0.28
+     - 0.06 / 0.68 / 1.42
+     - 0.06 / 0.27 / 0.13
+   * - code that the training logic found for lane 1 on PRBS9, the model's own centre code (no skew)
      - 68, 68
-     - 67, 66
+     - 65, 66
      - 69, 69
    * - model margin at the trained code, 1,016 PRBS7 bits (UI)
      - 0.399
-     - 0.299
-     - 0.420
+     - 0.307
+     - 0.423
+   * - random-data eye at the trained code, ten records of 4,096 bits: margin (UI), centre error (ps)
+     - 0.372, +1.17
+     - 0.269, −1.54
+     - 0.407, −0.29
    * - node noise (mV rms), random jitter assumed (ps rms)
      - 0.426, 0.30
      - 0.451, 0.30
      - 0.433, 0.30
    * - margin at an estimated 1e-15, ten records of 4,096 random bits on the victim and all four neighbours (UI)
-     - 0.349
-     - 0.160
-     - 0.383
+     - 0.350
+     - 0.216
+     - 0.386
    * - characterisation CPU (s)
-     - 105
-     - 102
-     - 111
+     - 95
+     - 94
+     - 97
 
-The random jitter of 0.3 ps rms is assumed, not measured: the forwarded clock's source jitter reaches data and clock alike and cancels, which leaves the thermal jitter of about 40 uncorrelated stages of the clock buffer and the deskew line. The 1e-15 figure takes random data on all four neighbours, whose crosstalk patterns PRBS7 at fixed shifts never brings, and at ss it falls below the stretch goal of 0.20 UI (pending, margin_1e15_stretch). The code trained on PRBS7 sits about 0.07 UI early against the centre of the random-data bathtub at ss, so centring on random data would leave about 0.24 UI there. At ss the receiver relaxes to VL with a τ_fb of 301 ps, more than two UI, which slows the falling edges after long runs. The clock path's duty-cycle error is the settled one. Over its first eight cycles the receiver's start-up gives up to 38 ps at ss, which the model took as 19 ps until the start-up was dropped.
+The random jitter of 0.3 ps rms is assumed, not measured: the forwarded clock's source jitter reaches data and clock alike and cancels, which leaves the thermal jitter of about 40 uncorrelated stages of the clock buffer and the deskew line. The 1e-15 figure takes random data on the victim and all four neighbours, and at ss it meets the stretch goal of 0.20 UI with the code trained on PRBS9 (65), where the code trained on PRBS7 (67) left 0.168 UI on this model. The gap spread is the largest difference between the delays after gaps of 1, 2 and 7 or more bits at a code. At ss the receiver relaxes to VL with a τ_fb of 301 ps, more than two UI, which slows the falling edges after long runs. The clock path's duty-cycle error is the settled one. Over its first eight cycles the receiver's start-up gives up to 38 ps at ss, which the model took as 19 ps until the start-up was dropped.
 
 A 48-bit PRBS7 transistor run of the serializer's last stage, the strong driver, the 4 mm trace with both neighbours switching and the receiver was compared with the model's receiver output edges: every edge lies within 3 ps of the transistor edge at tt and within 6 ps at ss, the largest errors on edges that end a one-UI bit. That comparison was made before the model's crosstalk was moved 20 ps later to where its record starts (see Design failures, Crosstalk 20 ps early) and has not been made again. The lane benches' agreement rows and worst bits now stand in for it. ``make model-benchmark`` gave 1.00 million decided bits a second on one core for 17 lanes of PRBS7, on an otherwise idle machine. Earlier measurements on the shared machine with other simulations running gave 0.89 to 1.03 million.
 
 .. image:: bathtub_ss.png
 
+The bathtub is the link model's at ss at code 65, the code that the training logic found for lane 1 in the link_model run of the clean-clone CI run of commit 41464ce, over the same ten records of random data (``tools/plot_bathtub.py``, model estimate).
+
 Lane figures
 ------------
 
-From the lane benches in the signoff run (schematic, lane runs at a 3 ps maximum step), with the neighbours of the data and clock traces on the legal shifts that the model found worst, switching with the victim's data, and both receivers on mismatch seed 3. lane_4mm carries +25 ps of skew at ss and −25 ps at ff. lane_4mm compares 136 bits and lane_1mm 144 bits, each at the code that the training logic found on the model. These runs show that the lane carries data at each corner. They prove no low error rate.
+From the lane benches in the signoff run of the clean-clone CI run of commit 41464ce (schematic, lane runs at a 3 ps maximum step), with the neighbours of the data and clock traces on the data that the model found worst among the legal shifts and 256 random records, switching with the victim's data, and both receivers on mismatch seed 3. lane_4mm carries +25 ps of skew at ss and −25 ps at ff. lane_4mm compares 136 bits and lane_1mm 144 bits, each at the code that the training logic found on the model. These runs show that the lane carries data at each corner. They prove no low error rate.
 
 .. list-table::
    :header-rows: 1
@@ -522,87 +536,130 @@ From the lane benches in the signoff run (schematic, lane runs at a 3 ps maximum
      - 0 of 136
      - 0 of 144
    * - sampling margin (UI)
-     - 0.400
-     - 0.318
-     - 0.429
-     - 0.432
+     - 0.403
+     - **0.290**
+     - 0.421
+     - 0.434
    * - worst setup / hold slack (ps)
-     - 51.5 / 49.9
-     - 40.3 / 39.8
-     - 53.6 / 54.0
-     - 53.9 / 55.9
+     - 53.4 / 50.3
+     - 36.3 / 41.8
+     - 54.8 / 52.7
+     - 54.2 / 55.8
    * - skew (ps), deskew code from the training logic, the model's own centre code
      - 0, 67, 68
      - +25, 58, 57
-     - −25, 86, 85
+     - −25, 85, 86
      - 0, 68, 68
    * - centre error at that code (ps)
-     - +0.78
-     - +0.26
-     - −0.18
-     - −0.95
-   * - neighbour shifts, data / clock trace
-     - 53, 53 / 67, 67
-     - 74, 74 / 59, 59
-     - 53, 53 / 70, 70
-     - 63, 63 / 69, 69
-   * - model margin over the compared bits at the former fixed shifts, at the chosen ones, over two periods (UI)
-     - 0.389, 0.364, 0.362
-     - 0.306, 0.256, 0.256
-     - 0.411, 0.405, 0.405
-     - 0.431, 0.424, 0.424
+     - +1.53
+     - −2.78
+     - +1.08
+     - −0.79
+   * - neighbour data sent, data trace / clock trace (shifts or random record)
+     - record 54 / 73, 73
+     - 74, 74 / record 134
+     - 65, 65 / 57, 57
+     - 63, 63 / record 78
+   * - model margin over the compared bits at the former fixed shifts, at the data sent, at the runner-up (UI)
+     - 0.391, 0.366, 0.366
+     - 0.313, 0.272, 0.272
+     - 0.417, 0.401, 0.401
+     - 0.431, 0.425, 0.425
    * - calibration at code 64: worst-slack centre, centre from every transition (ps)
      - 8.59, 7.74
      - −15.15, −16.03
      - 30.06, 30.05
      -
    * - clock-to-data offset, fitted (ps)
-     - −1.96
-     - −27.33
-     - 23.29
+     - −2.07
+     - −27.49
+     - 23.16
      -
    * - model margin with no offset fitted (UI), agreement
-     - 0.348, 12.9%
-     - 0.275, 13.6%
-     - 0.409, 4.7%
-     - 0.424, 1.8%
+     - 0.349, 13.3%
+     - 0.292, 0.6%
+     - 0.386, 8.4%
+     - 0.425, 2.1%
    * - calibrated model's margin (UI), agreement
-     - 0.364, 9.0%
-     - 0.256, 19.4%
-     - 0.405, 5.5%
+     - 0.366, 9.2%
+     - 0.272, 6.3%
+     - 0.401, 4.9%
      -
-   * - neighbour delay, mid-swing lag (ps)
-     - 68.9, −1.2
-     - 115.0, −15.6
-     - 31.9, +4.3
-     - 68.8, −2.5
+   * - neighbour delay, lag from the serializer output (ps)
+     - 68.9, −0.8
+     - 115.0, −20.2
+     - 31.9, +4.6
+     - 68.8, −1.9
+   * - crosstalk jitter of the data and clock receivers, p-p (ps)
+     - 10.9, 3.1
+     - 21.8, 6.1
+     - 7.9, 3.6
+     - 1.7, 0.6
    * - sampler setup / hold (ps)
      - 0.55 / 6.55
      - −0.21 / 8.49
      - 1.57 / 4.94
      - 0.55 / 6.55
    * - energy, data lane with a sixteenth of the clock lane (pJ/bit)
-     - 0.240
+     - 0.239
      - 0.190
-     - 0.305
+     - 0.304
      - 0.155
    * - of which vddtx / vdd of the data lane (pJ/bit)
-     - 0.153 / 0.056
+     - 0.152 / 0.056
      - 0.120 / 0.045
-     - 0.185 / 0.082
+     - 0.184 / 0.082
      - 0.076 / 0.055
    * - clock lane vddtx / vdd, whole (pJ/bit)
      - 0.278 / 0.229
-     - 0.197 / 0.216
-     - 0.360 / 0.252
+     - 0.198 / 0.216
+     - 0.359 / 0.252
      - 0.143 / 0.229
    * - VH / VL excursion under traffic (mV)
-     - 2.89 / 2.63
+     - 2.67 / 2.80
      - 2.47 / 2.46
-     - 3.13 / 3.03
-     - 2.81 / 2.68
+     - 3.18 / 3.36
+     - 2.80 / 2.68
 
-The energy is held to the specification at tt only. The searched neighbours cost the model 0.05 UI at ss against the former fixed shifts. At ss and ff the compared bits held the model's worst combination of victim, neighbours and sampler (the two-period figure equals the compared bits' one), and at tt they fell 0.16 ps short of it, within row phase_coverage's 0.5 ps. The model's worst bit is not always the transistors' (141 against 124 at ss). The model with no offset fitted lies 0.043 UI below the transistors at ss and 0.052 UI below at tt, within the 20% of model_agreement. At tt the logic now trains code 67, a code below the model's own centre, where the model puts the eye's centre 4.5 ps away and the transistors 0.78 ps. Lane 1's window there (codes 44 to 91) has an odd sum and one wrong decision beyond either edge, a tie that the rounding rule takes down. The last release's logic took 68 with 1.9% of agreement, because the transmit die then restarted its PRBS7 at the clock step, so other words were counted beside the edges, and those held fewer failing words on the right. Its PRBS7 now runs on from its reset through the sweeps. The calibrated model lies further below at ss (19.4%), because the calibration words' transitions put the model's clock 2.3 ps earlier than the characterisation does. The training logic's code differs from the model's own centre code by at most one code, because the logic takes the midpoint of the window's edges, rounded by the error counts beside them, and the model the code whose slacks are most even.
+The sampling margin at ss misses the specification's 0.30 UI (pending sampling_margin). The model's worst data there is random record 134 on the clock trace's neighbours, which moves the eye's centre 2.8 ps from the trained code. Code 58 is the centre of the random-data window of the calibrated model (codes 47 to 69, −0.71 ps over ten records of 4,096 bits), so training is not what misses: the eye at ss is 78 ps wide on that record, and crosstalk moves its centre by a few picoseconds from record to record. The two samplers' centres also lie 4.9 ps apart on it, 2.5 to 4.1 ps on the legal shifts, mostly from the clock receiver's offset at the lane's seed (4.29 mV at ss, see Offset as duty-cycle error). At tt and ff the legal shifts or random records give margins of 0.40 UI and more. The model's worst bit is the transistors' at tt and ss, but not at ff (116 against 176). The model with no offset fitted lies within 0.04 UI of the transistors at every corner, within the 20% of model_agreement. At tt the logic trains code 67, one below the model's own centre, where the transistors put the eye's centre 1.53 ps away.
+
+The runs below were made outside CI with the settings of ``make mission-data``, on the model and training logic of this release in a working copy whose RTL differs from commit 41464ce only in how the transmit generator hands its bits to the lanes, and whose trainings gave the same 17 codes as the signoff run (schematic, lane_4mm at ss, mismatch seed 3, 136 compared bits, 0 errors in each). The first three send one random record on all four neighbours. The last runs the other sign of the skew, which CI runs at ff only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - lane_4mm at ss
+     - margin (UI)
+     - setup / hold (ps)
+     - code
+     - centre error (ps)
+     - agreement
+   * - random record, seed 1
+     - 0.318
+     - 43.6 / 39.8
+     - 58
+     - +1.88
+     - 7.6%
+   * - random record, seed 7
+     - **0.293**
+     - 36.6 / 44.5
+     - 58
+     - **−3.92**
+     - 8.4%
+   * - random record, seed 2026
+     - 0.304
+     - 38.0 / 44.7
+     - 58
+     - **−3.38**
+     - 7.0%
+   * - −25 ps of skew, the model's worst legal shifts (53, 53 / 67, 67)
+     - 0.309
+     - 46.2 / 38.7
+     - 74
+     - **+3.75**
+     - **22.6%**
+
+Seeds 7 and 2026 are the seeds of the review of the worst-neighbour slice, whose runs at code 58 with training on PRBS7 gave the same figures, because the transistor lane at its 25 ps of skew trains the same code on PRBS9. Only seed 1 holds every row, so the recorded runs stand in the pending list (mission_data_records, skew_sign_ss).
 
 The two dies sit in separate supply domains. ``make supply-domains`` runs lane_4mm at tt devices and 25 °C with the receive die's vdd and the transmit die's vddtx at opposite ends of their range (schematic, 136 bits each, outside CI). These runs were made before the training logic existed, so the lane took the model's own centre code.
 
@@ -634,7 +691,7 @@ The two dies sit in separate supply domains. ``make supply-domains`` runs lane_4
 Timing budget
 -------------
 
-The budget was drawn up at the slow corner before the lane was built. The measured column gives each line from the signoff run at ss. The crosstalk lines are the peak-to-peak movement of a receiver's output edges over every legal pair of PRBS7 shifts on its two neighbours, each edge against itself with quiet neighbours, on the model with the coupled channel's measured rising and falling responses (link_model, 254 bits). The clock's line is given with its neighbours on the data lanes' edges, as in the bus, and on the clock's own edges, where the lane benches put them before the neighbour search.
+The budget was drawn up at the slow corner before the lane was built. The measured column gives each line from the signoff run at ss of the clean-clone CI run of commit 41464ce. The crosstalk lines are the peak-to-peak movement of a receiver's output edges over every legal pair of PRBS7 shifts on its two neighbours, each edge against itself with quiet neighbours, on the model with the coupled channel's measured rising and falling responses, printed by lane_4mm with its own neighbour lag, clock parity and skew. The clock's neighbours switch on the data lanes' edges, as in the bus.
 
 .. list-table::
    :header-rows: 1
@@ -649,12 +706,12 @@ The budget was drawn up at the slow corner before the lane was built. The measur
      -
    * - data crosstalk
      - 7
-     - 27.8
-     - link_model, model
-   * - clock crosstalk, neighbours on the data lanes' edges (on the clock's own edges)
+     - 21.8
+     - lane_4mm, model
+   * - clock crosstalk
      - 7 with the duty-cycle error
-     - 5.6 (9.1)
-     - link_model, model
+     - 6.1
+     - lane_4mm, model
    * - clock duty-cycle error, settled, no mismatch
      -
      - 3.5
@@ -667,9 +724,13 @@ The budget was drawn up at the slow corner before the lane was built. The measur
      - 6
      - 3.8
      - Offset as duty-cycle error
-   * - placement of the trained code
+   * - placement of the trained code, on random data
      - 3
-     - 0.26
+     - −1.54
+     - link_model random_centre_error_ps, model
+   * - placement of the trained code, on the compared bits
+     - 3
+     - −2.78
      - lane_4mm centre error, schematic
    * - sampler aperture (setup and hold time)
      - 12
@@ -677,17 +738,17 @@ The budget was drawn up at the slow corner before the lane was built. The measur
      - lane_4mm, schematic
    * - closure of the eye that the compared bits leave
      - 50
-     - 36.7
+     - 38.6
      - lane_4mm, schematic
 
-The closure is 125 ps less the worst setup and hold slacks and the aperture (40.3, 39.8 and 8.3 ps), so the eye at ss is 88.3 ps wide. The data crosstalk alone moves the edges by 27.8 ps peak to peak, four times its line, and the eye still closes by less than the budget, because the lines do not add: the neighbours' worst early and late pushes fall on other bits than the worst ISI and the worst clock edges. The neighbour search finds the patterns where they do meet, and lane_4mm measures the margin there. At tt and ff the data crosstalk is 10.8 and 8.0 ps and the clock's 3.0 and 1.9 ps.
+The closure is 125 ps less the worst setup and hold slacks and the aperture (36.3, 41.8 and 8.3 ps), so the eye at ss is 86.4 ps wide with the aperture and 78.1 ps without. The placement on random data is the centre error of the link model's trained code over ten records of 4,096 random bits on the victim and all four neighbours, where training on PRBS9 now puts the code. The data crosstalk alone moves the edges by 21.8 ps peak to peak, three times its line, and the eye still closes by less than the budget, because the lines do not add: the neighbours' worst early and late pushes fall on other bits than the worst ISI and the worst clock edges. At tt and ff the data crosstalk is 10.9 and 7.9 ps and the clock's 3.1 and 3.6 ps. The earlier figure of 27.8 ps at ss was taken with no neighbour lag and the clock's parity at 0.
 
 Logic
 -----
 
 The logic is synthesisable SystemVerilog in ``rtl/``, one module a file. The transmit die holds ``arcplate_tx`` and the receive die ``arcplate_rx``. A slow sideband joins them, because every lane of the interposer runs from the transmit die to the receive die while repair and the PRBS restart need the transmit die to act.
 
-On the transmit die a 1 GHz clock (tck1, the serializer's c1) runs the gearbox, and a word clock of 500 MHz is divided from it. One PRBS7 generator serves all 17 physical lanes. Lane p carries the common sequence advanced by 7 × (5 p mod 17) bits, taken from the 128 bits of the sequence that the generator's state fixes, each bit the parity of a constant set of state bits. Neighbours are 35 bits apart and any two lanes at least 7, so neighbours never switch in step and a lane that carries another lane's bits aligns at least 7 bits away from the rest. The gearbox (``tx_gearbox``) sends the lower byte of each 16-bit word first, with the earliest bit on d0. In mission mode the logical lanes pass through the shift repair, and the unused physical lane keeps sending PRBS7, so its receiver keeps toggling. sb_ready is low in the transmit die's reset and for four words after it, and a request found on the sideband at that time is taken as already answered, so no command is replayed after a reset.
+On the transmit die a 1 GHz clock (tck1, the serializer's c1) runs the gearbox, and a word clock of 500 MHz is divided from it. One generator (``prbs_gen``) serves all 17 physical lanes with two sequences that run side by side from reset and restart together: PRBS9 (x^9 + x^5 + 1) for training and PRBS7 (x^7 + x^6 + 1) for the link test. In training lane p carries the common PRBS9 advanced by 8 p bits, for the coverage given under Checking. In the link test it carries the common PRBS7 advanced by 7 × (5 p mod 17) bits, so that neighbours are 35 bits apart and any two lanes at least 7. Each bit of either sequence is the parity of a constant set of state bits. The die sends PRBS9 from its reset and after SB_RESTART, and PRBS7 once SB_PRBS names the link test. The gearbox (``tx_gearbox``) sends the lower byte of each 16-bit word first, with the earliest bit on d0. In mission mode the logical lanes pass through the shift repair, and the unused physical lane keeps sending the sequence of the last SB_PRBS, so its receiver keeps toggling. sb_ready is low in the transmit die's reset and for four words after it, and a request found on the sideband at that time is taken as already answered, so no command is replayed after a reset.
 
 On the receive die the deserializers deliver a byte a lane on ck1 at 1 GHz, and ck1 divided by two gives the word clock wck. ``rx_gearbox`` keeps four bytes of history on ck1 and assembles each lane's 16-bit word from its own slip of 0 to 23 bits, so that after training every lane's word is framed as the transmit die sent it and the 16 logical lanes on ``data_out`` are word-aligned. Its registers carry no reset. The dividers' release lands on any of the eight ck edges of a word, and a reset of the transmit die moves its words by 8 bits, so the offset common to all lanes is found again at every training (see Checking), and a lane's own slip only covers the frame of the words and 4 bits of skew either side. ``check_engine`` runs the measurements in the wck domain. ``train_seq`` runs the training on the 500 MHz reference clock (refclk) of the receive die, which is asynchronous to the forwarded clock, so a missing forwarded clock still ends training. ``clock_monitor`` counts a toggle that wck makes every four words over windows of 64 refclk cycles and reports the forwarded clock present at 12 or more of the 16 expected edges. ``reset_sync`` releases div_rstb to all 17 dividers from one flop on ck, so every divider starts on the same ck edge. The same restart resets the ck1 and wck domains, and each leaves reset on its own clock, so the word clock and the gearboxes' phase always start together. ``lane_repair`` maps the 17 physical lanes onto the 16 logical ones. ``lane_snapshot`` takes one lane's slip and error count with the common offset on one word clock for the registers.
 
@@ -713,11 +774,11 @@ The receive top was first built with five words of history and a 0 to 63 bit del
      - 2,040 (2,040)
      - 2,159
      - 850 (0)
-   * - prbs7_check
+   * - prbs7_check first, prbs9_check now
      - 17
      - 1,649
      - 17 (17)
-     - 612
+     - 544
      - 0
    * - deskew_search
      - 17 first, 1 now
@@ -729,25 +790,25 @@ The receive top was first built with five words of history and a 0 to 63 bit del
      - 1
      - 4,068
      - 573 (573)
-     - 3,789
-     - 540 (98)
+     - 4,106
+     - 550 (108)
    * - train_seq
      - 1
      - 3,811
      - 273 (273)
-     - 1,657
-     - 699 (325)
+     - 1,674
+     - 700 (326)
    * - regs, with lane_snapshot and their lane_select now
      - 1
      - 1,972
      - 23 (23)
      - 1,338
      - 61 (32)
-   * - prbs7_sequence
-     - 1 now
+   * - prbs_sequence (PRBS9 and PRBS7 references)
+     - 2 now
      - 
      - 
-     - 136
+     - 305
      - 0
    * - lane_repair
      - 1
@@ -759,32 +820,34 @@ The receive top was first built with five words of history and a 0 to 63 bit del
      - 
      - 119
      - 67 (67)
-     - 1,062
+     - 1,067
      - 194 (75)
    * - total
      - 
      - 22,597
      - 3,827 (3,827)
-     - 11,690
-     - 2,600 (786)
+     - 12,130
+     - 2,611 (797)
 
-The 7-bit counts beside the window edges and the lane snapshot added 579 cells and 95 flip-flops to the receive top of the last release (11,111 cells). The transmit top went from 1,600 cells and 573 flip-flops, all reset, to 1,655 cells and 576 flip-flops, 168 of them reset, because its lane words and the gearbox's upper halves carry no reset.
+The training sequence added 440 cells and 11 flip-flops to the receive top of the last release (11,690 cells and 2,600 flip-flops): the PRBS7 reference of the link test beside the PRBS9 one, and nine-bit sweep checks. The transmit top went from 1,655 cells and 576 flip-flops to 1,943 cells and 586 flip-flops, 178 of them reset, with the second generator.
 
 Checking
 ~~~~~~~~
 
-Two checks serve training. The sweep check needs no alignment: every received bit must equal the bit seven before it xor the bit six before it, and no seven received bits in a row may all be zero, so a lane stuck at either level fails. It accepts a shifted copy, which is harmless during the sweeps.
+Lanes train on PRBS9 because the deskew window that training finds must be the one that mission data leaves. The crosstalk that sets a window's edges depends mostly on a lane's last four bits and on the last two bits of each neighbour, 256 joint patterns. PRBS7 at any lane offsets holds at most 127 of them, and at ss the code trained on it sat about 0.07 UI from the centre of the link model's random-data eye. With PRBS9 lanes 8 bits apart those eight bits are independent functions of the 9-bit state, so each nonzero pattern occurs twice a period and the zero pattern once, and because the period of 511 bits is odd, the 1,024 bits that a coarse point checks hold every pattern on both samplers. Spacings of 15 or 21 bits cover the patterns too, but on the link model with the ss parameters of the signoff run of commit b13bb80 (lane 1, no skew) their windows ended two codes beyond the right edge of the window that ten records of 4,096 random bits leave (codes 54 to 75), while 8 bits gave that window exactly. ``tests/test_training_sequence.py`` counts the patterns of every lane on the generator's bits.
 
-The alignment and the error counters compare every lane with one common reference, a PRBS7 generator taken at the lane's offset. A PRBS7 match fixes an offset only modulo 127 bits, while eight words are 128, so a reference that starts a period away from the data frames every word a bit off and still counts no error. The reference therefore starts from a framing marker. Alignment restarts the transmit die over the sideband once every lane has its trained code, and the transmit die then sends two words of zeros on every lane and PRBS7 from the seed 0x7f on the next word. The restart request arms the reference at the all-zero state, and on the word after the one in which at least 9 lanes with a window show a word of zeros, it loads the seed advanced by two words. That put it 34 to 50 bits ahead of the data in the logic bench's cases over the clean-clone CI runs. Alignment waits REF_WAIT words more, holds every lane at a slip of 4 and delays the reference one bit at a time, 2 settle and 6 check words a step and at most 96 steps, until at least 9 of the 17 lanes are error-free. The images of the match a period away lie at least 66 bits outside the search, so the search never settles on one. That common offset is then moved into whole words of the reference and the same remainder of a word into every lane's slip, so that the words are framed as sent. Each lane not yet error-free then tries the slips within 4 bits of that frame, 3 settle and 13 check words a slip, and locks at the first error-free one. A lane stuck at either level, a lane that matches only outside its 4 bits, or a copy of another lane, at least 7 bits away, finds no slip and fails. A marker that has not come 120 words after the alignment request fails every lane.
+Two checks serve training. The sweep check needs no alignment: every received bit must equal the bit nine before it xor the bit five before it, and no nine received bits in a row may all be zero, so a lane stuck at either level fails. It accepts a shifted copy, which is harmless during the sweeps.
 
-The marker is a run of 32 zeros, because no training sequence up to PRBS15 holds a run of more than 15 equal bits, so it cannot be mistaken for a shift of the sequence, and the latching receiver holds a run of any length. It is sent at alignment and not at the clock step, because the lanes then sit at their trained codes, where every bit is decided cleanly, instead of at code 64. Only a restart that the receive die requests arms the reference, because a reset of the transmit die can move the acknowledge but never the request. The framing then depends on neither the acknowledge's delay nor REF_WAIT.
+The alignment compares every lane with one common PRBS9 reference taken at the lane's training offset, and the error counters compare it with a PRBS7 reference at its link offset. Both references take every step together. A match fixes an offset only modulo the period, so a reference that starts a period away from the data would frame the words wrongly and still count no error. The references therefore start from a framing marker. Alignment restarts the transmit die over the sideband once every lane has its trained code, and the transmit die then sends two words of zeros on every lane and both sequences from their seeds (0x1ff and 0x7f) on the next word, PRBS9 on the lanes. The restart request arms the references at the all-zero state, and on the word after the one in which at least 9 lanes with a window show a word of zeros, they load their seeds advanced by two words. Alignment waits REF_WAIT words more, holds every lane at a slip of 4 and delays both references one bit at a time, 2 settle and 6 check words a step and at most 96 steps, until at least 9 of the 17 lanes are error-free. The images of the match a period away lie 511 bits off, far outside the search. That common offset is then moved into whole words of the reference and the same remainder of a word into every lane's slip, so that the words are framed as sent. Each lane not yet error-free then tries the slips within 4 bits of that frame, 3 settle and 13 check words a slip, and locks at the first error-free one. A lane stuck at either level, a lane that matches only outside its 4 bits, or a copy of another lane, at least 8 bits away, finds no slip and fails. A marker that has not come 120 words after the alignment request fails every lane.
 
-The error counters count every bit in error, a word clock after the word, and saturate at 65,535. They carry no reset, clear while their lane is unlocked, and read 0 then. They run after a passing training while the transmit die sends PRBS7, and after a return from mission mode only once SB_PRBS is acknowledged and 32 further reference clocks have let the mission words drain.
+The marker is a run of 32 zeros, because no sequence up to PRBS15 holds a run of more than 15 equal bits, so it cannot be mistaken for a shift of the sequence, and the latching receiver holds a run of any length. It is sent at alignment and not at the clock step, because the lanes then sit at their trained codes, where every bit is decided cleanly, instead of at code 64. Only a restart that the receive die requests arms the reference, because a reset of the transmit die can move the acknowledge but never the request. The framing then depends on neither the acknowledge's delay nor REF_WAIT.
+
+The error counters count every bit in error, a word clock after the word, and saturate at 65,535. They carry no reset, clear while their lane is unlocked, and read 0 then. They run while the transmit die sends the link test's PRBS7: after a passing training and after a return from mission mode, each time only once SB_PRBS naming the link test is acknowledged and 32 further reference clocks have let the earlier words drain.
 
 Training
 ~~~~~~~~
 
-Training starts when CONTROL bit 0 is written. All 17 physical lanes, the spare included, carry PRBS7 from the start and are swept together, so a repair is a remap. The code has b = 7 bits.
+Training starts when CONTROL bit 0 is written. All 17 physical lanes, the spare included, carry PRBS9 from the start and are swept together, so a repair is a remap. The code has b = 7 bits.
 
 .. list-table:: Training steps (word clocks from the link_model bench at tt in the signoff run, logic on the model)
    :header-rows: 1
@@ -794,7 +857,7 @@ Training starts when CONTROL bit 0 is written. All 17 physical lanes, the spare 
      - Word clocks
      - Time-out (refclk)
    * - clock
-     - dividers held in reset for 8 refclk cycles and released on ck, two clock monitor windows, SB_PRBS over the sideband, 256 word clocks
+     - dividers held in reset for 8 refclk cycles and released on ck, two clock monitor windows, SB_PRBS naming the training sequence over the sideband, 256 word clocks
      - 441
      - 1,024
    * - coarse
@@ -835,7 +898,7 @@ The sideband is bundled data with a two-phase handshake. The receive die sets sb
      - Transmit die
    * - 0
      - SB_RESTART
-     - sends two words of zeros on every lane from its next word, the framing marker, and then PRBS7 from the seed 0x7f
+     - sends two words of zeros on every lane from its next word, the framing marker, and then PRBS9 from the seed 0x1ff, with PRBS7 restarted from 0x7f beside it
    * - 1
      - SB_MAP
      - takes sb_data as the repaired physical lane, 31 for none
@@ -844,7 +907,7 @@ The sideband is bundled data with a two-phase handshake. The receive die sets sb
      - sends the logical lanes' data through the repair map
    * - 3
      - SB_PRBS
-     - sends PRBS7 on every lane without a restart
+     - sends, without a restart, PRBS9 on every lane when sb_data is 0 (training) and PRBS7 when it is 1 (link test)
 
 Ports of the logic
 ~~~~~~~~~~~~~~~~~~
@@ -1027,11 +1090,11 @@ Logic testbench
 
 The logic bench (``benches/logic.py``) runs cocotb 2.1 on Icarus 13 with both tops in ``benches/logic/harness.sv``, joined only by the sideband. The harness makes the clocks. tck1 and the forwarded ck share one source, refclk is a separate oscillator 0.1% slow, so its phase to the word clock drifts, and ck1 is ck divided by four, held in reset by div_rstb as the deserializer's divider is. A case can release that divider on a chosen one of the eight ck edges of a word, hold the transmit die's reset one tck1 cycle longer, which moves its words by 8 bits, delay the acknowledge on its way to the receive die, and make any lane whole bits early or late. The cases run on three Icarus processes side by side, and a case that records nothing fails.
 
-The link model stands between the dies. ``arcplate/bus.py`` runs the model for every physical lane at every code, with the lane's two neighbours carrying their own PRBS7 offsets and the clock lane between physical lanes 8 and 9. For each code it keeps the latency from sent to sampled bits and the decisions that differ from the sent bit, keyed by the sampler and the seven sent bits that end at the sampled one. For PRBS7 traffic at fixed lane phases this gives the model's decisions exactly. A decision inside a sampler's setup or hold time is an error whatever level it takes. The marker's run of zeros takes the key of seven zeros, which PRBS7 never sends, and is decided without error. The harness applies these tables bit by bit, with a channel latency of 12 bits. The parameters come from a characterisation at tt (schematic), committed as ``benches/logic/parameters_tt.json``, which ``tools/logic_parameters.py`` generates. Each lane carries a receiver offset drawn with σ = 1.96 mV (seed 17), the data receiver's sigma in rx_mismatch, and a static skew drawn within ±10 ps (seed 29) unless a case sets it.
+The link model stands between the dies. ``arcplate/bus.py`` runs the model for every physical lane at every code, with every lane carrying the training PRBS9 at its own offset and the clock lane between physical lanes 8 and 9. For each code it keeps the latency from sent to sampled bits and the decisions that differ from the sent bit, keyed by the sampler and the nine sent bits that end at the sampled one. All lanes carry shifts of one PRBS9, so those nine bits fix the neighbours' bits too, and for training traffic the tables give the model's decisions exactly. The link test's PRBS7 and the mission words take the entry of their own last nine bits. A decision inside a sampler's setup or hold time is an error whatever level it takes. The marker's run of zeros takes the key of nine zeros, which PRBS9 never sends, and is decided without error. The harness applies these tables bit by bit, with a channel latency of 12 bits. The parameters come from a characterisation at tt (schematic), committed as ``benches/logic/parameters_tt.json``, which ``tools/logic_parameters.py`` generates. Each lane carries a receiver offset drawn with σ = 1.96 mV (seed 17), the data receiver's sigma in rx_mismatch, and a static skew drawn within ±10 ps (seed 29) unless a case sets it.
 
-A case passes only when every check in it holds. A trained lane must sit within one code of the centre of the window that the training rules take from the lane's own table. Every training that passes is followed by a mission check: numbered words sent on all 16 logical lanes for 64 word clocks must then arrive for 24 words in the same word, in lane order and as consecutive numbers that were sent. A word framed a bit off fails it, where PRBS7 against a reference framed the same way would count no error.
+A case passes only when every check in it holds. A trained lane must sit within one code of the centre of the window that the training rules take from the lane's own table. Every training that passes is followed by a mission check: numbered words sent on all 16 logical lanes for 64 word clocks must then arrive for 24 words in the same word, in lane order and as consecutive numbers that were sent. A word framed a bit off fails it, where a sequence against a reference framed the same way would count no error.
 
-.. list-table:: Logic bench cases in the signoff run of the clean-clone CI run of commit b13bb80 (RTL on the model at tt, 55 cases, 0 failed)
+.. list-table:: Logic bench cases in the signoff run of the clean-clone CI run of commit 41464ce (RTL on the model at tt, 60 cases, 0 failed)
    :header-rows: 1
 
    * - Case
@@ -1047,7 +1110,16 @@ A case passes only when every check in it holds. A trained lane must sit within 
      - 17 good lanes pass with no lane failed or repaired, every code within one code of its window's centre
      - pass, 6,491 word clocks
    * - prbs_after_training
-     - no error counted over 200 words of PRBS7 after training
+     - no error counted over 200 words of the link test's PRBS7 after training
+     - pass
+   * - training_sequence_sent
+     - tx_d in the coarse sweep carries PRBS9 on all 17 lanes at 8 bits a lane, every lane at one position of the common sequence
+     - pass
+   * - marker_then_seed_sent
+     - after the restart at alignment tx_d carries two words of zeros and then every lane's PRBS9 from the seed
+     - pass
+   * - link_sequence_after_pass
+     - after the pass tx_d carries PRBS7 on all 17 lanes at the link test's offsets
      - pass
    * - bit_errors_counted
      - 3, 1 and 5 single-bit errors injected on lanes 4, 10 and 16 are counted exactly, and no other lane counts
@@ -1091,6 +1163,12 @@ A case passes only when every check in it holds. A trained lane must sit within 
    * - neighbour_copy_fails
      - lane 5 wired to lane 4's transmitter finds no slip within 4 bits of the common frame, fails and is repaired
      - pass
+   * - copy_from_two_lanes_up_fails
+     - lane 5 wired to lane 7's transmitter, which carries lane 5's sequence a whole word early, fails and is repaired
+     - pass
+   * - link_sequence_forced_fails
+     - a transmit die held on PRBS7 through training fails every lane's sweep check and ends in repair_failed, and once released it trains and passes the mission check
+     - pass
    * - two_stuck_repair_failed
      - lanes 3 (stuck at 0) and 12 (stuck at 1) end in repair_failed, without a time-out
      - pass, 6,616 reference clocks
@@ -1132,7 +1210,7 @@ Training on the model
 
 The ``link_model`` bench trains all 17 lanes on the model of its own corner, in the logic bench's harness, after the characterisation. Each lane carries a static skew drawn uniformly within the design's budget of ±25 ps (seed 29) and a receiver offset drawn as above, except physical lane 1, which keeps the characterised offsets and no skew as the transistor benches' lane, and physical lane 5 is stuck at 0. The margins of the link model table are taken at lane 1's trained code. The bench prints training_word_clocks, the word clocks from the start of training to its end, only when all 16 logical lanes pass.
 
-.. list-table:: Training row in the signoff run (logic on the model of each corner, lane 5 stuck at 0)
+.. list-table:: Training row in the signoff run of the clean-clone CI run of commit 41464ce (logic on the model of each corner, lane 5 stuck at 0, PRBS9)
    :header-rows: 1
 
    * - Figure
@@ -1148,9 +1226,9 @@ The ``link_model`` bench trains all 17 lanes on the model of its own corner, in 
      - 5
      - 5
    * - codes of lanes 0 to 16, from the logic
-     - 80 68 69 75 77 – 71 71 81 75 61 66 57 60 66 76 61
-     - 74 67 67 71 73 – 69 69 75 71 62 66 59 60 65 72 62
-     - 85 69 69 77 82 – 73 73 86 78 58 64 51 56 64 80 56
+     - 80 68 68 74 77 – 71 72 80 75 61 66 57 60 66 76 61
+     - 74 65 66 70 71 – 68 68 74 71 60 65 58 60 65 71 62
+     - 85 69 68 78 82 – 73 73 86 78 58 64 52 55 64 80 56
    * - the model's own centre code of lane 1
      - 68
      - 66
@@ -1160,7 +1238,7 @@ The word clocks are the same at every corner, because the steps are fixed in len
 
 .. image:: training_trace_tt.png
 
-The trace shows the codes of all 17 lanes against word clocks in the tt run, with each good lane's trained window at the right. At ff, where the deskew span is smallest, a lane with the characterised offset trains for static skews from −26 ps to beyond +40 ps on the model (1 ps steps, lane 1).
+The trace shows the codes of all 17 lanes against word clocks in the tt run of the clean-clone CI run of commit 41464ce, with each good lane's trained window at the right. At ff, where the deskew span is smallest, a lane with the characterised offset trains for static skews from −26 ps to beyond +40 ps on the model (1 ps steps, lane 1).
 
 Logic layout
 ------------
@@ -1222,35 +1300,35 @@ The constraints (``flow/arcplate_rx.sdc``, ``flow/arcplate_tx.sdc``) are in ps a
 
 Each top drives its word clock port from a copy of the divider of its own, so that no port buffer sits on the clock tree's net, and the gearboxes take their phase from a third copy on ck1, so that the clock drives clock pins only. The div_rstb window holds at the logic's port. The wire from there to the 17 dividers runs beside the ck spine, which delays ck to the same dividers, and it is not in this layout.
 
-.. list-table:: Routed logic, flow_rx and flow_tx benches (signoff run in .ci/run on a clean clone, routed logic)
+.. list-table:: Routed logic, flow_rx and flow_tx benches (signoff run in .ci/run on a clean clone of commit 41464ce, routed logic)
    :header-rows: 1
 
    * - Figure
      - arcplate_rx
      - arcplate_tx
    * - Instances (cells, taps, ties, buffers)
-     - 18,660
-     - 3,381
+     - 19,402
+     - 3,820
    * - Cell area (µm²)
-     - 2,418
-     - 453
+     - 2,500
+     - 503
    * - Worst setup slack, slow / fast library (ps)
-     - 58.7 / 123.0
-     - 535.1 / 647.3
+     - 55.9 / 119.1
+     - 539.2 / 649.3
    * - Worst hold slack, slow / fast library (ps)
-     - 23.7 / 1.2
-     - 40.3 / 9.4
+     - 27.1 / 2.3
+     - 35.7 / 6.9
    * - Detailed-route violations (router passes, violations after the first)
-     - 0 (5, 3,072)
-     - 0 (6, 319)
+     - 0 (4, 2,973)
+     - 0 (4, 532)
    * - Power, slow / fast library (mW)
-     - 7.59 / 12.01
-     - 0.58 / 0.88
+     - 7.57 / 11.95
+     - 0.55 / 0.82
    * - Threads, wall time and CPU time of the flow (min)
-     - 4 then 8, 18.5, 65.3
-     - 4 then 8, 8.2, 19.3
+     - 4 then 8, 21.1, 62.3
+     - 4 then 8, 9.8, 16.2
 
-At 16 lanes of 8 Gb/s (128 Gb/s), the receive top's power is 0.059 pJ/bit at the slow library and 0.094 pJ/bit at the fast one, and the transmit top's 0.005 and 0.007 pJ/bit, beside the 4 mm lane's 0.240 pJ/bit at tt. The lane's share by block is under Lane figures: the data lane's transmitter on vddtx, its receive slice on vdd, and a sixteenth of the clock lane on each die.
+At 16 lanes of 8 Gb/s (128 Gb/s), the receive top's power is 0.059 pJ/bit at the slow library and 0.093 pJ/bit at the fast one, and the transmit top's 0.004 and 0.006 pJ/bit, beside the 4 mm lane's 0.239 pJ/bit at tt. The lane's share by block is under Lane figures: the data lane's transmitter on vddtx, its receive slice on vdd, and a sixteenth of the clock lane on each die.
 
 The slack rows of the specification hold each top on its own. The power is OpenSTA's with the flow's default switching activity, so it is a figure of the layout and not of traffic. Half of the receive top's is in combinational logic and 18% in its clock trees (report_power on the routed top at the slow library). The routed tops stay in the run folders of the signoff run and are not committed. ``tools/plot_layout.py`` drew the metal 2 to metal 7 of each final GDS below (``make layout-plots`` with the run folders of that run).
 
@@ -1306,5 +1384,7 @@ Specification rows
 ------------------
 
 Every row of the specification and the project's own rows at each of their corners, from the signoff run in ``.ci/run`` on a clean clone. A row at tt alone is one that the specification states at the typical corner or that a run times at its own corners. The source names what made the figure: the transistor schematic, the model, the RTL or the routed logic.
+
+One figure misses its row: the sampling margin at ss, 0.2902 UI against 0.30 UI, which the pending list carries (see Lane figures).
 
 .. include:: spec_rows.rst

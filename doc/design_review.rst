@@ -390,7 +390,7 @@ The slice as first signed off was reviewed from its netlists, benches, logic, fl
 Review of the worst-neighbour slice
 -----------------------------------
 
-The slice after the worst-neighbour work was reviewed from its RTL, bench cases, flow constraints, link model, lane bench and documents, and by runs: a clean-clone CI run, short Icarus probes of the receive logic in a copy of the logic bench, link model runs at tt, and transistor runs of lane_4mm at ss in a copy of its bench. W1 to W6 concern the logic and its constraints. Each is covered by logic cases that were first run on the RTL before the fix, with the results in the design failures.
+The slice after the worst-neighbour work was reviewed from its RTL, bench cases, flow constraints, link model, lane bench and documents, and by runs: a clean-clone CI run, short Icarus probes of the receive logic in a copy of the logic bench, link model runs at tt, and transistor runs of lane_4mm at ss in a copy of its bench. W1 to W6 concern the logic and its constraints. Each is covered by logic cases that were first run on the RTL before the fix, with the results in the design failures. W7, W8, W10, W11, W13 and W15 concern the training sequence, the link model and the lane bench. W9 (crosstalk four times its budget) and W12 (studies that predate the design) stand in the pending list, and W14 (documents that disagree) is taken up with the datasheet's next revision.
 
 .. list-table::
    :header-rows: 1
@@ -431,4 +431,55 @@ The slice after the worst-neighbour work was reviewed from its RTL, bench cases,
      - low
      - 7-bit counts beside the window edges. A lane's slip and error count and the common offset are read through a snapshot taken on one word clock (SNAPSHOT, SNAPSHOT_ALIGN, SNAPSHOT_ERRORS), and every other value that crosses to refclk is stable while its handshake crosses.
      - Logic bench cases tie_break (which a copy with 4-bit counts fails), snapshot_write_while_busy, clear_after_errors, spread_edges (−4 and +4 bits) and spread_beyond (+5 bits), and every case that reads slips and counts through the snapshot.
+   * - W7
+     - Random neighbour data missed the margin and centring rows at ss on transistors (seed 7: 0.293 UI and −3.92 ps; seed 2026: 0.304 UI and −3.38 ps), and the lane was judged only on shifts of the victim's own PRBS7, which mission data is not.
+     - high
+     - The neighbour search takes 256 fixed-seed random records beside the legal shifts and sends the model's worst, printing its sources and the runner-up. At ss the model's worst is record 134 on the clock trace's neighbours, and the transistors give 0.290 UI with a centre error of −2.78 ps. Not fixed: the eye at ss is 78 ps wide on that record, and crosstalk moves its centre by up to 4 ps from record to record, so the row needs the crosstalk taken off the sampling edges (W9). Open in the pending list (sampling_margin, mission_data_records).
+     - lane_4mm at every corner (sampling_margin, centre_error), ``make mission-data`` (seeds 7, 2026 and 1 at ss), ``tests/test_lane_bench.py`` (the records' convention, the search with its runner-up in both orders).
+   * - W8
+     - Training centred on the PRBS7 eye, whose period holds at most 127 of the 256 joint patterns of a lane's last 4 bits and each neighbour's last 2, so at ss the link model's code sat about 0.07 UI from the random-data eye's centre and margin_1e15 was 0.160 UI.
+     - high
+     - Lanes train on PRBS9 at 8 bits a lane, which holds all 256 patterns on both samplers in the 1,024 bits of a coarse point, and PRBS7 stays for the link test with a reference of its own. On the link model at ss the trained code moved from 67 to 65, the random-data eye's centre error is −1.54 ps there and margin_1e15 0.216 UI. The transistor lane at ss trains code 58 as before, which on its calibrated model is the centre of the random-data window (codes 47 to 69).
+     - ``tests/test_training_sequence.py`` (every lane's pattern count on the generator's bits, PRBS7's shortfall, the RTL's first words), logic bench cases training_sequence_sent, marker_then_seed_sent, link_sequence_after_pass, link_sequence_forced and copy_from_two_lanes_up, link_model at ss (margin_1e15_stretch, random_centre_error_ps).
+   * - W10
+     - The model launched the clock trace's neighbours at the unskewed data time, 25 ps from where the lane bench has them at ss and ff.
+     - medium
+     - The parameter clock_neighbour_launch_ps launches them later by the lane's skew, at any fraction of the model's time step, and the lane benches set it.
+     - ``tests/test_model.py`` (a launch of one UI equals the neighbours' bits one bit later, both signs move the clock differently, a missing value fails), ``tests/test_lane_bench.py`` (the skew reaches the parameter at both signs).
+   * - W11
+     - The project row phase_coverage compared the model with itself over shifts of the victim's own PRBS7, so it could not fail on the transistors.
+     - medium
+     - Dropped, because the neighbours now include random records that no PRBS7 window covers, and the rows on the transistor run judge what the compared bits hold.
+     - ``signoff/arcplate.toml`` (row removed).
+   * - W13
+     - The model subtracted half the deskew pattern jitter measured at code 64 from every slack while the transistor analysis did not, and crosstalk was characterised with the victim low only.
+     - low
+     - The deskew line's delay of each edge follows the bits since the previous edge, measured at codes 0, 64 and 127, and every slack is taken as the transistor analysis takes it. Crosstalk is characterised with the victim high and low, and the model takes the response of the victim's level. The timing budget's crosstalk lines come from lane_4mm with its measured lag and parity.
+     - ``tests/test_model.py`` and ``tests/test_characterise.py`` (gap delays with a known slope, interpolation in code, both directions, the victim's level), lane_4mm (model_agreement, xtalk_jitter_data_ps).
+   * - W15
+     - With −25 ps of skew at ss the lane bench stopped, because its neighbour lag timed the victim's near pad at mid-swing on the first step's shelf.
+     - medium
+     - The lag is timed from the victim's serializer output at mid-rail, less the characterised driver delay. At −25 ps at ss the lane runs with 0.309 UI, but its centre error is +3.75 ps and its agreement 22.6%, so that sign stays open (pending skew_sign_ss).
+     - ``tests/test_lane_bench.py`` (shelved pads at both signs of lag), ``make mission-data`` (−25 ps at ss), lane_4mm at ff (−25 ps).
+
+
+Review of the plan revised after the worst-neighbour slice
+----------------------------------------------------------
+
+The plan revised after the worst-neighbour slice was read against the built RTL, model and datasheet, with two short counts of joint bit patterns.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - Q3
+     - A PRBS7 seed a lane cannot cover mission patterns, and PRBS9 has runs of 9, so a marker that relies on PRBS7's runs would break.
+     - high
+     - PRBS9 at 8 bits a lane covers all 256 patterns (W8). The marker of 32 zeros lies beyond any run of PRBS9 or PRBS15, and the sweep check rejects nine zeros in a row.
+     - ``tests/test_training_sequence.py``, logic bench cases marker_then_seed_sent, reference_wait_0 to reference_wait_8 and the acknowledge delays, each with the mission check.
 

@@ -165,6 +165,15 @@ Training window two codes wide at ss
 Bus trained on the lane's skew
    With the lane's 25 ps of skew carried by the shared clock-to-data offset, training at ff failed on all 17 lanes, because every lane took the lane's skew on top of its own and the lanes at −25 ps had no window inside the code range. Fix: the lane's calibrated offset enters the bus as that lane's own skew, and the other lanes train on the shared clock as characterised.
 
+Lane judged on shifts of its own sequence
+   lane_4mm was judged only on shifts of the victim's PRBS7 on its neighbours, which mission data is not. Transistor runs at ss with random neighbour data kept 0 errors in 136 bits but gave 0.293 UI and a centre error of −3.92 ps (seed 7) and 0.304 UI and −3.38 ps (seed 2026), against the specification's 0.30 UI and 3 ps (design review finding W7). Fix: the neighbour search takes 256 fixed-seed random records beside the legal shifts. The margin is not mended by it (see Margin on mission data at ss).
+
+Neighbour lag timed on the pad's shelf
+   With −25 ps of skew at ss the transmit-only run stopped, because neighbour_lag timed the victim's near pad at mid-swing, which lies on the first step's shelf, and the edges' phases spread (resultant 0.56, W15). Fix: the lag is timed from the victim's serializer output at mid-rail, less the characterised driver delay. It moved from −15.6 to −20.2 ps at ss with +25 ps of skew.
+
+Margin on mission data at ss
+   With the random records among the candidates the model's worst at ss became record 134 on the clock trace's neighbours, and lane_4mm gave 0 errors in 136 bits but 0.290 UI, against the specification's 0.30 UI, with a centre error of −2.78 ps (setup 36.3 ps, hold 41.8 ps). Attempt 1 trained every lane on PRBS9, whose patterns cover those of random data, and centred the code on the random-data eye of the calibrated model (window 47 to 69, code 58, −0.71 ps), but the transistor lane's code at its 25 ps of skew stayed at 58. Cause: on the transistors the eye's centre moves by up to 4 ps from record to record (seeds 7, 2026 and 1 gave −3.92, −3.38 and +1.88 ps at code 58), and the two samplers' centres lie 4 to 10 ps apart, with a sum of setup and hold of only 78 to 83 ps at ss, so no single code holds 0.30 UI on every record. It stays open (pending sampling_margin and mission_data_records), for the crosstalk work that takes neighbour edges off the sampling edges.
+
 Link model
 ----------
 
@@ -194,6 +203,15 @@ Clock from the start-up cycles
 
 Noise analysis from the balance point
    The noise analysis at ff started from the latch's balance point between VH and VL. Fix: a node set below the threshold starts it from a held zero.
+
+Clock trace's neighbours launched unskewed
+   The lane bench launches its data lane and all four neighbours with its skew, while the model took the skew as a clock offset and launched the clock trace's neighbours at the unskewed data time, 25 ps from the transistors' at ss and ff (W10). Fix: clock_neighbour_launch_ps launches them later by the skew, at any fraction of the model's time step.
+
+Flat deskew jitter allowance
+   The model took half the deskew line's pattern jitter, measured at code 64 and including the rise and fall skew that the line's delays already hold, off every setup and hold slack, while the transistor analysis takes the slacks as they are (W13). Fix: each edge's delay follows the bits since the previous edge, measured at codes 0, 64 and 127, and no slack loses anything. At ss the model's margin at the trained code rose by 0.003 UI from this, by 0.001 UI from crosstalk with the victim high and by 0.001 UI from the gap delays.
+
+Driver delays moved by the second crosstalk run
+   Adding the neighbours' edges with the victim held high to the channel run moved the averaged driver rise delay at ss from 81.38 to 83.41 ps, because the delays were averaged over edges that the neighbours' crosstalk had moved. Fix: the delays are averaged over the victim's edges before the neighbours switch, and they came back to the earlier figures.
 
 Logic and training
 ------------------
@@ -242,6 +260,9 @@ Snapshot requests that cancel
 
 Tie-break counts saturated
    The counts of failing words beside the window edges were 4 bits wide, about 65 words are counted, and with 3 history keys wrong on both samplers beyond one edge and 5 beyond the other both counts saturated, so lane 13 of the tie_break case rounded to 64 instead of 65. Fix: 7-bit counts.
+
+Training centred on the PRBS7 eye
+   Every lane trained on PRBS7 at its own offset, whose period holds at most 127 of the 256 joint patterns of a lane's last 4 bits and each neighbour's last 2, so at ss the link model trained code 67 where ten records of random data leave their window's centre at 64.5, and margin_1e15 was 0.160 UI against the stretch goal of 0.20 UI (W8). Fix: training runs on PRBS9 at 8 bits a lane, which holds every pattern on both samplers within a coarse point's 1,024 bits, and the link test keeps PRBS7. The link model at ss then trained code 65 with a random-data centre error of −1.54 ps and 0.216 UI at 1e-15.
 
 Run time
 --------

@@ -16,50 +16,52 @@ One data lane and the clock lane are transistor netlists in `lane/`. The other 1
  arcplate_tx (transmit die logic)                           arcplate_rx (receive die logic)
  data_in 16 x 16 bits @500M                                 rx_q 17 x 8 bits @1G (q0..q7 on ck1)
    -> shift repair, 16 onto 17 lanes                          -> rx_gearbox 8:16, own slip of 0 to 23 bits
-   prbs7_gen on every lane while training                     -> check_engine: sweep check, common offset, error counters
+   prbs_gen: PRBS9 for training, PRBS7 for the link test       -> check_engine: sweep check, common offset, error counters
    -> tx_gearbox 16:8 -> tx_d 17 x 8 bits @1G (d0..d7)        -> lane_repair, 17 onto 16 lanes -> data_out 16 x 16 bits @500M
  restart, repair map  <==== sideband: sb_req sb_cmd sb_data, sb_ack ====  train_seq on refclk, one deskew_search -> k0..k6
                                                             clock_monitor, reset_sync on ck -> rstb, regs
 ```
 
-The clock leaves through a copy of the serializer's last stage half a UI after the data. At the receiver, the deskew line's delay at code 64 matches the clock buffer's delay, so the clock edge sits near the centre of the eye at mid code. The logic's training then sweeps all 17 lanes, the spare included, finds each lane's window and sets its code to the window's centre, frames every lane on a marker that the transmit die sends after a restart and aligns it to one common PRBS7 reference, and maps a failed lane out onto the spare. The transmit die's logic acts on a slow sideband from the receive die.
+The clock leaves through a copy of the serializer's last stage half a UI after the data. At the receiver, the deskew line's delay at code 64 matches the clock buffer's delay, so the clock edge sits near the centre of the eye at mid code. The logic's training then sweeps all 17 lanes, the spare included, finds each lane's window and sets its code to the window's centre, frames every lane on a marker that the transmit die sends after a restart and aligns it to one common reference, and maps a failed lane out onto the spare. Training runs on PRBS9 at 8 bits a lane, whose joint patterns of a lane and its neighbours hold every one that random data carries, so the window that training finds is the one that mission data leaves. The link test after training runs PRBS7. The transmit die's logic acts on a slow sideband from the receive die.
 
 ## Results
 
 All figures come from `signoff run signoff/arcplate.toml` in `.ci/run` on a clean clone with an empty HOME. Transistor figures are from ngspice on the schematic with estimated junction areas and wire loads. The lane has no layout on this kit, so no transistor figure is from an extracted netlist. The logic's slack and route figures are from its routed layout, timed on extracted parasitics. Corners are tt (0.70 V, 25 °C, passives nominal), ss (0.665 V, 105 °C, passives +15%) and ff (0.735 V, 0 °C, passives −15%).
 
-The lane benches send PRBS7 words through the whole lane, with both neighbours of the data and clock traces switching with the victim's data, and with both receivers and their bias on mismatch seed 3. The neighbours send the legal data that the link model finds worst for the compared bits, and lane_4mm carries 25 ps of data-to-clock skew at ss (data late) and at ff (data early), the edge of the budget that training must accept. Both apply the deskew code that the training logic finds on the link model of their own corner, lane_4mm after calibrating the model against the transistor lane. A run of 136 or 144 compared bits shows that the lane carries data. It says nothing about a low error rate.
+The lane benches send PRBS7 words through the whole lane, with both neighbours of the data and clock traces switching with the victim's data, and with both receivers and their bias on mismatch seed 3. The neighbours send the data that the link model finds worst for the compared bits among shifts of the victim's PRBS7 and 256 records of random data, and lane_4mm carries 25 ps of data-to-clock skew at ss (data late) and at ff (data early), the edge of the budget that training must accept. Both apply the deskew code that the training logic finds on the link model of their own corner, lane_4mm after calibrating the model against the transistor lane. A run of 136 or 144 compared bits shows that the lane carries data. It says nothing about a low error rate.
 
 | Row (limit) | tt | ss | ff | Source and run |
 |---|---|---|---|---|
 | PRBS7 errors, 4 mm (0) | 0 of 136 | 0 of 136 | 0 of 136 | schematic, lane_4mm |
 | PRBS7 errors, 1 mm (0, tt) | 0 of 144 | | | schematic, lane_1mm |
-| Sampling margin, 4 mm, worst legal neighbours, skew 0, +25, −25 ps (at least 0.30 UI) | 0.400 UI | 0.318 UI | 0.429 UI | schematic, lane_4mm |
-| Deskew code from the training logic, centre error, 4 mm (at most ±3 ps) | 67, +0.78 ps | 58, +0.26 ps | 86, −0.18 ps | logic on the model, schematic, lane_4mm |
-| Sampling margin, deskew code from the logic, centre error, 1 mm | 0.432 UI, 68, −0.95 ps | | | schematic, lane_1mm |
-| Model margin over the compared bits, no offset fitted | 0.348 UI | 0.275 UI | 0.409 UI | model, lane_4mm |
-| Model against transistors (at most 20%) | 12.9% | 13.6% | 4.7% | model and schematic, lane_4mm |
-| Compared bits short of the model's worst over two periods (at most 0.5 ps, project row) | 0.16 ps | 0 | 0 | model, lane_4mm |
+| Sampling margin, 4 mm, the model's worst of legal shifts and 256 random records, skew 0, +25, −25 ps (at least 0.30 UI) | 0.403 UI | **0.290 UI**, unmet | 0.421 UI | schematic, lane_4mm |
+| Deskew code from the training logic, centre error, 4 mm (at most ±3 ps) | 67, +1.53 ps | 58, −2.78 ps | 85, +1.08 ps | logic on the model, schematic, lane_4mm |
+| Sampling margin, deskew code from the logic, centre error, 1 mm | 0.434 UI, 68, −0.79 ps | | | schematic, lane_1mm |
+| Model margin over the compared bits, no offset fitted | 0.349 UI | 0.292 UI | 0.386 UI | model, lane_4mm |
+| Model against transistors (at most 20%) | 13.3% | 0.6% | 8.4% | model and schematic, lane_4mm |
 | Training of 17 lanes, one repaired onto the spare (at most 20,000 word clocks) | 6,555 | 6,555 | 6,555 | logic on the model, link_model |
-| Failed cases of the logic bench (0), of 55 | 0 | | | RTL on the model at tt, logic |
+| Failed cases of the logic bench (0), of 60 | 0 | | | RTL on the model at tt, logic |
 | Outputs unknown after reset (0) | 0 | | | RTL in Icarus, logic |
-| Setup slack, receive top, slow / fast library, 5% derate (at least 0) | 58.7 ps / 123.0 ps | | | routed logic, flow_rx |
-| Hold slack, receive top, slow / fast library, 5% derate (at least 0) | 23.7 ps / 1.2 ps | | | routed logic, flow_rx |
+| Setup slack, receive top, slow / fast library, 5% derate (at least 0) | 55.9 ps / 119.1 ps | | | routed logic, flow_rx |
+| Hold slack, receive top, slow / fast library, 5% derate (at least 0) | 27.1 ps / 2.3 ps | | | routed logic, flow_rx |
 | Detailed-route violations, receive top (0) | 0 | | | routed logic, flow_rx |
-| Setup slack, transmit top, slow / fast library, 5% derate (at least 0) | 535.1 ps / 647.3 ps | | | routed logic, flow_tx |
-| Hold slack, transmit top, slow / fast library, 5% derate (at least 0) | 40.3 ps / 9.4 ps | | | routed logic, flow_tx |
+| Setup slack, transmit top, slow / fast library, 5% derate (at least 0) | 539.2 ps / 649.3 ps | | | routed logic, flow_tx |
+| Hold slack, transmit top, slow / fast library, 5% derate (at least 0) | 35.7 ps / 6.9 ps | | | routed logic, flow_tx |
 | Detailed-route violations, transmit top (0) | 0 | | | routed logic, flow_tx |
-| Margin at an estimated 1e-15, random data (stretch 0.20 UI) | 0.349 UI | 0.160 UI | 0.383 UI | model estimate, link_model |
+| Margin at an estimated 1e-15, random data (stretch 0.20 UI) | 0.350 UI | 0.216 UI | 0.386 UI | model estimate, link_model |
+| Centre error of the trained code on random data, lane 1 with no skew | +1.17 ps | −1.54 ps | −0.29 ps | model, link_model |
 | 80 mV step delay, worst of 64 seeds (at most 50 ps) | 26.5 ps | 41.4 ps | 18.7 ps | schematic, rx_mismatch |
 | Held-state flips under a 30 mV supply step (0) | 0 | 0 | 0 | schematic, rx_supply |
 | Held-state flips on the receive die's supply network, neighbours switching (0) | 0 | 0 | 0 | schematic, rx_noise |
 | Deskew range (at least 0.5 UI, goal 1.4 UI) | 2.07 UI | 3.19 UI | 1.40 UI | schematic, deskew |
 | Deskew largest step (at most 4 ps), backward steps (0) | 2.43 ps, 0 | 3.52 ps, 0 | 1.89 ps, 0 | schematic, deskew |
 | Deskew PRBS7 pattern jitter (at most 3 ps) | 1.20 ps | 2.44 ps | 1.79 ps | schematic, deskew |
-| Energy with a sixteenth of the clock lane, 4 mm (at most 0.6, stretch 0.4 pJ/bit, tt) | 0.240 pJ/bit | 0.190 pJ/bit | 0.305 pJ/bit | schematic, lane_4mm |
+| Energy with a sixteenth of the clock lane, 4 mm (at most 0.6, stretch 0.4 pJ/bit, tt) | 0.239 pJ/bit | 0.190 pJ/bit | 0.304 pJ/bit | schematic, lane_4mm |
 | Energy, 1 mm | 0.155 pJ/bit | | | schematic, lane_1mm |
 
-The 1e-15 figure is an estimate from Gaussian tails with 0.43 to 0.45 mV rms of node noise (ngspice .noise of the receiver at each corner) and an assumed 0.3 ps rms of random jitter, over ten records of 4,096 random bits on the victim and all four neighbours (fixed seeds) at the code that the training logic found. It misses the stretch goal at ss, which the pending list carries. Energy is held at the typical corner only, and the other corners are printed for reference. The training row trains all 17 lanes with lane 5 stuck at 0 and every lane but lane 1 skewed by up to ±25 ps, and is printed only when all 16 logical lanes pass. Each logic top is routed by the kit's stock OpenROAD flow in a bench of its own, from nothing on every run, and timed on its extracted parasitics with the slow and the fast library one at a time. The receive top holds 18,660 instances in 2,418 µm² and the transmit top 3,381 in 453 µm² (flow_rx, flow_tx, routed logic). The rx_noise bench's flips, the deskew line's pattern jitter (the budget line of the timing budget) and the trained code's centre error are locked rows at every corner, and a project row holds the model's proof that the compared bits hold the worst combination of victim, neighbours and sampler.
+The 1e-15 figure is an estimate from Gaussian tails with 0.43 to 0.45 mV rms of node noise (ngspice .noise of the receiver at each corner) and an assumed 0.3 ps rms of random jitter, over ten records of 4,096 random bits on the victim and all four neighbours (fixed seeds) at the code that the training logic found. It meets the stretch goal at ss since training runs on PRBS9. Energy is held at the typical corner only, and the other corners are printed for reference. The training row trains all 17 lanes with lane 5 stuck at 0 and every lane but lane 1 skewed by up to ±25 ps, and is printed only when all 16 logical lanes pass. Each logic top is routed by the kit's stock OpenROAD flow in a bench of its own, from nothing on every run, and timed on its extracted parasitics with the slow and the fast library one at a time. The receive top holds 19,402 instances in 2,500 µm² and the transmit top 3,820 in 503 µm² (flow_rx, flow_tx, routed logic). The rx_noise bench's flips, the deskew line's pattern jitter (the budget line of the timing budget) and the trained code's centre error are locked rows at every corner.
+
+The sampling margin at ss misses its row on the neighbour data that the model finds worst among 256 random records and the legal shifts (random record 134 beside the clock trace), so CI ends SIGNOFF OPEN with the row on the pending list. The trained code sits at the centre of the random-data eye on the model, but crosstalk moves the transistor eye's centre by a few picoseconds from record to record while the eye at ss is 78 ps wide. Runs outside CI at ss on random records of seeds 1, 7 and 2026 gave 0.318, 0.293 and 0.304 UI with centre errors of +1.88, −3.92 and −3.38 ps, and −25 ps of skew gave 0.309 UI with +3.75 ps (`make mission-data`, schematic, 136 bits each, 0 errors). The datasheet's Lane figures give the runs.
 
 `signoff run` plants four faults, and each is caught: a mistyped resistor in rx_bias's VH divider fails rx_delay_mismatch, the second bit-6 block of the deskew line on the wrong code polarity makes training fail at ff, a repair count that stops at one lane fails the logic bench's case with two stuck lanes, and a sideband output budget with a zero too many in the transmit top's constraints gives the routed transmit top a setup slack of −2.25 ns at the slow library, which only flow_tx reruns.
 
@@ -77,9 +79,9 @@ The eye is out minus outb at the samplers' inputs, folded on the ck rising edges
 
 ### How lane_4mm calibrates the model and picks its neighbours
 
-The model cannot know the clock-to-data offset of the transistor lane to the picosecond, so lane_4mm measures it. The lane runs in one ngspice session. It starts at code 64 with the neighbours held still and stops after two calibration words that follow the 16 leading bits. The bench then finds the clock's position in the eye from every data transition in those words (the mean of each transition's distance to the next sampling edge less its distance from the previous one) and sets the model's clock-to-data offset so that the model, with its neighbours also still, gives the same figure at code 64 over the same bits. The training logic then runs in Icarus on the calibrated model of all 17 lanes, with the transistor lane as physical lane 1 and the calibrated offset as its own skew, and the bench takes the code that the logic found for that lane. At that code the calibrated model runs all 234,256 pairings of legal shifts for the two data and two clock neighbours over the bits that the transistor lane will compare, in about 1.5 CPU seconds. The bench alters the code sources, gives the neighbour sources the worst pairing's waveforms, and resumes the run, and 16 further words are compared with the bits sent. The calibration bits are never compared.
+The model cannot know the clock-to-data offset of the transistor lane to the picosecond, so lane_4mm measures it. The lane runs in one ngspice session. It starts at code 64 with the neighbours held still and stops after two calibration words that follow the 16 leading bits. The bench then finds the clock's position in the eye from every data transition in those words (the mean of each transition's distance to the next sampling edge less its distance from the previous one) and sets the model's clock-to-data offset so that the model, with its neighbours also still, gives the same figure at code 64 over the same bits. The training logic then runs in Icarus on the calibrated model of all 17 lanes, with the transistor lane as physical lane 1 and the calibrated offset as its own skew, and the bench takes the code that the logic found for that lane. At that code the calibrated model runs all 547,600 pairings of the legal shifts and the 256 random records for the two data and two clock neighbours over the bits that the transistor lane will compare, in about 3 CPU seconds. The bench alters the code sources, gives the neighbour sources the worst pairing's waveforms, and resumes the run, and 16 further words are compared with the bits sent. The calibration bits are never compared.
 
-The model takes the serializer's latency in whole bits, the forwarded clock's parity and the neighbours' mid-swing lag from a short transmit-only run, so that it sees the same bits on the same samplers as the transistors. The agreement row compares the transistor margin over the compared bits with the model's margin over the same bits, on the model with no offset fitted; the calibrated model's agreement is printed beside it. A project row holds the trained code within 3 ps of the transistor eye centre, and another holds the model's proof that the compared bits bring the worst combination of victim, neighbours and sampler that two PRBS7 periods give.
+The model takes the serializer's latency in whole bits, the forwarded clock's parity and the neighbours' lag from a short transmit-only run, and launches the clock trace's neighbours with the lane's skew, so that it sees the same bits on the same samplers as the transistors. The agreement row compares the transistor margin over the compared bits with the model's margin over the same bits, on the model with no offset fitted; the calibrated model's agreement is printed beside it. The locked row centre_error holds the trained code within 3 ps of the transistor eye centre of the compared bits.
 
 ### Run time
 
