@@ -838,7 +838,7 @@ Lanes train on PRBS9 because the deskew window that training finds must be the o
 
 Two checks serve training. The sweep check needs no alignment: every received bit must equal the bit nine before it xor the bit five before it, and no nine received bits in a row may all be zero, so a lane stuck at either level fails. It accepts a shifted copy, which is harmless during the sweeps.
 
-The alignment compares every lane with one common PRBS9 reference taken at the lane's training offset, and the error counters compare it with a PRBS7 reference at its link offset. Both references take every step together. A match fixes an offset only modulo the period, so a reference that starts a period away from the data would frame the words wrongly and still count no error. The references therefore start from a framing marker. Alignment restarts the transmit die over the sideband once every lane has its trained code, and the transmit die then sends two words of zeros on every lane and both sequences from their seeds (0x1ff and 0x7f) on the next word, PRBS9 on the lanes. The restart request arms the references at the all-zero state, and on the word after the one in which at least 9 lanes with a window show a word of zeros, they load their seeds advanced by two words. Alignment waits REF_WAIT words more, holds every lane at a slip of 4 and delays both references one bit at a time, 2 settle and 6 check words a step and at most 96 steps, until at least 9 of the 17 lanes are error-free. The images of the match a period away lie 511 bits off, far outside the search. That common offset is then moved into whole words of the reference and the same remainder of a word into every lane's slip, so that the words are framed as sent. Each lane not yet error-free then tries the slips within 4 bits of that frame, 3 settle and 13 check words a slip, and locks at the first error-free one. A lane stuck at either level, a lane that matches only outside its 4 bits, or a copy of another lane, at least 8 bits away, finds no slip and fails. A marker that has not come 120 words after the alignment request fails every lane.
+The alignment compares every lane with one common PRBS9 reference taken at the lane's training offset, and the error counters compare it with a PRBS7 reference at its link offset, through the same compare a lane, which the counters' enable switches to PRBS7. The PRBS7 reference takes only the whole words of the delay that alignment finds: it has no bit shifter of its own and holds for a word on every sixteenth bit step. A match fixes an offset only modulo the period, so a reference that starts a period away from the data would frame the words wrongly and still count no error. The references therefore start from a framing marker. Alignment restarts the transmit die over the sideband once every lane has its trained code, and the transmit die then sends two words of zeros on every lane and both sequences from their seeds (0x1ff and 0x7f) on the next word, PRBS9 on the lanes. The restart request arms the references at the all-zero state, and on the word after the one in which at least 9 lanes with a window show a word of zeros, they load their seeds advanced by two words. Alignment waits REF_WAIT words more, holds every lane at a slip of 4 and delays both references one bit at a time, 2 settle and 6 check words a step and at most 96 steps, until at least 9 of the 17 lanes are error-free. The images of the match a period away lie 511 bits off, far outside the search. That common offset is then moved into whole words of the reference and the same remainder of a word into every lane's slip, so that the words are framed as sent. Each lane not yet error-free then tries the slips within 4 bits of that frame, 3 settle and 13 check words a slip, and locks at the first error-free one. A lane stuck at either level, a lane that matches only outside its 4 bits, or a copy of another lane, at least 8 bits away, finds no slip and fails. A marker that has not come 120 words after the alignment request fails every lane.
 
 The marker is a run of 32 zeros, because no sequence up to PRBS15 holds a run of more than 15 equal bits, so it cannot be mistaken for a shift of the sequence, and the latching receiver holds a run of any length. It is sent at alignment and not at the clock step, because the lanes then sit at their trained codes, where every bit is decided cleanly, instead of at code 64. Only a restart that the receive die requests arms the reference, because a reset of the transmit die can move the acknowledge but never the request. The framing then depends on neither the acknowledge's delay nor REF_WAIT.
 
@@ -907,7 +907,7 @@ The sideband is bundled data with a two-phase handshake. The receive die sets sb
      - sends the logical lanes' data through the repair map
    * - 3
      - SB_PRBS
-     - sends, without a restart, PRBS9 on every lane when sb_data is 0 (training) and PRBS7 when it is 1 (link test)
+     - sends, without a restart, PRBS7 on every lane when sb_data is 1 (link test) and PRBS9 for any other value (0 names training)
 
 Ports of the logic
 ~~~~~~~~~~~~~~~~~~

@@ -264,6 +264,18 @@ Tie-break counts saturated
 Training centred on the PRBS7 eye
    Every lane trained on PRBS7 at its own offset, whose period holds at most 127 of the 256 joint patterns of a lane's last 4 bits and each neighbour's last 2, so at ss the link model trained code 67 where ten records of random data leave their window's centre at 64.5, and margin_1e15 was 0.160 UI against the stretch goal of 0.20 UI (W8). Fix: training runs on PRBS9 at 8 bits a lane, which holds every pattern on both samplers within a coarse point's 1,024 bits, and the link test keeps PRBS7. The link model at ss then trained code 65 with a random-data centre error of −1.54 ps and 0.216 UI at 1e-15.
 
+Cases picked by the end of their name
+   cocotb runs every test whose name ends in the name asked for, so a test named link_sequence_in_training would have run inside the training row's run of training, and a second copy case ran twice. Fix: the tests were renamed, and a test of the bench fails when one case's name ends with another's.
+
+Transmit reset at the other request level never met
+   The SB_PRBS that names the link test after a pass gives every passing training an even number of sideband commands, so transmit_reset_align_req1 met sb_req at level 0 again and no longer tested level 1. Fix: after a training that ran without a reset the case writes MISSION, which flips the level and covers a retrain from mission mode as well.
+
+Nine-bit sweep check
+   PRBS9 holds runs of 8 zeros, so PRBS7's rule that the new bits are not all zero would have failed good words. Fix: the check requires that the newest nine bits are not all zero, which PRBS9 never sends and a stuck lane always does.
+
+Logic bench slower on nine-bit keys
+   The first PRBS9 version of the logic bench took 20 to 38% more CPU, because the simulators loaded the link model's compiled code through the bus tables, idle BLAS threads spun beside them, and the 512-bit masks were read and split on every test start. Fix: the bus tables import the model only where they run it, every simulator gets one BLAS thread, and the masks are written as 32-bit pieces with a flag a code for clean tables. A run of the bench with 4 workers on an otherwise idle machine then took 364 CPU seconds for its 60 cases.
+
 Run time
 --------
 

@@ -75,7 +75,7 @@ The wire-load, supply-noise, supply-domain and crossed-corner lane runs were mad
 
 ![eye at the samplers, 4 mm, ss](doc/eye_4mm_ss.png)
 
-The eye is out minus outb at the samplers' inputs, folded on the ck rising edges of the ss lane_4mm run over its compared bits, after training and with the worst legal neighbours. `tools/plot_eye.py` made it and `doc/eye_4mm_tt.png` from those runs' waveforms, `channel/plot_loss.py` made `doc/channel_loss.png`, `tools/plot_bathtub.py` made `doc/bathtub_ss.png` from the model at the link_model bench's trained code, over ten records of random data, and `tools/plot_training.py` made `doc/training_trace_tt.png` from the link_model bench's training run at tt.
+The eye is out minus outb at the samplers' inputs, folded on the ck rising edges of the ss lane_4mm run of the clean-clone CI run of commit 41464ce over its compared bits, after training and with the model's worst neighbour data. `tools/plot_eye.py` made it and `doc/eye_4mm_tt.png` from those runs' waveforms, `channel/plot_loss.py` made `doc/channel_loss.png`, `tools/plot_bathtub.py` made `doc/bathtub_ss.png` from the model at the link_model bench's trained code, over ten records of random data, and `tools/plot_training.py` made `doc/training_trace_tt.png` from the link_model bench's training run at tt.
 
 ### How lane_4mm calibrates the model and picks its neighbours
 
@@ -85,74 +85,77 @@ The model takes the serializer's latency in whole bits, the forwarded clock's pa
 
 ### Run time
 
-Wall and CPU times of every bench run, read from the `wall_s` and `cpu_s` that each bench prints, in the last clean-clone CI run on 8 cores (commit b13bb80, whose figures in every row are those above), beside those of the clean-clone run of the design before the framing work (commit 959418f) on an earlier machine of the same kind. `make run-times` prints the columns of this run and the stage tables below from a signoff run's logs (`tools/run_times.py`); the earlier columns and the time-outs are typed in from that run and `signoff/arcplate.toml`. signoff starts eight runs at a time in the order of the specification's rows and then plants each fault in a copy of the tree and reruns its row at every corner, so CI's wall time is the longest chain of main runs plus the longest fault rerun. The receive top's flow is the longest main run. Each bench's time-out in `signoff/arcplate.toml` is at least twice its wall time.
+Wall and CPU times of every bench run, read from the `wall_s` and `cpu_s` that each bench prints, in the last clean-clone CI run on 8 cores (commit 02cc24f, whose code is that of 41464ce and whose figures in every row are those above), beside those of the clean-clone run of commit b13bb80, the design before training on PRBS9. `make run-times` prints the columns of this run and the stage tables below from a signoff run's logs (`tools/run_times.py`); the earlier columns and the time-outs are typed in from that run and `signoff/arcplate.toml`. signoff starts eight runs at a time in the order of the specification's rows and then plants each fault in a copy of the tree and reruns its row at every corner, so CI's wall time is the longest chain of main runs plus the longest fault rerun. The receive top's flow is the longest main run. Each bench's time-out in `signoff/arcplate.toml` is at least twice its wall time.
 
 | Bench | Runs | Before: wall a run (min) | CPU a run (min) | Now: wall a run (min) | CPU a run (min) | CPU in all (min) | Time-out (min) |
 |---|---|---|---|---|---|---|---|
-| flow_rx | once | 16.8 | 58.4 | 18.5 | 65.3 | 65.3 | 60 |
-| flow_tx | once, and once more for a fault | 4.1 to 6.5 | 9.6 to 14.0 | 5.3 to 8.2 | 12.7 to 19.3 | 31.9 | 20 |
-| lane_4mm | tt, ss, ff | 13.2 to 15.0 | 10.9 to 12.3 | 14.8 to 16.8 | 12.3 to 13.9 | 39.4 | 65 |
-| lane_1mm | tt | 15.1 | 12.4 | 16.8 | 13.8 | 13.8 | 60 |
-| link_model | tt, ss, ff, and three more for a fault | 1.1 to 1.9 | 1.6 to 2.2 | 1.3 to 2.0 | 1.8 to 2.3 | 12.5 | 10 |
-| logic | once, and once more for a fault | 2.4 to 2.9 | 5.5 to 5.7 | 2.6 to 3.3 | 6.6 to 7.5 | 14.1 | 20 |
-| deskew | tt, ss, ff | 1.3 to 2.2 | 2.0 to 2.7 | 1.4 to 1.5 | 2.5 to 2.6 | 7.5 | 10 |
-| rx_mismatch | tt, ss, ff, and three more for a fault | 0.9 to 2.3 | 1.0 to 1.2 | 0.8 to 1.7 | 0.8 to 1.0 | 5.7 | 10 |
-| rx_noise | tt, ss, ff | 0.7 to 1.0 | 0.6 to 0.7 | 1.4 to 1.6 | 0.7 to 0.8 | 2.3 | 5 |
-| rx_supply | tt, ss, ff | 0.2 | 0.1 | 0.2 | 0.1 | 0.3 | 5 |
-| all |  |  | 167.9 |  |  | 192.9 |  |
+| flow_rx | once | 18.5 | 65.3 | 10.6 | 40.7 | 40.7 | 60 |
+| flow_tx | once, and once more for a fault | 5.3 to 8.2 | 12.7 to 19.3 | 4.5 to 4.7 | 10.2 to 13.3 | 23.6 | 20 |
+| lane_4mm | tt, ss, ff | 14.8 to 16.8 | 12.3 to 13.9 | 6.9 to 8.3 | 6.0 to 7.2 | 19.9 | 65 |
+| lane_1mm | tt | 16.8 | 13.8 | 8.1 | 6.8 | 6.8 | 60 |
+| link_model | tt, ss, ff, and three more for a fault | 1.3 to 2.0 | 1.8 to 2.3 | 0.9 to 1.2 | 1.2 to 1.4 | 8.0 | 10 |
+| logic | once, and once more for a fault | 2.6 to 3.3 | 6.6 to 7.5 | 2.0 to 2.4 | 4.8 to 5.1 | 9.9 | 20 |
+| deskew | tt, ss, ff | 1.4 to 1.5 | 2.5 to 2.6 | 0.8 | 1.4 | 4.1 | 10 |
+| rx_mismatch | tt, ss, ff, and three more for a fault | 0.8 to 1.7 | 0.8 to 1.0 | 0.5 to 1.0 | 0.6 | 3.6 | 10 |
+| rx_noise | tt, ss, ff | 1.4 to 1.6 | 0.7 to 0.8 | 0.8 to 0.9 | 0.4 | 1.2 | 5 |
+| rx_supply | tt, ss, ff | 0.2 | 0.1 | 0.1 | 0.1 | 0.2 | 5 |
+| all |  |  | 192.9 |  |  | 117.8 |  |
 
-That run took 29.8 minutes and ended SIGNOFF PASS: 1.0 minute of set-up and tests, 23.4 of main runs and 5.4 of fault reruns, the longest the transmit top's flow. It meets both aims, of 30 minutes and 200 CPU minutes. Runs of commits 0087b2c and 8fb4072, whose RTL differs only in the snapshot's guard against a second write, took 29.4 and 31.0 minutes and 187.7 and 196.7 CPU minutes, so CI sits at the edge of its wall-time aim (pending ci_time). The logic bench has 55 cases against 38, with six trainings under a transmit-die reset, and its fault rerun runs them all again, so it costs 14.1 CPU minutes in all against 11.1. The first run of the framing work, whose logic bench took 12.7 to 13.4 CPU minutes a run before the gearbox's slip stages were written as continuous assigns, took 34.9 minutes and 221.8 CPU minutes with the same figures in every row but the receive top's, whose routing differed slightly. The benches that did not change took up to an eighth more CPU in these runs than in the earlier one (the lanes 50.3 to 53.8 against 47.7 CPU minutes), as runs of one design have done from machine to machine. The receive top's flow starts about 5 minutes in, behind the short benches in the order of the rows, and ends the main runs.
+That run took 18.9 minutes and ended SIGNOFF OPEN, with the sampling margin at ss as its one open row: 0.7 minutes of set-up and tests, 13.6 of main runs and 4.6 of fault reruns. The first clean-clone run of the same code (commit 41464ce) took 33.7 minutes and 180.5 CPU minutes with the same figures in every row. It ran while other simulations took one to three of the 8 cores, and its unchanged benches took up to twice the CPU of this run (rx_noise 0.6 to 0.7 against 0.4, deskew 1.7 to 1.8 against 1.4), as runs of one design have done from host to host, so the two runs bound what CI costs (pending ci_time). Every bench ran faster in the second run, by about the same factor, so the changes of this release cannot be read from the two columns. The characterisation of the link model now takes its deskew gaps at three codes and its crosstalk with the victim high and low, which cost about 20 CPU seconds a run in a run beside an old copy, over ten characterisations a CI run.
 
-The stages of the flow and lane benches in the same run follow, each cell the wall and CPU minutes. In a lane run the characterisation runs beside the transmit-only run, the operating point and the calibration bits, so its stages add up to more than the run's wall time. The receive top's detailed routing took the first pass from nothing and a second that reroutes every net from 3,072 violations, then three short passes. It starts about 12 minutes into the main runs, on 8 threads, while the lane runs are in their compared bits, so for about 4 minutes the flow and the four lanes share the cores (pending flow_threads_beside_lanes). The transmit top routed in 6 passes from 319 violations in the main run, more than the one or two aimed at (pending tx_route_passes). The flow's stages up to global routing skip the flow's own metric reports, which no bench reads.
+The stages of the flow and lane benches in the same run follow, each cell the wall and CPU minutes. In a lane run the characterisation runs beside the transmit-only run, the operating point and the calibration bits, so its stages add up to more than the run's wall time. The receive top's detailed routing took four passes from 2,973 violations after the first. The transmit top routed in 4 passes from 532 violations, more than the one or two aimed at (pending tx_route_passes). The flow's stages up to global routing skip the flow's own metric reports, which no bench reads.
 
 | flow_rx stage | tt |
 |---|---|
-| synthesis | 0.7 / 0.6 |
-| floorplan | 0.8 / 0.8 |
-| place | 3.1 / 4.0 |
-| cts | 0.8 / 0.9 |
-| global_route | 1.6 / 2.3 |
-| detailed_route | 9.5 / 54.2 |
-| finish | 1.0 / 1.5 |
-| slack_slow | 0.2 / 0.3 |
-| slack_fast | 0.2 / 0.3 |
-| whole run | 18.5 / 65.3 |
+| synthesis | 0.5 / 0.4 |
+| floorplan | 0.5 / 0.4 |
+| place | 1.9 / 2.9 |
+| cts | 0.5 / 0.5 |
+| global_route | 0.7 / 1.2 |
+| detailed_route | 5.2 / 33.4 |
+| finish | 0.8 / 1.2 |
+| slack_slow | 0.1 / 0.2 |
+| slack_fast | 0.1 / 0.2 |
+| whole run | 10.6 / 40.7 |
 
 | flow_tx stage | tt | tt, fault rerun |
 |---|---|---|
-| synthesis | 0.2 / 0.2 | 0.2 / 0.2 |
-| floorplan | 0.4 / 0.4 | 0.4 / 0.4 |
-| place | 1.2 / 1.4 | 0.9 / 1.3 |
-| cts | 0.3 / 0.3 | 0.2 / 0.3 |
-| global_route | 0.3 / 0.7 | 0.2 / 0.5 |
-| detailed_route | 4.1 / 15.0 | 2.1 / 8.9 |
-| finish | 0.7 / 0.6 | 0.5 / 0.5 |
-| slack_slow | 0.2 / 0.1 | 0.1 / 0.1 |
-| slack_fast | 0.2 / 0.1 | 0.1 / 0.1 |
-| whole run | 8.2 / 19.3 | 5.3 / 12.7 |
+| synthesis | 0.2 / 0.1 | 0.2 / 0.1 |
+| floorplan | 0.3 / 0.2 | 0.4 / 0.2 |
+| place | 1.2 / 2.1 | 0.8 / 1.5 |
+| cts | 0.1 / 0.2 | 0.2 / 0.2 |
+| global_route | 0.2 / 0.3 | 0.2 / 0.4 |
+| detailed_route | 1.8 / 6.4 | 2.0 / 9.8 |
+| finish | 0.4 / 0.4 | 0.4 / 0.5 |
+| slack_slow | 0.1 / 0.1 | 0.1 / 0.1 |
+| slack_fast | 0.1 / 0.1 | 0.1 / 0.1 |
+| whole run | 4.7 / 10.2 | 4.5 / 13.3 |
 
 | lane_4mm stage | ff | ss | tt |
 |---|---|---|---|
-| characterisation | 1.6 / 1.6 | 1.7 / 1.6 | 1.7 / 1.7 |
-| transmit_phase | 1.7 / 0.9 | 1.5 / 0.7 | 1.5 / 0.8 |
-| operating_point | 0.7 / 0.4 | 0.2 / 0.1 | 0.5 / 0.3 |
-| calibration_bits | 3.3 / 2.3 | 3.0 / 2.0 | 3.3 / 2.1 |
-| training | 0.6 / 0.4 | 0.6 / 0.4 | 0.5 / 0.4 |
+| transmit_phase | 1.0 / 0.5 | 0.8 / 0.4 | 0.9 / 0.4 |
+| characterisation | 1.3 / 1.1 | 1.2 / 1.1 | 1.3 / 1.1 |
+| operating_point | 0.4 / 0.2 | 0.1 / 0.1 | 0.4 / 0.2 |
+| calibration_bits | 1.8 / 1.3 | 1.7 / 1.1 | 1.7 / 1.2 |
+| training | 0.2 / 0.2 | 0.3 / 0.2 | 0.2 / 0.2 |
 | neighbour_search | 0.0 / 0.0 | 0.0 / 0.0 | 0.0 / 0.0 |
-| compared_bits | 10.5 / 8.2 | 9.5 / 7.3 | 10.4 / 7.9 |
+| compared_bits | 4.8 / 3.8 | 4.0 / 3.1 | 4.5 / 3.5 |
 | analysis | 0.0 / 0.0 | 0.0 / 0.0 | 0.0 / 0.0 |
-| whole run | 16.8 / 13.9 | 14.8 / 12.3 | 16.2 / 13.2 |
+| crosstalk_jitter | 0.0 / 0.0 | 0.0 / 0.0 | 0.0 / 0.0 |
+| whole run | 8.3 / 7.2 | 6.9 / 6.0 | 7.8 / 6.7 |
 
 | lane_1mm stage | tt |
 |---|---|
-| transmit_phase | 1.4 / 0.7 |
-| characterisation | 1.7 / 1.6 |
-| training | 0.8 / 0.5 |
+| transmit_phase | 0.8 / 0.4 |
+| characterisation | 1.2 / 1.1 |
+| training | 0.3 / 0.2 |
 | neighbour_search | 0.0 / 0.0 |
-| operating_point | 0.5 / 0.3 |
-| compared_bits | 13.7 / 10.6 |
+| operating_point | 0.2 / 0.2 |
+| compared_bits | 6.2 / 4.9 |
 | analysis | 0.0 / 0.0 |
-| whole run | 16.8 / 13.8 |
+| crosstalk_jitter | 0.0 / 0.0 |
+| whole run | 8.1 / 6.8 |
+
 
 `doc/datasheet.rst` has the block figures, the deskew sums, the receiver's budgets, the logic's size, ports, registers, training sequence and routed layout, the logic bench's cases, the wire-load and supply-noise studies, the crossed corners and every row of the specification and the project's own rows at every corner, `doc/design_review.rst` the reviews of the plan, of the first lane, of the logic, of the complete slice and of the worst-neighbour slice, and `doc/failures.rst` the design failures met so far.
 
