@@ -1176,21 +1176,42 @@ SAMPLER_SWEEP = {"coarse": np.concatenate([[30], np.arange(20, -24, -2)]) * 1e-1
                  "fine_step": 0.5e-12, "max_step": 1e-12}
 
 
+TRIM_CODES = 32
+TRIM_MID = 16
+
+
+def trim_table(found, name):
+    """One receiver's offsets at every trim code, in mV, rising with the code."""
+    values = found.get(name) if isinstance(found, dict) else None
+    try:
+        table = np.asarray(values, dtype=float)
+    except (TypeError, ValueError) as err:
+        raise CharacteriseError(f"trim offsets of the {name} receiver are {values!r}") from err
+    if table.shape != (TRIM_CODES,) or not np.isfinite(table).all():
+        raise CharacteriseError(f"trim offsets of the {name} receiver: {TRIM_CODES} finite values needed, "
+                                f"got {values!r}")
+    if (np.diff(table) <= 0).any():
+        raise CharacteriseError(f"the {name} receiver's offset does not rise with the trim code: "
+                                f"{np.round(table * 1e3, 2).tolist()} mV")
+    return table * 1e3
+
+
 def lane_offsets(corner, folder):
-    """Input-referred offsets of the data and clock receivers at the lane's mismatch seed."""
+    """Input-referred offsets of the data and clock receivers at the lane's
+    mismatch seed, at every trim code. The untrimmed offset is the one at the
+    trim's reset code."""
     receiver = receiver_module()
     try:
-        measure, seed = receiver.input_offsets, receiver.LANE_SEED
+        measure, seed = receiver.trim_offsets, receiver.LANE_SEED
     except AttributeError as err:
-        raise CharacteriseError("the receivers' offsets need input_offsets() and LANE_SEED from "
+        raise CharacteriseError("the receivers' offsets need trim_offsets() and LANE_SEED from "
                                 f"arcplate.receiver ({err})") from err
     found = measure(corner, folder, seed)
     values = {}
     for name in ("data", "clock"):
-        value = found.get(name) if isinstance(found, dict) else None
-        if not isinstance(value, (int, float)) or not math.isfinite(value):
-            raise CharacteriseError(f"receiver offset of the {name} receiver is {value!r}")
-        values[f"offset_{name}_mv"] = float(value) * 1e3
+        table = trim_table(found, name)
+        values[f"trim_offset_{name}_mv"] = [float(value) for value in table]
+        values[f"offset_{name}_mv"] = float(table[TRIM_MID])
     values["mismatch_seed"] = int(seed)
     return values
 
@@ -1200,8 +1221,10 @@ def sampler_parameters(found):
             "sampler_clk_to_q_ps": min(found["clk_to_q_setup"], found["clk_to_q_hold"]) * 1e12}
 
 
-def characterise(corner, folder, jobs=2, trace="trace_4mm"):
-    """Every parameter of the link model at one corner, at most jobs ngspice runs at once."""
+def characterise(corner, folder, jobs=2, trace="trace_4mm", offsets=None):
+    """Every parameter of the link model at one corner, at most jobs ngspice
+    runs at once. offsets, as lane_offsets() returns them, saves their run
+    for a bench that needed them first."""
     if not isinstance(jobs, int) or jobs < 1:
         raise CharacteriseError(f"jobs must be a positive integer, got {jobs!r}")
     folder = Path(folder)
@@ -1222,7 +1245,8 @@ def characterise(corner, folder, jobs=2, trace="trace_4mm"):
                 characterise_sampler(folder / "sampler", corner, **SAMPLER_SWEEP))),
             "weights": submit(run_deskew, corner, folder / "deskew_weights", bits, "weights"),
             "gaps": submit(run_deskew, corner, folder / "deskew_gaps", bits, "gaps"),
-            "offsets": submit(lane_offsets, corner, folder / "offsets"),
+            "offsets": (submit(lane_offsets, corner, folder / "offsets") if offsets is None
+                        else pool.submit(dict, offsets)),
             "noise": submit(run_noise, corner, folder / "noise"),
         }
 

@@ -293,6 +293,25 @@ def _resample(wave, step, lead, shift, tolerance):
     return values[:stop]
 
 
+TRIM_CODES = 32
+TRIM_MID = 16
+
+
+def trimmed(params, data_code, clock_code=TRIM_MID):
+    """The parameters with each receiver's offset at its trim code, from the
+    offsets characterised at every code."""
+    result = dict(params)
+    for name, code in (("data", data_code), ("clock", clock_code)):
+        if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or not 0 <= code < TRIM_CODES:
+            raise ModelError(f"trim code {code!r} of the {name} receiver is not one of 0 to {TRIM_CODES - 1}")
+        table = _array(params, f"trim_offset_{name}_mv", minimum=TRIM_CODES)
+        if table.size != TRIM_CODES or (np.diff(table) <= 0).any():
+            raise ModelError(f"trim_offset_{name}_mv must hold {TRIM_CODES} offsets rising with the code")
+        result[f"offset_{name}_mv"] = float(table[code])
+        result[f"trim_{name}_code"] = int(code)
+    return result
+
+
 class Link:
     """Model parameters prepared for one simulation grid."""
 

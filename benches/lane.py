@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from arcplate import (characterise, compare, edges, energy, model, prbs, receiver, spice,  # noqa: E402
+from arcplate import (bus, characterise, compare, edges, energy, model, prbs, receiver, spice,  # noqa: E402
                       supply_network, timing)
 from arcplate.deck import LEAF_CELLS  # noqa: E402
 from channel import generate  # noqa: E402
@@ -34,6 +34,7 @@ TRAN = "tran 1p"
 MAX_STEP = "3p"
 OPTIONS = "klu"
 STRONG = 1
+TRIM_BITS = 5
 
 # word timing: words change 50 ps after c1 rises and are taken on its falling edge
 T0 = 200e-12
@@ -153,6 +154,18 @@ def code_sources(code, width):
 def code_alters(code, width):
     return "\n".join(f"alter vk{bit} dc = {VDD * value:.4f}"
                      for bit, value in enumerate(code_bits(code, width)))
+
+
+def trim_sources(data, clock):
+    """Calibration off, and both receivers' trim codes, as static levels."""
+    lines = [f"vcal cal_src 0 dc 0", f"rcal cal_src cal {SOURCE_OHMS}"]
+    for prefix, code in (("t", data), ("ct", clock)):
+        if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or not 0 <= code < model.TRIM_CODES:
+            raise BenchError(f"trim code {code!r} is outside 0 to {model.TRIM_CODES - 1}")
+        for bit in range(TRIM_BITS):
+            lines.append(f"v{prefix}{bit} {prefix}{bit}_src 0 dc {VDD * ((code >> bit) & 1):.4f}")
+            lines.append(f"r{prefix}{bit} {prefix}{bit}_src {prefix}{bit} {SOURCE_OHMS}")
+    return "\n".join(lines)
 
 
 def transmit_sources(count, seed=0x7F, skew=0.0):
@@ -377,7 +390,7 @@ def neighbour_lag(timing, params):
     return lag - UI if lag > UI / 2 else lag
 
 
-def lane_deck(config, count, timing, code, width, streams, skew=0.0):
+def lane_deck(config, count, timing, code, width, streams, skew=0.0, trim=model.TRIM_MID):
     trace = config["trace"]
     sent, sources = transmit_sources(count, skew=skew)
     lines = [f"{config['name']} PRBS7 lane bench",
@@ -396,6 +409,7 @@ def lane_deck(config, count, timing, code, width, streams, skew=0.0):
                      "vrxclock vdd_clock 0 {vdd}\nvneighbour vdd_neighbour 0 {vddtx}\n")
     lines.append(sources)
     lines.append(code_sources(code, width))
+    lines.append(trim_sources(trim, model.TRIM_MID))
     lines.append(f"vrstb rstb_src 0 pwl(0 0 {RESET_RELEASE:.4e} 0 {RESET_RELEASE + RAMP:.4e} {{vdd}})")
     lines.append(f"rrstb rstb_src rstb {SOURCE_OHMS}")
     lines.append(neighbour_sources(streams, timing["neighbour_delay"]))
@@ -405,6 +419,7 @@ def lane_deck(config, count, timing, code, width, streams, skew=0.0):
     codes = " ".join(f"k{bit}" for bit in range(width))
     lines.append(f"xlane d0 d1 d2 d3 d4 d5 d6 d7 c1 c2 c4 c4q strong {codes} rstb\n"
                  "+ txpad rxpad clktxpad clkrxpad q0 q1 q2 q3 q4 q5 q6 q7 ck1 ck ckb\n"
+                 "+ cal t0 t1 t2 t3 t4 ct0 ct1 ct2 ct3 ct4\n"
                  "+ vddtx vdd vddtx_clock vdd_clock 0 lane")
     lines.append("\n".join(f"cgear{bit} q{bit} 0 {{{GEARBOX_DATA_PIN:.3e}+wire}}" for bit in range(8)))
     lines.append(f"cgearck ck1 0 {{{GEARBOX_CLOCK_PIN:.3e}+wire}}")
@@ -699,15 +714,25 @@ def mismatch_alters(seed):
     return "\n".join(lines)
 
 
-def trained_code(params, folder):
+def calibrated_trim(offsets):
+    """The trim code that the logic's calibration finds for this lane on the
+    model, from the offsets at every code."""
+    masks = bus.calibration_masks(offsets, [None] * bus.LANES)[LANE_POSITION]
+    return bus.calibration_code(masks)[0]
+
+
+def trained_code(params, folder, trim):
     """The code that the training logic finds for this lane on the model. The
     lane's clock-to-data offset is its own skew, so the other lanes train on
-    the shared clock as characterised."""
+    the shared clock as characterised. The lane runs with its trim code set
+    before the logic calibrates, so the logic must find the same one."""
     shared = dict(params, clock_data_offset_ps=0.0)
-    record, codes = logic.train(shared, folder, own_lane=LANE_POSITION,
-                                own_skew_ps=-float(params["clock_data_offset_ps"]))
-    if not record["passed"] or codes is None:
+    record, codes, trims = logic.train(shared, folder, own_lane=LANE_POSITION,
+                                       own_skew_ps=-float(params["clock_data_offset_ps"]))
+    if not record["passed"] or codes is None or trims is None:
         raise BenchError(f"training on the model did not pass: {record}")
+    if trims[LANE_POSITION] != trim:
+        raise BenchError(f"the logic calibrated trim code {trims[LANE_POSITION]}, the lane runs {trim}")
     return codes[LANE_POSITION], record
 
 
@@ -719,6 +744,10 @@ def print_parameters(params):
     """Block parameters that the bench prints. Only the bench's own thread
     prints, because lines from two threads can interleave."""
     print(f"mismatch_seed = {params['mismatch_seed']}")
+    table = params["trim_offset_data_mv"]
+    print(f"untrimmed_offset_data_mv = {table[model.TRIM_MID]:.2f}")
+    print(f"trim_step_data_mv = {(table[-1] - table[0]) / (len(table) - 1):.3f}")
+    print(f"trim_code = {params['trim_data_code']}")
     print(f"offset_data_mv = {params['offset_data_mv']:.2f}")
     print(f"offset_clock_mv = {params['offset_clock_mv']:.2f}")
     print(f"sampler_setup_ps = {params['sampler_setup_ps']:.2f}")
@@ -730,7 +759,7 @@ def print_parameters(params):
 OPERATING_POINT_DONE = "Initial Transient Solution"
 
 
-def run_lane(config, folder, timing, width, stages, train=None, code=None, streams=None):
+def run_lane(config, folder, timing, width, stages, train=None, code=None, streams=None, trim=model.TRIM_MID):
     """One ngspice session of the whole lane. With train, the run stops
     after the calibration bits with the neighbours still, train() returns the
     code and the neighbours' streams for the rest of the run, and the run
@@ -746,7 +775,7 @@ def run_lane(config, folder, timing, width, stages, train=None, code=None, strea
     count = 8 * int(np.ceil((tstop - DATA_START) / WORD) + 1)
     if streams is None:
         streams = {name: np.zeros(count, dtype=np.uint8) for name in NEIGHBOURS}
-    sent, deck = lane_deck(config, count, timing, start_code, width, streams, timing["skew"])
+    sent, deck = lane_deck(config, count, timing, start_code, width, streams, timing["skew"], trim)
     code = start_code
     probes, columns = lane_probes()
     tran = f"{TRAN} {tstop:.5e} 0 {MAX_STEP}"
@@ -851,26 +880,40 @@ def main(argv=None):
                    time.monotonic() - started)
         return found
 
-    def characterised(jobs):
-        params = characterise.characterise(CORNER, folder / "blocks", jobs=jobs, trace=config["trace"])
+    def characterised(jobs, offsets):
+        params = characterise.characterise(CORNER, folder / "blocks", jobs=jobs, trace=config["trace"],
+                                           offsets=offsets)
         stages.add("characterisation", params["characterise_cpu_s"], params["characterise_wall_s"])
         return params
 
-    # The characterisation, which measures both receivers' offsets at the
-    # lane's seed, runs beside the transmit-only run and the lane run up to
-    # its pause, because the lane needs its parameters only for training.
+    def trim_offsets():
+        started, cpu = time.monotonic(), time.thread_time()
+        found = characterise.lane_offsets(CORNER, folder / "offsets")
+        stages.add("receiver_offsets", time.thread_time() - cpu + spice.usage_under(folder / "offsets")[0],
+                   time.monotonic() - started)
+        return found
+
+    # The receivers' offsets at every trim code come first, beside the
+    # transmit-only run, because the lane runs from its start at the code
+    # that the logic's calibration finds. The rest of the characterisation
+    # runs beside the lane run up to its pause, because the lane needs those
+    # parameters only for training.
     pool = ThreadPoolExecutor(max_workers=1)
     if NOISE:
         # one ngspice process at a time, so that study runs can share cores
         timing = timed_transmit()
-        params = characterised(1)
+        offsets = trim_offsets()
+        params = characterised(1, offsets)
 
         def waiting():
             return params
     else:
         # two ngspice runs at a time: one at a time gained nothing in CI
-        waiting = pool.submit(characterised, 2).result
+        measured = pool.submit(trim_offsets)
         timing = timed_transmit()
+        offsets = measured.result()
+        waiting = pool.submit(characterised, 2, offsets).result
+    trim = calibrated_trim(offsets)
     print(f"skew_ps = {timing['skew'] * 1e12:.1f}")
     print(f"neighbour_delay_ps = {timing['neighbour_delay'] * 1e12:.2f}")
     print(f"pad_phase_ps = {timing['pad_phase'] * 1e12:.2f}")
@@ -885,7 +928,7 @@ def main(argv=None):
             print(f"neighbour_{die}_mean_ma = {shapes['mean'] * 1e3:.3f}")
             print(f"neighbour_{die}_fit_rms_ma = {shapes['rms_error'] * 1e3:.3f}")
     try:
-        figures = lane_run(config, folder, width, timing, waiting, stages, args.neighbours)
+        figures = lane_run(config, folder, width, timing, waiting, stages, trim, args.neighbours)
     finally:
         pool.shutdown(wait=True, cancel_futures=True)
     for name, value in figures.items():
@@ -896,13 +939,13 @@ def main(argv=None):
     return 0
 
 
-def on_transistors(params, timing):
-    """Block parameters with the lane's own clock parity, neighbour lag and
-    skew: the model as characterised, nothing fitted to the lane run. The
-    skew moves the victim and all four neighbours against the clock, so the
-    clock trace's neighbours launch with the skewed data."""
+def on_transistors(params, timing, trim):
+    """Block parameters with the lane's own clock parity, neighbour lag,
+    skew and trim code: the model as characterised, nothing fitted to the
+    lane run. The skew moves the victim and all four neighbours against the
+    clock, so the clock trace's neighbours launch with the skewed data."""
     skew_ps = timing["skew"] * 1e12
-    return dict(params, clock_parity=timing["clock_parity"], neighbour_lag_ps=neighbour_lag(timing, params) * 1e12,
+    return dict(model.trimmed(params, trim), clock_parity=timing["clock_parity"], neighbour_lag_ps=neighbour_lag(timing, params) * 1e12,
                 clock_data_offset_ps=-skew_ps, clock_neighbour_launch_ps=skew_ps)
 
 
@@ -920,7 +963,7 @@ def crosstalk_jitter(params):
             "clock": model.crosstalk_jitter(link, "clock", pattern, pairs)}
 
 
-def lane_run(config, folder, width, timing, characterised, stages, forced=None):
+def lane_run(config, folder, width, timing, characterised, stages, trim, forced=None):
     """Training, the neighbour search (or the forced neighbours) and the
     lane run; characterised() waits for the block parameters."""
     trained = {}
@@ -938,7 +981,7 @@ def lane_run(config, folder, width, timing, characterised, stages, forced=None):
         code that the training logic then finds on the model, and the
         neighbours that the model finds worst at that code, switched on
         with the code."""
-        params = on_transistors(characterised(), timing)
+        params = on_transistors(characterised(), timing, trim)
         stages.restart()
         sampler = sampler_window(params)
         print_parameters(params)
@@ -947,7 +990,7 @@ def lane_run(config, folder, width, timing, characterised, stages, forced=None):
                                                  *model_patterns(CALIBRATION_BITS, timing, None, 0))
         trained.update(params=calibrated, predictive=params, sampler=sampler,
                        calibration={"code": code, "centre": centre, "edge_centre": edge_centre})
-        trained["code"], trained["record"] = trained_code(calibrated, folder / "training")
+        trained["code"], trained["record"] = trained_code(calibrated, folder / "training", trim)
         stages.mark("training")
         start = int(np.ceil((switch - T0 - timing["neighbour_delay"]) / UI)) + 1
         window = predicted_window(calibrated, trained["code"], timing, count, valid_from, tstop - 2.5 * WORD)
@@ -959,11 +1002,11 @@ def lane_run(config, folder, width, timing, characterised, stages, forced=None):
     # characterised, with the neighbours searched before the run
     streams = None
     if not config["calibrate"]:
-        params = on_transistors(characterised(), timing)
+        params = on_transistors(characterised(), timing, trim)
         stages.restart()
         print_parameters(params)
         trained.update(params=params, predictive=params, sampler=sampler_window(params))
-        trained["code"], trained["record"] = trained_code(params, folder / "training")
+        trained["code"], trained["record"] = trained_code(params, folder / "training", trim)
         stages.mark("training")
         tstop = SETTLED + (COMPARED_WORDS + 3.2) * WORD
         count = 8 * int(np.ceil((tstop - DATA_START) / WORD) + 1)
@@ -972,7 +1015,7 @@ def lane_run(config, folder, width, timing, characterised, stages, forced=None):
         stages.mark("neighbour_search")
     sent, tstop, valid_from, code, streams = run_lane(config, folder / "lane", timing, width, stages,
                                                       train if config["calibrate"] else None,
-                                                      trained.get("code"), streams)
+                                                      trained.get("code"), streams, trim)
     stages.restart()
     (folder / "parameters.json").write_text(json.dumps(
         {"predictive": trained["predictive"], "trained": trained["params"], "timing": timing,

@@ -77,7 +77,7 @@ def main(argv=None):
 
     # the logic trains all 17 lanes on this corner's model, one lane stuck and
     # the lane that the transistor benches run on its own offsets with no skew
-    record, codes = logic.train(params, folder / "training", own_lane=LANE_POSITION)
+    record, codes, trims = logic.train(params, folder / "training", own_lane=LANE_POSITION)
     stages.mark("training")
     if "status" not in record:
         raise logic.LogicError(f"the training case recorded no status: {record}")
@@ -91,11 +91,14 @@ def main(argv=None):
     else:
         print(f"training did not pass, so training_word_clocks is not printed: {record}", file=sys.stderr)
 
-    # margins at the code that the logic trained for that lane
-    link = model.Link(params)
-    if codes is None:
+    # margins at the codes that the logic calibrated and trained for that lane
+    if codes is None or trims is None:
         print("training gave no codes, so the model's margins are not printed", file=sys.stderr)
     else:
+        trim = trims[LANE_POSITION]
+        link = model.Link(model.trimmed(params, trim))
+        print(f"trim_code = {trim}")
+        print(f"trimmed_offset_data_mv = {link.offset['data'] * 1e3:.2f}")
         code = codes[LANE_POSITION]
         found = model.simulate(link, code)
         if found["errors"]:

@@ -431,14 +431,41 @@ def test_missing_receiver_module_fails(monkeypatch, tmp_path):
         ch.lane_offsets("tt", tmp_path)
 
 
+def fake_trims(data, clock):
+    return lambda corner, folder, seed: {"data": data, "clock": clock}
+
+
 def test_offsets_from_a_fake_receiver(monkeypatch, tmp_path):
     import types
-    fake = types.SimpleNamespace(LANE_SEED=4, input_offsets=lambda corner, folder, seed: {"data": 2e-3, "clock": -1e-3})
+    codes = np.arange(32)
+    data = list(2e-3 + 0.7e-3 * (codes - 16))
+    clock = list(-1e-3 + 0.8e-3 * (codes - 16))
+    fake = types.SimpleNamespace(LANE_SEED=4, trim_offsets=fake_trims(data, clock))
     monkeypatch.setitem(sys.modules, "arcplate.receiver", fake)
     found = ch.lane_offsets("tt", tmp_path)
     assert found["offset_data_mv"] == pytest.approx(2.0)
     assert found["offset_clock_mv"] == pytest.approx(-1.0)
-    fake.input_offsets = lambda corner, folder, seed: {"data": float("nan"), "clock": 0.0}
+    assert found["trim_offset_data_mv"][0] == pytest.approx(2.0 - 11.2)
+    assert found["trim_offset_clock_mv"][31] == pytest.approx(-1.0 + 12.0)
+    assert found["mismatch_seed"] == 4
+
+
+@pytest.mark.parametrize("garble", ["nan", "short", "falling", "flat", "missing"])
+def test_garbled_trim_offsets_fail(monkeypatch, tmp_path, garble):
+    import types
+    data = list(0.7e-3 * (np.arange(32) - 16))
+    if garble == "nan":
+        data[5] = float("nan")
+    elif garble == "short":
+        data = data[:31]
+    elif garble == "falling":
+        data = data[::-1]
+    elif garble == "flat":
+        data[20] = data[19]
+    elif garble == "missing":
+        data = None
+    fake = types.SimpleNamespace(LANE_SEED=3, trim_offsets=fake_trims(data, list(0.7e-3 * (np.arange(32) - 16))))
+    monkeypatch.setitem(sys.modules, "arcplate.receiver", fake)
     with pytest.raises(ch.CharacteriseError):
         ch.lane_offsets("tt", tmp_path)
 

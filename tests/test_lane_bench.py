@@ -549,15 +549,20 @@ def test_transmit_deck_probes_the_serializer_output(monkeypatch):
 
 @pytest.mark.parametrize("skew_ps", [25.0, -25.0])
 def test_model_parameters_carry_the_skew_and_the_lag(skew_ps):
-    params = {"drv_rise_ps": 80.0, "drv_fall_ps": 70.0, "clock_data_offset_ps": 0.0}
+    tables = {"trim_offset_data_mv": list(-7.0 + 0.75 * (np.arange(32) - 16)),
+              "trim_offset_clock_mv": list(4.0 + 0.8 * (np.arange(32) - 16))}
+    params = {"drv_rise_ps": 80.0, "drv_fall_ps": 70.0, "clock_data_offset_ps": 0.0, **tables}
     timing = {"skew": skew_ps * PS, "clock_parity": 1, "serial_to_neighbour": 55 * PS}
-    found = lane.on_transistors(params, timing)
+    found = lane.on_transistors(params, timing, 25)
+    # the data receiver at its trim code, the clock receiver at the reset code
+    assert found["offset_data_mv"] == pytest.approx(-0.25)
+    assert found["offset_clock_mv"] == pytest.approx(4.0)
     # the clock moves against the data by the skew, and the clock trace's neighbours go with the data
     assert found["clock_data_offset_ps"] == pytest.approx(-skew_ps)
     assert found["clock_neighbour_launch_ps"] == pytest.approx(skew_ps)
     assert found["neighbour_lag_ps"] == pytest.approx(-20.0)
     assert found["clock_parity"] == 1
-    assert params == {"drv_rise_ps": 80.0, "drv_fall_ps": 70.0, "clock_data_offset_ps": 0.0}
+    assert params == {"drv_rise_ps": 80.0, "drv_fall_ps": 70.0, "clock_data_offset_ps": 0.0, **tables}
 
 
 @pytest.mark.parametrize("parity", [0, 1])
@@ -579,3 +584,23 @@ def test_crosstalk_jitter_lines(monkeypatch, parity):
     # the clock lane's pattern starts on its parity, and its neighbours launch with the data lanes
     clock, _, launch = calls["clock"]
     assert np.array_equal(clock, (np.arange(count) + parity) % 2) and launch == 0.0
+
+
+@pytest.mark.parametrize("data, clock", [(25, 16), (3, 30)])
+def test_trim_sources_set_each_code_bit(monkeypatch, data, clock):
+    monkeypatch.setattr(lane, "VDD", 0.7, raising=False)
+    levels = {}
+    for line in lane.trim_sources(data, clock).splitlines():
+        name, _, _, _, value = line.split()[:5] if line.startswith("v") else (None,) * 5
+        if name:
+            levels[name[1:]] = float(value)
+    assert levels.pop("cal") == 0.0
+    assert sum(int(levels[f"t{bit}"] > 0.35) << bit for bit in range(5)) == data
+    assert sum(int(levels[f"ct{bit}"] > 0.35) << bit for bit in range(5)) == clock
+
+
+@pytest.mark.parametrize("code", [-1, 32, 2.0, True])
+def test_trim_sources_fail_outside_the_range(monkeypatch, code):
+    monkeypatch.setattr(lane, "VDD", 0.7, raising=False)
+    with pytest.raises(lane.BenchError):
+        lane.trim_sources(code, 16)

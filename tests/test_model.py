@@ -724,3 +724,50 @@ def test_clock_crosstalk_takes_the_clock_bit_of_the_neighbours_slot(clock_high):
             assert np.abs(moved).max() > 0.5 * PS
         else:
             assert np.abs(moved).max() < 0.01 * PS
+
+
+def trim_tables(**changes):
+    codes = np.arange(model.TRIM_CODES)
+    return ideal(trim_offset_data_mv=list(-6.0 + 0.75 * (codes - 16)),
+                 trim_offset_clock_mv=list(4.0 + 0.8 * (codes - 16)), **changes)
+
+
+def test_trim_takes_each_receiver_offset_at_its_code():
+    found = model.trimmed(trim_tables(), 24, 11)
+    assert found["offset_data_mv"] == pytest.approx(0.0)
+    assert found["offset_clock_mv"] == pytest.approx(0.0)
+    assert (found["trim_data_code"], found["trim_clock_code"]) == (24, 11)
+    swapped = model.trimmed(trim_tables(), 11, 24)
+    assert swapped["offset_data_mv"] == pytest.approx(-9.75)
+    assert swapped["offset_clock_mv"] == pytest.approx(10.4)
+    assert model.trimmed(trim_tables(), 16)["offset_clock_mv"] == pytest.approx(4.0)
+
+
+def test_trimmed_offset_moves_the_edge_as_an_offset_does():
+    bits = np.array([0] * 20 + [1] * 20 + [0] * 20, dtype=np.int8)
+    still = {"xtalk_n1_v": [0.0] * 400}
+    trimmed = model.receive(model.Link(model.trimmed(trim_tables(**still), 8)), bits, (None, None), "data")[0]
+    direct = model.receive(model.Link(ideal(offset_data_mv=-12.0, **still)), bits, (None, None), "data")[0]
+    assert np.allclose(trimmed, direct)
+
+
+@pytest.mark.parametrize("code", [-1, 32, 3.0, True, None])
+def test_trim_code_out_of_range_fails(code):
+    with pytest.raises(model.ModelError):
+        model.trimmed(trim_tables(), code)
+
+
+@pytest.mark.parametrize("garble", ["short", "falling", "missing", "nan"])
+def test_garbled_trim_table_fails(garble):
+    params = trim_tables()
+    table = list(params["trim_offset_data_mv"])
+    if garble == "short":
+        params["trim_offset_data_mv"] = table[:31]
+    elif garble == "falling":
+        params["trim_offset_data_mv"] = table[::-1]
+    elif garble == "missing":
+        del params["trim_offset_data_mv"]
+    else:
+        params["trim_offset_data_mv"] = table[:5] + [float("nan")] + table[6:]
+    with pytest.raises(model.ModelError):
+        model.trimmed(params, 16)
