@@ -15,6 +15,12 @@ from arcplate import edges, spice
 SIGMA_ONE_FIN = 15e-3
 RECEIVERS = ("data", "clock")
 INSTANCES = (("xfront", "rx_frontend"), ("xbias", "rx_bias"))
+# the trim cell draws after every other device of both receivers, so that
+# those draws do not depend on how many devices the trim holds
+LATE_DRAWS = ("xbias.xtrim.", "xfront.ncal")
+CODES = tuple(range(32))
+CODE_BITS = 5
+UNTRIMMED_CODE = 16
 SEEDS = tuple(range(1, 65))
 NODE = "node"
 
@@ -98,14 +104,17 @@ def draws(seed, text=None):
     """Threshold shifts of every device of both receivers, sigma 15 mV over the root of nfin."""
     rng = np.random.default_rng(seed)
     text = text if text is not None else netlist()
-    result = {}
-    for receiver in RECEIVERS:
-        shifts = {}
-        for instance, cell in INSTANCES:
-            for path, nfin in device_fins(cell, text).items():
-                shifts[f"{instance}.{path}"] = SIGMA_ONE_FIN / np.sqrt(nfin) * rng.standard_normal()
-        result[receiver] = shifts
-    return result
+    fins = {}
+    for instance, cell in INSTANCES:
+        fins.update({f"{instance}.{path}": nfin for path, nfin in device_fins(cell, text).items()})
+    late = [path for path in fins if path.startswith(LATE_DRAWS)]
+    early = [path for path in fins if path not in late]
+    result = {receiver: {} for receiver in RECEIVERS}
+    for group in (early, late):
+        for receiver in RECEIVERS:
+            for path in group:
+                result[receiver][path] = SIGMA_ONE_FIN / np.sqrt(fins[path]) * rng.standard_normal()
+    return {receiver: {path: shifts[path] for path in fins} for receiver, shifts in result.items()}
 
 
 def zero_draws(text=None):
@@ -136,13 +145,13 @@ def alter_lines(device_draws, prefix):
 
 
 def probe_frontend(text=None):
-    """rx_frontend with its coupled node brought out as a seventh port, same device names."""
+    """rx_frontend with its coupled node brought out as an eighth port, same device names."""
     text = text if text is not None else netlist()
-    found = re.search(r"^\.subckt\s+rx_frontend\s+pad out vh vl vdd vss\s*$(.*?)^\.ends\b[^\n]*",
+    found = re.search(r"^\.subckt\s+rx_frontend\s+pad out vh vl cal vdd vss\s*$(.*?)^\.ends\b[^\n]*",
                       text, re.IGNORECASE | re.MULTILINE | re.DOTALL)
     if not found or not re.search(rf"\s{NODE}\s", found.group(1)):
-        raise ReceiverError(f"rx_frontend with ports pad out vh vl vdd vss and a net {NODE} not found")
-    return f".subckt rx_frontend_probe pad out vh vl vdd vss {NODE}{found.group(1)}.ends rx_frontend_probe\n"
+        raise ReceiverError(f"rx_frontend with ports pad out vh vl cal vdd vss and a net {NODE} not found")
+    return f".subckt rx_frontend_probe pad out vh vl cal vdd vss {NODE}{found.group(1)}.ends rx_frontend_probe\n"
 
 
 def offsets_deck(corner, cases, text=None):
@@ -154,8 +163,8 @@ def offsets_deck(corner, cases, text=None):
     lines = ["receiver input-referred offsets", spice.header_for(corner), spice.ESTIMATE_PARAMS,
              text, probe_frontend(text), LOAD,
              ".subckt offset_receiver node out vdd vss",
-             "xbias vh vl vdd vss rx_bias",
-             "xfront vss out vh vl vdd vss node rx_frontend_probe",
+             "xbias vh vl vss vss vss vss vss vdd vdd vss rx_bias",
+             "xfront vss out vh vl vss vdd vss node rx_frontend_probe",
              "xload out vdd vss receiver_load",
              ".ends offset_receiver",
              "vdd vdd 0 {vdd}",
@@ -206,24 +215,29 @@ def offsets_from_sweep(node, outs, vhs, vls, supply):
     return levels[:, 0] - (levels[:, 1] + levels[:, 2]) / 2
 
 
+def read_levels(path, supply):
+    """{receiver: (threshold, vh, vl)} from one written node sweep of both receivers."""
+    path = Path(path)
+    if not path.exists():
+        raise ReceiverError(f"{path} was not written")
+    try:
+        data = np.loadtxt(path)
+    except ValueError as err:
+        raise ReceiverError(f"{path}: {err}") from err
+    count = 3 * len(RECEIVERS)
+    if data.ndim != 2 or data.shape[1] != count + 1:
+        raise ReceiverError(f"{path}: {data.shape}, expected {count + 1} columns")
+    columns = data[:, 1:].T.reshape(len(RECEIVERS), 3, data.shape[0])
+    levels = sweep_levels(data[:, 0], columns[:, 0], columns[:, 1], columns[:, 2], supply)
+    return {receiver: tuple(float(v) for v in row) for receiver, row in zip(RECEIVERS, levels)}
+
+
 def case_levels(corner, folder, cases, text=None):
     """{case: {receiver: (threshold, vh, vl)}} in volts, for cases as offsets_deck takes them."""
     deck, supply = offsets_deck(corner, cases, text)
     folder = Path(folder)
     spice.run(deck, folder, "offsets", timeout=1800)
-    result = {}
-    for name in cases:
-        path = folder / f"offsets_{name}.dat"
-        if not path.exists():
-            raise ReceiverError(f"{path} was not written")
-        data = np.loadtxt(path)
-        count = 3 * len(RECEIVERS)
-        if data.ndim != 2 or data.shape[1] != count + 1:
-            raise ReceiverError(f"{path}: {data.shape}, expected {count + 1} columns")
-        columns = data[:, 1:].T.reshape(len(RECEIVERS), 3, data.shape[0])
-        levels = sweep_levels(data[:, 0], columns[:, 0], columns[:, 1], columns[:, 2], supply)
-        result[name] = {receiver: tuple(float(v) for v in row) for receiver, row in zip(RECEIVERS, levels)}
-    return result
+    return {name: read_levels(folder / f"offsets_{name}.dat", supply) for name in cases}
 
 
 def seed_levels(corner, folder, seeds=SEEDS, text=None):
@@ -247,6 +261,157 @@ def input_offsets(corner, folder, seed):
     return seed_offsets(corner, folder, [seed])[seed]
 
 
+def code_levels(code, supply):
+    """Levels of t0 to t4 for a trim code, t4 the MSB."""
+    if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or code not in CODES:
+        raise ReceiverError(f"trim code {code!r} is not one of 0 to {CODES[-1]}")
+    return [supply if code >> bit & 1 else 0.0 for bit in range(CODE_BITS)]
+
+
+def trim_sources(code, supply, cal=False):
+    """Sources of cal and the code, shared by both receivers of a deck."""
+    return [f"vcal cal 0 {supply if cal else 0.0:.4f}"] + [
+        f"vt{bit} t{bit} 0 {level:.4f}" for bit, level in enumerate(code_levels(code, supply))]
+
+
+def code_alters(code, supply):
+    return [f"alter vt{bit} dc={level:.4f}" for bit, level in enumerate(code_levels(code, supply))]
+
+
+def trim_deck(corner, seed, text=None):
+    """Both receivers of one seed with their node swept, once for every trim code."""
+    text = text if text is not None else netlist()
+    supply = spice.corner_supplies(corner)["vdd"]
+    lines = ["receiver offsets over the trim codes", spice.header_for(corner), spice.ESTIMATE_PARAMS,
+             text, probe_frontend(text), LOAD,
+             ".subckt trim_receiver node out cal t0 t1 t2 t3 t4 vdd vss",
+             "xbias vh vl cal t0 t1 t2 t3 t4 vdd vss rx_bias",
+             "xfront vss out vh vl vss vdd vss node rx_frontend_probe",
+             "xload out vdd vss receiver_load",
+             ".ends trim_receiver",
+             "vdd vdd 0 {vdd}",
+             "vnode node 0 0", *trim_sources(0, supply)]
+    vectors = []
+    for receiver in RECEIVERS:
+        name = f"x{receiver}"
+        lines.append(f"{name} node out_{receiver} cal t0 t1 t2 t3 t4 vdd 0 trim_receiver")
+        vectors += [f"v(out_{receiver})", f"v({name}.vh)", f"v({name}.vl)"]
+    low, high = supply / 2 - 0.06, supply / 2 + 0.06
+    drawn = draws(seed, text) if seed is not None else zero_draws(text)
+    control = [".control", "set wr_singlescale", "option numdgt=7"]
+    for receiver in RECEIVERS:
+        control += alter_lines(drawn[receiver], f"x{receiver}")
+    for code in CODES:
+        control += code_alters(code, supply)
+        control += [f"dc vnode {low:.4f} {high:.4f} 0.5m",
+                    f"wrdata trim_{code}.dat {' '.join(vectors)}", "destroy all"]
+    lines += control + ["quit 0", ".endc", ".end", ""]
+    return "\n".join(lines), supply
+
+
+def trim_offsets(corner, folder, seed, text=None):
+    """Offsets of both receivers at codes 0 to 31: {"data": [volts], "clock": [volts]}."""
+    deck, supply = trim_deck(corner, seed, text)
+    folder = Path(folder)
+    spice.run(deck, folder, "trim", timeout=1800)
+    result = {receiver: [] for receiver in RECEIVERS}
+    for code in CODES:
+        levels = read_levels(folder / f"trim_{code}.dat", supply)
+        for receiver, (trip, vh, vl) in levels.items():
+            result[receiver].append(trip - (vh + vl) / 2)
+    return result
+
+
+# a code is held for a few time constants of the calibration switch on the node
+CODE_HOLD = 4e-9
+CODE_RAMP = 20e-12
+
+
+def code_waves(supply, hold=CODE_HOLD):
+    """PWL sources of t0 to t4 that step through codes 0 to 31, one every hold."""
+    lines = []
+    for bit in range(CODE_BITS):
+        points = [(0.0, code_levels(0, supply)[bit])]
+        for code in CODES[1:]:
+            before, after = code_levels(code - 1, supply)[bit], code_levels(code, supply)[bit]
+            if before != after:
+                points += [(code * hold, before), (code * hold + CODE_RAMP, after)]
+        lines.append(f"vt{bit} t{bit} 0 pwl(" + " ".join(f"{t:.6e} {v:.4f}" for t, v in points) + ")")
+    return lines
+
+
+def calibration_deck(corner, seed, text=None, hold=CODE_HOLD):
+    """Both receivers with cal high and the pad held, the code stepped through 0 to 31."""
+    text = text if text is not None else netlist()
+    supply = spice.corner_supplies(corner)["vdd"]
+    lines = ["receiver outputs in calibration", spice.header_for(corner), spice.ESTIMATE_PARAMS,
+             text, LOAD,
+             ".subckt calibration_receiver pad out cal t0 t1 t2 t3 t4 vdd vss",
+             "xbias vh vl cal t0 t1 t2 t3 t4 vdd vss rx_bias",
+             "xfront pad out vh vl cal vdd vss rx_frontend",
+             "xload out vdd vss receiver_load",
+             ".ends calibration_receiver",
+             "vdd vdd 0 {vdd}",
+             "vpad pad 0 0", f"vcal cal 0 {supply:.4f}", *code_waves(supply, hold)]
+    for receiver in RECEIVERS:
+        lines.append(f"x{receiver} pad out_{receiver} cal t0 t1 t2 t3 t4 vdd 0 calibration_receiver")
+    drawn = draws(seed, text) if seed is not None else zero_draws(text)
+    control = [".control", "set wr_singlescale", "option numdgt=7"]
+    for receiver in RECEIVERS:
+        control += alter_lines(drawn[receiver], f"x{receiver}")
+    tstop = len(CODES) * hold
+    control += [f"tran {hold / 100:.4e} {tstop:.4e} 0 {hold / 40:.4e}",
+                "wrdata calibration.dat " + " ".join(f"v(out_{receiver})" for receiver in RECEIVERS),
+                "let tran_end = time[length(time)-1]", "print tran_end"]
+    lines += control + ["quit 0", ".endc", ".end", ""]
+    return "\n".join(lines), tstop
+
+
+def settled_outputs(time, outputs, hold=CODE_HOLD):
+    """Each output at the end of every code's hold, just before the next step."""
+    time = np.asarray(time, dtype=float)
+    outputs = np.atleast_2d(np.asarray(outputs, dtype=float))
+    if outputs.shape[1] != time.size or time.size < 2:
+        raise ReceiverError(f"{outputs.shape} outputs against {time.size} time points")
+    ends = (np.asarray(CODES) + 1) * hold - hold / 100
+    if time[0] > 0 or time[-1] < ends[-1]:
+        raise ReceiverError(f"the run covers {time[0]:.3e} to {time[-1]:.3e} s, not every code")
+    return [np.interp(ends, time, out).tolist() for out in outputs]
+
+
+def calibration_outputs(corner, folder, seed, text=None):
+    """Settled output of both receivers with cal high at codes 0 to 31: {"data": [volts], ...}.
+
+    The output is high at the codes where the offset is negative.
+    """
+    deck, tstop = calibration_deck(corner, seed, text)
+    folder = Path(folder)
+    spice.run(deck, folder, "calibration", tstop=tstop, timeout=600)
+    path = folder / "calibration.dat"
+    if not path.exists():
+        raise ReceiverError(f"{path} was not written")
+    try:
+        data = np.loadtxt(path)
+    except ValueError as err:
+        raise ReceiverError(f"{path}: {err}") from err
+    if data.ndim != 2 or data.shape[1] != len(RECEIVERS) + 1:
+        raise ReceiverError(f"{path}: {data.shape}, expected {len(RECEIVERS) + 1} columns")
+    return dict(zip(RECEIVERS, settled_outputs(data[:, 0], data[:, 1:].T)))
+
+
+def crossing_code(values, level, rising):
+    """Fractional code where values, one a code, cross level once in the given direction."""
+    values = np.asarray(values, dtype=float)
+    if values.shape != (len(CODES),) or not np.isfinite(values).all():
+        raise ReceiverError(f"{values.shape} values, expected {len(CODES)} finite ones")
+    trips = edges.crossings(np.asarray(CODES, dtype=float), values, level, "both")
+    if trips.size != 1:
+        raise ReceiverError(f"{trips.size} crossings of {level} over the codes, expected 1")
+    if (values[-1] > values[0]) != rising:
+        raise ReceiverError(f"values {'fall' if rising else 'rise'} over the codes")
+    return float(trips[0])
+
+
 def first_lane_seed(offsets, sigma):
     """First seed, in the order given, whose offsets all reach sigma in magnitude."""
     if not sigma > 0:
@@ -266,8 +431,8 @@ def coupling_deck(corner, text=None):
         "vdd vdd 0 {vdd}",
         "vpad src 0 dc 0 ac 1",
         "rpad src pad 50",
-        "xbias vh vl vdd 0 rx_bias",
-        "xfront pad out vh vl vdd 0 node rx_frontend_probe",
+        "xbias vh vl 0 0 0 0 0 vdd vdd 0 rx_bias",
+        "xfront pad out vh vl 0 vdd 0 node rx_frontend_probe",
         "xload out vdd 0 receiver_load",
         "lchoke node vh 1",
         ".control", "ac lin 1 20g 20g",
@@ -300,8 +465,8 @@ def far_pad_deck(corner, tstop, text=None):
              "cq1 q1 0 120f", "cq2 q2 0 120f", "cf1 f1 0 120f", "cf2 f2 0 120f",
              "xtrace near q1 q2 far f1 f2 trace_4mm",
              "cfar far 0 120f",
-             "xbias vh vl vdd 0 rx_bias",
-             "xfront far out vh vl vdd 0 rx_frontend",
+             "xbias vh vl 0 0 0 0 0 vdd vdd 0 rx_bias",
+             "xfront far out vh vl 0 vdd 0 rx_frontend",
              "xload out vdd 0 receiver_load",
              spice.tran_control(f".tran 1p {tstop:.4e} 0 1p", "far.dat", "v(far)")]
     return "\n".join(lines)

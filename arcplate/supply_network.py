@@ -257,7 +257,7 @@ def receive_shape_deck(corner, bits, tstop, code=64, width=7, max_step=2e-12):
         lines.append(f"vk{bit} k{bit}_src 0 dc {vdd * ((code >> bit) & 1):.4f}\n"
                      f"rk{bit} k{bit}_src k{bit} {SOURCE_OHMS}")
     codes = " ".join(f"k{bit}" for bit in range(width))
-    lines.append(f"xrx far ck ckb {codes} rstb q0 q1 q2 q3 q4 q5 q6 q7 ck1 vdd 0 rx_lane")
+    lines.append(f"xrx far ck ckb {codes} rstb q0 q1 q2 q3 q4 q5 q6 q7 ck1 0 0 0 0 0 vdd vdd 0 rx_lane")
     lines.append("\n".join(f"cgear{bit} q{bit} 0 {{0.59f+wire}}" for bit in range(8)))
     lines.append("cgearck ck1 0 {0.85f+wire}")
     lines.append(quiet_trace("pad", "far"))

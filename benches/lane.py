@@ -405,6 +405,7 @@ def lane_deck(config, count, timing, code, width, streams, skew=0.0):
     codes = " ".join(f"k{bit}" for bit in range(width))
     lines.append(f"xlane d0 d1 d2 d3 d4 d5 d6 d7 c1 c2 c4 c4q strong {codes} rstb\n"
                  "+ txpad rxpad clktxpad clkrxpad q0 q1 q2 q3 q4 q5 q6 q7 ck1 ck ckb\n"
+                 "+ 0 0 0 0 0 vdd 0 0 0 0 vdd\n"
                  "+ vddtx vdd vddtx_clock vdd_clock 0 lane")
     lines.append("\n".join(f"cgear{bit} q{bit} 0 {{{GEARBOX_DATA_PIN:.3e}+wire}}" for bit in range(8)))
     lines.append(f"cgearck ck1 0 {{{GEARBOX_CLOCK_PIN:.3e}+wire}}")

@@ -4,7 +4,7 @@ Nn out in vss vss nmos_lvt l=20n nfin=40 adej={40*ajunc} asej={40*ajunc} pdej={4
 Np out in vdd vdd pmos_lvt l=20n nfin=40 adej={40*ajunc} asej={40*ajunc} pdej={40*pjunc} psej={40*pjunc}
 .ends rx_frontend_input
 
-.subckt rx_frontend pad out vh vl vdd vss
+.subckt rx_frontend pad out vh vl cal vdd vss
 
 * coupling
 * alpha is 0.20 at tt with the input inverter's gate, so a 10.1% far-end glitch of a 0.7 V
@@ -23,6 +23,11 @@ Xinput node sense vdd vss rx_frontend_input
 * stronger feedback fights the coupled step and slows the 80 mV step at ss
 Nfbn node sense vl vss nmos_lvt l=20n nfin=6 adej={6*ajunc} asej={6*ajunc} pdej={6*pjunc} psej={6*pjunc}
 Nfbp node sense vh vdd pmos_lvt l=20n nfin=9 adej={9*ajunc} asej={9*ajunc} pdej={9*pjunc} psej={9*pjunc}
+
+* calibration switch
+* with cal high vh sits on vm, and the switch holds the node there within a nanosecond. near the
+* threshold the feedback devices are nearly off and would take microseconds
+Ncal node cal vh vss nmos_lvt l=20n nfin=1 adej={1*ajunc} asej={1*ajunc} pdej={1*pjunc} psej={1*pjunc}
 
 * restoring inverter
 * small, to unload sense, as it drives only one 2n/2p input buffer

@@ -9,14 +9,20 @@ Np out in vdd vdd pmos_lvt l=20n
 + nfin=4
 .ends inner
 
-.subckt rx_frontend pad out vh vl vdd vss
+.subckt rx_frontend pad out vh vl cal vdd vss
 Cc pad node 5f
 Xinput node sense vdd vss inner
 Nfb node sense vl vss nmos_lvt l=20n nfin=1
 .ends rx_frontend
 
-.subckt rx_bias vh vl vdd vss
+.subckt rx_bias_trim vm cal t0 vdd vss
+Ntn0 vm vm sn0 vss nmos_lvt l=20n nfin=2
+Nsn0 sn0 t0 vss vss nmos_lvt l=20n nfin=1
+.ends rx_bias_trim
+
+.subckt rx_bias vh vl cal t0 t1 t2 t3 t4 vdd vss
 Nmn vm vm vss vss nmos_lvt l=20n nfin=9
+Xtrim vm cal t0 vdd vss rx_bias_trim
 Rht vdd vh 7k
 .ends rx_bias
 """
@@ -25,7 +31,7 @@ Rht vdd vh 7k
 def test_device_fins_follow_nested_subcircuits():
     assert receiver.device_fins("rx_frontend", NETLIST) == {
         "xinput.nn": 16, "xinput.np": 4, "nfb": 1}
-    assert receiver.device_fins("rx_bias", NETLIST) == {"nmn": 9}
+    assert receiver.device_fins("rx_bias", NETLIST) == {"nmn": 9, "xtrim.ntn0": 2, "xtrim.nsn0": 1}
 
 
 def test_device_without_fins_fails():
@@ -39,10 +45,21 @@ def test_device_without_fins_fails():
 def test_draws_cover_both_receivers_and_repeat():
     first = receiver.draws(7, NETLIST)
     assert set(first) == {"data", "clock"}
-    assert list(first["data"]) == ["xfront.xinput.nn", "xfront.xinput.np", "xfront.nfb", "xbias.nmn"]
+    assert list(first["data"]) == ["xfront.xinput.nn", "xfront.xinput.np", "xfront.nfb", "xbias.nmn",
+                                   "xbias.xtrim.ntn0", "xbias.xtrim.nsn0"]
     assert first == receiver.draws(7, NETLIST)
     assert first["data"] != first["clock"]
     assert first != receiver.draws(8, NETLIST)
+
+
+def test_trim_draws_come_after_both_receivers():
+    without = NETLIST.replace("Xtrim vm cal t0 vdd vss rx_bias_trim\n", "")
+    before = receiver.draws(7, without)
+    after = receiver.draws(7, NETLIST)
+    for name in receiver.RECEIVERS:
+        for path, shift in before[name].items():
+            assert after[name][path] == shift
+    assert after["data"]["xbias.xtrim.ntn0"] != after["clock"]["xbias.xtrim.ntn0"]
 
 
 def test_draw_sigma_falls_with_root_of_fins():
@@ -65,7 +82,7 @@ def test_alter_lines_name_devices_inside_instances():
 
 def test_probe_frontend_brings_out_the_node():
     text = receiver.probe_frontend(NETLIST)
-    assert text.startswith(".subckt rx_frontend_probe pad out vh vl vdd vss node\n")
+    assert text.startswith(".subckt rx_frontend_probe pad out vh vl cal vdd vss node\n")
     assert "Xinput node sense vdd vss inner" in text
     with pytest.raises(receiver.ReceiverError):
         receiver.probe_frontend(NETLIST.replace("node", "coupled"))
@@ -158,3 +175,94 @@ quit 0
     # a positive delvtrand raises the current of both device types
     assert found["after_n"] > 1.1 * found["before_n"] > 0
     assert found["after_p"] > 1.1 * found["before_p"] > 0
+
+
+def test_code_levels_put_the_msb_on_t4():
+    assert receiver.code_levels(16, 0.7) == [0.0, 0.0, 0.0, 0.0, 0.7]
+    assert receiver.code_levels(11, 0.7) == [0.7, 0.7, 0.0, 0.7, 0.0]
+    assert receiver.code_levels(0, 0.7) == [0.0] * 5
+    for bad in (32, -1, 3.0, True, "16"):
+        with pytest.raises(receiver.ReceiverError):
+            receiver.code_levels(bad, 0.7)
+
+
+def test_code_waves_hold_each_code():
+    waves = receiver.code_waves(0.7, hold=1e-9)
+    assert [line.split()[0] for line in waves] == ["vt0", "vt1", "vt2", "vt3", "vt4"]
+    for bit, line in enumerate(waves):
+        values = [float(word) for word in line.split("pwl(")[1].rstrip(")").split()]
+        times, levels = values[0::2], values[1::2]
+        for code in receiver.CODES:
+            level = np.interp((code + 0.5) * 1e-9, times, levels)
+            assert level == pytest.approx(0.7 * (code >> bit & 1))
+
+
+def test_crossing_code_known_answer_and_direction():
+    codes = np.arange(32)
+    rising = (codes - 21.3) * 0.8e-3
+    assert receiver.crossing_code(rising, 0.0, rising=True) == pytest.approx(21.3, abs=1e-9)
+    falling = np.clip(0.35 - (codes - 9.6) * 0.05, 0.0, 0.7)
+    assert receiver.crossing_code(falling, 0.35, rising=False) == pytest.approx(9.6, abs=1e-9)
+    with pytest.raises(receiver.ReceiverError):
+        receiver.crossing_code(rising, 0.0, rising=False)
+    with pytest.raises(receiver.ReceiverError):
+        receiver.crossing_code(falling, 0.35, rising=True)
+    with pytest.raises(receiver.ReceiverError):
+        receiver.crossing_code(np.abs(rising), 1e-3, rising=True)
+    with pytest.raises(receiver.ReceiverError):
+        receiver.crossing_code(rising[:-1], 0.0, rising=True)
+    with pytest.raises(receiver.ReceiverError):
+        receiver.crossing_code(rising + 1.0, 0.0, rising=True)
+
+
+def test_settled_outputs_read_the_end_of_each_hold():
+    hold = 1e-9
+    time = np.linspace(0, 32 * hold, 32 * 200 + 1)
+    code = np.floor(time / hold)
+    data = 0.7 * (code < 13) + 0.001 * code
+    other = 0.7 * (code < 20)
+    outputs = receiver.settled_outputs(time, [data, other], hold=hold)
+    assert outputs[0][12] == pytest.approx(0.712)
+    assert outputs[0][13] == pytest.approx(0.013)
+    assert receiver.crossing_code(outputs[1], 0.35, rising=False) == pytest.approx(19.5)
+    with pytest.raises(receiver.ReceiverError):
+        receiver.settled_outputs(time[:3000], [data[:3000]], hold=hold)
+    with pytest.raises(receiver.ReceiverError):
+        receiver.settled_outputs(time, [data[:-1]], hold=hold)
+
+
+def test_read_levels_missing_or_garbled_file_fails(tmp_path):
+    with pytest.raises(receiver.ReceiverError):
+        receiver.read_levels(tmp_path / "absent.dat", 0.7)
+    garbled = tmp_path / "garbled.dat"
+    garbled.write_text("0.3 0.1 0.36\nnot numbers\n")
+    with pytest.raises(receiver.ReceiverError):
+        receiver.read_levels(garbled, 0.7)
+    short = tmp_path / "short.dat"
+    short.write_text("0.30 0.1 0.36 0.30\n0.31 0.2 0.36 0.30\n")
+    with pytest.raises(receiver.ReceiverError):
+        receiver.read_levels(short, 0.7)
+
+
+def test_read_levels_known_offsets_in_both_orders(tmp_path):
+    for first, second in ((0.3371, 0.3304), (0.3304, 0.3371)):
+        node, outs, vhs, vls = synthetic_sweep([first, second], vh=0.365, vl=0.305)
+        columns = [node]
+        for out, vh, vl in zip(outs, vhs, vls):
+            columns += [out, vh, vl]
+        path = tmp_path / "sweep.dat"
+        np.savetxt(path, np.column_stack(columns))
+        levels = receiver.read_levels(path, 0.7)
+        assert levels["data"][0] == pytest.approx(first, abs=5e-5)
+        assert levels["clock"][0] == pytest.approx(second, abs=5e-5)
+
+
+def test_trim_deck_sweeps_every_code_once():
+    deck, supply = receiver.trim_deck("tt", 3, receiver.netlist())
+    assert supply == pytest.approx(0.7)
+    assert deck.count("dc vnode") == len(receiver.CODES)
+    assert "vcal cal 0 0.0000" in deck
+    assert "alter @n.xdata.xbias.xtrim.ntn4[delvtrand]" in deck
+    calibration, tstop = receiver.calibration_deck("tt", 3, receiver.netlist())
+    assert "vcal cal 0 0.7000" in calibration
+    assert tstop == pytest.approx(32 * receiver.CODE_HOLD)

@@ -59,8 +59,8 @@ lt8 m8 pad 225p
 ct8 pad 0 90f
 cfar pad 0 120f
 
-Xbias vh vl vdd 0 rx_bias
-Xrx pad out vh vl vdd 0 rx_frontend
+Xbias vh vl 0 0 0 0 0 vdd vdd 0 rx_bias
+Xrx pad out vh vl 0 vdd 0 rx_frontend
 
 * first stage of the deskew line or clock buffer, about 1 fF
 Nloadn load out 0 0 nmos_lvt l=20n nfin=8 adej={8*ajunc} asej={8*ajunc} pdej={8*pjunc} psej={8*pjunc}
@@ -74,8 +74,8 @@ Xvm vm vm vmon 0 rx_frontend_input
 vpstep psrc 0 pwl(0 0 300p 0 325p {vddtx} 1500p {vddtx} 1525p 0 2700p 0 2725p {vddtx})
 rpdrv psrc ppad 40
 cppad ppad 0 120f
-Xpbias pvh pvl vprobe 0 rx_bias
-Xprobe ppad pout pvh pvl vprobe 0 rx_frontend
+Xpbias pvh pvl 0 0 0 0 0 vprobe vprobe 0 rx_bias
+Xprobe ppad pout pvh pvl 0 vprobe 0 rx_frontend
 Cpout pout 0 1f
 
 .tran 0.5p 17.8n 0 0.5p
