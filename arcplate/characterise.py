@@ -1198,20 +1198,33 @@ def trim_table(found, name):
 
 def lane_offsets(corner, folder):
     """Input-referred offsets of the data and clock receivers at the lane's
-    mismatch seed, at every trim code. The untrimmed offset is the one at the
-    trim's reset code."""
+    mismatch seed, at every trim code, and the code where each receiver's
+    output flips in calibration. The untrimmed offset is the one at the
+    trim's reset code. Calibration holds the node on vm, which sits a little
+    off the middle of VH and VL, so the offset that it reads as zero is
+    taken at the flip."""
     receiver = receiver_module()
     try:
-        measure, seed = receiver.trim_offsets, receiver.LANE_SEED
+        measure, outputs, crossing = receiver.trim_offsets, receiver.calibration_outputs, receiver.crossing_code
+        seed, failure = receiver.LANE_SEED, receiver.ReceiverError
     except AttributeError as err:
-        raise CharacteriseError("the receivers' offsets need trim_offsets() and LANE_SEED from "
-                                f"arcplate.receiver ({err})") from err
-    found = measure(corner, folder, seed)
+        raise CharacteriseError("the receivers' offsets need trim_offsets(), calibration_outputs(), "
+                                f"crossing_code() and LANE_SEED from arcplate.receiver ({err})") from err
+    folder = Path(folder)
+    found = measure(corner, folder / "trim", seed)
+    read = outputs(corner, folder / "calibration", seed)
+    supply = corner_levels(corner)[0]
     values = {}
     for name in ("data", "clock"):
         table = trim_table(found, name)
+        try:
+            flip = crossing(read[name], supply / 2, rising=False)
+        except (failure, KeyError, TypeError) as err:
+            raise CharacteriseError(f"the {name} receiver's output in calibration: {err}") from err
         values[f"trim_offset_{name}_mv"] = [float(value) for value in table]
         values[f"offset_{name}_mv"] = float(table[TRIM_MID])
+        values[f"calibration_code_{name}"] = flip
+        values[f"calibration_offset_{name}_mv"] = float(np.interp(flip, np.arange(TRIM_CODES), table))
     values["mismatch_seed"] = int(seed)
     return values
 

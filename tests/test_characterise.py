@@ -431,28 +431,50 @@ def test_missing_receiver_module_fails(monkeypatch, tmp_path):
         ch.lane_offsets("tt", tmp_path)
 
 
-def fake_trims(data, clock):
-    return lambda corner, folder, seed: {"data": data, "clock": clock}
+class FakeReceiverError(Exception):
+    pass
+
+
+def fake_receiver(data, clock, flips=(18.5, 12.5)):
+    """A receiver module whose offsets rise with the code and whose output in
+    calibration falls at the given fractional codes."""
+    import types
+
+    def outputs(corner, folder, seed):
+        return {name: [0.7 if code < flip else 0.0 for code in range(32)]
+                for name, flip in zip(("data", "clock"), flips)}
+
+    def crossing(values, level, rising):
+        values = np.asarray(values, dtype=float)
+        if rising or values.shape != (32,) or values[0] < values[-1]:
+            raise FakeReceiverError("no falling crossing")
+        return float(np.argmax(values < level)) - 0.5
+
+    return types.SimpleNamespace(LANE_SEED=4, ReceiverError=FakeReceiverError, crossing_code=crossing,
+                                 trim_offsets=lambda corner, folder, seed: {"data": data, "clock": clock},
+                                 calibration_outputs=outputs)
 
 
 def test_offsets_from_a_fake_receiver(monkeypatch, tmp_path):
-    import types
     codes = np.arange(32)
     data = list(2e-3 + 0.7e-3 * (codes - 16))
     clock = list(-1e-3 + 0.8e-3 * (codes - 16))
-    fake = types.SimpleNamespace(LANE_SEED=4, trim_offsets=fake_trims(data, clock))
-    monkeypatch.setitem(sys.modules, "arcplate.receiver", fake)
+    monkeypatch.setitem(sys.modules, "arcplate.receiver", fake_receiver(data, clock))
     found = ch.lane_offsets("tt", tmp_path)
     assert found["offset_data_mv"] == pytest.approx(2.0)
     assert found["offset_clock_mv"] == pytest.approx(-1.0)
     assert found["trim_offset_data_mv"][0] == pytest.approx(2.0 - 11.2)
     assert found["trim_offset_clock_mv"][31] == pytest.approx(-1.0 + 12.0)
+    # the flip of each receiver, and the offset there, which calibration reads as zero
+    assert found["calibration_code_data"] == pytest.approx(18.5)
+    assert found["calibration_code_clock"] == pytest.approx(12.5)
+    assert found["calibration_offset_data_mv"] == pytest.approx(2.0 + 0.7 * 2.5)
+    assert found["calibration_offset_clock_mv"] == pytest.approx(-1.0 - 0.8 * 3.5)
     assert found["mismatch_seed"] == 4
 
 
 @pytest.mark.parametrize("garble", ["nan", "short", "falling", "flat", "missing"])
 def test_garbled_trim_offsets_fail(monkeypatch, tmp_path, garble):
-    import types
     data = list(0.7e-3 * (np.arange(32) - 16))
     if garble == "nan":
         data[5] = float("nan")
@@ -464,7 +486,17 @@ def test_garbled_trim_offsets_fail(monkeypatch, tmp_path, garble):
         data[20] = data[19]
     elif garble == "missing":
         data = None
-    fake = types.SimpleNamespace(LANE_SEED=3, trim_offsets=fake_trims(data, list(0.7e-3 * (np.arange(32) - 16))))
+    fake = fake_receiver(data, list(0.7e-3 * (np.arange(32) - 16)))
+    monkeypatch.setitem(sys.modules, "arcplate.receiver", fake)
+    with pytest.raises(ch.CharacteriseError):
+        ch.lane_offsets("tt", tmp_path)
+
+
+def test_calibration_output_that_rises_fails(monkeypatch, tmp_path):
+    table = list(0.7e-3 * (np.arange(32) - 16))
+    fake = fake_receiver(table, table)
+    fake.calibration_outputs = lambda corner, folder, seed: {"data": [0.0] * 16 + [0.7] * 16,
+                                                             "clock": [0.7] * 16 + [0.0] * 16}
     monkeypatch.setitem(sys.modules, "arcplate.receiver", fake)
     with pytest.raises(ch.CharacteriseError):
         ch.lane_offsets("tt", tmp_path)
