@@ -38,6 +38,9 @@ LATENCY_SEARCH = (-8, 40)
 TRAINING_FAILED_LANE = 5
 # table sets of the logic bench, by the number its harness loads them under
 TABLE_IDS = {"nominal": 0, "skew": 1, "broken": 2, "training": 3}
+# receiver offset trim codes, 16 the untrimmed receiver
+TRIM_CODES = 32
+TRIM_MIDDLE = 16
 
 
 class BusError(ValueError):
@@ -193,41 +196,107 @@ def passing_codes(table):
     return [code for code, masks in enumerate(table["masks"]) if masks == [0, 0]]
 
 
-def lane_params(params, offset_mv=None, stuck_delay=False):
-    """A copy of the parameters for one lane: its own receiver offset, and
-    for a broken deskew line every bit weight zero."""
+def trim_table(params):
+    """The data receiver's offset (mV) at every trim code for the lane
+    benches' mismatch seed."""
+    try:
+        table = np.asarray(params["trim_offset_data_mv"], dtype=float)
+    except KeyError as err:
+        raise BusError("the parameters hold no trim_offset_data_mv") from err
+    except (TypeError, ValueError) as err:
+        raise BusError("trim_offset_data_mv is not a list of numbers") from err
+    if table.shape != (TRIM_CODES,) or not np.isfinite(table).all():
+        raise BusError(f"trim_offset_data_mv needs {TRIM_CODES} finite offsets, not {table.size}")
+    if np.any(np.diff(table) <= 0):
+        raise BusError("trim_offset_data_mv does not rise with the code")
+    return table
+
+
+def trimmed_offset(params, offset_mv, trim):
+    """A receiver's offset (mV) at a trim code. A lane drawn with untrimmed
+    offset offset_mv moves with the table from code 16, and the lane with
+    None is the table's own receiver."""
+    table = trim_table(params)
+    if not 0 <= trim < TRIM_CODES:
+        raise BusError(f"trim code {trim} outside 0 to {TRIM_CODES - 1}")
+    if offset_mv is None:
+        return float(table[trim])
+    return float(offset_mv) + float(table[trim] - table[TRIM_MIDDLE])
+
+
+def calibration_masks(params, offsets_mv):
+    """What each lane's even and odd sampler read with the receiver in
+    calibration, as two masks whose bit k is the reading at code k: 1 where
+    the offset is below zero. The model has no ripple in calibration, so both
+    samplers read alike."""
+    if len(offsets_mv) != LANES:
+        raise BusError(f"{len(offsets_mv)} offsets for {LANES} lanes")
+    table = trim_table(params)
+    masks = []
+    for offset in offsets_mv:
+        at_code = table if offset is None else float(offset) + table - table[TRIM_MIDDLE]
+        mask = bits_to_mask(at_code < 0.0)
+        masks.append([mask, mask])
+    return masks
+
+
+def calibration_code(masks):
+    """The trim code that the receive logic sets from one lane's calibration
+    masks, and whether the lane found no crossing in the range: with n_even
+    and n_odd the codes at which each sampler read 1, the code is
+    min(31, (n_even + n_odd + 1) >> 1)."""
+    try:
+        even, odd = (int(mask) for mask in masks)
+    except (TypeError, ValueError) as err:
+        raise BusError("calibration masks must be an even and an odd mask") from err
+    if not all(0 <= mask < 1 << TRIM_CODES for mask in (even, odd)):
+        raise BusError(f"a calibration mask beyond {TRIM_CODES} codes")
+    counts = [bin(even).count("1"), bin(odd).count("1")]
+    code = min(TRIM_CODES - 1, (sum(counts) + 1) >> 1)
+    return code, any(count in (0, TRIM_CODES) for count in counts)
+
+
+def lane_params(params, offset_mv=None, stuck_delay=False, trim=None):
+    """A copy of the parameters for one lane: its own receiver offset, at its
+    trim code where one is given, and for a broken deskew line every bit
+    weight zero."""
     result = dict(params)
-    if offset_mv is not None:
+    if trim is not None:
+        result["offset_data_mv"] = trimmed_offset(params, offset_mv, trim)
+    elif offset_mv is not None:
         result["offset_data_mv"] = float(offset_mv)
     if stuck_delay:
         result["deskew_weight_ps"] = [0.0] * len(params["deskew_weight_ps"])
     return result
 
 
-def bus_tables(params, skews_ps, offsets_mv=None, broken=()):
+def bus_tables(params, skews_ps, offsets_mv=None, broken=(), trims=None):
     """Tables of every physical lane. skews_ps and offsets_mv give each lane's
-    static skew and receiver offset; a lane in broken has a deskew line
-    stuck at its code-0 delay."""
+    static skew and untrimmed receiver offset, and trims its trim code; a
+    lane in broken has a deskew line stuck at its code-0 delay."""
     from arcplate import model
 
     if len(skews_ps) != LANES:
         raise BusError(f"{len(skews_ps)} skews for {LANES} lanes")
     if offsets_mv is not None and len(offsets_mv) != LANES:
         raise BusError(f"{len(offsets_mv)} offsets for {LANES} lanes")
+    if trims is not None and len(trims) != LANES:
+        raise BusError(f"{len(trims)} trim codes for {LANES} lanes")
     tables = []
     for lane in range(LANES):
         offset = None if offsets_mv is None else offsets_mv[lane]
-        link = model.Link(lane_params(params, offset, lane in broken))
+        trim = None if trims is None else trims[lane]
+        link = model.Link(lane_params(params, offset, lane in broken, trim))
         tables.append(lane_table(link, lane, skews_ps[lane]))
     return tables
 
 
-def closing_skew(params, lane, offset_mv=None, step_ps=2.0):
+def closing_skew(params, lane, offset_mv=None, step_ps=2.0, trim=None):
     """A skew (ps) in the middle of the failing skews of a lane with a stuck
     deskew line, which then has no passing code."""
     from arcplate import model
 
-    link = model.Link(lane_params(params, offset_mv, stuck_delay=True))
+    link = model.Link(lane_params(params, offset_mv, stuck_delay=True, trim=trim))
     skews = np.arange(0.0, model.UI * 1e12, step_ps)
     failing = [float(skew) for skew in skews if lane_table(link, lane, float(skew), codes=1)["masks"][0] != [0, 0]]
     if not failing:
@@ -244,11 +313,15 @@ def closing_skew(params, lane, offset_mv=None, step_ps=2.0):
 
 
 def save(path, tables, **extra):
-    """Tables as JSON, masks as hex strings."""
-    data = dict(extra, lanes=[{"latency": table["latency"],
-                               "masks": [[f"{mask:x}" for mask in masks] for masks in table["masks"]]}
-                              for table in tables])
-    path.write_text(json.dumps(data))
+    """Tables as JSON, masks as hex strings, with each lane's calibration
+    masks where it has them."""
+    lanes = []
+    for table in tables:
+        lane = {"latency": table["latency"], "masks": [[f"{mask:x}" for mask in masks] for masks in table["masks"]]}
+        if "calibration" in table:
+            lane["calibration"] = [f"{mask:x}" for mask in table["calibration"]]
+        lanes.append(lane)
+    path.write_text(json.dumps(dict(extra, lanes=lanes)))
 
 
 def load(path):
@@ -265,7 +338,14 @@ def load(path):
             raise BusError(f"{path}: garbled lane table") from err
         if len(masks) != len(latency) or any(len(pair) != 2 for pair in masks):
             raise BusError(f"{path}: garbled lane table")
-        tables.append({"latency": latency, "masks": masks})
+        table = {"latency": latency, "masks": masks}
+        if "calibration" in lane:
+            try:
+                table["calibration"] = [int(mask, 16) for mask in lane["calibration"]]
+            except (TypeError, ValueError) as err:
+                raise BusError(f"{path}: garbled calibration masks") from err
+            calibration_code(table["calibration"])
+        tables.append(table)
     data["lanes"] = tables
     return data
 
@@ -370,6 +450,18 @@ def write_hex(tables, folder, table_id):
     (folder / f"tables_{table_id}_latency.hex").write_text("\n".join(latency_lines) + "\n")
     (folder / f"tables_{table_id}_clean.hex").write_text("\n".join(clean_lines) + "\n")
     (folder / f"tables_{table_id}_masks.hex").write_text("\n".join(mask_lines) + "\n")
+
+
+def write_calibration_hex(tables, folder, table_id):
+    """Every lane's calibration masks, even then odd, one 32-bit line each
+    (bit k for code k), as a $readmemh file for the harness."""
+    lines = []
+    for lane, table in enumerate(tables):
+        if "calibration" not in table:
+            raise BusError(f"lane {lane} has no calibration masks")
+        calibration_code(table["calibration"])
+        lines += [f"{mask:08x}" for mask in table["calibration"]]
+    (folder / f"tables_{table_id}_calibration.hex").write_text("\n".join(lines) + "\n")
 
 
 def training_window(passing, coarse_points=64, min_points=8):

@@ -704,8 +704,8 @@ def trained_code(params, folder):
     lane's clock-to-data offset is its own skew, so the other lanes train on
     the shared clock as characterised."""
     shared = dict(params, clock_data_offset_ps=0.0)
-    record, codes = logic.train(shared, folder, own_lane=LANE_POSITION,
-                                own_skew_ps=-float(params["clock_data_offset_ps"]))
+    record, codes, _ = logic.train(shared, folder, own_lane=LANE_POSITION,
+                                   own_skew_ps=-float(params["clock_data_offset_ps"]))
     if not record["passed"] or codes is None:
         raise BenchError(f"training on the model did not pass: {record}")
     return codes[LANE_POSITION], record

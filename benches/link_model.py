@@ -77,7 +77,7 @@ def main(argv=None):
 
     # the logic trains all 17 lanes on this corner's model, one lane stuck and
     # the lane that the transistor benches run on its own offsets with no skew
-    record, codes = logic.train(params, folder / "training", own_lane=LANE_POSITION)
+    record, codes, _ = logic.train(params, folder / "training", own_lane=LANE_POSITION)
     stages.mark("training")
     if "status" not in record:
         raise logic.LogicError(f"the training case recorded no status: {record}")

@@ -53,7 +53,14 @@ TIE_BREAK_KEYS = (0x11, 0x2A, 0x47, 0x5C, 0x63)
 TIE_BREAK_LEADS = 4
 # table sets by the number the harness loads them under
 TABLE_IDS = dict(bus.TABLE_IDS, narrow=len(bus.TABLE_IDS), rounding=len(bus.TABLE_IDS) + 1,
-                 tie_break=len(bus.TABLE_IDS) + 2)
+                 tie_break=len(bus.TABLE_IDS) + 2, calibration=len(bus.TABLE_IDS) + 3)
+# lanes drawn beyond the trim range, by the end code that they must take, and
+# how far beyond it (mV)
+RANGE_LANES = {2: 0, 14: 31}
+RANGE_BEYOND_MV = 2.0
+# lanes whose even and odd samplers cross zero at the codes given, as the
+# clock trace's ripple makes them in the analog
+SPLIT_LANES = {8: (11, 16), 9: (19, 15)}
 COARSE_POINTS = 64
 # the narrowest window that training accepts, in coarse points
 MIN_POINTS = 8
@@ -69,12 +76,16 @@ TRANSMIT_RESET_TESTS = {f"transmit_reset_{step}": [f"transmit_reset_{step}_req{l
 FRAMING_TESTS = ["reference_wait_0", "reference_wait_4", "reference_wait_8", "acknowledge_delayed_10_ns",
                  "acknowledge_delayed_40_ns", "every_lane_bit_late", "tie_break", "spread_edges", "spread_beyond"]
 
-CASES = ["reset_outputs", "registers", "good_lanes", "stuck_lane_repaired", "two_stuck_lanes", "no_window",
+CASES = ["reset_outputs", "registers", "offset_calibration", "calibration_range_and_split", "reset_in_calibration",
+         "good_lanes", "stuck_lane_repaired", "two_stuck_lanes", "no_window",
          "neighbour_copy", "copy_from_two_lanes_up", "link_sequence_forced", "clock_held_low", "clock_held_high",
          "skew_budget", "whole_ui_skew", "narrow_window", "retrain_after_transmit_reset",
          "odd_window"] + list(RELEASE_TESTS) + list(TRANSMIT_RESET_TESTS) + FRAMING_TESTS
 # printed cases that each cocotb test must record
 RECORDS = {"reset_outputs": ["reset_outputs"], "registers": ["registers"],
+           "offset_calibration": ["calibration_codes", "quiet_while_calibrating", "trims_read_back"],
+           "calibration_range_and_split": ["calibration_range_end", "calibration_samplers_apart"],
+           "reset_in_calibration": ["reset_in_calibration"],
            "good_lanes": ["good_lanes", "prbs_after_training", "bit_errors_counted", "mission_words_aligned",
                           "training_sequence_sent", "marker_then_seed_sent", "link_sequence_after_pass",
                           "prbs_after_mission", "error_after_mission_counted", "snapshot_write_while_busy",
@@ -92,12 +103,13 @@ RECORDS = {"reset_outputs": ["reset_outputs"], "registers": ["registers"],
            "training": ["training"], **RELEASE_TESTS, **TRANSMIT_RESET_TESTS,
            **{test: [test] for test in FRAMING_TESTS}}
 # trainings in each test, to share the tests out among the workers
-TRAININGS = {"reset_outputs": 1.1, "registers": 0.1, "good_lanes": 1.6, "stuck_lane_repaired": 1.2,
+TRAININGS = {"reset_outputs": 1.1, "registers": 0.1, "offset_calibration": 1, "calibration_range_and_split": 1,
+             "reset_in_calibration": 0.1, "good_lanes": 1.6, "stuck_lane_repaired": 1.2,
              "two_stuck_lanes": 1, "no_window": 1, "neighbour_copy": 1, "copy_from_two_lanes_up": 1,
              "link_sequence_forced": 2, "clock_held_low": 0.2,
              "clock_held_high": 0.2, "skew_budget": 1, "whole_ui_skew": 1.2, "narrow_window": 1,
              "retrain_after_transmit_reset": 2.3, "odd_window": 1, "release_edges_early": 8, "release_edges_late": 8,
-             "training": 1, "transmit_reset_coarse": 1.3, "transmit_reset_fine": 2.6, "transmit_reset_align": 3.8,
+             "training": 1, "transmit_reset_coarse": 2.7, "transmit_reset_fine": 3.6, "transmit_reset_align": 2.9,
              **{test: 1 for test in FRAMING_TESTS}}
 WORKERS = 3
 
@@ -128,30 +140,72 @@ def alternating_skews_ps(limit):
 
 
 def make_tables(params, folder, name, skews, broken=None, own_lane=None, own_skew_ps=0.0):
-    """Tables of the 17 lanes. own_lane keeps the receiver offset that the
-    parameters carry and its own skew, for the lane that the transistor bench runs."""
+    """Tables of the 17 lanes, each at the trim code that calibration gives
+    it. own_lane keeps the receiver offset that the parameters carry and its
+    own skew, for the lane that the transistor bench runs."""
     offsets = lane_offsets_mv()
     skews = list(skews)
     if own_lane is not None:
         offsets[own_lane] = None
         skews[own_lane] = own_skew_ps
-    extra = {"skews_ps": skews, "offsets_mv": offsets}
+    calibration = bus.calibration_masks(params, offsets)
+    trims = [bus.calibration_code(masks)[0] for masks in calibration]
+    extra = {"skews_ps": skews, "offsets_mv": offsets, "trims": trims}
     if broken is not None:
-        skews[broken] = bus.closing_skew(params, broken, offsets[broken])
+        skews[broken] = bus.closing_skew(params, broken, offsets[broken], trim=trims[broken])
         extra.update(broken_lane=broken, skews_ps=skews)
-    tables = bus.bus_tables(params, skews, offsets, broken=() if broken is None else (broken,))
+    tables = bus.bus_tables(params, skews, offsets, broken=() if broken is None else (broken,), trims=trims)
     if broken is not None and bus.passing_codes(tables[broken]):
         raise LogicError(f"lane {broken} still passes at some code")
+    for table, masks in zip(tables, calibration):
+        table["calibration"] = masks
     save_tables(folder, name, tables, **extra)
     return tables
 
 
 def save_tables(folder, name, tables, **extra):
     """A table set as JSON for the cases and as hex files for the harness,
-    in folder/tables."""
+    in folder/tables. Every lane must carry its calibration masks."""
+    missing = [lane for lane, table in enumerate(tables) if "calibration" not in table]
+    if missing:
+        raise LogicError(f"table set {name} has no calibration masks for lanes {missing}")
     bus.save(folder / f"{name}.json", tables, table_id=TABLE_IDS[name], **extra)
     (folder / "tables").mkdir(exist_ok=True)
     bus.write_hex(tables, folder / "tables", TABLE_IDS[name])
+    bus.write_calibration_hex(tables, folder / "tables", TABLE_IDS[name])
+
+
+def calibration_tables(params, folder, nominal):
+    """The nominal tables with RANGE_LANES drawn beyond the trim range and
+    SPLIT_LANES read apart on their two samplers. Each changed lane's
+    decision tables are made again from its drawn offset at the code that
+    calibration must give it."""
+    from arcplate import model
+
+    trim_mv = bus.trim_table(params)
+    offsets = lane_offsets_mv()
+    skews = spread_skews_ps(NOMINAL_SKEW_PS)
+    tables = [dict(table) for table in nominal]
+    chosen = {}
+    for lane, end in RANGE_LANES.items():
+        # the offset keeps its sign over the whole range
+        if end == 0:
+            offsets[lane] = float(trim_mv[bus.TRIM_MIDDLE] - trim_mv[0]) + RANGE_BEYOND_MV
+        else:
+            offsets[lane] = float(trim_mv[bus.TRIM_MIDDLE] - trim_mv[-1]) - RANGE_BEYOND_MV
+        tables[lane]["calibration"] = bus.calibration_masks(params, offsets)[lane]
+    for lane, crossings in SPLIT_LANES.items():
+        tables[lane]["calibration"] = [(1 << crossing) - 1 for crossing in crossings]
+    for lane in list(RANGE_LANES) + list(SPLIT_LANES):
+        code, at_end = bus.calibration_code(tables[lane]["calibration"])
+        if lane in RANGE_LANES and (code != RANGE_LANES[lane] or not at_end):
+            raise LogicError(f"lane {lane} drawn at {offsets[lane]:.2f} mV calibrates to {code}, not its end")
+        link = model.Link(bus.lane_params(params, offsets[lane], trim=code))
+        tables[lane].update(bus.lane_table(link, lane, skews[lane]))
+        chosen[lane] = {"code": code, "at_end": at_end, "offset_mv": offsets[lane]}
+    save_tables(folder, "calibration", tables, skews_ps=skews, offsets_mv=offsets, range_lanes=RANGE_LANES,
+                split_lanes=SPLIT_LANES, chosen=chosen)
+    return tables
 
 
 def narrow_tables(folder, nominal):
@@ -306,19 +360,23 @@ def simulate_shared(folder, tests, tables, workers):
 
 def train(params, folder, own_lane=None, own_skew_ps=0.0):
     """The training row's case on one corner's parameters: skews drawn within
-    the budget, lane TRAINING_FAILED_LANE stuck at 0. Returns the case record
-    and the codes of the 17 physical lanes (None when training failed)."""
+    the budget, lane TRAINING_FAILED_LANE stuck at 0. Returns the case record,
+    the deskew codes and the trim codes of the 17 physical lanes (each None
+    when training failed)."""
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     make_tables(params, folder, "training", spread_skews_ps(SKEW_BUDGET_PS), own_lane=own_lane,
                 own_skew_ps=own_skew_ps)
-    codes = folder / "codes.json"
-    if codes.exists():
-        codes.unlink()
+    codes, trims = folder / "codes.json", folder / "trims.json"
+    for path in (codes, trims):
+        if path.exists():
+            path.unlink()
     cases = simulate(folder, ["training"], folder,
-                     {"ARCPLATE_LOGIC_CODES": str(codes), "ARCPLATE_LOGIC_TRACE": str(folder / "trace.json")})
+                     {"ARCPLATE_LOGIC_CODES": str(codes), "ARCPLATE_LOGIC_TRIMS": str(trims),
+                      "ARCPLATE_LOGIC_TRACE": str(folder / "trace.json")})
     record = cases[0]
-    return record, (json.loads(codes.read_text()) if codes.exists() else None)
+    found = [json.loads(path.read_text()) if path.exists() else None for path in (codes, trims)]
+    return record, found[0], found[1]
 
 
 def main(argv=None):
@@ -342,6 +400,7 @@ def main(argv=None):
     narrow_tables(folder, nominal)
     rounding_tables(folder, nominal)
     tie_break_tables(folder, nominal)
+    calibration_tables(params, folder, nominal)
     make_tables(params, folder, "skew", alternating_skews_ps(SKEW_BUDGET_PS))
     make_tables(params, folder, "broken", spread_skews_ps(NOMINAL_SKEW_PS), broken=BROKEN_LANE)
 

@@ -16,8 +16,10 @@ set refclk_outputs [get_ports {reg_rdata* train_busy train_done train_pass sb_re
 set_input_delay 400 -clock refclk $refclk_inputs
 set_output_delay 400 -clock refclk $refclk_outputs
 
-# the deskew codes settle for a whole measurement before the first word is checked
-set_output_delay 400 -clock refclk [get_ports code*]
+# the deskew codes settle for a whole measurement before the first word is
+# checked, and the receiver trims and rx_cal for several words before any is counted
+set_output_delay 400 -clock refclk [get_ports {code* clock_trim*}]
+set_output_delay 400 -clock wck [get_ports {rx_cal* trim*}]
 
 # a gearbox's word and its check flag load only on the ck1 edge where wck
 # falls, a whole ck1 cycle before the wck edge that takes them, so their hold

@@ -8,6 +8,9 @@ package arcplate_pkg;
   localparam int CODE_BITS = 7;
   localparam int LANE_INDEX_BITS = 5;
   localparam logic [LANE_INDEX_BITS-1:0] NO_LANE = 5'd31;
+  // receiver offset trim, code 16 the untrimmed receiver
+  localparam int TRIM_BITS = 5;
+  localparam logic [TRIM_BITS-1:0] TRIM_MIDDLE = 5'd16;
 
   // Lanes train on PRBS9, x^9 + x^5 + 1, and the link test runs PRBS7,
   // x^7 + x^6 + 1. Each state holds the next bits of its sequence, earliest
@@ -22,9 +25,12 @@ package arcplate_pkg;
   localparam logic [1:0] SB_MISSION = 2'd2;
   localparam logic [1:0] SB_PRBS = 2'd3;
 
-  // sequences that SB_PRBS names in its data field
+  // Sequences that SB_PRBS names in its data field. Quiet sends all-zero
+  // words on every physical lane until the next SB_PRBS or SB_RESTART, while
+  // the receivers calibrate. Any other value selects the training sequence.
   localparam logic [LANE_INDEX_BITS-1:0] SEQUENCE_TRAINING = 5'd0;
   localparam logic [LANE_INDEX_BITS-1:0] SEQUENCE_LINK = 5'd1;
+  localparam logic [LANE_INDEX_BITS-1:0] SEQUENCE_QUIET = 5'd2;
 
   // In training each physical lane carries the common PRBS9 sequence advanced
   // by 8 bits a lane. At that spacing a lane's last four bits and each

@@ -8,6 +8,9 @@ module arcplate_rx
   input  logic [PHYS_LANES*HALF-1:0]       rx_q,
   output logic                             div_rstb,
   output logic [PHYS_LANES*CODE_BITS-1:0]  code,
+  output logic [PHYS_LANES-1:0]            rx_cal,
+  output logic [PHYS_LANES*TRIM_BITS-1:0]  trim,
+  output logic [TRIM_BITS-1:0]             clock_trim,
   output logic                             wck,
   output logic [LOGIC_LANES*WORD-1:0]      data_out,
   input  logic [7:0]                       reg_addr,
@@ -74,7 +77,7 @@ module arcplate_rx
   logic [6:0] clock_count;
   logic [PHYS_LANES*SLIP_BITS-1:0] slip;
   logic [OFFSET_BITS-1:0] offset;
-  logic [PHYS_LANES-1:0] locked, found;
+  logic [PHYS_LANES-1:0] locked, found, at_end;
   logic [PHYS_LANES*WORD-1:0] errors;
   logic [PHYS_LANES*CODE_BITS-1:0] window_left, window_right;
   logic snapshot_request, snapshot_ready, snapshot_locked;
@@ -119,7 +122,10 @@ module arcplate_rx
     .snapshot_offset(snapshot_offset),
     .found(found),
     .window_left(window_left),
-    .window_right(window_right)
+    .window_right(window_right),
+    .trim(trim),
+    .at_end(at_end),
+    .clock_trim(clock_trim)
   );
 
   // alignment and error counts for the registers
@@ -173,7 +179,7 @@ module arcplate_rx
   );
 
   // training
-  logic meas_req, meas_align, meas_done, beside_left, beside_right;
+  logic meas_req, meas_align, meas_done, beside_left, beside_right, calibrate, calibrated;
   logic [PHYS_LANES-1:0] align_mask, meas_result, right_fewer;
 
   train_seq u_train (
@@ -200,6 +206,8 @@ module arcplate_rx
     .sb_cmd(sb_cmd_next),
     .sb_data(sb_data_next),
     .sb_idle(sb_idle),
+    .calibrate(calibrate),
+    .calibrated(calibrated),
     .code(code),
     .found(found),
     .window_left(window_left),
@@ -232,6 +240,18 @@ module arcplate_rx
       .bad(sweep_bad[lane])
     );
   end
+
+  // the clock receiver is never calibrated, because the samplers need its forwarded clock
+  offset_calibration u_calibration (
+    .wck(word_clock),
+    .rst_n(wck_rst_n),
+    .run(calibrate),
+    .done(calibrated),
+    .words(words),
+    .rx_cal(rx_cal),
+    .trim(trim),
+    .at_end(at_end)
+  );
 
   check_engine u_engine (
     .wck(word_clock),

@@ -59,7 +59,7 @@ module arcplate_tx
   logic [2:0] request_sync;
   logic [1:0] warm;
   logic request_seen;
-  logic restart, mission, link;
+  logic restart, mission, link, quiet;
   logic [LANE_INDEX_BITS-1:0] repaired;
 
   always_ff @(posedge word_clock or negedge wck_rst_n)
@@ -81,6 +81,7 @@ module arcplate_tx
       restart <= 1'b0;
       mission <= 1'b0;
       link <= 1'b0;
+      quiet <= 1'b0;
       repaired <= NO_LANE;
       sb_ack <= 1'b0;
     end else begin
@@ -90,12 +91,14 @@ module arcplate_tx
           SB_RESTART: begin
             mission <= 1'b0;
             link <= 1'b0;
+            quiet <= 1'b0;
           end
           SB_MAP: repaired <= sb_data;
           SB_MISSION: mission <= 1'b1;
           SB_PRBS: begin
             mission <= 1'b0;
             link <= sb_data == SEQUENCE_LINK;
+            quiet <= sb_data == SEQUENCE_QUIET;
           end
         endcase
       end
@@ -103,7 +106,8 @@ module arcplate_tx
       if (!sb_ready || restart || (request_seen && sb_cmd != SB_RESTART)) sb_ack <= request_sync[1];
     end
 
-  // lane words: the training sequence from reset, the link test's after SB_PRBS names it
+  // lane words: the training sequence from reset, the link test's after
+  // SB_PRBS names it, and zeros on every lane while quiet
   logic [TRAINING_BITS-1:0] training_bits;
   logic [LINK_BITS-1:0] link_bits;
   logic [PHYS_LANES*WORD-1:0] words;
@@ -119,7 +123,9 @@ module arcplate_tx
   // shift repair: physical lanes above the repaired one carry the logical lane below them
   always_ff @(posedge word_clock)
     for (int lane = 0; lane < PHYS_LANES; lane++) begin
-      if (!mission || LANE_INDEX_BITS'(lane) == repaired || (repaired == NO_LANE && lane == SPARE))
+      if (quiet)
+        words[lane*WORD +: WORD] <= '0;
+      else if (!mission || LANE_INDEX_BITS'(lane) == repaired || (repaired == NO_LANE && lane == SPARE))
         words[lane*WORD +: WORD] <= link ? link_bits[lane_offset(lane) +: WORD]
                                          : training_bits[training_offset(lane) +: WORD];
       else if (repaired != NO_LANE && LANE_INDEX_BITS'(lane) > repaired)

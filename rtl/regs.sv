@@ -14,6 +14,7 @@ module regs
   output logic                             code_write,
   output logic [LANE_INDEX_BITS-1:0]       code_lane,
   output logic [CODE_BITS-1:0]             code_wdata,
+  output logic [TRIM_BITS-1:0]             clock_trim,
   input  logic                             busy,
   input  logic                             done,
   input  logic                             pass,
@@ -36,7 +37,9 @@ module regs
   input  logic [OFFSET_BITS-1:0]           snapshot_offset,
   input  logic [PHYS_LANES-1:0]            found,
   input  logic [PHYS_LANES*CODE_BITS-1:0]  window_left,
-  input  logic [PHYS_LANES*CODE_BITS-1:0]  window_right
+  input  logic [PHYS_LANES*CODE_BITS-1:0]  window_right,
+  input  logic [PHYS_LANES*TRIM_BITS-1:0]  trim,
+  input  logic [PHYS_LANES-1:0]            at_end
 );
 
   localparam logic [7:0] CONTROL = 8'h00;
@@ -51,6 +54,7 @@ module regs
   localparam logic [7:0] SNAPSHOT = 8'h09;
   localparam logic [7:0] SNAPSHOT_ALIGN = 8'h0a;
   localparam logic [7:0] SNAPSHOT_ERRORS = 8'h0b;
+  localparam logic [7:0] CLOCK_TRIM = 8'h0c;
   localparam logic [7:0] LANE_BASE = 8'h10;
 
   logic [15:0] scratch, failed_low, failed_high;
@@ -61,7 +65,7 @@ module regs
   assign failed_low = failed[15:0];
   assign failed_high = 16'(failed[PHYS_LANES-1:16]);
 
-  // lane registers from 0x10 in groups of 0x20: code, and window in the fourth
+  // lane registers from 0x10 in groups of 0x20: code, trim, and window in the fourth
   logic [7:0] lane_address;
   logic [1:0] group;
   logic [4:0] lane;
@@ -82,6 +86,7 @@ module regs
       clear_toggle <= 1'b0;
       mission <= 1'b0;
       ref_wait <= 4'd2;
+      clock_trim <= TRIM_MIDDLE;
       scratch <= '0;
       snapshot_request <= 1'b0;
       snapshot_lane <= '0;
@@ -95,6 +100,7 @@ module regs
       end
       if (reg_write && reg_addr == SCRATCH) scratch <= reg_wdata;
       if (reg_write && reg_addr == REF_WAIT) ref_wait <= reg_wdata[3:0];
+      if (reg_write && reg_addr == CLOCK_TRIM) clock_trim <= reg_wdata[TRIM_BITS-1:0];
 
       // the lane first, the request a cycle later. A write while a snapshot
       // is under way is ignored, because two toggles inside the crossing
@@ -109,21 +115,23 @@ module regs
 
   // one lane's fields first, then the field. A window reads only once its
   // lane is found, because it has no reset of its own.
-  localparam int LANE_FIELDS = 1 + 3 * CODE_BITS;
+  localparam int LANE_FIELDS = 2 + 3 * CODE_BITS + TRIM_BITS;
   logic [PHYS_LANES*LANE_FIELDS-1:0] lane_records;
   logic [LANE_FIELDS-1:0] lane_record;
-  logic lane_found;
+  logic lane_found, lane_at_end;
   logic [CODE_BITS-1:0] lane_code, lane_left, lane_right;
+  logic [TRIM_BITS-1:0] lane_trim;
 
   for (genvar index = 0; index < PHYS_LANES; index++) begin : g_record
     assign lane_records[index*LANE_FIELDS +: LANE_FIELDS] = {
       found[index], code[index*CODE_BITS +: CODE_BITS],
-      window_left[index*CODE_BITS +: CODE_BITS], window_right[index*CODE_BITS +: CODE_BITS]};
+      window_left[index*CODE_BITS +: CODE_BITS], window_right[index*CODE_BITS +: CODE_BITS],
+      at_end[index], trim[index*TRIM_BITS +: TRIM_BITS]};
   end
 
   lane_select #(.WIDTH(LANE_FIELDS)) u_lane (.values(lane_records), .lane(lane), .value(lane_record));
 
-  assign {lane_found, lane_code, lane_left, lane_right} = lane_record;
+  assign {lane_found, lane_code, lane_left, lane_right, lane_at_end, lane_trim} = lane_record;
 
   // a snapshot's fields read once it is taken, and a slip and a count only
   // if the lane was locked
@@ -135,6 +143,10 @@ module regs
     if (lane_space)
       case (group)
         2'd0: reg_rdata[CODE_BITS-1:0] = lane_code;
+        2'd1: begin
+          reg_rdata[TRIM_BITS-1:0] = lane_trim;
+          reg_rdata[8] = lane_at_end;
+        end
         2'd3:
           if (lane_found) begin
             reg_rdata[CODE_BITS-1:0] = lane_left;
@@ -153,6 +165,7 @@ module regs
         CLOCK_COUNT: reg_rdata[6:0] = clock_count;
         SCRATCH: reg_rdata = scratch;
         REF_WAIT: reg_rdata[3:0] = ref_wait;
+        CLOCK_TRIM: reg_rdata[TRIM_BITS-1:0] = clock_trim;
         SNAPSHOT: begin
           reg_rdata[LANE_INDEX_BITS-1:0] = snapshot_lane;
           reg_rdata[15] = snapshot_taken;

@@ -24,6 +24,8 @@ module train_seq
   output logic [1:0]                       sb_cmd,
   output logic [LANE_INDEX_BITS-1:0]       sb_data,
   input  logic                             sb_idle,
+  output logic                             calibrate,
+  input  logic                             calibrated,
   output logic [PHYS_LANES*CODE_BITS-1:0]  code,
   output logic [PHYS_LANES-1:0]            found,
   output logic [PHYS_LANES*CODE_BITS-1:0]  window_left,
@@ -49,6 +51,7 @@ module train_seq
   localparam logic [2:0] STEP_ALIGN = 3'd4;
   localparam logic [2:0] STEP_REPAIR = 3'd5;
   localparam logic [2:0] STEP_FINISHED = 3'd6;
+  localparam logic [2:0] STEP_CALIBRATE = 3'd7;
 
   localparam int SHIFT = CODE_BITS - 6;
   localparam int FINE_STEPS = (1 << SHIFT) - 1;
@@ -57,13 +60,17 @@ module train_seq
   localparam int DIVIDER_RESET_CYCLES = 8;
   localparam int CLOCK_SETTLE_CYCLES = 256;
   localparam logic [CODE_BITS-1:0] MIDDLE_CODE = CODE_BITS'(1 << (CODE_BITS - 1));
-  // words still in flight after the transmit die changes to the link test's PRBS7
+  // words still in flight after the transmit die changes its sequence
   localparam int FLUSH_CYCLES = 32;
 
   typedef enum logic [3:0] {
     IDLE,
     DIVIDER_RESET,
     CLOCK_WAIT,
+    QUIET_SEND,
+    QUIET_ACK,
+    QUIET_FLUSH,
+    CALIBRATE_WAIT,
     RESTART_SEND,
     RESTART_ACK,
     CLOCK_SETTLE,
@@ -78,7 +85,7 @@ module train_seq
   state_t state;
   logic [13:0] timer, limit;
   logic [8:0] count;
-  logic fine_right, tx_mission, tx_link, done_sync, counting, ready_sync, beside, handshake;
+  logic fine_right, tx_mission, tx_link, done_sync, counting, ready_sync, beside, handshake, calibrated_sync;
   logic [5:0] flush;
 
   synchronizer u_ready_sync (
@@ -95,9 +102,17 @@ module train_seq
     .q(done_sync)
   );
 
+  synchronizer u_calibrated_sync (
+    .clk(clk),
+    .rst_n(rst_n),
+    .d(calibrated),
+    .q(calibrated_sync)
+  );
+
   always_comb
     case (step)
       STEP_CLOCK: limit = 14'd1024;
+      STEP_CALIBRATE: limit = 14'd4096;
       STEP_COARSE: limit = 14'd8192;
       STEP_FINE: limit = 14'd2048;
       STEP_ALIGN: limit = 14'd2048;
@@ -253,6 +268,7 @@ module train_seq
       sb_start <= 1'b0;
       sb_cmd <= SB_RESTART;
       sb_data <= NO_LANE;
+      calibrate <= 1'b0;
       tx_mission <= 1'b0;
       tx_link <= 1'b0;
       counting <= 1'b0;
@@ -332,10 +348,44 @@ module train_seq
         CLOCK_WAIT:
           // the first window after the release may be partial, so judge the second
           if (clock_window_end) begin
-            if (count[0] && clock_present) state <= RESTART_SEND;
+            if (count[0] && clock_present) begin
+              step <= STEP_CALIBRATE;
+              timer <= 14'd1;
+              state <= QUIET_SEND;
+            end
             count[0] <= 1'b1;
           end
-        // the clock step returns the transmit die to the training sequence, and
+
+        // offset calibration: every lane quiet, then the receivers' own sweep
+        QUIET_SEND:
+          if (sb_idle && !sb_start && ready_sync) begin
+            sb_start <= 1'b1;
+            sb_cmd <= SB_PRBS;
+            sb_data <= SEQUENCE_QUIET;
+            tx_mission <= 1'b0;
+            tx_link <= 1'b0;
+            handshake <= 1'b1;
+            state <= QUIET_ACK;
+          end
+        QUIET_ACK:
+          if (sb_idle && !sb_start) begin
+            count <= '0;
+            state <= QUIET_FLUSH;
+          end
+        QUIET_FLUSH: begin
+          count <= count + 9'd1;
+          if (count == 9'(FLUSH_CYCLES - 1)) begin
+            calibrate <= 1'b1;
+            state <= CALIBRATE_WAIT;
+          end
+        end
+        CALIBRATE_WAIT:
+          if (calibrated_sync) begin
+            calibrate <= 1'b0;
+            state <= RESTART_SEND;
+          end
+
+        // calibration returns the transmit die to the training sequence, and
         // alignment restarts it behind the framing marker once every lane has its code
         RESTART_SEND:
           if (sb_idle && !sb_start && ready_sync) begin
@@ -456,6 +506,7 @@ module train_seq
       // own, after which neither a training under way nor a pass holds
       if ((pass || busy && handshake) && !ready_sync) begin
         pass <= 1'b0;
+        calibrate <= 1'b0;
         tx_reset <= 1'b1;
         tx_mission <= 1'b0;
         tx_link <= 1'b0;
@@ -472,6 +523,7 @@ module train_seq
         timeout <= 1'b1;
         no_clock <= !clock_present;
         pass <= 1'b0;
+        calibrate <= 1'b0;
         done <= 1'b1;
         if (walking && walk_lane != LANE_INDEX_BITS'(PHYS_LANES - 1)) walk <= WALK_TURN;
         step <= STEP_FINISHED;

@@ -403,3 +403,90 @@ def test_common_position_refuses_garbled_streams():
         bus.common_position(streams[:16] + [np.full(100, 2)])
     with pytest.raises(bus.BusError):
         bus.common_position(streams[:16] + [streams[16][:8]])
+
+
+def trim_params(slope=0.75, offset=-7.5):
+    return {"trim_offset_data_mv": [offset + slope * (code - 16) for code in range(32)]}
+
+
+def test_calibration_masks_read_one_below_the_crossing():
+    offsets = [0.0] * bus.LANES
+    offsets[0], offsets[3], offsets[5] = 1.1, -2.0, None
+    masks = bus.calibration_masks(trim_params(), offsets)
+    # 1.1 + 0.75 (k - 16) < 0 up to code 14, -2.0 up to 18, and the table's own receiver up to 25
+    assert masks[0] == [(1 << 15) - 1] * 2
+    assert masks[3] == [(1 << 19) - 1] * 2
+    assert masks[5] == [(1 << 26) - 1] * 2
+    # no offset at code 16 reads 0 there
+    assert masks[1] == [(1 << 16) - 1] * 2
+
+
+def test_calibration_masks_at_the_ends_of_the_range():
+    offsets = [0.0] * bus.LANES
+    offsets[2], offsets[9] = 12.5, -12.0
+    masks = bus.calibration_masks(trim_params(), offsets)
+    assert masks[2] == [0, 0] and masks[9] == [(1 << 32) - 1] * 2
+    assert bus.calibration_code(masks[2]) == (0, True)
+    assert bus.calibration_code(masks[9]) == (31, True)
+
+
+@pytest.mark.parametrize("table", [
+    [float(code) for code in range(31)],
+    [float(code) for code in range(33)],
+    [float(code) for code in range(16)] + [14.0] + [float(code) for code in range(17, 32)],
+    [float(31 - code) for code in range(32)],
+    [float(code) for code in range(31)] + [float("nan")],
+])
+def test_calibration_refuses_a_table_not_32_long_or_not_rising(table):
+    with pytest.raises(bus.BusError):
+        bus.calibration_masks({"trim_offset_data_mv": table}, [0.0] * bus.LANES)
+
+
+def test_calibration_refuses_missing_parameters_or_offsets():
+    with pytest.raises(bus.BusError):
+        bus.calibration_masks({}, [0.0] * bus.LANES)
+    with pytest.raises(bus.BusError):
+        bus.calibration_masks(trim_params(), [0.0] * (bus.LANES - 1))
+
+
+def test_calibration_code_takes_the_midpoint_of_the_two_samplers():
+    # 11 and 16 codes read 1: (27 + 1) >> 1, and the other way round
+    assert bus.calibration_code([(1 << 11) - 1, (1 << 16) - 1]) == (14, False)
+    assert bus.calibration_code([(1 << 16) - 1, (1 << 11) - 1]) == (14, False)
+    # an even sum keeps its midpoint, and one sampler at an end flags the lane
+    assert bus.calibration_code([(1 << 19) - 1, (1 << 15) - 1]) == (17, False)
+    assert bus.calibration_code([0, (1 << 4) - 1]) == (2, True)
+    assert bus.calibration_code([(1 << 32) - 1, (1 << 31) - 1]) == (31, True)
+    with pytest.raises(bus.BusError):
+        bus.calibration_code([1 << 32, 0])
+    with pytest.raises(bus.BusError):
+        bus.calibration_code([5])
+
+
+def test_lane_params_take_the_trim():
+    params = dict(trim_params(), offset_data_mv=-7.5)
+    # a drawn offset moves with the table from code 16, the table's own receiver is the table
+    assert bus.lane_params(params, 2.0, trim=12)["offset_data_mv"] == pytest.approx(-1.0)
+    assert bus.lane_params(params, None, trim=26)["offset_data_mv"] == pytest.approx(0.0)
+    assert bus.lane_params(params, 2.0)["offset_data_mv"] == 2.0
+    assert bus.lane_params(params, None)["offset_data_mv"] == -7.5
+    with pytest.raises(bus.BusError):
+        bus.lane_params(params, 2.0, trim=32)
+
+
+def test_calibration_masks_round_trip_and_refuse_a_garbled_file(tmp_path):
+    tables = flat_tables()
+    for table in tables:
+        table["calibration"] = [0x3FF, 0x7FF]
+    bus.save(tmp_path / "set.json", tables)
+    assert bus.load(tmp_path / "set.json")["lanes"][4]["calibration"] == [0x3FF, 0x7FF]
+    bus.write_calibration_hex(tables, tmp_path, 2)
+    assert (tmp_path / "tables_2_calibration.hex").read_text().split()[:2] == ["000003ff", "000007ff"]
+    data = json.loads((tmp_path / "set.json").read_text())
+    data["lanes"][4]["calibration"] = ["zz", "1"]
+    (tmp_path / "bad.json").write_text(json.dumps(data))
+    with pytest.raises(bus.BusError):
+        bus.load(tmp_path / "bad.json")
+    del tables[7]["calibration"]
+    with pytest.raises(bus.BusError):
+        bus.write_calibration_hex(tables, tmp_path, 2)

@@ -12,11 +12,11 @@ from arcplate import bus  # noqa: E402
 
 def window_tables(windows, codes=128):
     """Tables of 17 lanes that pass inside each lane's window and fail with
-    two wrong keys outside it."""
+    two wrong keys outside it, each calibrating to code 16."""
     tables = []
     for first, last in windows:
         masks = [[0, 0] if first <= code <= last else [0b110, 0] for code in range(codes)]
-        tables.append({"latency": [0] * codes, "masks": masks})
+        tables.append({"latency": [0] * codes, "masks": masks, "calibration": [(1 << 16) - 1] * 2})
     return tables
 
 
@@ -83,3 +83,39 @@ def test_no_test_name_ends_with_another():
     assert set(logic.CASES) <= set(names) and "training" in names
     clashes = [(short, long) for short in names for long in names if short != long and long.endswith(short)]
     assert clashes == []
+
+
+def test_a_table_set_without_calibration_masks_fails(tmp_path):
+    tables = window_tables([(44, 90)] * bus.LANES)
+    del tables[6]["calibration"]
+    with pytest.raises(logic.LogicError):
+        logic.save_tables(tmp_path, "nominal", tables)
+
+
+def test_saved_calibration_masks_reach_the_harness_file(tmp_path):
+    tables = window_tables([(44, 90)] * bus.LANES)
+    tables[3]["calibration"] = [0x7FF, 0xFFFF]
+    logic.save_tables(tmp_path, "nominal", tables)
+    lines = (tmp_path / "tables" / "tables_0_calibration.hex").read_text().split()
+    assert len(lines) == 2 * bus.LANES and lines[6:8] == ["000007ff", "0000ffff"]
+    assert bus.load(tmp_path / "nominal.json")["lanes"][3]["calibration"] == [0x7FF, 0xFFFF]
+
+
+def test_train_returns_the_record_codes_and_trims(tmp_path, monkeypatch):
+    def simulate(folder, tests, tables, extra_env):
+        Path(extra_env["ARCPLATE_LOGIC_CODES"]).write_text(json.dumps([64] * bus.LANES))
+        Path(extra_env["ARCPLATE_LOGIC_TRIMS"]).write_text(json.dumps([15, 17] + [16] * (bus.LANES - 2)))
+        return [{"case": "training", "passed": True}]
+
+    monkeypatch.setattr(logic, "make_tables", lambda *args, **kwargs: None)
+    monkeypatch.setattr(logic, "simulate", simulate)
+    record, codes, trims = logic.train({}, tmp_path)
+    assert record["passed"] and codes == [64] * bus.LANES and trims[:3] == [15, 17, 16]
+
+
+def test_train_gives_no_trims_when_the_case_wrote_none(tmp_path, monkeypatch):
+    (tmp_path / "trims.json").write_text("[16]")
+    monkeypatch.setattr(logic, "make_tables", lambda *args, **kwargs: None)
+    monkeypatch.setattr(logic, "simulate", lambda *args: [{"case": "training", "passed": False}])
+    record, codes, trims = logic.train({}, tmp_path)
+    assert not record["passed"] and codes is None and trims is None

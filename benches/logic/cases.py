@@ -18,15 +18,17 @@ RESULTS = Path(os.environ.get("ARCPLATE_LOGIC_RESULTS", "results.jsonl"))
 LANES = 17
 LOGIC_LANES = 16
 CODE_BITS = 7
+TRIM_BITS = 5
 WORD = 16
 HALF = 8
 NO_LANE = 31
 
 # registers
 (CONTROL, STATUS, FAILED_LOW, FAILED_HIGH, REPAIR, TRAIN_CYCLES, CLOCK_COUNT, SCRATCH, REF_WAIT, SNAPSHOT,
- SNAPSHOT_ALIGN, SNAPSHOT_ERRORS) = range(12)
-CODE, WINDOW = 0x10, 0x70
-MAPPED = list(range(SNAPSHOT_ERRORS + 1)) + [base + lane for base in (CODE, WINDOW) for lane in range(17)]
+ SNAPSHOT_ALIGN, SNAPSHOT_ERRORS, CLOCK_TRIM) = range(13)
+CODE, TRIM, WINDOW = 0x10, 0x30, 0x70
+MAPPED = list(range(CLOCK_TRIM + 1)) + [base + lane for base in (CODE, TRIM, WINDOW) for lane in range(17)]
+AT_END = 1 << 8
 SNAPSHOT_READY = 1 << 15
 # reference clocks that a snapshot may take
 SNAPSHOT_LIMIT = 64
@@ -58,6 +60,8 @@ class Bench:
         self.tables = bus.load(TABLES / f"{table_name}.json")
         if "table_id" not in self.tables:
             raise AssertionError(f"{table_name}.json names no table set")
+        if any("calibration" not in lane for lane in self.tables["lanes"]):
+            raise AssertionError(f"{table_name}.json has a lane without calibration masks")
         self.stuck = dict(stuck or {})
         self.extra = dict(extra or {})
         self.ck_mode = ck_mode
@@ -187,7 +191,36 @@ class Bench:
         return {"status": status, "failed": failed, "repair": await self.read(REPAIR),
                 "words": int(dut.busy_words.value.to_unsigned()) - words,
                 "refclks": int(dut.busy_refclks.value.to_unsigned()) - refclks,
-                "codes": unpack(dut.code.value.to_unsigned(), CODE_BITS, LANES)}
+                "codes": unpack(dut.code.value.to_unsigned(), CODE_BITS, LANES),
+                "trims": unpack(dut.trim.value.to_unsigned(), TRIM_BITS, LANES),
+                "trim_registers": await self.trim_registers()}
+
+    async def trim_registers(self):
+        """Every lane's trim code and range-end flag, as the registers read them."""
+        values = [await self.read(TRIM + lane) for lane in range(LANES)]
+        return [[value & 0x1F, bool(value & AT_END)] for value in values]
+
+    def expected_trims(self):
+        """Every lane's trim code and range-end flag by the rule of the logic,
+        from its calibration masks; a stuck lane reads its level at every code."""
+        expected = []
+        for lane, table in enumerate(self.tables["lanes"]):
+            masks = table["calibration"]
+            if lane in self.stuck:
+                masks = [(1 << 32) - 1 if self.stuck[lane] else 0] * 2
+            code, at_end = bus.calibration_code(masks)
+            expected.append([code, at_end])
+        return expected
+
+    def trim_misses(self, result):
+        """Lanes whose trim, on the port or in the registers, or whose flag
+        differs from the expected, with what was read and what was wanted."""
+        misses = {}
+        for lane, wanted in enumerate(self.expected_trims()):
+            read = result["trim_registers"][lane]
+            if read != wanted or result["trims"][lane] != wanted[0]:
+                misses[lane] = {"port": result["trims"][lane], "registers": read, "wanted": wanted}
+        return misses
 
     async def mission_check(self, words=24):
         """Send numbered words on every logical lane and find them all on
@@ -286,11 +319,12 @@ async def check_trained(bench, name, result, failed_lanes, repaired, required=Tr
     # a good lane that the model gives no window counts as off centre, with None
     off = {lane: None if centres[lane] is None else result["codes"][lane] - centres[lane] for lane in good
            if centres[lane] is None or abs(result["codes"][lane] - centres[lane]) > 1}
+    trims = bench.trim_misses(result)
     passed = (status & PASS and status & DONE and not status & (TIMEOUT | NO_CLOCK | REPAIR_FAILED)
               and result["failed"] == lane_mask(failed_lanes) and result["repair"] == repaired and not off
-              and result["words"] <= 20000 and required)
+              and not trims and result["words"] <= 20000 and required)
     record(name, passed, status=hex(status), failed=hex(result["failed"]), repair=result["repair"],
-           word_clocks=result["words"], off_centre=off, **extra)
+           word_clocks=result["words"], off_centre=off, trim_misses=trims, **extra)
     return passed
 
 
@@ -343,7 +377,7 @@ async def reset_outputs(dut):
 # output ports in the order of the harness's unknown_ports bits
 MONITORED = ["u_tx.twck", "u_tx.tx_d", "u_tx.sb_ack", "u_tx.sb_ready", "u_rx.div_rstb", "u_rx.code", "u_rx.wck",
              "u_rx.data_out", "u_rx.reg_rdata", "u_rx.train_busy", "u_rx.train_done", "u_rx.train_pass",
-             "u_rx.sb_req", "u_rx.sb_cmd", "u_rx.sb_data"]
+             "u_rx.sb_req", "u_rx.sb_cmd", "u_rx.sb_data", "u_rx.rx_cal", "u_rx.trim", "u_rx.clock_trim"]
 
 
 @cocotb.test()
@@ -364,6 +398,19 @@ async def registers(dut):
         problems.append("code readback")
     if unpack(dut.code.value.to_unsigned(), CODE_BITS, LANES)[3] != 0x55:
         problems.append("code output")
+    # trims reset to the middle code, the lanes' read only and the clock's a field of five bits
+    if await bench.trim_registers() != [[16, False]] * LANES:
+        problems.append("trim reset")
+    await bench.write(TRIM + 3, 7)
+    if await bench.read(TRIM + 3) != 16:
+        problems.append("trim written")
+    if await bench.read(CLOCK_TRIM) != 16 or int(dut.clock_trim.value) != 16:
+        problems.append("clock trim reset")
+    for value, wanted in ((0x1F, 31), (0x25, 5)):
+        await bench.write(CLOCK_TRIM, value)
+        if await bench.read(CLOCK_TRIM) != wanted or int(dut.clock_trim.value) != wanted:
+            problems.append(f"clock trim {value:#x}")
+    await bench.write(CLOCK_TRIM, 16)
     before = await bench.read(STATUS)
     await bench.write(STATUS, 0xFFFF)
     if await bench.read(STATUS) != before:
@@ -371,6 +418,135 @@ async def registers(dut):
     if await bench.read(0xFF) != 0:
         problems.append("unmapped address")
     record("registers", not problems, problems=problems)
+
+
+STEP_CALIBRATE = 7
+ALL_LANES = (1 << LANES) - 1
+# word clocks of rx_cal: 32 codes, each 6 words settling and 2 words a lane
+CALIBRATION_WORDS = 32 * (6 + 2 * LANES)
+# tck1 cycles watched after calibration for the training sequence to return
+QUIET_AFTER = 400
+
+
+async def calibration_step(dut):
+    while int(dut.u_rx.u_train.step.value) != STEP_CALIBRATE:
+        await RisingEdge(dut.refclk)
+
+
+async def watch_quiet(dut):
+    """tx_d on every tck1 cycle from the start of calibration until
+    QUIET_AFTER cycles after rx_cal falls: the cycles while rx_cal is high,
+    those of them with any lane's bits set, the cycles before and after with
+    any set, and the rx_cal values other than none or every lane."""
+    await calibration_step(dut)
+    found = {"held": 0, "held_sending": 0, "sending_before": 0, "sending_after": 0, "partial": []}
+    after = None
+    while after is None or after < QUIET_AFTER:
+        await FallingEdge(dut.tck1)
+        held = int(dut.rx_cal.value)
+        sending = dut.tx_d.value.to_unsigned() != 0
+        if held not in (0, ALL_LANES):
+            found["partial"].append(hex(held))
+        if held:
+            found["held"] += 1
+            found["held_sending"] += sending
+        elif found["held"]:
+            after = (after or 0) + 1
+            found["sending_after"] += sending
+        else:
+            found["sending_before"] += sending
+    return found
+
+
+@cocotb.test()
+async def offset_calibration(dut):
+    """Calibration sets every lane's trim code by the rule of the logic, with
+    lanes of both signs of offset, while the transmit die sends all-zero
+    words on every lane; the codes and flags read back through the
+    registers, and the clock receiver's trim stays at its field's value."""
+    bench = Bench(dut)
+    await bench.start()
+    watcher = cocotb.start_soon(watch_quiet(dut))
+    result = await bench.train()
+    expected = bench.expected_trims()
+    codes = [code for code, _ in expected]
+    both_signs = min(codes) < 16 < max(codes)
+    await check_trained(bench, "calibration_codes", result, [], NO_LANE, required=both_signs, trims=result["trims"],
+                        wanted=codes)
+
+    quiet = watcher.result() if watcher.done() else None
+    watcher.cancel()
+    held_enough = quiet is not None and quiet["held"] >= 2 * CALIBRATION_WORDS - 2
+    record("quiet_while_calibrating", held_enough and not quiet["held_sending"] and not quiet["partial"]
+           and quiet["sending_after"] > 0, **(quiet or {"watch": "did not finish"}))
+
+    read = await bench.trim_registers()
+    clock_trim = await bench.read(CLOCK_TRIM)
+    record("trims_read_back", read == expected and [code for code, _ in read] == result["trims"]
+           and clock_trim == 16 and int(dut.clock_trim.value) == 16, read=read, wanted=expected,
+           port=result["trims"], clock_trim=clock_trim)
+
+
+@cocotb.test()
+async def calibration_range_and_split(dut):
+    """A lane whose offset stays positive over the whole trim range takes
+    code 0 and one whose offset stays negative code 31, both flagged, and
+    training goes on to pass. Lanes whose samplers cross zero a few codes
+    apart, either one first, take the midpoint of the crossings."""
+    bench = Bench(dut, "calibration")
+    await bench.start()
+    result = await bench.train()
+    chosen = {int(lane): value for lane, value in bench.tables["chosen"].items()}
+    ranges = {int(lane): end for lane, end in bench.tables["range_lanes"].items()}
+    splits = {int(lane): crossings for lane, crossings in bench.tables["split_lanes"].items()}
+    read = result["trim_registers"]
+    ends = {lane: read[lane] for lane in ranges}
+    ends_right = (all(read[lane] == [end, True] for lane, end in ranges.items())
+                  and sorted(ranges.values()) == [0, 31]
+                  and not any(flag for lane, (_, flag) in enumerate(read) if lane not in ranges))
+    await check_mission(bench, "calibration_range_end", result, [], NO_LANE, required=ends_right, lanes=ends,
+                        wanted=ranges)
+    midpoints = {lane: (sum(crossings) + 1) >> 1 for lane, crossings in splits.items()}
+    apart = {lane: read[lane] for lane in splits}
+    orders = {crossings[0] < crossings[1] for crossings in splits.values()}
+    split_right = (all(read[lane] == [midpoints[lane], False] for lane in splits) and orders == {True, False}
+                   and all(chosen[lane]["code"] == midpoints[lane] for lane in splits))
+    record("calibration_samplers_apart", split_right and result["status"] & PASS, lanes=apart, wanted=midpoints,
+           crossings=splits)
+
+
+@cocotb.test()
+async def reset_in_calibration(dut):
+    """A reset in the middle of the calibration sweep drops rx_cal at once
+    and returns every trim code, and the clock receiver's written trim, to 16."""
+    bench = Bench(dut)
+    await bench.start()
+    await bench.write(CLOCK_TRIM, 5)
+    await bench.write(CONTROL, START)
+    await calibration_step(dut)
+    # the sweep at code 20 on every lane, so that a code held would differ from 16
+    sweeping = False
+    for _ in range(4000):
+        await RisingEdge(dut.wck)
+        trims = unpack(dut.trim.value.to_unsigned(), TRIM_BITS, LANES)
+        if int(dut.rx_cal.value) == ALL_LANES and trims == [20] * LANES:
+            sweeping = True
+            break
+    await FallingEdge(dut.ck1)
+    dut.rst_n.value = 0
+    await Timer(1, unit="ns")
+    during = {"rx_cal": int(dut.rx_cal.value), "trims": unpack(dut.trim.value.to_unsigned(), TRIM_BITS, LANES),
+              "clock_trim": int(dut.clock_trim.value)}
+    await Timer(20, unit="ns")
+    dut.rst_n.value = 1
+    await Timer(200, unit="ns")
+    after = {"rx_cal": int(dut.rx_cal.value), "trims": unpack(dut.trim.value.to_unsigned(), TRIM_BITS, LANES),
+             "clock_trim": await bench.read(CLOCK_TRIM), "registers": await bench.trim_registers(),
+             "status": await bench.read(STATUS)}
+    middle = {"rx_cal": 0, "trims": [16] * LANES, "clock_trim": 16}
+    passed = (sweeping and during == middle and {key: after[key] for key in middle} == middle
+              and after["registers"] == [[16, False]] * LANES and not after["status"] & BUSY)
+    record("reset_in_calibration", passed, sweep_reached=sweeping, during=during, after=after)
 
 
 @cocotb.test()
@@ -578,10 +754,11 @@ async def training(dut):
     result = await bench.train()
     lane = bus.TRAINING_FAILED_LANE
     passed = await check_mission(bench, "training", result, [lane], lane, codes=result["codes"],
-                                 refclks=result["refclks"])
-    # codes of all 17 physical lanes, the spare included, with the trace of the sweep
+                                 trims=result["trims"], refclks=result["refclks"])
+    # deskew and trim codes of all 17 physical lanes, the spare included, with the trace of the sweep
     if passed:
         Path(os.environ.get("ARCPLATE_LOGIC_CODES", "codes.json")).write_text(json.dumps(result["codes"]))
+        Path(os.environ.get("ARCPLATE_LOGIC_TRIMS", "trims.json")).write_text(json.dumps(result["trims"]))
     windows = [await bench.read(WINDOW + lane) for lane in range(LANES)]
     steps = []
     for line in Path("trace.txt").read_text().split("\n"):
@@ -754,10 +931,9 @@ async def transmit_reset_during(dut, step):
     sb_req at 0 and once at 1: each training must end failed with TX_RESET
     set, or pass with every mission word aligned, and a retrain must then
     carry aligned words. Trainings follow one another until the reset has
-    met both levels, so a training in between may run without one. A
-    training passes with an even number of sideband commands, so after one
-    that ran without a reset a mission command moves sb_req's level for the
-    next."""
+    met both levels, so a training in between may run without one. When such
+    a training passes and leaves sb_req where it started, a mission command
+    moves sb_req's level for the next."""
     bench = Bench(dut)
     await bench.start()
     outcomes = {}
@@ -765,14 +941,16 @@ async def transmit_reset_during(dut, step):
         if len(outcomes) == 2:
             break
         injection = cocotb.start_soon(reset_transmit_die_in_step(dut, step, {0, 1} - set(outcomes)))
+        start_level = int(dut.sb_req.value)
         result = await bench.train()
         injection.cancel()
         level = injection.result() if injection.done() else None
         if level is None:
             if result["status"] & PASS:
                 await ClockCycles(dut.refclk, SIDEBAND_SETTLE)
-                await bench.write(CONTROL, MISSION)
-                await ClockCycles(dut.refclk, SIDEBAND_SETTLE)
+                if int(dut.sb_req.value) == start_level:
+                    await bench.write(CONTROL, MISSION)
+                    await ClockCycles(dut.refclk, SIDEBAND_SETTLE)
             continue
         status = result["status"]
         aligned, good = False, 0

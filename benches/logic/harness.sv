@@ -2,8 +2,8 @@
 
 // Both dies' logic with the clocks of the bench. The analog lanes between
 // them are the link model's decision tables (arcplate.bus), loaded from
-// tables_ID_latency.hex, tables_ID_clean.hex and tables_ID_masks.hex in the
-// folder that +tables= names; the deserializer divider is modelled as a
+// tables_ID_latency.hex, tables_ID_clean.hex, tables_ID_masks.hex and
+// tables_ID_calibration.hex in the folder that +tables= names; the deserializer divider is modelled as a
 // divide-by-four of ck held in reset by div_rstb, which leaves reset on the
 // next ck edge whose place among the eight ck edges of a word is div_hold.
 module logic_harness
@@ -38,6 +38,9 @@ module logic_harness
   input  logic [LOGIC_LANES*WORD-1:0]  data_in,
   output logic [LOGIC_LANES*WORD-1:0]  data_out,
   output logic [PHYS_LANES*CODE_BITS-1:0] code,
+  output logic [PHYS_LANES-1:0]        rx_cal,
+  output logic [PHYS_LANES*TRIM_BITS-1:0] trim,
+  output logic [TRIM_BITS-1:0]         clock_trim,
   output logic                         refclk,
   output logic                         tck1,
   output logic                         twck,
@@ -52,7 +55,7 @@ module logic_harness
   output logic [31:0]                  busy_refclks,
   output logic [31:0]                  received_low,
   output logic [31:0]                  unknown_samples,
-  output logic [14:0]                  unknown_ports
+  output logic [17:0]                  unknown_ports
 );
 
   // clocks: tck1 and the forwarded ck share one source; refclk is a separate
@@ -113,7 +116,10 @@ module logic_harness
 
   // channel: received bit j of a lane is sent bit j - BASE - extra - latency(code),
   // inverted where the lane's table marks the sampler and the nine sent bits
-  // ending at it. history holds the sent bits in time order, the newest at
+  // ending at it. While rx_cal holds a lane's receiver, each sampler takes
+  // the sign of the offset at the lane's trim code from the calibration
+  // masks (bit k for code k, even and odd sampler by the bit's parity as in
+  // the decision masks), whatever was sent. history holds the sent bits in time order, the newest at
   // the top, and the mask files index the nine bits oldest first. stream
   // holds the received bits the same way.
   localparam int CODES = 1 << CODE_BITS;
@@ -123,6 +129,7 @@ module logic_harness
   logic signed [7:0] latency [PHYS_LANES*CODES];
   logic clean [PHYS_LANES*CODES];
   logic [31:0] masks [PHYS_LANES*CODES*2*PIECES];
+  logic [31:0] calibration [PHYS_LANES*2];
   logic [DEPTH-1:0] history [PHYS_LANES];
   logic [STREAM-1:0] stream [PHYS_LANES];
   logic [PHYS_LANES*HALF-1:0] tx_held;
@@ -139,6 +146,8 @@ module logic_harness
     $readmemh(name, clean);
     name = $sformatf("%s/tables_%0d_masks.hex", folder, table_id);
     $readmemh(name, masks);
+    name = $sformatf("%s/tables_%0d_calibration.hex", folder, table_id);
+    $readmemh(name, calibration);
   end
 
   initial begin
@@ -158,6 +167,7 @@ module logic_harness
     logic [HALF-1:0] word;
     logic [HALF+7:0] keys;
     logic [8:0] key;
+    logic [TRIM_BITS-1:0] reading;
     for (int lane = 0; lane < PHYS_LANES; lane++) begin
       // a lane wired to another lane's transmitter carries that lane's bits
       source = copy_on && copy_to == lane ? copy_from : lane;
@@ -176,6 +186,10 @@ module logic_harness
           key = keys[bit_index + 1 +: 9];
           word[bit_index + 1] ^= masks[piece + PIECES + key[8:5]][key[4:0]];
         end
+      end
+      if (rx_cal[lane]) begin
+        reading = trim[lane*TRIM_BITS +: TRIM_BITS];
+        word = {HALF/2{calibration[2*lane + 1][reading], calibration[2*lane][reading]}};
       end
       if (flip_arm && flip_lane == lane)
         for (int bit_index = 0; bit_index < HALF; bit_index++)
@@ -218,7 +232,7 @@ module logic_harness
   // from 60 ps after it rises: samples that held an unknown bit, and the
   // ports that did. The loop sleeps while monitor_on is low, because it
   // would otherwise cost a sixth of a training's time.
-  logic [14:0] unknown_now;
+  logic [17:0] unknown_now;
 
   initial begin
     unknown_samples = 0;
@@ -227,7 +241,8 @@ module logic_harness
       wait (monitor_on);
       #60;
       while (monitor_on) begin
-        unknown_now = {$isunknown(u_rx.sb_data), $isunknown(u_rx.sb_cmd), $isunknown(u_rx.sb_req),
+        unknown_now = {$isunknown(u_rx.clock_trim), $isunknown(u_rx.trim), $isunknown(u_rx.rx_cal),
+                       $isunknown(u_rx.sb_data), $isunknown(u_rx.sb_cmd), $isunknown(u_rx.sb_req),
                        $isunknown(u_rx.train_pass), $isunknown(u_rx.train_done), $isunknown(u_rx.train_busy),
                        $isunknown(u_rx.reg_rdata), $isunknown(u_rx.data_out), $isunknown(u_rx.wck),
                        $isunknown(u_rx.code), $isunknown(u_rx.div_rstb), $isunknown(u_tx.sb_ready),
@@ -277,6 +292,9 @@ module logic_harness
     .rx_q(rx_q),
     .div_rstb(div_rstb),
     .code(code),
+    .rx_cal(rx_cal),
+    .trim(trim),
+    .clock_trim(clock_trim),
     .wck(wck),
     .data_out(data_out),
     .reg_addr(reg_addr),
