@@ -60,10 +60,10 @@ Ports of the leaf blocks
      - in strong out vddtx vss
      - vddtx
    * - rx_frontend
-     - pad out vh vl vdd vss
+     - pad out vh vl cal vdd vss
      - vdd
    * - rx_bias
-     - vh vl vdd vss
+     - vh vl cal t0..t4 vdd vss
      - vdd
    * - deskew_line
      - in k0..k6 out outb vdd vss
@@ -92,6 +92,8 @@ Interface timing
      - rising edges coincide, and c4q is c4 delayed by 62.5 ps
    * - k0..k6
      - static during traffic, k0 the least significant bit
+   * - cal, t0..t4
+     - static during traffic, t0 the least significant bit; cal high only while the pad is still
    * - rstb
      - released 0 to 220 ps after a ck rising edge, and the divider starts on the next ck rising edge
    * - q0..q7
@@ -104,7 +106,9 @@ Latching receiver
 
 The series capacitor Cc (5 fF) couples the pad onto the receiver node. The node also carries 6.5 fF to vdd, 6.5 fF to vss and the gate of the 40n/40p input inverter, which gives a coupling ratio α of 0.20 at tt. A 6n/9p feedback inverter on the vh and vl rails holds the node, and a 2n/2p restoring inverter drives the 2n/2p input buffer of the deskew line. The node capacitors, the coupling capacitor and the bias decoupling scale with cscale.
 
-The bias (rx_bias) holds a self-biased 48n/48p copy of the input inverter, which sets vm on the input inverter's threshold. Two resistive taps place VH at vm + 0.080 (vdd − vm) and VL at vm − 0.0875 vm, so the hold level h follows the supply. The VH and VL decoupling (250 fF on each side) is split between vdd and vss, so that both rails move with half of a supply step, as the threshold does. A receiver with its bias holds 8 transistors.
+The bias (rx_bias) holds a self-biased 40n/40p copy of the input inverter, which with the trim units that are on at code 16 carries the current of a 48n/48p copy and sets vm on the input inverter's threshold. Two resistive taps place VH at vm + 0.080 (vdd − vm) and VL at vm − 0.0875 vm, so the hold level h follows the supply. The VH and VL decoupling (250 fF on each side) is split between vdd and vss, so that both rails move with half of a supply step, as the threshold does.
+
+The replica carries a 5-bit offset trim (t4 the most significant bit). Each unit is a vm-gated pair of fins behind a switch on its bit and a series resistor that sets its weight. The nmos units turn on with their bit and the pmos units turn off, so vm falls and the receiver's offset rises as the code rises, while the replica's current stays within 3%. Code 16 is the untrimmed receiver. With cal high, switches in series with the two outer divider resistors stop the divider's current, so VH and VL sit on vm, and a 1-fin switch from the node to VH holds the node there within a few nanoseconds. The output is then high while the offset lies below what calibration reads as zero. That zero is not exactly zero, because vm sits a fraction of a millivolt off the middle of VH and VL, and the link model takes it from the code where the characterised receiver's output flips. A receiver with its bias holds 31 transistors.
 
 The offset is the receiver's switching threshold minus the middle of its own VH and VL, positive when the threshold sits above the middle. It is measured by a DC sweep of the node with every device of rx_frontend and rx_bias given delvtrand drawn with σ = 15 mV/√nfin, over 64 fixed seeds and both receivers (128 samples).
 
@@ -849,6 +853,8 @@ Training
 
 Training starts when CONTROL bit 0 is written. All 17 physical lanes, the spare included, carry PRBS9 from the start and are swept together, so a repair is a remap. The code has b = 7 bits.
 
+Every training starts, once the forwarded clock is present, with the data receivers' offset calibration. The transmit die sends zeros on every lane, and with rx_cal high each receiver's node sits on its threshold reference, so each sampler reads 1 at the trim codes where the receiver's offset lies below what calibration reads as zero. The 17 trims step together from 0 to 31, with 6 settle words at each code before the lanes are read in turn for 2 words each. A sampler reads 1 at a code when more than 8 of its 16 bits do. With n_even and n_odd the numbers of codes at which each sampler read 1, the lane's trim is min(31, (n_even + n_odd + 1) >> 1). The two samplers are counted apart because a lane beside the clock trace sees the clock's crosstalk at a fixed phase of the sampling clock, with opposite sign on the two samplers, so each alone is biased and their midpoint is not. A lane whose sampler reads 1 at no code or at every code has no crossing in the range. It keeps the code of the rule and sets TRIM bit 8, and training judges it by its window. The clock receiver is not calibrated, because the samplers need its output, and its trim is CLOCK_TRIM. A reset, a divider restart or a training that stops during the sweep returns every trim to 16.
+
 .. list-table:: Training steps (word clocks from the link_model bench at tt in the signoff run, logic on the model)
    :header-rows: 1
 
@@ -857,9 +863,13 @@ Training starts when CONTROL bit 0 is written. All 17 physical lanes, the spare 
      - Word clocks
      - Time-out (refclk)
    * - clock
-     - dividers held in reset for 8 refclk cycles and released on ck, two clock monitor windows, SB_PRBS naming the training sequence over the sideband, 256 word clocks
-     - 441
+     - dividers held in reset for 8 refclk cycles and released on ck, two clock monitor windows
+     - 177
      - 1,024
+   * - calibrate
+     - SB_PRBS naming the quiet sequence, 32 refclk cycles for the zeros to arrive, rx_cal raised, the 17 trims stepped together from 0 to 31, rx_cal lowered and 6 words, then SB_PRBS naming the training sequence and 256 word clocks
+     - 1,595
+     - 4,096
    * - coarse
      - 65 points: every second code from 0 to 126, then code 127, each 8 settle and 64 check words and the handshakes, with each point's results walked through the lanes while the next is measured
      - 5,218
@@ -898,7 +908,7 @@ The sideband is bundled data with a two-phase handshake. The receive die sets sb
      - Transmit die
    * - 0
      - SB_RESTART
-     - sends two words of zeros on every lane from its next word, the framing marker, and then PRBS9 from the seed 0x1ff, with PRBS7 restarted from 0x7f beside it
+     - ends quiet, sends two words of zeros on every lane from its next word, the framing marker, and then PRBS9 from the seed 0x1ff, with PRBS7 restarted from 0x7f beside it
    * - 1
      - SB_MAP
      - takes sb_data as the repaired physical lane, 31 for none
@@ -907,7 +917,7 @@ The sideband is bundled data with a two-phase handshake. The receive die sets sb
      - sends the logical lanes' data through the repair map
    * - 3
      - SB_PRBS
-     - sends, without a restart, PRBS7 on every lane when sb_data is 1 (link test) and PRBS9 for any other value (0 names training)
+     - sends, without a restart, PRBS7 on every lane when sb_data is 1 (link test), zeros on every physical lane when it is 2 (quiet, over mission mode, until the next SB_PRBS or SB_RESTART), and PRBS9 for any other value (0 names training)
 
 Ports of the logic
 ~~~~~~~~~~~~~~~~~~
@@ -987,6 +997,18 @@ Ports of the logic
      - out
      - 17 × 7
      - deskew codes k0..k6, static between changes
+   * - rx_cal
+     - out
+     - 17
+     - each data receiver's cal input, high while calibration runs
+   * - trim
+     - out
+     - 17 × 5
+     - data receivers' trim codes t0..t4, physical lane p at bits 5 p, 16 after reset, static between changes
+   * - clock_trim
+     - out
+     - 5
+     - the clock receiver's trim code, from CLOCK_TRIM
    * - wck
      - out
      - 1
@@ -1035,7 +1057,7 @@ The registers sit on refclk, 16 bits wide. Unmapped addresses read 0, writes to 
    * - 0x01
      - STATUS
      - RO
-     - 0 busy, 1 done, 2 pass, 3 repair_failed, 4 no_clock, 5 timeout, 6 tx_reset, 10:8 step (0 idle, 1 clock, 2 coarse, 3 fine, 4 align, 5 repair, 6 finished)
+     - 0 busy, 1 done, 2 pass, 3 repair_failed, 4 no_clock, 5 timeout, 6 tx_reset, 10:8 step (0 idle, 1 clock, 2 coarse, 3 fine, 4 align, 5 repair, 6 finished, 7 calibrate)
    * - 0x02
      - FAILED_LOW
      - RO
@@ -1076,10 +1098,18 @@ The registers sit on refclk, 16 bits wide. Unmapped addresses read 0, writes to 
      - SNAPSHOT_ERRORS
      - RO
      - the lane's bit errors against the common reference, 0 unless the lane was locked
+   * - 0x0c
+     - CLOCK_TRIM
+     - RW
+     - 4:0 the clock receiver's trim code, 16 after reset
    * - 0x10 + p
      - CODE
      - RW
      - 6:0 lane p's code; a write takes effect only while training is not busy
+   * - 0x30 + p
+     - TRIM
+     - RO
+     - 4:0 lane p's trim code, 16 after reset; 8 calibration found no crossing in the range
    * - 0x70 + p
      - WINDOW
      - RO
