@@ -35,6 +35,7 @@ MAX_STEP = "3p"
 OPTIONS = "klu"
 STRONG = 1
 TRIM_BITS = 5
+TRIM_STEP = 100e-12
 
 # word timing: words change 50 ps after c1 rises and are taken on its falling edge
 T0 = 200e-12
@@ -157,13 +158,21 @@ def code_alters(code, width):
 
 
 def trim_sources(data, clock):
-    """Calibration off, and both receivers' trim codes, as static levels."""
-    lines = [f"vcal cal_src 0 dc 0", f"rcal cal_src cal {SOURCE_OHMS}"]
+    """Calibration off, and both receivers' trim codes, the data receiver's
+    stepping from the untrimmed code to its own before the lead-in. A
+    trimmed receiver has next to no offset, so its operating point can land
+    on the latch's balance point, and the chain behind it at mid-rail, where
+    gmin and source stepping fail (tt at code 24). Untrimmed, the latch
+    takes a side."""
+    lines = ["vcal cal_src 0 dc 0", f"rcal cal_src cal {SOURCE_OHMS}"]
     for prefix, code in (("t", data), ("ct", clock)):
         if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or not 0 <= code < model.TRIM_CODES:
             raise BenchError(f"trim code {code!r} is outside 0 to {model.TRIM_CODES - 1}")
         for bit in range(TRIM_BITS):
-            lines.append(f"v{prefix}{bit} {prefix}{bit}_src 0 dc {VDD * ((code >> bit) & 1):.4f}")
+            level = VDD * ((code >> bit) & 1)
+            start = VDD * ((model.TRIM_MID >> bit) & 1) if prefix == "t" else level
+            lines.append(f"v{prefix}{bit} {prefix}{bit}_src 0 pwl(0 {start:.4f} {TRIM_STEP:.4e} {start:.4f} "
+                         f"{TRIM_STEP + RAMP:.4e} {level:.4f})")
             lines.append(f"r{prefix}{bit} {prefix}{bit}_src {prefix}{bit} {SOURCE_OHMS}")
     return "\n".join(lines)
 

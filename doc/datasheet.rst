@@ -42,7 +42,7 @@ At the receive die, a 5 fF coupling capacitor feeds the receiver node. An input 
 
 The data then passes a deskew line of 38 inverting stages with a 7-bit code (k0 to k6). Its true and complement outputs feed two sense-amplifier flip-flops. The rising-edge sampler on ck takes the even bits and the one on ckb the odd bits. The deserializer divides ck by four and delivers eight-bit words on ck1 at 1 GHz, q0 first. In the clock lane the receiver drives the clock buffer, whose replica of the deskew line at code 64 makes its delay track the line's mid-code delay. The buffer drives ck and ckb onto a 1 mm spine that serves all 17 lanes.
 
-An AC-coupled receiver holds an arbitrary state after power-up until its first transition, and at ff its operating point can settle with the node at the threshold. Every bench therefore sends a preamble of at least 16 bits before its first counted bit. The dividers start from rstb, which must be released synchronously to ck, and words are searched only after rstb rises, because ck1 rises once during power-up while rstb is low.
+An AC-coupled receiver holds an arbitrary state after power-up until its first transition, and at ff its operating point can settle with the node at the threshold. Every bench therefore sends a preamble of at least 16 bits before its first counted bit. The lane benches start with the data receiver at the untrimmed code 16 and step it to its trained code 100 ps into the run, because a trimmed receiver has next to no offset, and an operating point found at its code can land on the latch's balance point with the chain behind it at mid-rail, where ngspice's gmin and source stepping fail. The dividers start from rstb, which must be released synchronously to ck, and words are searched only after rstb rises, because ck1 rises once during power-up while rstb is low.
 
 Ports of the leaf blocks
 ------------------------
@@ -112,7 +112,7 @@ The replica carries a 5-bit offset trim (t4 the most significant bit). Each unit
 
 The offset is the receiver's switching threshold minus the middle of its own VH and VL, positive when the threshold sits above the middle. It is measured by a DC sweep of the node with every device of rx_frontend and rx_bias given delvtrand drawn with σ = 15 mV/√nfin, over 64 fixed seeds and both receivers (128 samples).
 
-.. list-table:: Receiver figures (rx_mismatch and rx_supply benches, schematic)
+.. list-table:: Receiver figures at trim code 16 (rx_mismatch and rx_supply benches, schematic, CI run of this release)
    :header-rows: 1
 
    * - Corner
@@ -124,49 +124,59 @@ The offset is the receiver's switching threshold minus the middle of its own VH 
      - Worst seed
      - Supply-step flips
    * - tt
-     - 29.4 / 29.1
-     - 0.199
-     - 1.96
-     - 308
-     - 26.5
+     - 29.4 / 29.2
+     - 0.198
+     - 1.94
+     - 310
+     - 26.1
      - 3
      - 0
    * - ss
-     - 27.4 / 28.2
+     - 27.0 / 28.3
      - 0.212
-     - 1.96
-     - 230
-     - 41.4
+     - 1.93
+     - 232
+     - 39.8
      - 3
      - 0
    * - ff
-     - 31.1 / 30.3
+     - 31.2 / 30.5
      - 0.178
-     - 1.97
-     - 488
-     - 18.7
+     - 1.95
+     - 490
+     - 18.4
      - 3
      - 0
 
 rx_mismatch drives the 80 mV step with the 4 mm far pad's own 20 to 80% edge times at its corner, taken from a run of the strong tx_driver on the coupled trace, and the specification's limit is 50 ps. The worst step delay at every corner is the data receiver of seed 3 falling from a held one. The static power is read in a held one, with the next stage's input buffer on a separate supply. At tt it amounts to 38 fJ a bit for the data receiver and 2.4 fJ a bit for the sixteenth share of the clock receiver.
 
-The lane benches carry seed 3 on both receivers and their bias. It is the first seed in rx_mismatch's order whose two offsets are each at least one sigma.
+The lane benches carry seed 3 on both receivers and their bias. It is the first seed in rx_mismatch's order whose two offsets are each at least one sigma at code 16. The data receiver's offset is then 3.6 sigma, the worst of the 64 seeds at every corner, and calibration takes it to within about a millivolt.
 
-.. list-table:: Offsets of the lane's mismatch seed, seed 3 (rx_mismatch, schematic)
+.. list-table:: Offsets of the lane's mismatch seed, seed 3 (link_model, schematic blocks, CI run of this release)
    :header-rows: 1
 
    * - Corner
-     - Data receiver (mV)
-     - Clock receiver (mV)
+     - Data receiver at code 16 (mV)
+     - Flip in calibration (code), offset read as zero (mV)
+     - Trim code from the logic, data receiver's offset there (mV)
+     - Clock receiver at code 16 (mV)
    * - tt
-     - −7.48
-     - +3.88
+     - −7.00
+     - 23.93, −0.88
+     - 24, −0.83
+     - +3.95
    * - ss
-     - −6.92
-     - +4.29
+     - −6.30
+     - 22.64, −0.25
+     - 23, +0.07
+     - +4.51
    * - ff
-     - −7.68
-     - +3.75
+     - −7.26
+     - 23.94, −1.12
+     - 24, −1.08
+     - +3.79
+
+The trim's step at seed 3 is 0.79 mV at tt and ff and 0.91 mV at ss, over a range of −12.7 to +11.8 mV about code 16 at tt and −14.6 to +13.5 mV at ss (a bench run of ``arcplate.receiver.trim_offsets``, schematic). Each code holds for 4 ns in the characterisation's calibration run, and at ss the flip moves by less than 0.05 codes with 10 ns a code.
 
 Hold budget
 ~~~~~~~~~~~
@@ -184,35 +194,35 @@ A held node must keep clear of the threshold by the worst offset of the 64 seeds
      - Supply step
      - Left
    * - tt
-     - 29.1
-     - 7.5
+     - 29.2
+     - 7.0
      - 14.0
      - 2.1
      - under 1
-     - 4.5
+     - 5.1
    * - ss
-     - 27.4
-     - 6.9
+     - 27.0
+     - 6.3
      - 14.2
      - 2.4
      - under 1
-     - 2.8
+     - 3.1
    * - ff
-     - 30.3
-     - 7.7
+     - 30.5
+     - 7.3
      - 13.2
      - 1.4
      - under 1
-     - 7.0
+     - 7.6
 
-h and the worst offset are from rx_mismatch. The glitch is the far-end crosstalk ratio of the 4 mm trace (10.1% of the neighbour swing) times α and the transmit supply. The shift under traffic is the largest VH or VL movement that rx_supply prints under 1010 traffic. The supply-step column is an estimate from an rx_supply run at ss with the neighbours held, where the node's closest approach to the threshold stayed at the static margin. It is taken as under 1 mV at tt and ff too. With the whole 5 mV that the receiver budget allows for the traffic shift, 0.2 mV would be left at ss.
+h and the worst offset are from rx_mismatch at code 16. The worst offset stays the untrimmed one, because the clock receiver is not calibrated and a data receiver holds its untrimmed offset until the first calibration. The glitch is the far-end crosstalk ratio of the 4 mm trace (10.1% of the neighbour swing) times α and the transmit supply. The shift under traffic is the largest VH or VL movement that rx_supply prints under 1010 traffic. The supply-step column is an estimate from an rx_supply run at ss with the neighbours held, where the node's closest approach to the threshold stayed at the static margin. It is taken as under 1 mV at tt and ff too. With the whole 5 mV that the receiver budget allows for the traffic shift, 0.2 mV would be left at ss.
 
 rx_supply runs all of these together on the schematic. Its input inverters carry an 8 mV offset in the direction that narrows the held level, both neighbours switch against the held level as the supply steps, and the runs of eight ones and eight zeros follow a 1010 preamble. Four runs have the neighbour edges on the victim's bit boundaries and four have them in mid-bit. It counts no flip at any corner. The node's closest approach to the threshold, estimated with the threshold following half of the supply, is 9.7 mV at tt, 8.7 mV at ss and 12.6 mV at ff.
 
 Offset as duty-cycle error
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-An offset δ makes rising edges travel h + δ and falling edges h − δ at the node, so each receiver adds a duty-cycle error of 2δ/s, where s is the node's slope at the threshold crossing. In the far-pad run of the strong driver on the 4 mm trace, s is 2.04 mV/ps falling and 2.26 mV/ps rising at ss, 3.04 and 3.27 mV/ps at tt, and 3.71 and 3.89 mV/ps at ff. At one sigma (1.96 mV) the error is 1.9 ps a receiver at ss, or 3.8 ps for the data and clock receivers together. The timing budget allows 6 ps.
+An offset δ makes rising edges travel h + δ and falling edges h − δ at the node, so each receiver adds a duty-cycle error of 2δ/s, where s is the node's slope at the threshold crossing. In the far-pad run of the strong driver on the 4 mm trace, s is 2.04 mV/ps falling and 2.26 mV/ps rising at ss, 3.04 and 3.27 mV/ps at tt, and 3.71 and 3.89 mV/ps at ff. At one sigma (1.96 mV) the error is 1.9 ps a receiver at ss. The lane's seed leaves the untrimmed data receiver at −6.30 mV at ss, 5.9 ps of duty-cycle error, which calibration takes to +0.07 mV, under 0.1 ps. The clock receiver keeps its untrimmed offset, +4.51 mV at ss or 4.2 ps. A data receiver trimmed to within 1 mV (0.9 ps) and a clock receiver at one sigma (1.9 ps) give 2.8 ps at ss, against the timing budget's 6 ps.
 
 Deskew line
 -----------
@@ -627,7 +637,7 @@ From the lane benches in the signoff run of the clean-clone CI run of commit 414
 
 The sampling margin at ss misses the specification's 0.30 UI (pending sampling_margin). The model's worst data there is random record 134 on the clock trace's neighbours, which moves the eye's centre 2.8 ps from the trained code. Code 58 is the centre of the random-data window of the calibrated model (codes 47 to 69, −0.71 ps over ten records of 4,096 bits), so training is not what misses: the eye at ss is 78 ps wide on that record, and crosstalk moves its centre by a few picoseconds from record to record. The two samplers' centres also lie 4.9 ps apart on it, 2.5 to 4.1 ps on the legal shifts, mostly from the clock receiver's offset at the lane's seed (4.29 mV at ss, see Offset as duty-cycle error). At tt and ff the legal shifts or random records give margins of 0.40 UI and more. The model's worst bit is the transistors' at tt and ss, but not at ff (116 against 176). The model with no offset fitted lies within 0.04 UI of the transistors at every corner, within the 20% of model_agreement. At tt the logic trains code 67, one below the model's own centre, where the transistors put the eye's centre 1.53 ps away.
 
-The runs below were made outside CI with the settings of ``make mission-data``, on the model and training logic of this release in a working copy whose RTL differs from commit 41464ce only in how the transmit generator hands its bits to the lanes, and whose trainings gave the same 17 codes as the signoff run (schematic, lane_4mm at ss, mismatch seed 3, 136 compared bits, 0 errors in each). The first three send one random record on all four neighbours. The last runs the other sign of the skew, which CI runs at ff only.
+The runs below were made outside CI with the settings of ``make mission-data``, on the code of the CI run's commit (schematic, lane_4mm at ss, mismatch seed 3, data receiver at trim code 23, 136 compared bits, 0 errors in each). The first three send one random record on all four neighbours. The last runs the other sign of the skew, which CI runs at ff only.
 
 .. list-table::
    :header-rows: 1
@@ -639,31 +649,31 @@ The runs below were made outside CI with the settings of ``make mission-data``, 
      - centre error (ps)
      - agreement
    * - random record, seed 1
-     - 0.318
-     - 43.6 / 39.8
-     - 58
-     - +1.88
-     - 7.6%
+     - 0.347
+     - 47.0 / 43.4
+     - 59
+     - +1.80
+     - 9.5%
    * - random record, seed 7
-     - **0.293**
-     - 36.6 / 44.5
-     - 58
-     - **−3.92**
-     - 8.4%
+     - 0.324
+     - 40.5 / 46.8
+     - 59
+     - **−3.14**
+     - 10.3%
    * - random record, seed 2026
-     - 0.304
-     - 38.0 / 44.7
-     - 58
-     - **−3.38**
-     - 7.0%
-   * - −25 ps of skew, the model's worst legal shifts (53, 53 / 67, 67)
-     - 0.309
-     - 46.2 / 38.7
-     - 74
-     - **+3.75**
-     - **22.6%**
+     - 0.337
+     - 42.2 / 45.3
+     - 59
+     - −1.57
+     - 5.9%
+   * - −25 ps of skew, the model's worst legal shifts (73, 73 / 73, 73)
+     - 0.319
+     - 39.8 / 42.5
+     - 75
+     - −1.35
+     - 16.4%
 
-Seeds 7 and 2026 are the seeds of the review of the worst-neighbour slice, whose runs at code 58 with training on PRBS7 gave the same figures, because the transistor lane at its 25 ps of skew trains the same code on PRBS9. Only seed 1 holds every row, so the recorded runs stand in the pending list (mission_data_records, skew_sign_ss).
+Seeds 7 and 2026 are the seeds of the review of the worst-neighbour slice. Every run holds 0.30 UI, and the other sign of the skew holds every row. Seed 7's centre error misses 3 ps by 0.14 ps. The four records at ss put the eye's centre between −3.14 and +1.80 ps of code 59, a spread of 4.9 ps, and the code's step there is 3.09 ps, so no code lies within 3 ps of all of them (pending mission_data_records). Before the data receiver was trimmed, the same seeds gave 0.293, 0.304 and 0.318 UI at code 58, and the other sign 0.309 UI with a centre error of +3.75 ps.
 
 The two dies sit in separate supply domains. ``make supply-domains`` runs lane_4mm at tt devices and 25 °C with the receive die's vdd and the transmit die's vddtx at opposite ends of their range (schematic, 136 bits each, outside CI). These runs were made before the training logic existed, so the lane took the model's own centre code.
 
@@ -1122,23 +1132,43 @@ The logic bench (``benches/logic.py``) runs cocotb 2.1 on Icarus 13 with both to
 
 The link model stands between the dies. ``arcplate/bus.py`` runs the model for every physical lane at every code, with every lane carrying the training PRBS9 at its own offset and the clock lane between physical lanes 8 and 9. For each code it keeps the latency from sent to sampled bits and the decisions that differ from the sent bit, keyed by the sampler and the nine sent bits that end at the sampled one. All lanes carry shifts of one PRBS9, so those nine bits fix the neighbours' bits too, and for training traffic the tables give the model's decisions exactly. The link test's PRBS7 and the mission words take the entry of their own last nine bits. A decision inside a sampler's setup or hold time is an error whatever level it takes. The marker's run of zeros takes the key of nine zeros, which PRBS9 never sends, and is decided without error. The harness applies these tables bit by bit, with a channel latency of 12 bits. The parameters come from a characterisation at tt (schematic), committed as ``benches/logic/parameters_tt.json``, which ``tools/logic_parameters.py`` generates. Each lane carries a receiver offset drawn with σ = 1.96 mV (seed 17), the data receiver's sigma in rx_mismatch, and a static skew drawn within ±10 ps (seed 29) unless a case sets it.
 
+Each lane also carries a calibration table: what its two samplers read in calibration at every trim code. It comes from the characterised receiver's offsets at codes 0 to 31 and the offset at the code where its output flips in calibration, which calibration reads as zero. A drawn lane's offset moves with that table from code 16. The bench works out each lane's trim by the logic's rule, makes the lane's decision tables at its trimmed offset, and every case that trains checks each lane's trim and flag, at the port and in the registers, against that rule. The model has no noise and no ripple in calibration, so the harness drives both samplers alike except in the case that sets them apart.
+
 A case passes only when every check in it holds. A trained lane must sit within one code of the centre of the window that the training rules take from the lane's own table. Every training that passes is followed by a mission check: numbered words sent on all 16 logical lanes for 64 word clocks must then arrive for 24 words in the same word, in lane order and as consecutive numbers that were sent. A word framed a bit off fails it, where a sequence against a reference framed the same way would count no error.
 
-.. list-table:: Logic bench cases in the signoff run of the clean-clone CI run of commit 41464ce (RTL on the model at tt, 60 cases, 0 failed)
+.. list-table:: Logic bench cases in the signoff run of the clean-clone CI run of this release (RTL on the model at tt, 66 cases, 0 failed)
    :header-rows: 1
 
    * - Case
      - What it checks
      - Result
    * - reset_outputs
-     - every output port of both tops is 0 or 1 every 125 ps from 10 ns into reset to the end of a training, and all 46 mapped registers read known values after reset and after that training (reset_unknowns)
+     - every output port of both tops is 0 or 1 every 125 ps from 10 ns into reset to the end of a training, and all 64 mapped registers read known values after reset and after that training (reset_unknowns)
      - pass, 0 unknown samples
    * - registers
-     - SCRATCH and REF_WAIT read back, a CODE write reaches the code output, STATUS ignores a write, an unmapped address reads 0
+     - SCRATCH, REF_WAIT and CLOCK_TRIM read back, a CODE write reaches the code output, STATUS and TRIM ignore a write, an unmapped address reads 0, CLOCK_TRIM and every TRIM read 16 after reset
+     - pass
+   * - calibration_codes
+     - every lane's trim, at the port and in TRIM, is the rule's code from its calibration table, with drawn offsets of both signs
+     - pass, trims 11 to 21
+   * - quiet_while_calibrating
+     - tx_d carries only zeros on every lane while rx_cal is high
+     - pass, 2,560 tck1 cycles, none sending
+   * - trims_read_back
+     - TRIM of every lane reads the port's code and a clear flag, and CLOCK_TRIM stays 16
+     - pass
+   * - calibration_range_end
+     - lanes 2 and 14 with offsets beyond the range take codes 0 and 31 with the flag set, and training passes
+     - pass
+   * - calibration_samplers_apart
+     - lanes 8 and 9 whose samplers cross at codes 11 and 16, and 19 and 15, take the midpoints 14 and 17
+     - pass
+   * - reset_in_calibration
+     - a reset of the receive die while the sweep is at code 20 drops rx_cal and returns every trim and CLOCK_TRIM (written to 5 first) to 16
      - pass
    * - good_lanes
      - 17 good lanes pass with no lane failed or repaired, every code within one code of its window's centre
-     - pass, 6,491 word clocks
+     - pass, 7,886 word clocks
    * - prbs_after_training
      - no error counted over 200 words of the link test's PRBS7 after training
      - pass
@@ -1171,7 +1201,7 @@ A case passes only when every check in it holds. A trained lane must sit within 
      - pass
    * - stuck_at_0_repaired, repaired_words_aligned
      - lane 5 stuck at 0 fails and is mapped out onto the spare, and the mission check holds through the repair
-     - pass, 6,554 word clocks
+     - pass, 7,887 word clocks
    * - transmit_reset_clears_pass
      - a reset of the transmit die alone clears pass and sets tx_reset
      - pass
@@ -1189,7 +1219,7 @@ A case passes only when every check in it holds. A trained lane must sit within 
      - pass
    * - every_lane_bit_late
      - every lane a bit later than the bench's latency trains and passes the mission check
-     - pass, common offset 35 bits
+     - pass, common offset 43 bits
    * - neighbour_copy_fails
      - lane 5 wired to lane 4's transmitter finds no slip within 4 bits of the common frame, fails and is repaired
      - pass
@@ -1201,12 +1231,12 @@ A case passes only when every check in it holds. A trained lane must sit within 
      - pass
    * - two_stuck_repair_failed
      - lanes 3 (stuck at 0) and 12 (stuck at 1) end in repair_failed, without a time-out
-     - pass, 6,616 reference clocks
+     - pass, 7,815 reference clocks
    * - no_window_fails
      - lane 9 with a deskew line stuck at a delay that puts the clock on the data edges has no window, fails and is repaired
      - pass
    * - spread_edges
-     - lanes 3 and 9 four bits early and four bits late lock at slips 10 and 18 beside the others at 14
+     - lanes 3 and 9 four bits early and four bits late lock at slips 2 and 10 beside the others at 6
      - pass
    * - spread_beyond
      - lane 6 five bits late finds no slip, fails and is repaired
@@ -1216,10 +1246,10 @@ A case passes only when every check in it holds. A trained lane must sit within 
      - pass
    * - odd_window_rounded
      - lanes 3 and 12 have windows with odd sums and one wrong history key beyond one edge against every key wrong beyond the other, lane 7 an even sum; each window reads back and each code equals the rounding rule's
-     - pass, lane 3 at 71 (midpoint 70), lane 12 at 63, lane 7 at 69
+     - pass, lane 3 at 72 (midpoint 71), lane 12 at 63, lane 7 at 69
    * - tie_break
      - lanes 4 and 13 have windows with odd sums and 3 history keys wrong on both samplers beyond one edge against 5 beyond the other, more failing words on each side than a 4-bit count holds; each rounds towards the 3 keys
-     - pass, lane 4 at 71 and lane 13 at 65
+     - pass, lane 4 at 72 and lane 13 at 66
    * - clock_held_low, clock_held_high
      - the forwarded clock held at either level ends training with no_clock and timeout
      - pass, 1,024 reference clocks each
@@ -1231,7 +1261,7 @@ A case passes only when every check in it holds. A trained lane must sit within 
      - pass
    * - release_edge_0_transmit_early to release_edge_7_transmit_late
      - the dividers released on each of the eight ck edges of a word, with the transmit die's reset released on either tck1 parity, train with every lane error-free and pass the mission check (16 trainings)
-     - pass, common offsets 34 to 48 bits, 6,416 to 6,546 word clocks
+     - pass, common offsets 34 to 48 bits, 7,745 to 7,885 word clocks
 
 The transmit-reset, reference-wait, acknowledge and late-lane cases were first run on the RTL of the last release, before any fix, and 7 of the 12 failed there (see the design failures). reset_outputs failed there as well, on 8 samples of tx_d. The common offsets and word clocks vary by a few bits and words from run to run, because each worker's cases start at another phase of refclk against the word clock. A copy of the check engine whose frame step ignores the lowest bit of the common offset (the loop bound ``index >= 1``), run once outside CI, failed every_lane_bit_late with 0 of 24 words aligned and passed every other case, because the other cases settled on even offsets. A copy with the 4-bit counts beside the window edges of the last release fails tie_break, with lane 13 at 64 in place of 65.
 

@@ -172,7 +172,20 @@ Neighbour lag timed on the pad's shelf
    With −25 ps of skew at ss the transmit-only run stopped, because neighbour_lag timed the victim's near pad at mid-swing, which lies on the first step's shelf, and the edges' phases spread (resultant 0.56, W15). Fix: the lag is timed from the victim's serializer output at mid-rail, less the characterised driver delay. It moved from −15.6 to −20.2 ps at ss with +25 ps of skew.
 
 Margin on mission data at ss
-   With the random records among the candidates the model's worst at ss became record 134 on the clock trace's neighbours, and lane_4mm gave 0 errors in 136 bits but 0.290 UI, against the specification's 0.30 UI, with a centre error of −2.78 ps (setup 36.3 ps, hold 41.8 ps). Attempt 1 trained every lane on PRBS9, whose patterns cover those of random data, and centred the code on the random-data eye of the calibrated model (window 47 to 69, code 58, −0.71 ps), but the transistor lane's code at its 25 ps of skew stayed at 58. Cause: on the transistors the eye's centre moves by up to 4 ps from record to record (seeds 7, 2026 and 1 gave −3.92, −3.38 and +1.88 ps at code 58), and the two samplers' centres lie 4 to 10 ps apart, with a sum of setup and hold of only 78 to 83 ps at ss, so no single code holds 0.30 UI on every record. It stays open (pending sampling_margin and mission_data_records), for the crosstalk work that takes neighbour edges off the sampling edges.
+   With the random records among the candidates the model's worst at ss became record 134 on the clock trace's neighbours, and lane_4mm gave 0 errors in 136 bits but 0.290 UI, against the specification's 0.30 UI, with a centre error of −2.78 ps (setup 36.3 ps, hold 41.8 ps). Attempt 1 trained every lane on PRBS9, whose patterns cover those of random data, and centred the code on the random-data eye of the calibrated model (window 47 to 69, code 58, −0.71 ps), but the transistor lane's code at its 25 ps of skew stayed at 58. On the transistors the eye's centre moved by up to 4 ps from record to record (seeds 7, 2026 and 1 gave −3.92, −3.38 and +1.88 ps at code 58), and the two samplers' centres lay 4 to 10 ps apart, with a sum of setup and hold of only 78 to 83 ps at ss.
+   Cause: the lane benches' mismatch seed leaves the data receiver with −6.92 mV of offset at ss, 3.5 sigma, which makes its rising and falling edges arrive 6.4 ps apart (2δ/s). On the link model at ss the margin on random data rose from 0.269 to 0.320 UI with that offset at zero. Attempt 2 gave every data receiver a 5-bit offset trim and a calibration mode, and the logic calibrates each lane at the start of training. lane_4mm at ss then ran at trim code 23 (+0.07 mV) with 0.330 UI and a centre error of −2.83 ps, and the other skew sign (−25 ps) with 0.319 UI, −1.35 ps and 16.4% agreement. Of the random records, seeds 1 and 2026 held (0.347 UI and +1.80 ps, 0.337 UI and −1.57 ps), while seed 7 kept 0.324 UI with −3.14 ps. The eye's centre still moves by 4.9 ps from record to record with crosstalk, and the deskew code's step at ss is 3.09 ps, so no code lies within 3 ps of all four. That record stays open (pending mission_data_records), for the crosstalk work.
+
+Calibration settling near the flip
+   The first calibration mode only cut the divider's current, so that VH and VL sat on vm and the receiver's own feedback held the node there. Near the flip the input inverter's output sits near mid-rail, both feedback devices are nearly off, and the node reached vm through leakage over microseconds, so a code held for a nanosecond read the previous code's level and an operating point at the flip did not converge. Fix: a 1-fin nmos from the node to VH, on in calibration only. At ss the flip then moved by 0.5 codes with 2 ns a code and by less than 0.05 codes beyond 4 ns, and the logic holds each code for 12 ns before it reads.
+
+Calibration zero off the offset's zero
+   The receiver's offset is its threshold less the middle of VH and VL, while calibration compares the threshold with vm, and in calibration vm also loses the divider's current. At tt the data receiver's output flipped at code 23.9 where its offset crosses zero at 25.0, so a lane trimmed by calibration keeps about −0.9 mV of offset at tt and −0.25 mV at ss. The model first took the crossing of the offset itself and chose a trim one code away from the one that the transistors would. Fix: the characterisation reads the code where the receiver's output flips in calibration at every corner, and the model's calibration reads the offset at that code as zero.
+
+Operating point of a trimmed receiver
+   In the first CI run with the trim, lane_4mm at tt stopped before its first bit, because the transient's operating point failed after gmin and source stepping. The data receiver there runs at code 24 with −0.83 mV of offset, so its latch is all but balanced and the DC solution sits on its saddle. The same deck solved at code 16 and without mismatch. Nodesets on the node solved it in some runs and not in others, and holding the receiver in calibration for the operating point failed in lane_1mm, because the chain behind a node held on its threshold sits at mid-rail. Fix: the lane benches start the data receiver at the untrimmed code 16, whose latch takes a side, and step the trim to the trained code 100 ps into the run, before the lead-in. The operating point then converged in dynamic gmin stepping at every corner.
+
+Transmit resets after a training with one more sideband command
+   Two transmit-reset cases of the logic bench expected sb_req at 1 during the step, which held when training sent an even number of sideband commands. The quiet command made it odd, so those cases never saw the level they waited for. Fix: the case sends a mission command only when a passing training left sb_req where it started.
 
 Link model
 ----------

@@ -589,14 +589,22 @@ def test_crosstalk_jitter_lines(monkeypatch, parity):
 @pytest.mark.parametrize("data, clock", [(25, 16), (3, 30)])
 def test_trim_sources_set_each_code_bit(monkeypatch, data, clock):
     monkeypatch.setattr(lane, "VDD", 0.7, raising=False)
-    levels = {}
-    for line in lane.trim_sources(data, clock).splitlines():
-        name, _, _, _, value = line.split()[:5] if line.startswith("v") else (None,) * 5
-        if name:
-            levels[name[1:]] = float(value)
-    assert levels.pop("cal") == 0.0
-    assert sum(int(levels[f"t{bit}"] > 0.35) << bit for bit in range(5)) == data
-    assert sum(int(levels[f"ct{bit}"] > 0.35) << bit for bit in range(5)) == clock
+    first, last = {}, {}
+    lines = lane.trim_sources(data, clock).splitlines()
+    for line in lines:
+        if line.startswith("vt") or line.startswith("vct"):
+            name = line.split()[0][1:]
+            points = [float(word) for word in line.split("pwl(")[1].rstrip(")").split()]
+            first[name], last[name] = points[1], points[-1]
+            assert points[-2] < lane.DATA_START
+    assert "vcal cal_src 0 dc 0" in lines
+
+    def code(levels, prefix):
+        return sum(int(levels[f"{prefix}{bit}"] > 0.35) << bit for bit in range(5))
+
+    # the data receiver starts untrimmed and steps to its code, the clock receiver holds its own
+    assert (code(first, "t"), code(last, "t")) == (16, data)
+    assert (code(first, "ct"), code(last, "ct")) == (clock, clock)
 
 
 @pytest.mark.parametrize("code", [-1, 32, 2.0, True])
