@@ -112,7 +112,7 @@ The replica carries a 5-bit offset trim (t4 the most significant bit). Each unit
 
 The offset is the receiver's switching threshold minus the middle of its own VH and VL, positive when the threshold sits above the middle. It is measured by a DC sweep of the node with every device of rx_frontend and rx_bias given delvtrand drawn with σ = 15 mV/√nfin, over 64 fixed seeds and both receivers (128 samples).
 
-.. list-table:: Receiver figures at trim code 16 (rx_mismatch and rx_supply benches, schematic, CI run of this release)
+.. list-table:: Receiver figures at trim code 16 (rx_mismatch and rx_supply benches, schematic, clean-clone CI run of commit ee21d93)
    :header-rows: 1
 
    * - Corner
@@ -152,7 +152,7 @@ rx_mismatch drives the 80 mV step with the 4 mm far pad's own 20 to 80% edge tim
 
 The lane benches carry seed 3 on both receivers and their bias. It is the first seed in rx_mismatch's order whose two offsets are each at least one sigma at code 16. The data receiver's offset is then 3.6 sigma, the worst of the 64 seeds at every corner, and calibration takes it to within about a millivolt.
 
-.. list-table:: Offsets of the lane's mismatch seed, seed 3 (link_model, schematic blocks, CI run of this release)
+.. list-table:: Offsets of the lane's mismatch seed, seed 3 (link_model, schematic blocks, clean-clone CI run of commit ee21d93)
    :header-rows: 1
 
    * - Corner
@@ -455,7 +455,7 @@ The model's own centre code is the code whose eye centre lies nearest the clock,
 
 Every parameter is measured by ``arcplate/characterise.py`` at the bench's corner, two ngspice runs at a time: the last serializer stage, strong driver, pads and 4 mm trace with the receiver as load (serializer delays, far-pad step responses, each neighbour's rising and falling crosstalk with the victim held low and held high), the receiver driven with those far-pad edges (α, h, relaxation rates, threshold, t_d against overdrive), both receivers' offsets at seed 3, the deskew line at code 0 and with each bit alone (b + 1 codes) and in one run at codes 0, 64 and 127 with runs of 1, 2 and 7 equal bits, the sampler's setup and hold, the clock path with the spine as load, and an ngspice .noise run of the receiver holding a zero. The clock path runs 32 bits of 1010 into the spine as the lane has it (both halves of each phase, 2 fF of pins at the far end), and its figures are means over the cycles after the first eight, which hold the receiver's start-up. The receiver's step set reaches 1.3 times the transmit supply, so that its t_d table covers the overdrive of every flip that the model makes at the lane's seed (about 70 mV at most, with at least 1.2 times that in the table). The noise analysis uses the default solver, because KLU breaks it.
 
-.. list-table:: Link model, link_model bench in the signoff run of the clean-clone CI run of commit 41464ce (model from schematic block runs, 4 mm, seed 3)
+.. list-table:: Link model, link_model bench in the signoff run of the clean-clone CI run of commit ee21d93 (model from schematic block runs, 4 mm, seed 3)
    :header-rows: 1
 
    * - Figure
@@ -468,28 +468,32 @@ Every parameter is measured by ``arcplate/characterise.py`` at the bench's corne
      - 0.167
    * - h (mV)
      - 29.7
-     - 28.4
-     - 30.8
+     - 28.3
+     - 31.0
    * - τ_fb to VH / VL (ps)
-     - 125 / 125
-     - 164 / 301
-     - 96 / 78
-   * - data / clock receiver offset (mV)
-     - −7.48 / +3.88
-     - −6.92 / +4.29
-     - −7.68 / +3.75
+     - 126 / 123
+     - 167 / 297
+     - 96 / 77
+   * - data / clock receiver offset at code 16 (mV)
+     - −7.00 / +3.95
+     - −6.30 / +4.51
+     - −7.26 / +3.79
+   * - data receiver's trim code from the logic, offset there (mV)
+     - 24, −0.83
+     - 23, +0.07
+     - 24, −1.08
    * - far pad 20 to 80%, rise / fall (ps)
      - 38.4 / 37.1
      - 81.5 / 69.5
      - 23.8 / 24.0
    * - t_d table's overdrive, rise / fall (mV)
-     - 19 to 82 / 10 to 83
-     - 5 to 86 / 8 to 70
-     - 3 to 75 / 9 to 80
+     - 19 to 81 / 10 to 83
+     - 5 to 85 / 8 to 71
+     - 3 to 74 / 9 to 80
    * - clock path ck / ckb from the pad (ps), duty-cycle error with no mismatch (ps)
-     - 362.4 / 363.4, 0.91
-     - 521.0 / 524.5, 3.50
-     - 271.6 / 271.4, −0.25
+     - 362.5 / 363.4, 0.83
+     - 521.2 / 524.2, 2.99
+     - 271.7 / 271.4, −0.30
    * - neighbour crosstalk peak, victim low / high (mV)
      - 33.3 / 33.4
      - 32.3 / 32.6
@@ -499,42 +503,42 @@ Every parameter is measured by ``arcplate/characterise.py`` at the bench's corne
      - 0.06 / 0.68 / 1.42
      - 0.06 / 0.27 / 0.13
    * - code that the training logic found for lane 1 on PRBS9, the model's own centre code (no skew)
-     - 68, 68
-     - 65, 66
-     - 69, 69
-   * - model margin at the trained code, 1,016 PRBS7 bits (UI)
-     - 0.399
-     - 0.307
-     - 0.423
+     - 69, 68
+     - 66, 67
+     - 69, 68
+   * - model margin at the trained code, about 1,000 PRBS7 bits (UI)
+     - 0.412
+     - 0.349
+     - 0.431
    * - random-data eye at the trained code, ten records of 4,096 bits: margin (UI), centre error (ps)
-     - 0.372, +1.17
-     - 0.269, −1.54
-     - 0.407, −0.29
+     - 0.392, −0.83
+     - 0.316, −0.99
+     - 0.417, −0.18
    * - node noise (mV rms), random jitter assumed (ps rms)
      - 0.426, 0.30
-     - 0.451, 0.30
-     - 0.433, 0.30
+     - 0.450, 0.30
+     - 0.432, 0.30
    * - margin at an estimated 1e-15, ten records of 4,096 random bits on the victim and all four neighbours (UI)
-     - 0.350
-     - 0.216
-     - 0.386
+     - 0.369
+     - 0.263
+     - 0.396
    * - characterisation CPU (s)
-     - 95
-     - 94
-     - 97
+     - 96
+     - 92
+     - 92
 
-The random jitter of 0.3 ps rms is assumed, not measured: the forwarded clock's source jitter reaches data and clock alike and cancels, which leaves the thermal jitter of about 40 uncorrelated stages of the clock buffer and the deskew line. The 1e-15 figure takes random data on the victim and all four neighbours, and at ss it meets the stretch goal of 0.20 UI with the code trained on PRBS9 (65), where the code trained on PRBS7 (67) left 0.168 UI on this model. The gap spread is the largest difference between the delays after gaps of 1, 2 and 7 or more bits at a code. At ss the receiver relaxes to VL with a τ_fb of 301 ps, more than two UI, which slows the falling edges after long runs. The clock path's duty-cycle error is the settled one. Over its first eight cycles the receiver's start-up gives up to 38 ps at ss, which the model took as 19 ps until the start-up was dropped.
+The random jitter of 0.3 ps rms is assumed, not measured: the forwarded clock's source jitter reaches data and clock alike and cancels, which leaves the thermal jitter of about 40 uncorrelated stages of the clock buffer and the deskew line. The 1e-15 figure takes random data on the victim and all four neighbours, and at ss it meets the stretch goal of 0.20 UI with 0.263 UI at the code trained on PRBS9 with the data receiver trimmed (66), where the untrimmed receiver left 0.216 UI and the code trained on PRBS7 0.168 UI. The gap spread is the largest difference between the delays after gaps of 1, 2 and 7 or more bits at a code. At ss the receiver relaxes to VL with a τ_fb of 297 ps, more than two UI, which slows the falling edges after long runs. The clock path's duty-cycle error is the settled one. Over its first eight cycles the receiver's start-up gives up to 38 ps at ss, which the model took as 19 ps until the start-up was dropped.
 
 A 48-bit PRBS7 transistor run of the serializer's last stage, the strong driver, the 4 mm trace with both neighbours switching and the receiver was compared with the model's receiver output edges: every edge lies within 3 ps of the transistor edge at tt and within 6 ps at ss, the largest errors on edges that end a one-UI bit. That comparison was made before the model's crosstalk was moved 20 ps later to where its record starts (see Design failures, Crosstalk 20 ps early) and has not been made again. The lane benches' agreement rows and worst bits now stand in for it. ``make model-benchmark`` gave 1.00 million decided bits a second on one core for 17 lanes of PRBS7, on an otherwise idle machine. Earlier measurements on the shared machine with other simulations running gave 0.89 to 1.03 million.
 
 .. image:: bathtub_ss.png
 
-The bathtub is the link model's at ss at code 65, the code that the training logic found for lane 1 in the link_model run of the clean-clone CI run of commit 41464ce, over the same ten records of random data (``tools/plot_bathtub.py``, model estimate).
+The bathtub is the link model's at ss at code 66 with the data receiver at trim code 23, the codes that the training logic found for lane 1 in the link_model run of the clean-clone CI run of commit ee21d93, over the same ten records of random data (``tools/plot_bathtub.py``, model estimate).
 
 Lane figures
 ------------
 
-From the lane benches in the signoff run of the clean-clone CI run of commit 41464ce (schematic, lane runs at a 3 ps maximum step), with the neighbours of the data and clock traces on the data that the model found worst among the legal shifts and 256 random records, switching with the victim's data, and both receivers on mismatch seed 3. lane_4mm carries +25 ps of skew at ss and −25 ps at ff. lane_4mm compares 136 bits and lane_1mm 144 bits, each at the code that the training logic found on the model. These runs show that the lane carries data at each corner. They prove no low error rate.
+From the lane benches in the signoff run of the clean-clone CI run of commit ee21d93 (schematic, lane runs at a 3 ps maximum step), with the neighbours of the data and clock traces on the data that the model found worst among the legal shifts and 256 random records, switching with the victim's data, and both receivers on mismatch seed 3. lane_4mm carries +25 ps of skew at ss and −25 ps at ff. lane_4mm compares 136 bits and lane_1mm 144 bits, each at the deskew and trim codes that the training logic found on the model. These runs show that the lane carries data at each corner. They prove no low error rate.
 
 .. list-table::
    :header-rows: 1
@@ -550,54 +554,59 @@ From the lane benches in the signoff run of the clean-clone CI run of commit 414
      - 0 of 136
      - 0 of 144
    * - sampling margin (UI)
-     - 0.403
-     - **0.290**
-     - 0.421
-     - 0.434
+     - 0.396
+     - 0.330
+     - 0.407
+     - 0.406
    * - worst setup / hold slack (ps)
-     - 53.4 / 50.3
-     - 36.3 / 41.8
-     - 54.8 / 52.7
-     - 54.2 / 55.8
+     - 49.6 / 51.4
+     - 41.3 / 46.9
+     - 53.4 / 50.9
+     - 50.8 / 56.8
    * - skew (ps), deskew code from the training logic, the model's own centre code
-     - 0, 67, 68
-     - +25, 58, 57
+     - 0, 68, 67
+     - +25, 59, 58
      - −25, 85, 86
-     - 0, 68, 68
+     - 0, 69, 68
    * - centre error at that code (ps)
-     - +1.53
-     - −2.78
-     - +1.08
-     - −0.79
+     - −0.93
+     - −2.83
+     - +1.26
+     - −3.00
+   * - trim code from the logic, data receiver's offset there (mV)
+     - 24, −0.83
+     - 23, +0.07
+     - 24, −1.08
+     - 24, −0.83
    * - neighbour data sent, data trace / clock trace (shifts or random record)
-     - record 54 / 73, 73
+     - 74, 74 / record 226
      - 74, 74 / record 134
-     - 65, 65 / 57, 57
-     - 63, 63 / record 78
+     - 65, 65 / 53, 65
+     - 74, 74 / record 226
    * - model margin over the compared bits at the former fixed shifts, at the data sent, at the runner-up (UI)
-     - 0.391, 0.366, 0.366
-     - 0.313, 0.272, 0.272
-     - 0.417, 0.401, 0.401
-     - 0.431, 0.425, 0.425
+     - 0.400, 0.389, 0.389
+     - 0.355, 0.316, 0.316
+     - 0.428, 0.410, 0.410
+     - 0.432, 0.431, 0.431
    * - calibration at code 64: worst-slack centre, centre from every transition (ps)
-     - 8.59, 7.74
-     - −15.15, −16.03
-     - 30.06, 30.05
+     - 7.99, 7.56
+     - −13.01, −14.89
+     - 29.94, 29.89
      -
    * - clock-to-data offset, fitted (ps)
-     - −2.07
-     - −27.49
-     - 23.16
+     - −2.15
+     - −27.11
+     - 23.03
      -
    * - model margin with no offset fitted (UI), agreement
-     - 0.349, 13.3%
-     - 0.292, 0.6%
-     - 0.386, 8.4%
-     - 0.425, 2.1%
+     - 0.406, 2.5%
+     - 0.333, 0.9%
+     - 0.395, 3.0%
+     - 0.431, 6.0%
    * - calibrated model's margin (UI), agreement
-     - 0.366, 9.2%
-     - 0.272, 6.3%
-     - 0.401, 4.9%
+     - 0.389, 1.8%
+     - 0.316, 4.2%
+     - 0.410, 0.9%
      -
    * - neighbour delay, lag from the serializer output (ps)
      - 68.9, −0.8
@@ -605,39 +614,39 @@ From the lane benches in the signoff run of the clean-clone CI run of commit 414
      - 31.9, +4.6
      - 68.8, −1.9
    * - crosstalk jitter of the data and clock receivers, p-p (ps)
-     - 10.9, 3.1
-     - 21.8, 6.1
-     - 7.9, 3.6
-     - 1.7, 0.6
+     - 10.4, 3.1
+     - 18.0, 6.1
+     - 7.6, 3.6
+     - 1.6, 0.6
    * - sampler setup / hold (ps)
      - 0.55 / 6.55
      - −0.21 / 8.49
      - 1.57 / 4.94
      - 0.55 / 6.55
    * - energy, data lane with a sixteenth of the clock lane (pJ/bit)
-     - 0.239
+     - 0.241
      - 0.190
      - 0.304
-     - 0.155
+     - 0.154
    * - of which vddtx / vdd of the data lane (pJ/bit)
-     - 0.152 / 0.056
+     - 0.153 / 0.056
      - 0.120 / 0.045
      - 0.184 / 0.082
      - 0.076 / 0.055
    * - clock lane vddtx / vdd, whole (pJ/bit)
-     - 0.278 / 0.229
+     - 0.280 / 0.230
      - 0.198 / 0.216
      - 0.359 / 0.252
      - 0.143 / 0.229
    * - VH / VL excursion under traffic (mV)
-     - 2.67 / 2.80
-     - 2.47 / 2.46
-     - 3.18 / 3.36
-     - 2.80 / 2.68
+     - 2.80 / 2.77
+     - 2.44 / 2.53
+     - 3.04 / 3.38
+     - 2.78 / 2.65
 
-The sampling margin at ss misses the specification's 0.30 UI (pending sampling_margin). The model's worst data there is random record 134 on the clock trace's neighbours, which moves the eye's centre 2.8 ps from the trained code. Code 58 is the centre of the random-data window of the calibrated model (codes 47 to 69, −0.71 ps over ten records of 4,096 bits), so training is not what misses: the eye at ss is 78 ps wide on that record, and crosstalk moves its centre by a few picoseconds from record to record. The two samplers' centres also lie 4.9 ps apart on it, 2.5 to 4.1 ps on the legal shifts, mostly from the clock receiver's offset at the lane's seed (4.29 mV at ss, see Offset as duty-cycle error). At tt and ff the legal shifts or random records give margins of 0.40 UI and more. The model's worst bit is the transistors' at tt and ss, but not at ff (116 against 176). The model with no offset fitted lies within 0.04 UI of the transistors at every corner, within the 20% of model_agreement. At tt the logic trains code 67, one below the model's own centre, where the transistors put the eye's centre 1.53 ps away.
+Every row is met at every corner. With the data receiver trimmed, the margin at ss on the model's worst data (random record 134 on the clock trace's neighbours) rose from 0.290 to 0.330 UI. At tt and ff the model's worst data changed with the trim, and the margins of 0.40 UI and more moved by up to 0.014 UI. The model's worst bit is the transistors' at ss and ff, but not at tt (141 against 127). The model with no offset fitted lies within 0.04 UI of the transistors at every corner, within the 20% of model_agreement. lane_1mm's centre error of −3.00 ps is printed for reference, and its row is the 4 mm lane's.
 
-The runs below were made outside CI with the settings of ``make mission-data``, on the code of the CI run's commit (schematic, lane_4mm at ss, mismatch seed 3, data receiver at trim code 23, 136 compared bits, 0 errors in each). The first three send one random record on all four neighbours. The last runs the other sign of the skew, which CI runs at ff only.
+The runs below were made outside CI with the settings of ``make mission-data``, on the code of commit ee21d93 (schematic, lane_4mm at ss, mismatch seed 3, data receiver at trim code 23, 136 compared bits, 0 errors in each). The first three send one random record on all four neighbours. The last runs the other sign of the skew, which CI runs at ff only.
 
 .. list-table::
    :header-rows: 1
@@ -705,7 +714,7 @@ The two dies sit in separate supply domains. ``make supply-domains`` runs lane_4
 Timing budget
 -------------
 
-The budget was drawn up at the slow corner before the lane was built. The measured column gives each line from the signoff run at ss of the clean-clone CI run of commit 41464ce. The crosstalk lines are the peak-to-peak movement of a receiver's output edges over every legal pair of PRBS7 shifts on its two neighbours, each edge against itself with quiet neighbours, on the model with the coupled channel's measured rising and falling responses, printed by lane_4mm with its own neighbour lag, clock parity and skew. The clock's neighbours switch on the data lanes' edges, as in the bus.
+The budget was drawn up at the slow corner before the lane was built. The measured column gives each line from the signoff run at ss of the clean-clone CI run of commit ee21d93. The crosstalk lines are the peak-to-peak movement of a receiver's output edges over every legal pair of PRBS7 shifts on its two neighbours, each edge against itself with quiet neighbours, on the model with the coupled channel's measured rising and falling responses, printed by lane_4mm with its own neighbour lag, clock parity and skew. The clock's neighbours switch on the data lanes' edges, as in the bus.
 
 .. list-table::
    :header-rows: 1
@@ -720,7 +729,7 @@ The budget was drawn up at the slow corner before the lane was built. The measur
      -
    * - data crosstalk
      - 7
-     - 21.8
+     - 18.0
      - lane_4mm, model
    * - clock crosstalk
      - 7 with the duty-cycle error
@@ -728,23 +737,23 @@ The budget was drawn up at the slow corner before the lane was built. The measur
      - lane_4mm, model
    * - clock duty-cycle error, settled, no mismatch
      -
-     - 3.5
+     - 3.0
      - link_model, schematic blocks
    * - deskew jitter
      - 3
      - 2.44
      - deskew, schematic
-   * - receiver offsets, data and clock receivers at one sigma
+   * - receiver offsets, data receiver trimmed and clock receiver untrimmed, at the lane's seed
      - 6
-     - 3.8
+     - 4.3
      - Offset as duty-cycle error
    * - placement of the trained code, on random data
      - 3
-     - −1.54
+     - −0.99
      - link_model random_centre_error_ps, model
    * - placement of the trained code, on the compared bits
      - 3
-     - −2.78
+     - −2.83
      - lane_4mm centre error, schematic
    * - sampler aperture (setup and hold time)
      - 12
@@ -752,10 +761,10 @@ The budget was drawn up at the slow corner before the lane was built. The measur
      - lane_4mm, schematic
    * - closure of the eye that the compared bits leave
      - 50
-     - 38.6
+     - 28.5
      - lane_4mm, schematic
 
-The closure is 125 ps less the worst setup and hold slacks and the aperture (36.3, 41.8 and 8.3 ps), so the eye at ss is 86.4 ps wide with the aperture and 78.1 ps without. The placement on random data is the centre error of the link model's trained code over ten records of 4,096 random bits on the victim and all four neighbours, where training on PRBS9 now puts the code. The data crosstalk alone moves the edges by 21.8 ps peak to peak, three times its line, and the eye still closes by less than the budget, because the lines do not add: the neighbours' worst early and late pushes fall on other bits than the worst ISI and the worst clock edges. At tt and ff the data crosstalk is 10.9 and 7.9 ps and the clock's 3.1 and 3.6 ps. The earlier figure of 27.8 ps at ss was taken with no neighbour lag and the clock's parity at 0.
+The closure is 125 ps less the worst setup and hold slacks and the aperture (41.3, 46.9 and 8.3 ps), so the eye at ss is 96.5 ps wide with the aperture and 88.2 ps without, against 86.4 and 78.1 ps before the data receiver was trimmed. The offset line is the seed's data receiver at +0.07 mV (0.07 ps) and clock receiver at +4.51 mV (4.2 ps), with the slopes of Offset as duty-cycle error. The placement on random data is the centre error of the link model's trained code over ten records of 4,096 random bits on the victim and all four neighbours. The data crosstalk alone moves the edges by 18.0 ps peak to peak, two and a half times its line, and the eye still closes by less than the budget, because the lines do not add: the neighbours' worst early and late pushes fall on other bits than the worst ISI and the worst clock edges. At tt and ff the data crosstalk is 10.4 and 7.6 ps and the clock's 3.1 and 3.6 ps.
 
 Logic
 -----
@@ -804,25 +813,31 @@ The receive top was first built with five words of history and a 0 to 63 bit del
      - 1
      - 4,068
      - 573 (573)
-     - 4,106
+     - 4,110
      - 550 (108)
    * - train_seq
      - 1
      - 3,811
      - 273 (273)
-     - 1,674
-     - 700 (326)
+     - 1,743
+     - 705 (331)
+   * - offset_calibration, with its lane_select
+     - 1 now
+     -
+     -
+     - 1,040
+     - 343 (130)
    * - regs, with lane_snapshot and their lane_select now
      - 1
      - 1,972
      - 23 (23)
-     - 1,338
-     - 61 (32)
+     - 1,501
+     - 66 (37)
    * - prbs_sequence (PRBS9 and PRBS7 references)
      - 2 now
      - 
      - 
-     - 305
+     - 302
      - 0
    * - lane_repair
      - 1
@@ -835,15 +850,15 @@ The receive top was first built with five words of history and a 0 to 63 bit del
      - 119
      - 67 (67)
      - 1,067
-     - 194 (75)
+     - 198 (79)
    * - total
      - 
      - 22,597
      - 3,827 (3,827)
-     - 12,130
-     - 2,611 (797)
+     - 13,403
+     - 2,968 (941)
 
-The training sequence added 440 cells and 11 flip-flops to the receive top of the last release (11,690 cells and 2,600 flip-flops): the PRBS7 reference of the link test beside the PRBS9 one, and nine-bit sweep checks. The transmit top went from 1,655 cells and 576 flip-flops to 1,943 cells and 586 flip-flops, 178 of them reset, with the second generator.
+The offset calibration added 1,273 cells and 357 flip-flops to the receive top of the last release (12,130 cells and 2,611 flip-flops): one counter pair that the lanes share in turn, a ring of each lane's count and flags, the trim registers and the new step of train_seq. Every lane counted at once had taken 3,066 to 3,623 cells. The transmit top went from 1,943 cells and 586 flip-flops to 1,946 and 587, 179 of them reset, with the quiet command.
 
 Checking
 ~~~~~~~~
@@ -865,7 +880,7 @@ Training starts when CONTROL bit 0 is written. All 17 physical lanes, the spare 
 
 Every training starts, once the forwarded clock is present, with the data receivers' offset calibration. The transmit die sends zeros on every lane, and with rx_cal high each receiver's node sits on its threshold reference, so each sampler reads 1 at the trim codes where the receiver's offset lies below what calibration reads as zero. The 17 trims step together from 0 to 31, with 6 settle words at each code before the lanes are read in turn for 2 words each. A sampler reads 1 at a code when more than 8 of its 16 bits do. With n_even and n_odd the numbers of codes at which each sampler read 1, the lane's trim is min(31, (n_even + n_odd + 1) >> 1). The two samplers are counted apart because a lane beside the clock trace sees the clock's crosstalk at a fixed phase of the sampling clock, with opposite sign on the two samplers, so each alone is biased and their midpoint is not. A lane whose sampler reads 1 at no code or at every code has no crossing in the range. It keeps the code of the rule and sets TRIM bit 8, and training judges it by its window. The clock receiver is not calibrated, because the samplers need its output, and its trim is CLOCK_TRIM. A reset, a divider restart or a training that stops during the sweep returns every trim to 16.
 
-.. list-table:: Training steps (word clocks from the link_model bench at tt in the signoff run, logic on the model)
+.. list-table:: Training steps (word clocks from the link_model bench's trace at tt in the signoff run, logic on the model; the clock and calibrate steps, 1,772 together, split by a probe in the logic bench)
    :header-rows: 1
 
    * - Step
@@ -886,11 +901,11 @@ Every training starts, once the forwarded clock is present, with the data receiv
      - 8,192
    * - fine
      - the skipped code beside each edge of each lane's window, 80 words each, with the codes set one lane a cycle, then the code beyond each final edge once more, its failing words counted
-     - 426
+     - 443
      - 2,048
    * - align
      - each lane at the centre of its window, SB_RESTART and the framing marker, the common offset found a bit at a time, the words framed, then each lane's slip within 4 bits of the frame (see Checking)
-     - 470 with the repair
+     - 453 with the repair
      - 2,048
    * - repair
      - failed lanes counted, SB_MAP sent
@@ -898,8 +913,8 @@ Every training starts, once the forwarded clock is present, with the data receiv
      - 256
    * - total
      -
-     - 6,555
-     - 13,568
+     - 7,886
+     - 17,664
 
 A lane fails when its coarse sweep has no run of at least 8 passing points with a failing point on either side, or when no slip within 4 bits of the common frame clears its errors, which also shows a lane that carries another lane's bits. The window searches of the 17 lanes share one search step that takes the lanes in turn, one a refclk cycle, while the next coarse point is measured, and the fine codes and the window centres are set one lane a cycle. The centre is the midpoint of the window's passing edges. When their sum is odd, the code beyond each final edge is measured once more, each lane counting its failing words in a 7-bit counter (up on the left, down on the right, stopping at its ends, which lie above the 65 words counted), and the centre rounds towards the side with fewer, ties rounding down. A decision inside a sampler's setup or hold time is an error in the model's tables whatever level it takes. Of several such runs the one whose centre lies nearest the middle code is taken, and the first of equal ones, because it leaves the most skew either way and lies where the clock buffer matches the line and the model is calibrated. The last code is a coarse point of its own, so that a window ending one code short of the top is still seen closed. A lane with no window is parked at code 64. One failed lane is mapped out onto the spare. A second failed lane sets repair_failed, and training ends with a failure, not a time-out. The training row's figure is printed only when all 16 logical lanes pass.
 
@@ -1136,7 +1151,7 @@ Each lane also carries a calibration table: what its two samplers read in calibr
 
 A case passes only when every check in it holds. A trained lane must sit within one code of the centre of the window that the training rules take from the lane's own table. Every training that passes is followed by a mission check: numbered words sent on all 16 logical lanes for 64 word clocks must then arrive for 24 words in the same word, in lane order and as consecutive numbers that were sent. A word framed a bit off fails it, where a sequence against a reference framed the same way would count no error.
 
-.. list-table:: Logic bench cases in the signoff run of the clean-clone CI run of this release (RTL on the model at tt, 66 cases, 0 failed)
+.. list-table:: Logic bench cases in the signoff run of the clean-clone CI run of commit ee21d93 (RTL on the model at tt, 66 cases, 0 failed)
    :header-rows: 1
 
    * - Case
@@ -1270,7 +1285,7 @@ Training on the model
 
 The ``link_model`` bench trains all 17 lanes on the model of its own corner, in the logic bench's harness, after the characterisation. Each lane carries a static skew drawn uniformly within the design's budget of ±25 ps (seed 29) and a receiver offset drawn as above, except physical lane 1, which keeps the characterised offsets and no skew as the transistor benches' lane, and physical lane 5 is stuck at 0. The margins of the link model table are taken at lane 1's trained code. The bench prints training_word_clocks, the word clocks from the start of training to its end, only when all 16 logical lanes pass.
 
-.. list-table:: Training row in the signoff run of the clean-clone CI run of commit 41464ce (logic on the model of each corner, lane 5 stuck at 0, PRBS9)
+.. list-table:: Training row in the signoff run of the clean-clone CI run of commit ee21d93 (logic on the model of each corner, lane 5 stuck at 0, PRBS9)
    :header-rows: 1
 
    * - Figure
@@ -1278,27 +1293,31 @@ The ``link_model`` bench trains all 17 lanes on the model of its own corner, in 
      - ss
      - ff
    * - training_word_clocks (at most 20,000)
-     - 6,555
-     - 6,555
-     - 6,555
+     - 7,886
+     - 7,886
+     - 7,886
    * - repaired lane
      - 5
      - 5
      - 5
    * - codes of lanes 0 to 16, from the logic
-     - 80 68 68 74 77 – 71 72 80 75 61 66 57 60 66 76 61
-     - 74 65 66 70 71 – 68 68 74 71 60 65 58 60 65 71 62
-     - 85 69 68 78 82 – 73 73 86 78 58 64 52 55 64 80 56
+     - 80 69 68 75 78 – 71 72 80 75 62 66 57 60 65 76 60
+     - 74 66 66 71 72 – 69 68 74 71 62 65 59 61 64 71 62
+     - 85 69 68 77 83 – 73 74 86 78 59 64 51 56 64 80 57
+   * - trim codes of lanes 0 to 16, from the logic
+     - 13 24 17 18 20 0 17 18 16 16 21 13 21 11 14 17 12
+     - 14 23 17 19 20 0 18 18 17 16 21 14 21 12 15 17 13
+     - 12 24 16 18 20 0 17 17 16 15 21 13 20 10 14 16 12
    * - the model's own centre code of lane 1
      - 68
-     - 66
-     - 69
+     - 67
+     - 68
 
-The word clocks are the same at every corner, because the steps are fixed in length and the common offset was found at the same bit. The stuck lane is parked at code 64 (shown as –). The spread of the codes is the drawn skew: at ff, where a code is 1.4 ps, ±25 ps covers about 36 codes.
+The word clocks are the same at every corner, because the steps are fixed in length and the common offset was found at the same bit. The stuck lane is parked at code 64 (shown as –), and its calibration reads 0 at every code, so it takes trim code 0 with the range-end flag. The spread of the codes is the drawn skew: at ff, where a code is 1.4 ps, ±25 ps covers about 36 codes.
 
 .. image:: training_trace_tt.png
 
-The trace shows the codes of all 17 lanes against word clocks in the tt run of the clean-clone CI run of commit 41464ce, with each good lane's trained window at the right. At ff, where the deskew span is smallest, a lane with the characterised offset trains for static skews from −26 ps to beyond +40 ps on the model (1 ps steps, lane 1).
+The trace shows the codes of all 17 lanes against word clocks in the tt run of the clean-clone CI run of commit ee21d93, with the clock step and calibration in its first 1,772 word clocks and each good lane's trained window at the right. At ff, where the deskew span is smallest, a lane with the characterised offset trains for static skews from −26 ps to beyond +40 ps on the model (1 ps steps, lane 1).
 
 Logic layout
 ------------
@@ -1325,8 +1344,11 @@ The constraints (``flow/arcplate_rx.sdc``, ``flow/arcplate_tx.sdc``) are in ps a
      - rx_q
      - change 499 to 548 ps after ck1 rises: the deserializer bench's q changes on ck1 falling, 523.8 to 533.6 ps after ck1 rises at ss and 513.7 to 519.7 ps at ff, widened by the 14 ps of the ck spine's skew
    * - arcplate_rx
-     - reg_addr, reg_write, reg_wdata in, reg_rdata, train status, sb_req, sb_cmd, sb_data, code out
+     - reg_addr, reg_write, reg_wdata in, reg_rdata, train status, sb_req, sb_cmd, sb_data, code, clock_trim out
      - 400 ps of refclk outside the top
+   * - arcplate_rx
+     - rx_cal, trim out
+     - 400 ps of wck outside the top
    * - arcplate_rx
      - data_out
      - 400 ps of wck outside the top
@@ -1360,35 +1382,35 @@ The constraints (``flow/arcplate_rx.sdc``, ``flow/arcplate_tx.sdc``) are in ps a
 
 Each top drives its word clock port from a copy of the divider of its own, so that no port buffer sits on the clock tree's net, and the gearboxes take their phase from a third copy on ck1, so that the clock drives clock pins only. The div_rstb window holds at the logic's port. The wire from there to the 17 dividers runs beside the ck spine, which delays ck to the same dividers, and it is not in this layout.
 
-.. list-table:: Routed logic, flow_rx and flow_tx benches (signoff run in .ci/run on a clean clone of commit 41464ce, routed logic)
+.. list-table:: Routed logic, flow_rx and flow_tx benches (signoff run in .ci/run on a clean clone of commit ee21d93, routed logic)
    :header-rows: 1
 
    * - Figure
      - arcplate_rx
      - arcplate_tx
    * - Instances (cells, taps, ties, buffers)
-     - 19,402
-     - 3,820
+     - 22,064
+     - 3,944
    * - Cell area (µm²)
-     - 2,500
-     - 503
+     - 2,820
+     - 514
    * - Worst setup slack, slow / fast library (ps)
-     - 55.9 / 119.1
-     - 539.2 / 649.3
+     - 56.9 / 120.4
+     - 476.6 / 648.6
    * - Worst hold slack, slow / fast library (ps)
-     - 27.1 / 2.3
-     - 35.7 / 6.9
+     - 25.4 / 5.0
+     - 29.0 / 4.7
    * - Detailed-route violations (router passes, violations after the first)
-     - 0 (4, 2,973)
-     - 0 (4, 532)
+     - 0 (7, 3,775)
+     - 0 (4, 673)
    * - Power, slow / fast library (mW)
-     - 7.57 / 11.95
-     - 0.55 / 0.82
+     - 7.88 / 12.38
+     - 0.57 / 0.85
    * - Threads, wall time and CPU time of the flow (min)
-     - 4 then 8, 21.1, 62.3
-     - 4 then 8, 9.8, 16.2
+     - 4 then 8, 12.5, 49.5
+     - 4 then 8, 4.9, 11.4
 
-At 16 lanes of 8 Gb/s (128 Gb/s), the receive top's power is 0.059 pJ/bit at the slow library and 0.093 pJ/bit at the fast one, and the transmit top's 0.004 and 0.006 pJ/bit, beside the 4 mm lane's 0.239 pJ/bit at tt. The lane's share by block is under Lane figures: the data lane's transmitter on vddtx, its receive slice on vdd, and a sixteenth of the clock lane on each die.
+At 16 lanes of 8 Gb/s (128 Gb/s), the receive top's power is 0.062 pJ/bit at the slow library and 0.097 pJ/bit at the fast one, and the transmit top's 0.004 and 0.007 pJ/bit, beside the 4 mm lane's 0.241 pJ/bit at tt. The lane's share by block is under Lane figures: the data lane's transmitter on vddtx, its receive slice on vdd, and a sixteenth of the clock lane on each die.
 
 The slack rows of the specification hold each top on its own. The power is OpenSTA's with the flow's default switching activity, so it is a figure of the layout and not of traffic. Half of the receive top's is in combinational logic and 18% in its clock trees (report_power on the routed top at the slow library). The routed tops stay in the run folders of the signoff run and are not committed. ``tools/plot_layout.py`` drew the metal 2 to metal 7 of each final GDS below (``make layout-plots`` with the run folders of that run).
 
@@ -1403,7 +1425,7 @@ Wire-load study
 
 .. include:: wire_study.rst
 
-The study was run outside CI with ``make wire-study``'s script, ``tools/wire_study.py``, on the schematic (136 compared bits a lane run). Its lane runs were made before the neighbour search, with the neighbours at the former fixed shifts, the clock trace's neighbours on the clock's own edges and no added skew, and have not been run again. rx_mismatch and rx_supply ran on the circuits of this release, the deskew bench after its slot tail was lengthened to 80 ps, and lane_4mm with the training logic of this release, each configuration training its own code on its own characterisation. The lane runs prove no low error rate.
+The study was run outside CI with ``make wire-study``'s script, ``tools/wire_study.py``, on the schematic (136 compared bits a lane run). Its lane runs were made before the neighbour search, with the neighbours at the former fixed shifts, the clock trace's neighbours on the clock's own edges and no added skew, and have not been run again. rx_mismatch and rx_supply ran on the circuits before the offset trim, the deskew bench after its slot tail was lengthened to 80 ps, and lane_4mm with the training logic of that time, each configuration training its own code on its own characterisation. The lane runs prove no low error rate.
 
 Doubling the receiver's wire loads costs the 80 mV step 1.2 to 2.7 ps at the worst seed and the lane 0.032 UI of margin at ss, where the margin falls to 0.312 UI against the specification's 0.30. The held node's closest approach to the threshold under the supply step does not move. Doubling every wire load adds little more at ss and takes 0.033 UI at tt, where the serializer and driver slow. It lengthens the deskew line by 6 to 7% at tt and ff and raises its largest step to 2.82 ps at tt. The deskew run at ss with every wire doubled failed: the bench places its code changes from a table of the line's expected delay, and the slower line put a change too close to an edge, so that cell shows failed. Energy grows by at most 0.004 pJ/bit.
 
@@ -1445,6 +1467,6 @@ Specification rows
 
 Every row of the specification and the project's own rows at each of their corners, from the signoff run in ``.ci/run`` on a clean clone. A row at tt alone is one that the specification states at the typical corner or that a run times at its own corners. The source names what made the figure: the transistor schematic, the model, the RTL or the routed logic.
 
-One figure misses its row: the sampling margin at ss, 0.2902 UI against 0.30 UI, which the pending list carries (see Lane figures).
+Every row is met at every corner.
 
 .. include:: spec_rows.rst

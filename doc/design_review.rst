@@ -434,7 +434,7 @@ The slice after the worst-neighbour work was reviewed from its RTL, bench cases,
    * - W7
      - Random neighbour data missed the margin and centring rows at ss on transistors (seed 7: 0.293 UI and −3.92 ps; seed 2026: 0.304 UI and −3.38 ps), and the lane was judged only on shifts of the victim's own PRBS7, which mission data is not.
      - high
-     - The neighbour search takes 256 fixed-seed random records beside the legal shifts and sends the model's worst, printing its sources and the runner-up. At ss the model's worst is record 134 on the clock trace's neighbours, and the transistors give 0.290 UI with a centre error of −2.78 ps. Not fixed: the eye at ss is 78 ps wide on that record, and crosstalk moves its centre by up to 4 ps from record to record, so the row needs the crosstalk taken off the sampling edges (W9). Open in the pending list (sampling_margin, mission_data_records).
+     - The neighbour search takes 256 fixed-seed random records beside the legal shifts and sends the model's worst, printing its sources and the runner-up. At ss the model's worst is record 134 on the clock trace's neighbours. With the receivers untrimmed the transistors gave 0.290 UI there, because the lane's seed leaves the data receiver 3.6 sigma off. Every data receiver now has an offset trim that training calibrates, and the same record gives 0.330 UI with a centre error of −2.83 ps. Seeds 1, 7 and 2026 give 0.347, 0.324 and 0.337 UI, but seed 7's centre error is −3.14 ps, because crosstalk moves the eye's centre by 4.9 ps from record to record against a code step of 3.09 ps, so that record stays open (pending mission_data_records) for the crosstalk work (W9).
      - lane_4mm at every corner (sampling_margin, centre_error), ``make mission-data`` (seeds 7, 2026 and 1 at ss), ``tests/test_lane_bench.py`` (the records' convention, the search with its runner-up in both orders).
    * - W8
      - Training centred on the PRBS7 eye, whose period holds at most 127 of the 256 joint patterns of a lane's last 4 bits and each neighbour's last 2, so at ss the link model's code sat about 0.07 UI from the random-data eye's centre and margin_1e15 was 0.160 UI.
@@ -459,7 +459,7 @@ The slice after the worst-neighbour work was reviewed from its RTL, bench cases,
    * - W15
      - With −25 ps of skew at ss the lane bench stopped, because its neighbour lag timed the victim's near pad at mid-swing on the first step's shelf.
      - medium
-     - The lag is timed from the victim's serializer output at mid-rail, less the characterised driver delay. At −25 ps at ss the lane runs with 0.309 UI, but its centre error is +3.75 ps and its agreement 22.6%, so that sign stays open (pending skew_sign_ss).
+     - The lag is timed from the victim's serializer output at mid-rail, less the characterised driver delay. At −25 ps at ss the lane ran with 0.309 UI, a centre error of +3.75 ps and 22.6% agreement with the data receiver untrimmed, and with it trimmed with 0.319 UI, −1.35 ps and 16.4%, which holds every row.
      - ``tests/test_lane_bench.py`` (shelved pads at both signs of lag), ``make mission-data`` (−25 ps at ss), lane_4mm at ff (−25 ps).
 
 

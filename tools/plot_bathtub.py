@@ -26,15 +26,17 @@ CORNER = "ss"
 
 
 def run_record(folder):
-    """The parameters and the trained code of the transistor benches' lane from a link_model run."""
+    """The parameters at the trained trim code and the trained deskew code of
+    the transistor benches' lane from a link_model run."""
     folder = Path(folder)
-    for name in ("parameters.json", "training/codes.json"):
+    for name in ("parameters.json", "training/codes.json", "training/trims.json"):
         if not (folder / name).exists():
             raise SystemExit(f"{folder / name} is missing: run the link_model bench at {CORNER} first")
     params = json.loads((folder / "parameters.json").read_text())
     if params.get("corner") != CORNER:
         raise SystemExit(f"{folder} holds parameters for {params.get('corner')!r}, not {CORNER}")
-    return params, json.loads((folder / "training/codes.json").read_text())[LANE_POSITION]
+    trim = json.loads((folder / "training/trims.json").read_text())[LANE_POSITION]
+    return model.trimmed(params, trim), json.loads((folder / "training/codes.json").read_text())[LANE_POSITION]
 
 
 def main(argv=None):

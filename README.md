@@ -10,7 +10,7 @@ One data lane and the clock lane are transistor netlists in `lane/`. The other 1
  TX die (vddtx)                                            interposer                       RX die (vdd)
  d0..d7 @1G -> serializer 8:1 -> tx_driver -> pad 120f ==== trace 1 or 4 mm ==== pad 120f -> rx_frontend -> deskew_line -> sampler (ck)  -> deserializer 1:8 -> q0..q7, ck1
                c1 c2 c4         strong/weak                 10% Cm to each              Cc     ^ rx_bias    k0..k6        sampler (ckb)      divider, rstb
-                                                            neighbour
+                                                            neighbour                          cal, t0..t4 trim
  clock lane: c4q -> serializer_half_rate (1010) -> tx_driver -> pad ==== trace ==== pad -> rx_frontend -> clock_buffer -> 1 mm spine -> ck, ckb to 17 lanes
 
  arcplate_tx (transmit die logic)                           arcplate_rx (receive die logic)
@@ -18,11 +18,12 @@ One data lane and the clock lane are transistor netlists in `lane/`. The other 1
    -> shift repair, 16 onto 17 lanes                          -> rx_gearbox 8:16, own slip of 0 to 23 bits
    prbs_gen: PRBS9 for training, PRBS7 for the link test       -> check_engine: sweep check, common offset, error counters
    -> tx_gearbox 16:8 -> tx_d 17 x 8 bits @1G (d0..d7)        -> lane_repair, 17 onto 16 lanes -> data_out 16 x 16 bits @500M
- restart, repair map  <==== sideband: sb_req sb_cmd sb_data, sb_ack ====  train_seq on refclk, one deskew_search -> k0..k6
+ restart, repair map, quiet  <== sideband: sb_req sb_cmd sb_data, sb_ack ==  train_seq on refclk, one deskew_search -> k0..k6
+                                                            offset_calibration on wck -> rx_cal, t0..t4 of every data receiver
                                                             clock_monitor, reset_sync on ck -> rstb, regs
 ```
 
-The clock leaves through a copy of the serializer's last stage half a UI after the data. At the receiver, the deskew line's delay at code 64 matches the clock buffer's delay, so the clock edge sits near the centre of the eye at mid code. The logic's training then sweeps all 17 lanes, the spare included, finds each lane's window and sets its code to the window's centre, frames every lane on a marker that the transmit die sends after a restart and aligns it to one common reference, and maps a failed lane out onto the spare. Training runs on PRBS9 at 8 bits a lane, whose joint patterns of a lane and its neighbours hold every one that random data carries, so the window that training finds is the one that mission data leaves. The link test after training runs PRBS7. The transmit die's logic acts on a slow sideband from the receive die.
+The clock leaves through a copy of the serializer's last stage half a UI after the data. At the receiver, the deskew line's delay at code 64 matches the clock buffer's delay, so the clock edge sits near the centre of the eye at mid code. The logic's training first calibrates every data receiver's offset trim with the transmit die sending zeros, then sweeps all 17 lanes, the spare included, finds each lane's window and sets its code to the window's centre, frames every lane on a marker that the transmit die sends after a restart and aligns it to one common reference, and maps a failed lane out onto the spare. Training runs on PRBS9 at 8 bits a lane, whose joint patterns of a lane and its neighbours hold every one that random data carries, so the window that training finds is the one that mission data leaves. The link test after training runs PRBS7. The transmit die's logic acts on a slow sideband from the receive die.
 
 ## Results
 
@@ -34,34 +35,35 @@ The lane benches send PRBS7 words through the whole lane, with both neighbours o
 |---|---|---|---|---|
 | PRBS7 errors, 4 mm (0) | 0 of 136 | 0 of 136 | 0 of 136 | schematic, lane_4mm |
 | PRBS7 errors, 1 mm (0, tt) | 0 of 144 | | | schematic, lane_1mm |
-| Sampling margin, 4 mm, the model's worst of legal shifts and 256 random records, skew 0, +25, −25 ps (at least 0.30 UI) | 0.403 UI | **0.290 UI**, unmet | 0.421 UI | schematic, lane_4mm |
-| Deskew code from the training logic, centre error, 4 mm (at most ±3 ps) | 67, +1.53 ps | 58, −2.78 ps | 85, +1.08 ps | logic on the model, schematic, lane_4mm |
-| Sampling margin, deskew code from the logic, centre error, 1 mm | 0.434 UI, 68, −0.79 ps | | | schematic, lane_1mm |
-| Model margin over the compared bits, no offset fitted | 0.349 UI | 0.292 UI | 0.386 UI | model, lane_4mm |
-| Model against transistors (at most 20%) | 13.3% | 0.6% | 8.4% | model and schematic, lane_4mm |
-| Training of 17 lanes, one repaired onto the spare (at most 20,000 word clocks) | 6,555 | 6,555 | 6,555 | logic on the model, link_model |
-| Failed cases of the logic bench (0), of 60 | 0 | | | RTL on the model at tt, logic |
+| Sampling margin, 4 mm, the model's worst of legal shifts and 256 random records, skew 0, +25, −25 ps (at least 0.30 UI) | 0.396 UI | 0.330 UI | 0.407 UI | schematic, lane_4mm |
+| Deskew code from the training logic, centre error, 4 mm (at most ±3 ps) | 68, −0.93 ps | 59, −2.83 ps | 85, +1.26 ps | logic on the model, schematic, lane_4mm |
+| Data receiver's trim code from the logic, offset there (untrimmed −7.00, −6.30, −7.26 mV) | 24, −0.83 mV | 23, +0.07 mV | 24, −1.08 mV | logic on the model, schematic, lane_4mm |
+| Sampling margin, deskew code from the logic, centre error, 1 mm | 0.406 UI, 69, −3.00 ps | | | schematic, lane_1mm |
+| Model margin over the compared bits, no offset fitted | 0.406 UI | 0.333 UI | 0.395 UI | model, lane_4mm |
+| Model against transistors (at most 20%) | 2.5% | 0.9% | 3.0% | model and schematic, lane_4mm |
+| Training of 17 lanes with offset calibration, one repaired onto the spare (at most 20,000 word clocks) | 7,886 | 7,886 | 7,886 | logic on the model, link_model |
+| Failed cases of the logic bench (0), of 66 | 0 | | | RTL on the model at tt, logic |
 | Outputs unknown after reset (0) | 0 | | | RTL in Icarus, logic |
-| Setup slack, receive top, slow / fast library, 5% derate (at least 0) | 55.9 ps / 119.1 ps | | | routed logic, flow_rx |
-| Hold slack, receive top, slow / fast library, 5% derate (at least 0) | 27.1 ps / 2.3 ps | | | routed logic, flow_rx |
+| Setup slack, receive top, slow / fast library, 5% derate (at least 0) | 56.9 ps / 120.4 ps | | | routed logic, flow_rx |
+| Hold slack, receive top, slow / fast library, 5% derate (at least 0) | 25.4 ps / 5.0 ps | | | routed logic, flow_rx |
 | Detailed-route violations, receive top (0) | 0 | | | routed logic, flow_rx |
-| Setup slack, transmit top, slow / fast library, 5% derate (at least 0) | 539.2 ps / 649.3 ps | | | routed logic, flow_tx |
-| Hold slack, transmit top, slow / fast library, 5% derate (at least 0) | 35.7 ps / 6.9 ps | | | routed logic, flow_tx |
+| Setup slack, transmit top, slow / fast library, 5% derate (at least 0) | 476.6 ps / 648.6 ps | | | routed logic, flow_tx |
+| Hold slack, transmit top, slow / fast library, 5% derate (at least 0) | 29.0 ps / 4.7 ps | | | routed logic, flow_tx |
 | Detailed-route violations, transmit top (0) | 0 | | | routed logic, flow_tx |
-| Margin at an estimated 1e-15, random data (stretch 0.20 UI) | 0.350 UI | 0.216 UI | 0.386 UI | model estimate, link_model |
-| Centre error of the trained code on random data, lane 1 with no skew | +1.17 ps | −1.54 ps | −0.29 ps | model, link_model |
-| 80 mV step delay, worst of 64 seeds (at most 50 ps) | 26.5 ps | 41.4 ps | 18.7 ps | schematic, rx_mismatch |
+| Margin at an estimated 1e-15, random data (stretch 0.20 UI) | 0.369 UI | 0.263 UI | 0.396 UI | model estimate, link_model |
+| Centre error of the trained code on random data, lane 1 with no skew | −0.83 ps | −0.99 ps | −0.18 ps | model, link_model |
+| 80 mV step delay, worst of 64 seeds, untrimmed (at most 50 ps) | 26.1 ps | 39.8 ps | 18.4 ps | schematic, rx_mismatch |
 | Held-state flips under a 30 mV supply step (0) | 0 | 0 | 0 | schematic, rx_supply |
 | Held-state flips on the receive die's supply network, neighbours switching (0) | 0 | 0 | 0 | schematic, rx_noise |
 | Deskew range (at least 0.5 UI, goal 1.4 UI) | 2.07 UI | 3.19 UI | 1.40 UI | schematic, deskew |
 | Deskew largest step (at most 4 ps), backward steps (0) | 2.43 ps, 0 | 3.52 ps, 0 | 1.89 ps, 0 | schematic, deskew |
 | Deskew PRBS7 pattern jitter (at most 3 ps) | 1.20 ps | 2.44 ps | 1.79 ps | schematic, deskew |
-| Energy with a sixteenth of the clock lane, 4 mm (at most 0.6, stretch 0.4 pJ/bit, tt) | 0.239 pJ/bit | 0.190 pJ/bit | 0.304 pJ/bit | schematic, lane_4mm |
-| Energy, 1 mm | 0.155 pJ/bit | | | schematic, lane_1mm |
+| Energy with a sixteenth of the clock lane, 4 mm (at most 0.6, stretch 0.4 pJ/bit, tt) | 0.241 pJ/bit | 0.190 pJ/bit | 0.304 pJ/bit | schematic, lane_4mm |
+| Energy, 1 mm | 0.154 pJ/bit | | | schematic, lane_1mm |
 
-The 1e-15 figure is an estimate from Gaussian tails with 0.43 to 0.45 mV rms of node noise (ngspice .noise of the receiver at each corner) and an assumed 0.3 ps rms of random jitter, over ten records of 4,096 random bits on the victim and all four neighbours (fixed seeds) at the code that the training logic found. It meets the stretch goal at ss since training runs on PRBS9. Energy is held at the typical corner only, and the other corners are printed for reference. The training row trains all 17 lanes with lane 5 stuck at 0 and every lane but lane 1 skewed by up to ±25 ps, and is printed only when all 16 logical lanes pass. Each logic top is routed by the kit's stock OpenROAD flow in a bench of its own, from nothing on every run, and timed on its extracted parasitics with the slow and the fast library one at a time. The receive top holds 19,402 instances in 2,500 µm² and the transmit top 3,820 in 503 µm² (flow_rx, flow_tx, routed logic). The rx_noise bench's flips, the deskew line's pattern jitter (the budget line of the timing budget) and the trained code's centre error are locked rows at every corner.
+The 1e-15 figure is an estimate from Gaussian tails with 0.43 to 0.45 mV rms of node noise (ngspice .noise of the receiver at each corner) and an assumed 0.3 ps rms of random jitter, over ten records of 4,096 random bits on the victim and all four neighbours (fixed seeds) at the code that the training logic found. It meets the stretch goal at ss since training runs on PRBS9. Energy is held at the typical corner only, and the other corners are printed for reference. The training row trains all 17 lanes with lane 5 stuck at 0 and every lane but lane 1 skewed by up to ±25 ps, and is printed only when all 16 logical lanes pass. Each logic top is routed by the kit's stock OpenROAD flow in a bench of its own, from nothing on every run, and timed on its extracted parasitics with the slow and the fast library one at a time. The receive top holds 22,064 instances in 2,820 µm² and the transmit top 3,944 in 514 µm² (flow_rx, flow_tx, routed logic). The rx_noise bench's flips, the deskew line's pattern jitter (the budget line of the timing budget) and the trained code's centre error are locked rows at every corner.
 
-The sampling margin at ss misses its row on the neighbour data that the model finds worst among 256 random records and the legal shifts (random record 134 beside the clock trace), so CI ends SIGNOFF OPEN with the row on the pending list. The trained code sits at the centre of the random-data eye on the model, but crosstalk moves the transistor eye's centre by a few picoseconds from record to record while the eye at ss is 78 ps wide. Runs outside CI at ss on random records of seeds 1, 7 and 2026 gave 0.318, 0.293 and 0.304 UI with centre errors of +1.88, −3.92 and −3.38 ps, and −25 ps of skew gave 0.309 UI with +3.75 ps (`make mission-data`, schematic, 136 bits each, 0 errors). The datasheet's Lane figures give the runs.
+Every data receiver has a 5-bit offset trim, and training calibrates it first. The lane benches' mismatch seed leaves the untrimmed data receiver 3.6 sigma off (−6.30 mV at ss), which made its rising and falling edges arrive 5.9 ps apart and held the ss margin at 0.290 UI. Trimmed to +0.07 mV, the same worst data gives 0.330 UI. Runs outside CI at ss on random records of seeds 1, 7 and 2026 gave 0.347, 0.324 and 0.337 UI with centre errors of +1.80, −3.14 and −1.57 ps, and −25 ps of skew gave 0.319 UI with −1.35 ps (`make mission-data`, schematic, 136 bits each, 0 errors). Seed 7's centre error misses 3 ps, because crosstalk still moves the eye's centre by 4.9 ps from record to record while a code step at ss is 3.09 ps, and it stays on the pending list. The datasheet's Lane figures give the runs.
 
 `signoff run` plants four faults, and each is caught: a mistyped resistor in rx_bias's VH divider fails rx_delay_mismatch, the second bit-6 block of the deskew line on the wrong code polarity makes training fail at ff, a repair count that stops at one lane fails the logic bench's case with two stuck lanes, and a sideband output budget with a zero too many in the transmit top's constraints gives the routed transmit top a setup slack of −2.25 ns at the slow library, which only flow_tx reruns.
 
@@ -75,7 +77,7 @@ The wire-load, supply-noise, supply-domain and crossed-corner lane runs were mad
 
 ![eye at the samplers, 4 mm, ss](doc/eye_4mm_ss.png)
 
-The eye is out minus outb at the samplers' inputs, folded on the ck rising edges of the ss lane_4mm run of the clean-clone CI run of commit 41464ce over its compared bits, after training and with the model's worst neighbour data. `tools/plot_eye.py` made it and `doc/eye_4mm_tt.png` from those runs' waveforms, `channel/plot_loss.py` made `doc/channel_loss.png`, `tools/plot_bathtub.py` made `doc/bathtub_ss.png` from the model at the link_model bench's trained code, over ten records of random data, and `tools/plot_training.py` made `doc/training_trace_tt.png` from the link_model bench's training run at tt.
+The eye is out minus outb at the samplers' inputs, folded on the ck rising edges of the ss lane_4mm run of the clean-clone CI run of commit ee21d93 over its compared bits, after training and with the model's worst neighbour data. `tools/plot_eye.py` made it and `doc/eye_4mm_tt.png` from those runs' waveforms, `channel/plot_loss.py` made `doc/channel_loss.png`, `tools/plot_bathtub.py` made `doc/bathtub_ss.png` from the model at the link_model bench's trained deskew and trim codes, over ten records of random data, and `tools/plot_training.py` made `doc/training_trace_tt.png` from the link_model bench's training run at tt.
 
 ### How lane_4mm calibrates the model and picks its neighbours
 
@@ -85,81 +87,78 @@ The model takes the serializer's latency in whole bits, the forwarded clock's pa
 
 ### Run time
 
-Wall and CPU times of every bench run, read from the `wall_s` and `cpu_s` that each bench prints, in the last clean-clone CI run on 8 cores (commit 02cc24f, whose code is that of 41464ce and whose figures in every row are those above), beside those of the clean-clone run of commit b13bb80, the design before training on PRBS9. `make run-times` prints the columns of this run and the stage tables below from a signoff run's logs (`tools/run_times.py`); the earlier columns and the time-outs are typed in from that run and `signoff/arcplate.toml`. signoff starts eight runs at a time in the order of the specification's rows and then plants each fault in a copy of the tree and reruns its row at every corner, so CI's wall time is the longest chain of main runs plus the longest fault rerun. The receive top's flow is the longest main run. Each bench's time-out in `signoff/arcplate.toml` is at least twice its wall time.
+Wall and CPU times of every bench run, read from the `wall_s` and `cpu_s` that each bench prints, in the clean-clone CI run of commit ee21d93 on 8 cores, beside those of the clean-clone run of commit 02cc24f, the design before the receivers' offset trim. `make run-times` prints the columns of this run and the stage tables below from a signoff run's logs (`tools/run_times.py`); the earlier columns and the time-outs are typed in from that run and `signoff/arcplate.toml`. signoff starts eight runs at a time in the order of the specification's rows and then plants each fault in a copy of the tree and reruns its row at every corner, so CI's wall time is the longest chain of main runs plus the longest fault rerun. The receive top's flow is the longest main run. Each bench's time-out in `signoff/arcplate.toml` is at least twice its wall time.
 
 | Bench | Runs | Before: wall a run (min) | CPU a run (min) | Now: wall a run (min) | CPU a run (min) | CPU in all (min) | Time-out (min) |
 |---|---|---|---|---|---|---|---|
-| flow_rx | once | 18.5 | 65.3 | 10.6 | 40.7 | 40.7 | 60 |
-| flow_tx | once, and once more for a fault | 5.3 to 8.2 | 12.7 to 19.3 | 4.5 to 4.7 | 10.2 to 13.3 | 23.6 | 20 |
-| lane_4mm | tt, ss, ff | 14.8 to 16.8 | 12.3 to 13.9 | 6.9 to 8.3 | 6.0 to 7.2 | 19.9 | 65 |
-| lane_1mm | tt | 16.8 | 13.8 | 8.1 | 6.8 | 6.8 | 60 |
-| link_model | tt, ss, ff, and three more for a fault | 1.3 to 2.0 | 1.8 to 2.3 | 0.9 to 1.2 | 1.2 to 1.4 | 8.0 | 10 |
-| logic | once, and once more for a fault | 2.6 to 3.3 | 6.6 to 7.5 | 2.0 to 2.4 | 4.8 to 5.1 | 9.9 | 20 |
-| deskew | tt, ss, ff | 1.4 to 1.5 | 2.5 to 2.6 | 0.8 | 1.4 | 4.1 | 10 |
-| rx_mismatch | tt, ss, ff, and three more for a fault | 0.8 to 1.7 | 0.8 to 1.0 | 0.5 to 1.0 | 0.6 | 3.6 | 10 |
-| rx_noise | tt, ss, ff | 1.4 to 1.6 | 0.7 to 0.8 | 0.8 to 0.9 | 0.4 | 1.2 | 5 |
-| rx_supply | tt, ss, ff | 0.2 | 0.1 | 0.1 | 0.1 | 0.2 | 5 |
-| all |  |  | 192.9 |  |  | 117.8 |  |
+| flow_rx | once | 10.6 | 40.7 | 12.5 | 49.5 | 49.5 | 60 |
+| flow_tx | once, and once more for a fault | 4.5 to 4.7 | 10.2 to 13.3 | 4.9 to 5.4 | 11.4 to 13.8 | 25.2 | 20 |
+| lane_4mm | tt, ss, ff | 6.9 to 8.3 | 6.0 to 7.2 | 7.7 to 9.1 | 7.0 to 8.1 | 22.7 | 65 |
+| lane_1mm | tt | 8.1 | 6.8 | 9.6 | 7.9 | 7.9 | 60 |
+| link_model | tt, ss, ff, and three more for a fault | 0.9 to 1.2 | 1.2 to 1.4 | 1.3 to 1.9 | 1.8 to 2.3 | 11.8 | 10 |
+| logic | once, and once more for a fault | 2.0 to 2.4 | 4.8 to 5.1 | 3.2 to 3.3 | 6.6 to 7.3 | 13.8 | 20 |
+| deskew | tt, ss, ff | 0.8 | 1.4 | 0.6 to 1.1 | 1.3 to 1.4 | 4.0 | 10 |
+| rx_mismatch | tt, ss, ff, and three more for a fault | 0.5 to 1.0 | 0.6 | 1.7 to 2.7 | 1.9 to 2.2 | 12.0 | 10 |
+| rx_noise | tt, ss, ff | 0.8 to 0.9 | 0.4 | 0.6 to 0.7 | 0.5 | 1.4 | 5 |
+| rx_supply | tt, ss, ff | 0.1 | 0.1 | 0.1 to 0.2 | 0.1 | 0.4 | 5 |
+| all |  |  | 117.8 |  |  | 148.6 |  |
 
-That run took 18.9 minutes and ended SIGNOFF OPEN, with the sampling margin at ss as its one open row: 0.7 minutes of set-up and tests, 13.6 of main runs and 4.6 of fault reruns. The first clean-clone run of the same code (commit 41464ce) took 33.7 minutes and 180.5 CPU minutes with the same figures in every row. It ran while other simulations took one to three of the 8 cores, and its unchanged benches took up to twice the CPU of this run (rx_noise 0.6 to 0.7 against 0.4, deskew 1.7 to 1.8 against 1.4), as runs of one design have done from host to host, so the two runs bound what CI costs (pending ci_time). Every bench ran faster in the second run, by about the same factor, so the changes of this release cannot be read from the two columns. The characterisation of the link model now takes its deskew gaps at three codes and its crosstalk with the victim high and low, which cost about 20 CPU seconds a run in a run beside an old copy, over ten characterisations a CI run.
+That run took 23.1 minutes and 149.7 CPU minutes (the shell's user and system time) and ended SIGNOFF PASS. The trim and calibration cost about 30 CPU minutes a CI run: rx_mismatch's step runs carry nearly three times the devices a receiver and take three times the CPU, the receive top grew by 2,662 instances and its routing took 7 passes from 3,775 violations after the first (against 4 from 2,973), every training takes 1,331 word clocks more in the logic bench, and each characterisation measures the offsets at 32 codes and the calibration flip (0.2 to 0.4 CPU minutes). The earlier clean-clone runs of one design took from 117.8 to 180.5 CPU minutes on different hosts, a spread of 1.5, which on a host as slow as the slowest would take this design to about 225 CPU minutes (pending ci_cpu_margin).
 
-The stages of the flow and lane benches in the same run follow, each cell the wall and CPU minutes. In a lane run the characterisation runs beside the transmit-only run, the operating point and the calibration bits, so its stages add up to more than the run's wall time. The receive top's detailed routing took four passes from 2,973 violations after the first. The transmit top routed in 4 passes from 532 violations, more than the one or two aimed at (pending tx_route_passes). The flow's stages up to global routing skip the flow's own metric reports, which no bench reads.
+The stages of the flow and lane benches in the same run follow, each cell the wall and CPU minutes. In a lane run the characterisation runs beside the transmit-only run, the operating point and the calibration bits, so its stages add up to more than the run's wall time. The transmit top routed in 4 passes from 673 violations, more than the one or two aimed at (pending tx_route_passes). The flow's stages up to global routing skip the flow's own metric reports, which no bench reads.
 
 | flow_rx stage | tt |
 |---|---|
-| synthesis | 0.5 / 0.4 |
-| floorplan | 0.5 / 0.4 |
-| place | 1.9 / 2.9 |
-| cts | 0.5 / 0.5 |
-| global_route | 0.7 / 1.2 |
-| detailed_route | 5.2 / 33.4 |
-| finish | 0.8 / 1.2 |
-| slack_slow | 0.1 / 0.2 |
-| slack_fast | 0.1 / 0.2 |
-| whole run | 10.6 / 40.7 |
+| synthesis | 0.6 / 0.5 |
+| floorplan | 0.6 / 0.5 |
+| place | 2.1 / 3.4 |
+| cts | 0.6 / 0.6 |
+| global_route | 0.9 / 1.6 |
+| detailed_route | 6.1 / 40.6 |
+| finish | 0.9 / 1.5 |
+| slack_slow | 0.2 / 0.2 |
+| slack_fast | 0.2 / 0.3 |
+| whole run | 12.5 / 49.5 |
 
 | flow_tx stage | tt | tt, fault rerun |
 |---|---|---|
-| synthesis | 0.2 / 0.1 | 0.2 / 0.1 |
-| floorplan | 0.3 / 0.2 | 0.4 / 0.2 |
-| place | 1.2 / 2.1 | 0.8 / 1.5 |
-| cts | 0.1 / 0.2 | 0.2 / 0.2 |
-| global_route | 0.2 / 0.3 | 0.2 / 0.4 |
-| detailed_route | 1.8 / 6.4 | 2.0 / 9.8 |
-| finish | 0.4 / 0.4 | 0.4 / 0.5 |
+| synthesis | 0.2 / 0.2 | 0.2 / 0.2 |
+| floorplan | 0.3 / 0.3 | 0.4 / 0.3 |
+| place | 1.7 / 3.2 | 2.0 / 4.3 |
+| cts | 0.2 / 0.2 | 0.2 / 0.2 |
+| global_route | 0.2 / 0.4 | 0.2 / 0.4 |
+| detailed_route | 1.6 / 6.5 | 1.6 / 7.4 |
+| finish | 0.3 / 0.4 | 0.4 / 0.4 |
 | slack_slow | 0.1 / 0.1 | 0.1 / 0.1 |
 | slack_fast | 0.1 / 0.1 | 0.1 / 0.1 |
-| whole run | 4.7 / 10.2 | 4.5 / 13.3 |
+| whole run | 4.9 / 11.4 | 5.4 / 13.8 |
 
 | lane_4mm stage | ff | ss | tt |
 |---|---|---|---|
-| transmit_phase | 1.0 / 0.5 | 0.8 / 0.4 | 0.9 / 0.4 |
-| characterisation | 1.3 / 1.1 | 1.2 / 1.1 | 1.3 / 1.1 |
-| operating_point | 0.4 / 0.2 | 0.1 / 0.1 | 0.4 / 0.2 |
-| calibration_bits | 1.8 / 1.3 | 1.7 / 1.1 | 1.7 / 1.2 |
-| training | 0.2 / 0.2 | 0.3 / 0.2 | 0.2 / 0.2 |
-| neighbour_search | 0.0 / 0.0 | 0.0 / 0.0 | 0.0 / 0.0 |
-| compared_bits | 4.8 / 3.8 | 4.0 / 3.1 | 4.5 / 3.5 |
+| receiver_offsets | 0.2 / 0.2 | 0.3 / 0.2 | 0.4 / 0.2 |
+| transmit_phase | 0.7 / 0.5 | 0.6 / 0.4 | 0.6 / 0.4 |
+| characterisation | 1.6 / 1.5 | 1.6 / 1.4 | 1.7 / 1.5 |
+| operating_point | 0.9 / 0.4 | 0.1 / 0.1 | 0.5 / 0.2 |
+| calibration_bits | 1.9 / 1.2 | 2.0 / 1.1 | 1.9 / 1.2 |
+| training | 0.3 / 0.2 | 0.3 / 0.2 | 0.3 / 0.2 |
+| neighbour_search | 0.1 / 0.0 | 0.1 / 0.0 | 0.0 / 0.0 |
+| compared_bits | 5.3 / 4.1 | 4.7 / 3.6 | 4.7 / 3.8 |
 | analysis | 0.0 / 0.0 | 0.0 / 0.0 | 0.0 / 0.0 |
 | crosstalk_jitter | 0.0 / 0.0 | 0.0 / 0.0 | 0.0 / 0.0 |
-| whole run | 8.3 / 7.2 | 6.9 / 6.0 | 7.8 / 6.7 |
+| whole run | 9.1 / 8.1 | 7.7 / 7.0 | 8.2 / 7.6 |
 
 | lane_1mm stage | tt |
 |---|---|
-| transmit_phase | 0.8 / 0.4 |
-| characterisation | 1.2 / 1.1 |
+| receiver_offsets | 0.3 / 0.2 |
+| transmit_phase | 0.5 / 0.4 |
+| characterisation | 1.6 / 1.4 |
 | training | 0.3 / 0.2 |
 | neighbour_search | 0.0 / 0.0 |
-| operating_point | 0.2 / 0.2 |
-| compared_bits | 6.2 / 4.9 |
+| operating_point | 0.2 / 0.1 |
+| compared_bits | 6.9 / 5.5 |
 | analysis | 0.0 / 0.0 |
 | crosstalk_jitter | 0.0 / 0.0 |
-| whole run | 8.1 / 6.8 |
-
-
-`doc/datasheet.rst` has the block figures, the deskew sums, the receiver's budgets, the logic's size, ports, registers, training sequence and routed layout, the logic bench's cases, the wire-load and supply-noise studies, the crossed corners and every row of the specification and the project's own rows at every corner, `doc/design_review.rst` the reviews of the plan, of the first lane, of the logic, of the complete slice and of the worst-neighbour slice, and `doc/failures.rst` the design failures met so far.
-
-The logic bench runs cocotb 2.1 from PyPI on Icarus Verilog 13.
+| whole run | 9.6 / 7.9 |
 
 ## Layout of the repository
 
