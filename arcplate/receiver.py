@@ -215,8 +215,8 @@ def offsets_from_sweep(node, outs, vhs, vls, supply):
     return levels[:, 0] - (levels[:, 1] + levels[:, 2]) / 2
 
 
-def read_levels(path, supply):
-    """{receiver: (threshold, vh, vl)} from one written node sweep of both receivers."""
+def read_columns(path, count):
+    """A written table of a scale column and count vectors."""
     path = Path(path)
     if not path.exists():
         raise ReceiverError(f"{path} was not written")
@@ -224,9 +224,14 @@ def read_levels(path, supply):
         data = np.loadtxt(path)
     except ValueError as err:
         raise ReceiverError(f"{path}: {err}") from err
-    count = 3 * len(RECEIVERS)
     if data.ndim != 2 or data.shape[1] != count + 1:
         raise ReceiverError(f"{path}: {data.shape}, expected {count + 1} columns")
+    return data
+
+
+def read_levels(path, supply):
+    """{receiver: (threshold, vh, vl)} from one written node sweep of both receivers."""
+    data = read_columns(path, 3 * len(RECEIVERS))
     columns = data[:, 1:].T.reshape(len(RECEIVERS), 3, data.shape[0])
     levels = sweep_levels(data[:, 0], columns[:, 0], columns[:, 1], columns[:, 2], supply)
     return {receiver: tuple(float(v) for v in row) for receiver, row in zip(RECEIVERS, levels)}
@@ -382,20 +387,13 @@ def settled_outputs(time, outputs, hold=CODE_HOLD):
 def calibration_outputs(corner, folder, seed, text=None):
     """Settled output of both receivers with cal high at codes 0 to 31: {"data": [volts], ...}.
 
-    The output is high at the codes where the offset is negative.
+    The output is high at the codes where the threshold lies below vm, about
+    where the offset is negative.
     """
     deck, tstop = calibration_deck(corner, seed, text)
     folder = Path(folder)
     spice.run(deck, folder, "calibration", tstop=tstop, timeout=600)
-    path = folder / "calibration.dat"
-    if not path.exists():
-        raise ReceiverError(f"{path} was not written")
-    try:
-        data = np.loadtxt(path)
-    except ValueError as err:
-        raise ReceiverError(f"{path}: {err}") from err
-    if data.ndim != 2 or data.shape[1] != len(RECEIVERS) + 1:
-        raise ReceiverError(f"{path}: {data.shape}, expected {len(RECEIVERS) + 1} columns")
+    data = read_columns(folder / "calibration.dat", len(RECEIVERS))
     return dict(zip(RECEIVERS, settled_outputs(data[:, 0], data[:, 1:].T)))
 
 

@@ -173,7 +173,7 @@ Neighbour lag timed on the pad's shelf
 
 Margin on mission data at ss
    With the random records among the candidates the model's worst at ss became record 134 on the clock trace's neighbours, and lane_4mm gave 0 errors in 136 bits but 0.290 UI, against the specification's 0.30 UI, with a centre error of −2.78 ps (setup 36.3 ps, hold 41.8 ps). Attempt 1 trained every lane on PRBS9, whose patterns cover those of random data, and centred the code on the random-data eye of the calibrated model (window 47 to 69, code 58, −0.71 ps), but the transistor lane's code at its 25 ps of skew stayed at 58. On the transistors the eye's centre moved by up to 4 ps from record to record (seeds 7, 2026 and 1 gave −3.92, −3.38 and +1.88 ps at code 58), and the two samplers' centres lay 4 to 10 ps apart, with a sum of setup and hold of only 78 to 83 ps at ss.
-   Cause: the lane benches' mismatch seed leaves the data receiver with −6.92 mV of offset at ss, 3.5 sigma, which makes its rising and falling edges arrive 6.4 ps apart (2δ/s). On the link model at ss the margin on random data rose from 0.269 to 0.320 UI with that offset at zero. Attempt 2 gave every data receiver a 5-bit offset trim and a calibration mode, and the logic calibrates each lane at the start of training. lane_4mm at ss then ran at trim code 23 (+0.07 mV) with 0.330 UI and a centre error of −2.83 ps, and the other skew sign (−25 ps) with 0.319 UI, −1.35 ps and 16.4% agreement. Of the random records, seeds 1 and 2026 held (0.347 UI and +1.80 ps, 0.337 UI and −1.57 ps), while seed 7 kept 0.324 UI with −3.14 ps. The eye's centre still moves by 4.9 ps from record to record with crosstalk, and the deskew code's step at ss is 3.09 ps, so no code lies within 3 ps of all four. That record stays open (pending mission_data_records), for the crosstalk work.
+   Cause: the lane benches' mismatch seed leaves the data receiver with −6.92 mV of offset at ss, 3.5 sigma, which makes its rising and falling edges arrive 6.4 ps apart (2δ/s). On the link model at ss the margin on random data rose from 0.269 to 0.320 UI with that offset at zero. Attempt 2 gave every data receiver a 5-bit offset trim and a calibration mode, and the logic calibrates each lane at the start of training. lane_4mm at ss then ran at trim code 23 (+0.07 mV) with 0.330 UI and a centre error of −2.83 ps, and the other skew sign (−25 ps) with 0.319 UI, −1.35 ps and 16.4% agreement. Of the random records, seeds 1 and 2026 held (0.347 UI and +1.80 ps, 0.337 UI and −1.57 ps), while seed 7 kept 0.324 UI with −3.14 ps. The eye's centre still moves by 4.9 ps from record to record with crosstalk, and the deskew code's step at ss is 3.09 ps, so no code lies within 3 ps of all four. That record stays open (pending mission_data_records). The clock receiver's untrimmed offset (+4.51 mV at ss) puts the two samplers' centres about 4 ps apart, so the record's worst setup and worst hold can come from different samplers. On the calibrated model of the three records' runs, that offset at zero moves their centre errors at code 59 from +1.51, −2.32 and −2.69 ps to +1.92, −1.79 and −1.57 ps, so a calibration of the clock receiver is the next attempt, and the crosstalk work the one after it.
 
 Calibration settling near the flip
    The first calibration mode only cut the divider's current, so that VH and VL sat on vm and the receiver's own feedback held the node there. Near the flip the input inverter's output sits near mid-rail, both feedback devices are nearly off, and the node reached vm through leakage over microseconds, so a code held for a nanosecond read the previous code's level and an operating point at the flip did not converge. Fix: a 1-fin nmos from the node to VH, on in calibration only. At ss the flip then moved by 0.5 codes with 2 ns a code and by less than 0.05 codes beyond 4 ns, and the logic holds each code for 12 ns before it reads.

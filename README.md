@@ -103,7 +103,7 @@ Wall and CPU times of every bench run, read from the `wall_s` and `cpu_s` that e
 | rx_supply | tt, ss, ff | 0.1 | 0.1 | 0.1 to 0.2 | 0.1 | 0.4 | 5 |
 | all |  |  | 117.8 |  |  | 148.6 |  |
 
-That run took 23.1 minutes and 149.7 CPU minutes (the shell's user and system time) and ended SIGNOFF PASS. The trim and calibration cost about 30 CPU minutes a CI run: rx_mismatch's step runs carry nearly three times the devices a receiver and take three times the CPU, the receive top grew by 2,662 instances and its routing took 7 passes from 3,775 violations after the first (against 4 from 2,973), every training takes 1,331 word clocks more in the logic bench, and each characterisation measures the offsets at 32 codes and the calibration flip (0.2 to 0.4 CPU minutes). The earlier clean-clone runs of one design took from 117.8 to 180.5 CPU minutes on different hosts, a spread of 1.5, which on a host as slow as the slowest would take this design to about 225 CPU minutes (pending ci_cpu_margin).
+That run took 23.1 minutes and 149.7 CPU minutes (the shell's user and system time) and ended SIGNOFF PASS, and a second clean-clone run, of commit 4b06dec with the same code and figures, took 22.4 minutes and 146.1 CPU minutes. The trim and calibration cost about 30 CPU minutes a CI run: rx_mismatch's step runs carry nearly three times the devices a receiver and take three times the CPU, the receive top grew by 2,662 instances and its routing took 7 passes from 3,775 violations after the first (against 4 from 2,973), every training takes 1,331 word clocks more in the logic bench, and each characterisation measures the offsets at 32 codes and the calibration flip (0.2 to 0.4 CPU minutes). The earlier clean-clone runs of one design took from 117.8 to 180.5 CPU minutes on different hosts, a spread of 1.5, which on a host as slow as the slowest would take this design to about 225 CPU minutes (pending ci_cpu_margin).
 
 The stages of the flow and lane benches in the same run follow, each cell the wall and CPU minutes. In a lane run the characterisation runs beside the transmit-only run, the operating point and the calibration bits, so its stages add up to more than the run's wall time. The transmit top routed in 4 passes from 673 violations, more than the one or two aimed at (pending tx_route_passes). The flow's stages up to global routing skip the flow's own metric reports, which no bench reads.
 
