@@ -159,7 +159,7 @@ def code_alters(code, width):
 
 def trim_sources(data, clock):
     """Calibration off, and both receivers' trim codes, the data receiver's
-    stepping from the untrimmed code to its own before the lead-in. A
+    stepping from the untrimmed code to its own before the preamble. A
     trimmed receiver has next to no offset, so its operating point can land
     on the latch's balance point, and the chain behind it at mid-rail, where
     gmin and source stepping fail (tt at code 24). Untrimmed, the latch
@@ -170,9 +170,12 @@ def trim_sources(data, clock):
             raise BenchError(f"trim code {code!r} is outside 0 to {model.TRIM_CODES - 1}")
         for bit in range(TRIM_BITS):
             level = VDD * ((code >> bit) & 1)
-            start = VDD * ((model.TRIM_MID >> bit) & 1) if prefix == "t" else level
-            lines.append(f"v{prefix}{bit} {prefix}{bit}_src 0 pwl(0 {start:.4f} {TRIM_STEP:.4e} {start:.4f} "
-                         f"{TRIM_STEP + RAMP:.4e} {level:.4f})")
+            if prefix == "t":
+                start = VDD * ((model.TRIM_MID >> bit) & 1)
+                source = f"pwl(0 {start:.4f} {TRIM_STEP:.4e} {start:.4f} {TRIM_STEP + RAMP:.4e} {level:.4f})"
+            else:
+                source = f"dc {level:.4f}"
+            lines.append(f"v{prefix}{bit} {prefix}{bit}_src 0 {source}")
             lines.append(f"r{prefix}{bit} {prefix}{bit}_src {prefix}{bit} {SOURCE_OHMS}")
     return "\n".join(lines)
 

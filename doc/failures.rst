@@ -182,7 +182,7 @@ Calibration zero off the offset's zero
    The receiver's offset is its threshold less the middle of VH and VL, while calibration compares the threshold with vm, and in calibration vm also loses the divider's current. At tt the data receiver's output flipped at code 23.9 where its offset crosses zero at 25.0, so a lane trimmed by calibration keeps about −0.9 mV of offset at tt and −0.25 mV at ss. The model first took the crossing of the offset itself and chose a trim one code away from the one that the transistors would. Fix: the characterisation reads the code where the receiver's output flips in calibration at every corner, and the model's calibration reads the offset at that code as zero.
 
 Operating point of a trimmed receiver
-   In the first CI run with the trim, lane_4mm at tt stopped before its first bit, because the transient's operating point failed after gmin and source stepping. The data receiver there runs at code 24 with −0.83 mV of offset, so its latch is all but balanced and the DC solution sits on its saddle. The same deck solved at code 16 and without mismatch. Nodesets on the node solved it in some runs and not in others, and holding the receiver in calibration for the operating point failed in lane_1mm, because the chain behind a node held on its threshold sits at mid-rail. Fix: the lane benches start the data receiver at the untrimmed code 16, whose latch takes a side, and step the trim to the trained code 100 ps into the run, before the lead-in. The operating point then converged in dynamic gmin stepping at every corner.
+   In the first CI run with the trim, lane_4mm at tt stopped before its first bit, because the transient's operating point failed after gmin and source stepping. The data receiver there runs at code 24 with −0.83 mV of offset, so its latch is all but balanced and the DC solution sits on its saddle. The same deck solved at code 16 and without mismatch. Nodesets on the node solved it in some runs and not in others, and holding the receiver in calibration for the operating point failed in lane_1mm, because the chain behind a node held on its threshold sits at mid-rail. Fix: the lane benches start the data receiver at the untrimmed code 16, whose latch takes a side, and step the trim to the trained code 100 ps into the run, before the preamble. The operating point then converged in dynamic gmin stepping at every corner.
 
 Transmit resets after a training with one more sideband command
    Two transmit-reset cases of the logic bench expected sb_req at 1 during the step, which held when training sent an even number of sideband commands. The quiet command made it odd, so those cases never saw the level they waited for. Fix: the case sends a mission command only when a passing training left sb_req where it started.

@@ -592,11 +592,15 @@ def test_trim_sources_set_each_code_bit(monkeypatch, data, clock):
     first, last = {}, {}
     lines = lane.trim_sources(data, clock).splitlines()
     for line in lines:
-        if line.startswith("vt") or line.startswith("vct"):
+        if line.startswith("vt"):
             name = line.split()[0][1:]
             points = [float(word) for word in line.split("pwl(")[1].rstrip(")").split()]
             first[name], last[name] = points[1], points[-1]
             assert points[-2] < lane.DATA_START
+        elif line.startswith("vct"):
+            name, _, _, kind, value = line.split()
+            assert kind == "dc"
+            first[name[1:]] = last[name[1:]] = float(value)
     assert "vcal cal_src 0 dc 0" in lines
 
     def code(levels, prefix):
