@@ -790,16 +790,23 @@ def q_of(ber):
     return float(norm.isf(ber))
 
 
-def _sigmas(link, decisions, noise_sigma_volts, rj_sigma_s):
-    """Time sigma of each setup and hold slack: the node noise of the data and
-    clock receivers, each through its node slope at that edge, with the
-    random jitter."""
-    for name, value in (("noise_sigma_volts", noise_sigma_volts), ("rj_sigma_s", rj_sigma_s)):
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
-            raise ModelError(f"{name} {value!r} must be a non-negative number")
-    clock = noise_sigma_volts / decisions["clock_slope"]
-    return [np.sqrt((noise_sigma_volts / slope) ** 2 + clock ** 2 + rj_sigma_s ** 2)
-            for slope in decisions["data_slope"]]
+def _spread(name, value):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
+        raise ModelError(f"{name} {value!r} must be a non-negative number")
+    return float(value)
+
+
+def _sigmas(decisions, noise_sigma_volts, rj_sigma_s):
+    """Time sigma of each setup and hold slack. The setup slack's data edge is
+    the transition before the clock edge and the hold slack's the one after
+    it; each takes the data receiver's node noise through its own node slope,
+    the clock receiver's through the clock edge's slope, and the random
+    jitter."""
+    noise = _spread("noise_sigma_volts", noise_sigma_volts)
+    rj = _spread("rj_sigma_s", rj_sigma_s)
+    before, after = decisions["data_slope"]
+    clock = noise / decisions["clock_slope"]
+    return tuple(np.sqrt((noise / slope) ** 2 + clock ** 2 + rj ** 2) for slope in (before, after))
 
 
 def _decisions(link, code, bits, neighbour_bits, clock_neighbour_bits):
@@ -810,27 +817,40 @@ def _decisions(link, code, bits, neighbour_bits, clock_neighbour_bits):
     return decide(link, code, data, clock, bits)[0]
 
 
-def margin_at_ber(params, code, ber, noise_sigma_volts, rj_sigma_s, bits=None, neighbour_bits=None,
-                  clock_neighbour_bits=None):
-    """Margin (UI) left at a bit error rate: every slack less Q sigma."""
+def slack_sigmas(params, code, noise_sigma_volts, rj_sigma_s, bits=None, neighbour_bits=None,
+                 clock_neighbour_bits=None):
+    """The decisions at code, and the time sigma (s) of each one's setup and
+    of its hold slack."""
     link = params if isinstance(params, Link) else Link(params)
-    q = q_of(ber)
     decisions = _decisions(link, code, bits, neighbour_bits, clock_neighbour_bits)
-    setup_sigma, hold_sigma = _sigmas(link, decisions, noise_sigma_volts, rj_sigma_s)
-    return timing.margin(decisions["setup"] - q * setup_sigma, decisions["hold"] - q * hold_sigma) / UI
+    setup_sigma, hold_sigma = _sigmas(decisions, noise_sigma_volts, rj_sigma_s)
+    return decisions, setup_sigma, hold_sigma
+
+
+def margin_at_ber(params, code, ber, noise_sigma_volts, rj_sigma_s, bits=None, neighbour_bits=None,
+                  clock_neighbour_bits=None, supply_jitter_s=0.0):
+    """Margin (UI) left at a bit error rate: every slack less the supply
+    jitter and Q sigma."""
+    q = q_of(ber)
+    supply = _spread("supply_jitter_s", supply_jitter_s)
+    decisions, setup_sigma, hold_sigma = slack_sigmas(params, code, noise_sigma_volts, rj_sigma_s, bits,
+                                                      neighbour_bits, clock_neighbour_bits)
+    return timing.margin(decisions["setup"] - supply - q * setup_sigma,
+                         decisions["hold"] - supply - q * hold_sigma) / UI
 
 
 def bathtub(params, code, noise_sigma_volts, rj_sigma_s, phases_ui, bits=None, neighbour_bits=None,
-            clock_neighbour_bits=None):
+            clock_neighbour_bits=None, supply_jitter_s=0.0):
     """Estimated error rate with the clock moved by each phase (UI): the mean
-    over decisions of the Gaussian tails past the setup and hold limits."""
-    link = params if isinstance(params, Link) else Link(params)
-    decisions = _decisions(link, code, bits, neighbour_bits, clock_neighbour_bits)
-    setup_sigma, hold_sigma = _sigmas(link, decisions, noise_sigma_volts, rj_sigma_s)
+    over decisions of the Gaussian tails past the setup and hold limits, each
+    slack less the supply jitter."""
+    supply = _spread("supply_jitter_s", supply_jitter_s)
+    decisions, setup_sigma, hold_sigma = slack_sigmas(params, code, noise_sigma_volts, rj_sigma_s, bits,
+                                                      neighbour_bits, clock_neighbour_bits)
     rates = []
     for phase in np.asarray(phases_ui, dtype=float):
-        setup = decisions["setup"] + phase * UI
-        hold = decisions["hold"] - phase * UI
+        setup = decisions["setup"] - supply + phase * UI
+        hold = decisions["hold"] - supply - phase * UI
         rates.append(np.mean(norm.sf(setup / setup_sigma) + norm.sf(hold / hold_sigma)))
     return np.array(rates)
 
@@ -869,11 +889,13 @@ def random_patterns(record, count=RANDOM_BITS):
     return bits[0], (bits[1], bits[2]), (bits[3], bits[4])
 
 
-def random_margin_at_ber(params, code, ber, noise_sigma_volts, rj_sigma_s, records=RANDOM_RECORDS):
+def random_margin_at_ber(params, code, ber, noise_sigma_volts, rj_sigma_s, records=RANDOM_RECORDS,
+                         supply_jitter_s=0.0):
     """The least margin at a bit error rate over records of random data on
     the victim and all four neighbours."""
     link = params if isinstance(params, Link) else Link(params)
-    return min(margin_at_ber(link, code, ber, noise_sigma_volts, rj_sigma_s, *random_patterns(record))
+    return min(margin_at_ber(link, code, ber, noise_sigma_volts, rj_sigma_s, *random_patterns(record),
+                             supply_jitter_s=supply_jitter_s)
                for record in range(records))
 
 
@@ -888,10 +910,12 @@ def random_eye(params, code, records=RANDOM_RECORDS):
     return summary(decisions, int(sum(np.count_nonzero(each["failed"]) for each in taken)))
 
 
-def random_bathtub(params, code, noise_sigma_volts, rj_sigma_s, phases_ui, records=RANDOM_RECORDS):
+def random_bathtub(params, code, noise_sigma_volts, rj_sigma_s, phases_ui, records=RANDOM_RECORDS,
+                   supply_jitter_s=0.0):
     """The bathtub averaged over records of random data on the victim and all four neighbours."""
     link = params if isinstance(params, Link) else Link(params)
-    return np.mean([bathtub(link, code, noise_sigma_volts, rj_sigma_s, phases_ui, *random_patterns(record))
+    return np.mean([bathtub(link, code, noise_sigma_volts, rj_sigma_s, phases_ui, *random_patterns(record),
+                            supply_jitter_s=supply_jitter_s)
                     for record in range(records)], axis=0)
 
 

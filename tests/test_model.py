@@ -4,6 +4,7 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from scipy.stats import norm
 
 from arcplate import model, prbs
 
@@ -489,6 +490,117 @@ def test_asymmetric_setup_and_hold(changes):
     assert found["hold_ps"] == pytest.approx(hold, abs=0.01)
     assert found["margin_ui"] == pytest.approx(min(setup, hold) * PS / UI, abs=1e-4)
     assert found["centre_error_ps"] == pytest.approx((setup - hold) / 2, abs=0.01)
+
+
+# error-rate estimate on unequal slopes
+
+NOISE_MV = 4.0
+RJ_PS = 0.3
+
+
+def unequal_slopes(**changes):
+    """asymmetric() with offsets that part every node slope at its crossing:
+    data rise 12.86 and fall 10.36 mV/ps, ck 7.24 and ckb 14.11 mV/ps."""
+    return asymmetric(**dict(dict(offset_data_mv=-20.0, offset_clock_mv=25.0), **changes))
+
+
+def node_slope(params, rising, threshold_mv):
+    """The node's slope (V/s) where it crosses the threshold on the pad's
+    ramp: alpha times the ramp's slope, less its relaxation towards the level
+    it leaves."""
+    tau = params["tau_fb_vl_ps" if rising else "tau_fb_vh_ps"] * PS
+    distance = (params["h_mv"] + (threshold_mv if rising else -threshold_mv)) * 1e-3
+    return params["alpha"] * EDGE_SWING / (EDGE_SAMPLES * model.DT) - distance / tau
+
+
+def pair_sigma(params, data_rising, clock_rising, noise, rj):
+    data = noise / node_slope(params, data_rising, params["offset_data_mv"])
+    clock = noise / node_slope(params, clock_rising, params["offset_clock_mv"])
+    return math.sqrt(data ** 2 + clock ** 2 + rj ** 2)
+
+
+def pairings(params, noise, rj):
+    """Side, slack and sigma (s) of the setup and the hold of every pairing
+    of ck or ckb with a rising or a falling data edge."""
+    found = []
+    for clock_rising in (True, False):
+        for data_rising in (True, False):
+            arrival = data_edge(params, data_rising) + line_delay(params, CODE, data_rising) * PS
+            span = (clock_edge(params, clock_rising) - arrival) % UI
+            sigma = pair_sigma(params, data_rising, clock_rising, noise, rj)
+            found.append(("setup", span - params["sampler_setup_ps"] * PS, sigma))
+            found.append(("hold", UI - span - params["sampler_hold_ps"] * PS, sigma))
+    return found
+
+
+def test_slack_sigmas_take_each_edge_through_its_own_slope():
+    params = unequal_slopes()
+    noise, rj = NOISE_MV * 1e-3, RJ_PS * PS
+    decisions, setup_sigma, hold_sigma = model.slack_sigmas(params, CODE, noise, rj, prbs.prbs7(2 * 127))
+    rise, fall = (node_slope(params, rising, params["offset_data_mv"]) for rising in (True, False))
+    ck, ckb = (node_slope(params, rising, params["offset_clock_mv"]) for rising in (True, False))
+
+    # a one is taken after a rising edge and left by a falling one
+    high = decisions["values"] == 1
+    before, after = decisions["data_slope"]
+    assert before == pytest.approx(np.where(high, rise, fall), rel=1e-6)
+    assert after == pytest.approx(np.where(high, fall, rise), rel=1e-6)
+
+    # ck and ckb take turns
+    clock = decisions["clock_slope"]
+    on_ck = np.isclose(clock, ck, rtol=1e-6)
+    assert (on_ck | np.isclose(clock, ckb, rtol=1e-6)).all()
+    assert (on_ck[1:] != on_ck[:-1]).all()
+
+    clock_part = (noise / np.where(on_ck, ck, ckb)) ** 2 + rj ** 2
+    setup = np.sqrt((noise / np.where(high, rise, fall)) ** 2 + clock_part)
+    hold = np.sqrt((noise / np.where(high, fall, rise)) ** 2 + clock_part)
+    # sigmas are in seconds, so pytest's default absolute tolerance of 1e-12 is turned off
+    assert setup_sigma == pytest.approx(setup, rel=1e-6, abs=0)
+    assert hold_sigma == pytest.approx(hold, rel=1e-6, abs=0)
+    assert setup_sigma.min() > 0.2 * PS and hold_sigma.max() < 0.8 * PS
+
+
+# a clock 10.5 ps later moves the worst pairing from setup to hold
+@pytest.mark.parametrize("changes, side", [({}, "setup"), ({"clock_data_offset_ps": 12.0}, "hold")],
+                         ids=["setup", "hold"])
+def test_margin_at_ber_on_unequal_slopes_is_the_worst_pairing(changes, side):
+    params = unequal_slopes(**changes)
+    noise, rj = NOISE_MV * 1e-3, RJ_PS * PS
+    q = model.q_of(1e-15)
+    found = pairings(params, noise, rj)
+    worst = min(found, key=lambda pairing: pairing[1] - q * pairing[2])
+    assert worst[0] == side
+    expected = (worst[1] - q * worst[2]) / UI
+    bits = prbs.prbs7(2 * 127)
+    assert model.margin_at_ber(params, CODE, 1e-15, noise, rj, bits) == pytest.approx(expected, abs=1e-5)
+
+    # the supply jitter comes off every slack in full
+    supply = 2.0 * PS
+    taken = model.margin_at_ber(params, CODE, 1e-15, noise, rj, bits, supply_jitter_s=supply)
+    assert taken == pytest.approx(expected - supply / UI, abs=1e-5)
+    with pytest.raises(model.ModelError):
+        model.margin_at_ber(params, CODE, 1e-15, noise, rj, bits, supply_jitter_s=-supply)
+
+
+def test_bathtub_on_unequal_slopes_sums_both_tails():
+    params = unequal_slopes()
+    noise, rj = NOISE_MV * 1e-3, RJ_PS * PS
+    bits = prbs.prbs7(2 * 127)
+    decisions, _, _ = model.slack_sigmas(params, CODE, noise, rj, bits)
+    high = decisions["values"] == 1
+    on_ck = np.isclose(decisions["clock_slope"], node_slope(params, True, params["offset_clock_mv"]), rtol=1e-6)
+    setup_sigma = np.array([pair_sigma(params, one, ck, noise, rj) for one, ck in zip(high, on_ck)])
+    hold_sigma = np.array([pair_sigma(params, not one, ck, noise, rj) for one, ck in zip(high, on_ck)])
+
+    # the clock moved to about three sigma from the worst setup, then from the worst hold
+    phases = [(3 * 0.6 * PS - decisions["setup"].min()) / UI, (decisions["hold"].min() - 3 * 0.6 * PS) / UI]
+    supply = 0.5 * PS
+    expected = [np.mean(norm.sf((decisions["setup"] - supply + phase * UI) / setup_sigma)
+                        + norm.sf((decisions["hold"] - supply - phase * UI) / hold_sigma)) for phase in phases]
+    found = model.bathtub(params, CODE, noise, rj, phases, bits, supply_jitter_s=supply)
+    assert found == pytest.approx(expected, rel=1e-6, abs=0)
+    assert min(expected) > 1e-5
 
 
 def test_crosstalk_record_start_keeps_the_crosstalk_in_place():
