@@ -10,15 +10,11 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from arcplate import bus, characterise, model, spice  # noqa: E402
+from arcplate import bus, characterise, jitter, model, spice  # noqa: E402
 import logic  # noqa: E402
 from lane import LANE_POSITION  # noqa: E402
 
 BER = 1e-15
-# random jitter between the data and clock paths: the forwarded clock's source
-# jitter reaches both and cancels, which leaves the thermal jitter of about 40
-# uncorrelated stages (clock buffer and deskew line) at about 0.05 ps each
-RJ_PS_RMS = 0.3
 
 # left out of the printed parameters; the noise is printed beside the margin it sets
 SKIPPED = {"corner", "trace", "step_dt_ps", "xtalk_lead_ps", "characterise_wall_s", "noise_mv_rms"}
@@ -104,7 +100,12 @@ def main(argv=None):
         if found["errors"]:
             raise model.ModelError(f"{found['errors']} errors at the trained code {code}")
         noise = params["noise_mv_rms"] * 1e-3
-        at_ber = model.random_margin_at_ber(link, code, BER, noise, RJ_PS_RMS * 1e-12)
+        counts = jitter.stage_counts()
+        rj = jitter.random_jitter_ps(counts)
+        supply = jitter.supply_jitter_ps(corner)
+        at_ber = model.random_margin_at_ber(link, code, BER, noise, rj * 1e-12, supply_jitter_s=supply * 1e-12)
+        # the supply jitter comes off every slack in full, so the same margin without it is exact
+        quiet = at_ber + supply * 1e-12 / model.UI
         print(f"model_code = {code}")
         print(f"model_centre_code = {model.centre_code(link)}")
         print(f"model_bits = {found['decisions']}")
@@ -114,9 +115,14 @@ def main(argv=None):
         print(f"model_centre_error_ps = {found['centre_error_ps']:.2f}")
         print(f"model_margin_ui = {found['margin_ui']:.4f}")
         print(f"noise_mv_rms = {params['noise_mv_rms']:.3f}")
-        print(f"rj_ps_rms = {RJ_PS_RMS:.2f}")
+        for name, count in counts.items():
+            print(f"rj_stages_{name} = {count}")
+        print(f"rj_ps_per_stage = {jitter.STAGE_JITTER_PS:.3f}")
+        print(f"rj_ps_rms = {rj:.3f}")
+        print(f"supply_jitter_ps = {supply:.2f}")
         print(f"random_records = {model.RANDOM_RECORDS}")
         print(f"random_bits_per_record = {model.RANDOM_BITS}")
+        print(f"margin_1e15_ideal_supply_ui = {quiet:.4f}")
         print(f"margin_1e15_ui = {at_ber:.4f}")
         eye = model.random_eye(link, code)
         print(f"random_margin_ui = {eye['margin_ui']:.4f}")

@@ -14,24 +14,33 @@ WINDOW_BITS = 1024
 LOOK_BACK = 3
 
 
-def joint_patterns(streams, lane):
+def neighbours_of(lane, clock_trace=False, lanes=bus.LANES):
+    """The lanes whose bits n-1 and n join the lane's own in a joint pattern:
+    its data neighbours that exist, then with clock_trace the clock trace's
+    two, each lane once."""
+    found = []
+    for other in (lane - 1, lane + 1) + (bus.CLOCK_NEIGHBOURS if clock_trace else ()):
+        if 0 <= other < lanes and other != lane and other not in found:
+            found.append(other)
+    return found
+
+
+def joint_patterns(streams, lane, clock_trace=False):
     """At every bit n from LOOK_BACK on, the lane's bits n-3 to n and the bits
-    n-1 and n of each neighbour that exists (lane - 1, then lane + 1), packed
-    into one number."""
+    n-1 and n of each of its neighbours_of, packed into one number."""
     own = np.asarray(streams[lane], dtype=np.int64)
     index = np.arange(LOOK_BACK, own.size)
     keys = own[index - 3] << 3 | own[index - 2] << 2 | own[index - 1] << 1 | own[index]
-    for other in (lane - 1, lane + 1):
-        if 0 <= other < len(streams):
-            bits = np.asarray(streams[other], dtype=np.int64)
-            keys = keys << 2 | bits[index - 1] << 1 | bits[index]
+    for other in neighbours_of(lane, clock_trace, len(streams)):
+        bits = np.asarray(streams[other], dtype=np.int64)
+        keys = keys << 2 | bits[index - 1] << 1 | bits[index]
     return keys
 
 
-def window_counts(streams, lane, starts):
+def window_counts(streams, lane, starts, clock_trace=False):
     """The fewest distinct joint patterns on either sampler (bit parity) in
     the 1,024-bit window from each start, for every start."""
-    keys = joint_patterns(streams, lane)
+    keys = joint_patterns(streams, lane, clock_trace)
     counts = []
     for start in starts:
         window = keys[start:start + WINDOW_BITS]
@@ -39,8 +48,8 @@ def window_counts(streams, lane, starts):
     return counts
 
 
-def patterns_wanted(lane):
-    return 64 if lane in (0, bus.LANES - 1) else 256
+def patterns_possible(lane, clock_trace=False):
+    return 1 << (4 + 2 * len(neighbours_of(lane, clock_trace)))
 
 
 @pytest.fixture(scope="module")
@@ -53,7 +62,45 @@ def training_streams():
 @pytest.mark.parametrize("lane", range(bus.LANES))
 def test_every_joint_pattern_in_every_window_of_prbs9(training_streams, lane):
     counts = window_counts(training_streams, lane, range(prbs.PERIOD9))
-    assert min(counts) == max(counts) == patterns_wanted(lane)
+    assert min(counts) == max(counts) == patterns_possible(lane)
+
+
+def test_every_pattern_of_the_clock_traces_neighbours_in_every_window(training_streams):
+    # the clock trace sends 1010, so each sampler's clock edge sees only its neighbours' bits
+    first, second = (np.asarray(training_streams[lane], dtype=np.int64) for lane in bus.CLOCK_NEIGHBOURS)
+    index = np.arange(1, first.size)
+    keys = first[index - 1] << 3 | first[index] << 2 | second[index - 1] << 1 | second[index]
+    counts = [np.unique(keys[start:start + WINDOW_BITS][parity::2]).size
+              for start in range(prbs.PERIOD9) for parity in (0, 1)]
+    assert min(counts) == max(counts) == 16
+
+
+def test_joint_patterns_with_the_clock_trace_hold_prbs9s_states(training_streams):
+    # of the 4,096 joint patterns of a lane, its data neighbours and the clock
+    # trace's neighbours (1,024 at lanes 0, 7, 10 and 16) a window holds
+    # PRBS9's 511 states on each sampler; lanes 8 and 9 are the clock trace's
+    # neighbours themselves and hold all 256 of theirs
+    for lane in range(bus.LANES):
+        counts = window_counts(training_streams, lane, range(0, prbs.PERIOD9, 7), clock_trace=True)
+        assert min(counts) == max(counts) == min(patterns_possible(lane, True), prbs.PERIOD9), lane
+
+
+RANDOM_SEED = 2026
+CLOCK_TRACE_MISS = pytest.mark.xfail(
+    strict=True, reason="listed miss: 1,024 random bits carry about 480 joint patterns a sampler of a lane, its "
+                        "data neighbours and the clock trace's neighbours, most of them outside the 511 that "
+                        "training holds")
+
+
+@pytest.mark.parametrize("lane", [pytest.param(lane, marks=() if lane in bus.CLOCK_NEIGHBOURS else CLOCK_TRACE_MISS)
+                                  for lane in range(bus.LANES)])
+def test_training_holds_every_joint_pattern_that_random_data_carries(training_streams, lane):
+    random = np.random.default_rng(RANDOM_SEED).integers(0, 2, size=(bus.LANES, LOOK_BACK + WINDOW_BITS))
+    carried = joint_patterns(random, lane, clock_trace=True)
+    held = joint_patterns(training_streams, lane, clock_trace=True)[:WINDOW_BITS]
+    for parity in (0, 1):
+        lacking = np.setdiff1d(carried[parity::2], held[parity::2])
+        assert lacking.size == 0, f"sampler {parity}: {lacking.size} of {np.unique(carried[parity::2]).size}"
 
 
 def test_prbs7_at_its_link_offsets_holds_at_most_127():
@@ -79,6 +126,15 @@ def test_the_count_sees_lanes_whose_bits_depend_on_each_other():
     common = prbs.prbs9(3000)
     streams = [common[shift:shift + 2000] for shift in (0, 123, 250)]
     assert window_counts(streams, 1, [0, 300]) == [64, 64]
+
+
+def test_the_clock_traces_neighbours_join_each_lane_once():
+    assert neighbours_of(1, clock_trace=True) == [0, 2, 8, 9]
+    assert neighbours_of(0, clock_trace=True) == [1, 8, 9]
+    assert neighbours_of(7, clock_trace=True) == [6, 8, 9]
+    assert neighbours_of(8, clock_trace=True) == [7, 9]
+    assert neighbours_of(16) == [15]
+    assert [patterns_possible(lane, True) for lane in (0, 1, 8)] == [1024, 4096, 256]
 
 
 TESTBENCH = """`timescale 1ns / 1ps

@@ -18,9 +18,9 @@ import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
-from arcplate import model, spice  # noqa: E402
+from arcplate import jitter, model, spice  # noqa: E402
 from lane import LANE_POSITION  # noqa: E402
-from link_model import BER, RJ_PS_RMS  # noqa: E402
+from link_model import BER  # noqa: E402
 
 CORNER = "ss"
 
@@ -48,10 +48,12 @@ def main(argv=None):
     params, code = run_record(args.run)
     link = model.Link(params)
     noise = params["noise_mv_rms"] * 1e-3
-    rj = RJ_PS_RMS * 1e-12
+    rj_ps = jitter.random_jitter_ps(jitter.stage_counts())
+    supply_ps = jitter.supply_jitter_ps(CORNER)
+    rj, supply = rj_ps * 1e-12, supply_ps * 1e-12
     phases = np.linspace(-0.5, 0.5, 401)
-    rates = model.random_bathtub(link, code, noise, rj, phases)
-    margin = model.random_margin_at_ber(link, code, BER, noise, rj)
+    rates = model.random_bathtub(link, code, noise, rj, phases, supply_jitter_s=supply)
+    margin = model.random_margin_at_ber(link, code, BER, noise, rj, supply_jitter_s=supply)
     plain = min(model.simulate(link, code, *model.random_patterns(record))["margin_ui"]
                 for record in range(model.RANDOM_RECORDS))
     source = (f"{model.RANDOM_RECORDS} records of {model.RANDOM_BITS} random bits on the victim and its four "
@@ -68,7 +70,8 @@ def main(argv=None):
     axis.set_ylabel("estimated error rate")
     axis.set_title(f"Link model, 4 mm, {CORNER}, trained code {code}, random data: margin {plain:.3f} UI, "
                    f"{margin:.3f} UI at {BER:g}\nnode noise {params['noise_mv_rms']:.2f} mV rms, "
-                   f"random jitter {RJ_PS_RMS:.2f} ps rms (model estimate)", fontsize=9)
+                   f"random jitter {rj_ps:.2f} ps rms, supply jitter {supply_ps:.2f} ps (model estimate)",
+                   fontsize=9)
     axis.grid(True, linewidth=0.3)
     figure.tight_layout()
     figure.savefig(args.png)
