@@ -1,6 +1,3 @@
-"""Random and supply-induced jitter between the data and the clock paths,
-for the error-rate estimate of the link model."""
-
 import math
 from collections import deque
 from pathlib import Path
