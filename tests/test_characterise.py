@@ -149,8 +149,8 @@ def test_delay_table_leaves_out_flips_not_made():
     table = ch.delay_table(flips, rises, falls, window=UI)
     # the flip at 7 ns was not made, and the one at 8 ns is quicker than larger overdrives
     assert [row[0] for row in table["rise"]] == pytest.approx([0.010, 0.030, 0.050])
-    assert [row[1] for row in table["rise"]] == pytest.approx([18 * PS, 15 * PS, 14 * PS])
-    assert [row[1] for row in table["fall"]] == pytest.approx([25 * PS, 16 * PS, 13 * PS])
+    assert [row[1] for row in table["rise"]] == pytest.approx([18 * PS, 15 * PS, 14 * PS], abs=0.01 * PS)
+    assert [row[1] for row in table["fall"]] == pytest.approx([25 * PS, 16 * PS, 13 * PS], abs=0.01 * PS)
     with pytest.raises(ch.CharacteriseError):
         ch.delay_table(flips, rises, falls[:2], window=UI)
 
@@ -166,10 +166,10 @@ def test_code_weights():
             {"rise": np.array([base[0] + 5 * PS]), "fall": np.array([])},
             {"rise": np.array([]), "fall": np.array([base[1] + 10 * PS])}]
     found_base, weights = ch.code_weights(runs)
-    assert found_base["rise"] == pytest.approx(base[0])
-    assert found_base["fall"] == pytest.approx(base[1])
+    assert found_base["rise"] == pytest.approx(base[0], abs=0.01 * PS)
+    assert found_base["fall"] == pytest.approx(base[1], abs=0.01 * PS)
     # a weight is the mean shift of its directions, a spread counting half
-    assert weights == pytest.approx([2.75 * PS, 5 * PS, 10 * PS])
+    assert weights == pytest.approx([2.75 * PS, 5 * PS, 10 * PS], abs=0.01 * PS)
     with pytest.raises(ch.CharacteriseError):
         ch.code_weights(runs[:1])
     with pytest.raises(ch.CharacteriseError):
@@ -181,7 +181,7 @@ def test_code_weights():
 @pytest.mark.parametrize("rise, fall, widest", [([1, 3.5], [2, 3], 2.5), ([1, 2], [0, 3], 3.0)])
 def test_pattern_jitter_takes_the_wider_direction(rise, fall, widest):
     run = {"rise": np.array(rise) * PS, "fall": np.array(fall) * PS}
-    assert ch.pattern_jitter(run) == pytest.approx(widest * PS)
+    assert ch.pattern_jitter(run) == pytest.approx(widest * PS, abs=0.01 * PS)
     with pytest.raises(ch.CharacteriseError):
         ch.pattern_jitter({"rise": np.array(rise) * PS, "fall": np.array([1.0]) * PS})
 
@@ -217,8 +217,8 @@ def test_gap_delays_by_direction_and_gap():
     rising = np.array([True, False, True, False, True, False])
     delays = np.array([300, 310, 301, 312, 305, 315]) * PS
     table = ch.gap_delays(times, rising, delays, bins=(1, 7))
-    assert table["rise"] == pytest.approx(np.array([301, 302.5]) * PS)
-    assert table["fall"] == pytest.approx(np.array([311, 315]) * PS)
+    assert table["rise"] == pytest.approx(np.array([301, 302.5]) * PS, abs=0.01 * PS)
+    assert table["fall"] == pytest.approx(np.array([311, 315]) * PS, abs=0.01 * PS)
 
 
 def test_gap_delays_need_every_gap_of_each_direction():
@@ -257,7 +257,7 @@ def test_gap_deck_changes_the_code_between_segments():
     assert [code for _, _, code in schedule] == [0, 64, 127]
     length = len(ch.gap_segment())
     for index, (start, end, code) in enumerate(schedule):
-        assert start == pytest.approx(ch.T0 + (index * length + ch.GAP_CHANGE) * UI)
+        assert start == pytest.approx(ch.T0 + (index * length + ch.GAP_CHANGE) * UI, abs=0.01 * PS)
         assert end > start + (length - ch.GAP_CHANGE) * UI - 1e-15
         # the code pins step at the segment's change, while the line is quiet
         for bit in range(7):
@@ -294,8 +294,8 @@ def test_pattern_delays_pair_edges_longer_than_a_ui():
 
 def test_duty_errors_sign():
     ck = np.arange(5) * 2 * UI
-    assert ch.duty_errors(ck, ck + UI + 3 * PS) == pytest.approx([3 * PS] * 5)
-    assert ch.duty_errors(ck, ck + UI - 2 * PS) == pytest.approx([-2 * PS] * 5)
+    assert ch.duty_errors(ck, ck + UI + 3 * PS) == pytest.approx([3 * PS] * 5, abs=0.01 * PS)
+    assert ch.duty_errors(ck, ck + UI - 2 * PS) == pytest.approx([-2 * PS] * 5, abs=0.01 * PS)
     with pytest.raises(ch.CharacteriseError):
         ch.duty_errors(ck, [])
 
@@ -315,7 +315,7 @@ def test_steady_mean_leaves_out_the_start_up():
 
 def test_steady_mean_needs_enough_finite_cycles():
     values = np.full(12, 3 * PS)
-    assert ch.steady_mean(values, 8, "duty") == pytest.approx(3 * PS)
+    assert ch.steady_mean(values, 8, "duty") == pytest.approx(3 * PS, abs=0.01 * PS)
     with pytest.raises(ch.CharacteriseError):
         ch.steady_mean(values[:11], 8, "duty")
     values[10] = np.nan
@@ -404,7 +404,7 @@ def test_spine_netlist_fails_without_the_lane_spine(monkeypatch, tmp_path):
 
 def test_ordered_delays():
     sources = np.array([100, 225, 350]) * PS
-    assert ch.ordered_delays(sources, sources + 347 * PS, "ck") == pytest.approx([347 * PS] * 3)
+    assert ch.ordered_delays(sources, sources + 347 * PS, "ck") == pytest.approx([347 * PS] * 3, abs=0.01 * PS)
     with pytest.raises(ch.CharacteriseError):
         ch.ordered_delays(sources, sources[::-1] + 10 * PS, "ck")
     with pytest.raises(ch.CharacteriseError):
@@ -656,7 +656,7 @@ def test_crosstalk_responses_of_each_edge(rise_peak, fall_peak):
     assert rise.size == fall.size == int(round(ch.XTALK_SPAN / ch.STEP_DT)) + 1
     assert rise == pytest.approx(bump(grid, ch.XTALK_LEAD, rise_peak), abs=1e-6)
     assert fall == pytest.approx(bump(grid, ch.XTALK_LEAD, fall_peak), abs=1e-6)
-    assert grid[np.argmax(np.abs(fall))] == pytest.approx(50 * PS)
+    assert grid[np.argmax(np.abs(fall))] == pytest.approx(50 * PS, abs=0.01 * PS)
 
 
 def test_crosstalk_responses_of_a_linear_channel_mirror():

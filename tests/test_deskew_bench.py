@@ -161,9 +161,9 @@ def test_slot_delays_fail_on_an_inverted_output():
 
 def test_pattern_jitter_is_peak_to_peak_after_the_lead_in():
     lags = np.array([900, -900, 300, 301.5, 299, 300.2]) * PS
-    assert deskew.pattern_jitter(lags, skipped=2) == pytest.approx(2.5 * PS)
+    assert deskew.pattern_jitter(lags, skipped=2) == pytest.approx(2.5 * PS, abs=0.01 * PS)
     # the same lags in the opposite order, with the leading bits in front again
-    assert deskew.pattern_jitter(np.concatenate([lags[:2], lags[:1:-1]]), skipped=2) == pytest.approx(2.5 * PS)
+    assert deskew.pattern_jitter(np.concatenate([lags[:2], lags[:1:-1]]), skipped=2) == pytest.approx(2.5 * PS, abs=0.01 * PS)
 
 
 @pytest.mark.parametrize("lags", [[], [1e-10, 1e-10, 1e-10], [1e-10, 1e-10, np.nan, 1e-10]])

@@ -105,8 +105,8 @@ def test_one_transition_arrives_at_the_sum_of_delays():
     expected = 20 * UI + 20.0 * PS + crossing_delay() + CLOCK_TO_Q * PS
     assert times[0] == pytest.approx(expected, abs=0.1 * PS)
     rise, fall = link.deskew_delay(5)
-    assert rise == pytest.approx((200.0 + 1.0 + 4.0) * PS)
-    assert fall == pytest.approx((200.0 + 1.0 + 4.0) * PS)
+    assert rise == pytest.approx((200.0 + 1.0 + 4.0) * PS, abs=0.01 * PS)
+    assert fall == pytest.approx((200.0 + 1.0 + 4.0) * PS, abs=0.01 * PS)
 
 
 def test_serializer_delay_of_each_edge():
