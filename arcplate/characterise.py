@@ -568,7 +568,7 @@ def channel_deck(corner, trace, netlist=None):
               "xdrv q strong txpad vddtx 0 tx_driver",
               "ctxpad txpad 0 120f", "crxpad rxpad 0 120f",
               f"xtrace txpad n1_tx n2_tx rxpad n1_rx n2_rx {trace}",
-              "xbias vh vl 0 0 0 0 0 vdd vdd 0 rx_bias", "xfront rxpad rxout vh vl 0 vdd 0 rx_frontend",
+              "xbias vh vl 0 0 0 0 vdd vdd 0 rx_bias", "xfront rxpad rxout vh vl 0 vdd 0 rx_frontend",
               "xload rxout vdd 0 receiver_load"]
 
     # neighbours: bench sources as in the lane bench
@@ -744,12 +744,12 @@ def receiver_deck(corner, shapes):
              "* the source gives the far pad's own edges, pad capacitance included",
              f"vpad pad_src 0 {pwl_text(points)}",
              f"rpad pad_src pad {RECEIVER_OHMS}",
-             "xbias vh vl 0 0 0 0 0 vdd vdd 0 rx_bias",
+             "xbias vh vl 0 0 0 0 vdd vdd 0 rx_bias",
              "xfront pad out vh vl 0 vdd 0 node rx_frontend_probe",
              "xload out vdd 0 receiver_load",
              "* threshold: a second receiver with its node forced",
              "vnode fnode 0 0",
-             "xfbias fvh fvl 0 0 0 0 0 vdd vdd 0 rx_bias",
+             "xfbias fvh fvl 0 0 0 0 vdd vdd 0 rx_bias",
              "xforced 0 fout fvh fvl 0 vdd 0 fnode rx_frontend_probe",
              "xfload fout vdd 0 receiver_load",
              ".control",
@@ -1053,7 +1053,7 @@ def clock_deck(corner, ramp):
              f"vpad pad_src 0 {pwl_text(points)}",
              f"rpad pad_src pad {PAD_OHMS}",
              "cpad pad 0 120f",
-             "xbias vh vl 0 0 0 0 0 vdd vdd 0 rx_bias",
+             "xbias vh vl 0 0 0 0 vdd vdd 0 rx_bias",
              "xfront pad rxout vh vl 0 vdd 0 rx_frontend",
              "xbuf rxout ckroot ckbroot vdd 0 clock_buffer",
              "* spine driven at its centre, this lane at the far end of one half",
@@ -1143,7 +1143,7 @@ def noise_deck(corner):
         "vpad pad_src 0 dc 0 ac 1",
         f"rpad pad_src pad {PAD_OHMS}",
         "cpad pad 0 120f",
-        "xbias vh vl 0 0 0 0 0 vdd vdd 0 rx_bias",
+        "xbias vh vl 0 0 0 0 vdd vdd 0 rx_bias",
         "xfront pad out vh vl 0 vdd 0 node rx_frontend_probe",
         "xload out vdd 0 receiver_load",
         "* a plain operating point can land on the latch's balance point, so it starts from a held zero",
@@ -1196,20 +1196,22 @@ def trim_table(found, name):
     return table * 1e3
 
 
-def lane_offsets(corner, folder):
-    """Input-referred offsets of the data and clock receivers at the lane's
-    mismatch seed, at every trim code, and the code where each receiver's
-    output flips in calibration. The untrimmed offset is the one at the
-    trim's reset code. Calibration holds the node on vm, which sits a little
-    off the middle of VH and VL, so the offset that it reads as zero is
-    taken at the flip."""
+def lane_offsets(corner, folder, seed=None):
+    """Input-referred offsets of the data and clock receivers at a mismatch
+    seed (the lane's, receiver.LANE_SEED, unless given), at every trim code,
+    and the code where each receiver's output flips in calibration. The
+    untrimmed offset is the one at the trim's reset code, and the offset at
+    the flip is the one that calibration reads as zero."""
     receiver = receiver_module()
     try:
         measure, outputs, crossing = receiver.trim_offsets, receiver.calibration_outputs, receiver.crossing_code
-        seed, failure = receiver.LANE_SEED, receiver.ReceiverError
+        failure = receiver.ReceiverError
+        seed = receiver.LANE_SEED if seed is None else seed
     except AttributeError as err:
         raise CharacteriseError("the receivers' offsets need trim_offsets(), calibration_outputs(), "
                                 f"crossing_code() and LANE_SEED from arcplate.receiver ({err})") from err
+    if isinstance(seed, bool) or not isinstance(seed, (int, np.integer)):
+        raise CharacteriseError(f"mismatch seed {seed!r} is not an integer")
     folder = Path(folder)
     found = measure(corner, folder / "trim", seed)
     read = outputs(corner, folder / "calibration", seed)

@@ -15,9 +15,13 @@ from arcplate import edges, spice
 SIGMA_ONE_FIN = 15e-3
 RECEIVERS = ("data", "clock")
 INSTANCES = (("xfront", "rx_frontend"), ("xbias", "rx_bias"))
-# the trim cell draws after every other device of both receivers, so that
-# those draws do not depend on how many devices the trim holds
+# the trim cell draws after every other device of both receivers, and the release
+# one-shot after that, so that earlier draws do not depend on what later cells hold
 LATE_DRAWS = ("xbias.xtrim.", "xfront.ncal")
+LAST_DRAWS = ("xfront.npass", "xfront.nopen", "xfront.ninvert", "xfront.nlate", "xfront.nrelease")
+# the trim cell's former divider switches still take their draws at the end of the
+# late group, so that every seed keeps the offsets it had before they were removed
+RETIRED_DRAWS = ("xbias.xtrim.ncaln", "xbias.xtrim.ncalp", "xbias.xtrim.nht", "xbias.xtrim.nlb")
 CODES = tuple(range(32))
 CODE_BITS = 5
 UNTRIMMED_CODE = 16
@@ -108,12 +112,15 @@ def draws(seed, text=None):
     for instance, cell in INSTANCES:
         fins.update({f"{instance}.{path}": nfin for path, nfin in device_fins(cell, text).items()})
     late = [path for path in fins if path.startswith(LATE_DRAWS)]
-    early = [path for path in fins if path not in late]
+    last = [path for path in fins if path.startswith(LAST_DRAWS)]
+    early = [path for path in fins if path not in late and path not in last]
     result = {receiver: {} for receiver in RECEIVERS}
-    for group in (early, late):
+    for group in (early, late + list(RETIRED_DRAWS), last):
         for receiver in RECEIVERS:
             for path in group:
-                result[receiver][path] = SIGMA_ONE_FIN / np.sqrt(fins[path]) * rng.standard_normal()
+                shift = rng.standard_normal()
+                if path in fins:
+                    result[receiver][path] = SIGMA_ONE_FIN / np.sqrt(fins[path]) * shift
     return {receiver: {path: shifts[path] for path in fins} for receiver, shifts in result.items()}
 
 
@@ -163,7 +170,7 @@ def offsets_deck(corner, cases, text=None):
     lines = ["receiver input-referred offsets", spice.header_for(corner), spice.ESTIMATE_PARAMS,
              text, probe_frontend(text), LOAD,
              ".subckt offset_receiver node out vdd vss",
-             "xbias vh vl vss vss vss vss vss vdd vdd vss rx_bias",
+             "xbias vh vl vss vss vss vss vdd vdd vss rx_bias",
              "xfront vss out vh vl vss vdd vss node rx_frontend_probe",
              "xload out vdd vss receiver_load",
              ".ends offset_receiver",
@@ -290,7 +297,7 @@ def trim_deck(corner, seed, text=None):
     lines = ["receiver offsets over the trim codes", spice.header_for(corner), spice.ESTIMATE_PARAMS,
              text, probe_frontend(text), LOAD,
              ".subckt trim_receiver node out cal t0 t1 t2 t3 t4 vdd vss",
-             "xbias vh vl cal t0 t1 t2 t3 t4 vdd vss rx_bias",
+             "xbias vh vl t0 t1 t2 t3 t4 vdd vss rx_bias",
              "xfront vss out vh vl vss vdd vss node rx_frontend_probe",
              "xload out vdd vss receiver_load",
              ".ends trim_receiver",
@@ -352,7 +359,7 @@ def calibration_deck(corner, seed, text=None, hold=CODE_HOLD):
     lines = ["receiver outputs in calibration", spice.header_for(corner), spice.ESTIMATE_PARAMS,
              text, LOAD,
              ".subckt calibration_receiver pad out cal t0 t1 t2 t3 t4 vdd vss",
-             "xbias vh vl cal t0 t1 t2 t3 t4 vdd vss rx_bias",
+             "xbias vh vl t0 t1 t2 t3 t4 vdd vss rx_bias",
              "xfront pad out vh vl cal vdd vss rx_frontend",
              "xload out vdd vss receiver_load",
              ".ends calibration_receiver",
@@ -387,8 +394,8 @@ def settled_outputs(time, outputs, hold=CODE_HOLD):
 def calibration_outputs(corner, folder, seed, text=None):
     """Settled output of both receivers with cal high at codes 0 to 31: {"data": [volts], ...}.
 
-    The output is high at the codes where the threshold lies below vm, about
-    where the offset is negative.
+    The output is high at the codes where the threshold lies below the middle
+    of vh and vl, where the offset is negative.
     """
     deck, tstop = calibration_deck(corner, seed, text)
     folder = Path(folder)
@@ -429,7 +436,7 @@ def coupling_deck(corner, text=None):
         "vdd vdd 0 {vdd}",
         "vpad src 0 dc 0 ac 1",
         "rpad src pad 50",
-        "xbias vh vl 0 0 0 0 0 vdd vdd 0 rx_bias",
+        "xbias vh vl 0 0 0 0 vdd vdd 0 rx_bias",
         "xfront pad out vh vl 0 vdd 0 node rx_frontend_probe",
         "xload out vdd 0 receiver_load",
         "lchoke node vh 1",
@@ -463,7 +470,7 @@ def far_pad_deck(corner, tstop, text=None):
              "cq1 q1 0 120f", "cq2 q2 0 120f", "cf1 f1 0 120f", "cf2 f2 0 120f",
              "xtrace near q1 q2 far f1 f2 trace_4mm",
              "cfar far 0 120f",
-             "xbias vh vl 0 0 0 0 0 vdd vdd 0 rx_bias",
+             "xbias vh vl 0 0 0 0 vdd vdd 0 rx_bias",
              "xfront far out vh vl 0 vdd 0 rx_frontend",
              "xload out vdd 0 receiver_load",
              spice.tran_control(f".tran 1p {tstop:.4e} 0 1p", "far.dat", "v(far)")]

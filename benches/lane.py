@@ -288,7 +288,7 @@ def transmit_deck(trace, count, tstop, skew=0.0):
              sources,
              neighbour_sources(streams, 0.0),
              "xtx d0 d1 d2 d3 d4 d5 d6 d7 c1 c2 c4 strong txpad vddtx 0 tx_lane",
-             "xclktx c4q strong clktxpad vddtx 0 clock_lane_tx",
+             "xclktx c4q 0 strong clktxpad vddtx 0 clock_lane_tx",
              "ctxpad txpad 0 120f\ncclktxpad clktxpad 0 120f\ncrxpad rxpad 0 120f\n"
              "cclkrxpad clkrxpad 0 120f\ncrxcc rxpad 0 5f\ncclkrxcc clkrxpad 0 5f",
              f"xdata txpad ndata1_tx ndata2_tx rxpad ndata1_rx ndata2_rx {trace}",
@@ -429,9 +429,9 @@ def lane_deck(config, count, timing, code, width, streams, skew=0.0, trim=model.
     lines.append(f"xdata txpad ndata1_tx ndata2_tx rxpad ndata1_rx ndata2_rx {trace}")
     lines.append(f"xclock clktxpad nclock1_tx nclock2_tx clkrxpad nclock1_rx nclock2_rx {trace}")
     codes = " ".join(f"k{bit}" for bit in range(width))
-    lines.append(f"xlane d0 d1 d2 d3 d4 d5 d6 d7 c1 c2 c4 c4q strong {codes} rstb\n"
+    lines.append(f"xlane d0 d1 d2 d3 d4 d5 d6 d7 c1 c2 c4 c4q 0 strong {codes} rstb\n"
                  "+ txpad rxpad clktxpad clkrxpad q0 q1 q2 q3 q4 q5 q6 q7 ck1 ck ckb\n"
-                 "+ cal t0 t1 t2 t3 t4 ct0 ct1 ct2 ct3 ct4\n"
+                 "+ cal t0 t1 t2 t3 t4 0 ct0 ct1 ct2 ct3 ct4\n"
                  "+ vddtx vdd vddtx_clock vdd_clock 0 lane")
     lines.append("\n".join(f"cgear{bit} q{bit} 0 {{{GEARBOX_DATA_PIN:.3e}+wire}}" for bit in range(8)))
     lines.append(f"cgearck ck1 0 {{{GEARBOX_CLOCK_PIN:.3e}+wire}}")

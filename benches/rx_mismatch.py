@@ -76,7 +76,7 @@ def step_deck(corner, seeds, amplitude, rise_ramp, fall_ramp, text=None):
     lines = ["rx_mismatch coupled steps", spice.header_for(corner), spice.ESTIMATE_PARAMS, text,
              receiver.LOAD,
              ".subckt step_receiver pad out vdd vss vload",
-             "xbias vh vl vss vss vss vss vss vdd vdd vss rx_bias",
+             "xbias vh vl vss vss vss vss vdd vdd vss rx_bias",
              "xfront pad out vh vl vss vdd vss rx_frontend",
              "xload out vload vss receiver_load",
              ".ends step_receiver",

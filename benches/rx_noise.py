@@ -52,7 +52,7 @@ def noise_deck(corner, shapes, tstop, text=None):
              f"vvictim victim_src 0 {rx_supply.victim_source(bits, high)}",
              f"vneighbour neighbour_src 0 {rx_supply.neighbour_source(bits, high)}"]
     lines += [".subckt noise_receiver pad out vdd vss",
-              "xbias vh vl vss vss vss vss vss vdd vdd vss rx_bias",
+              "xbias vh vl vss vss vss vss vdd vdd vss rx_bias",
               "xfront pad out vh vl vss vdd vss rx_frontend",
               "xload out vdd vss receiver_load",
               ".ends noise_receiver"]

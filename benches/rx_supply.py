@@ -141,7 +141,7 @@ def supply_deck(corner, tstop, text=None):
              f"vvictim victim_src 0 {victim_source(bits, high)}",
              f"vneighbour neighbour_src 0 {neighbour_source(bits, high)}"]
     lines += [".subckt supply_receiver pad out vdd vss",
-              "xbias vh vl vss vss vss vss vss vdd vdd vss rx_bias",
+              "xbias vh vl vss vss vss vss vdd vdd vss rx_bias",
               "xfront pad out vh vl vss vdd vss rx_frontend",
               "xload out vdd vss receiver_load",
               ".ends supply_receiver"]

@@ -1,13 +1,12 @@
 * one data lane and the clock lane, pads included; the traces are bench parts
-.subckt lane d0 d1 d2 d3 d4 d5 d6 d7 c1 c2 c4 c4q strong k0 k1 k2 k3 k4 k5 k6 rstb
+.subckt lane d0 d1 d2 d3 d4 d5 d6 d7 c1 c2 c4 c4q ckhold strong k0 k1 k2 k3 k4 k5 k6 rstb
 + txpad rxpad clktxpad clkrxpad q0 q1 q2 q3 q4 q5 q6 q7 ck1 ck ckb
-+ cal t0 t1 t2 t3 t4 ct0 ct1 ct2 ct3 ct4
++ cal t0 t1 t2 t3 t4 ccal ct0 ct1 ct2 ct3 ct4
 + vddtx vdd vddtx_clock vdd_clock vss
 xtx d0 d1 d2 d3 d4 d5 d6 d7 c1 c2 c4 strong txpad vddtx vss tx_lane
 xrx rxpad ck ckb k0 k1 k2 k3 k4 k5 k6 rstb q0 q1 q2 q3 q4 q5 q6 q7 ck1 cal t0 t1 t2 t3 t4 vdd vss rx_lane
-xclktx c4q strong clktxpad vddtx_clock vss clock_lane_tx
-* the clock receiver stays out of calibration, because its output is the samplers' clock
-xclkrx clkrxpad ckroot ckbroot vss ct0 ct1 ct2 ct3 ct4 vdd_clock vss clock_lane_rx
+xclktx c4q ckhold strong clktxpad vddtx_clock vss clock_lane_tx
+xclkrx clkrxpad ckroot ckbroot ccal ct0 ct1 ct2 ct3 ct4 vdd_clock vss clock_lane_rx
 
 * microbump and esd
 ctxpad txpad vss 120f

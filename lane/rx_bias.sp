@@ -1,4 +1,4 @@
-.subckt rx_bias_trim vm ht lb cal t0 t1 t2 t3 t4 vdd vss
+.subckt rx_bias_trim vm t0 t1 t2 t3 t4 vdd vss
 
 * offset trim
 * each unit is a vm-gated fin pair behind a switch on t, so that its current tracks the replica's
@@ -35,31 +35,24 @@ Ntn4 vm vm sn4 vss nmos_lvt l=20n nfin=15 adej={15*ajunc} asej={15*ajunc} pdej={
 Nsn4 sn4 t4 rn4 vss nmos_lvt l=20n nfin=8 adej={8*ajunc} asej={8*ajunc} pdej={8*pjunc} psej={8*pjunc}
 Rn4 rn4 vss {90*rscale}
 
-* calibration switches
-* wide, so that their on-resistance, taken out of Rht and Rlb, moves h by less than 0.2 mV over the corners
-Ncaln calb cal vss vss nmos_lvt l=20n nfin=1 adej={1*ajunc} asej={1*ajunc} pdej={1*pjunc} psej={1*pjunc}
-Ncalp calb cal vdd vdd pmos_lvt l=20n nfin=1 adej={1*ajunc} asej={1*ajunc} pdej={1*pjunc} psej={1*pjunc}
-Nht ht cal vdd vdd pmos_lvt l=20n nfin=32 adej={32*ajunc} asej={32*ajunc} pdej={32*pjunc} psej={32*pjunc}
-Nlb lb calb vss vss nmos_lvt l=20n nfin=24 adej={24*ajunc} asej={24*ajunc} pdej={24*pjunc} psej={24*pjunc}
 .ends rx_bias_trim
 
-.subckt rx_bias vh vl cal t0 t1 t2 t3 t4 vdd vss
+.subckt rx_bias vh vl t0 t1 t2 t3 t4 vdd vss
 
 * threshold replica
 * a self-biased copy of the input inverter, which puts vm on the input inverter's own threshold.
 * 40 fins a device and the trim units that are on at code 16 carry the current of 48
 Nmn vm vm vss vss nmos_lvt l=20n nfin=40 adej={40*ajunc} asej={40*ajunc} pdej={40*pjunc} psej={40*pjunc}
 Nmp vm vm vdd vdd pmos_lvt l=20n nfin=40 adej={40*ajunc} asej={40*ajunc} pdej={40*pjunc} psej={40*pjunc}
-Xtrim vm ht lb cal t0 t1 t2 t3 t4 vdd vss rx_bias_trim
+Xtrim vm t0 t1 t2 t3 t4 vdd vss rx_bias_trim
 
 * hold levels
 * h is a fixed share of vdd - vm and of vm, 29 mV at tt and within 3 mV of it at ss and ff.
 * a stacked replica gave a hold level that grew 13% at ss with the thermal voltage.
-* with cal high the divider carries no current, so vh and vl sit on vm
-Rht ht vh {7.12k*rscale}
+Rht vdd vh {7.12k*rscale}
 Rhb vh vm {640*rscale}
 Rlt vm vl {700*rscale}
-Rlb vl lb {7.062k*rscale}
+Rlb vl vss {7.04k*rscale}
 
 * decoupling
 * split between vdd and vss so that vh and vl move with half of a supply step, as vm does.

@@ -21,13 +21,40 @@ Xinput node sense vdd vss rx_frontend_input
 * feedback on the vh and vl rails
 * the pmos gets 1.5 times the fins because it carries 4.28 uA/fin against 5.97 at vdd/2.
 * stronger feedback fights the coupled step and slows the 80 mV step at ss
-Nfbn node sense vl vss nmos_lvt l=20n nfin=6 adej={6*ajunc} asej={6*ajunc} pdej={6*pjunc} psej={6*pjunc}
-Nfbp node sense vh vdd pmos_lvt l=20n nfin=9 adej={9*ajunc} asej={9*ajunc} pdej={9*pjunc} psej={9*pjunc}
+Nfbn node gaten vl vss nmos_lvt l=20n nfin=6 adej={6*ajunc} asej={6*ajunc} pdej={6*pjunc} psej={6*pjunc}
+Nfbp node gatep vh vdd pmos_lvt l=20n nfin=9 adej={9*ajunc} asej={9*ajunc} pdej={9*pjunc} psej={9*pjunc}
 
-* calibration switch
-* with cal high vh sits on vm, and the switch holds the node there within a nanosecond. near the
-* threshold the feedback devices are nearly off and would take microseconds
-Ncal node cal vh vss nmos_lvt l=20n nfin=1 adej={1*ajunc} asej={1*ajunc} pdej={1*pjunc} psej={1*pjunc}
+* feedback gates
+* with cal high the feedback is cut at its gates, because with vh and vl apart it would latch the
+* held node. each pass carries the level that turns its device on, and the level it passes
+* poorly still leaves that device off, so one device a gate is enough
+Npassn gaten cal sense vdd pmos_lvt l=20n nfin=2 adej={2*ajunc} asej={2*ajunc} pdej={2*pjunc} psej={2*pjunc}
+Npassp gatep calb sense vss nmos_lvt l=20n nfin=2 adej={2*ajunc} asej={2*ajunc} pdej={2*pjunc} psej={2*pjunc}
+Nopenn gaten cal vss vss nmos_lvt l=20n nfin=1 adej={1*ajunc} asej={1*ajunc} pdej={1*pjunc} psej={1*pjunc}
+Nopenp gatep calb vdd vdd pmos_lvt l=20n nfin=1 adej={1*ajunc} asej={1*ajunc} pdej={1*pjunc} psej={1*pjunc}
+Ninvertn calb cal vss vss nmos_lvt l=20n nfin=1 adej={1*ajunc} asej={1*ajunc} pdej={1*pjunc} psej={1*pjunc}
+Ninvertp calb cal vdd vdd pmos_lvt l=20n nfin=1 adej={1*ajunc} asej={1*ajunc} pdej={1*pjunc} psej={1*pjunc}
+
+* calibration hold
+* the centre of a high-value pair across vh and vl sits on their middle and carries none of the
+* divider's current. the pair takes 0.3 uA past the inner legs, and Rht and Rlb were raised to
+* keep h where it was when the divider's own switches went
+Rmidh vh mid {20k*rscale}
+Rmidl mid vl {20k*rscale}
+Ncal node cal mid vss nmos_lvt l=20n nfin=2 adej={2*ajunc} asej={2*ajunc} pdej={2*pjunc} psej={2*pjunc}
+
+* release onto vl
+* as cal falls the node leaves its balance point, so a pulse of about 0.7 ns pulls it onto vl, the
+* level of the quiet line's zeros, and the feedback then holds it there
+Rslow cal slow {100k*rscale}
+Cslow slow vss {10f*cscale}
+Nlaten lateb slow vss vss nmos_lvt l=20n nfin=1 adej={1*ajunc} asej={1*ajunc} pdej={1*pjunc} psej={1*pjunc}
+Nlatep lateb slow vdd vdd pmos_lvt l=20n nfin=1 adej={1*ajunc} asej={1*ajunc} pdej={1*pjunc} psej={1*pjunc}
+Nreleasena release cal vss vss nmos_lvt l=20n nfin=1 adej={1*ajunc} asej={1*ajunc} pdej={1*pjunc} psej={1*pjunc}
+Nreleasenb release lateb vss vss nmos_lvt l=20n nfin=1 adej={1*ajunc} asej={1*ajunc} pdej={1*pjunc} psej={1*pjunc}
+Nreleasepa stack cal vdd vdd pmos_lvt l=20n nfin=1 adej={1*ajunc} asej={1*ajunc} pdej={1*pjunc} psej={1*pjunc}
+Nreleasepb release lateb stack vdd pmos_lvt l=20n nfin=1 adej={1*ajunc} asej={1*ajunc} pdej={1*pjunc} psej={1*pjunc}
+Nrelease node release vl vss nmos_lvt l=20n nfin=1 adej={1*ajunc} asej={1*ajunc} pdej={1*pjunc} psej={1*pjunc}
 
 * restoring inverter
 * small, to unload sense, as it drives only one 2n/2p input buffer
@@ -38,4 +65,5 @@ Nrp out sense vdd vdd pmos_lvt l=20n nfin=2 adej={2*ajunc} asej={2*ajunc} pdej={
 Cwnode node vss {wire_rx}
 Cwsense sense vss {wire_rx}
 Cwout out vss {wire_rx}
+Cwmid mid vss {wire_rx}
 .ends rx_frontend

@@ -59,7 +59,7 @@ lt8 m8 pad 225p
 ct8 pad 0 90f
 cfar pad 0 120f
 
-Xbias vh vl 0 0 0 0 0 vdd vdd 0 rx_bias
+Xbias vh vl 0 0 0 0 vdd vdd 0 rx_bias
 Xrx pad out vh vl 0 vdd 0 rx_frontend
 
 * first stage of the deskew line or clock buffer, about 1 fF
@@ -74,7 +74,7 @@ Xvm vm vm vmon 0 rx_frontend_input
 vpstep psrc 0 pwl(0 0 300p 0 325p {vddtx} 1500p {vddtx} 1525p 0 2700p 0 2725p {vddtx})
 rpdrv psrc ppad 40
 cppad ppad 0 120f
-Xpbias pvh pvl 0 0 0 0 0 vprobe vprobe 0 rx_bias
+Xpbias pvh pvl 0 0 0 0 vprobe vprobe 0 rx_bias
 Xprobe ppad pout pvh pvl 0 vprobe 0 rx_frontend
 Cpout pout 0 1f
 
