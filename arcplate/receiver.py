@@ -115,7 +115,8 @@ def draws(seed, text=None):
     last = [path for path in fins if path.startswith(LAST_DRAWS)]
     early = [path for path in fins if path not in late and path not in last]
     result = {receiver: {} for receiver in RECEIVERS}
-    for group in (early, late + list(RETIRED_DRAWS), last):
+    retired = [path for path in RETIRED_DRAWS if path not in fins]
+    for group in (early, late + retired, last):
         for receiver in RECEIVERS:
             for path in group:
                 shift = rng.standard_normal()
@@ -290,8 +291,8 @@ def code_alters(code, supply):
     return [f"alter vt{bit} dc={level:.4f}" for bit, level in enumerate(code_levels(code, supply))]
 
 
-def trim_deck(corner, seed, text=None):
-    """Both receivers of one seed with their node swept, once for every trim code."""
+def trim_deck(corner, seed, text=None, codes=CODES):
+    """Both receivers of one seed with their node swept, once for each trim code given."""
     text = text if text is not None else netlist()
     supply = spice.corner_supplies(corner)["vdd"]
     lines = ["receiver offsets over the trim codes", spice.header_for(corner), spice.ESTIMATE_PARAMS,
@@ -313,7 +314,7 @@ def trim_deck(corner, seed, text=None):
     control = [".control", "set wr_singlescale", "option numdgt=7"]
     for receiver in RECEIVERS:
         control += alter_lines(drawn[receiver], f"x{receiver}")
-    for code in CODES:
+    for code in codes:
         control += code_alters(code, supply)
         control += [f"dc vnode {low:.4f} {high:.4f} 0.5m",
                     f"wrdata trim_{code}.dat {' '.join(vectors)}", "destroy all"]
@@ -321,13 +322,16 @@ def trim_deck(corner, seed, text=None):
     return "\n".join(lines), supply
 
 
-def trim_offsets(corner, folder, seed, text=None):
-    """Offsets of both receivers at codes 0 to 31: {"data": [volts], "clock": [volts]}."""
-    deck, supply = trim_deck(corner, seed, text)
+def trim_offsets(corner, folder, seed, text=None, codes=CODES):
+    """Offsets of both receivers at the codes given, 0 to 31 unless told: {"data": [volts], "clock": [volts]}."""
+    codes = list(codes)
+    if not codes:
+        raise ReceiverError("no trim code to measure")
+    deck, supply = trim_deck(corner, seed, text, codes)
     folder = Path(folder)
     spice.run(deck, folder, "trim", timeout=1800)
     result = {receiver: [] for receiver in RECEIVERS}
-    for code in CODES:
+    for code in codes:
         levels = read_levels(folder / f"trim_{code}.dat", supply)
         for receiver, (trip, vh, vl) in levels.items():
             result[receiver].append(trip - (vh + vl) / 2)

@@ -773,3 +773,23 @@ def test_channel_deck_neighbours_rise_and_fall_twice():
         centres = (points[moves, 0] + points[moves + 1, 0]) / 2
         assert centres == pytest.approx([ch.T0 + bit * UI for bit in toggles], abs=0.01 * PS)
         assert np.sign(np.diff(points[:, 1])[moves]).tolist() == [1, -1, 1, -1]
+
+
+def test_lane_offsets_measure_the_seed_given(monkeypatch, tmp_path):
+    codes = np.arange(32)
+    table = list(0.7e-3 * (codes - 16))
+    fake = fake_receiver(table, table)
+    seen = []
+    fake.trim_offsets = lambda corner, folder, seed: seen.append(("trim", seed)) or {"data": table, "clock": table}
+    measured = fake.calibration_outputs
+    fake.calibration_outputs = lambda corner, folder, seed: seen.append(("calibration", seed)) or measured(
+        corner, folder, seed)
+    monkeypatch.setitem(sys.modules, "arcplate.receiver", fake)
+    assert ch.lane_offsets("tt", tmp_path, seed=61)["mismatch_seed"] == 61
+    assert seen == [("trim", 61), ("calibration", 61)]
+    seen.clear()
+    assert ch.lane_offsets("tt", tmp_path)["mismatch_seed"] == 4
+    assert seen == [("trim", 4), ("calibration", 4)]
+    for wrong in ("61", 6.1, True):
+        with pytest.raises(ch.CharacteriseError):
+            ch.lane_offsets("tt", tmp_path, seed=wrong)

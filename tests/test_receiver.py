@@ -266,3 +266,38 @@ def test_trim_deck_sweeps_every_code_once():
     calibration, tstop = receiver.calibration_deck("tt", 3, receiver.netlist())
     assert "vcal cal 0 0.7000" in calibration
     assert tstop == pytest.approx(32 * receiver.CODE_HOLD)
+
+
+def test_release_draws_come_last_and_retired_switches_keep_their_place():
+    old = NETLIST.replace("Nsn0 sn0 t0 vss vss nmos_lvt l=20n nfin=1\n",
+                          "Nsn0 sn0 t0 vss vss nmos_lvt l=20n nfin=1\n"
+                          "Ncaln calb cal vss vss nmos_lvt l=20n nfin=1\n"
+                          "Ncalp calb cal vdd vdd pmos_lvt l=20n nfin=1\n"
+                          "Nht ht cal vdd vdd pmos_lvt l=20n nfin=32\n"
+                          "Nlb lb calb vss vss nmos_lvt l=20n nfin=24\n")
+    new = NETLIST.replace("Nfb node sense vl vss nmos_lvt l=20n nfin=1\n",
+                          "Nfb node sense vl vss nmos_lvt l=20n nfin=1\n"
+                          "Nrelease node release vl vss nmos_lvt l=20n nfin=1\n"
+                          "Npassn gaten cal sense vdd pmos_lvt l=20n nfin=2\n")
+    before = receiver.draws(11, old)
+    after = receiver.draws(11, new)
+    for name in receiver.RECEIVERS:
+        assert "xfront.nrelease" in after[name] and "xfront.npassn" in after[name]
+        assert not any(path.startswith(receiver.RETIRED_DRAWS) for path in after[name])
+        for path, shift in after[name].items():
+            if path in before[name]:
+                assert shift == before[name][path]
+    # without the retired draws the clock receiver's trim would take the data receiver's last ones
+    assert after["clock"]["xbias.xtrim.ntn0"] == before["clock"]["xbias.xtrim.ntn0"]
+    assert after["data"]["xfront.nrelease"] != after["clock"]["xfront.nrelease"]
+
+
+def test_trim_deck_takes_the_codes_given():
+    deck, supply = receiver.trim_deck("tt", 3, NETLIST.replace(
+        ".subckt rx_bias vh vl cal t0", ".subckt rx_bias vh vl t0").replace(
+        "Xtrim vm cal t0 vdd vss rx_bias_trim", "Xtrim vm t0 vdd vss rx_bias_trim"), codes=[0, 7, 31])
+    assert [line for line in deck.splitlines() if line.startswith("wrdata")] == [
+        line for code in (0, 7, 31) for line in deck.splitlines() if line.startswith(f"wrdata trim_{code}.dat")]
+    assert deck.count("\ndc vnode") == 3
+    with pytest.raises(receiver.ReceiverError):
+        receiver.trim_deck("tt", 3, NETLIST, codes=[32])

@@ -5,6 +5,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import rx_calibration  # noqa: E402
 import rx_mismatch  # noqa: E402
 import rx_supply  # noqa: E402
 
@@ -138,3 +139,104 @@ def test_runs_and_opposing_neighbours():
         against = [at + rx_supply.FLIGHT for at, level in edges if level != held]
         assert against == pytest.approx(steps)
     assert rx_supply.step_times(5)[0] - rx_supply.run_start(5) == pytest.approx(2.5 * rx_supply.UI)
+
+
+# calibration and exit
+
+def exit_record(bits, delay, supply=SUPPLY, start=1e-9, ui=125e-12, wrong=()):
+    """out following the bits after delay with 10 ps edges; the bits in wrong are inverted."""
+    t = np.arange(0, start + (len(bits) + 2) * ui, 1e-12)
+    out = np.zeros_like(t)
+    for index, bit in enumerate(bits):
+        level = (1 - bit) if index in wrong else bit
+        at = start + index * ui + delay
+        inside = (t >= at) & (t < at + ui)
+        out[inside] = level * supply
+    return t, out
+
+
+def test_chosen_code_counts_the_ones_and_clips():
+    assert rx_calibration.chosen_code([1] * 24 + [0] * 8) == 24
+    assert rx_calibration.chosen_code([1] * 32) == 31
+    assert rx_calibration.chosen_code([0] * 32) == 0
+    with pytest.raises(rx_calibration.BenchError):
+        rx_calibration.chosen_code([1] * 31)
+    with pytest.raises(rx_calibration.BenchError):
+        rx_calibration.chosen_code([1] * 31 + [2])
+
+
+def test_code_reads_at_the_end_of_each_hold():
+    hold = 4e-9
+    t = np.arange(0, 32 * hold + 1e-12, 10e-12)
+    out = np.where(t < 23 * hold + 1e-9, SUPPLY, 0.02)
+    assert rx_calibration.code_reads(t, out, SUPPLY, hold) == [1] * 23 + [0] * 9
+    assert rx_calibration.code_reads(t, SUPPLY - out, SUPPLY, hold) == [0] * 23 + [1] * 9
+    with pytest.raises(Exception):
+        rx_calibration.code_reads(t[: t.size // 2], out[: t.size // 2], SUPPLY, hold)
+
+
+def test_latency_known_and_missing_edges():
+    bits = [0, 0, 1, 1, 0, 1, 0, 0]
+    t, out = exit_record(bits, 40e-12)
+    assert rx_calibration.latency(t, out, bits, SUPPLY, start=1e-9) == pytest.approx(40e-12, abs=1.5e-12)
+    t, out = exit_record(bits, 90e-12)
+    assert rx_calibration.latency(t, out, bits, SUPPLY, start=1e-9) == pytest.approx(90e-12, abs=1.5e-12)
+    with pytest.raises(rx_calibration.BenchError):
+        rx_calibration.latency(t, np.zeros_like(out), bits, SUPPLY, start=1e-9)
+
+
+def test_bit_errors_count_wrong_bits_from_the_first_bit_and_the_first_fall():
+    bits = [0, 0, 0, 1, 1, 0, 1, 0, 1, 1]
+    t, out = exit_record(bits, 70e-12)
+    assert rx_calibration.bit_errors(t, out, bits, SUPPLY, 70e-12, start=1e-9) == (0, 0)
+    t, out = exit_record(bits, 70e-12, wrong=(1, 7))
+    assert rx_calibration.bit_errors(t, out, bits, SUPPLY, 70e-12, start=1e-9) == (2, 1)
+    assert rx_calibration.bit_errors(t, SUPPLY - out, bits, SUPPLY, 70e-12, start=1e-9) == (8, 4)
+    with pytest.raises(rx_calibration.BenchError):
+        rx_calibration.bit_errors(t, out, [0, 0, 1, 1], SUPPLY, 70e-12, start=1e-9)
+    with pytest.raises(rx_calibration.BenchError):
+        rx_calibration.bit_errors(t[:1500], out[:1500], bits, SUPPLY, 70e-12, start=1e-9)
+
+
+def test_residual_in_mv_and_mean_steps():
+    table = {0: -12.4, 15: -0.2, 16: 1.2, 31: 12.4}
+    assert rx_calibration.residual(table, 16) == pytest.approx((1.2, 1.5))
+    assert rx_calibration.residual(table, 15) == pytest.approx((-0.2, -0.25))
+    with pytest.raises(rx_calibration.BenchError):
+        rx_calibration.residual(table, 20)
+    with pytest.raises(rx_calibration.BenchError):
+        rx_calibration.residual({0: 12.4, 16: 1.2, 31: -12.4}, 16)
+    assert rx_calibration.table_codes(0) == [0, 31]
+    assert rx_calibration.table_codes(16) == [0, 15, 16, 31]
+
+
+def test_worst_by_magnitude_in_either_order():
+    assert rx_calibration.worst({3: 0.8, 61: -1.5}) == (61, -1.5)
+    assert rx_calibration.worst({61: -1.5, 3: 0.8}) == (61, -1.5)
+    assert rx_calibration.worst({3: 1.5, 61: 0.8}) == (3, 1.5)
+    with pytest.raises(rx_calibration.BenchError):
+        rx_calibration.worst({3: float("nan")})
+    with pytest.raises(rx_calibration.BenchError):
+        rx_calibration.worst({})
+
+
+def test_line_source_and_write_alters():
+    text = rx_calibration.line_source([0, 1, 1, 0], 0.7, 30e-12, 20e-12, start=1e-9, ui=125e-12)
+    values = [float(word) for word in text[4:-1].split()]
+    assert values[::2] == pytest.approx([0, 1.125e-9, 1.155e-9, 1.375e-9, 1.395e-9], abs=1e-15)
+    assert values[1::2] == pytest.approx([0, 0, 0.7, 0.7, 0])
+    alters = rx_calibration.write_alters(5, 0.7)
+    assert alters == ["alter vw0 dc = 0.0000", "alter vw1 dc = -0.7000", "alter vw2 dc = 0.0000",
+                      "alter vw3 dc = -0.7000", "alter vw4 dc = -0.7000"]
+
+
+def test_read_probes_names_and_garbled(tmp_path):
+    path = tmp_path / "exit.dat"
+    path.write_text(" time v(out) v(pad)\n 0 0.1 0.2\n 1e-12 0.3 0.4\n")
+    run = rx_calibration.read_probes(path)
+    assert run["v(pad)"].tolist() == [0.2, 0.4] and run["time"].tolist() == [0, 1e-12]
+    path.write_text(" time v(out) v(pad)\n 0 0.1\n 1e-12 0.3\n")
+    with pytest.raises(rx_calibration.BenchError):
+        rx_calibration.read_probes(path)
+    with pytest.raises(rx_calibration.BenchError):
+        rx_calibration.read_probes(tmp_path / "missing.dat")
