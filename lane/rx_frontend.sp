@@ -26,8 +26,9 @@ Nfbp node gatep vh vdd pmos_lvt l=20n nfin=9 adej={9*ajunc} asej={9*ajunc} pdej=
 
 * feedback gates
 * with cal high the feedback is cut at its gates, because with vh and vl apart it would latch the
-* held node. each pass carries the level that turns its device on, and the level it passes
-* poorly still leaves that device off, so one device a gate is enough
+* held node against any hold weaker than about 3 kohm. each pass carries the level that turns its
+* device on, and the level it passes poorly still leaves that device off, so one device a gate is
+* enough. the opens hold both devices off in calibration
 Npassn gaten cal sense vdd pmos_lvt l=20n nfin=2 adej={2*ajunc} asej={2*ajunc} pdej={2*pjunc} psej={2*pjunc}
 Npassp gatep calb sense vss nmos_lvt l=20n nfin=2 adej={2*ajunc} asej={2*ajunc} pdej={2*pjunc} psej={2*pjunc}
 Nopenn gaten cal vss vss nmos_lvt l=20n nfin=1 adej={1*ajunc} asej={1*ajunc} pdej={1*pjunc} psej={1*pjunc}
@@ -36,16 +37,19 @@ Ninvertn calb cal vss vss nmos_lvt l=20n nfin=1 adej={1*ajunc} asej={1*ajunc} pd
 Ninvertp calb cal vdd vdd pmos_lvt l=20n nfin=1 adej={1*ajunc} asej={1*ajunc} pdej={1*pjunc} psej={1*pjunc}
 
 * calibration hold
-* the centre of a high-value pair across vh and vl sits on their middle and carries none of the
-* divider's current. the pair takes 0.3 uA past the inner legs, and Rht and Rlb were raised to
-* keep h where it was when the divider's own switches went
+* the centre of a pair across vh and vl sits on their middle and carries none of the divider's
+* current. the pair takes 1.5 uA past the inner legs and lowers h by 1 mV, which Rlb and the
+* removal of the divider's switches give back. with 100 kohm and one fin the node lagged a
+* stepped code by 0.5 mV after 4 ns, so the pair is 20 kohm and the switch has 2 fins
 Rmidh vh mid {20k*rscale}
 Rmidl mid vl {20k*rscale}
 Ncal node cal mid vss nmos_lvt l=20n nfin=2 adej={2*ajunc} asej={2*ajunc} pdej={2*pjunc} psej={2*pjunc}
 
 * release onto vl
-* as cal falls the node leaves its balance point, so a pulse of about 0.7 ns pulls it onto vl, the
-* level of the quiet line's zeros, and the feedback then holds it there
+* as cal falls the node sits near its balance point and would take nanoseconds to leave it, so a
+* pulse of about 0.7 ns from the falling edge pulls it onto vl, the level of the quiet line's
+* zeros, and the feedback then holds it there. the rc delay and a nor make the pulse, and one fin
+* keeps the switch's load on the node under 0.1 fF
 Rslow cal slow {100k*rscale}
 Cslow slow vss {10f*cscale}
 Nlaten lateb slow vss vss nmos_lvt l=20n nfin=1 adej={1*ajunc} asej={1*ajunc} pdej={1*pjunc} psej={1*pjunc}
