@@ -196,27 +196,33 @@ def passing_codes(table):
     return [code for code, masks in enumerate(table["masks"]) if masks == [0, 0]]
 
 
-def trim_table(params):
-    """The data receiver's offset (mV) at every trim code for the lane
-    benches' mismatch seed."""
+RECEIVERS = ("data", "clock")
+
+
+def trim_table(params, receiver="data"):
+    """The data or clock receiver's offset (mV) at every trim code for the
+    lane benches' mismatch seed."""
+    if receiver not in RECEIVERS:
+        raise BusError(f"no receiver {receiver!r}")
+    name = f"trim_offset_{receiver}_mv"
     try:
-        table = np.asarray(params["trim_offset_data_mv"], dtype=float)
+        table = np.asarray(params[name], dtype=float)
     except KeyError as err:
-        raise BusError("the parameters hold no trim_offset_data_mv") from err
+        raise BusError(f"the parameters hold no {name}") from err
     except (TypeError, ValueError) as err:
-        raise BusError("trim_offset_data_mv is not a list of numbers") from err
+        raise BusError(f"{name} is not a list of numbers") from err
     if table.shape != (TRIM_CODES,) or not np.isfinite(table).all():
-        raise BusError(f"trim_offset_data_mv needs {TRIM_CODES} finite offsets, not {table.size}")
+        raise BusError(f"{name} needs {TRIM_CODES} finite offsets, not {table.size}")
     if np.any(np.diff(table) <= 0):
-        raise BusError("trim_offset_data_mv does not rise with the code")
+        raise BusError(f"{name} does not rise with the code")
     return table
 
 
-def trimmed_offset(params, offset_mv, trim):
-    """A receiver's offset (mV) at a trim code. A lane drawn with untrimmed
-    offset offset_mv moves with the table from code 16, and the lane with
-    None is the table's own receiver."""
-    table = trim_table(params)
+def trimmed_offset(params, offset_mv, trim, receiver="data"):
+    """A receiver's offset (mV) at a trim code. A receiver drawn with
+    untrimmed offset offset_mv moves with the table from code 16, and None
+    is the table's own receiver."""
+    table = trim_table(params, receiver)
     if not 0 <= trim < TRIM_CODES:
         raise BusError(f"trim code {trim} outside 0 to {TRIM_CODES - 1}")
     if offset_mv is None:
@@ -224,19 +230,54 @@ def trimmed_offset(params, offset_mv, trim):
     return float(offset_mv) + float(table[trim] - table[TRIM_MIDDLE])
 
 
-def calibration_zero(params):
+def calibration_zero(params, receiver="data"):
     """The offset (mV) that calibration reads as zero. Calibration holds the
     node on vm, which sits a little off the middle of VH and VL, so this is
     the offset at the code where the characterised receiver's output flips."""
+    if receiver not in RECEIVERS:
+        raise BusError(f"no receiver {receiver!r}")
+    name = f"calibration_offset_{receiver}_mv"
     try:
-        value = float(params["calibration_offset_data_mv"])
+        value = float(params[name])
     except KeyError as err:
-        raise BusError("the parameters hold no calibration_offset_data_mv") from err
+        raise BusError(f"the parameters hold no {name}") from err
     except (TypeError, ValueError) as err:
-        raise BusError("calibration_offset_data_mv is not a number") from err
+        raise BusError(f"{name} is not a number") from err
     if not np.isfinite(value):
-        raise BusError("calibration_offset_data_mv is not finite")
+        raise BusError(f"{name} is not finite")
     return value
+
+
+def clock_calibration_mask(params, offset_mv=None):
+    """What the clock receiver's static output reads in calibration, as a
+    mask whose bit k is the reading at code k: 1 where the offset is below
+    the one that calibration reads as zero. offset_mv is a drawn untrimmed
+    offset, and None the table's own receiver."""
+    table = trim_table(params, "clock")
+    zero = calibration_zero(params, "clock")
+    at_code = table if offset_mv is None else float(offset_mv) + table - table[TRIM_MIDDLE]
+    return bits_to_mask(at_code < zero)
+
+
+def clock_code(mask):
+    """The trim code that the receive logic sets from the clock receiver's
+    calibration mask, and whether it found no crossing in the range. There
+    is one reading a code, so the code is the number of codes that read 1,
+    at most 31."""
+    try:
+        value = int(mask)
+    except (TypeError, ValueError) as err:
+        raise BusError("the clock calibration mask is not a number") from err
+    if isinstance(mask, bool) or not 0 <= value < 1 << TRIM_CODES:
+        raise BusError(f"a clock calibration mask beyond {TRIM_CODES} codes")
+    count = bin(value).count("1")
+    return min(TRIM_CODES - 1, count), count in (0, TRIM_CODES)
+
+
+def clock_calibration_code(params):
+    """The clock receiver's trim code that the receive logic finds on the
+    characterised tables."""
+    return clock_code(clock_calibration_mask(params))[0]
 
 
 def calibration_masks(params, offsets_mv):
@@ -272,11 +313,13 @@ def calibration_code(masks):
     return code, any(count in (0, TRIM_CODES) for count in counts)
 
 
-def lane_params(params, offset_mv=None, stuck_delay=False, trim=None):
+def lane_params(params, offset_mv=None, stuck_delay=False, trim=None, clock_offset_mv=None):
     """A copy of the parameters for one lane: its own receiver offset, at its
-    trim code where one is given, and for a broken deskew line every bit
-    weight zero."""
+    trim code where one is given, the clock receiver's offset where one is
+    given, and for a broken deskew line every bit weight zero."""
     result = dict(params)
+    if clock_offset_mv is not None:
+        result["offset_clock_mv"] = float(clock_offset_mv)
     if trim is not None:
         result["offset_data_mv"] = trimmed_offset(params, offset_mv, trim)
     elif offset_mv is not None:
@@ -286,10 +329,11 @@ def lane_params(params, offset_mv=None, stuck_delay=False, trim=None):
     return result
 
 
-def bus_tables(params, skews_ps, offsets_mv=None, broken=(), trims=None):
+def bus_tables(params, skews_ps, offsets_mv=None, broken=(), trims=None, clock_offset_mv=None):
     """Tables of every physical lane. skews_ps and offsets_mv give each lane's
     static skew and untrimmed receiver offset, and trims its trim code; a
-    lane in broken has a deskew line stuck at its code-0 delay."""
+    lane in broken has a deskew line stuck at its code-0 delay.
+    clock_offset_mv is the shared clock receiver's offset at its own code."""
     from arcplate import model
 
     if len(skews_ps) != LANES:
@@ -302,17 +346,17 @@ def bus_tables(params, skews_ps, offsets_mv=None, broken=(), trims=None):
     for lane in range(LANES):
         offset = None if offsets_mv is None else offsets_mv[lane]
         trim = None if trims is None else trims[lane]
-        link = model.Link(lane_params(params, offset, lane in broken, trim))
+        link = model.Link(lane_params(params, offset, lane in broken, trim, clock_offset_mv))
         tables.append(lane_table(link, lane, skews_ps[lane]))
     return tables
 
 
-def closing_skew(params, lane, offset_mv=None, step_ps=2.0, trim=None):
+def closing_skew(params, lane, offset_mv=None, step_ps=2.0, trim=None, clock_offset_mv=None):
     """A skew (ps) in the middle of the failing skews of a lane with a stuck
     deskew line, which then has no passing code."""
     from arcplate import model
 
-    link = model.Link(lane_params(params, offset_mv, stuck_delay=True, trim=trim))
+    link = model.Link(lane_params(params, offset_mv, stuck_delay=True, trim=trim, clock_offset_mv=clock_offset_mv))
     skews = np.arange(0.0, model.UI * 1e12, step_ps)
     failing = [float(skew) for skew in skews if lane_table(link, lane, float(skew), codes=1)["masks"][0] != [0, 0]]
     if not failing:
@@ -478,6 +522,13 @@ def write_calibration_hex(tables, folder, table_id):
         calibration_code(table["calibration"])
         lines += [f"{mask:08x}" for mask in table["calibration"]]
     (folder / f"tables_{table_id}_calibration.hex").write_text("\n".join(lines) + "\n")
+
+
+def write_clock_hex(mask, folder, table_id):
+    """The clock receiver's calibration mask (bit k for code k) as a
+    one-line $readmemh file for the harness."""
+    clock_code(mask)
+    (folder / f"tables_{table_id}_clock.hex").write_text(f"{int(mask):08x}\n")
 
 
 def training_window(passing, coarse_points=64, min_points=8):

@@ -52,12 +52,25 @@ TIE_BREAK_LANES = {4: (3, 5), 13: (5, 3)}
 TIE_BREAK_KEYS = (0x11, 0x2A, 0x47, 0x5C, 0x63)
 TIE_BREAK_LEADS = 4
 # table sets by the number the harness loads them under
-TABLE_IDS = dict(bus.TABLE_IDS, narrow=len(bus.TABLE_IDS), rounding=len(bus.TABLE_IDS) + 1,
-                 tie_break=len(bus.TABLE_IDS) + 2, calibration=len(bus.TABLE_IDS) + 3)
+TABLE_IDS = dict(bus.TABLE_IDS, **{name: len(bus.TABLE_IDS) + index for index, name in enumerate(
+    ("narrow", "rounding", "tie_break", "calibration", "flagged", "clock_high", "clock_low", "clock_beyond",
+     "delayed"))})
 # lanes drawn beyond the trim range, by the end code that they must take, and
 # how far beyond it (mV)
 RANGE_LANES = {2: 0, 14: 31}
 RANGE_BEYOND_MV = 2.0
+# the one lane drawn beyond the trim range, which takes the spare
+FLAGGED_LANE = 10
+# the clock receiver's untrimmed offsets of its own cases (mV): 3 sigma
+# either way, and one beyond the top of the trim range by RANGE_BEYOND_MV
+CLOCK_SIGMAS = 3
+CLOCK_OFFSETS_MV = {"clock_high": CLOCK_SIGMAS * OFFSET_SIGMA_MV, "clock_low": -CLOCK_SIGMAS * OFFSET_SIGMA_MV}
+# A reading that lags its code only moves a result where a stale 1 lands on
+# the crossing and the code before the sweep also reads 1, so the delayed
+# case runs the clock receiver at -3 sigma (above the middle code) and the
+# lane checked first with its crossing between these codes.
+DELAYED_LANE = 0
+DELAYED_CROSSING = (21, 22)
 # lanes whose even and odd samplers cross zero at the codes given, as the
 # clock trace's ripple makes them in the analog
 SPLIT_LANES = {8: (11, 16), 9: (19, 15)}
@@ -80,10 +93,13 @@ CASES = ["reset_outputs", "registers", "offset_calibration", "calibration_range_
          "good_lanes", "stuck_lane_repaired", "two_stuck_lanes", "no_window",
          "neighbour_copy", "copy_from_two_lanes_up", "link_sequence_forced", "clock_held_low", "clock_held_high",
          "skew_budget", "whole_ui_skew", "narrow_window", "retrain_after_transmit_reset",
-         "odd_window"] + list(RELEASE_TESTS) + list(TRANSMIT_RESET_TESTS) + FRAMING_TESTS
+         "odd_window", "clock_receiver_high", "clock_receiver_low", "clock_beyond_range", "flagged_lane",
+         "clock_trim_write_while_busy", "trim_response_delayed", "reset_in_clock_calibration"]
+CASES += list(RELEASE_TESTS) + list(TRANSMIT_RESET_TESTS) + FRAMING_TESTS
 # printed cases that each cocotb test must record
 RECORDS = {"reset_outputs": ["reset_outputs"], "registers": ["registers"],
-           "offset_calibration": ["calibration_codes", "quiet_while_calibrating", "trims_read_back"],
+           "offset_calibration": ["calibration_codes", "quiet_while_calibrating", "trims_set_before_release",
+                                  "trims_read_back"],
            "calibration_range_and_split": ["calibration_range_end", "calibration_samplers_apart"],
            "reset_in_calibration": ["reset_in_calibration"],
            "good_lanes": ["good_lanes", "prbs_after_training", "bit_errors_counted", "mission_words_aligned",
@@ -100,6 +116,11 @@ RECORDS = {"reset_outputs": ["reset_outputs"], "registers": ["registers"],
            "narrow_window": ["narrow_window_skipped"],
            "retrain_after_transmit_reset": ["retrain_after_transmit_reset"],
            "odd_window": ["odd_window_rounded"],
+           "clock_receiver_high": ["clock_receiver_high"], "clock_receiver_low": ["clock_receiver_low"],
+           "clock_beyond_range": ["clock_beyond_reported"], "flagged_lane": ["flagged_lane_repaired"],
+           "clock_trim_write_while_busy": ["clock_trim_write_while_busy"],
+           "trim_response_delayed": ["trim_response_delayed"],
+           "reset_in_clock_calibration": ["reset_in_clock_calibration"],
            "training": ["training"], **RELEASE_TESTS, **TRANSMIT_RESET_TESTS,
            **{test: [test] for test in FRAMING_TESTS}}
 # trainings in each test, to share the tests out among the workers
@@ -109,6 +130,8 @@ TRAININGS = {"reset_outputs": 1.1, "registers": 0.1, "offset_calibration": 1, "c
              "link_sequence_forced": 2, "clock_held_low": 0.2,
              "clock_held_high": 0.2, "skew_budget": 1, "whole_ui_skew": 1.2, "narrow_window": 1,
              "retrain_after_transmit_reset": 2.3, "odd_window": 1, "release_edges_early": 8, "release_edges_late": 8,
+             "clock_receiver_high": 1, "clock_receiver_low": 1, "clock_beyond_range": 1, "flagged_lane": 1.1,
+             "clock_trim_write_while_busy": 1.1, "trim_response_delayed": 1.1, "reset_in_clock_calibration": 0.1,
              "training": 1, "transmit_reset_coarse": 2.7, "transmit_reset_fine": 3.6, "transmit_reset_align": 2.9,
              **{test: 1 for test in FRAMING_TESTS}}
 WORKERS = 3
@@ -139,10 +162,30 @@ def alternating_skews_ps(limit):
     return [limit if lane % 2 else -limit for lane in range(bus.LANES)]
 
 
-def make_tables(params, folder, name, skews, broken=None, own_lane=None, own_skew_ps=0.0):
+def clock_receiver(params, offset_mv=None):
+    """The clock receiver's calibration mask, the code and range-end flag
+    that calibration gives it, and its offset there (mV). offset_mv is a
+    drawn untrimmed offset, and None the receiver that the parameters carry."""
+    mask = bus.clock_calibration_mask(params, offset_mv)
+    code, at_end = bus.clock_code(mask)
+    return {"mask": mask, "code": code, "at_end": at_end, "offset_mv": offset_mv,
+            "trimmed_mv": bus.trimmed_offset(params, offset_mv, code, receiver="clock")}
+
+
+def clock_beyond_mv(params):
+    """An untrimmed clock receiver offset (mV) that stays above calibration's
+    zero by RANGE_BEYOND_MV at code 0, so that no code reads 1."""
+    table = bus.trim_table(params, "clock")
+    return bus.calibration_zero(params, "clock") + float(table[bus.TRIM_MIDDLE] - table[0]) + RANGE_BEYOND_MV
+
+
+def make_tables(params, folder, name, skews, broken=None, own_lane=None, own_skew_ps=0.0, clock=None):
     """Tables of the 17 lanes, each at the trim code that calibration gives
-    it. own_lane keeps the receiver offset that the parameters carry and its
-    own skew, for the lane that the transistor bench runs."""
+    it and with the clock receiver (clock_receiver, by default the one that
+    the parameters carry) at its own. own_lane keeps the receiver offset that
+    the parameters carry and its own skew, for the lane that the transistor
+    bench runs."""
+    clock = clock or clock_receiver(params)
     offsets = lane_offsets_mv()
     skews = list(skews)
     if own_lane is not None:
@@ -152,30 +195,36 @@ def make_tables(params, folder, name, skews, broken=None, own_lane=None, own_ske
     trims = [bus.calibration_code(masks)[0] for masks in calibration]
     extra = {"skews_ps": skews, "offsets_mv": offsets, "trims": trims}
     if broken is not None:
-        skews[broken] = bus.closing_skew(params, broken, offsets[broken], trim=trims[broken])
+        skews[broken] = bus.closing_skew(params, broken, offsets[broken], trim=trims[broken],
+                                         clock_offset_mv=clock["trimmed_mv"])
         extra.update(broken_lane=broken, skews_ps=skews)
-    tables = bus.bus_tables(params, skews, offsets, broken=() if broken is None else (broken,), trims=trims)
+    tables = bus.bus_tables(params, skews, offsets, broken=() if broken is None else (broken,), trims=trims,
+                            clock_offset_mv=clock["trimmed_mv"])
     if broken is not None and bus.passing_codes(tables[broken]):
         raise LogicError(f"lane {broken} still passes at some code")
     for table, masks in zip(tables, calibration):
         table["calibration"] = masks
-    save_tables(folder, name, tables, **extra)
+    save_tables(folder, name, tables, clock, **extra)
     return tables
 
 
-def save_tables(folder, name, tables, **extra):
+def save_tables(folder, name, tables, clock, **extra):
     """A table set as JSON for the cases and as hex files for the harness,
-    in folder/tables. Every lane must carry its calibration masks."""
+    in folder/tables. Every lane must carry its calibration masks, and the
+    set the clock receiver's (clock_receiver)."""
     missing = [lane for lane, table in enumerate(tables) if "calibration" not in table]
     if missing:
         raise LogicError(f"table set {name} has no calibration masks for lanes {missing}")
-    bus.save(folder / f"{name}.json", tables, table_id=TABLE_IDS[name], **extra)
+    if not isinstance(clock, dict) or "mask" not in clock:
+        raise LogicError(f"table set {name} has no clock calibration mask")
+    bus.save(folder / f"{name}.json", tables, table_id=TABLE_IDS[name], clock=clock, **extra)
     (folder / "tables").mkdir(exist_ok=True)
     bus.write_hex(tables, folder / "tables", TABLE_IDS[name])
     bus.write_calibration_hex(tables, folder / "tables", TABLE_IDS[name])
+    bus.write_clock_hex(clock["mask"], folder / "tables", TABLE_IDS[name])
 
 
-def calibration_tables(params, folder, nominal):
+def calibration_tables(params, folder, nominal, clock):
     """The nominal tables with RANGE_LANES drawn beyond the trim range and
     SPLIT_LANES read apart on their two samplers. Each changed lane's
     decision tables are made again from its drawn offset at the code that
@@ -200,15 +249,61 @@ def calibration_tables(params, folder, nominal):
         code, at_end = bus.calibration_code(tables[lane]["calibration"])
         if lane in RANGE_LANES and (code != RANGE_LANES[lane] or not at_end):
             raise LogicError(f"lane {lane} drawn at {offsets[lane]:.2f} mV calibrates to {code}, not its end")
-        link = model.Link(bus.lane_params(params, offsets[lane], trim=code))
+        link = model.Link(bus.lane_params(params, offsets[lane], trim=code, clock_offset_mv=clock["trimmed_mv"]))
         tables[lane].update(bus.lane_table(link, lane, skews[lane]))
         chosen[lane] = {"code": code, "at_end": at_end, "offset_mv": offsets[lane]}
-    save_tables(folder, "calibration", tables, skews_ps=skews, offsets_mv=offsets, range_lanes=RANGE_LANES,
+    save_tables(folder, "calibration", tables, clock, skews_ps=skews, offsets_mv=offsets, range_lanes=RANGE_LANES,
                 split_lanes=SPLIT_LANES, chosen=chosen)
     return tables
 
 
-def narrow_tables(folder, nominal):
+def flagged_tables(params, folder, nominal, clock):
+    """The nominal tables with FLAGGED_LANE drawn beyond the top of the trim
+    range, and its decision tables made again at code 31."""
+    from arcplate import model
+
+    trim_mv = bus.trim_table(params)
+    offsets = lane_offsets_mv()
+    skews = spread_skews_ps(NOMINAL_SKEW_PS)
+    tables = [dict(table) for table in nominal]
+    offsets[FLAGGED_LANE] = float(trim_mv[bus.TRIM_MIDDLE] - trim_mv[-1]) - RANGE_BEYOND_MV
+    tables[FLAGGED_LANE]["calibration"] = bus.calibration_masks(params, offsets)[FLAGGED_LANE]
+    code, at_end = bus.calibration_code(tables[FLAGGED_LANE]["calibration"])
+    if code != bus.TRIM_CODES - 1 or not at_end:
+        raise LogicError(f"lane {FLAGGED_LANE} drawn at {offsets[FLAGGED_LANE]:.2f} mV calibrates to {code}, "
+                         "not its end")
+    link = model.Link(bus.lane_params(params, offsets[FLAGGED_LANE], trim=code,
+                                      clock_offset_mv=clock["trimmed_mv"]))
+    tables[FLAGGED_LANE].update(bus.lane_table(link, FLAGGED_LANE, skews[FLAGGED_LANE]))
+    save_tables(folder, "flagged", tables, clock, skews_ps=skews, offsets_mv=offsets, flagged_lane=FLAGGED_LANE)
+    return tables
+
+
+def delayed_tables(params, folder, base, clock):
+    """The tables of the clock receiver at -3 sigma with DELAYED_LANE drawn
+    to cross zero between the codes of DELAYED_CROSSING, and its decision
+    tables made again at the code that calibration gives it."""
+    from arcplate import model
+
+    trim_mv = bus.trim_table(params)
+    offsets = lane_offsets_mv()
+    skews = spread_skews_ps(NOMINAL_SKEW_PS)
+    tables = [dict(table) for table in base]
+    below, above = DELAYED_CROSSING
+    offsets[DELAYED_LANE] = (bus.calibration_zero(params) + float(trim_mv[bus.TRIM_MIDDLE])
+                             - float(trim_mv[below] + trim_mv[above]) / 2)
+    tables[DELAYED_LANE]["calibration"] = bus.calibration_masks(params, offsets)[DELAYED_LANE]
+    code, at_end = bus.calibration_code(tables[DELAYED_LANE]["calibration"])
+    if code != above or at_end or clock["code"] <= bus.TRIM_MIDDLE:
+        raise LogicError(f"lane {DELAYED_LANE} calibrates to {code} and the clock receiver to {clock['code']}, "
+                         f"not {above} and above {bus.TRIM_MIDDLE}")
+    link = model.Link(bus.lane_params(params, offsets[DELAYED_LANE], trim=code, clock_offset_mv=clock["trimmed_mv"]))
+    tables[DELAYED_LANE].update(bus.lane_table(link, DELAYED_LANE, skews[DELAYED_LANE]))
+    save_tables(folder, "delayed", tables, clock, skews_ps=skews, offsets_mv=offsets, delayed_lane=DELAYED_LANE)
+    return tables
+
+
+def narrow_tables(folder, nominal, clock):
     """The nominal tables with NARROW_LANE's window cut at NARROW_CUTS, so
     that its run at mid code holds only MIN_POINTS - 1 coarse points beside
     a wider run further out. Training must skip the narrow run."""
@@ -229,7 +324,7 @@ def narrow_tables(folder, nominal):
     points = sum(1 for point in range(COARSE_POINTS) if narrow[0] <= point * step <= narrow[1])
     if points != MIN_POINTS - 1:
         raise LogicError(f"lane {NARROW_LANE}'s run at mid code holds {points} coarse points, not {MIN_POINTS - 1}")
-    save_tables(folder, "narrow", tables, narrow_lane=NARROW_LANE, narrow_run=list(narrow), chosen=list(chosen))
+    save_tables(folder, "narrow", tables, clock, narrow_lane=NARROW_LANE, narrow_run=list(narrow), chosen=list(chosen))
     return tables
 
 
@@ -246,7 +341,7 @@ def cut_window(tables, lane, odd):
     return masks, left, right
 
 
-def rounding_tables(folder, nominal):
+def rounding_tables(folder, nominal, clock):
     """The nominal tables with each of ROUNDING_LANES cut at its right edge
     to the sum of edges named, one wrong key at the code beyond the edge named
     and every key wrong at the code beyond the other edge. Training must
@@ -268,11 +363,11 @@ def rounding_tables(folder, nominal):
             raise LogicError(f"lane {lane}'s cut window is {bus.training_window(passing)} with code {code}, "
                              f"not ({left}, {right}) with code {wanted}")
         chosen[lane] = {"window": [left, right], "code": code, "midpoint": middle, "sum": parity, "fewer": fewer}
-    save_tables(folder, "rounding", tables, rounding_lanes=chosen)
+    save_tables(folder, "rounding", tables, clock, rounding_lanes=chosen)
     return tables
 
 
-def tie_break_tables(folder, nominal):
+def tie_break_tables(folder, nominal, clock):
     """The nominal tables with each of TIE_BREAK_LANES cut at its right edge
     to an odd sum of edges, and the keys of the given numbers of
     TIE_BREAK_KEYS wrong on both samplers at the code beyond the left and the
@@ -294,7 +389,7 @@ def tie_break_tables(folder, nominal):
             raise LogicError(f"lane {lane}'s cut window is {bus.training_window([p == [0, 0] for p in masks])} "
                              f"with code {code}, not ({left}, {right}) with code {wanted}")
         chosen[lane] = {"window": [left, right], "code": code, "keys": [left_keys, right_keys]}
-    save_tables(folder, "tie_break", tables, tie_break_lanes=chosen)
+    save_tables(folder, "tie_break", tables, clock, tie_break_lanes=chosen)
     return tables
 
 
@@ -360,9 +455,11 @@ def simulate_shared(folder, tests, tables, workers):
 
 def train(params, folder, own_lane=None, own_skew_ps=0.0):
     """The training row's case on one corner's parameters: skews drawn within
-    the budget, lane TRAINING_FAILED_LANE stuck at 0. Returns the case record,
-    the deskew codes and the trim codes of the 17 physical lanes (each None
-    when training failed)."""
+    the budget, lane TRAINING_FAILED_LANE stuck at 0, and the clock receiver
+    that the parameters carry, with every lane at the clock trim code that
+    calibration gives it. Returns the case record, with the clock trim code
+    that the logic found as clock_trim, and the deskew codes and the trim
+    codes of the 17 physical lanes (each None when training failed)."""
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     make_tables(params, folder, "training", spread_skews_ps(SKEW_BUDGET_PS), own_lane=own_lane,
@@ -375,6 +472,7 @@ def train(params, folder, own_lane=None, own_skew_ps=0.0):
                      {"ARCPLATE_LOGIC_CODES": str(codes), "ARCPLATE_LOGIC_TRIMS": str(trims),
                       "ARCPLATE_LOGIC_TRACE": str(folder / "trace.json")})
     record = cases[0]
+    record.setdefault("clock_trim", None)
     found = [json.loads(path.read_text()) if path.exists() else None for path in (codes, trims)]
     return record, found[0], found[1]
 
@@ -396,13 +494,21 @@ def main(argv=None):
     unknown = [test for test in tests if test not in RECORDS]
     if unknown:
         raise LogicError(f"no such case: {', '.join(unknown)}")
-    nominal = make_tables(params, folder, "nominal", spread_skews_ps(NOMINAL_SKEW_PS))
-    narrow_tables(folder, nominal)
-    rounding_tables(folder, nominal)
-    tie_break_tables(folder, nominal)
-    calibration_tables(params, folder, nominal)
-    make_tables(params, folder, "skew", alternating_skews_ps(SKEW_BUDGET_PS))
-    make_tables(params, folder, "broken", spread_skews_ps(NOMINAL_SKEW_PS), broken=BROKEN_LANE)
+    clock = clock_receiver(params)
+    nominal = make_tables(params, folder, "nominal", spread_skews_ps(NOMINAL_SKEW_PS), clock=clock)
+    narrow_tables(folder, nominal, clock)
+    rounding_tables(folder, nominal, clock)
+    tie_break_tables(folder, nominal, clock)
+    calibration_tables(params, folder, nominal, clock)
+    flagged_tables(params, folder, nominal, clock)
+    make_tables(params, folder, "skew", alternating_skews_ps(SKEW_BUDGET_PS), clock=clock)
+    make_tables(params, folder, "broken", spread_skews_ps(NOMINAL_SKEW_PS), broken=BROKEN_LANE, clock=clock)
+    offsets = dict(CLOCK_OFFSETS_MV, clock_beyond=clock_beyond_mv(params))
+    for name, offset in offsets.items():
+        receiver = clock_receiver(params, offset)
+        tables = make_tables(params, folder, name, spread_skews_ps(NOMINAL_SKEW_PS), clock=receiver)
+        if name == "clock_low":
+            delayed_tables(params, folder, tables, receiver)
 
     cases = simulate_shared(folder, tests, folder, max(1, args.workers))
     failures = 0

@@ -17,8 +17,9 @@ set_input_delay 400 -clock refclk $refclk_inputs
 set_output_delay 400 -clock refclk $refclk_outputs
 
 # the deskew codes settle for a whole measurement before the first word is
-# checked, and the receiver trims and rx_cal for several words before any is counted
-set_output_delay 400 -clock refclk [get_ports {code* clock_trim*}]
+# checked, the receiver trims and rx_cal for several words before any is
+# counted, and the clock receiver's trim and cal for several reference clocks
+set_output_delay 400 -clock refclk [get_ports {code* clock_trim* clock_cal}]
 set_output_delay 400 -clock wck [get_ports {rx_cal* trim*}]
 
 # a gearbox's word and its check flag load only on the ck1 edge where wck
@@ -47,7 +48,7 @@ set_driving_cell -lib_cell BUFx2_ASAP7_75t_L -pin Y [all_inputs -no_clocks]
 set_load 2 [all_outputs]
 
 # asynchronous inputs, each taken by a synchroniser
-set_false_path -from [get_ports {rst_n sb_ack sb_ready}]
+set_false_path -from [get_ports {rst_n sb_ack sb_ready clock_level}]
 
 # the divider reset is asserted at once and released through the ck synchroniser
 set_false_path -from [get_clocks refclk] -to [get_clocks ck]

@@ -16,6 +16,9 @@ set_multicycle_path -hold 1 -end -from [get_clocks twck] -to [get_clocks tck1]
 set_input_delay 400 -clock twck [get_ports data_in*]
 set_output_delay 200 -clock tck1 [get_ports tx_d*]
 
+# the clock lane's hold changes only on a sideband command and holds until the next
+set_output_delay 400 -clock twck [get_ports clock_hold]
+
 # drive and load
 set_driving_cell -lib_cell BUFx2_ASAP7_75t_L -pin Y [all_inputs -no_clocks]
 set_load 2 [all_outputs]

@@ -27,10 +27,14 @@ package arcplate_pkg;
 
   // Sequences that SB_PRBS names in its data field. Quiet sends all-zero
   // words on every physical lane until the next SB_PRBS or SB_RESTART, while
-  // the receivers calibrate. Any other value selects the training sequence.
+  // the receivers calibrate. Clock hold is quiet with the forwarded clock
+  // also held at a constant level, while the clock receiver calibrates; any
+  // other command lets the clock run again. Any other value selects the
+  // training sequence.
   localparam logic [LANE_INDEX_BITS-1:0] SEQUENCE_TRAINING = 5'd0;
   localparam logic [LANE_INDEX_BITS-1:0] SEQUENCE_LINK = 5'd1;
   localparam logic [LANE_INDEX_BITS-1:0] SEQUENCE_QUIET = 5'd2;
+  localparam logic [LANE_INDEX_BITS-1:0] SEQUENCE_CLOCK_HOLD = 5'd3;
 
   // In training each physical lane carries the common PRBS9 sequence advanced
   // by 8 bits a lane. At that spacing a lane's last four bits and each

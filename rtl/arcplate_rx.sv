@@ -11,6 +11,8 @@ module arcplate_rx
   output logic [PHYS_LANES-1:0]            rx_cal,
   output logic [PHYS_LANES*TRIM_BITS-1:0]  trim,
   output logic [TRIM_BITS-1:0]             clock_trim,
+  output logic                             clock_cal,
+  input  logic                             clock_level,
   output logic                             wck,
   output logic [LOGIC_LANES*WORD-1:0]      data_out,
   input  logic [7:0]                       reg_addr,
@@ -81,6 +83,7 @@ module arcplate_rx
   logic [PHYS_LANES*WORD-1:0] errors;
   logic [PHYS_LANES*CODE_BITS-1:0] window_left, window_right;
   logic snapshot_request, snapshot_ready, snapshot_locked;
+  logic clock_trim_write, clock_at_end;
   logic [LANE_INDEX_BITS-1:0] snapshot_lane;
   logic [SLIP_BITS-1:0] snapshot_slip;
   logic [WORD-1:0] snapshot_errors;
@@ -125,7 +128,9 @@ module arcplate_rx
     .window_right(window_right),
     .trim(trim),
     .at_end(at_end),
-    .clock_trim(clock_trim)
+    .clock_trim_write(clock_trim_write),
+    .clock_trim(clock_trim),
+    .clock_at_end(clock_at_end)
   );
 
   // alignment and error counts for the registers
@@ -180,6 +185,7 @@ module arcplate_rx
 
   // training
   logic meas_req, meas_align, meas_done, beside_left, beside_right, calibrate, calibrated;
+  logic clock_calibrate, clock_calibrated;
   logic [PHYS_LANES-1:0] align_mask, meas_result, right_fewer;
 
   train_seq u_train (
@@ -208,6 +214,10 @@ module arcplate_rx
     .sb_idle(sb_idle),
     .calibrate(calibrate),
     .calibrated(calibrated),
+    .at_end(at_end),
+    .clock_calibrate(clock_calibrate),
+    .clock_calibrated(clock_calibrated),
+    .clock_at_end(clock_at_end),
     .code(code),
     .found(found),
     .window_left(window_left),
@@ -241,7 +251,21 @@ module arcplate_rx
     );
   end
 
-  // the clock receiver is never calibrated, because the samplers need its forwarded clock
+  // the clock receiver calibrates on refclk while the transmit die holds the
+  // forwarded clock, and the data receivers once it runs again
+  clock_calibration u_clock_calibration (
+    .clk(refclk),
+    .rst_n(ref_rst_n),
+    .run(clock_calibrate),
+    .done(clock_calibrated),
+    .clock_level(clock_level),
+    .write(clock_trim_write),
+    .wdata(reg_wdata[TRIM_BITS-1:0]),
+    .clock_cal(clock_cal),
+    .clock_trim(clock_trim),
+    .at_end(clock_at_end)
+  );
+
   offset_calibration u_calibration (
     .wck(word_clock),
     .rst_n(wck_rst_n),

@@ -10,7 +10,8 @@ module arcplate_tx
   input  logic [1:0]                    sb_cmd,
   input  logic [LANE_INDEX_BITS-1:0]    sb_data,
   output logic                          sb_ack,
-  output logic                          sb_ready
+  output logic                          sb_ready,
+  output logic                          clock_hold
 );
 
   // reset released on tck1. The gearbox's output leaves reset an edge
@@ -82,6 +83,7 @@ module arcplate_tx
       mission <= 1'b0;
       link <= 1'b0;
       quiet <= 1'b0;
+      clock_hold <= 1'b0;
       repaired <= NO_LANE;
       sb_ack <= 1'b0;
     end else begin
@@ -92,13 +94,18 @@ module arcplate_tx
             mission <= 1'b0;
             link <= 1'b0;
             quiet <= 1'b0;
+            clock_hold <= 1'b0;
           end
           SB_MAP: repaired <= sb_data;
-          SB_MISSION: mission <= 1'b1;
+          SB_MISSION: begin
+            mission <= 1'b1;
+            clock_hold <= 1'b0;
+          end
           SB_PRBS: begin
             mission <= 1'b0;
             link <= sb_data == SEQUENCE_LINK;
-            quiet <= sb_data == SEQUENCE_QUIET;
+            quiet <= sb_data == SEQUENCE_QUIET || sb_data == SEQUENCE_CLOCK_HOLD;
+            clock_hold <= sb_data == SEQUENCE_CLOCK_HOLD;
           end
         endcase
       end
@@ -107,7 +114,7 @@ module arcplate_tx
     end
 
   // lane words: the training sequence from reset, the link test's after
-  // SB_PRBS names it, and zeros on every lane while quiet
+  // SB_PRBS names it, and zeros on every lane while quiet or the clock is held
   logic [TRAINING_BITS-1:0] training_bits;
   logic [LINK_BITS-1:0] link_bits;
   logic [PHYS_LANES*WORD-1:0] words;

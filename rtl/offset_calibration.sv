@@ -14,8 +14,11 @@ module offset_calibration
   // Every lane sweeps the codes together. At each code, once SETTLE_WORDS
   // words have passed, the lanes are checked one after another for
   // CHECK_WORDS words each, so that one counter pair serves them all; a
-  // sampler reads 1 at the code when most of its bits do.
-  localparam int SETTLE_WORDS = 6;
+  // sampler reads 1 at the code when most of its bits do. A receiver may
+  // follow a code change by up to 12 ns, three times its settling with cal
+  // high, because the first lane's words pass the deserializer and gearbox
+  // before they are counted.
+  localparam int SETTLE_WORDS = 8;
   localparam int CHECK_WORDS = 2;
   localparam int CODES = 1 << TRIM_BITS;
   localparam int ONES_BITS = $clog2(CHECK_WORDS * HALF + 1);
@@ -23,7 +26,7 @@ module offset_calibration
   localparam logic [ONES_BITS-1:0] MAJORITY = ONES_BITS'(CHECK_WORDS * HALF / 2);
   localparam logic [LANE_INDEX_BITS-1:0] LAST_LANE = LANE_INDEX_BITS'(PHYS_LANES - 1);
 
-  typedef enum logic [2:0] {IDLE, SETTLE, CHECK, LEAVE, FINISHED} state_t;
+  typedef enum logic [2:0] {IDLE, SETTLE, CHECK, FINAL, LEAVE, FINISHED} state_t;
   state_t state;
   logic run_sync, holding, abandon, lane_end, code_end;
   logic [TRIM_BITS-1:0] sweep, following;
@@ -74,13 +77,16 @@ module offset_calibration
             lane <= lane + 1'b1;
             if (code_end) begin
               sweep <= following;
-              if (sweep == TRIM_BITS'(CODES - 1)) begin
-                holding <= 1'b0;
-                state <= LEAVE;
-              end else begin
-                state <= SETTLE;
-              end
+              if (sweep == TRIM_BITS'(CODES - 1)) state <= FINAL;
+              else state <= SETTLE;
             end
+          end
+        // every lane's code is written, and settles, before cal releases the receivers
+        FINAL:
+          if (count == 4'(SETTLE_WORDS - 1)) begin
+            count <= '0;
+            holding <= 1'b0;
+            state <= LEAVE;
           end
         LEAVE:
           if (count == 4'(SETTLE_WORDS - 1)) begin

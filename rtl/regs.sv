@@ -14,7 +14,7 @@ module regs
   output logic                             code_write,
   output logic [LANE_INDEX_BITS-1:0]       code_lane,
   output logic [CODE_BITS-1:0]             code_wdata,
-  output logic [TRIM_BITS-1:0]             clock_trim,
+  output logic                             clock_trim_write,
   input  logic                             busy,
   input  logic                             done,
   input  logic                             pass,
@@ -39,7 +39,9 @@ module regs
   input  logic [PHYS_LANES*CODE_BITS-1:0]  window_left,
   input  logic [PHYS_LANES*CODE_BITS-1:0]  window_right,
   input  logic [PHYS_LANES*TRIM_BITS-1:0]  trim,
-  input  logic [PHYS_LANES-1:0]            at_end
+  input  logic [PHYS_LANES-1:0]            at_end,
+  input  logic [TRIM_BITS-1:0]             clock_trim,
+  input  logic                             clock_at_end
 );
 
   localparam logic [7:0] CONTROL = 8'h00;
@@ -80,13 +82,20 @@ module regs
   assign code_lane = lane;
   assign code_wdata = reg_wdata[CODE_BITS-1:0];
 
+  // CLOCK_TRIM takes a write only while training is idle, and the next training calibrates it afresh
+  assign clock_trim_write = reg_write && reg_addr == CLOCK_TRIM && !busy;
+
+  // any receiver that calibration left at an end of its trim range
+  logic trim_end;
+
+  assign trim_end = |at_end || clock_at_end;
+
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       start <= 1'b0;
       clear_toggle <= 1'b0;
       mission <= 1'b0;
       ref_wait <= 4'd2;
-      clock_trim <= TRIM_MIDDLE;
       scratch <= '0;
       snapshot_request <= 1'b0;
       snapshot_lane <= '0;
@@ -100,7 +109,6 @@ module regs
       end
       if (reg_write && reg_addr == SCRATCH) scratch <= reg_wdata;
       if (reg_write && reg_addr == REF_WAIT) ref_wait <= reg_wdata[3:0];
-      if (reg_write && reg_addr == CLOCK_TRIM) clock_trim <= reg_wdata[TRIM_BITS-1:0];
 
       // the lane first, the request a cycle later. A write while a snapshot
       // is under way is ignored, because two toggles inside the crossing
@@ -157,7 +165,8 @@ module regs
     else
       case (reg_addr)
         CONTROL: reg_rdata[2] = mission;
-        STATUS: reg_rdata = {5'd0, step, 1'b0, tx_reset, timeout, no_clock, repair_failed, pass, done, busy};
+        STATUS: reg_rdata = {4'd0, clock_at_end, step, trim_end, tx_reset, timeout, no_clock, repair_failed, pass, done,
+                             busy};
         FAILED_LOW: reg_rdata = failed_low;
         FAILED_HIGH: reg_rdata = failed_high;
         REPAIR: reg_rdata[LANE_INDEX_BITS-1:0] = repaired;
@@ -165,7 +174,10 @@ module regs
         CLOCK_COUNT: reg_rdata[6:0] = clock_count;
         SCRATCH: reg_rdata = scratch;
         REF_WAIT: reg_rdata[3:0] = ref_wait;
-        CLOCK_TRIM: reg_rdata[TRIM_BITS-1:0] = clock_trim;
+        CLOCK_TRIM: begin
+          reg_rdata[TRIM_BITS-1:0] = clock_trim;
+          reg_rdata[8] = clock_at_end;
+        end
         SNAPSHOT: begin
           reg_rdata[LANE_INDEX_BITS-1:0] = snapshot_lane;
           reg_rdata[15] = snapshot_taken;

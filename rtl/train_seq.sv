@@ -26,6 +26,10 @@ module train_seq
   input  logic                             sb_idle,
   output logic                             calibrate,
   input  logic                             calibrated,
+  input  logic [PHYS_LANES-1:0]            at_end,
+  output logic                             clock_calibrate,
+  input  logic                             clock_calibrated,
+  input  logic                             clock_at_end,
   output logic [PHYS_LANES*CODE_BITS-1:0]  code,
   output logic [PHYS_LANES-1:0]            found,
   output logic [PHYS_LANES*CODE_BITS-1:0]  window_left,
@@ -58,13 +62,21 @@ module train_seq
   // each side of the fine sweep ends with a count step at the code beyond its edge
   localparam int BESIDE_STEP = FINE_STEPS + 1;
   localparam int DIVIDER_RESET_CYCLES = 8;
+  // the forwarded clock's last edges drain before the clock receiver is held
+  localparam int HOLD_SETTLE_CYCLES = 16;
   localparam int CLOCK_SETTLE_CYCLES = 256;
   localparam logic [CODE_BITS-1:0] MIDDLE_CODE = CODE_BITS'(1 << (CODE_BITS - 1));
   // words still in flight after the transmit die changes its sequence
   localparam int FLUSH_CYCLES = 32;
 
-  typedef enum logic [3:0] {
+  typedef enum logic [4:0] {
     IDLE,
+    HOLD_SEND,
+    HOLD_ACK,
+    HOLD_SETTLE,
+    CLOCK_CALIBRATE_WAIT,
+    RELEASE_SEND,
+    RELEASE_ACK,
     DIVIDER_RESET,
     CLOCK_WAIT,
     QUIET_SEND,
@@ -243,6 +255,23 @@ module train_seq
       end
   end
 
+  // A lane whose calibration saw no crossing takes the spare when no lane
+  // failed the sweep. Its flag is static by the repair step.
+  logic [4:0] flagged_count;
+  logic [LANE_INDEX_BITS-1:0] flagged_lane, repair_lane;
+
+  always_comb begin
+    flagged_count = '0;
+    flagged_lane = NO_LANE;
+    for (int lane = PHYS_LANES - 1; lane >= 0; lane--)
+      if (at_end[lane]) begin
+        flagged_count = flagged_count + 5'd1;
+        flagged_lane = LANE_INDEX_BITS'(lane);
+      end
+  end
+
+  assign repair_lane = failed_count == '0 && flagged_count == 5'd1 ? flagged_lane : failed_lane;
+
   // the found lanes hold still from the last fine walk to the end of alignment
   assign align_mask = found;
 
@@ -269,6 +298,7 @@ module train_seq
       sb_cmd <= SB_RESTART;
       sb_data <= NO_LANE;
       calibrate <= 1'b0;
+      clock_calibrate <= 1'b0;
       tx_mission <= 1'b0;
       tx_link <= 1'b0;
       counting <= 1'b0;
@@ -319,7 +349,7 @@ module train_seq
             train_cycles <= 16'd1;
             // a walk still under way finishes its turn without updates
             if (walking && walk_lane != LANE_INDEX_BITS'(PHYS_LANES - 1)) walk <= WALK_TURN;
-            state <= DIVIDER_RESET;
+            state <= HOLD_SEND;
           end else if (sb_idle && !sb_start && tx_change) begin
             // after a passing training mission data or the link test's PRBS7,
             // and counting only once PRBS7 is back
@@ -336,7 +366,50 @@ module train_seq
           end
         end
 
-        // clock step: the dividers, and with them the ck1 and wck domains, restart
+        // clock step: the transmit die holds the forwarded clock while the
+        // clock receiver calibrates on refclk, and the dividers stay in reset
+        HOLD_SEND:
+          if (sb_idle && !sb_start && ready_sync) begin
+            sb_start <= 1'b1;
+            sb_cmd <= SB_PRBS;
+            sb_data <= SEQUENCE_CLOCK_HOLD;
+            tx_mission <= 1'b0;
+            tx_link <= 1'b0;
+            handshake <= 1'b1;
+            state <= HOLD_ACK;
+          end
+        HOLD_ACK:
+          if (sb_idle && !sb_start) begin
+            count <= '0;
+            state <= HOLD_SETTLE;
+          end
+        HOLD_SETTLE: begin
+          count <= count + 9'd1;
+          if (count == 9'(HOLD_SETTLE_CYCLES - 1)) begin
+            clock_calibrate <= 1'b1;
+            state <= CLOCK_CALIBRATE_WAIT;
+          end
+        end
+        CLOCK_CALIBRATE_WAIT:
+          if (clock_calibrated) begin
+            clock_calibrate <= 1'b0;
+            state <= RELEASE_SEND;
+          end
+        // the lanes stay quiet for the data receivers' calibration
+        RELEASE_SEND:
+          if (sb_idle && !sb_start && ready_sync) begin
+            sb_start <= 1'b1;
+            sb_cmd <= SB_PRBS;
+            sb_data <= SEQUENCE_QUIET;
+            state <= RELEASE_ACK;
+          end
+        RELEASE_ACK:
+          if (sb_idle && !sb_start) begin
+            count <= '0;
+            state <= DIVIDER_RESET;
+          end
+
+        // the dividers, and with them the ck1 and wck domains, restart
         DIVIDER_RESET: begin
           count <= count + 9'd1;
           if (count == 9'(DIVIDER_RESET_CYCLES - 1)) begin
@@ -487,13 +560,14 @@ module train_seq
           end else if (sb_idle && !sb_start) begin
             sb_start <= 1'b1;
             sb_cmd <= SB_MAP;
-            sb_data <= failed_lane;
-            repaired <= failed_lane;
+            sb_data <= repair_lane;
+            repaired <= repair_lane;
             state <= REPAIR_ACK;
           end
+        // a clock receiver that could not be centred has no spare, so training fails
         REPAIR_ACK:
           if (sb_idle && !sb_start) begin
-            pass <= 1'b1;
+            pass <= !clock_at_end;
             step <= STEP_FINISHED;
             done <= 1'b1;
             state <= IDLE;
@@ -507,6 +581,7 @@ module train_seq
       if ((pass || busy && handshake) && !ready_sync) begin
         pass <= 1'b0;
         calibrate <= 1'b0;
+        clock_calibrate <= 1'b0;
         tx_reset <= 1'b1;
         tx_mission <= 1'b0;
         tx_link <= 1'b0;
@@ -524,6 +599,7 @@ module train_seq
         no_clock <= !clock_present;
         pass <= 1'b0;
         calibrate <= 1'b0;
+        clock_calibrate <= 1'b0;
         done <= 1'b1;
         if (walking && walk_lane != LANE_INDEX_BITS'(PHYS_LANES - 1)) walk <= WALK_TURN;
         step <= STEP_FINISHED;

@@ -514,3 +514,63 @@ def test_calibration_masks_round_trip_and_refuse_a_garbled_file(tmp_path):
     del tables[7]["calibration"]
     with pytest.raises(bus.BusError):
         bus.write_calibration_hex(tables, tmp_path, 2)
+
+
+def clock_params(slope=0.75, untrimmed=4.0, zero=0.5):
+    return {"trim_offset_clock_mv": [untrimmed + slope * (code - 16) for code in range(32)],
+            "calibration_offset_clock_mv": zero}
+
+
+def test_clock_mask_reads_one_below_the_clock_zero():
+    # 4 + 0.75 (k - 16) < 0.5 up to code 11; a drawn -1 mV up to code 17, +1 mV up to code 15
+    assert bus.clock_calibration_mask(clock_params()) == (1 << 12) - 1
+    assert bus.clock_calibration_mask(clock_params(), -1.0) == (1 << 18) - 1
+    assert bus.clock_calibration_mask(clock_params(), 1.0) == (1 << 16) - 1
+    # the data receiver's zero and table play no part
+    params = dict(clock_params(), calibration_offset_data_mv=-5.0, trim_offset_data_mv=[0.0] * 32)
+    assert bus.clock_calibration_mask(params) == (1 << 12) - 1
+
+
+def test_clock_calibration_code_counts_the_codes_that_read_one():
+    assert bus.clock_calibration_code(clock_params()) == 12
+    assert bus.clock_calibration_code(clock_params(zero=-0.5)) == 10
+    assert bus.clock_code((1 << 20) - 1) == (20, False)
+    assert bus.clock_code(0) == (0, True)
+    assert bus.clock_code((1 << 31) - 1) == (31, False)
+    assert bus.clock_code((1 << 32) - 1) == (31, True)
+
+
+@pytest.mark.parametrize("mask", [1 << 32, -1, "high", None, True])
+def test_clock_code_refuses_a_garbled_mask(mask):
+    with pytest.raises(bus.BusError):
+        bus.clock_code(mask)
+
+
+@pytest.mark.parametrize("missing", ["trim_offset_clock_mv", "calibration_offset_clock_mv"])
+def test_clock_calibration_refuses_missing_parameters(missing):
+    params = clock_params()
+    del params[missing]
+    with pytest.raises(bus.BusError):
+        bus.clock_calibration_code(params)
+
+
+def test_clock_trimmed_offset_moves_with_the_clock_table():
+    params = dict(clock_params(), trim_offset_data_mv=[-10.0 + code for code in range(32)])
+    assert bus.trimmed_offset(params, None, 12, receiver="clock") == pytest.approx(1.0)
+    assert bus.trimmed_offset(params, -1.0, 18, receiver="clock") == pytest.approx(0.5)
+    assert bus.trimmed_offset(params, None, 12) == pytest.approx(2.0)
+    with pytest.raises(bus.BusError):
+        bus.trimmed_offset(params, None, 12, receiver="spare")
+
+
+def test_lane_parameters_carry_the_clock_offset_given():
+    params = {"offset_clock_mv": 4.0, "offset_data_mv": 1.0}
+    assert bus.lane_params(params, clock_offset_mv=0.75)["offset_clock_mv"] == 0.75
+    assert bus.lane_params(params)["offset_clock_mv"] == 4.0
+
+
+def test_clock_hex_holds_the_mask_and_refuses_a_garbled_one(tmp_path):
+    bus.write_clock_hex((1 << 12) - 1, tmp_path, 5)
+    assert (tmp_path / "tables_5_clock.hex").read_text() == "00000fff\n"
+    with pytest.raises(bus.BusError):
+        bus.write_clock_hex(1 << 33, tmp_path, 6)

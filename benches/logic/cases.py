@@ -29,11 +29,13 @@ NO_LANE = 31
 CODE, TRIM, WINDOW = 0x10, 0x30, 0x70
 MAPPED = list(range(CLOCK_TRIM + 1)) + [base + lane for base in (CODE, TRIM, WINDOW) for lane in range(17)]
 AT_END = 1 << 8
+TRIM_MIDDLE = 16
 SNAPSHOT_READY = 1 << 15
 # reference clocks that a snapshot may take
 SNAPSHOT_LIMIT = 64
 START, CLEAR, MISSION = 1, 2, 4
-BUSY, DONE, PASS, REPAIR_FAILED, NO_CLOCK, TIMEOUT, TX_RESET = (1 << bit for bit in range(7))
+BUSY, DONE, PASS, REPAIR_FAILED, NO_CLOCK, TIMEOUT, TX_RESET, TRIM_END = (1 << bit for bit in range(8))
+CLOCK_END = 1 << 11
 
 # bench limits, counted in reference clocks
 TRAINING_LIMIT = 30000
@@ -54,7 +56,7 @@ def unpack(value, width, count):
 
 class Bench:
     def __init__(self, dut, table_name="nominal", stuck=None, extra=None, ck_mode=0, trace=False, copy=None,
-                 tx_late=False, ack_delay_ps=0, link_forced=False):
+                 tx_late=False, ack_delay_ps=0, link_forced=False, trim_delay_ps=0, clock_trim_delay_ps=0):
         self.dut = dut
         self.table_name = table_name
         self.tables = bus.load(TABLES / f"{table_name}.json")
@@ -62,6 +64,10 @@ class Bench:
             raise AssertionError(f"{table_name}.json names no table set")
         if any("calibration" not in lane for lane in self.tables["lanes"]):
             raise AssertionError(f"{table_name}.json has a lane without calibration masks")
+        if "mask" not in self.tables.get("clock", {}):
+            raise AssertionError(f"{table_name}.json has no clock calibration mask")
+        self.trim_delay_ps = trim_delay_ps
+        self.clock_trim_delay_ps = clock_trim_delay_ps
         self.stuck = dict(stuck or {})
         self.extra = dict(extra or {})
         self.ck_mode = ck_mode
@@ -77,6 +83,8 @@ class Bench:
         dut.tx_rst_n.value = 1
         dut.tx_late.value = int(self.tx_late)
         dut.ack_delay.value = self.ack_delay_ps
+        dut.trim_delay.value = self.trim_delay_ps
+        dut.clock_trim_delay.value = self.clock_trim_delay_ps
         dut.div_hold.value = 0
         dut.ck_mode.value = self.ck_mode
         dut.link_forced.value = int(self.link_forced)
@@ -193,7 +201,17 @@ class Bench:
                 "refclks": int(dut.busy_refclks.value.to_unsigned()) - refclks,
                 "codes": unpack(dut.code.value.to_unsigned(), CODE_BITS, LANES),
                 "trims": unpack(dut.trim.value.to_unsigned(), TRIM_BITS, LANES),
-                "trim_registers": await self.trim_registers()}
+                "trim_registers": await self.trim_registers(),
+                "clock_trim": int(dut.clock_trim.value), "clock_register": await self.clock_register()}
+
+    async def clock_register(self):
+        """The clock receiver's trim code and range-end flag, as CLOCK_TRIM reads them."""
+        value = await self.read(CLOCK_TRIM)
+        return [value & 0x1F, bool(value & AT_END)]
+
+    def expected_clock(self):
+        """The clock receiver's trim code and range-end flag by the rule of the logic."""
+        return list(bus.clock_code(self.tables["clock"]["mask"]))
 
     async def trim_registers(self):
         """Every lane's trim code and range-end flag, as the registers read them."""
@@ -213,13 +231,22 @@ class Bench:
         return expected
 
     def trim_misses(self, result):
-        """Lanes whose trim, on the port or in the registers, or whose flag
-        differs from the expected, with what was read and what was wanted."""
+        """Lanes, and the clock receiver as "clock", whose trim on the port or
+        in the registers, or whose flag, differs from the expected, with what
+        was read and what was wanted; and "status" where STATUS's range-end
+        bits differ from the flags wanted."""
         misses = {}
         for lane, wanted in enumerate(self.expected_trims()):
             read = result["trim_registers"][lane]
             if read != wanted or result["trims"][lane] != wanted[0]:
                 misses[lane] = {"port": result["trims"][lane], "registers": read, "wanted": wanted}
+        clock = self.expected_clock()
+        if result["clock_register"] != clock or result["clock_trim"] != clock[0]:
+            misses["clock"] = {"port": result["clock_trim"], "register": result["clock_register"], "wanted": clock}
+        any_end = clock[1] or any(flag for _, flag in self.expected_trims())
+        read_ends = [bool(result["status"] & TRIM_END), bool(result["status"] & CLOCK_END)]
+        if read_ends != [any_end, clock[1]]:
+            misses["status"] = {"trim_end_and_clock_end": read_ends, "wanted": [any_end, clock[1]]}
         return misses
 
     async def mission_check(self, words=24):
@@ -255,6 +282,15 @@ class Bench:
         driver.cancel()
         await self.write(CONTROL, 0)
         return good == words, good
+
+    def window_misses(self, result, failed_lanes=()):
+        """Good lanes whose code lies more than a code from the centre of
+        their window, with the distance; a good lane that the model gives no
+        window counts with None."""
+        good = [lane for lane in range(LANES) if lane not in failed_lanes]
+        centres = self.window_centres(good)
+        return {lane: None if centres[lane] is None else result["codes"][lane] - centres[lane] for lane in good
+                if centres[lane] is None or abs(result["codes"][lane] - centres[lane]) > 1}
 
     def window_centres(self, lanes):
         """Centre of the window that the training rules pick from each lane's table."""
@@ -314,17 +350,13 @@ async def check_trained(bench, name, result, failed_lanes, repaired, required=Tr
     good lane's code at the centre of its window, and what the case requires
     besides held."""
     status = result["status"]
-    good = [lane for lane in range(LANES) if lane not in failed_lanes]
-    centres = bench.window_centres(good)
-    # a good lane that the model gives no window counts as off centre, with None
-    off = {lane: None if centres[lane] is None else result["codes"][lane] - centres[lane] for lane in good
-           if centres[lane] is None or abs(result["codes"][lane] - centres[lane]) > 1}
+    off = bench.window_misses(result, failed_lanes)
     trims = bench.trim_misses(result)
     passed = (status & PASS and status & DONE and not status & (TIMEOUT | NO_CLOCK | REPAIR_FAILED)
               and result["failed"] == lane_mask(failed_lanes) and result["repair"] == repaired and not off
               and not trims and result["words"] <= 20000 and required)
     record(name, passed, status=hex(status), failed=hex(result["failed"]), repair=result["repair"],
-           word_clocks=result["words"], off_centre=off, trim_misses=trims, **extra)
+           word_clocks=result["words"], off_centre=off, trim_misses=trims, clock_trim=result["clock_trim"], **extra)
     return passed
 
 
@@ -377,7 +409,8 @@ async def reset_outputs(dut):
 # output ports in the order of the harness's unknown_ports bits
 MONITORED = ["u_tx.twck", "u_tx.tx_d", "u_tx.sb_ack", "u_tx.sb_ready", "u_rx.div_rstb", "u_rx.code", "u_rx.wck",
              "u_rx.data_out", "u_rx.reg_rdata", "u_rx.train_busy", "u_rx.train_done", "u_rx.train_pass",
-             "u_rx.sb_req", "u_rx.sb_cmd", "u_rx.sb_data", "u_rx.rx_cal", "u_rx.trim", "u_rx.clock_trim"]
+             "u_rx.sb_req", "u_rx.sb_cmd", "u_rx.sb_data", "u_rx.rx_cal", "u_rx.trim", "u_rx.clock_trim",
+             "u_rx.clock_cal", "u_tx.clock_hold"]
 
 
 @cocotb.test()
@@ -422,8 +455,8 @@ async def registers(dut):
 
 STEP_CALIBRATE = 7
 ALL_LANES = (1 << LANES) - 1
-# word clocks of rx_cal: 32 codes, each 6 words settling and 2 words a lane
-CALIBRATION_WORDS = 32 * (6 + 2 * LANES)
+# word clocks of rx_cal: 32 codes, each 8 words settling and 2 words a lane
+CALIBRATION_WORDS = 32 * (8 + 2 * LANES)
 # tck1 cycles watched after calibration for the training sequence to return
 QUIET_AFTER = 400
 
@@ -437,9 +470,10 @@ async def watch_quiet(dut):
     """tx_d on every tck1 cycle from the start of calibration until
     QUIET_AFTER cycles after rx_cal falls: the cycles while rx_cal is high,
     those of them with any lane's bits set, the cycles before and after with
-    any set, and the rx_cal values other than none or every lane."""
+    any set, the rx_cal values other than none or every lane, and the trim
+    codes on the last cycle that rx_cal was high."""
     await calibration_step(dut)
-    found = {"held": 0, "held_sending": 0, "sending_before": 0, "sending_after": 0, "partial": []}
+    found = {"held": 0, "held_sending": 0, "sending_before": 0, "sending_after": 0, "partial": [], "released": None}
     after = None
     while after is None or after < QUIET_AFTER:
         await FallingEdge(dut.tck1)
@@ -450,6 +484,7 @@ async def watch_quiet(dut):
         if held:
             found["held"] += 1
             found["held_sending"] += sending
+            found["released"] = unpack(dut.trim.value.to_unsigned(), TRIM_BITS, LANES)
         elif found["held"]:
             after = (after or 0) + 1
             found["sending_after"] += sending
@@ -462,8 +497,9 @@ async def watch_quiet(dut):
 async def offset_calibration(dut):
     """Calibration sets every lane's trim code by the rule of the logic, with
     lanes of both signs of offset, while the transmit die sends all-zero
-    words on every lane; the codes and flags read back through the
-    registers, and the clock receiver's trim stays at its field's value."""
+    words on every lane, and every code is in place before rx_cal falls; the
+    codes and flags, and the clock receiver's, read back through the
+    registers."""
     bench = Bench(dut)
     await bench.start()
     watcher = cocotb.start_soon(watch_quiet(dut))
@@ -480,11 +516,15 @@ async def offset_calibration(dut):
     record("quiet_while_calibrating", held_enough and not quiet["held_sending"] and not quiet["partial"]
            and quiet["sending_after"] > 0, **(quiet or {"watch": "did not finish"}))
 
+    # every receiver leaves calibration on its own code
+    released = None if quiet is None else quiet["released"]
+    record("trims_set_before_release", released == codes, released=released, wanted=codes)
+
     read = await bench.trim_registers()
-    clock_trim = await bench.read(CLOCK_TRIM)
+    clock = await bench.clock_register()
     record("trims_read_back", read == expected and [code for code, _ in read] == result["trims"]
-           and clock_trim == 16 and int(dut.clock_trim.value) == 16, read=read, wanted=expected,
-           port=result["trims"], clock_trim=clock_trim)
+           and clock == bench.expected_clock() and int(dut.clock_trim.value) == clock[0], read=read, wanted=expected,
+           port=result["trims"], clock=clock, clock_wanted=bench.expected_clock())
 
 
 @cocotb.test()
@@ -1082,3 +1122,149 @@ async def spread_beyond(dut):
     await bench.start()
     result = await bench.train()
     await check_mission(bench, "spread_beyond", result, [6], 6, extra_bits=extra)
+
+
+# the longest delays from a trim code's change to the reading that the logic allows
+DATA_TRIM_DELAY_PS = 12000
+CLOCK_TRIM_DELAY_PS = 14000
+
+
+async def clock_receiver(dut, table_name, name):
+    """A clock receiver 3 sigma off calibrates to the code that the rule
+    gives its mask, inside the range, and the link trains and carries
+    aligned mission words."""
+    bench = Bench(dut, table_name)
+    await bench.start()
+    result = await bench.train()
+    wanted = bench.expected_clock()
+    await check_mission(bench, name, result, [], NO_LANE, required=not wanted[1] and wanted[0] != TRIM_MIDDLE,
+                        clock_wanted=wanted, clock_offset_mv=bench.tables["clock"]["offset_mv"])
+
+
+@cocotb.test()
+async def clock_receiver_high(dut):
+    await clock_receiver(dut, "clock_high", "clock_receiver_high")
+
+
+@cocotb.test()
+async def clock_receiver_low(dut):
+    await clock_receiver(dut, "clock_low", "clock_receiver_low")
+
+
+@cocotb.test()
+async def clock_beyond_range(dut):
+    """A clock receiver that no trim code brings through zero takes code 0
+    with its flag, STATUS reports it, and training ends done without a pass,
+    because no spare can stand in for the clock receiver. The data lanes
+    still calibrate and train, so their codes read back."""
+    bench = Bench(dut, "clock_beyond")
+    await bench.start()
+    result = await bench.train()
+    status = result["status"]
+    wanted = bench.expected_clock()
+    trims = bench.trim_misses(result)
+    passed = (wanted == [0, True] and status & DONE and status & TRIM_END and status & CLOCK_END
+              and not status & (PASS | TIMEOUT | NO_CLOCK | REPAIR_FAILED | TX_RESET) and dut.train_pass.value == 0
+              and result["failed"] == 0 and result["repair"] == NO_LANE and not trims
+              and not bench.window_misses(result))
+    record("clock_beyond_reported", passed, status=hex(status), clock_register=result["clock_register"],
+           clock_wanted=wanted, failed=hex(result["failed"]), repair=result["repair"], trim_misses=trims,
+           off_centre=bench.window_misses(result), clock_offset_mv=bench.tables["clock"]["offset_mv"])
+
+
+@cocotb.test()
+async def flagged_lane(dut):
+    """A single data lane beyond its trim range, with no lane failing the
+    sweep, is mapped onto the spare, STATUS reports the range end, and the
+    logical lanes carry aligned mission words."""
+    bench = Bench(dut, "flagged")
+    await bench.start()
+    result = await bench.train()
+    lane = bench.tables["flagged_lane"]
+    flagged = result["trim_registers"][lane] == [31, True]
+    await check_mission(bench, "flagged_lane_repaired", result, [], lane, required=flagged,
+                        lane_trim=result["trim_registers"][lane])
+
+
+@cocotb.test()
+async def clock_trim_write_while_busy(dut):
+    """CLOCK_TRIM writes in the clock receiver's sweep and in the fine sweep
+    are ignored: the sweep goes on to the calibrated code, which the port
+    and the register keep."""
+    bench = Bench(dut)
+    await bench.start()
+    wanted = bench.expected_clock()
+    written = (wanted[0] + 9) % 32
+    training = cocotb.start_soon(bench.train())
+    seen = {}
+    while dut.clock_cal.value != 1:
+        await RisingEdge(dut.refclk)
+    await ClockCycles(dut.refclk, 100)
+    await bench.write(CLOCK_TRIM, written)
+    seen["in_clock_sweep"] = int(dut.clock_trim.value)
+    while int(dut.u_rx.u_train.step.value) != STEP_FINE:
+        await RisingEdge(dut.refclk)
+    await bench.write(CLOCK_TRIM, written)
+    await ClockCycles(dut.refclk, 4)
+    seen["in_fine_sweep"] = [int(dut.clock_trim.value), await bench.clock_register()]
+    result = await training
+    kept = seen["in_fine_sweep"] == [wanted[0], wanted] and seen["in_clock_sweep"] != written
+    await check_mission(bench, "clock_trim_write_while_busy", result, [], NO_LANE, required=kept, written=written,
+                        seen=seen, clock_wanted=wanted)
+
+
+@cocotb.test()
+async def trim_response_delayed(dut):
+    """Every receiver's calibration reading follows a new trim code only
+    after the longest delay that the logic allows, data and clock, and every
+    trim code still comes out by the rule."""
+    bench = Bench(dut, "delayed", trim_delay_ps=DATA_TRIM_DELAY_PS, clock_trim_delay_ps=CLOCK_TRIM_DELAY_PS)
+    await bench.start()
+    result = await bench.train()
+    await check_mission(bench, "trim_response_delayed", result, [], NO_LANE, data_delay_ps=DATA_TRIM_DELAY_PS,
+                        clock_delay_ps=CLOCK_TRIM_DELAY_PS)
+
+
+@cocotb.test()
+async def reset_in_clock_calibration(dut):
+    """A reset in the clock receiver's sweep drops clock_cal and clock_hold
+    at once, returns the clock trim, written before the training, to 16,
+    lets the forwarded clock run, and leaves no output unknown."""
+    bench = Bench(dut)
+    await bench.start()
+    await bench.write(CLOCK_TRIM, 5)
+    await bench.write(CONTROL, START)
+    sweeping = False
+    for _ in range(2000):
+        await RisingEdge(dut.refclk)
+        if dut.clock_cal.value == 1 and dut.clock_hold.value == 1 and int(dut.clock_trim.value) == 20:
+            sweeping = True
+            break
+    dut.monitor_on.value = 1
+    await FallingEdge(dut.refclk)
+    dut.rst_n.value = 0
+    await Timer(1, unit="ns")
+    during = {"clock_cal": int(dut.clock_cal.value), "clock_hold": int(dut.clock_hold.value),
+              "clock_trim": int(dut.clock_trim.value)}
+    await Timer(20, unit="ns")
+    dut.rst_n.value = 1
+    await Timer(200, unit="ns")
+    levels = set()
+    for _ in range(40):
+        await Timer(50, unit="ps")
+        levels.add(str(dut.ck.value))
+    after = {"clock_cal": int(dut.clock_cal.value), "clock_hold": int(dut.clock_hold.value),
+             "clock_trim": int(dut.clock_trim.value)}
+    register = await bench.clock_register()
+    status = await bench.read(STATUS)
+    await Timer(1, unit="ns")
+    dut.monitor_on.value = 0
+    unknown = int(dut.unknown_samples.value.to_unsigned())
+    ports = int(dut.unknown_ports.value.to_unsigned())
+    middle = {"clock_cal": 0, "clock_hold": 0, "clock_trim": TRIM_MIDDLE}
+    passed = (sweeping and during == middle and after == middle and register == [TRIM_MIDDLE, False]
+              and not status & BUSY and unknown == 0 and levels == {"0", "1"})
+    record("reset_in_clock_calibration", passed, sweep_reached=sweeping, during=during, after=after,
+           ck_levels=sorted(levels),
+           register=register, status=hex(status), unknown_samples=unknown,
+           unknown_ports=[name for bit, name in enumerate(MONITORED) if ports >> bit & 1])

@@ -2,10 +2,11 @@
 
 // Both dies' logic with the clocks of the bench. The analog lanes between
 // them are the link model's decision tables (arcplate.bus), loaded from
-// tables_ID_latency.hex, tables_ID_clean.hex, tables_ID_masks.hex and
-// tables_ID_calibration.hex in the folder that +tables= names; the deserializer divider is modelled as a
-// divide-by-four of ck held in reset by div_rstb, which leaves reset on the
-// next ck edge whose place among the eight ck edges of a word is div_hold.
+// tables_ID_latency.hex, tables_ID_clean.hex, tables_ID_masks.hex,
+// tables_ID_calibration.hex and tables_ID_clock.hex in the folder that
+// +tables= names; the deserializer divider is modelled as a divide-by-four of
+// ck held in reset by div_rstb, which leaves reset on the next ck edge whose
+// place among the eight ck edges of a word is div_hold.
 module logic_harness
   import arcplate_pkg::*;
 #(
@@ -15,6 +16,8 @@ module logic_harness
   input  logic                         tx_rst_n,
   input  logic                         tx_late,
   input  logic [31:0]                  ack_delay,
+  input  logic [31:0]                  trim_delay,
+  input  logic [31:0]                  clock_trim_delay,
   input  logic [2:0]                   div_hold,
   input  logic [1:0]                   ck_mode,
   input  logic                         link_forced,
@@ -41,6 +44,8 @@ module logic_harness
   output logic [PHYS_LANES-1:0]        rx_cal,
   output logic [PHYS_LANES*TRIM_BITS-1:0] trim,
   output logic [TRIM_BITS-1:0]         clock_trim,
+  output logic                         clock_cal,
+  output logic                         clock_hold,
   output logic                         refclk,
   output logic                         tck1,
   output logic                         twck,
@@ -55,7 +60,7 @@ module logic_harness
   output logic [31:0]                  busy_refclks,
   output logic [31:0]                  received_low,
   output logic [31:0]                  unknown_samples,
-  output logic [17:0]                  unknown_ports
+  output logic [19:0]                  unknown_ports
 );
 
   // clocks: tck1 and the forwarded ck share one source; refclk is a separate
@@ -87,12 +92,26 @@ module logic_harness
     forever #(CK_PERIOD / 2) ck_source = ~ck_source;
   end
 
+  // While the transmit die holds the forwarded clock, ck is the clock
+  // receiver's static output: its calibration reading with cal high, and
+  // low otherwise, as the line is. That reading follows a new trim code
+  // clock_trim_delay ps later. ck_mode holds a broken clock path either way.
+  logic [31:0] clock_mask [1];
+  logic [31:0] clock_readings;
+  logic [TRIM_BITS-1:0] clock_trim_seen;
+  logic clock_level;
+
+  initial clock_trim_seen = TRIM_MIDDLE;
+  always @(clock_trim) clock_trim_seen <= #(clock_trim_delay) clock_trim;
+
   always_comb
     case (ck_mode)
       2'd1: ck = 1'b0;
       2'd2: ck = 1'b1;
-      default: ck = ck_source;
+      default: ck = !clock_hold ? ck_source : clock_cal && clock_readings[clock_trim_seen];
     endcase
+
+  assign clock_level = ck;
 
   logic running;
 
@@ -119,9 +138,10 @@ module logic_harness
   // ending at it. While rx_cal holds a lane's receiver, each sampler takes
   // the sign of the offset at the lane's trim code from the calibration
   // masks (bit k for code k, even and odd sampler by the bit's parity as in
-  // the decision masks), whatever was sent. history holds the sent bits in time order, the newest at
-  // the top, and the mask files index the nine bits oldest first. stream
-  // holds the received bits the same way.
+  // the decision masks), whatever was sent, and that reading follows a new
+  // code trim_delay ps later. history holds the sent bits in time order, the
+  // newest at the top, and the mask files index the nine bits oldest first.
+  // stream holds the received bits the same way.
   localparam int CODES = 1 << CODE_BITS;
   localparam int DEPTH = 128;
   localparam int STREAM = 64;
@@ -133,6 +153,7 @@ module logic_harness
   logic [DEPTH-1:0] history [PHYS_LANES];
   logic [STREAM-1:0] stream [PHYS_LANES];
   logic [PHYS_LANES*HALF-1:0] tx_held;
+  logic [PHYS_LANES*TRIM_BITS-1:0] trim_seen;
   logic [31:0] received_count;
   string folder, name;
 
@@ -148,7 +169,13 @@ module logic_harness
     $readmemh(name, masks);
     name = $sformatf("%s/tables_%0d_calibration.hex", folder, table_id);
     $readmemh(name, calibration);
+    name = $sformatf("%s/tables_%0d_clock.hex", folder, table_id);
+    $readmemh(name, clock_mask);
+    clock_readings = clock_mask[0];
   end
+
+  initial trim_seen = {PHYS_LANES{TRIM_MIDDLE}};
+  always @(trim) trim_seen <= #(trim_delay) trim;
 
   initial begin
     received_count = 0;
@@ -188,7 +215,7 @@ module logic_harness
         end
       end
       if (rx_cal[lane]) begin
-        reading = trim[lane*TRIM_BITS +: TRIM_BITS];
+        reading = trim_seen[lane*TRIM_BITS +: TRIM_BITS];
         word = {HALF/2{calibration[2*lane + 1][reading], calibration[2*lane][reading]}};
       end
       if (flip_arm && flip_lane == lane)
@@ -232,7 +259,7 @@ module logic_harness
   // from 60 ps after it rises: samples that held an unknown bit, and the
   // ports that did. The loop sleeps while monitor_on is low, because it
   // would otherwise cost a sixth of a training's time.
-  logic [17:0] unknown_now;
+  logic [19:0] unknown_now;
 
   initial begin
     unknown_samples = 0;
@@ -241,7 +268,8 @@ module logic_harness
       wait (monitor_on);
       #60;
       while (monitor_on) begin
-        unknown_now = {$isunknown(u_rx.clock_trim), $isunknown(u_rx.trim), $isunknown(u_rx.rx_cal),
+        unknown_now = {$isunknown(u_tx.clock_hold), $isunknown(u_rx.clock_cal),
+                       $isunknown(u_rx.clock_trim), $isunknown(u_rx.trim), $isunknown(u_rx.rx_cal),
                        $isunknown(u_rx.sb_data), $isunknown(u_rx.sb_cmd), $isunknown(u_rx.sb_req),
                        $isunknown(u_rx.train_pass), $isunknown(u_rx.train_done), $isunknown(u_rx.train_busy),
                        $isunknown(u_rx.reg_rdata), $isunknown(u_rx.data_out), $isunknown(u_rx.wck),
@@ -254,9 +282,14 @@ module logic_harness
     end
   end
 
-  always @(posedge wck or negedge rst_n)
-    if (!rst_n) busy_words <= '0;
-    else if (train_busy) busy_words <= busy_words + 1;
+  // word clocks of training counted on the forwarded clock's source, which
+  // runs on while the transmit die holds ck and so the word clock
+  logic [34:0] busy_ck;
+
+  always @(posedge ck_source or negedge rst_n)
+    if (!rst_n) busy_ck <= '0;
+    else if (train_busy) busy_ck <= busy_ck + 1;
+  assign busy_words = busy_ck[34:3];
 
   always @(posedge refclk or negedge rst_n)
     if (!rst_n) busy_refclks <= '0;
@@ -281,7 +314,8 @@ module logic_harness
     .sb_cmd(sb_cmd),
     .sb_data(sb_data),
     .sb_ack(sb_ack_sent),
-    .sb_ready(sb_ready)
+    .sb_ready(sb_ready),
+    .clock_hold(clock_hold)
   );
 
   arcplate_rx u_rx (
@@ -295,6 +329,8 @@ module logic_harness
     .rx_cal(rx_cal),
     .trim(trim),
     .clock_trim(clock_trim),
+    .clock_cal(clock_cal),
+    .clock_level(clock_level),
     .wck(wck),
     .data_out(data_out),
     .reg_addr(reg_addr),
