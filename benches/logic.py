@@ -61,8 +61,8 @@ RANGE_LANES = {2: 0, 14: 31}
 RANGE_BEYOND_MV = 2.0
 # the one lane drawn beyond the trim range, which takes the spare
 FLAGGED_LANE = 10
-# the clock receiver's untrimmed offsets of its own cases (mV): 3 sigma
-# either way, and one beyond the top of the trim range by RANGE_BEYOND_MV
+# the clock receiver's untrimmed offsets (mV) of the cases 3 sigma either
+# way; clock_beyond_mv gives the one beyond the trim range
 CLOCK_SIGMAS = 3
 CLOCK_OFFSETS_MV = {"clock_high": CLOCK_SIGMAS * OFFSET_SIGMA_MV, "clock_low": -CLOCK_SIGMAS * OFFSET_SIGMA_MV}
 # A reading that lags its code only moves a result where a stale 1 lands on
