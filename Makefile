@@ -79,8 +79,14 @@ supply-domains: setup
 		--out build/supply_domains/rx_low > build/supply_domains/rx_low.log
 
 # lane_4mm at ss on random neighbour data of three seeds, then with -25 ps of
-# skew, one run after another; every run is recorded even when one fails
+# skew, then at a second mismatch seed, one run after another; every run is
+# recorded even when one fails.
+# Mismatch seed 22 leaves the data receiver the largest trimmed offset of the 64
+# at ss (+2.51 mV at code 16, where its middle trim step is 2.2 steps wide),
+# while the seed that the bench finds worst there owes its margin mostly to the
+# clock receiver. The two cover both receivers.
 MISSION_SEEDS ?= 7 2026 1
+SECOND_MISMATCH_SEED ?= 22
 mission-data: setup
 	mkdir -p build/mission_data
 	status=0; \
@@ -90,6 +96,9 @@ mission-data: setup
 	done; \
 	$(PYTHON) -u benches/lane.py lane_4mm --corner ss --skew-ps -25 \
 		--out build/mission_data/skew_minus_25 > build/mission_data/skew_minus_25.log 2>&1 || status=1; \
+	$(PYTHON) -u benches/lane.py lane_4mm --corner ss --mismatch-seed $(SECOND_MISMATCH_SEED) \
+		--out build/mission_data/mismatch_$(SECOND_MISMATCH_SEED) \
+		> build/mission_data/mismatch_$(SECOND_MISMATCH_SEED).log 2>&1 || status=1; \
 	exit $$status
 
 # margin benches with the estimated wire loads, the receiver's doubled and all doubled;

@@ -1196,17 +1196,17 @@ def trim_table(found, name):
     return table * 1e3
 
 
-def lane_offsets(corner, folder):
-    """Input-referred offsets of the data and clock receivers at the lane's
-    mismatch seed, at every trim code, and the code where each receiver's
-    output flips in calibration. The untrimmed offset is the one at the
+def lane_offsets(corner, folder, seed=None):
+    """Input-referred offsets of the data and clock receivers at a mismatch
+    seed, the lane's by default, at every trim code, and the code where each
+    receiver's output flips in calibration. The untrimmed offset is the one at the
     trim's reset code. Calibration holds the node on vm, which sits a little
     off the middle of VH and VL, so the offset that it reads as zero is
     taken at the flip."""
     receiver = receiver_module()
     try:
         measure, outputs, crossing = receiver.trim_offsets, receiver.calibration_outputs, receiver.crossing_code
-        seed, failure = receiver.LANE_SEED, receiver.ReceiverError
+        seed, failure = receiver.LANE_SEED if seed is None else seed, receiver.ReceiverError
     except AttributeError as err:
         raise CharacteriseError("the receivers' offsets need trim_offsets(), calibration_outputs(), "
                                 f"crossing_code() and LANE_SEED from arcplate.receiver ({err})") from err

@@ -494,3 +494,98 @@ def far_pad_edges(corner, folder):
         raise ReceiverError(f"{folder / 'far.dat'}: {data.shape}, expected 2 columns")
     supply = spice.corner_supplies(corner)["vddtx"]
     return edge_times(data[:, 0], data[:, 1], supply, 0.2e-9, 1.2e-9)
+
+
+
+
+def stepped_codes(codes, supply):
+    """Sources of t0 to t4 that set codes[i] while a source vstep sits at i.
+    A DC sweep of vstep then walks the codes, each point starting from the
+    last one's solution, which costs a fifth of an operating point a code."""
+    lines = ["vstep step 0 0"]
+    for bit in range(CODE_BITS):
+        terms = [f"(abs(v(step)-{index})<0.5)" for index, code in enumerate(codes) if code >> bit & 1]
+        lines.append(f"bt{bit} t{bit} 0 v={supply:.4f}*({'+'.join(terms) or '0'})")
+    return lines
+
+
+def code_sweep_deck(corner, cases, thresholds, text=None):
+    """Each case's receivers at every trim code, in and out of calibration.
+
+    Out of calibration the node is forced to the case's own threshold, where
+    the receiver's offset is that threshold less the middle of VH and VL. In
+    calibration the pad is held and the node sits where calibration holds
+    it. thresholds maps a case to {receiver: volts}.
+    """
+    text = text if text is not None else netlist()
+    supply = spice.corner_supplies(corner)["vdd"]
+    lines = ["receiver offsets and held nodes over the trim codes", spice.header_for(corner),
+             spice.ESTIMATE_PARAMS, text, probe_frontend(text), LOAD,
+             ".subckt code_receiver node out cal t0 t1 t2 t3 t4 vdd vss",
+             "xbias vh vl cal t0 t1 t2 t3 t4 vdd vss rx_bias",
+             "xfront vss out vh vl cal vdd vss node rx_frontend_probe",
+             "xload out vdd vss receiver_load",
+             ".ends code_receiver",
+             "vdd vdd 0 {vdd}", f"vcalhigh calhigh 0 {supply:.4f}", "vcallow callow 0 0",
+             *stepped_codes(CODES, supply)]
+    vectors = []
+    for receiver in RECEIVERS:
+        lines += [f"xheld_{receiver} held_{receiver} heldout_{receiver} calhigh t0 t1 t2 t3 t4 vdd 0 code_receiver",
+                  f"x{receiver} node_{receiver} out_{receiver} callow t0 t1 t2 t3 t4 vdd 0 code_receiver",
+                  f"vforce_{receiver} node_{receiver} 0 {supply / 2:.4f}"]
+        vectors += [f"v(held_{receiver})", f"v(x{receiver}.vh)", f"v(x{receiver}.vl)"]
+    control = [".control", "set wr_singlescale", "option numdgt=7"]
+    for name, drawn in cases.items():
+        for receiver in RECEIVERS:
+            control += alter_lines(drawn[receiver], f"x{receiver}")
+            control += alter_lines(drawn[receiver], f"xheld_{receiver}")
+            control.append(f"alter vforce_{receiver} dc={thresholds[name][receiver]:.7f}")
+        control += [f"dc vstep 0 {len(CODES) - 1} 1", f"wrdata codes_{name}.dat {' '.join(vectors)}",
+                    "destroy all"]
+    lines += control + ["quit 0", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def read_code_sweep(path, threshold):
+    """{receiver: {"offsets": [volts], "held": [volts]}} at codes 0 to 31
+    from one written code sweep, threshold {receiver: volts}."""
+    data = read_columns(path, 3 * len(RECEIVERS))
+    if data.shape[0] != len(CODES) or not np.allclose(data[:, 0], CODES) or not np.isfinite(data).all():
+        raise ReceiverError(f"{path}: {data.shape[0]} rows, expected codes 0 to {CODES[-1]}")
+    result = {}
+    for index, receiver in enumerate(RECEIVERS):
+        held, vh, vl = data[:, 1 + 3 * index:4 + 3 * index].T
+        # a seed's trim need not rise at every step, and calibration takes it as it is
+        result[receiver] = {"offsets": (threshold[receiver] - (vh + vl) / 2).tolist(), "held": held.tolist()}
+    return result
+
+
+def seed_tables(corner, folder, seeds=SEEDS, text=None):
+    """Each seed's threshold, and its offsets and held node at every trim
+    code, of both receivers, in volts: {seed: {receiver: {"threshold",
+    "offsets", "held"}}}. Calibration reads 1 at the codes where the held
+    node lies above the threshold.
+
+    The thresholds come from one node sweep a seed at the untrimmed code,
+    and the codes from one code sweep a seed with the node forced there.
+    """
+    text = text if text is not None else netlist()
+    folder = Path(folder)
+    cases = {run_name(seed): draws(seed, text) if seed is not None else zero_draws(text) for seed in seeds}
+    levels = case_levels(corner, folder / "thresholds", cases, text)
+    thresholds = {name: {receiver: pair[receiver][0] for receiver in RECEIVERS} for name, pair in levels.items()}
+    spice.run(code_sweep_deck(corner, cases, thresholds, text), folder / "codes", "codes", timeout=1800)
+    result = {}
+    for seed in seeds:
+        name = run_name(seed)
+        found = read_code_sweep(folder / "codes" / f"codes_{name}.dat", thresholds[name])
+        result[seed] = {}
+        for receiver in RECEIVERS:
+            trip, vh, vl = levels[name][receiver]
+            untrimmed = found[receiver]["offsets"][UNTRIMMED_CODE]
+            if abs(untrimmed - (trip - (vh + vl) / 2)) > 0.05e-3:
+                raise ReceiverError(f"seed {name}: the {receiver} receiver's untrimmed offset is "
+                                    f"{untrimmed * 1e3:.3f} mV in the code sweep and "
+                                    f"{(trip - (vh + vl) / 2) * 1e3:.3f} mV in the node sweep")
+            result[seed][receiver] = dict(found[receiver], threshold=trip)
+    return result

@@ -158,23 +158,19 @@ def code_alters(code, width):
 
 
 def trim_sources(data, clock):
-    """Calibration off, and both receivers' trim codes, the data receiver's
-    stepping from the untrimmed code to its own before the preamble. A
-    trimmed receiver has next to no offset, so its operating point can land
-    on the latch's balance point, and the chain behind it at mid-rail, where
-    gmin and source stepping fail (tt at code 24). Untrimmed, the latch
-    takes a side."""
+    """Calibration off, and both receivers' trim codes, each stepping from
+    the untrimmed code to its own before the preamble. A trimmed receiver
+    has next to no offset, so its operating point can land on the latch's
+    balance point, and the chain behind it at mid-rail, where gmin and
+    source stepping fail (tt at code 24). Untrimmed, the latch takes a side."""
     lines = ["vcal cal_src 0 dc 0", f"rcal cal_src cal {SOURCE_OHMS}"]
     for prefix, code in (("t", data), ("ct", clock)):
         if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or not 0 <= code < model.TRIM_CODES:
             raise BenchError(f"trim code {code!r} is outside 0 to {model.TRIM_CODES - 1}")
         for bit in range(TRIM_BITS):
             level = VDD * ((code >> bit) & 1)
-            if prefix == "t":
-                start = VDD * ((model.TRIM_MID >> bit) & 1)
-                source = f"pwl(0 {start:.4f} {TRIM_STEP:.4e} {start:.4f} {TRIM_STEP + RAMP:.4e} {level:.4f})"
-            else:
-                source = f"dc {level:.4f}"
+            start = VDD * ((model.TRIM_MID >> bit) & 1)
+            source = f"pwl(0 {start:.4f} {TRIM_STEP:.4e} {start:.4f} {TRIM_STEP + RAMP:.4e} {level:.4f})"
             lines.append(f"v{prefix}{bit} {prefix}{bit}_src 0 {source}")
             lines.append(f"r{prefix}{bit} {prefix}{bit}_src {prefix}{bit} {SOURCE_OHMS}")
     return "\n".join(lines)
@@ -402,7 +398,7 @@ def neighbour_lag(timing, params):
     return lag - UI if lag > UI / 2 else lag
 
 
-def lane_deck(config, count, timing, code, width, streams, skew=0.0, trim=model.TRIM_MID):
+def lane_deck(config, count, timing, code, width, streams, skew=0.0, trim=model.TRIM_MID, clock_trim=model.TRIM_MID):
     trace = config["trace"]
     sent, sources = transmit_sources(count, skew=skew)
     lines = [f"{config['name']} PRBS7 lane bench",
@@ -421,7 +417,7 @@ def lane_deck(config, count, timing, code, width, streams, skew=0.0, trim=model.
                      "vrxclock vdd_clock 0 {vdd}\nvneighbour vdd_neighbour 0 {vddtx}\n")
     lines.append(sources)
     lines.append(code_sources(code, width))
-    lines.append(trim_sources(trim, model.TRIM_MID))
+    lines.append(trim_sources(trim, clock_trim))
     lines.append(f"vrstb rstb_src 0 pwl(0 0 {RESET_RELEASE:.4e} 0 {RESET_RELEASE + RAMP:.4e} {{vdd}})")
     lines.append(f"rrstb rstb_src rstb {SOURCE_OHMS}")
     lines.append(neighbour_sources(streams, timing["neighbour_delay"]))
@@ -733,6 +729,140 @@ def calibrated_trim(offsets):
     return bus.calibration_code(masks)[0]
 
 
+def clock_view(offsets):
+    """The clock receiver's offsets under the names that the data lanes' calibration reads."""
+    try:
+        return {"trim_offset_data_mv": offsets["trim_offset_clock_mv"],
+                "calibration_offset_data_mv": offsets["calibration_offset_clock_mv"]}
+    except (KeyError, TypeError) as err:
+        raise BenchError(f"the clock receiver's offsets are missing: {err}") from err
+
+
+def clock_trim(offsets):
+    """The clock receiver's trim code and where it came from. The logic's
+    own rule is taken where the bus model has one; until then the code is
+    the one that the data lanes' rule gives on the clock receiver's offsets."""
+    rule = getattr(bus, "clock_calibration_code", None)
+    if rule is not None:
+        found = rule(offsets)
+        code = found[0] if isinstance(found, tuple) else found
+        source = "logic"
+    else:
+        masks = bus.calibration_masks(clock_view(offsets), [None] * bus.LANES)[LANE_POSITION]
+        code = bus.calibration_code(masks)[0]
+        source = "predicted"
+    if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or not 0 <= code < model.TRIM_CODES:
+        raise BenchError(f"clock trim code {code!r} is outside 0 to {model.TRIM_CODES - 1}")
+    return int(code), source
+
+
+def residual_lines(params):
+    """Each receiver's offset at the code it runs, in mV and in steps of its own trim."""
+    lines = []
+    for name in receiver.RECEIVERS:
+        table = np.asarray(params[f"trim_offset_{name}_mv"], dtype=float)
+        step = (table[-1] - table[0]) / (table.size - 1)
+        offset = float(params[f"offset_{name}_mv"])
+        lines += [f"trim_code_{name} = {params[f'trim_{name}_code']}",
+                  f"residual_{name}_mv = {offset:.2f}",
+                  f"residual_{name}_steps = {offset / step:.2f}"]
+    return lines
+
+
+def seed_trim(entry):
+    """The code that the logic's calibration sets on one receiver of a
+    mismatch seed, from receiver.seed_tables(), and the offset (mV) left
+    there. Calibration reads 1 at the codes where the held node lies above
+    the threshold."""
+    try:
+        threshold = float(entry["threshold"])
+        held = np.asarray(entry["held"], dtype=float)
+        offsets = np.asarray(entry["offsets"], dtype=float)
+    except (KeyError, TypeError, ValueError) as err:
+        raise BenchError(f"a seed's receiver table is garbled: {err}") from err
+    if held.shape != (model.TRIM_CODES,) or offsets.shape != (model.TRIM_CODES,) \
+            or not np.isfinite(held).all() or not np.isfinite(offsets).all() or not np.isfinite(threshold):
+        raise BenchError(f"a seed's receiver table needs {model.TRIM_CODES} finite held levels and offsets")
+    mask = bus.bits_to_mask(threshold < held)
+    code = bus.calibration_code([mask, mask])[0]
+    return code, float(offsets[code]) * 1e3
+
+
+def seed_candidates(tables):
+    """Each seed's untrimmed offsets, predicted trim codes and the offsets
+    left there, in mV: {seed: {"untrimmed": {receiver: mV}, "code": ...,
+    "residual": ...}}."""
+    if not tables:
+        raise BenchError("no mismatch seed was measured")
+    found = {}
+    for seed, pair in tables.items():
+        entry = {"untrimmed": {}, "code": {}, "residual": {}}
+        for name in receiver.RECEIVERS:
+            if not isinstance(pair, dict) or name not in pair:
+                raise BenchError(f"seed {seed} has no {name} receiver")
+            code, residual = seed_trim(pair[name])
+            entry["untrimmed"][name] = float(pair[name]["offsets"][model.TRIM_MID]) * 1e3
+            entry["code"][name] = code
+            entry["residual"][name] = residual
+        found[seed] = entry
+    return found
+
+
+def seed_margin(params, residual):
+    """The model's margin (UI) at the code it trains to, with both receivers
+    at the given offsets (mV), on the lane bench's PRBS7 patterns."""
+    lane = dict(params, offset_data_mv=residual["data"], offset_clock_mv=residual["clock"])
+    code = model.centre_code(lane)
+    return model.simulate(lane, code)["margin_ui"], code
+
+
+def worst_seed(margins):
+    """The seed of least margin and the next, from {seed: margin in UI};
+    equal margins go to the lower seed."""
+    if len(margins) < 2:
+        raise BenchError(f"choosing a seed needs at least two, got {len(margins)}")
+    for seed, margin in margins.items():
+        if isinstance(margin, bool) or not isinstance(margin, (int, float, np.integer, np.floating)) \
+                or not np.isfinite(margin):
+            raise BenchError(f"seed {seed} has margin {margin!r}")
+    order = sorted(margins, key=lambda seed: (margins[seed], seed))
+    return order[0], order[1]
+
+
+def choose_seed(tables, params):
+    """The seed at which the model, with both receivers trimmed as the logic
+    would trim them, leaves the least margin, the runner-up, and the lines
+    that the bench prints about them."""
+    candidates = seed_candidates(tables)
+    margins, codes = {}, {}
+    for seed, entry in candidates.items():
+        margins[seed], codes[seed] = seed_margin(params, entry["residual"])
+    chosen, runner_up = worst_seed(margins)
+    lines = [f"selection_seeds = {len(candidates)}"]
+    for prefix, seed in (("selection", chosen), ("selection_runner_up", runner_up)):
+        entry = candidates[seed]
+        lines.append(f"{prefix}_seed = {seed}")
+        for name in receiver.RECEIVERS:
+            lines += [f"{prefix}_untrimmed_{name}_mv = {entry['untrimmed'][name]:.2f}",
+                      f"{prefix}_trim_{name} = {entry['code'][name]}",
+                      f"{prefix}_residual_{name}_mv = {entry['residual'][name]:.2f}"]
+        lines += [f"{prefix}_deskew_code = {codes[seed]}", f"{prefix}_model_margin_ui = {margins[seed]:.4f}"]
+    largest = {name: max(candidates, key=lambda seed: abs(candidates[seed]['residual'][name]))
+               for name in receiver.RECEIVERS}
+    for name, seed in largest.items():
+        lines.append(f"selection_largest_residual_{name}_mv = {candidates[seed]['residual'][name]:.2f} "
+                     f"(seed {seed})")
+    return chosen, candidates[chosen], lines
+
+
+def mismatch_option(text):
+    if text == "worst":
+        return text
+    if not text.isdigit() or int(text) < 1:
+        raise argparse.ArgumentTypeError(f"expected worst or a seed of 1 or more, got {text!r}")
+    return int(text)
+
+
 def trained_code(params, folder, trim):
     """The code that the training logic finds for this lane on the model. The
     lane's clock-to-data offset is its own skew, so the other lanes train on
@@ -745,6 +875,9 @@ def trained_code(params, folder, trim):
         raise BenchError(f"training on the model did not pass: {record}")
     if trims[LANE_POSITION] != trim:
         raise BenchError(f"the logic calibrated trim code {trims[LANE_POSITION]}, the lane runs {trim}")
+    clock = record.get("clock_trim")
+    if clock is not None and clock != params["trim_clock_code"]:
+        raise BenchError(f"the logic calibrated clock trim code {clock}, the lane runs {params['trim_clock_code']}")
     return codes[LANE_POSITION], record
 
 
@@ -759,9 +892,8 @@ def print_parameters(params):
     table = params["trim_offset_data_mv"]
     print(f"untrimmed_offset_data_mv = {table[model.TRIM_MID]:.2f}")
     print(f"trim_step_data_mv = {(table[-1] - table[0]) / (len(table) - 1):.3f}")
-    print(f"trim_code = {params['trim_data_code']}")
-    print(f"offset_data_mv = {params['offset_data_mv']:.2f}")
-    print(f"offset_clock_mv = {params['offset_clock_mv']:.2f}")
+    print(f"untrimmed_offset_clock_mv = {params['trim_offset_clock_mv'][model.TRIM_MID]:.2f}")
+    print("\n".join(residual_lines(params)))
     print(f"sampler_setup_ps = {params['sampler_setup_ps']:.2f}")
     print(f"sampler_hold_ps = {params['sampler_hold_ps']:.2f}")
     print(f"neighbour_lag_ps = {params['neighbour_lag_ps']:.2f}")
@@ -771,7 +903,8 @@ def print_parameters(params):
 OPERATING_POINT_DONE = "Initial Transient Solution"
 
 
-def run_lane(config, folder, timing, width, stages, train=None, code=None, streams=None, trim=model.TRIM_MID):
+def run_lane(config, folder, timing, width, stages, train=None, code=None, streams=None, trim=model.TRIM_MID,
+             clock_trim=model.TRIM_MID, seed=receiver.LANE_SEED):
     """One ngspice session of the whole lane. With train, the run stops
     after the calibration bits with the neighbours still, train() returns the
     code and the neighbours' streams for the rest of the run, and the run
@@ -787,7 +920,7 @@ def run_lane(config, folder, timing, width, stages, train=None, code=None, strea
     count = 8 * int(np.ceil((tstop - DATA_START) / WORD) + 1)
     if streams is None:
         streams = {name: np.zeros(count, dtype=np.uint8) for name in NEIGHBOURS}
-    sent, deck = lane_deck(config, count, timing, start_code, width, streams, timing["skew"], trim)
+    sent, deck = lane_deck(config, count, timing, start_code, width, streams, timing["skew"], trim, clock_trim)
     code = start_code
     probes, columns = lane_probes()
     tran = f"{TRAN} {tstop:.5e} 0 {MAX_STEP}"
@@ -802,7 +935,7 @@ def run_lane(config, folder, timing, width, stages, train=None, code=None, strea
             last[:] = [wall, cpu + time.thread_time()]
 
         session.command(WRDATA)
-        session.command(mismatch_alters(receiver.LANE_SEED))
+        session.command(mismatch_alters(seed))
         if switch:
             session.command(f"stop when time > {switch:.5e}")
             session.command(tran, pause=True, watch=OPERATING_POINT_DONE)
@@ -867,6 +1000,9 @@ def main(argv=None):
     parser.add_argument("--neighbours", type=neighbour_option, metavar="random:SEED",
                         help="every neighbour on random data of this seed in place of the search")
     parser.add_argument("--skew-ps", type=float, help="data-to-clock skew in place of the corner's")
+    parser.add_argument("--mismatch-seed", type=mismatch_option, default="worst", metavar="worst|SEED",
+                        help="mismatch seed of both receivers and their bias (default: the model's worst "
+                             "of rx_mismatch's seeds at this corner)")
     args = parser.parse_args(argv)
     CORNER = os.environ.get("SIGNOFF_CORNER", args.corner)
     supplies = spice.corner_supplies(CORNER)
@@ -882,6 +1018,8 @@ def main(argv=None):
         print(f"forced_skew_ps = {args.skew_ps:.1f}")
     if args.neighbours:
         print(f"forced_neighbour_seed = {args.neighbours['data'][1]}")
+    if args.mismatch_seed != "worst":
+        print(f"forced_mismatch_seed = {args.mismatch_seed}")
 
     stages = spice.Stages()
 
@@ -898,34 +1036,62 @@ def main(argv=None):
         stages.add("characterisation", params["characterise_cpu_s"], params["characterise_wall_s"])
         return params
 
-    def trim_offsets():
+    def trim_offsets(seed):
         started, cpu = time.monotonic(), time.thread_time()
-        found = characterise.lane_offsets(CORNER, folder / "offsets")
+        found = characterise.lane_offsets(CORNER, folder / "offsets", seed=seed)
         stages.add("receiver_offsets", time.thread_time() - cpu + spice.usage_under(folder / "offsets")[0],
                    time.monotonic() - started)
         return found
 
-    # The receivers' offsets at every trim code come first, beside the
-    # transmit-only run, because the lane runs from its start at the code
-    # that the logic's calibration finds. The rest of the characterisation
+    def seed_tables():
+        started, cpu = time.monotonic(), time.thread_time()
+        found = receiver.seed_tables(CORNER, folder / "seeds")
+        stages.add("seed_tables", time.thread_time() - cpu + spice.usage_under(folder / "seeds")[0],
+                   time.monotonic() - started)
+        return found
+
+    # The receivers' offsets at every trim code come before the lane run,
+    # because the lane runs from its start at the code that the logic's
+    # calibration finds. With a given seed the rest of the characterisation
     # runs beside the lane run up to its pause, because the lane needs those
-    # parameters only for training.
+    # parameters only for training. The worst seed needs them first, since
+    # the model chooses it.
     pool = ThreadPoolExecutor(max_workers=1)
-    if NOISE:
+    seed = args.mismatch_seed
+    if seed == "worst":
+        # the seeds' tables beside the transmit-only run and the characterisation
+        measured = pool.submit(seed_tables) if not NOISE else None
+        timing = timed_transmit()
+        params = characterised(1 if NOISE else 2, {})
+        tables = seed_tables() if NOISE else measured.result()
+        started, cpu = time.monotonic(), time.thread_time()
+        seed, _, lines = choose_seed(tables, lane_timing(params, timing))
+        stages.add("seed_choice", time.thread_time() - cpu, time.monotonic() - started)
+        print("\n".join(lines))
+        seconds = stages.figures["seed_tables"][0] + stages.figures["seed_choice"][0]
+        print(f"selection_cpu_s = {seconds:.1f}")
+        offsets = trim_offsets(seed)
+        params = dict(params, **offsets)
+
+        def waiting():
+            return params
+    elif NOISE:
         # one ngspice process at a time, so that study runs can share cores
         timing = timed_transmit()
-        offsets = trim_offsets()
+        offsets = trim_offsets(seed)
         params = characterised(1, offsets)
 
         def waiting():
             return params
     else:
         # two ngspice runs at a time: one at a time gained nothing in CI
-        measured = pool.submit(trim_offsets)
+        measured = pool.submit(trim_offsets, seed)
         timing = timed_transmit()
         offsets = measured.result()
         waiting = pool.submit(characterised, 2, offsets).result
     trim = calibrated_trim(offsets)
+    clock, source = clock_trim(offsets)
+    print(f"clock_trim_source = {source}")
     print(f"skew_ps = {timing['skew'] * 1e12:.1f}")
     print(f"neighbour_delay_ps = {timing['neighbour_delay'] * 1e12:.2f}")
     print(f"pad_phase_ps = {timing['pad_phase'] * 1e12:.2f}")
@@ -940,7 +1106,7 @@ def main(argv=None):
             print(f"neighbour_{die}_mean_ma = {shapes['mean'] * 1e3:.3f}")
             print(f"neighbour_{die}_fit_rms_ma = {shapes['rms_error'] * 1e3:.3f}")
     try:
-        figures = lane_run(config, folder, width, timing, waiting, stages, trim, args.neighbours)
+        figures = lane_run(config, folder, width, timing, waiting, stages, trim, args.neighbours, clock, seed)
     finally:
         pool.shutdown(wait=True, cancel_futures=True)
     for name, value in figures.items():
@@ -951,14 +1117,19 @@ def main(argv=None):
     return 0
 
 
-def on_transistors(params, timing, trim):
-    """Block parameters with the lane's own clock parity, neighbour lag,
-    skew and trim code: the model as characterised, nothing fitted to the
-    lane run. The skew moves the victim and all four neighbours against the
+def lane_timing(params, timing):
+    """Block parameters with the lane's own clock parity, neighbour lag and
+    skew. The skew moves the victim and all four neighbours against the
     clock, so the clock trace's neighbours launch with the skewed data."""
     skew_ps = timing["skew"] * 1e12
-    return dict(model.trimmed(params, trim), clock_parity=timing["clock_parity"], neighbour_lag_ps=neighbour_lag(timing, params) * 1e12,
+    return dict(params, clock_parity=timing["clock_parity"], neighbour_lag_ps=neighbour_lag(timing, params) * 1e12,
                 clock_data_offset_ps=-skew_ps, clock_neighbour_launch_ps=skew_ps)
+
+
+def on_transistors(params, timing, trim, clock_trim=model.TRIM_MID):
+    """The model as characterised at the lane's own timing and both trim
+    codes, nothing fitted to the lane run."""
+    return lane_timing(model.trimmed(params, trim, clock_trim), timing)
 
 
 def crosstalk_jitter(params):
@@ -975,7 +1146,8 @@ def crosstalk_jitter(params):
             "clock": model.crosstalk_jitter(link, "clock", pattern, pairs)}
 
 
-def lane_run(config, folder, width, timing, characterised, stages, trim, forced=None):
+def lane_run(config, folder, width, timing, characterised, stages, trim, forced=None, clock_trim=model.TRIM_MID,
+             seed=receiver.LANE_SEED):
     """Training, the neighbour search (or the forced neighbours) and the
     lane run; characterised() waits for the block parameters."""
     trained = {}
@@ -993,7 +1165,7 @@ def lane_run(config, folder, width, timing, characterised, stages, trim, forced=
         code that the training logic then finds on the model, and the
         neighbours that the model finds worst at that code, switched on
         with the code."""
-        params = on_transistors(characterised(), timing, trim)
+        params = on_transistors(characterised(), timing, trim, clock_trim)
         stages.restart()
         sampler = sampler_window(params)
         print_parameters(params)
@@ -1014,7 +1186,7 @@ def lane_run(config, folder, width, timing, characterised, stages, trim, forced=
     # characterised, with the neighbours searched before the run
     streams = None
     if not config["calibrate"]:
-        params = on_transistors(characterised(), timing, trim)
+        params = on_transistors(characterised(), timing, trim, clock_trim)
         stages.restart()
         print_parameters(params)
         trained.update(params=params, predictive=params, sampler=sampler_window(params))
@@ -1027,7 +1199,7 @@ def lane_run(config, folder, width, timing, characterised, stages, trim, forced=
         stages.mark("neighbour_search")
     sent, tstop, valid_from, code, streams = run_lane(config, folder / "lane", timing, width, stages,
                                                       train if config["calibrate"] else None,
-                                                      trained.get("code"), streams, trim)
+                                                      trained.get("code"), streams, trim, clock_trim, seed)
     stages.restart()
     (folder / "parameters.json").write_text(json.dumps(
         {"predictive": trained["predictive"], "trained": trained["params"], "timing": timing,

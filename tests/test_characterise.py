@@ -473,6 +473,17 @@ def test_offsets_from_a_fake_receiver(monkeypatch, tmp_path):
     assert found["mismatch_seed"] == 4
 
 
+def test_offsets_at_a_given_seed(monkeypatch, tmp_path):
+    table = list(0.7e-3 * (np.arange(32) - 16))
+    fake = fake_receiver(table, table)
+    seen = []
+    fake.trim_offsets = lambda corner, folder, seed: seen.append(seed) or {"data": table, "clock": table}
+    monkeypatch.setitem(sys.modules, "arcplate.receiver", fake)
+    assert ch.lane_offsets("tt", tmp_path, seed=61)["mismatch_seed"] == 61
+    assert ch.lane_offsets("tt", tmp_path)["mismatch_seed"] == 4
+    assert seen == [61, 4]
+
+
 @pytest.mark.parametrize("garble", ["nan", "short", "falling", "flat", "missing"])
 def test_garbled_trim_offsets_fail(monkeypatch, tmp_path, garble):
     data = list(0.7e-3 * (np.arange(32) - 16))

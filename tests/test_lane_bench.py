@@ -6,7 +6,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import lane  # noqa: E402
-from arcplate import prbs  # noqa: E402
+from arcplate import prbs, receiver  # noqa: E402
 
 VDD = 0.7
 PS = 1e-12
@@ -592,23 +592,19 @@ def test_trim_sources_set_each_code_bit(monkeypatch, data, clock):
     first, last = {}, {}
     lines = lane.trim_sources(data, clock).splitlines()
     for line in lines:
-        if line.startswith("vt"):
+        if line.startswith(("vt", "vct")):
             name = line.split()[0][1:]
             points = [float(word) for word in line.split("pwl(")[1].rstrip(")").split()]
             first[name], last[name] = points[1], points[-1]
             assert points[-2] < lane.DATA_START
-        elif line.startswith("vct"):
-            name, _, _, kind, value = line.split()
-            assert kind == "dc"
-            first[name[1:]] = last[name[1:]] = float(value)
     assert "vcal cal_src 0 dc 0" in lines
 
     def code(levels, prefix):
         return sum(int(levels[f"{prefix}{bit}"] > 0.35) << bit for bit in range(5))
 
-    # the data receiver starts untrimmed and steps to its code, the clock receiver holds its own
+    # both receivers start untrimmed and step to their own codes
     assert (code(first, "t"), code(last, "t")) == (16, data)
-    assert (code(first, "ct"), code(last, "ct")) == (clock, clock)
+    assert (code(first, "ct"), code(last, "ct")) == (16, clock)
 
 
 @pytest.mark.parametrize("code", [-1, 32, 2.0, True])
@@ -616,3 +612,163 @@ def test_trim_sources_fail_outside_the_range(monkeypatch, code):
     monkeypatch.setattr(lane, "VDD", 0.7, raising=False)
     with pytest.raises(lane.BenchError):
         lane.trim_sources(code, 16)
+
+
+def receiver_entry(threshold_mv, held_at_16_mv, untrimmed_mv, step_mv=0.9, held_step_mv=1.05, middle_step_mv=None):
+    """One receiver of receiver.seed_tables(): offsets rising and the held node
+    falling with the code, in volts, with an optional step from 15 to 16."""
+    codes = np.arange(32) - 16
+    offsets = untrimmed_mv + step_mv * codes
+    held = held_at_16_mv - held_step_mv * codes
+    if middle_step_mv is not None:
+        offsets[:16] -= middle_step_mv - step_mv
+        held[:16] += (middle_step_mv - step_mv) * held_step_mv / step_mv
+    return {"threshold": threshold_mv * 1e-3, "held": list(held * 1e-3), "offsets": list(offsets * 1e-3)}
+
+
+def test_seed_trim_counts_the_codes_that_read_one():
+    # the threshold 3.3 mV below the held node at code 16: codes 0 to 19 read 1
+    code, residual = lane.seed_trim(receiver_entry(330.0, 333.3, -3.0))
+    assert code == 20
+    assert residual == pytest.approx(-3.0 + 0.9 * 4)
+    # 2.7 mV above it: codes 0 to 13 read 1, and the code sits below 16
+    code, residual = lane.seed_trim(receiver_entry(336.0, 333.3, 2.0))
+    assert code == 14
+    assert residual == pytest.approx(2.0 - 0.9 * 2)
+
+
+def test_seed_trim_keeps_a_wide_middle_step():
+    # a middle step of 1.6 steps leaves the receiver where calibration stops, at code 16
+    entry = receiver_entry(334.4, 333.3, 1.4, middle_step_mv=1.6)
+    code, residual = lane.seed_trim(entry)
+    assert code == 16 and residual == pytest.approx(1.4)
+
+
+def test_seed_trim_ends_at_the_top_code():
+    code, _ = lane.seed_trim(receiver_entry(300.0, 333.3, -30.0))
+    assert code == 31
+
+
+@pytest.mark.parametrize("garble", ["missing", "short", "nan", "text"])
+def test_seed_trim_fails_on_a_garbled_table(garble):
+    entry = receiver_entry(330.0, 333.3, -3.0)
+    if garble == "missing":
+        del entry["held"]
+    elif garble == "short":
+        entry["offsets"] = entry["offsets"][:31]
+    elif garble == "nan":
+        entry["held"][4] = float("nan")
+    else:
+        entry["threshold"] = "high"
+    with pytest.raises(lane.BenchError):
+        lane.seed_trim(entry)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_seed_in_both_orders(order):
+    margins = dict(list({3: 0.35, 61: 0.28, 17: 0.31, 40: 0.33}.items())[::order])
+    assert lane.worst_seed(margins) == (61, 17)
+    # equal margins go to the lower seed
+    assert lane.worst_seed(dict(list({9: 0.3, 4: 0.3, 5: 0.4}.items())[::order])) == (4, 9)
+
+
+@pytest.mark.parametrize("margins", [{}, {3: 0.3}, {3: 0.3, 4: float("nan")}, {3: 0.3, 4: None}])
+def test_worst_seed_fails_on_too_few_or_garbled_margins(margins):
+    with pytest.raises(lane.BenchError):
+        lane.worst_seed(margins)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_choose_seed_takes_the_least_model_margin(monkeypatch, order):
+    tables = {3: {"data": receiver_entry(330.0, 333.3, -3.0), "clock": receiver_entry(336.0, 333.3, 2.0)},
+              61: {"data": receiver_entry(334.4, 333.3, 1.4, middle_step_mv=1.6),
+                   "clock": receiver_entry(336.0, 333.3, 2.0)},
+              7: {"data": receiver_entry(333.0, 333.3, -0.2), "clock": receiver_entry(333.0, 333.3, -0.2)}}
+    tables = dict(list(tables.items())[::order])
+
+    def margin(params, residual):
+        assert params == {"corner": "ss"}
+        return 0.36 - 0.02 * abs(residual["data"]) - 0.01 * abs(residual["clock"]), 59
+
+    monkeypatch.setattr(lane, "seed_margin", margin)
+    seed, entry, lines = lane.choose_seed(tables, {"corner": "ss"})
+    assert seed == 61
+    assert entry["code"] == {"data": 16, "clock": 14} and entry["residual"]["data"] == pytest.approx(1.4)
+    # seed 7 leaves 0.7 mV on both receivers, 0.339 UI against seed 3's 0.346
+    assert "selection_seed = 61" in lines and "selection_runner_up_seed = 7" in lines
+    assert "selection_trim_data = 16" in lines and "selection_untrimmed_data_mv = 1.40" in lines
+    assert "selection_largest_residual_data_mv = 1.40 (seed 61)" in lines
+
+
+def test_seed_candidates_fail_on_a_missing_receiver():
+    with pytest.raises(lane.BenchError):
+        lane.seed_candidates({3: {"data": receiver_entry(330.0, 333.3, -3.0)}})
+    with pytest.raises(lane.BenchError):
+        lane.seed_candidates({})
+
+
+def offsets_at(data_mv, clock_mv, zero_data_mv=-0.25, zero_clock_mv=1.3, step=0.9):
+    codes = np.arange(32) - 16
+    return {"trim_offset_data_mv": list(data_mv + step * codes), "calibration_offset_data_mv": zero_data_mv,
+            "trim_offset_clock_mv": list(clock_mv + step * codes), "calibration_offset_clock_mv": zero_clock_mv}
+
+
+def test_clock_trim_follows_the_data_lanes_rule(monkeypatch):
+    monkeypatch.delattr(lane.bus, "clock_calibration_code", raising=False)
+    offsets = offsets_at(-6.3, 4.5)
+    # the clock receiver's codes below 13 lie under its zero of 1.3 mV
+    assert lane.clock_trim(offsets) == (13, "predicted")
+    assert lane.calibrated_trim(offsets) == 23
+    # the same offsets swapped between the receivers swap the codes
+    swapped = offsets_at(4.5, -6.3, zero_data_mv=1.3, zero_clock_mv=-0.25)
+    assert lane.clock_trim(swapped) == (23, "predicted")
+    assert lane.calibrated_trim(swapped) == 13
+    with pytest.raises(lane.BenchError):
+        lane.clock_trim({"trim_offset_data_mv": offsets["trim_offset_data_mv"]})
+
+
+@pytest.mark.parametrize("found, code", [(14, 14), ((15, False), 15)])
+def test_clock_trim_takes_the_logic_rule_when_there_is_one(monkeypatch, found, code):
+    monkeypatch.setattr(lane.bus, "clock_calibration_code", lambda params: found, raising=False)
+    assert lane.clock_trim(offsets_at(-6.3, 4.5)) == (code, "logic")
+    monkeypatch.setattr(lane.bus, "clock_calibration_code", lambda params: 40, raising=False)
+    with pytest.raises(lane.BenchError):
+        lane.clock_trim(offsets_at(-6.3, 4.5))
+
+
+def test_trained_code_checks_the_logic_clock_trim(monkeypatch, tmp_path):
+    record = {"passed": True, "clock_trim": 12}
+    monkeypatch.setattr(lane.logic, "train", lambda *args, **kwargs: (record, [60] * 17, [23] * 17))
+    params = {"clock_data_offset_ps": -25.0, "trim_clock_code": 12}
+    assert lane.trained_code(params, tmp_path, 23) == (60, record)
+    with pytest.raises(lane.BenchError):
+        lane.trained_code(dict(params, trim_clock_code=13), tmp_path, 23)
+    del record["clock_trim"]
+    assert lane.trained_code(dict(params, trim_clock_code=13), tmp_path, 23)[0] == 60
+
+
+def test_residual_lines_in_millivolts_and_steps():
+    params = dict(offsets_at(-6.3, 4.5), offset_data_mv=0.45, offset_clock_mv=-0.9,
+                  trim_data_code=23, trim_clock_code=12)
+    lines = lane.residual_lines(params)
+    assert lines == ["trim_code_data = 23", "residual_data_mv = 0.45", "residual_data_steps = 0.50",
+                     "trim_code_clock = 12", "residual_clock_mv = -0.90", "residual_clock_steps = -1.00"]
+
+
+@pytest.mark.parametrize("clock", [12, 20])
+def test_model_parameters_carry_the_clock_trim(clock):
+    tables = {"trim_offset_data_mv": list(-7.0 + 0.75 * (np.arange(32) - 16)),
+              "trim_offset_clock_mv": list(4.0 + 0.8 * (np.arange(32) - 16))}
+    params = {"drv_rise_ps": 80.0, "drv_fall_ps": 70.0, "clock_data_offset_ps": 0.0, **tables}
+    timing = {"skew": 0.0, "clock_parity": 0, "serial_to_neighbour": 55 * PS}
+    found = lane.on_transistors(params, timing, 25, clock)
+    assert found["offset_clock_mv"] == pytest.approx(4.0 + 0.8 * (clock - 16))
+    assert found["trim_clock_code"] == clock and found["trim_data_code"] == 25
+
+
+def test_mismatch_option():
+    assert lane.mismatch_option("worst") == "worst"
+    assert lane.mismatch_option("61") == 61
+    for text in ("0", "-3", "best", "6.1", ""):
+        with pytest.raises(lane.argparse.ArgumentTypeError):
+            lane.mismatch_option(text)

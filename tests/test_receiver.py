@@ -266,3 +266,66 @@ def test_trim_deck_sweeps_every_code_once():
     calibration, tstop = receiver.calibration_deck("tt", 3, receiver.netlist())
     assert "vcal cal 0 0.7000" in calibration
     assert tstop == pytest.approx(32 * receiver.CODE_HOLD)
+
+
+def test_stepped_codes_set_each_code_at_its_step():
+    codes = [16, 17, 18, 20, 24, 0, 31]
+    lines = receiver.stepped_codes(codes, 0.7)
+    assert lines[0] == "vstep step 0 0"
+    expressions = {line.split()[0][1:]: line.split("v=", 1)[1] for line in lines[1:]}
+    for step, code in enumerate(codes):
+        for bit in range(5):
+            # the source's expression with v(step) at this step
+            level = eval(expressions[f"t{bit}"].replace("v(step)", str(step)), {"abs": abs})
+            assert level == pytest.approx(0.7 * (code >> bit & 1))
+
+
+def code_table(path, held_mv, vh_mv, vl_mv):
+    columns = [np.arange(32)]
+    for held, vh, vl in zip(held_mv, vh_mv, vl_mv):
+        columns += [np.asarray(held) * 1e-3, np.asarray(vh) * 1e-3, np.asarray(vl) * 1e-3]
+    np.savetxt(path, np.column_stack(columns))
+
+
+def test_read_code_sweep_known_offsets_in_both_orders(tmp_path):
+    codes = np.arange(32)
+    # the middle of vh and vl falls 0.9 mV a code, from 341 mV at code 16 for one receiver and 338 for the other
+    middles = {"first": 341.0 - 0.9 * (codes - 16), "second": 338.0 - 0.9 * (codes - 16)}
+    for order in ((("data", "first"), ("clock", "second")), (("data", "second"), ("clock", "first"))):
+        held = [middles[name] + 0.5 for _, name in order]
+        code_table(tmp_path / "codes.dat", held, [middles[name] + 14 for _, name in order],
+                   [middles[name] - 14 for _, name in order])
+        found = receiver.read_code_sweep(tmp_path / "codes.dat", {"data": 0.335, "clock": 0.335})
+        for receiver_name, name in order:
+            expected = 335.0 - middles[name]
+            assert np.array(found[receiver_name]["offsets"]) * 1e3 == pytest.approx(expected, abs=1e-6)
+            assert np.array(found[receiver_name]["held"]) * 1e3 == pytest.approx(middles[name] + 0.5, abs=1e-6)
+
+
+def test_read_code_sweep_missing_short_or_garbled_fails(tmp_path):
+    with pytest.raises(receiver.ReceiverError):
+        receiver.read_code_sweep(tmp_path / "absent.dat", {"data": 0.3, "clock": 0.3})
+    flat = [np.full(32, 340.0)] * 2
+    code_table(tmp_path / "short.dat", flat, flat, flat)
+    lines = (tmp_path / "short.dat").read_text().splitlines()
+    (tmp_path / "short.dat").write_text("\n".join(lines[:31]) + "\n")
+    with pytest.raises(receiver.ReceiverError):
+        receiver.read_code_sweep(tmp_path / "short.dat", {"data": 0.3, "clock": 0.3})
+    (tmp_path / "garbled.dat").write_text("\n".join(lines[:5] + ["0 nan"] + lines[6:]) + "\n")
+    with pytest.raises(receiver.ReceiverError):
+        receiver.read_code_sweep(tmp_path / "garbled.dat", {"data": 0.3, "clock": 0.3})
+
+
+def test_code_sweep_deck_forces_each_seed_at_its_own_threshold():
+    text = receiver.netlist()
+    cases = {"3": receiver.draws(3, text), "61": receiver.draws(61, text)}
+    thresholds = {"3": {"data": 0.3251, "clock": 0.3302}, "61": {"data": 0.3274, "clock": 0.3219}}
+    deck = receiver.code_sweep_deck("ss", cases, thresholds, text)
+    assert deck.count("dc vstep 0 31 1") == 2
+    assert "alter vforce_data dc=0.3274000" in deck and "alter vforce_clock dc=0.3302000" in deck
+    # both instances of a receiver carry the same draws
+    path = "xbias.xtrim.ntn4"
+    shift = f"{cases['61']['clock'][path]:.6e}"
+    assert f"alter @n.xclock.{path}[delvtrand]={shift}" in deck
+    assert f"alter @n.xheld_clock.{path}[delvtrand]={shift}" in deck
+    assert "xheld_data held_data heldout_data calhigh" in deck and "xdata node_data out_data callow" in deck
