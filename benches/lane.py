@@ -707,6 +707,23 @@ def search_neighbours(params, code, timing, count, start, window, sources=None):
             "runner_up": runner_up[0], "runner_up_summary": runner_up[1], "fixed": fixed}
 
 
+def duty_error(table, start, stop):
+    """Mean time from a ck rise to the next ckb rise, less half a clock
+    period, over the ck rises between start and stop."""
+    t = table["time"]
+    rises = {phase: edges.crossings(t, table[phase], VDD / 2, "rise") for phase in ("ck", "ckb")}
+    ck = rises["ck"][(rises["ck"] > start) & (rises["ck"] < stop)]
+    if ck.size < 8:
+        raise BenchError(f"only {ck.size} ck rises between {start:g} and {stop:g} s")
+    try:
+        errors = characterise.duty_errors(ck, rises["ckb"], 2 * UI)
+    except characterise.CharacteriseError as err:
+        raise BenchError(str(err)) from err
+    if errors.size != ck.size:
+        raise BenchError(f"{ck.size - errors.size} ck rises have no ckb rise within a period")
+    return float(errors.mean())
+
+
 def agreement(model_margin, transistor_margin):
     """Model against transistors on sampling margin, in percent of the transistor figure."""
     if not transistor_margin > 0:
@@ -1228,6 +1245,7 @@ def lane_run(config, folder, width, timing, characterised, stages, trim, forced=
         print(f"clock_data_offset_ps = {trained['params']['clock_data_offset_ps']:.2f}")
     figures = analyse(table, sent, trained["sampler"], tstop, valid_from)
     figures["deskew_code"] = code
+    figures["duty_error_ps"] = f"{duty_error(table, valid_from, tstop - WORD) * 1e12:.2f}"
 
     # the model over exactly the compared bits, with the neighbours sent
     compared = (figures["first_compared_bit"], figures["first_compared_bit"] + figures["prbs_bits"])

@@ -772,3 +772,20 @@ def test_mismatch_option():
     for text in ("0", "-3", "best", "6.1", ""):
         with pytest.raises(lane.argparse.ArgumentTypeError):
             lane.mismatch_option(text)
+
+
+@pytest.mark.parametrize("late_ps", [3.0, -2.0])
+def test_duty_error_from_ck_and_ckb(monkeypatch, late_ps):
+    monkeypatch.setattr(lane, "VDD", VDD, raising=False)
+    t = np.arange(0, 6e-9, 1 * PS)
+    rises = 1e-9 + np.arange(18) * PERIOD
+    ck = levels(t, np.sort(np.concatenate([rises, rises + PERIOD / 2])), VDD * (np.arange(37) % 2))
+    ckb_edges = np.sort(np.concatenate([rises + PERIOD / 2 + late_ps * PS, rises + PERIOD + late_ps * PS]))
+    ckb = levels(t, ckb_edges, VDD * (np.arange(37) % 2))
+    table = {"time": t, "ck": ck, "ckb": ckb}
+    assert lane.duty_error(table, 1.2e-9, 5e-9) == pytest.approx(late_ps * PS, abs=0.05 * PS)
+    # a ckb that never rises, or too few ck rises, leaves nothing to measure
+    with pytest.raises(lane.BenchError):
+        lane.duty_error(dict(table, ckb=np.zeros_like(t)), 1.2e-9, 5e-9)
+    with pytest.raises(lane.BenchError):
+        lane.duty_error(table, 1.2e-9, 2e-9)
