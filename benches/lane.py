@@ -756,21 +756,20 @@ def clock_view(offsets):
 
 
 def clock_trim(offsets):
-    """The clock receiver's trim code and where it came from. The logic's
-    own rule is taken where the bus model has one; until then the code is
-    the one that the data lanes' rule gives on the clock receiver's offsets."""
+    """The clock receiver's trim code, and whether it came from the logic's
+    own rule, which is taken where the bus model has one. Until then the
+    code is the one that the data lanes' rule gives on the clock receiver's
+    offsets."""
     rule = getattr(bus, "clock_calibration_code", None)
     if rule is not None:
         found = rule(offsets)
         code = found[0] if isinstance(found, tuple) else found
-        source = "logic"
     else:
         masks = bus.calibration_masks(clock_view(offsets), [None] * bus.LANES)[LANE_POSITION]
         code = bus.calibration_code(masks)[0]
-        source = "predicted"
     if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or not 0 <= code < model.TRIM_CODES:
         raise BenchError(f"clock trim code {code!r} is outside 0 to {model.TRIM_CODES - 1}")
-    return int(code), source
+    return int(code), rule is not None
 
 
 def residual_lines(params):
@@ -867,8 +866,8 @@ def choose_seed(tables, params):
     largest = {name: max(candidates, key=lambda seed: abs(candidates[seed]['residual'][name]))
                for name in receiver.RECEIVERS}
     for name, seed in largest.items():
-        lines.append(f"selection_largest_residual_{name}_mv = {candidates[seed]['residual'][name]:.2f} "
-                     f"(seed {seed})")
+        lines += [f"selection_largest_residual_{name}_mv = {candidates[seed]['residual'][name]:.2f}",
+                  f"selection_largest_residual_{name}_seed = {seed}"]
     return chosen, candidates[chosen], lines
 
 
@@ -1107,8 +1106,8 @@ def main(argv=None):
         offsets = measured.result()
         waiting = pool.submit(characterised, 2, offsets).result
     trim = calibrated_trim(offsets)
-    clock, source = clock_trim(offsets)
-    print(f"clock_trim_source = {source}")
+    clock, from_logic = clock_trim(offsets)
+    print(f"clock_trim_from_logic = {int(from_logic)}")
     print(f"skew_ps = {timing['skew'] * 1e12:.1f}")
     print(f"neighbour_delay_ps = {timing['neighbour_delay'] * 1e12:.2f}")
     print(f"pad_phase_ps = {timing['pad_phase'] * 1e12:.2f}")

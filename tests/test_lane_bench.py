@@ -697,7 +697,7 @@ def test_choose_seed_takes_the_least_model_margin(monkeypatch, order):
     # seed 7 leaves 0.7 mV on both receivers, 0.339 UI against seed 3's 0.346
     assert "selection_seed = 61" in lines and "selection_runner_up_seed = 7" in lines
     assert "selection_trim_data = 16" in lines and "selection_untrimmed_data_mv = 1.40" in lines
-    assert "selection_largest_residual_data_mv = 1.40 (seed 61)" in lines
+    assert "selection_largest_residual_data_mv = 1.40" in lines and "selection_largest_residual_data_seed = 61" in lines
 
 
 def test_seed_candidates_fail_on_a_missing_receiver():
@@ -717,11 +717,11 @@ def test_clock_trim_follows_the_data_lanes_rule(monkeypatch):
     monkeypatch.delattr(lane.bus, "clock_calibration_code", raising=False)
     offsets = offsets_at(-6.3, 4.5)
     # the clock receiver's codes below 13 lie under its zero of 1.3 mV
-    assert lane.clock_trim(offsets) == (13, "predicted")
+    assert lane.clock_trim(offsets) == (13, False)
     assert lane.calibrated_trim(offsets) == 23
     # the same offsets swapped between the receivers swap the codes
     swapped = offsets_at(4.5, -6.3, zero_data_mv=1.3, zero_clock_mv=-0.25)
-    assert lane.clock_trim(swapped) == (23, "predicted")
+    assert lane.clock_trim(swapped) == (23, False)
     assert lane.calibrated_trim(swapped) == 13
     with pytest.raises(lane.BenchError):
         lane.clock_trim({"trim_offset_data_mv": offsets["trim_offset_data_mv"]})
@@ -730,7 +730,7 @@ def test_clock_trim_follows_the_data_lanes_rule(monkeypatch):
 @pytest.mark.parametrize("found, code", [(14, 14), ((15, False), 15)])
 def test_clock_trim_takes_the_logic_rule_when_there_is_one(monkeypatch, found, code):
     monkeypatch.setattr(lane.bus, "clock_calibration_code", lambda params: found, raising=False)
-    assert lane.clock_trim(offsets_at(-6.3, 4.5)) == (code, "logic")
+    assert lane.clock_trim(offsets_at(-6.3, 4.5)) == (code, True)
     monkeypatch.setattr(lane.bus, "clock_calibration_code", lambda params: 40, raising=False)
     with pytest.raises(lane.BenchError):
         lane.clock_trim(offsets_at(-6.3, 4.5))
