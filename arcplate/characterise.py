@@ -501,6 +501,11 @@ VICTIM_EDGES = (6, 13, 20, 21, 28, 35, 36, 43, 66)
 NEIGHBOUR_EDGES = {"n1": (50, 58, 73, 81), "n2": (54, 62, 77, 85)}
 CHANNEL_BITS = 89
 XTALK_LEAD = 20e-12
+# A near pad on the 4 mm trace first steps to about 0.56 of the swing and
+# reaches the rail when the far end's reflection returns, which at ss puts
+# mid-swing on that shelf, 30 ps late. Driver delays and the neighbours'
+# crosstalk are timed halfway up the first step, rising and falling.
+FIRST_STEP = (0.28, 0.72)
 XTALK_SPAN = 450e-12
 XTALK_SETTLED = 0.3e-3
 CHANNEL_COLUMNS = ["c4", "c4q", "q", "qc", "txpad", "rxpad", "n1_tx", "n2_tx"]
@@ -611,9 +616,9 @@ def channel_parameters(table, vddtx):
             delays = edge_delays(t[pulses], table[clock][pulses], table[out][pulses], half, half, kind)
             result[f"{name}_{kind}_ps"] = float(np.mean(delays)) * 1e12
 
-    # driver: q to the near pad
-    for kind in ("rise", "fall"):
-        delays = edge_delays(t[pulses], table["q"][pulses], table["txpad"][pulses], half, half, kind)
+    # driver: q to halfway up the near pad's first step
+    for kind, level in zip(("rise", "fall"), FIRST_STEP):
+        delays = edge_delays(t[pulses], table["q"][pulses], table["txpad"][pulses], half, level * vddtx, kind)
         result[f"drv_{kind}_ps"] = float(np.mean(delays)) * 1e12
 
     # far-pad steps from the q crossing
@@ -634,7 +639,7 @@ def channel_parameters(table, vddtx):
             result[f"pad_{kind}_v"]).tolist()
 
     for name in NEIGHBOUR_EDGES:
-        found = crosstalk_responses(t, table["rxpad"], table[f"{name}_tx"], vddtx / 2, name)
+        found = crosstalk_responses(t, table["rxpad"], table[f"{name}_tx"], vddtx, name)
         if len(found) != 4:
             raise CharacteriseError(f"neighbour {name} has {len(found)} edges, expected a rise and a fall "
                                     "with the victim low and again with it high")
@@ -651,12 +656,13 @@ def channel_parameters(table, vddtx):
     return result
 
 
-def crosstalk_responses(t, victim, neighbour, level, name):
+def crosstalk_responses(t, victim, neighbour, swing, name):
     """The victim pad's responses to the neighbour's edges, which rise and
     fall in turn, each from XTALK_LEAD before the neighbour's near pad
-    crosses level. Each record starts after the one before has ended."""
-    rises = edges.crossings(t, neighbour, level, "rise")
-    falls = edges.crossings(t, neighbour, level, "fall")
+    crosses halfway up its first step. Each record starts after the one
+    before has ended."""
+    rises = edges.crossings(t, neighbour, FIRST_STEP[0] * swing, "rise")
+    falls = edges.crossings(t, neighbour, FIRST_STEP[1] * swing, "fall")
     if rises.size < 1 or rises.size != falls.size:
         raise CharacteriseError(f"neighbour {name} has {rises.size} rising and {falls.size} falling near-pad "
                                 "crossings, expected one of each or more in pairs")
@@ -865,21 +871,25 @@ def deskew_codes(bits):
     return [0] + [1 << bit for bit in range(bits)]
 
 
-def deskew_deck(corner, bits, kind, netlist=None):
-    vdd, _ = corner_levels(corner)
+def deskew_deck(corner, bits, kind, netlist=None, ramp=RAMP):
+    vdd, vddtx = corner_levels(corner)
+    # A pad ramp longer than 0.8 UI would run into the next edge of the gap
+    # run. The line is timed from the receiver's output, which the latch's
+    # regeneration sets far more than the pad's ramp.
+    ramp = min(ramp, 0.8 * UI)
     if kind == "weights":
         codes = deskew_codes(bits)
         lengths = [DESKEW_FIRST] + [DESKEW_SEGMENT] * (bits - 1) + [DESKEW_TOP]
         starts = T0 + np.concatenate([[0.0], np.cumsum(lengths)])
         schedule = list(zip(starts[:-1], starts[1:], codes))
         first = starts[0] + UI / 2
-        points = [(0.0, 0.0), (first - RAMP / 2, 0.0), (first + RAMP / 2, vdd),
-                  (first + DESKEW_FALL - RAMP / 2, vdd), (first + DESKEW_FALL + RAMP / 2, 0.0)]
+        points = [(0.0, 0.0), (first - ramp / 2, 0.0), (first + ramp / 2, vddtx),
+                  (first + DESKEW_FALL - ramp / 2, vddtx), (first + DESKEW_FALL + ramp / 2, 0.0)]
         level = 0.0
         for start, _, _ in schedule[1:]:
             edge = start + UI / 2
-            points += [(edge - RAMP / 2, level), (edge + RAMP / 2, vdd - level)]
-            level = vdd - level
+            points += [(edge - ramp / 2, level), (edge + ramp / 2, vddtx - level)]
+            level = vddtx - level
         tstop = starts[-1] + UI
     elif kind == "gaps":
         segment = gap_segment()
@@ -888,17 +898,20 @@ def deskew_deck(corner, bits, kind, netlist=None):
         changes = T0 + (np.arange(len(codes)) * len(segment) + GAP_CHANGE) * UI
         ends = np.append(changes[1:], T0 + pattern.size * UI)
         schedule = list(zip(changes, ends, codes))
-        points = nrz_points(pattern, T0, UI, RAMP, vdd)
+        points = nrz_points(pattern, T0, UI, ramp, vddtx)
         tstop = T0 + (pattern.size + 1) * UI
     else:
         raise CharacteriseError(f"unknown deskew run {kind!r}")
     lines = [f"deskew line {kind}", spice.header_for(corner), spice.ESTIMATE_PARAMS,
-             netlist if netlist is not None else spice.cells_netlist(["deskew_line", "sampler"]),
+             netlist if netlist is not None else spice.cells_netlist(["rx_frontend", "rx_bias", "deskew_line",
+                                                                      "sampler"]),
              "vdd vdd 0 {vdd}",
-             f"vdata data_src 0 {pwl_text(points)}",
-             f"rdata data_src data {SOURCE_OHMS}",
-             "* the receiver's restoring inverter drives the line",
-             inverter("datab", "data"), inverter("in", "datab", fins=2)]
+             f"vpad pad_src 0 {pwl_text(points)}",
+             f"rpad pad_src pad {PAD_OHMS}",
+             "cpad pad 0 120f",
+             "* the receiver drives the line, because the line's first stage is slower on its edges",
+             "xbias vh vl 0 0 0 0 0 vdd vdd 0 rx_bias",
+             "xfront pad in vh vl 0 vdd 0 rx_frontend"]
     for bit in range(bits):
         points, level = [], None
         for when, _, code in schedule:
@@ -952,11 +965,11 @@ def split_directions(rising, delays):
     return {"rise": delays[rising], "fall": delays[~rising]}
 
 
-def run_deskew(corner, folder, bits, kind):
+def run_deskew(corner, folder, bits, kind, ramp=RAMP):
     """Edges of each segment. The weights run gives one entry a code of delays
     by direction, the gap run one (code, input times, rising, delays) a code."""
     vdd, _ = corner_levels(corner)
-    deck, tstop, schedule = deskew_deck(corner, bits, kind)
+    deck, tstop, schedule = deskew_deck(corner, bits, kind, ramp=ramp)
     spice.run(deck, folder, f"deskew_{kind}", tstop=tstop)
     table = read_table(Path(folder) / f"deskew_{kind}.dat", ["in", "out", "outb"])
     # ngspice can write the last time point twice
@@ -1253,22 +1266,22 @@ def characterise(corner, folder, jobs=2, trace="trace_4mm", offsets=None):
             return pool.submit(clock.wrap(function, *args))
 
         channel = submit(run_channel, corner, folder / "channel", trace)
-        tasks = {
-            "sampler": submit(lambda: sampler_parameters(
-                characterise_sampler(folder / "sampler", corner, **SAMPLER_SWEEP))),
-            "weights": submit(run_deskew, corner, folder / "deskew_weights", bits, "weights"),
-            "gaps": submit(run_deskew, corner, folder / "deskew_gaps", bits, "gaps"),
-            "offsets": (submit(lane_offsets, corner, folder / "offsets") if offsets is None
-                        else pool.submit(dict, offsets)),
-            "noise": submit(run_noise, corner, folder / "noise"),
-        }
 
         # the receiver run takes the far pad's edges from the channel run, and
-        # the clock run its edge rate
+        # the clock and deskew runs its edge rate
         def ramp():
             found = channel.result()
             return (found["pad_rise_20_80_ps"] + found["pad_fall_20_80_ps"]) / 2 * 1e-12 / 0.6
 
+        tasks = {
+            "sampler": submit(lambda: sampler_parameters(
+                characterise_sampler(folder / "sampler", corner, **SAMPLER_SWEEP))),
+            "offsets": (submit(lane_offsets, corner, folder / "offsets") if offsets is None
+                        else pool.submit(dict, offsets)),
+            "noise": submit(run_noise, corner, folder / "noise"),
+        }
+        tasks["weights"] = submit(lambda: run_deskew(corner, folder / "deskew_weights", bits, "weights", ramp()))
+        tasks["gaps"] = submit(lambda: run_deskew(corner, folder / "deskew_gaps", bits, "gaps", ramp()))
         tasks["receiver"] = submit(lambda: run_receiver(corner, folder / "receiver",
                                                         edge_shapes(channel.result())))
         tasks["clock"] = submit(lambda: run_clock(corner, folder / "clock", ramp()))

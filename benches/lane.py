@@ -41,6 +41,10 @@ TRIM_STEP = 100e-12
 T0 = 200e-12
 WORD_PHASE = 50e-12
 DATA_START = T0 + WORD_PHASE
+# the most that the lane's serializer-to-pad time may differ from the
+# characterised driver delay, both halfway up the near pad's first step
+LAG_LIMIT = 40e-12
+
 # rstb crosses mid-rail 70 ps after a ck rising edge at tt, 161 ps at ss and
 # 164 ps at ff (4 mm runs), inside the deserializer's window of 0 to 220 ps
 RESET_RELEASE = 1.175e-9
@@ -379,27 +383,33 @@ def transmit_timing(trace, folder, skew):
 
 def neighbour_timing(table, phase, swing, settled):
     """The delay that puts the neighbours' near-pad edges on the victim's,
-    both timed halfway up the first step, and the time from the victim's
-    serializer output crossing mid-rail to a neighbour's near pad crossing
-    mid-swing once it is so placed. The victim's own pad is never timed at
-    mid-swing, because there it sits on the first step's shelf, where a
-    neighbour's edge beside it moves the crossing by tens of ps."""
+    and the time from the victim's serializer output crossing mid-rail to a
+    neighbour's near pad once it is so placed. Every pad edge is timed
+    halfway up its first step, never at mid-swing, which falls on the first
+    step's shelf, where a neighbour's edge beside it moves the crossing by
+    tens of ps."""
     t = table["time"]
     first_step = pad_phase(t, table["ndata1_tx"], swing, settled)
     delay = (phase - first_step) % UI
-    middle = pad_phase(t, table["ndata1_tx"], swing, settled, (0.5, 0.5))
     serial = pad_phase(t, table["serial"], swing, settled, (0.5, 0.5))
-    return {"neighbour_delay": delay, "serial_to_neighbour": (middle + delay - serial) % UI}
+    return {"neighbour_delay": delay, "serial_to_neighbour": (first_step + delay - serial) % UI}
 
 
 def neighbour_lag(timing, params):
-    """How much later a neighbour's near pad crosses mid-swing in the lane
-    than the model's victim pad, which crosses the characterised driver
-    delay after the serializer output. The model places the crosstalk by
-    these crossings."""
+    """How much later a neighbour's near pad crosses halfway up its first
+    step in the lane than the model's victim pad, which crosses there the
+    characterised driver delay after the serializer output. The model places
+    the crosstalk by these crossings. Both are one edge timed two ways, so a
+    lag beyond LAG_LIMIT is a timing fault of the bench or of the
+    characterisation; it fails rather than being wrapped into a UI, which
+    would put the neighbours a whole UI off with no error."""
     driver = (params["drv_rise_ps"] + params["drv_fall_ps"]) / 2 * 1e-12
-    lag = (timing["serial_to_neighbour"] - driver) % UI
-    return lag - UI if lag > UI / 2 else lag
+    lag = timing["serial_to_neighbour"] - driver
+    if not abs(lag) <= LAG_LIMIT:
+        raise BenchError(f"neighbour lag {lag * 1e12:.1f} ps is beyond {LAG_LIMIT * 1e12:.0f} ps: the "
+                         f"serializer-to-pad time of the lane ({timing['serial_to_neighbour'] * 1e12:.1f} ps) "
+                         f"and the characterised driver delay ({driver * 1e12:.1f} ps) do not time one edge")
+    return lag
 
 
 def lane_deck(config, count, timing, code, width, streams, skew=0.0, trim=model.TRIM_MID):
@@ -544,28 +554,64 @@ def centre_in_window(table, sampler, start, stop):
             timing.edge_centre(inside, clocks, sampler["setup"], sampler["hold"]))
 
 
-def analyse(table, sent, sampler, tstop, valid_from=SETTLED):
-    """Compared bits, errors, margin, centre error and energy from one lane
-    run, over the words whose every bit was sampled after valid_from."""
-    t = table["time"]
-    period = WORD / 4
-
-    # words at ck1, counted from the first full word after reset
-    ck1_edges = edges.crossings(t, table["ck1"], VDD / 2, "rise")
-    ck1_edges = ck1_edges[(ck1_edges > RESET_RELEASE + 2 * WORD) & (ck1_edges < tstop - 0.2 * WORD)]
+def word_edges(ck1_rises, ck_rises, tstop):
+    """The ck1 rises that read a word, counted from the first full word
+    after reset, and the last ck rise ahead of each."""
+    ck1_edges = ck1_rises[(ck1_rises > RESET_RELEASE + 2 * WORD) & (ck1_rises < tstop - 0.2 * WORD)]
     if ck1_edges.size < 2:
         raise BenchError(f"only {ck1_edges.size} words arrived")
+    if ck_rises.size == 0 or ck_rises[0] >= ck1_edges[0]:
+        raise BenchError("no ck rise comes ahead of the first word")
+    launch = ck_rises[np.searchsorted(ck_rises, ck1_edges) - 1]
+    return ck1_edges, launch
 
-    # q0 of the word read at a ck1 rise was sampled seven ck periods before the
-    # last ck rise ahead of it, and q7 half a period after the fourth
-    ck_edges = edges.crossings(t, table["ck"], VDD / 2, "rise")
-    launch = np.array([ck_edges[ck_edges < edge][-1] for edge in ck1_edges])
-    first_sample = launch - 7.25 * period
+
+def compared_words(launch, valid_from):
+    """The words whose every bit was sampled after valid_from, and when each
+    word's first bit was sampled. q0 of the word read at a ck1 rise was
+    sampled seven ck periods before the last ck rise ahead of it, and q7
+    half a period after the fourth."""
+    first_sample = launch - 7.25 * WORD / 4
     keep = np.flatnonzero(first_sample > valid_from)
     if keep.size < 2:
         raise BenchError(f"only {keep.size} words were sampled after {valid_from:g} s")
     if np.any(np.diff(keep) != 1):
         raise BenchError("compared words are not consecutive")
+    return keep, first_sample
+
+
+def sampling_span(launch, first_sample, keep):
+    """First and last sampling time of the compared words."""
+    return first_sample[keep[0]], launch[keep[-1]] - 3.25 * WORD / 4
+
+
+def expected_span(table, valid_from, tstop):
+    """The sampling span of the words that analyse will compare, from a
+    record that stops before them. ck and ck1 keep their periods whatever
+    the code and the data, so their later rises are the last ones seen
+    plus whole periods."""
+    t = table["time"]
+    found = {}
+    for name, period in (("ck1", WORD), ("ck", WORD / 4)):
+        rises = edges.crossings(t, table[name], VDD / 2, "rise")
+        rises = rises[rises > RESET_RELEASE + WORD]
+        if rises.size < 2 or np.abs(np.diff(rises) - period).max() > 0.05 * period:
+            raise BenchError(f"{name} does not keep its period of {period * 1e12:.0f} ps in the record")
+        later = rises[-1] + period * np.arange(1, int(np.ceil((tstop - rises[-1]) / period)) + 1)
+        found[name] = np.concatenate([rises, later])
+    ck1_edges, launch = word_edges(found["ck1"], found["ck"], tstop)
+    keep, first_sample = compared_words(launch, valid_from)
+    return sampling_span(launch, first_sample, keep)
+
+
+def analyse(table, sent, sampler, tstop, valid_from=SETTLED):
+    """Compared bits, errors, margin, centre error and energy from one lane
+    run, over the words whose every bit was sampled after valid_from."""
+    t = table["time"]
+
+    ck1_edges, launch = word_edges(edges.crossings(t, table["ck1"], VDD / 2, "rise"),
+                                   edges.crossings(t, table["ck"], VDD / 2, "rise"), tstop)
+    keep, first_sample = compared_words(launch, valid_from)
     received = words_at_edges(table, ck1_edges[keep])
 
     # latency from the first words, searched inside its bounds
@@ -590,8 +636,7 @@ def analyse(table, sent, sampler, tstop, valid_from=SETTLED):
                                compared=int(kept.size))
 
     # one sampling edge for each compared bit, deciding the bit sent
-    sample_start = first_sample[keep[0]]
-    sample_stop = launch[keep[-1]] - 3.25 * period
+    sample_start, sample_stop = sampling_span(launch, first_sample, keep)
     clocks = sampling_clocks(table, sample_start, sample_stop)
     if clocks.size != result.compared:
         raise BenchError(f"{clocks.size} sampling edges for {result.compared} compared bits")
@@ -659,9 +704,10 @@ def model_patterns(count, timing, choice, start):
 
 
 def predicted_window(params, code, timing, count, start, stop):
-    """Sent bits whose sampling edge falls between start and stop on the
-    model, whose time origin lies at the data's launch: the near pad crosses
-    a pad slot's start the serializer and driver delays after it."""
+    """Sent bits whose sampling edge falls from start to stop on the model,
+    whose time origin lies at the data's launch: the near pad crosses
+    halfway up its first step (pad_phase) the serializer and driver delays
+    after it."""
     link = model.Link(params)
     bits = prbs.prbs7(count)
     data, clock = model._lane_record(link, bits, (None, None), (None, None))
@@ -669,10 +715,19 @@ def predicted_window(params, code, timing, count, start, stop):
     launch = ((params["ser_rise_ps"] + params["ser_fall_ps"] + params["drv_rise_ps"] + params["drv_fall_ps"])
               / 2 * 1e-12)
     when = decisions["time"] + T0 + timing["pad_phase"] + timing["pipeline_bits"] * UI - launch
-    inside = decisions["bit"][(when > start) & (when < stop)]
+    return window_bits(when, decisions["bit"], start, stop)
+
+
+def window_bits(times, bits, start, stop):
+    """The run of bits whose sampling times fall from start to stop. A
+    span's ends lie half a UI from every sampling edge, so the model's time
+    may be that far off. Every bit of the run must be there once."""
+    inside = np.sort(np.asarray(bits)[(times > start) & (times < stop)])
     if inside.size < 8:
-        raise BenchError(f"the model samples only {inside.size} bits between {start:g} and {stop:g} s")
-    return int(inside.min()), int(inside.max()) + 1
+        raise BenchError(f"only {inside.size} bits are sampled between {start:g} and {stop:g} s")
+    if np.any(np.diff(inside) != 1):
+        raise BenchError(f"the bits sampled between {start:g} and {stop:g} s do not follow one another")
+    return int(inside[0]), int(inside[-1]) + 1
 
 
 def candidate_sources():
@@ -709,6 +764,13 @@ def search_neighbours(params, code, timing, count, start, window, sources=None):
     fixed = model.simulate(link, code, *model_patterns(count, timing, FIXED, start), window=window)
     return {"choice": {"data": sources[data], "clock": sources[clock]}, "worst": worst,
             "runner_up": runner_up[0], "runner_up_summary": runner_up[1], "fixed": fixed}
+
+
+def offset_fit(params, timing):
+    """What calibration added to the model's clock-to-data offset beyond
+    the skew, positive when the transistor lane's clock sits later in the
+    eye than the model's. The skew alone sets the offset at minus the skew."""
+    return params["clock_data_offset_ps"] * 1e-12 + timing["skew"]
 
 
 def agreement(model_margin, transistor_margin):
@@ -1005,7 +1067,8 @@ def lane_run(config, folder, width, timing, characterised, stages, trim, forced=
         trained["code"], trained["record"] = trained_code(calibrated, folder / "training", trim)
         stages.mark("training")
         start = int(np.ceil((switch - T0 - timing["neighbour_delay"]) / UI)) + 1
-        window = predicted_window(calibrated, trained["code"], timing, count, valid_from, tstop - 2.5 * WORD)
+        window = predicted_window(calibrated, trained["code"], timing, count,
+                                  *expected_span(table, valid_from, tstop))
         streams = search(calibrated, trained["code"], count, start, window)
         stages.mark("neighbour_search")
         return trained["code"], streams
@@ -1022,7 +1085,10 @@ def lane_run(config, folder, width, timing, characterised, stages, trim, forced=
         stages.mark("training")
         tstop = SETTLED + (COMPARED_WORDS + 3.2) * WORD
         count = 8 * int(np.ceil((tstop - DATA_START) / WORD) + 1)
-        window = predicted_window(params, trained["code"], timing, count, SETTLED, tstop - 2.5 * WORD)
+        # With no record before the run, the deserializer's word framing is
+        # unknown, so the search covers every bit that a compared word can hold.
+        window = predicted_window(params, trained["code"], timing, count, SETTLED,
+                                  tstop - 0.2 * WORD - 3.25 * WORD / 4)
         streams = search(params, trained["code"], count, 0, window)
         stages.mark("neighbour_search")
     sent, tstop, valid_from, code, streams = run_lane(config, folder / "lane", timing, width, stages,
@@ -1056,9 +1122,17 @@ def lane_run(config, folder, width, timing, characterised, stages, trim, forced=
         print(f"clock_data_offset_ps = {trained['params']['clock_data_offset_ps']:.2f}")
     figures = analyse(table, sent, trained["sampler"], tstop, valid_from)
     figures["deskew_code"] = code
+    compared = (figures["first_compared_bit"], figures["first_compared_bit"] + figures["prbs_bits"])
+    searched = tuple(trained["window"])
+    if calibration:
+        matched = compared == searched
+    else:
+        matched = searched[0] <= compared[0] and compared[1] <= searched[1]
+    if not matched:
+        raise BenchError(f"the neighbour search took bits {searched[0]} to {searched[1] - 1}, the lane compared "
+                         f"{compared[0]} to {compared[1] - 1}")
 
     # the model over exactly the compared bits, with the neighbours sent
-    compared = (figures["first_compared_bit"], figures["first_compared_bit"] + figures["prbs_bits"])
     patterns = model_patterns(len(sent), timing, trained["choice"], trained["start"])
     transistor = float(figures["margin_ui"])
     predicted = model.simulate(trained["predictive"], code, *patterns, window=compared)
@@ -1066,12 +1140,17 @@ def lane_run(config, folder, width, timing, characterised, stages, trim, forced=
     figures["model_centre_error_ps"] = f"{predicted['centre_error_ps']:.2f}"
     figures["model_worst_bit"] = predicted["worst_bit"]
     figures["agreement_pct"] = f"{agreement(predicted['margin_ui'], transistor):.2f}"
+
+    # worst slacks of the model less the transistors', positive where the model is optimistic
+    figures["model_setup_error_ps"] = f"{predicted['setup_ps'] - float(figures['setup_ps']):.2f}"
+    figures["model_hold_error_ps"] = f"{predicted['hold_ps'] - float(figures['hold_ps']):.2f}"
     print(f"model_centre_code = {model.centre_code(trained['params'], *patterns)}")
     if calibration:
         fitted = model.simulate(trained["params"], code, *patterns, window=compared)
         figures["model_fitted_margin_ui"] = f"{fitted['margin_ui']:.4f}"
         figures["model_fitted_centre_error_ps"] = f"{fitted['centre_error_ps']:.2f}"
         figures["agreement_fitted_pct"] = f"{agreement(fitted['margin_ui'], transistor):.2f}"
+        figures["clock_offset_fit_ps"] = f"{offset_fit(trained['params'], timing) * 1e12:.2f}"
     stages.mark("analysis")
 
     # crosstalk lines of the timing budget at the trained code's parameters

@@ -265,7 +265,7 @@ def test_gap_deck_changes_the_code_between_segments():
             points = np.array([[float(word) for word in line.split()[1:]] for line in body.splitlines()])
             level = points[np.searchsorted(points[:, 0], start + UI, side="right") - 1, 1]
             assert (level > 0) == bool(code >> bit & 1)
-    data = re.search(r"^vdata data_src 0 pwl\(\n(.*?)\)$", deck, re.MULTILINE | re.DOTALL).group(1)
+    data = re.search(r"^vpad pad_src 0 pwl\(\n(.*?)\)$", deck, re.MULTILINE | re.DOTALL).group(1)
     points = np.array([[float(word) for word in line.split()[1:]] for line in data.splitlines()])
     moves = np.flatnonzero(np.diff(points[:, 1]))
     edges_at = (points[moves, 0] + points[moves + 1, 0]) / 2
@@ -640,6 +640,10 @@ def bump(t, start, peak, tau=30 * PS):
     return peak * s * np.exp(1 - s)
 
 
+# a 25 ps ramp reaches 28% of its swing (or falls to 72%) 5.5 ps before its middle
+FIRST_STEP_EARLY = 5.5 * PS
+
+
 def crosstalk_record(rise_at, fall_at, rise_peak, fall_peak):
     t = np.arange(0, 3e-9, 0.5 * PS)
     neighbour = ramp_wave(t, [rise_at, fall_at], [0, VDD, 0], ramp=25 * PS)
@@ -650,18 +654,19 @@ def crosstalk_record(rise_at, fall_at, rise_peak, fall_peak):
 @pytest.mark.parametrize("rise_peak, fall_peak", [(0.033, -0.033), (0.033, -0.02), (-0.01, 0.005)])
 def test_crosstalk_responses_of_each_edge(rise_peak, fall_peak):
     t, victim, neighbour = crosstalk_record(500 * PS, 1600 * PS, rise_peak, fall_peak)
-    rise, fall = ch.crosstalk_responses(t, victim, neighbour, VDD / 2, "n1")
-    # both start 20 ps before the crossing and peak 30 ps after it
+    rise, fall = ch.crosstalk_responses(t, victim, neighbour, VDD, "n1")
+    # both start 20 ps before the neighbour crosses halfway up its first step,
+    # 5.5 ps into its 25 ps ramp, and peak 30 ps after the ramp's middle
     grid = np.arange(rise.size) * ch.STEP_DT
     assert rise.size == fall.size == int(round(ch.XTALK_SPAN / ch.STEP_DT)) + 1
-    assert rise == pytest.approx(bump(grid, ch.XTALK_LEAD, rise_peak), abs=1e-6)
-    assert fall == pytest.approx(bump(grid, ch.XTALK_LEAD, fall_peak), abs=1e-6)
-    assert grid[np.argmax(np.abs(fall))] == pytest.approx(50 * PS)
+    assert rise == pytest.approx(bump(grid, ch.XTALK_LEAD + FIRST_STEP_EARLY, rise_peak), abs=1e-6)
+    assert fall == pytest.approx(bump(grid, ch.XTALK_LEAD + FIRST_STEP_EARLY, fall_peak), abs=1e-6)
+    assert grid[np.argmax(np.abs(fall))] == pytest.approx(55.5 * PS)
 
 
 def test_crosstalk_responses_of_a_linear_channel_mirror():
     t, victim, neighbour = crosstalk_record(500 * PS, 1600 * PS, 0.033, -0.033)
-    rise, fall = ch.crosstalk_responses(t, victim, neighbour, VDD / 2, "n2")
+    rise, fall = ch.crosstalk_responses(t, victim, neighbour, VDD, "n2")
     assert fall == pytest.approx(-rise, abs=1e-6)
     assert rise.max() == pytest.approx(0.033, rel=1e-3)
 
@@ -670,23 +675,23 @@ def test_crosstalk_responses_need_one_settled_edge_of_each_kind():
     t, victim, neighbour = crosstalk_record(500 * PS, 1600 * PS, 0.033, -0.033)
     twice = ramp_wave(t, [500 * PS, 1600 * PS, 2000 * PS], [0, VDD, 0, VDD])
     with pytest.raises(ch.CharacteriseError):
-        ch.crosstalk_responses(t, victim, twice, VDD / 2, "n1")
+        ch.crosstalk_responses(t, victim, twice, VDD, "n1")
     with pytest.raises(ch.CharacteriseError):
-        ch.crosstalk_responses(t, victim, VDD - neighbour, VDD / 2, "n1")
+        ch.crosstalk_responses(t, victim, VDD - neighbour, VDD, "n1")
     with pytest.raises(ch.CharacteriseError):
-        ch.crosstalk_responses(t, victim, ramp_wave(t, [500 * PS], [0, VDD]), VDD / 2, "n1")
+        ch.crosstalk_responses(t, victim, ramp_wave(t, [500 * PS], [0, VDD]), VDD, "n1")
     _, victim, neighbour = crosstalk_record(500 * PS, 900 * PS, 0.033, -0.033)
     with pytest.raises(ch.CharacteriseError, match="inside"):
-        ch.crosstalk_responses(t, victim, neighbour, VDD / 2, "n1")
+        ch.crosstalk_responses(t, victim, neighbour, VDD, "n1")
     # a response still moving at the end of its record
     _, _, neighbour = crosstalk_record(500 * PS, 1600 * PS, 0.033, -0.033)
     slow = 0.01 + bump(t, 500 * PS, 0.033, tau=150 * PS) + bump(t, 1600 * PS, -0.033)
     with pytest.raises(ch.CharacteriseError, match="still moves"):
-        ch.crosstalk_responses(t, slow, neighbour, VDD / 2, "n1")
+        ch.crosstalk_responses(t, slow, neighbour, VDD, "n1")
     # the falling response needs its whole span of record
     _, victim, neighbour = crosstalk_record(500 * PS, 2700 * PS, 0.033, -0.033)
     with pytest.raises(ch.CharacteriseError):
-        ch.crosstalk_responses(t, victim, neighbour, VDD / 2, "n1")
+        ch.crosstalk_responses(t, victim, neighbour, VDD, "n1")
 
 
 HIGH_PEAKS = {"n1": (0.025, -0.03), "n2": (0.02, -0.015)}
@@ -723,13 +728,14 @@ def test_channel_parameters_give_both_crosstalk_edges():
     grid = np.arange(int(round(ch.XTALK_SPAN / ch.STEP_DT)) + 1) * ch.STEP_DT
     assert found["xtalk_lead_ps"] == pytest.approx(20.0)
     for name, peak in (("n1", -0.033), ("n2", -0.02)):
-        assert found[f"xtalk_{name}_v"] == pytest.approx(bump(grid, 20 * PS, 0.033), abs=1e-5)
-        assert found[f"xtalk_{name}_fall_v"] == pytest.approx(bump(grid, 20 * PS, peak), abs=1e-5)
+        assert found[f"xtalk_{name}_v"] == pytest.approx(bump(grid, 20 * PS + FIRST_STEP_EARLY, 0.033), abs=1e-5)
+        assert found[f"xtalk_{name}_fall_v"] == pytest.approx(bump(grid, 20 * PS + FIRST_STEP_EARLY, peak), abs=1e-5)
         rise, fall = HIGH_PEAKS[name]
-        assert found[f"xtalk_{name}_high_v"] == pytest.approx(bump(grid, 20 * PS, rise), abs=1e-5)
-        assert found[f"xtalk_{name}_fall_high_v"] == pytest.approx(bump(grid, 20 * PS, fall), abs=1e-5)
+        assert found[f"xtalk_{name}_high_v"] == pytest.approx(bump(grid, 20 * PS + FIRST_STEP_EARLY, rise), abs=1e-5)
+        assert found[f"xtalk_{name}_fall_high_v"] == pytest.approx(bump(grid, 20 * PS + FIRST_STEP_EARLY, fall), abs=1e-5)
     assert found["ser_rise_ps"] == pytest.approx(20.0, abs=0.01)
-    assert found["drv_fall_ps"] == pytest.approx(30.0, abs=0.01)
+    # the near pad's 20 ps ramp falls to 72% of the swing 4.4 ps before its middle
+    assert found["drv_fall_ps"] == pytest.approx(25.6, abs=0.01)
 
 
 def test_channel_delays_leave_out_the_victims_rise_for_crosstalk():
@@ -741,8 +747,8 @@ def test_channel_delays_leave_out_the_victims_rise_for_crosstalk():
     table["txpad"] = ramp_wave(table["time"], victim + np.where(np.arange(victim.size) == victim.size - 1, 40, 30) * PS,
                                levels)
     found = ch.channel_parameters(table, VDD)
-    assert found["drv_rise_ps"] == pytest.approx(30.0, abs=0.01)
-    assert found["drv_fall_ps"] == pytest.approx(30.0, abs=0.01)
+    assert found["drv_rise_ps"] == pytest.approx(25.6, abs=0.01)
+    assert found["drv_fall_ps"] == pytest.approx(25.6, abs=0.01)
 
 
 def test_channel_schedule_leaves_each_crosstalk_edge_alone():

@@ -155,6 +155,54 @@ def test_swapped_data_polarity_fails():
         lane.analyse(table, sent, SAMPLER, TSTOP)
 
 
+@pytest.mark.parametrize("valid_from", [lane.SETTLED + lane.WORD + shift * lane.UI for shift in (0, 3, 6)])
+def test_searched_bits_are_exactly_the_compared_words(valid_from):
+    # the search's span comes from the record up to the pause, half a word
+    # before valid_from, and the sent bit j is sampled 2 + j UI after the first clock
+    table, sent = synthetic_lane()
+    tstop = 20e-9
+    figures = lane.analyse(table, sent, SAMPLER, tstop, valid_from)
+    prefix = {name: values[table["time"] < valid_from - lane.WORD / 2] for name, values in table.items()}
+    start, stop = lane.expected_span(prefix, valid_from, tstop)
+    sample_times = FIRST_CLOCK + (np.arange(sent.size) + 2) * lane.UI
+    searched = lane.window_bits(sample_times, np.arange(sent.size), start, stop)
+    compared = (figures["first_compared_bit"], figures["first_compared_bit"] + figures["prbs_bits"])
+    assert searched == compared
+    assert compared[1] - compared[0] >= 80
+
+
+def test_search_span_moves_with_the_words():
+    # a later valid_from drops the first word from both
+    table, _ = synthetic_lane()
+    prefix = {name: values[table["time"] < 4e-9] for name, values in table.items()}
+    early = lane.expected_span(prefix, lane.SETTLED, 20e-9)
+    late = lane.expected_span(prefix, lane.SETTLED + lane.WORD, 20e-9)
+    assert late[0] - early[0] == pytest.approx(lane.WORD, abs=0.5 * PS)
+    assert late[1] == pytest.approx(early[1], abs=0.5 * PS)
+
+
+def test_search_span_fails_without_a_steady_word_clock():
+    table, _ = synthetic_lane()
+    prefix = {name: values[table["time"] < 4e-9] for name, values in table.items()}
+    stuck = dict(prefix, ck1=np.where(prefix["time"] > 3.5e-9, VDD, prefix["ck1"]))
+    with pytest.raises(lane.BenchError, match="ck1"):
+        lane.expected_span(stuck, lane.SETTLED, 20e-9)
+    short = {name: values[table["time"] < 2.5e-9] for name, values in table.items()}
+    with pytest.raises(lane.BenchError):
+        lane.expected_span(short, lane.SETTLED, 20e-9)
+
+
+def test_window_bits_need_a_run_of_bits():
+    times = lane.T0 + np.arange(40) * lane.UI
+    assert lane.window_bits(times, np.arange(40), times[4] - 1 * PS, times[20] + 1 * PS) == (4, 21)
+    assert lane.window_bits(times, np.arange(40)[::-1], times[4] - 1 * PS, times[20] + 1 * PS) == (19, 36)
+    gap = np.delete(np.arange(41), 10)
+    with pytest.raises(lane.BenchError):
+        lane.window_bits(times, gap, times[4] - 1 * PS, times[20] + 1 * PS)
+    with pytest.raises(lane.BenchError):
+        lane.window_bits(times, np.arange(40), times[4] - 1 * PS, times[8] + 1 * PS)
+
+
 def test_calibration_window_centre():
     table, _ = synthetic_lane(data_shift=5 * PS)
     centre, margin, edge_centre = lane.centre_in_window(table, SAMPLER, 4e-9, 6e-9)
@@ -500,7 +548,7 @@ def transmit_edges(victim_phase, serial_phase, neighbour_jitter=0.0, serial_jitt
 SETTLED = lane.DATA_START + 2 * lane.WORD
 
 
-@pytest.mark.parametrize("victim_phase", [60 * PS, 120 * PS])
+@pytest.mark.parametrize("victim_phase", [60 * PS, 100 * PS])
 @pytest.mark.parametrize("lag_ps", [-20.0, 10.0])
 def test_neighbour_lag_from_the_serializer_output_and_the_first_step(victim_phase, lag_ps):
     table = transmit_edges(victim_phase, 5 * PS)
@@ -513,8 +561,8 @@ def test_neighbour_lag_from_the_serializer_output_and_the_first_step(victim_phas
     found = lane.neighbour_timing(table, phase, VDD, SETTLED)
     delay = (victim_phase + 11.2 * PS - 35 / 3 * PS) % lane.UI
     assert found["neighbour_delay"] == pytest.approx(delay, abs=0.1 * PS)
-    # placed so, the neighbour crosses mid-swing 125 / 6 ps after 11.2 ps into the victim's edge
-    after_serial = victim_phase - 5 * PS + 11.2 * PS + 55 / 6 * PS
+    # placed so, the neighbour's first step crosses with the victim's, 11.2 ps into its edge
+    after_serial = victim_phase - 5 * PS + 11.2 * PS
     assert found["serial_to_neighbour"] == pytest.approx(after_serial % lane.UI, abs=0.1 * PS)
 
     # a driver delay (the mean of rise and fall) that puts the model's victim lag_ps earlier
@@ -523,12 +571,36 @@ def test_neighbour_lag_from_the_serializer_output_and_the_first_step(victim_phas
     assert lane.neighbour_lag(found, params) == pytest.approx(lag_ps * PS, abs=0.1 * PS)
 
 
-def test_neighbour_lag_wraps_into_half_a_ui_either_side():
+def test_neighbour_lag_fails_when_the_pad_comes_a_ui_after_the_serializer():
+    # 126.2 ps from the serializer output to the pad reads as 1.2 ps, and the
+    # characterised driver delay of 120 ps is then 119 ps away
+    table = transmit_edges(120 * PS, 5 * PS)
+    phase = lane.pad_phase(table["time"], table["txpad"], VDD, SETTLED)
+    found = lane.neighbour_timing(table, phase, VDD, SETTLED)
+    assert found["serial_to_neighbour"] == pytest.approx(1.2 * PS, abs=0.1 * PS)
+    with pytest.raises(lane.BenchError, match="neighbour lag"):
+        lane.neighbour_lag(found, {"drv_rise_ps": 120.0, "drv_fall_ps": 120.0})
+
+
+@pytest.mark.parametrize("driver_ps, lag_ps", [(40.0, 35.0), (110.0, -35.0)])
+def test_neighbour_lag_inside_the_limit(driver_ps, lag_ps):
     timing = {"serial_to_neighbour": 75 * PS}
-    assert lane.neighbour_lag(timing, {"drv_rise_ps": 155.0, "drv_fall_ps": 155.0}) == pytest.approx(45 * PS)
-    assert lane.neighbour_lag(timing, {"drv_rise_ps": 5.0, "drv_fall_ps": 5.0}) == pytest.approx(-55 * PS)
+    params = {"drv_rise_ps": driver_ps + 3.0, "drv_fall_ps": driver_ps - 3.0}
+    assert lane.neighbour_lag(timing, params) == pytest.approx(lag_ps * PS)
+
+
+@pytest.mark.parametrize("driver_ps", [30.0, 120.0, 155.0, 5.0])
+def test_neighbour_lag_beyond_the_limit_fails(driver_ps):
+    # 45 and -45 ps, and two lags that a wrap at half a UI would have taken
+    # to 45 and -55 ps, a whole UI from -80 and 70
+    timing = {"serial_to_neighbour": 75 * PS}
+    with pytest.raises(lane.BenchError, match="neighbour lag"):
+        lane.neighbour_lag(timing, {"drv_rise_ps": driver_ps, "drv_fall_ps": driver_ps})
+
+
+def test_neighbour_lag_needs_both_driver_delays():
     with pytest.raises(KeyError):
-        lane.neighbour_lag(timing, {"drv_rise_ps": 5.0})
+        lane.neighbour_lag({"serial_to_neighbour": 75 * PS}, {"drv_rise_ps": 75.0})
 
 
 @pytest.mark.parametrize("jitter", [{"neighbour_jitter": 60 * PS}, {"serial_jitter": 60 * PS}])
