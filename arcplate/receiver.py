@@ -533,7 +533,7 @@ def code_sweep_deck(corner, cases, thresholds, text=None):
     lines = ["receiver offsets and held nodes over the trim codes", spice.header_for(corner),
              spice.ESTIMATE_PARAMS, text, probe_frontend(text), LOAD,
              ".subckt code_receiver node out cal t0 t1 t2 t3 t4 vdd vss",
-             "xbias vh vl cal t0 t1 t2 t3 t4 vdd vss rx_bias",
+             "xbias vh vl t0 t1 t2 t3 t4 vdd vss rx_bias",
              "xfront vss out vh vl cal vdd vss node rx_frontend_probe",
              "xload out vdd vss receiver_load",
              ".ends code_receiver",
