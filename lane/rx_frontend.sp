@@ -26,11 +26,13 @@ Nfbp node gatep vh vdd pmos_lvt l=20n nfin=9 adej={9*ajunc} asej={9*ajunc} pdej=
 
 * feedback gates
 * with cal high the feedback is cut at its gates, because with vh and vl apart it would latch the
-* held node against any hold weaker than about 3 kohm. each pass carries the level that turns its
-* device on, and the level it passes poorly still leaves that device off, so one device a gate is
-* enough. the opens hold both devices off in calibration
-Npassn gaten cal sense vdd pmos_lvt l=20n nfin=2 adej={2*ajunc} asej={2*ajunc} pdej={2*pjunc} psej={2*pjunc}
-Npassp gatep calb sense vss nmos_lvt l=20n nfin=2 adej={2*ajunc} asej={2*ajunc} pdej={2*pjunc} psej={2*pjunc}
+* held node against any hold weaker than about 3 kohm, and the opens hold both devices off.
+* a single pass a gate left the off device near vgs 0 and slowed a small rising step by 6 ps at ss,
+* and 2-fin gates slowed sense by 1.5 ps, so each gate has a 1-fin transmission gate
+Npassnhigh gaten cal sense vdd pmos_lvt l=20n nfin=1 adej={1*ajunc} asej={1*ajunc} pdej={1*pjunc} psej={1*pjunc}
+Npassnlow gaten calb sense vss nmos_lvt l=20n nfin=1 adej={1*ajunc} asej={1*ajunc} pdej={1*pjunc} psej={1*pjunc}
+Npassplow gatep calb sense vss nmos_lvt l=20n nfin=1 adej={1*ajunc} asej={1*ajunc} pdej={1*pjunc} psej={1*pjunc}
+Npassphigh gatep cal sense vdd pmos_lvt l=20n nfin=1 adej={1*ajunc} asej={1*ajunc} pdej={1*pjunc} psej={1*pjunc}
 Nopenn gaten cal vss vss nmos_lvt l=20n nfin=1 adej={1*ajunc} asej={1*ajunc} pdej={1*pjunc} psej={1*pjunc}
 Nopenp gatep calb vdd vdd pmos_lvt l=20n nfin=1 adej={1*ajunc} asej={1*ajunc} pdej={1*pjunc} psej={1*pjunc}
 Ninvertn calb cal vss vss nmos_lvt l=20n nfin=1 adej={1*ajunc} asej={1*ajunc} pdej={1*pjunc} psej={1*pjunc}
