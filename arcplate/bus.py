@@ -207,7 +207,9 @@ def trim_table(params):
         raise BusError("trim_offset_data_mv is not a list of numbers") from err
     if table.shape != (TRIM_CODES,) or not np.isfinite(table).all():
         raise BusError(f"trim_offset_data_mv needs {TRIM_CODES} finite offsets, not {table.size}")
-    if np.any(np.diff(table) <= 0):
+    # a seed's middle step can close up or turn back a little, as characterised
+    steps = np.diff(table)
+    if not table[-1] > table[0] or steps.min() <= -0.5 * (table[-1] - table[0]) / steps.size:
         raise BusError("trim_offset_data_mv does not rise with the code")
     return table
 

@@ -1190,7 +1190,11 @@ def trim_table(found, name):
     if table.shape != (TRIM_CODES,) or not np.isfinite(table).all():
         raise CharacteriseError(f"trim offsets of the {name} receiver: {TRIM_CODES} finite values needed, "
                                 f"got {values!r}")
-    if (np.diff(table) <= 0).any():
+    # Mismatch can close up a seed's middle step or turn it back by a few
+    # tens of uV, and calibration takes the trim as it is, so only a step
+    # that falls by half the mean step or more is taken as a garbled table.
+    steps = np.diff(table)
+    if not table[-1] > table[0] or steps.min() <= -0.5 * (table[-1] - table[0]) / steps.size:
         raise CharacteriseError(f"the {name} receiver's offset does not rise with the trim code: "
                                 f"{np.round(table * 1e3, 2).tolist()} mV")
     return table * 1e3

@@ -909,6 +909,9 @@ def print_parameters(params):
     print(f"untrimmed_offset_data_mv = {table[model.TRIM_MID]:.2f}")
     print(f"trim_step_data_mv = {(table[-1] - table[0]) / (len(table) - 1):.3f}")
     print(f"untrimmed_offset_clock_mv = {params['trim_offset_clock_mv'][model.TRIM_MID]:.2f}")
+    for name in receiver.RECEIVERS:
+        steps = np.diff(params[f"trim_offset_{name}_mv"])
+        print(f"trim_least_step_{name}_mv = {steps.min():.3f}")
     print("\n".join(residual_lines(params)))
     print(f"sampler_setup_ps = {params['sampler_setup_ps']:.2f}")
     print(f"sampler_hold_ps = {params['sampler_hold_ps']:.2f}")
@@ -1142,10 +1145,27 @@ def lane_timing(params, timing):
                 clock_data_offset_ps=-skew_ps, clock_neighbour_launch_ps=skew_ps)
 
 
+def trimmed(params, trim, clock_trim):
+    """The parameters with each receiver's offset at its trim code. The
+    model's own trimmed() wants every step to rise, which a mismatch seed's
+    middle step need not, so the tables are read as the bus model reads them."""
+    result = dict(params)
+    for name, code in (("data", trim), ("clock", clock_trim)):
+        try:
+            table = bus.trim_table({"trim_offset_data_mv": params[f"trim_offset_{name}_mv"]})
+        except (KeyError, bus.BusError) as err:
+            raise BenchError(f"the {name} receiver's trim table: {err}") from err
+        if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or not 0 <= code < model.TRIM_CODES:
+            raise BenchError(f"trim code {code!r} of the {name} receiver is outside 0 to {model.TRIM_CODES - 1}")
+        result[f"offset_{name}_mv"] = float(table[code])
+        result[f"trim_{name}_code"] = int(code)
+    return result
+
+
 def on_transistors(params, timing, trim, clock_trim=model.TRIM_MID):
     """The model as characterised at the lane's own timing and both trim
     codes, nothing fitted to the lane run."""
-    return lane_timing(model.trimmed(params, trim, clock_trim), timing)
+    return lane_timing(trimmed(params, trim, clock_trim), timing)
 
 
 def crosstalk_jitter(params):

@@ -514,3 +514,21 @@ def test_calibration_masks_round_trip_and_refuse_a_garbled_file(tmp_path):
     del tables[7]["calibration"]
     with pytest.raises(bus.BusError):
         bus.write_calibration_hex(tables, tmp_path, 2)
+
+
+@pytest.mark.parametrize("middle_mv", [0.0, -0.05])
+def test_trim_table_takes_a_closed_middle_step(middle_mv):
+    table = 0.8 * (np.arange(32) - 16.0)
+    table[16:] += middle_mv - 0.8
+    found = bus.trim_table({"trim_offset_data_mv": list(table)})
+    assert found[16] - found[15] == pytest.approx(middle_mv)
+
+
+def test_trim_table_refuses_a_reversed_or_swapped_table():
+    table = 0.8 * (np.arange(32) - 16.0)
+    with pytest.raises(bus.BusError):
+        bus.trim_table({"trim_offset_data_mv": list(table[::-1])})
+    swapped = table.copy()
+    swapped[19], swapped[20] = swapped[20], swapped[19]
+    with pytest.raises(bus.BusError):
+        bus.trim_table({"trim_offset_data_mv": list(swapped)})

@@ -484,7 +484,7 @@ def test_offsets_at_a_given_seed(monkeypatch, tmp_path):
     assert seen == [61, 4]
 
 
-@pytest.mark.parametrize("garble", ["nan", "short", "falling", "flat", "missing"])
+@pytest.mark.parametrize("garble", ["nan", "short", "falling", "swapped", "missing"])
 def test_garbled_trim_offsets_fail(monkeypatch, tmp_path, garble):
     data = list(0.7e-3 * (np.arange(32) - 16))
     if garble == "nan":
@@ -493,14 +493,23 @@ def test_garbled_trim_offsets_fail(monkeypatch, tmp_path, garble):
         data = data[:31]
     elif garble == "falling":
         data = data[::-1]
-    elif garble == "flat":
-        data[20] = data[19]
+    elif garble == "swapped":
+        data[19], data[20] = data[20], data[19]
     elif garble == "missing":
         data = None
     fake = fake_receiver(data, list(0.7e-3 * (np.arange(32) - 16)))
     monkeypatch.setitem(sys.modules, "arcplate.receiver", fake)
     with pytest.raises(ch.CharacteriseError):
         ch.lane_offsets("tt", tmp_path)
+
+
+@pytest.mark.parametrize("middle_mv", [0.0, -0.05])
+def test_a_closed_middle_step_is_taken_as_it_is(monkeypatch, tmp_path, middle_mv):
+    data = 0.7e-3 * (np.arange(32) - 16)
+    data[16:] += middle_mv * 1e-3 - 0.7e-3
+    monkeypatch.setitem(sys.modules, "arcplate.receiver", fake_receiver(list(data), list(data)))
+    found = ch.lane_offsets("tt", tmp_path)
+    assert found["trim_offset_data_mv"][16] - found["trim_offset_data_mv"][15] == pytest.approx(middle_mv)
 
 
 def test_calibration_output_that_rises_fails(monkeypatch, tmp_path):

@@ -789,3 +789,21 @@ def test_duty_error_from_ck_and_ckb(monkeypatch, late_ps):
         lane.duty_error(dict(table, ckb=np.zeros_like(t)), 1.2e-9, 5e-9)
     with pytest.raises(lane.BenchError):
         lane.duty_error(table, 1.2e-9, 2e-9)
+
+
+@pytest.mark.parametrize("middle_mv", [0.0, -0.04])
+def test_model_parameters_take_a_closed_middle_step(middle_mv):
+    data = 0.8 * (np.arange(32) - 16.0)
+    clock = 4.0 + 0.8 * (np.arange(32) - 16.0)
+    clock[16:] += middle_mv - 0.8
+    params = {"drv_rise_ps": 80.0, "drv_fall_ps": 70.0, "clock_data_offset_ps": 0.0,
+              "trim_offset_data_mv": list(data), "trim_offset_clock_mv": list(clock)}
+    timing = {"skew": 0.0, "clock_parity": 0, "serial_to_neighbour": 55 * PS}
+    found = lane.on_transistors(params, timing, 18, 16)
+    assert found["offset_clock_mv"] == pytest.approx(clock[16]) and found["offset_data_mv"] == pytest.approx(1.6)
+    # a table that falls back by a whole step, or a code outside the range, still fails
+    clock[20], clock[21] = clock[21], clock[20]
+    with pytest.raises(lane.BenchError):
+        lane.on_transistors(dict(params, trim_offset_clock_mv=list(clock)), timing, 18, 16)
+    with pytest.raises(lane.BenchError):
+        lane.on_transistors(params, timing, 32, 16)
