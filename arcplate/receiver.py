@@ -327,8 +327,10 @@ def trim_offsets(corner, folder, seed, text=None):
     return result
 
 
-# a code is held for a few time constants of the calibration switch on the node
-CODE_HOLD = 4e-9
+# A code is held as long as the logic holds it, six words to settle and two to
+# read. vm follows a code step over nanoseconds, so a hold of 4 ns read up to
+# a third of a code late and left some receivers a whole step further off.
+CODE_HOLD = 8e-9
 CODE_RAMP = 20e-12
 
 
