@@ -498,12 +498,11 @@ def far_pad_edges(corner, folder):
     return edge_times(data[:, 0], data[:, 1], supply, 0.2e-9, 1.2e-9)
 
 
-
-
 def stepped_codes(codes, supply):
     """Sources of t0 to t4 that set codes[i] while a source vstep sits at i.
     A DC sweep of vstep then walks the codes, each point starting from the
-    last one's solution, which costs a fifth of an operating point a code."""
+    last one's solution, for about an eighth of what an operating point a
+    code costs."""
     lines = ["vstep step 0 0"]
     for bit in range(CODE_BITS):
         terms = [f"(abs(v(step)-{index})<0.5)" for index, code in enumerate(codes) if code >> bit & 1]
