@@ -338,8 +338,10 @@ def trim_offsets(corner, folder, seed, text=None, codes=CODES):
     return result
 
 
-# a code is held for a few time constants of the calibration switch on the node
-CODE_HOLD = 4e-9
+# A code is held as long as the logic holds it, six words to settle and two to
+# read. vm follows a code step over nanoseconds, so a hold of 4 ns read up to
+# a third of a code late and left some receivers a whole step further off.
+CODE_HOLD = 8e-9
 CODE_RAMP = 20e-12
 
 
@@ -507,12 +509,11 @@ def far_pad_edges(corner, folder):
     return edge_times(data[:, 0], data[:, 1], supply, 0.2e-9, 1.2e-9)
 
 
-
-
 def stepped_codes(codes, supply):
     """Sources of t0 to t4 that set codes[i] while a source vstep sits at i.
     A DC sweep of vstep then walks the codes, each point starting from the
-    last one's solution, which costs a fifth of an operating point a code."""
+    last one's solution, for about an eighth of what an operating point a
+    code costs."""
     lines = ["vstep step 0 0"]
     for bit in range(CODE_BITS):
         terms = [f"(abs(v(step)-{index})<0.5)" for index, code in enumerate(codes) if code >> bit & 1]

@@ -574,3 +574,21 @@ def test_clock_hex_holds_the_mask_and_refuses_a_garbled_one(tmp_path):
     assert (tmp_path / "tables_5_clock.hex").read_text() == "00000fff\n"
     with pytest.raises(bus.BusError):
         bus.write_clock_hex(1 << 33, tmp_path, 6)
+
+
+@pytest.mark.parametrize("middle_mv", [0.0, -0.05])
+def test_trim_table_takes_a_closed_middle_step(middle_mv):
+    table = 0.8 * (np.arange(32) - 16.0)
+    table[16:] += middle_mv - 0.8
+    found = bus.trim_table({"trim_offset_data_mv": list(table)})
+    assert found[16] - found[15] == pytest.approx(middle_mv)
+
+
+def test_trim_table_refuses_a_reversed_or_swapped_table():
+    table = 0.8 * (np.arange(32) - 16.0)
+    with pytest.raises(bus.BusError):
+        bus.trim_table({"trim_offset_data_mv": list(table[::-1])})
+    swapped = table.copy()
+    swapped[19], swapped[20] = swapped[20], swapped[19]
+    with pytest.raises(bus.BusError):
+        bus.trim_table({"trim_offset_data_mv": list(swapped)})
