@@ -502,9 +502,9 @@ NEIGHBOUR_EDGES = {"n1": (50, 58, 73, 81), "n2": (54, 62, 77, 85)}
 CHANNEL_BITS = 89
 XTALK_LEAD = 20e-12
 # A near pad on the 4 mm trace first steps to about 0.56 of the swing and
-# reaches the rail when the far end's reflection returns, which at ss puts
-# mid-swing on that shelf, 30 ps late. Driver delays and the neighbours'
-# crosstalk are timed halfway up the first step, rising and falling.
+# reaches the rail only when the far end's reflection returns. Mid-swing
+# falls on that shelf, which put the driver delay 30 ps late at ss, so the
+# driver and the neighbours' crosstalk are timed halfway up the first step.
 FIRST_STEP = (0.28, 0.72)
 XTALK_SPAN = 450e-12
 XTALK_SETTLED = 0.3e-3
@@ -909,7 +909,7 @@ def deskew_deck(corner, bits, kind, netlist=None, ramp=RAMP):
              f"vpad pad_src 0 {pwl_text(points)}",
              f"rpad pad_src pad {PAD_OHMS}",
              "cpad pad 0 120f",
-             "* the receiver drives the line, because the line's first stage is slower on its edges",
+             "* the receiver drives the line as in the lane: an inverter's sharper edges made it 1 to 2 ps faster",
              "xbias vh vl 0 0 0 0 0 vdd vdd 0 rx_bias",
              "xfront pad in vh vl 0 vdd 0 rx_frontend"]
     for bit in range(bits):

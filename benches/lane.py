@@ -599,7 +599,7 @@ def expected_span(table, valid_from, tstop):
             raise BenchError(f"{name} does not keep its period of {period * 1e12:.0f} ps in the record")
         later = rises[-1] + period * np.arange(1, int(np.ceil((tstop - rises[-1]) / period)) + 1)
         found[name] = np.concatenate([rises, later])
-    ck1_edges, launch = word_edges(found["ck1"], found["ck"], tstop)
+    _, launch = word_edges(found["ck1"], found["ck"], tstop)
     keep, first_sample = compared_words(launch, valid_from)
     return sampling_span(launch, first_sample, keep)
 
@@ -764,6 +764,12 @@ def search_neighbours(params, code, timing, count, start, window, sources=None):
     fixed = model.simulate(link, code, *model_patterns(count, timing, FIXED, start), window=window)
     return {"choice": {"data": sources[data], "clock": sources[clock]}, "worst": worst,
             "runner_up": runner_up[0], "runner_up_summary": runner_up[1], "fixed": fixed}
+
+
+def slack_errors(predicted, figures):
+    """The model's worst setup and hold slacks less the transistors' over
+    the same bits, in ps, positive where the model is optimistic."""
+    return (predicted["setup_ps"] - float(figures["setup_ps"]), predicted["hold_ps"] - float(figures["hold_ps"]))
 
 
 def offset_fit(params, timing):
@@ -1141,9 +1147,9 @@ def lane_run(config, folder, width, timing, characterised, stages, trim, forced=
     figures["model_worst_bit"] = predicted["worst_bit"]
     figures["agreement_pct"] = f"{agreement(predicted['margin_ui'], transistor):.2f}"
 
-    # worst slacks of the model less the transistors', positive where the model is optimistic
-    figures["model_setup_error_ps"] = f"{predicted['setup_ps'] - float(figures['setup_ps']):.2f}"
-    figures["model_hold_error_ps"] = f"{predicted['hold_ps'] - float(figures['hold_ps']):.2f}"
+    setup_error, hold_error = slack_errors(predicted, figures)
+    figures["model_setup_error_ps"] = f"{setup_error:.2f}"
+    figures["model_hold_error_ps"] = f"{hold_error:.2f}"
     print(f"model_centre_code = {model.centre_code(trained['params'], *patterns)}")
     if calibration:
         fitted = model.simulate(trained["params"], code, *patterns, window=compared)

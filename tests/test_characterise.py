@@ -616,6 +616,22 @@ def test_worst_pushout_takes_the_later_edge(rising_at, falling_at):
     assert found == pytest.approx(max(rising_at, falling_at) - 1 * PS, abs=0.05 * PS)
 
 
+@pytest.mark.parametrize("ramp, kept", [(60 * PS, 60 * PS), (126 * PS, 100 * PS)])
+def test_deskew_decks_drive_the_line_from_the_receiver(ramp, kept):
+    # the far pad's edge rate, cut at 0.8 UI, reaches the line through the
+    # receiver, and every pad edge keeps clear of the next one
+    for kind in ("weights", "gaps"):
+        deck, _, _ = ch.deskew_deck("tt", 7, kind, netlist="* line\n", ramp=ramp)
+        assert re.search(r"^xfront pad in vh vl 0 vdd 0 rx_frontend$", deck, re.MULTILINE)
+        assert re.search(r"^xdeskew in k0 k1 k2 k3 k4 k5 k6 out outb vdd 0 deskew_line$", deck, re.MULTILINE)
+        body = re.search(r"^vpad pad_src 0 pwl\(\n(.*?)\)$", deck, re.MULTILINE | re.DOTALL).group(1)
+        points = np.array([[float(word) for word in line.split()[1:]] for line in body.splitlines()])
+        assert (np.diff(points[:, 0]) > 0).all()
+        moves = np.flatnonzero(np.diff(points[:, 1]))
+        assert np.diff(points[:, 0])[moves] == pytest.approx(kept, abs=1e-3 * PS)
+        assert np.abs(np.diff(points[:, 1])[moves]) == pytest.approx(0.7)
+
+
 def test_deck_steps_that_were_measured():
     # the sampler sweeps take 1 ps steps, which moved setup and hold by less
     # than 0.04 ps; the 2 ps decks keep 2 ps, because 3 ps moved the deskew

@@ -269,6 +269,22 @@ def test_code_bits_and_range():
         lane.code_bits(128, 7)
 
 
+def test_slack_errors_keep_setup_and_hold_apart():
+    transistor = {"setup_ps": "41.26", "hold_ps": "46.92"}
+    assert lane.slack_errors({"setup_ps": 41.64, "hold_ps": 44.14}, transistor) == pytest.approx((0.38, -2.78))
+    # a model with setup and hold swapped shows on both
+    assert lane.slack_errors({"setup_ps": 46.92, "hold_ps": 41.26}, transistor) == pytest.approx((5.66, -5.66))
+    with pytest.raises(KeyError):
+        lane.slack_errors({"setup_ps": 41.64}, transistor)
+
+
+@pytest.mark.parametrize("skew_ps, offset_ps, fit_ps", [(25.0, -27.11, -2.11), (-25.0, 23.03, -1.97),
+                                                        (0.0, 1.5, 1.5)])
+def test_offset_fit_is_taken_beyond_the_skew(skew_ps, offset_ps, fit_ps):
+    found = lane.offset_fit({"clock_data_offset_ps": offset_ps}, {"skew": skew_ps * PS})
+    assert found == pytest.approx(fit_ps * PS)
+
+
 def test_agreement_is_relative_to_the_transistor_margin():
     assert lane.agreement(0.33, 0.30) == pytest.approx(10.0)
     assert lane.agreement(0.27, 0.30) == pytest.approx(10.0)
