@@ -92,9 +92,15 @@ def main(argv=None):
         print("training gave no codes, so the model's margins are not printed", file=sys.stderr)
     else:
         trim = trims[LANE_POSITION]
-        link = model.Link(model.trimmed(params, trim))
+        clock = record.get("clock_trim")
+        predicted = bus.clock_calibration_code(params)
+        if clock != predicted:
+            raise logic.LogicError(f"the logic calibrated clock trim code {clock}, the rule gives {predicted}")
+        link = model.Link(model.trimmed(params, trim, clock))
         print(f"trim_code = {trim}")
+        print(f"clock_trim_code = {clock}")
         print(f"trimmed_offset_data_mv = {link.offset['data'] * 1e3:.2f}")
+        print(f"trimmed_offset_clock_mv = {link.offset['clock'] * 1e3:.2f}")
         code = codes[LANE_POSITION]
         found = model.simulate(link, code)
         if found["errors"]:

@@ -18,7 +18,7 @@ import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
-from arcplate import jitter, model, spice  # noqa: E402
+from arcplate import bus, jitter, model, spice  # noqa: E402
 from lane import LANE_POSITION  # noqa: E402
 from link_model import BER  # noqa: E402
 
@@ -36,7 +36,8 @@ def run_record(folder):
     if params.get("corner") != CORNER:
         raise SystemExit(f"{folder} holds parameters for {params.get('corner')!r}, not {CORNER}")
     trim = json.loads((folder / "training/trims.json").read_text())[LANE_POSITION]
-    return model.trimmed(params, trim), json.loads((folder / "training/codes.json").read_text())[LANE_POSITION]
+    # the clock receiver at the code that its calibration gives, which link_model checks against the logic
+    return model.trimmed(params, trim, bus.clock_calibration_code(params)), json.loads((folder / "training/codes.json").read_text())[LANE_POSITION]
 
 
 def main(argv=None):
