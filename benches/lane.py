@@ -1022,6 +1022,8 @@ def main(argv=None):
     parser.add_argument("--mismatch-seed", type=mismatch_option, default="worst", metavar="worst|SEED",
                         help="mismatch seed of both receivers and their bias (default: the model's worst "
                              "of rx_mismatch's seeds at this corner)")
+    parser.add_argument("--clock-trim", choices=("calibrated", "untrimmed"), default="calibrated",
+                        help="the clock receiver at the code that calibration gives it, or at the reset code")
     args = parser.parse_args(argv)
     CORNER = os.environ.get("SIGNOFF_CORNER", args.corner)
     supplies = spice.corner_supplies(CORNER)
@@ -1110,6 +1112,9 @@ def main(argv=None):
         waiting = pool.submit(characterised, 2, offsets).result
     trim = calibrated_trim(offsets)
     clock, from_logic = clock_trim(offsets)
+    if args.clock_trim == "untrimmed":
+        clock, from_logic = model.TRIM_MID, False
+        print("forced_clock_untrimmed = 1")
     print(f"clock_trim_from_logic = {int(from_logic)}")
     print(f"skew_ps = {timing['skew'] * 1e12:.1f}")
     print(f"neighbour_delay_ps = {timing['neighbour_delay'] * 1e12:.2f}")
