@@ -18,7 +18,7 @@ INSTANCES = (("xfront", "rx_frontend"), ("xbias", "rx_bias"))
 # the trim cell draws after every other device of both receivers, and the release
 # one-shot after that, so that earlier draws do not depend on what later cells hold
 LATE_DRAWS = ("xbias.xtrim.", "xfront.ncal")
-LAST_DRAWS = ("xfront.npass", "xfront.nopen", "xfront.ninvert", "xfront.nlate", "xfront.nrelease")
+LAST_DRAWS = ("xfront.nrail", "xfront.ninvert", "xfront.nlate", "xfront.nrelease")
 # the trim cell's former divider switches still take their draws at the end of the
 # late group, so that every seed keeps the offsets it had before they were removed
 RETIRED_DRAWS = ("xbias.xtrim.ncaln", "xbias.xtrim.ncalp", "xbias.xtrim.nht", "xbias.xtrim.nlb")

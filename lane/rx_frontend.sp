@@ -21,20 +21,16 @@ Xinput node sense vdd vss rx_frontend_input
 * feedback on the vh and vl rails
 * the pmos gets 1.5 times the fins because it carries 4.28 uA/fin against 5.97 at vdd/2.
 * stronger feedback fights the coupled step and slows the 80 mV step at ss
-Nfbn node gaten vl vss nmos_lvt l=20n nfin=6 adej={6*ajunc} asej={6*ajunc} pdej={6*pjunc} psej={6*pjunc}
-Nfbp node gatep vh vdd pmos_lvt l=20n nfin=9 adej={9*ajunc} asej={9*ajunc} pdej={9*pjunc} psej={9*pjunc}
+Nfbn node sense railn vss nmos_lvt l=20n nfin=6 adej={6*ajunc} asej={6*ajunc} pdej={6*pjunc} psej={6*pjunc}
+Nfbp node sense railp vdd pmos_lvt l=20n nfin=9 adej={9*ajunc} asej={9*ajunc} pdej={9*pjunc} psej={9*pjunc}
 
-* feedback gates
-* with cal high the feedback is cut at its gates, because with vh and vl apart it would latch the
-* held node against any hold weaker than about 3 kohm, and the opens hold both devices off.
-* a single pass a gate left the off device near vgs 0 and slowed a small rising step by 6 ps at ss,
-* and 2-fin gates slowed sense by 1.5 ps, so each gate has a 1-fin transmission gate
-Npassnhigh gaten cal sense vdd pmos_lvt l=20n nfin=1 adej={1*ajunc} asej={1*ajunc} pdej={1*pjunc} psej={1*pjunc}
-Npassnlow gaten calb sense vss nmos_lvt l=20n nfin=1 adej={1*ajunc} asej={1*ajunc} pdej={1*pjunc} psej={1*pjunc}
-Npassplow gatep calb sense vss nmos_lvt l=20n nfin=1 adej={1*ajunc} asej={1*ajunc} pdej={1*pjunc} psej={1*pjunc}
-Npassphigh gatep cal sense vdd pmos_lvt l=20n nfin=1 adej={1*ajunc} asej={1*ajunc} pdej={1*pjunc} psej={1*pjunc}
-Nopenn gaten cal vss vss nmos_lvt l=20n nfin=1 adej={1*ajunc} asej={1*ajunc} pdej={1*pjunc} psej={1*pjunc}
-Nopenp gatep calb vdd vdd pmos_lvt l=20n nfin=1 adej={1*ajunc} asej={1*ajunc} pdej={1*pjunc} psej={1*pjunc}
+* feedback rails
+* with cal high the feedback's own rails are opened, because with vh and vl apart it would latch
+* the held node against any hold weaker than about 3 kohm. a cut at the feedback gates delayed the
+* feedback and slowed a small rising step by 6 to 13 ps at ss, so the cut sits at the sources,
+* where ten times the feedback's fins leave it within a tenth of its strength
+Nrailn railn calb vl vss nmos_lvt l=20n nfin=64 adej={64*ajunc} asej={64*ajunc} pdej={64*pjunc} psej={64*pjunc}
+Nrailp railp cal vh vdd pmos_lvt l=20n nfin=96 adej={96*ajunc} asej={96*ajunc} pdej={96*pjunc} psej={96*pjunc}
 Ninvertn calb cal vss vss nmos_lvt l=20n nfin=1 adej={1*ajunc} asej={1*ajunc} pdej={1*pjunc} psej={1*pjunc}
 Ninvertp calb cal vdd vdd pmos_lvt l=20n nfin=1 adej={1*ajunc} asej={1*ajunc} pdej={1*pjunc} psej={1*pjunc}
 
