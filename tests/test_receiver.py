@@ -278,11 +278,11 @@ def test_release_draws_come_last_and_retired_switches_keep_their_place():
     new = NETLIST.replace("Nfb node sense vl vss nmos_lvt l=20n nfin=1\n",
                           "Nfb node sense vl vss nmos_lvt l=20n nfin=1\n"
                           "Nrelease node release vl vss nmos_lvt l=20n nfin=1\n"
-                          "Npassn gaten cal sense vdd pmos_lvt l=20n nfin=2\n")
+                          "Nrailn railn calb vl vss nmos_lvt l=20n nfin=64\n")
     before = receiver.draws(11, old)
     after = receiver.draws(11, new)
     for name in receiver.RECEIVERS:
-        assert "xfront.nrelease" in after[name] and "xfront.npassn" in after[name]
+        assert "xfront.nrelease" in after[name] and "xfront.nrailn" in after[name]
         assert not any(path.startswith(receiver.RETIRED_DRAWS) for path in after[name])
         for path, shift in after[name].items():
             if path in before[name]:
