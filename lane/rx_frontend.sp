@@ -35,12 +35,14 @@ Ninvertn calb cal vss vss nmos_lvt l=20n nfin=1 adej={1*ajunc} asej={1*ajunc} pd
 Ninvertp calb cal vdd vdd pmos_lvt l=20n nfin=1 adej={1*ajunc} asej={1*ajunc} pdej={1*pjunc} psej={1*pjunc}
 
 * calibration hold
-* the centre of a pair across vh and vl sits on their middle and carries none of the divider's
-* current. the pair takes 1.5 uA past the inner legs and lowers h by 1 mV, which Rlb and the
-* removal of the divider's switches give back. with 100 kohm and one fin the node lagged a
+* the tap of a pair across vh and vl carries none of the divider's current. it sits 0.7% of
+* vh - vl below their middle, about half a trim step (0.41, 0.39 and 0.43 mV at tt, ss and ff),
+* so that the first code that reads 0 is the code nearest the receiver's zero rather than the
+* one above it. the pair takes 1.5 uA past the inner legs and lowers h by 1 mV, which Rlb and
+* the removal of the divider's switches give back. with 100 kohm and one fin the node lagged a
 * stepped code by 0.5 mV after 4 ns, so the pair is 20 kohm and the switch has 2 fins
-Rmidh vh mid {20k*rscale}
-Rmidl mid vl {20k*rscale}
+Rmidh vh mid {20.28k*rscale}
+Rmidl mid vl {19.72k*rscale}
 Ncal node cal mid vss nmos_lvt l=20n nfin=2 adej={2*ajunc} asej={2*ajunc} pdej={2*pjunc} psej={2*pjunc}
 
 * release onto vl
