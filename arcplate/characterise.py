@@ -910,7 +910,7 @@ def deskew_deck(corner, bits, kind, netlist=None, ramp=RAMP):
              f"rpad pad_src pad {PAD_OHMS}",
              "cpad pad 0 120f",
              "* the receiver drives the line as in the lane: an inverter's sharper edges made it 1 to 2 ps faster",
-             "xbias vh vl 0 0 0 0 0 vdd vdd 0 rx_bias",
+             "xbias vh vl 0 0 0 0 vdd vdd 0 rx_bias",
              "xfront pad in vh vl 0 vdd 0 rx_frontend"]
     for bit in range(bits):
         points, level = [], None

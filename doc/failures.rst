@@ -48,6 +48,33 @@ Longer relaxation time
 Supply-step faults on the decoupling did not flip
    With the resistive-tap bias, returning the VH and VL decoupling to vss alone moved the closest approach at tt from 9.9/9.7 mV to 4.7/5.6 mV, and returning the node capacitor to vss alone moved it to 8.4/6.2 mV, with no flip at tt or ss. The circuit fault of the receiver (a mistyped VH tap resistor) therefore aims at rx_delay_mismatch, which it moves from 41.4 to 59.4 ps at ss.
 
+Calibration read zero off the receiver's own
+   With cal high, switches in rx_bias cut the divider's current so that vh and vl sat on vm, and the node was held on vh. vm then moved by 0.57 mV at ss, so calibration read zero at −0.88, −0.25 and −1.12 mV at tt, ss and ff for seed 3 and left seed 61's data receiver 1.6 steps off (design review finding T2). Switches across the inner legs would carry the legs' 40 µA and move the zero by about 16 mV (U2). Fix: the divider runs in calibration and the node is held on the tap of a 40 kΩ pair across vh and vl, which carries none of the divider's current. The offset at the calibration flip, with the tap still on the middle, was within 0.27 mV at every corner for seeds 3 and 61 (lane_offsets, schematic).
+
+Weak calibration hold latched
+   The first hold was a 1-fin switch to the centre of a 2 × 100 kΩ pair with the divider running, and at seed 3 at tt all 32 codes read 1. With vh and vl apart the feedback regenerates near the threshold, a negative resistance of 3.1 kΩ at tt and ff and 4.6 kΩ at ss, so any weaker hold latches the node on the first code's side. Fix: the feedback is opened in calibration.
+
+Feedback cut at its gates slowed the mission path
+   One pass device a feedback gate left the off device near a vgs of 0 and slowed a small rising step by 6 ps at ss, and lane_4mm at ss fell to 0.295 UI with 12.6% agreement. 1-fin transmission gates delayed the feedback instead, and the lane fell to 0.282 UI with a centre error of −3.39 ps. Fix: the cut is in the feedback's source rails, by devices of ten times the feedback's fins (64 and 96), which keep the node's delays within 1.4 ps and gave 0.325 UI.
+
+Slow calibration hold read the zero high
+   With 2 × 100 kΩ and a 1-fin switch the node lagged each code step, and calibration read zero 0.1 to 0.56 mV high with a 4 ns hold. Fix: 2 × 20 kΩ and a 2-fin switch.
+
+Receiver left on its balance point after calibration
+   When cal fell the node stayed where the hold had left it, on the threshold. A block deck at ss with seed 3 stayed within 0.75 mV of vm for 6 ns and then went high with the line at 0, until the line's first falling edge (design review finding T4). Fix: a one-shot of about 0.7 ns from cal's falling edge (100 kΩ and 10 fF, an inverter and a NOR) pulls the node onto vl, the level of the quiet line's zeros. The rx_calibration bench runs the sweep, the exit and 48 bits of PRBS7 at every corner at seeds 3 and 61.
+
+Calibration code up to a step above zero
+   The logic takes the first code that reads 0, so with the hold on the middle of vh and vl the residual lay between 0 and that code's own step: 1.058, 1.587 and 0.713 steps at tt, ss and ff over seeds 3 and 61 (rx_calibration). Fix: the hold's tap sits 0.7% of vh − vl below the middle, about half a step, so the rule rounds to the nearest code. The residual fell to 0.013 to 0.34 steps at seed 3 and 0.110 and 0.626 steps at seed 61 at ss and ff. Seed 61 at tt still reads 1.058 steps, because its step from code 15 to 16 is 1.3 mV, 1.8 mean steps, where bit 4's units stand against bits 0 to 3 under mismatch. No reference can round a step that wide, so the row stays open (pending rx_calibration_residual).
+
+A trim step turned back
+   Seed 22's clock receiver at tt falls 0.039 mV from code 15 to 16, and seed 56's at ss 0.06 mV from code 23 to 24. The characterisation, the bus model and the model refused any step that did not rise, so lane_4mm failed at tt at its worst seed. Fix: a step back of less than half the mean step is accepted as calibration takes it, and a reversed or swapped table still fails.
+
+Characterised calibration read a code late
+   The characterisation held each code 4 ns while the logic waits 6 words and reads 2, and vm had not settled, so 9 of 126 receivers at ss took one code higher than the settled reading (seed 35's data receiver 2.82 mV off instead of 0.99). Fix: each code is held 8 ns.
+
+Trim deck of the receiver without mismatch at ss
+   At code 3 ngspice converges to a wrong DC solution with the clock receiver's output high at the bottom of the node sweep. No bench uses that case.
+
 Deskew line and clock buffer
 ----------------------------
 
@@ -187,6 +214,18 @@ Operating point of a trimmed receiver
 Transmit resets after a training with one more sideband command
    Two transmit-reset cases of the logic bench expected sb_req at 1 during the step, which held when training sent an even number of sideband commands. The quiet command made it odd, so those cases never saw the level they waited for. Fix: the case sends a mission command only when a passing training left sb_req where it started.
 
+One mismatch seed hid worse ones
+   The lanes carried seed 3 at every corner, the first seed whose two offsets reach one sigma. Seed 61 gave 0.280 UI and −3.74 ps at ss (design review finding T1). Fix: the clock receiver is calibrated, calibration reads the true zero, and each lane bench runs at the seed that the link model finds worst among rx_mismatch's 64 at its corner, from every seed's threshold and its offsets and held node at every trim code (one node sweep and one code sweep a seed).
+
+Neighbour lag was the near pad's shelf
+   The driver delay was timed at mid-swing, which at ss falls on the near pad's shelf at 0.56 of the swing (81.4 and 72.8 ps against 48.8 and 46.3 at the first step), so the lane read a −20.2 ps neighbour lag, and the model wrapped lags at half a UI, so a lag beyond 62.5 ps would have put the neighbours a UI off with no error (T6). Fix: driver delay, crosstalk and lag are all timed halfway up the first step, which gave lags of −0.04, −0.75 and +0.31 ps at tt, ss and ff, and a lag beyond 40 ps fails the bench.
+
+Searched and compared bits differed
+   The neighbour search ended 2.5 words before the run's end while the bench compared 17 whole words, so 2 to 10 compared bits were never searched (T6). Fix: the search takes its span from the word clocks of the calibration record, and the bench fails unless the searched and compared bits are equal.
+
+Calibration-exit bench read the output on its edge
+   The bench first read the output at each line bit's centre, and at ss the far pad's 82 ps edge puts the output's crossing 72 ps into the bit, so it counted 4 false mismatches a seed. Fix: the output is read half a UI after the measured latency.
+
 Link model
 ----------
 
@@ -225,6 +264,12 @@ Flat deskew jitter allowance
 
 Driver delays moved by the second crosstalk run
    Adding the neighbours' edges with the victim held high to the channel run moved the averaged driver rise delay at ss from 81.38 to 83.41 ps, because the delays were averaged over edges that the neighbours' crosstalk had moved. Fix: the delays are averaged over the victim's edges before the neighbours switch, and they came back to the earlier figures.
+
+Model's clock 2 ps from the transistors'
+   The fitted clock-to-data offset less the skew was −2.15, −2.11 and −1.97 ps at tt, ss and ff (T5). The deskew line was characterised from an input that two inverters drove with 4 to 5 ps edges (20 to 80%, ss), while in the lane the receiver's restoring inverter drives it with 10 ps edges, so the line ran about 2.5 ps slow in the lane and calibration moved the model's clock earlier. Fix: the line is characterised behind the receiver, with the pad driven at the channel's own edge rate. The fit fell to −1.11, −0.57 and −1.15 ps at seed 3 before the calibration change. The rest is the receiver model, about 1.4 ps slow on a flip one UI after the previous one, which the clock's one-UI bits meet on every edge and the data on about half, and the far-pad model's rises.
+
+Known-answer test blind to swapped slopes
+   The first test of the 1e-15 estimate with unequal slopes passed with the setup and hold slopes swapped, because sigmas in seconds (about 5e-13) sit below pytest's default absolute tolerance of 1e-12. Fix: the sigma comparisons set no absolute tolerance, and every planted mutant fails. The same default let 18 picosecond comparisons in the characterisation, deskew and model tests accept anything within 1 ps. They now carry 0.01 ps.
 
 Logic and training
 ------------------
@@ -288,6 +333,15 @@ Nine-bit sweep check
 
 Logic bench slower on nine-bit keys
    The first PRBS9 version of the logic bench took 20 to 38% more CPU, because the simulators loaded the link model's compiled code through the bus tables, idle BLAS threads spun beside them, and the 512-bit masks were read and split on every test start. Fix: the bus tables import the model only where they run it, every simulator gets one BLAS thread, and the masks are written as 32-bit pieces with a flag a code for clean tables. A run of the bench with 4 workers on an otherwise idle machine then took 364 CPU seconds for its 60 cases.
+
+Trim reading that lags its code went unseen
+   The first trim-delay case ran on the nominal tables and passed at every delay tried, up to 20 ns, because a reading one code late only moves a 1 onto the crossing code when the code before it also reads 1. Fix: the case runs the clock receiver at −3 sigma and lane 0 with its crossing between codes 21 and 22. On those tables data calibration with 6 settling words read one code high from 10 ns, because the deserializer and gearbox take about 3 ns of the 12. Settling is 8 words a code (64 word clocks more), which holds to 13 ns for data, and the clock receiver's 8 refclks with a majority of three samples hold to 16 ns.
+
+Training's count stopped while the clock was held
+   The harness counted training on the receive die's word clock, which stops while the transmit die holds the forwarded clock, so the clock receiver's calibration (about 390 word clocks) would have been left out of the 20,000 limit. Fix: the count runs on the forwarded clock's source, one word clock for every eight ck edges, and covers the dividers' reset at the start of the clock step.
+
+Last lane's trim written after rx_cal fell
+   The sweep dropped rx_cal on the word clock that decided the last code, and each lane's code was written a word after its decision, so lane 16's receiver left calibration at code 31 (T4). Fix: rx_cal stays high for 8 more words at the final codes, which the case trims_set_before_release checks.
 
 Run time
 --------
