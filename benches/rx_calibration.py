@@ -34,7 +34,7 @@ PAD_FARADS = 120e-15
 LOGIC_OHMS = 1000
 LOGIC_RAMP = 20e-12
 
-# the logic waits 6 word clocks at each code before it reads, longer than this hold
+# the logic waits 8 word clocks at each code before it reads, twice this hold
 HOLD = receiver.CODE_HOLD
 SWEEP_END = len(receiver.CODES) * HOLD
 # the chosen code is held with cal high before cal falls, and the line's bits

@@ -36,13 +36,13 @@ Operation
 
 Words of eight bits enter the serializer at 1 GHz. Three levels of 2:1 latch multiplexers, clocked at 1, 2 and 4 GHz, send d0 first. The last level selects on the level of c4, so the serial stream changes on both c4 edges. The transmit driver is a non-inverting inverter chain whose output stage is split in two halves, and ``strong`` enables the second half.
 
-The forwarded clock leaves through a copy of the serializer's half-rate stage fed with 1 and 0 and clocked by c4q, half a UI after c4. It crosses an identical driver, trace and receiver, so the clock edges arrive in the middle of the data eyes when the deskew line sits at its middle code.
+The forwarded clock leaves through a copy of the serializer's half-rate stage fed with 1 and 0 and clocked by c4q, half a UI after c4. It crosses an identical driver, trace and receiver, so the clock edges arrive in the middle of the data eyes when the deskew line sits at its middle code. While ckhold is high, an inverter takes the input that carries the 1 low, so the clock line rests at 0, as a data line sending zeros does, while the clock receiver calibrates. The clock receiver has a trim and calibration input of its own (ct0..ct4 and ccal on the lane).
 
 At the receive die, a 5 fF coupling capacitor feeds the receiver node. An input inverter senses the node, and a feedback inverter on the rails vh and vl holds it at VH or VL, about 29 mV either side of the input inverter's threshold. A restoring inverter gives full swing. DC data passes because the latch holds its state between transitions. Each receiver has its own bias generator, which sets VH and VL by resistive taps about a replica of the input inverter's threshold.
 
 The data then passes a deskew line of 38 inverting stages with a 7-bit code (k0 to k6). Its true and complement outputs feed two sense-amplifier flip-flops. The rising-edge sampler on ck takes the even bits and the one on ckb the odd bits. The deserializer divides ck by four and delivers eight-bit words on ck1 at 1 GHz, q0 first. In the clock lane the receiver drives the clock buffer, whose replica of the deskew line at code 64 makes its delay track the line's mid-code delay. The buffer drives ck and ckb onto a 1 mm spine that serves all 17 lanes.
 
-An AC-coupled receiver holds an arbitrary state after power-up until its first transition, and at ff its operating point can settle with the node at the threshold. Every bench therefore sends a preamble of at least 16 bits before its first counted bit. The lane benches start with the data receiver at the untrimmed code 16 and step it to its trained code 100 ps into the run, because a trimmed receiver has next to no offset, and an operating point found at its code can land on the latch's balance point with the chain behind it at mid-rail, where ngspice's gmin and source stepping fail. The dividers start from rstb, which must be released synchronously to ck, and words are searched only after rstb rises, because ck1 rises once during power-up while rstb is low.
+An AC-coupled receiver holds an arbitrary state after power-up until its first transition, and at ff its operating point can settle with the node at the threshold. Every bench therefore sends a preamble of at least 16 bits before its first counted bit. The lane benches start with both receivers at the untrimmed code 16 and step each to its own code 100 ps into the run, with cal, ccal and ckhold low, because a trimmed receiver has next to no offset, and an operating point found at its code can land on the latch's balance point with the chain behind it at mid-rail, where ngspice's gmin and source stepping fail. The dividers start from rstb, which must be released synchronously to ck, and words are searched only after rstb rises, because ck1 rises once during power-up while rstb is low.
 
 Ports of the leaf blocks
 ------------------------
@@ -63,7 +63,7 @@ Ports of the leaf blocks
      - pad out vh vl cal vdd vss
      - vdd
    * - rx_bias
-     - vh vl cal t0..t4 vdd vss
+     - vh vl t0..t4 vdd vss
      - vdd
    * - deskew_line
      - in k0..k6 out outb vdd vss
@@ -92,8 +92,10 @@ Interface timing
      - rising edges coincide, and c4q is c4 delayed by 62.5 ps
    * - k0..k6
      - static during traffic, k0 the least significant bit
-   * - cal, t0..t4
-     - static during traffic, t0 the least significant bit; cal high only while the pad is still
+   * - cal, t0..t4 (data receiver), ccal, ct0..ct4 (clock receiver)
+     - static during traffic, t0 the least significant bit; cal high only while the pad sits at 0, and the code written at least 4 ns before cal falls
+   * - ckhold
+     - high only while the clock receiver calibrates, and the clock pad then rests at 0
    * - rstb
      - released 0 to 220 ps after a ck rising edge, and the divider starts on the next ck rising edge
    * - q0..q7
@@ -108,11 +110,15 @@ The series capacitor Cc (5 fF) couples the pad onto the receiver node. The node 
 
 The bias (rx_bias) holds a self-biased 40n/40p copy of the input inverter, which with the trim units that are on at code 16 carries the current of a 48n/48p copy and sets vm on the input inverter's threshold. Two resistive taps place VH at vm + 0.080 (vdd − vm) and VL at vm − 0.0875 vm, so the hold level h follows the supply. The VH and VL decoupling (250 fF on each side) is split between vdd and vss, so that both rails move with half of a supply step, as the threshold does.
 
-The replica carries a 5-bit offset trim (t4 the most significant bit). Each unit is a vm-gated pair of fins behind a switch on its bit and a series resistor that sets its weight. The nmos units turn on with their bit and the pmos units turn off, so vm falls and the receiver's offset rises as the code rises, while the replica's current stays within 3%. Code 16 is the untrimmed receiver. With cal high, switches in series with the two outer divider resistors stop the divider's current, so VH and VL sit on vm, and a 1-fin switch from the node to VH holds the node there within a few nanoseconds. The output is then high while the offset lies below what calibration reads as zero. That zero is not exactly zero, because vm sits a fraction of a millivolt off the middle of VH and VL, and the link model takes it from the code where the characterised receiver's output flips. A receiver with its bias holds 31 transistors.
+The replica carries a 5-bit offset trim (t4 the most significant bit). Each unit is a vm-gated pair of fins behind a switch on its bit and a series resistor that sets its weight. The nmos units turn on with their bit and the pmos units turn off, so vm falls and the receiver's offset rises as the code rises, while the replica's current stays within 3%. Code 16 is the untrimmed receiver. The divider runs at all times, and rx_bias has no calibration input.
+
+With cal high, a 2-fin switch holds the node at the tap of a resistor pair across VH and VL (20.28 kΩ over 19.72 kΩ, times rscale). The pair carries 1.5 µA of its own and none of the divider's current, so VH and VL stay where traffic finds them. The tap sits 0.7% of VH − VL below the middle, about half a trim step (0.41, 0.39 and 0.43 mV at tt, ss and ff). The output is high while the offset lies more than that below zero, so the first code that reads 0 is the code nearest the receiver's zero and not the one above it. The link model takes what calibration reads as zero from the code where the characterised receiver's output flips in calibration. With VH and VL apart the feedback inverter would latch the node against any hold weaker than about 3 kΩ, so cal also opens the feedback's source rails. A 64-fin nmos and a 96-fin pmos, ten times the feedback's fins, sit between the feedback and VL and VH, and in traffic they leave the feedback within a tenth of its strength. The cut is placed at the sources because a cut at the feedback's gates delayed the feedback and slowed a small rising step by 6 to 13 ps at ss.
+
+As cal falls the node sits near the latch's balance point and would take nanoseconds to leave it. A one-shot (a 100 kΩ and 10 fF delay, an inverter and a NOR) makes a pulse of about 0.7 ns that pulls the node onto VL through a 1-fin switch. VL is the level that the quiet line's zeros leave, and the feedback holds the node there once its rails close. The calibration devices add about 0.08 fF to the node. A receiver with its bias holds 38 transistors, of which rx_frontend holds 18.
 
 The offset is the receiver's switching threshold minus the middle of its own VH and VL, positive when the threshold sits above the middle. It is measured by a DC sweep of the node with every device of rx_frontend and rx_bias given delvtrand drawn with σ = 15 mV/√nfin, over 64 fixed seeds and both receivers (128 samples).
 
-.. list-table:: Receiver figures at trim code 16 (rx_mismatch and rx_supply benches, schematic, clean-clone CI run of commit ee21d93)
+.. list-table:: Receiver figures at trim code 16 (rx_mismatch and rx_supply benches, schematic, clean-clone CI run of commit {{CI: commit}})
    :header-rows: 1
 
    * - Corner
@@ -124,59 +130,59 @@ The offset is the receiver's switching threshold minus the middle of its own VH 
      - Worst seed
      - Supply-step flips
    * - tt
-     - 29.4 / 29.2
-     - 0.198
-     - 1.94
-     - 310
-     - 26.1
-     - 3
-     - 0
+     - {{CI: rx_mismatch tt h}}
+     - {{CI: rx_mismatch tt alpha}}
+     - {{CI: rx_mismatch tt offset sigma}}
+     - {{CI: rx_mismatch tt static power}}
+     - {{CI: rx_mismatch tt 80 mV step delay}}
+     - {{CI: rx_mismatch tt worst seed}}
+     - {{CI: rx_supply tt flips}}
    * - ss
-     - 27.0 / 28.3
-     - 0.212
-     - 1.93
-     - 232
-     - 39.8
-     - 3
-     - 0
+     - {{CI: rx_mismatch ss h}}
+     - {{CI: rx_mismatch ss alpha}}
+     - {{CI: rx_mismatch ss offset sigma}}
+     - {{CI: rx_mismatch ss static power}}
+     - {{CI: rx_mismatch ss 80 mV step delay}}
+     - {{CI: rx_mismatch ss worst seed}}
+     - {{CI: rx_supply ss flips}}
    * - ff
-     - 31.2 / 30.5
-     - 0.178
-     - 1.95
-     - 490
-     - 18.4
-     - 3
-     - 0
+     - {{CI: rx_mismatch ff h}}
+     - {{CI: rx_mismatch ff alpha}}
+     - {{CI: rx_mismatch ff offset sigma}}
+     - {{CI: rx_mismatch ff static power}}
+     - {{CI: rx_mismatch ff 80 mV step delay}}
+     - {{CI: rx_mismatch ff worst seed}}
+     - {{CI: rx_supply ff flips}}
 
-rx_mismatch drives the 80 mV step with the 4 mm far pad's own 20 to 80% edge times at its corner, taken from a run of the strong tx_driver on the coupled trace, and the specification's limit is 50 ps. The worst step delay at every corner is the data receiver of seed 3 falling from a held one. The static power is read in a held one, with the next stage's input buffer on a separate supply. At tt it amounts to 38 fJ a bit for the data receiver and 2.4 fJ a bit for the sixteenth share of the clock receiver.
+rx_mismatch drives the 80 mV step with the 4 mm far pad's own 20 to 80% edge times at its corner, taken from a run of the strong tx_driver on the coupled trace, and the specification's limit is 50 ps. The worst seed column names the receiver with the slowest step. The static power is read in a held one, with the next stage's input buffer on a separate supply. At tt it amounts to {{CI: rx_mismatch tt static power over 8 Gb/s, fJ a bit}} for the data receiver, and a sixteenth of that for the clock receiver's share.
 
-The lane benches carry seed 3 on both receivers and their bias. It is the first seed in rx_mismatch's order whose two offsets are each at least one sigma at code 16. The data receiver's offset is then 3.6 sigma, the worst of the 64 seeds at every corner, and calibration takes it to within about a millivolt.
+The link_model bench and lane_1mm carry seed 3 on both receivers and their bias. It is the first seed in rx_mismatch's order whose two offsets are each at least one sigma at code 16, and its data receiver's offset is 3.6 sigma, the worst of the 64 seeds. lane_4mm runs at the seed that the model finds worst after calibration (see Lane testbench).
 
-.. list-table:: Offsets of the lane's mismatch seed, seed 3 (link_model, schematic blocks, clean-clone CI run of commit ee21d93)
+.. list-table:: Offsets at mismatch seed 3 (link_model, schematic blocks, clean-clone CI run of commit {{CI: commit}})
    :header-rows: 1
 
    * - Corner
      - Data receiver at code 16 (mV)
-     - Flip in calibration (code), offset read as zero (mV)
      - Trim code from the logic, data receiver's offset there (mV)
      - Clock receiver at code 16 (mV)
+     - Trim code from the logic, clock receiver's offset there (mV)
    * - tt
-     - −7.00
-     - 23.93, −0.88
-     - 24, −0.83
-     - +3.95
+     - {{CI: link_model tt data offset at code 16}}
+     - {{CI: link_model tt data trim code, offset there}}
+     - {{CI: link_model tt clock offset at code 16}}
+     - {{CI: link_model tt clock trim code, offset there}}
    * - ss
-     - −6.30
-     - 22.64, −0.25
-     - 23, +0.07
-     - +4.51
+     - {{CI: link_model ss data offset at code 16}}
+     - {{CI: link_model ss data trim code, offset there}}
+     - {{CI: link_model ss clock offset at code 16}}
+     - {{CI: link_model ss clock trim code, offset there}}
    * - ff
-     - −7.26
-     - 23.94, −1.12
-     - 24, −1.08
-     - +3.79
+     - {{CI: link_model ff data offset at code 16}}
+     - {{CI: link_model ff data trim code, offset there}}
+     - {{CI: link_model ff clock offset at code 16}}
+     - {{CI: link_model ff clock trim code, offset there}}
 
-The trim's step at seed 3 is 0.79 mV at tt and ff and 0.91 mV at ss, over a range of −12.7 to +11.8 mV about code 16 at tt and −14.6 to +13.5 mV at ss (a bench run of ``arcplate.receiver.trim_offsets``, schematic). Each code holds for 4 ns in the characterisation's calibration run, and at ss the flip moves by less than 0.05 codes with 10 ns a code.
+The trim's step at seed 3 is 0.79 mV at tt and ff and 0.91 mV at ss, over a range of −12.7 to +11.8 mV about code 16 at tt and −14.6 to +13.5 mV at ss (a bench run of ``arcplate.receiver.trim_offsets``, schematic). Each code holds for 8 ns in the characterisation's calibration run, as long as the logic holds it. At 4 ns vm had not settled at ss, and some receivers read one code late.
 
 Hold budget
 ~~~~~~~~~~~
@@ -215,14 +221,47 @@ A held node must keep clear of the threshold by the worst offset of the 64 seeds
      - under 1
      - 7.6
 
-h and the worst offset are from rx_mismatch at code 16. The worst offset stays the untrimmed one, because the clock receiver is not calibrated and a data receiver holds its untrimmed offset until the first calibration. The glitch is the far-end crosstalk ratio of the 4 mm trace (10.1% of the neighbour swing) times α and the transmit supply. The shift under traffic is the largest VH or VL movement that rx_supply prints under 1010 traffic. The supply-step column is an estimate from an rx_supply run at ss with the neighbours held, where the node's closest approach to the threshold stayed at the static margin. It is taken as under 1 mV at tt and ff too. With the whole 5 mV that the receiver budget allows for the traffic shift, 0.2 mV would be left at ss.
+h and the worst offset are from rx_mismatch at code 16. The worst offset stays the untrimmed one, because every receiver holds its untrimmed offset from power-up until the first calibration. The glitch is the far-end crosstalk ratio of the 4 mm trace (10.1% of the neighbour swing) times α and the transmit supply. The shift under traffic is the largest VH or VL movement that rx_supply prints under 1010 traffic. The supply-step column is an estimate from an rx_supply run at ss with the neighbours held, where the node's closest approach to the threshold stayed at the static margin. It is taken as under 1 mV at tt and ff too. With the whole 5 mV that the receiver budget allows for the traffic shift, 0.2 mV would be left at ss.
 
 rx_supply runs all of these together on the schematic. Its input inverters carry an 8 mV offset in the direction that narrows the held level, both neighbours switch against the held level as the supply steps, and the runs of eight ones and eight zeros follow a 1010 preamble. Four runs have the neighbour edges on the victim's bit boundaries and four have them in mid-bit. It counts no flip at any corner. The node's closest approach to the threshold, estimated with the threshold following half of the supply, is 9.7 mV at tt, 8.7 mV at ss and 12.6 mV at ff.
 
 Offset as duty-cycle error
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-An offset δ makes rising edges travel h + δ and falling edges h − δ at the node, so each receiver adds a duty-cycle error of 2δ/s, where s is the node's slope at the threshold crossing. In the far-pad run of the strong driver on the 4 mm trace, s is 2.04 mV/ps falling and 2.26 mV/ps rising at ss, 3.04 and 3.27 mV/ps at tt, and 3.71 and 3.89 mV/ps at ff. At one sigma (1.96 mV) the error is 1.9 ps a receiver at ss. The lane's seed leaves the untrimmed data receiver at −6.30 mV at ss, 5.9 ps of duty-cycle error, which calibration takes to +0.07 mV, under 0.1 ps. The clock receiver keeps its untrimmed offset, +4.51 mV at ss or 4.2 ps. A data receiver trimmed to within 1 mV (0.9 ps) and a clock receiver at one sigma (1.9 ps) give 2.8 ps at ss, against the timing budget's 6 ps.
+An offset δ makes rising edges travel h + δ and falling edges h − δ at the node, so each receiver adds a duty-cycle error of 2δ/s, where s is the node's slope at the threshold crossing. In the far-pad run of the strong driver on the 4 mm trace, s is 2.04 mV/ps falling and 2.26 mV/ps rising at ss, 3.04 and 3.27 mV/ps at tt, and 3.71 and 3.89 mV/ps at ff. At one sigma (1.96 mV) the error is 1.9 ps a receiver at ss. Both receivers are calibrated, so each keeps only the residual at its trim code, which is within half a step where the seed's steps are even. The clock receiver's residual reaches both samplers as a duty-cycle error of the forwarded clock, and the duty_error_ps that lane_4mm prints follows it by about 2 ps per mV at ss (lane_4mm runs at ss at the worst seeds, schematic). A data receiver one trim step off (0.91 mV at seed 3, 0.8 ps) and a clock receiver one step off (1.8 ps) give 2.6 ps at ss, against the timing budget's 6 ps.
+
+Calibration-exit testbench
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The ``rx_calibration`` bench (``benches/rx_calibration.py``) takes the data receiver and its bias at mismatch seeds 3 and 61 through calibration and out into data, with the devices drawn as in rx_mismatch. The pad is driven through 50 Ω and 120 fF with the 4 mm far pad's own 20 to 80% edge times at the corner, and sits at 0 while cal is high, as the quiet transmit die leaves it. cal, t0..t4 enter through 1 kΩ with 20 ps edges, and the output drives a 2n/2p inverter, as the deskew line's input buffer loads it. The trim steps through codes 0 to 31, each held 8 ns, and the output is read at the end of each hold. The code that the logic's rule takes from one sampler (the number of codes that read 1, at most 31) is written with cal still high, and cal falls 4 ns later. The line then sends 8 zeros and 48 bits of PRBS7, and the output is compared with them bit by bit from the first bit, 112 bits over both seeds. The offset at the written code comes from a trim-offset run of the same seed, as a residual in mV and in the trim's mean step from code 0 to 31.
+
+Two project rows read the bench. rx_calibration_exit counts the output bits that differ from the line (at most 0), so a receiver that leaves calibration stuck, or at its balance point, fails it. rx_calibration_residual holds the larger residual of the two seeds within one mean step. The bench also prints mismatches_after_fall (the bits in error from the line's first falling edge on), node_above_vl_mv (the node against VL as the bits start) and the CPU time of each run, {{CI: rx_calibration CPU seconds a corner}} CPU seconds a corner in all.
+
+.. list-table:: Calibration exit (rx_calibration bench, schematic, clean-clone CI run of commit {{CI: commit}})
+   :header-rows: 1
+
+   * - Corner
+     - Seed 3: code, residual (mV)
+     - Seed 61: code, residual (mV)
+     - Worst residual (mean steps, at most 1.0)
+     - Mismatched bits of 112 (0)
+   * - tt
+     - {{CI: rx_calibration tt seed 3 code, residual}}
+     - {{CI: rx_calibration tt seed 61 code, residual}}
+     - {{CI: rx_calibration tt residual_steps}}
+     - {{CI: rx_calibration tt mismatches}}
+   * - ss
+     - {{CI: rx_calibration ss seed 3 code, residual}}
+     - {{CI: rx_calibration ss seed 61 code, residual}}
+     - {{CI: rx_calibration ss residual_steps}}
+     - {{CI: rx_calibration ss mismatches}}
+   * - ff
+     - {{CI: rx_calibration ff seed 3 code, residual}}
+     - {{CI: rx_calibration ff seed 61 code, residual}}
+     - {{CI: rx_calibration ff residual_steps}}
+     - {{CI: rx_calibration ff mismatches}}
+
+A residual in mean steps can exceed half a step where the seed's own step at its code is wider than the mean, because the trim's units do not match.
 
 Deskew line
 -----------
@@ -436,26 +475,32 @@ Lane testbench
 
 The lane benches ``lane_4mm`` and ``lane_1mm`` (``benches/lane.py``) run one data lane and the clock lane in transistors, from the serializer to the deserializer, through the project's coupled trace models. Clocks, words, code bits and rstb enter through 1 kΩ with 20 ps edges, and the driver is strong. Both first run the link model's characterisation at their own corner and on their own trace, which includes the sampler's setup and hold at 10% clock-to-q push-out (worst of both data edges) and both receivers' offsets at the lane's mismatch seed. Both make a short transmit-only run of the serializer, driver and both traces, which gives the neighbours' phase, the data pad's phase, the serializer's latency in whole bits (7 at every corner) and the clock's parity (which of ck and ckb takes the even data slots). The model takes the last three from it, so that it sees the same bits on the same samplers as the transistors.
 
+lane_4mm runs at the mismatch seed that leaves the least margin once both receivers are calibrated. A cheap measure of every seed comes first (``receiver.seed_tables``). For all 64 seeds of rx_mismatch and both receivers, one sweep of the node at code 16 gives the threshold, and one DC sweep of the trim code gives the offset and the level at which calibration holds the node at every code. These tables agree with a seed's own trim run within 0.0005 mV (63 seeds at ss). The bench applies the logic's calibration rule to both receivers of every seed and ranks the seeds by the model's margin at its own centre code, on the lane's PRBS7 with both receivers at the offsets that the rule leaves. The lane runs at the seed of least margin. The bench prints the chosen seed and the runner-up with their untrimmed offsets, predicted trim codes, residuals and model margins, the largest residual of each receiver over all seeds and its seed, and selection_cpu_s. ``--mismatch-seed N`` runs seed N instead.
+
+Each receiver runs from the start at the code that the logic's rule gives on its characterised table, and the bench fails when the training logic finds another code for the data receiver or for the calibrated clock receiver. The bench prints each receiver's trim code (trim_code_data, trim_code_clock), the residual there in mV and in the trim's mean step (residual_data_mv, residual_data_steps and those of the clock), each receiver's least trim step (trim_least_step_data_mv, trim_least_step_clock_mv), clock_trim_from_logic, and duty_error_ps, the mean time from a ck rise to the next ckb rise less half a clock period over the compared bits. A trim table whose step turns back by less than half the mean step is taken as it is, as calibration takes it, because a seed's middle step can close up or turn back a little. A table that turns back further, is reversed or has its ends swapped fails.
+
+lane_1mm runs at seed 3 with the clock receiver held at code 16 (``--mismatch-seed 3 --clock-trim untrimmed``). With the clock receiver trimmed, training on the model of the 1 mm trace at tt set lanes 12 and 16 two codes off the centres of their windows at seed 3, and lane 12 at the worst seed (61), where the logic bench allows one code.
+
 lane_4mm carries the skew that training must accept at the edge of its budget: at ss the serializer's clocks and words start 25 ps after c4q, so the data reach the samplers 25 ps late, and at ff 25 ps early. The bench prints skew_ps. CI runs these two signs, and the other sign at ss is a run outside CI under Lane figures.
 
 The 1 mm clock spine is a distributed RC line driven at its centre. Each half has 8 sections of 6.25 Ω and 17.6 fF (50 Ω and 125 fF of upper metal, with 2 fF of clock pins for each of the other lanes), both scaled with the corner, and the lane sits at the far end of one half. Each of q0..q7 carries the D pin of a DFFHQNx1 from the kit's typical Liberty (0.59 fF) and ck1 a clock buffer (0.85 fF), each with the wire load {wire}, as the rx_gearbox input load.
 
-The neighbours of the data and clock traces are 40 Ω sources with 25 ps edges and 120 fF pads. Every neighbour is a data lane, so all four switch on the victim's own near-pad edges, and the clock trace's neighbours switch half a UI before the clock's edges, as in the bus. The delay that puts them there comes from the transmit-only run and is printed as neighbour_delay_ps. A near pad first steps to about 0.56 of the swing and reaches the rail only when the reflection returns, so each edge is timed halfway up its first step (28% of the swing rising, 72% falling). The victim's mid-swing crossing lies on that shelf, where a neighbour's edge beside it moves the crossing by tens of picoseconds, so the victim is never timed there. The transmit-only run times the victim's serializer output at mid-rail instead, and neighbour_lag_ps is the time from that crossing to a neighbour's mid-swing crossing, less the characterised driver delay, which is where the model puts the victim's edge. The model places its crosstalk with that lag, −20.2 ps at ss with +25 ps of skew and −20.4 ps with −25 ps. Both receivers and their bias carry mismatch seed 3, and the bench prints both offsets.
+The neighbours of the data and clock traces are 40 Ω sources with 25 ps edges and 120 fF pads. Every neighbour is a data lane, so all four switch on the victim's own near-pad edges, and the clock trace's neighbours switch half a UI before the clock's edges, as in the bus. The delay that puts them there comes from the transmit-only run and is printed as neighbour_delay_ps. A near pad first steps to about 0.56 of the swing and reaches the rail only when the reflection returns, so each edge is timed halfway up its first step (28% of the swing rising, 72% falling). The victim's mid-swing crossing lies on that shelf, where a neighbour's edge beside it moves the crossing by tens of picoseconds, so no pad edge is timed there. The transmit-only run times the victim's serializer output at mid-rail instead, and neighbour_lag_ps is the time from that crossing to a neighbour's crossing halfway up its first step, less the characterised driver delay, which is where the model puts the victim's edge. The characterisation times the driver delay and the start of each crosstalk record at the same first-step levels, so the lag is one edge timed two ways. A lag beyond 40 ps fails the bench rather than being wrapped into a UI.
 
 The neighbour data are chosen from two kinds of candidate: the victim's PRBS7 advanced by a shift of 53 to 74 bits, the shifts that stay outside the latency search of −12 to 40 bits at any latency in it, and 256 records of random data, as mission data brings (``numpy.random.default_rng(N).integers(0, 2, 8192)`` for ndata1, ndata2, nclock1 and nclock2 in that order, N from 1 to 256, held low before the neighbours start). With 256 records every compared bit meets all 16 two-bit patterns of a neighbour pair with a chance of a gap of about 1e-4. At the trained code the model runs every data-pair candidate against every clock-pair candidate over the bits that the transistor lane will compare (547,600 pairings, about 3 CPU seconds with the runner-up), and the bench sends the pairing with the least margin. It prints the sources of both pairs (shifts or a record's seed), the model's margin there, at the runner-up and at the former fixed shifts (54, 66, 60 and 72), and the model's worst bit. ``--neighbours random:N`` sends record N on all four neighbours instead, and ``--skew-ps`` sets another skew, which ``make mission-data`` uses for the runs outside CI under Lane figures.
 
-The lane itself runs in one ngspice session with the KLU solver. lane_4mm starts at code 64 with the neighbours held low and stops after two calibration words. It takes the clock position in the eye from every transition in those words and sets the model's clock-to-data offset to give the same figure, on a model whose neighbours are also still. The training logic then runs in the logic bench's harness on the calibrated model of all 17 lanes, with the transistor lane as physical lane 1 on its own offsets and with the calibrated offset as its own skew, lane 5 stuck at 0 and the other lanes skewed within ±25 ps on the shared clock as characterised. The bench searches the neighbours' shifts on the calibrated model at the code that the logic found for lane 1, sets that code, sends the neighbour sources their new waveforms (an ngspice alter of each PWL source, checked afterwards against the recorded source voltages) and resumes from where it stopped, so one operating point and one set of leading bits serve both parts. The neighbours start a slot after the pause, about 4 UI before the first compared bit reaches the samplers. lane_1mm trains the same way on the uncalibrated model of the 1 mm trace before its run and sends its searched neighbours from the start. Both print the code, training_word_clocks, the model's own centre code for comparison and centre_error_ps, the distance from the applied code to the transistor eye centre (half the worst setup slack less the worst hold slack), which the project row centre_error holds within ±3 ps at every corner. The bench runs long enough for at least 16 words (128 bits) after the leading bits and compares every whole word that arrives with the bits sent, 136 bits in lane_4mm and 144 in lane_1mm. The sampling margin is the smaller of setup and hold slack over every compared bit at both samplers. The margin window must hold exactly one sampling edge for each compared bit, and the sign of out − outb at each edge must match the compared bit sent. More mismatched signs than bit errors fail the bench, because they show a misplaced window. The energy per bit is the data lane's vddtx and vdd energy plus one-sixteenth of the clock lane's, over as many UI as bits compared.
+The lane itself runs in one ngspice session with the KLU solver. lane_4mm starts at code 64 with the neighbours held low and stops after two calibration words. It takes the clock position in the eye from every transition in those words and sets the model's clock-to-data offset to give the same figure, on a model whose neighbours are also still. The training logic then runs in the logic bench's harness on the calibrated model of all 17 lanes, with the transistor lane as physical lane 1 on its own offsets and with the calibrated offset as its own skew, lane 5 stuck at 0 and the other lanes skewed within ±25 ps on the shared clock as characterised. The bench searches the neighbours' shifts on the calibrated model at the code that the logic found for lane 1, over exactly the words that the lane will compare (their span from ck and ck1 in the calibration record), sets that code, sends the neighbour sources their new waveforms (an ngspice alter of each PWL source, checked afterwards against the recorded source voltages) and resumes from where it stopped, so one operating point and one set of leading bits serve both parts. The neighbours start a slot after the pause, about 4 UI before the first compared bit reaches the samplers. lane_1mm trains the same way on the uncalibrated model of the 1 mm trace before its run and sends its searched neighbours from the start. Both print the code, training_word_clocks, the model's own centre code for comparison and centre_error_ps, the distance from the applied code to the transistor eye centre (half the worst setup slack less the worst hold slack), which the project row centre_error holds within ±3 ps at every corner. The bench runs long enough for at least 16 words (128 bits) after the leading bits and compares every whole word that arrives with the bits sent, 136 bits in lane_4mm and 144 in lane_1mm. The sampling margin is the smaller of setup and hold slack over every compared bit at both samplers. The margin window must hold exactly one sampling edge for each compared bit, and the sign of out − outb at each edge must match the compared bit sent. More mismatched signs than bit errors fail the bench, because they show a misplaced window. lane_4mm fails unless the searched and the compared bits are the same, and lane_1mm unless the compared bits lie inside the searched ones. On the compared bits lane_4mm prints model_setup_error_ps and model_hold_error_ps, the worst slack of the model with no offset fitted less the transistors', positive where the model is optimistic, which the project rows model_setup_4mm and model_hold_4mm hold within ±2 ps. It also prints clock_offset_fit_ps, the clock-to-data offset that calibration fits beyond the skew, positive when the transistor clock sits later, which clock_offset_fit_4mm holds within ±1 ps. The energy per bit is the data lane's vddtx and vdd energy plus one-sixteenth of the clock lane's, over as many UI as bits compared.
 
 Link model
 ----------
 
 The link model (``arcplate/model.py``) follows one data lane and the forwarded clock bit by bit. The pad voltage of a lane is the superposition of the far-pad step response of every transition that the serializer launches, a correction for a transition one UI after the previous one, and the crosstalk response of every rising and falling transition of its two neighbours, each from its own run, taken with the victim at the level that it sends in that slot. Every neighbour is a data lane, launched with the data, so the clock lane's neighbours switch half a UI before the clock, and later by clock_neighbour_launch_ps, which the lane benches set to their skew, because their data lanes and all four neighbours launch with it. The model moves the receiver node by α times each change of the pad, in steps of a 32nd of a UI. Between changes the node relaxes to VH or VL at a measured rate for each distance from its level. The latch flips where the node passes its threshold, set by the receiver's input-referred offset, and the output follows after t_d, taken from a table against the overdrive of that flip. The deskew line adds its delay at code 0 plus the weight of every set bit, and what the bits since the previous edge add over an edge after a long run. That addition is measured at codes 0, 64 and 127 after gaps of 1, 2 and 7 or more bits in each direction, and is taken linear in code and in gap between those points. Every slack is then taken as the transistor analysis takes it, with nothing subtracted for jitter. The line's delay at a code still comes from the bit weights, so that a line with every weight zero stays stuck, and at ss those fall 1.4 to 2.0 ps short of the gap run's own delay at code 127, against 0.1 to 0.2 ps at code 64. The clock is the same kind of lane launched half a UI later from the c4q edges, with its own receiver offset, and a rising receiver output reaches ck and a falling one ckb after the clock buffer's delays. The clock's parity sets which of ck and ckb takes the even data bits. The sampling margin is the smaller of the worst setup and worst hold slack at the two samplers, over every decision or over the sent bits of a window, as the lane benches compare them.
 
-The model's own centre code is the code whose eye centre lies nearest the clock, inside a window of error-free codes that touches neither end of the code range. It is printed beside the code that the training logic finds on the model (see Logic). The lane benches set the clock's parity, the neighbours' lag and the skew from their own transmit-only run and bench settings. The calibrated model of lane_4mm also takes its clock-to-data offset from the calibration words. The model_agreement row compares the transistor margin with the model that has no offset fitted (model_margin_ui, agreement_pct), and the calibrated model's figures are printed beside it (model_fitted_margin_ui, agreement_fitted_pct). The error-rate figure is an estimate from Gaussian tails: each slack loses Q (7.94 at 1e-15) times a sigma that joins the node noise of both receivers, each through its node slope at that edge, with a random jitter.
+The model's own centre code is the code whose eye centre lies nearest the clock, inside a window of error-free codes that touches neither end of the code range. It is printed beside the code that the training logic finds on the model (see Logic). The lane benches set the clock's parity, the neighbours' lag and the skew from their own transmit-only run and bench settings. The calibrated model of lane_4mm also takes its clock-to-data offset from the calibration words. The model_agreement row compares the transistor margin with the model that has no offset fitted (model_margin_ui, agreement_pct), and the calibrated model's figures are printed beside it (model_fitted_margin_ui, agreement_fitted_pct). The error-rate figure is an estimate from Gaussian tails: each slack loses Q (7.94 at 1e-15) times a sigma that joins the node noise of both receivers, each through its node slope at that edge, with a random jitter, and then loses a supply jitter in full.
 
-Every parameter is measured by ``arcplate/characterise.py`` at the bench's corner, two ngspice runs at a time: the last serializer stage, strong driver, pads and 4 mm trace with the receiver as load (serializer delays, far-pad step responses, each neighbour's rising and falling crosstalk with the victim held low and held high), the receiver driven with those far-pad edges (α, h, relaxation rates, threshold, t_d against overdrive), both receivers' offsets at seed 3, the deskew line at code 0 and with each bit alone (b + 1 codes) and in one run at codes 0, 64 and 127 with runs of 1, 2 and 7 equal bits, the sampler's setup and hold, the clock path with the spine as load, and an ngspice .noise run of the receiver holding a zero. The clock path runs 32 bits of 1010 into the spine as the lane has it (both halves of each phase, 2 fF of pins at the far end), and its figures are means over the cycles after the first eight, which hold the receiver's start-up. The receiver's step set reaches 1.3 times the transmit supply, so that its t_d table covers the overdrive of every flip that the model makes at the lane's seed (about 70 mV at most, with at least 1.2 times that in the table). The noise analysis uses the default solver, because KLU breaks it.
+Every parameter is measured by ``arcplate/characterise.py`` at the bench's corner, two ngspice runs at a time: the last serializer stage, strong driver, pads and 4 mm trace with the receiver as load (serializer delays, far-pad step responses, each neighbour's rising and falling crosstalk with the victim held low and held high), the receiver driven with those far-pad edges (α, h, relaxation rates, threshold, t_d against overdrive), both receivers' offsets at seed 3, the deskew line behind the real rx_frontend and rx_bias, whose pad is driven at the channel's own edge rate (capped at 0.8 UI), at code 0 and with each bit alone (b + 1 codes) and in one run at codes 0, 64 and 127 with runs of 1, 2 and 7 equal bits, the sampler's setup and hold, the clock path with the spine as load, and an ngspice .noise run of the receiver holding a zero. The clock path runs 32 bits of 1010 into the spine as the lane has it (both halves of each phase, 2 fF of pins at the far end), and its figures are means over the cycles after the first eight, which hold the receiver's start-up. The receiver's step set reaches 1.3 times the transmit supply, so that its t_d table covers the overdrive of every flip that the model makes at the lane's seed (about 70 mV at most, with at least 1.2 times that in the table). The noise analysis uses the default solver, because KLU breaks it. The deskew line is characterised behind the receiver because the receiver drives it with edges of about 10 ps in the lane, against 4 to 5 ps from the two-inverter drive that it had before.
 
-.. list-table:: Link model, link_model bench in the signoff run of the clean-clone CI run of commit ee21d93 (model from schematic block runs, 4 mm, seed 3)
+.. list-table:: Link model, link_model bench in the signoff run of the clean-clone CI run of commit {{CI: commit}} (model from schematic block runs, 4 mm, seed 3, with the receivers' offsets under Latching receiver)
    :header-rows: 1
 
    * - Figure
@@ -463,82 +508,90 @@ Every parameter is measured by ``arcplate/characterise.py`` at the bench's corne
      - ss
      - ff
    * - α
-     - 0.188
-     - 0.197
-     - 0.167
+     - {{CI: link_model tt alpha}}
+     - {{CI: link_model ss alpha}}
+     - {{CI: link_model ff alpha}}
    * - h (mV)
-     - 29.7
-     - 28.3
-     - 31.0
+     - {{CI: link_model tt h}}
+     - {{CI: link_model ss h}}
+     - {{CI: link_model ff h}}
    * - τ_fb to VH / VL (ps)
-     - 126 / 123
-     - 167 / 297
-     - 96 / 77
-   * - data / clock receiver offset at code 16 (mV)
-     - −7.00 / +3.95
-     - −6.30 / +4.51
-     - −7.26 / +3.79
-   * - data receiver's trim code from the logic, offset there (mV)
-     - 24, −0.83
-     - 23, +0.07
-     - 24, −1.08
+     - {{CI: link_model tt tau_fb}}
+     - {{CI: link_model ss tau_fb}}
+     - {{CI: link_model ff tau_fb}}
+   * - driver delay, serializer output to halfway up the near pad's first step, rise / fall (ps)
+     - {{CI: link_model tt drv_rise_ps / drv_fall_ps}}
+     - {{CI: link_model ss drv_rise_ps / drv_fall_ps}}
+     - {{CI: link_model ff drv_rise_ps / drv_fall_ps}}
    * - far pad 20 to 80%, rise / fall (ps)
-     - 38.4 / 37.1
-     - 81.5 / 69.5
-     - 23.8 / 24.0
+     - {{CI: link_model tt far pad rise/fall}}
+     - {{CI: link_model ss far pad rise/fall}}
+     - {{CI: link_model ff far pad rise/fall}}
    * - t_d table's overdrive, rise / fall (mV)
-     - 19 to 81 / 10 to 83
-     - 5 to 85 / 8 to 71
-     - 3 to 74 / 9 to 80
+     - {{CI: link_model tt t_d overdrive}}
+     - {{CI: link_model ss t_d overdrive}}
+     - {{CI: link_model ff t_d overdrive}}
    * - clock path ck / ckb from the pad (ps), duty-cycle error with no mismatch (ps)
-     - 362.5 / 363.4, 0.83
-     - 521.2 / 524.2, 2.99
-     - 271.7 / 271.4, −0.30
+     - {{CI: link_model tt clock path, duty error}}
+     - {{CI: link_model ss clock path, duty error}}
+     - {{CI: link_model ff clock path, duty error}}
    * - neighbour crosstalk peak, victim low / high (mV)
-     - 33.3 / 33.4
-     - 32.3 / 32.6
-     - 34.5 / 34.5
+     - {{CI: link_model tt crosstalk peak}}
+     - {{CI: link_model ss crosstalk peak}}
+     - {{CI: link_model ff crosstalk peak}}
    * - deskew gap spread at codes 0 / 64 / 127 (ps)
-     - 0.07 / 0.22 / 0.28
-     - 0.06 / 0.68 / 1.42
-     - 0.06 / 0.27 / 0.13
+     - {{CI: link_model tt gap spread}}
+     - {{CI: link_model ss gap spread}}
+     - {{CI: link_model ff gap spread}}
    * - code that the training logic found for lane 1 on PRBS9, the model's own centre code (no skew)
-     - 69, 68
-     - 66, 67
-     - 69, 68
+     - {{CI: link_model tt code, centre code}}
+     - {{CI: link_model ss code, centre code}}
+     - {{CI: link_model ff code, centre code}}
    * - model margin at the trained code, about 1,000 PRBS7 bits (UI)
-     - 0.412
-     - 0.349
-     - 0.431
+     - {{CI: link_model tt model_margin_ui}}
+     - {{CI: link_model ss model_margin_ui}}
+     - {{CI: link_model ff model_margin_ui}}
    * - random-data eye at the trained code, ten records of 4,096 bits: margin (UI), centre error (ps)
-     - 0.392, −0.83
-     - 0.316, −0.99
-     - 0.417, −0.18
-   * - node noise (mV rms), random jitter assumed (ps rms)
-     - 0.426, 0.30
-     - 0.450, 0.30
-     - 0.432, 0.30
+     - {{CI: link_model tt random margin, centre error}}
+     - {{CI: link_model ss random margin, centre error}}
+     - {{CI: link_model ff random margin, centre error}}
+   * - node noise (mV rms)
+     - {{CI: link_model tt noise_mv_rms}}
+     - {{CI: link_model ss noise_mv_rms}}
+     - {{CI: link_model ff noise_mv_rms}}
+   * - random jitter, 100 stages at an assumed 0.05 ps rms each (ps rms)
+     - 0.50
+     - 0.50
+     - 0.50
+   * - supply jitter, taken off every slack (ps)
+     - 0.96
+     - 3.06
+     - 3.06
+   * - margin at an estimated 1e-15 with ideal supplies (UI)
+     - {{CI: link_model tt margin_1e15_ideal_supply_ui}}
+     - {{CI: link_model ss margin_1e15_ideal_supply_ui}}
+     - {{CI: link_model ff margin_1e15_ideal_supply_ui}}
    * - margin at an estimated 1e-15, ten records of 4,096 random bits on the victim and all four neighbours (UI)
-     - 0.369
-     - 0.263
-     - 0.396
+     - {{CI: link_model tt margin_1e15_ui}}
+     - {{CI: link_model ss margin_1e15_ui}}
+     - {{CI: link_model ff margin_1e15_ui}}
    * - characterisation CPU (s)
-     - 96
-     - 92
-     - 92
+     - {{CI: link_model tt characterise_cpu_s}}
+     - {{CI: link_model ss characterise_cpu_s}}
+     - {{CI: link_model ff characterise_cpu_s}}
 
-The random jitter of 0.3 ps rms is assumed, not measured: the forwarded clock's source jitter reaches data and clock alike and cancels, which leaves the thermal jitter of about 40 uncorrelated stages of the clock buffer and the deskew line. The 1e-15 figure takes random data on the victim and all four neighbours, and at ss it meets the stretch goal of 0.20 UI with 0.263 UI at the code trained on PRBS9 with the data receiver trimmed (66), where the untrimmed receiver left 0.216 UI and the code trained on PRBS7 0.168 UI. The gap spread is the largest difference between the delays after gaps of 1, 2 and 7 or more bits at a code. At ss the receiver relaxes to VL with a τ_fb of 297 ps, more than two UI, which slows the falling edges after long runs. The clock path's duty-cycle error is the settled one. Over its first eight cycles the receiver's start-up gives up to 38 ps at ss, which the model took as 19 ps until the start-up was dropped.
+The 1e-15 estimate rests on two assumptions, and neither is measured. The forwarded clock's source jitter reaches data and clock alike and cancels, which leaves the thermal jitter of the stages that the data or the clock passes alone after the shared c4. ``arcplate/jitter.py`` counts them in the lane netlists: the last serializer stage (3, once for the data and once for the clock), the driver (4, twice), the receiver from its node to its output (2, twice), the deskew line (41) and the clock buffer (41), 100 in all. Each stage is assumed to add 0.05 ps rms, a figure for a small inverter that has not been simulated on this kit, and the stages add as the root of their count. The supply jitter is the sampling margin that the lane lost to supply noise in the supply-noise study (Supply noise of the 4 mm lane), 0.0077 UI at tt and 0.0245 UI at ss, and ff takes the ss figure, because the study ran tt and ss only. It is bounded and follows the neighbours' data, so it is taken off every slack in full rather than added to the Gaussian sigma. link_model prints noise_mv_rms, the stage counts (rj_stages_*), rj_ps_per_stage, rj_ps_rms and supply_jitter_ps, and margin_1e15_ideal_supply_ui beside margin_1e15_ui. The 1e-15 figure takes random data on the victim and all four neighbours at the codes that the training logic found, the clock receiver's included, and at ss it is measured against the stretch goal of 0.20 UI. The gap spread is the largest difference between the delays after gaps of 1, 2 and 7 or more bits at a code. At ss the receiver relaxes to VL with a τ_fb of 297 ps, more than two UI, which slows the falling edges after long runs. The clock path's duty-cycle error is the settled one. Over its first eight cycles the receiver's start-up gives up to 38 ps at ss, which the model took as 19 ps until the start-up was dropped.
 
 A 48-bit PRBS7 transistor run of the serializer's last stage, the strong driver, the 4 mm trace with both neighbours switching and the receiver was compared with the model's receiver output edges: every edge lies within 3 ps of the transistor edge at tt and within 6 ps at ss, the largest errors on edges that end a one-UI bit. That comparison was made before the model's crosstalk was moved 20 ps later to where its record starts (see Design failures, Crosstalk 20 ps early) and has not been made again. The lane benches' agreement rows and worst bits now stand in for it. ``make model-benchmark`` gave 1.00 million decided bits a second on one core for 17 lanes of PRBS7, on an otherwise idle machine. Earlier measurements on the shared machine with other simulations running gave 0.89 to 1.03 million.
 
 .. image:: bathtub_ss.png
 
-The bathtub is the link model's at ss at code 66 with the data receiver at trim code 23, the codes that the training logic found for lane 1 in the link_model run of the clean-clone CI run of commit ee21d93, over the same ten records of random data (``tools/plot_bathtub.py``, model estimate).
+The bathtub is the link model's at ss at the deskew and trim codes that the training logic found for lane 1 and the clock receiver in the link_model run of the clean-clone CI run of commit {{CI: commit}}, over the same ten records of random data (``tools/plot_bathtub.py``, model estimate).
 
 Lane figures
 ------------
 
-From the lane benches in the signoff run of the clean-clone CI run of commit ee21d93 (schematic, lane runs at a 3 ps maximum step), with the neighbours of the data and clock traces on the data that the model found worst among the legal shifts and 256 random records, switching with the victim's data, and both receivers on mismatch seed 3. lane_4mm carries +25 ps of skew at ss and −25 ps at ff. lane_4mm compares 136 bits and lane_1mm 144 bits, each at the deskew and trim codes that the training logic found on the model. These runs show that the lane carries data at each corner. They prove no low error rate.
+From the lane benches in the signoff run of the clean-clone CI run of commit {{CI: commit}} (schematic, lane runs at a 3 ps maximum step), with the neighbours of the data and clock traces on the data that the model found worst among the legal shifts and 256 random records, switching with the victim's data. lane_4mm runs both receivers on the worst mismatch seed of its corner with the clock receiver at its calibrated code, and lane_1mm on seed 3 with the clock receiver at code 16. lane_4mm carries +25 ps of skew at ss and −25 ps at ff. lane_4mm compares 136 bits and lane_1mm 144 bits, each at the deskew and trim codes that the training logic found on the model. These runs show that the lane carries data at each corner. They prove no low error rate.
 
 .. list-table::
    :header-rows: 1
@@ -548,105 +601,125 @@ From the lane benches in the signoff run of the clean-clone CI run of commit ee2
      - lane_4mm ss
      - lane_4mm ff
      - lane_1mm tt
+   * - mismatch seed, runner-up and its model margin (UI)
+     - {{CI: lane_4mm tt seed, runner-up}}
+     - {{CI: lane_4mm ss seed, runner-up}}
+     - {{CI: lane_4mm ff seed, runner-up}}
+     - {{CI: lane_1mm tt seed, runner-up}}
    * - PRBS7 errors, bits compared
-     - 0 of 136
-     - 0 of 136
-     - 0 of 136
-     - 0 of 144
+     - {{CI: lane_4mm tt errors of bits}}
+     - {{CI: lane_4mm ss errors of bits}}
+     - {{CI: lane_4mm ff errors of bits}}
+     - {{CI: lane_1mm tt errors of bits}}
    * - sampling margin (UI)
-     - 0.396
-     - 0.330
-     - 0.407
-     - 0.406
+     - {{CI: lane_4mm tt margin_ui}}
+     - {{CI: lane_4mm ss margin_ui}}
+     - {{CI: lane_4mm ff margin_ui}}
+     - {{CI: lane_1mm tt margin_ui}}
    * - worst setup / hold slack (ps)
-     - 49.6 / 51.4
-     - 41.3 / 46.9
-     - 53.4 / 50.9
-     - 50.8 / 56.8
+     - {{CI: lane_4mm tt setup / hold}}
+     - {{CI: lane_4mm ss setup / hold}}
+     - {{CI: lane_4mm ff setup / hold}}
+     - {{CI: lane_1mm tt setup / hold}}
    * - skew (ps), deskew code from the training logic, the model's own centre code
-     - 0, 68, 67
-     - +25, 59, 58
-     - −25, 85, 86
-     - 0, 69, 68
+     - {{CI: lane_4mm tt skew, code, centre code}}
+     - {{CI: lane_4mm ss skew, code, centre code}}
+     - {{CI: lane_4mm ff skew, code, centre code}}
+     - {{CI: lane_1mm tt skew, code, centre code}}
    * - centre error at that code (ps)
-     - −0.93
-     - −2.83
-     - +1.26
-     - −3.00
-   * - trim code from the logic, data receiver's offset there (mV)
-     - 24, −0.83
-     - 23, +0.07
-     - 24, −1.08
-     - 24, −0.83
+     - {{CI: lane_4mm tt centre_error_ps}}
+     - {{CI: lane_4mm ss centre_error_ps}}
+     - {{CI: lane_4mm ff centre_error_ps}}
+     - {{CI: lane_1mm tt centre_error_ps}}
+   * - data receiver: untrimmed offset (mV), trim code from the logic, residual (mV, steps)
+     - {{CI: lane_4mm tt data offset, code, residual}}
+     - {{CI: lane_4mm ss data offset, code, residual}}
+     - {{CI: lane_4mm ff data offset, code, residual}}
+     - {{CI: lane_1mm tt data offset, code, residual}}
+   * - clock receiver: untrimmed offset (mV), trim code, residual (mV, steps)
+     - {{CI: lane_4mm tt clock offset, code, residual}}
+     - {{CI: lane_4mm ss clock offset, code, residual}}
+     - {{CI: lane_4mm ff clock offset, code, residual}}
+     - {{CI: lane_1mm tt clock offset, code, residual}}
+   * - duty-cycle error of ck and ckb (ps)
+     - {{CI: lane_4mm tt duty_error_ps}}
+     - {{CI: lane_4mm ss duty_error_ps}}
+     - {{CI: lane_4mm ff duty_error_ps}}
+     - {{CI: lane_1mm tt duty_error_ps}}
    * - neighbour data sent, data trace / clock trace (shifts or random record)
-     - 74, 74 / record 226
-     - 74, 74 / record 134
-     - 65, 65 / 53, 65
-     - 74, 74 / record 226
+     - {{CI: lane_4mm tt neighbours sent}}
+     - {{CI: lane_4mm ss neighbours sent}}
+     - {{CI: lane_4mm ff neighbours sent}}
+     - {{CI: lane_1mm tt neighbours sent}}
    * - model margin over the compared bits at the former fixed shifts, at the data sent, at the runner-up (UI)
-     - 0.400, 0.389, 0.389
-     - 0.355, 0.316, 0.316
-     - 0.428, 0.410, 0.410
-     - 0.432, 0.431, 0.431
+     - {{CI: lane_4mm tt search margins}}
+     - {{CI: lane_4mm ss search margins}}
+     - {{CI: lane_4mm ff search margins}}
+     - {{CI: lane_1mm tt search margins}}
    * - calibration at code 64: worst-slack centre, centre from every transition (ps)
-     - 7.99, 7.56
-     - −13.01, −14.89
-     - 29.94, 29.89
+     - {{CI: lane_4mm tt calibration centres}}
+     - {{CI: lane_4mm ss calibration centres}}
+     - {{CI: lane_4mm ff calibration centres}}
      -
-   * - clock-to-data offset, fitted (ps)
-     - −2.15
-     - −27.11
-     - 23.03
+   * - clock-to-data offset fitted, fit beyond the skew (ps)
+     - {{CI: lane_4mm tt clock_data_offset_ps, clock_offset_fit_ps}}
+     - {{CI: lane_4mm ss clock_data_offset_ps, clock_offset_fit_ps}}
+     - {{CI: lane_4mm ff clock_data_offset_ps, clock_offset_fit_ps}}
      -
+   * - model's setup / hold error, no offset fitted (ps)
+     - {{CI: lane_4mm tt model_setup_error_ps / model_hold_error_ps}}
+     - {{CI: lane_4mm ss model_setup_error_ps / model_hold_error_ps}}
+     - {{CI: lane_4mm ff model_setup_error_ps / model_hold_error_ps}}
+     - {{CI: lane_1mm tt model_setup_error_ps / model_hold_error_ps}}
    * - model margin with no offset fitted (UI), agreement
-     - 0.406, 2.5%
-     - 0.333, 0.9%
-     - 0.395, 3.0%
-     - 0.431, 6.0%
+     - {{CI: lane_4mm tt model_margin_ui, agreement}}
+     - {{CI: lane_4mm ss model_margin_ui, agreement}}
+     - {{CI: lane_4mm ff model_margin_ui, agreement}}
+     - {{CI: lane_1mm tt model_margin_ui, agreement}}
    * - calibrated model's margin (UI), agreement
-     - 0.389, 1.8%
-     - 0.316, 4.2%
-     - 0.410, 0.9%
+     - {{CI: lane_4mm tt fitted margin, agreement}}
+     - {{CI: lane_4mm ss fitted margin, agreement}}
+     - {{CI: lane_4mm ff fitted margin, agreement}}
      -
    * - neighbour delay, lag from the serializer output (ps)
-     - 68.9, −0.8
-     - 115.0, −20.2
-     - 31.9, +4.6
-     - 68.8, −1.9
+     - {{CI: lane_4mm tt neighbour_delay_ps, neighbour_lag_ps}}
+     - {{CI: lane_4mm ss neighbour_delay_ps, neighbour_lag_ps}}
+     - {{CI: lane_4mm ff neighbour_delay_ps, neighbour_lag_ps}}
+     - {{CI: lane_1mm tt neighbour_delay_ps, neighbour_lag_ps}}
    * - crosstalk jitter of the data and clock receivers, p-p (ps)
-     - 10.4, 3.1
-     - 18.0, 6.1
-     - 7.6, 3.6
-     - 1.6, 0.6
+     - {{CI: lane_4mm tt crosstalk jitter}}
+     - {{CI: lane_4mm ss crosstalk jitter}}
+     - {{CI: lane_4mm ff crosstalk jitter}}
+     - {{CI: lane_1mm tt crosstalk jitter}}
    * - sampler setup / hold (ps)
-     - 0.55 / 6.55
-     - −0.21 / 8.49
-     - 1.57 / 4.94
-     - 0.55 / 6.55
+     - {{CI: lane_4mm tt sampler setup / hold}}
+     - {{CI: lane_4mm ss sampler setup / hold}}
+     - {{CI: lane_4mm ff sampler setup / hold}}
+     - {{CI: lane_1mm tt sampler setup / hold}}
    * - energy, data lane with a sixteenth of the clock lane (pJ/bit)
-     - 0.241
-     - 0.190
-     - 0.304
-     - 0.154
+     - {{CI: lane_4mm tt energy}}
+     - {{CI: lane_4mm ss energy}}
+     - {{CI: lane_4mm ff energy}}
+     - {{CI: lane_1mm tt energy}}
    * - of which vddtx / vdd of the data lane (pJ/bit)
-     - 0.153 / 0.056
-     - 0.120 / 0.045
-     - 0.184 / 0.082
-     - 0.076 / 0.055
+     - {{CI: lane_4mm tt data lane vddtx / vdd}}
+     - {{CI: lane_4mm ss data lane vddtx / vdd}}
+     - {{CI: lane_4mm ff data lane vddtx / vdd}}
+     - {{CI: lane_1mm tt data lane vddtx / vdd}}
    * - clock lane vddtx / vdd, whole (pJ/bit)
-     - 0.280 / 0.230
-     - 0.198 / 0.216
-     - 0.359 / 0.252
-     - 0.143 / 0.229
+     - {{CI: lane_4mm tt clock lane vddtx / vdd}}
+     - {{CI: lane_4mm ss clock lane vddtx / vdd}}
+     - {{CI: lane_4mm ff clock lane vddtx / vdd}}
+     - {{CI: lane_1mm tt clock lane vddtx / vdd}}
    * - VH / VL excursion under traffic (mV)
-     - 2.80 / 2.77
-     - 2.44 / 2.53
-     - 3.04 / 3.38
-     - 2.78 / 2.65
+     - {{CI: lane_4mm tt VH / VL excursion}}
+     - {{CI: lane_4mm ss VH / VL excursion}}
+     - {{CI: lane_4mm ff VH / VL excursion}}
+     - {{CI: lane_1mm tt VH / VL excursion}}
 
-Every row is met at every corner. With the data receiver trimmed, the margin at ss on the model's worst data (random record 134 on the clock trace's neighbours) rose from 0.290 to 0.330 UI. At tt and ff the model's worst data changed with the trim, and the margins of 0.40 UI and more moved by up to 0.014 UI. The model's worst bit is the transistors' at ss and ff, but not at tt (141 against 127). The model with no offset fitted lies within 0.04 UI of the transistors at every corner, within the 20% of model_agreement. lane_1mm's centre error of −3.00 ps is printed for reference, and its row is the 4 mm lane's.
+Every row is met at every corner. The model with no offset fitted is held within 20% of the transistors by model_agreement. lane_1mm's centre error is printed for reference, and its row is the 4 mm lane's.
 
-The runs below were made outside CI with the settings of ``make mission-data``, on the code of commit ee21d93 (schematic, lane_4mm at ss, mismatch seed 3, data receiver at trim code 23, 136 compared bits, 0 errors in each). The first three send one random record on all four neighbours. The last runs the other sign of the skew, which CI runs at ff only.
+The runs below were made outside CI with the settings of ``make mission-data``, on the code of commit ee21d93, before the clock receiver was calibrated (schematic, lane_4mm at ss, mismatch seed 3, data receiver at trim code 23, clock receiver at code 16, 136 compared bits, 0 errors in each). ``make mission-data`` now also runs lane_4mm at ss at mismatch seed 22, whose data receiver keeps the largest residual of the 64 seeds at ss, because the worst seed at ss owes its margin mostly to the clock receiver. The runs of the table below have not been made again since. The first three send one random record on all four neighbours. The last runs the other sign of the skew, which CI runs at ff only.
 
 .. list-table::
    :header-rows: 1
@@ -714,7 +787,7 @@ The two dies sit in separate supply domains. ``make supply-domains`` runs lane_4
 Timing budget
 -------------
 
-The budget was drawn up at the slow corner before the lane was built. The measured column gives each line from the signoff run at ss of the clean-clone CI run of commit ee21d93. The crosstalk lines are the peak-to-peak movement of a receiver's output edges over every legal pair of PRBS7 shifts on its two neighbours, each edge against itself with quiet neighbours, on the model with the coupled channel's measured rising and falling responses, printed by lane_4mm with its own neighbour lag, clock parity and skew. The clock's neighbours switch on the data lanes' edges, as in the bus.
+The budget was drawn up at the slow corner before the lane was built. The measured column gives each line from the signoff run at ss of the clean-clone CI run of commit {{CI: commit}}, with lane_4mm at the worst mismatch seed of ss. The crosstalk lines are the peak-to-peak movement of a receiver's output edges over every legal pair of PRBS7 shifts on its two neighbours, each edge against itself with quiet neighbours, on the model with the coupled channel's measured rising and falling responses, printed by lane_4mm with its own neighbour lag, clock parity and skew. The clock's neighbours switch on the data lanes' edges, as in the bus.
 
 .. list-table::
    :header-rows: 1
@@ -729,42 +802,42 @@ The budget was drawn up at the slow corner before the lane was built. The measur
      -
    * - data crosstalk
      - 7
-     - 18.0
+     - {{CI: lane_4mm ss data crosstalk jitter}}
      - lane_4mm, model
    * - clock crosstalk
      - 7 with the duty-cycle error
-     - 6.1
+     - {{CI: lane_4mm ss clock crosstalk jitter}}
      - lane_4mm, model
    * - clock duty-cycle error, settled, no mismatch
      -
-     - 3.0
+     - {{CI: link_model ss clock path duty error}}
      - link_model, schematic blocks
    * - deskew jitter
      - 3
      - 2.44
      - deskew, schematic
-   * - receiver offsets, data receiver trimmed and clock receiver untrimmed, at the lane's seed
+   * - receiver offsets, both receivers calibrated, at the lane's seed
      - 6
-     - 4.3
+     - {{CI: from lane_4mm ss residual_data_mv and residual_clock_mv}}
      - Offset as duty-cycle error
    * - placement of the trained code, on random data
      - 3
-     - −0.99
-     - link_model random_centre_error_ps, model
+     - {{CI: link_model ss random_centre_error_ps}}
+     - link_model, model
    * - placement of the trained code, on the compared bits
      - 3
-     - −2.83
-     - lane_4mm centre error, schematic
+     - {{CI: lane_4mm ss centre_error_ps}}
+     - lane_4mm, schematic
    * - sampler aperture (setup and hold time)
      - 12
-     - 8.28
+     - {{CI: lane_4mm ss sampler setup + hold}}
      - lane_4mm, schematic
    * - closure of the eye that the compared bits leave
      - 50
-     - 28.5
+     - {{CI: 125 ps less lane_4mm ss setup and hold slack and aperture}}
      - lane_4mm, schematic
 
-The closure is 125 ps less the worst setup and hold slacks and the aperture (41.3, 46.9 and 8.3 ps), so the eye at ss is 96.5 ps wide with the aperture and 88.2 ps without, against 86.4 and 78.1 ps before the data receiver was trimmed. The offset line is the seed's data receiver at +0.07 mV (0.07 ps) and clock receiver at +4.51 mV (4.2 ps), with the slopes of Offset as duty-cycle error. The placement on random data is the centre error of the link model's trained code over ten records of 4,096 random bits on the victim and all four neighbours. The data crosstalk alone moves the edges by 18.0 ps peak to peak, two and a half times its line, and the eye still closes by less than the budget, because the lines do not add: the neighbours' worst early and late pushes fall on other bits than the worst ISI and the worst clock edges. At tt and ff the data crosstalk is 10.4 and 7.6 ps and the clock's 3.1 and 3.6 ps.
+The closure is 125 ps less the worst setup and hold slacks and the aperture. The offset line takes the data receiver's residual through the node slopes of Offset as duty-cycle error and the clock receiver's residual at 2 ps per mV. The placement on random data is the centre error of the link model's trained code over ten records of 4,096 random bits on the victim and all four neighbours. The lines do not add, because the neighbours' worst early and late pushes fall on other bits than the worst ISI and the worst clock edges, so the eye can close by less than the budget where the data crosstalk alone exceeds its line.
 
 Logic
 -----
@@ -773,14 +846,14 @@ The logic is synthesisable SystemVerilog in ``rtl/``, one module a file. The tra
 
 On the transmit die a 1 GHz clock (tck1, the serializer's c1) runs the gearbox, and a word clock of 500 MHz is divided from it. One generator (``prbs_gen``) serves all 17 physical lanes with two sequences that run side by side from reset and restart together: PRBS9 (x^9 + x^5 + 1) for training and PRBS7 (x^7 + x^6 + 1) for the link test. In training lane p carries the common PRBS9 advanced by 8 p bits, for the coverage given under Checking. In the link test it carries the common PRBS7 advanced by 7 × (5 p mod 17) bits, so that neighbours are 35 bits apart and any two lanes at least 7. Each bit of either sequence is the parity of a constant set of state bits. The die sends PRBS9 from its reset and after SB_RESTART, and PRBS7 once SB_PRBS names the link test. The gearbox (``tx_gearbox``) sends the lower byte of each 16-bit word first, with the earliest bit on d0. In mission mode the logical lanes pass through the shift repair, and the unused physical lane keeps sending the sequence of the last SB_PRBS, so its receiver keeps toggling. sb_ready is low in the transmit die's reset and for four words after it, and a request found on the sideband at that time is taken as already answered, so no command is replayed after a reset.
 
-On the receive die the deserializers deliver a byte a lane on ck1 at 1 GHz, and ck1 divided by two gives the word clock wck. ``rx_gearbox`` keeps four bytes of history on ck1 and assembles each lane's 16-bit word from its own slip of 0 to 23 bits, so that after training every lane's word is framed as the transmit die sent it and the 16 logical lanes on ``data_out`` are word-aligned. Its registers carry no reset. The dividers' release lands on any of the eight ck edges of a word, and a reset of the transmit die moves its words by 8 bits, so the offset common to all lanes is found again at every training (see Checking), and a lane's own slip only covers the frame of the words and 4 bits of skew either side. ``check_engine`` runs the measurements in the wck domain. ``train_seq`` runs the training on the 500 MHz reference clock (refclk) of the receive die, which is asynchronous to the forwarded clock, so a missing forwarded clock still ends training. ``clock_monitor`` counts a toggle that wck makes every four words over windows of 64 refclk cycles and reports the forwarded clock present at 12 or more of the 16 expected edges. ``reset_sync`` releases div_rstb to all 17 dividers from one flop on ck, so every divider starts on the same ck edge. The same restart resets the ck1 and wck domains, and each leaves reset on its own clock, so the word clock and the gearboxes' phase always start together. ``lane_repair`` maps the 17 physical lanes onto the 16 logical ones. ``lane_snapshot`` takes one lane's slip and error count with the common offset on one word clock for the registers.
+On the receive die the deserializers deliver a byte a lane on ck1 at 1 GHz, and ck1 divided by two gives the word clock wck. ``rx_gearbox`` keeps four bytes of history on ck1 and assembles each lane's 16-bit word from its own slip of 0 to 23 bits, so that after training every lane's word is framed as the transmit die sent it and the 16 logical lanes on ``data_out`` are word-aligned. Its registers carry no reset. The dividers' release lands on any of the eight ck edges of a word, and a reset of the transmit die moves its words by 8 bits, so the offset common to all lanes is found again at every training (see Checking), and a lane's own slip only covers the frame of the words and 4 bits of skew either side. ``check_engine`` runs the measurements in the wck domain. ``train_seq`` runs the training on the 500 MHz reference clock (refclk) of the receive die, which is asynchronous to the forwarded clock, so a missing forwarded clock still ends training. ``clock_monitor`` counts a toggle that wck makes every four words over windows of 64 refclk cycles and reports the forwarded clock present at 12 or more of the 16 expected edges. ``reset_sync`` releases div_rstb to all 17 dividers from one flop on ck, so every divider starts on the same ck edge. The same restart resets the ck1 and wck domains, and each leaves reset on its own clock, so the word clock and the gearboxes' phase always start together. ``lane_repair`` maps the 17 physical lanes onto the 16 logical ones. ``lane_snapshot`` takes one lane's slip and error count with the common offset on one word clock for the registers. ``clock_calibration`` sweeps the clock receiver's trim on refclk, and ``offset_calibration`` the data receivers' trims on wck (see Training).
 
 Synthesis of both tops infers no latch. Their routed figures are under Logic layout. Measurements and snapshots cross between refclk and wck by toggle handshakes. Codes, the measurement mode and the snapshot's lane are set a cycle before the request toggles, and the per-lane results and the counts beside the window edges stay still while the done toggle crosses back.
 
 Size
 ~~~~
 
-The receive top was first built with five words of history and a 0 to 63 bit delay in every lane's gearbox, 17 window searches side by side and every register reset. It now finds the common offset of all lanes with the one reference, keeps a 0 to 23 bit slip a lane, shares one window search among the lanes and resets only control state and outputs. ``tools/logic_size.py`` synthesises each top with Yosys (read_slang, synth, no liberty, hierarchy kept) and counts generic cells and flip-flops module by module. It printed the figures below for the first receive top (its RTL at the last release) and for this one.
+The receive top was first built with five words of history and a 0 to 63 bit delay in every lane's gearbox, 17 window searches side by side and every register reset. It now finds the common offset of all lanes with the one reference, keeps a 0 to 23 bit slip a lane, shares one window search among the lanes and resets only control state and outputs. ``tools/logic_size.py`` synthesises each top with Yosys (read_slang, synth, no liberty, hierarchy kept) and counts generic cells and flip-flops module by module. It printed the figures below for the first receive top (its RTL at the last release) and for this one before the clock receiver's calibration was added, which this table does not count.
 
 .. list-table:: Receive top, generic cells and flip-flops (``build/venv/bin/python tools/logic_size.py``)
    :header-rows: 1
@@ -863,7 +936,7 @@ The offset calibration added 1,273 cells and 357 flip-flops to the receive top o
 Checking
 ~~~~~~~~
 
-Lanes train on PRBS9 because the deskew window that training finds must be the one that mission data leaves. The crosstalk that sets a window's edges depends mostly on a lane's last four bits and on the last two bits of each neighbour, 256 joint patterns. PRBS7 at any lane offsets holds at most 127 of them, and at ss the code trained on it sat about 0.07 UI from the centre of the link model's random-data eye. With PRBS9 lanes 8 bits apart those eight bits are independent functions of the 9-bit state, so each nonzero pattern occurs twice a period and the zero pattern once, and because the period of 511 bits is odd, the 1,024 bits that a coarse point checks hold every pattern on both samplers. Spacings of 15 or 21 bits cover the patterns too, but on the link model with the ss parameters of the signoff run of commit b13bb80 (lane 1, no skew) their windows ended two codes beyond the right edge of the window that ten records of 4,096 random bits leave (codes 54 to 75), while 8 bits gave that window exactly. ``tests/test_training_sequence.py`` counts the patterns of every lane on the generator's bits.
+Lanes train on PRBS9 because the deskew window that training finds must be the one that mission data leaves. The crosstalk that sets a window's edges depends mostly on a lane's last four bits and on the last two bits of each neighbour, 256 joint patterns. PRBS7 at any lane offsets holds at most 127 of them, and at ss the code trained on it sat about 0.07 UI from the centre of the link model's random-data eye. With PRBS9 lanes 8 bits apart those eight bits are independent functions of the 9-bit state, so each nonzero pattern occurs twice a period and the zero pattern once, and because the period of 511 bits is odd, the 1,024 bits that a coarse point checks hold every pattern on both samplers. They also hold every pattern of the clock trace's two neighbours, but of a lane's, its data neighbours' and the clock trace's neighbours' bits taken together (4,096 patterns) they hold only the 511 states of PRBS9. Spacings of 15 or 21 bits cover the patterns too, but on the link model with the ss parameters of the signoff run of commit b13bb80 (lane 1, no skew) their windows ended two codes beyond the right edge of the window that ten records of 4,096 random bits leave (codes 54 to 75), while 8 bits gave that window exactly. ``tests/test_training_sequence.py`` counts the patterns of every lane on the generator's bits.
 
 Two checks serve training. The sweep check needs no alignment: every received bit must equal the bit nine before it xor the bit five before it, and no nine received bits in a row may all be zero, so a lane stuck at either level fails. It accepts a shifted copy, which is harmless during the sweeps.
 
@@ -878,9 +951,11 @@ Training
 
 Training starts when CONTROL bit 0 is written. All 17 physical lanes, the spare included, carry PRBS9 from the start and are swept together, so a repair is a remap. The code has b = 7 bits.
 
-Every training starts, once the forwarded clock is present, with the data receivers' offset calibration. The transmit die sends zeros on every lane, and with rx_cal high each receiver's node sits on its threshold reference, so each sampler reads 1 at the trim codes where the receiver's offset lies below what calibration reads as zero. The 17 trims step together from 0 to 31, with 6 settle words at each code before the lanes are read in turn for 2 words each. A sampler reads 1 at a code when more than 8 of its 16 bits do. With n_even and n_odd the numbers of codes at which each sampler read 1, the lane's trim is min(31, (n_even + n_odd + 1) >> 1). The two samplers are counted apart because a lane beside the clock trace sees the clock's crosstalk at a fixed phase of the sampling clock, with opposite sign on the two samplers, so each alone is biased and their midpoint is not. A lane whose sampler reads 1 at no code or at every code has no crossing in the range. It keeps the code of the rule and sets TRIM bit 8, and training judges it by its window. The clock receiver is not calibrated, because the samplers need its output, and its trim is CLOCK_TRIM. A reset, a divider restart or a training that stops during the sweep returns every trim to 16.
+Every training starts with the clock receiver's calibration, with the dividers held in reset. The receive die sends SB_PRBS naming the clock hold, and the transmit die sends zeros on every lane and raises clock_hold, which stops the forwarded clock with its line at 0, as a data line rests while it sends zeros. 16 refclk cycles after the acknowledge, once the clock's last edges have drained, clock_cal rises. The clock receiver's trim then steps from 0 to 31 on refclk, and at each code, after 8 refclk cycles, clock_level is read as the majority of 3 synchronised samples. The code is the number of codes that read 1, at most 31, and CLOCK_TRIM bit 8 is set when no code or every code read 1. The code is written and held for 8 refclk cycles before clock_cal falls, so that the receiver settles on it before the release. The receive die then sends SB_PRBS naming the quiet sequence, which lets the clock run again, and the dividers restart. The clock receiver is calibrated on refclk and before the data receivers, because no sampler can read without the forwarded clock. The whole clock step, the clock monitor's windows included, stays inside its time-out of 1,024 refclk cycles. A reset, or a training that stops during this sweep, returns the clock receiver's trim to 16.
 
-.. list-table:: Training steps (word clocks from the link_model bench's trace at tt in the signoff run, logic on the model; the clock and calibrate steps, 1,772 together, split by a probe in the logic bench)
+Once the forwarded clock is present, the data receivers' offset calibration follows. The transmit die sends zeros on every lane, and with rx_cal high each receiver's node sits on its calibration tap, so each sampler reads 1 at the trim codes where the receiver's offset lies below what calibration reads as zero. The 17 trims step together from 0 to 31, with 8 settle words at each code before the lanes are read in turn for 2 words each. A sampler reads 1 at a code when more than 8 of its 16 bits do. With n_even and n_odd the numbers of codes at which each sampler read 1, the lane's trim is min(31, (n_even + n_odd + 1) >> 1). The two samplers are counted apart because a lane beside the clock trace sees the clock's crosstalk at a fixed phase of the sampling clock, with opposite sign on the two samplers, so each alone is biased and their midpoint is not. A lane whose sampler reads 1 at no code or at every code has no crossing in the range. It keeps the code of the rule and sets TRIM bit 8. rx_cal stays high for 8 words after lane 16's code is written, so that every receiver settles on its own code before the release, and training goes on 8 words after rx_cal falls. A reset, a divider restart or a training that stops during this sweep returns every data receiver's trim to 16.
+
+.. list-table:: Training steps (word clocks from the link_model bench's trace at tt in the signoff run of the clean-clone CI run of commit {{CI: commit}}, logic on the model, counted on the forwarded clock's source; the clock and calibrate steps split by a probe in the logic bench)
    :header-rows: 1
 
    * - Step
@@ -888,24 +963,24 @@ Every training starts, once the forwarded clock is present, with the data receiv
      - Word clocks
      - Time-out (refclk)
    * - clock
-     - dividers held in reset for 8 refclk cycles and released on ck, two clock monitor windows
-     - 177
+     - SB_PRBS naming the clock hold, 16 refclk cycles, clock_cal raised, the clock trim stepped from 0 to 31 at 11 refclk cycles a code, the code held 8 refclk cycles, clock_cal lowered, SB_PRBS naming the quiet sequence, then the dividers held in reset for 8 refclk cycles and released on ck, two clock monitor windows
+     - {{CI: clock step word clocks at tt}}
      - 1,024
    * - calibrate
-     - SB_PRBS naming the quiet sequence, 32 refclk cycles for the zeros to arrive, rx_cal raised, the 17 trims stepped together from 0 to 31, rx_cal lowered and 6 words, then SB_PRBS naming the training sequence and 256 word clocks
-     - 1,595
+     - SB_PRBS naming the quiet sequence, 32 refclk cycles for the zeros to arrive, rx_cal raised, the 17 trims stepped together from 0 to 31, rx_cal held 8 words once the codes are written, lowered, and 8 words more, then SB_PRBS naming the training sequence and 256 word clocks
+     - {{CI: calibrate step word clocks at tt}}
      - 4,096
    * - coarse
      - 65 points: every second code from 0 to 126, then code 127, each 8 settle and 64 check words and the handshakes, with each point's results walked through the lanes while the next is measured
-     - 5,218
+     - {{CI: coarse step word clocks at tt}}
      - 8,192
    * - fine
      - the skipped code beside each edge of each lane's window, 80 words each, with the codes set one lane a cycle, then the code beyond each final edge once more, its failing words counted
-     - 443
+     - {{CI: fine step word clocks at tt}}
      - 2,048
    * - align
      - each lane at the centre of its window, SB_RESTART and the framing marker, the common offset found a bit at a time, the words framed, then each lane's slip within 4 bits of the frame (see Checking)
-     - 453 with the repair
+     - {{CI: align and repair steps word clocks at tt}}
      - 2,048
    * - repair
      - failed lanes counted, SB_MAP sent
@@ -913,10 +988,10 @@ Every training starts, once the forwarded clock is present, with the data receiv
      - 256
    * - total
      -
-     - 7,886
+     - {{CI: training_word_clocks at tt}}
      - 17,664
 
-A lane fails when its coarse sweep has no run of at least 8 passing points with a failing point on either side, or when no slip within 4 bits of the common frame clears its errors, which also shows a lane that carries another lane's bits. The window searches of the 17 lanes share one search step that takes the lanes in turn, one a refclk cycle, while the next coarse point is measured, and the fine codes and the window centres are set one lane a cycle. The centre is the midpoint of the window's passing edges. When their sum is odd, the code beyond each final edge is measured once more, each lane counting its failing words in a 7-bit counter (up on the left, down on the right, stopping at its ends, which lie above the 65 words counted), and the centre rounds towards the side with fewer, ties rounding down. A decision inside a sampler's setup or hold time is an error in the model's tables whatever level it takes. Of several such runs the one whose centre lies nearest the middle code is taken, and the first of equal ones, because it leaves the most skew either way and lies where the clock buffer matches the line and the model is calibrated. The last code is a coarse point of its own, so that a window ending one code short of the top is still seen closed. A lane with no window is parked at code 64. One failed lane is mapped out onto the spare. A second failed lane sets repair_failed, and training ends with a failure, not a time-out. The training row's figure is printed only when all 16 logical lanes pass.
+A lane fails when its coarse sweep has no run of at least 8 passing points with a failing point on either side, or when no slip within 4 bits of the common frame clears its errors, which also shows a lane that carries another lane's bits. The window searches of the 17 lanes share one search step that takes the lanes in turn, one a refclk cycle, while the next coarse point is measured, and the fine codes and the window centres are set one lane a cycle. The centre is the midpoint of the window's passing edges. When their sum is odd, the code beyond each final edge is measured once more, each lane counting its failing words in a 7-bit counter (up on the left, down on the right, stopping at its ends, which lie above the 65 words counted), and the centre rounds towards the side with fewer, ties rounding down. A decision inside a sampler's setup or hold time is an error in the model's tables whatever level it takes. Of several such runs the one whose centre lies nearest the middle code is taken, and the first of equal ones, because it leaves the most skew either way and lies where the clock buffer matches the line and the model is calibrated. The last code is a coarse point of its own, so that a window ending one code short of the top is still seen closed. A lane with no window is parked at code 64. One failed lane is mapped out onto the spare. A second failed lane sets repair_failed, and training ends with a failure, not a time-out. When no lane has failed, a single data lane whose calibration saw no crossing is mapped onto the spare in the same way. It is not listed as failed, and REPAIR names it. Two or more such lanes are not repaired, and training passes with STATUS trim_end set. The clock receiver has no spare, so when its calibration saw no crossing, training runs to its end and finishes done without pass, with clock_end and trim_end set. The training row's figure is printed only when all 16 logical lanes pass.
 
 Training waits for sb_ready before its first sideband command. When sb_ready falls after that, training ends with done and tx_reset set and pass clear, because the transmit die has lost its sequence and its sweep or framing no longer holds. When sb_ready falls after a passing training, pass is cleared and tx_reset is set, because the transmit die has lost its repair map and mode. Training can be started again once sb_ready has returned. A time-out in any step ends training with the timeout bit set, and with no_clock set as well when the clock monitor reports the forwarded clock absent at that moment. A forwarded clock held at either level ends training in 1,024 refclk cycles with both bits set.
 
@@ -942,7 +1017,9 @@ The sideband is bundled data with a two-phase handshake. The receive die sets sb
      - sends the logical lanes' data through the repair map
    * - 3
      - SB_PRBS
-     - sends, without a restart, PRBS7 on every lane when sb_data is 1 (link test), zeros on every physical lane when it is 2 (quiet, over mission mode, until the next SB_PRBS or SB_RESTART), and PRBS9 for any other value (0 names training)
+     - sends, without a restart, PRBS7 on every lane when sb_data is 1 (link test), zeros on every physical lane when it is 2 (quiet, over mission mode, until the next SB_PRBS or SB_RESTART), zeros on every physical lane with clock_hold raised when it is 3 (clock hold), and PRBS9 for any other value (0 names training)
+
+clock_hold falls on any other SB_PRBS value, on SB_RESTART and SB_MISSION, and in a reset of the transmit die. A reset of the receive die alone during the clock step leaves the forwarded clock held until the next training sends its release, which the logic bench does not cover, because its harness resets both dies together.
 
 Ports of the logic
 ~~~~~~~~~~~~~~~~~~
@@ -986,6 +1063,10 @@ Ports of the logic
      - out
      - 1
      - low in reset and for four words after it
+   * - clock_hold
+     - out
+     - 1
+     - on twck, to the clock lane's ckhold; high while the clock receiver calibrates, and the forwarded clock's line then rests at 0
 
 .. list-table:: arcplate_rx
    :header-rows: 1
@@ -1033,7 +1114,15 @@ Ports of the logic
    * - clock_trim
      - out
      - 5
-     - the clock receiver's trim code, from CLOCK_TRIM
+     - on refclk, the clock receiver's trim code ct0..ct4, 16 after reset, calibrated in training or written to CLOCK_TRIM
+   * - clock_cal
+     - out
+     - 1
+     - on refclk, the clock receiver's ccal, high while its calibration runs
+   * - clock_level
+     - in
+     - 1
+     - asynchronous, the clock receiver's output, taken by a synchroniser on refclk while clock_cal is high
    * - wck
      - out
      - 1
@@ -1066,7 +1155,7 @@ Ports of the logic
 Registers
 ~~~~~~~~~
 
-The registers sit on refclk, 16 bits wide. Unmapped addresses read 0, writes to read-only registers are ignored, and a start written while training is busy is ignored. CONTROL bit 2 is a level, so a write of bit 0 or 1 must keep it, and mission mode follows it only after a passing training. A read of CODE or WINDOW selects the lane's record first and then the field. WINDOW turns through the lanes while training runs, so it is exact once training has ended. A lane's slip and error count live in the wck domain and are read through a snapshot: a write of the lane to SNAPSHOT takes its slip, locked flag and error count and the common offset on one word clock, SNAPSHOT bit 15 reads 1 once they have been taken, and SNAPSHOT_ALIGN and SNAPSHOT_ERRORS then hold them until the next write. A write to SNAPSHOT while a snapshot is under way is ignored, so that two requests inside the crossing cannot cancel, and SNAPSHOT reads back the lane that is being taken.
+The registers sit on refclk, 16 bits wide. Unmapped addresses read 0, writes to read-only registers are ignored, and a start written while training is busy is ignored. CONTROL bit 2 is a level, so a write of bit 0 or 1 must keep it, and mission mode follows it only after a passing training. A read of CODE or WINDOW selects the lane's record first and then the field. WINDOW turns through the lanes while training runs, so it is exact once training has ended. A lane's slip and error count live in the wck domain and are read through a snapshot: a write of the lane to SNAPSHOT takes its slip, locked flag and error count and the common offset on one word clock, SNAPSHOT bit 15 reads 1 once they have been taken, and SNAPSHOT_ALIGN and SNAPSHOT_ERRORS then hold them until the next write. A write to SNAPSHOT while a snapshot is under way is ignored, so that two requests inside the crossing cannot cancel, and SNAPSHOT reads back the lane that is being taken. A write to CLOCK_TRIM is ignored while training is busy. A write while training is idle or finished sets the clock receiver's code and clears its flag, and the next training calibrates it afresh.
 
 .. list-table::
    :header-rows: 1
@@ -1082,7 +1171,7 @@ The registers sit on refclk, 16 bits wide. Unmapped addresses read 0, writes to 
    * - 0x01
      - STATUS
      - RO
-     - 0 busy, 1 done, 2 pass, 3 repair_failed, 4 no_clock, 5 timeout, 6 tx_reset, 10:8 step (0 idle, 1 clock, 2 coarse, 3 fine, 4 align, 5 repair, 6 finished, 7 calibrate)
+     - 0 busy, 1 done, 2 pass, 3 repair_failed, 4 no_clock, 5 timeout, 6 tx_reset, 7 trim_end (a data receiver or the clock receiver ended calibration at an end of its range), 10:8 step (0 idle, 1 clock, 2 coarse, 3 fine, 4 align, 5 repair, 6 finished, 7 calibrate), 11 clock_end (the clock receiver did)
    * - 0x02
      - FAILED_LOW
      - RO
@@ -1126,7 +1215,7 @@ The registers sit on refclk, 16 bits wide. Unmapped addresses read 0, writes to 
    * - 0x0c
      - CLOCK_TRIM
      - RW
-     - 4:0 the clock receiver's trim code, 16 after reset
+     - 4:0 the clock receiver's trim code, 16 after reset; 8 calibration found no crossing in the range (read only)
    * - 0x10 + p
      - CODE
      - RW
@@ -1143,15 +1232,15 @@ The registers sit on refclk, 16 bits wide. Unmapped addresses read 0, writes to 
 Logic testbench
 ---------------
 
-The logic bench (``benches/logic.py``) runs cocotb 2.1 on Icarus 13 with both tops in ``benches/logic/harness.sv``, joined only by the sideband. The harness makes the clocks. tck1 and the forwarded ck share one source, refclk is a separate oscillator 0.1% slow, so its phase to the word clock drifts, and ck1 is ck divided by four, held in reset by div_rstb as the deserializer's divider is. A case can release that divider on a chosen one of the eight ck edges of a word, hold the transmit die's reset one tck1 cycle longer, which moves its words by 8 bits, delay the acknowledge on its way to the receive die, and make any lane whole bits early or late. The cases run on three Icarus processes side by side, and a case that records nothing fails.
+The logic bench (``benches/logic.py``) runs cocotb 2.1 on Icarus 13 with both tops in ``benches/logic/harness.sv``, joined only by the sideband. The harness makes the clocks. tck1 and the forwarded ck share one source, refclk is a separate oscillator 0.1% slow, so its phase to the word clock drifts, and ck1 is ck divided by four, held in reset by div_rstb as the deserializer's divider is. While clock_hold is high, tck1 keeps running and ck stops. ck is then the clock receiver's static output, its calibration reading at the present clock trim code while clock_cal is high and low otherwise, as the held line leaves it, and clock_level follows ck. Training's word clocks are counted on the forwarded clock's source, which runs on while ck is held. A case can release that divider on a chosen one of the eight ck edges of a word, hold the transmit die's reset one tck1 cycle longer, which moves its words by 8 bits, delay the acknowledge on its way to the receive die, and make any lane whole bits early or late. The cases run on three Icarus processes side by side, and a case that records nothing fails.
 
 The link model stands between the dies. ``arcplate/bus.py`` runs the model for every physical lane at every code, with every lane carrying the training PRBS9 at its own offset and the clock lane between physical lanes 8 and 9. For each code it keeps the latency from sent to sampled bits and the decisions that differ from the sent bit, keyed by the sampler and the nine sent bits that end at the sampled one. All lanes carry shifts of one PRBS9, so those nine bits fix the neighbours' bits too, and for training traffic the tables give the model's decisions exactly. The link test's PRBS7 and the mission words take the entry of their own last nine bits. A decision inside a sampler's setup or hold time is an error whatever level it takes. The marker's run of zeros takes the key of nine zeros, which PRBS9 never sends, and is decided without error. The harness applies these tables bit by bit, with a channel latency of 12 bits. The parameters come from a characterisation at tt (schematic), committed as ``benches/logic/parameters_tt.json``, which ``tools/logic_parameters.py`` generates. Each lane carries a receiver offset drawn with σ = 1.96 mV (seed 17), the data receiver's sigma in rx_mismatch, and a static skew drawn within ±10 ps (seed 29) unless a case sets it.
 
-Each lane also carries a calibration table: what its two samplers read in calibration at every trim code. It comes from the characterised receiver's offsets at codes 0 to 31 and the offset at the code where its output flips in calibration, which calibration reads as zero. A drawn lane's offset moves with that table from code 16. The bench works out each lane's trim by the logic's rule, makes the lane's decision tables at its trimmed offset, and every case that trains checks each lane's trim and flag, at the port and in the registers, against that rule. The model has no noise and no ripple in calibration, so the harness drives both samplers alike except in the case that sets them apart.
+Each lane also carries a calibration table: what its two samplers read in calibration at every trim code. It comes from the characterised receiver's offsets at codes 0 to 31 and the offset at the code where its output flips in calibration, which calibration reads as zero. A drawn lane's offset moves with that table from code 16. The bench works out each lane's trim by the logic's rule, makes the lane's decision tables at its trimmed offset, and every case that trains checks each lane's trim and flag, at the port and in the registers, against that rule. The clock receiver carries a calibration table of its own (``tables_ID_clock.hex``), and each lane's decision tables are made at the clock receiver's offset at its calibrated code. A trim code reaches a reading after a delay that a case can set, trim_delay for the data lanes and clock_trim_delay for the clock receiver. The model has no noise and no ripple in calibration, so the harness drives both samplers alike except in the case that sets them apart.
 
 A case passes only when every check in it holds. A trained lane must sit within one code of the centre of the window that the training rules take from the lane's own table. Every training that passes is followed by a mission check: numbered words sent on all 16 logical lanes for 64 word clocks must then arrive for 24 words in the same word, in lane order and as consecutive numbers that were sent. A word framed a bit off fails it, where a sequence against a reference framed the same way would count no error.
 
-.. list-table:: Logic bench cases in the signoff run of the clean-clone CI run of commit ee21d93 (RTL on the model at tt, 66 cases, 0 failed)
+.. list-table:: Logic bench cases in the signoff run of the clean-clone CI run of commit {{CI: commit}} (RTL on the model at tt, 74 cases, {{CI: failed cases}} failed)
    :header-rows: 1
 
    * - Case
@@ -1161,17 +1250,20 @@ A case passes only when every check in it holds. A trained lane must sit within 
      - every output port of both tops is 0 or 1 every 125 ps from 10 ns into reset to the end of a training, and all 64 mapped registers read known values after reset and after that training (reset_unknowns)
      - pass, 0 unknown samples
    * - registers
-     - SCRATCH, REF_WAIT and CLOCK_TRIM read back, a CODE write reaches the code output, STATUS and TRIM ignore a write, an unmapped address reads 0, CLOCK_TRIM and every TRIM read 16 after reset
+     - SCRATCH, REF_WAIT and CLOCK_TRIM read back (CLOCK_TRIM to its five bits), a CODE write reaches the code output, STATUS and TRIM ignore a write, an unmapped address reads 0, CLOCK_TRIM and every TRIM read 16 after reset
      - pass
    * - calibration_codes
      - every lane's trim, at the port and in TRIM, is the rule's code from its calibration table, with drawn offsets of both signs
-     - pass, trims 11 to 21
+     - {{CI: logic calibration_codes result, trims}}
    * - quiet_while_calibrating
      - tx_d carries only zeros on every lane while rx_cal is high
-     - pass, 2,560 tck1 cycles, none sending
+     - {{CI: logic quiet_while_calibrating result, tck1 cycles held}}
+   * - trims_set_before_release
+     - every lane's trim code is the rule's code when rx_cal falls
+     - {{CI: logic trims_set_before_release result}}
    * - trims_read_back
-     - TRIM of every lane reads the port's code and a clear flag, and CLOCK_TRIM stays 16
-     - pass
+     - TRIM of every lane reads the port's code and a clear flag, and CLOCK_TRIM and clock_trim read the clock receiver's code by the rule with a clear flag
+     - {{CI: logic trims_read_back result}}
    * - calibration_range_end
      - lanes 2 and 14 with offsets beyond the range take codes 0 and 31 with the flag set, and training passes
      - pass
@@ -1183,7 +1275,7 @@ A case passes only when every check in it holds. A trained lane must sit within 
      - pass
    * - good_lanes
      - 17 good lanes pass with no lane failed or repaired, every code within one code of its window's centre
-     - pass, 7,886 word clocks
+     - {{CI: logic good_lanes result, word clocks}}
    * - prbs_after_training
      - no error counted over 200 words of the link test's PRBS7 after training
      - pass
@@ -1216,7 +1308,7 @@ A case passes only when every check in it holds. A trained lane must sit within 
      - pass
    * - stuck_at_0_repaired, repaired_words_aligned
      - lane 5 stuck at 0 fails and is mapped out onto the spare, and the mission check holds through the repair
-     - pass, 7,887 word clocks
+     - {{CI: logic stuck_at_0_repaired result, word clocks}}
    * - transmit_reset_clears_pass
      - a reset of the transmit die alone clears pass and sets tx_reset
      - pass
@@ -1246,7 +1338,7 @@ A case passes only when every check in it holds. A trained lane must sit within 
      - pass
    * - two_stuck_repair_failed
      - lanes 3 (stuck at 0) and 12 (stuck at 1) end in repair_failed, without a time-out
-     - pass, 7,815 reference clocks
+     - {{CI: logic two_stuck_repair_failed result, reference clocks}}
    * - no_window_fails
      - lane 9 with a deskew line stuck at a delay that puts the clock on the data edges has no window, fails and is repaired
      - pass
@@ -1276,7 +1368,25 @@ A case passes only when every check in it holds. A trained lane must sit within 
      - pass
    * - release_edge_0_transmit_early to release_edge_7_transmit_late
      - the dividers released on each of the eight ck edges of a word, with the transmit die's reset released on either tck1 parity, train with every lane error-free and pass the mission check (16 trainings)
-     - pass, common offsets 34 to 48 bits, 7,745 to 7,885 word clocks
+     - {{CI: logic release_edge cases result, common offsets, word clocks}}
+   * - clock_receiver_high, clock_receiver_low
+     - a clock receiver 3 sigma (5.88 mV) above and below zero calibrates to the rule's code inside its range, and the link trains and passes the mission check
+     - {{CI: logic clock_receiver_high and clock_receiver_low results, clock codes}}
+   * - clock_beyond_reported
+     - a clock receiver that no code brings through zero takes code 0 with its flag, STATUS reads done, trim_end and clock_end without pass, and the data lanes still calibrate and train with no lane failed or repaired
+     - {{CI: logic clock_beyond_reported result, STATUS}}
+   * - flagged_lane_repaired
+     - lane 10 beyond its trim range, with no lane failing the sweep, reads code 31 with its flag, is mapped onto the spare, and the mission check holds
+     - {{CI: logic flagged_lane_repaired result}}
+   * - clock_trim_write_while_busy
+     - CLOCK_TRIM written during the clock receiver's sweep and during the fine sweep is ignored, and the port and the register keep the calibrated code
+     - {{CI: logic clock_trim_write_while_busy result}}
+   * - trim_response_delayed
+     - every calibration reading follows a new trim code only after the longest delay that the logic allows (12 ns for the data receivers, 14 ns for the clock receiver), and every trim still comes out by the rule
+     - {{CI: logic trim_response_delayed result}}
+   * - reset_in_clock_calibration
+     - a reset while the clock receiver's sweep is at code 20 drops clock_cal and clock_hold at once, returns clock_trim (written to 5 first) to 16, lets the forwarded clock run, and leaves no output unknown
+     - {{CI: logic reset_in_clock_calibration result}}
 
 The transmit-reset, reference-wait, acknowledge and late-lane cases were first run on the RTL of the last release, before any fix, and 7 of the 12 failed there (see the design failures). reset_outputs failed there as well, on 8 samples of tx_d. The common offsets and word clocks vary by a few bits and words from run to run, because each worker's cases start at another phase of refclk against the word clock. A copy of the check engine whose frame step ignores the lowest bit of the common offset (the loop bound ``index >= 1``), run once outside CI, failed every_lane_bit_late with 0 of 24 words aligned and passed every other case, because the other cases settled on even offsets. A copy with the 4-bit counts beside the window edges of the last release fails tie_break, with lane 13 at 64 in place of 65.
 
@@ -1285,7 +1395,7 @@ Training on the model
 
 The ``link_model`` bench trains all 17 lanes on the model of its own corner, in the logic bench's harness, after the characterisation. Each lane carries a static skew drawn uniformly within the design's budget of ±25 ps (seed 29) and a receiver offset drawn as above, except physical lane 1, which keeps the characterised offsets and no skew as the transistor benches' lane, and physical lane 5 is stuck at 0. The margins of the link model table are taken at lane 1's trained code. The bench prints training_word_clocks, the word clocks from the start of training to its end, only when all 16 logical lanes pass.
 
-.. list-table:: Training row in the signoff run of the clean-clone CI run of commit ee21d93 (logic on the model of each corner, lane 5 stuck at 0, PRBS9)
+.. list-table:: Training row in the signoff run of the clean-clone CI run of commit {{CI: commit}} (logic on the model of each corner, lane 5 stuck at 0, PRBS9)
    :header-rows: 1
 
    * - Figure
@@ -1293,31 +1403,35 @@ The ``link_model`` bench trains all 17 lanes on the model of its own corner, in 
      - ss
      - ff
    * - training_word_clocks (at most 20,000)
-     - 7,886
-     - 7,886
-     - 7,886
+     - {{CI: link_model tt training_word_clocks}}
+     - {{CI: link_model ss training_word_clocks}}
+     - {{CI: link_model ff training_word_clocks}}
    * - repaired lane
-     - 5
-     - 5
-     - 5
+     - {{CI: link_model tt repaired lane}}
+     - {{CI: link_model ss repaired lane}}
+     - {{CI: link_model ff repaired lane}}
    * - codes of lanes 0 to 16, from the logic
-     - 80 69 68 75 78 – 71 72 80 75 62 66 57 60 65 76 60
-     - 74 66 66 71 72 – 69 68 74 71 62 65 59 61 64 71 62
-     - 85 69 68 77 83 – 73 74 86 78 59 64 51 56 64 80 57
+     - {{CI: link_model tt codes of lanes 0 to 16}}
+     - {{CI: link_model ss codes of lanes 0 to 16}}
+     - {{CI: link_model ff codes of lanes 0 to 16}}
    * - trim codes of lanes 0 to 16, from the logic
-     - 13 24 17 18 20 0 17 18 16 16 21 13 21 11 14 17 12
-     - 14 23 17 19 20 0 18 18 17 16 21 14 21 12 15 17 13
-     - 12 24 16 18 20 0 17 17 16 15 21 13 20 10 14 16 12
+     - {{CI: link_model tt trim codes of lanes 0 to 16}}
+     - {{CI: link_model ss trim codes of lanes 0 to 16}}
+     - {{CI: link_model ff trim codes of lanes 0 to 16}}
+   * - clock receiver's trim code from the logic
+     - {{CI: link_model tt clock_trim_code}}
+     - {{CI: link_model ss clock_trim_code}}
+     - {{CI: link_model ff clock_trim_code}}
    * - the model's own centre code of lane 1
-     - 68
-     - 67
-     - 68
+     - {{CI: link_model tt model_centre_code}}
+     - {{CI: link_model ss model_centre_code}}
+     - {{CI: link_model ff model_centre_code}}
 
-The word clocks are the same at every corner, because the steps are fixed in length and the common offset was found at the same bit. The stuck lane is parked at code 64 (shown as –), and its calibration reads 0 at every code, so it takes trim code 0 with the range-end flag. The spread of the codes is the drawn skew: at ff, where a code is 1.4 ps, ±25 ps covers about 36 codes.
+The steps are fixed in length, so the word clocks differ from corner to corner only where the common offset is found at another bit. The stuck lane is parked at code 64 (shown as –), and its calibration reads 0 at every code, so it takes trim code 0 with the range-end flag. The spread of the codes is the drawn skew. At ff, where a code is 1.4 ps, ±25 ps covers about 36 codes.
 
 .. image:: training_trace_tt.png
 
-The trace shows the codes of all 17 lanes against word clocks in the tt run of the clean-clone CI run of commit ee21d93, with the clock step and calibration in its first 1,772 word clocks and each good lane's trained window at the right. At ff, where the deskew span is smallest, a lane with the characterised offset trains for static skews from −26 ps to beyond +40 ps on the model (1 ps steps, lane 1).
+The trace shows the codes of all 17 lanes against word clocks in the tt run of the clean-clone CI run of commit {{CI: commit}}, with the clock step and calibration in its first {{CI: clock and calibrate steps word clocks at tt}} word clocks and each good lane's trained window at the right. At ff, where the deskew span is smallest, a lane with the characterised offset trains for static skews from −26 ps to beyond +40 ps on the model (1 ps steps, lane 1).
 
 Logic layout
 ------------
@@ -1344,7 +1458,7 @@ The constraints (``flow/arcplate_rx.sdc``, ``flow/arcplate_tx.sdc``) are in ps a
      - rx_q
      - change 499 to 548 ps after ck1 rises: the deserializer bench's q changes on ck1 falling, 523.8 to 533.6 ps after ck1 rises at ss and 513.7 to 519.7 ps at ff, widened by the 14 ps of the ck spine's skew
    * - arcplate_rx
-     - reg_addr, reg_write, reg_wdata in, reg_rdata, train status, sb_req, sb_cmd, sb_data, code, clock_trim out
+     - reg_addr, reg_write, reg_wdata in, reg_rdata, train status, sb_req, sb_cmd, sb_data, code, clock_trim, clock_cal out
      - 400 ps of refclk outside the top
    * - arcplate_rx
      - rx_cal, trim out
@@ -1356,7 +1470,7 @@ The constraints (``flow/arcplate_rx.sdc``, ``flow/arcplate_tx.sdc``) are in ps a
      - div_rstb
      - reaches the port 0 to 220 ps after ck rises at the port
    * - arcplate_rx
-     - rst_n, sb_ack, sb_ready
+     - rst_n, sb_ack, sb_ready, clock_level
      - asynchronous, each taken by a synchroniser
    * - arcplate_rx
      - refclk to and from ck1 and wck
@@ -1368,7 +1482,7 @@ The constraints (``flow/arcplate_rx.sdc``, ``flow/arcplate_tx.sdc``) are in ps a
      - data_in in, tx_d out
      - 400 ps of twck, 200 ps of tck1 outside the top
    * - arcplate_tx
-     - sb_ack, sb_ready out
+     - sb_ack, sb_ready, clock_hold out
      - 400 ps of twck outside the top
    * - arcplate_tx
      - trst_n, sb_req, sb_cmd, sb_data
@@ -1382,35 +1496,35 @@ The constraints (``flow/arcplate_rx.sdc``, ``flow/arcplate_tx.sdc``) are in ps a
 
 Each top drives its word clock port from a copy of the divider of its own, so that no port buffer sits on the clock tree's net, and the gearboxes take their phase from a third copy on ck1, so that the clock drives clock pins only. The div_rstb window holds at the logic's port. The wire from there to the 17 dividers runs beside the ck spine, which delays ck to the same dividers, and it is not in this layout.
 
-.. list-table:: Routed logic, flow_rx and flow_tx benches (signoff run in .ci/run on a clean clone of commit ee21d93, routed logic)
+.. list-table:: Routed logic, flow_rx and flow_tx benches (signoff run in .ci/run on a clean clone of commit {{CI: commit}}, routed logic)
    :header-rows: 1
 
    * - Figure
      - arcplate_rx
      - arcplate_tx
    * - Instances (cells, taps, ties, buffers)
-     - 22,064
-     - 3,944
+     - {{CI: flow_rx instances}}
+     - {{CI: flow_tx instances}}
    * - Cell area (µm²)
-     - 2,820
-     - 514
+     - {{CI: flow_rx cell area}}
+     - {{CI: flow_tx cell area}}
    * - Worst setup slack, slow / fast library (ps)
-     - 56.9 / 120.4
-     - 476.6 / 648.6
+     - {{CI: flow_rx setup slack slow / fast}}
+     - {{CI: flow_tx setup slack slow / fast}}
    * - Worst hold slack, slow / fast library (ps)
-     - 25.4 / 5.0
-     - 29.0 / 4.7
+     - {{CI: flow_rx hold slack slow / fast}}
+     - {{CI: flow_tx hold slack slow / fast}}
    * - Detailed-route violations (router passes, violations after the first)
-     - 0 (7, 3,775)
-     - 0 (4, 673)
+     - {{CI: flow_rx violations (passes, after the first)}}
+     - {{CI: flow_tx violations (passes, after the first)}}
    * - Power, slow / fast library (mW)
-     - 7.88 / 12.38
-     - 0.57 / 0.85
+     - {{CI: flow_rx power slow / fast}}
+     - {{CI: flow_tx power slow / fast}}
    * - Threads, wall time and CPU time of the flow (min)
-     - 4 then 8, 12.5, 49.5
-     - 4 then 8, 4.9, 11.4
+     - {{CI: flow_rx threads, wall, CPU}}
+     - {{CI: flow_tx threads, wall, CPU}}
 
-At 16 lanes of 8 Gb/s (128 Gb/s), the receive top's power is 0.062 pJ/bit at the slow library and 0.097 pJ/bit at the fast one, and the transmit top's 0.004 and 0.007 pJ/bit, beside the 4 mm lane's 0.241 pJ/bit at tt. The lane's share by block is under Lane figures: the data lane's transmitter on vddtx, its receive slice on vdd, and a sixteenth of the clock lane on each die.
+At 16 lanes of 8 Gb/s (128 Gb/s), the receive top's power is {{CI: flow_rx power over 128 Gb/s, slow / fast library}} pJ/bit and the transmit top's {{CI: flow_tx power over 128 Gb/s, slow / fast library}} pJ/bit, beside the 4 mm lane's energy at tt under Lane figures. The lane's share by block is under Lane figures: the data lane's transmitter on vddtx, its receive slice on vdd, and a sixteenth of the clock lane on each die.
 
 The slack rows of the specification hold each top on its own. The power is OpenSTA's with the flow's default switching activity, so it is a figure of the layout and not of traffic. Half of the receive top's is in combinational logic and 18% in its clock trees (report_power on the routed top at the slow library). The routed tops stay in the run folders of the signoff run and are not committed. ``tools/plot_layout.py`` drew the metal 2 to metal 7 of each final GDS below (``make layout-plots`` with the run folders of that run).
 
