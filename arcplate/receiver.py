@@ -533,6 +533,9 @@ def code_sweep_deck(corner, cases, thresholds, text=None):
     supply = spice.corner_supplies(corner)["vdd"]
     lines = ["receiver offsets and held nodes over the trim codes", spice.header_for(corner),
              spice.ESTIMATE_PARAMS, text, probe_frontend(text), LOAD,
+             # with cal high the feedback's rails and the release's pmos stack float, and seed 44 at
+             # tt lost its operating point at code 31 without a shunt; 1e12 ohm moves no level by 0.1 uV
+             ".option rshunt=1e12",
              ".subckt code_receiver node out cal t0 t1 t2 t3 t4 vdd vss",
              "xbias vh vl t0 t1 t2 t3 t4 vdd vss rx_bias",
              "xfront vss out vh vl cal vdd vss node rx_frontend_probe",
