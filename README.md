@@ -18,52 +18,59 @@ One data lane and the clock lane are transistor netlists in `lane/`. The other 1
    -> shift repair, 16 onto 17 lanes                          -> rx_gearbox 8:16, own slip of 0 to 23 bits
    prbs_gen: PRBS9 for training, PRBS7 for the link test       -> check_engine: sweep check, common offset, error counters
    -> tx_gearbox 16:8 -> tx_d 17 x 8 bits @1G (d0..d7)        -> lane_repair, 17 onto 16 lanes -> data_out 16 x 16 bits @500M
- restart, repair map, quiet  <== sideband: sb_req sb_cmd sb_data, sb_ack ==  train_seq on refclk, one deskew_search -> k0..k6
+ restart, repair map, quiet, clock hold <== sideband: sb_req sb_cmd sb_data, sb_ack ==  train_seq on refclk, one deskew_search -> k0..k6
+                                                            clock_calibration on refclk -> clock_cal, ct0..ct4, reads clock_level
                                                             offset_calibration on wck -> rx_cal, t0..t4 of every data receiver
                                                             clock_monitor, reset_sync on ck -> rstb, regs
 ```
 
-The clock leaves through a copy of the serializer's last stage half a UI after the data. At the receiver, the deskew line's delay at code 64 matches the clock buffer's delay, so the clock edge sits near the centre of the eye at mid code. The logic's training first calibrates every data receiver's offset trim with the transmit die sending zeros, then sweeps all 17 lanes, the spare included, finds each lane's window and sets its code to the window's centre, frames every lane on a marker that the transmit die sends after a restart and aligns it to one common reference, and maps a failed lane out onto the spare. Training runs on PRBS9 at 8 bits a lane, whose joint patterns of a lane and its neighbours hold every one that random data carries, so the window that training finds is the one that mission data leaves. The link test after training runs PRBS7. The transmit die's logic acts on a slow sideband from the receive die.
+The clock leaves through a copy of the serializer's last stage half a UI after the data. At the receiver, the deskew line's delay at code 64 matches the clock buffer's delay, so the clock edge sits near the centre of the eye at mid code. The logic's training first calibrates the clock receiver's offset trim with the forwarded clock held still and its output read on refclk, then every data receiver's with the transmit die sending zeros, and then sweeps all 17 lanes, the spare included, finds each lane's window and sets its code to the window's centre, frames every lane on a marker that the transmit die sends after a restart and aligns it to one common reference, and maps a failed lane out onto the spare. Training runs on PRBS9 at 8 bits a lane, whose every 1,024-bit window holds each joint pattern of a lane and its two data neighbours and each pattern of the clock trace's neighbours, though of all of them together only PRBS9's 511 states. The link test after training runs PRBS7. The transmit die's logic acts on a slow sideband from the receive die.
 
 ## Results
 
 All figures come from `signoff run signoff/arcplate.toml` in `.ci/run` on a clean clone with an empty HOME. Transistor figures are from ngspice on the schematic with estimated junction areas and wire loads. The lane has no layout on this kit, so no transistor figure is from an extracted netlist. The logic's slack and route figures are from its routed layout, timed on extracted parasitics. Corners are tt (0.70 V, 25 °C, passives nominal), ss (0.665 V, 105 °C, passives +15%) and ff (0.735 V, 0 °C, passives −15%).
 
-The lane benches send PRBS7 words through the whole lane, with both neighbours of the data and clock traces switching with the victim's data, and with both receivers and their bias on mismatch seed 3. The neighbours send the data that the link model finds worst for the compared bits among shifts of the victim's PRBS7 and 256 records of random data, and lane_4mm carries 25 ps of data-to-clock skew at ss (data late) and at ff (data early), the edge of the budget that training must accept. Both apply the deskew code that the training logic finds on the link model of their own corner, lane_4mm after calibrating the model against the transistor lane. A run of 136 or 144 compared bits shows that the lane carries data. It says nothing about a low error rate.
+The lane benches send PRBS7 words through the whole lane, with both neighbours of the data and clock traces switching with the victim's data, and with both receivers and their bias at the mismatch seed that the link model finds worst among rx_mismatch's 64 at the bench's corner, once calibration by the logic's rule has trimmed both. lane_1mm keeps seed 3 with the clock receiver untrimmed (pending lane_1mm_worst_seed). The neighbours send the data that the link model finds worst for the compared bits among shifts of the victim's PRBS7 and 256 records of random data, and lane_4mm carries 25 ps of data-to-clock skew at ss (data late) and at ff (data early), the edge of the budget that training must accept. Both apply the deskew and trim codes that the training logic finds on the link model of their own corner, lane_4mm after calibrating the model against the transistor lane. A run of 136 or 144 compared bits shows that the lane carries data. It says nothing about a low error rate.
 
 | Row (limit) | tt | ss | ff | Source and run |
 |---|---|---|---|---|
-| PRBS7 errors, 4 mm (0) | 0 of 136 | 0 of 136 | 0 of 136 | schematic, lane_4mm |
-| PRBS7 errors, 1 mm (0, tt) | 0 of 144 | | | schematic, lane_1mm |
-| Sampling margin, 4 mm, the model's worst of legal shifts and 256 random records, skew 0, +25, −25 ps (at least 0.30 UI) | 0.396 UI | 0.330 UI | 0.407 UI | schematic, lane_4mm |
-| Deskew code from the training logic, centre error, 4 mm (at most ±3 ps) | 68, −0.93 ps | 59, −2.83 ps | 85, +1.26 ps | logic on the model, schematic, lane_4mm |
-| Data receiver's trim code from the logic, offset there (untrimmed −7.00, −6.30, −7.26 mV) | 24, −0.83 mV | 23, +0.07 mV | 24, −1.08 mV | logic on the model, schematic, lane_4mm |
-| Sampling margin, deskew code from the logic, centre error, 1 mm | 0.406 UI, 69, −3.00 ps | | | schematic, lane_1mm |
-| Model margin over the compared bits, no offset fitted | 0.406 UI | 0.333 UI | 0.395 UI | model, lane_4mm |
-| Model against transistors (at most 20%) | 2.5% | 0.9% | 3.0% | model and schematic, lane_4mm |
-| Training of 17 lanes with offset calibration, one repaired onto the spare (at most 20,000 word clocks) | 7,886 | 7,886 | 7,886 | logic on the model, link_model |
-| Failed cases of the logic bench (0), of 66 | 0 | | | RTL on the model at tt, logic |
-| Outputs unknown after reset (0) | 0 | | | RTL in Icarus, logic |
-| Setup slack, receive top, slow / fast library, 5% derate (at least 0) | 56.9 ps / 120.4 ps | | | routed logic, flow_rx |
-| Hold slack, receive top, slow / fast library, 5% derate (at least 0) | 25.4 ps / 5.0 ps | | | routed logic, flow_rx |
-| Detailed-route violations, receive top (0) | 0 | | | routed logic, flow_rx |
-| Setup slack, transmit top, slow / fast library, 5% derate (at least 0) | 476.6 ps / 648.6 ps | | | routed logic, flow_tx |
-| Hold slack, transmit top, slow / fast library, 5% derate (at least 0) | 29.0 ps / 4.7 ps | | | routed logic, flow_tx |
-| Detailed-route violations, transmit top (0) | 0 | | | routed logic, flow_tx |
-| Margin at an estimated 1e-15, random data (stretch 0.20 UI) | 0.369 UI | 0.263 UI | 0.396 UI | model estimate, link_model |
-| Centre error of the trained code on random data, lane 1 with no skew | −0.83 ps | −0.99 ps | −0.18 ps | model, link_model |
-| 80 mV step delay, worst of 64 seeds, untrimmed (at most 50 ps) | 26.1 ps | 39.8 ps | 18.4 ps | schematic, rx_mismatch |
-| Held-state flips under a 30 mV supply step (0) | 0 | 0 | 0 | schematic, rx_supply |
-| Held-state flips on the receive die's supply network, neighbours switching (0) | 0 | 0 | 0 | schematic, rx_noise |
-| Deskew range (at least 0.5 UI, goal 1.4 UI) | 2.07 UI | 3.19 UI | 1.40 UI | schematic, deskew |
-| Deskew largest step (at most 4 ps), backward steps (0) | 2.43 ps, 0 | 3.52 ps, 0 | 1.89 ps, 0 | schematic, deskew |
-| Deskew PRBS7 pattern jitter (at most 3 ps) | 1.20 ps | 2.44 ps | 1.79 ps | schematic, deskew |
-| Energy with a sixteenth of the clock lane, 4 mm (at most 0.6, stretch 0.4 pJ/bit, tt) | 0.241 pJ/bit | 0.190 pJ/bit | 0.304 pJ/bit | schematic, lane_4mm |
-| Energy, 1 mm | 0.154 pJ/bit | | | schematic, lane_1mm |
+| PRBS7 errors, 4 mm (0) | {{CI: lane_4mm tt errors of bits}} | {{CI: lane_4mm ss errors of bits}} | {{CI: lane_4mm ff errors of bits}} | schematic, lane_4mm |
+| PRBS7 errors, 1 mm (0, tt) | {{CI: lane_1mm tt errors of bits}} |  |  | schematic, lane_1mm |
+| Mismatch seed of both receivers, the model's worst of 64 after calibration | {{CI: lane_4mm tt seed}} | {{CI: lane_4mm ss seed}} | {{CI: lane_4mm ff seed}} | model and schematic, lane_4mm |
+| Sampling margin, 4 mm, the model's worst of legal shifts and 256 random records, skew 0, +25, −25 ps (at least 0.30 UI) | {{CI: lane_4mm tt margin_ui}} | {{CI: lane_4mm ss margin_ui}} | {{CI: lane_4mm ff margin_ui}} | schematic, lane_4mm |
+| Deskew code from the training logic, centre error, 4 mm (at most ±3 ps) | {{CI: lane_4mm tt code, centre_error_ps}} | {{CI: lane_4mm ss code, centre_error_ps}} | {{CI: lane_4mm ff code, centre_error_ps}} | logic on the model, schematic, lane_4mm |
+| Trim codes from the logic, data and clock receiver, offsets left there | {{CI: lane_4mm tt trim codes, residuals}} | {{CI: lane_4mm ss trim codes, residuals}} | {{CI: lane_4mm ff trim codes, residuals}} | logic on the model, schematic, lane_4mm |
+| Duty-cycle error of ck and ckb at the samplers | {{CI: lane_4mm tt duty_error_ps}} | {{CI: lane_4mm ss duty_error_ps}} | {{CI: lane_4mm ff duty_error_ps}} | schematic, lane_4mm |
+| Sampling margin, deskew code from the logic, centre error, 1 mm, seed 3, clock receiver untrimmed | {{CI: lane_1mm tt margin_ui, code, centre_error_ps}} |  |  | schematic, lane_1mm |
+| Model margin over the compared bits, no offset fitted | {{CI: lane_4mm tt model_margin_ui}} | {{CI: lane_4mm ss model_margin_ui}} | {{CI: lane_4mm ff model_margin_ui}} | model, lane_4mm |
+| Model against transistors (at most 20%) | {{CI: lane_4mm tt agreement_pct}} | {{CI: lane_4mm ss agreement_pct}} | {{CI: lane_4mm ff agreement_pct}} | model and schematic, lane_4mm |
+| Model's worst setup and hold slack less the transistors', no offset fitted (each within ±2 ps) | {{CI: lane_4mm tt model_setup_error_ps / model_hold_error_ps}} | {{CI: lane_4mm ss model_setup_error_ps / model_hold_error_ps}} | {{CI: lane_4mm ff model_setup_error_ps / model_hold_error_ps}} | model and schematic, lane_4mm |
+| Clock-to-data offset fitted to the transistors, less the skew (within ±1 ps) | {{CI: lane_4mm tt clock_offset_fit_ps}} | {{CI: lane_4mm ss clock_offset_fit_ps}} | {{CI: lane_4mm ff clock_offset_fit_ps}} | model and schematic, lane_4mm |
+| Receiver output against the line after calibration, seeds 3 and 61 (0 mismatches) | {{CI: rx_calibration tt mismatches of bits}} | {{CI: rx_calibration ss mismatches of bits}} | {{CI: rx_calibration ff mismatches of bits}} | schematic, rx_calibration |
+| Data receiver's offset left by calibration, worst of seeds 3 and 61 (at most one mean step) | {{CI: rx_calibration tt residual_steps}} | {{CI: rx_calibration ss residual_steps}} | {{CI: rx_calibration ff residual_steps}} | schematic, rx_calibration |
+| Training of 17 lanes with clock and offset calibration, one repaired onto the spare (at most 20,000 word clocks) | {{CI: link_model tt training_word_clocks}} | {{CI: link_model ss training_word_clocks}} | {{CI: link_model ff training_word_clocks}} | logic on the model, link_model |
+| Failed cases of the logic bench (0), of 74 | {{CI: logic tt failures}} |  |  | RTL on the model at tt, logic |
+| Outputs unknown after reset (0) | {{CI: logic tt reset_unknowns}} |  |  | RTL in Icarus, logic |
+| Setup slack, receive top, slow / fast library, 5% derate (at least 0) | {{CI: flow_rx tt setup slack slow / fast}} |  |  | routed logic, flow_rx |
+| Hold slack, receive top, slow / fast library, 5% derate (at least 0) | {{CI: flow_rx tt hold slack slow / fast}} |  |  | routed logic, flow_rx |
+| Detailed-route violations, receive top (0) | {{CI: flow_rx tt route_violations}} |  |  | routed logic, flow_rx |
+| Setup slack, transmit top, slow / fast library, 5% derate (at least 0) | {{CI: flow_tx tt setup slack slow / fast}} |  |  | routed logic, flow_tx |
+| Hold slack, transmit top, slow / fast library, 5% derate (at least 0) | {{CI: flow_tx tt hold slack slow / fast}} |  |  | routed logic, flow_tx |
+| Detailed-route violations, transmit top (0) | {{CI: flow_tx tt route_violations}} |  |  | routed logic, flow_tx |
+| Margin at an estimated 1e-15, random data (stretch 0.20 UI) | {{CI: link_model tt margin_1e15_ui}} | {{CI: link_model ss margin_1e15_ui}} | {{CI: link_model ff margin_1e15_ui}} | model estimate, link_model |
+| Centre error of the trained code on random data, lane 1 with no skew | {{CI: link_model tt random_centre_error_ps}} | {{CI: link_model ss random_centre_error_ps}} | {{CI: link_model ff random_centre_error_ps}} | model, link_model |
+| 80 mV step delay, worst of 64 seeds, untrimmed (at most 50 ps) | {{CI: rx_mismatch tt delay_ps}} | {{CI: rx_mismatch ss delay_ps}} | {{CI: rx_mismatch ff delay_ps}} | schematic, rx_mismatch |
+| Held-state flips under a 30 mV supply step (0) | {{CI: rx_supply tt flips}} | {{CI: rx_supply ss flips}} | {{CI: rx_supply ff flips}} | schematic, rx_supply |
+| Held-state flips on the receive die's supply network, neighbours switching (0) | {{CI: rx_noise tt flips}} | {{CI: rx_noise ss flips}} | {{CI: rx_noise ff flips}} | schematic, rx_noise |
+| Deskew range (at least 0.5 UI, goal 1.4 UI) | {{CI: deskew tt range_ui}} | {{CI: deskew ss range_ui}} | {{CI: deskew ff range_ui}} | schematic, deskew |
+| Deskew largest step (at most 4 ps), backward steps (0) | {{CI: deskew tt max_step_ps, backward_steps}} | {{CI: deskew ss max_step_ps, backward_steps}} | {{CI: deskew ff max_step_ps, backward_steps}} | schematic, deskew |
+| Deskew PRBS7 pattern jitter (at most 3 ps) | {{CI: deskew tt jitter_ps}} | {{CI: deskew ss jitter_ps}} | {{CI: deskew ff jitter_ps}} | schematic, deskew |
+| Energy with a sixteenth of the clock lane, 4 mm (at most 0.6, stretch 0.4 pJ/bit, tt) | {{CI: lane_4mm tt energy_pj_per_bit}} | {{CI: lane_4mm ss energy_pj_per_bit}} | {{CI: lane_4mm ff energy_pj_per_bit}} | schematic, lane_4mm |
+| Energy, 1 mm | {{CI: lane_1mm tt energy_pj_per_bit}} | | | schematic, lane_1mm |
 
-The 1e-15 figure is an estimate from Gaussian tails with 0.43 to 0.45 mV rms of node noise (ngspice .noise of the receiver at each corner) and an assumed 0.3 ps rms of random jitter, over ten records of 4,096 random bits on the victim and all four neighbours (fixed seeds) at the code that the training logic found. It meets the stretch goal at ss since training runs on PRBS9. Energy is held at the typical corner only, and the other corners are printed for reference. The training row trains all 17 lanes with lane 5 stuck at 0 and every lane but lane 1 skewed by up to ±25 ps, and is printed only when all 16 logical lanes pass. Each logic top is routed by the kit's stock OpenROAD flow in a bench of its own, from nothing on every run, and timed on its extracted parasitics with the slow and the fast library one at a time. The receive top holds 22,064 instances in 2,820 µm² and the transmit top 3,944 in 514 µm² (flow_rx, flow_tx, routed logic). The rx_noise bench's flips, the deskew line's pattern jitter (the budget line of the timing budget) and the trained code's centre error are locked rows at every corner.
+The 1e-15 figure is an estimate from Gaussian tails with the receiver's node noise (ngspice .noise at each corner), 0.50 ps rms of random jitter from the 100 stages that the data or the clock passes alone at an assumed 0.05 ps a stage, and the supply-noise study's margin loss (0.96 ps at tt, 3.06 ps at ss and ff) taken off every slack, over ten records of 4,096 random bits on the victim and all four neighbours (fixed seeds) at the code that the training logic found. It meets the stretch goal at ss since training runs on PRBS9. Energy is held at the typical corner only, and the other corners are printed for reference. The training row trains all 17 lanes with lane 5 stuck at 0 and every lane but lane 1 skewed by up to ±25 ps, and is printed only when all 16 logical lanes pass. Each logic top is routed by the kit's stock OpenROAD flow in a bench of its own, from nothing on every run, and timed on its extracted parasitics with the slow and the fast library one at a time. The receive top holds {{CI: flow_rx instances and area}} and the transmit top {{CI: flow_tx instances and area}} (flow_rx, flow_tx, routed logic). The rx_noise bench's flips, the deskew line's pattern jitter (the budget line of the timing budget) and the trained code's centre error are locked rows at every corner.
 
-Every data receiver has a 5-bit offset trim, and training calibrates it first. The lane benches' mismatch seed leaves the untrimmed data receiver 3.6 sigma off (−6.30 mV at ss), which made its rising and falling edges arrive 5.9 ps apart and held the ss margin at 0.290 UI. Trimmed to +0.07 mV, the same worst data gives 0.330 UI. Runs outside CI at ss on random records of seeds 1, 7 and 2026 gave 0.347, 0.324 and 0.337 UI with centre errors of +1.80, −3.14 and −1.57 ps, and −25 ps of skew gave 0.319 UI with −1.35 ps (`make mission-data`, schematic, 136 bits each, 0 errors). Seed 7's centre error misses 3 ps, because crosstalk still moves the eye's centre by 4.9 ps from record to record while a code step at ss is 3.09 ps, and it stays on the pending list. The datasheet's Lane figures give the runs.
+Both receivers of every lane have a 5-bit offset trim, which training calibrates first. In calibration the receiver's divider keeps running, its feedback's rails open, and the node is held on the tap of a 40 kΩ pair across vh and vl, half a trim step below their middle, so that the first code whose output reads 0 is the code nearest the receiver's zero. As cal falls a one-shot pulls the node onto vl, the quiet line's level. The rx_calibration bench runs that sweep, the exit and PRBS7 at seeds 3 and 61 at every corner. The data receiver at seed 61 at tt is still left 1.058 mean steps off, because its step from code 15 to 16 is 1.8 mean steps wide under mismatch (pending rx_calibration_residual). Recorded runs of lane_4mm at ss outside CI are in the datasheet's Lane figures ({{CI: mission-data summary}}).
 
 `signoff run` plants four faults, and each is caught: a mistyped resistor in rx_bias's VH divider fails rx_delay_mismatch, the second bit-6 block of the deskew line on the wrong code polarity makes training fail at ff, a repair count that stops at one lane fails the logic bench's case with two stuck lanes, and a sideband output budget with a zero too many in the transmit top's constraints gives the routed transmit top a setup slack of −2.25 ns at the slow library, which only flow_tx reruns.
 
@@ -79,11 +86,13 @@ The wire-load, supply-noise, supply-domain and crossed-corner lane runs were mad
 
 The eye is out minus outb at the samplers' inputs, folded on the ck rising edges of the ss lane_4mm run of the clean-clone CI run of commit ee21d93 over its compared bits, after training and with the model's worst neighbour data. `tools/plot_eye.py` made it and `doc/eye_4mm_tt.png` from those runs' waveforms, `channel/plot_loss.py` made `doc/channel_loss.png`, `tools/plot_bathtub.py` made `doc/bathtub_ss.png` from the model at the link_model bench's trained deskew and trim codes, over ten records of random data, and `tools/plot_training.py` made `doc/training_trace_tt.png` from the link_model bench's training run at tt.
 
-### How lane_4mm calibrates the model and picks its neighbours
+### How lane_4mm calibrates the model and picks its seed and neighbours
 
-The model cannot know the clock-to-data offset of the transistor lane to the picosecond, so lane_4mm measures it. The lane runs in one ngspice session. It starts at code 64 with the neighbours held still and stops after two calibration words that follow the 16 leading bits. The bench then finds the clock's position in the eye from every data transition in those words (the mean of each transition's distance to the next sampling edge less its distance from the previous one) and sets the model's clock-to-data offset so that the model, with its neighbours also still, gives the same figure at code 64 over the same bits. The training logic then runs in Icarus on the calibrated model of all 17 lanes, with the transistor lane as physical lane 1 and the calibrated offset as its own skew, and the bench takes the code that the logic found for that lane. At that code the calibrated model runs all 547,600 pairings of the legal shifts and the 256 random records for the two data and two clock neighbours over the bits that the transistor lane will compare, in about 3 CPU seconds. The bench alters the code sources, gives the neighbour sources the worst pairing's waveforms, and resumes the run, and 16 further words are compared with the bits sent. The calibration bits are never compared.
+Before the transistor run the bench measures, for every one of rx_mismatch's 64 seeds, both receivers' thresholds in one node sweep a seed and their offsets and held nodes at every trim code in one DC sweep of the code a seed. It applies the logic's calibration rule to each, and the characterised link model ranks the seeds by its margin at the offsets that calibration leaves. The lane runs at the lowest, with the seed, its runner-up and the CPU that the choice took printed ({{CI: lane_4mm selection_cpu_s at tt, ss, ff}}).
 
-The model takes the serializer's latency in whole bits, the forwarded clock's parity and the neighbours' lag from a short transmit-only run, and launches the clock trace's neighbours with the lane's skew, so that it sees the same bits on the same samplers as the transistors. The agreement row compares the transistor margin over the compared bits with the model's margin over the same bits, on the model with no offset fitted; the calibrated model's agreement is printed beside it. The locked row centre_error holds the trained code within 3 ps of the transistor eye centre of the compared bits.
+The model cannot know the clock-to-data offset of the transistor lane to the picosecond, so lane_4mm measures it. The lane runs in one ngspice session. It starts at code 64 with the neighbours held still and stops after two calibration words that follow the 16 leading bits. The bench then finds the clock's position in the eye from every data transition in those words (the mean of each transition's distance to the next sampling edge less its distance from the previous one) and sets the model's clock-to-data offset so that the model, with its neighbours also still, gives the same figure at code 64 over the same bits. The training logic then runs in Icarus on the calibrated model of all 17 lanes, with the transistor lane as physical lane 1 and the calibrated offset as its own skew, and the bench takes the code that the logic found for that lane. At that code the calibrated model runs all 547,600 pairings of the legal shifts and the 256 random records for the two data and two clock neighbours over exactly the bits that the transistor lane will compare, taken from the calibration record's word clocks, in about 3 CPU seconds. The bench fails unless the searched and compared bits are equal. The bench alters the code sources, gives the neighbour sources the worst pairing's waveforms, and resumes the run, and 16 further words are compared with the bits sent. The calibration bits are never compared.
+
+The model takes the serializer's latency in whole bits, the forwarded clock's parity and the neighbours' lag from a short transmit-only run, with the lag, the driver delay and the crosstalk all timed halfway up the near pad's first step (a lag beyond 40 ps fails the bench), and launches the clock trace's neighbours with the lane's skew, so that it sees the same bits on the same samplers as the transistors. The agreement row compares the transistor margin over the compared bits with the model's margin over the same bits, on the model with no offset fitted; the calibrated model's agreement is printed beside it, and project rows hold the model's worst setup and worst hold slack within 2 ps of the transistors' each and the fitted offset less the skew within 1 ps. The deskew line is characterised behind the receiver that drives it in the lane, because the receiver's 10 ps edges made the line about 2.5 ps slower than the sharper edges it was first characterised with. The locked row centre_error holds the trained code within 3 ps of the transistor eye centre of the compared bits.
 
 ### Run time
 
