@@ -443,33 +443,6 @@ def delay_table(flips, rises, falls, window=UI):
     return table
 
 
-def after_short_runs(flips, limit=1.5 * UI):
-    """Whether each flip comes within limit of the flip before it."""
-    times = np.array([when for when, _, _ in flips], dtype=float)
-    return np.diff(times, prepend=-np.inf) < limit
-
-
-def short_run_delays(flips, rises, falls, table, window=UI):
-    """What the receiver takes beyond the delay table on a flip that follows
-    a short run: for each direction, rows of the flip's overdrive and the
-    time to the output edge that follows less the table's delay at that
-    overdrive, in order of overdrive. A flip that the transistors did not
-    make within window is left out, and a direction with no flip left fails."""
-    found = {"rise": np.asarray(rises, dtype=float), "fall": np.asarray(falls, dtype=float)}
-    extra = {"rise": [], "fall": []}
-    for when, rising, overdrive in flips:
-        kind = "rise" if rising else "fall"
-        later = found[kind][(found[kind] > when - 10e-12) & (found[kind] < when + window)]
-        if later.size:
-            vod, delay = (np.array(column) for column in zip(*table[kind]))
-            extra[kind].append((overdrive, later[0] - when - float(np.interp(overdrive, vod, delay))))
-    for kind, rows in extra.items():
-        if not rows:
-            raise CharacteriseError(f"no {kind} flip after a short run to measure")
-        rows.sort()
-    return extra
-
-
 def code_weights(delays):
     """Delay at code 0 and each bit's weight.
 
@@ -839,19 +812,10 @@ def receiver_parameters(table, sweep, vdd):
                            table["pad"][window])
     rises = edges.crossings(t[window], table["out"][window], vdd / 2, "rise")
     falls = edges.crossings(t[window], table["out"][window], vdd / 2, "fall")
-
-    # The second flip of a one-UI pulse comes before the latch has recovered
-    # from the first, and the transistors make it sooner than the table of
-    # settled flips gives. It is kept out of the table and measured against it.
-    short = after_short_runs(flips)
-    delays = delay_table([flip for flip, quick in zip(flips, short) if not quick], rises, falls)
+    delays = delay_table(flips, rises, falls)
     for kind in ("rise", "fall"):
         result[f"td_{kind}_vod_mv"] = [row[0] * 1e3 for row in delays[kind]]
         result[f"td_{kind}_ps"] = [row[1] * 1e12 for row in delays[kind]]
-    extra = short_run_delays([flip for flip, quick in zip(flips, short) if quick], rises, falls, delays)
-    for kind in ("rise", "fall"):
-        result[f"td_short_{kind}_vod_mv"] = [row[0] * 1e3 for row in extra[kind]]
-        result[f"td_short_{kind}_ps"] = [row[1] * 1e12 for row in extra[kind]]
     return result
 
 

@@ -36,7 +36,6 @@ SCALARS = ("ser_rise_ps", "ser_fall_ps", "serq_rise_ps", "serq_fall_ps", "drv_ri
 WAVES = ("pad_rise_v", "pad_fall_v", "pad_rise_short_v", "pad_fall_short_v", "xtalk_n1_v", "xtalk_n2_v",
          "xtalk_n1_high_v", "xtalk_n2_high_v", "xtalk_n1_fall_high_v", "xtalk_n2_fall_high_v")
 TABLES = (("td_rise_vod_mv", "td_rise_ps"), ("td_fall_vod_mv", "td_fall_ps"))
-SHORT_RUN = (("td_short_rise_vod_mv", "td_short_rise_ps"), ("td_short_fall_vod_mv", "td_short_fall_ps"))
 
 
 class ModelError(ValueError):
@@ -86,15 +85,6 @@ def check(params):
     for name in ("xtalk_n1_fall_v", "xtalk_n2_fall_v"):
         if name in params:
             found[name] = _array(params, name, minimum=10)
-    # the receiver's delay after a short run, where the characterisation gives it
-    for vod, delay in SHORT_RUN:
-        if vod in params or delay in params:
-            found[vod] = _array(params, vod, minimum=1)
-            found[delay] = _array(params, delay, minimum=1)
-            if found[vod].size != found[delay].size:
-                raise ModelError(f"{vod} and {delay} differ in length")
-            if (np.diff(found[vod]) <= 0).any():
-                raise ModelError(f"{vod} does not rise")
     parity = params.get("clock_parity", 0)
     if isinstance(parity, bool) or parity not in (0, 1):
         raise ModelError(f"clock_parity {parity!r} must be 0 or 1")
@@ -353,9 +343,6 @@ class Link:
         self.step = step
         self.td = {True: (found["td_rise_vod_mv"] * mv, found["td_rise_ps"] * ps),
                    False: (found["td_fall_vod_mv"] * mv, found["td_fall_ps"] * ps)}
-        # parameters from before the short-run measurement leave it out
-        self.td_short = {rising: (found.get(vod, np.zeros(1)) * mv, found.get(delay, np.zeros(1)) * ps)
-                         for rising, (vod, delay) in zip((True, False), SHORT_RUN)}
         self.weights = found["deskew_weight_ps"] * ps
         self.deskew = (found["deskew_d0_rise_ps"] * ps, found["deskew_d0_fall_ps"] * ps)
         self.setup = found["sampler_setup_ps"] * ps
@@ -507,18 +494,11 @@ def _sources(link, bits, neighbours, lane, neighbour_launch=0.0):
 
 
 def _output_edges(link, times, rising, overdrive, slope):
-    """Output edges from the flips: the delay that the table gives at each
-    flip's overdrive, and what a flip within 1.5 UI of the flip before it
-    takes beyond that at its overdrive."""
     delay = np.empty(times.size)
-    short = np.diff(times, prepend=-np.inf) < 1.5 * UI
     for direction in (True, False):
         chosen = rising == direction
         vod, table = link.td[direction]
         delay[chosen] = np.interp(overdrive[chosen], vod, table)
-        chosen &= short
-        vod, extra = link.td_short[direction]
-        delay[chosen] += np.interp(overdrive[chosen], vod, extra)
     return times + delay, rising, slope
 
 

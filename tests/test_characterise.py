@@ -155,32 +155,6 @@ def test_delay_table_leaves_out_flips_not_made():
         ch.delay_table(flips, rises, falls[:2], window=UI)
 
 
-def test_flips_after_short_runs():
-    flips = [(when * UI, bool(index % 2), 0.02) for index, when in enumerate([0.0, 1.0, 5.0, 6.2, 8.0, 8.4])]
-    assert ch.after_short_runs(flips).tolist() == [False, True, False, True, False, True]
-    assert ch.after_short_runs([]).tolist() == []
-
-
-@pytest.mark.parametrize("rise_ps, fall_ps", [(-1.5, 0.5), (0.5, -1.5)])
-def test_short_run_delays_against_the_table(rise_ps, fall_ps):
-    # the table gives 15 ps at 30 mV for a rise and 20 ps at 20 mV for a fall
-    table = {"rise": [(0.010, 20 * PS), (0.050, 10 * PS)], "fall": [(0.010, 25 * PS), (0.030, 15 * PS)]}
-    flips = [(1e-9, True, 0.030), (2e-9, False, 0.020), (3e-9, True, 0.050), (4e-9, False, 0.010),
-             (5e-9, True, 0.030)]
-    rises = [1e-9 + (15 + rise_ps) * PS, 3e-9 + (10 + rise_ps) * PS]
-    falls = [2e-9 + (20 + fall_ps) * PS, 4e-9 + (25 + fall_ps) * PS]
-    # the flip at 5 ns was not made, so it is left out
-    found = ch.short_run_delays(flips, rises, falls, table, window=UI)
-    assert [row[0] for row in found["rise"]] == pytest.approx([0.030, 0.050])
-    assert [row[0] for row in found["fall"]] == pytest.approx([0.010, 0.020])
-    assert [row[1] for row in found["rise"]] == pytest.approx([rise_ps * PS] * 2, abs=0.01 * PS)
-    assert [row[1] for row in found["fall"]] == pytest.approx([fall_ps * PS] * 2, abs=0.01 * PS)
-    with pytest.raises(ch.CharacteriseError):
-        ch.short_run_delays(flips, rises, [], table, window=UI)
-    with pytest.raises(ch.CharacteriseError):
-        ch.short_run_delays([flip for flip in flips if not flip[1]], rises, falls, table, window=UI)
-
-
 def deskew_run(base, added, spread_rise, spread_fall):
     return {"rise": np.array([base[0] + added, base[0] + added + spread_rise]),
             "fall": np.array([base[1] + added, base[1] + added + spread_fall])}
@@ -676,6 +650,14 @@ def test_deskew_decks_drive_the_line_from_the_receiver(ramp, kept):
         moves = np.flatnonzero(np.diff(points[:, 1]))
         assert np.diff(points[:, 0])[moves] == pytest.approx(kept, abs=1e-3 * PS)
         assert np.abs(np.diff(points[:, 1])[moves]) == pytest.approx(0.7)
+
+
+@pytest.mark.parametrize("kind", ["weights", "gaps"])
+def test_deskew_decks_give_the_bias_every_port(kind):
+    ports = re.search(r"^\.subckt rx_bias (.*)$", (ch.spice.LANE / "rx_bias.sp").read_text(), re.MULTILINE)
+    deck, _, _ = ch.deskew_deck("tt", 7, kind, netlist="* line\n")
+    nodes = re.search(r"^xbias (.*) rx_bias$", deck, re.MULTILINE)
+    assert len(nodes.group(1).split()) == len(ports.group(1).split())
 
 
 def test_deck_steps_that_were_measured():

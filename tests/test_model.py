@@ -174,32 +174,6 @@ def test_short_run_correction_moves_only_edges_a_ui_after_the_last(bits, moved):
         assert corrected[1] == pytest.approx(plain[1], abs=0.01 * PS)
 
 
-@pytest.mark.parametrize("level", [0, 1])
-@pytest.mark.parametrize("rise_ps, fall_ps", [(-1.5, 0.75), (0.75, -1.5)])
-def test_receiver_short_run_delay_moves_only_flips_a_ui_after_the_last(level, rise_ps, fall_ps):
-    # a one-UI pulse, a two-UI pulse and a UI after a long run, either way up
-    bits = np.array([level] * 20 + [1 - level] + [level] * 2 + [1 - level] * 2 + [level] * 20)
-    plain, rising, _ = model.receive(model.Link(ideal()), bits, (None, None), "data")
-    shifted = model.receive(model.Link(ideal(td_short_rise_vod_mv=[0.0], td_short_rise_ps=[rise_ps],
-                                             td_short_fall_vod_mv=[0.0], td_short_fall_ps=[fall_ps])),
-                            bits, (None, None), "data")[0]
-    short = np.array([rise_ps if up else fall_ps for up in rising]) * PS * [0, 1, 0, 0]
-    assert rising.tolist() == [not level, bool(level), not level, bool(level)]
-    assert shifted - plain == pytest.approx(short, abs=0.01 * PS)
-
-
-def test_receiver_short_run_delay_moves_every_clock_edge():
-    # flat tables, which hold at every overdrive
-    link = model.Link(ideal(td_short_rise_vod_mv=[1.0, 500.0], td_short_rise_ps=[-1.5, -1.5],
-                            td_short_fall_vod_mv=[1.0, 500.0], td_short_fall_ps=[-0.5, -0.5]))
-    plain = model.clock_edges(model.Link(ideal()), (None, None), 40)[0]
-    shifted = model.clock_edges(link, (None, None), 40)[0]
-    assert shifted[0] == pytest.approx(plain[0], abs=0.01 * PS)
-    moved = np.round((shifted[1:] - plain[1:]) / PS, 2)
-    assert set(moved.tolist()) == {-1.5, -0.5}
-    assert abs(np.count_nonzero(moved == -1.5) - np.count_nonzero(moved == -0.5)) <= 1
-
-
 def test_training_takes_a_window_inside_the_range():
     # a 2 ps LSB spans two UI; the clock buffer matches code 64, and code 1 is
     # centred too but a UI away, in a window that touches code 0
@@ -359,8 +333,6 @@ def test_closed_eye_counts_errors():
     {"deskew_gap_rise_ps": None}, {"deskew_gap_fall_ps": [[200.0] * 5] * 2},
     {"deskew_gap_rise_ps": [[200.0, "x", 200.0, 200.0, 200.0]] * 3}, {"deskew_gap_codes": [0, 64, 100]},
     {"deskew_gap_codes": [0, 64.5, 127]}, {"deskew_gap_bits": [2, 3, 4, 5, 7]}, {"deskew_gap_bits": [1, 3, 2, 4, 7]},
-    {"td_short_rise_ps": ["x"]}, {"td_short_fall_ps": [float("nan")]}, {"td_short_fall_ps": [-1.5, -1.0]},
-    {"td_short_rise_vod_mv": [20.0, 10.0], "td_short_rise_ps": [-1.0, -0.5]}, {"td_short_fall_vod_mv": []},
 ])
 def test_missing_or_garbled_parameter_fails(change):
     params = ideal()
