@@ -652,6 +652,14 @@ def test_deskew_decks_drive_the_line_from_the_receiver(ramp, kept):
         assert np.abs(np.diff(points[:, 1])[moves]) == pytest.approx(0.7)
 
 
+@pytest.mark.parametrize("kind", ["weights", "gaps"])
+def test_deskew_decks_give_the_bias_every_port(kind):
+    ports = re.search(r"^\.subckt rx_bias (.*)$", (ch.spice.LANE / "rx_bias.sp").read_text(), re.MULTILINE)
+    deck, _, _ = ch.deskew_deck("tt", 7, kind, netlist="* line\n")
+    nodes = re.search(r"^xbias (.*) rx_bias$", deck, re.MULTILINE)
+    assert len(nodes.group(1).split()) == len(ports.group(1).split())
+
+
 def test_deck_steps_that_were_measured():
     # the sampler sweeps take 1 ps steps, which moved setup and hold by less
     # than 0.04 ps; the 2 ps decks keep 2 ps, because 3 ps moved the deskew
