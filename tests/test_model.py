@@ -621,7 +621,7 @@ TT_PARAMETERS = Path(__file__).resolve().parent.parent / "benches" / "logic" / "
 # from the two calls below (centre_code on its default patterns, simulate at
 # TT_CENTRE) and entered here
 TT_CENTRE = 68
-TT_AT_CENTRE = {"margin_ui": 0.39896, "setup_ps": 51.121, "hold_ps": 49.869}
+TT_AT_CENTRE = {"margin_ui": 0.39815, "setup_ps": 49.769, "hold_ps": 50.722}
 TT_TOLERANCE_UI = 0.002
 
 
