@@ -509,14 +509,19 @@ def far_pad_edges(corner, folder):
     return edge_times(data[:, 0], data[:, 1], supply, 0.2e-9, 1.2e-9)
 
 
+# quarter steps between codes, read at the whole ones
+CODE_SWEEP_STEP = 0.25
+
+
 def stepped_codes(codes, supply):
-    """Sources of t0 to t4 that set codes[i] while a source vstep sits at i.
-    A DC sweep of vstep then walks the codes, each point starting from the
-    last one's solution, for about an eighth of what an operating point a
-    code costs."""
+    """Sources of t0 to t4 that set codes[i] while a source vstep sits at i
+    and ramp linearly from one code to the next in between. A DC sweep of
+    vstep then walks the codes, each point starting from the last one's
+    solution. Stepped abruptly, seven seeds at tt lost the operating point
+    near code 31, where the held receivers' opened rails float."""
     lines = ["vstep step 0 0"]
     for bit in range(CODE_BITS):
-        terms = [f"(abs(v(step)-{index})<0.5)" for index, code in enumerate(codes) if code >> bit & 1]
+        terms = [f"max(0,1-abs(v(step)-{index}))" for index, code in enumerate(codes) if code >> bit & 1]
         lines.append(f"bt{bit} t{bit} 0 v={supply:.4f}*({'+'.join(terms) or '0'})")
     return lines
 
@@ -533,9 +538,6 @@ def code_sweep_deck(corner, cases, thresholds, text=None):
     supply = spice.corner_supplies(corner)["vdd"]
     lines = ["receiver offsets and held nodes over the trim codes", spice.header_for(corner),
              spice.ESTIMATE_PARAMS, text, probe_frontend(text), LOAD,
-             # with cal high the feedback's rails and the release's pmos stack float, and seed 44 at
-             # tt lost its operating point at code 31 without a shunt; 1e12 ohm moves no level by 0.1 uV
-             ".option rshunt=1e12",
              ".subckt code_receiver node out cal t0 t1 t2 t3 t4 vdd vss",
              "xbias vh vl t0 t1 t2 t3 t4 vdd vss rx_bias",
              "xfront vss out vh vl cal vdd vss node rx_frontend_probe",
@@ -555,7 +557,7 @@ def code_sweep_deck(corner, cases, thresholds, text=None):
             control += alter_lines(drawn[receiver], f"x{receiver}")
             control += alter_lines(drawn[receiver], f"xheld_{receiver}")
             control.append(f"alter vforce_{receiver} dc={thresholds[name][receiver]:.7f}")
-        control += [f"dc vstep 0 {len(CODES) - 1} 1", f"wrdata codes_{name}.dat {' '.join(vectors)}",
+        control += [f"dc vstep 0 {len(CODES) - 1} {CODE_SWEEP_STEP}", f"wrdata codes_{name}.dat {' '.join(vectors)}",
                     "destroy all"]
     lines += control + ["quit 0", ".endc", ".end", ""]
     return "\n".join(lines)
@@ -565,6 +567,8 @@ def read_code_sweep(path, threshold):
     """{receiver: {"offsets": [volts], "held": [volts]}} at codes 0 to 31
     from one written code sweep, threshold {receiver: volts}."""
     data = read_columns(path, 3 * len(RECEIVERS))
+    whole = np.isclose(data[:, 0], np.round(data[:, 0]), rtol=0, atol=1e-6)
+    data = data[whole]
     if data.shape[0] != len(CODES) or not np.allclose(data[:, 0], CODES) or not np.isfinite(data).all():
         raise ReceiverError(f"{path}: {data.shape[0]} rows, expected codes 0 to {CODES[-1]}")
     result = {}

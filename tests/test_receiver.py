@@ -311,8 +311,13 @@ def test_stepped_codes_set_each_code_at_its_step():
     for step, code in enumerate(codes):
         for bit in range(5):
             # the source's expression with v(step) at this step
-            level = eval(expressions[f"t{bit}"].replace("v(step)", str(step)), {"abs": abs})
+            level = eval(expressions[f"t{bit}"].replace("v(step)", str(step)), {"abs": abs, "max": max})
             assert level == pytest.approx(0.7 * (code >> bit & 1))
+    # a quarter of the way from 16 to 17 bit 0 stands at a quarter of the supply, and from 0 to 31 every bit
+    between = {bit: eval(expressions[f"t{bit}"].replace("v(step)", "0.25"), {"abs": abs, "max": max}) for bit in range(5)}
+    assert between[0] == pytest.approx(0.175) and between[4] == pytest.approx(0.7)
+    last = {bit: eval(expressions[f"t{bit}"].replace("v(step)", "5.75"), {"abs": abs, "max": max}) for bit in range(5)}
+    assert all(level == pytest.approx(0.7 * 0.75) for level in last.values())
 
 
 def code_table(path, held_mv, vh_mv, vl_mv):
@@ -337,6 +342,23 @@ def test_read_code_sweep_known_offsets_in_both_orders(tmp_path):
             assert np.array(found[receiver_name]["held"]) * 1e3 == pytest.approx(middles[name] + 0.5, abs=1e-6)
 
 
+def test_read_code_sweep_reads_the_whole_codes_of_a_quarter_step_sweep(tmp_path):
+    codes = np.arange(32)
+    middle = 341.0 - 0.9 * (codes - 16)
+    code_table(tmp_path / "whole.dat", [middle + 0.5, middle], [middle + 14, middle + 14], [middle - 14, middle - 14])
+    whole = np.loadtxt(tmp_path / "whole.dat")
+    steps = np.arange(0, 31.01, 0.25)
+    fine = np.column_stack([steps] + [np.interp(steps, codes, column) + 1e-3 * (steps % 1 != 0)
+                                      for column in whole[:, 1:].T])
+    np.savetxt(tmp_path / "fine.dat", fine)
+    threshold = {"data": 0.335, "clock": 0.336}
+    found = receiver.read_code_sweep(tmp_path / "fine.dat", threshold)
+    wanted = receiver.read_code_sweep(tmp_path / "whole.dat", threshold)
+    for name in ("data", "clock"):
+        for table in ("offsets", "held"):
+            assert found[name][table] == pytest.approx(wanted[name][table], abs=1e-9)
+
+
 def test_read_code_sweep_missing_short_or_garbled_fails(tmp_path):
     with pytest.raises(receiver.ReceiverError):
         receiver.read_code_sweep(tmp_path / "absent.dat", {"data": 0.3, "clock": 0.3})
@@ -356,7 +378,7 @@ def test_code_sweep_deck_forces_each_seed_at_its_own_threshold():
     cases = {"3": receiver.draws(3, text), "61": receiver.draws(61, text)}
     thresholds = {"3": {"data": 0.3251, "clock": 0.3302}, "61": {"data": 0.3274, "clock": 0.3219}}
     deck = receiver.code_sweep_deck("ss", cases, thresholds, text)
-    assert deck.count("dc vstep 0 31 1") == 2
+    assert deck.count("dc vstep 0 31 0.25") == 2
     assert "alter vforce_data dc=0.3274000" in deck and "alter vforce_clock dc=0.3302000" in deck
     # both instances of a receiver carry the same draws
     path = "xbias.xtrim.ntn4"
