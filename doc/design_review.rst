@@ -483,3 +483,99 @@ The plan revised after the worst-neighbour slice was read against the built RTL,
      - PRBS9 at 8 bits a lane covers all 256 patterns (W8). The marker of 32 zeros lies beyond any run of PRBS9 or PRBS15, and the sweep check rejects nine zeros in a row.
      - ``tests/test_training_sequence.py``, logic bench cases marker_then_seed_sent, reference_wait_0 to reference_wait_8 and the acknowledge delays, each with the mission check.
 
+
+Review of the trimmed receiver
+------------------------------
+
+The slice after the receivers' offset trim was reviewed from its netlists, RTL, bench cases, link model, lane bench and documents, and by runs: a clean-clone CI run, a block deck of the data receiver through a calibration exit at ss, an extra logic case, mutants of the link model, and transistor runs of lane_4mm at ss with random neighbour data, every wire load doubled, and other mismatch seeds in place of seed 3. At seed 61 (the clock receiver with the largest offset of 64 at ss) the lane gave 0.280 UI and a centre error of −3.74 ps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - T1
+     - The margin and centring rows held at one mismatch seed only. Seed 61 at ss gave 0.280 UI and −3.74 ps, because its clock receiver (+5.52 mV) was untrimmed and calibration left its data receiver 1.6 steps off.
+     - high
+     - The clock receiver is calibrated (T3), calibration reads the true zero (T2), and each lane bench runs at the seed that the link model finds worst among rx_mismatch's 64 at its corner, after calibration by the logic's rule. The bench prints the seed, its untrimmed offsets, codes, residuals and model margin, and the runner-up. lane_1mm keeps seed 3 (pending lane_1mm_worst_seed).
+     - lane_4mm at every corner (sampling_margin, centre_error and the selection lines), ``tests/test_lane_bench.py`` (the selection in both orders, ties, garbled tables), ``make mission-data`` (seed 22 at ss).
+   * - T2
+     - Calibration cut the divider's current, which moved vm, so it read zero 0.25 to 1.12 mV off and left residuals of 1.4 to 1.6 steps.
+     - medium
+     - The divider runs in calibration, the feedback's source rails open, and the node is held on the tap of a 40 kΩ pair across vh and vl, half a step below their middle so that the logic's rule rounds to the nearest code. Steps wider than about 1.5 mean steps (the middle step under mismatch) still leave more than a step (pending rx_calibration_residual).
+     - rx_calibration at every corner (rx_calibration_residual), lane_4mm's residual lines, ``tests/test_receiver.py``.
+   * - T3
+     - No logic set CLOCK_TRIM, and a 3-sigma clock receiver gave 5.4 ps of duty error at ss against the timing budget's 6 ps line.
+     - high
+     - Training opens with the clock receiver's calibration: the transmit die holds the forwarded clock still (SB_PRBS clock hold), clock_cal holds the clock receiver, clock_level is read through a synchroniser on refclk at every code, and CLOCK_TRIM takes the count of codes that read 1. The lane benches run the clock receiver at the code that the logic finds and check it against the rule.
+     - Logic bench cases clock_receiver_high, clock_receiver_low, clock_beyond_reported and reset_in_clock_calibration, lane_4mm (duty_error_ps), link_model (clock_trim_code).
+   * - T4
+     - Leaving calibration put every data receiver on its balance point, and lane 16's trim was written after rx_cal fell.
+     - medium
+     - A one-shot from cal's falling edge pulls the node onto vl, and rx_cal stays high for 8 words after the last code is written.
+     - rx_calibration at every corner at seeds 3 and 61 (rx_calibration_exit), logic bench case trims_set_before_release.
+   * - T5
+     - The model's clock sat about 2 ps from the transistors' at every corner, and the agreement row hid it.
+     - high
+     - The deskew line is characterised behind the receiver that drives it in the lane. Project rows hold the model's worst setup and worst hold against the transistors' within 2 ps each and the fitted offset less the skew within 1 ps.
+     - lane_4mm at every corner (model_setup_4mm, model_hold_4mm, clock_offset_fit_4mm).
+   * - T6
+     - The neighbour search and the compared bits were different windows, the lag was timed on the near pad's shelf, and the model wrapped a lag at half a UI.
+     - medium
+     - The search takes exactly the compared words, driver delay, crosstalk and lag are timed halfway up the first step, and a lag beyond 40 ps fails.
+     - ``tests/test_lane_bench.py`` (equal ranges at three starts, lags of ±45, −80 and +70 ps fail), lane_4mm.
+   * - T7
+     - A lane beyond the trim's range passed training silently, and CLOCK_TRIM could be written during training.
+     - medium
+     - STATUS bit 7 is set when any receiver ends calibration at an end of its range and bit 11 when the clock receiver does. A single flagged lane is repaired onto the spare when no lane failed, a flagged clock receiver ends training without pass, and CLOCK_TRIM writes are ignored while training runs.
+     - Logic bench cases flagged_lane_repaired, clock_beyond_reported, clock_trim_write_while_busy, trim_response_delayed (12 ns data, 14 ns clock).
+   * - T8
+     - The 1e-15 estimate's only test used equal slopes, and its jitter sat below its own basis.
+     - low
+     - Known-answer tests with four unequal slopes catch swapped setup and hold slopes, the clock's noise through the data slope and a factor of 2 in any sigma. The random jitter comes from the 100 stages that the data or the clock passes alone (0.50 ps rms at an assumed 0.05 ps a stage), and the supply-noise study's margin loss is taken off every slack.
+     - ``tests/test_model.py``, ``tests/test_jitter.py``, link_model (margin_1e15_stretch).
+   * - T9
+     - The training-coverage claim left out the clock trace's neighbours.
+     - low
+     - The claim is narrowed: PRBS9 holds every joint pattern of a lane and its two data neighbours and every pattern of the clock trace's neighbours, but of all of them together only its 511 states of 4,096. The wider claim is a listed miss.
+     - ``tests/test_training_sequence.py`` (the counts, and the wider claim as an expected failure on 15 lanes).
+
+
+Review of the plan revised after the trimmed receiver
+-----------------------------------------------------
+
+The plan revised after the trimmed receiver was read against the built RTL, netlists and datasheet, with a parity check of PRBS9 and a linear model of the receiver node. U4 concerns the crosstalk work and stands with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - U1
+     - A clock trim found from the sweep's window centres cannot see a few ps of duty error within the training budget, because the check flags both samplers together and a window edge is known to a code (3.09 ps at ss) against 0.85 ps a clock trim code.
+     - high
+     - The clock receiver's offset is calibrated as the data receivers' are, with the forwarded clock held and its output read on refclk (T3).
+     - Logic bench cases on the clock receiver, the training row (link_model), lane_4mm at its worst seed.
+   * - U2
+     - Switches across the inner divider legs would move the zero by about 16 mV, and a switch to vm leaves 0.65 mV.
+     - high
+     - The node is held on a tap that carries no divider current with the divider running, and released onto vl through a separate switch (T2, T4).
+     - rx_calibration at every corner at seeds 3 and 61.
+   * - U3
+     - Offsets at 32 codes for 64 seeds in every lane run would cost 38 to 77 CPU minutes in CI.
+     - high
+     - Each seed's threshold comes from one node sweep at the untrimmed code and its offsets and held node at every code from one DC sweep of the code in quarter steps ({{CI: lane_4mm selection_cpu_s at tt, ss, ff}}), and the model ranks the seeds.
+     - lane_4mm (selection_cpu_s), the run-time table.
+   * - U5
+     - Moving the lane to a worse seed could let met rows drop to the pending list while CI passes.
+     - medium
+     - lane_4mm moved to its worst seed only with the repairs that keep sampling_margin and centre_error met there at every corner ({{CI: lane_4mm seed, margin and centre error at tt, ss, ff}}). lane_1mm stays at seed 3 until training on the 1 mm model passes at its worst seed (pending lane_1mm_worst_seed).
+     - lane_4mm and lane_1mm in CI.
