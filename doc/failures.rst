@@ -226,6 +226,12 @@ Searched and compared bits differed
 Calibration-exit bench read the output on its edge
    The bench first read the output at each line bit's centre, and at ss the far pad's 82 ps edge puts the output's crossing 72 ps into the bit, so it counted 4 false mismatches a seed. Fix: the output is read half a UI after the measured latency.
 
+Seed code sweep lost its operating point at ff
+   The DC sweep of the trim code, which gives every seed's offsets and held node, lost the operating point of the held receiver (cal high, on the bias's vm) at codes 26 to 29 for ten seeds at ff in the clean-clone CI run of commit 8155add, after quarter steps between codes had cured seven such losses at tt. With cal high the feedback's rails and the release's pmos stack float, so the held receiver's DC solution is ill-defined near the top codes. lane_4mm failed at ff. Not yet fixed: the next attempt gives the floating nodes a defined DC level in the circuit (a weak keeper on each opened rail) rather than a bench workaround.
+
+Training on the 1 mm model two codes off centre
+   With the clock receiver calibrated by the logic, training on the 1 mm model at tt set lanes 6, 9 and 14 two codes off their window centres against the one code that the training case allows (clean-clone CI run of commit 8155add, clock trim 11), so lane_1mm failed before its transistor run. The bench's untrimmed clock option no longer helps, because the logic now always calibrates the clock receiver. Not yet fixed: the 1 mm windows are wide and flat, and the centring rule of the fine sweep against the model's eye centre there is the next thing to examine.
+
 Link model
 ----------
 
