@@ -167,10 +167,25 @@ def code_table(edges, values, sent, latency, keys=None, violated=None):
     return [bits_to_mask(bad[side]) for side in (0, 1)]
 
 
+def violation_table(edges, sent, latency, violated, keys=None):
+    """The history keys at which a decision fell inside a sampler's setup or
+    hold time, as two 512-bit masks (even and odd edges), a subset of the
+    wrong decisions that code_table gives at the same latency."""
+    keys = history_keys(sent) if keys is None else keys
+    index = edges - latency
+    usable = (index >= HISTORY) & (index < sent.size)
+    inside = np.asarray(violated, dtype=bool)[usable]
+    parity = edges[usable][inside] % 2
+    found = keys[index[usable]][inside]
+    bad = np.zeros((2, KEYS), dtype=bool)
+    bad[parity, found] = True
+    return [bits_to_mask(bad[side]) for side in (0, 1)]
+
+
 def lane_table(link, lane, skew_ps=0.0, record_bits=RECORD_BITS, codes=None):
-    """Latency and wrong-decision masks of one physical lane at every code
-    (or at the first `codes` codes), from a record of record_bits after the
-    model's leading bits."""
+    """Latency, wrong-decision masks and the violated decisions' masks of one
+    physical lane at every code (or at the first `codes` codes), from a
+    record of record_bits after the model's leading bits."""
     from arcplate import model
 
     record_bits += model.LEAD_BITS
@@ -181,7 +196,7 @@ def lane_table(link, lane, skew_ps=0.0, record_bits=RECORD_BITS, codes=None):
     data = model.receive(link, sent, neighbours, "data")
     clock = model.clock_edges(link, clock_neighbours, record_bits + 4)
     keys = history_keys(sent)
-    latencies, masks = [], []
+    latencies, masks, inside = [], [], []
     for code in range(link.codes if codes is None else codes):
         edges, values, violated = sampled(link, code, data, clock, skew_ps * 1e-12)
         # the latency moves by at most a bit from one code to the next
@@ -189,7 +204,8 @@ def lane_table(link, lane, skew_ps=0.0, record_bits=RECORD_BITS, codes=None):
         latency = fit_latency(edges, values, sent, search)
         latencies.append(latency)
         masks.append(code_table(edges, values, sent, latency, keys, violated))
-    return {"latency": latencies, "masks": masks}
+        inside.append(violation_table(edges, sent, latency, violated, keys))
+    return {"latency": latencies, "masks": masks, "violated": inside}
 
 
 def passing_codes(table):
@@ -380,6 +396,8 @@ def save(path, tables, **extra):
     lanes = []
     for table in tables:
         lane = {"latency": table["latency"], "masks": [[f"{mask:x}" for mask in masks] for masks in table["masks"]]}
+        if "violated" in table:
+            lane["violated"] = [[f"{mask:x}" for mask in masks] for masks in table["violated"]]
         if "calibration" in table:
             lane["calibration"] = [f"{mask:x}" for mask in table["calibration"]]
         lanes.append(lane)
@@ -401,6 +419,15 @@ def load(path):
         if len(masks) != len(latency) or any(len(pair) != 2 for pair in masks):
             raise BusError(f"{path}: garbled lane table")
         table = {"latency": latency, "masks": masks}
+        if "violated" in lane:
+            try:
+                violated = [[int(mask, 16) for mask in pair] for pair in lane["violated"]]
+            except (TypeError, ValueError) as err:
+                raise BusError(f"{path}: garbled violation masks") from err
+            if len(violated) != len(masks) or any(len(pair) != 2 for pair in violated) \
+                    or any(inner & ~outer for pairs in zip(violated, masks) for inner, outer in zip(*pairs)):
+                raise BusError(f"{path}: violation masks that are not within the wrong decisions")
+            table["violated"] = violated
         if "calibration" in lane:
             try:
                 table["calibration"] = [int(mask, 16) for mask in lane["calibration"]]
@@ -412,11 +439,27 @@ def load(path):
     return data
 
 
+# the pseudo-random sequence of decisions inside a sampler's setup or hold
+# time: a 32-bit Galois shift register on the CRC-32 polynomial, as the logic
+# bench's harness runs it
+COIN_SEED = 0x1D872B41
+COIN_TAPS = 0x04C11DB7
+
+
+def coin_step(state):
+    """The shift register's next state; its top bit is the next decision."""
+    return ((state << 1) & 0xFFFFFFFF) ^ (COIN_TAPS if state >> 31 & 1 else 0)
+
+
 class Channel:
     """The bus between the transmit and receive logic, one 8-bit word a lane
     each 1 GHz cycle, from the model's tables. Received bit j of a lane is
-    sent bit j - base - extra - latency(code), wrong where the table says so.
-    A stuck lane sends its level, and flips() inverts chosen received bits."""
+    sent bit j - base - extra - latency(code), wrong where the table says so:
+    inverted, or where the decision fell inside a sampler's setup or hold
+    time a bit of a pseudo-random sequence, since such a decision goes
+    either way. Inverted, every edge of a lane whose clock sits on the data's
+    edges would read as the bit before, which a PRBS check passes. A stuck
+    lane sends its level, and flips() inverts chosen received bits."""
 
     def __init__(self, tables, base=24, half=8):
         if len(tables) != LANES:
@@ -430,6 +473,7 @@ class Channel:
         self.stuck = {}
         self.extra = [0] * LANES
         self.pending_flips = [set() for _ in range(LANES)]
+        self.coin = COIN_SEED
 
     def flip(self, lane, bit_index):
         """Invert received bit bit_index (absolute) of a lane."""
@@ -463,6 +507,9 @@ class Channel:
                     source = index - delay
                     if source < HISTORY - 1:
                         value = 0
+                    elif "violated" in table and table["violated"][code][index & 1] >> keys[source] & 1:
+                        self.coin = coin_step(self.coin)
+                        value = self.coin >> 31
                     else:
                         value = sent[source] ^ ((masks[index & 1] >> keys[source]) & 1)
                 if index in self.pending_flips[lane]:
@@ -495,12 +542,20 @@ def reversed_keys(mask):
 def write_hex(tables, folder, table_id):
     """The tables as $readmemh files for the logic bench's harness:
     latencies (8-bit two's complement) by lane and code, a flag by lane and
-    code that is 1 where both masks are empty, and the masks by lane, code
-    and sampler, indexed by the nine sent bits read oldest first. Each mask
+    code that is 1 where both masks are empty, and the masks and the violated
+    decisions' masks by lane, code and sampler, indexed by the nine sent bits
+    read oldest first. Each mask
     takes PIECES lines of 32 bits, its lowest keys first, because a simulator
     reads a piece far faster than a whole mask."""
-    latency_lines, clean_lines, mask_lines = [], [], []
+    latency_lines, clean_lines, mask_lines, violated_lines = [], [], [], []
     for table in tables:
+        inside = table.get("violated", [[0, 0]] * len(table["masks"]))
+        if len(inside) != len(table["masks"]):
+            raise BusError(f"{len(inside)} violation masks for {len(table['masks'])} codes")
+        for pair in inside:
+            for mask in pair:
+                value = reversed_keys(mask)
+                violated_lines += [f"{value >> (32 * piece) & 0xFFFFFFFF:08x}" for piece in range(PIECES)]
         for latency, masks in zip(table["latency"], table["masks"]):
             if not -128 <= latency < 128:
                 raise BusError(f"latency {latency} does not fit eight bits")
@@ -512,6 +567,7 @@ def write_hex(tables, folder, table_id):
     (folder / f"tables_{table_id}_latency.hex").write_text("\n".join(latency_lines) + "\n")
     (folder / f"tables_{table_id}_clean.hex").write_text("\n".join(clean_lines) + "\n")
     (folder / f"tables_{table_id}_masks.hex").write_text("\n".join(mask_lines) + "\n")
+    (folder / f"tables_{table_id}_violated.hex").write_text("\n".join(violated_lines) + "\n")
 
 
 def write_calibration_hex(tables, folder, table_id):

@@ -509,16 +509,26 @@ def far_pad_edges(corner, folder):
     return edge_times(data[:, 0], data[:, 1], supply, 0.2e-9, 1.2e-9)
 
 
-# quarter steps between codes, read at the whole ones
-CODE_SWEEP_STEP = 0.25
+def hold_tap(text=None):
+    """Where the calibration hold's tap sits between VL and VH, as a share
+    of VH - VL from VL, read from the frontend's pair Rmidh and Rmidl."""
+    text = text if text is not None else netlist()
+    values = {}
+    for name in ("Rmidh", "Rmidl"):
+        found = re.findall(rf"^{name}\s+\S+\s+\S+\s+\{{([0-9.]+)k\*rscale\}}\s*$", text, flags=re.M)
+        if len(found) != 1:
+            raise ReceiverError(f"the frontend holds {len(found)} resistors {name} of the form {{N k*rscale}}")
+        values[name] = float(found[0])
+    if min(values.values()) <= 0:
+        raise ReceiverError(f"the hold's pair is {values}")
+    return values["Rmidl"] / (values["Rmidh"] + values["Rmidl"])
 
 
 def stepped_codes(codes, supply):
     """Sources of t0 to t4 that set codes[i] while a source vstep sits at i
     and ramp linearly from one code to the next in between. A DC sweep of
-    vstep then walks the codes, each point starting from the last one's
-    solution. Stepped abruptly, seven seeds at tt lost the operating point
-    near code 31, where the held receivers' opened rails float."""
+    vstep in whole steps then walks the codes, each point starting from the
+    last one's solution."""
     lines = ["vstep step 0 0"]
     for bit in range(CODE_BITS):
         terms = [f"max(0,1-abs(v(step)-{index}))" for index, code in enumerate(codes) if code >> bit & 1]
@@ -527,55 +537,60 @@ def stepped_codes(codes, supply):
 
 
 def code_sweep_deck(corner, cases, thresholds, text=None):
-    """Each case's receivers at every trim code, in and out of calibration.
+    """Each case's receivers at every trim code with the node forced to the
+    case's own threshold, where the receiver's offset is that threshold less
+    the middle of VH and VL. thresholds maps a case to {receiver: volts}.
 
-    Out of calibration the node is forced to the case's own threshold, where
-    the receiver's offset is that threshold less the middle of VH and VL. In
-    calibration the pad is held and the node sits where calibration holds
-    it. thresholds maps a case to {receiver: volts}.
+    The receiver in calibration is not simulated here: its node sits on the
+    hold's tap between VH and VL, which carries none of the divider's
+    current, and in a DC sweep its opened feedback rails float, which lost
+    the operating point of ten seeds at ff. Over the 64 seeds the simulated
+    held node lay within 2.5 uV of the tap at tt and 40 uV at ss, a twentieth
+    of a trim step; the lane's own seed is calibrated on the held receiver.
     """
     text = text if text is not None else netlist()
     supply = spice.corner_supplies(corner)["vdd"]
-    lines = ["receiver offsets and held nodes over the trim codes", spice.header_for(corner),
+    lines = ["receiver offsets over the trim codes", spice.header_for(corner),
              spice.ESTIMATE_PARAMS, text, probe_frontend(text), LOAD,
              ".subckt code_receiver node out cal t0 t1 t2 t3 t4 vdd vss",
              "xbias vh vl t0 t1 t2 t3 t4 vdd vss rx_bias",
              "xfront vss out vh vl cal vdd vss node rx_frontend_probe",
              "xload out vdd vss receiver_load",
              ".ends code_receiver",
-             "vdd vdd 0 {vdd}", f"vcalhigh calhigh 0 {supply:.4f}", "vcallow callow 0 0",
+             "vdd vdd 0 {vdd}", "vcallow callow 0 0",
              *stepped_codes(CODES, supply)]
     vectors = []
     for receiver in RECEIVERS:
-        lines += [f"xheld_{receiver} held_{receiver} heldout_{receiver} calhigh t0 t1 t2 t3 t4 vdd 0 code_receiver",
-                  f"x{receiver} node_{receiver} out_{receiver} callow t0 t1 t2 t3 t4 vdd 0 code_receiver",
+        lines += [f"x{receiver} node_{receiver} out_{receiver} callow t0 t1 t2 t3 t4 vdd 0 code_receiver",
                   f"vforce_{receiver} node_{receiver} 0 {supply / 2:.4f}"]
-        vectors += [f"v(held_{receiver})", f"v(x{receiver}.vh)", f"v(x{receiver}.vl)"]
+        vectors += [f"v(x{receiver}.vh)", f"v(x{receiver}.vl)"]
     control = [".control", "set wr_singlescale", "option numdgt=7"]
     for name, drawn in cases.items():
         for receiver in RECEIVERS:
             control += alter_lines(drawn[receiver], f"x{receiver}")
-            control += alter_lines(drawn[receiver], f"xheld_{receiver}")
             control.append(f"alter vforce_{receiver} dc={thresholds[name][receiver]:.7f}")
-        control += [f"dc vstep 0 {len(CODES) - 1} {CODE_SWEEP_STEP}", f"wrdata codes_{name}.dat {' '.join(vectors)}",
+        control += [f"dc vstep 0 {len(CODES) - 1} 1", f"wrdata codes_{name}.dat {' '.join(vectors)}",
                     "destroy all"]
     lines += control + ["quit 0", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def read_code_sweep(path, threshold):
+def read_code_sweep(path, threshold, tap):
     """{receiver: {"offsets": [volts], "held": [volts]}} at codes 0 to 31
-    from one written code sweep, threshold {receiver: volts}."""
-    data = read_columns(path, 3 * len(RECEIVERS))
-    whole = np.isclose(data[:, 0], np.round(data[:, 0]), rtol=0, atol=1e-6)
-    data = data[whole]
-    if data.shape[0] != len(CODES) or not np.allclose(data[:, 0], CODES) or not np.isfinite(data).all():
+    from one written code sweep, threshold {receiver: volts}; the held node
+    is the hold's tap, at share tap of VH - VL above VL."""
+    data = read_columns(path, 2 * len(RECEIVERS))
+    if data.shape[0] != len(CODES) or not np.allclose(data[:, 0], CODES, rtol=0, atol=1e-6) \
+            or not np.isfinite(data).all():
         raise ReceiverError(f"{path}: {data.shape[0]} rows, expected codes 0 to {CODES[-1]}")
+    if not 0 < tap < 1:
+        raise ReceiverError(f"the hold's tap at {tap} of VH - VL")
     result = {}
     for index, receiver in enumerate(RECEIVERS):
-        held, vh, vl = data[:, 1 + 3 * index:4 + 3 * index].T
+        vh, vl = data[:, 1 + 2 * index:3 + 2 * index].T
         # a seed's trim need not rise at every step, and calibration takes it as it is
-        result[receiver] = {"offsets": (threshold[receiver] - (vh + vl) / 2).tolist(), "held": held.tolist()}
+        result[receiver] = {"offsets": (threshold[receiver] - (vh + vl) / 2).tolist(),
+                            "held": (vl + tap * (vh - vl)).tolist()}
     return result
 
 
@@ -594,10 +609,11 @@ def seed_tables(corner, folder, seeds=SEEDS, text=None):
     levels = case_levels(corner, folder / "thresholds", cases, text)
     thresholds = {name: {receiver: pair[receiver][0] for receiver in RECEIVERS} for name, pair in levels.items()}
     spice.run(code_sweep_deck(corner, cases, thresholds, text), folder / "codes", "codes", timeout=1800)
+    tap = hold_tap(text)
     result = {}
     for seed in seeds:
         name = run_name(seed)
-        found = read_code_sweep(folder / "codes" / f"codes_{name}.dat", thresholds[name])
+        found = read_code_sweep(folder / "codes" / f"codes_{name}.dat", thresholds[name], tap)
         result[seed] = {}
         for receiver in RECEIVERS:
             trip, vh, vl = levels[name][receiver]

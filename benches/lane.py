@@ -853,11 +853,17 @@ def residual_lines(params):
     return lines
 
 
-def seed_trim(entry):
+# The seed sweep takes the held node at the hold's tap, which the simulated
+# held node met within 40 uV over the 64 seeds at ss; within this of a
+# crossing a receiver may land on either code, and the seed counts at both
+TAP_TOLERANCE_V = 50e-6
+
+
+def seed_trim(entry, shift=0.0):
     """The code that the logic's calibration sets on one receiver of a
     mismatch seed, from receiver.seed_tables(), and the offset (mV) left
-    there. Calibration reads 1 at the codes where the held node lies above
-    the threshold."""
+    there. Calibration reads 1 at the codes where the held node, moved by
+    shift (V), lies above the threshold."""
     try:
         threshold = float(entry["threshold"])
         held = np.asarray(entry["held"], dtype=float)
@@ -867,27 +873,31 @@ def seed_trim(entry):
     if held.shape != (model.TRIM_CODES,) or offsets.shape != (model.TRIM_CODES,) \
             or not np.isfinite(held).all() or not np.isfinite(offsets).all() or not np.isfinite(threshold):
         raise BenchError(f"a seed's receiver table needs {model.TRIM_CODES} finite held levels and offsets")
-    mask = bus.bits_to_mask(threshold < held)
+    mask = bus.bits_to_mask(threshold < held + shift)
     code = bus.calibration_code([mask, mask])[0]
     return code, float(offsets[code]) * 1e3
 
 
+def seed_trims(entry, tolerance=TAP_TOLERANCE_V):
+    """Every (code, offset in mV) that calibration may set on one receiver
+    with its held node anywhere within tolerance (V) of the table's."""
+    return sorted({seed_trim(entry, shift) for shift in (-tolerance, 0.0, tolerance)})
+
+
 def seed_candidates(tables):
-    """Each seed's untrimmed offsets, predicted trim codes and the offsets
-    left there, in mV: {seed: {"untrimmed": {receiver: mV}, "code": ...,
-    "residual": ...}}."""
+    """Each seed's untrimmed offsets, and the trim codes that calibration
+    may set on each receiver with the offsets left there, in mV:
+    {seed: {"untrimmed": {receiver: mV}, "trims": {receiver: [(code, mV)]}}}."""
     if not tables:
         raise BenchError("no mismatch seed was measured")
     found = {}
     for seed, pair in tables.items():
-        entry = {"untrimmed": {}, "code": {}, "residual": {}}
+        entry = {"untrimmed": {}, "trims": {}}
         for name in receiver.RECEIVERS:
             if not isinstance(pair, dict) or name not in pair:
                 raise BenchError(f"seed {seed} has no {name} receiver")
-            code, residual = seed_trim(pair[name])
+            entry["trims"][name] = seed_trims(pair[name])
             entry["untrimmed"][name] = float(pair[name]["offsets"][model.TRIM_MID]) * 1e3
-            entry["code"][name] = code
-            entry["residual"][name] = residual
         found[seed] = entry
     return found
 
@@ -898,6 +908,20 @@ def seed_margin(params, residual):
     lane = dict(params, offset_data_mv=residual["data"], offset_clock_mv=residual["clock"])
     code = model.centre_code(lane)
     return model.simulate(lane, code)["margin_ui"], code
+
+
+def seed_worst_trims(params, entry):
+    """Of the trim codes that calibration may set on a seed's two receivers,
+    the pair that leaves the model the least margin: (margin, deskew code,
+    {receiver: trim code}, {receiver: mV})."""
+    worst = None
+    for data in entry["trims"]["data"]:
+        for clock in entry["trims"]["clock"]:
+            residual = {"data": data[1], "clock": clock[1]}
+            margin, code = seed_margin(params, residual)
+            if worst is None or margin < worst[0]:
+                worst = (margin, code, {"data": data[0], "clock": clock[0]}, residual)
+    return worst
 
 
 def worst_seed(margins):
@@ -916,13 +940,17 @@ def worst_seed(margins):
 def choose_seed(tables, params):
     """The seed at which the model, with both receivers trimmed as the logic
     would trim them, leaves the least margin, the runner-up, and the lines
-    that the bench prints about them."""
+    that the bench prints about them. A receiver whose threshold lies within
+    the tap's tolerance of a crossing counts at whichever code is worse."""
     candidates = seed_candidates(tables)
-    margins, codes = {}, {}
+    margins, found = {}, {}
     for seed, entry in candidates.items():
-        margins[seed], codes[seed] = seed_margin(params, entry["residual"])
+        found[seed] = seed_worst_trims(params, entry)
+        margins[seed] = found[seed][0]
+        entry.update(code=found[seed][2], residual=found[seed][3])
     chosen, runner_up = worst_seed(margins)
-    lines = [f"selection_seeds = {len(candidates)}"]
+    either = sum(len(entry["trims"][name]) > 1 for entry in candidates.values() for name in receiver.RECEIVERS)
+    lines = [f"selection_seeds = {len(candidates)}", f"selection_receivers_at_either_code = {either}"]
     for prefix, seed in (("selection", chosen), ("selection_runner_up", runner_up)):
         entry = candidates[seed]
         lines.append(f"{prefix}_seed = {seed}")
@@ -930,7 +958,7 @@ def choose_seed(tables, params):
             lines += [f"{prefix}_untrimmed_{name}_mv = {entry['untrimmed'][name]:.2f}",
                       f"{prefix}_trim_{name} = {entry['code'][name]}",
                       f"{prefix}_residual_{name}_mv = {entry['residual'][name]:.2f}"]
-        lines += [f"{prefix}_deskew_code = {codes[seed]}", f"{prefix}_model_margin_ui = {margins[seed]:.4f}"]
+        lines += [f"{prefix}_deskew_code = {found[seed][1]}", f"{prefix}_model_margin_ui = {margins[seed]:.4f}"]
     largest = {name: max(candidates, key=lambda seed: abs(candidates[seed]['residual'][name]))
                for name in receiver.RECEIVERS}
     for name, seed in largest.items():

@@ -324,8 +324,20 @@ def narrow_tables(folder, nominal, clock):
     points = sum(1 for point in range(COARSE_POINTS) if narrow[0] <= point * step <= narrow[1])
     if points != MIN_POINTS - 1:
         raise LogicError(f"lane {NARROW_LANE}'s run at mid code holds {points} coarse points, not {MIN_POINTS - 1}")
+    crafted_violations(tables, nominal)
     save_tables(folder, "narrow", tables, clock, narrow_lane=NARROW_LANE, narrow_run=list(narrow), chosen=list(chosen))
     return tables
+
+
+def crafted_violations(tables, nominal):
+    """Each lane's violated decisions kept only at the codes whose masks a
+    case left as nominal: a mask that a case writes is meant as written, each
+    of its keys inverted, not drawn as a decision inside a sampler's setup or
+    hold time."""
+    for table, original in zip(tables, nominal):
+        if "violated" in table:
+            table["violated"] = [inside if masks == before else [0, 0] for inside, masks, before
+                                 in zip(table["violated"], table["masks"], original["masks"])]
 
 
 def cut_window(tables, lane, odd):
@@ -363,6 +375,7 @@ def rounding_tables(folder, nominal, clock):
             raise LogicError(f"lane {lane}'s cut window is {bus.training_window(passing)} with code {code}, "
                              f"not ({left}, {right}) with code {wanted}")
         chosen[lane] = {"window": [left, right], "code": code, "midpoint": middle, "sum": parity, "fewer": fewer}
+    crafted_violations(tables, nominal)
     save_tables(folder, "rounding", tables, clock, rounding_lanes=chosen)
     return tables
 
@@ -389,6 +402,7 @@ def tie_break_tables(folder, nominal, clock):
             raise LogicError(f"lane {lane}'s cut window is {bus.training_window([p == [0, 0] for p in masks])} "
                              f"with code {code}, not ({left}, {right}) with code {wanted}")
         chosen[lane] = {"window": [left, right], "code": code, "keys": [left_keys, right_keys]}
+    crafted_violations(tables, nominal)
     save_tables(folder, "tie_break", tables, clock, tie_break_lanes=chosen)
     return tables
 

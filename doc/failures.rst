@@ -227,10 +227,12 @@ Calibration-exit bench read the output on its edge
    The bench first read the output at each line bit's centre, and at ss the far pad's 82 ps edge puts the output's crossing 72 ps into the bit, so it counted 4 false mismatches a seed. Fix: the output is read half a UI after the measured latency.
 
 Seed code sweep lost its operating point at ff
-   The DC sweep of the trim code, which gives every seed's offsets and held node, lost the operating point of the held receiver (cal high, on the bias's vm) at codes 26 to 29 for ten seeds at ff in the clean-clone CI run of commit 8155add, after quarter steps between codes had cured seven such losses at tt. With cal high the feedback's rails and the release's pmos stack float, so the held receiver's DC solution is ill-defined near the top codes. lane_4mm failed at ff. Not yet fixed: the next attempt gives the floating nodes a defined DC level in the circuit (a weak keeper on each opened rail) rather than a bench workaround.
+   The DC sweep of the trim code, which gives every seed's offsets and held node, lost the operating point of the held receiver (cal high, on the bias's vm) at codes 26 to 29 for ten seeds at ff in the clean-clone CI run of commit 8155add, after quarter steps between codes had cured seven such losses at tt. With cal high the feedback's rails float, so the held receiver's DC solution is ill-defined near the top codes, and the quarter steps made the sweep take 3.3 CPU minutes at tt and over 10 at ff. lane_4mm failed at ff.
+   Fix: the sweep no longer simulates the held receiver. Its node sits on the hold's tap between VH and VL, which carries none of the divider's current, so the held level is the tap's share of VH − VL above VL, read from the frontend's pair; over the 64 seeds the simulated held node had lain within 2.5 µV of the tap at tt and 40 µV at ss (the quarter-step sweep of the same code). Whole-code steps then solve at every corner, in 48, 33 and 50 CPU seconds at tt, ss and ff. Of the 128 receivers at ss, three took a code one step apart from the held node's. The seed choice therefore counts a receiver whose threshold lies within 50 µV of a crossing at whichever of the two codes leaves the model less margin (16 to 20 receivers a corner), and the chosen seed's own lane is characterised and calibrated on the held receiver as before. The weak keeper on the opened rails, the attempt first planned, was not needed for the sweep and was not built.
 
 Training on the 1 mm model two codes off centre
-   With the clock receiver calibrated by the logic, training on the 1 mm model at tt set lanes 6, 9 and 14 two codes off their window centres against the one code that the training case allows (clean-clone CI run of commit 8155add, clock trim 11), so lane_1mm failed before its transistor run. The bench's untrimmed clock option no longer helps, because the logic now always calibrates the clock receiver. Not yet fixed: the 1 mm windows are wide and flat, and the centring rule of the fine sweep against the model's eye centre there is the next thing to examine.
+   With the clock receiver calibrated by the logic, training on the 1 mm model at tt set lanes 6, 9 and 14 two codes off their window centres against the one code that the training case allows (clean-clone CI run of commit 8155add, clock trim 11), so lane_1mm failed before its transistor run.
+   Cause: the logic bench's channel rendered every wrong decision as an inverted bit. On the 1 mm trace the edges are sharp, so at the two codes where the clock sits on the data's edges every edge falls inside the sampler's setup or hold time and every transition key is marked wrong; inverting exactly the transitions makes the lane read the bit before, which the self-synchronising PRBS check passes. The logic saw lane 6's window as 44 to 101 where the model's is 44 to 98. Fix: the decision tables carry the violated decisions' keys beside the wrong ones, and the channel (the harness and its Python twin) draws such a decision from a fixed pseudo-random sequence, since a decision inside the aperture goes either way; a case that writes its own masks keeps its keys inverted. lane_1mm at tt then trained at its worst seed, 25, with both receivers calibrated (8,353 word clocks) and gave 0.4247 UI and −0.55 ps (run of this change in a working tree, schematic).
 
 Link model
 ----------

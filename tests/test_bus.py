@@ -592,3 +592,66 @@ def test_trim_table_refuses_a_reversed_or_swapped_table():
     swapped[19], swapped[20] = swapped[20], swapped[19]
     with pytest.raises(bus.BusError):
         bus.trim_table({"trim_offset_data_mv": list(swapped)})
+
+
+def test_violation_table_known_keys_and_a_subset_of_the_wrong_ones():
+    sent = np.array(bus.lane_bits(0, 1200), dtype=np.int8)
+    edges = np.arange(20, 1200)
+    values = sent[edges].copy()
+    violated = np.zeros(edges.size, dtype=bool)
+    keys = bus.history_keys(sent)
+    # every edge on a transition violated, on the even sampler alone
+    transition = (sent[edges] != sent[edges - 1]) & (edges % 2 == 0)
+    violated[transition] = True
+    inside = bus.violation_table(edges, sent, 0, violated, keys)
+    wrong = bus.code_table(edges, values, sent, 0, keys, violated)
+    assert inside[1] == 0 and inside[0] == wrong[0] and wrong[1] == 0
+    # the keys whose newest two bits differ: 256 of the 511
+    assert bin(inside[0]).count("1") == 256
+    assert all((key & 1) != (key >> 1 & 1) for key in range(bus.KEYS) if inside[0] >> key & 1)
+
+
+def test_channel_draws_violated_decisions_so_that_a_check_sees_them():
+    # every transition key wrong on both samplers: inverted, the lane reads as the bit before
+    sent = np.array(bus.lane_bits(3, 320), dtype=np.int8)
+    transitions = sum(1 << key for key in range(bus.KEYS) if (key & 1) != (key >> 1 & 1))
+    tables = flat_tables()
+    tables[3]["masks"][0] = [transitions, transitions]
+    channel = bus.Channel(tables, base=24)
+    _, received = run(channel, 40)
+    assert received[3][60:300] == list(sent[60 - 25:300 - 25])
+    # drawn, about half of the transitions read wrong against both latencies
+    tables[3]["violated"] = [[transitions, transitions]] + [[0, 0]] * 3
+    channel = bus.Channel(tables, base=24)
+    _, received = run(channel, 40)
+    for delay in (24, 25):
+        wrong = sum(received[3][index] != sent[index - delay] for index in range(60, 300))
+        assert 40 < wrong < 90
+
+
+def test_tables_carry_violation_masks_through_save_load_and_hex(tmp_path):
+    tables = flat_tables(codes=2)
+    tables[1]["masks"][1] = [0b110, 0b1]
+    tables[1]["violated"] = [[0, 0], [0b100, 0]]
+    bus.save(tmp_path / "set.json", tables)
+    assert bus.load(tmp_path / "set.json")["lanes"][1]["violated"] == [[0, 0], [0b100, 0]]
+    bus.write_hex(tables, tmp_path, 6)
+    lines = (tmp_path / "tables_6_violated.hex").read_text().split()
+    assert len(lines) == 4 * 16 * bus.LANES
+    # lane 1, code 1, even sampler: key 2 read oldest first is 0b010000000
+    first = (4 + 2) * 16
+    assert sum(int(line, 16) << (32 * piece) for piece, line in enumerate(lines[first:first + 16])) == 1 << 0b010000000
+    assert sum(int(line, 16) for line in lines) == 1 << (0b010000000 % 32)
+    # a violation outside the wrong decisions, or a garbled one, is refused
+    data = json.loads((tmp_path / "set.json").read_text())
+    data["lanes"][1]["violated"][1] = ["8", "0"]
+    (tmp_path / "bad.json").write_text(json.dumps(data))
+    with pytest.raises(bus.BusError):
+        bus.load(tmp_path / "bad.json")
+    data["lanes"][1]["violated"][1] = ["zz", "0"]
+    (tmp_path / "bad.json").write_text(json.dumps(data))
+    with pytest.raises(bus.BusError):
+        bus.load(tmp_path / "bad.json")
+    tables[1]["violated"] = [[0, 0]]
+    with pytest.raises(bus.BusError):
+        bus.write_hex(tables, tmp_path, 7)

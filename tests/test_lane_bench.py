@@ -737,6 +737,29 @@ def test_seed_trim_ends_at_the_top_code():
     assert code == 31
 
 
+def test_seed_trims_take_both_codes_near_a_crossing():
+    # the held node 0.03 mV below the threshold at code 19: code 19, or 20 within the tap's tolerance
+    entry = receiver_entry(330.18, 333.3, -3.0)
+    assert [code for code, _ in lane.seed_trims(entry)] == [19, 20]
+    assert lane.seed_trims(entry)[0][1] == pytest.approx(-3.0 + 0.9 * 3)
+    # 0.15 mV away one code alone, and with no tolerance the table's own
+    assert [code for code, _ in lane.seed_trims(receiver_entry(330.0, 333.3, -3.0))] == [20]
+    assert [code for code, _ in lane.seed_trims(entry, tolerance=0.0)] == [19]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_seed_worst_trims_take_the_worse_code(monkeypatch, order):
+    entry = {"trims": {"data": [(19, -0.3), (20, 0.6)][::order], "clock": [(14, 0.2)]}}
+
+    def margin(params, residual):
+        return 0.36 - 0.02 * abs(residual["data"]) - 0.01 * abs(residual["clock"]), 60 + int(residual["data"] > 0)
+
+    monkeypatch.setattr(lane, "seed_margin", margin)
+    found = lane.seed_worst_trims({}, entry)
+    assert found[0] == pytest.approx(0.36 - 0.012 - 0.002) and found[1] == 61
+    assert found[2] == {"data": 20, "clock": 14} and found[3] == {"data": 0.6, "clock": 0.2}
+
+
 @pytest.mark.parametrize("garble", ["missing", "short", "nan", "text"])
 def test_seed_trim_fails_on_a_garbled_table(garble):
     entry = receiver_entry(330.0, 333.3, -3.0)
@@ -784,6 +807,7 @@ def test_choose_seed_takes_the_least_model_margin(monkeypatch, order):
     assert entry["code"] == {"data": 16, "clock": 14} and entry["residual"]["data"] == pytest.approx(1.4)
     # seed 7 leaves 0.7 mV on both receivers, 0.339 UI against seed 3's 0.346
     assert "selection_seed = 61" in lines and "selection_runner_up_seed = 7" in lines
+    assert "selection_receivers_at_either_code = 0" in lines
     assert "selection_trim_data = 16" in lines and "selection_untrimmed_data_mv = 1.40" in lines
     assert "selection_largest_residual_data_mv = 1.40" in lines and "selection_largest_residual_data_seed = 61" in lines
 

@@ -164,3 +164,16 @@ def test_train_gives_no_trims_when_the_case_wrote_none(tmp_path, monkeypatch):
     monkeypatch.setattr(logic, "simulate", lambda *args: [{"case": "training", "passed": False}])
     record, codes, trims = logic.train({}, tmp_path)
     assert not record["passed"] and codes is None and trims is None
+
+
+def test_crafted_violations_stay_only_at_codes_left_nominal():
+    nominal = [{"masks": [[0, 0], [6, 1], [7, 7]], "violated": [[0, 0], [2, 0], [7, 7]]} for _ in range(2)]
+    tables = [dict(table, masks=list(table["masks"])) for table in nominal]
+    tables[1]["masks"][1] = [1 << 5, 0]
+    logic.crafted_violations(tables, nominal)
+    assert tables[0]["violated"] == [[0, 0], [2, 0], [7, 7]]
+    assert tables[1]["violated"] == [[0, 0], [0, 0], [7, 7]]
+    # a table without violations is left as it is
+    bare = [{"masks": [[0, 0]]}]
+    logic.crafted_violations(bare, [{"masks": [[1, 0]]}])
+    assert "violated" not in bare[0]

@@ -320,11 +320,25 @@ def test_stepped_codes_set_each_code_at_its_step():
     assert all(level == pytest.approx(0.7 * 0.75) for level in last.values())
 
 
-def code_table(path, held_mv, vh_mv, vl_mv):
-    columns = [np.arange(32)]
-    for held, vh, vl in zip(held_mv, vh_mv, vl_mv):
-        columns += [np.asarray(held) * 1e-3, np.asarray(vh) * 1e-3, np.asarray(vl) * 1e-3]
+def code_table(path, vh_mv, vl_mv, codes=None):
+    codes = np.arange(32) if codes is None else codes
+    columns = [codes]
+    for vh, vl in zip(vh_mv, vl_mv):
+        columns += [np.asarray(vh) * 1e-3, np.asarray(vl) * 1e-3]
     np.savetxt(path, np.column_stack(columns))
+
+
+def test_hold_tap_reads_the_pair_and_fails_without_it():
+    text = "Rmidh vh mid {20.28k*rscale}\nRmidl mid vl {19.72k*rscale}\n"
+    assert receiver.hold_tap(text) == pytest.approx(19.72 / 40.0)
+    # swapped values move the tap above the middle
+    swapped = "Rmidh vh mid {19.72k*rscale}\nRmidl mid vl {20.28k*rscale}\n"
+    assert receiver.hold_tap(swapped) == pytest.approx(20.28 / 40.0)
+    assert receiver.hold_tap() == pytest.approx(19.72 / 40.0)
+    for broken in ("Rmidh vh mid {20.28k*rscale}\n", text + "Rmidl mid vl {1k*rscale}\n",
+                   "Rmidh vh mid 20.28k\nRmidl mid vl {19.72k*rscale}\n"):
+        with pytest.raises(receiver.ReceiverError):
+            receiver.hold_tap(broken)
 
 
 def test_read_code_sweep_known_offsets_in_both_orders(tmp_path):
@@ -332,45 +346,34 @@ def test_read_code_sweep_known_offsets_in_both_orders(tmp_path):
     # the middle of vh and vl falls 0.9 mV a code, from 341 mV at code 16 for one receiver and 338 for the other
     middles = {"first": 341.0 - 0.9 * (codes - 16), "second": 338.0 - 0.9 * (codes - 16)}
     for order in ((("data", "first"), ("clock", "second")), (("data", "second"), ("clock", "first"))):
-        held = [middles[name] + 0.5 for _, name in order]
-        code_table(tmp_path / "codes.dat", held, [middles[name] + 14 for _, name in order],
+        code_table(tmp_path / "codes.dat", [middles[name] + 14 for _, name in order],
                    [middles[name] - 14 for _, name in order])
-        found = receiver.read_code_sweep(tmp_path / "codes.dat", {"data": 0.335, "clock": 0.335})
+        found = receiver.read_code_sweep(tmp_path / "codes.dat", {"data": 0.335, "clock": 0.335}, 0.25)
         for receiver_name, name in order:
             expected = 335.0 - middles[name]
             assert np.array(found[receiver_name]["offsets"]) * 1e3 == pytest.approx(expected, abs=1e-6)
-            assert np.array(found[receiver_name]["held"]) * 1e3 == pytest.approx(middles[name] + 0.5, abs=1e-6)
+            # a quarter of the 28 mV from vl up
+            assert np.array(found[receiver_name]["held"]) * 1e3 == pytest.approx(middles[name] - 7, abs=1e-6)
 
 
-def test_read_code_sweep_reads_the_whole_codes_of_a_quarter_step_sweep(tmp_path):
-    codes = np.arange(32)
-    middle = 341.0 - 0.9 * (codes - 16)
-    code_table(tmp_path / "whole.dat", [middle + 0.5, middle], [middle + 14, middle + 14], [middle - 14, middle - 14])
-    whole = np.loadtxt(tmp_path / "whole.dat")
-    steps = np.arange(0, 31.01, 0.25)
-    fine = np.column_stack([steps] + [np.interp(steps, codes, column) + 1e-3 * (steps % 1 != 0)
-                                      for column in whole[:, 1:].T])
-    np.savetxt(tmp_path / "fine.dat", fine)
-    threshold = {"data": 0.335, "clock": 0.336}
-    found = receiver.read_code_sweep(tmp_path / "fine.dat", threshold)
-    wanted = receiver.read_code_sweep(tmp_path / "whole.dat", threshold)
-    for name in ("data", "clock"):
-        for table in ("offsets", "held"):
-            assert found[name][table] == pytest.approx(wanted[name][table], abs=1e-9)
-
-
-def test_read_code_sweep_missing_short_or_garbled_fails(tmp_path):
+def test_read_code_sweep_missing_short_stepped_or_garbled_fails(tmp_path):
     with pytest.raises(receiver.ReceiverError):
-        receiver.read_code_sweep(tmp_path / "absent.dat", {"data": 0.3, "clock": 0.3})
+        receiver.read_code_sweep(tmp_path / "absent.dat", {"data": 0.3, "clock": 0.3}, 0.5)
     flat = [np.full(32, 340.0)] * 2
-    code_table(tmp_path / "short.dat", flat, flat, flat)
+    code_table(tmp_path / "short.dat", flat, flat)
+    with pytest.raises(receiver.ReceiverError):
+        receiver.read_code_sweep(tmp_path / "short.dat", {"data": 0.3, "clock": 0.3}, 1.5)
     lines = (tmp_path / "short.dat").read_text().splitlines()
     (tmp_path / "short.dat").write_text("\n".join(lines[:31]) + "\n")
     with pytest.raises(receiver.ReceiverError):
-        receiver.read_code_sweep(tmp_path / "short.dat", {"data": 0.3, "clock": 0.3})
+        receiver.read_code_sweep(tmp_path / "short.dat", {"data": 0.3, "clock": 0.3}, 0.5)
+    halves = [np.full(32, 340.0)] * 2
+    code_table(tmp_path / "halves.dat", halves, halves, codes=np.arange(32) / 2)
+    with pytest.raises(receiver.ReceiverError):
+        receiver.read_code_sweep(tmp_path / "halves.dat", {"data": 0.3, "clock": 0.3}, 0.5)
     (tmp_path / "garbled.dat").write_text("\n".join(lines[:5] + ["0 nan"] + lines[6:]) + "\n")
     with pytest.raises(receiver.ReceiverError):
-        receiver.read_code_sweep(tmp_path / "garbled.dat", {"data": 0.3, "clock": 0.3})
+        receiver.read_code_sweep(tmp_path / "garbled.dat", {"data": 0.3, "clock": 0.3}, 0.5)
 
 
 def test_code_sweep_deck_forces_each_seed_at_its_own_threshold():
@@ -378,11 +381,9 @@ def test_code_sweep_deck_forces_each_seed_at_its_own_threshold():
     cases = {"3": receiver.draws(3, text), "61": receiver.draws(61, text)}
     thresholds = {"3": {"data": 0.3251, "clock": 0.3302}, "61": {"data": 0.3274, "clock": 0.3219}}
     deck = receiver.code_sweep_deck("ss", cases, thresholds, text)
-    assert deck.count("dc vstep 0 31 0.25") == 2
+    assert deck.count("dc vstep 0 31 1") == 2
     assert "alter vforce_data dc=0.3274000" in deck and "alter vforce_clock dc=0.3302000" in deck
-    # both instances of a receiver carry the same draws
     path = "xbias.xtrim.ntn4"
     shift = f"{cases['61']['clock'][path]:.6e}"
     assert f"alter @n.xclock.{path}[delvtrand]={shift}" in deck
-    assert f"alter @n.xheld_clock.{path}[delvtrand]={shift}" in deck
-    assert "xheld_data held_data heldout_data calhigh" in deck and "xdata node_data out_data callow" in deck
+    assert "xdata node_data out_data callow" in deck and "xheld" not in deck

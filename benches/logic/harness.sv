@@ -3,7 +3,7 @@
 // Both dies' logic with the clocks of the bench. The analog lanes between
 // them are the link model's decision tables (arcplate.bus), loaded from
 // tables_ID_latency.hex, tables_ID_clean.hex, tables_ID_masks.hex,
-// tables_ID_calibration.hex and tables_ID_clock.hex in the folder that
+// tables_ID_violated.hex, tables_ID_calibration.hex and tables_ID_clock.hex in the folder that
 // +tables= names; the deserializer divider is modelled as a divide-by-four of
 // ck held in reset by div_rstb, which leaves reset on the next ck edge whose
 // place among the eight ck edges of a word is div_hold.
@@ -135,7 +135,12 @@ module logic_harness
 
   // channel: received bit j of a lane is sent bit j - BASE - extra - latency(code),
   // inverted where the lane's table marks the sampler and the nine sent bits
-  // ending at it. While rx_cal holds a lane's receiver, each sampler takes
+  // ending at it, and where the decision fell inside the sampler's setup or
+  // hold time a bit of a pseudo-random sequence instead, since such a
+  // decision goes either way (inverted, a lane whose clock sits on every edge
+  // would read as the bit before, which the PRBS check passes); coin is a
+  // 32-bit Galois shift register on the CRC-32 polynomial, as arcplate.bus
+  // runs it. While rx_cal holds a lane's receiver, each sampler takes
   // the sign of the offset at the lane's trim code from the calibration
   // masks (bit k for code k, even and odd sampler by the bit's parity as in
   // the decision masks), whatever was sent, and that reading follows a new
@@ -149,6 +154,8 @@ module logic_harness
   logic signed [7:0] latency [PHYS_LANES*CODES];
   logic clean [PHYS_LANES*CODES];
   logic [31:0] masks [PHYS_LANES*CODES*2*PIECES];
+  logic [31:0] violated [PHYS_LANES*CODES*2*PIECES];
+  logic [31:0] coin;
   logic [31:0] calibration [PHYS_LANES*2];
   logic [DEPTH-1:0] history [PHYS_LANES];
   logic [STREAM-1:0] stream [PHYS_LANES];
@@ -167,6 +174,8 @@ module logic_harness
     $readmemh(name, clean);
     name = $sformatf("%s/tables_%0d_masks.hex", folder, table_id);
     $readmemh(name, masks);
+    name = $sformatf("%s/tables_%0d_violated.hex", folder, table_id);
+    $readmemh(name, violated);
     name = $sformatf("%s/tables_%0d_calibration.hex", folder, table_id);
     $readmemh(name, calibration);
     name = $sformatf("%s/tables_%0d_clock.hex", folder, table_id);
@@ -177,7 +186,12 @@ module logic_harness
   initial trim_seen = {PHYS_LANES{TRIM_MIDDLE}};
   always @(trim) trim_seen <= #(trim_delay) trim;
 
+  function automatic logic [31:0] coin_step(logic [31:0] state);
+    return {state[30:0], 1'b0} ^ (state[31] ? 32'h04C11DB7 : 32'h0);
+  endfunction
+
   initial begin
+    coin = 32'h1D872B41;
     received_count = 0;
     rx_q = '0;
     for (int lane = 0; lane < PHYS_LANES; lane++) begin
@@ -209,9 +223,17 @@ module logic_harness
         piece = 2 * PIECES * entry;
         for (int bit_index = 0; bit_index < HALF; bit_index += 2) begin
           key = keys[bit_index +: 9];
-          word[bit_index] ^= masks[piece + key[8:5]][key[4:0]];
+          if (violated[piece + key[8:5]][key[4:0]]) begin
+            coin = coin_step(coin);
+            word[bit_index] = coin[31];
+          end else
+            word[bit_index] ^= masks[piece + key[8:5]][key[4:0]];
           key = keys[bit_index + 1 +: 9];
-          word[bit_index + 1] ^= masks[piece + PIECES + key[8:5]][key[4:0]];
+          if (violated[piece + PIECES + key[8:5]][key[4:0]]) begin
+            coin = coin_step(coin);
+            word[bit_index + 1] = coin[31];
+          end else
+            word[bit_index + 1] ^= masks[piece + PIECES + key[8:5]][key[4:0]];
         end
       end
       if (rx_cal[lane]) begin
