@@ -81,10 +81,10 @@ supply-domains: setup
 # lane_4mm at ss on random neighbour data of three seeds, then with -25 ps of
 # skew, then at a second mismatch seed, one run after another; every run is
 # recorded even when one fails.
-# Mismatch seed 22 leaves the data receiver the largest trimmed offset of the 64
-# at ss (+2.51 mV at code 16, where its middle trim step is 2.2 steps wide),
-# while the seed that the bench finds worst there owes its margin mostly to the
-# clock receiver. The two cover both receivers.
+# Mismatch seed 22's data receiver has a middle trim step 2.2 to 2.3 mean steps
+# wide at every corner, so calibration leaves it the largest residual of the 64
+# at ff (1.07 mV), while the seed that the bench finds worst at ss owes its
+# margin mostly to crosstalk. The two cover a wide trim step and the worst eye.
 MISSION_SEEDS ?= 7 2026 1
 SECOND_MISMATCH_SEED ?= 22
 mission-data: setup

@@ -439,27 +439,15 @@ def load(path):
     return data
 
 
-# the pseudo-random sequence of decisions inside a sampler's setup or hold
-# time: a 32-bit Galois shift register on the CRC-32 polynomial, as the logic
-# bench's harness runs it
-COIN_SEED = 0x1D872B41
-COIN_TAPS = 0x04C11DB7
-
-
-def coin_step(state):
-    """The shift register's next state; its top bit is the next decision."""
-    return ((state << 1) & 0xFFFFFFFF) ^ (COIN_TAPS if state >> 31 & 1 else 0)
-
-
 class Channel:
     """The bus between the transmit and receive logic, one 8-bit word a lane
     each 1 GHz cycle, from the model's tables. Received bit j of a lane is
-    sent bit j - base - extra - latency(code), wrong where the table says so:
-    inverted, or where the decision fell inside a sampler's setup or hold
-    time a bit of a pseudo-random sequence, since such a decision goes
-    either way. Inverted, every edge of a lane whose clock sits on the data's
-    edges would read as the bit before, which a PRBS check passes. A stuck
-    lane sends its level, and flips() inverts chosen received bits."""
+    sent bit j - base - extra - latency(code), inverted where the table says
+    it is wrong. A decision inside a sampler's setup or hold time goes either
+    way, so of those on one sampler the first at a code is inverted and then
+    every other one: inverted every time, a lane whose clock sits on every
+    data edge would read as the bit before, which a PRBS check passes. A stuck lane sends its level, and flips() inverts chosen
+    received bits."""
 
     def __init__(self, tables, base=24, half=8):
         if len(tables) != LANES:
@@ -473,7 +461,8 @@ class Channel:
         self.stuck = {}
         self.extra = [0] * LANES
         self.pending_flips = [set() for _ in range(LANES)]
-        self.coin = COIN_SEED
+        self.codes = [None] * LANES
+        self.right_next = [[False, False] for _ in range(LANES)]
 
     def flip(self, lane, bit_index):
         """Invert received bit bit_index (absolute) of a lane."""
@@ -496,6 +485,9 @@ class Channel:
                 keys.append(key)
             table = self.tables[lane]
             code = codes[lane]
+            if code != self.codes[lane]:
+                self.codes[lane] = code
+                self.right_next[lane] = [False, False]
             delay = self.base + self.extra[lane] + table["latency"][code]
             masks = table["masks"][code]
             word = 0
@@ -508,8 +500,8 @@ class Channel:
                     if source < HISTORY - 1:
                         value = 0
                     elif "violated" in table and table["violated"][code][index & 1] >> keys[source] & 1:
-                        self.coin = coin_step(self.coin)
-                        value = self.coin >> 31
+                        value = sent[source] ^ (not self.right_next[lane][index & 1])
+                        self.right_next[lane][index & 1] = not self.right_next[lane][index & 1]
                     else:
                         value = sent[source] ^ ((masks[index & 1] >> keys[source]) & 1)
                 if index in self.pending_flips[lane]:

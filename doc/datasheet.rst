@@ -118,7 +118,7 @@ As cal falls the node sits near the latch's balance point and would take nanosec
 
 The offset is the receiver's switching threshold minus the middle of its own VH and VL, positive when the threshold sits above the middle. It is measured by a DC sweep of the node with every device of rx_frontend and rx_bias given delvtrand drawn with σ = 15 mV/√nfin, over 64 fixed seeds and both receivers (128 samples).
 
-.. list-table:: Receiver figures at trim code 16 (rx_mismatch and rx_supply benches, schematic, clean-clone CI run of commit {{CI: commit}})
+.. list-table:: Receiver figures at trim code 16 (rx_mismatch and rx_supply benches, schematic, clean-clone CI run of commit 9f136a7)
    :header-rows: 1
 
    * - Corner
@@ -130,35 +130,35 @@ The offset is the receiver's switching threshold minus the middle of its own VH 
      - Worst seed
      - Supply-step flips
    * - tt
-     - {{CI: rx_mismatch tt h}}
-     - {{CI: rx_mismatch tt alpha}}
-     - {{CI: rx_mismatch tt offset sigma}}
-     - {{CI: rx_mismatch tt static power}}
-     - {{CI: rx_mismatch tt 80 mV step delay}}
-     - {{CI: rx_mismatch tt worst seed}}
-     - {{CI: rx_supply tt flips}}
+     - 29.4 / 29.2
+     - 0.197
+     - 1.93
+     - 311
+     - 25.9
+     - 3
+     - 0
    * - ss
-     - {{CI: rx_mismatch ss h}}
-     - {{CI: rx_mismatch ss alpha}}
-     - {{CI: rx_mismatch ss offset sigma}}
-     - {{CI: rx_mismatch ss static power}}
-     - {{CI: rx_mismatch ss 80 mV step delay}}
-     - {{CI: rx_mismatch ss worst seed}}
-     - {{CI: rx_supply ss flips}}
+     - 27.3 / 28.5
+     - 0.211
+     - 1.93
+     - 233
+     - 40.0
+     - 3
+     - 0
    * - ff
-     - {{CI: rx_mismatch ff h}}
-     - {{CI: rx_mismatch ff alpha}}
-     - {{CI: rx_mismatch ff offset sigma}}
-     - {{CI: rx_mismatch ff static power}}
-     - {{CI: rx_mismatch ff 80 mV step delay}}
-     - {{CI: rx_mismatch ff worst seed}}
-     - {{CI: rx_supply ff flips}}
+     - 31.1 / 30.5
+     - 0.177
+     - 1.95
+     - 492
+     - 18.2
+     - 3
+     - 0
 
-rx_mismatch drives the 80 mV step with the 4 mm far pad's own 20 to 80% edge times at its corner, taken from a run of the strong tx_driver on the coupled trace, and the specification's limit is 50 ps. The worst seed column names the receiver with the slowest step. The static power is read in a held one, with the next stage's input buffer on a separate supply. At tt it amounts to {{CI: rx_mismatch tt static power over 8 Gb/s, fJ a bit}} for the data receiver, and a sixteenth of that for the clock receiver's share.
+rx_mismatch drives the 80 mV step with the 4 mm far pad's own 20 to 80% edge times at its corner, taken from a run of the strong tx_driver on the coupled trace, and the specification's limit is 50 ps. The worst seed column names the receiver with the slowest step. The static power is read in a held one, with the next stage's input buffer on a separate supply. At tt it amounts to 39 fJ a bit for the data receiver, and a sixteenth of that for the clock receiver's share.
 
-The link_model bench and lane_1mm carry seed 3 on both receivers and their bias. It is the first seed in rx_mismatch's order whose two offsets are each at least one sigma at code 16, and its data receiver's offset is 3.6 sigma, the worst of the 64 seeds. lane_4mm runs at the seed that the model finds worst after calibration (see Lane testbench).
+The link_model bench carries seed 3 on both receivers and their bias. It is the first seed in rx_mismatch's order whose two offsets are each at least one sigma at code 16, and its data receiver's offset is 3.6 sigma, the worst of the 64 seeds. lane_4mm and lane_1mm run at the seed that the model finds worst after calibration (see Lane testbench).
 
-.. list-table:: Offsets at mismatch seed 3 (link_model, schematic blocks, clean-clone CI run of commit {{CI: commit}})
+.. list-table:: Offsets at mismatch seed 3 (link_model, schematic blocks, clean-clone CI run of commit 9f136a7)
    :header-rows: 1
 
    * - Corner
@@ -167,20 +167,20 @@ The link_model bench and lane_1mm carry seed 3 on both receivers and their bias.
      - Clock receiver at code 16 (mV)
      - Trim code from the logic, clock receiver's offset there (mV)
    * - tt
-     - {{CI: link_model tt data offset at code 16}}
-     - {{CI: link_model tt data trim code, offset there}}
-     - {{CI: link_model tt clock offset at code 16}}
-     - {{CI: link_model tt clock trim code, offset there}}
+     - −6.98
+     - 25, −0.04
+     - +3.97
+     - 11, −0.00
    * - ss
-     - {{CI: link_model ss data offset at code 16}}
-     - {{CI: link_model ss data trim code, offset there}}
-     - {{CI: link_model ss clock offset at code 16}}
-     - {{CI: link_model ss clock trim code, offset there}}
+     - −6.32
+     - 23, +0.01
+     - +4.48
+     - 11, −0.09
    * - ff
-     - {{CI: link_model ff data offset at code 16}}
-     - {{CI: link_model ff data trim code, offset there}}
-     - {{CI: link_model ff clock offset at code 16}}
-     - {{CI: link_model ff clock trim code, offset there}}
+     - −7.21
+     - 25, −0.27
+     - +3.83
+     - 11, −0.17
 
 The trim's step at seed 3 is 0.79 mV at tt and ff and 0.91 mV at ss, over a range of −12.7 to +11.8 mV about code 16 at tt and −14.6 to +13.5 mV at ss (a bench run of ``arcplate.receiver.trim_offsets``, schematic). Each code holds for 8 ns in the characterisation's calibration run, as long as the logic holds it. At 4 ns vm had not settled at ss, and some receivers read one code late.
 
@@ -235,9 +235,9 @@ Calibration-exit testbench
 
 The ``rx_calibration`` bench (``benches/rx_calibration.py``) takes the data receiver and its bias at mismatch seeds 3 and 61 through calibration and out into data, with the devices drawn as in rx_mismatch. The pad is driven through 50 Ω and 120 fF with the 4 mm far pad's own 20 to 80% edge times at the corner, and sits at 0 while cal is high, as the quiet transmit die leaves it. cal, t0..t4 enter through 1 kΩ with 20 ps edges, and the output drives a 2n/2p inverter, as the deskew line's input buffer loads it. The trim steps through codes 0 to 31, each held 8 ns, and the output is read at the end of each hold. The code that the logic's rule takes from one sampler (the number of codes that read 1, at most 31) is written with cal still high, and cal falls 4 ns later. The line then sends 8 zeros and 48 bits of PRBS7, and the output is compared with them bit by bit from the first bit, 112 bits over both seeds. The offset at the written code comes from a trim-offset run of the same seed, as a residual in mV and in the trim's mean step from code 0 to 31.
 
-Two project rows read the bench. rx_calibration_exit counts the output bits that differ from the line (at most 0), so a receiver that leaves calibration stuck, or at its balance point, fails it. rx_calibration_residual holds the larger residual of the two seeds within one mean step. The bench also prints mismatches_after_fall (the bits in error from the line's first falling edge on), node_above_vl_mv (the node against VL as the bits start) and the CPU time of each run, {{CI: rx_calibration CPU seconds a corner}} CPU seconds a corner in all.
+Two project rows read the bench. rx_calibration_exit counts the output bits that differ from the line (at most 0), so a receiver that leaves calibration stuck, or at its balance point, fails it. rx_calibration_residual holds the larger residual of the two seeds within one mean step. The bench also prints mismatches_after_fall (the bits in error from the line's first falling edge on), node_above_vl_mv (the node against VL as the bits start) and the CPU time of each run, 25.3 to 26.6 CPU seconds a corner in all.
 
-.. list-table:: Calibration exit (rx_calibration bench, schematic, clean-clone CI run of commit {{CI: commit}})
+.. list-table:: Calibration exit (rx_calibration bench, schematic, clean-clone CI run of commit 9f136a7)
    :header-rows: 1
 
    * - Corner
@@ -246,22 +246,22 @@ Two project rows read the bench. rx_calibration_exit counts the output bits that
      - Worst residual (mean steps, at most 1.0)
      - Mismatched bits of 112 (0)
    * - tt
-     - {{CI: rx_calibration tt seed 3 code, residual}}
-     - {{CI: rx_calibration tt seed 61 code, residual}}
-     - {{CI: rx_calibration tt residual_steps}}
-     - {{CI: rx_calibration tt mismatches}}
+     - 25, −0.041
+     - 16, +0.763
+     - **1.058**
+     - 0
    * - ss
-     - {{CI: rx_calibration ss seed 3 code, residual}}
-     - {{CI: rx_calibration ss seed 61 code, residual}}
-     - {{CI: rx_calibration ss residual_steps}}
-     - {{CI: rx_calibration ss mismatches}}
+     - 23, +0.012
+     - 15, −0.092
+     - 0.110
+     - 0
    * - ff
-     - {{CI: rx_calibration ff seed 3 code, residual}}
-     - {{CI: rx_calibration ff seed 61 code, residual}}
-     - {{CI: rx_calibration ff residual_steps}}
-     - {{CI: rx_calibration ff mismatches}}
+     - 25, −0.266
+     - 16, +0.454
+     - 0.626
+     - 0
 
-A residual in mean steps can exceed half a step where the seed's own step at its code is wider than the mean, because the trim's units do not match.
+A residual in mean steps can exceed half a step where the seed's own step at its code is wider than the mean, because the trim's units do not match. At tt seed 61 is left 1.058 steps off, so rx_calibration_residual is unmet and on the pending list.
 
 Deskew line
 -----------
@@ -475,11 +475,11 @@ Lane testbench
 
 The lane benches ``lane_4mm`` and ``lane_1mm`` (``benches/lane.py``) run one data lane and the clock lane in transistors, from the serializer to the deserializer, through the project's coupled trace models. Clocks, words, code bits and rstb enter through 1 kΩ with 20 ps edges, and the driver is strong. Both first run the link model's characterisation at their own corner and on their own trace, which includes the sampler's setup and hold at 10% clock-to-q push-out (worst of both data edges) and both receivers' offsets at the lane's mismatch seed. Both make a short transmit-only run of the serializer, driver and both traces, which gives the neighbours' phase, the data pad's phase, the serializer's latency in whole bits (7 at every corner) and the clock's parity (which of ck and ckb takes the even data slots). The model takes the last three from it, so that it sees the same bits on the same samplers as the transistors.
 
-lane_4mm runs at the mismatch seed that leaves the least margin once both receivers are calibrated. A cheap measure of every seed comes first (``receiver.seed_tables``). For all 64 seeds of rx_mismatch and both receivers, one sweep of the node at code 16 gives the threshold, and one DC sweep of the trim code gives the offset and the level at which calibration holds the node at every code. These tables agree with a seed's own trim run within 0.0005 mV (63 seeds at ss). The bench applies the logic's calibration rule to both receivers of every seed and ranks the seeds by the model's margin at its own centre code, on the lane's PRBS7 with both receivers at the offsets that the rule leaves. The lane runs at the seed of least margin. The bench prints the chosen seed and the runner-up with their untrimmed offsets, predicted trim codes, residuals and model margins, the largest residual of each receiver over all seeds and its seed, and selection_cpu_s. ``--mismatch-seed N`` runs seed N instead.
+lane_4mm and lane_1mm run at the mismatch seed that leaves the least margin once both receivers are calibrated. A cheap measure of every seed comes first (``receiver.seed_tables``). For all 64 seeds of rx_mismatch and both receivers, one sweep of the node at code 16 gives the threshold, and one DC sweep of the trim code in whole steps gives the offset at every code. Calibration holds the node on the hold's tap between VH and VL, which carries none of the divider's current, so the held level is the tap's share of VH − VL above VL (0.493, from Rmidh and Rmidl). A held receiver in the same sweep had lain within 2.5 µV of the tap at tt and 40 µV at ss over the 64 seeds, but its opened feedback rails float in a DC sweep, and it lost its operating point at ff. A receiver whose threshold lies within 50 µV of a crossing is counted at whichever of the two codes leaves the model less margin, and the bench prints how many did (selection_receivers_at_either_code). The offsets agree with a seed's own trim run within 0.0005 mV (63 seeds at ss). The bench applies the logic's calibration rule to both receivers of every seed and ranks the seeds by the model's margin at its own centre code, on the lane's PRBS7 with both receivers at the offsets that the rule leaves. The lane runs at the seed of least margin. The bench prints the chosen seed and the runner-up with their untrimmed offsets, predicted trim codes, residuals and model margins, the largest residual of each receiver over all seeds and its seed, and selection_cpu_s. ``--mismatch-seed N`` runs seed N instead.
 
 Each receiver runs from the start at the code that the logic's rule gives on its characterised table, and the bench fails when the training logic finds another code for the data receiver or for the calibrated clock receiver. The bench prints each receiver's trim code (trim_code_data, trim_code_clock), the residual there in mV and in the trim's mean step (residual_data_mv, residual_data_steps and those of the clock), each receiver's least trim step (trim_least_step_data_mv, trim_least_step_clock_mv), clock_trim_from_logic, and duty_error_ps, the mean time from a ck rise to the next ckb rise less half a clock period over the compared bits. A trim table whose step turns back by less than half the mean step is taken as it is, as calibration takes it, because a seed's middle step can close up or turn back a little. A table that turns back further, is reversed or has its ends swapped fails.
 
-lane_1mm runs at seed 3 with the clock receiver held at code 16 (``--mismatch-seed 3 --clock-trim untrimmed``). With the clock receiver trimmed, training on the model of the 1 mm trace at tt set lanes 12 and 16 two codes off the centres of their windows at seed 3, and lane 12 at the worst seed (61), where the logic bench allows one code.
+``--clock-trim untrimmed`` holds the clock receiver at code 16 instead of its calibrated code, for runs outside CI.
 
 lane_4mm carries the skew that training must accept at the edge of its budget: at ss the serializer's clocks and words start 25 ps after c4q, so the data reach the samplers 25 ps late, and at ff 25 ps early. The bench prints skew_ps. CI runs these two signs, and the other sign at ss is a run outside CI under Lane figures.
 
@@ -500,7 +500,7 @@ The model's own centre code is the code whose eye centre lies nearest the clock,
 
 Every parameter is measured by ``arcplate/characterise.py`` at the bench's corner, two ngspice runs at a time: the last serializer stage, strong driver, pads and 4 mm trace with the receiver as load (serializer delays, far-pad step responses, each neighbour's rising and falling crosstalk with the victim held low and held high), the receiver driven with those far-pad edges (α, h, relaxation rates, threshold, t_d against overdrive), both receivers' offsets at seed 3, the deskew line behind the real rx_frontend and rx_bias, whose pad is driven at the channel's own edge rate (capped at 0.8 UI), at code 0 and with each bit alone (b + 1 codes) and in one run at codes 0, 64 and 127 with runs of 1, 2 and 7 equal bits, the sampler's setup and hold, the clock path with the spine as load, and an ngspice .noise run of the receiver holding a zero. The clock path runs 32 bits of 1010 into the spine as the lane has it (both halves of each phase, 2 fF of pins at the far end), and its figures are means over the cycles after the first eight, which hold the receiver's start-up. The receiver's step set reaches 1.3 times the transmit supply, so that its t_d table covers the overdrive of every flip that the model makes at the lane's seed (about 70 mV at most, with at least 1.2 times that in the table). The noise analysis uses the default solver, because KLU breaks it. The deskew line is characterised behind the receiver because the receiver drives it with edges of about 10 ps in the lane, against 4 to 5 ps from the two-inverter drive that it had before.
 
-.. list-table:: Link model, link_model bench in the signoff run of the clean-clone CI run of commit {{CI: commit}} (model from schematic block runs, 4 mm, seed 3, with the receivers' offsets under Latching receiver)
+.. list-table:: Link model, link_model bench in the signoff run of the clean-clone CI run of commit 9f136a7 (model from schematic block runs, 4 mm, seed 3, with the receivers' offsets under Latching receiver)
    :header-rows: 1
 
    * - Figure
@@ -508,57 +508,57 @@ Every parameter is measured by ``arcplate/characterise.py`` at the bench's corne
      - ss
      - ff
    * - α
-     - {{CI: link_model tt alpha}}
-     - {{CI: link_model ss alpha}}
-     - {{CI: link_model ff alpha}}
+     - 0.187
+     - 0.197
+     - 0.167
    * - h (mV)
-     - {{CI: link_model tt h}}
-     - {{CI: link_model ss h}}
-     - {{CI: link_model ff h}}
+     - 29.7
+     - 28.4
+     - 30.9
    * - τ_fb to VH / VL (ps)
-     - {{CI: link_model tt tau_fb}}
-     - {{CI: link_model ss tau_fb}}
-     - {{CI: link_model ff tau_fb}}
+     - 132 / 129
+     - 172 / 293
+     - 101 / 81
    * - driver delay, serializer output to halfway up the near pad's first step, rise / fall (ps)
-     - {{CI: link_model tt drv_rise_ps / drv_fall_ps}}
-     - {{CI: link_model ss drv_rise_ps / drv_fall_ps}}
-     - {{CI: link_model ff drv_rise_ps / drv_fall_ps}}
+     - 36.7 / 34.9
+     - 48.8 / 46.3
+     - 30.1 / 28.5
    * - far pad 20 to 80%, rise / fall (ps)
-     - {{CI: link_model tt far pad rise/fall}}
-     - {{CI: link_model ss far pad rise/fall}}
-     - {{CI: link_model ff far pad rise/fall}}
+     - 38.4 / 37.1
+     - 81.5 / 69.5
+     - 23.8 / 24.0
    * - t_d table's overdrive, rise / fall (mV)
-     - {{CI: link_model tt t_d overdrive}}
-     - {{CI: link_model ss t_d overdrive}}
-     - {{CI: link_model ff t_d overdrive}}
+     - 19 to 82 / 11 to 84
+     - 5 to 85 / 9 to 72
+     - 3 to 76 / 9 to 81
    * - clock path ck / ckb from the pad (ps), duty-cycle error with no mismatch (ps)
-     - {{CI: link_model tt clock path, duty error}}
-     - {{CI: link_model ss clock path, duty error}}
-     - {{CI: link_model ff clock path, duty error}}
+     - 362.8 / 363.7, 0.90
+     - 521.4 / 524.6, 3.20
+     - 271.8 / 271.6, −0.24
    * - neighbour crosstalk peak, victim low / high (mV)
-     - {{CI: link_model tt crosstalk peak}}
-     - {{CI: link_model ss crosstalk peak}}
-     - {{CI: link_model ff crosstalk peak}}
+     - 33.3 / 33.4
+     - 32.3 / 32.6
+     - 34.5 / 34.5
    * - deskew gap spread at codes 0 / 64 / 127 (ps)
-     - {{CI: link_model tt gap spread}}
-     - {{CI: link_model ss gap spread}}
-     - {{CI: link_model ff gap spread}}
+     - 0.07 / 0.26 / 0.29
+     - 0.05 / 1.03 / 2.04
+     - 0.10 / 0.29 / 0.19
    * - code that the training logic found for lane 1 on PRBS9, the model's own centre code (no skew)
-     - {{CI: link_model tt code, centre code}}
-     - {{CI: link_model ss code, centre code}}
-     - {{CI: link_model ff code, centre code}}
+     - 68, 68
+     - 67, 67
+     - 68, 68
    * - model margin at the trained code, about 1,000 PRBS7 bits (UI)
-     - {{CI: link_model tt model_margin_ui}}
-     - {{CI: link_model ss model_margin_ui}}
-     - {{CI: link_model ff model_margin_ui}}
+     - 0.432
+     - 0.369
+     - 0.449
    * - random-data eye at the trained code, ten records of 4,096 bits: margin (UI), centre error (ps)
-     - {{CI: link_model tt random margin, centre error}}
-     - {{CI: link_model ss random margin, centre error}}
-     - {{CI: link_model ff random margin, centre error}}
+     - 0.405, +0.48
+     - 0.334, −0.64
+     - 0.425, +0.51
    * - node noise (mV rms)
-     - {{CI: link_model tt noise_mv_rms}}
-     - {{CI: link_model ss noise_mv_rms}}
-     - {{CI: link_model ff noise_mv_rms}}
+     - 0.425
+     - 0.450
+     - 0.431
    * - random jitter, 100 stages at an assumed 0.05 ps rms each (ps rms)
      - 0.50
      - 0.50
@@ -568,30 +568,30 @@ Every parameter is measured by ``arcplate/characterise.py`` at the bench's corne
      - 3.06
      - 3.06
    * - margin at an estimated 1e-15 with ideal supplies (UI)
-     - {{CI: link_model tt margin_1e15_ideal_supply_ui}}
-     - {{CI: link_model ss margin_1e15_ideal_supply_ui}}
-     - {{CI: link_model ff margin_1e15_ideal_supply_ui}}
+     - 0.371
+     - 0.291
+     - 0.392
    * - margin at an estimated 1e-15, ten records of 4,096 random bits on the victim and all four neighbours (UI)
-     - {{CI: link_model tt margin_1e15_ui}}
-     - {{CI: link_model ss margin_1e15_ui}}
-     - {{CI: link_model ff margin_1e15_ui}}
+     - 0.364
+     - 0.267
+     - 0.368
    * - characterisation CPU (s)
-     - {{CI: link_model tt characterise_cpu_s}}
-     - {{CI: link_model ss characterise_cpu_s}}
-     - {{CI: link_model ff characterise_cpu_s}}
+     - 118
+     - 113
+     - 109
 
-The 1e-15 estimate rests on two assumptions, and neither is measured. The forwarded clock's source jitter reaches data and clock alike and cancels, which leaves the thermal jitter of the stages that the data or the clock passes alone after the shared c4. ``arcplate/jitter.py`` counts them in the lane netlists: the last serializer stage (3, once for the data and once for the clock), the driver (4, twice), the receiver from its node to its output (2, twice), the deskew line (41) and the clock buffer (41), 100 in all. Each stage is assumed to add 0.05 ps rms, a figure for a small inverter that has not been simulated on this kit, and the stages add as the root of their count. The supply jitter is the sampling margin that the lane lost to supply noise in the supply-noise study (Supply noise of the 4 mm lane), 0.0077 UI at tt and 0.0245 UI at ss, and ff takes the ss figure, because the study ran tt and ss only. It is bounded and follows the neighbours' data, so it is taken off every slack in full rather than added to the Gaussian sigma. link_model prints noise_mv_rms, the stage counts (rj_stages_*), rj_ps_per_stage, rj_ps_rms and supply_jitter_ps, and margin_1e15_ideal_supply_ui beside margin_1e15_ui. The 1e-15 figure takes random data on the victim and all four neighbours at the codes that the training logic found, the clock receiver's included, and at ss it is measured against the stretch goal of 0.20 UI. The gap spread is the largest difference between the delays after gaps of 1, 2 and 7 or more bits at a code. At ss the receiver relaxes to VL with a τ_fb of 297 ps, more than two UI, which slows the falling edges after long runs. The clock path's duty-cycle error is the settled one. Over its first eight cycles the receiver's start-up gives up to 38 ps at ss, which the model took as 19 ps until the start-up was dropped.
+The 1e-15 estimate rests on two assumptions, and neither is measured. The forwarded clock's source jitter reaches data and clock alike and cancels, which leaves the thermal jitter of the stages that the data or the clock passes alone after the shared c4. ``arcplate/jitter.py`` counts them in the lane netlists: the last serializer stage (3, once for the data and once for the clock), the driver (4, twice), the receiver from its node to its output (2, twice), the deskew line (41) and the clock buffer (41), 100 in all. Each stage is assumed to add 0.05 ps rms, a figure for a small inverter that has not been simulated on this kit, and the stages add as the root of their count. The supply jitter is the sampling margin that the lane lost to supply noise in the supply-noise study (Supply noise of the 4 mm lane), 0.0077 UI at tt and 0.0245 UI at ss, and ff takes the ss figure, because the study ran tt and ss only. It is bounded and follows the neighbours' data, so it is taken off every slack in full rather than added to the Gaussian sigma. link_model prints noise_mv_rms, the stage counts (rj_stages_*), rj_ps_per_stage, rj_ps_rms and supply_jitter_ps, and margin_1e15_ideal_supply_ui beside margin_1e15_ui. The 1e-15 figure takes random data on the victim and all four neighbours at the codes that the training logic found, the clock receiver's included, and at ss it is measured against the stretch goal of 0.20 UI. The gap spread is the largest difference between the delays after gaps of 1, 2 and 7 or more bits at a code. At ss the receiver relaxes to VL with a τ_fb of 293 ps, more than two UI, which slows the falling edges after long runs. The clock path's duty-cycle error is the settled one. Over its first eight cycles the receiver's start-up gives up to 38 ps at ss, which the model took as 19 ps until the start-up was dropped.
 
 A 48-bit PRBS7 transistor run of the serializer's last stage, the strong driver, the 4 mm trace with both neighbours switching and the receiver was compared with the model's receiver output edges: every edge lies within 3 ps of the transistor edge at tt and within 6 ps at ss, the largest errors on edges that end a one-UI bit. That comparison was made before the model's crosstalk was moved 20 ps later to where its record starts (see Design failures, Crosstalk 20 ps early) and has not been made again. The lane benches' agreement rows and worst bits now stand in for it. ``make model-benchmark`` gave 1.00 million decided bits a second on one core for 17 lanes of PRBS7, on an otherwise idle machine. Earlier measurements on the shared machine with other simulations running gave 0.89 to 1.03 million.
 
 .. image:: bathtub_ss.png
 
-The bathtub is the link model's at ss at the deskew and trim codes that the training logic found for lane 1 and the clock receiver in the link_model run of the clean-clone CI run of commit {{CI: commit}}, over the same ten records of random data (``tools/plot_bathtub.py``, model estimate).
+The bathtub is the link model's at ss at the deskew and trim codes that the training logic found for lane 1 and the clock receiver in the link_model run of the clean-clone CI run of commit 9f136a7, over the same ten records of random data (``tools/plot_bathtub.py``, model estimate).
 
 Lane figures
 ------------
 
-From the lane benches in the signoff run of the clean-clone CI run of commit {{CI: commit}} (schematic, lane runs at a 3 ps maximum step), with the neighbours of the data and clock traces on the data that the model found worst among the legal shifts and 256 random records, switching with the victim's data. lane_4mm runs both receivers on the worst mismatch seed of its corner with the clock receiver at its calibrated code, and lane_1mm on seed 3 with the clock receiver at code 16. lane_4mm carries +25 ps of skew at ss and −25 ps at ff. lane_4mm compares 136 bits and lane_1mm 144 bits, each at the deskew and trim codes that the training logic found on the model. These runs show that the lane carries data at each corner. They prove no low error rate.
+From the lane benches in the signoff run of the clean-clone CI run of commit 9f136a7 (schematic, lane runs at a 3 ps maximum step), with the neighbours of the data and clock traces on the data that the model found worst among the legal shifts and 256 random records, switching with the victim's data. lane_4mm and lane_1mm run both receivers on the worst mismatch seed of their corner, each receiver at its calibrated code. lane_4mm carries +25 ps of skew at ss and −25 ps at ff. lane_4mm compares 136 bits and lane_1mm 144 bits, each at the deskew and trim codes that the training logic found on the model. These runs show that the lane carries data at each corner. They prove no low error rate.
 
 .. list-table::
    :header-rows: 1
@@ -602,124 +602,124 @@ From the lane benches in the signoff run of the clean-clone CI run of commit {{C
      - lane_4mm ff
      - lane_1mm tt
    * - mismatch seed, runner-up and its model margin (UI)
-     - {{CI: lane_4mm tt seed, runner-up}}
-     - {{CI: lane_4mm ss seed, runner-up}}
-     - {{CI: lane_4mm ff seed, runner-up}}
-     - {{CI: lane_1mm tt seed, runner-up}}
+     - 25, 46 (0.4298)
+     - 5, 1 (0.3669)
+     - 17, 31 (0.4425)
+     - 25, 61 (0.4428)
    * - PRBS7 errors, bits compared
-     - {{CI: lane_4mm tt errors of bits}}
-     - {{CI: lane_4mm ss errors of bits}}
-     - {{CI: lane_4mm ff errors of bits}}
-     - {{CI: lane_1mm tt errors of bits}}
+     - 0 of 136
+     - 0 of 136
+     - 0 of 136
+     - 0 of 144
    * - sampling margin (UI)
-     - {{CI: lane_4mm tt margin_ui}}
-     - {{CI: lane_4mm ss margin_ui}}
-     - {{CI: lane_4mm ff margin_ui}}
-     - {{CI: lane_1mm tt margin_ui}}
+     - 0.408
+     - 0.331
+     - 0.414
+     - 0.425
    * - worst setup / hold slack (ps)
-     - {{CI: lane_4mm tt setup / hold}}
-     - {{CI: lane_4mm ss setup / hold}}
-     - {{CI: lane_4mm ff setup / hold}}
-     - {{CI: lane_1mm tt setup / hold}}
+     - 51.0 / 52.2
+     - 42.3 / 41.4
+     - 54.3 / 51.8
+     - 53.1 / 54.2
    * - skew (ps), deskew code from the training logic, the model's own centre code
-     - {{CI: lane_4mm tt skew, code, centre code}}
-     - {{CI: lane_4mm ss skew, code, centre code}}
-     - {{CI: lane_4mm ff skew, code, centre code}}
-     - {{CI: lane_1mm tt skew, code, centre code}}
+     - 0, 68, 67
+     - +25, 59, 60
+     - −25, 85, 86
+     - 0, 68, 69
    * - centre error at that code (ps)
-     - {{CI: lane_4mm tt centre_error_ps}}
-     - {{CI: lane_4mm ss centre_error_ps}}
-     - {{CI: lane_4mm ff centre_error_ps}}
-     - {{CI: lane_1mm tt centre_error_ps}}
+     - −0.61
+     - +0.46
+     - +1.23
+     - −0.55
    * - data receiver: untrimmed offset (mV), trim code from the logic, residual (mV, steps)
-     - {{CI: lane_4mm tt data offset, code, residual}}
-     - {{CI: lane_4mm ss data offset, code, residual}}
-     - {{CI: lane_4mm ff data offset, code, residual}}
-     - {{CI: lane_1mm tt data offset, code, residual}}
+     - +0.99, 16, +0.99, +1.29
+     - +0.77, 15, −0.36, −0.41
+     - −2.10, 19, +0.28, +0.36
+     - +0.99, 16, +0.99, +1.29
    * - clock receiver: untrimmed offset (mV), trim code, residual (mV, steps)
-     - {{CI: lane_4mm tt clock offset, code, residual}}
-     - {{CI: lane_4mm ss clock offset, code, residual}}
-     - {{CI: lane_4mm ff clock offset, code, residual}}
-     - {{CI: lane_1mm tt clock offset, code, residual}}
+     - −1.25, 17, −0.47, −0.61
+     - +2.49, 14, +0.16, +0.18
+     - +0.51, 16, +0.51, +0.67
+     - −1.25, 17, −0.47, −0.61
    * - duty-cycle error of ck and ckb (ps)
-     - {{CI: lane_4mm tt duty_error_ps}}
-     - {{CI: lane_4mm ss duty_error_ps}}
-     - {{CI: lane_4mm ff duty_error_ps}}
-     - {{CI: lane_1mm tt duty_error_ps}}
+     - −1.16
+     - +0.84
+     - −1.32
+     - −1.19
    * - neighbour data sent, data trace / clock trace (shifts or random record)
-     - {{CI: lane_4mm tt neighbours sent}}
-     - {{CI: lane_4mm ss neighbours sent}}
-     - {{CI: lane_4mm ff neighbours sent}}
-     - {{CI: lane_1mm tt neighbours sent}}
+     - 72, 72 / record 72
+     - 60, 60 / 69, 69
+     - 53, 53 / 53, 53
+     - 73, 73 / 73, 73
    * - model margin over the compared bits at the former fixed shifts, at the data sent, at the runner-up (UI)
-     - {{CI: lane_4mm tt search margins}}
-     - {{CI: lane_4mm ss search margins}}
-     - {{CI: lane_4mm ff search margins}}
-     - {{CI: lane_1mm tt search margins}}
+     - 0.416, 0.393, 0.393
+     - 0.371, 0.324, 0.324
+     - 0.435, 0.417, 0.417
+     - 0.439, 0.437, 0.437
    * - calibration at code 64: worst-slack centre, centre from every transition (ps)
-     - {{CI: lane_4mm tt calibration centres}}
-     - {{CI: lane_4mm ss calibration centres}}
-     - {{CI: lane_4mm ff calibration centres}}
+     - 8.00, 7.40
+     - −15.07, −14.96
+     - 30.37, 30.11
      -
    * - clock-to-data offset fitted, fit beyond the skew (ps)
-     - {{CI: lane_4mm tt clock_data_offset_ps, clock_offset_fit_ps}}
-     - {{CI: lane_4mm ss clock_data_offset_ps, clock_offset_fit_ps}}
-     - {{CI: lane_4mm ff clock_data_offset_ps, clock_offset_fit_ps}}
+     - −1.59, **−1.59**
+     - −25.11, −0.11
+     - 23.93, **−1.07**
      -
    * - model's setup / hold error, no offset fitted (ps)
-     - {{CI: lane_4mm tt model_setup_error_ps / model_hold_error_ps}}
-     - {{CI: lane_4mm ss model_setup_error_ps / model_hold_error_ps}}
-     - {{CI: lane_4mm ff model_setup_error_ps / model_hold_error_ps}}
-     - {{CI: lane_1mm tt model_setup_error_ps / model_hold_error_ps}}
+     - −0.22 / −1.29
+     - **+2.90** / −0.98
+     - +0.25 / −0.70
+     - +3.93 / +0.48
    * - model margin with no offset fitted (UI), agreement
-     - {{CI: lane_4mm tt model_margin_ui, agreement}}
-     - {{CI: lane_4mm ss model_margin_ui, agreement}}
-     - {{CI: lane_4mm ff model_margin_ui, agreement}}
-     - {{CI: lane_1mm tt model_margin_ui, agreement}}
+     - 0.406, 0.4%
+     - 0.323, 2.4%
+     - 0.409, 1.4%
+     - 0.437, 3.0%
    * - calibrated model's margin (UI), agreement
-     - {{CI: lane_4mm tt fitted margin, agreement}}
-     - {{CI: lane_4mm ss fitted margin, agreement}}
-     - {{CI: lane_4mm ff fitted margin, agreement}}
+     - 0.393, 3.6%
+     - 0.324, 2.1%
+     - 0.417, 0.7%
      -
    * - neighbour delay, lag from the serializer output (ps)
-     - {{CI: lane_4mm tt neighbour_delay_ps, neighbour_lag_ps}}
-     - {{CI: lane_4mm ss neighbour_delay_ps, neighbour_lag_ps}}
-     - {{CI: lane_4mm ff neighbour_delay_ps, neighbour_lag_ps}}
-     - {{CI: lane_1mm tt neighbour_delay_ps, neighbour_lag_ps}}
+     - 68.94, −0.04
+     - 114.97, −0.75
+     - 31.91, +0.31
+     - 68.80, +0.52
    * - crosstalk jitter of the data and clock receivers, p-p (ps)
-     - {{CI: lane_4mm tt crosstalk jitter}}
-     - {{CI: lane_4mm ss crosstalk jitter}}
-     - {{CI: lane_4mm ff crosstalk jitter}}
-     - {{CI: lane_1mm tt crosstalk jitter}}
+     - 10.5, 2.4
+     - 19.3, 6.2
+     - 7.7, 3.6
+     - 1.8, 0.6
    * - sampler setup / hold (ps)
-     - {{CI: lane_4mm tt sampler setup / hold}}
-     - {{CI: lane_4mm ss sampler setup / hold}}
-     - {{CI: lane_4mm ff sampler setup / hold}}
-     - {{CI: lane_1mm tt sampler setup / hold}}
+     - 0.55 / 6.55
+     - −0.21 / 8.49
+     - 1.57 / 4.94
+     - 0.55 / 6.55
    * - energy, data lane with a sixteenth of the clock lane (pJ/bit)
-     - {{CI: lane_4mm tt energy}}
-     - {{CI: lane_4mm ss energy}}
-     - {{CI: lane_4mm ff energy}}
-     - {{CI: lane_1mm tt energy}}
+     - 0.242
+     - 0.190
+     - 0.306
+     - 0.155
    * - of which vddtx / vdd of the data lane (pJ/bit)
-     - {{CI: lane_4mm tt data lane vddtx / vdd}}
-     - {{CI: lane_4mm ss data lane vddtx / vdd}}
-     - {{CI: lane_4mm ff data lane vddtx / vdd}}
-     - {{CI: lane_1mm tt data lane vddtx / vdd}}
+     - 0.153 / 0.057
+     - 0.120 / 0.045
+     - 0.185 / 0.083
+     - 0.076 / 0.056
    * - clock lane vddtx / vdd, whole (pJ/bit)
-     - {{CI: lane_4mm tt clock lane vddtx / vdd}}
-     - {{CI: lane_4mm ss clock lane vddtx / vdd}}
-     - {{CI: lane_4mm ff clock lane vddtx / vdd}}
-     - {{CI: lane_1mm tt clock lane vddtx / vdd}}
+     - 0.280 / 0.231
+     - 0.197 / 0.217
+     - 0.359 / 0.252
+     - 0.144 / 0.230
    * - VH / VL excursion under traffic (mV)
-     - {{CI: lane_4mm tt VH / VL excursion}}
-     - {{CI: lane_4mm ss VH / VL excursion}}
-     - {{CI: lane_4mm ff VH / VL excursion}}
-     - {{CI: lane_1mm tt VH / VL excursion}}
+     - 2.44 / 2.69
+     - 2.42 / 2.26
+     - 2.80 / 2.86
+     - 2.52 / 2.48
 
-Every row is met at every corner. The model with no offset fitted is held within 20% of the transistors by model_agreement. lane_1mm's centre error is printed for reference, and its row is the 4 mm lane's.
+Two project rows miss their limits in this run and are unmet, each on the pending list: model_setup_4mm at ss (+2.90 ps against ±2 ps) and clock_offset_fit_4mm at tt and ff (−1.59 and −1.07 ps against ±1 ps). Every other row is met at every corner. The model with no offset fitted is held within 20% of the transistors by model_agreement. lane_1mm's centre error is printed for reference, and its row is the 4 mm lane's.
 
-The runs below were made outside CI with the settings of ``make mission-data``, on the code of commit ee21d93, before the clock receiver was calibrated (schematic, lane_4mm at ss, mismatch seed 3, data receiver at trim code 23, clock receiver at code 16, 136 compared bits, 0 errors in each). ``make mission-data`` now also runs lane_4mm at ss at mismatch seed 22, whose data receiver keeps the largest residual of the 64 seeds at ss, because the worst seed at ss owes its margin mostly to the clock receiver. The runs of the table below have not been made again since. The first three send one random record on all four neighbours. The last runs the other sign of the skew, which CI runs at ff only.
+The runs below were made outside CI with the settings of ``make mission-data``, on the code of commit ee21d93, before the clock receiver was calibrated (schematic, lane_4mm at ss, mismatch seed 3, data receiver at trim code 23, clock receiver at code 16, 136 compared bits, 0 errors in each). ``make mission-data`` now also runs lane_4mm at ss at mismatch seed 22, which an earlier seed table gave the largest trimmed data-receiver offset at ss. In the clean-clone CI run of commit 9f136a7 the largest data residual at ss is seed 1's (0.82 mV), and seed 22's is the largest at ff (1.07 mV). The runs of the table below have not been made again since. The first three send one random record on all four neighbours. The last runs the other sign of the skew, which CI runs at ff only.
 
 .. list-table::
    :header-rows: 1
@@ -787,7 +787,7 @@ The two dies sit in separate supply domains. ``make supply-domains`` runs lane_4
 Timing budget
 -------------
 
-The budget was drawn up at the slow corner before the lane was built. The measured column gives each line from the signoff run at ss of the clean-clone CI run of commit {{CI: commit}}, with lane_4mm at the worst mismatch seed of ss. The crosstalk lines are the peak-to-peak movement of a receiver's output edges over every legal pair of PRBS7 shifts on its two neighbours, each edge against itself with quiet neighbours, on the model with the coupled channel's measured rising and falling responses, printed by lane_4mm with its own neighbour lag, clock parity and skew. The clock's neighbours switch on the data lanes' edges, as in the bus.
+The budget was drawn up at the slow corner before the lane was built. The measured column gives each line from the signoff run at ss of the clean-clone CI run of commit 9f136a7, with lane_4mm at the worst mismatch seed of ss (seed 5). The crosstalk lines are the peak-to-peak movement of a receiver's output edges over every legal pair of PRBS7 shifts on its two neighbours, each edge against itself with quiet neighbours, on the model with the coupled channel's measured rising and falling responses, printed by lane_4mm with its own neighbour lag, clock parity and skew. The clock's neighbours switch on the data lanes' edges, as in the bus.
 
 .. list-table::
    :header-rows: 1
@@ -802,15 +802,15 @@ The budget was drawn up at the slow corner before the lane was built. The measur
      -
    * - data crosstalk
      - 7
-     - {{CI: lane_4mm ss data crosstalk jitter}}
+     - **19.3**
      - lane_4mm, model
    * - clock crosstalk
      - 7 with the duty-cycle error
-     - {{CI: lane_4mm ss clock crosstalk jitter}}
+     - 6.2
      - lane_4mm, model
    * - clock duty-cycle error, settled, no mismatch
      -
-     - {{CI: link_model ss clock path duty error}}
+     - 3.2
      - link_model, schematic blocks
    * - deskew jitter
      - 3
@@ -818,26 +818,26 @@ The budget was drawn up at the slow corner before the lane was built. The measur
      - deskew, schematic
    * - receiver offsets, both receivers calibrated, at the lane's seed
      - 6
-     - {{CI: from lane_4mm ss residual_data_mv and residual_clock_mv}}
+     - 0.7
      - Offset as duty-cycle error
    * - placement of the trained code, on random data
      - 3
-     - {{CI: link_model ss random_centre_error_ps}}
+     - −0.64
      - link_model, model
    * - placement of the trained code, on the compared bits
      - 3
-     - {{CI: lane_4mm ss centre_error_ps}}
+     - +0.46
      - lane_4mm, schematic
    * - sampler aperture (setup and hold time)
      - 12
-     - {{CI: lane_4mm ss sampler setup + hold}}
+     - 8.28
      - lane_4mm, schematic
    * - closure of the eye that the compared bits leave
      - 50
-     - {{CI: 125 ps less lane_4mm ss setup and hold slack and aperture}}
+     - 33.1
      - lane_4mm, schematic
 
-The closure is 125 ps less the worst setup and hold slacks and the aperture. The offset line takes the data receiver's residual through the node slopes of Offset as duty-cycle error and the clock receiver's residual at 2 ps per mV. The placement on random data is the centre error of the link model's trained code over ten records of 4,096 random bits on the victim and all four neighbours. The lines do not add, because the neighbours' worst early and late pushes fall on other bits than the worst ISI and the worst clock edges, so the eye can close by less than the budget where the data crosstalk alone exceeds its line.
+The closure is 125 ps less the worst setup and hold slacks and the aperture (42.3, 41.4 and 8.3 ps). The offset line takes the data receiver's residual through the node slopes of Offset as duty-cycle error and the clock receiver's residual at 2 ps per mV, −0.36 and +0.16 mV at seed 5, or about 0.35 and 0.32 ps. The placement on random data is the centre error of the link model's trained code over ten records of 4,096 random bits on the victim and all four neighbours. The lines do not add, because the neighbours' worst early and late pushes fall on other bits than the worst ISI and the worst clock edges, so the eye can close by less than the budget where the data crosstalk alone exceeds its line. The data crosstalk line is unmet at 19.3 ps against 7 ps and is on the pending list (crosstalk_budget).
 
 Logic
 -----
@@ -955,7 +955,7 @@ Every training starts with the clock receiver's calibration, with the dividers h
 
 Once the forwarded clock is present, the data receivers' offset calibration follows. The transmit die sends zeros on every lane, and with rx_cal high each receiver's node sits on its calibration tap, so each sampler reads 1 at the trim codes where the receiver's offset lies below what calibration reads as zero. The 17 trims step together from 0 to 31, with 8 settle words at each code before the lanes are read in turn for 2 words each. A sampler reads 1 at a code when more than 8 of its 16 bits do. With n_even and n_odd the numbers of codes at which each sampler read 1, the lane's trim is min(31, (n_even + n_odd + 1) >> 1). The two samplers are counted apart because a lane beside the clock trace sees the clock's crosstalk at a fixed phase of the sampling clock, with opposite sign on the two samplers, so each alone is biased and their midpoint is not. A lane whose sampler reads 1 at no code or at every code has no crossing in the range. It keeps the code of the rule and sets TRIM bit 8. rx_cal stays high for 8 words after lane 16's code is written, so that every receiver settles on its own code before the release, and training goes on 8 words after rx_cal falls. A reset, a divider restart or a training that stops during this sweep returns every data receiver's trim to 16.
 
-.. list-table:: Training steps (word clocks from the link_model bench's trace at tt in the signoff run of the clean-clone CI run of commit {{CI: commit}}, logic on the model, counted on the forwarded clock's source; the clock and calibrate steps split by a probe in the logic bench)
+.. list-table:: Training steps (word clocks from the link_model bench's trace at tt in the signoff run of the clean-clone CI run of commit 9f136a7, logic on the model, counted on the forwarded clock's source, with the clock and calibrate steps together, because this run does not split them)
    :header-rows: 1
 
    * - Step
@@ -964,23 +964,23 @@ Once the forwarded clock is present, the data receivers' offset calibration foll
      - Time-out (refclk)
    * - clock
      - SB_PRBS naming the clock hold, 16 refclk cycles, clock_cal raised, the clock trim stepped from 0 to 31 at 11 refclk cycles a code, the code held 8 refclk cycles, clock_cal lowered, SB_PRBS naming the quiet sequence, then the dividers held in reset for 8 refclk cycles and released on ck, two clock monitor windows
-     - {{CI: clock step word clocks at tt}}
+     - 2,240 with the calibrate step
      - 1,024
    * - calibrate
      - SB_PRBS naming the quiet sequence, 32 refclk cycles for the zeros to arrive, rx_cal raised, the 17 trims stepped together from 0 to 31, rx_cal held 8 words once the codes are written, lowered, and 8 words more, then SB_PRBS naming the training sequence and 256 word clocks
-     - {{CI: calibrate step word clocks at tt}}
+     - with the clock step
      - 4,096
    * - coarse
      - 65 points: every second code from 0 to 126, then code 127, each 8 settle and 64 check words and the handshakes, with each point's results walked through the lanes while the next is measured
-     - {{CI: coarse step word clocks at tt}}
+     - 5,218
      - 8,192
    * - fine
      - the skipped code beside each edge of each lane's window, 80 words each, with the codes set one lane a cycle, then the code beyond each final edge once more, its failing words counted
-     - {{CI: fine step word clocks at tt}}
+     - 442
      - 2,048
    * - align
      - each lane at the centre of its window, SB_RESTART and the framing marker, the common offset found a bit at a time, the words framed, then each lane's slip within 4 bits of the frame (see Checking)
-     - {{CI: align and repair steps word clocks at tt}}
+     - 453 with the repair
      - 2,048
    * - repair
      - failed lanes counted, SB_MAP sent
@@ -988,7 +988,7 @@ Once the forwarded clock is present, the data receivers' offset calibration foll
      - 256
    * - total
      -
-     - {{CI: training_word_clocks at tt}}
+     - 8,353
      - 17,664
 
 A lane fails when its coarse sweep has no run of at least 8 passing points with a failing point on either side, or when no slip within 4 bits of the common frame clears its errors, which also shows a lane that carries another lane's bits. The window searches of the 17 lanes share one search step that takes the lanes in turn, one a refclk cycle, while the next coarse point is measured, and the fine codes and the window centres are set one lane a cycle. The centre is the midpoint of the window's passing edges. When their sum is odd, the code beyond each final edge is measured once more, each lane counting its failing words in a 7-bit counter (up on the left, down on the right, stopping at its ends, which lie above the 65 words counted), and the centre rounds towards the side with fewer, ties rounding down. A decision inside a sampler's setup or hold time is an error in the model's tables whatever level it takes. Of several such runs the one whose centre lies nearest the middle code is taken, and the first of equal ones, because it leaves the most skew either way and lies where the clock buffer matches the line and the model is calibrated. The last code is a coarse point of its own, so that a window ending one code short of the top is still seen closed. A lane with no window is parked at code 64. One failed lane is mapped out onto the spare. A second failed lane sets repair_failed, and training ends with a failure, not a time-out. When no lane has failed, a single data lane whose calibration saw no crossing is mapped onto the spare in the same way. It is not listed as failed, and REPAIR names it. Two or more such lanes are not repaired, and training passes with STATUS trim_end set. The clock receiver has no spare, so when its calibration saw no crossing, training runs to its end and finishes done without pass, with clock_end and trim_end set. The training row's figure is printed only when all 16 logical lanes pass.
@@ -1234,13 +1234,13 @@ Logic testbench
 
 The logic bench (``benches/logic.py``) runs cocotb 2.1 on Icarus 13 with both tops in ``benches/logic/harness.sv``, joined only by the sideband. The harness makes the clocks. tck1 and the forwarded ck share one source, refclk is a separate oscillator 0.1% slow, so its phase to the word clock drifts, and ck1 is ck divided by four, held in reset by div_rstb as the deserializer's divider is. While clock_hold is high, tck1 keeps running and ck stops. ck is then the clock receiver's static output, its calibration reading at the present clock trim code while clock_cal is high and low otherwise, as the held line leaves it, and clock_level follows ck. Training's word clocks are counted on the forwarded clock's source, which runs on while ck is held. A case can release that divider on a chosen one of the eight ck edges of a word, hold the transmit die's reset one tck1 cycle longer, which moves its words by 8 bits, delay the acknowledge on its way to the receive die, and make any lane whole bits early or late. The cases run on three Icarus processes side by side, and a case that records nothing fails.
 
-The link model stands between the dies. ``arcplate/bus.py`` runs the model for every physical lane at every code, with every lane carrying the training PRBS9 at its own offset and the clock lane between physical lanes 8 and 9. For each code it keeps the latency from sent to sampled bits and the decisions that differ from the sent bit, keyed by the sampler and the nine sent bits that end at the sampled one. All lanes carry shifts of one PRBS9, so those nine bits fix the neighbours' bits too, and for training traffic the tables give the model's decisions exactly. The link test's PRBS7 and the mission words take the entry of their own last nine bits. A decision inside a sampler's setup or hold time is an error whatever level it takes. The marker's run of zeros takes the key of nine zeros, which PRBS9 never sends, and is decided without error. The harness applies these tables bit by bit, with a channel latency of 12 bits. The parameters come from a characterisation at tt (schematic), committed as ``benches/logic/parameters_tt.json``, which ``tools/logic_parameters.py`` generates. Each lane carries a receiver offset drawn with σ = 1.96 mV (seed 17), the data receiver's sigma in rx_mismatch, and a static skew drawn within ±10 ps (seed 29) unless a case sets it.
+The link model stands between the dies. ``arcplate/bus.py`` runs the model for every physical lane at every code, with every lane carrying the training PRBS9 at its own offset and the clock lane between physical lanes 8 and 9. For each code it keeps the latency from sent to sampled bits and the decisions that differ from the sent bit, keyed by the sampler and the nine sent bits that end at the sampled one. All lanes carry shifts of one PRBS9, so those nine bits fix the neighbours' bits too, and for training traffic the tables give the model's decisions exactly. The link test's PRBS7 and the mission words take the entry of their own last nine bits. A decision inside a sampler's setup or hold time is an error whatever level it takes, and the tables keep those keys apart. The harness inverts a wrong decision. Of the decisions inside the setup or hold time on one sampler, it inverts the first at each code and then every other one, because on a sharp channel every edge falls inside that time at the codes where the clock sits on the data's edges, and inverting exactly the transitions would make the lane read the bit before, which the PRBS check passes. A code with a single such key still fails on its first decision. The marker's run of zeros takes the key of nine zeros, which PRBS9 never sends, and is decided without error. The harness applies these tables bit by bit, with a channel latency of 12 bits. The parameters come from a characterisation at tt (schematic), committed as ``benches/logic/parameters_tt.json``, which ``tools/logic_parameters.py`` generates. Each lane carries a receiver offset drawn with σ = 1.96 mV (seed 17), the data receiver's sigma in rx_mismatch, and a static skew drawn within ±10 ps (seed 29) unless a case sets it.
 
 Each lane also carries a calibration table: what its two samplers read in calibration at every trim code. It comes from the characterised receiver's offsets at codes 0 to 31 and the offset at the code where its output flips in calibration, which calibration reads as zero. A drawn lane's offset moves with that table from code 16. The bench works out each lane's trim by the logic's rule, makes the lane's decision tables at its trimmed offset, and every case that trains checks each lane's trim and flag, at the port and in the registers, against that rule. The clock receiver carries a calibration table of its own (``tables_ID_clock.hex``), and each lane's decision tables are made at the clock receiver's offset at its calibrated code. A trim code reaches a reading after a delay that a case can set, trim_delay for the data lanes and clock_trim_delay for the clock receiver. The model has no noise and no ripple in calibration, so the harness drives both samplers alike except in the case that sets them apart.
 
 A case passes only when every check in it holds. A trained lane must sit within one code of the centre of the window that the training rules take from the lane's own table. Every training that passes is followed by a mission check: numbered words sent on all 16 logical lanes for 64 word clocks must then arrive for 24 words in the same word, in lane order and as consecutive numbers that were sent. A word framed a bit off fails it, where a sequence against a reference framed the same way would count no error.
 
-.. list-table:: Logic bench cases in the signoff run of the clean-clone CI run of commit {{CI: commit}} (RTL on the model at tt, 74 cases, {{CI: failed cases}} failed)
+.. list-table:: Logic bench cases in the signoff run of the clean-clone CI run of commit 9f136a7 (RTL on the model at tt, 74 cases, 0 failed)
    :header-rows: 1
 
    * - Case
@@ -1254,16 +1254,16 @@ A case passes only when every check in it holds. A trained lane must sit within 
      - pass
    * - calibration_codes
      - every lane's trim, at the port and in TRIM, is the rule's code from its calibration table, with drawn offsets of both signs
-     - {{CI: logic calibration_codes result, trims}}
+     - pass, lanes 0 to 16 at 13 15 17 19 21 16 18 18 16 16 22 14 21 11 14 17 13
    * - quiet_while_calibrating
      - tx_d carries only zeros on every lane while rx_cal is high
-     - {{CI: logic quiet_while_calibrating result, tck1 cycles held}}
+     - pass, 2,704 tck1 cycles held
    * - trims_set_before_release
      - every lane's trim code is the rule's code when rx_cal falls
-     - {{CI: logic trims_set_before_release result}}
+     - pass
    * - trims_read_back
      - TRIM of every lane reads the port's code and a clear flag, and CLOCK_TRIM and clock_trim read the clock receiver's code by the rule with a clear flag
-     - {{CI: logic trims_read_back result}}
+     - pass, CLOCK_TRIM 11
    * - calibration_range_end
      - lanes 2 and 14 with offsets beyond the range take codes 0 and 31 with the flag set, and training passes
      - pass
@@ -1275,7 +1275,7 @@ A case passes only when every check in it holds. A trained lane must sit within 
      - pass
    * - good_lanes
      - 17 good lanes pass with no lane failed or repaired, every code within one code of its window's centre
-     - {{CI: logic good_lanes result, word clocks}}
+     - pass, 8,289 word clocks
    * - prbs_after_training
      - no error counted over 200 words of the link test's PRBS7 after training
      - pass
@@ -1308,13 +1308,13 @@ A case passes only when every check in it holds. A trained lane must sit within 
      - pass
    * - stuck_at_0_repaired, repaired_words_aligned
      - lane 5 stuck at 0 fails and is mapped out onto the spare, and the mission check holds through the repair
-     - {{CI: logic stuck_at_0_repaired result, word clocks}}
+     - pass, 8,353 word clocks
    * - transmit_reset_clears_pass
      - a reset of the transmit die alone clears pass and sets tx_reset
      - pass
    * - retrain_after_transmit_reset
      - after a reset of the transmit die that moves its words by 8 bits, a retrain passes with every lane error-free and the mission check holds, with the word phase intact
-     - pass, common offset 42 and then 34 bits
+     - pass, common offset 34 and then 42 bits
    * - transmit_reset_coarse_req0 to transmit_reset_align_req1
      - a 20 ns reset of the transmit die 1,000, 60 and 100 reference clocks into the coarse sweep, the fine sweep and alignment, once with sb_req at 0 and once at 1, ends that training with tx_reset set and without pass (or, had it passed, the mission check must hold), and the next training passes the mission check
      - pass, each ended with tx_reset
@@ -1326,7 +1326,7 @@ A case passes only when every check in it holds. A trained lane must sit within 
      - pass
    * - every_lane_bit_late
      - every lane a bit later than the bench's latency trains and passes the mission check
-     - pass, common offset 43 bits
+     - pass, common offset 35 bits
    * - neighbour_copy_fails
      - lane 5 wired to lane 4's transmitter finds no slip within 4 bits of the common frame, fails and is repaired
      - pass
@@ -1338,7 +1338,7 @@ A case passes only when every check in it holds. A trained lane must sit within 
      - pass
    * - two_stuck_repair_failed
      - lanes 3 (stuck at 0) and 12 (stuck at 1) end in repair_failed, without a time-out
-     - {{CI: logic two_stuck_repair_failed result, reference clocks}}
+     - pass, 8,338 reference clocks
    * - no_window_fails
      - lane 9 with a deskew line stuck at a delay that puts the clock on the data edges has no window, fails and is repaired
      - pass
@@ -1353,10 +1353,10 @@ A case passes only when every check in it holds. A trained lane must sit within 
      - pass
    * - odd_window_rounded
      - lanes 3 and 12 have windows with odd sums and one wrong history key beyond one edge against every key wrong beyond the other, lane 7 an even sum; each window reads back and each code equals the rounding rule's
-     - pass, lane 3 at 72 (midpoint 71), lane 12 at 63, lane 7 at 69
+     - pass, lane 3 at 71 (midpoint 70), lane 12 at 63, lane 7 at 69
    * - tie_break
      - lanes 4 and 13 have windows with odd sums and 3 history keys wrong on both samplers beyond one edge against 5 beyond the other, more failing words on each side than a 4-bit count holds; each rounds towards the 3 keys
-     - pass, lane 4 at 72 and lane 13 at 66
+     - pass, lane 4 at 71 and lane 13 at 65
    * - clock_held_low, clock_held_high
      - the forwarded clock held at either level ends training with no_clock and timeout
      - pass, 1,024 reference clocks each
@@ -1368,25 +1368,25 @@ A case passes only when every check in it holds. A trained lane must sit within 
      - pass
    * - release_edge_0_transmit_early to release_edge_7_transmit_late
      - the dividers released on each of the eight ck edges of a word, with the transmit die's reset released on either tck1 parity, train with every lane error-free and pass the mission check (16 trainings)
-     - {{CI: logic release_edge cases result, common offsets, word clocks}}
+     - pass, all 16, common offsets 34 to 48 bits, 8,271 to 8,400 word clocks
    * - clock_receiver_high, clock_receiver_low
      - a clock receiver 3 sigma (5.88 mV) above and below zero calibrates to the rule's code inside its range, and the link trains and passes the mission check
-     - {{CI: logic clock_receiver_high and clock_receiver_low results, clock codes}}
+     - pass, clock codes 8 and 23
    * - clock_beyond_reported
      - a clock receiver that no code brings through zero takes code 0 with its flag, STATUS reads done, trim_end and clock_end without pass, and the data lanes still calibrate and train with no lane failed or repaired
-     - {{CI: logic clock_beyond_reported result, STATUS}}
+     - pass, STATUS 0xe82
    * - flagged_lane_repaired
      - lane 10 beyond its trim range, with no lane failing the sweep, reads code 31 with its flag, is mapped onto the spare, and the mission check holds
-     - {{CI: logic flagged_lane_repaired result}}
+     - pass
    * - clock_trim_write_while_busy
      - CLOCK_TRIM written during the clock receiver's sweep and during the fine sweep is ignored, and the port and the register keep the calibrated code
-     - {{CI: logic clock_trim_write_while_busy result}}
+     - pass
    * - trim_response_delayed
      - every calibration reading follows a new trim code only after the longest delay that the logic allows (12 ns for the data receivers, 14 ns for the clock receiver), and every trim still comes out by the rule
-     - {{CI: logic trim_response_delayed result}}
+     - pass
    * - reset_in_clock_calibration
      - a reset while the clock receiver's sweep is at code 20 drops clock_cal and clock_hold at once, returns clock_trim (written to 5 first) to 16, lets the forwarded clock run, and leaves no output unknown
-     - {{CI: logic reset_in_clock_calibration result}}
+     - pass, 0 unknown samples
 
 The transmit-reset, reference-wait, acknowledge and late-lane cases were first run on the RTL of the last release, before any fix, and 7 of the 12 failed there (see the design failures). reset_outputs failed there as well, on 8 samples of tx_d. The common offsets and word clocks vary by a few bits and words from run to run, because each worker's cases start at another phase of refclk against the word clock. A copy of the check engine whose frame step ignores the lowest bit of the common offset (the loop bound ``index >= 1``), run once outside CI, failed every_lane_bit_late with 0 of 24 words aligned and passed every other case, because the other cases settled on even offsets. A copy with the 4-bit counts beside the window edges of the last release fails tie_break, with lane 13 at 64 in place of 65.
 
@@ -1395,7 +1395,7 @@ Training on the model
 
 The ``link_model`` bench trains all 17 lanes on the model of its own corner, in the logic bench's harness, after the characterisation. Each lane carries a static skew drawn uniformly within the design's budget of ±25 ps (seed 29) and a receiver offset drawn as above, except physical lane 1, which keeps the characterised offsets and no skew as the transistor benches' lane, and physical lane 5 is stuck at 0. The margins of the link model table are taken at lane 1's trained code. The bench prints training_word_clocks, the word clocks from the start of training to its end, only when all 16 logical lanes pass.
 
-.. list-table:: Training row in the signoff run of the clean-clone CI run of commit {{CI: commit}} (logic on the model of each corner, lane 5 stuck at 0, PRBS9)
+.. list-table:: Training row in the signoff run of the clean-clone CI run of commit 9f136a7 (logic on the model of each corner, lane 5 stuck at 0, PRBS9)
    :header-rows: 1
 
    * - Figure
@@ -1403,35 +1403,35 @@ The ``link_model`` bench trains all 17 lanes on the model of its own corner, in 
      - ss
      - ff
    * - training_word_clocks (at most 20,000)
-     - {{CI: link_model tt training_word_clocks}}
-     - {{CI: link_model ss training_word_clocks}}
-     - {{CI: link_model ff training_word_clocks}}
+     - 8,353
+     - 8,353
+     - 8,353
    * - repaired lane
-     - {{CI: link_model tt repaired lane}}
-     - {{CI: link_model ss repaired lane}}
-     - {{CI: link_model ff repaired lane}}
+     - 5
+     - 5
+     - 5
    * - codes of lanes 0 to 16, from the logic
-     - {{CI: link_model tt codes of lanes 0 to 16}}
-     - {{CI: link_model ss codes of lanes 0 to 16}}
-     - {{CI: link_model ff codes of lanes 0 to 16}}
+     - 79 68 68 74 77 – 71 71 80 75 61 65 56 59 65 76 60
+     - 74 67 67 70 73 – 69 69 74 71 62 65 59 61 65 72 62
+     - 84 68 67 77 82 – 72 73 85 78 58 64 51 55 63 79 56
    * - trim codes of lanes 0 to 16, from the logic
-     - {{CI: link_model tt trim codes of lanes 0 to 16}}
-     - {{CI: link_model ss trim codes of lanes 0 to 16}}
-     - {{CI: link_model ff trim codes of lanes 0 to 16}}
+     - 13 25 17 19 21 0 18 18 16 16 22 14 21 11 14 17 13
+     - 14 23 17 19 20 0 18 18 16 16 21 14 20 12 15 17 13
+     - 13 25 17 19 21 0 18 18 16 16 22 14 21 11 14 17 13
    * - clock receiver's trim code from the logic
-     - {{CI: link_model tt clock_trim_code}}
-     - {{CI: link_model ss clock_trim_code}}
-     - {{CI: link_model ff clock_trim_code}}
+     - 11
+     - 11
+     - 11
    * - the model's own centre code of lane 1
-     - {{CI: link_model tt model_centre_code}}
-     - {{CI: link_model ss model_centre_code}}
-     - {{CI: link_model ff model_centre_code}}
+     - 68
+     - 67
+     - 68
 
 The steps are fixed in length, so the word clocks differ from corner to corner only where the common offset is found at another bit. The stuck lane is parked at code 64 (shown as –), and its calibration reads 0 at every code, so it takes trim code 0 with the range-end flag. The spread of the codes is the drawn skew. At ff, where a code is 1.4 ps, ±25 ps covers about 36 codes.
 
 .. image:: training_trace_tt.png
 
-The trace shows the codes of all 17 lanes against word clocks in the tt run of the clean-clone CI run of commit {{CI: commit}}, with the clock step and calibration in its first {{CI: clock and calibrate steps word clocks at tt}} word clocks and each good lane's trained window at the right. At ff, where the deskew span is smallest, a lane with the characterised offset trains for static skews from −26 ps to beyond +40 ps on the model (1 ps steps, lane 1).
+The trace shows the codes of all 17 lanes against word clocks in the tt run of the clean-clone CI run of commit 9f136a7, with the clock step and calibration in its first 2,240 word clocks and each good lane's trained window at the right. At ff, where the deskew span is smallest, a lane with the characterised offset trains for static skews from −26 ps to beyond +40 ps on the model (1 ps steps, lane 1).
 
 Logic layout
 ------------
@@ -1496,35 +1496,35 @@ The constraints (``flow/arcplate_rx.sdc``, ``flow/arcplate_tx.sdc``) are in ps a
 
 Each top drives its word clock port from a copy of the divider of its own, so that no port buffer sits on the clock tree's net, and the gearboxes take their phase from a third copy on ck1, so that the clock drives clock pins only. The div_rstb window holds at the logic's port. The wire from there to the 17 dividers runs beside the ck spine, which delays ck to the same dividers, and it is not in this layout.
 
-.. list-table:: Routed logic, flow_rx and flow_tx benches (signoff run in .ci/run on a clean clone of commit {{CI: commit}}, routed logic)
+.. list-table:: Routed logic, flow_rx and flow_tx benches (signoff run in .ci/run on a clean clone of commit 9f136a7, routed logic)
    :header-rows: 1
 
    * - Figure
      - arcplate_rx
      - arcplate_tx
    * - Instances (cells, taps, ties, buffers)
-     - {{CI: flow_rx instances}}
-     - {{CI: flow_tx instances}}
+     - 22,438
+     - 3,997
    * - Cell area (µm²)
-     - {{CI: flow_rx cell area}}
-     - {{CI: flow_tx cell area}}
+     - 2,862
+     - 515
    * - Worst setup slack, slow / fast library (ps)
-     - {{CI: flow_rx setup slack slow / fast}}
-     - {{CI: flow_tx setup slack slow / fast}}
+     - 52.2 / 120.7
+     - 430.4 / 642.4
    * - Worst hold slack, slow / fast library (ps)
-     - {{CI: flow_rx hold slack slow / fast}}
-     - {{CI: flow_tx hold slack slow / fast}}
+     - 26.3 / 5.1
+     - 34.2 / 7.2
    * - Detailed-route violations (router passes, violations after the first)
-     - {{CI: flow_rx violations (passes, after the first)}}
-     - {{CI: flow_tx violations (passes, after the first)}}
+     - 0 (5, 3,545)
+     - 0 (4, 503)
    * - Power, slow / fast library (mW)
-     - {{CI: flow_rx power slow / fast}}
-     - {{CI: flow_tx power slow / fast}}
+     - 7.90 / 12.41
+     - 0.56 / 0.85
    * - Threads, wall time and CPU time of the flow (min)
-     - {{CI: flow_rx threads, wall, CPU}}
-     - {{CI: flow_tx threads, wall, CPU}}
+     - 4 then 8, 13.0, 49.1
+     - 4 then 8, 5.2, 10.8
 
-At 16 lanes of 8 Gb/s (128 Gb/s), the receive top's power is {{CI: flow_rx power over 128 Gb/s, slow / fast library}} pJ/bit and the transmit top's {{CI: flow_tx power over 128 Gb/s, slow / fast library}} pJ/bit, beside the 4 mm lane's energy at tt under Lane figures. The lane's share by block is under Lane figures: the data lane's transmitter on vddtx, its receive slice on vdd, and a sixteenth of the clock lane on each die.
+At 16 lanes of 8 Gb/s (128 Gb/s), the receive top's power is 0.062 / 0.097 pJ/bit at the slow / fast library and the transmit top's 0.004 / 0.007 pJ/bit, beside the 4 mm lane's energy at tt under Lane figures. The lane's share by block is under Lane figures: the data lane's transmitter on vddtx, its receive slice on vdd, and a sixteenth of the clock lane on each die.
 
 The slack rows of the specification hold each top on its own. The power is OpenSTA's with the flow's default switching activity, so it is a figure of the layout and not of traffic. Half of the receive top's is in combinational logic and 18% in its clock trees (report_power on the routed top at the slow library). The routed tops stay in the run folders of the signoff run and are not committed. ``tools/plot_layout.py`` drew the metal 2 to metal 7 of each final GDS below (``make layout-plots`` with the run folders of that run).
 

@@ -501,7 +501,7 @@ The slice after the receivers' offset trim was reviewed from its netlists, RTL, 
    * - T1
      - The margin and centring rows held at one mismatch seed only. Seed 61 at ss gave 0.280 UI and −3.74 ps, because its clock receiver (+5.52 mV) was untrimmed and calibration left its data receiver 1.6 steps off.
      - high
-     - The clock receiver is calibrated (T3), calibration reads the true zero (T2), and each lane bench runs at the seed that the link model finds worst among rx_mismatch's 64 at its corner, after calibration by the logic's rule. The bench prints the seed, its untrimmed offsets, codes, residuals and model margin, and the runner-up. lane_1mm keeps seed 3 (pending lane_1mm_worst_seed).
+     - The clock receiver is calibrated (T3), calibration reads the true zero (T2), and each lane bench runs at the seed that the link model finds worst among rx_mismatch's 64 at its corner, after calibration by the logic's rule. The bench prints the seed, its untrimmed offsets, codes, residuals and model margin, and the runner-up. lane_1mm runs at its own worst seed too.
      - lane_4mm at every corner (sampling_margin, centre_error and the selection lines), ``tests/test_lane_bench.py`` (the selection in both orders, ties, garbled tables), ``make mission-data`` (seed 22 at ss).
    * - T2
      - Calibration cut the divider's current, which moved vm, so it read zero 0.25 to 1.12 mV off and left residuals of 1.4 to 1.6 steps.
@@ -572,10 +572,10 @@ The plan revised after the trimmed receiver was read against the built RTL, netl
    * - U3
      - Offsets at 32 codes for 64 seeds in every lane run would cost 38 to 77 CPU minutes in CI.
      - high
-     - Each seed's threshold comes from one node sweep at the untrimmed code and its offsets and held node at every code from one DC sweep of the code in quarter steps ({{CI: lane_4mm selection_cpu_s at tt, ss, ff}}), and the model ranks the seeds.
+     - Each seed's threshold comes from one node sweep at the untrimmed code and its offsets at every code from one DC sweep of the code in whole steps, with the held node on the hold's tap (61.5, 44.0 and 63.1 CPU seconds at tt, ss and ff in the clean-clone CI run of commit 9f136a7), and the model ranks the seeds.
      - lane_4mm (selection_cpu_s), the run-time table.
    * - U5
      - Moving the lane to a worse seed could let met rows drop to the pending list while CI passes.
      - medium
-     - lane_4mm moved to its worst seed only with the repairs that keep sampling_margin and centre_error met there at every corner ({{CI: lane_4mm seed, margin and centre error at tt, ss, ff}}). lane_1mm stays at seed 3 until training on the 1 mm model passes at its worst seed (pending lane_1mm_worst_seed).
+     - lane_4mm moved to its worst seed only with the repairs that keep sampling_margin and centre_error met there at every corner (seed 25 at tt with 0.408 UI and −0.61 ps, seed 5 at ss with 0.331 UI and +0.46 ps, seed 17 at ff with 0.414 UI and +1.23 ps, in the clean-clone CI run of commit 9f136a7). lane_1mm runs at its own worst seed with both receivers calibrated, once the logic bench's channel drew the decisions inside a sampler's aperture instead of inverting them.
      - lane_4mm and lane_1mm in CI.

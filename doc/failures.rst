@@ -64,7 +64,7 @@ Receiver left on its balance point after calibration
    When cal fell the node stayed where the hold had left it, on the threshold. A block deck at ss with seed 3 stayed within 0.75 mV of vm for 6 ns and then went high with the line at 0, until the line's first falling edge (design review finding T4). Fix: a one-shot of about 0.7 ns from cal's falling edge (100 kΩ and 10 fF, an inverter and a NOR) pulls the node onto vl, the level of the quiet line's zeros. The rx_calibration bench runs the sweep, the exit and 48 bits of PRBS7 at every corner at seeds 3 and 61.
 
 Calibration code up to a step above zero
-   The logic takes the first code that reads 0, so with the hold on the middle of vh and vl the residual lay between 0 and that code's own step: 1.058, 1.587 and 0.713 steps at tt, ss and ff over seeds 3 and 61 (rx_calibration). Fix: the hold's tap sits 0.7% of vh − vl below the middle, about half a step, so the rule rounds to the nearest code. The residual fell to 0.013 to 0.34 steps at seed 3 and 0.110 and 0.626 steps at seed 61 at ss and ff. Seed 61 at tt still reads 1.058 steps, because its step from code 15 to 16 is 1.3 mV, 1.8 mean steps, where bit 4's units stand against bits 0 to 3 under mismatch. No reference can round a step that wide, so the row stays open (pending rx_calibration_residual).
+   The logic takes the first code that reads 0, so with the hold on the middle of vh and vl the residual lay between 0 and that code's own step: 1.058, 1.587 and 0.713 steps at tt, ss and ff over seeds 3 and 61 (rx_calibration). Fix: the hold's tap sits 0.7% of vh − vl below the middle, about half a step, so the rule rounds to the nearest code. The residual fell to 0.013 to 0.34 steps at seed 3 and 0.110 and 0.626 steps at seed 61 at ss and ff. Seed 61 at tt still reads 1.058 steps, because its step from code 15 to 16 is 1.3 mV, 1.8 mean steps, where bit 4's units stand against bits 0 to 3 under mismatch. No reference can round a step that wide, so the row stays open (pending rx_calibration_residual). Over all 64 seeds of the seed sweep of commit 9f136a7 the step from code 15 to 16 averages 1.3 mean steps with a spread (one sigma) of 0.6 at every corner, against 0.4 for the step from 7 to 8, and it reaches 2.75 mean steps at tt. With the rule as built the residual exceeds one step for 3 of the 128 receivers at tt (worst 1.29 steps, seed 25's data receiver, which lane_4mm and lane_1mm run at tt), none at ss (worst 0.95) and one at ff (1.43, seed 22). Splitting bit 4 into units beside the lower bits would cut that spread by about the square root of two, not enough at 2.4 sigma, so the next attempt is a trim whose units carry less mismatch (more fins behind more degeneration) as well as a segmented top.
 
 A trim step turned back
    Seed 22's clock receiver at tt falls 0.039 mV from code 15 to 16, and seed 56's at ss 0.06 mV from code 23 to 24. The characterisation, the bus model and the model refused any step that did not rise, so lane_4mm failed at tt at its worst seed. Fix: a step back of less than half the mean step is accepted as calibration takes it, and a reversed or swapped table still fails.
@@ -232,7 +232,7 @@ Seed code sweep lost its operating point at ff
 
 Training on the 1 mm model two codes off centre
    With the clock receiver calibrated by the logic, training on the 1 mm model at tt set lanes 6, 9 and 14 two codes off their window centres against the one code that the training case allows (clean-clone CI run of commit 8155add, clock trim 11), so lane_1mm failed before its transistor run.
-   Cause: the logic bench's channel rendered every wrong decision as an inverted bit. On the 1 mm trace the edges are sharp, so at the two codes where the clock sits on the data's edges every edge falls inside the sampler's setup or hold time and every transition key is marked wrong; inverting exactly the transitions makes the lane read the bit before, which the self-synchronising PRBS check passes. The logic saw lane 6's window as 44 to 101 where the model's is 44 to 98. Fix: the decision tables carry the violated decisions' keys beside the wrong ones, and the channel (the harness and its Python twin) draws such a decision from a fixed pseudo-random sequence, since a decision inside the aperture goes either way; a case that writes its own masks keeps its keys inverted. lane_1mm at tt then trained at its worst seed, 25, with both receivers calibrated (8,353 word clocks) and gave 0.4247 UI and −0.55 ps (run of this change in a working tree, schematic).
+   Cause: the logic bench's channel rendered every wrong decision as an inverted bit. On the 1 mm trace the edges are sharp, so at the two codes where the clock sits on the data's edges every edge falls inside the sampler's setup or hold time and every transition key is marked wrong; inverting exactly the transitions makes the lane read the bit before, which the self-synchronising PRBS check passes. The logic saw lane 6's window as 44 to 101 where the model's is 44 to 98. Attempt 1 drew each decision inside the aperture from a fixed pseudo-random sequence. The 1 mm training then passed, but a key that the model marks wrong once at a window's edge was missed half the time, and at ss with the data 25 ps early (a recorded mission-data run) the logic took lane 1's window as 63 to 89 where the model's is 63 to 88 and trained code 76, a code above the window's centre, which left a centre error of −4.53 ps. Fix: the decision tables carry the violated decisions' keys beside the wrong ones, and the channel (the harness and its Python twin) inverts the first such decision on each sampler at each code and then every other one, so a lone key still fails at once while a code whose every edge is violated reads half its transitions wrong. A case that writes its own masks keeps its keys inverted. Training on the models of the recorded runs then gave code 75 for the −25 ps run, 67 at tt (the model's centre, against 68 before) and the codes of the other lane runs unchanged (1 mm at its worst seed, 25: code 68), and the logic bench's 74 cases passed.
 
 Link model
 ----------

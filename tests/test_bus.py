@@ -611,22 +611,53 @@ def test_violation_table_known_keys_and_a_subset_of_the_wrong_ones():
     assert all((key & 1) != (key >> 1 & 1) for key in range(bus.KEYS) if inside[0] >> key & 1)
 
 
-def test_channel_draws_violated_decisions_so_that_a_check_sees_them():
+def test_channel_alternates_violated_decisions_so_that_a_check_sees_them():
     # every transition key wrong on both samplers: inverted, the lane reads as the bit before
-    sent = np.array(bus.lane_bits(3, 320), dtype=np.int8)
+    sent = np.array(bus.lane_bits(3, 400), dtype=np.int8)
     transitions = sum(1 << key for key in range(bus.KEYS) if (key & 1) != (key >> 1 & 1))
     tables = flat_tables()
     tables[3]["masks"][0] = [transitions, transitions]
     channel = bus.Channel(tables, base=24)
-    _, received = run(channel, 40)
-    assert received[3][60:300] == list(sent[60 - 25:300 - 25])
-    # drawn, about half of the transitions read wrong against both latencies
+    _, received = run(channel, 50)
+    assert received[3][60:380] == list(sent[60 - 25:380 - 25])
+    # violated, the first on each sampler is wrong and then every other one
     tables[3]["violated"] = [[transitions, transitions]] + [[0, 0]] * 3
     channel = bus.Channel(tables, base=24)
-    _, received = run(channel, 40)
+    _, received = run(channel, 50)
+    keys = bus.history_keys(sent)
+    count = [0, 0]
+    for index in range(24 + bus.HISTORY - 1, 400):
+        source = index - 24
+        if transitions >> int(keys[source]) & 1:
+            count[index % 2] += 1
+            assert received[3][index] == sent[source] ^ (count[index % 2] % 2)
+        else:
+            assert received[3][index] == sent[source]
     for delay in (24, 25):
-        wrong = sum(received[3][index] != sent[index - delay] for index in range(60, 300))
-        assert 40 < wrong < 90
+        assert sum(received[3][index] != sent[index - delay] for index in range(60, 380)) > 50
+
+
+def test_channel_starts_the_alternation_again_at_a_new_code():
+    # one violated key at code 1: its first time after every change of code is wrong
+    sent = bus.lane_bits(0, 8 * 400)
+    keys = bus.history_keys(np.array(sent, dtype=np.int8))
+    tables = flat_tables()
+    tables[0]["masks"][1] = [1 << int(keys[300]), 0]
+    tables[0]["violated"] = [[0, 0], [1 << int(keys[300]), 0], [0, 0], [0, 0]]
+    channel = bus.Channel(tables, base=24)
+    received = []
+    streams = [bus.lane_bits(lane, 8 * 400) for lane in range(bus.LANES)]
+    for cycle in range(400):
+        codes = [0 if 200 <= cycle < 204 else 1] * bus.LANES
+        words = [int("".join(str(int(bit)) for bit in stream[8 * cycle:8 * cycle + 8][::-1]), 2) for stream in streams]
+        out = unpack(channel.step(pack(words), codes))
+        received += [(out[0] >> bit) & 1 for bit in range(8)]
+    hits = [index for index in range(24 + bus.HISTORY, 8 * 400) if index % 2 == 0 and keys[index - 24] == keys[300]
+            and not 8 * 200 <= index < 8 * 204]
+    wrong = [received[index] != sent[index - 24] for index in hits]
+    # code 0 between the second and third time starts the alternation again
+    assert len(hits) >= 3 and hits[1] < 8 * 200 <= hits[2]
+    assert wrong[:3] == [True, False, True]
 
 
 def test_tables_carry_violation_masks_through_save_load_and_hex(tmp_path):

@@ -135,12 +135,12 @@ module logic_harness
 
   // channel: received bit j of a lane is sent bit j - BASE - extra - latency(code),
   // inverted where the lane's table marks the sampler and the nine sent bits
-  // ending at it, and where the decision fell inside the sampler's setup or
-  // hold time a bit of a pseudo-random sequence instead, since such a
-  // decision goes either way (inverted, a lane whose clock sits on every edge
-  // would read as the bit before, which the PRBS check passes); coin is a
-  // 32-bit Galois shift register on the CRC-32 polynomial, as arcplate.bus
-  // runs it. While rx_cal holds a lane's receiver, each sampler takes
+  // ending at it. A decision inside the sampler's setup or hold time goes
+  // either way, so of those on one sampler the first at a lane's code is
+  // inverted and then every other one, as arcplate.bus does: inverted every
+  // time, a lane whose clock sits on every data edge would read as the bit
+  // before, which the PRBS check passes. right_next marks the samplers whose
+  // next such decision is right. While rx_cal holds a lane's receiver, each sampler takes
   // the sign of the offset at the lane's trim code from the calibration
   // masks (bit k for code k, even and odd sampler by the bit's parity as in
   // the decision masks), whatever was sent, and that reading follows a new
@@ -155,7 +155,8 @@ module logic_harness
   logic clean [PHYS_LANES*CODES];
   logic [31:0] masks [PHYS_LANES*CODES*2*PIECES];
   logic [31:0] violated [PHYS_LANES*CODES*2*PIECES];
-  logic [31:0] coin;
+  logic [2*PHYS_LANES-1:0] right_next;
+  logic [CODE_BITS-1:0] last_code [PHYS_LANES];
   logic [31:0] calibration [PHYS_LANES*2];
   logic [DEPTH-1:0] history [PHYS_LANES];
   logic [STREAM-1:0] stream [PHYS_LANES];
@@ -186,24 +187,21 @@ module logic_harness
   initial trim_seen = {PHYS_LANES{TRIM_MIDDLE}};
   always @(trim) trim_seen <= #(trim_delay) trim;
 
-  function automatic logic [31:0] coin_step(logic [31:0] state);
-    return {state[30:0], 1'b0} ^ (state[31] ? 32'h04C11DB7 : 32'h0);
-  endfunction
-
   initial begin
-    coin = 32'h1D872B41;
     received_count = 0;
     rx_q = '0;
     for (int lane = 0; lane < PHYS_LANES; lane++) begin
       history[lane] = '0;
       stream[lane] = '0;
+      last_code[lane] = '0;
     end
+    right_next = '0;
   end
 
   always @(negedge tck1) tx_held <= tx_d;
 
   always @(posedge tck1) begin : channel
-    int first, entry, source, piece;
+    int first, entry, source, piece, side, toggle;
     logic [DEPTH-1:0] bits;
     logic [HALF-1:0] word;
     logic [HALF+7:0] keys;
@@ -215,25 +213,25 @@ module logic_harness
       bits = {tx_held[source*HALF +: HALF], history[lane][DEPTH-1:HALF]};
       history[lane] = bits;
       entry = lane * CODES + code[lane*CODE_BITS +: CODE_BITS];
+      if (code[lane*CODE_BITS +: CODE_BITS] != last_code[lane]) begin
+        last_code[lane] = code[lane*CODE_BITS +: CODE_BITS];
+        right_next[2*lane +: 2] = 2'b00;
+      end
       first = DEPTH - HALF - BASE - $signed(extra_bits[lane*8 +: 8]) - latency[entry];
       word = bits[first +: HALF];
       // the masks in 32-bit pieces, because Icarus copies a whole vector to select one bit of it
       if (!clean[entry]) begin
         keys = bits[first - 8 +: HALF + 8];
         piece = 2 * PIECES * entry;
-        for (int bit_index = 0; bit_index < HALF; bit_index += 2) begin
+        for (int bit_index = 0; bit_index < HALF; bit_index++) begin
           key = keys[bit_index +: 9];
-          if (violated[piece + key[8:5]][key[4:0]]) begin
-            coin = coin_step(coin);
-            word[bit_index] = coin[31];
+          side = piece + (bit_index % 2) * PIECES + key[8:5];
+          toggle = 2 * lane + bit_index % 2;
+          if (violated[side][key[4:0]]) begin
+            word[bit_index] ^= !right_next[toggle];
+            right_next[toggle] = !right_next[toggle];
           end else
-            word[bit_index] ^= masks[piece + key[8:5]][key[4:0]];
-          key = keys[bit_index + 1 +: 9];
-          if (violated[piece + PIECES + key[8:5]][key[4:0]]) begin
-            coin = coin_step(coin);
-            word[bit_index + 1] = coin[31];
-          end else
-            word[bit_index + 1] ^= masks[piece + PIECES + key[8:5]][key[4:0]];
+            word[bit_index] ^= masks[side][key[4:0]];
         end
       end
       if (rx_cal[lane]) begin

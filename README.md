@@ -28,49 +28,51 @@ The clock leaves through a copy of the serializer's last stage half a UI after t
 
 ## Results
 
-All figures come from `signoff run signoff/arcplate.toml` in `.ci/run` on a clean clone with an empty HOME. Transistor figures are from ngspice on the schematic with estimated junction areas and wire loads. The lane has no layout on this kit, so no transistor figure is from an extracted netlist. The logic's slack and route figures are from its routed layout, timed on extracted parasitics. Corners are tt (0.70 V, 25 °C, passives nominal), ss (0.665 V, 105 °C, passives +15%) and ff (0.735 V, 0 °C, passives −15%).
+The table's figures come from the clean-clone CI run of commit 9f136a7 (`signoff run signoff/arcplate.toml` in `.ci/run` on a clean clone with an empty HOME), which ended SIGNOFF OPEN. Transistor figures are from ngspice on the schematic with estimated junction areas and wire loads. The lane has no layout on this kit, so no transistor figure is from an extracted netlist. The logic's slack and route figures are from its routed layout, timed on extracted parasitics. Corners are tt (0.70 V, 25 °C, passives nominal), ss (0.665 V, 105 °C, passives +15%) and ff (0.735 V, 0 °C, passives −15%).
 
-The lane benches send PRBS7 words through the whole lane, with both neighbours of the data and clock traces switching with the victim's data, and with both receivers and their bias at the mismatch seed that the link model finds worst among rx_mismatch's 64 at the bench's corner, once calibration by the logic's rule has trimmed both. lane_1mm keeps seed 3 with the clock receiver untrimmed (pending lane_1mm_worst_seed). The neighbours send the data that the link model finds worst for the compared bits among shifts of the victim's PRBS7 and 256 records of random data, and lane_4mm carries 25 ps of data-to-clock skew at ss (data late) and at ff (data early), the edge of the budget that training must accept. Both apply the deskew and trim codes that the training logic finds on the link model of their own corner, lane_4mm after calibrating the model against the transistor lane. A run of 136 or 144 compared bits shows that the lane carries data. It says nothing about a low error rate.
+The lane benches send PRBS7 words through the whole lane, with both neighbours of the data and clock traces switching with the victim's data, and with both receivers and their bias at the mismatch seed that the link model finds worst among rx_mismatch's 64 at the bench's corner, once calibration by the logic's rule has trimmed both. The neighbours send the data that the link model finds worst for the compared bits among shifts of the victim's PRBS7 and 256 records of random data, and lane_4mm carries 25 ps of data-to-clock skew at ss (data late) and at ff (data early), the edge of the budget that training must accept. Both apply the deskew and trim codes that the training logic finds on the link model of their own corner, lane_4mm after calibrating the model against the transistor lane. A run of 136 or 144 compared bits shows that the lane carries data. It says nothing about a low error rate.
 
 | Row (limit) | tt | ss | ff | Source and run |
 |---|---|---|---|---|
-| PRBS7 errors, 4 mm (0) | {{CI: lane_4mm tt errors of bits}} | {{CI: lane_4mm ss errors of bits}} | {{CI: lane_4mm ff errors of bits}} | schematic, lane_4mm |
-| PRBS7 errors, 1 mm (0, tt) | {{CI: lane_1mm tt errors of bits}} |  |  | schematic, lane_1mm |
-| Mismatch seed of both receivers, the model's worst of 64 after calibration | {{CI: lane_4mm tt seed}} | {{CI: lane_4mm ss seed}} | {{CI: lane_4mm ff seed}} | model and schematic, lane_4mm |
-| Sampling margin, 4 mm, the model's worst of legal shifts and 256 random records, skew 0, +25, −25 ps (at least 0.30 UI) | {{CI: lane_4mm tt margin_ui}} | {{CI: lane_4mm ss margin_ui}} | {{CI: lane_4mm ff margin_ui}} | schematic, lane_4mm |
-| Deskew code from the training logic, centre error, 4 mm (at most ±3 ps) | {{CI: lane_4mm tt code, centre_error_ps}} | {{CI: lane_4mm ss code, centre_error_ps}} | {{CI: lane_4mm ff code, centre_error_ps}} | logic on the model, schematic, lane_4mm |
-| Trim codes from the logic, data and clock receiver, offsets left there | {{CI: lane_4mm tt trim codes, residuals}} | {{CI: lane_4mm ss trim codes, residuals}} | {{CI: lane_4mm ff trim codes, residuals}} | logic on the model, schematic, lane_4mm |
-| Duty-cycle error of ck and ckb at the samplers | {{CI: lane_4mm tt duty_error_ps}} | {{CI: lane_4mm ss duty_error_ps}} | {{CI: lane_4mm ff duty_error_ps}} | schematic, lane_4mm |
-| Sampling margin, deskew code from the logic, centre error, 1 mm, seed 3, clock receiver untrimmed | {{CI: lane_1mm tt margin_ui, code, centre_error_ps}} |  |  | schematic, lane_1mm |
-| Model margin over the compared bits, no offset fitted | {{CI: lane_4mm tt model_margin_ui}} | {{CI: lane_4mm ss model_margin_ui}} | {{CI: lane_4mm ff model_margin_ui}} | model, lane_4mm |
-| Model against transistors (at most 20%) | {{CI: lane_4mm tt agreement_pct}} | {{CI: lane_4mm ss agreement_pct}} | {{CI: lane_4mm ff agreement_pct}} | model and schematic, lane_4mm |
-| Model's worst setup and hold slack less the transistors', no offset fitted (each within ±2 ps) | {{CI: lane_4mm tt model_setup_error_ps / model_hold_error_ps}} | {{CI: lane_4mm ss model_setup_error_ps / model_hold_error_ps}} | {{CI: lane_4mm ff model_setup_error_ps / model_hold_error_ps}} | model and schematic, lane_4mm |
-| Clock-to-data offset fitted to the transistors, less the skew (within ±1 ps) | {{CI: lane_4mm tt clock_offset_fit_ps}} | {{CI: lane_4mm ss clock_offset_fit_ps}} | {{CI: lane_4mm ff clock_offset_fit_ps}} | model and schematic, lane_4mm |
-| Receiver output against the line after calibration, seeds 3 and 61 (0 mismatches) | {{CI: rx_calibration tt mismatches of bits}} | {{CI: rx_calibration ss mismatches of bits}} | {{CI: rx_calibration ff mismatches of bits}} | schematic, rx_calibration |
-| Data receiver's offset left by calibration, worst of seeds 3 and 61 (at most one mean step) | {{CI: rx_calibration tt residual_steps}} | {{CI: rx_calibration ss residual_steps}} | {{CI: rx_calibration ff residual_steps}} | schematic, rx_calibration |
-| Training of 17 lanes with clock and offset calibration, one repaired onto the spare (at most 20,000 word clocks) | {{CI: link_model tt training_word_clocks}} | {{CI: link_model ss training_word_clocks}} | {{CI: link_model ff training_word_clocks}} | logic on the model, link_model |
-| Failed cases of the logic bench (0), of 74 | {{CI: logic tt failures}} |  |  | RTL on the model at tt, logic |
-| Outputs unknown after reset (0) | {{CI: logic tt reset_unknowns}} |  |  | RTL in Icarus, logic |
-| Setup slack, receive top, slow / fast library, 5% derate (at least 0) | {{CI: flow_rx tt setup slack slow / fast}} |  |  | routed logic, flow_rx |
-| Hold slack, receive top, slow / fast library, 5% derate (at least 0) | {{CI: flow_rx tt hold slack slow / fast}} |  |  | routed logic, flow_rx |
-| Detailed-route violations, receive top (0) | {{CI: flow_rx tt route_violations}} |  |  | routed logic, flow_rx |
-| Setup slack, transmit top, slow / fast library, 5% derate (at least 0) | {{CI: flow_tx tt setup slack slow / fast}} |  |  | routed logic, flow_tx |
-| Hold slack, transmit top, slow / fast library, 5% derate (at least 0) | {{CI: flow_tx tt hold slack slow / fast}} |  |  | routed logic, flow_tx |
-| Detailed-route violations, transmit top (0) | {{CI: flow_tx tt route_violations}} |  |  | routed logic, flow_tx |
-| Margin at an estimated 1e-15, random data (stretch 0.20 UI) | {{CI: link_model tt margin_1e15_ui}} | {{CI: link_model ss margin_1e15_ui}} | {{CI: link_model ff margin_1e15_ui}} | model estimate, link_model |
-| Centre error of the trained code on random data, lane 1 with no skew | {{CI: link_model tt random_centre_error_ps}} | {{CI: link_model ss random_centre_error_ps}} | {{CI: link_model ff random_centre_error_ps}} | model, link_model |
-| 80 mV step delay, worst of 64 seeds, untrimmed (at most 50 ps) | {{CI: rx_mismatch tt delay_ps}} | {{CI: rx_mismatch ss delay_ps}} | {{CI: rx_mismatch ff delay_ps}} | schematic, rx_mismatch |
-| Held-state flips under a 30 mV supply step (0) | {{CI: rx_supply tt flips}} | {{CI: rx_supply ss flips}} | {{CI: rx_supply ff flips}} | schematic, rx_supply |
-| Held-state flips on the receive die's supply network, neighbours switching (0) | {{CI: rx_noise tt flips}} | {{CI: rx_noise ss flips}} | {{CI: rx_noise ff flips}} | schematic, rx_noise |
-| Deskew range (at least 0.5 UI, goal 1.4 UI) | {{CI: deskew tt range_ui}} | {{CI: deskew ss range_ui}} | {{CI: deskew ff range_ui}} | schematic, deskew |
-| Deskew largest step (at most 4 ps), backward steps (0) | {{CI: deskew tt max_step_ps, backward_steps}} | {{CI: deskew ss max_step_ps, backward_steps}} | {{CI: deskew ff max_step_ps, backward_steps}} | schematic, deskew |
-| Deskew PRBS7 pattern jitter (at most 3 ps) | {{CI: deskew tt jitter_ps}} | {{CI: deskew ss jitter_ps}} | {{CI: deskew ff jitter_ps}} | schematic, deskew |
-| Energy with a sixteenth of the clock lane, 4 mm (at most 0.6, stretch 0.4 pJ/bit, tt) | {{CI: lane_4mm tt energy_pj_per_bit}} | {{CI: lane_4mm ss energy_pj_per_bit}} | {{CI: lane_4mm ff energy_pj_per_bit}} | schematic, lane_4mm |
-| Energy, 1 mm | {{CI: lane_1mm tt energy_pj_per_bit}} | | | schematic, lane_1mm |
+| PRBS7 errors, 4 mm (0) | 0 of 136 | 0 of 136 | 0 of 136 | schematic, lane_4mm |
+| PRBS7 errors, 1 mm (0, tt) | 0 of 144 |  |  | schematic, lane_1mm |
+| Mismatch seed of both receivers, the model's worst of 64 after calibration | 25 | 5 | 17 | model and schematic, lane_4mm |
+| Sampling margin, 4 mm, the model's worst of legal shifts and 256 random records, skew 0, +25, −25 ps (at least 0.30 UI) | 0.408 UI | 0.331 UI | 0.414 UI | schematic, lane_4mm |
+| Deskew code from the training logic, centre error, 4 mm (at most ±3 ps) | 68, −0.61 ps | 59, +0.46 ps | 85, +1.23 ps | logic on the model, schematic, lane_4mm |
+| Trim codes from the logic, data and clock receiver, offsets left there | 16 / 17, +0.99 / −0.47 mV | 15 / 14, −0.36 / +0.16 mV | 19 / 16, +0.28 / +0.51 mV | logic on the model, schematic, lane_4mm |
+| Duty-cycle error of ck and ckb at the samplers | −1.16 ps | +0.84 ps | −1.32 ps | schematic, lane_4mm |
+| Sampling margin, deskew code from the logic, centre error, 1 mm, the model's worst seed, both receivers calibrated | 0.425 UI, 68, −0.55 ps |  |  | schematic, lane_1mm |
+| Model margin over the compared bits, no offset fitted | 0.406 UI | 0.323 UI | 0.409 UI | model, lane_4mm |
+| Model against transistors (at most 20%) | 0.4% | 2.4% | 1.4% | model and schematic, lane_4mm |
+| Model's worst setup and hold slack less the transistors', no offset fitted (each within ±2 ps) | −0.22 / −1.29 ps | **+2.90** / −0.98 ps | +0.25 / −0.70 ps | model and schematic, lane_4mm |
+| Clock-to-data offset fitted to the transistors, less the skew (within ±1 ps) | **−1.59 ps** | −0.11 ps | **−1.07 ps** | model and schematic, lane_4mm |
+| Receiver output against the line after calibration, seeds 3 and 61 (0 mismatches) | 0 of 112 | 0 of 112 | 0 of 112 | schematic, rx_calibration |
+| Data receiver's offset left by calibration, worst of seeds 3 and 61 (at most one mean step) | **1.058** | 0.110 | 0.626 | schematic, rx_calibration |
+| Training of 17 lanes with clock and offset calibration, one repaired onto the spare (at most 20,000 word clocks) | 8,353 | 8,353 | 8,353 | logic on the model, link_model |
+| Failed cases of the logic bench (0), of 74 | 0 |  |  | RTL on the model at tt, logic |
+| Outputs unknown after reset (0) | 0 |  |  | RTL in Icarus, logic |
+| Setup slack, receive top, slow / fast library, 5% derate (at least 0) | 52.2 ps / 120.7 ps |  |  | routed logic, flow_rx |
+| Hold slack, receive top, slow / fast library, 5% derate (at least 0) | 26.3 ps / 5.1 ps |  |  | routed logic, flow_rx |
+| Detailed-route violations, receive top (0) | 0 |  |  | routed logic, flow_rx |
+| Setup slack, transmit top, slow / fast library, 5% derate (at least 0) | 430.4 ps / 642.4 ps |  |  | routed logic, flow_tx |
+| Hold slack, transmit top, slow / fast library, 5% derate (at least 0) | 34.2 ps / 7.2 ps |  |  | routed logic, flow_tx |
+| Detailed-route violations, transmit top (0) | 0 |  |  | routed logic, flow_tx |
+| Margin at an estimated 1e-15, random data (stretch 0.20 UI) | 0.364 UI | 0.267 UI | 0.368 UI | model estimate, link_model |
+| Centre error of the trained code on random data, lane 1 with no skew | +0.48 ps | −0.64 ps | +0.51 ps | model, link_model |
+| 80 mV step delay, worst of 64 seeds, untrimmed (at most 50 ps) | 25.9 ps | 40.0 ps | 18.2 ps | schematic, rx_mismatch |
+| Held-state flips under a 30 mV supply step (0) | 0 | 0 | 0 | schematic, rx_supply |
+| Held-state flips on the receive die's supply network, neighbours switching (0) | 0 | 0 | 0 | schematic, rx_noise |
+| Deskew range (at least 0.5 UI, goal 1.4 UI) | 2.07 UI | 3.19 UI | 1.40 UI | schematic, deskew |
+| Deskew largest step (at most 4 ps), backward steps (0) | 2.43 ps, 0 | 3.52 ps, 0 | 1.89 ps, 0 | schematic, deskew |
+| Deskew PRBS7 pattern jitter (at most 3 ps) | 1.20 ps | 2.44 ps | 1.79 ps | schematic, deskew |
+| Energy with a sixteenth of the clock lane, 4 mm (at most 0.6, stretch 0.4 pJ/bit, tt) | 0.242 pJ/bit | 0.190 pJ/bit | 0.306 pJ/bit | schematic, lane_4mm |
+| Energy, 1 mm | 0.155 pJ/bit | | | schematic, lane_1mm |
 
-The 1e-15 figure is an estimate from Gaussian tails with the receiver's node noise (ngspice .noise at each corner), 0.50 ps rms of random jitter from the 100 stages that the data or the clock passes alone at an assumed 0.05 ps a stage, and the supply-noise study's margin loss (0.96 ps at tt, 3.06 ps at ss and ff) taken off every slack, over ten records of 4,096 random bits on the victim and all four neighbours (fixed seeds) at the code that the training logic found. It meets the stretch goal at ss since training runs on PRBS9. Energy is held at the typical corner only, and the other corners are printed for reference. The training row trains all 17 lanes with lane 5 stuck at 0 and every lane but lane 1 skewed by up to ±25 ps, and is printed only when all 16 logical lanes pass. Each logic top is routed by the kit's stock OpenROAD flow in a bench of its own, from nothing on every run, and timed on its extracted parasitics with the slow and the fast library one at a time. The receive top holds {{CI: flow_rx instances and area}} and the transmit top {{CI: flow_tx instances and area}} (flow_rx, flow_tx, routed logic). The rx_noise bench's flips, the deskew line's pattern jitter (the budget line of the timing budget) and the trained code's centre error are locked rows at every corner.
+Three rows miss their limits in that run (the figures in bold). They are unmet and are on the pending list in `signoff/pending`: the data receiver's residual after calibration at tt, 1.058 steps at seed 61 (rx_calibration_residual), the model's setup slack error at ss, +2.90 ps against ±2 ps (model_setup_4mm), and the fitted clock-to-data offset at tt and ff, −1.59 and −1.07 ps against ±1 ps (clock_offset_fit_4mm). Every other row that has a limit is met.
 
-Both receivers of every lane have a 5-bit offset trim, which training calibrates first. In calibration the receiver's divider keeps running, its feedback's rails open, and the node is held on the tap of a 40 kΩ pair across vh and vl, half a trim step below their middle, so that the first code whose output reads 0 is the code nearest the receiver's zero. As cal falls a one-shot pulls the node onto vl, the quiet line's level. The rx_calibration bench runs that sweep, the exit and PRBS7 at seeds 3 and 61 at every corner. The data receiver at seed 61 at tt is still left 1.058 mean steps off, because its step from code 15 to 16 is 1.8 mean steps wide under mismatch (pending rx_calibration_residual). Recorded runs of lane_4mm at ss outside CI are in the datasheet's Lane figures ({{CI: mission-data summary}}).
+The 1e-15 figure is an estimate from Gaussian tails with the receiver's node noise (ngspice .noise at each corner), 0.50 ps rms of random jitter from the 100 stages that the data or the clock passes alone at an assumed 0.05 ps a stage, and the supply-noise study's margin loss (0.96 ps at tt, 3.06 ps at ss and ff) taken off every slack, over ten records of 4,096 random bits on the victim and all four neighbours (fixed seeds) at the code that the training logic found. It meets the stretch goal at ss since training runs on PRBS9. Energy is held at the typical corner only, and the other corners are printed for reference. The training row trains all 17 lanes with lane 5 stuck at 0 and every lane but lane 1 skewed by up to ±25 ps, and is printed only when all 16 logical lanes pass. Each logic top is routed by the kit's stock OpenROAD flow in a bench of its own, from nothing on every run, and timed on its extracted parasitics with the slow and the fast library one at a time. The receive top holds 22,438 instances in 2,862 µm² and the transmit top 3,997 in 515 µm² (flow_rx, flow_tx, routed logic). The rx_noise bench's flips, the deskew line's pattern jitter (the budget line of the timing budget) and the trained code's centre error are locked rows at every corner.
+
+Both receivers of every lane have a 5-bit offset trim, which training calibrates first. In calibration the receiver's divider keeps running, its feedback's rails open, and the node is held on the tap of a 40 kΩ pair across vh and vl, half a trim step below their middle, so that the first code whose output reads 0 is the code nearest the receiver's zero. As cal falls a one-shot pulls the node onto vl, the quiet line's level. The rx_calibration bench runs that sweep, the exit and PRBS7 at seeds 3 and 61 at every corner. The data receiver at seed 61 at tt is still left 1.058 mean steps off, because its step from code 15 to 16 is 1.8 mean steps wide under mismatch (pending rx_calibration_residual). Recorded runs of lane_4mm at ss outside CI, made on the code of commit ee21d93 before the clock receiver was calibrated, are in the datasheet's Lane figures. Three random neighbour records gave 0.324 to 0.347 UI there, and seed 7's centre error of −3.14 ps misses 3 ps (pending mission_data_records).
 
 `signoff run` plants four faults, and each is caught: a mistyped resistor in rx_bias's VH divider fails rx_delay_mismatch, the second bit-6 block of the deskew line on the wrong code polarity makes training fail at ff, a repair count that stops at one lane fails the logic bench's case with two stuck lanes, and a sideband output budget with a zero too many in the transmit top's constraints gives the routed transmit top a setup slack of −2.25 ns at the slow library, which only flow_tx reruns.
 
@@ -88,7 +90,7 @@ The eye is out minus outb at the samplers' inputs, folded on the ck rising edges
 
 ### How lane_4mm calibrates the model and picks its seed and neighbours
 
-Before the transistor run the bench measures, for every one of rx_mismatch's 64 seeds, both receivers' thresholds in one node sweep a seed and their offsets and held nodes at every trim code in one DC sweep of the code a seed. It applies the logic's calibration rule to each, and the characterised link model ranks the seeds by its margin at the offsets that calibration leaves. The lane runs at the lowest, with the seed, its runner-up and the CPU that the choice took printed ({{CI: lane_4mm selection_cpu_s at tt, ss, ff}}).
+Before the transistor run the bench measures, for every one of rx_mismatch's 64 seeds, both receivers' thresholds in one node sweep a seed and their offsets at every trim code in one DC sweep of the code a seed. A receiver in calibration holds its node on the hold's tap between VH and VL, so the held level is taken from the tap rather than from a second, held receiver, whose opened feedback rails float in a DC sweep. The bench applies the logic's calibration rule to each, counting a receiver whose threshold lies within 50 µV of a crossing at whichever of the two codes leaves the model less margin, and the characterised link model ranks the seeds by its margin at the offsets that calibration leaves. The lane runs at the lowest, with the seed, its runner-up and the CPU that the choice took printed (61.5, 44.0 and 63.1 CPU seconds at tt, ss and ff in the clean-clone CI run of commit 9f136a7).
 
 The model cannot know the clock-to-data offset of the transistor lane to the picosecond, so lane_4mm measures it. The lane runs in one ngspice session. It starts at code 64 with the neighbours held still and stops after two calibration words that follow the 16 leading bits. The bench then finds the clock's position in the eye from every data transition in those words (the mean of each transition's distance to the next sampling edge less its distance from the previous one) and sets the model's clock-to-data offset so that the model, with its neighbours also still, gives the same figure at code 64 over the same bits. The training logic then runs in Icarus on the calibrated model of all 17 lanes, with the transistor lane as physical lane 1 and the calibrated offset as its own skew, and the bench takes the code that the logic found for that lane. At that code the calibrated model runs all 547,600 pairings of the legal shifts and the 256 random records for the two data and two clock neighbours over exactly the bits that the transistor lane will compare, taken from the calibration record's word clocks, in about 3 CPU seconds. The bench fails unless the searched and compared bits are equal. The bench alters the code sources, gives the neighbour sources the worst pairing's waveforms, and resumes the run, and 16 further words are compared with the bits sent. The calibration bits are never compared.
 
