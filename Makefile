@@ -83,8 +83,8 @@ supply-domains: setup
 # recorded even when one fails.
 # Mismatch seed 22's data receiver has a middle trim step 2.2 to 2.3 mean steps
 # wide at every corner, so calibration leaves it the largest residual of the 64
-# at ff (1.07 mV), while the seed that the bench finds worst at ss owes its
-# margin mostly to crosstalk. The two cover a wide trim step and the worst eye.
+# at ff (1.07 mV), while calibration leaves both receivers of the seed that the
+# bench finds worst at ss within half a step. The two cover both cases.
 MISSION_SEEDS ?= 7 2026 1
 SECOND_MISMATCH_SEED ?= 22
 mission-data: setup
