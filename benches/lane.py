@@ -1185,8 +1185,9 @@ def main(argv=None):
         seed, _, lines = choose_seed(tables, lane_timing(params, timing))
         stages.add("seed_choice", time.thread_time() - cpu, time.monotonic() - started)
         print("\n".join(lines))
-        seconds = stages.figures["seed_tables"][0] + stages.figures["seed_choice"][0]
-        print(f"selection_cpu_s = {seconds:.1f}")
+        for index, kind in enumerate(("cpu", "wall")):
+            seconds = stages.figures["seed_tables"][index] + stages.figures["seed_choice"][index]
+            print(f"selection_{kind}_s = {seconds:.1f}")
         offsets = trim_offsets(seed)
         params = dict(params, **offsets)
 

@@ -118,7 +118,7 @@ As cal falls the node sits near the latch's balance point and would take nanosec
 
 The offset is the receiver's switching threshold minus the middle of its own VH and VL, positive when the threshold sits above the middle. It is measured by a DC sweep of the node with every device of rx_frontend and rx_bias given delvtrand drawn with σ = 15 mV/√nfin, over 64 fixed seeds and both receivers (128 samples).
 
-.. list-table:: Receiver figures at trim code 16 (rx_mismatch and rx_supply benches, schematic, clean-clone CI run of commit 9f136a7)
+.. list-table:: Receiver figures at trim code 16 (rx_mismatch and rx_supply benches, schematic, clean-clone CI run of commit 1eca055)
    :header-rows: 1
 
    * - Corner
@@ -158,7 +158,7 @@ rx_mismatch drives the 80 mV step with the 4 mm far pad's own 20 to 80% edge tim
 
 The link_model bench carries seed 3 on both receivers and their bias. It is the first seed in rx_mismatch's order whose two offsets are each at least one sigma at code 16, and its data receiver's offset is 3.6 sigma, the worst of the 64 seeds. lane_4mm and lane_1mm run at the seed that the model finds worst after calibration (see Lane testbench).
 
-.. list-table:: Offsets at mismatch seed 3 (link_model, schematic blocks, clean-clone CI run of commit 9f136a7)
+.. list-table:: Offsets at mismatch seed 3 (link_model, schematic blocks, clean-clone CI run of commit 1eca055)
    :header-rows: 1
 
    * - Corner
@@ -189,7 +189,7 @@ Hold budget
 
 A held node must keep clear of the threshold by the worst offset of the 64 seeds, the far-end glitch of both neighbours switching against it, the VH or VL shift under the receiver's own traffic, and the threshold shift under a 30 mV supply step, all at once.
 
-.. list-table:: Hold budget (mV)
+.. list-table:: Hold budget (mV, rx_mismatch and rx_supply in the clean-clone CI run of commit 1eca055)
    :header-rows: 1
 
    * - Corner
@@ -203,27 +203,27 @@ A held node must keep clear of the threshold by the worst offset of the 64 seeds
      - 29.2
      - 7.0
      - 14.0
-     - 2.1
+     - 1.9
      - under 1
-     - 5.1
+     - 5.3
    * - ss
-     - 27.0
+     - 27.3
      - 6.3
      - 14.2
-     - 2.4
+     - 2.3
      - under 1
-     - 3.1
+     - 3.5
    * - ff
      - 30.5
-     - 7.3
+     - 7.2
      - 13.2
-     - 1.4
+     - 1.3
      - under 1
-     - 7.6
+     - 7.8
 
-h and the worst offset are from rx_mismatch at code 16. The worst offset stays the untrimmed one, because every receiver holds its untrimmed offset from power-up until the first calibration. The glitch is the far-end crosstalk ratio of the 4 mm trace (10.1% of the neighbour swing) times α and the transmit supply. The shift under traffic is the largest VH or VL movement that rx_supply prints under 1010 traffic. The supply-step column is an estimate from an rx_supply run at ss with the neighbours held, where the node's closest approach to the threshold stayed at the static margin. It is taken as under 1 mV at tt and ff too. With the whole 5 mV that the receiver budget allows for the traffic shift, 0.2 mV would be left at ss.
+h and the worst offset are from rx_mismatch at code 16. The worst offset stays the untrimmed one, because every receiver holds its untrimmed offset from power-up until the first calibration. The glitch is the far-end crosstalk ratio of the 4 mm trace (10.1% of the neighbour swing) times α and the transmit supply. The shift under traffic is the largest VH or VL movement that rx_supply prints under 1010 traffic. The supply-step column is an estimate from an rx_supply run at ss with the neighbours held, where the node's closest approach to the threshold stayed at the static margin. It is taken as under 1 mV at tt and ff too. The column left takes the supply step as 1 mV. With the whole 5 mV that the receiver budget allows for the traffic shift, 0.8 mV would be left at ss.
 
-rx_supply runs all of these together on the schematic. Its input inverters carry an 8 mV offset in the direction that narrows the held level, both neighbours switch against the held level as the supply steps, and the runs of eight ones and eight zeros follow a 1010 preamble. Four runs have the neighbour edges on the victim's bit boundaries and four have them in mid-bit. It counts no flip at any corner. The node's closest approach to the threshold, estimated with the threshold following half of the supply, is 9.7 mV at tt, 8.7 mV at ss and 12.6 mV at ff.
+rx_supply runs all of these together on the schematic. Its input inverters carry an 8 mV offset in the direction that narrows the held level, both neighbours switch against the held level as the supply steps, and the runs of eight ones and eight zeros follow a 1010 preamble. Four runs have the neighbour edges on the victim's bit boundaries and four have them in mid-bit. It counts no flip at any corner. The node's closest approach to the threshold, estimated with the threshold following half of the supply, is 9.8 mV at tt, 9.0 mV at ss and 12.7 mV at ff (clean-clone CI run of commit 1eca055).
 
 Offset as duty-cycle error
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -235,9 +235,9 @@ Calibration-exit testbench
 
 The ``rx_calibration`` bench (``benches/rx_calibration.py``) takes the data receiver and its bias at mismatch seeds 3 and 61 through calibration and out into data, with the devices drawn as in rx_mismatch. The pad is driven through 50 Ω and 120 fF with the 4 mm far pad's own 20 to 80% edge times at the corner, and sits at 0 while cal is high, as the quiet transmit die leaves it. cal, t0..t4 enter through 1 kΩ with 20 ps edges, and the output drives a 2n/2p inverter, as the deskew line's input buffer loads it. The trim steps through codes 0 to 31, each held 8 ns, and the output is read at the end of each hold. The code that the logic's rule takes from one sampler (the number of codes that read 1, at most 31) is written with cal still high, and cal falls 4 ns later. The line then sends 8 zeros and 48 bits of PRBS7, and the output is compared with them bit by bit from the first bit, 112 bits over both seeds. The offset at the written code comes from a trim-offset run of the same seed, as a residual in mV and in the trim's mean step from code 0 to 31.
 
-Two project rows read the bench. rx_calibration_exit counts the output bits that differ from the line (at most 0), so a receiver that leaves calibration stuck, or at its balance point, fails it. rx_calibration_residual holds the larger residual of the two seeds within one mean step. The bench also prints mismatches_after_fall (the bits in error from the line's first falling edge on), node_above_vl_mv (the node against VL as the bits start) and the CPU time of each run, 25.3 to 26.6 CPU seconds a corner in all.
+Two project rows read the bench. rx_calibration_exit counts the output bits that differ from the line (at most 0), so a receiver that leaves calibration stuck, or at its balance point, fails it. rx_calibration_residual holds the larger residual of the two seeds within one mean step. The bench also prints mismatches_after_fall (the bits in error from the line's first falling edge on), node_above_vl_mv (the node against VL as the bits start) and the CPU time of each run, 27.1 to 29.1 CPU seconds a corner in all.
 
-.. list-table:: Calibration exit (rx_calibration bench, schematic, clean-clone CI run of commit 9f136a7)
+.. list-table:: Calibration exit (rx_calibration bench, schematic, clean-clone CI run of commit 1eca055)
    :header-rows: 1
 
    * - Corner
@@ -500,7 +500,7 @@ The model's own centre code is the code whose eye centre lies nearest the clock,
 
 Every parameter is measured by ``arcplate/characterise.py`` at the bench's corner, two ngspice runs at a time: the last serializer stage, strong driver, pads and 4 mm trace with the receiver as load (serializer delays, far-pad step responses, each neighbour's rising and falling crosstalk with the victim held low and held high), the receiver driven with those far-pad edges (α, h, relaxation rates, threshold, t_d against overdrive), both receivers' offsets at seed 3, the deskew line behind the real rx_frontend and rx_bias, whose pad is driven at the channel's own edge rate (capped at 0.8 UI), at code 0 and with each bit alone (b + 1 codes) and in one run at codes 0, 64 and 127 with runs of 1, 2 and 7 equal bits, the sampler's setup and hold, the clock path with the spine as load, and an ngspice .noise run of the receiver holding a zero. The clock path runs 32 bits of 1010 into the spine as the lane has it (both halves of each phase, 2 fF of pins at the far end), and its figures are means over the cycles after the first eight, which hold the receiver's start-up. The receiver's step set reaches 1.3 times the transmit supply, so that its t_d table covers the overdrive of every flip that the model makes at the lane's seed (about 70 mV at most, with at least 1.2 times that in the table). The noise analysis uses the default solver, because KLU breaks it. The deskew line is characterised behind the receiver because the receiver drives it with edges of about 10 ps in the lane, against 4 to 5 ps from the two-inverter drive that it had before.
 
-.. list-table:: Link model, link_model bench in the signoff run of the clean-clone CI run of commit 9f136a7 (model from schematic block runs, 4 mm, seed 3, with the receivers' offsets under Latching receiver)
+.. list-table:: Link model, link_model bench in the signoff run of the clean-clone CI run of commit 1eca055 (model from schematic block runs, 4 mm, seed 3, with the receivers' offsets under Latching receiver)
    :header-rows: 1
 
    * - Figure
@@ -576,9 +576,9 @@ Every parameter is measured by ``arcplate/characterise.py`` at the bench's corne
      - 0.267
      - 0.368
    * - characterisation CPU (s)
-     - 118
-     - 113
-     - 109
+     - 134
+     - 132
+     - 132
 
 The 1e-15 estimate rests on two assumptions, and neither is measured. The forwarded clock's source jitter reaches data and clock alike and cancels, which leaves the thermal jitter of the stages that the data or the clock passes alone after the shared c4. ``arcplate/jitter.py`` counts them in the lane netlists: the last serializer stage (3, once for the data and once for the clock), the driver (4, twice), the receiver from its node to its output (2, twice), the deskew line (41) and the clock buffer (41), 100 in all. Each stage is assumed to add 0.05 ps rms, a figure for a small inverter that has not been simulated on this kit, and the stages add as the root of their count. The supply jitter is the sampling margin that the lane lost to supply noise in the supply-noise study (Supply noise of the 4 mm lane), 0.0077 UI at tt and 0.0245 UI at ss, and ff takes the ss figure, because the study ran tt and ss only. It is bounded and follows the neighbours' data, so it is taken off every slack in full rather than added to the Gaussian sigma. link_model prints noise_mv_rms, the stage counts (rj_stages_*), rj_ps_per_stage, rj_ps_rms and supply_jitter_ps, and margin_1e15_ideal_supply_ui beside margin_1e15_ui. The 1e-15 figure takes random data on the victim and all four neighbours at the codes that the training logic found, the clock receiver's included, and at ss it is measured against the stretch goal of 0.20 UI. The gap spread is the largest difference between the delays after gaps of 1, 2 and 7 or more bits at a code. At ss the receiver relaxes to VL with a τ_fb of 293 ps, more than two UI, which slows the falling edges after long runs. The clock path's duty-cycle error is the settled one. Over its first eight cycles the receiver's start-up gives up to 38 ps at ss, which the model took as 19 ps until the start-up was dropped.
 
@@ -586,12 +586,12 @@ A 48-bit PRBS7 transistor run of the serializer's last stage, the strong driver,
 
 .. image:: bathtub_ss.png
 
-The bathtub is the link model's at ss at the deskew and trim codes that the training logic found for lane 1 and the clock receiver in the link_model run of the clean-clone CI run of commit 9f136a7, over the same ten records of random data (``tools/plot_bathtub.py``, model estimate).
+The bathtub is the link model's at ss at code 67 with the data receiver at trim code 23 and the clock receiver at code 11, the codes that the training logic found for lane 1 in the link_model run of the clean-clone CI run of commit 1eca055, over the same ten records of random data (``tools/plot_bathtub.py``, model estimate). Its margin there is 0.334 UI, and 0.267 UI at an estimated 1e-15.
 
 Lane figures
 ------------
 
-From the lane benches in the signoff run of the clean-clone CI run of commit 9f136a7 (schematic, lane runs at a 3 ps maximum step), with the neighbours of the data and clock traces on the data that the model found worst among the legal shifts and 256 random records, switching with the victim's data. lane_4mm and lane_1mm run both receivers on the worst mismatch seed of their corner, each receiver at its calibrated code. lane_4mm carries +25 ps of skew at ss and −25 ps at ff. lane_4mm compares 136 bits and lane_1mm 144 bits, each at the deskew and trim codes that the training logic found on the model. These runs show that the lane carries data at each corner. They prove no low error rate.
+From the lane benches in the signoff run of the clean-clone CI run of commit 1eca055 (schematic, lane runs at a 3 ps maximum step), with the neighbours of the data and clock traces on the data that the model found worst among the legal shifts and 256 random records, switching with the victim's data. lane_4mm and lane_1mm run both receivers on the worst mismatch seed of their corner, each receiver at its calibrated code. lane_4mm carries +25 ps of skew at ss and −25 ps at ff. lane_4mm compares 136 bits and lane_1mm 144 bits, each at the deskew and trim codes that the training logic found on the model. These runs show that the lane carries data at each corner. They prove no low error rate.
 
 .. list-table::
    :header-rows: 1
@@ -612,22 +612,22 @@ From the lane benches in the signoff run of the clean-clone CI run of commit 9f1
      - 0 of 136
      - 0 of 144
    * - sampling margin (UI)
-     - 0.408
+     - 0.398
      - 0.331
      - 0.414
      - 0.425
    * - worst setup / hold slack (ps)
-     - 51.0 / 52.2
+     - 51.8 / 49.7
      - 42.3 / 41.4
      - 54.3 / 51.8
      - 53.1 / 54.2
    * - skew (ps), deskew code from the training logic, the model's own centre code
-     - 0, 68, 67
+     - 0, 67, 68
      - +25, 59, 60
      - −25, 85, 86
      - 0, 68, 69
    * - centre error at that code (ps)
-     - −0.61
+     - +1.06
      - +0.46
      - +1.23
      - −0.55
@@ -642,17 +642,17 @@ From the lane benches in the signoff run of the clean-clone CI run of commit 9f1
      - +0.51, 16, +0.51, +0.67
      - −1.25, 17, −0.47, −0.61
    * - duty-cycle error of ck and ckb (ps)
-     - −1.16
+     - −1.23
      - +0.84
      - −1.32
      - −1.19
    * - neighbour data sent, data trace / clock trace (shifts or random record)
-     - 72, 72 / record 72
+     - 60, 60 / 71, 71
      - 60, 60 / 69, 69
      - 53, 53 / 53, 53
      - 73, 73 / 73, 73
    * - model margin over the compared bits at the former fixed shifts, at the data sent, at the runner-up (UI)
-     - 0.416, 0.393, 0.393
+     - 0.406, 0.392, 0.392
      - 0.371, 0.324, 0.324
      - 0.435, 0.417, 0.417
      - 0.439, 0.437, 0.437
@@ -667,17 +667,17 @@ From the lane benches in the signoff run of the clean-clone CI run of commit 9f1
      - 23.93, **−1.07**
      -
    * - model's setup / hold error, no offset fitted (ps)
-     - −0.22 / −1.29
+     - **+2.55** / **−2.30**
      - **+2.90** / −0.98
      - +0.25 / −0.70
      - +3.93 / +0.48
    * - model margin with no offset fitted (UI), agreement
-     - 0.406, 0.4%
+     - 0.379, 4.6%
      - 0.323, 2.4%
      - 0.409, 1.4%
      - 0.437, 3.0%
    * - calibrated model's margin (UI), agreement
-     - 0.393, 3.6%
+     - 0.392, 1.4%
      - 0.324, 2.1%
      - 0.417, 0.7%
      -
@@ -707,19 +707,19 @@ From the lane benches in the signoff run of the clean-clone CI run of commit 9f1
      - 0.185 / 0.083
      - 0.076 / 0.056
    * - clock lane vddtx / vdd, whole (pJ/bit)
-     - 0.280 / 0.231
+     - 0.278 / 0.231
      - 0.197 / 0.217
      - 0.359 / 0.252
      - 0.144 / 0.230
    * - VH / VL excursion under traffic (mV)
-     - 2.44 / 2.69
+     - 2.41 / 2.68
      - 2.42 / 2.26
      - 2.80 / 2.86
      - 2.52 / 2.48
 
-Two project rows miss their limits in this run and are unmet, each on the pending list: model_setup_4mm at ss (+2.90 ps against ±2 ps) and clock_offset_fit_4mm at tt and ff (−1.59 and −1.07 ps against ±1 ps). Every other row is met at every corner. The model with no offset fitted is held within 20% of the transistors by model_agreement. lane_1mm's centre error is printed for reference, and its row is the 4 mm lane's.
+Three project rows of the lane miss their limits in this run and are unmet, each on the pending list: model_setup_4mm at tt and ss (+2.55 and +2.90 ps against ±2 ps), model_hold_4mm at tt (−2.30 ps against ±2 ps) and clock_offset_fit_4mm at tt and ff (−1.59 and −1.07 ps against ±1 ps). At tt training set code 67, one code below the 68 of the clean-clone CI run of commit 9f136a7, and the neighbour search picked other data there. That run gave −0.22 and −1.29 ps on the two model rows. Every other row of the lane is met at every corner. The model with no offset fitted is held within 20% of the transistors by model_agreement. lane_1mm's centre error is printed for reference, and its row is the 4 mm lane's.
 
-The runs below were made outside CI with the settings of ``make mission-data``, on the code of commit ee21d93, before the clock receiver was calibrated (schematic, lane_4mm at ss, mismatch seed 3, data receiver at trim code 23, clock receiver at code 16, 136 compared bits, 0 errors in each). ``make mission-data`` now also runs lane_4mm at ss at mismatch seed 22, which an earlier seed table gave the largest trimmed data-receiver offset at ss. In the clean-clone CI run of commit 9f136a7 the largest data residual at ss is seed 1's (0.82 mV), and seed 22's is the largest at ff (1.07 mV). The runs of the table below have not been made again since. The first three send one random record on all four neighbours. The last runs the other sign of the skew, which CI runs at ff only.
+The runs below were made outside CI with the settings of ``make mission-data`` (schematic, lane_4mm at ss, 136 compared bits, 0 errors in each). Each runs at the worst mismatch seed of ss, seed 5 (data receiver at trim code 15, clock receiver at 14), except the last, which runs seed 22, whose data receiver has a middle trim step 2.2 mean steps wide at ss and is left the largest residual of the 64 at ff. The first three send one random record on all four neighbours, and the fourth runs the other sign of the skew, which CI runs at ff only. The last two were run on commit 1eca055. The first three were run on commit 9f136a7, whose logic bench drew the decisions inside a sampler's aperture at random, and the training logic of commit 1eca055 sets the same code (59) on their models, so they stand for it.
 
 .. list-table::
    :header-rows: 1
@@ -731,31 +731,37 @@ The runs below were made outside CI with the settings of ``make mission-data``, 
      - centre error (ps)
      - agreement
    * - random record, seed 1
-     - 0.347
-     - 47.0 / 43.4
+     - 0.378
+     - 50.1 / 47.2
      - 59
-     - +1.80
-     - 9.5%
+     - +1.42
+     - 10.0%
    * - random record, seed 7
-     - 0.324
-     - 40.5 / 46.8
+     - 0.350
+     - 43.8 / 48.7
      - 59
-     - **−3.14**
-     - 10.3%
+     - −2.48
+     - 3.2%
    * - random record, seed 2026
-     - 0.337
-     - 42.2 / 45.3
+     - 0.364
+     - 45.5 / 46.2
      - 59
-     - −1.57
-     - 5.9%
-   * - −25 ps of skew, the model's worst legal shifts (73, 73 / 73, 73)
-     - 0.319
-     - 39.8 / 42.5
+     - −0.34
+     - 0.6%
+   * - −25 ps of skew, the model's worst neighbours (shifts 60, 60, clock trace's neighbours random record 225)
+     - 0.330
+     - 41.3 / 44.0
      - 75
-     - −1.35
-     - 16.4%
+     - −1.33
+     - 5.4%
+   * - mismatch seed 22, the model's worst neighbours (shifts 72, 72, clock trace's neighbours random record 53)
+     - 0.332
+     - 41.5 / 46.6
+     - 59
+     - −2.56
+     - 1.5%
 
-Seeds 7 and 2026 are the seeds of the review of the worst-neighbour slice. Every run holds 0.30 UI, and the other sign of the skew holds every row. Seed 7's centre error misses 3 ps by 0.14 ps. The four records at ss put the eye's centre between −3.14 and +1.80 ps of code 59, a spread of 4.9 ps, and the code's step there is 3.09 ps, so no code lies within 3 ps of all of them (pending mission_data_records). Before the data receiver was trimmed, the same seeds gave 0.293, 0.304 and 0.318 UI at code 58, and the other sign 0.309 UI with a centre error of +3.75 ps.
+Seeds 7 and 2026 are the seeds of the review of the worst-neighbour slice. Every run holds 0.30 UI and a centre error within 3 ps. With the clock receiver untrimmed (commit ee21d93, seed 3) seed 7 had left −3.14 ps, and the eye's centre moved by 4.9 ps from record to record. The records above put it between −2.48 and +1.42 ps of code 59, a spread of 3.9 ps. The −25 ps run first gave −4.53 ps at code 76, when the logic bench's channel drew the aperture's decisions at random and missed the lone wrong key at the window's edge (see the design failures).
 
 The two dies sit in separate supply domains. ``make supply-domains`` runs lane_4mm at tt devices and 25 °C with the receive die's vdd and the transmit die's vddtx at opposite ends of their range (schematic, 136 bits each, outside CI). These runs were made before the training logic existed, so the lane took the model's own centre code.
 
@@ -787,7 +793,7 @@ The two dies sit in separate supply domains. ``make supply-domains`` runs lane_4
 Timing budget
 -------------
 
-The budget was drawn up at the slow corner before the lane was built. The measured column gives each line from the signoff run at ss of the clean-clone CI run of commit 9f136a7, with lane_4mm at the worst mismatch seed of ss (seed 5). The crosstalk lines are the peak-to-peak movement of a receiver's output edges over every legal pair of PRBS7 shifts on its two neighbours, each edge against itself with quiet neighbours, on the model with the coupled channel's measured rising and falling responses, printed by lane_4mm with its own neighbour lag, clock parity and skew. The clock's neighbours switch on the data lanes' edges, as in the bus.
+The budget was drawn up at the slow corner before the lane was built. The measured column gives each line from the signoff run at ss of the clean-clone CI run of commit 1eca055, with lane_4mm at the worst mismatch seed of ss (seed 5). The crosstalk lines are the peak-to-peak movement of a receiver's output edges over every legal pair of PRBS7 shifts on its two neighbours, each edge against itself with quiet neighbours, on the model with the coupled channel's measured rising and falling responses, printed by lane_4mm with its own neighbour lag, clock parity and skew. The clock's neighbours switch on the data lanes' edges, as in the bus.
 
 .. list-table::
    :header-rows: 1
@@ -955,7 +961,7 @@ Every training starts with the clock receiver's calibration, with the dividers h
 
 Once the forwarded clock is present, the data receivers' offset calibration follows. The transmit die sends zeros on every lane, and with rx_cal high each receiver's node sits on its calibration tap, so each sampler reads 1 at the trim codes where the receiver's offset lies below what calibration reads as zero. The 17 trims step together from 0 to 31, with 8 settle words at each code before the lanes are read in turn for 2 words each. A sampler reads 1 at a code when more than 8 of its 16 bits do. With n_even and n_odd the numbers of codes at which each sampler read 1, the lane's trim is min(31, (n_even + n_odd + 1) >> 1). The two samplers are counted apart because a lane beside the clock trace sees the clock's crosstalk at a fixed phase of the sampling clock, with opposite sign on the two samplers, so each alone is biased and their midpoint is not. A lane whose sampler reads 1 at no code or at every code has no crossing in the range. It keeps the code of the rule and sets TRIM bit 8. rx_cal stays high for 8 words after lane 16's code is written, so that every receiver settles on its own code before the release, and training goes on 8 words after rx_cal falls. A reset, a divider restart or a training that stops during this sweep returns every data receiver's trim to 16.
 
-.. list-table:: Training steps (word clocks from the link_model bench's trace at tt in the signoff run of the clean-clone CI run of commit 9f136a7, logic on the model, counted on the forwarded clock's source, with the clock and calibrate steps together, because this run does not split them)
+.. list-table:: Training steps (word clocks from the link_model bench's trace at tt in the signoff run of the clean-clone CI run of commit 1eca055, logic on the model, counted on the forwarded clock's source, with the clock and calibrate steps together, because this run does not split them)
    :header-rows: 1
 
    * - Step
@@ -1240,7 +1246,7 @@ Each lane also carries a calibration table: what its two samplers read in calibr
 
 A case passes only when every check in it holds. A trained lane must sit within one code of the centre of the window that the training rules take from the lane's own table. Every training that passes is followed by a mission check: numbered words sent on all 16 logical lanes for 64 word clocks must then arrive for 24 words in the same word, in lane order and as consecutive numbers that were sent. A word framed a bit off fails it, where a sequence against a reference framed the same way would count no error.
 
-.. list-table:: Logic bench cases in the signoff run of the clean-clone CI run of commit 9f136a7 (RTL on the model at tt, 74 cases, 0 failed)
+.. list-table:: Logic bench cases in the signoff run of the clean-clone CI run of commit 1eca055 (RTL on the model at tt, 74 cases, 0 failed)
    :header-rows: 1
 
    * - Case
@@ -1395,7 +1401,7 @@ Training on the model
 
 The ``link_model`` bench trains all 17 lanes on the model of its own corner, in the logic bench's harness, after the characterisation. Each lane carries a static skew drawn uniformly within the design's budget of ±25 ps (seed 29) and a receiver offset drawn as above, except physical lane 1, which keeps the characterised offsets and no skew as the transistor benches' lane, and physical lane 5 is stuck at 0. The margins of the link model table are taken at lane 1's trained code. The bench prints training_word_clocks, the word clocks from the start of training to its end, only when all 16 logical lanes pass.
 
-.. list-table:: Training row in the signoff run of the clean-clone CI run of commit 9f136a7 (logic on the model of each corner, lane 5 stuck at 0, PRBS9)
+.. list-table:: Training row in the signoff run of the clean-clone CI run of commit 1eca055 (logic on the model of each corner, lane 5 stuck at 0, PRBS9)
    :header-rows: 1
 
    * - Figure
@@ -1412,8 +1418,8 @@ The ``link_model`` bench trains all 17 lanes on the model of its own corner, in 
      - 5
    * - codes of lanes 0 to 16, from the logic
      - 79 68 68 74 77 – 71 71 80 75 61 65 56 59 65 76 60
-     - 74 67 67 70 73 – 69 69 74 71 62 65 59 61 65 72 62
-     - 84 68 67 77 82 – 72 73 85 78 58 64 51 55 63 79 56
+     - 74 67 66 71 73 – 69 69 74 71 62 65 59 61 65 72 62
+     - 84 68 67 76 82 – 72 73 85 77 58 64 51 55 63 79 56
    * - trim codes of lanes 0 to 16, from the logic
      - 13 25 17 19 21 0 18 18 16 16 22 14 21 11 14 17 13
      - 14 23 17 19 20 0 18 18 16 16 21 14 20 12 15 17 13
@@ -1431,14 +1437,14 @@ The steps are fixed in length, so the word clocks differ from corner to corner o
 
 .. image:: training_trace_tt.png
 
-The trace shows the codes of all 17 lanes against word clocks in the tt run of the clean-clone CI run of commit 9f136a7, with the clock step and calibration in its first 2,240 word clocks and each good lane's trained window at the right. At ff, where the deskew span is smallest, a lane with the characterised offset trains for static skews from −26 ps to beyond +40 ps on the model (1 ps steps, lane 1).
+The trace shows the codes of all 17 lanes against word clocks in the tt run of the clean-clone CI run of commit 1eca055 (8,353 word clocks), with the clock receiver's and the data receivers' calibration in its first 2,240 word clocks and each good lane's trained window at the right. At ff, where the deskew span is smallest, a lane with the characterised offset trains for static skews from −26 ps to beyond +40 ps on the model (1 ps steps, lane 1).
 
 Logic layout
 ------------
 
 Both tops go through the stock OpenROAD-flow-scripts of the kit's asap7 platform, with its low-threshold cells, by ``flow/run.sh``, each in a signoff bench of its own (flow_rx, flow_tx) that builds the top from nothing in the run's own folder on every run. One design configuration (``flow/config.mk``) serves both. Synthesis maps to the slow library (0.63 V, 100 °C), and placement, clock trees, repair and routing are timed at the slow and the fast library (0.77 V, 25 °C) together, with a 5 ps hold margin and a 10 ps setup margin. After routing, ``flow/corner_slack.tcl`` loads the final database and its extracted parasitics once for each library on its own and writes the worst setup and hold slack and the power, because a session with both corners can give a divided clock the latency of the other corner. Each bench prints its top's worst slack at each corner, its detailed-route violations from the router's own report, its cells, area and power, the router's passes, and the wall and CPU time of every stage from the flow's logs. ``make lvs`` of the flow fails as installed and is not part of it. A planted fault in one top's constraints reruns that top alone.
 
-Detailed routing takes most of each run, and its first three passes reroute every net whatever is left to mend. The first pass leaves end-of-line keep-out violations on M2 between neighbouring pins, so every cell keeps 4 free sites either side in global placement and 2 in detailed placement, the global router takes only a fifth of M2 and a quarter of each layer above, and nothing is routed above M5. The transmit top's die is 36 × 36 µm, set by its 405 pins, and the receive top's core is at 45% utilisation. The receive top's flow runs on 4 threads up to global routing, beside the lane runs of the signoff run, and on 8 for detailed routing, which starts about 12 minutes into the main runs, a few minutes before the lane runs end. The transmit top's runs on 4.
+Detailed routing takes most of each run, and its first three passes reroute every net whatever is left to mend. The first pass leaves end-of-line keep-out violations on M2 between neighbouring pins, so every cell keeps 4 free sites either side in global placement and 2 in detailed placement, the global router takes only a fifth of M2 and a quarter of each layer above, and nothing is routed above M5. The transmit top's die is 36 × 36 µm, set by its 405 pins, and the receive top's core is at 45% utilisation. The receive top's flow runs on 4 threads up to global routing, beside the lane runs of the signoff run, and on 8 for detailed routing, which starts about 12 minutes into the main runs, a few minutes before the lane runs end. The transmit top's flow runs on 4 threads and then 8 the same way.
 
 The constraints (``flow/arcplate_rx.sdc``, ``flow/arcplate_tx.sdc``) are in ps and fF. Every clock carries 20 ps of uncertainty, and every path a derate of 0.95 early and 1.05 late.
 
@@ -1496,7 +1502,7 @@ The constraints (``flow/arcplate_rx.sdc``, ``flow/arcplate_tx.sdc``) are in ps a
 
 Each top drives its word clock port from a copy of the divider of its own, so that no port buffer sits on the clock tree's net, and the gearboxes take their phase from a third copy on ck1, so that the clock drives clock pins only. The div_rstb window holds at the logic's port. The wire from there to the 17 dividers runs beside the ck spine, which delays ck to the same dividers, and it is not in this layout.
 
-.. list-table:: Routed logic, flow_rx and flow_tx benches (signoff run in .ci/run on a clean clone of commit 9f136a7, routed logic)
+.. list-table:: Routed logic, flow_rx and flow_tx benches (signoff run in .ci/run on a clean clone of commit 1eca055, routed logic)
    :header-rows: 1
 
    * - Figure
@@ -1521,8 +1527,8 @@ Each top drives its word clock port from a copy of the divider of its own, so th
      - 7.90 / 12.41
      - 0.56 / 0.85
    * - Threads, wall time and CPU time of the flow (min)
-     - 4 then 8, 13.0, 49.1
-     - 4 then 8, 5.2, 10.8
+     - 4 then 8, 15.2, 57.0
+     - 4 then 8, 6.2, 13.3
 
 At 16 lanes of 8 Gb/s (128 Gb/s), the receive top's power is 0.062 / 0.097 pJ/bit at the slow / fast library and the transmit top's 0.004 / 0.007 pJ/bit, beside the 4 mm lane's energy at tt under Lane figures. The lane's share by block is under Lane figures: the data lane's transmitter on vddtx, its receive slice on vdd, and a sixteenth of the clock lane on each die.
 
@@ -1579,8 +1585,8 @@ The crosstalk figures are from ``tests/test_channel.py``, which runs ngspice wit
 Specification rows
 ------------------
 
-Every row of the specification and the project's own rows at each of their corners, from the signoff run in ``.ci/run`` on a clean clone. A row at tt alone is one that the specification states at the typical corner or that a run times at its own corners. The source names what made the figure: the transistor schematic, the model, the RTL or the routed logic.
+Every row of the specification and the project's own rows at each of their corners, from the signoff run in ``.ci/run`` on a clean clone of commit 1eca055. A row at tt alone is one that the specification states at the typical corner or that a run times at its own corners. The source names what made the figure: the transistor schematic, the model, the RTL or the routed logic.
 
-Every row is met at every corner.
+Every row of the specification is met at every corner. Four project rows miss their limits and are unmet, each on the pending list: rx_calibration_residual at tt (1.058 steps against one step), model_setup_4mm at tt and ss (+2.55 and +2.90 ps against ±2 ps), model_hold_4mm at tt (−2.30 ps against ±2 ps) and clock_offset_fit_4mm at tt and ff (−1.59 and −1.07 ps against ±1 ps).
 
 .. include:: spec_rows.rst

@@ -434,7 +434,7 @@ The slice after the worst-neighbour work was reviewed from its RTL, bench cases,
    * - W7
      - Random neighbour data missed the margin and centring rows at ss on transistors (seed 7: 0.293 UI and −3.92 ps; seed 2026: 0.304 UI and −3.38 ps), and the lane was judged only on shifts of the victim's own PRBS7, which mission data is not.
      - high
-     - The neighbour search takes 256 fixed-seed random records beside the legal shifts and sends the model's worst, printing its sources and the runner-up. At ss the model's worst is record 134 on the clock trace's neighbours. With the receivers untrimmed the transistors gave 0.290 UI there, because the lane's seed leaves the data receiver 3.6 sigma off. Every data receiver now has an offset trim that training calibrates, and the same record gives 0.330 UI with a centre error of −2.83 ps. Seeds 1, 7 and 2026 give 0.347, 0.324 and 0.337 UI, but seed 7's centre error is −3.14 ps, because crosstalk moves the eye's centre by 4.9 ps from record to record against a code step of 3.09 ps, so that record stays open (pending mission_data_records) for the crosstalk work (W9).
+     - The neighbour search takes 256 fixed-seed random records beside the legal shifts and sends the model's worst, printing its sources and the runner-up. At ss the model's worst is record 134 on the clock trace's neighbours. With the receivers untrimmed the transistors gave 0.290 UI there, because the lane's seed leaves the data receiver 3.6 sigma off. Every data receiver now has an offset trim that training calibrates, and the same record gives 0.330 UI with a centre error of −2.83 ps. Seeds 1, 7 and 2026 then gave 0.347, 0.324 and 0.337 UI, but seed 7's centre error was −3.14 ps, because crosstalk moved the eye's centre by 4.9 ps from record to record against a code step of 3.09 ps. With the clock receiver calibrated as well (T3) and the lane at ss's worst mismatch seed, 5, they give 0.378, 0.350 and 0.364 UI with centre errors of +1.42, −2.48 and −0.34 ps, a spread of 3.9 ps (datasheet, Lane figures).
      - lane_4mm at every corner (sampling_margin, centre_error), ``make mission-data`` (seeds 7, 2026 and 1 at ss), ``tests/test_lane_bench.py`` (the records' convention, the search with its runner-up in both orders).
    * - W8
      - Training centred on the PRBS7 eye, whose period holds at most 127 of the 256 joint patterns of a lane's last 4 bits and each neighbour's last 2, so at ss the link model's code sat about 0.07 UI from the random-data eye's centre and margin_1e15 was 0.160 UI.
@@ -572,10 +572,10 @@ The plan revised after the trimmed receiver was read against the built RTL, netl
    * - U3
      - Offsets at 32 codes for 64 seeds in every lane run would cost 38 to 77 CPU minutes in CI.
      - high
-     - Each seed's threshold comes from one node sweep at the untrimmed code and its offsets at every code from one DC sweep of the code in whole steps, with the held node on the hold's tap (61.5, 44.0 and 63.1 CPU seconds at tt, ss and ff in the clean-clone CI run of commit 9f136a7), and the model ranks the seeds.
+     - Each seed's threshold comes from one node sweep at the untrimmed code and its offsets at every code from one DC sweep of the code in whole steps, with the held node on the hold's tap (59.7, 44.1 and 63.7 CPU seconds at tt, ss and ff in the clean-clone CI run of commit 1eca055), and the model ranks the seeds.
      - lane_4mm (selection_cpu_s), the run-time table.
    * - U5
      - Moving the lane to a worse seed could let met rows drop to the pending list while CI passes.
      - medium
-     - lane_4mm moved to its worst seed only with the repairs that keep sampling_margin and centre_error met there at every corner (seed 25 at tt with 0.408 UI and −0.61 ps, seed 5 at ss with 0.331 UI and +0.46 ps, seed 17 at ff with 0.414 UI and +1.23 ps, in the clean-clone CI run of commit 9f136a7). lane_1mm runs at its own worst seed with both receivers calibrated, once the logic bench's channel drew the decisions inside a sampler's aperture instead of inverting them.
+     - lane_4mm moved to its worst seed only with the repairs that keep sampling_margin and centre_error met there at every corner (seed 25 at tt with 0.398 UI and +1.06 ps, seed 5 at ss with 0.331 UI and +0.46 ps, seed 17 at ff with 0.414 UI and +1.23 ps, in the clean-clone CI run of commit 1eca055). lane_1mm runs at its own worst seed with both receivers calibrated, once the logic bench's channel stopped inverting every decision inside a sampler's aperture.
      - lane_4mm and lane_1mm in CI.

@@ -200,7 +200,8 @@ Neighbour lag timed on the pad's shelf
 
 Margin on mission data at ss
    With the random records among the candidates the model's worst at ss became record 134 on the clock trace's neighbours, and lane_4mm gave 0 errors in 136 bits but 0.290 UI, against the specification's 0.30 UI, with a centre error of −2.78 ps (setup 36.3 ps, hold 41.8 ps). Attempt 1 trained every lane on PRBS9, whose patterns cover those of random data, and centred the code on the random-data eye of the calibrated model (window 47 to 69, code 58, −0.71 ps), but the transistor lane's code at its 25 ps of skew stayed at 58. On the transistors the eye's centre moved by up to 4 ps from record to record (seeds 7, 2026 and 1 gave −3.92, −3.38 and +1.88 ps at code 58), and the two samplers' centres lay 4 to 10 ps apart, with a sum of setup and hold of only 78 to 83 ps at ss.
-   Cause: the lane benches' mismatch seed leaves the data receiver with −6.92 mV of offset at ss, 3.5 sigma, which makes its rising and falling edges arrive 6.4 ps apart (2δ/s). On the link model at ss the margin on random data rose from 0.269 to 0.320 UI with that offset at zero. Attempt 2 gave every data receiver a 5-bit offset trim and a calibration mode, and the logic calibrates each lane at the start of training. lane_4mm at ss then ran at trim code 23 (+0.07 mV) with 0.330 UI and a centre error of −2.83 ps, and the other skew sign (−25 ps) with 0.319 UI, −1.35 ps and 16.4% agreement. Of the random records, seeds 1 and 2026 held (0.347 UI and +1.80 ps, 0.337 UI and −1.57 ps), while seed 7 kept 0.324 UI with −3.14 ps. The eye's centre still moves by 4.9 ps from record to record with crosstalk, and the deskew code's step at ss is 3.09 ps, so no code lies within 3 ps of all four. That record stays open (pending mission_data_records). The clock receiver's untrimmed offset (+4.51 mV at ss) puts the two samplers' centres about 4 ps apart, so the record's worst setup and worst hold can come from different samplers. On the calibrated model of the three records' runs, that offset at zero moves their centre errors at code 59 from +1.51, −2.32 and −2.69 ps to +1.92, −1.79 and −1.57 ps, so a calibration of the clock receiver is the next attempt, and the crosstalk work the one after it.
+   Cause: the lane benches' mismatch seed leaves the data receiver with −6.92 mV of offset at ss, 3.5 sigma, which makes its rising and falling edges arrive 6.4 ps apart (2δ/s). On the link model at ss the margin on random data rose from 0.269 to 0.320 UI with that offset at zero. Attempt 2 gave every data receiver a 5-bit offset trim and a calibration mode, and the logic calibrates each lane at the start of training. lane_4mm at ss then ran at trim code 23 (+0.07 mV) with 0.330 UI and a centre error of −2.83 ps, and the other skew sign (−25 ps) with 0.319 UI, −1.35 ps and 16.4% agreement. Of the random records, seeds 1 and 2026 held (0.347 UI and +1.80 ps, 0.337 UI and −1.57 ps), while seed 7 kept 0.324 UI with −3.14 ps. The eye's centre still moves by 4.9 ps from record to record with crosstalk, and the deskew code's step at ss is 3.09 ps, so no code lies within 3 ps of all four. That record stayed open. The clock receiver's untrimmed offset (+4.51 mV at ss) puts the two samplers' centres about 4 ps apart, so the record's worst setup and worst hold can come from different samplers. On the calibrated model of the three records' runs, that offset at zero moves their centre errors at code 59 from +1.51, −2.32 and −2.69 ps to +1.92, −1.79 and −1.57 ps, so a calibration of the clock receiver is the next attempt, and the crosstalk work the one after it.
+   Attempt 3 calibrated the clock receiver as the data receivers are, and each lane bench runs at the worst mismatch seed of its corner (seed 5 at ss). The three records then gave 0.378, 0.350 and 0.364 UI with centre errors of +1.42, −2.48 and −0.34 ps, the other sign of the skew 0.330 UI and −1.33 ps, and mismatch seed 22 0.332 UI and −2.56 ps (``make mission-data``, 136 bits and 0 errors each, schematic), so every record holds.
 
 Calibration settling near the flip
    The first calibration mode only cut the divider's current, so that VH and VL sat on vm and the receiver's own feedback held the node there. Near the flip the input inverter's output sits near mid-rail, both feedback devices are nearly off, and the node reached vm through leakage over microseconds, so a code held for a nanosecond read the previous code's level and an operating point at the flip did not converge. Fix: a 1-fin nmos from the node to VH, on in calibration only. At ss the flip then moved by 0.5 codes with 2 ns a code and by less than 0.05 codes beyond 4 ns, and the logic holds each code for 12 ns before it reads.
@@ -275,6 +276,9 @@ Driver delays moved by the second crosstalk run
 
 Model's clock 2 ps from the transistors'
    The fitted clock-to-data offset less the skew was −2.15, −2.11 and −1.97 ps at tt, ss and ff (T5). The deskew line was characterised from an input that two inverters drove with 4 to 5 ps edges (20 to 80%, ss), while in the lane the receiver's restoring inverter drives it with 10 ps edges, so the line ran about 2.5 ps slow in the lane and calibration moved the model's clock earlier. Fix: the line is characterised behind the receiver, with the pad driven at the channel's own edge rate. The fit fell to −1.11, −0.57 and −1.15 ps at seed 3 before the calibration change. The rest is the receiver model, about 1.4 ps slow on a flip one UI after the previous one, which the clock's one-UI bits meet on every edge and the data on about half, and the far-pad model's rises.
+
+Model's setup and hold at tt moved with the trained code
+   When the logic bench's channel came to alternate the decisions inside a sampler's aperture, training at tt set lane_4mm one code lower (67, the model's own centre on its training window, against 68). The neighbour search picked other data at that code, and the model's worst setup and hold slacks, with no offset fitted, came out 2.55 ps above and 2.30 ps below the transistors' (−0.22 and −1.29 ps at code 68), against ±2 ps (clean-clone CI run of commit 1eca055). The margin (0.398 UI) and the centre error (+1.06 ps) still hold. Not yet fixed: the model's error on its own worst data is a few picoseconds either way, and which data it picks moves with the code, so the setup and hold rows stay open together (pending model_setup_4mm and model_hold_4mm).
 
 Known-answer test blind to swapped slopes
    The first test of the 1e-15 estimate with unequal slopes passed with the setup and hold slopes swapped, because sigmas in seconds (about 5e-13) sit below pytest's default absolute tolerance of 1e-12. Fix: the sigma comparisons set no absolute tolerance, and every planted mutant fails. The same default let 18 picosecond comparisons in the characterisation, deskew and model tests accept anything within 1 ps. They now carry 0.01 ps.
