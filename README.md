@@ -86,7 +86,7 @@ The wire-load, supply-noise, supply-domain and crossed-corner lane runs were mad
 
 ![eye at the samplers, 4 mm, ss](doc/eye_4mm_ss.png)
 
-The eye is out minus outb at the samplers' inputs, folded on the ck rising edges from 7.25 ns on, after the calibration words and the trained code's switch, with the model's worst neighbour data. It comes from a lane_4mm run at ss outside CI on the design of commit 9f136a7, whose seed (5), codes and figures (0.331 UI, +0.46 ps) are those of the ss run of the clean-clone CI runs of commits 1eca055 and bf83d32. `tools/plot_eye.py` made it from that run's waveforms, and `doc/eye_4mm_tt.png` from those of the tt run of the clean-clone CI run of commit ee21d93, before the clock receiver was calibrated. `channel/plot_loss.py` made `doc/channel_loss.png`, `tools/plot_bathtub.py` made `doc/bathtub_ss.png` from the model at the link_model bench's trained deskew and trim codes, over ten records of random data, and `tools/plot_training.py` made `doc/training_trace_tt.png` from the link_model bench's training run at tt.
+The eye is out minus outb at the samplers' inputs, folded on the ck rising edges from 7.25 ns on, after the calibration words and the trained code's switch, with the model's worst neighbour data. It comes from a lane_4mm run at ss outside CI on the design of commit 9f136a7, whose seed (5), codes and figures (0.331 UI, +0.46 ps) are those of the ss run of the clean-clone CI runs of commits 1eca055 and bf83d32. `tools/plot_eye.py` made it and `doc/eye_4mm_tt.png` from the waveforms of that run and of a tt run outside CI on the design of commit 52cc890, whose seed (25), code (67) and figures (0.398 UI, +1.06 ps) are those of the tt run of the same CI runs. `channel/plot_loss.py` made `doc/channel_loss.png`, `tools/plot_bathtub.py` made `doc/bathtub_ss.png` from the model at the link_model bench's trained deskew and trim codes, over ten records of random data, and `tools/plot_training.py` made `doc/training_trace_tt.png` from the link_model bench's training run at tt.
 
 ### How lane_4mm calibrates the model and picks its seed and neighbours
 
