@@ -424,9 +424,7 @@ def load(path):
                 violated = [[int(mask, 16) for mask in pair] for pair in lane["violated"]]
             except (TypeError, ValueError) as err:
                 raise BusError(f"{path}: garbled violation masks") from err
-            if len(violated) != len(masks) or any(len(pair) != 2 for pair in violated) \
-                    or any(inner & ~outer for pairs in zip(violated, masks) for inner, outer in zip(*pairs)):
-                raise BusError(f"{path}: violation masks that are not within the wrong decisions")
+            check_violations(violated, masks, path)
             table["violated"] = violated
         if "calibration" in lane:
             try:
@@ -446,8 +444,8 @@ class Channel:
     it is wrong. A decision inside a sampler's setup or hold time goes either
     way, so of those on one sampler the first at a code is inverted and then
     every other one: inverted every time, a lane whose clock sits on every
-    data edge would read as the bit before, which a PRBS check passes. A stuck lane sends its level, and flips() inverts chosen
-    received bits."""
+    data edge would read as the bit before, which a PRBS check passes. A
+    stuck lane sends its level, and flips() inverts chosen received bits."""
 
     def __init__(self, tables, base=24, half=8):
         if len(tables) != LANES:
@@ -531,31 +529,40 @@ def reversed_keys(mask):
     return bits_to_mask(flags)
 
 
+def hex_pieces(mask):
+    """One mask as PIECES $readmemh lines of 32 bits, indexed by the keys read
+    oldest bit first, its lowest keys first."""
+    value = reversed_keys(mask)
+    return [f"{value >> (32 * piece) & 0xFFFFFFFF:08x}" for piece in range(PIECES)]
+
+
+def check_violations(violated, masks, where):
+    """Violation masks must pair with the wrong-decision masks code by code
+    and lie within them."""
+    if len(violated) != len(masks) or any(len(pair) != 2 for pair in violated) \
+            or any(inner & ~outer for pairs in zip(violated, masks) for inner, outer in zip(*pairs)):
+        raise BusError(f"{where}: violation masks that are not within the wrong decisions")
+
+
 def write_hex(tables, folder, table_id):
     """The tables as $readmemh files for the logic bench's harness:
     latencies (8-bit two's complement) by lane and code, a flag by lane and
     code that is 1 where both masks are empty, and the masks and the violated
     decisions' masks by lane, code and sampler, indexed by the nine sent bits
-    read oldest first. Each mask
-    takes PIECES lines of 32 bits, its lowest keys first, because a simulator
-    reads a piece far faster than a whole mask."""
+    read oldest first. Each mask takes PIECES lines of 32 bits, its lowest
+    keys first, because a simulator reads a piece far faster than a whole
+    mask."""
     latency_lines, clean_lines, mask_lines, violated_lines = [], [], [], []
     for table in tables:
         inside = table.get("violated", [[0, 0]] * len(table["masks"]))
-        if len(inside) != len(table["masks"]):
-            raise BusError(f"{len(inside)} violation masks for {len(table['masks'])} codes")
-        for pair in inside:
-            for mask in pair:
-                value = reversed_keys(mask)
-                violated_lines += [f"{value >> (32 * piece) & 0xFFFFFFFF:08x}" for piece in range(PIECES)]
+        check_violations(inside, table["masks"], f"table set {table_id}")
+        violated_lines += [line for pair in inside for mask in pair for line in hex_pieces(mask)]
         for latency, masks in zip(table["latency"], table["masks"]):
             if not -128 <= latency < 128:
                 raise BusError(f"latency {latency} does not fit eight bits")
             latency_lines.append(f"{latency & 0xFF:02x}")
             clean_lines.append("1" if masks == [0, 0] else "0")
-            for mask in masks:
-                value = reversed_keys(mask)
-                mask_lines += [f"{value >> (32 * piece) & 0xFFFFFFFF:08x}" for piece in range(PIECES)]
+            mask_lines += [line for mask in masks for line in hex_pieces(mask)]
     (folder / f"tables_{table_id}_latency.hex").write_text("\n".join(latency_lines) + "\n")
     (folder / f"tables_{table_id}_clean.hex").write_text("\n".join(clean_lines) + "\n")
     (folder / f"tables_{table_id}_masks.hex").write_text("\n".join(mask_lines) + "\n")

@@ -686,3 +686,14 @@ def test_tables_carry_violation_masks_through_save_load_and_hex(tmp_path):
     tables[1]["violated"] = [[0, 0]]
     with pytest.raises(bus.BusError):
         bus.write_hex(tables, tmp_path, 7)
+
+
+def test_hex_refuses_violations_outside_the_wrong_decisions(tmp_path):
+    tables = flat_tables(codes=2)
+    tables[2]["masks"][0] = [0b10, 0]
+    tables[2]["violated"] = [[0b11, 0], [0, 0]]
+    with pytest.raises(bus.BusError):
+        bus.write_hex(tables, tmp_path, 8)
+    tables[2]["violated"] = [[0b10, 0], [0, 0]]
+    bus.write_hex(tables, tmp_path, 8)
+    assert (tmp_path / "tables_8_violated.hex").read_text() != ""

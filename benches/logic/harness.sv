@@ -3,10 +3,10 @@
 // Both dies' logic with the clocks of the bench. The analog lanes between
 // them are the link model's decision tables (arcplate.bus), loaded from
 // tables_ID_latency.hex, tables_ID_clean.hex, tables_ID_masks.hex,
-// tables_ID_violated.hex, tables_ID_calibration.hex and tables_ID_clock.hex in the folder that
-// +tables= names; the deserializer divider is modelled as a divide-by-four of
-// ck held in reset by div_rstb, which leaves reset on the next ck edge whose
-// place among the eight ck edges of a word is div_hold.
+// tables_ID_violated.hex, tables_ID_calibration.hex and tables_ID_clock.hex
+// in the folder that +tables= names; the deserializer divider is modelled as
+// a divide-by-four of ck held in reset by div_rstb, which leaves reset on the
+// next ck edge whose place among the eight ck edges of a word is div_hold.
 module logic_harness
   import arcplate_pkg::*;
 #(
@@ -140,11 +140,11 @@ module logic_harness
   // inverted and then every other one, as arcplate.bus does: inverted every
   // time, a lane whose clock sits on every data edge would read as the bit
   // before, which the PRBS check passes. right_next marks the samplers whose
-  // next such decision is right. While rx_cal holds a lane's receiver, each sampler takes
-  // the sign of the offset at the lane's trim code from the calibration
-  // masks (bit k for code k, even and odd sampler by the bit's parity as in
-  // the decision masks), whatever was sent, and that reading follows a new
-  // code trim_delay ps later. history holds the sent bits in time order, the
+  // next such decision is right. While rx_cal holds a lane's receiver, each
+  // sampler takes the sign of the offset at the lane's trim code from the
+  // calibration masks (bit k for code k, even and odd sampler by the bit's
+  // parity as in the decision masks), whatever was sent, and that reading
+  // follows a new code trim_delay ps later. history holds the sent bits in time order, the
   // newest at the top, and the mask files index the nine bits oldest first.
   // stream holds the received bits the same way.
   localparam int CODES = 1 << CODE_BITS;
