@@ -326,7 +326,7 @@ The slice as first signed off was reviewed from its netlists, benches, logic, fl
      - An asymmetric known-answer case (ck and ckb apart, rise and fall apart at code 0, τ_fb of VH and VL apart, a sloped t_d table, a clock offset, unequal neighbours) whose expected edges come from the model's equations, and a golden case on the committed tt parameters. The known-answer case found the crosstalk placed 20 ps early.
      - ``tests/test_model.py`` (test_asymmetric_data_edges, test_asymmetric_clock_edges, test_asymmetric_setup_and_hold, test_crosstalk_record_start_keeps_the_crosstalk_in_place, test_tt_training_and_margin_hold_their_figures). Each of the six bugs and alpha doubled fails at least two of them.
    * - C11
-     - The deskew rows averaged rise and fall, and at ff the rising edge steps back 0.38 ps from code 31 to 32.
+     - The deskew rows average rise and fall, while the rising edge alone steps back at ff at 11 carries into bit 3, by up to 0.54 ps.
      - medium
      - Not yet built.
      - Pending item deskew_per_edge.

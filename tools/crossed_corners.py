@@ -85,9 +85,9 @@ ROWS = [
         readme="80 mV step delay"),
     Row("rx_mismatch", "Mismatch seeds", "samples", 0, spec="rx_mismatch_samples"),
     Row("deskew", "Deskew range (UI)", "range_ui", 2, spec="deskew_range", readme="Deskew range"),
-    Row("deskew", "Deskew largest step (ps)", "max_step_ps", 2, spec="deskew_step",
+    Row("deskew", "Deskew largest step, mean of rise and fall (ps)", "max_step_ps", 2, spec="deskew_step",
         readme="Deskew largest step"),
-    Row("deskew", "Deskew backward steps", "backward_steps", 0, spec="deskew_monotonic",
+    Row("deskew", "Deskew backward steps, mean of rise and fall", "backward_steps", 0, spec="deskew_monotonic",
         readme="Deskew largest step", part=1),
     Row("deskew", "Deskew PRBS7 pattern jitter (ps)", "jitter_ps", 2,
         own=("max", 3.0, "the deskew bench's own jitter budget"), readme="Deskew PRBS7 pattern jitter"),
@@ -479,6 +479,9 @@ def doc_text(runs, values_path=VALUES, readme_path=README):
               "A figure past its limit is marked, and a bench that failed shows its figures as failed. "
               "The pattern jitter budget is held by the deskew bench itself, because no "
               "specification row holds it. "
+              "The deskew step and backward-step figures are of the mean of the rising and falling "
+              "delay of each code, as the deskew bench judges them; each edge alone was not timed at "
+              "the crossings. "
               "The locked model margins are those at the code that lane_4mm applied.",
               ""]
     header = ["Figure", "Bench", "Limit"] + list(LOCKED) + corners + ["Worst"]
