@@ -336,7 +336,7 @@ The output stage takes outb through two inverters and out through an always-on t
      - 3.15, 6.29, 12.51, 24.67, 49.90, 100.22, 200.76
      - 1.54, 2.94, 5.62, 10.88, 21.85, 43.82, 88.09
 
-The step rows and the backward steps are of the mean of the rising and falling delay of each code, which is what the bench judges. The locked deskew_step and deskew_monotonic rows ask for each edge alone, and on the rising edge alone the line steps back at ff, so deskew_monotonic is unmet there (pending deskew_per_edge). The figures below come from two runs outside the signoff run, on the schematic of commit 920287d. The first is the deskew bench's own sweep at tt, ss and ff, with its rising and falling delays read apart. The second, at tt and ff only, is the same sweep with both samplers' cells as the load in place of 1.2 fF each, a 0.5 ps time step, and each edge timed to out's own vdd/2 crossing in place of out crossing outb. At ff the rising edge steps back at the carries into bit 3, 11 of the 15 in the first run, by up to 0.54 ps (code 71 to 72, and 0.31 ps from 7 to 8), and all 15 in the second, by up to 0.75 ps (31 to 32). There bit 3 weighs 10.8 ps on the rising edge, and bits 0 to 2 together 10.9 ps, while the mean of rise and fall still rises by at least 0.44 ps. At tt the rising edge is nearly flat at the same carries: no step falls, but the smallest rises by 0.37 ps in the first run and by 0.07 ps in the second, where 9 of the 127 rising steps are under 0.2 ps. At ss neither edge steps back in the first run, and the largest step of either edge alone is 3.78 ps, on the rising edge, within deskew_step's 4 ps. The falling edge rises by at least 0.91 ps a step at every corner in both runs.
+The step rows and the backward steps are of the mean of the rising and falling delay of each code, which is what the bench judges. The locked deskew_step and deskew_monotonic rows ask for each edge alone, and on the rising edge alone the line steps back at ff, so deskew_monotonic is unmet there (pending deskew_per_edge). The per-edge figures here come from two runs outside the signoff run, on the schematic of commit 920287d. The first is the deskew bench's own sweep at tt, ss and ff, with its rising and falling delays read apart. The second, at tt and ff only, is the same sweep with both samplers' cells as the load in place of 1.2 fF each, a 0.5 ps time step, and each edge timed to out's own vdd/2 crossing in place of out crossing outb. At ff the rising edge steps back at the carries into bit 3, 11 of the 15 in the first run, by up to 0.54 ps (code 71 to 72, and 0.31 ps from 7 to 8), and all 15 in the second, by up to 0.75 ps (31 to 32). There bit 3 weighs 10.8 ps on the rising edge, and bits 0 to 2 together 10.9 ps, while the mean of rise and fall still rises by at least 0.44 ps. At tt the rising edge is nearly flat at the same carries: no step falls, but the smallest rises by 0.37 ps in the first run and by 0.07 ps in the second, where 9 of the 127 rising steps are under 0.2 ps. At ss neither edge steps back in the first run, and the largest step of either edge alone is 3.78 ps, on the rising edge, within deskew_step's 4 ps. The falling edge rises by at least 0.91 ps a step at every corner in both runs.
 
 The specification asks for at least 0.5 UI in monotonic steps of at most 4 ps. The span at ff meets the training goal of 1.4 UI by 0.26 ps, so any change to the loads must be checked against it. The bench fails when the pattern jitter passes the timing budget's 3 ps. The pattern jitter is the peak-to-peak delay of the PRBS7 crossings, rising and falling edges together, so it includes the line's rise/fall skew. A bit weight is the delay at a code with that bit alone set, less the delay at code 0. The sum of the weights matches the measured span within 0.3% at every corner.
 

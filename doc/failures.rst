@@ -135,6 +135,9 @@ Deskew bench run time
 Clock buffer delay match
    A replica with all 16 loaded stages and 12 unloaded ones matched the line within 1.2 ps at tt but was 5.8 ps late at ss. Cause: the fan-out trees drive the spine, whose capacitance grows with cscale, while the unloaded stages that they replace track the devices alone. Fix: 13 loaded and 19 unloaded stages, and 3.05 fF on the first stage of the second block. The match is now within 1.5 ps at every corner (clock_buffer block bench).
 
+Rising edge steps back at ff
+   On the rising edge alone the line steps back at ff at the carries into bit 3, and at tt it rises there by under 0.4 ps, so the locked deskew_monotonic row on each edge is unmet at ff (figures in the datasheet's Deskew line). Cause: on the rising edge at ff bit 3 weighs 10.8 ps and bits 0 to 2 together 10.9 ps, while the bench judges the mean of rise and fall, which still rises. Not fixed: pending deskew_per_edge. A fix would weigh bit 3 on each edge at ff and time each edge in the bench.
+
 Deskew benches driven by the old restoring inverter
    The deskew and clock buffer benches drove their line from a 4n/4p inverter, the first receiver's restoring inverter, after the receiver had moved to a 2n/2p one. Fix: the benches and the characterisation drive the line from a 2n/2p inverter, as in the lane. In the signoff run this gives a span of 1.40 UI at ff (1.403 before), a largest step of 3.52 ps at ss (3.56) and a pattern jitter of at most 2.44 ps (2.68).
 
