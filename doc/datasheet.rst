@@ -1589,6 +1589,6 @@ Specification rows
 
 Every row of the specification and the project's own rows at each of their corners, from the signoff run in ``.ci/run`` on a clean clone of commit 1eca055. A row at tt alone is one that the specification states at the typical corner or that a run times at its own corners. The source names what made the figure: the transistor schematic, the model, the RTL or the routed logic.
 
-The table's deskew step and backward-step figures are of the mean of rise and fall. On the rising edge alone the line steps back at ff, so deskew_monotonic is unmet there (pending deskew_per_edge). The largest step of each edge alone is given at ss only, 3.78 ps on the rising edge against deskew_step's 4 ps. The per-edge figures are in the Deskew line section. Every row of the specification but these two is met at every corner. Four project rows miss their limits and are unmet, each on the pending list: rx_calibration_residual at tt (1.058 steps against one step), model_setup_4mm at tt and ss (+2.55 and +2.90 ps against ±2 ps), model_hold_4mm at tt (−2.30 ps against ±2 ps) and clock_offset_fit_4mm at tt and ff (−1.59 and −1.07 ps against ±1 ps).
+The table's deskew step and backward-step figures are of the mean of rise and fall. On the rising edge alone the line steps back at ff, so deskew_monotonic is unmet there (pending deskew_per_edge). The largest step of each edge alone is given at ss only, 3.78 ps on the rising edge against deskew_step's 4 ps. At ss, the corner at which the specification states the deskew line, both edges hold both rows. The per-edge figures are in the Deskew line section. Every row of the specification but these two is met at every corner. Four project rows miss their limits and are unmet, each on the pending list: rx_calibration_residual at tt (1.058 steps against one step), model_setup_4mm at tt and ss (+2.55 and +2.90 ps against ±2 ps), model_hold_4mm at tt (−2.30 ps against ±2 ps) and clock_offset_fit_4mm at tt and ff (−1.59 and −1.07 ps against ±1 ps).
 
 .. include:: spec_rows.rst

@@ -68,7 +68,7 @@ The lane benches send PRBS7 words through the whole lane, with both neighbours o
 | Energy with a sixteenth of the clock lane, 4 mm (at most 0.6, stretch 0.4 pJ/bit, tt) | 0.242 pJ/bit | 0.190 pJ/bit | 0.306 pJ/bit | schematic, lane_4mm |
 | Energy, 1 mm | 0.155 pJ/bit | | | schematic, lane_1mm |
 
-Four project rows miss their limits in that run (the figures in bold). They are unmet and are on the pending list in `signoff/pending`: the data receiver's residual after calibration at tt, 1.058 steps at seed 61 (rx_calibration_residual), the model's setup slack error at tt and ss, +2.55 and +2.90 ps against ±2 ps (model_setup_4mm), its hold slack error at tt, −2.30 ps against ±2 ps (model_hold_4mm), and the fitted clock-to-data offset at tt and ff, −1.59 and −1.07 ps against ±1 ps (clock_offset_fit_4mm). At tt lane_4mm trained to code 67, one code below the 68 of the clean-clone CI run of commit 9f136a7, where the two model rows had given −0.22 and −1.29 ps. The deskew row's figures are of the mean of rise and fall; on the rising edge alone the line steps back at ff, so the locked deskew_monotonic row is unmet there (pending deskew_per_edge). The largest step of each edge alone is given at ss only, 3.78 ps against deskew_step's 4 ps; the per-edge figures are in the datasheet's Deskew line section. Every row that has a limit but these two deskew rows and the four above is met.
+Four project rows miss their limits in that run (the figures in bold). They are unmet and are on the pending list in `signoff/pending`: the data receiver's residual after calibration at tt, 1.058 steps at seed 61 (rx_calibration_residual), the model's setup slack error at tt and ss, +2.55 and +2.90 ps against ±2 ps (model_setup_4mm), its hold slack error at tt, −2.30 ps against ±2 ps (model_hold_4mm), and the fitted clock-to-data offset at tt and ff, −1.59 and −1.07 ps against ±1 ps (clock_offset_fit_4mm). At tt lane_4mm trained to code 67, one code below the 68 of the clean-clone CI run of commit 9f136a7, where the two model rows had given −0.22 and −1.29 ps. The deskew row's figures are of the mean of rise and fall; on the rising edge alone the line steps back at ff, so the locked deskew_monotonic row is unmet there (pending deskew_per_edge). The largest step of each edge alone is given at ss only, 3.78 ps against deskew_step's 4 ps, and at ss, the corner at which the specification states the deskew line, both edges hold both rows; the per-edge figures are in the datasheet's Deskew line section. Every row that has a limit but these two deskew rows and the four above is met.
 
 The 1e-15 figure is an estimate from Gaussian tails with the receiver's node noise (ngspice .noise at each corner), 0.50 ps rms of random jitter from the 100 stages that the data or the clock passes alone at an assumed 0.05 ps a stage, and the supply-noise study's margin loss (0.96 ps at tt, 3.06 ps at ss and ff) taken off every slack, over ten records of 4,096 random bits on the victim and all four neighbours (fixed seeds) at the code that the training logic found. It meets the stretch goal at ss since training runs on PRBS9. Energy is held at the typical corner only, and the other corners are printed for reference. The training row trains all 17 lanes with lane 5 stuck at 0 and every lane but lane 1 skewed by up to ±25 ps, and is printed only when all 16 logical lanes pass. Each logic top is routed by the kit's stock OpenROAD flow in a bench of its own, from nothing on every run, and timed on its extracted parasitics with the slow and the fast library one at a time. The receive top holds 22,438 instances in 2,862 µm² and the transmit top 3,997 in 515 µm² (flow_rx, flow_tx, routed logic). The rx_noise bench's flips, the deskew line's pattern jitter (the budget line of the timing budget) and the trained code's centre error are locked rows at every corner.
 
@@ -98,7 +98,7 @@ The model takes the serializer's latency in whole bits, the forwarded clock's pa
 
 ### Run time
 
-Wall and CPU times of every bench run, read from the `wall_s` and `cpu_s` that each bench prints, in the clean-clone CI run of commit 1eca055 on 8 cores, beside those of the clean-clone CI run of commit ee21d93, the design before the clock receiver's calibration, the lane benches' choice of their mismatch seed and the rx_calibration bench. `make run-times` prints the columns of this run from a signoff run's logs (`tools/run_times.py`); the earlier columns and the time-outs are typed in from that run and `signoff/arcplate.toml`. signoff starts eight runs at a time in the order of the specification's rows and then plants each fault in a copy of the tree and reruns its row at every corner, so CI's wall time is the longest chain of main runs plus the longest fault rerun. The receive top's flow is the longest main run. Each bench's time-out in `signoff/arcplate.toml` is at least twice its wall time.
+Wall and CPU times of every bench run, read from the `wall_s` and `cpu_s` that each bench prints, in the clean-clone CI run of commit 1eca055 on 8 cores, beside those of the clean-clone CI run of commit ee21d93, the design before the clock receiver's calibration, the lane benches' choice of their mismatch seed and the rx_calibration bench. `make run-times` prints the columns of this run from a signoff run's logs (`tools/run_times.py`); the earlier columns and the time-outs are typed in from that run and `signoff/arcplate.toml`. signoff starts eight runs at a time in the order of the specification's rows and then plants each fault in a copy of the tree and reruns its row at every corner, so CI's wall time is the longest chain of main runs plus the longest fault rerun. The receive top's flow is the longest main run. In that run each bench's time-out in `signoff/arcplate.toml` is at least twice its wall time. In the clean-clone run of commit d5080e7, whose benches run the same simulations, on a slower 8-core host (72.5 minutes, 460 CPU minutes), five are not: flow_rx took 39.7 minutes against 60, flow_tx's fault rerun 17.3 against 20, logic 15.8 against 20, link_model 5.2 against 10 and rx_mismatch 8.2 against 10, and none ran out (pending ci_cpu_margin).
 
 | Bench | Runs | Before: wall a run (min) | CPU a run (min) | Now: wall a run (min) | CPU a run (min) | CPU in all (min) | Time-out (min) |
 |---|---|---|---|---|---|---|---|
